@@ -1,0 +1,43 @@
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+CONFIG := signoff/chivel.toml
+export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
+
+.PHONY: setup loop vco swap test pytest signoff clean
+
+setup: $(VENV)/done
+
+$(VENV)/done: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --no-cache-dir --quiet -r requirements.txt
+	touch $@
+
+# Closed loop at typical, then the lock-transient plot
+loop: setup
+	signoff sim $(CONFIG) loop --corner typical
+	$(PY) model/plots.py lock doc/plots/lock_typical.png build/signoff/chivel.sim.loop/spec/loop/typical/loop_cycles.csv \
+		--label "Closed loop on transistors, typical (make loop)"
+
+# Tuning curves of every band at the three corners
+vco: setup
+	signoff sim $(CONFIG) vco
+	$(PY) model/plots.py tuning doc/plots/tuning_curves.png \
+		$(foreach corner,typical slow fast,$(corner)=build/signoff/chivel.sim.vco/spec/vco/$(corner)/tuning.csv)
+
+# The loop with the named blocks as bench models, e.g. make swap BEHAVIOURAL=vco,cml_div2
+swap: setup
+	CHIVEL_BEHAVIOURAL=$(BEHAVIOURAL) signoff sim $(CONFIG) loop --corner typical
+
+pytest: setup
+	$(PY) -m pytest -q tests
+
+signoff: setup
+	signoff run $(CONFIG)
+
+test: pytest signoff
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

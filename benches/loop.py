@@ -1,0 +1,139 @@
+import csv
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from model.measure import counts_per_cycle, phase_errors  # noqa: E402
+from model.ngspice import Session, SimulationError  # noqa: E402
+from model.oscillator import find_lock  # noqa: E402
+from model.waves import WaveformError, crossings  # noqa: E402
+
+STEP = 40e-12  # reference phase step, a quarter oscillator period
+CYCLES = 40
+SETTLED = 10  # last cycles judged for lock
+RATIO = 32
+PRE_RUN = 20e-9
+PRE_RUNS = 4
+LOCK_TOLERANCE = 3e-4  # oscillator offset from 32 x fref accepted at the start
+EARLIEST_ENABLE = 12e-9
+VECTORS = ["v(ref)", "v(xchip.fb)", "v(xchip.outp)", "v(xchip.outn)", "v(xchip.vcp)", "v(vctrl)", "v(en_pump)", "i(vsupply)"]
+
+
+def chip_body(session, band, vlock, delay, enable, stop):
+    vdd, period = session.vdd, 1.0 / session.fref
+    bits = {bit: (band >> bit) & 1 for bit in range(4)}
+    high = period / 2 - 40e-12
+    return "\n".join([
+        "vsupply vdd 0 {vdd}",
+        "ven_bias en_bias 0 {vdd}",
+        "ven_vco en_vco 0 {vdd}",
+        f"ven_pump en_pump 0 pwl(0 0 {enable:.6e} 0 {enable + 50e-12:.6e} {{vdd}})",
+        "vpreset preset 0 0",
+        "vrate rate 0 0",
+        *(f"vband{bit} band{bit} 0 {bits[bit] * vdd:g}" for bit in (3, 2, 1, 0)),
+        # REFERENCE DRIVER
+        f"vrefsource ref_source 0 pulse(0 {{vdd}} {delay:.6e} 40p 40p {high:.6e} {period:.6e})",
+        "xrefn1 ref_mid ref_source vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u",
+        "xrefn2 ref_mid ref_source 0 0 sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u",
+        "xrefp1 ref ref_mid vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u",
+        "xrefp2 ref ref_mid 0 0 sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u",
+        # CHIP AND ITS LOADS
+        "xchip vdd 0 ref en_bias en_vco en_pump preset band3 band2 band1 band0 rate clk0 clk90 clk180 clk270 ref4 fb4 vctrl chivel",
+        *(f"cload_{name} {name} 0 50f" for name in ("clk0", "clk90", "clk180", "clk270", "ref4", "fb4")),
+        f".ic v(xchip.vcp)={vlock:.5f} v(vctrl)={vlock:.5f} v(xchip.xfilter.c1top)={vlock:.5f}"
+        f" v(xchip.outp)={0.55 * vdd:.4f} v(xchip.outn)={0.45 * vdd:.4f}"
+        " v(xchip.ip)=1.1 v(xchip.in)=0.8 v(xchip.qp)=1.1 v(xchip.qn)=0.8",
+        # The control nodes float in DC with the pump off, and the operating point fails without a shunt.
+        # 1 Tohm leaks under 1 pA, far below the filter switches' own leakage.
+        ".option method=trap rshunt=1e12",
+        f".tran 1p {stop:.6e} 0 3p",
+    ])
+
+
+def run_chip(session, name, band, vlock, delay, enable, stop):
+    text = session.deck(f"chivel closed loop {name} at {session.corner}", chip_body(session, band, vlock, delay, enable, stop), top=True)
+    return session.simulate(name, text, VECTORS)
+
+
+def main():
+    session = Session()
+    vdd, period = session.vdd, 1.0 / session.fref
+    target = RATIO * session.fref
+    band, vlock, (points, freqs) = find_lock(session, target)
+    ko = float(np.interp(vlock + 0.05, points, freqs) - np.interp(vlock - 0.05, points, freqs)) / 0.1
+
+    # PRE-RUNS, PUMP OFF
+    # The oscillator bench drives vctrl from an ideal source, but in the chip vctrl sees only the
+    # filter, and the tank couples onto it. So the lock point is corrected on the whole chip.
+    for attempt in range(PRE_RUNS):
+        time, traces = run_chip(session, f"prerun{attempt}", band, vlock, 0.0, PRE_RUN + 1e-9, PRE_RUN)
+        late = time > PRE_RUN - 6e-9
+        running = 1.0 / np.mean(np.diff(crossings(time[late], (traces["v(xchip.outp)"] - traces["v(xchip.outn)"])[late], 0.0, "rise")))
+        offset = running / target - 1
+        if abs(offset) < LOCK_TOLERANCE:
+            break
+        vlock += (target - running) / ko
+    else:
+        raise WaveformError(f"the oscillator is still {offset * 1e6:.0f} ppm off target after {PRE_RUNS} pre-runs")
+    feedback = crossings(time, traces["v(xchip.fb)"], vdd / 2, "rise")
+    reference = crossings(time, traces["v(ref)"], vdd / 2, "rise")
+    feedback = feedback[feedback > EARLIEST_ENABLE]
+    if len(feedback) < 1 or len(reference) < 2:
+        raise WaveformError("the pre-run gave no feedback edge after start-up")
+    driver = reference[0]
+    wanted = feedback[0] - STEP - driver
+    delay = wanted - math.floor(wanted / period) * period
+    first = feedback[0] - STEP
+    enable = first - period / 2
+    stop = first + CYCLES * period + 0.5e-9
+
+    # CLOSED LOOP
+    time, traces = run_chip(session, "loop", band, vlock, delay, enable, stop)
+    reference = crossings(time, traces["v(ref)"], vdd / 2, "rise")
+    feedback = crossings(time, traces["v(xchip.fb)"], vdd / 2, "rise")
+    reference = reference[(reference > enable) & (reference < stop - 0.2e-9)][:CYCLES]
+    if len(reference) < CYCLES:
+        raise WaveformError(f"only {len(reference)} reference edges after the pump was enabled")
+    errors = phase_errors(reference, feedback)
+    paired = feedback[np.abs(feedback[None, :] - reference[:, None]).argmin(axis=1)]
+    oscillator = crossings(time, traces["v(xchip.outp)"] - traces["v(xchip.outn)"], 0.0, "rise")
+    counts = counts_per_cycle(oscillator, paired)
+
+    vcp = traces["v(xchip.vcp)"]
+    before = float(np.interp(reference[0] - 0.1e-9, time, vcp))
+    after = float(np.interp(reference[0] + period / 2, time, vcp))
+    correction = int(np.sign(after - before) * np.sign(errors[0]) * np.sign(ko))
+
+    window = (time >= reference[-SETTLED]) & (time <= reference[-1])
+    current = -np.trapezoid(traces["i(vsupply)"][window], time[window]) / (time[window][-1] - time[window][0])
+    vctrl_at_edges = np.interp(reference, time, traces["v(vctrl)"])
+
+    with open(session.folder / "loop_cycles.csv", "w", newline="") as stream:
+        table = csv.writer(stream)
+        table.writerow(["cycle", "time_ns", "phase_error_ps", "vctrl_v", "oscillator_edges"])
+        for index, (edge, error, volts) in enumerate(zip(reference, errors, vctrl_at_edges)):
+            table.writerow([index, f"{edge * 1e9:.4f}", f"{error * 1e12:.3f}", f"{volts:.5f}",
+                            counts[index] if index < len(counts) else ""])
+
+    print(f"lock_band = {band}")
+    print(f"vctrl_lock_v = {vlock:.4f}")
+    print(f"start_offset_ppm = {offset * 1e6:.0f}")
+    print(f"ko_mhz_v = {ko / 1e6:.1f}")
+    print(f"initial_error_ps = {errors[0] * 1e12:.2f}")
+    print(f"phase_error_ps = {np.max(np.abs(errors[-SETTLED:])) * 1e12:.2f}")
+    print(f"count_error = {int(np.max(np.abs(counts - RATIO)))}")
+    print(f"correction_sign = {correction}")
+    print(f"power_mw = {current * vdd * 1e3:.3f}")
+    print(f"cpu_minutes = {session.cpu_seconds / 60:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, WaveformError) as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

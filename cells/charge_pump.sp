@@ -1,0 +1,111 @@
+.subckt charge_pump vdd vss up upb dn dnb icp_ref en rate vcp
+
+* REFERENCE AND BIAS
+* Every mirror is built from one unit of 20 uA (nmos 8u/2u, pmos 24u/2u).
+xmnref icp_ref icp_ref vss vss sg13_lv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xmnbias1 gate_up icp_ref vss vss sg13_lv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xmpbias1 gate_up gate_up vdd vdd sg13_lv_pmos w=24u l=2u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u
+xmnbias2 pbias icp_ref vss vss sg13_lv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xmpbias2 pbias pbias vdd vdd sg13_lv_pmos w=24u l=2u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u
+
+* SOURCE AND SINK
+xmpsrc com_up gate_up vdd vdd sg13_lv_pmos w=240u l=2u ng=20 as=49.2p ad=45.6p ps=272.2u pd=247.6u $ 10 units
+xmprate rate_up gate_up vdd vdd sg13_lv_pmos w=24u l=2u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u $ rate leg
+xmprsw com_up rate_b rate_up vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmnsnk com_dn icp_ref vss vss sg13_lv_nmos w=80u l=2u ng=20 as=16.4p ad=15.2p ps=96.2u pd=87.6u $ 10 units
+xmnrate rate_dn icp_ref vss vss sg13_lv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ rate leg
+xmnrsw com_dn rate rate_dn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* STEERING SWITCHES
+xmpsw1 vcp up_off com_up vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xmpsw2 dummy up_on com_up vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xmnsw1 vcp dn_on com_dn vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xmnsw2 dummy dn_off com_dn vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+
+* SWITCH DRIVERS
+* Falling edges on the pmos gates and rising edges on the nmos gates are the fast ones, so a
+* switch pair makes before it breaks and its common node stays put.
+xmnupoffa up_off up m_upoff vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmnupoffb m_upoff en vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmpupoffa up_off up vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmpupoffb up_off en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmnupona up_on upb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmnuponb up_on en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmpupona up_on upb m_upon vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmpuponb m_upon en_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmndnona dn_on dnb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmndnonb dn_on en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmpdnona dn_on dnb m_dnon vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmpdnonb m_dnon en_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmndnoffa dn_off dn m_dnoff vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmndnoffb m_dnoff en vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmpdnoffa dn_off dn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmpdnoffb dn_off en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmnenb en_b en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmpenb en_b en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmnrateb rate_b rate vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmprateb rate_b rate vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* REPLICA
+* The replica runs at one tenth of the output current with its midpoint forced to vcp, and the
+* amplifier trims gate_up until source and sink agree there. This holds UP/DN matching where the
+* output devices run out of headroom at the window edges.
+xmpreps rep_up gate_up vdd vdd sg13_lv_pmos w=24u l=2u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u
+xmprepw replica vss rep_up vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xmnrepw replica vdd rep_dn vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xmnreps rep_dn icp_ref vss vss sg13_lv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xcrep replica vss cap_cmim w=36.5u l=36.5u $ dominant pole of the replica loop
+xamprep vdd vss replica vcp gate_up icp_ref pbias charge_pump_amp
+
+* DUMMY BUFFER
+xampbuf vdd vss vcp dummy dummy icp_ref pbias charge_pump_amp
+xcdum dummy vss cap_cmim w=26u l=26u
+
+* WIRE LOAD ESTIMATES
+cw_com_up com_up vss 5f
+cw_com_dn com_dn vss 5f
+cw_vcp vcp vss 10f
+cw_dummy dummy vss 5f
+cw_gate_up gate_up vss 5f
+cw_replica replica vss 3f
+cw_up_on up_on vss 3f
+cw_up_off up_off vss 3f
+cw_dn_on dn_on vss 3f
+cw_dn_off dn_off vss 3f
+cw_rate_up rate_up vss 1f
+cw_rate_dn rate_dn vss 1f
+cw_pbias pbias vss 2f
+.ends charge_pump
+
+.subckt charge_pump_amp vdd vss inp inn out nbias pbias
+* NMOS PAIR
+xmtn tail_n nbias vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 10 uA
+xmn1 load_n1 inp tail_n vss sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xmn2 load_n2 inn tail_n vss sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xmp3 load_n1 load_n1 vdd vdd sg13_lv_pmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xmp4 load_n2 load_n2 vdd vdd sg13_lv_pmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xmp5 out load_n1 vdd vdd sg13_lv_pmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xmp6 fold_n load_n2 vdd vdd sg13_lv_pmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xmn7 fold_n fold_n vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmn8 out fold_n vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* PMOS PAIR
+xmtp tail_p pbias vdd vdd sg13_lv_pmos w=12u l=2u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ 10 uA
+xmp9 load_p1 inp tail_p vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xmp10 load_p2 inn tail_p vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xmn11 load_p1 load_p1 vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmn12 load_p2 load_p2 vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmn13 out load_p1 vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmn14 fold_p load_p2 vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmp15 fold_p fold_p vdd vdd sg13_lv_pmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xmp16 out fold_p vdd vdd sg13_lv_pmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+* WIRE LOAD ESTIMATES
+cw_tail_n tail_n vss 1f
+cw_tail_p tail_p vss 1f
+cw_load_n1 load_n1 vss 1f
+cw_load_n2 load_n2 vss 1f
+cw_load_p1 load_p1 vss 1f
+cw_load_p2 load_p2 vss 1f
+cw_fold_n fold_n vss 1f
+cw_fold_p fold_p vss 1f
+cw_out out vss 1f
+.ends charge_pump_amp

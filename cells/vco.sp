@@ -1,0 +1,118 @@
+.subckt vco vdd vss vctrl band3 band2 band1 band0 en ibias outp outn
+
+* CROSS-COUPLED PAIRS
+* The PMOS pair is made strong so that the tank common mode sits near 0.7 V
+* and the tail keeps about 0.2 V across it.
+xmn1 outp outn tail vss sg13_lv_nmos l=0.13u w=128u ng=64 as=24.92p ad=24.32p ps=156.9u pd=152.3u
+xmn2 outn outp tail vss sg13_lv_nmos l=0.13u w=128u ng=64 as=24.92p ad=24.32p ps=156.9u pd=152.3u
+xmp1 outp outn vdd vdd sg13_lv_pmos l=0.13u w=224u ng=112 as=43.16p ad=42.56p ps=271.2u pd=266.6u
+xmp2 outn outp vdd vdd sg13_lv_pmos l=0.13u w=224u ng=112 as=43.16p ad=42.56p ps=271.2u pd=266.6u
+
+* TAIL MIRROR
+xmd ibias ibias vss vss sg13_lv_nmos l=0.5u w=16u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u $ 100 uA in
+xmt tail gate vss vss sg13_lv_nmos l=0.5u w=432u ng=216 as=82.68p ad=82.08p ps=518.7u pd=514.1u $ 27 x, 3 mA in oscillation
+xrf ibias gate vss rppd w=0.5u l=20u b=0 $ gate filter
+xcf gate vss cap_cmim w=20u l=20u
+
+* ENABLE
+xmen1 enb en vss vss sg13_lv_nmos l=0.13u w=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmen2 enb en vdd vdd sg13_lv_pmos l=0.13u w=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmoff gate enb vss vss sg13_lv_nmos l=0.13u w=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* VARACTOR
+* The gates are AC coupled and biased near 0.95 V. Tied straight to the tank
+* (0.7 V common mode) they stop tuning above vctrl = 0.75 V. Each instance
+* is kept small because the RF model adds a fixed gate resistance per instance.
+xccp outp gatep cap_cmim w=35u l=35u
+xccn outn gaten cap_cmim w=35u l=35u
+xrgp gatep vgate vss rppd w=0.5u l=38u b=0
+xrgn gaten vgate vss rppd w=0.5u l=38u b=0
+
+* VARACTOR GATE BIAS
+* The gate bias is a diode drop plus a resistor drop, fed from the tail
+* reference, so it follows the NMOS threshold over process and not the supply.
+xmvm vmirror gate vss vss sg13_lv_nmos l=1u w=2.5u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ about 13 uA, long for low drain sensitivity
+xmvp vmirror vmirror vdd vdd sg13_lv_pmos l=2u w=16u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+xmvs vgate vmirror vdd vdd sg13_lv_pmos l=2u w=64u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u $ 4 x, stays saturated with 0.2 V at 1.14 V
+xrvr vgate vdiode vss rppd w=0.5u l=15u b=0 $ sets vgate to 0.95 V at typical
+xmvd vdiode vdiode vss vss sg13_lv_nmos l=0.25u w=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ varactor length, tracks its threshold
+xcvg vgate vss cap_cmim w=20u l=20u
+xvp1 vctrl gatep vctrl vss sg13_lv_nmos l=0.25u rfmode=1 w=8u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+xvp2 vctrl gatep vctrl vss sg13_lv_nmos l=0.25u rfmode=1 w=8u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+xvp3 vctrl gatep vctrl vss sg13_lv_nmos l=0.25u rfmode=1 w=8u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+xvp4 vctrl gatep vctrl vss sg13_lv_nmos l=0.25u rfmode=1 w=8u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+xvp5 vctrl gatep vctrl vss sg13_lv_nmos l=0.25u rfmode=1 w=8u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+xvp6 vctrl gatep vctrl vss sg13_lv_nmos l=0.25u rfmode=1 w=8u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+xvp7 vctrl gatep vctrl vss sg13_lv_nmos l=0.25u rfmode=1 w=8u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+xvp8 vctrl gatep vctrl vss sg13_lv_nmos l=0.25u rfmode=1 w=8u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+xvp9 vctrl gatep vctrl vss sg13_lv_nmos l=0.25u rfmode=1 w=8u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+xvp10 vctrl gatep vctrl vss sg13_lv_nmos l=0.25u rfmode=1 w=8u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+xvp11 vctrl gatep vctrl vss sg13_lv_nmos l=0.25u rfmode=1 w=8u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+xvp12 vctrl gatep vctrl vss sg13_lv_nmos l=0.25u rfmode=1 w=8u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+xvp13 vctrl gatep vctrl vss sg13_lv_nmos l=0.25u rfmode=1 w=8u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+xvp14 vctrl gatep vctrl vss sg13_lv_nmos l=0.25u rfmode=1 w=8u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+xvn1 vctrl gaten vctrl vss sg13_lv_nmos l=0.25u rfmode=1 w=8u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+xvn2 vctrl gaten vctrl vss sg13_lv_nmos l=0.25u rfmode=1 w=8u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+xvn3 vctrl gaten vctrl vss sg13_lv_nmos l=0.25u rfmode=1 w=8u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+xvn4 vctrl gaten vctrl vss sg13_lv_nmos l=0.25u rfmode=1 w=8u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+xvn5 vctrl gaten vctrl vss sg13_lv_nmos l=0.25u rfmode=1 w=8u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+xvn6 vctrl gaten vctrl vss sg13_lv_nmos l=0.25u rfmode=1 w=8u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+xvn7 vctrl gaten vctrl vss sg13_lv_nmos l=0.25u rfmode=1 w=8u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+xvn8 vctrl gaten vctrl vss sg13_lv_nmos l=0.25u rfmode=1 w=8u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+xvn9 vctrl gaten vctrl vss sg13_lv_nmos l=0.25u rfmode=1 w=8u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+xvn10 vctrl gaten vctrl vss sg13_lv_nmos l=0.25u rfmode=1 w=8u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+xvn11 vctrl gaten vctrl vss sg13_lv_nmos l=0.25u rfmode=1 w=8u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+xvn12 vctrl gaten vctrl vss sg13_lv_nmos l=0.25u rfmode=1 w=8u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+xvn13 vctrl gaten vctrl vss sg13_lv_nmos l=0.25u rfmode=1 w=8u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+xvn14 vctrl gaten vctrl vss sg13_lv_nmos l=0.25u rfmode=1 w=8u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+
+* BAND BANK
+* A high band bit opens its switch and adds frequency. The switch nodes are
+* pulled to vdd when open, so the switch stays off over the whole swing.
+xib0n bandb0 band0 vss vss sg13_lv_nmos l=0.13u w=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xib0p bandb0 band0 vdd vdd sg13_lv_pmos l=0.13u w=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xbb0n bias0 bandb0 vss vss sg13_lv_nmos l=0.13u w=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xbb0p bias0 bandb0 vdd vdd sg13_lv_pmos l=0.13u w=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xcp0 outp sp0 cap_cmim w=4.7u l=4.7u
+xcn0 outn sn0 cap_cmim w=4.7u l=4.7u
+xsw0 sp0 bandb0 sn0 vss sg13_lv_nmos l=0.13u w=16u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+xrp0 sp0 bias0 vss rppd w=0.5u l=38u b=0
+xrn0 sn0 bias0 vss rppd w=0.5u l=38u b=0
+
+xib1n bandb1 band1 vss vss sg13_lv_nmos l=0.13u w=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xib1p bandb1 band1 vdd vdd sg13_lv_pmos l=0.13u w=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xbb1n bias1 bandb1 vss vss sg13_lv_nmos l=0.13u w=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xbb1p bias1 bandb1 vdd vdd sg13_lv_pmos l=0.13u w=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xcp1 outp sp1 cap_cmim w=6.65u l=6.65u
+xcn1 outn sn1 cap_cmim w=6.65u l=6.65u
+xsw1 sp1 bandb1 sn1 vss sg13_lv_nmos l=0.13u w=32u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u
+xrp1 sp1 bias1 vss rppd w=0.5u l=38u b=0
+xrn1 sn1 bias1 vss rppd w=0.5u l=38u b=0
+
+xib2n bandb2 band2 vss vss sg13_lv_nmos l=0.13u w=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xib2p bandb2 band2 vdd vdd sg13_lv_pmos l=0.13u w=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xbb2n bias2 bandb2 vss vss sg13_lv_nmos l=0.13u w=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xbb2p bias2 bandb2 vdd vdd sg13_lv_pmos l=0.13u w=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xcp2 outp sp2 cap_cmim w=9.4u l=9.4u
+xcn2 outn sn2 cap_cmim w=9.4u l=9.4u
+xsw2 sp2 bandb2 sn2 vss sg13_lv_nmos l=0.13u w=64u ng=32 as=12.76p ad=12.16p ps=80.76u pd=76.16u
+xrp2 sp2 bias2 vss rppd w=0.5u l=38u b=0
+xrn2 sn2 bias2 vss rppd w=0.5u l=38u b=0
+
+xib3n bandb3 band3 vss vss sg13_lv_nmos l=0.13u w=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xib3p bandb3 band3 vdd vdd sg13_lv_pmos l=0.13u w=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xbb3n bias3 bandb3 vss vss sg13_lv_nmos l=0.13u w=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xbb3p bias3 bandb3 vdd vdd sg13_lv_pmos l=0.13u w=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xcp3 outp sp3 cap_cmim w=13.3u l=13.3u
+xcn3 outn sn3 cap_cmim w=13.3u l=13.3u
+xsw3 sp3 bandb3 sn3 vss sg13_lv_nmos l=0.13u w=128u ng=64 as=24.92p ad=24.32p ps=156.9u pd=152.3u
+xrp3 sp3 bias3 vss rppd w=0.5u l=38u b=0
+xrn3 sn3 bias3 vss rppd w=0.5u l=38u b=0
+
+* WIRE LOADS (ESTIMATES)
+cwp outp vss 15f
+cwn outn vss 15f
+cwgp gatep vss 5f
+cwgn gaten vss 5f
+cwt tail vss 10f
+.ends vco

@@ -1,0 +1,129 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who were given only the
+specification and the plan. Each finding below was worked through as a
+concrete failing case, and the plan was changed where the case held. A second
+set of cases, found by reading the plan and not by simulation, is listed after
+the first. The last column names the bench, test or run that covers each case.
+Where that bench does not exist yet, the case stays in ``signoff/pending``.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - C3 above C2 put the third pole onto the zero, giving 35 to 42 degrees
+       of phase margin and 4.1 to 6.9 MHz of bandwidth over corners, with the
+       unity-gain frequency taken as the bandwidth.
+     - blocks rows
+     - R1 5.5 kohm, C1 36 pF, C2 1.5 pF, R3 8 kohm, C3 0.2 pF, with separate
+       vcp and vctrl ports. These values are in ``cells/loop_filter.sp``. The
+       bandwidth row is the closed-loop -3 dB figure.
+     - model bench rows bandwidth and phase_margin (not built, pending);
+       ``benches/loop_filter_tb.sp`` for the filter's poles and zero
+   * - 2
+     - At 6.2 GHz Ko falls to 0.91 of its 6.4 GHz value and the bandwidth
+       falls to 2.86 MHz at the slow corner.
+     - blocks rows
+     - The rate input raises Icp by 10 %.
+     - bandwidth row at 193.75 MHz (pending); the pump's rate leg in
+       ``benches/pump_tb.sp``
+   * - 3
+     - The lock-time budget left out the two lock-detect windows (10.8 us).
+     - blocks rows
+     - Lock windows of 64 reference cycles overlapped with acquisition.
+     - lock_time row (pending)
+   * - 4
+     - One synchronised enable on both edge counters made every count even,
+       and the one-sided search landed 1.7 band steps off.
+     - blocks lock
+     - Free-running Gray counters on both edges, nearest of the last two
+       bands, Ko of 410 MHz/V or more over each half window.
+     - cocotb swept-target case (pending); the vco bench prints Ko over each
+       half window
+   * - 5
+     - A reference switched while locked left the loop railed with locked
+       still high.
+     - silent failure
+     - Accumulated count error as phase slip, loss of lock at 2.
+     - cocotb cases (pending)
+   * - 6
+     - Frozen counters read across a synchroniser tore in one power-up in
+       four.
+     - fails some parts
+     - Free-running Gray counters sampled through synchronisers.
+     - cocotb phase-sweep case (pending)
+   * - 7
+     - Band 0 is never measured, so a part whose band is 0 set cal_fail.
+     - blocks rows
+     - cal_fail judged at an end band from the first closed-loop windows.
+     - cocotb end-band cases (pending)
+   * - 8
+     - A settle run resolving 6.4 GHz for 2 us takes 16 to 49 minutes.
+     - CI time
+     - Oscillator model phase drives a divider model, so PFD edges set the
+       step.
+     - settle bench (pending)
+   * - 9
+     - With the loop still ringing, a large phase step left 35 to 38 % over
+       cycles 31 to 40.
+     - lock_typical margin
+     - The loop bench applies a 40 ps step from the predicted lock point.
+     - ``benches/loop.py`` (rows lock_typical, lock_count, lock_correction)
+
+Cases from the second reading
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - A 64-cycle window holds 32 half-cycles of fb/4, so a count within one
+       of target accepts 3.1 % of frequency error. After a search that lands
+       2 % beyond band 15, locked rises and cal_fail never sets.
+     - silent failure
+     - Not built yet. The lock detector must need the PFD phase error within
+       a threshold for about 64 reference cycles before locked rises, and
+       cal_fail must be set when that does not happen in time. The counters
+       stay for loss of lock.
+     - ``logic-lock-detect`` (pending)
+   * - R2
+     - A locked band keeps only about 50 mV of control range for later drift
+       of temperature and supply, and every bench starts afresh at one fixed
+       condition.
+     - loses lock in use
+     - Still open. The vco bench must hold the band found at one corner and
+       sweep temperature and supply, and the drift must be budgeted inside
+       the window.
+     - ``drift-margin`` (pending)
+   * - R3
+     - On a fast part at 6.2 GHz the search can end at unmeasured band 0
+       when band 1 reads exactly the target, landing 1.8 % off.
+     - fails some parts
+     - Not built yet. At band 0 the search must select band 1 when band 1's
+       count equals the target.
+     - ``logic-band-search`` (pending)
+   * - R4
+     - The static-offset bench could be run only at vdd/2, where UP and DN
+       match best, while the loop can lock 0.22 V away.
+     - hides a row miss
+     - Not built yet in signoff. The pump bench must report the offset of
+       largest magnitude over vcp at 0.35 V, vdd/2 and vdd - 0.35 V for
+       every sample, and the spur bench must use the same points.
+     - static_phase_error row (pending); ``benches/pump_tb.sp`` runs the
+       three points by hand

@@ -1,0 +1,118 @@
+import numpy as np
+
+from .waves import WaveformError, crossings
+
+
+# PERIOD AND FREQUENCY
+
+def period(time, values, level, start=0.0, edge="rise"):
+    """Mean period of the edges after start; at least three edges are needed."""
+    edges = crossings(time, values, level, edge)
+    edges = edges[edges >= start]
+    if len(edges) < 3:
+        raise WaveformError(f"only {len(edges)} edges after {start:g} s, too few for a period")
+    return (edges[-1] - edges[0]) / (len(edges) - 1)
+
+
+def frequency(time, values, level, start=0.0):
+    return 1.0 / period(time, values, level, start)
+
+
+# PHASE ERROR
+
+def phase_errors(reference, feedback):
+    """Feedback edge time minus reference edge time, for each reference edge.
+
+    Each reference edge is paired with the nearest feedback edge, so the error is positive when
+    the feedback lags. Reference edges with no feedback edge within half a reference period are
+    refused, since the pairing would then be a guess.
+    """
+    reference, feedback = np.asarray(reference, dtype=float), np.asarray(feedback, dtype=float)
+    if len(reference) < 2 or len(feedback) < 1:
+        raise WaveformError("too few edges to pair reference and feedback")
+    half = 0.5 * np.median(np.diff(reference))
+    nearest = np.abs(feedback[None, :] - reference[:, None]).argmin(axis=1)
+    errors = feedback[nearest] - reference
+    if np.any(np.abs(errors) > half):
+        raise WaveformError("a reference edge has no feedback edge within half a period")
+    if len(set(nearest.tolist())) != len(nearest):
+        raise WaveformError("two reference edges share one feedback edge: a cycle slipped")
+    return errors
+
+
+def largest(values):
+    """The value of largest magnitude, with its sign."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0:
+        raise WaveformError("no values")
+    return float(values[np.abs(values).argmax()])
+
+
+# EDGE COUNTS
+
+def counts_per_cycle(fast, slow):
+    """Number of fast edges in each interval between consecutive slow edges."""
+    fast, slow = np.sort(np.asarray(fast, dtype=float)), np.asarray(slow, dtype=float)
+    if len(slow) < 2:
+        raise WaveformError("fewer than two edges bound no cycle")
+    if np.any(np.diff(slow) <= 0):
+        raise WaveformError("cycle edges are not increasing")
+    if len(fast) == 0 or fast[0] > slow[0] or fast[-1] < slow[-1]:
+        raise WaveformError("the fast edges do not span the cycles")
+    return np.diff(np.searchsorted(fast, slow))
+
+
+def count_error(fast, slow, ratio):
+    """Largest difference, in edges, between any cycle's count and the ratio."""
+    return int(np.max(np.abs(counts_per_cycle(fast, slow) - ratio)))
+
+
+# OSCILLATOR GAIN
+
+def tuning_gain(vctrl, freq):
+    """Slopes (Hz/V) of frequency against control voltage over the lower and upper halves of the points.
+
+    The points must be sorted by voltage; the middle point belongs to both halves.
+    """
+    vctrl, freq = np.asarray(vctrl, dtype=float), np.asarray(freq, dtype=float)
+    if len(vctrl) < 3 or vctrl.shape != freq.shape:
+        raise WaveformError("Ko needs three or more (vctrl, frequency) points")
+    if np.any(np.diff(vctrl) <= 0):
+        raise WaveformError("control voltages are not increasing")
+    middle = len(vctrl) // 2
+    low = (freq[middle] - freq[0]) / (vctrl[middle] - vctrl[0])
+    high = (freq[-1] - freq[middle]) / (vctrl[-1] - vctrl[middle])
+    return float(low), float(high)
+
+
+def lock_point(vctrl, freq, target):
+    """Control voltage at which a band's curve reaches target, by linear interpolation; None outside it."""
+    vctrl, freq = np.asarray(vctrl, dtype=float), np.asarray(freq, dtype=float)
+    if np.any(np.diff(freq) <= 0):
+        raise WaveformError("frequency does not rise with vctrl")
+    if not freq[0] <= target <= freq[-1]:
+        return None
+    return float(np.interp(target, freq, vctrl))
+
+
+# BANDS
+
+def band_overlaps(curves):
+    """Overlap (Hz) of each band's range with the next band's: top of band k minus bottom of band k+1."""
+    codes = sorted(curves)
+    if codes != list(range(len(codes))) or len(codes) < 2:
+        raise WaveformError("bands must be numbered 0, 1, 2, ... with two or more")
+    return [max(curves[k]) - min(curves[k + 1]) for k in codes[:-1]]
+
+
+# CORNERS
+
+def worst(by_corner, sense):
+    """(corner, value) of the worst value: the smallest for sense 'min', the largest for 'max'."""
+    if not by_corner:
+        raise WaveformError("no corners")
+    if sense not in ("min", "max"):
+        raise ValueError("sense is min or max")
+    pick = min if sense == "min" else max
+    corner = pick(by_corner, key=lambda name: by_corner[name])
+    return corner, by_corner[corner]

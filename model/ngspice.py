@@ -1,0 +1,82 @@
+import os
+import re
+import resource
+import subprocess
+from pathlib import Path
+
+from .waves import WaveformError, read_raw
+
+ERRORS = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
+                    r"unable to open|undefined parameter|unknown subckt|could not find|no such vector")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+class Session:
+    """A bench's ngspice runs at one corner, in the folder that signoff gives it."""
+
+    def __init__(self, environ=os.environ):
+        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD") if not environ.get(name)]
+        if missing:
+            raise SimulationError(f"not run by signoff: {', '.join(missing)} unset")
+        self.header = Path(environ["SIGNOFF_HEADER"])
+        self.netlist = Path(environ["SIGNOFF_NETLIST"])
+        self.folder = Path(environ["SIGNOFF_DIR"])
+        self.vdd = float(environ["SIGNOFF_VDD"])
+        self.corner = environ.get("SIGNOFF_CORNER", "")
+        self.temp = float(environ.get("SIGNOFF_TEMP", "27"))
+        self.fref = float(environ.get("SIGNOFF_FREF_MHZ", "200")) * 1e6
+        self.root = Path.cwd()
+        self.behavioural = [name for name in environ.get("CHIVEL_BEHAVIOURAL", "").split(",") if name]
+        self.cpu_seconds = 0.0
+        self.runs = 0
+
+    def deck(self, title, body, top=False):
+        lines = [f"* {title}", f'.include "{self.header}"', f'.include "{self.cells()}"']
+        if top:
+            lines.append(f'.include "{self.root / "cells" / "chivel.sp"}"')
+        return "\n".join(lines + [body, ".end", ""])
+
+    def cells(self):
+        """The signoff netlist, with the blocks named in CHIVEL_BEHAVIOURAL swapped for their bench models."""
+        if not self.behavioural:
+            return self.netlist
+        text = self.netlist.read_text()
+        for name in self.behavioural:
+            model = self.root / "benches" / "behavioural" / f"{name}.sp"
+            if not model.is_file():
+                raise SimulationError(f"no behavioural model of {name}")
+            text, found = re.subn(rf"(?ims)^\.subckt\s+{re.escape(name)}\s.*?^\.ends\b[^\n]*\n", "", text)
+            if not found:
+                raise SimulationError(f"{name} is not in the netlist")
+            text += "\n" + model.read_text()
+        mixed = self.folder / "cells_mixed.spice"
+        mixed.write_text(text)
+        return mixed
+
+    def simulate(self, name, text, vectors):
+        """Run one deck; returns (time, {vector: values}). Any ngspice error raises."""
+        deck, raw, log = (self.folder / f"{name}.{ending}" for ending in ("sp", "raw", "log"))
+        save = " ".join(vectors)
+        control = f".control\nset filetype=binary\nrun\nwrite {raw.name} {save}\nrusage totcputime\n.endc\n"
+        deck.write_text(text.replace("\n.end\n", "\n" + control + ".end\n"))
+        raw.unlink(missing_ok=True)
+        started = _child_cpu()
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True, text=True)
+        log.write_text(done.stdout + done.stderr)
+        self.cpu_seconds += _child_cpu() - started
+        self.runs += 1
+        bad = [line.strip() for line in (done.stdout + done.stderr).split("\n") if ERRORS.search(line)]
+        if done.returncode != 0 or bad:
+            raise SimulationError(f"ngspice failed on {deck.name} (exit {done.returncode}): {'; '.join(bad[:3])}; see {log}")
+        try:
+            return read_raw(raw, vectors)
+        except WaveformError as error:
+            raise SimulationError(str(error)) from None
+
+
+def _child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime

@@ -1,0 +1,140 @@
+import numpy as np
+import pytest
+
+from model.measure import (band_overlaps, count_error, counts_per_cycle, frequency, largest, lock_point,
+                           period, phase_errors, tuning_gain, worst)
+from model.waves import WaveformError
+
+
+def clock(freq, stop, points, delay=0.0):
+    time = np.sort(np.random.default_rng(7).uniform(0, stop, points))
+    return time, 0.6 + 0.6 * np.sin(2 * np.pi * freq * (time - delay))
+
+
+# PERIOD
+
+def test_period_of_a_6g4_clock_on_an_irregular_grid():
+    time, values = clock(6.4e9, 10e-9, 60000)
+    assert period(time, values, 0.6) == pytest.approx(156.25e-12, rel=1e-4)
+    assert frequency(time, values, 0.6) == pytest.approx(6.4e9, rel=1e-4)
+
+
+def test_period_tells_a_clock_from_its_half():
+    time, values = clock(3.2e9, 10e-9, 60000)
+    assert period(time, values, 0.6) == pytest.approx(312.5e-12, rel=1e-4)
+
+
+def test_period_after_start_ignores_the_early_edges():
+    time = np.linspace(0, 10e-9, 100001)
+    values = np.where(time < 4e-9, np.sin(2 * np.pi * 1e9 * time), np.sin(2 * np.pi * 2e9 * time))
+    assert period(time, values, 0.0, start=4.2e-9) == pytest.approx(0.5e-9, rel=1e-4)
+
+
+def test_period_needs_three_edges():
+    time = np.linspace(0, 1e-9, 1001)
+    with pytest.raises(WaveformError):
+        period(time, np.sin(2 * np.pi * 1e9 * time), 0.0)
+
+
+# PHASE ERROR
+
+def test_feedback_lagging_gives_a_positive_error():
+    reference = np.arange(10) * 5e-9 + 1e-9
+    assert phase_errors(reference, reference + 30e-12) == pytest.approx(np.full(10, 30e-12))
+
+
+def test_feedback_leading_gives_a_negative_error():
+    reference = np.arange(10) * 5e-9 + 1e-9
+    assert phase_errors(reference, reference - 40e-12) == pytest.approx(np.full(10, -40e-12))
+
+
+def test_phase_error_with_extra_feedback_edges_outside():
+    reference = np.arange(4) * 5e-9 + 5e-9
+    feedback = np.concatenate([[0.1e-9], reference + 10e-12, [30e-9]])
+    assert phase_errors(reference, feedback) == pytest.approx(np.full(4, 10e-12))
+
+
+def test_slipped_cycle_is_refused():
+    reference = np.arange(6) * 5e-9
+    with pytest.raises(WaveformError):
+        phase_errors(reference, np.array([0.0, 10e-9, 20e-9]))
+
+
+def test_largest_keeps_the_sign_in_both_orders():
+    assert largest([3e-12, -45e-12, 20e-12]) == pytest.approx(-45e-12)
+    assert largest([20e-12, -45e-12, 3e-12]) == pytest.approx(-45e-12)
+    assert largest([-3e-12, 45e-12]) == pytest.approx(45e-12)
+
+
+# EDGE COUNTS
+
+def test_thirty_two_oscillator_edges_a_reference_cycle():
+    slow = np.arange(6) * 5e-9 + 0.1e-9
+    fast = np.arange(0, 30e-9, 5e-9 / 32)
+    assert list(counts_per_cycle(fast, slow)) == [32] * 5
+    assert count_error(fast, slow, 32) == 0
+
+
+def test_a_missing_and_an_extra_edge_are_counted():
+    slow = np.arange(6) * 5e-9 + 0.1e-9
+    fast = np.arange(0, 30e-9, 5e-9 / 32)
+    missing = np.delete(fast, 40)
+    assert list(counts_per_cycle(missing, slow)) == [32, 31, 32, 32, 32]
+    extra = np.sort(np.append(fast, 16.01e-9))
+    assert count_error(extra, slow, 32) == 1
+    assert count_error(fast, slow, 16) == 16
+
+
+def test_counts_need_edges_spanning_the_cycles():
+    with pytest.raises(WaveformError):
+        counts_per_cycle(np.arange(10) * 1e-9, np.array([0.0, 20e-9]))
+
+
+# OSCILLATOR GAIN
+
+def test_tuning_gain_over_each_half():
+    vctrl = np.array([0.3, 0.45, 0.6, 0.75, 0.9])
+    freq = 6.4e9 + np.where(vctrl < 0.6, 400e6 * (vctrl - 0.6), 550e6 * (vctrl - 0.6))
+    low, high = tuning_gain(vctrl, freq)
+    assert low == pytest.approx(400e6)
+    assert high == pytest.approx(550e6)
+
+
+def test_tuning_gain_sign_follows_the_curve():
+    vctrl = np.array([0.3, 0.6, 0.9])
+    low, high = tuning_gain(vctrl, 6.4e9 - 500e6 * (vctrl - 0.6))
+    assert low == pytest.approx(-500e6) and high == pytest.approx(-500e6)
+
+
+def test_tuning_gain_needs_sorted_points():
+    with pytest.raises(WaveformError):
+        tuning_gain([0.9, 0.6, 0.3], [6.5e9, 6.4e9, 6.3e9])
+
+
+def test_lock_point_inside_and_outside_a_band():
+    vctrl, freq = [0.3, 0.6, 0.9], [6.2e9, 6.35e9, 6.5e9]
+    assert lock_point(vctrl, freq, 6.4e9) == pytest.approx(0.7)
+    assert lock_point(vctrl, freq, 6.6e9) is None
+    with pytest.raises(WaveformError):
+        lock_point(vctrl, freq[::-1], 6.4e9)
+
+
+def test_band_overlaps():
+    curves = {0: [5.8e9, 6.0e9], 1: [5.95e9, 6.1e9], 2: [6.12e9, 6.3e9]}
+    assert band_overlaps(curves) == pytest.approx([50e6, -20e6])
+    with pytest.raises(WaveformError):
+        band_overlaps({0: [1, 2], 2: [3, 4]})
+
+
+# CORNERS
+
+def test_worst_of_unequal_corners_in_both_orders():
+    first = {"typical": 6.10e9, "slow": 6.02e9, "fast": 6.14e9}
+    second = dict(reversed(list(first.items())))
+    assert worst(first, "max") == ("fast", 6.14e9) == worst(second, "max")
+    assert worst(first, "min") == ("slow", 6.02e9) == worst(second, "min")
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(WaveformError):
+        worst({}, "max")

@@ -1,0 +1,25 @@
+# Bias design notes
+
+The bias is a beta multiplier (xmn1, xmn2 with 4.94 kohm of rppd) whose PMOS side is copied five times into ibn_vco and ibn_cml. The pump reference is separate. An amplifier forces vdd/4 from an rppd divider across 15 kohm of rppd, and the resistor current is copied into icp_ref. Icp times R1 then depends on vdd and a resistor ratio only.
+
+## Failures met
+
+**Pump reference offset from headroom.** The first cut drove an NMOS follower over the resistor from a one-stage amplifier with a PMOS input pair. The follower gate needed about 0.66 V while the pair's tail sat at 0.82 V, so the output-side input device ran at 0.16 V and the loop gain collapsed. The forced node was 10.8 mV below vref at typical, 3.6% of Icp. We replaced the follower by a second stage (xsecond into the diode xpcp) and a PMOS (xpforce) that drives the resistor. xsecond is four times the load device at the same current density, so the first stage balances with no systematic offset. The error at typical is now 0.06%.
+
+**Output overshoot at start-up.** A 1u/0.5u start-up device pulled pbias so hard that ibn_vco reached 192 uA for about 5 ns before settling at 98 uA. A 0.5u/2u device still starts the core within 65 ns at every corner run, and the overshoot is now under 0.1% at typical, 10% at the fast corner and 21% at the slow-and-cold crossing.
+
+**Pump reference phase margin.** With only the 1.5 pF capacitor at the first-stage output, the loop had 47 degrees of phase margin at the fast corner and icp_ref overshot by 26% at start-up. A 3.5 kohm rppd in series with the capacitor adds a zero near the crossover. The loop-gain run (loop broken at the amplifier input) gives 76 to 87 degrees at typical, slow and fast.
+
+## Results
+
+From benches/bias_tb.sp, each output loaded by a sg13_lv_nmos diode of 4u/0.5u. The crossings keep the passives of the corner whose process they use. Icp·R uses a replica of the filter R1 at the same corner.
+
+| corner | ibn_vco, ibn_cml (uA) | icp_ref (uA) | Icp·R1 error | start-up, slowest output (ns) | power (mW) |
+|---|---|---|---|---|---|
+| typical | 99.3 | 20.01 | +0.1% | 83 | 0.39 |
+| slow | 114.6 | 17.03 | -4.5% | 109 | 0.40 |
+| fast | 95.2 | 23.52 | +5.0% | 65 | 0.41 |
+| ss, 1.14 V, -40 C | 62.8 | 17.34 | -5.5% | 133 | 0.26 |
+| ff, 1.14 V, 125 C | 159.8 | 20.94 | -3.8% | 68 | 0.55 |
+
+Nearly all of the Icp·R error comes from vdd (±5%), so the remaining terms leave little margin at 1.14 V and -40 C.

@@ -1,0 +1,21 @@
+# CML divide-by-2
+
+The divider is two CML latches in a ring with rppd loads. The clock devices are also the latch tails: their gates are AC-coupled from the tank through cap_cmim and biased through 10 kΩ rppd from the diode that takes `ibias`, so each clock device mirrors 6 × 100 µA at rest and more under a large swing. I comes from the master, Q from the slave, and Q lags I by 90°.
+
+## Failures met
+
+- **Triple stack did not fit.** Tail, clock pair and data pair stacked at 1.14 V left under 0.2 V of output swing at the slow corner, because sg13_lv_nmos needs about 0.65 V of Vgs at 40 µA/µm there. We dropped the tail device and let the clock pair set the current through its gate bias.
+- **No division at the slow corner.** The first sizing (1 mA a latch, 400 Ω loads, 8 µm pairs) had a track-pair gm·R near 0.8, and the outputs sat balanced. We raised the latch current to about 1.3 mA, widened the track pair to 16 µm and the hold pair to 12 µm, and raised the loads to about 500 Ω.
+- **Balanced start in simulation.** The circuit is exactly symmetric, so the transient stays at the metastable point unless it is kicked. The testbench sets `.ic` on ip, in, qp and qn. In the loop deck the same initial condition, or any small asymmetry, will do.
+
+## Results
+
+Schematic with estimated wire loads, six cml2cmos copies as loads, tank source of 150 Ω a side. The tank swing is 0.6 and 1.2 V peak differential at 5.5, 6.4 and 7.3 GHz.
+
+| corner | output | I/Q phase | output swing (V pk diff) | input C per side | supply current |
+|---|---|---|---|---|---|
+| typical | divides at every point | 89.96° | 0.50 to 0.71 | 25.0 to 25.3 fF | 2.71 to 3.34 mA |
+| slow | divides at every point | 89.94 to 89.97° | 0.43 to 0.61 | 25.4 to 25.7 fF | 2.35 to 2.72 mA |
+| fast | divides at every point | 89.97 to 89.98° | 0.51 to 0.76 | 24.6 to 24.7 fF | 2.94 to 3.80 mA |
+| ss, 1.14 V, -40 °C | divides at every point | 89.94 to 89.96° | 0.48 to 0.67 | 25.9 to 26.5 fF | 2.43 to 2.93 mA |
+| ff, 1.14 V, 125 °C | divides at every point | 89.97 to 89.98° | 0.39 to 0.58 | 24.1 to 24.3 fF | 2.64 to 3.12 mA |

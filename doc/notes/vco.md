@@ -1,0 +1,79 @@
+# LC oscillator design notes
+
+The oscillator is a complementary cross-coupled pair on a 0.8 nH coil, with a 3 mA NMOS tail mirrored 27:1 from the 100 uA bias input. The tank capacitance is the devices' own, a 4-bit binary cap_cmim bank with NMOS switches, and an AC-coupled NMOS varactor. These notes record the failures met on the first cut and how each was fixed.
+
+## Tail starved by the stack
+
+With 32 um NMOS and PMOS pairs, each device needed about 0.55 V of gate drive at 1.5 mA, which left the tail under 0.1 V. The tail sat in triode and the supply current reached only 1.7 mA.
+
+- The pairs were widened to 128 um (NMOS) and 224 um (PMOS). The strong PMOS pair lifts the tank common mode to about 0.7 V.
+- The tail was made 432/0.5 um, so that it holds 3 mA down to about 0.15 V.
+- The tail now has about 0.2 V across it while oscillating, and the supply current is about 3.2 mA at typical.
+
+## Start-up margin at the slow corner
+
+Before oscillation starts, the tail is in triode at every corner (0.1 V at the slow corner), because the two gate drives take most of the supply. At the slow corner the balanced operating point carried only 1.7 mA, and the small-signal margin of the pairs' negative conductance over the tank loss was 1.8 in the lowest band.
+
+- The wider pairs and tail raise the current at that point to 2.1 mA.
+- The bank switches were widened by 1.6 times, which lowers their loss with every switch closed (band 0).
+- The fixed tank capacitor was removed, because the extra device capacitance took its place. The higher tank impedance raises the margin further.
+
+## Varactor gate tied to the tank
+
+With the varactor gates tied straight to the outputs, the gate sits at the tank common mode (0.7 V). Inversion needs a gate voltage of about vctrl + 0.35 V, so above vctrl = 0.75 V only the tops of the swing reach it. The tuning curve went flat in the upper part of the window, and the gain over the upper half was half that over the lower half.
+
+- The gates are coupled to the tank through 1.8 pF cap_cmim and biased at 0.8 vdd through 20 kOhm rppd resistors.
+- At typical the gain is 486 MHz/V over the lower half of the window and 449 MHz/V over the upper half, at 6.4 GHz.
+- By estimate from the bias and the swing, the gate peaks at about 1.4 V and the gate-source voltage stays under 1.1 V at vctrl = 0.3 V. This has not been checked in simulation.
+
+## Gate resistance of the RF varactor model
+
+The rfmode=1 model adds a fixed gate resistance of about 40 Ohm to every instance, whatever its width or finger count. A single 200 um varactor had a Q near 1 at 6.4 GHz, and the swing fell from 1.0 V to 0.4 V at low vctrl.
+
+- The varactor is split into 14 instances of 8/0.25 um (4 fingers) on each side, with a Q of 14 to 20 over the window.
+- Splitting any further would raise the Q, at the cost of more instances in every simulation.
+
+## Band step against range
+
+With a gain near 480 MHz/V the varactor spans about 4.5% of frequency over the 0.6 V window. Fitting a typical range of 5.8 to 6.9 GHz then leaves a band step of 0.75 to 0.9%, smaller than the 1.1% in the plan. Adjacent bands overlap by more than three steps as a result. A 1.1% step would stretch the range to about 5.8 to 7.2 GHz at typical and beyond the 7.3 GHz that the divider is designed for at the fast corner.
+
+## Supply pushing through the varactor gate bias
+
+With the varactor gates biased at 0.8 vdd from an rppd divider, the frequency fell by about 1 GHz per volt of supply at a fixed control voltage. A loop locked at 1.26 V had to move vctrl by about 0.25 V when the supply fell to 1.14 V.
+
+- The gate bias is now a diode-connected NMOS (2/0.25 um, the varactor length) under a 15 um rppd, fed with about 50 uA from a PMOS mirror of the tail reference. It sits at 0.95 V at typical and rises by about 0.25 V per volt of supply, through the output conductance of the mirrors.
+- The added current is 49 uA at typical, and the device count rises by three.
+- With the gate bias held by an ideal source, the core alone still pushes by -0.67 GHz/V. It comes from the rest of the tank (the pairs, the bank and the swing seen by the varactor), which was not broken down further, and a supply-independent bias cannot remove it. A current sink that pulled the bias down as the supply rose brought the pushing to -0.59 GHz/V, but the bias then fell to 0.75 V at the fast corner and the gain over the upper half of the window dropped to 270 MHz/V, so it was not kept.
+
+Band 9 at vctrl = 0.6 V, tt:
+
+| Condition | Divider bias | Diode bias |
+|---|---|---|
+| 1.14 V, 27 C | 6.484 GHz | 6.471 GHz |
+| 1.26 V, 27 C | 6.359 GHz | 6.376 GHz |
+| Supply pushing | -1.04 GHz/V | -0.79 GHz/V |
+| 1.2 V, -40 C | 6.421 GHz | 6.397 GHz |
+| 1.2 V, 27 C | 6.419 GHz | 6.421 GHz |
+| 1.2 V, 125 C | 6.388 GHz | 6.419 GHz |
+
+The supply target of 0.25 GHz/V is not met. A 0.12 V supply step still moves the lock point by about 0.2 V of vctrl. The bias current comes from an ideal 100 uA source in the testbench, so the temperature figures leave out the drift of the bias cell output.
+
+Gain at the corners (lower and upper half of the window, MHz/V):
+
+| Corner | Band | Divider bias | Diode bias |
+|---|---|---|---|
+| typical | 0 | 406 / 388 | 408 / 387 |
+| typical | 9 | 486 / 449 | 488 / 448 |
+| typical | 15 | 554 / 502 | 555 / 501 |
+| slow | 0 | 453 / 390 | 437 / 412 |
+| slow | 9 | 543 / 464 | 530 / 486 |
+| slow | 15 | 623 / 530 | 614 / 553 |
+| fast | 0 | 331 / 383 | 381 / 362 |
+| fast | 9 | 397 / 435 | 447 / 414 |
+| fast | 15 | 453 / 477 | 503 / 456 |
+
+The band edges moved by less than 20 MHz at typical and slow and by up to 25 MHz at the fast corner, and the swing at slow is 0.86 V or more.
+
+## Open: gain spread over corners
+
+With the diode bias the gain at the fast corner is 447 MHz/V over the lower half of the window in band 9 (6.14 to 6.43 GHz), where it was 397 MHz/V. At the slow corner the lower half of band 9 still reaches 530 MHz/V. Only bands 0, 9 and 15 have been simulated at the corners with the new bias.
