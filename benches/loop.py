@@ -1,5 +1,6 @@
 import csv
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -9,21 +10,22 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model.measure import counts_per_cycle, phase_errors  # noqa: E402
 from model.ngspice import Session, SimulationError  # noqa: E402
-from model.oscillator import find_lock  # noqa: E402
+from model.oscillator import find_lock, start_state  # noqa: E402
 from model.waves import WaveformError, crossings  # noqa: E402
 
 STEP = 40e-12  # reference phase step, a quarter oscillator period
 CYCLES = 40
 SETTLED = 10  # last cycles judged for lock
 RATIO = 32
-PRE_RUN = 20e-9
+PRE_RUN = 40e-9
 PRE_RUNS = 4
 LOCK_TOLERANCE = 3e-4  # oscillator offset from 32 x fref accepted at the start
-EARLIEST_ENABLE = 12e-9
+EARLIEST_ENABLE = 34e-9
+FOLLOWERS = ["v(xchip.vcp)", "v(xchip.xpump.dummy)", "v(xchip.xpump.replica)"]  # nodes that track vcp
 VECTORS = ["v(ref)", "v(xchip.fb)", "v(xchip.outp)", "v(xchip.outn)", "v(xchip.vcp)", "v(vctrl)", "v(en_pump)", "i(vsupply)"]
 
 
-def chip_body(session, band, vlock, delay, enable, stop):
+def chip_body(session, band, vlock, delay, enable, stop, state=None):
     vdd, period = session.vdd, 1.0 / session.fref
     bits = {bit: (band >> bit) & 1 for bit in range(4)}
     high = period / 2 - 40e-12
@@ -44,18 +46,51 @@ def chip_body(session, band, vlock, delay, enable, stop):
         # CHIP AND ITS LOADS
         "xchip vdd 0 ref en_bias en_vco en_pump preset band3 band2 band1 band0 rate clk0 clk90 clk180 clk270 ref4 fb4 vctrl chivel",
         *(f"cload_{name} {name} 0 50f" for name in ("clk0", "clk90", "clk180", "clk270", "ref4", "fb4")),
-        f".ic v(xchip.vcp)={vlock:.5f} v(vctrl)={vlock:.5f} v(xchip.xfilter.c1top)={vlock:.5f}"
-        f" v(xchip.outp)={0.55 * vdd:.4f} v(xchip.outn)={0.45 * vdd:.4f}"
-        " v(xchip.ip)=1.1 v(xchip.in)=0.8 v(xchip.qp)=1.1 v(xchip.qn)=0.8",
         # The control nodes float in DC with the pump off, and the operating point fails without a shunt.
         # 1 Tohm leaks under 1 pA, far below the filter switches' own leakage.
         ".option method=trap rshunt=1e12",
-        f".tran 1p {stop:.6e} 0 3p",
+        *(start(state, vlock, stop) if state else held(vlock)),
     ])
 
 
-def run_chip(session, name, band, vlock, delay, enable, stop):
-    text = session.deck(f"chivel closed loop {name} at {session.corner}", chip_body(session, band, vlock, delay, enable, stop), top=True)
+def held(vlock):
+    """vctrl held by a source for the operating point. Without a guess at the pump's follower nodes the
+    operating point of the whole chip does not converge."""
+    return [
+        f"vhold vctrl 0 {vlock:.5f}",
+        ".nodeset " + " ".join(f"{node}={vlock:.5f}" for node in FOLLOWERS),
+    ]
+
+
+def start(state, vlock, stop):
+    """Initial conditions of a transient from an operating point with vctrl held near vlock.
+
+    The control nodes and the oscillator kicks are forced; every other node is only a guess for
+    the operating point, which otherwise fails to converge on the floating control nodes. The
+    pump's follower nodes are guessed at vlock, since the state may come from another vlock.
+    """
+    common = {"tank": state["v(xchip.outp)"], "divider": state["v(xchip.ip)"]}
+    kicked = start_state("xchip.", common)
+    forced = {"v(xchip.vcp)", "v(vctrl)", "v(xchip.xfilter.c1top)", *re.findall(r"v\([^)]*\)", kicked)}
+    state = state | {node: vlock for node in FOLLOWERS}
+    guesses = [f"{node}={value:.6g}" for node, value in state.items() if node not in forced]
+    return [
+        f".ic v(xchip.vcp)={vlock:.5f} v(vctrl)={vlock:.5f} v(xchip.xfilter.c1top)={vlock:.5f}",
+        kicked,
+        *(".nodeset " + " ".join(guesses[index:index + 8]) for index in range(0, len(guesses), 8)),
+        f".tran 1p {stop:.6e} 0 3p",
+    ]
+
+
+def held_state(session, band, vlock):
+    """Every node of the chip's operating point with vctrl held at vlock. It is solved once: a new
+    vlock can cost the operating point many minutes of source stepping, so later runs reuse it."""
+    body = chip_body(session, band, vlock, 0.0, 1.0, 1.0)
+    return session.operating_point("op_held", session.deck(f"chivel held at vctrl {vlock:.4f} V", body, top=True))
+
+
+def run_chip(session, name, band, vlock, delay, enable, stop, state):
+    text = session.deck(f"chivel closed loop {name} at {session.corner}", chip_body(session, band, vlock, delay, enable, stop, state), top=True)
     return session.simulate(name, text, VECTORS)
 
 
@@ -66,11 +101,13 @@ def main():
     band, vlock, (points, freqs) = find_lock(session, target)
     ko = float(np.interp(vlock + 0.05, points, freqs) - np.interp(vlock - 0.05, points, freqs)) / 0.1
 
+    state = held_state(session, band, vlock)
+
     # PRE-RUNS, PUMP OFF
     # The oscillator bench drives vctrl from an ideal source, but in the chip vctrl sees only the
     # filter, and the tank couples onto it. So the lock point is corrected on the whole chip.
     for attempt in range(PRE_RUNS):
-        time, traces = run_chip(session, f"prerun{attempt}", band, vlock, 0.0, PRE_RUN + 1e-9, PRE_RUN)
+        time, traces = run_chip(session, f"prerun{attempt}", band, vlock, 0.0, PRE_RUN + 1e-9, PRE_RUN, state)
         late = time > PRE_RUN - 6e-9
         running = 1.0 / np.mean(np.diff(crossings(time[late], (traces["v(xchip.outp)"] - traces["v(xchip.outn)"])[late], 0.0, "rise")))
         offset = running / target - 1
@@ -92,7 +129,7 @@ def main():
     stop = first + CYCLES * period + 0.5e-9
 
     # CLOSED LOOP
-    time, traces = run_chip(session, "loop", band, vlock, delay, enable, stop)
+    time, traces = run_chip(session, "loop", band, vlock, delay, enable, stop, state)
     reference = crossings(time, traces["v(ref)"], vdd / 2, "rise")
     feedback = crossings(time, traces["v(xchip.fb)"], vdd / 2, "rise")
     reference = reference[(reference > enable) & (reference < stop - 0.2e-9)][:CYCLES]

@@ -11,7 +11,7 @@ xmp2 outn outp vdd vdd sg13_lv_pmos l=0.13u w=224u ng=112 as=43.16p ad=42.56p ps
 * TAIL MIRROR
 xmd ibias ibias vss vss sg13_lv_nmos l=0.5u w=16u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u $ 100 uA in
 xmt tail gate vss vss sg13_lv_nmos l=0.5u w=432u ng=216 as=82.68p ad=82.08p ps=518.7u pd=514.1u $ 27 x, 3 mA in oscillation
-xrf ibias gate vss rppd w=0.5u l=20u b=0 $ gate filter
+xrf ibias gate vss rppd w=0.5u l=2u b=0 $ 1 kohm; 10 kohm let the tail gate drift for 20 ns as the swing builds up
 xcf gate vss cap_cmim w=20u l=20u
 
 * ENABLE

@@ -107,9 +107,15 @@ Cases from the second reading
        of temperature and supply, and every bench starts afresh at one fixed
        condition.
      - loses lock in use
-     - Still open. The vco bench must hold the band found at one corner and
-       sweep temperature and supply, and the drift must be budgeted inside
-       the window.
+     - Still open. The case holds on the oscillator bench (band 9, tt, fixed
+       vctrl of 0.6 V). The frequency stays within 24 MHz from -40 to 125 C,
+       which vctrl covers with about 0.05 V, but it moves by -0.79 GHz per volt of
+       supply, so a step from 1.26 V to 1.14 V moves the lock point by
+       about 0.2 V. With the landing error that leaves the window. Biasing
+       the varactor gates from a threshold-tracking reference in place of
+       0.8 vdd took the supply pushing down from 1.04 GHz/V. The rest
+       comes from the core and is not yet found. The vco bench must hold
+       the band while sweeping supply and temperature.
      - ``drift-margin`` (pending)
    * - R3
      - On a fast part at 6.2 GHz the search can end at unmeasured band 0

@@ -4,7 +4,9 @@ from .measure import lock_point, tuning_gain
 from .waves import WaveformError, crossings
 
 WINDOW = 0.3  # control window margin to each rail, V
-START = 2.5e-9  # oscillator start-up at the low end of the window
+# The tail and varactor bias nodes settle for about 15 ns once the swing builds up, so the
+# ramp starts only after that.
+START = 14e-9
 RAMP = 8e-9
 HOLD = 1e-9
 STEP = 0.05  # tuning-curve point spacing, V
@@ -14,7 +16,7 @@ def window(vdd):
     return WINDOW, vdd - WINDOW
 
 
-def bench_body(vdd, band):
+def bench_body(vdd, band, common=None):
     """The oscillator with its divider and the divider's six buffers, vctrl ramped over the window."""
     low, high = window(vdd)
     bits = [(band >> bit) & 1 for bit in (3, 2, 1, 0)]
@@ -37,12 +39,30 @@ def bench_body(vdd, band):
         "xdummy vdd 0 qp qn clk_dummy cml2cmos",
         *(f"cload_{name} {name} 0 50f" for name in ("clk0", "clk180", "clk90", "clk270", "clk_dummy")),
         "cload_clk_fb clk_fb 0 12f",
-        # The divider is exactly symmetric, so ngspice would hold it balanced without a start state.
-        ".ic v(outp)={0.55*vdd} v(outn)={0.45*vdd} v(ip)=1.1 v(in)=0.8 v(qp)=1.1 v(qn)=0.8",
-        ".option method=trap",
-        f".tran 1p {stop:g} 0 3p",
     ]
+    if common is not None:
+        lines += [
+            # The oscillator and the divider are exactly symmetric, so ngspice would hold them balanced.
+            # The kicks keep the operating point's common mode, so the AC-coupled nodes start settled.
+            start_state("", common),
+            ".option method=trap",
+            f".tran 1p {stop:g} 0 3p",
+        ]
     return "\n".join(lines), stop
+
+
+def start_state(prefix, common):
+    tank, divider = common["tank"], common["divider"]
+    names = {"outp": tank + 0.02, "outn": tank - 0.02, "ip": divider + 0.15, "in": divider - 0.15,
+             "qp": divider + 0.15, "qn": divider - 0.15}
+    return ".ic " + " ".join(f"v({prefix}{node})={value:.4f}" for node, value in names.items())
+
+
+def common_modes(session, body, prefix="", top=False):
+    """Tank and divider-output common modes of the balanced operating point."""
+    text = session.deck(f"operating point at {session.corner}", body, top=top)
+    found = session.operating_point("op_" + (prefix.strip(".") or "oscillator"), text, [f"v({prefix}outp)", f"v({prefix}ip)"])
+    return {"tank": found[f"v({prefix}outp)"], "divider": found[f"v({prefix}ip)"]}
 
 
 def curve(time, outp, outn, vctrl, vdd):
@@ -67,7 +87,8 @@ def curve(time, outp, outn, vctrl, vdd):
 
 
 def tuning_curve(session, band):
-    body, _ = bench_body(session.vdd, band)
+    common = common_modes(session, bench_body(session.vdd, band)[0])
+    body, _ = bench_body(session.vdd, band, common)
     text = session.deck(f"oscillator band {band} at {session.corner}", body)
     time, traces = session.simulate(f"band{band:02d}", text, ["v(outp)", "v(outn)", "v(vctrl)", "i(vsupply)"])
     points, freqs = curve(time, traces["v(outp)"], traces["v(outn)"], traces["v(vctrl)"], session.vdd)

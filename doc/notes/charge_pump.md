@@ -9,3 +9,46 @@ We fixed it with a replica loop. A branch at one tenth of the output current (so
 ## Amplifier output range
 
 A plain pair of five-transistor OTAs with tied outputs could not drive gate_up, because with vcp near vdd - 0.3 V the nmos pair sits at the same voltage as gate_up and falls out of saturation. The amplifier therefore folds both pairs through mirrors into one output branch, so its output range does not depend on the input common mode. The same cell is used as the dummy buffer.
+
+## Dummy node not tracking vcp
+
+In the closed loop the dummy node drifted away from vcp by up to 0.1 V and followed every up and dn pulse. The block testbench had not shown it, because it held vcp with a source and measured only currents and static offset. We reproduced it with benches/pump_dummy_tb.sp, where the PFD, the pump and the real loop filter (preset low, 0.3 pF varactor estimate) run from 200 MHz clocks with ref leading fb by -700, -100, 0, 100 and 700 ps, and vcp starting at 0.3 V, 0.66 V and vdd - 0.3 V.
+
+The old buffer had two causes of error:
+
+- While up and dn differ, the idle side puts its full 200 uA on dummy. The follower could return only about 20 uA and dummy held 1 pF, so a 100 ps lone pulse left 40 to 60 mV that decayed over the cycle.
+- It has a systematic offset of +8 mV at vcp = 0.3 V and -13 mV at 0.9 V, and any UP/DN mismatch current in the idle state adds I/gm on top.
+
+The buffer is now its own cell (charge_pump_buffer). It keeps the rail-to-rail structure of charge_pump_amp, with 20 uA tails and 1:6 output mirrors, so it carries about 120 uA each way with both pairs active. Its output moves by about 0.5 mV per uA of load at mid-window. The dummy capacitor went from 1 pF to 5 pF and is the dominant pole of the follower. The device count is unchanged and the pump draws about 145 uA more at typical. The replica loop and the switches are untouched, so the current and matching figures are the same as before.
+
+Results from benches/pump_tb.sp, before and after:
+
+| corner | Icp at 0.3 V, vdd/2, vdd-0.3 V (uA) | mismatch max (%) | offset at low, mid, high (ps) | current (uA) |
+|---|---|---|---|---|
+| typical, before | 189.9, 200.5, 202.8 | 0.90 | 3.1, 10.9, 17.7 | 445 |
+| typical, after | 189.9, 200.5, 202.8 | 0.90 | 3.0, 9.6, 15.5 | 592 |
+| slow, before | 185.3, 194.9, 196.2 | 1.50 | 4.5, 14.1, 27.4 | 426 |
+| slow, after | 185.3, 194.9, 196.2 | 1.50 | 3.0, 12.2, 25.5 | 562 |
+| fast, before | 192.0, 207.9, 210.8 | 0.68 | 1.4, 8.1, 13.2 | 470 |
+| fast, after | 192.0, 207.9, 210.8 | 0.68 | 1.8, 7.2, 11.8 | 631 |
+
+The largest |dummy - vcp| from benches/pump_dummy_tb.sp is taken in a quiet window of each cycle, from 1.3 ns after ref until 50 ps before the next edge. Values are in mV for starts at 0.3 V, 0.66 V and vdd - 0.3 V:
+
+| corner | 0 ps | 100 ps (worst sign) | 700 ps (worst sign) |
+|---|---|---|---|
+| typical, before | 8.3, 17.9, 16.8 | 40.3, 61.6, 45.1 | 225, 277, 262 |
+| typical, after | 7.6, 6.1, 14.9 | 21.1, 16.9, 27.9 | 96, 102, 117 |
+| slow, before | 3.5, 22.1, 14.0 | 34.7, 53.2, 41.4 | 219, 314, 252 |
+| slow, after | 5.9, 8.0, 14.1 | 21.2, 22.1, 27.3 | 103, 116, 112 |
+| fast, before | 11.1, 12.0, 18.4 | 51.1, 68.3, 45.5 | 329, 294, 264 |
+| fast, after | 8.6, 4.2, 15.2 | 18.9, 15.1, 26.4 | 80, 84, 115 |
+
+The settled level of com_up and com_dn moves by at most 1.4 mV (fast) to 3.0 mV (slow) across a group of edges at 0 ps. At 100 ps it moves by 6 to 14 mV over the corners.
+
+The fix falls short of the goals in three places:
+
+- Near vdd - 0.3 V only the nmos pair works, and the systematic offset of the follower stays at about -15 mV. Longer mirrors (L of 2 um) reduced it by 4 mV at most, so a second gain stage is needed.
+- With 100 ps or more between ref and fb, vcp itself moves by tens of mV within a nanosecond as C2 charges through R1. A single-stage follower cannot hold 10 mV at that rate.
+- Every switch edge still makes a glitch of about 150 ps, as before. At 0 ps com_dn swings by 60 to 200 mV peak to peak and com_up by 25 to 65 mV. The settled levels on both sides of the edges agree within 3 mV, so we take the glitch to come from the switch drivers, which were not changed.
+
+At 700 ps, vcp leaves the window within six cycles. Two figures got worse. The fast corner offset at the low point grew from 1.4 ps to 1.8 ps, and at the slow corner with 0 ps and a 0.3 V start the quiet-window error rose from 3.5 mV to 5.9 mV.
