@@ -58,10 +58,8 @@ xcrep replica vss cap_cmim w=36.5u l=36.5u $ dominant pole of the replica loop
 xamprep vdd vss replica vcp gate_up icp_ref pbias charge_pump_amp
 
 * DUMMY BUFFER
-* While up and dn differ, the full 200 uA of the idle side lands on dummy. The capacitor takes
-* that charge and the buffer returns it within the cycle, so both are sized together.
-xampbuf vdd vss vcp dummy icp_ref pbias charge_pump_buffer
-xcdum dummy vss cap_cmim w=58u l=58u $ 5 pF, 20 fC of a 100 ps pulse moves it 4 mV
+xampbuf vdd vss vcp dummy dummy icp_ref pbias charge_pump_amp
+xcdum dummy vss cap_cmim w=26u l=26u
 
 * WIRE LOAD ESTIMATES
 cw_com_up com_up vss 5f
@@ -111,42 +109,3 @@ cw_fold_n fold_n vss 1f
 cw_fold_p fold_p vss 1f
 cw_out out vss 1f
 .ends charge_pump_amp
-
-.subckt charge_pump_buffer vdd vss inp out nbias pbias
-* Same rail-to-rail structure as charge_pump_amp with its output wired as a follower. The output
-* mirrors are 1:6 so the buffer can return the pulse charge on dummy, and the 5 pF on dummy is
-* the dominant pole.
-
-* NMOS PAIR
-xmtn tail_n nbias vss vss sg13_lv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ 20 uA, twice the amplifier for gm
-xmn1 load_n1 inp tail_n vss sg13_lv_nmos w=8u l=0.5u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u $ doubled with the tail
-xmn2 load_n2 out tail_n vss sg13_lv_nmos w=8u l=0.5u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
-xmp3 load_n1 load_n1 vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ same density at 10 uA
-xmp4 load_n2 load_n2 vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xmp5 out load_n1 vdd vdd sg13_lv_pmos w=48u l=1u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u $ 1:6, 60 uA each way per pair
-xmp6 fold_n load_n2 vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xmn7 fold_n fold_n vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmn8 out fold_n vss vss sg13_lv_nmos w=24u l=1u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u $ 1:6
-
-* PMOS PAIR
-xmtp tail_p pbias vdd vdd sg13_lv_pmos w=24u l=2u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u $ 20 uA
-xmp9 load_p1 inp tail_p vdd sg13_lv_pmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ doubled with the tail
-xmp10 load_p2 out tail_p vdd sg13_lv_pmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-xmn11 load_p1 load_p1 vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ same density at 10 uA
-xmn12 load_p2 load_p2 vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmn13 out load_p1 vss vss sg13_lv_nmos w=24u l=1u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u $ 1:6
-xmn14 fold_p load_p2 vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmp15 fold_p fold_p vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xmp16 out fold_p vdd vdd sg13_lv_pmos w=48u l=1u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u $ 1:6
-
-* WIRE LOAD ESTIMATES
-cw_tail_n tail_n vss 1f
-cw_tail_p tail_p vss 1f
-cw_load_n1 load_n1 vss 2f
-cw_load_n2 load_n2 vss 1f
-cw_load_p1 load_p1 vss 2f
-cw_load_p2 load_p2 vss 1f
-cw_fold_n fold_n vss 2f
-cw_fold_p fold_p vss 2f
-cw_out out vss 3f
-.ends charge_pump_buffer

@@ -52,3 +52,7 @@ The fix falls short of the goals in three places:
 - Every switch edge still makes a glitch of about 150 ps, as before. At 0 ps com_dn swings by 60 to 200 mV peak to peak and com_up by 25 to 65 mV. The settled levels on both sides of the edges agree within 3 mV, so we take the glitch to come from the switch drivers, which were not changed.
 
 At 700 ps, vcp leaves the window within six cycles. Two figures got worse. The fast corner offset at the low point grew from 1.4 ps to 1.8 ps, and at the slow corner with 0 ps and a 0.3 V start the quiet-window error rose from 3.5 mV to 5.9 mV.
+
+## Wider buffer not used in the chip
+
+The wider buffer above was tried in the closed loop on transistors at typical (loop bench, 200 MHz, 40 ps step). The loop settled with fb 77 ps ahead of ref, so lock_typical missed its 50 ps limit. With the first buffer the same run settled 75 ps ahead, so the buffer is not the cause of that offset, which is still open (`doc/notes/loop.md`). The chip keeps the first buffer (1:1 output mirrors, 1 pF on dummy) for now, because the whole chip's operating point converged without a guess at the pump's nodes with it and not with the wider one, and because every closed-loop figure was taken with it. The dummy tracking stays open. benches/pump_dummy_tb.sp measures the pump in the chip as it is now.

@@ -12,4 +12,10 @@ The loop bench (`benches/loop.py`) finds the band and control voltage of lock fr
 
 **Lock point predicted 0.5 % low.** The oscillator bench drives vctrl from an ideal source. In the chip vctrl sees only the filter at RF, and the tank couples onto it through the varactors (about 60 mV peak to peak at vctrl). At the same mean vctrl the chip ran 0.5 % faster than the bench. The first closed-loop run started from the bench's point, spent its 40 cycles pulling in that error and ended 796 ps off. The bench now corrects the control voltage on the whole chip until the free-running oscillator is within 300 ppm of 32 times the reference, and only then applies the step.
 
-**Dummy node did not follow vcp.** In that first run the pump's dummy node wandered up to 0.1 V from vcp, because the buffer could return only about 20 uA while the idle side put 200 uA onto it. The buffer now has 1:6 output mirrors and a 5 pF dominant pole (`doc/notes/charge_pump.md`).
+**Dummy node did not follow vcp.** In that first run the pump's dummy node wandered up to 0.1 V from vcp, because the buffer could return only about 20 uA while the idle side put 200 uA onto it. A buffer with 1:6 output mirrors and a 5 pF dominant pole tracked better on the pump testbench, but it did not change the closed-loop result below, and the chip keeps the first buffer (`doc/notes/charge_pump.md`).
+
+## Still open
+
+**Static phase error of 75 ps at typical.** With the lock point corrected and the 40 ps step applied, the loop settles with fb 75 ps ahead of ref at typical (74.7 ps over cycles 30 to 39) and 26 ps ahead at slow. That is a net charge of about 15 fC a cycle, or 3 uA of steady current into vcp. The pump testbench gives an offset of 3 to 10 ps of the other sign at these control voltages, and the oscillator draws only 0.18 uA from an ideal source on vctrl, so neither explains it. With the behavioural oscillator in place of the transistor one, the same pump, PFD and dividers settled within 10 ps (`doc/notes/loop_swap.md`). The cause is not yet found, and lock_typical is listed as missed.
+
+**Operating point at the fast corner.** At ff, 1.26 V, -40 C the whole chip's operating point does not converge even with vctrl held by a source (ngspice gives up with trouble at the tank node). The loop bench therefore gives no figure at the fast corner, and lock_count and lock_correction are listed there.
