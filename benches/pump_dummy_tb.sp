@@ -27,7 +27,7 @@ vdd vdd 0 {vdd}
 ven en 0 pulse(0 {vdd} 1n 50p 50p 1 2)
 
 * CLOCKS
-* 200 MHz with 50 ps edges, each through 100 ohm. Suffixes give the lead of ref over fb in ps.
+* 200 MHz with 50 ps edges, each through 100 ohm. Suffixes give how far ref leads fb, in ps.
 vref ref 0 pulse(0 {vdd} 5.7n 50p 50p 2.45n 5n)
 vfbm700 fb_m700 0 pulse(0 {vdd} 5.0n 50p 50p 2.45n 5n)
 vfbm100 fb_m100 0 pulse(0 {vdd} 5.6n 50p 50p 2.45n 5n)
