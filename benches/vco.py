@@ -6,9 +6,9 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model.measure import band_overlaps, lock_point  # noqa: E402
+from model.measure import band_overlaps, lock_point, tuning_gain  # noqa: E402
 from model.ngspice import Session, SimulationError  # noqa: E402
-from model.oscillator import gains, tuning_curve  # noqa: E402
+from model.oscillator import tuning_curve  # noqa: E402
 from model.waves import WaveformError  # noqa: E402
 
 BANDS = range(16)
@@ -45,7 +45,7 @@ def main():
             print(f"lock_bands_{label} = 0")
             continue
         band, volts = min(reach, key=lambda pair: abs(pair[1] - 0.5 * session.vdd))
-        low, high = gains(points, curves[band])
+        low, high = tuning_gain(points, curves[band])
         print(f"lock_band_{label} = {band}")
         print(f"lock_vctrl_{label}_v = {volts:.4f}")
         print(f"ko_low_{label}_mhz_v = {low / 1e6:.1f}")

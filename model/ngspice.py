@@ -56,34 +56,10 @@ class Session:
         mixed.write_text(text)
         return mixed
 
-    def operating_point(self, name, text, nodes=None):
-        """Node voltages of the DC operating point of a deck that has no analysis of its own; every node without nodes."""
+    def _run(self, name, text, control):
+        """Run a deck with the given control block; returns ngspice's output. Any ngspice error raises."""
         deck, log = self.folder / f"{name}.sp", self.folder / f"{name}.log"
-        control = f".control\nop\nprint {' '.join(nodes) if nodes else 'all'}\n.endc\n"
-        deck.write_text(text.replace("\n.end\n", "\n" + control + ".end\n"))
-        started = _child_cpu()
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True, text=True)
-        log.write_text(done.stdout + done.stderr)
-        self.cpu_seconds += _child_cpu() - started
-        bad = [line.strip() for line in (done.stdout + done.stderr).split("\n") if ERRORS.search(line)]
-        printed = dict(re.findall(r"(?m)^(\S+) = ([-+0-9.eE]+)\s*$", done.stdout))
-        if nodes:
-            values = {node: float(printed[node]) for node in nodes if node in printed}
-            missing = len(values) != len(nodes)
-        else:
-            values = {f"v({name})": float(value) for name, value in printed.items() if "#" not in name and "(" not in name}
-            missing = not values
-        if done.returncode != 0 or bad or missing:
-            raise SimulationError(f"operating point of {deck.name} failed: {'; '.join(bad[:3]) or 'nodes missing'}; see {log}")
-        return values
-
-    def simulate(self, name, text, vectors):
-        """Run one deck; returns (time, {vector: values}). Any ngspice error raises."""
-        deck, raw, log = (self.folder / f"{name}.{ending}" for ending in ("sp", "raw", "log"))
-        save = " ".join(vectors)
-        control = f".control\nset filetype=binary\nrun\nwrite {raw.name} {save}\nrusage totcputime\n.endc\n"
-        deck.write_text(text.replace("\n.end\n", "\n" + control + ".end\n"))
-        raw.unlink(missing_ok=True)
+        deck.write_text(text.replace("\n.end\n", f"\n.control\n{control}\n.endc\n.end\n"))
         started = _child_cpu()
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True, text=True)
         log.write_text(done.stdout + done.stderr)
@@ -92,6 +68,27 @@ class Session:
         bad = [line.strip() for line in (done.stdout + done.stderr).split("\n") if ERRORS.search(line)]
         if done.returncode != 0 or bad:
             raise SimulationError(f"ngspice failed on {deck.name} (exit {done.returncode}): {'; '.join(bad[:3])}; see {log}")
+        return done.stdout
+
+    def operating_point(self, name, text, nodes=None):
+        """Node voltages of the DC operating point of a deck that has no analysis of its own; every node without nodes."""
+        output = self._run(name, text, f"op\nprint {' '.join(nodes) if nodes else 'all'}")
+        printed = dict(re.findall(r"(?m)^(\S+) = ([-+0-9.eE]+)\s*$", output))
+        if nodes:
+            values = {node: float(printed[node]) for node in nodes if node in printed}
+            missing = len(values) != len(nodes)
+        else:
+            values = {f"v({node})": float(value) for node, value in printed.items() if "#" not in node and "(" not in node}
+            missing = not values
+        if missing:
+            raise SimulationError(f"the operating point of {name}.sp printed no value for some nodes; see {self.folder / name}.log")
+        return values
+
+    def simulate(self, name, text, vectors):
+        """Run one transient deck; returns (time, {vector: values}). Any ngspice error raises."""
+        raw = self.folder / f"{name}.raw"
+        raw.unlink(missing_ok=True)
+        self._run(name, text, f"set filetype=binary\nrun\nwrite {raw.name} {' '.join(vectors)}")
         try:
             return read_raw(raw, vectors)
         except WaveformError as error:

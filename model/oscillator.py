@@ -1,6 +1,6 @@
 import numpy as np
 
-from .measure import lock_point, tuning_gain
+from .measure import lock_point
 from .waves import WaveformError, crossings
 
 WINDOW = 0.3  # control window margin to each rail, V
@@ -93,11 +93,6 @@ def tuning_curve(session, band):
     time, traces = session.simulate(f"band{band:02d}", text, ["v(outp)", "v(outn)", "v(vctrl)", "i(vsupply)"])
     points, freqs = curve(time, traces["v(outp)"], traces["v(outn)"], traces["v(vctrl)"], session.vdd)
     return points, freqs, time, traces
-
-
-def gains(points, freqs):
-    """Ko over the lower and upper half of the window, Hz/V."""
-    return tuning_gain(points, freqs)
 
 
 def find_lock(session, target, first_band=8, step=0.011):
