@@ -14,10 +14,16 @@ $(VENV)/done: requirements.txt
 	touch $@
 
 # Closed loop at typical, then the lock-transient plot
+# A missed row still gets its plot, and then fails the target.
+LOOP_CYCLES := build/signoff/chivel.sim.loop/spec/loop/typical/loop_cycles.csv
+
 loop: setup
-	signoff sim $(CONFIG) loop --corner typical
-	$(PY) model/plots.py lock doc/plots/lock_typical.png build/signoff/chivel.sim.loop/spec/loop/typical/loop_cycles.csv \
-		--label "Closed loop on transistors, typical (make loop)"
+	status=0; signoff sim $(CONFIG) loop --corner typical || status=$$?; \
+	if [ -f $(LOOP_CYCLES) ]; then \
+		$(PY) model/plots.py lock doc/plots/lock_typical.png $(LOOP_CYCLES) \
+			--label "Closed loop on transistors, typical (make loop)" || status=1; \
+	fi; \
+	exit $$status
 
 # Tuning curves of every band at the three corners
 vco: setup

@@ -8,9 +8,9 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model.measure import counts_per_cycle, phase_errors  # noqa: E402
+from model.measure import counts_per_cycle, cycle_means, phase_errors, slope  # noqa: E402
 from model.ngspice import Session, SimulationError  # noqa: E402
-from model.oscillator import find_lock, start_state  # noqa: E402
+from model.oscillator import bias_nodes, find_lock, start_state  # noqa: E402
 from model.waves import WaveformError, crossings  # noqa: E402
 
 STEP = 40e-12  # reference phase step, a quarter oscillator period
@@ -25,7 +25,7 @@ FOLLOWERS = ["v(xchip.vcp)", "v(xchip.xpump.dummy)", "v(xchip.xpump.replica)"]  
 VECTORS = ["v(ref)", "v(xchip.fb)", "v(xchip.outp)", "v(xchip.outn)", "v(xchip.vcp)", "v(vctrl)", "v(en_pump)", "i(vsupply)"]
 
 
-def chip_body(session, band, vlock, delay, enable, stop, state=None):
+def chip_body(session, band, vlock, delay, enable, stop, state=None, guesses=None):
     vdd, period = session.vdd, 1.0 / session.fref
     bits = {bit: (band >> bit) & 1 for bit in range(4)}
     high = period / 2 - 40e-12
@@ -49,16 +49,18 @@ def chip_body(session, band, vlock, delay, enable, stop, state=None):
         # The control nodes float in DC with the pump off, and the operating point fails without a shunt.
         # 1 Tohm leaks under 1 pA, far below the filter switches' own leakage.
         ".option method=trap rshunt=1e12",
-        *(start(state, vlock, stop) if state else held(vlock)),
+        *(start(state, vlock, stop) if state else held(vlock, guesses or {})),
     ])
 
 
-def held(vlock):
-    """vctrl held by a source for the operating point. Without a guess at the pump's follower nodes the
-    operating point of the whole chip does not converge."""
+def held(vlock, guesses):
+    """vctrl held by a source for the operating point. Without guesses at the pump's follower nodes and
+    at the varactor bias nodes the operating point of the whole chip does not converge. A guess at every
+    oscillator node, the bank's among them, made it fail again."""
+    values = [f"{node}={vlock:.5f}" for node in FOLLOWERS] + [f"{node}={value:.6g}" for node, value in guesses.items()]
     return [
         f"vhold vctrl 0 {vlock:.5f}",
-        ".nodeset " + " ".join(f"{node}={vlock:.5f}" for node in FOLLOWERS),
+        *(".nodeset " + " ".join(values[index:index + 8]) for index in range(0, len(values), 8)),
     ]
 
 
@@ -85,8 +87,12 @@ def start(state, vlock, stop):
 def held_state(session, band, vlock):
     """Every node of the chip's operating point with vctrl held at vlock. It is solved once: a new
     vlock can cost the operating point many minutes of source stepping, so later runs reuse it."""
-    body = chip_body(session, band, vlock, 0.0, 1.0, 1.0)
-    return session.operating_point("op_held", session.deck(f"chivel held at vctrl {vlock:.4f} V", body, top=True))
+    body = chip_body(session, band, vlock, 0.0, 1.0, 1.0, guesses=bias_nodes(session, band, "xchip."))
+    # Where stepping fails (the fast corner), ngspice falls back to a transient of 10 us in 100 ns
+    # steps, which ran for over ten minutes on the running oscillator without finishing. 5 ns in
+    # 10 ps steps leaves a snapshot of the running chip, and that serves as the guesses.
+    return session.operating_point("op_held", session.deck(f"chivel held at vctrl {vlock:.4f} V", body, top=True),
+                                   before="optran 1 1 1 10p 5n 0")
 
 
 def run_chip(session, name, band, vlock, delay, enable, stop, state):
@@ -147,12 +153,12 @@ def main():
 
     window = (time >= reference[-SETTLED]) & (time <= reference[-1])
     current = -np.trapezoid(traces["i(vsupply)"][window], time[window]) / (time[window][-1] - time[window][0])
-    vctrl_at_edges = np.interp(reference, time, traces["v(vctrl)"])
+    vctrl_means = cycle_means(time, traces["v(vctrl)"], np.concatenate([[reference[0] - period], reference]))
 
     with open(session.folder / "loop_cycles.csv", "w", newline="") as stream:
         table = csv.writer(stream)
-        table.writerow(["cycle", "time_ns", "phase_error_ps", "vctrl_v", "oscillator_edges"])
-        for index, (edge, error, volts) in enumerate(zip(reference, errors, vctrl_at_edges)):
+        table.writerow(["cycle", "time_ns", "phase_error_ps", "vctrl_mean_v", "oscillator_edges"])
+        for index, (edge, error, volts) in enumerate(zip(reference, errors, vctrl_means)):
             table.writerow([index, f"{edge * 1e9:.4f}", f"{error * 1e12:.3f}", f"{volts:.5f}",
                             counts[index] if index < len(counts) else ""])
 
@@ -162,6 +168,7 @@ def main():
     print(f"ko_mhz_v = {ko / 1e6:.1f}")
     print(f"initial_error_ps = {errors[0] * 1e12:.2f}")
     print(f"phase_error_ps = {np.max(np.abs(errors[-SETTLED:])) * 1e12:.2f}")
+    print(f"phase_slope_ps = {slope(errors[-SETTLED:] * 1e12):.3f}")
     print(f"count_error = {int(np.max(np.abs(counts - RATIO)))}")
     print(f"correction_sign = {correction}")
     print(f"power_mw = {current * vdd * 1e3:.3f}")

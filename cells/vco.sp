@@ -9,15 +9,16 @@ xmp1 outp outn vdd vdd sg13_lv_pmos l=0.13u w=224u ng=112 as=43.16p ad=42.56p ps
 xmp2 outn outp vdd vdd sg13_lv_pmos l=0.13u w=224u ng=112 as=43.16p ad=42.56p ps=271.2u pd=266.6u
 
 * TAIL MIRROR
+* The tail gate is tied straight to the diode. The tail node jumps by about 0.16 V as the
+* swing builds up and kicks the gate through the tail's Cgd, and a filter resistor here
+* stretched that kick over tens of ns, which the varactor bias mirror then passed on.
 xmd ibias ibias vss vss sg13_lv_nmos l=0.5u w=16u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u $ 100 uA in
-xmt tail gate vss vss sg13_lv_nmos l=0.5u w=432u ng=216 as=82.68p ad=82.08p ps=518.7u pd=514.1u $ 27 x, 3 mA in oscillation
-xrf ibias gate vss rppd w=0.5u l=2u b=0 $ 1 kohm; 10 kohm let the tail gate drift for 20 ns as the swing builds up
-xcf gate vss cap_cmim w=20u l=20u
+xmt tail ibias vss vss sg13_lv_nmos l=0.5u w=432u ng=216 as=82.68p ad=82.08p ps=518.7u pd=514.1u $ 27 x, 3 mA in oscillation
 
 * ENABLE
 xmen1 enb en vss vss sg13_lv_nmos l=0.13u w=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmen2 enb en vdd vdd sg13_lv_pmos l=0.13u w=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmoff gate enb vss vss sg13_lv_nmos l=0.13u w=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmoff ibias enb vss vss sg13_lv_nmos l=0.13u w=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * VARACTOR
 * The gates are AC coupled and biased near 0.95 V. Tied straight to the tank
@@ -25,17 +26,27 @@ xmoff gate enb vss vss sg13_lv_nmos l=0.13u w=1u ng=1 as=0.34p ad=0.34p ps=2.68u
 * is kept small because the RF model adds a fixed gate resistance per instance.
 xccp outp gatep cap_cmim w=35u l=35u
 xccn outn gaten cap_cmim w=35u l=35u
-xrgp gatep vgate vss rppd w=0.5u l=38u b=0
-xrgn gaten vgate vss rppd w=0.5u l=38u b=0
+* The tank common mode rises by about 70 mV as the swing builds up and the coupling caps
+* carry it onto the gates. 1.1 kohm lets it leave in 2.4 ns; 20 kohm took 250 ns and the
+* frequency drifted by 0.3 % meanwhile. The pair loads the tank with 2.2 kohm differential.
+xrgp gatep vgate vss rppd w=0.5u l=1.9u b=0
+xrgn gaten vgate vss rppd w=0.5u l=1.9u b=0
 
 * VARACTOR GATE BIAS
-* The gate bias is a diode drop plus a resistor drop, fed from the tail
-* reference, so it follows the NMOS threshold over process and not the supply.
-xmvm vmirror gate vss vss sg13_lv_nmos l=1u w=2.5u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ about 13 uA, long for low drain sensitivity
-xmvp vmirror vmirror vdd vdd sg13_lv_pmos l=2u w=16u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
-xmvs vgate vmirror vdd vdd sg13_lv_pmos l=2u w=64u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u $ 4 x, stays saturated with 0.2 V at 1.14 V
-xrvr vgate vdiode vss rppd w=0.5u l=15u b=0 $ sets vgate to 0.95 V at typical
+* A diode drop plus a resistor drop, fed from the tail reference, so that it follows the
+* NMOS threshold over process and not the supply. A PMOS follower copies it onto vgate at
+* low impedance, and a replica of the follower at the same current density takes its Vsg
+* back out.
+xmvm vmirror ibias vss vss sg13_lv_nmos l=1u w=10u ng=4 as=2.65p ad=1.9p ps=17.12u pd=11.52u $ about 52 uA
+xmvp vmirror vmirror vdd vdd sg13_lv_pmos l=1u w=32u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u $ l=1u keeps this node at 2 ns
+xmvs vref vmirror vdd vdd sg13_lv_pmos l=1u w=40u ng=5 as=8.8p ad=8.8p ps=50.2u pd=50.2u $ 65 uA, stays saturated with 0.2 V at 1.14 V
+xrvr vref vdiode vss rppd w=0.5u l=15u b=0 $ sets vref to 0.95 V at typical
 xmvd vdiode vdiode vss vss sg13_lv_nmos l=0.25u w=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ varactor length, tracks its threshold
+xmrs vlow ibias vss vss sg13_lv_nmos l=1u w=2.5u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ 13 uA out of vref
+xmrep vlow vlow vref vref sg13_lv_pmos l=0.5u w=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmfol vss vlow vgate vgate sg13_lv_pmos l=0.5u w=48u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u $ 12 x replica, about 300 ohm out
+xmpu vgate vmirror vdd vdd sg13_lv_pmos l=1u w=96u ng=12 as=20.64p ad=18.24p ps=117.2u pd=100.6u $ 156 uA, 12 x the replica's
+xcvl vlow vss cap_cmim w=10u l=10u
 xcvg vgate vss cap_cmim w=20u l=20u
 xvp1 vctrl gatep vctrl vss sg13_lv_nmos l=0.25u rfmode=1 w=8u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 xvp2 vctrl gatep vctrl vss sg13_lv_nmos l=0.25u rfmode=1 w=8u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u

@@ -133,3 +133,94 @@ Cases from the second reading
        every sample, and the spur bench must use the same points.
      - static_phase_error row (pending); ``benches/pump_tb.sp`` runs the
        three points by hand
+
+Findings on the first loop
+--------------------------
+
+These were found by reading the first transistor loop's netlists and waveforms,
+and by a review of the changed plan given only the specification and the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 10
+     - The varactor gate bias fell by 33 mV over about 250 ns once the swing
+       built up, and the loop tracked the 0.3 % frequency ramp that followed.
+       lock_typical was read during that drift.
+     - blocks lock_typical
+     - Gate resistors of 1.1 kohm, a replica-biased PMOS follower on vgate
+       and the tail gate tied to its diode. 20 ns after the swing has built
+       up the frequency is within 84 ppm of its final value, and every bias
+       node is within 1 mV by 30 ns (``doc/notes/vco.md``). The loop bench
+       prints phase_slope_ps and the cycle mean of vctrl.
+     - ``benches/loop.py`` rows lock_typical, lock_count, lock_correction;
+       model_agreement and the noise model's gate-bias input are pending
+   * - 11
+     - The whole chip's operating point fails at the fast corner, so the
+       loop bench gives no figure there.
+     - blocks two rows
+     - Not mended yet.
+     - ``lock_count`` and ``lock_correction`` (pending)
+   * - 12
+     - vctrl carries 78 mV peak to peak at 12.8 GHz in the chip, while the
+       oscillator bench holds it with an ideal source.
+     - curves and fit are not the chip's
+     - Not mended yet. The vco bench must reach vctrl through the filter's
+       own R3 and C3.
+     - ``vco-bench-rf-load`` (pending)
+   * - 13
+     - The PFD reset is set by gate delays alone, 138 ps at fast and 267 ps
+       at slow.
+     - static phase error and spur margins
+     - Not mended yet. A delay stage of its own, 100 to 200 ps at every
+       corner.
+     - ``pfd-reset-width`` (pending)
+   * - 14
+     - Supply pushing is -0.79 GHz/V with the band held, so a lock at one
+       supply end leaves the window at the other.
+     - loses lock in use
+     - Not mended yet. Pushing of at most about 0.33 GHz/V of the measured
+       sign, judged by the drift row.
+     - ``drift-margin`` (pending)
+   * - 15
+     - A window count is good to one count, so with fb/4 counters a 1.1 %
+       step lands up to 1.08 % off and the band-0 rule took unmeasured
+       band 0.
+     - drift margin and lock at the window edge
+     - Counters on fb/2 and a fifth window on band 0. Not built yet.
+     - ``logic-band-search`` and ``tspc_div4-half`` (pending)
+   * - 16
+     - The drift sum used 0.08 V for 36 MHz at the lowest Ko, and the preset
+       moves with the supply.
+     - loses lock in use
+     - Drift judged with the pushing's sign from locks at each supply end.
+     - ``drift-margin`` (pending)
+   * - 17
+     - Ko at the lock frequency does not depend on the band, so bandwidth
+       at its top reached 5.89 MHz, and the margin is 56 to 57 degrees once
+       the varactor loads vctrl.
+     - blocks bandwidth at its top
+     - Lock-point Ko within 370 to 575 MHz/V at the varactor, and both
+       models carry its 0.3 pF. Not built yet.
+     - ``vco-ko-spread``, bandwidth and phase_margin (pending)
+   * - 18
+     - With a 250 ps reset stage the overlap at slow reaches 300 ps and the
+       mismatch terms of the static phase error reach 57 ps. The pump
+       bench's 0.35 V points missed the last 50 mV of the window.
+     - blocks static_phase_error at slow
+     - Reset stage of 100 to 200 ps, pump bench at 0.30 V, vdd/2 and
+       vdd - 0.30 V. Not built yet.
+     - static_phase_error and ``pfd-reset-width`` (pending)
+   * - 19
+     - A loop bench started from fitted values is a few mV off the
+       transistor lock point, so model agreement would judge the start.
+     - makes model_agreement meaningless
+     - The step is applied a few cycles into a closed-loop run, and the
+       model starts from the state measured just before it. Not built yet.
+     - model_agreement and ``loop-bench-start`` (pending)

@@ -40,12 +40,44 @@ def phase_errors(reference, feedback):
     return errors
 
 
+def slope(values):
+    """Least-squares slope of values against their index, in the values' unit per sample."""
+    values = np.asarray(values, dtype=float)
+    if values.size < 3 or not np.all(np.isfinite(values)):
+        raise WaveformError("a slope needs three or more finite values")
+    return float(np.polyfit(np.arange(values.size), values, 1)[0])
+
+
 def largest(values):
     """The value of largest magnitude, with its sign."""
     values = np.asarray(values, dtype=float)
     if values.size == 0:
         raise WaveformError("no values")
     return float(values[np.abs(values).argmax()])
+
+
+# CYCLE MEANS
+
+def cycle_means(time, values, edges):
+    """Time average of values over each interval between consecutive edges.
+
+    A node with ripple far above the edge rate (vctrl carries the tank's second harmonic) is
+    aliased when read at the edges themselves, so its trend is read from these means.
+    """
+    time, values, edges = (np.asarray(array, dtype=float) for array in (time, values, edges))
+    if time.shape != values.shape or len(time) < 2:
+        raise WaveformError("time and values differ in length or hold under two points")
+    if len(edges) < 2 or np.any(np.diff(edges) <= 0):
+        raise WaveformError("cycle edges must be two or more and increasing")
+    if edges[0] < time[0] or edges[-1] > time[-1]:
+        raise WaveformError("the cycles reach outside the waveform")
+    means = []
+    for start, stop in zip(edges[:-1], edges[1:]):
+        inside = (time > start) & (time < stop)
+        grid = np.concatenate([[start], time[inside], [stop]])
+        level = np.interp(grid, time, values)
+        means.append(np.trapezoid(level, grid) / (stop - start))
+    return np.array(means)
 
 
 # EDGE COUNTS

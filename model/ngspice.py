@@ -70,9 +70,10 @@ class Session:
             raise SimulationError(f"ngspice failed on {deck.name} (exit {done.returncode}): {'; '.join(bad[:3])}; see {log}")
         return done.stdout
 
-    def operating_point(self, name, text, nodes=None):
-        """Node voltages of the DC operating point of a deck that has no analysis of its own; every node without nodes."""
-        output = self._run(name, text, f"op\nprint {' '.join(nodes) if nodes else 'all'}")
+    def operating_point(self, name, text, nodes=None, before=""):
+        """Node voltages of the DC operating point of a deck that has no analysis of its own; every node without
+        nodes. before holds control lines run ahead of op."""
+        output = self._run(name, text, f"{before}\nop\nprint {' '.join(nodes) if nodes else 'all'}".lstrip("\n"))
         printed = dict(re.findall(r"(?m)^(\S+) = ([-+0-9.eE]+)\s*$", output))
         if nodes:
             values = {node: float(printed[node]) for node in nodes if node in printed}

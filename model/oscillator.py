@@ -65,6 +65,16 @@ def common_modes(session, body, prefix="", top=False):
     return {"tank": found[f"v({prefix}outp)"], "divider": found[f"v({prefix}ip)"]}
 
 
+BIAS_NODES = ("gatep", "gaten", "vgate", "vref", "vlow", "vmirror", "vdiode")
+
+
+def bias_nodes(session, band, prefix):
+    """The varactor bias nodes of the oscillator bench's balanced operating point, named as inside prefix."""
+    text = session.deck(f"oscillator operating point, band {band}, at {session.corner}", bench_body(session.vdd, band)[0])
+    found = session.operating_point("op_bias", text, [f"v(xvco.{node})" for node in BIAS_NODES])
+    return {f"v({prefix}xvco.{node})": found[f"v(xvco.{node})"] for node in BIAS_NODES}
+
+
 def curve(time, outp, outn, vctrl, vdd):
     """Frequency at points STEP apart over the window, from the instantaneous period of the ramped run."""
     edges = crossings(time, np.asarray(outp) - np.asarray(outn), 0.0, "rise")

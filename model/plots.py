@@ -16,7 +16,7 @@ def lock_transient(table, output, label):
         raise SystemExit(f"{table}: no cycles")
     cycles = [int(row["cycle"]) for row in rows]
     errors = [float(row["phase_error_ps"]) for row in rows]
-    vctrl = [float(row["vctrl_v"]) for row in rows]
+    vctrl = [float(row["vctrl_mean_v"]) for row in rows]
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.2), sharex=True)
     top.plot(cycles, errors, "o-", markersize=3)
     top.axhline(0, color="grey", linewidth=0.5)
@@ -24,7 +24,7 @@ def lock_transient(table, output, label):
     top.set_ylabel("PFD phase error (ps)")
     top.set_title(label, fontsize=10)
     bottom.plot(cycles, [volts * 1e3 for volts in vctrl], "o-", markersize=3, color="tab:orange")
-    bottom.set_ylabel("vctrl (mV)")
+    bottom.set_ylabel("vctrl, cycle mean (mV)")
     bottom.set_xlabel("reference cycle after the 40 ps step")
     figure.text(0.01, 0.005, NOTE.format(source=f"{Path(table).name} of the loop bench (make loop)"), fontsize=6, color="grey")
     figure.tight_layout()

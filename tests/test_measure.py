@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from model.measure import (band_overlaps, count_error, counts_per_cycle, frequency, largest, lock_point,
-                           period, phase_errors, tuning_gain, worst)
+from model.measure import (band_overlaps, count_error, counts_per_cycle, cycle_means, frequency, largest, lock_point,
+                           period, phase_errors, slope, tuning_gain, worst)
 from model.waves import WaveformError
 
 
@@ -64,6 +64,48 @@ def test_largest_keeps_the_sign_in_both_orders():
     assert largest([3e-12, -45e-12, 20e-12]) == pytest.approx(-45e-12)
     assert largest([20e-12, -45e-12, 3e-12]) == pytest.approx(-45e-12)
     assert largest([-3e-12, 45e-12]) == pytest.approx(45e-12)
+
+
+def test_slope_of_a_settling_error_keeps_its_size_and_sign():
+    cycles = np.arange(10)
+    assert slope(-44.0 + 1.5 * cycles) == pytest.approx(1.5)
+    assert slope(12.0 - 3.0 * cycles) == pytest.approx(-3.0)
+    assert slope(np.full(10, -74.7)) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_slope_refuses_too_few_or_broken_values():
+    with pytest.raises(WaveformError):
+        slope([1.0, 2.0])
+    with pytest.raises(WaveformError):
+        slope([1.0, np.nan, 2.0, 3.0])
+
+
+# CYCLE MEANS
+
+def test_cycle_means_see_the_trend_under_a_fast_ripple():
+    time = np.sort(np.random.default_rng(3).uniform(0, 50e-9, 400000))
+    trend = 0.52 + 0.2e6 * time
+    values = trend + 0.039 * np.sin(2 * np.pi * 12.8e9 * time + 1.0)
+    edges = np.arange(1, 10) * 5e-9
+    means = cycle_means(time, values, edges)
+    assert means == pytest.approx(0.52 + 0.2e6 * (edges[:-1] + 2.5e-9), abs=2e-4)
+    at_edges = np.interp(edges, time, values)
+    assert np.max(np.abs(at_edges[:-1] - means)) > 0.01
+
+
+def test_cycle_means_tell_a_rising_node_from_a_falling_one():
+    time = np.linspace(0, 10e-9, 10001)
+    edges = [2e-9, 4e-9, 6e-9]
+    assert np.all(np.diff(cycle_means(time, 1.0 - 1e8 * time, edges)) < 0)
+    assert cycle_means(time, 2e8 * time, edges) == pytest.approx([0.6, 1.0])
+
+
+def test_cycle_means_refuse_cycles_outside_the_waveform():
+    time = np.linspace(0, 10e-9, 1001)
+    with pytest.raises(WaveformError):
+        cycle_means(time, np.zeros_like(time), [5e-9, 11e-9])
+    with pytest.raises(WaveformError):
+        cycle_means(time, np.zeros_like(time), [5e-9, 4e-9, 6e-9])
 
 
 # EDGE COUNTS

@@ -14,8 +14,14 @@ The loop bench (`benches/loop.py`) finds the band and control voltage of lock fr
 
 **Dummy node did not follow vcp.** In that first run the pump's dummy node wandered up to 0.1 V from vcp, because the buffer could return only about 20 uA while the idle side put 200 uA onto it. A buffer with 1:6 output mirrors and a 5 pF dominant pole tracked better on the pump testbench, but it did not change the closed-loop result below, and the chip keeps the first buffer (`doc/notes/charge_pump.md`).
 
+**Loop tracked a drifting oscillator.** With the lock point corrected and the 40 ps step applied, the first loop at typical ended with fb 74.7 ps ahead of ref over cycles 30 to 39 (26 ps at slow), and the error was still growing at the end of the run. We first took it for a static offset, about 3 uA of steady current into vcp, but neither the pump testbench nor the oscillator's vctrl current explained that. A run of the same deck to 360 ns with the inner nodes saved showed the varactor gate bias falling by 33 mV over about 250 ns after start-up, and the loop following the 0.3 % frequency ramp that it caused; 2.4 uA was still leaving C1 at the end, which was the integrator at work. The oscillator's bias now settles within about 25 ns of start-up (`doc/notes/vco.md`). The same bench at typical then gave 6.2 ps over cycles 30 to 39 with a slope of -0.44 ps per cycle, still falling along the loop's own slow tail set by the R1 C1 zero. The bench now prints that slope as phase_slope_ps, so that an unsettled run shows.
+
+**Operating point with the new oscillator bias.** After the varactor bias gained its follower, the whole chip's operating point at typical ran for over ten minutes in ngspice's transient fallback, where it had converged in about 12 s. Guesses at the varactor bias nodes (gatep, gaten, vgate, vref, vlow, the mirror gate and the diode) from an operating point of the oscillator bench at the lock band bring it back to about 15 s. A guess at every oscillator node, the bank's switch nodes among them, failed again, so only the bias nodes are given.
+
+**vctrl read at the reference edges.** The cycle table and the lock plot took vctrl at each reference edge. vctrl carries the varactors' 12.8 GHz current (about 78 mV peak to peak), and at lock that ripple is locked to the reference, so each edge reads it at a phase that slides only while the frequency is off. At typical the edge readings swung from 0.526 V to 0.487 V and back up to 0.538 V, which looked like the loop chasing a drift. A second run at slow with the bias, filter and pump nodes saved showed the oscillator's bias nodes flat after 35 ns and its frequency following the 10 ns mean of vctrl within 20 ppm of Ko times the change. The table and plot now hold the mean of vctrl over each reference cycle: at typical it rises from 0.527 V to 0.532 V by cycle 6 and returns to 0.527 V, a plain step response.
+
+**Slow corner.** At slow the error falls from 40 ps to 19 ps at cycle 20, rises again to 26 ps at cycle 35 and is 24.6 ps at cycle 39. Over the last ten cycles the run sits at the turn of that swing, so the slope there (-0.003 ps a cycle) is no sign of a settled offset. Over the same run the C1 plate rose by 2.3 mV in the first 100 ns of the loop and by 0.7 mV in the last 100 ns, so the integrator had not finished either. The pump testbench gives 14 ps of static offset at vdd/2 at slow. Whether the run ends there is not yet shown, and lock_typical is judged at typical alone.
+
 ## Still open
 
-**Static phase error of 75 ps at typical.** With the lock point corrected and the 40 ps step applied, the loop settles with fb 75 ps ahead of ref at typical (74.7 ps over cycles 30 to 39) and 26 ps ahead at slow. That is a net charge of about 15 fC a cycle, or 3 uA of steady current into vcp. The pump testbench gives an offset of 3 to 10 ps of the other sign at these control voltages, and the oscillator draws only 0.18 uA from an ideal source on vctrl, so neither explains it. With the behavioural oscillator in place of the transistor one, the same pump, PFD and dividers settled within 10 ps (`doc/notes/loop_swap.md`). The cause is not yet found, and lock_typical is listed as missed.
-
-**Operating point at the fast corner.** At ff, 1.26 V, -40 C the whole chip's operating point does not converge even with vctrl held by a source (ngspice gives up with trouble at the tank node). The loop bench therefore gives no figure at the fast corner, and lock_count and lock_correction are listed there.
+**Operating point at the fast corner.** At ff, 1.26 V, -40 C the whole chip's operating point does not converge even with vctrl held by a source and the bias guesses above: gmin and source stepping fail and ngspice's transient fallback does not finish. The loop bench therefore gives no figure at the fast corner, and lock_count and lock_correction are listed there.

@@ -74,6 +74,32 @@ Gain at the corners (lower and upper half of the window, MHz/V):
 
 The band edges moved by less than 20 MHz at typical and slow and by up to 25 MHz at the fast corner, and the swing at slow is 0.86 V or more.
 
+## Varactor gate bias drifted for 250 ns after start-up
+
+In the closed loop at typical the phase error was still moving at the end of the run, and lock_typical read 74.7 ps. An oscillator run of 150 ns (band 8, vctrl held at 0.6 V, tt) with the bias nodes saved showed why. As the swing builds up, the tank common mode rises from 0.685 V to 0.758 V and the tail node from 0.14 V to 0.30 V. The coupling caps carried the common-mode step onto the varactor gates, which then returned through 20 kohm with about 45 ns, and vgate itself sat behind roughly 10 kohm with those gates as its load. The frequency was still rising at 150 ns (6.476 GHz at 15 ns, 6.500 GHz at 150 ns), and the loop tracked that ramp for its whole run.
+
+The tail's rise also kicked the tail gate up by 10 mV through its Cgd. The 1 kohm filter resistor between the diode and the tail gate held that kick for about 8 ns, and the varactor bias mirror, which took its gate from the same node, turned it into 8 mV on the reference through the resistor drop.
+
+- The gate resistors went from 20 kohm to 1.1 kohm, which brings their time constant with the coupling caps to about 2.4 ns. They load the tank with 2.2 kohm differential, and the swing at typical fell from 0.905 V to 0.870 V peak differential.
+- vgate is now driven by a PMOS follower at 156 uA (about 300 ohm), and a replica PMOS at one twelfth of its width and current takes the follower's Vsg back out, so vgate equals the diode and resistor reference as before and keeps its threshold tracking.
+- The tail gate is tied straight to the mirror diode (filter resistor and its cap removed), and the PMOS mirror of the varactor bias runs at 52 uA with l = 1 um, so that its node settles in about 2 ns.
+
+Same run with the new bias (band 8, vctrl 0.6 V, tt, 50 ns, frequency averaged over 32 cycles):
+
+| time | before | after |
+|---|---|---|
+| 15 ns | 6.4760 GHz | 6.5375 GHz |
+| 25 ns | 6.4822 GHz | 6.5435 GHz |
+| 30 ns | 6.4838 GHz | 6.5445 GHz |
+| 35 ns | 6.4851 GHz | 6.5448 GHz |
+| 40 ns | 6.4863 GHz | 6.5450 GHz |
+| 50 ns | 6.4884 GHz | 6.5450 GHz |
+| 150 ns | 6.4999 GHz | not run |
+
+With the new bias the frequency is within 84 ppm of its final value 20 ns after the swing has built up (about 10 ns), within 28 ppm at 34 ns and within 8 ppm at 39 ns. Every bias node (gatep, gaten, vgate, vref, vlow, the mirror gate and the tail gate) is within 1 mV of its final value by 30 ns. The bias draws about 0.2 mA more than before, and vgate sits at 0.952 V, 8 mV lower.
+
+Two side effects were measured on `benches/vco_tb.sp`. The start-up gm margin at ss, 1.14 V, -40 C in band 0 fell from 1.84 to 1.69 with the new bias. The lower gate resistors load the tank and are the likely cause, but that was not run apart. It stays listed under the crossings. Supply pushing at band 9 and vctrl = 0.6 V (tt) went from -0.79 to -0.56 GHz/V, which was not broken down further.
+
 ## Open: gain spread over corners
 
 With the diode bias the gain at the fast corner is 447 MHz/V over the lower half of the window in band 9 (6.14 to 6.43 GHz), where it was 397 MHz/V. At the slow corner the lower half of band 9 still reaches 530 MHz/V. Only bands 0, 9 and 15 have been simulated at the corners with the new bias.
