@@ -35,7 +35,7 @@ The rfmode=1 model adds a fixed gate resistance of about 40 Ohm to every instanc
 
 ## Band step against range
 
-With a gain near 480 MHz/V the varactor spans about 4.5% of frequency over the 0.6 V window. Fitting a typical range of 5.8 to 6.9 GHz then leaves a band step of 0.75 to 0.9%, smaller than the 1.1% in the plan. Adjacent bands overlap by more than three steps as a result. A 1.1% step would stretch the range to about 5.8 to 7.2 GHz at typical and beyond the 7.3 GHz that the divider is designed for at the fast corner.
+With a gain near 480 MHz/V the varactor spans about 4.5% of frequency over the 0.6 V window. Fitting a typical range of 5.8 to 6.9 GHz then leaves a band step of 0.75 to 0.9%, smaller than the 1.1% in the plan. Adjacent bands overlap by more than three steps as a result. A 1.1% step would stretch the range to about 5.8 to 7.2 GHz at typical and beyond the 7.3 GHz that the divider is designed for at the fast corner. The step asked for is now 0.6 to 1.1%. With the settled bias the step at mid-window is 0.76 to 0.91% at typical, 0.81 to 1.06% at slow and 0.63 to 0.80% at fast (tuning.csv of the vco bench in the CI run), and the top band reaches 7.13 GHz at slow, inside the divider's 5.5 to 7.3 GHz.
 
 ## Supply pushing through the varactor gate bias
 
