@@ -88,9 +88,9 @@ def held_state(session, band, vlock):
     """Every node of the chip's operating point with vctrl held at vlock. It is solved once: a new
     vlock can cost the operating point many minutes of source stepping, so later runs reuse it."""
     body = chip_body(session, band, vlock, 0.0, 1.0, 1.0, guesses=bias_nodes(session, band, "xchip."))
-    # Where stepping fails (the fast corner), ngspice falls back to a transient of 10 us in 100 ns
-    # steps, which ran for over ten minutes on the running oscillator without finishing. 5 ns in
-    # 10 ps steps leaves a snapshot of the running chip, and that serves as the guesses.
+    # Where stepping fails (the slow and fast corners), ngspice falls back to a transient of 10 us in
+    # 100 ns steps, which ran for over ten minutes on the running oscillator without finishing. 5 ns
+    # in 10 ps steps leaves a snapshot of the running chip, and that serves as the guesses.
     return session.operating_point("op_held", session.deck(f"chivel held at vctrl {vlock:.4f} V", body, top=True),
                                    before="optran 1 1 1 10p 5n 0")
 

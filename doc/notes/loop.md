@@ -16,7 +16,7 @@ The loop bench (`benches/loop.py`) finds the band and control voltage of lock fr
 
 **Loop tracked a drifting oscillator.** With the lock point corrected and the 40 ps step applied, the first loop at typical ended with fb 74.7 ps ahead of ref over cycles 30 to 39 (26 ps at slow), and the error was still growing at the end of the run. We first took it for a static offset, about 3 uA of steady current into vcp, but neither the pump testbench nor the oscillator's vctrl current explained that. A run of the same deck to 360 ns with the inner nodes saved showed the varactor gate bias falling by 33 mV over about 250 ns after start-up, and the loop following the 0.3 % frequency ramp that it caused; 2.4 uA was still leaving C1 at the end, which was the integrator at work. The oscillator's bias now settles within about 25 ns of start-up (`doc/notes/vco.md`). The same bench at typical then gave 6.2 ps over cycles 30 to 39 with a slope of -0.44 ps per cycle, still falling along the loop's own slow tail set by the R1 C1 zero. The bench now prints that slope as phase_slope_ps, so that an unsettled run shows.
 
-**Operating point with the new oscillator bias.** After the varactor bias gained its follower, the whole chip's operating point at typical ran for over ten minutes in ngspice's transient fallback, where it had converged in about 12 s. Guesses at the varactor bias nodes (gatep, gaten, vgate, vref, vlow, the mirror gate and the diode) from an operating point of the oscillator bench at the lock band bring it back to about 15 s. A guess at every oscillator node, the bank's switch nodes among them, failed again, so only the bias nodes are given.
+**Operating point with the new oscillator bias.** After the varactor bias gained its follower, the whole chip's operating point at typical ran for over ten minutes in ngspice's transient fallback, where it had converged in about 12 s. Guesses at the varactor bias nodes (gatep, gaten, vgate, vref, vlow, the mirror gate and the diode) from an operating point of the oscillator bench at the lock band bring it back to about 15 s. A guess at every oscillator node, the bank's switch nodes among them, failed again, so only the bias nodes are given. At slow and fast, stepping still fails. ngspice then falls back to a transient of 10 us in 100 ns steps, which did not finish in over ten minutes on the running oscillator, so the bench bounds it to 5 ns in 10 ps steps. That leaves a snapshot of the chip 5 ns into start-up (at slow, vgate still at 0.65 V) as the guesses for each run's own operating point, which then converges at slow and fails at fast.
 
 **vctrl read at the reference edges.** The cycle table and the lock plot took vctrl at each reference edge. vctrl carries the varactors' 12.8 GHz current (about 78 mV peak to peak), and at lock that ripple is locked to the reference, so each edge reads it at a phase that slides only while the frequency is off. At typical the edge readings swung from 0.526 V to 0.487 V and back up to 0.538 V, which looked like the loop chasing a drift. A second run at slow with the bias, filter and pump nodes saved showed the oscillator's bias nodes flat after 35 ns and its frequency following the 10 ns mean of vctrl within 20 ppm of Ko times the change. The table and plot now hold the mean of vctrl over each reference cycle: at typical it rises from 0.527 V to 0.532 V by cycle 6 and returns to 0.527 V, a plain step response.
 
@@ -24,4 +24,4 @@ The loop bench (`benches/loop.py`) finds the band and control voltage of lock fr
 
 ## Still open
 
-**Operating point at the fast corner.** At ff, 1.26 V, -40 C the whole chip's operating point does not converge even with vctrl held by a source and the bias guesses above: gmin and source stepping fail and ngspice's transient fallback does not finish. The loop bench therefore gives no figure at the fast corner, and lock_count and lock_correction are listed there.
+**Operating point at the fast corner.** At ff, 1.26 V, -40 C gmin and source stepping fail on the whole chip's operating point, even with vctrl held by a source and the bias guesses above. From the bounded transient fallback's snapshot the first pre-run's own operating point stops with timestep too small at xchip.xbias.enb. The loop bench therefore gives no figure at the fast corner, and lock_count and lock_correction are listed there.
