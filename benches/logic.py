@@ -1,0 +1,88 @@
+import json
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches" / "logic_bench"))
+
+FREQUENCIES = {"bring_up_200": "200", "bring_up_193m75_rate": "193m75"}
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def cpu_seconds():
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total
+
+
+def closed_loop(folder):
+    """The cocotb bench; returns the case records and the number of tests that failed or crashed."""
+    import run
+
+    cases = folder / "cases.jsonl"
+    cases.unlink(missing_ok=True)
+    runner = run.build(folder)
+    _, failed = run.run(runner, folder, extra_env={"CHIVEL_LOGIC_RESULTS": str(cases)})
+    if not cases.is_file():
+        raise BenchError(f"the cocotb bench reported no case; see {folder / 'test.log'}")
+    records = [json.loads(line) for line in cases.read_text().splitlines() if line.strip()]
+    return records, failed
+
+
+def reset_test(folder):
+    sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
+    image = folder / "reset.vvp"
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", "reset_tb", *sources,
+                            str(ROOT / "benches" / "logic_bench" / "reset_tb.sv")], capture_output=True, text=True)
+    if build.returncode != 0:
+        raise BenchError(f"iverilog failed on the reset test: {build.stderr.strip()[:500]}")
+    done = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, cwd=folder)
+    (folder / "reset.log").write_text(done.stdout + done.stderr)
+    found = re.search(r"(?m)^reset_unknowns = (\d+)$", done.stdout)
+    if done.returncode != 0 or not found:
+        raise BenchError(f"the reset test printed no result; see {folder / 'reset.log'}")
+    return int(found.group(1))
+
+
+def main():
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise BenchError(f"{tool} is not installed")
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic").resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+
+    records, crashed = closed_loop(folder)
+    unknowns = reset_test(folder)
+
+    failures = sum(not record["passed"] for record in records) + crashed
+    for record in records:
+        if not record["passed"]:
+            print(f"failed case {record['case']}: {'; '.join(record['problems'])}")
+    if crashed:
+        print(f"{crashed} cocotb tests failed or stopped early; see {folder / 'test.log'}")
+    print(f"failures = {failures}")
+    print(f"cases = {len(records)}")
+    print(f"reset_unknowns = {unknowns}")
+    for record in records:
+        label = FREQUENCIES.get(record["case"])
+        if label and record.get("lock_time_us") is not None:
+            print(f"lock_time_{label}_us = {record['lock_time_us']}")
+    print(f"cpu_minutes = {cpu_seconds() / 60:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, OSError, SystemExit, ValueError, KeyError, subprocess.CalledProcessError) as error:
+        print(f"logic bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
