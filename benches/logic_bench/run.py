@@ -58,6 +58,8 @@ def lock_time(settings, folder=None):
     folder = Path(folder or tempfile.mkdtemp(prefix="chivel_lock_"))
     folder.mkdir(parents=True, exist_ok=True)
     request, answer = folder / "lock_parameters.json", folder / "lock_result.json"
+    if settings.get("table"):
+        settings = dict(settings, table=str(Path(settings["table"]).resolve()))
     request.write_text(json.dumps(settings))
     answer.unlink(missing_ok=True)
     runner = build(folder)

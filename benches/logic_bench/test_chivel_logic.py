@@ -195,8 +195,10 @@ async def band_zero_search(dut):
 async def loss_of_lock(dut):
     results = Results(dut._log)
 
-    for name in ("reference_switch", "pinned_at_window_edge"):
-        bench = await bring_up(dut, parameters())
+    # With a monitor that never flags, loss of lock must come from the slip alone.
+    for name in ("reference_switch", "pinned_at_window_edge", "slip_with_blind_monitor"):
+        blind = name == "slip_with_blind_monitor"
+        bench = await bring_up(dut, parameters(threshold=1.0 if blind else 100e-12))
         await bench.run_until(lambda state: state["locked"] or state["cal_fail"], LOCK_LIMIT + 1e-6)
         await bench.run_for(1e-6)
         problems = []
@@ -213,8 +215,10 @@ async def loss_of_lock(dut):
         if not status & 0x2 or status & 0x1:
             problems.append(f"STATUS reads {status:#x} after the disturbance, not lol without locked")
         slip = slip - (1 << 32) if slip & 0x80000000 else slip
-        if name == "pinned_at_window_edge" and bench.loop.vcp < VDD - 0.15:
+        if name != "reference_switch" and bench.loop.vcp < VDD - 0.15:
             problems.append(f"vcp {bench.loop.vcp:.3f} V is not pinned at the top")
+        if blind and abs(slip) < 2:
+            problems.append(f"SLIP reads {slip} at loss of lock")
         lol_time = bench.first("lol")
         figures = {"slip": slip, "lol_after_us": lol_time and round((lol_time - disturbed) * 1e6, 3)}
 
