@@ -1,7 +1,7 @@
 import bisect
 import csv
 import math
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -337,7 +337,3 @@ def settled_time(errors, limit=50e-12):
     if last + 1 >= len(errors):
         return None
     return errors[last + 1][0]
-
-
-def with_changes(parameters, **changes):
-    return replace(parameters, **changes)
