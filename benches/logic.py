@@ -35,8 +35,21 @@ def closed_loop(folder):
     _, failed = run.run(runner, folder, extra_env={"CHIVEL_LOGIC_RESULTS": str(cases)})
     if not cases.is_file():
         raise BenchError(f"the cocotb bench reported no case; see {folder / 'test.log'}")
-    records = [json.loads(line) for line in cases.read_text().splitlines() if line.strip()]
-    return records, failed
+    return read_cases(cases.read_text()), failed
+
+
+def read_cases(text):
+    records = [json.loads(line) for line in text.splitlines() if line.strip()]
+    if not records or any(not isinstance(record.get("passed"), bool) or "case" not in record for record in records):
+        raise BenchError("the case records are empty or garbled")
+    return records
+
+
+def read_unknowns(text):
+    found = re.findall(r"(?m)^reset_unknowns = (\d+)$", text)
+    if len(found) != 1:
+        raise BenchError("the reset test printed no single reset_unknowns line")
+    return int(found[0])
 
 
 def reset_test(folder):
@@ -48,10 +61,9 @@ def reset_test(folder):
         raise BenchError(f"iverilog failed on the reset test: {build.stderr.strip()[:500]}")
     done = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, cwd=folder)
     (folder / "reset.log").write_text(done.stdout + done.stderr)
-    found = re.search(r"(?m)^reset_unknowns = (\d+)$", done.stdout)
-    if done.returncode != 0 or not found:
-        raise BenchError(f"the reset test printed no result; see {folder / 'reset.log'}")
-    return int(found.group(1))
+    if done.returncode != 0:
+        raise BenchError(f"the reset test stopped with exit {done.returncode}; see {folder / 'reset.log'}")
+    return read_unknowns(done.stdout)
 
 
 def main():
