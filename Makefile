@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 CONFIG := signoff/chivel.toml
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: setup loop vco swap test pytest signoff clean
+.PHONY: setup loop vco model swap test pytest signoff clean
 
 setup: $(VENV)/done
 
@@ -30,6 +30,13 @@ vco: setup
 	signoff sim $(CONFIG) vco
 	$(PY) model/plots.py tuning doc/plots/tuning_curves.png \
 		$(foreach corner,typical slow fast,$(corner)=build/signoff/chivel.sim.vco/spec/vco/$(corner)/tuning.csv)
+
+# Model bench at the slow corner with jitter, then the phase-noise plot
+model: setup
+	signoff sim $(CONFIG) model --corner slow --at fref_mhz=200
+	$(PY) model/plots.py noise doc/plots/phase_noise_slow.png \
+		build/signoff/chivel.sim.model/spec/model/slow*/phase_noise.csv \
+		--label "Phase noise by source, slow corner, 200 MHz reference (make model)"
 
 # The loop with the named blocks as bench models, e.g. make swap BEHAVIOURAL=vco,cml_div2
 swap: setup

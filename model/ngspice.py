@@ -85,6 +85,15 @@ class Session:
             raise SimulationError(f"the operating point of {name}.sp printed no value for some nodes; see {self.folder / name}.log")
         return values
 
+    def measure(self, name, text, control, wanted):
+        """Run a deck with its own control lines; returns the named scalars that they print."""
+        output = self._run(name, text, control)
+        printed = dict(re.findall(r"(?m)^(\S+) = ([-+0-9.eE]+)\s*$", output))
+        missing = [value for value in wanted if value not in printed]
+        if missing:
+            raise SimulationError(f"{name}.sp printed no value for {', '.join(missing)}; see {self.folder / name}.log")
+        return {value: float(printed[value]) for value in wanted}
+
     def simulate(self, name, text, vectors):
         """Run one transient deck; returns (time, {vector: values}). Any ngspice error raises."""
         raw = self.folder / f"{name}.raw"

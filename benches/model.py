@@ -1,0 +1,428 @@
+import csv
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from model.loop import LoopParameters, bandwidth, phase_margin, unity_gain  # noqa: E402
+from model.ngspice import Session, SimulationError  # noqa: E402
+from model.noise import (SpectrumError, clock_budget, edge_timing, filter_phase, gate_bias_phase,  # noqa: E402
+                         kick_response, oscillator_phase, pump_phase, read_spectrum, reference_phase)
+from model.oscillator import bench_body, common_modes, find_lock  # noqa: E402
+from model.waves import WaveformError, crossings  # noqa: E402
+
+RATIO = 32
+RATE_REFERENCE = 193.75e6  # the pump's rate input is set at this reference
+BAND_STEP = 0.0085  # typical band step, for the first band tried
+KO_SPAN = 0.05  # Ko is the slope over the lock point +- this, V
+DRIVER = [
+    "xn1{tag} {tag}_mid {tag}_source vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u",
+    "xn2{tag} {tag}_mid {tag}_source 0 0 sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u",
+    "xp1{tag} {tag} {tag}_mid vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u",
+    "xp2{tag} {tag} {tag}_mid 0 0 sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u",
+]
+
+# GATES IN THE TIMING PATH
+# Counted from the cells: the reference driver and the PFD on one side, and clk_fb's cml2cmos, the
+# TSPC divide-by-16 with its output buffer and the PFD on the other. The clock leaves through cml2cmos.
+LOOP_EDGES = 24
+CLOCK_EDGES = 3
+
+# OSCILLATOR KICKS
+KICKS = 24
+KICK_START = 28e-9  # after the bias nodes have settled
+KICK_SPACING = 10.618  # oscillator cycles; the fraction spreads the kicks over the cycle
+KICK_CURRENT = 1e-3
+KICK_WIDTH = 4e-12  # flat top, with 1 ps edges
+BIAS_POINTS = 8
+HELD = ("outp", "outn", "xvco.gatep", "xvco.gaten")
+NOISE_SWEEP = "dec 10 1k 10g"
+GATE_CURRENT = 100e-6  # step into the varactor gate bias, about 30 mV through its follower
+GATE_WINDOW = 4e-9
+
+
+def first_band(target):
+    return int(np.clip(round(6 + math.log(target / 6.4e9) / math.log(1 + BAND_STEP)), 0, 15))
+
+
+def rate_set(session):
+    return abs(session.fref - RATE_REFERENCE) < 1e3
+
+
+def supplies(session, rate):
+    return [
+        "vsupply vdd 0 {vdd}",
+        "ven en 0 {vdd}",
+        f"vrate rate 0 {session.vdd if rate else 0:g}",
+    ]
+
+
+# PUMP
+
+def pump_instance(tag, up, down, vcp, vdd):
+    """A bias cell and the pump it feeds, switches held, vcp held at vcp. Bias outputs carry diode loads."""
+    return [
+        f"xbias{tag} vdd 0 en ibn_vco_{tag} ibn_cml_{tag} icp_ref_{tag} bias",
+        f"xdvco{tag} ibn_vco_{tag} ibn_vco_{tag} 0 0 sg13_lv_nmos w=16u l=0.5u as=3.64p ad=3.04p ps=23.64u pd=19.04u",
+        f"xdcml{tag} ibn_cml_{tag} ibn_cml_{tag} 0 0 sg13_lv_nmos w=16u l=0.5u as=3.64p ad=3.04p ps=23.64u pd=19.04u",
+        f"vup{tag} up_{tag} 0 {up * vdd:g}",
+        f"vupb{tag} upb_{tag} 0 {(1 - up) * vdd:g}",
+        f"vdn{tag} dn_{tag} 0 {down * vdd:g}",
+        f"vdnb{tag} dnb_{tag} 0 {(1 - down) * vdd:g}",
+        f"xpump{tag} vdd 0 up_{tag} upb_{tag} dn_{tag} dnb_{tag} icp_ref_{tag} en rate vcp_{tag} charge_pump",
+        f"vhold{tag} vcp_{tag} 0 {vcp:.5f}",
+    ]
+
+
+def pump_current(session, vlock, rate, noise=False):
+    """UP and DN currents into vcp held at vlock; with noise, also the current noise of both sources steered
+    into vcp (A^2/Hz), from a third copy with both switches on."""
+    body = supplies(session, rate) + pump_instance("up", 1, 0, vlock, session.vdd) + pump_instance("dn", 0, 1, vlock, session.vdd)
+    control = ["op", "let icp_up = i(vholdup)", "let icp_dn = -i(vholddn)", "print icp_up icp_dn"]
+    if noise:
+        body += pump_instance("both", 1, 1, vlock, session.vdd)
+        body += ["hsense sense 0 vholdboth 1", "vstim stim 0 dc 0 ac 1", "rstim stim 0 1k"]
+        control += [f"noise v(sense) vstim dec 10 1k 100meg", "setplot noise1", "wrdata pump_noise.txt onoise_spectrum"]
+    found = session.measure("pump", session.deck(f"pump current at {session.corner}", "\n".join(body)), "\n".join(control),
+                            ["icp_up", "icp_dn"])
+    up, down = found["icp_up"], found["icp_dn"]
+    if not (up > 0 and down > 0):
+        raise SimulationError(f"pump currents UP {up:.3g} A and DN {down:.3g} A are not both into the loop's sense")
+    spectrum = None
+    if noise:
+        freq, amplitude = read_spectrum(session.folder / "pump_noise.txt")
+        spectrum = (freq, amplitude ** 2)
+    return up, down, spectrum
+
+
+def pump_timing(session, vlock, rate):
+    """Sampling delay (the pump current's centroid after the centre of the PFD input pulse) and the on-time
+    of the switches with aligned inputs (the reset width), through real input drivers."""
+    vdd, lead = session.vdd, 1e-9
+    start, stop = 1e-9, 5e-9
+    body = supplies(session, rate)
+    for tag, late in (("wide", lead), ("zero", 0.0)):
+        for side, delay in (("ref", 0.0), ("fb", late)):
+            name = f"{side}_{tag}"
+            body += [f"v{name} {name}_source 0 pulse(0 {{vdd}} {start + delay:.4e} 40p 40p 2n 10n)"]
+            body += [line.format(tag=name) for line in DRIVER]
+        body += [
+            f"xbias{tag} vdd 0 en ibn_vco_{tag} ibn_cml_{tag} icp_ref_{tag} bias",
+            f"xdvco{tag} ibn_vco_{tag} ibn_vco_{tag} 0 0 sg13_lv_nmos w=16u l=0.5u as=3.64p ad=3.04p ps=23.64u pd=19.04u",
+            f"xdcml{tag} ibn_cml_{tag} ibn_cml_{tag} 0 0 sg13_lv_nmos w=16u l=0.5u as=3.64p ad=3.04p ps=23.64u pd=19.04u",
+            f"xpfd{tag} vdd 0 ref_{tag} fb_{tag} up_{tag} upb_{tag} dn_{tag} dnb_{tag} pfd",
+            f"xpump{tag} vdd 0 up_{tag} upb_{tag} dn_{tag} dnb_{tag} icp_ref_{tag} en rate vcp_{tag} charge_pump",
+            f"vhold{tag} vcp_{tag} 0 {vlock:.5f}",
+            f".nodeset v(xpfd{tag}.q_ref)=0 v(xpfd{tag}.q_fb)=0 v(xpfd{tag}.rst)=0",
+            f".ic v(xpfd{tag}.a_ref)={vdd:g} v(xpfd{tag}.b_ref)={vdd:g} v(xpfd{tag}.a_fb)={vdd:g} v(xpfd{tag}.b_fb)={vdd:g}",
+        ]
+    body += [".option method=trap", f".tran 1p {stop:.3e} 0 2p"]
+    vectors = ["v(ref_wide)", "v(fb_wide)", "i(vholdwide)", "v(up_zero)", "v(dn_zero)"]
+    time, traces = session.simulate("pump_timing", session.deck(f"PFD and pump timing at {session.corner}", "\n".join(body)), vectors)
+
+    reference = crossings(time, traces["v(ref_wide)"], vdd / 2, "rise")
+    feedback = crossings(time, traces["v(fb_wide)"], vdd / 2, "rise")
+    if len(reference) != 1 or len(feedback) != 1:
+        raise WaveformError("the timing run did not give one reference and one feedback edge")
+    current = traces["i(vholdwide)"]
+    quiet = time < start
+    pulse = current - np.mean(current[quiet])
+    charge = np.trapezoid(pulse, time)
+    if charge <= 0:
+        raise WaveformError("the timing run's UP pulse put no charge into vcp")
+    centroid = np.trapezoid(pulse * time, time) / charge
+    delay = centroid - 0.5 * (reference[0] + feedback[0])
+
+    widths = []
+    for node in ("v(up_zero)", "v(dn_zero)"):
+        rises = crossings(time, traces[node], vdd / 2, "rise")
+        falls = crossings(time, traces[node], vdd / 2, "fall")
+        if len(rises) != 1 or len(falls) != 1 or falls[0] <= rises[0]:
+            raise WaveformError(f"{node} gave no single reset pulse with aligned inputs")
+        widths.append(falls[0] - rises[0])
+    return delay, float(np.mean(widths)), charge
+
+
+# LOOP FILTER
+
+def filter_values(session):
+    """R1, C1, C2, R3, C3 from the cell's admittance: vcp driven with vctrl at AC ground, and the reverse."""
+    half = session.vdd / 2
+    body = [
+        "vsupply vdd 0 {vdd}",
+        "xfa vdd 0 vcpa vctrla 0 loop_filter",
+        f"vdrivea vcpa 0 dc {half:g} ac 1",
+        f"vgnda vctrla 0 dc {half:g} ac 0",
+        "xfb vdd 0 vcpb vctrlb 0 loop_filter",
+        f"vgndb vcpb 0 dc {half:g} ac 0",
+        f"vdriveb vctrlb 0 dc {half:g} ac 1",
+    ]
+    control = []
+    for label, freq in (("low", 1e3), ("mid", 1e6)):
+        control += [
+            f"ac lin 1 {freq:g} {freq:g}",
+            f"let ya_re_{label} = -real(i(vdrivea))", f"let ya_im_{label} = -imag(i(vdrivea))",
+            f"let yb_re_{label} = -real(i(vdriveb))", f"let yb_im_{label} = -imag(i(vdriveb))",
+            f"print ya_re_{label} ya_im_{label} yb_re_{label} yb_im_{label}",
+        ]
+    names = [f"{side}_{part}_{label}" for side in ("ya", "yb") for part in ("re", "im") for label in ("low", "mid")]
+    found = session.measure("filter", session.deck(f"loop filter admittance at {session.corner}", "\n".join(body)), "\n".join(control), names)
+    low, mid = 2 * np.pi * 1e3, 2 * np.pi * 1e6
+
+    conductance = found["yb_re_low"]
+    c3 = found["yb_im_mid"] / mid
+    total = found["ya_im_low"] / low
+    excess = complex(found["ya_re_mid"] - conductance, found["ya_im_mid"] - mid * total)
+    tau = -excess.imag / (mid * excess.real)
+    c1 = (excess * (1 + 1j * mid * tau)).real / (mid ** 2 * tau)
+    values = {"r1": tau / c1, "c1": c1, "c2": total - c1, "r3": 1 / conductance, "c3": c3}
+    if not all(np.isfinite(value) and value > 0 for value in values.values()):
+        raise SimulationError(f"the filter fit gave non-physical values {values}")
+    return values
+
+
+# OSCILLATOR
+
+def held_vctrl(body, vlock, ac=False):
+    """The oscillator bench with vctrl held at vlock instead of its ramp."""
+    line = f"vtune vctrl 0 dc {vlock:.5f}" + (" ac 1" if ac else "")
+    text, found = re.subn(r"(?m)^vtune .*$", line, body)
+    if found != 1:
+        raise SimulationError("the oscillator bench has no single vtune line")
+    return text
+
+
+def varactor_load(session, band, vlock):
+    """Small-signal capacitance at vctrl of the oscillator bench's operating point, at 1 MHz."""
+    body = held_vctrl(bench_body(session.vdd, band)[0], vlock, ac=True)
+    control = "ac lin 1 1meg 1meg\nlet cvar = -imag(i(vtune))/(2*pi*1e6)\nprint cvar"
+    found = session.measure("varactor", session.deck(f"varactor load at {session.corner}", body), control, ["cvar"])
+    if not 0 < found["cvar"] < 5e-12:
+        raise SimulationError(f"varactor load {found['cvar']:.3g} F is not credible")
+    return found["cvar"]
+
+
+def tuning_slope(points, freqs, vlock):
+    low, high = max(points[0], vlock - KO_SPAN), min(points[-1], vlock + KO_SPAN)
+    return float(np.interp(high, points, freqs) - np.interp(low, points, freqs)) / (high - low)
+
+
+def fit_blocks(session, target, lock=None):
+    """Loop parameters from block runs at session's corner; lock is (band, vctrl, (points, freqs)) if known."""
+    rate = rate_set(session)
+    if lock is None:
+        lock = find_lock(session, target, first_band=first_band(target))
+    band, vlock, (points, freqs) = lock
+    up, down, _ = pump_current(session, vlock, rate)
+    delay, _, _ = pump_timing(session, vlock, rate)
+    values = filter_values(session)
+    return LoopParameters(icp=0.5 * (up + down), cvar=varactor_load(session, band, vlock), ko=tuning_slope(points, freqs, vlock),
+                          fref=session.fref, ratio=RATIO, delay=delay, **values).check()
+
+
+# OSCILLATOR NOISE
+
+def kicked_run(session, band, vlock, target):
+    """One transient of the oscillator bench with small differential charge kicks spread over the cycle, then a
+    current step into the varactor gate bias, whose frequency change gives that node's tuning gain."""
+    common = common_modes(session, held_vctrl(bench_body(session.vdd, band)[0], vlock))
+    body = held_vctrl(bench_body(session.vdd, band, common)[0], vlock)
+    interval = KICK_SPACING / target
+    kicks = KICK_START + interval * np.arange(KICKS)
+    step = kicks[-1] + GATE_WINDOW
+    stop = step + 2 * GATE_WINDOW
+    corners = []
+    for kick in kicks:
+        corners += [kick, 0.0, kick + 1e-12, KICK_CURRENT, kick + 1e-12 + KICK_WIDTH, KICK_CURRENT, kick + 2e-12 + KICK_WIDTH, 0.0]
+    points = " ".join(f"{value:.6e}" for value in corners)
+    sources = [f"ikick outn outp pwl(0 0 {points})",
+               f"igate 0 xvco.vgate pwl(0 0 {step:.6e} 0 {step + 50e-12:.6e} {GATE_CURRENT:g})"]
+    body, found = re.subn(r"(?m)^\.tran .*$", "\n".join(sources) + f"\n.tran 1p {stop:.5e} 0 3p", body)
+    if found != 1:
+        raise SimulationError("the oscillator bench has no single .tran line")
+    vectors = ["v(outp)", "v(outn)", "v(xvco.gatep)", "v(xvco.gaten)", "v(xvco.vgate)"]
+    time, traces = session.simulate("kicks", session.deck(f"oscillator kicks at {session.corner}", body), vectors)
+    edges = crossings(time, traces["v(outp)"] - traces["v(outn)"], 0.0, "rise")
+
+    # IMPULSE SENSITIVITY
+    charge = KICK_CURRENT * (KICK_WIDTH + 1e-12)
+    shifts, phases = kick_response(edges, kicks + 0.5e-12 + 0.5 * KICK_WIDTH)
+    period = float(np.median(np.diff(edges[(edges > KICK_START) & (edges < step)])))
+    sensitivity = -2 * np.pi * shifts / (period * charge)
+
+    # GATE BIAS GAIN
+    levels, rates = [], []
+    for start in (step - GATE_WINDOW + 1e-9, step + GATE_WINDOW):
+        inside = edges[(edges > start) & (edges < start + GATE_WINDOW - 1e-9)]
+        window = (time > start) & (time < start + GATE_WINDOW - 1e-9)
+        if len(inside) < 10:
+            raise WaveformError("too few oscillator edges around the gate bias step")
+        rates.append((len(inside) - 1) / (inside[-1] - inside[0]))
+        levels.append(float(np.mean(traces["v(xvco.vgate)"][window])))
+    if abs(levels[1] - levels[0]) < 1e-3:
+        raise WaveformError("the gate bias step moved vgate by under 1 mV")
+    gate_gain = (rates[1] - rates[0]) / (levels[1] - levels[0])
+
+    # BIAS POINTS OF ONE CLEAN CYCLE AHEAD OF THE FIRST KICK
+    clean = edges[(edges < KICK_START - period) & (edges > KICK_START - 6 * period)]
+    if len(clean) < 2:
+        raise WaveformError("no clean oscillator cycle before the kicks")
+    places = 2 * np.pi * np.arange(BIAS_POINTS) / BIAS_POINTS
+    moments = clean[-2] + places / (2 * np.pi) * (clean[-1] - clean[-2])
+    biases = [{node: float(np.interp(moment, time, traces[f"v({node})"])) for node in HELD} for moment in moments]
+    return phases, sensitivity, places, biases, 1 / period, gate_gain
+
+
+def tank_noise(session, band, vlock, index, bias):
+    """Differential noise current into the tank, every tank-side node held at one point of the cycle. The
+    coil is left out, since its DC path would carry the held difference; its own noise is run apart."""
+    body = held_vctrl(bench_body(session.vdd, band)[0], vlock)
+    body = re.sub(r"(?m)^xcoil .*$", "", body)
+    sources = {node: f"vheld{number}" for number, node in enumerate(HELD)}
+    lines = [f"{sources[node]} {node} 0 {bias[node]:.5f}" for node in HELD]
+    body += "\n" + "\n".join(lines) + "\n"
+    body += (f"hsense sense 0 poly(4) {' '.join(sources[node] for node in HELD)} 0 0.5 -0.5 0.5 -0.5\n"
+             "vstim stim 0 dc 0 ac 1\nrstim stim 0 1k\n")
+    control = f"noise v(sense) vstim {NOISE_SWEEP}\nsetplot noise1\nwrdata tank_noise{index}.txt onoise_spectrum"
+    session.measure(f"tank{index}", session.deck(f"tank noise, cycle point {index}, at {session.corner}", body), control, [])
+    freq, amplitude = read_spectrum(session.folder / f"tank_noise{index}.txt")
+    return freq, amplitude ** 2
+
+
+def coil_noise(session, oscillation):
+    body = "vheldp p 0 0\nvheldn n 0 0\nxcoil p n 0 coil\nhsense sense 0 poly(2) vheldp vheldn 0 0.5 -0.5\nvstim stim 0 dc 0 ac 1\nrstim stim 0 1k"
+    control = f"noise v(sense) vstim lin 1 {oscillation:.6e} {oscillation:.6e}\nsetplot noise1\nlet coil = mean(onoise_spectrum)^2\nprint coil"
+    return session.measure("coil", session.deck(f"coil noise at {session.corner}", body), control, ["coil"])["coil"]
+
+
+def gate_bias_noise(session, band, vlock):
+    body = held_vctrl(bench_body(session.vdd, band)[0], vlock) + "\nvstim stim 0 dc 0 ac 1\nrstim stim 0 1k\n"
+    control = "noise v(xvco.vgate) vstim dec 10 1k 100meg\nsetplot noise1\nwrdata vgate_noise.txt onoise_spectrum"
+    session.measure("vgate", session.deck(f"varactor gate bias noise at {session.corner}", body), control, [])
+    freq, amplitude = read_spectrum(session.folder / "vgate_noise.txt")
+    return freq, amplitude ** 2
+
+
+# GATE EDGES
+
+def gate_noise(session):
+    """Input-referred noise of a 1/2 um inverter with a fan-out of three, held at its trip point by a self-biased
+    copy, and the slew of the same gate in a chain. The output noise is referred back through the gate's DC gain,
+    so it keeps the output's bandwidth."""
+    inverter = "xn{0} {2} {1} 0 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u\n" \
+               "xp{0} {2} {1} vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u"
+    lines = ["vsupply vdd 0 {vdd}", inverter.format("trip", "trip", "trip"), "etrip gmid 0 trip 0 1",
+             "vstim gin gmid dc 0 ac 1", inverter.format("gate", "gin", "gout")]
+    lines += [inverter.format(f"load{index}", "gout", f"sink{index}") for index in range(3)]
+    lines += ["vchain c0 0 pulse(0 {vdd} 0.2n 40p 40p 0.6n 1.2n)"]
+    for stage in range(1, 5):
+        lines.append(inverter.format(f"chain{stage}", f"c{stage - 1}", f"c{stage}"))
+        lines += [inverter.format(f"fan{stage}_{index}", f"c{stage}", f"f{stage}_{index}") for index in range(2)]
+    control = "\n".join([
+        "noise v(gout) vstim dec 10 1k 100g", "setplot noise1",
+        "wrdata gate_output.txt onoise_spectrum", "wrdata gate_input.txt inoise_spectrum",
+        "tran 0.5p 1.4n", "let slope = deriv(v(c3))", "let half = 0.5*v(vdd)[0]",
+        "meas tran trise when v(c3)=half rise=1", "meas tran tfall when v(c3)=half fall=1",
+        "meas tran slew_rise find slope at=trise", "meas tran slew_fall find slope at=tfall",
+        "let slew = (abs(slew_rise) + abs(slew_fall))/2", "print slew"])
+    found = session.measure("gate", session.deck(f"gate noise at {session.corner}", "\n".join(lines)), control, ["slew"])
+    freq, output = read_spectrum(session.folder / "gate_output.txt")
+    input_freq, referred = read_spectrum(session.folder / "gate_input.txt")
+    if len(input_freq) != len(freq) or referred[0] <= 0:
+        raise SpectrumError("the gate's input and output noise do not match point for point")
+    gain = output[0] / referred[0]
+    if gain < 1:
+        raise SpectrumError(f"the gate at its trip point has a gain of {gain:.3g}, under one")
+    return freq, (output / gain) ** 2, found["slew"]
+
+
+def jitter_budget(session, params, lock):
+    band, vlock, _ = lock
+    temperature = session.temp + 273.15
+    target = RATIO * session.fref
+    _, _, (pump_freq, pump_density) = pump_current(session, vlock, rate_set(session), noise=True)
+    _, on_time, _ = pump_timing(session, vlock, rate_set(session))
+    gate_freq, gate_density, slew = gate_noise(session)
+    phases, sensitivity, places, biases, oscillation, gate_gain = kicked_run(session, band, vlock, target)
+    points = []
+    for index, (place, bias) in enumerate(zip(places, biases)):
+        freq, density = tank_noise(session, band, vlock, index, bias)
+        points.append((place, freq, density))
+    tank = coil_noise(session, oscillation)
+    vgate_freq, vgate_density = gate_bias_noise(session, band, vlock)
+
+    division = 2
+    grid = np.logspace(4, 8, 161)
+    pm = {
+        "reference": reference_phase(grid),
+        "pfd_pump": pump_phase(grid, pump_freq, pump_density, params.icp, on_time, params.fref),
+        "dividers_gates": (2 * np.pi * params.fref) ** 2 * edge_timing(grid, gate_freq, gate_density, slew, LOOP_EDGES, params.fref),
+    }
+    fm = {
+        "oscillator": oscillator_phase(grid, phases, sensitivity, points, tank),
+        "varactor_gate_bias": gate_bias_phase(grid, vgate_freq, vgate_density, gate_gain),
+        "filter_resistors": filter_phase(params, grid, temperature),
+    }
+    clock = params.ratio * params.fref / division
+    clock_pm = {"cml2cmos": (2 * np.pi * clock) ** 2 * edge_timing(grid, gate_freq, gate_density, slew, CLOCK_EDGES, clock)}
+    budget = clock_budget(params, division, pm, fm, clock_pm, grid)
+    details = {"on_time": on_time, "slew": slew, "isf_rms": float(np.sqrt(np.mean(sensitivity ** 2))),
+               "isf_mean": float(np.mean(sensitivity)), "tank": tank, "oscillation": oscillation, "gate_gain": gate_gain}
+    return budget, details
+
+
+def main():
+    session = Session()
+    target = RATIO * session.fref
+    lock = find_lock(session, target, first_band=first_band(target))
+    params = fit_blocks(session, target, lock)
+
+    with open(session.folder / "loop_parameters.csv", "w", newline="") as stream:
+        table = csv.writer(stream)
+        table.writerow(["name", "value"])
+        for name, value in vars(params).items():
+            table.writerow([name, f"{value:.6g}"])
+
+    print(f"lock_band = {lock[0]}")
+    print(f"vctrl_lock_v = {lock[1]:.4f}")
+    print(f"icp_ua = {params.icp * 1e6:.2f}")
+    print(f"r1_kohm = {params.r1 / 1e3:.3f}")
+    print(f"c1_pf = {params.c1 * 1e12:.2f}")
+    print(f"c2_pf = {params.c2 * 1e12:.3f}")
+    print(f"r3_kohm = {params.r3 / 1e3:.3f}")
+    print(f"c3_pf = {params.c3 * 1e12:.3f}")
+    print(f"cvar_pf = {params.cvar * 1e12:.3f}")
+    print(f"ko_mhz_v = {params.ko / 1e6:.1f}")
+    print(f"delay_ps = {params.delay * 1e12:.1f}")
+    print(f"unity_gain_mhz = {unity_gain(params) / 1e6:.3f}")
+    print(f"bandwidth_mhz = {bandwidth(params) / 1e6:.3f}")
+    print(f"phase_margin_deg = {phase_margin(params):.2f}")
+
+    if session.corner == "slow":
+        budget, details = jitter_budget(session, params, lock)
+        with open(session.folder / "phase_noise.csv", "w", newline="") as stream:
+            table = csv.writer(stream)
+            names = list(budget.sources)
+            table.writerow(["offset_hz", *names, "total"])
+            for index, freq in enumerate(budget.freq):
+                table.writerow([f"{freq:.6g}", *(f"{budget.dbc(name)[index]:.3f}" for name in names), f"{budget.dbc()[index]:.3f}"])
+        for name in budget.sources:
+            print(f"jitter_{name}_fs = {budget.jitter(name) * 1e15:.1f}")
+        print(f"pump_on_time_ps = {details['on_time'] * 1e12:.1f}")
+        print(f"isf_rms_per_pc = {details['isf_rms'] * 1e-12:.3f}")
+        print(f"gate_gain_mhz_v = {details['gate_gain'] / 1e6:.1f}")
+        print(f"jitter_ps = {budget.jitter() * 1e12:.4f}")
+
+    print(f"cpu_minutes = {session.cpu_seconds / 60:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, WaveformError, SpectrumError, ValueError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,158 @@
+import math
+from dataclasses import replace
+
+import numpy as np
+import pytest
+
+from model.loop import (LoopParameters, bandwidth, filter_impedance, open_loop, oscillator_transfer, phase_margin,
+                        reference_transfer, step_response, unity_gain)
+
+PLAN = LoopParameters(icp=200e-6, r1=5.5e3, c1=36e-12, c2=1.5e-12, r3=8e3, c3=0.2e-12, cvar=0.3e-12, ko=542e6, fref=200e6)
+
+
+def second_order(icp=200e-6, ko=542e6, r1=5.5e3, c1=36e-12):
+    """Loop with C1 and R1 alone, whose figures have closed forms."""
+    return LoopParameters(icp=icp, r1=r1, c1=c1, c2=0.0, r3=0.0, c3=0.0, cvar=0.0, ko=ko, fref=200e6)
+
+
+def closed_form(params):
+    gain = params.icp * params.ko / (params.ratio * params.c1)  # K of K (1 + s tau) / s^2
+    tau = params.r1 * params.c1
+    crossover = math.sqrt(0.5 * gain ** 2 * tau ** 2 + math.sqrt(0.25 * gain ** 4 * tau ** 4 + gain ** 2))
+    natural = math.sqrt(gain)
+    damping = 0.5 * gain * tau / natural
+    spread = 1 + 2 * damping ** 2
+    corner = natural * math.sqrt(spread + math.sqrt(spread ** 2 + 1))
+    return crossover / (2 * math.pi), math.degrees(math.atan(crossover * tau)), corner / (2 * math.pi)
+
+
+# TRANSFERS
+
+def test_pm_transfer_tends_to_n_at_low_offsets():
+    assert abs(reference_transfer(PLAN, 1e3)) == pytest.approx(32, rel=1e-3)
+    assert abs(reference_transfer(replace(PLAN, ratio=16), 1e3)) == pytest.approx(16, rel=1e-3)
+
+
+def test_oscillator_transfer_tends_to_one_at_high_offsets():
+    assert abs(oscillator_transfer(PLAN, 90e6)) == pytest.approx(1, abs=2e-3)
+    assert abs(oscillator_transfer(PLAN, 1e3)) < 1e-4
+
+
+def test_filter_is_c_total_at_low_frequency():
+    total = PLAN.c1 + PLAN.c2 + PLAN.c3 + PLAN.cvar
+    impedance = filter_impedance(PLAN, 10.0)
+    assert abs(impedance) == pytest.approx(1 / (2 * math.pi * 10.0 * total), rel=1e-3)
+    assert np.angle(impedance, deg=True) == pytest.approx(-90, abs=0.5)
+
+
+def test_delay_only_adds_phase():
+    late = replace(PLAN, delay=1e-9)
+    assert abs(open_loop(late, 3e6)) == pytest.approx(abs(open_loop(PLAN, 3e6)), rel=1e-9)
+    assert phase_margin(PLAN) - phase_margin(late) == pytest.approx(360 * unity_gain(PLAN) * 1e-9, rel=1e-3)
+
+
+# KNOWN SECOND-ORDER CASE
+
+@pytest.mark.parametrize("ko", [370e6, 575e6])
+def test_second_order_figures(ko):
+    params = second_order(ko=ko)
+    crossover, margin, corner = closed_form(params)
+    assert unity_gain(params) == pytest.approx(crossover, rel=1e-4)
+    assert phase_margin(params) == pytest.approx(margin, abs=0.01)
+    assert bandwidth(params) == pytest.approx(corner, rel=1e-4)
+
+
+def test_bandwidth_follows_gain():
+    low, high = second_order(icp=100e-6), second_order(icp=400e-6)
+    assert bandwidth(low) < bandwidth(second_order()) < bandwidth(high)
+    assert bandwidth(high) / bandwidth(low) > 2.5
+
+
+def test_plan_loop_in_its_range():
+    assert 4.0e6 < bandwidth(PLAN) < 5.0e6
+    assert 55 < phase_margin(PLAN) < 62
+
+
+# STEP RESPONSE
+
+def continuous_step(params, step, cycles):
+    """The same loop with the PFD as a continuous phase comparator, for comparison at low loop bandwidth."""
+    from scipy.linalg import expm
+    load = params.c3 + params.cvar
+    p = params
+    matrix = np.array([
+        [-1 / (p.r1 * p.c1), 1 / (p.r1 * p.c1), 0, 0],
+        [1 / (p.r1 * p.c2), -1 / (p.r1 * p.c2) - 1 / (p.r3 * p.c2), 1 / (p.r3 * p.c2), -p.icp / p.c2],
+        [0, 1 / (p.r3 * load), -1 / (p.r3 * load), 0],
+        [0, 0, p.ko / p.ratio, 0],
+    ])
+    augmented = np.zeros((5, 5))
+    augmented[:4, :4] = matrix
+    augmented[1, 4] = p.icp * p.fref * step / p.c2
+    state, errors = np.array([0, 0, 0, 0, 1.0]), []
+    propagate = expm(augmented / p.fref)
+    for _ in range(cycles):
+        errors.append(step - state[3] / p.fref)
+        state = propagate @ state
+    return np.array(errors)
+
+
+def test_step_starts_at_step_and_settles():
+    errors = step_response(PLAN, 40e-12, 200)
+    assert errors[0] == pytest.approx(40e-12, abs=1e-16)
+    assert errors[1] < errors[0]
+    assert abs(errors[-1]) < 0.5e-12
+
+
+def test_step_matches_continuous_loop():
+    slow = replace(PLAN, icp=50e-6)
+    errors = step_response(slow, 40e-12, 60)
+    assert np.max(np.abs(errors - continuous_step(slow, 40e-12, 60))) < 0.03 * 40e-12
+
+
+def test_step_sign_and_scale():
+    # Pulses centred between the edges make the loop slightly nonlinear, by a few fs here.
+    up = step_response(PLAN, 40e-12, 40)
+    down = step_response(PLAN, -20e-12, 40)
+    assert np.allclose(down, -0.5 * up, atol=20e-15)
+
+
+def test_phase_error_only_shifts_start():
+    errors = step_response(PLAN, 0.0, 40, phase_error=10e-12)
+    assert errors[0] == pytest.approx(10e-12, abs=1e-16)
+    assert errors[0] > errors[5]
+
+
+def test_frequency_error_drives_error_up_first():
+    # An oscillator running fast makes feedback edges early, so the error falls below zero before the loop
+    # pulls it back.
+    errors = step_response(PLAN, 0.0, 60, frequency_error=1e6)
+    assert errors[0] == pytest.approx(0, abs=1e-16)
+    assert errors[1] < 0
+    assert np.argmin(errors) > 2
+    assert abs(errors[-1]) < abs(errors.min())
+
+
+def test_sampling_delay_slows_first_correction():
+    fast = step_response(PLAN, 40e-12, 3)
+    late = step_response(replace(PLAN, delay=0.5e-9), 40e-12, 3)
+    assert late[1] == pytest.approx(fast[1], abs=1e-12)
+    assert not np.allclose(late, fast, atol=1e-16)
+
+
+# BAD INPUT
+
+@pytest.mark.parametrize("change", [{"icp": -1e-6}, {"c1": 0.0}, {"ko": float("nan")}, {"fref": 0.0}, {"delay": -1e-12}])
+def test_bad_parameters_fail(change):
+    with pytest.raises(ValueError):
+        bandwidth(replace(PLAN, **change))
+
+
+def test_slipping_loop_fails():
+    with pytest.raises(ValueError):
+        step_response(PLAN, 2.6e-9, 5)
+
+
+def test_time_domain_needs_ripple_poles():
+    with pytest.raises(ValueError):
+        step_response(second_order(), 40e-12, 5)
