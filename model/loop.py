@@ -145,10 +145,13 @@ class _PhaseDomain:
                       time, limit, xtol=1e-17, rtol=1e-15)
 
 
-def step_response(params, step, cycles, phase_error=0.0, frequency_error=0.0):
+def step_response(params, step, cycles, phase_error=0.0, frequency_error=0.0, offset=0.0):
     """PFD phase error (s), feedback edge minus reference edge as in model.measure.phase_errors, at each of cycles
     reference edges after the reference is advanced by step at edge 0. Just before the step the loop has the
-    given phase error and oscillator frequency error (Hz from ratio x fref), with the filter at rest."""
+    given phase error and oscillator frequency error (Hz from ratio x fref), with the filter at rest. offset is
+    a static phase error at which the pump puts no net charge into the filter, so the loop settles there."""
+    if offset:
+        return offset + step_response(params, step, cycles, phase_error - offset, frequency_error)
     model = _PhaseDomain(params)
     period, delay, icp = 1 / params.fref, params.delay, params.icp
     if cycles < 1:

@@ -66,10 +66,12 @@ def split_flicker(freq, density):
 
 
 def resample(freq, source_freq, source_density):
-    """Log-log interpolation of a density onto freq; zero density stays zero."""
+    """Log-log interpolation of a density onto freq; a density of zero stays zero."""
     source_density = np.asarray(source_density, dtype=float)
+    if not np.any(source_density > 0):
+        return np.zeros(np.shape(freq))
     floor = 1e-300
-    return np.exp(np.interp(np.log(freq), np.log(source_freq), np.log(np.maximum(source_density, floor)))) * (source_density.max() > 0)
+    return np.exp(np.interp(np.log(freq), np.log(source_freq), np.log(np.maximum(source_density, floor))))
 
 
 # PM SOURCES, REFERENCE RADIANS AT THE PFD INPUT

@@ -123,6 +123,13 @@ def test_phase_error_only_shifts_start():
     assert errors[0] > errors[5]
 
 
+def test_static_offset_is_where_the_loop_settles():
+    errors = step_response(PLAN, 40e-12, 200, phase_error=6e-12, offset=6e-12)
+    assert errors[0] == pytest.approx(46e-12, abs=1e-16)
+    assert errors[-1] == pytest.approx(6e-12, abs=0.5e-12)
+    assert np.allclose(errors - 6e-12, step_response(PLAN, 40e-12, 200), atol=1e-16)
+
+
 def test_frequency_error_drives_error_up_first():
     # An oscillator running fast makes feedback edges early, so the error falls below zero before the loop
     # pulls it back.
