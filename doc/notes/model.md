@@ -87,3 +87,7 @@ The phase noise by source at that run is in `doc/plots/phase_noise_slow.png` (`m
 **Varactor gate bias noise.** The gate bias is the largest source in the budget. Its `.noise` at vgate is 61 nV/√Hz at 1 MHz at slow and 126 nV/√Hz at typical, and vgate tunes the oscillator with 65 to 77% of Ko, so it acts as a second control input outside the loop filter. A low-pass on vgate would remove most of it.
 
 **Comparison with the transistor loop.** The first ten cycles of the loop bench's run at typical (40 ps step, `loop_cycles.csv`) agree with the model from fitted typical values within 1 ps. The transistor run then levels out near 6 ps, where the model swings to -8 ps, so the largest difference is 35% of the step. That run started right at the step and still carried the oscillator's start-up drift, and its pump has a static offset of several ps, which the model leaves out.
+
+## Planted fault
+
+`tests/faults/narrow_r1.patch` draws R1 1 µm wide at the 2 µm resistor's length, so it fits at 10.9 kΩ. On a patched copy at typical with 200 MHz the model bench gave 7.97 MHz and 43.1°, so the `[[fault]]` entry expects the phase_margin row to fail. It reruns that row at every corner and both references, about 10 CPU minutes.
