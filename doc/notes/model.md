@@ -59,9 +59,7 @@ Runs of `signoff sim signoff/chivel.toml model --corner CORNER --at fref_mhz=F`,
 
 The filter fits R1, C1, C2, R3 and C3 at 5.50 kΩ, 36.1 pF, 1.53 pF, 7.98 kΩ and 0.200 pF at typical, 6.17 kΩ, 39.7 pF, 1.68 pF, 8.95 kΩ and 0.218 pF at slow, and 4.91 kΩ, 32.5 pF, 1.38 pF, 7.13 kΩ and 0.181 pF at fast. The six runs take 9.6 CPU minutes.
 
-Limits are 3.0 to 5.5 MHz, at least 50°, and at most 1.5 ps (1.2 ps stretch) at the slow corner.
-
-The slow-corner budget at 200 MHz, in fs rms over 10 kHz to 100 MHz:
+The slow-corner budgets, in fs rms over 10 kHz to 100 MHz:
 
 | source | plan budget | slow, 200 MHz | slow, 193.75 MHz |
 |---|---|---|---|
@@ -76,7 +74,7 @@ The slow-corner budget at 200 MHz, in fs rms over 10 kHz to 100 MHz:
 
 The ISF has an rms of 1.17 rad/pC at slow, and vgate tunes the oscillator by -365 MHz/V there. The same functions run by hand at typical (200 MHz, outside signoff) gave 1.02 ps, 0.97 ps of it from the varactor gate bias.
 
-The phase noise by source at that run is in `doc/plots/phase_noise_slow.png` (`make model`).
+The phase noise by source at the 200 MHz run is in `doc/plots/phase_noise_slow.png` (`make model`).
 
 ## Findings
 
@@ -86,7 +84,7 @@ The phase noise by source at that run is in `doc/plots/phase_noise_slow.png` (`m
 
 **Varactor gate bias noise.** The gate bias is the largest source in the budget. Its `.noise` at vgate is 61 nV/√Hz at 1 MHz at slow and 126 nV/√Hz at typical, and vgate tunes the oscillator with 65 to 77% of Ko, so it acts as a second control input outside the loop filter. A low-pass on vgate would remove most of it.
 
-**Comparison with the transistor loop.** The first ten cycles of the loop bench's run at typical (40 ps step, `loop_cycles.csv`) agree with the model from fitted typical values within 1 ps. The transistor run then levels out near 6 ps, where the model swings to -8 ps, so the largest difference is 35% of the step. That run started right at the step and still carried the oscillator's start-up drift, and its pump has a static offset of several ps, which the model leaves out.
+**Comparison with the transistor loop.** The first ten cycles of the loop bench's run at typical (40 ps step, `loop_cycles.csv`) agree with the model from fitted typical values within 1 ps. The transistor run then levels out near 6 ps, where the model swings to -8 ps, so the largest difference is 35% of the step. That run started right at the step and still carried the oscillator's start-up drift, and its pump has a static offset of several ps. `step_response` takes such an offset (its offset argument) and then settles there, so the comparison should be made from a run that measures the state before the step.
 
 ## Planted fault
 
