@@ -1,13 +1,18 @@
 import csv
 import math
 import re
+import resource
+import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
 
+from model.acquisition import BandTable  # noqa: E402
+from model.band_table import scale_to_curve, write as write_table  # noqa: E402
 from model.loop import LoopParameters, bandwidth, phase_margin, unity_gain  # noqa: E402
 from model.ngspice import Session, SimulationError  # noqa: E402
 from model.noise import (SpectrumError, clock_budget, edge_timing, filter_phase, gate_bias_phase,  # noqa: E402
@@ -43,6 +48,20 @@ HELD = ("outp", "outn", "xvco.gatep", "xvco.gaten")
 NOISE_SWEEP = "dec 10 1k 10g"
 GATE_CURRENT = 100e-6  # step into the varactor gate bias, about 30 mV through its follower
 GATE_WINDOW = 4e-9
+
+# LOCK TIME
+TYPICAL_TABLE = ROOT / "tests" / "cases" / "band_table_typical.csv"
+THRESHOLD = 100e-12  # phase_monitor nominal
+OSCILLATOR_START = 50e-9  # after en_vco, and from about 180 ns the first search window counts short
+BIAS_CYCLES = 16  # the sequencer's bias wait, in logic cycles of four reference cycles
+BIAS_RUN = 400e-9
+ENABLE_AT = 20e-9
+LOCK_LIMIT = 20e-6  # the logic run ends here if neither locked nor cal_fail has risen
+PHASES = 16  # feedback divider starts, which set the phase error at the preset release
+
+
+class LockError(RuntimeError):
+    pass
 
 
 def first_band(target):
@@ -224,6 +243,98 @@ def fit_blocks(session, target, lock=None):
                           fref=session.fref, ratio=RATIO, delay=delay, **values).check()
 
 
+# LOCK TIME
+
+def cpu_seconds():
+    return sum(getattr(resource.getrusage(who), field) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)
+               for field in ("ru_utime", "ru_stime"))
+
+
+def bias_start(session):
+    """Time from en to the slowest bias output reaching 90% of its final current, en driven through a
+    logic output's 500 ohm and each output loaded by a diode."""
+    outputs = ("ibn_vco", "ibn_cml", "icp_ref")
+    body = [
+        "vsupply vdd 0 {vdd}",
+        f"venable enable_source 0 pwl(0 0 {ENABLE_AT:g} 0 {ENABLE_AT + 0.1e-9:g} {session.vdd:g})",
+        "renable enable_source en 500",
+        "xbias vdd 0 en ibn_vco ibn_cml icp_ref bias",
+    ]
+    for name in outputs:
+        body += [f"vsense_{name} {name} load_{name} 0",
+                 f"xload_{name} load_{name} load_{name} 0 0 sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u"]
+    body += [".option method=trap", f".tran 0.2n {BIAS_RUN:g}"]
+    vectors = [f"i(vsense_{name})" for name in outputs]
+    time, traces = session.simulate("bias_start", session.deck(f"bias start-up at {session.corner}", "\n".join(body)), vectors)
+    return max(start_time(time, traces[vector], ENABLE_AT, name) for name, vector in zip(outputs, vectors))
+
+
+def start_time(time, current, enable, name="current", tail=50e-9):
+    """Time after enable at which current first reaches 90% of its final value, the mean of the last
+    tail seconds, which must be flat within 2%."""
+    time, current = np.asarray(time, dtype=float), np.asarray(current, dtype=float)
+    last = current[time > time[-1] - tail]
+    if len(last) < 2:
+        raise WaveformError(f"{name}: the run is too short")
+    final = float(np.mean(last))
+    if final <= 0:
+        raise WaveformError(f"{name} carries no current at the end of the run")
+    if np.ptp(last) > 0.02 * final:
+        raise WaveformError(f"{name} has not settled by the end of the run")
+    reached = crossings(time, current, 0.9 * final, "rise")
+    reached = reached[reached > enable]
+    if len(reached) == 0:
+        raise WaveformError(f"{name} never reached 90% of its final current")
+    return float(reached[0]) - enable
+
+
+def corner_table(session, lock):
+    """The committed typical band table scaled to the lock band's measured curve, written beside the decks."""
+    band, _, (points, freqs) = lock
+    table = scale_to_curve(BandTable.read(TYPICAL_TABLE), band, points, freqs)
+    path = session.folder / "band_table.csv"
+    write_table(table, path, f"band {band} measured by benches/model.py at {session.corner} and "
+                             f"{session.fref / 1e6:g} MHz, the other bands at the ratios of tests/cases/{TYPICAL_TABLE.name}")
+    return path
+
+
+def lock_run(session, params, lock):
+    """Reset release to lock of the logic under Icarus closed around the acquisition model at the corner."""
+    from benches.logic_bench.run import lock_time
+
+    start = bias_start(session)
+    wait = BIAS_CYCLES * 4 / session.fref
+    settings = {
+        "table": str(corner_table(session, lock)),
+        "icp": params.icp,
+        # The fitted Icp was measured with rate set at 193.75 MHz, so the model must add no rate gain.
+        "rate": rate_set(session),
+        "rate_gain": 1.0,
+        "fref": session.fref,
+        "vdd": session.vdd,
+        "threshold": THRESHOLD,
+        "start_delay": OSCILLATOR_START + max(0.0, start - wait),
+        "phases": [index / PHASES for index in range(PHASES)],
+        "limit": LOCK_LIMIT,
+        **{name: getattr(params, name) for name in ("r1", "c1", "c2", "r3", "c3", "cvar")},
+    }
+    before = cpu_seconds()
+    result = lock_time(settings, session.folder / "lock")
+    used = cpu_seconds() - before
+    return slowest_start(result.get("runs"), PHASES), start, used
+
+
+def slowest_start(runs, expected):
+    """The run with the longest lock time, and the shortest lock time; every run must have locked."""
+    if not isinstance(runs, list) or len(runs) != expected:
+        raise LockError(f"the logic run reported {len(runs) if isinstance(runs, list) else 'no'} starts, not {expected}")
+    for run in runs:
+        if run.get("cal_fail") or any(not isinstance(run.get(key), (int, float)) for key in ("locked_us", "settled_us", "lock_time_us")):
+            raise LockError(f"the logic did not lock around the model: {run}")
+    worst = max(runs, key=lambda run: run["lock_time_us"])
+    return worst, min(run["lock_time_us"] for run in runs)
+
+
 # OSCILLATOR NOISE
 
 def kicked_run(session, band, vlock, target):
@@ -402,6 +513,17 @@ def main():
     print(f"bandwidth_mhz = {bandwidth(params) / 1e6:.3f}")
     print(f"phase_margin_deg = {phase_margin(params):.2f}")
 
+    (worst, fastest), start, used = lock_run(session, params, lock)
+    print(f"bias_start_ns = {start * 1e9:.1f}")
+    print(f"search_band = {worst['band']}")
+    print(f"vctrl_landed_v = {worst['vctrl']:.4f}")
+    print(f"locked_us = {worst['locked_us']:.3f}")
+    print(f"settled_us = {worst['settled_us']:.3f}")
+    print(f"lock_time_us = {worst['lock_time_us']:.3f}")
+    print(f"lock_time_fastest_us = {fastest:.3f}")
+    print(f"lock_phase = {worst['phase']:.4f}")
+    print(f"lock_cpu_minutes = {used / 60:.2f}")
+
     if session.corner == "slow":
         budget, details = jitter_budget(session, params, lock)
         with open(session.folder / "phase_noise.csv", "w", newline="") as stream:
@@ -417,12 +539,12 @@ def main():
         print(f"gate_gain_mhz_v = {details['gate_gain'] / 1e6:.1f}")
         print(f"jitter_ps = {budget.jitter() * 1e12:.4f}")
 
-    print(f"cpu_minutes = {session.cpu_seconds / 60:.2f}")
+    print(f"cpu_minutes = {cpu_seconds() / 60:.2f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (SimulationError, WaveformError, SpectrumError, ValueError) as error:
+    except (RuntimeError, ValueError, OSError, subprocess.CalledProcessError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)

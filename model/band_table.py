@@ -7,6 +7,20 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model.acquisition import BandTable, TableError  # noqa: E402
 
 
+def scale_to_curve(typical, band, points, freqs):
+    """A corner's band table from one measured band: that band takes the measured curve, and every
+    other band keeps its typical frequency ratio to it at each vctrl."""
+    if not 0 <= band < len(typical.frequencies):
+        raise TableError(f"band {band} is not in the table")
+    if len(points) != len(freqs) or len(points) < 2:
+        raise TableError(f"the measured curve has {len(points)} points and {len(freqs)} frequencies")
+    rows = []
+    for other in range(len(typical.frequencies)):
+        rows.append([measured * typical.frequency(other, point) / typical.frequency(band, point)
+                     for point, measured in zip(points, freqs)])
+    return BandTable(points, rows)
+
+
 def write(table, path, source):
     lines = [f"# Made by model/band_table.py from {source}",
              "band," + ",".join(f"{point:.3f}" for point in table.points)]

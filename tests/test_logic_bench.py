@@ -34,3 +34,12 @@ def test_reset_unknowns_are_read():
 def test_missing_reset_result_fails(text):
     with pytest.raises(bench.BenchError):
         bench.read_unknowns(text)
+
+
+def test_unknown_lock_time_settings_are_refused(tmp_path):
+    spec = importlib.util.spec_from_file_location("logic_bench_run", ROOT / "benches" / "logic_bench" / "run.py")
+    run = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(run)
+    with pytest.raises(run.BenchError, match="ico"):
+        run.lock_time({"ico": 200e-6}, tmp_path)
+    assert not (tmp_path / "lock_parameters.json").exists()

@@ -10,6 +10,8 @@ from cocotb_tools.runner import get_runner
 ROOT = Path(__file__).resolve().parents[2]
 HERE = Path(__file__).resolve().parent
 TOP = "chivel_logic"
+SETTINGS = {"table", "ko", "icp", "rate_gain", "threshold", "fref", "rate", "vdd", "start_delay", "phases", "limit",
+            "r1", "c1", "c2", "r3", "c3", "cvar"}
 
 
 class BenchError(RuntimeError):
@@ -51,10 +53,16 @@ def run(runner, folder, testcase=None, extra_env=None):
 def lock_time(settings, folder=None):
     """Lock time of the logic closed around the acquisition model.
 
-    settings holds any of table (a band-table CSV), ko (Hz/V), icp (A), threshold (s), fref (Hz),
-    rate (bool), vdd (V) and the filter values r1, c1, c2, r3, c3 and cvar. Returns locked_us,
-    settled_us and lock_time_us (None where the run did not get there), band, vctrl and cal_fail.
+    settings holds any of table (a band-table CSV), ko (Hz/V), icp (A), rate_gain, threshold (s),
+    fref (Hz), rate (bool), vdd (V), start_delay (s, oscillator swing after en_vco), phases
+    (feedback divider starts, fractions of a feedback period), limit (s) and the filter values
+    r1, c1, c2, r3, c3 and cvar. Returns locked_us, settled_us and lock_time_us (None where the
+    run did not get there), phase, band, vctrl and cal_fail of the slowest start, and runs, the
+    same for every start.
     """
+    unknown = set(settings) - SETTINGS
+    if unknown:
+        raise BenchError(f"unknown lock-time settings: {', '.join(sorted(unknown))}")
     folder = Path(folder or tempfile.mkdtemp(prefix="chivel_lock_"))
     folder.mkdir(parents=True, exist_ok=True)
     request, answer = folder / "lock_parameters.json", folder / "lock_result.json"

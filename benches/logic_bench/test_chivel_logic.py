@@ -1,4 +1,5 @@
 import json
+import math
 import os
 from dataclasses import replace
 from pathlib import Path
@@ -329,12 +330,20 @@ async def lock_time(dut):
         table = table.linear(settings["ko"], settings.get("vdd", VDD) / 2)
     params = Parameters(table=table, fref=settings.get("fref", 200e6), icp=settings.get("icp", 200e-6),
                         threshold=settings.get("threshold", 100e-12), vdd=settings.get("vdd", VDD))
-    params = replace(params, **{key: settings[key] for key in ("r1", "c1", "c2", "r3", "c3", "cvar") if key in settings})
-    bench = await bring_up(dut, params, rate=bool(settings.get("rate")))
-    await bench.run_until(lambda state: state["locked"] or state["cal_fail"], settings.get("limit", 20e-6))
-    await bench.run_for(SETTLE_AFTER)
-    bench.stop()
-    locked, settled, total = bench.lock_time()
-    figures = lock_figures(locked, settled, total)
-    figures.update(band=int(dut.band.value), vctrl=round(bench.loop.vctrl, 4), cal_fail=int(bench.ever("cal_fail")))
-    Path(os.environ["CHIVEL_LOCK_RESULT"]).write_text(json.dumps(figures) + "\n")
+    tuned = ("r1", "c1", "c2", "r3", "c3", "cvar", "rate_gain", "start_delay")
+    params = replace(params, **{key: settings[key] for key in tuned if key in settings})
+
+    # The feedback phase at the preset release follows from the divider's start, and acquisition
+    # time depends on it, so the worst run over the given starts is returned.
+    runs = []
+    for phase in settings.get("phases", [0.0]):
+        bench = await bring_up(dut, replace(params, phase=phase), rate=bool(settings.get("rate")))
+        await bench.run_until(lambda state: state["locked"] or state["cal_fail"], settings.get("limit", 20e-6))
+        await bench.run_for(SETTLE_AFTER)
+        bench.stop()
+        figures = lock_figures(*bench.lock_time())
+        figures.update(phase=phase, band=int(dut.band.value), vctrl=round(bench.loop.vctrl, 4),
+                       cal_fail=int(bench.ever("cal_fail")))
+        runs.append(figures)
+    worst = max(runs, key=lambda run: math.inf if run["lock_time_us"] is None or run["cal_fail"] else run["lock_time_us"])
+    Path(os.environ["CHIVEL_LOCK_RESULT"]).write_text(json.dumps(dict(worst, runs=runs)) + "\n")

@@ -1,0 +1,162 @@
+import importlib.util
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from model.acquisition import BandTable, TableError
+from model.band_table import scale_to_curve, write
+
+ROOT = Path(__file__).resolve().parent.parent
+TYPICAL = ROOT / "tests" / "cases" / "band_table_typical.csv"
+POINTS = [0.3, 0.45, 0.6, 0.75, 0.9]
+CORNER_POINTS = [0.30, 0.40, 0.50, 0.60, 0.70, 0.84]
+
+
+def geometric(step=0.01, base=6.0e9, ko=400e6):
+    """Band b runs 1 + step times faster than band b - 1 at every vctrl."""
+    return BandTable(POINTS, [[(base + ko * (point - 0.6)) * (1 + step) ** band for point in POINTS] for band in range(16)])
+
+
+def bench_module():
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+# SCALING
+def test_measured_band_takes_the_curve_and_the_others_keep_their_ratios():
+    measured = [6.10e9, 6.16e9, 6.25e9, 6.31e9, 6.36e9, 6.40e9]
+    table = scale_to_curve(geometric(), 5, CORNER_POINTS, measured)
+    assert table.points == CORNER_POINTS
+    for point, frequency in zip(CORNER_POINTS, measured):
+        assert table.frequency(5, point) == pytest.approx(frequency, rel=1e-12)
+        assert table.frequency(7, point) == pytest.approx(frequency * 1.01 ** 2, rel=1e-12)
+        assert table.frequency(2, point) == pytest.approx(frequency / 1.01 ** 3, rel=1e-12)
+
+
+def test_ratios_are_taken_at_the_same_vctrl():
+    typical = BandTable(POINTS, [[6.0e9 * (1 + 0.01 * band * point) for point in POINTS] for band in range(16)])
+    table = scale_to_curve(typical, 0, [0.3, 0.9], [5.0e9, 5.5e9])
+    assert table.frequency(10, 0.3) == pytest.approx(5.0e9 * 1.03, rel=1e-12)
+    assert table.frequency(10, 0.9) == pytest.approx(5.5e9 * 1.09, rel=1e-12)
+
+
+def test_ratios_beyond_the_typical_points_hold_at_the_end_point():
+    typical = BandTable(POINTS, [[6.0e9 * (1 + 0.01 * band * point) for point in POINTS] for band in range(16)])
+    table = scale_to_curve(typical, 0, [0.9, 0.96], [6.0e9, 6.1e9])
+    assert table.frequency(10, 0.96) == pytest.approx(6.1e9 * 1.09, rel=1e-12)
+
+
+def test_committed_table_scaled_to_its_own_band_is_unchanged():
+    typical = BandTable.read(TYPICAL)
+    table = scale_to_curve(typical, 6, typical.points, typical.frequencies[6])
+    assert np.allclose(table.frequencies, typical.frequencies, rtol=1e-12, atol=0)
+
+
+def test_written_table_reads_back(tmp_path):
+    table = scale_to_curve(geometric(), 9, CORNER_POINTS, [6.2e9, 6.3e9, 6.4e9, 6.45e9, 6.5e9, 6.52e9])
+    path = tmp_path / "corner.csv"
+    write(table, path, "a synthetic curve")
+    assert path.read_text().startswith("# Made by model/band_table.py from a synthetic curve\n")
+    again = BandTable.read(path)
+    assert again.points == pytest.approx(CORNER_POINTS)
+    assert np.allclose(again.frequencies, table.frequencies, rtol=0, atol=5e3)
+
+
+# REFUSED INPUTS
+@pytest.mark.parametrize("band, points, freqs", [
+    (16, CORNER_POINTS, [6.3e9] * 6),
+    (-1, CORNER_POINTS, [6.3e9] * 6),
+    (5, CORNER_POINTS, [6.3e9] * 5),
+    (5, [0.3], [6.3e9]),
+    (5, CORNER_POINTS, [6.3e9, 6.3e9, 0.0, 6.4e9, 6.4e9, 6.5e9]),
+    (5, CORNER_POINTS, [6.3e9, float("nan"), 6.3e9, 6.4e9, 6.4e9, 6.5e9]),
+    (5, [0.3, 0.4, 0.4, 0.6, 0.7, 0.84], [6.3e9] * 6),
+])
+def test_bad_curves_are_refused(band, points, freqs):
+    with pytest.raises(TableError):
+        scale_to_curve(geometric(), band, points, freqs)
+
+
+def test_bench_table_follows_the_measured_curve(tmp_path):
+    bench = bench_module()
+    session = SimpleNamespace(folder=tmp_path, corner="slow", fref=200e6)
+    measured = [6.0e9 + 0.5e9 * point for point in CORNER_POINTS]
+    path = bench.corner_table(session, (6, 0.57, (CORNER_POINTS, measured)))
+    table = BandTable.read(path)
+    typical = BandTable.read(TYPICAL)
+    assert table.frequency(6, 0.6) == pytest.approx(6.3e9, abs=5e3)
+    assert table.frequency(7, 0.6) / table.frequency(6, 0.6) == pytest.approx(
+        typical.frequency(7, 0.6) / typical.frequency(6, 0.6), rel=2e-6)
+
+
+@pytest.mark.parametrize("text", [None, "", "band,0.3,0.6\n0,6.0,6.1\n",
+                                  TYPICAL.read_text().replace("6.12965", "six"),
+                                  TYPICAL.read_text().rsplit("\n", 3)[0] + "\n"])
+def test_bench_refuses_a_missing_or_garbled_typical_table(tmp_path, monkeypatch, text):
+    bench = bench_module()
+    path = tmp_path / "typical.csv"
+    if text is not None:
+        path.write_text(text)
+    monkeypatch.setattr(bench, "TYPICAL_TABLE", path)
+    session = SimpleNamespace(folder=tmp_path, corner="slow", fref=200e6)
+    with pytest.raises((OSError, TableError)):
+        bench.corner_table(session, (6, 0.57, (CORNER_POINTS, [6.3e9] * 6)))
+    assert not (tmp_path / "band_table.csv").exists()
+
+
+# BIAS START-UP
+def test_start_time_of_an_exponential():
+    tau, enable = 30e-9, 20e-9
+    time = np.linspace(0, 600e-9, 6001)
+    current = np.where(time > enable, 100e-6 * (1 - np.exp(-(time - enable) / tau)), 0.0)
+    assert bench_module().start_time(time, current, enable) == pytest.approx(tau * np.log(10), rel=1e-3)
+
+
+def test_start_time_counts_from_enable():
+    time = np.linspace(0, 600e-9, 6001)
+    early = np.where(time > 50e-9, 1e-5, 0.0)
+    assert bench_module().start_time(time, early, 20e-9) == pytest.approx(30e-9, abs=0.2e-9)
+
+
+@pytest.mark.parametrize("current", [
+    lambda time: np.zeros_like(time),
+    lambda time: -1e-5 * np.ones_like(time),
+    lambda time: 1e-5 * time / time[-1],
+    lambda time: 1e-5 * np.ones_like(time),
+])
+def test_start_time_refuses_dead_unsettled_or_early_currents(current):
+    time = np.linspace(0, 400e-9, 4001)
+    with pytest.raises(ValueError):
+        bench_module().start_time(time, current(time), 20e-9)
+
+
+# SLOWEST START
+def start(lock_time, phase, **changes):
+    run = {"locked_us": lock_time, "settled_us": lock_time and lock_time - 0.3, "lock_time_us": lock_time, "phase": phase,
+           "band": 6, "vctrl": 0.56, "cal_fail": 0}
+    return dict(run, **changes)
+
+
+@pytest.mark.parametrize("runs", [[start(7.1, 0.0), start(7.6, 0.5), start(6.8, 0.75)],
+                                  [start(6.8, 0.75), start(7.6, 0.5), start(7.1, 0.0)]])
+def test_slowest_start_is_picked_in_either_order(runs):
+    worst, fastest = bench_module().slowest_start(runs, 3)
+    assert worst["phase"] == 0.5 and worst["lock_time_us"] == 7.6
+    assert fastest == 6.8
+
+
+@pytest.mark.parametrize("runs", [
+    None, [], [start(7.1, 0.0), start(7.6, 0.5)],
+    [start(7.1, 0.0), start(7.6, 0.5), start(6.8, 0.75, cal_fail=1)],
+    [start(7.1, 0.0), start(None, 0.5), start(6.8, 0.75)],
+    [start(7.1, 0.0), start(7.6, 0.5, settled_us=None), start(6.8, 0.75)],
+    [start(7.1, 0.0), start(7.6, 0.5), {"phase": 0.75}],
+])
+def test_failed_or_missing_starts_fail_the_bench(runs):
+    bench = bench_module()
+    with pytest.raises(bench.LockError):
+        bench.slowest_start(runs, 3)

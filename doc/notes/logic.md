@@ -116,7 +116,7 @@ lock_time({"table": "tuning.csv", "ko": 450e6, "icp": 200e-6, "threshold": 100e-
            "fref": 193.75e6, "rate": True}, folder)
 ```
 
-Every key is optional. Without ko the table is used as it is. With ko every band becomes a line of that slope through its own frequency at vdd/2. The filter values r1, c1, c2, r3, c3 and cvar and vdd can be given too. It returns locked_us, settled_us, lock_time_us, band, vctrl and cal_fail, and raises an error when the run fails. `python benches/logic_bench/run.py '{"fref": 193.75e6}'` prints the same as JSON.
+Every key is optional, and an unknown key is refused. Without ko the table is used as it is. With ko every band becomes a line of that slope through its own frequency at vdd/2. The filter values r1, c1, c2, r3, c3 and cvar, vdd, rate_gain (the pump's gain with rate set), start_delay (oscillator swing after en_vco) and limit (the longest run after reset release) can be given too. phases lists feedback divider starts as fractions of a feedback period, and the run is repeated from each. It returns locked_us, settled_us, lock_time_us, phase, band, vctrl and cal_fail of the slowest start, with every start's figures under runs, and raises an error when the run fails. `python benches/logic_bench/run.py '{"fref": 193.75e6}'` prints the same as JSON.
 
 These figures come from `signoff sim signoff/chivel.toml logic` on the typical band table and the nominal filter (model, not a corner of the lock_time row).
 
