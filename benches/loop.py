@@ -44,8 +44,9 @@ def chip_body(session, band, vlock, delay, enable, stop, state=None, guesses=Non
         "xrefp1 ref ref_mid vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u",
         "xrefp2 ref ref_mid 0 0 sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u",
         # CHIP AND ITS LOADS
-        "xchip vdd 0 ref en_bias en_vco en_pump preset band3 band2 band1 band0 rate clk0 clk90 clk180 clk270 ref4 fb4 vctrl chivel",
-        *(f"cload_{name} {name} 0 50f" for name in ("clk0", "clk90", "clk180", "clk270", "ref4", "fb4")),
+        "xchip vdd 0 ref en_bias en_vco en_pump preset band3 band2 band1 band0 rate clk0 clk90 clk180 clk270 ref4 fb4 fb2 vctrl wide clear chivel",
+        *(f"cload_{name} {name} 0 50f" for name in ("clk0", "clk90", "clk180", "clk270", "ref4", "fb4", "fb2", "wide")),
+        "vclear clear 0 0",
         # The control nodes float in DC with the pump off, and the operating point fails without a shunt.
         # 1 Tohm leaks under 1 pA, far below the filter switches' own leakage.
         ".option method=trap rshunt=1e12",

@@ -30,8 +30,9 @@ vsense16 fbdrv clkfb 0
 xdiv16 vdd16 0 clkfb fb tspc_div16
 cl_pfd fb 0 10f $ PFD fb input, estimate
 cw_fb fb 0 16f $ wire estimate
-xdivfb vddfb 0 fb clkfb4 tspc_div4
+xdivfb vddfb 0 fb clkfb2 clkfb4 tspc_div4
 cl_fb4 clkfb4 0 50f $ logic clock load
+cl_fb2 clkfb2 0 50f $ feedback counter clock load
 
 * REFERENCE DRIVER AND DIVIDE-BY-4
 vrefin refin 0 pulse({vdd} 0 {0.5/fref} {edge} {edge} {0.5/fref-edge} {1/fref})
@@ -39,8 +40,9 @@ xmp_refdrv refdrv refin vdrv vdrv sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.6
 xmn_refdrv refdrv refin 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 cw_ref refdrv 0 5f $ wire estimate
 vsense4 refdrv ref 0
-xdivref vddref 0 ref clk50 tspc_div4
+xdivref vddref 0 ref clk100 clk50 tspc_div4
 cl_50 clk50 0 50f $ logic clock load
+cl_100 clk100 0 50f $ matches the feedback copy
 
 * START STATE
 * The first fb rise comes on clkfb rising edge 2 - q1 + 2 q2 + 4 q3 + 8 q4 (q in logic levels),

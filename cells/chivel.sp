@@ -1,11 +1,12 @@
 .subckt chivel vdd vss ref en_bias en_vco en_pump preset band3 band2 band1 band0 rate
-+ clk0 clk90 clk180 clk270 ref4 fb4 vctrl
++ clk0 clk90 clk180 clk270 ref4 fb4 fb2 vctrl wide clear
 
 * BIAS
 xbias vdd vss en_bias ibn_vco ibn_cml icp_ref bias
 
 * PHASE DETECTOR, PUMP AND FILTER
 xpfd vdd vss ref fb up upb dn dnb pfd
+xmonitor vdd vss up dn clear wide phase_monitor
 xpump vdd vss up upb dn dnb icp_ref en_pump rate vcp charge_pump
 xfilter vdd vss vcp vctrl preset loop_filter
 
@@ -24,8 +25,8 @@ xdummy vdd vss qp qn clk_dummy cml2cmos
 
 * FEEDBACK AND LOGIC CLOCKS
 xdiv16 vdd vss clk_fb fb tspc_div16
-xdiv4ref vdd vss ref ref4 tspc_div4
-xdiv4fb vdd vss fb fb4 tspc_div4
+xdiv4ref vdd vss ref ref2 ref4 tspc_div4
+xdiv4fb vdd vss fb fb2 fb4 tspc_div4
 
 * ESTIMATED WIRE LOADS
 cwire_fb fb vss 10f $ estimate, divider to PFD across the macro
@@ -33,4 +34,5 @@ cwire_clkfb clk_fb vss 5f $ estimate
 cwire_dummy clk_dummy vss 50f $ estimate, matches the phase-clock loads
 cwire_vctrl vctrl vss 5f $ estimate, filter to varactor
 cwire_ref ref vss 10f $ estimate, reference pin to PFD
+cload_ref2 ref2 vss 50f $ matches the feedback counters on fb2
 .ends chivel

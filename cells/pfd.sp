@@ -2,7 +2,9 @@
 
 * REF FLIP-FLOP
 * Node a is dynamic while the clock is high. A weak keeper makes b and q a static latch, so the
-* state survives leakage at 125 C and the DC operating point is defined.
+* state survives leakage at 125 C. The q stage is a NOR with the reset, and with b low the reset
+* loop alone is a three-stage ring that has a DC solution at mid-supply. The keeper pmos is
+* made the stronger side, so the operating point always lands with b high and q low.
 xmpref1 p_ref rst vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xmpref2 a_ref ref p_ref vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xmnref1 a_ref rst vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -10,9 +12,11 @@ xmpref3 b_ref a_ref vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p p
 xmnref2 b_ref ref n_ref vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xmnref3 n_ref a_ref vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xmnref4 q_ref b_ref vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xmpref4 q_ref b_ref vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmnref5 b_ref q_ref vss vss sg13_lv_nmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ keeper
-xmpref5 b_ref q_ref vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ keeper
+xmnref12 q_ref rst vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmpref4 m_ref b_ref vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmpref12 q_ref rst m_ref vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmnref5 b_ref q_ref vss vss sg13_lv_nmos w=0.15u l=1.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ keeper
+xmpref5 b_ref q_ref vdd vdd sg13_lv_pmos w=0.6u l=0.3u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ keeper
 
 * FB FLIP-FLOP
 xmpfb1 p_fb rst vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
@@ -22,19 +26,26 @@ xmpfb3 b_fb a_fb vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3
 xmnfb2 b_fb fb n_fb vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xmnfb3 n_fb a_fb vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xmnfb4 q_fb b_fb vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xmpfb4 q_fb b_fb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmnfb5 b_fb q_fb vss vss sg13_lv_nmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ keeper
-xmpfb5 b_fb q_fb vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ keeper
+xmnfb12 q_fb rst vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmpfb4 m_fb b_fb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmpfb12 q_fb rst m_fb vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmnfb5 b_fb q_fb vss vss sg13_lv_nmos w=0.15u l=1.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ keeper
+xmpfb5 b_fb q_fb vdd vdd sg13_lv_pmos w=0.6u l=0.3u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ keeper
 
 * RESET
-* No delay cell is added. The five gates around the reset loop hold up and dn high together for
-* about 200 ps at typical, so both steering switches have settled before the reset.
-xmnr1 rst_n q_ref m_rst vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xmnr2 m_rst q_fb vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+* The reset is delayed by an rppd and MIM stage of its own and clears q directly through the
+* output NOR, so the overlap of up and dn stays within 100 to 200 ps over corners. The NAND
+* stacks are split in both orders so that neither input is the slow one.
+xmnr1 rst_n q_ref m_rst1 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xmnr2 m_rst1 q_fb vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xmnr3 rst_n q_fb m_rst2 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xmnr4 m_rst2 q_ref vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xmpr1 rst_n q_ref vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmpr2 rst_n q_fb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmnd3 rst rst_n vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmpd3 rst rst_n vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xrd rst_n rst_d vss rppd w=0.5u l=4.5u b=0 $ 2.5 kohm
+xcd rst_d vss cap_cmim w=2u l=2u
+xmnd3 rst rst_d vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmpd3 rst rst_d vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * COMPLEMENTARY OUTPUTS
 * The transmission gate stands in for one inverter delay, and a weak latch across t and s
@@ -72,6 +83,7 @@ cw_a_fb a_fb vss 1f
 cw_b_fb b_fb vss 1f
 cw_q_fb q_fb vss 1f
 cw_rst_n rst_n vss 1f
+cw_rst_d rst_d vss 1f
 cw_rst rst vss 2f
 cw_t_ref t_ref vss 1f
 cw_s_ref s_ref vss 1f

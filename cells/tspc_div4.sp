@@ -1,4 +1,4 @@
-.subckt tspc_div4 vdd vss clk out
+.subckt tspc_div4 vdd vss clk half out
 
 * STAGE 1
 xm1_1 pa1 q1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -28,10 +28,19 @@ xmn_buf1 buf1 q2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.6
 xmp_buf2 out buf1 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 xmn_buf2 out buf1 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 
+* HALF-RATE BUFFER
+* A small first inverter keeps the load on q1, the clock of stage 2, close to what it was.
+xmp_half1 half1 q1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmn_half1 half1 q1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmp_half2 half half1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmn_half2 half half1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
 * WIRE LOADS (estimates)
 cw_clk clk vss 1f
 cw_q1 q1 vss 1f
 cw_q2 q2 vss 1f
 cw_buf1 buf1 vss 0.5f
 cw_out out vss 2f
+cw_half1 half1 vss 0.5f
+cw_half half vss 2f
 .ends tspc_div4

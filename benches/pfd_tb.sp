@@ -1,0 +1,70 @@
+PFD reset width and output skew testbench
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.param vdd=1.2
+.temp 27
+
+.include cells/pfd.sp
+.include cells/charge_pump.sp
+
+.option method=trap
+.csparam vdd_val={vdd}
+
+* PFD LOADED BY THE PUMP
+.subckt front vdd vss ref fb vcp
+xpfd vdd vss ref fb up upb dn dnb pfd
+xcp vdd vss up upb dn dnb icp_ref vdd vss vcp charge_pump
+iref vdd icp_ref 20u $ bench stand-in for the bias block
+.ends front
+
+* SUPPLIES
+vdd vdd 0 {vdd}
+vcp vcp 0 {vdd/2}
+
+* CLOCKS
+* 200 MHz with 50 ps edges, each through 100 ohm. The late pair starts 300 ps after the other.
+vref0 ref_on 0 pulse(0 {vdd} 1n 50p 50p 2.45n 5n)
+vfb0 fb_on 0 pulse(0 {vdd} 1n 50p 50p 2.45n 5n)
+vref300 ref_late 0 pulse(0 {vdd} 1.3n 50p 50p 2.45n 5n)
+vfb300 fb_late 0 pulse(0 {vdd} 1.3n 50p 50p 2.45n 5n)
+
+* REF LEADING AND LAGGING
+xlead vdd 0 rlead flead vcp front
+rrlead ref_on rlead 100
+rflead fb_late flead 100
+xlag vdd 0 rlag flag vcp front
+rrlag ref_late rlag 100
+rflag fb_on flag 100
+
+.nodeset v(xlead.xpfd.q_ref)=0 v(xlead.xpfd.q_fb)=0
+.nodeset v(xlag.xpfd.q_ref)=0 v(xlag.xpfd.q_fb)=0
+
+.control
+set num_threads=1
+let half = vdd_val/2
+tran 1p 12n 0 2p
+
+* Reset width is the pulse of the later output
+meas tran reset_dn trig v(xlead.dn) val=$&half rise=1 td=10.5n targ v(xlead.dn) val=$&half fall=1 td=10.5n
+meas tran reset_up trig v(xlag.up) val=$&half rise=1 td=10.5n targ v(xlag.up) val=$&half fall=1 td=10.5n
+let reset_up_ps = reset_up*1e12
+let reset_dn_ps = reset_dn*1e12
+print reset_up_ps reset_dn_ps
+
+* Complementary skew, positive when the complement is late
+meas tran t_upr when v(xlead.up)=$&half rise=1 td=10.5n
+meas tran t_upbf when v(xlead.upb)=$&half fall=1 td=10.5n
+meas tran t_upf when v(xlead.up)=$&half fall=1 td=10.5n
+meas tran t_upbr when v(xlead.upb)=$&half rise=1 td=10.5n
+meas tran t_dnr when v(xlag.dn)=$&half rise=1 td=10.5n
+meas tran t_dnbf when v(xlag.dnb)=$&half fall=1 td=10.5n
+meas tran t_dnf when v(xlag.dn)=$&half fall=1 td=10.5n
+meas tran t_dnbr when v(xlag.dnb)=$&half rise=1 td=10.5n
+let skew_up_rise_ps = (t_upbf - t_upr)*1e12
+let skew_up_fall_ps = (t_upbr - t_upf)*1e12
+let skew_dn_rise_ps = (t_dnbf - t_dnr)*1e12
+let skew_dn_fall_ps = (t_dnbr - t_dnf)*1e12
+print skew_up_rise_ps skew_up_fall_ps skew_dn_rise_ps skew_dn_fall_ps
+.endc
+.end
