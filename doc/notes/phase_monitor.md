@@ -37,3 +37,7 @@ With the stacks in one order the two signs differed by 13 to 17 ps, and later by
 ## Planted fault
 
 `tests/faults/monitor_cap_before_resistor.patch` places the timing capacitor on the transistor side of the resistor. The threshold falls to 65.9 ps at typical, and monitor_threshold fails.
+
+## In the chip
+
+The monitor is placed on the PFD's up and dn in `cells/chivel.sp`, with wide and clear as top ports. The loop bench holds clear low through a source and loads wide with 50 fF. With the monitor, the new PFD reset and both half outputs in place, `signoff sim signoff/chivel.toml loop --corner typical` (schematic, 23.4 CPU minutes) gave lock_typical 5.82 ps, phase_slope_ps -0.905 ps a cycle and 14.59 mW. The slow and fast corners of the loop bench were not rerun.
