@@ -6,50 +6,188 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model.measure import band_overlaps, lock_point, tuning_gain  # noqa: E402
+from model.measure import band_overlaps, gain_at, inverse, lock_point, ripple, window_margin  # noqa: E402
 from model.ngspice import Session, SimulationError  # noqa: E402
-from model.oscillator import tuning_curve  # noqa: E402
+from model.oscillator import SPAN, STEP, curve, cycles, run, window  # noqa: E402
 from model.waves import WaveformError  # noqa: E402
 
 BANDS = range(16)
 TARGETS = (6.4e9, 6.2e9)
+LANDING = 0.009  # half a band step plus one count
+SUPPLIES = (1.14, 1.26)
+TEMPERATURES = (-40.0, 125.0)
+PUSHING_POINT = 0.6  # vctrl at which pushing is quoted, V
+FINE = 0.025  # point spacing of the lock-band curves, V
+
+
+def landing_points(vdd):
+    points = np.arange(-SPAN, SPAN + 1e-9, FINE) + 0.5 * vdd
+    return np.round(points, 6)
+
+
+def label(target):
+    return f"{target / 1e6:.0f}"
+
+
+# RANGE
+# Each band is read at the two window edges, from runs with vcp held there. vctrl still carries
+# some start-up charge when they are read, so each edge is reached along the line through both.
+
+def edge_runs(session, band):
+    low, high = window(session.vdd)
+    means, common = [], None
+    for level in (low, high):
+        time, traces, parts, common = run(session, f"band{band:02d}_{level:.2f}", band, "hold", centre=level, common=common)
+        edges, volts, freqs, _ = cycles(time, traces["v(outp)"], traces["v(outn)"], traces["v(vctrl)"])
+        start, stop, _ = parts[0]
+        inside = (edges[1:] > start) & (edges[1:] <= stop)
+        if inside.sum() < 5:
+            raise WaveformError(f"band {band}: too few cycles at vctrl = {level:.2f} V")
+        means.append((float(np.mean(volts[inside])), float(np.mean(freqs[inside]))))
+        late = time > time[-1] - 1e-9
+        swing = float(np.max(np.abs(traces["v(outp)"][late] - traces["v(outn)"][late])))
+        current = float(-np.mean(traces["i(vsupply)"][late]))
+    (v0, f0), (v1, f1) = means
+    if v1 - v0 < 0.3 or f1 <= f0:
+        raise WaveformError(f"band {band}: the window edges read {v0:.3f} V and {v1:.3f} V, {f0 / 1e9:.4f} and {f1 / 1e9:.4f} GHz")
+    gain = (f1 - f0) / (v1 - v0)
+    return np.array([f0 + gain * (low - v0), f1 + gain * (high - v1)]), swing, current
+
+
+def sweep_bands(session):
+    curves, swings, currents = {}, {}, {}
+    for band in BANDS:
+        curves[band], swings[band], currents[band] = edge_runs(session, band)
+    return np.array(window(session.vdd)), curves, swings, currents
+
+
+def write_table(path, points, curves):
+    with open(path, "w", newline="") as stream:
+        table = csv.writer(stream)
+        table.writerow(["band", *(f"{point:.3f}" for point in points)])
+        for band in sorted(curves):
+            table.writerow([band, *(f"{freq / 1e9:.5f}" for freq in curves[band])])
+
+
+def nearest_band(session, points, curves, target):
+    reach = [(band, lock_point(points, curves[band], target)) for band in BANDS]
+    reach = [(band, volts) for band, volts in reach if volts is not None]
+    if not reach:
+        raise WaveformError(f"no band reaches {target / 1e9:.3f} GHz")
+    return min(reach, key=lambda pair: abs(pair[1] - 0.5 * session.vdd))
+
+
+# LOCK POINT
+
+def landing_range(points, freqs, vdd):
+    """Control voltages at which a band locks when its preset frequency is off by the landing error."""
+    middle = float(np.interp(0.5 * vdd, points, freqs))
+    return [inverse(points, freqs, middle * (1 + sign * LANDING)) for sign in (-1, 1)]
+
+
+def lock_gains(points, freqs, vdd, target):
+    volts = lock_point(points, freqs, target)
+    if volts is None:
+        raise WaveformError(f"the lock band does not reach {target / 1e9:.3f} GHz on its fine curve")
+    low, high = landing_range(points, freqs, vdd)
+    # A landing range wider than the run is read to its ends only.
+    low, high = max(low, points[0] + STEP), min(high, points[-1] - STEP)
+    gains = [gain_at(points, freqs, point, STEP) for point in np.linspace(low, high, 9)]
+    return volts, gain_at(points, freqs, volts, STEP), min(gains), max(gains)
+
+
+def lock_ripple(time, traces, volts):
+    """Largest peak-to-peak vctrl over the cycles whose mean sits within a fine step of volts."""
+    edges, means, *_ = cycles(time, traces["v(outp)"], traces["v(outn)"], traces["v(vctrl)"])
+    near = np.flatnonzero(np.abs(means - volts) <= FINE)
+    if near.size < 3:
+        raise WaveformError(f"too few cycles near vctrl = {volts:.3f} V to read the ripple")
+    return max(float(np.max(ripple(time, traces["v(vctrl)"], edges[index:index + 2]))) for index in near)
+
+
+# DRIFT
+
+def drift(session, band, main):
+    """Window margin left after the landing error, a supply move to the other end and a temperature move,
+    with the band held; locks are made at either supply end at the corner's temperature."""
+    corner_temp = session.temp
+    origins, lags, conditions = {}, {}, {}
+    for supply in SUPPLIES:
+        if abs(supply - session.vdd) < 1e-6:
+            result = main
+        else:
+            time, traces, parts, _ = run(session, f"drift_{supply:g}v", band, "landing", supply, corner_temp, 0.5 * supply)
+            result = curve(time, traces, supply, parts, landing_points(supply))
+        points, freqs, _, lags[supply] = result
+        origins[supply] = conditions[(supply, corner_temp)] = (points, freqs)
+
+    # The other temperatures are read on the rise alone, less the lag found at the same supply.
+    for supply in SUPPLIES:
+        for temp in TEMPERATURES:
+            if temp == corner_temp:
+                continue
+            time, traces, parts, _ = run(session, f"drift_{supply:g}v_{temp:g}c", band, "up", supply, temp, 0.5 * supply)
+            points, _, ((rising, rates),), _ = curve(time, traces, supply, parts, landing_points(supply))
+            conditions[(supply, temp)] = (points, rising - lags[supply] * rates)
+
+    rows, worst = [], None
+    for supply, (points, freqs) in origins.items():
+        middle = float(np.interp(0.5 * supply, points, freqs))
+        for error in np.linspace(-LANDING, LANDING, 7):
+            locked = middle * (1 + error)
+            start = inverse(points, freqs, locked)
+            for (to_supply, to_temp), (to_points, to_freqs) in conditions.items():
+                volts = inverse(to_points, to_freqs, locked)
+                margin = min(window_margin(start, supply), window_margin(volts, to_supply))
+                rows.append((supply, error, to_supply, to_temp, start, volts, margin))
+                if worst is None or margin < worst[-1]:
+                    worst = rows[-1]
+    with open(session.folder / "drift.csv", "w", newline="") as stream:
+        table = csv.writer(stream)
+        table.writerow(["lock_supply_v", "landing_pct", "to_supply_v", "to_temp_c", "lock_vctrl_v", "moved_vctrl_v", "margin_v"])
+        for row in rows:
+            table.writerow([f"{row[0]:g}", f"{row[1] * 100:+.2f}", f"{row[2]:g}", f"{row[3]:g}", *(f"{value:.4f}" for value in row[4:])])
+
+    low, high = (origins[supply] for supply in SUPPLIES)
+    pushing = (np.interp(PUSHING_POINT, *high) - np.interp(PUSHING_POINT, *low)) / (SUPPLIES[1] - SUPPLIES[0])
+    return worst, pushing
 
 
 def main():
     session = Session()
-    curves, swings, currents = {}, {}, {}
-    for band in BANDS:
-        points, freqs, time, traces = tuning_curve(session, band)
-        curves[band] = freqs
-        late = time > time[-1] - 1e-9
-        swings[band] = float(np.max(np.abs(traces["v(outp)"][late] - traces["v(outn)"][late])))
-        currents[band] = float(-np.mean(traces["i(vsupply)"][late]))
+    vdd = session.vdd
 
-    with open(session.folder / "tuning.csv", "w", newline="") as stream:
-        table = csv.writer(stream)
-        table.writerow(["band", *(f"{point:.3f}" for point in points)])
-        for band in BANDS:
-            table.writerow([band, *(f"{freq / 1e9:.5f}" for freq in curves[band])])
-
+    points, curves, swings, currents = sweep_bands(session)
+    write_table(session.folder / "tuning.csv", points, curves)
     overlaps = band_overlaps({band: list(curves[band]) for band in BANDS})
     print(f"fmin_ghz = {curves[0][0] / 1e9:.5f}")
     print(f"fmax_ghz = {curves[15][-1] / 1e9:.5f}")
     print(f"overlap_mhz = {min(overlaps) / 1e6:.2f}")
     print(f"swing_min_v = {min(swings.values()):.4f}")
     print(f"current_ma = {np.mean(list(currents.values())) * 1e3:.3f}")
+
+    main_run = None
     for target in TARGETS:
-        label = f"{target / 1e8:.0f}"
-        reach = [(band, lock_point(points, curves[band], target)) for band in BANDS]
-        reach = [(band, volts) for band, volts in reach if volts is not None]
-        if not reach:
-            print(f"lock_bands_{label} = 0")
-            continue
-        band, volts = min(reach, key=lambda pair: abs(pair[1] - 0.5 * session.vdd))
-        low, high = tuning_gain(points, curves[band])
-        print(f"lock_band_{label} = {band}")
-        print(f"lock_vctrl_{label}_v = {volts:.4f}")
-        print(f"ko_low_{label}_mhz_v = {low / 1e6:.1f}")
-        print(f"ko_high_{label}_mhz_v = {high / 1e6:.1f}")
+        band, _ = nearest_band(session, points, curves, target)
+        time, traces, parts, _ = run(session, f"lock{label(target)}", band, "landing", centre=0.5 * vdd)
+        result = curve(time, traces, vdd, parts, landing_points(vdd))
+        volts, gain, least, most = lock_gains(*result[:2], vdd, target)
+        print(f"lock_band_{label(target)} = {band}")
+        print(f"lock_vctrl_{label(target)}_v = {volts:.4f}")
+        print(f"ko_lock_{label(target)}_mhz_v = {gain / 1e6:.1f}")
+        print(f"ko_lock_{label(target)}_min_mhz_v = {least / 1e6:.1f}")
+        print(f"ko_lock_{label(target)}_max_mhz_v = {most / 1e6:.1f}")
+        if target == TARGETS[0]:
+            main_run, lock_band = result, band
+            print(f"vctrl_ripple_mv = {lock_ripple(time, traces, volts) * 1e3:.1f}")
+
+    worst, pushing = drift(session, lock_band, main_run)
+    print(f"pushing_ghz_v = {pushing / 1e9:.3f}")
+    print(f"drift_margin_mv = {worst[-1] * 1e3:.1f}")
+    print(f"drift_lock_supply_v = {worst[0]:g}")
+    print(f"drift_landing_pct = {worst[1] * 100:.2f}")
+    print(f"drift_to_supply_v = {worst[2]:g}")
+    print(f"drift_to_temp_c = {worst[3]:g}")
     print(f"cpu_minutes = {session.cpu_seconds / 60:.2f}")
 
 

@@ -148,3 +148,64 @@ def worst(by_corner, sense):
     pick = min if sense == "min" else max
     corner = pick(by_corner, key=lambda name: by_corner[name])
     return corner, by_corner[corner]
+
+
+# LOCAL FITS
+
+def local_value(x, y, point, half):
+    """Value at point of a straight line fitted to the samples with x within half of it."""
+    x, y = np.asarray(x, dtype=float), np.asarray(y, dtype=float)
+    near = np.abs(x - point) <= half
+    if near.sum() < 3 or np.ptp(x[near]) < 0.2 * half:
+        raise WaveformError(f"too few samples near {point:.4g} for a local fit")
+    gain, offset = np.polyfit(x[near] - point, y[near], 1)
+    return float(offset)
+
+
+def gain_at(points, values, point, half):
+    """Slope of a curve at point, from its values half either side of it (interpolated)."""
+    points, values = np.asarray(points, dtype=float), np.asarray(values, dtype=float)
+    if point - half < points[0] - 1e-9 or point + half > points[-1] + 1e-9:
+        raise WaveformError(f"{point:.4g} +- {half:.4g} reaches outside the curve")
+    return float((np.interp(point + half, points, values) - np.interp(point - half, points, values)) / (2 * half))
+
+
+def inverse(points, values, target):
+    """Where a rising curve reaches target; beyond its ends the end segments are extended."""
+    points, values = np.asarray(points, dtype=float), np.asarray(values, dtype=float)
+    if len(points) < 2 or np.any(np.diff(values) <= 0):
+        raise WaveformError("the curve does not rise")
+    if target < values[0]:
+        return float(points[0] + (target - values[0]) * (points[1] - points[0]) / (values[1] - values[0]))
+    if target > values[-1]:
+        return float(points[-1] + (target - values[-1]) * (points[-1] - points[-2]) / (values[-1] - values[-2]))
+    return float(np.interp(target, values, points))
+
+
+# RIPPLE
+
+def ripple(time, values, edges):
+    """Peak-to-peak of values within each interval between edges, less the chord from its start to its end.
+
+    The chord takes out a slow trend. A fitted line would not do, because it leans with the ripple itself."""
+    time, values, edges = (np.asarray(array, dtype=float) for array in (time, values, edges))
+    if time.shape != values.shape or len(edges) < 2:
+        raise WaveformError("ripple needs a waveform and two or more edges")
+    if edges[0] < time[0] or edges[-1] > time[-1]:
+        raise WaveformError("the cycles reach outside the waveform")
+    result = []
+    for start, stop in zip(edges[:-1], edges[1:]):
+        inside = (time >= start) & (time <= stop)
+        if inside.sum() < 8:
+            raise WaveformError("too few points in a cycle to read its ripple")
+        first, last = np.interp([start, stop], time, values)
+        chord = first + (last - first) * (time[inside] - start) / (stop - start)
+        result.append(float(np.ptp(values[inside] - chord)))
+    return np.array(result)
+
+
+# CONTROL WINDOW
+
+def window_margin(volts, vdd, edge=0.3):
+    """Distance of a control voltage to the nearer edge of the window edge to vdd - edge; negative outside."""
+    return min(volts - edge, vdd - edge - volts)

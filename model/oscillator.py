@@ -1,14 +1,20 @@
 import numpy as np
 
-from .measure import lock_point
+from .measure import cycle_means, local_value, lock_point
 from .waves import WaveformError, crossings
 
 WINDOW = 0.3  # control window margin to each rail, V
-# The tail and varactor bias nodes settle for about 15 ns once the swing builds up, so the
-# ramp starts only after that.
-START = 14e-9
-RAMP = 8e-9
-HOLD = 1e-9
+BEYOND = 0.05  # the whole-window sweep runs this far past the points it reads, V
+LEAD_IN = 0.08  # the landing sweep runs this far past its points, so the gates' lag has settled, V
+TAU = 6.5e-9  # R3 x (C3 + varactor) as measured on this bench; the varactor adds about 0.6 pF
+EDGE = 20e-12
+START = 6e-9
+RAMP = 16e-9  # whole window
+SHORT = 10e-9  # landing range
+SPAN = 0.18  # half the landing range read, V
+HOLD = 4.5e-9  # window-edge runs
+READ = 2e-9  # the swing has built up by then
+TOP = 0.5e-9
 STEP = 0.05  # tuning-curve point spacing, V
 
 
@@ -16,16 +22,52 @@ def window(vdd):
     return WINDOW, vdd - WINDOW
 
 
-def bench_body(vdd, band, common=None):
-    """The oscillator with its divider and the divider's six buffers, vctrl ramped over the window."""
-    low, high = window(vdd)
+# VCP STIMULI
+# vctrl is reached only through R3 and C3, so vcp leads each ramp by TAU times its slope.
+# The varactor gates lag a moving vctrl, which then reads low by up to 300 MHz per V/ns.
+# Each point is read on a rise and a fall, and its frequency is taken at zero rate.
+
+def segment(vdd, start, duration, begin, end):
+    lead = TAU * (end - begin) / duration
+    clip = lambda volts: min(max(volts, 0.0), vdd)  # noqa: E731
+    return [(start + EDGE, clip(begin + lead)), (start + duration, clip(end + lead)), (start + duration + EDGE, end)]
+
+
+def stimulus(vdd, kind, centre=None):
+    """vcp corner points, the parts of the run (start, stop, direction) that are read, and the stop time.
+
+    hold: vcp held at centre. window: vctrl up and down over the whole window. landing: up and down
+    over centre +- SPAN. up: the rising half of landing."""
+    if kind == "hold":
+        return [(0.0, centre), (HOLD, centre)], [(READ, HOLD, 0)], HOLD
+    if kind == "window":
+        low, high = window(vdd)
+        bottom, top, duration = low - BEYOND, high + BEYOND, RAMP
+    else:
+        bottom, top, duration = centre - SPAN - LEAD_IN, centre + SPAN + LEAD_IN, SHORT
+    points = [(0.0, bottom), (START, bottom), *segment(vdd, START, duration, bottom, top)]
+    peak = START + duration + TOP
+    points.append((peak, top))
+    if kind == "up":
+        return points, [(START, peak, 1)], peak
+    points += segment(vdd, peak, duration, top, bottom)
+    stop = peak + duration + TOP
+    points.append((stop, bottom))
+    return points, [(START, peak, 1), (peak, stop, -1)], stop
+
+
+def bench_body(vdd, band, common=None, kind="window", temp=None, centre=None):
+    """The oscillator with its divider and the divider's six buffers, vcp swept and vctrl behind R3 and C3."""
     bits = [(band >> bit) & 1 for bit in (3, 2, 1, 0)]
-    stop = START + RAMP + HOLD
+    points, _, stop = stimulus(vdd, kind, vdd / 2 if centre is None else centre)
+    wave = " ".join(f"{time:.5e} {volts:.4f}" for time, volts in points)
     lines = [
-        "vsupply vdd 0 {vdd}",
-        "ven en 0 {vdd}",
+        f"vsupply vdd 0 {vdd:g}",
+        f"ven en 0 {vdd:g}",
         *(f"vband{bit} band{bit} 0 {value * vdd:g}" for bit, value in zip((3, 2, 1, 0), bits)),
-        f"vtune vctrl 0 pwl(0 {low:g} {START:g} {low:g} {START + RAMP:g} {high:g} {stop:g} {high:g})",
+        f"vtune vcp 0 pwl({wave})",
+        "vpreset preset 0 0",
+        "xfilter vdd 0 vcp vctrl preset loop_filter",
         "xbias vdd 0 en ibn_vco ibn_cml icp_ref bias",
         "xpumpref icp_ref icp_ref 0 0 sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u",
         "xvco vdd 0 vctrl band3 band2 band1 band0 en ibn_vco outp outn vco",
@@ -40,13 +82,15 @@ def bench_body(vdd, band, common=None):
         *(f"cload_{name} {name} 0 50f" for name in ("clk0", "clk180", "clk90", "clk270", "clk_dummy")),
         "cload_clk_fb clk_fb 0 12f",
     ]
+    if temp is not None:
+        lines.append(f".temp {temp:g}")
     if common is not None:
         lines += [
             # The oscillator and the divider are exactly symmetric, so ngspice would hold them balanced.
             # The kicks keep the operating point's common mode, so the AC-coupled nodes start settled.
             start_state("", common),
             ".option method=trap",
-            f".tran 1p {stop:g} 0 3p",
+            f".tran 1p {stop:.5e} 0 3p",
         ]
     return "\n".join(lines), stop
 
@@ -75,33 +119,70 @@ def bias_nodes(session, band, prefix):
     return {f"v({prefix}xvco.{node})": found[f"v(xvco.{node})"] for node in BIAS_NODES}
 
 
-def curve(time, outp, outn, vctrl, vdd):
-    """Frequency at points STEP apart over the window, from the instantaneous period of the ramped run."""
+# CURVES
+
+def cycles(time, outp, outn, vctrl):
+    """Rising edges of the tank, and each cycle's mean vctrl, frequency and vctrl rate (one fewer than the edges)."""
     edges = crossings(time, np.asarray(outp) - np.asarray(outn), 0.0, "rise")
-    edges = edges[edges > START - HOLD]
     if len(edges) < 20:
-        raise WaveformError(f"the oscillator gave only {len(edges)} edges after start-up")
-    middles = 0.5 * (edges[1:] + edges[:-1])
-    freqs = 1.0 / np.diff(edges)
-    volts = np.interp(middles, time, vctrl)
+        raise WaveformError(f"the oscillator gave only {len(edges)} edges")
+    volts = cycle_means(time, vctrl, edges)
+    return edges, volts, 1.0 / np.diff(edges), np.gradient(volts, 0.5 * (edges[1:] + edges[:-1]))
+
+
+def points_of(vdd, step=STEP):
     low, high = window(vdd)
-    points = np.round(np.arange(low, high + 1e-9, STEP), 6)
+    points = np.round(np.arange(low, high + 1e-9, step), 6)
     points[-1] = high
-    table = []
-    for point in points:
-        near = np.abs(volts - point) <= 0.5 * STEP
-        if near.sum() < 3:
-            raise WaveformError(f"too few cycles near vctrl = {point:.3f} V")
-        table.append(float(np.mean(freqs[near])))
-    return points, np.array(table)
+    return points
+
+
+def read_part(edges, volts, freqs, rates, part, points):
+    """Frequency and vctrl rate at each point from the cycles that end inside one part of the run."""
+    start, stop, _ = part
+    inside = (edges[1:] > start) & (edges[1:] <= stop)
+    pairs = [(local_value(volts[inside], freqs[inside], point, STEP), local_value(volts[inside], rates[inside], point, STEP))
+             for point in points]
+    return np.array(pairs).T
+
+
+def static(rising, falling):
+    """Frequency at zero vctrl rate, and the frequency offset per unit rate, from a rise and a fall."""
+    (up, up_rate), (down, down_rate) = rising, falling
+    if np.any(up_rate <= 0) or np.any(down_rate >= 0):
+        raise WaveformError("vctrl does not rise and then fall over every point read")
+    lag = (up - down) / (up_rate - down_rate)
+    return up - lag * up_rate, lag
+
+
+def curve(time, traces, vdd, parts, points=None):
+    """Frequency at points: static where the run rises and falls, else as read. Also each part's
+    (frequency, rate) arrays and the offset per unit rate (None for a single part)."""
+    points = points_of(vdd) if points is None else points
+    edges, volts, freqs, rates = cycles(time, traces["v(outp)"], traces["v(outn)"], traces["v(vctrl)"])
+    each = [read_part(edges, volts, freqs, rates, part, points) for part in parts]
+    if len(each) == 2:
+        freqs, lag = static(*each)
+        return points, freqs, each, lag
+    return points, each[0][0], each, None
+
+
+def run(session, name, band, kind="window", vdd=None, temp=None, centre=None, common=None):
+    """One oscillator run; returns (time, traces, parts, common modes)."""
+    vdd = session.vdd if vdd is None else vdd
+    if common is None:
+        common = common_modes(session, bench_body(vdd, band, temp=temp, centre=centre)[0])
+    body, _ = bench_body(vdd, band, common, kind, temp, centre)
+    where = session.corner if temp is None else f"{session.corner}, {vdd:g} V, {temp:g} C"
+    text = session.deck(f"oscillator band {band}, {kind}, at {where}", body)
+    time, traces = session.simulate(name, text, ["v(outp)", "v(outn)", "v(vctrl)", "v(vcp)", "i(vsupply)"])
+    return time, traces, stimulus(vdd, kind, vdd / 2 if centre is None else centre)[1], common
 
 
 def tuning_curve(session, band):
-    common = common_modes(session, bench_body(session.vdd, band)[0])
-    body, _ = bench_body(session.vdd, band, common)
-    text = session.deck(f"oscillator band {band} at {session.corner}", body)
-    time, traces = session.simulate(f"band{band:02d}", text, ["v(outp)", "v(outn)", "v(vctrl)", "i(vsupply)"])
-    points, freqs = curve(time, traces["v(outp)"], traces["v(outn)"], traces["v(vctrl)"], session.vdd)
+    """The band's static curve over the window, from a slow rise and fall of vctrl."""
+    time, traces, parts, _ = run(session, f"band{band:02d}", band)
+    points, freqs, *_ = curve(time, traces, session.vdd, parts)
     return points, freqs, time, traces
 
 

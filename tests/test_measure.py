@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from model.measure import (band_overlaps, count_error, counts_per_cycle, cycle_means, frequency, largest, lock_point,
+from model.measure import (band_overlaps, count_error, counts_per_cycle, cycle_means, frequency, gain_at, inverse, largest,
+                           local_value, lock_point, ripple, window_margin,
                            period, phase_errors, slope, tuning_gain, worst)
 from model.waves import WaveformError
 
@@ -180,3 +181,77 @@ def test_worst_of_unequal_corners_in_both_orders():
 def test_worst_of_nothing_fails():
     with pytest.raises(WaveformError):
         worst({}, "max")
+
+
+# LOCAL FITS
+
+def test_local_value_reads_a_line_at_the_point():
+    x = np.linspace(0.2, 0.6, 41)
+    y = 6.0e9 + 5.0e8 * x
+    assert local_value(x, y, 0.4, 0.05) == pytest.approx(6.2e9, rel=1e-9)
+
+
+def test_local_value_ignores_samples_outside_its_reach():
+    x = np.linspace(0.0, 1.0, 101)
+    y = np.where(x < 0.7, 1.0 + x, 50.0)
+    assert local_value(x, y, 0.3, 0.1) == pytest.approx(1.3)
+
+
+def test_local_value_refuses_a_bare_neighbourhood():
+    with pytest.raises(WaveformError):
+        local_value([0.1, 0.5, 0.9], [1.0, 2.0, 3.0], 0.5, 0.05)
+
+
+def test_gain_at_gives_the_slope_with_its_sign():
+    points = np.linspace(0.3, 0.9, 25)
+    assert gain_at(points, 6.4e9 + 4.5e8 * (points - 0.6), 0.6, 0.05) == pytest.approx(4.5e8)
+    assert gain_at(points, 6.4e9 - 4.5e8 * (points - 0.6), 0.6, 0.05) == pytest.approx(-4.5e8)
+
+
+def test_gain_at_refuses_a_point_near_the_end():
+    points = np.linspace(0.3, 0.9, 25)
+    with pytest.raises(WaveformError):
+        gain_at(points, points, 0.88, 0.05)
+
+
+def test_inverse_inside_and_beyond_both_ends():
+    points = np.array([0.3, 0.6, 0.9])
+    values = np.array([6.0e9, 6.3e9, 6.45e9])
+    assert inverse(points, values, 6.15e9) == pytest.approx(0.45)
+    assert inverse(points, values, 5.9e9) == pytest.approx(0.2)
+    assert inverse(points, values, 6.5e9) == pytest.approx(1.0)
+
+
+def test_inverse_refuses_a_falling_curve():
+    with pytest.raises(WaveformError):
+        inverse([0.3, 0.6, 0.9], [6.3e9, 6.2e9, 6.1e9], 6.2e9)
+
+
+# RIPPLE
+
+def test_ripple_of_a_second_harmonic_on_a_ramp():
+    time = np.linspace(0, 10 / 6.4e9, 20001)
+    values = 0.5 + 2e7 * time + 0.039 * np.sin(2 * np.pi * 12.8e9 * time)
+    edges = np.arange(11) / 6.4e9
+    assert ripple(time, values, edges) == pytest.approx(np.full(10, 0.078), rel=1e-3)
+
+
+def test_ripple_takes_each_cycle_apart():
+    time = np.linspace(0, 2e-9, 4001)
+    values = np.where(time < 1e-9, 0.01, 0.05) * np.sin(2 * np.pi * 4e9 * time)
+    assert ripple(time, values, [0.0, 1e-9, 2e-9]) == pytest.approx([0.02, 0.1], rel=1e-2)
+
+
+def test_ripple_refuses_cycles_outside_the_waveform():
+    time = np.linspace(0, 1e-9, 1001)
+    with pytest.raises(WaveformError):
+        ripple(time, np.zeros_like(time), [0.5e-9, 1.5e-9])
+
+
+# CONTROL WINDOW
+
+def test_window_margin_takes_the_nearer_edge_with_its_sign():
+    assert window_margin(0.4, 1.2) == pytest.approx(0.1)
+    assert window_margin(0.85, 1.2) == pytest.approx(0.05)
+    assert window_margin(0.25, 1.14) == pytest.approx(-0.05)
+    assert window_margin(0.9, 1.14) == pytest.approx(-0.06)

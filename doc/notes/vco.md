@@ -100,6 +100,104 @@ With the new bias the frequency is within 84 ppm of its final value 20 ns after 
 
 Two side effects were measured on `benches/vco_tb.sp`. The start-up gm margin at ss, 1.14 V, -40 C in band 0 fell from 1.84 to 1.69 with the new bias. The lower gate resistors load the tank and are the likely cause, but that was not run apart. It stays listed under the crossings. Supply pushing at band 9 and vctrl = 0.6 V (tt) went from -0.79 to -0.56 GHz/V, which was not broken down further.
 
+## Oscillator bench behind R3 and C3
+
+In the chip vctrl carries the varactors' even-harmonic current at 12.8 GHz, and a bench that held vctrl with an ideal source ran about 0.5% off the chip. The vco bench now drives vcp and reaches vctrl through the loop filter cell with its preset off, so the tank sees the filter's own R3, C3 and their wire loads.
+
+- R3 with the load on vctrl has a time constant of about 6.5 ns, measured from the lag of vctrl behind vcp on the ramps. R3 is 8 kOhm and C3 0.2 pF, so the varactors load vctrl with about 0.6 pF, twice the 0.3 pF that the loop budget assumes. C3 plus that load is then near 0.8 pF, above C2/3.
+- The varactor gates lag a moving vctrl. A rising vctrl reads low by about 300 MHz per V/ns at vctrl = 0.45 V and by about 50 MHz per V/ns at 0.75 V (band 6, typical). By that figure the old 8 ns ramp (0.075 V/ns) read the low end of every curve about 20 MHz low and the top about 4 MHz low, which explains why its half-window gains were lower.
+- Each lock-band curve is read on a linear rise and fall of vctrl over the landing range (vdd/2 +- 0.18 V, 10 ns each way). vcp leads each ramp by 6.5 ns times its slope and stays inside the rails. At every point the frequency at zero rate is taken from the line through the rising and falling reads.
+- The range rows need only the window edges of each band. They come from two 4.5 ns runs per band with vcp held at 0.3 V and at vdd - 0.3 V. vctrl still carries start-up charge then (up to 30 mV), so each edge is reached along the line through the two reads. tuning.csv now holds these two edges only.
+- The band's frequency is still settling by about 0.07% when the edge runs are read, which is small next to the margins of the range rows.
+- tuning_curve in model/oscillator.py reads the whole window the same way (16 ns each way), for the benches that fit the oscillator. Its decks hold the loop filter cell, so a bench that calls it must list loop_filter among its cells.
+- With these curves the loop bench still locks at typical (`signoff sim signoff/chivel.toml loop --corner typical`, schematic): band 5 at vctrl = 0.612 V, start offset -19 ppm after two pre-runs, lock_typical 8.91 ps, phase slope -0.464 ps a cycle, power 14.549 mW, 20.2 CPU minutes.
+
+The drift part holds the 6.4 GHz lock band. It reads the band at 1.14 and 1.26 V at the corner's temperature on a rise and a fall, and at -40 and 125 C on the rise alone, less the lag found at the same supply. A lock is made at either supply end, with the preset frequency off by up to +-0.9%, and moved to every other supply and temperature. drift.csv holds every case. Beyond the landing range read (vdd/2 +- 0.18 V) the curves are extended along their end slopes, which flatters a move that goes past the top of the window.
+
+## Bias settling with vctrl behind R3
+
+The 20 ns settling of the bias nodes was checked with vctrl held by a source. With vctrl behind R3 and C3 it is slower. In a 40 ns run (band 9, vcp held at 0.6 V, tt, cycle means) the swing has built up by 2 ns, and the frequency then sits 750 ppm low from 5 to 13 ns, 340 ppm low at 21 ns and 75 ppm low at 31 ns.
+
+- vctrl itself carries start-up charge, 61 mV above vcp at 1 ns, which R3 removes with about 4 ns.
+- vmirror settles with about 5 ns after the tail's kick on the mirror gate, not the 2 ns expected, and vref, vgate and the varactor gates follow it. gatep is still 2.3 mV high at 21 ns.
+
+So the bias nodes do not meet the 20 ns rule on the chip's vctrl. A loop started 20 ns after the swing would see a drift of about 2 MHz over the next 10 ns. The benches here start their reads 6 ns after start-up, and the rise and fall take most of the remaining drift out of each curve.
+
+## Results of the oscillator bench
+
+Schematic, `signoff sim signoff/chivel.toml vco --corner CORNER`, one corner at a time.
+
+| figure | typical | slow | fast |
+|---|---|---|---|
+| range_low (GHz, at most 6.15) | 5.9616 | 5.9385 | 5.9462 |
+| range_high (GHz, at least 6.45) | 7.0776 | 7.1217 | 6.9579 |
+| band_overlap (MHz, at least 1) | 226.9 | 191.7 | 242.0 |
+| lock band and vctrl at 6.4 GHz | 6, 0.538 V | 6, 0.552 V | 7, 0.546 V |
+| Ko at the 6.4 GHz lock point (MHz/V) | 579.7 | 538.3 | 588.5 |
+| Ko over the landing range at 6.4 GHz (MHz/V) | 455.8 to 590.7 | 462.9 to 556.1 | 415.3 to 595.0 |
+| lock band and vctrl at 6.2 GHz | 2, 0.531 V | 3, 0.487 V | 3, 0.500 V |
+| Ko at the 6.2 GHz lock point (MHz/V) | 548.7 | 527.6 | 572.0 |
+| Ko over the landing range at 6.2 GHz (MHz/V) | 417.2 to 557.6 | 434.3 to 528.7 | 382.5 to 564.9 |
+| vctrl ripple at the 6.4 GHz lock point (mV peak to peak) | 83.1 | 79.7 | 86.4 |
+| pushing at vctrl = 0.6 V, 1.14 to 1.26 V (GHz/V) | -0.570 | -0.641 | -0.596 |
+| drift margin (mV, at least 0) | -374.4 | -74.9 | -837.5 |
+| worst drift case | lock at 1.14 V, +0.9%, to 1.26 V and 125 C | lock at 1.26 V, -0.9%, to 1.14 V and -40 C | lock at 1.14 V, +0.9%, to 1.26 V and 125 C |
+| smallest swing, window edges (V peak differential) | 0.846 | 0.867 | 0.846 |
+| bench CPU (minutes) | 8.56 | 7.61 | 7.11 |
+
+The range rows hold at every corner with margins close to the old bench's, and the frequencies sit 0.2 to 0.4% below its curves. Ko at the lock point breaks the 575 MHz/V bound at typical and fast, and Ko over the landing range reaches from 383 to 595 MHz/V. The bench takes 23.3 CPU minutes over the three corners.
+
+## Temperature drift through the bias current
+
+The drift row fails at every corner, and temperature is the cause. With the landing error, a supply move alone leaves 117, 82 and 109 mV of window (typical, slow, fast), so the pushing fits its budget once the lock sits within 0.9% of the preset. A temperature move alone leaves -281, -30 and -732 mV (drift.csv). Past the window the curves are extended along their end slopes, so those figures only say how far out the lock point goes. In band 6 at vctrl = 0.6 V and 1.14 V the oscillator runs at 6.564 GHz at -40 C, 6.462 GHz at 27 C and 6.294 GHz at 125 C, about -1.6 MHz/K, where the drift budget allows 24 MHz over the whole range.
+
+The cause is the bias cell's constant-gm current, which rises with temperature. We ran the oscillator alone (band 6, vctrl 0.6 V, tt, 1.2 V, 16 ns runs) from an ideal 100 uA source and from the bias cell:
+
+| reference | 27 C | 125 C | vgate at 27 / 125 C | supply current at 27 / 125 C |
+|---|---|---|---|---|
+| ideal 100 uA | 6.4225 GHz | 6.3995 GHz | 0.957 / 0.905 V | 2.9 / 3.0 mA |
+| bias cell | 6.4222 GHz | 6.2463 GHz | 0.957 / 0.990 V | 3.1 / 4.2 mA |
+
+- From the bias cell the tail current rises by 35% from 27 to 125 C, and the swing from 0.86 to 0.97 V. The tank is current-limited, so a larger swing lowers the frequency, as it does under supply pushing.
+- The varactor gate bias is a diode drop plus an I R drop fed from the same current. With the ideal source vgate falls by 52 mV and tracks the varactor threshold. From the bias cell the I R drop grows faster than the diode drop falls, and vgate rises by 33 mV instead. The 85 mV between the two cases is worth about 40 MHz, and the rest, about 110 MHz, comes with the tail current.
+
+A fix needs an oscillator reference that is flat over temperature (and supply) for both the tail and the gate bias, in place of the constant-gm current that suits the CML stages. It changes the bias cell and has not been tried yet.
+
+## Supply pushing and the tail current
+
+A tail-current sweep on `benches/vco_tb.sp` at band 9, vctrl = 0.6 V, tt (20 ns runs) shows that the tank is current-limited at 3 mA, not voltage-limited.
+
+| bias current | swing at 1.14 V | swing at 1.26 V | supply current at 1.14 / 1.26 V |
+|---|---|---|---|
+| 60 uA | 0.670 V | 0.703 V | 1.84 / 1.96 mA |
+| 100 uA | 0.859 V | 0.893 V | 2.83 / 2.99 mA |
+| 150 uA | 1.015 V | 1.067 V | 3.84 / 4.16 mA |
+
+- The swing follows the tail current, and the tail current rises by 6% from 1.14 to 1.26 V because the tail has only 0.26 to 0.36 V across it.
+- vgate rises by 43 mV over the same step (0.36 V/V), through the mirror that feeds the gate bias with 0.19 to 0.31 V across it.
+- The tank common mode follows the supply at 0.9 V/V.
+
+The bench measures -0.57 to -0.64 GHz/V in the lock band over the corners, against the 0.33 GHz/V of the drift budget. The drift row still keeps at least 82 mV for the supply moves, because the budget took the lowest Ko (370 MHz/V) and the lock-band Ko is higher. The pushing was not mended in this change. A longer tail, or a wider mirror output for the gate bias, would lower the first two terms.
+
+## Start-up margin at the cold slow corner
+
+At ss, 1.14 V, -40 C in band 0 (wcs passives) the start-up margin is 1.69. The balanced operating point carries only 0.76 mA, because the two gate drives share 1.12 V and leave 23 mV on the tail. The coil's loss is 3.4 mS of the 4.8 mS total at 6.16 GHz, and the rest is the gate resistors (0.45 mS), the pairs' output conductance (0.4 mS), the substrate shunts, the varactor and the bank.
+
+Trials on `benches/vco_tb.sp` (operating point and AC only, junction areas of the widened pairs not rescaled):
+
+| change | margin | small-signal resonance |
+|---|---|---|
+| none | 1.69 | 6.16 GHz |
+| gate resistors 2.2 kOhm | 1.75 | 6.16 GHz |
+| gate resistors removed | 1.82 | 6.16 GHz |
+| bank switches twice as wide | 1.75 | 6.16 GHz |
+| pairs 1.25 times wider | 1.86 | 5.80 GHz |
+| pairs 1.25 times wider, gate resistors 2.2 kOhm | 1.92 | 5.80 GHz |
+| pairs 1.375 times wider, gate resistors 2.2 kOhm | 1.98 | 5.64 GHz |
+| pairs 1.5 times wider | 1.97 | 5.50 GHz |
+
+Wider pairs add current but lower the frequency, and the coil's loss grows as the square of the frequency falls, so no single change reaches 2. None was kept.
+
 ## Open: gain spread over corners
 
-With the diode bias the gain at the fast corner is 447 MHz/V over the lower half of the window in band 9 (6.14 to 6.43 GHz), where it was 397 MHz/V. At the slow corner the lower half of band 9 still reaches 530 MHz/V. Only bands 0, 9 and 15 have been simulated at the corners with the new bias.
+The lock-point gain is above the 575 MHz/V bound at typical and fast, and over the landing range it spans 383 to 595 MHz/V over the corners and both rates. The curve bends by about 25% across the landing range alone. The whole spread is a ratio of 1.55, the same as that of the bounds, so a smaller varactor alone would meet them with no margin. The varactor needs a flatter curve, for example two groups with gate biases about 0.2 V apart.
