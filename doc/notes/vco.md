@@ -104,7 +104,7 @@ Two side effects were measured on `benches/vco_tb.sp`. The start-up gm margin at
 
 In the chip vctrl carries the varactors' even-harmonic current at 12.8 GHz, and a bench that held vctrl with an ideal source ran about 0.5% off the chip. The vco bench now drives vcp and reaches vctrl through the loop filter cell with its preset off, so the tank sees the filter's own R3, C3 and their wire loads.
 
-- R3 with the load on vctrl has a time constant of about 6.5 ns, measured from the lag of vctrl behind vcp on the ramps. R3 is 8 kOhm and C3 0.2 pF, so the varactors load vctrl with about 0.6 pF, twice the 0.3 pF that the loop budget assumes. C3 plus that load is then near 0.8 pF, above C2/3.
+- R3 with the load on vctrl has a time constant of 6.0 to 6.2 ns at typical, 7.1 ns at slow and 5.0 to 5.6 ns at fast, measured from the lag of vctrl behind vcp on the lock-band ramps. R3 is 8 kOhm and C3 0.2 pF, so the varactors load vctrl with about 0.55 pF, nearly twice the 0.3 pF that the loop budget assumes. C3 plus that load is then about 0.75 pF, above C2/3 (0.5 pF).
 - The varactor gates lag a moving vctrl. A rising vctrl reads low by about 300 MHz per V/ns at vctrl = 0.45 V and by about 50 MHz per V/ns at 0.75 V (band 6, typical). By that figure the old 8 ns ramp (0.075 V/ns) read the low end of every curve about 20 MHz low and the top about 4 MHz low, which explains why its half-window gains were lower.
 - Each lock-band curve is read on a linear rise and fall of vctrl over the landing range (vdd/2 +- 0.18 V, 10 ns each way). vcp leads each ramp by 6.5 ns times its slope and stays inside the rails. At every point the frequency at zero rate is taken from the line through the rising and falling reads.
 - The range rows need only the window edges of each band. They come from two 4.5 ns runs per band with vcp held at 0.3 V and at vdd - 0.3 V. vctrl still carries start-up charge then (up to 30 mV), so each edge is reached along the line through the two reads. tuning.csv now holds these two edges only.
