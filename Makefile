@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 CONFIG := signoff/chivel.toml
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: setup loop vco swap test pytest signoff clean
+.PHONY: setup osdi loop vco swap test pytest signoff clean
 
 setup: $(VENV)/done
 
@@ -13,11 +13,20 @@ $(VENV)/done: requirements.txt
 	$(VENV)/bin/pip install --no-cache-dir --quiet -r requirements.txt
 	touch $@
 
+# Verilog-A models of the oscillator and divider, loaded into every deck by signoff/chivel.toml
+OSDI := $(patsubst models/%.va,build/osdi/%.osdi,$(wildcard models/*.va))
+
+osdi: $(OSDI)
+
+build/osdi/%.osdi: models/%.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
+
 # Closed loop at typical, then the lock-transient plot
 # A missed row still gets its plot, and then fails the target.
 LOOP_CYCLES := build/signoff/chivel.sim.loop/spec/loop/typical/loop_cycles.csv
 
-loop: setup
+loop: setup osdi
 	status=0; signoff sim $(CONFIG) loop --corner typical || status=$$?; \
 	if [ -f $(LOOP_CYCLES) ]; then \
 		$(PY) model/plots.py lock doc/plots/lock_typical.png $(LOOP_CYCLES) \
@@ -26,22 +35,22 @@ loop: setup
 	exit $$status
 
 # Tuning curves of every band at the three corners
-vco: setup
+vco: setup osdi
 	signoff sim $(CONFIG) vco
 	$(PY) model/plots.py tuning doc/plots/tuning_curves.png \
 		$(foreach corner,typical slow fast,$(corner)=build/signoff/chivel.sim.vco/spec/vco/$(corner)/tuning.csv)
 
 # The loop with the named blocks as bench models, e.g. make swap BEHAVIOURAL=vco,cml_div2
-swap: setup
+swap: setup osdi
 	CHIVEL_BEHAVIOURAL=$(BEHAVIOURAL) signoff sim $(CONFIG) loop --corner typical
 
 pytest: setup
 	$(PY) -m pytest -q tests
 
-signoff: setup
+signoff: setup osdi
 	signoff run $(CONFIG)
 
-test: pytest signoff
+test: osdi pytest signoff
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
