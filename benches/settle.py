@@ -5,7 +5,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model.measure import phase_errors, slope  # noqa: E402
+from model.measure import cycle_means, phase_errors, slope  # noqa: E402
 from model.ngspice import Session, SimulationError  # noqa: E402
 from model.oscillator import find_lock  # noqa: E402
 from model.oscillator_model import divider_delay, output_swing, settling_time, start_phase, tuning_line  # noqa: E402
@@ -19,7 +19,7 @@ PHASE_ERROR = 1e-9  # feedback behind the reference at the first comparison
 SETTLE = 1.5e-6
 SETTLED = 10  # last cycles judged
 LIMIT = 50e-12
-DELAY_RUN = 10.5e-9  # two feedback edges at least
+DELAY_CYCLES = 2.2  # length of the divider run in reference periods
 RATE_BELOW = 196.875e6  # references under this set the pump's rate input
 VECTORS = ["v(ref)", "v(fb)", "v(vctrl)", "v(vcp)", "v(phase)"]
 
@@ -54,7 +54,7 @@ def clock_loads(node):
 
 # DIVIDER DELAY RUN
 
-def delay_body(target, fitted, vhold, kicks=""):
+def delay_body(target, fitted, vhold, kicks="", stop=0.0):
     """The transistor divider chain and the divider model with its driver, both from one model oscillator."""
     lines = [
         "vsupply vdd 0 {vdd}",
@@ -85,7 +85,7 @@ def delay_body(target, fitted, vhold, kicks=""):
     ]
     if kicks:
         lines += [".ic v(phase)=0", kicks, ".save v(outp) v(outn) v(fb) v(divided) v(fb_model)",
-                  ".option method=trap", f".tran 1p {DELAY_RUN:g} 0 3p"]
+                  ".option method=trap", f".tran 1p {stop:.6e} 0 3p"]
     return "\n".join(lines)
 
 
@@ -100,15 +100,18 @@ def fit_delay(session, target, fitted):
     # The latches sit balanced in the operating point and a balanced clock would keep them there.
     kicks = ".ic " + " ".join(f"v({node})={middle + sign * 0.15:.4f}"
                               for node, sign in (("ip", 1), ("in", -1), ("qp", 1), ("qn", -1)))
-    body = delay_body(target, fitted, vhold, kicks)
+    body = delay_body(target, fitted, vhold, kicks, DELAY_CYCLES * RATIO / target)
     time, traces = session.simulate("dividers", session.deck(f"divider chain at {session.corner}", body),
                                     ["v(outp)", "v(outn)", "v(fb)", "v(divided)", "v(fb_model)"])
     vdd = session.vdd
     oscillator = crossings(time, traces["v(outp)"] - traces["v(outn)"], 0.0, "rise")
+    # A rising edge counts once the divider has toggled, since the first level is the operating point's.
+    falls = crossings(time, traces["v(fb)"], vdd / 2, "fall")
     chip = crossings(time, traces["v(fb)"], vdd / 2, "rise")
+    chip = chip[chip > falls[0]] if len(falls) else chip[:0]
     model = crossings(time, traces["v(fb_model)"], vdd / 2, "rise")
     divided = crossings(time, traces["v(divided)"], vdd / 2, "rise")
-    if len(chip) < 2 or len(model) < 1 or len(divided) < 1 or model[-1] < divided[0]:
+    if len(chip) < 1 or len(model) < 1 or len(divided) < 1 or model[-1] < divided[0]:
         raise WaveformError(f"the divider run gave {len(chip)} chip and {len(model)} model feedback edges")
     driver_delay = model[-1] - divided[divided <= model[-1]][-1]
     return divider_delay(oscillator, chip[-1], driver_delay, target / RATIO, RATIO), driver_delay
@@ -175,8 +178,8 @@ def main():
     if len(reference) < SETTLED + 2:
         raise WaveformError(f"only {len(reference)} reference edges after the release")
     errors = phase_errors(reference, feedback)
-    settled = settling_time(reference, errors, LIMIT)
-    last = time >= reference[-1] - 1.0 / session.fref
+    settled = settling_time(reference, errors, LIMIT, SETTLED)
+    vctrl = cycle_means(time, traces["v(vctrl)"], reference[-SETTLED - 1:])
 
     print(f"lock_band = {band}")
     print(f"vctrl_lock_v = {vlock:.4f}")
@@ -188,11 +191,12 @@ def main():
     print(f"driver_delay_ps = {driver_delay * 1e12:.2f}")
     print(f"rate = {rate}")
     print(f"initial_error_ps = {errors[0] * 1e12:.2f}")
-    print(f"vctrl_final_v = {np.mean(traces['v(vctrl)'][last]):.4f}")
+    print(f"vctrl_final_v = {np.mean(vctrl):.4f}")
     print(f"phase_error_ps = {np.max(np.abs(errors[-SETTLED:])) * 1e12:.2f}")
     print(f"phase_slope_ps = {slope(errors[-SETTLED:] * 1e12):.3f}")
     if settled is None:
-        print(f"settle bench: the phase error is still outside {LIMIT * 1e12:.0f} ps at the last edge", file=sys.stderr)
+        print(f"settle bench: the phase error is not within {LIMIT * 1e12:.0f} ps over the last {SETTLED} cycles",
+              file=sys.stderr)
     else:
         print(f"settling_us = {(settled - release) * 1e6:.4f}")
     print(f"cpu_minutes = {session.cpu_seconds / 60:.2f}")

@@ -65,14 +65,14 @@ def start_phase(theta_d, error, fref, ratio=32):
 
 # SETTLING
 
-def settling_time(times, errors, limit):
-    """Time of the first edge after the last error outside ±limit, or None if the last one is outside."""
+def settling_time(times, errors, limit, hold=1):
+    """Time of the first edge after the last error outside ±limit. None unless at least hold edges
+    follow that error, so a run that only passes through the limit at its end is not settled."""
     times, errors = np.asarray(times, dtype=float), np.asarray(errors, dtype=float)
     if times.shape != errors.shape or len(times) < 2 or not np.all(np.isfinite(errors)):
         raise WaveformError("settling needs two or more edges with a finite error each")
     outside = np.flatnonzero(np.abs(errors) > limit)
-    if len(outside) == 0:
-        return float(times[0])
-    if outside[-1] == len(times) - 1:
+    first = outside[-1] + 1 if len(outside) else 0
+    if len(times) - first < hold:
         return None
-    return float(times[outside[-1] + 1])
+    return float(times[first])

@@ -157,6 +157,14 @@ def test_unsettled_run_has_no_settling_time():
     assert settling_time(times, np.array([0, 0, 0, 0, 60e-12]), 50e-12) is None
 
 
+def test_passing_through_the_limit_at_the_end_is_not_settled():
+    times = np.arange(20) * 5e-9
+    errors = np.full(20, 300e-12)
+    errors[-2:] = [20e-12, -40e-12]
+    assert settling_time(times, errors, 50e-12, hold=10) is None
+    assert settling_time(times, errors, 50e-12, hold=2) == pytest.approx(times[18])
+
+
 def test_settling_refuses_garbled_errors():
     with pytest.raises(WaveformError):
         settling_time(np.arange(5.0), np.array([0, np.nan, 0, 0, 0]), 50e-12)
