@@ -56,3 +56,22 @@ At 700 ps, vcp leaves the window within six cycles. Two figures got worse. The f
 ## Wider buffer not used in the chip
 
 The wider buffer above was tried in the closed loop on transistors at typical (loop bench, 200 MHz, 40 ps step). The loop settled with fb 77 ps ahead of ref, so lock_typical missed its 50 ps limit. With the first buffer the same run settled 75 ps ahead, so the buffer is not the cause of that offset, which is still open (`doc/notes/loop.md`). The chip keeps the first buffer (1:1 output mirrors, 1 pF on dummy) for now, because the whole chip's operating point converged without a guess at the pump's nodes with it and not with the wider one, and because every closed-loop figure was taken with it. The dummy tracking stays open. benches/pump_dummy_tb.sp measures the pump in the chip as it is now.
+
+## Limit cycle after a large phase error
+
+The settle bench (`doc/notes/oscillator_model.md`) closes the transistor PFD, pump and filter around the fitted oscillator model and starts with fb 1 ns behind ref. At typical the loop never settles. After the first overshoot it holds a limit cycle of about ±300 ps at the PFD and ±0.12 V on vctrl, with a period of about 180 ns at 200 MHz, to the end of the 1.5 us run. The same happens at 193.75 MHz with rate set.
+
+A 300 ns rerun of the typical deck at 200 MHz with the pump's nodes saved shows the cycle means of these nodes:
+
+| node | lowest | highest |
+|---|---|---|
+| vcp | 0.46 V | 0.83 V |
+| dummy | 0.07 V | 1.03 V |
+| replica | 0.40 V | 0.84 V |
+| gate_up | 0.59 V | 0.76 V |
+| com_up | 0.63 V | 1.09 V |
+| com_dn | 0.08 V | 0.44 V |
+
+The dummy node runs from rail to rail, far from vcp, because the first buffer returns only about 20 uA while the idle side puts the difference of the two currents on it. Each switch edge then shares charge between vcp and com_up or com_dn, which sit hundreds of millivolts away. The replica midpoint lags vcp by up to 0.24 V, so gate_up and with it the UP current move by a large share over each swing, a second path from vctrl to the pump current with the replica loop's slow pole in it. Both grow with the swing, so a small start settles (4 ps start: within 50 ps after 0.25 us) while a 1 ns start does not. With the behavioural pump in place of the transistor pump, the same deck acquired from 1 ns within 0.2 us.
+
+The pump is not changed yet. A fix must hold dummy within a few tens of millivolts of vcp while one side is idle for a nanosecond (a buffer that returns the full 200 uA, or a clamp of dummy to vcp), and keep the replica loop from swinging gate_up during acquisition. The settle bench's lock_settled row is the check.

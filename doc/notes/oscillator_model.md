@@ -1,0 +1,64 @@
+# Oscillator and divider models
+
+The settle bench (`benches/settle.py`) runs the bias, PFD, charge pump and loop filter on transistors around two Verilog-A models, which OpenVAF compiles into `build/osdi/` (`make osdi`). The models keep every 6.4 GHz node out of the loop run, so the step is set by the PFD edges and 1.5 us of settling costs about two CPU minutes.
+
+## Models
+
+The oscillator (`models/vco.va`, module `vco_model`) runs at f0 + ko·V(vctrl). Its phase is integrated on the `phase` node in radians ahead of ftarget·t, so the node stays within tens of radians in lock where the whole phase would reach 60,000 radians in 1.5 us. The outputs are a differential sine of the fitted amplitude about the fitted common mode, each side behind rout. The model loads vctrl with the varactor's 0.3 pF, so the filter sees the chip's load.
+
+| parameter | meaning | value in the settle bench |
+|---|---|---|
+| ftarget | frequency that the phase node is taken against | 32 x fref |
+| f0, ko | frequency at vctrl = 0 and gain | fitted at the corner |
+| amplitude, common | differential peak and common mode of the outputs | fitted at the corner |
+| cvar | load on vctrl | 0.3 pF |
+| rout | output resistance of each side | 10 ohm |
+
+The divider (`models/divider.va`, module `divider_model`) reads the oscillator's phase node and gives vdd/2·(1 + tanh(k·sin(2π·ftarget·t/32 + phase/32 - θd))), with k = 30 (an edge of about 50 ps). Its output drives the PFD's fb through two inverters, as the reference pin is driven. θd is the delay of the transistor chain (CML divide-by-2, cml2cmos and TSPC divide-by-16) in radians of the divided output.
+
+Neither model uses an event function, since OpenVAF compiles cross, timer, transition, idtmod and absdelay but does not run them correctly. The divider's edges carry no breakpoint, so the model bounds the time step with `$bound_step` to half the time left to its next edge and to 2 ps at the edge itself.
+
+## Fit at each corner
+
+The bench fits the models at its own corner and reference before the settling run:
+
+- The lock band and lock vctrl come from `find_lock` in `model/oscillator.py`, which ramps vctrl over the control window on the transistor oscillator with its divider load. Two or three bands are run, never all sixteen.
+- f0 and ko are a least-squares line through the tuning-curve points within 0.1 V of the lock vctrl, which covers the path from the preset to lock.
+- The amplitude and common mode are read from the same run where vctrl is within 25 mV of the lock point.
+- θd comes from a 10.5 ns run of the transistor cml_div2, six cml2cmos and tspc_div16 with their chip loads, driven by the fitted oscillator model. The chip's fb edge follows an oscillator edge by a delay known only modulo one oscillator period, because the dividers' start state picks which edge leads, so the remainder is taken less the delay of the model's driver (measured in the same run). The delay left out is a loop delay of a few hundred picoseconds, under 0.5 degrees at the loop bandwidth.
+
+The tuning curves are taken with vctrl held by a source, so the fitted line runs about 0.5% below the chip, where vctrl carries the varactors' 12.8 GHz current through the filter.
+
+## Settling run
+
+The operating point is solved with the preset asserted, so C1, vcp and vctrl start at the preset divider's voltage. At 1.5 reference periods the preset is released and the pump enabled, and the oscillator model's phase is set so that fb reaches the PFD 1 ns behind ref at the first comparison. The band is the search's, so the run also starts with the landing's frequency error. At 193.75 MHz the target is 6.2 GHz and the pump's rate input is set.
+
+The bench prints the largest |phase error| over the last ten reference cycles (phase_error_ps, the lock_settled row), the slope over those cycles (phase_slope_ps, in ps a cycle), the time after release from which the error stays within 50 ps (settling_us, printed only when that happens) and the fitted values.
+
+## Results
+
+`signoff sim signoff/chivel.toml settle --corner CORNER --at fref_mhz=F`, on the schematic of every transistor block, with the models fitted in the same run.
+
+| corner | fref | band | lock vctrl | f0 | Ko | amplitude | θd as delay | first error | phase_error_ps | phase_slope_ps | CPU |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| typical | 200 MHz | 6 | 0.563 V | 6.0822 GHz | 564.8 MHz/V | 0.852 V | 38.3 ps | 955 ps | 338.7 | -21.6 | 3.71 min |
+| typical | 193.75 MHz | 1 | 0.646 V | 5.8685 GHz | 512.4 MHz/V | 0.827 V | 18.3 ps | 1036 ps | 196.3 | -45.1 | 4.66 min |
+| slow | 200 MHz | 6 | 0.573 V | 6.0811 GHz | 555.2 MHz/V | 0.878 V | 117.5 ps | 995 ps | 349.4 | 9.0 | 3.54 min |
+| slow | 193.75 MHz | 2 | 0.608 V | 5.8927 GHz | 502.7 MHz/V | 0.852 V | 93.2 ps | 1030 ps | 285.6 | -14.5 | 3.56 min |
+| fast | 200 MHz | 6 | 0.647 V | 6.0172 GHz | 590.2 MHz/V | 0.851 V | 20.3 ps | 1002 ps | 289.3 | 34.4 | 3.62 min |
+| fast | 193.75 MHz | 2 | 0.602 V | 5.8688 GHz | 552.1 MHz/V | 0.832 V | 4.4 ps | 953 ps | 292.9 | 28.5 | 4.05 min |
+
+f0 is the line's frequency at vctrl = 0, not a frequency the oscillator reaches. θd is printed as divider_delay_ps, the remainder described above. No run printed settling_us, so none stayed within 50 ps over its last ten cycles. The CPU minutes include the fit (about 1.2 to 1.6 minutes for the tuning curves and the divider run) and vary by up to 25% between repeats of the same run on the shared machine.
+
+The loop does not settle at any corner or reference from a 1 ns start, so lock_settled is not met. After the first overshoot it falls into a limit cycle with peaks of 200 to 350 ps at the PFD and vctrl swinging by about ±0.12 V (a period of about 180 ns at typical, 200 MHz), and holds it to the end of the run. The cause is in the charge pump (`doc/notes/charge_pump.md`). Two hand runs of the typical decks, not repeated in CI, bound it:
+
+- From a start 4 ps from lock (typical, 200 MHz, 600 ns), with only the landing's frequency error, the same loop settled within 50 ps after 0.25 us and ended at 6.6 ps.
+- With the behavioural pump of `benches/behavioural/charge_pump.sp` in place of the transistor pump (typical, 193.75 MHz, 800 ns), the loop acquired from the 1 ns start within 0.2 us and held -20 to -26 ps after 0.6 us, with the mean vctrl at 0.647 V against the model's own lock point of 0.646 V.
+
+## Failures met
+
+**Step held at 1 ps.** The first settling deck had `.tran 1p` with no maximum step, and ngspice then takes the print step as the largest step. 60 ns took 139 s. The deck now gives a 1 ns maximum and the divider model bounds the step near its own edges. Over the first ten cycles of a 1 ns start the phase errors agree with the 1 ps run within 5 ps, and 60 ns takes about 5 s.
+
+**Falling edge in one step.** The first bound covered only the rising edges of the divider model. A falling edge was then taken in one 450 ps step, and at 82 ns the run stopped with timestep too small in the first inverter of the reference driver. The bound now covers both edges.
+
+**Cost of the feedback loads.** A tspc_div4 on ref and on fb made the run 30% dearer. They are replaced by 4 fF estimates of their clock inputs.
