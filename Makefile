@@ -20,7 +20,7 @@ osdi: $(OSDI)
 
 build/osdi/%.osdi: models/%.va
 	@mkdir -p $(@D)
-	openvaf $< -o $@
+	openvaf --target_cpu generic $< -o $@
 
 # Closed loop at typical, then the lock-transient plot
 # A missed row still gets its plot, and then fails the target.

@@ -16,7 +16,7 @@ def compiled(tmp_path_factory):
     """The models compiled afresh; a missing openvaf fails here rather than skipping."""
     folder = tmp_path_factory.mktemp("osdi")
     for name in ("vco", "divider"):
-        subprocess.run(["openvaf", str(MODELS / f"{name}.va"), "-o", str(folder / f"{name}.osdi")],
+        subprocess.run(["openvaf", "--target_cpu", "generic", str(MODELS / f"{name}.va"), "-o", str(folder / f"{name}.osdi")],
                        check=True, capture_output=True)
     return folder
 
