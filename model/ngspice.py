@@ -85,11 +85,12 @@ class Session:
             raise SimulationError(f"the operating point of {name}.sp printed no value for some nodes; see {self.folder / name}.log")
         return values
 
-    def simulate(self, name, text, vectors):
-        """Run one transient deck; returns (time, {vector: values}). Any ngspice error raises."""
+    def simulate(self, name, text, vectors, control="run"):
+        """Run one transient deck; returns (time, {vector: values}). Any ngspice error raises. control
+        replaces the plain run, for a transient that is stopped, altered and resumed."""
         raw = self.folder / f"{name}.raw"
         raw.unlink(missing_ok=True)
-        self._run(name, text, f"set filetype=binary\nrun\nwrite {raw.name} {' '.join(vectors)}")
+        self._run(name, text, f"set filetype=binary\n{control}\nwrite {raw.name} {' '.join(vectors)}")
         try:
             return read_raw(raw, vectors)
         except WaveformError as error:

@@ -1,0 +1,80 @@
+import numpy as np
+import pytest
+
+from model.pump import cycle_charges, cycle_timing, reference_edges
+from model.waves import WaveformError
+
+PERIOD = 5e-9
+VDD = 1.2
+
+
+def pulse_train(time, edges, start, width, level):
+    values = np.zeros_like(time)
+    for edge in edges:
+        values[(time >= edge + start) & (time < edge + start + width)] = level
+    return values
+
+
+def grid(cycles):
+    return np.linspace(0, reference_edges(PERIOD, cycles)[-1] + PERIOD, 400001)
+
+
+# CHARGE PER CYCLE
+
+def test_charge_of_known_pulses():
+    time = grid(4)
+    edges = reference_edges(PERIOD, 4)
+    current = pulse_train(time, edges, 50e-12, 230e-12, 200e-6) - pulse_train(time, edges, 50e-12, 220e-12, 200e-6)
+    assert cycle_charges(time, current, edges[1:], PERIOD) == pytest.approx(np.full(3, 2e-15), rel=2e-3)
+
+
+def test_charge_tells_sign_and_size():
+    time = grid(3)
+    edges = reference_edges(PERIOD, 3)
+    current = -pulse_train(time, edges, 50e-12, 20e-12, 200e-6)
+    assert cycle_charges(time, current, edges[1:], PERIOD) == pytest.approx(np.full(2, -4e-15), rel=2e-3)
+    assert cycle_charges(time, 2 * current, edges[1:], PERIOD) == pytest.approx(np.full(2, -8e-15), rel=2e-3)
+
+
+def test_charge_outside_the_run_fails():
+    time = grid(2)
+    edges = reference_edges(PERIOD, 3)
+    with pytest.raises(WaveformError):
+        cycle_charges(time, np.zeros_like(time), edges, PERIOD)
+
+
+# PFD TIMING
+
+def pfd_traces(offset, width=200e-12, cycles=3):
+    """ref and fb edges offset apart, up and dn rising 50 ps after them and both falling width after the later."""
+    time = np.linspace(0, cycles * PERIOD + 1e-9, 600001)
+    edges = reference_edges(PERIOD, cycles)
+    late = max(offset, 0.0)
+    traces = {
+        "v(ref)": pulse_train(time, edges, 0.0, PERIOD / 2, VDD),
+        "v(fb)": pulse_train(time, edges, offset, PERIOD / 2, VDD),
+        "v(up)": pulse_train(time, edges, 50e-12, late + width, VDD),
+        "v(dn)": pulse_train(time, edges, 50e-12 + offset, late - offset + width, VDD),
+    }
+    return time, traces, edges
+
+
+def test_late_feedback_gives_a_positive_offset():
+    time, traces, edges = pfd_traces(12e-12)
+    offset, overlap = cycle_timing(time, traces, VDD, edges[1], PERIOD)
+    assert offset == pytest.approx(12e-12, abs=0.1e-12)
+    assert overlap == pytest.approx(200e-12, abs=0.1e-12)
+
+
+def test_early_feedback_gives_a_negative_offset():
+    time, traces, edges = pfd_traces(-20e-12, width=150e-12)
+    offset, overlap = cycle_timing(time, traces, VDD, edges[1], PERIOD)
+    assert offset == pytest.approx(-20e-12, abs=0.1e-12)
+    assert overlap == pytest.approx(150e-12, abs=0.1e-12)
+
+
+def test_missing_edge_fails():
+    time, traces, edges = pfd_traces(12e-12)
+    traces["v(dn)"] = np.zeros_like(time)
+    with pytest.raises(WaveformError):
+        cycle_timing(time, traces, VDD, edges[1], PERIOD)

@@ -55,4 +55,60 @@ At 700 ps, vcp leaves the window within six cycles. Two figures got worse. The f
 
 ## Wider buffer not used in the chip
 
-The wider buffer above was tried in the closed loop on transistors at typical (loop bench, 200 MHz, 40 ps step). The loop settled with fb 77 ps ahead of ref, so lock_typical missed its 50 ps limit. With the first buffer the same run settled 75 ps ahead, so the buffer is not the cause of that offset, which is still open (`doc/notes/loop.md`). The chip keeps the first buffer (1:1 output mirrors, 1 pF on dummy) for now, because the whole chip's operating point converged without a guess at the pump's nodes with it and not with the wider one, and because every closed-loop figure was taken with it. The dummy tracking stays open. benches/pump_dummy_tb.sp measures the pump in the chip as it is now.
+The wider buffer above was tried in the closed loop on transistors at typical (loop bench, 200 MHz, 40 ps step). The loop settled with fb 77 ps ahead of ref, so lock_typical missed its 50 ps limit. With the first buffer the same run settled 75 ps ahead, so the buffer is not the cause of that offset, which is still open (`doc/notes/loop.md`). The chip kept the first buffer (1:1 output mirrors, 1 pF on dummy), because the whole chip's operating point converged without a guess at the pump's nodes with it and not with the wider one, and because every closed-loop figure was taken with it.
+
+## Static offset in lock
+
+The pump bench (`benches/pump.py`, signoff bench `pump`) runs the bias block, the PFD, the pump and the loop filter with a 0.3 pF varactor estimate on vctrl. Both clocks come from 200 MHz sources through two inverters. The filter is charged to one of three points (0.30 V, vdd/2 and vdd - 0.30 V) and holds vcp there, as it does in the loop. After every reference cycle the feedback source is moved by the offset that cancels that cycle's charge into vcp, taking the nominal 200 uA as the slope (ngspice stop, alter and resume), so within three or four cycles the run sits where a locked loop would. The zero-charge offset is fb minus ref at the PFD inputs, less the remaining charge over 200 uA, averaged over the last three of eight cycles. A spread of more than 3 ps over those three fails the run. The three decks of one sample differ only in their initial conditions and the servo, so ngspice draws the same mismatch for each (v(icp_ref) agrees within 0.1 uV).
+
+A fixed sweep of the fb delay did not fit the budget of 0.3 CPU minutes a sample. After every change of offset the dummy node and the replica loop take 8 to 10 cycles to settle, and the charge per cycle follows them. A 100 ps step cap with reltol 1e-4 keeps the charge per cycle within 0.05 fC of a run with a 2 ps cap, while the default reltol with a 20 ps cap was 0.5 fC off (a 40 fC pulse pair nets a few fC).
+
+Results of `signoff sim signoff/chivel.toml pump -j 1 --samples 10` on the schematic, ten mismatch samples a corner. The static offset is fb minus ref in ps, positive when fb lags.
+
+| corner | static_phase_error mean, sigma | mean + 3 sigma | worst sample | offset low, mid, high (mean) | high - low (mean, range) | reset width | dummy error in lock | CPU a run |
+|---|---|---|---|---|---|---|---|---|
+| typical | 16.1, 19.8 ps | 75.4 ps | 40.7 ps | 1.9, 11.1, 18.1 ps | 16.2 ps (5.8 to 21.2) | 199 to 216 ps | 11.0 to 37.1 mV | 0.21 to 0.32 min |
+| slow | 23.5, 25.2 ps | 99.2 ps | 55.4 ps | 3.0, 15.7, 27.6 ps | 24.6 ps (18.7 to 30.1) | 275 to 300 ps | 12.5 to 37.6 mV | 0.19 to 0.38 min |
+| fast | 9.1, 15.9 ps | 56.8 ps | 29.9 ps | 0.3, 6.8, 11.5 ps | 11.2 ps (0.8 to 16.8) | 148 to 160 ps | 12.7 to 39.4 mV | 0.21 to 0.27 min |
+
+The thirty runs take 7.4 CPU minutes. The row static_phase_error misses at every corner, and the window-dependent part misses its 12 ps budget at typical and slow. These figures are with the PFD whose reset is set by gate delays alone.
+
+## Mismatch comes mostly from the PFD
+
+Each sample moves all three points by about the same amount, and the spread grows with the reset width (sigma at vdd/2 of 9.3, 12.8 and 16.5 ps at fast, typical and slow). To find the source, we ran the bench's hold at vdd/2 and typical with mismatch left on one group of devices only (mm_ok=0 on all others, rppd and cap_cmim included), five seeds each. Because a device with mm_ok=0 draws no random number, each group sees its own draws, so only the spreads compare.
+
+| mismatch on | offset sigma at vdd/2 |
+|---|---|
+| PFD | 9.7 ps |
+| pump source and sink mirrors, replica | 3.5 ps |
+| pump switches and their drivers | 1.8 ps |
+| replica amplifier and dummy buffer | 0.8 ps |
+| bias | 0.2 ps |
+| none (run to run) | 0.4 ps |
+
+The PFD's flip-flops and output paths are built from 1 to 2 um wide devices at 0.13 um, with 4 to 9 mV of threshold sigma, and any skew between the up and dn edges is a static offset on its own. The plan's budget gives the PFD and input path 10 ps at 3 sigma, and the PFD alone takes about 29 ps. The pump's own terms (about 4 ps sigma) are inside their 25 ps at 3 sigma. Larger PFD devices or a PFD with fewer stages between clock and output are needed before this row can be met.
+
+## Dummy error and the window-dependent offset
+
+Each common node carries about 130 fF, mostly the drain of the large source or sink and the two switches. A difference between dummy and vcp is charged onto it at every switch edge, so each mV of dummy error moves the static offset by about 0.66 ps. Without mismatch (the bench's hold run by hand with mm_ok=0 on every device) the bench gives at typical -0.5, 8.3 and 15.9 ps at the three points with dummy errors of 8.6, 10.7 and 16.8 mV, and most of the spread across the window is that term.
+
+The first buffer's error is a gain error more than an offset. Swept alone in DC as a follower, from an ideal 20 uA reference, it gives +7.6, -2.4 and -13.3 mV at 0.3 V, 0.6 V and 0.9 V (typical), because its 1 um mirrors see vdd - vout and vout at the output while their diodes see one gate voltage. In lock the UP/DN mismatch current that the idle side steers onto dummy adds to it, and with mismatch the error in the quiet part of the cycle reaches 37 to 39 mV.
+
+We tried a separate follower (charge_pump_buffer) with 40 uA tails and 2 um mirrors. Alone in DC it gives +4.2, -2.0 and -9.7 mV at typical, but -13.0 mV at 0.84 V at slow, where only the nmos pair works and its mirror runs out of headroom. On the pump bench it brought the dummy error in lock to 7.4 to 19.6 mV over all samples and corners and the mean window-dependent offset to 12.6 ps (typical), 22.5 ps (slow) and 8.1 ps (fast). A 4 um mirror cut the DC error by another 2 mV but took over ten cycles to recover from a lone pulse. An nmos pair three times as wide made the error at the top of the window at slow worse, and doubling its tail current as well made it worse again.
+
+The chip does not use that follower. With it the whole chip's operating point in the loop bench failed at typical (`signoff sim signoff/chivel.toml loop --corner typical`): gmin and source stepping failed on the held operating point, and the first pre-run stopped with timestep too small at xchip.xbias.enb, as at the fast corner. So `cells/charge_pump.sp` keeps the first buffer, and every figure above is with it.
+
+Without mismatch at slow the offsets are 0.4, 12.7 and 25.0 ps with the first buffer and 1.1, 10.6 and 24.1 ps with the follower, whose dummy error at the top was 14 mV. So at slow about 15 ps of the window-dependent offset does not come from the dummy. It has not been traced yet. The UP/DN current near vdd - 0.30 V at 1.14 V and the steering edges of the pmos switches there are the next things to look at.
+
+## Reference spur
+
+The spur bench (`benches/spur.py`, signoff bench `spur`) holds the same PFD, pump and filter in lock at the three points with the pump bench's servo, and takes the fref component of vctrl over the last two cycles after removing the drift between their ends. Ko at each point is the slope over +/- 50 mV of a tuning curve of band 6 (the lock band at every corner on the vco bench), run on the oscillator bench's deck. The spur is 20 log10(Ko V / (2 fref)), narrow-band FM at the oscillator. Results of `signoff sim signoff/chivel.toml spur -j 1` on the schematic, without mismatch:
+
+| corner | fref ripple on vctrl, low, mid, high | Ko, low, mid, high | spur, low, mid, high | spur_dbc | CPU |
+|---|---|---|---|---|---|
+| typical | 37.7, 36.9, 49.5 uV | 445, 575, 235 MHz/V | -87.5, -85.5, -90.7 dBc | -85.5 dBc | 0.88 min |
+| slow | 33.3, 36.7, 50.8 uV | 413, 562, 389 MHz/V | -89.3, -85.8, -86.1 dBc | -85.8 dBc | 0.89 min |
+| fast | 35.3, 36.8, 50.3 uV | 474, 589, 104 MHz/V | -87.6, -85.3, -97.7 dBc | -85.3 dBc | 0.96 min |
+
+The spur is 40 dB inside its limit, so the dummy error that the pump leaves does not matter to it. The oscillator's own 12.8 GHz current on vctrl is not in this bench.
+
