@@ -98,7 +98,7 @@ We tried a separate follower (charge_pump_buffer) with 40 uA tails and 2 um mirr
 
 The chip does not use that follower. With it the whole chip's operating point in the loop bench failed at typical (`signoff sim signoff/chivel.toml loop --corner typical`): gmin and source stepping failed on the held operating point, and the first pre-run stopped with timestep too small at xchip.xbias.enb, as at the fast corner. So `cells/charge_pump.sp` keeps the first buffer, and every figure above is with it.
 
-Without mismatch at slow the offsets are 0.4, 12.7 and 25.0 ps with the first buffer and 1.1, 10.6 and 24.1 ps with the follower, whose dummy error at the top was 14 mV. So at slow about 15 ps of the window-dependent offset does not come from the dummy. It has not been traced yet. The UP/DN current near vdd - 0.30 V at 1.14 V and the steering edges of the pmos switches there are the next things to look at.
+Without mismatch at slow the offsets are 0.4, 12.7 and 25.0 ps with the first buffer and 1.1, 10.6 and 24.1 ps with the follower, whose dummy error was 3.4 mV at 0.30 V and 14.3 mV at 0.84 V. The DC sweep of `benches/pump_tb.sp` at slow gives an UP/DN mismatch of -0.2% at 0.30 V and -1.5% at vdd - 0.30 V, which is worth about 4 ps over the 285 ps overlap. With about 12 ps from the dummy, some 8 ps of the window-dependent offset at slow are not traced yet. The steering edges of the pmos switches near vdd - 0.30 V at 1.14 V are the next thing to look at.
 
 ## Reference spur
 
