@@ -96,7 +96,7 @@ The first buffer's error is a gain error more than an offset. Swept alone in DC 
 
 We tried a separate follower (charge_pump_buffer) with 40 uA tails and 2 um mirrors. Alone in DC it gives +4.2, -2.0 and -9.7 mV at typical, but -13.0 mV at 0.84 V at slow, where only the nmos pair works and its mirror runs out of headroom. On the pump bench it brought the dummy error in lock to 7.4 to 19.6 mV over all samples and corners and the mean window-dependent offset to 12.6 ps (typical), 22.5 ps (slow) and 8.1 ps (fast). A 4 um mirror cut the DC error by another 2 mV but took over ten cycles to recover from a lone pulse. An nmos pair three times as wide made the error at the top of the window at slow worse, and doubling its tail current as well made it worse again.
 
-The chip does not use that follower. With it the whole chip's operating point in the loop bench failed at typical (`signoff sim signoff/chivel.toml loop --corner typical`): gmin and source stepping failed on the held operating point, and the first pre-run stopped with timestep too small at xchip.xbias.enb, as at the fast corner. So `cells/charge_pump.sp` keeps the first buffer, and every figure above is with it.
+The chip does not use that follower. With it the whole chip's operating point in the loop bench failed at typical (`signoff sim signoff/chivel.toml loop --corner typical`): gmin and source stepping failed on the held operating point, and the first pre-run stopped with timestep too small at xchip.xbias.enb, as at the fast corner. On that held operating point alone, without the transient fallback, source stepping finished in 14 s with the first buffer and was still running after 3.5 minutes with the follower. So `cells/charge_pump.sp` keeps the first buffer, and every figure above is with it.
 
 Without mismatch at slow the offsets are 0.4, 12.7 and 25.0 ps with the first buffer and 1.1, 10.6 and 24.1 ps with the follower, whose dummy error was 3.4 mV at 0.30 V and 14.3 mV at 0.84 V. The DC sweep of `benches/pump_tb.sp` at slow gives an UP/DN mismatch of -0.2% at 0.30 V and -1.5% at vdd - 0.30 V, which is worth about 4 ps over the 285 ps overlap. With about 12 ps from the dummy, some 8 ps of the window-dependent offset at slow are not traced yet. The steering edges of the pmos switches near vdd - 0.30 V at 1.14 V are the next thing to look at.
 
