@@ -1,0 +1,100 @@
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from model.duty import duty_cycle, farthest  # noqa: E402
+from model.ngspice import Session, SimulationError  # noqa: E402
+from model.waves import WaveformError  # noqa: E402
+
+FIN = float(os.environ.get("SIGNOFF_FIN_GHZ", "6.4")) * 1e9
+# Tank swing (V peak differential) and common mode at 6.4 GHz, read from the vco bench's runs of bands
+# 5 to 7 at each process corner. The divider is AC-coupled, so the common mode only sets the source.
+TANK = {"tt": (0.85, 0.77), "ss": (0.88, 0.68), "ff": (0.85, 0.85)}
+# Parallel resistance of the tank at resonance over two: the coil's 322 ohm (Q = 10) against its
+# 5.2 kohm of substrate shunts is 303 ohm differential.
+RTANK = 150
+SETTLE = 3.5e-9
+STOP = 5.5e-9
+PHASES = ("clk0", "clk90", "clk180", "clk270")
+
+
+def body(session):
+    process = os.environ.get("SIGNOFF_PROCESS", "tt")
+    if process not in TANK:
+        raise SimulationError(f"no tank swing for process {process}")
+    swing, common = TANK[process]
+    high, low = session.vdd - 0.2, session.vdd - 0.5
+    return "\n".join([
+        "vsupply vdd 0 {vdd}",
+        "vbuffer vdd_buf 0 {vdd}",
+        "vbias vdd_bias 0 {vdd}",
+        "ven en 0 {vdd}",
+
+        # BIAS AND ITS OTHER LOADS
+        "xbias vdd_bias 0 en ibn_vco ibn_cml icp_ref bias",
+        "xvcoref ibn_vco ibn_vco 0 0 sg13_lv_nmos w=16u l=0.5u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u",
+        "xpumpref icp_ref icp_ref 0 0 sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u",
+
+        # TANK
+        f"vtankp tank_sourcep 0 sin({common:g} {swing / 2:g} {FIN:g})",
+        f"vtankn tank_sourcen 0 sin({common:g} {-swing / 2:g} {FIN:g})",
+        f"rtankp tank_sourcep outp {RTANK}",
+        f"rtankn tank_sourcen outn {RTANK}",
+
+        # DIVIDER AND BUFFERS AS PLACED IN THE CHIP
+        "xdiv2 vdd 0 outp outn ibn_cml ip in qp qn cml_div2",
+        "xclk0 vdd_buf 0 ip in clk0 cml2cmos",
+        "xclk180 vdd_buf 0 in ip clk180 cml2cmos",
+        "xclk90 vdd_buf 0 qp qn clk90 cml2cmos",
+        "xclk270 vdd_buf 0 qn qp clk270 cml2cmos",
+        "xclkfb vdd_buf 0 ip in clk_fb cml2cmos",
+        "xdummy vdd_buf 0 qp qn clk_dummy cml2cmos",
+
+        # LOADS
+        *(f"cload_{name} {name} 0 50f" for name in (*PHASES, "clk_dummy")),
+        "cload_clk_fb clk_fb 0 12f $ estimate, tspc_div16 input and wire",
+
+        # The divider is symmetric and would stay balanced, so its outputs start apart.
+        f".ic v(ip)={high:.3f} v(in)={low:.3f} v(qp)={high:.3f} v(qn)={low:.3f}",
+        ".option method=trap",
+        f".tran 1p {STOP:g} 0 2p",
+    ])
+
+
+def main():
+    session = Session()
+    text = session.deck(f"divider and clock buffers at {session.corner}", body(session))
+    vectors = [f"v({name})" for name in PHASES] + ["i(vsupply)", "i(vbuffer)"]
+    time, traces = session.simulate("clock", text, vectors)
+
+    duties = {}
+    for name in PHASES:
+        duties[name] = 100 * duty_cycle(time, traces[f"v({name})"], 0.1 * session.vdd, 0.9 * session.vdd, start=SETTLE)
+    worst, value = farthest(duties, centre=50.0)
+
+    late = time >= SETTLE
+    clk0 = traces["v(clk0)"][late]
+    buffer_power = -np.trapezoid(traces["i(vbuffer)"][late], time[late]) / (time[-1] - SETTLE) * session.vdd
+    divider_power = -np.trapezoid(traces["i(vsupply)"][late], time[late]) / (time[-1] - SETTLE) * session.vdd
+
+    print(f"duty_pct = {value:.3f}")
+    for name in PHASES:
+        print(f"duty_pct_{name} = {duties[name]:.3f}")
+    print(f"worst_phase = {PHASES.index(worst) * 90}")
+    print(f"clk0_low_v = {clk0.min():.4f}")
+    print(f"clk0_high_v = {clk0.max():.4f}")
+    print(f"buffer_power_mw = {buffer_power * 1e3:.3f}")
+    print(f"divider_power_mw = {divider_power * 1e3:.3f}")
+    print(f"cpu_minutes = {session.cpu_seconds / 60:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, WaveformError) as error:
+        print(f"clock bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
