@@ -33,11 +33,11 @@ The crossings were run with the same bench by hand (the bench's deck with the co
 | ss, 1.14 V, 125 °C, bcs passives | 49.07% | 0.23% | 48.37 to 49.77% | 48.71% | -0.02 to 1.15 V | 8.7 mW |
 | ff, 1.26 V, -40 °C, wcs passives | 50.64% | 0.31% | 49.70 to 51.58% | 51.45% | -0.03 to 1.30 V | 11.1 mW |
 
-Without mismatch the duty stays within 49.5 to 50.2% from 5.5 to 7.3 GHz input at typical, slow and fast. At ss, 1.14 V, -40 °C it is 49.8% at 5.5 GHz and 50.2% at 7.0 GHz, but at 7.15 GHz the output misses cycles while the divider still divides correctly. The bench does not sweep the input frequency.
+The bench reads the input frequency from SIGNOFF_FIN_GHZ (6.4 by default). Without mismatch the duty stays within 49.5 to 50.2% from 5.5 to 7.3 GHz input at typical, slow and fast. At ss, 1.14 V, -40 °C it is 49.8% at 5.5 GHz and 50.2% at 7.0 GHz, but at 7.15 GHz the output misses cycles while the divider still divides correctly. The bench does not sweep the input frequency.
 
 ## Power
 
-Six copies with their loads draw 9.9 mW at typical, against 6 mW in the power plan. The second preamplifier takes about 4.4 mW of that, and the slow-cold corner does not reach full swing without it. The whole chip's limit is 36 mW, and the loop bench measured 14.5 mW with the earlier buffers (about 6.6 mW), so the chip should stay near 18 mW. The loop bench has not been rerun with this buffer.
+Six copies with their loads draw 9.9 mW at typical, against 6 mW in the power plan. The second preamplifier takes about 4.4 mW of that, and the slow-cold corner does not reach full swing without it. The whole chip's limit is 36 mW, and the loop bench measured 14.5 mW with the earlier buffers (about 6.6 mW), so the chip should stay near 18 mW. The loop bench has not been rerun with this buffer. The vco bench at typical (`signoff sim signoff/chivel.toml vco --corner typical`, schematic) still meets its rows with these copies on the divider. The lock point is band 6 at 0.5632 V (0.5634 V before), and the bench's supply current rose from 11.6 to 14.4 mA.
 
 ## Failures met
 
