@@ -8,27 +8,48 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model.measure import counts_per_cycle, cycle_means, phase_errors, slope  # noqa: E402
+from model.measure import counts_per_cycle, cycle_means, edge_frequency, phase_errors, slope  # noqa: E402
 from model.ngspice import Session, SimulationError  # noqa: E402
 from model.oscillator import bias_nodes, find_lock, start_state  # noqa: E402
 from model.waves import WaveformError, crossings  # noqa: E402
 
 STEP = 40e-12  # reference phase step, a quarter oscillator period
-CYCLES = 40
+CYCLES = 40  # reference cycles judged after the step
+LEAD = 3  # closed-loop reference cycles before the step
 SETTLED = 10  # last cycles judged for lock
 RATIO = 32
+FIRST_BAND = 6  # the lock band at every corner so far, so one tuning curve usually serves
 PRE_RUN = 40e-9
-PRE_RUNS = 4
-LOCK_TOLERANCE = 3e-4  # oscillator offset from 32 x fref accepted at the start
+PRE_RUNS = 2
+LOCK_TOLERANCE = 3e-4  # oscillator offset from 32 x fref left uncorrected
 EARLIEST_ENABLE = 34e-9
+EDGE = 40e-12  # reference source rise and fall
+TIME_STEP = 3e-12
 FOLLOWERS = ["v(xchip.vcp)", "v(xchip.xpump.dummy)", "v(xchip.xpump.replica)"]  # nodes that track vcp
 VECTORS = ["v(ref)", "v(xchip.fb)", "v(xchip.outp)", "v(xchip.outn)", "v(xchip.vcp)", "v(vctrl)", "v(en_pump)", "i(vsupply)"]
 
 
-def chip_body(session, band, vlock, delay, enable, stop, state=None, guesses=None):
-    vdd, period = session.vdd, 1.0 / session.fref
+def reference_source(vdd, period, delay, stop, step_at=None):
+    """A pulse train from delay on, in which every edge from the falling edge ahead of step_at is moved STEP earlier."""
+    points = [(0.0, 0.0)]
+    high = period / 2 - EDGE
+    rise = delay
+    while rise < stop:
+        for start, low_to_high in ((rise, True), (rise + EDGE + high, False)):
+            if step_at is not None and start >= step_at - period / 2 - 1e-15:
+                start -= STEP
+            before, after = (0.0, vdd) if low_to_high else (vdd, 0.0)
+            points += [(start, before), (start + EDGE, after)]
+        rise += period
+    points = [point for index, point in enumerate(points) if index == 0 or point[0] > points[index - 1][0]]
+    pairs = [f"{time:.6e} {value:g}" for time, value in points]
+    lines = [" ".join(pairs[index:index + 8]) for index in range(0, len(pairs), 8)]
+    return "vrefsource ref_source 0 pwl(\n+ " + "\n+ ".join(lines) + ")"
+
+
+def chip_body(session, band, vlock, reference, enable, stop, state=None, guesses=None):
+    vdd = session.vdd
     bits = {bit: (band >> bit) & 1 for bit in range(4)}
-    high = period / 2 - 40e-12
     return "\n".join([
         "vsupply vdd 0 {vdd}",
         "ven_bias en_bias 0 {vdd}",
@@ -38,7 +59,7 @@ def chip_body(session, band, vlock, delay, enable, stop, state=None, guesses=Non
         "vrate rate 0 0",
         *(f"vband{bit} band{bit} 0 {bits[bit] * vdd:g}" for bit in (3, 2, 1, 0)),
         # REFERENCE DRIVER
-        f"vrefsource ref_source 0 pulse(0 {{vdd}} {delay:.6e} 40p 40p {high:.6e} {period:.6e})",
+        reference,
         "xrefn1 ref_mid ref_source vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u",
         "xrefn2 ref_mid ref_source 0 0 sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u",
         "xrefp1 ref ref_mid vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u",
@@ -46,17 +67,17 @@ def chip_body(session, band, vlock, delay, enable, stop, state=None, guesses=Non
         # CHIP AND ITS LOADS
         "xchip vdd 0 ref en_bias en_vco en_pump preset band3 band2 band1 band0 rate clk0 clk90 clk180 clk270 ref4 fb4 vctrl chivel",
         *(f"cload_{name} {name} 0 50f" for name in ("clk0", "clk90", "clk180", "clk270", "ref4", "fb4")),
-        # The control nodes float in DC with the pump off, and the operating point fails without a shunt.
-        # 1 Tohm leaks under 1 pA, far below the filter switches' own leakage.
-        ".option method=trap rshunt=1e12",
+        # The control nodes float in DC with the pump off, and the dividers' and the PFD's dynamic nodes nearly
+        # do. At 1 Tohm the operating point fails at the fast corner, so every node is shunted by 10 Gohm. That
+        # leaks under 0.13 nA, which moves the lock point by a few femtoseconds.
+        ".option method=trap rshunt=1e10",
         *(start(state, vlock, stop) if state else held(vlock, guesses or {})),
     ])
 
 
 def held(vlock, guesses):
-    """vctrl held by a source for the operating point. Without guesses at the pump's follower nodes and
-    at the varactor bias nodes the operating point of the whole chip does not converge. A guess at every
-    oscillator node, the bank's among them, made it fail again."""
+    """vctrl held by a source for the operating point, with guesses at the pump's followers and the varactor
+    bias nodes. A guess at every oscillator node, the bank's among them, made it fail."""
     values = [f"{node}={vlock:.5f}" for node in FOLLOWERS] + [f"{node}={value:.6g}" for node, value in guesses.items()]
     return [
         f"vhold vctrl 0 {vlock:.5f}",
@@ -65,11 +86,10 @@ def held(vlock, guesses):
 
 
 def start(state, vlock, stop):
-    """Initial conditions of a transient from an operating point with vctrl held near vlock.
+    """Initial conditions of a transient from the held operating point.
 
-    The control nodes and the oscillator kicks are forced; every other node is only a guess for
-    the operating point, which otherwise fails to converge on the floating control nodes. The
-    pump's follower nodes are guessed at vlock, since the state may come from another vlock.
+    The control nodes and the oscillator kicks are forced; every other node is only a guess for the
+    operating point. The pump's followers are guessed at vlock, since the state may come from another vlock.
     """
     common = {"tank": state["v(xchip.outp)"], "divider": state["v(xchip.ip)"]}
     kicked = start_state("xchip.", common)
@@ -80,77 +100,97 @@ def start(state, vlock, stop):
         f".ic v(xchip.vcp)={vlock:.5f} v(vctrl)={vlock:.5f} v(xchip.xfilter.c1top)={vlock:.5f}",
         kicked,
         *(".nodeset " + " ".join(guesses[index:index + 8]) for index in range(0, len(guesses), 8)),
-        f".tran 1p {stop:.6e} 0 3p",
+        f".tran 1p {stop:.6e} 0 {TIME_STEP:g}",
     ]
 
 
 def held_state(session, band, vlock):
-    """Every node of the chip's operating point with vctrl held at vlock. It is solved once: a new
-    vlock can cost the operating point many minutes of source stepping, so later runs reuse it."""
-    body = chip_body(session, band, vlock, 0.0, 1.0, 1.0, guesses=bias_nodes(session, band, "xchip."))
-    # Where stepping fails (the slow and fast corners), ngspice falls back to a transient of 10 us in
-    # 100 ns steps, which ran for over ten minutes on the running oscillator without finishing. 5 ns
-    # in 10 ps steps leaves a snapshot of the running chip, and that serves as the guesses.
-    return session.operating_point("op_held", session.deck(f"chivel held at vctrl {vlock:.4f} V", body, top=True),
-                                   before="optran 1 1 1 10p 5n 0")
+    """Every node of the chip's operating point with vctrl held at vlock, solved once for every later run."""
+    period = 1.0 / session.fref
+    body = chip_body(session, band, vlock, reference_source(session.vdd, period, 0.0, period), 1e-6, 1e-6,
+                     guesses=bias_nodes(session, band, "xchip."))
+    return session.operating_point("op_held", session.deck(f"chivel held at vctrl {vlock:.4f} V", body, top=True))
 
 
-def run_chip(session, name, band, vlock, delay, enable, stop, state):
-    text = session.deck(f"chivel closed loop {name} at {session.corner}", chip_body(session, band, vlock, delay, enable, stop, state), top=True)
-    return session.simulate(name, text, VECTORS)
+def run_chip(session, name, band, vlock, reference, enable, stop, state):
+    body = chip_body(session, band, vlock, reference, enable, stop, state)
+    return session.simulate(name, session.deck(f"chivel closed loop {name} at {session.corner}", body, top=True), VECTORS)
+
+
+def oscillator_edges(time, traces):
+    return crossings(time, traces["v(xchip.outp)"] - traces["v(xchip.outn)"], 0.0, "rise")
 
 
 def main():
     session = Session()
     vdd, period = session.vdd, 1.0 / session.fref
     target = RATIO * session.fref
-    band, vlock, (points, freqs) = find_lock(session, target)
-    ko = float(np.interp(vlock + 0.05, points, freqs) - np.interp(vlock - 0.05, points, freqs)) / 0.1
+    spent = {}
 
+    # LOCK POINT FROM THE TUNING CURVE
+    band, vlock, (points, freqs) = find_lock(session, target, first_band=FIRST_BAND)
+    ko = float(np.interp(vlock + 0.05, points, freqs) - np.interp(vlock - 0.05, points, freqs)) / 0.1
+    spent["tuning"] = session.cpu_seconds
     state = held_state(session, band, vlock)
+    spent["operating_point"] = session.cpu_seconds - sum(spent.values())
 
     # PRE-RUNS, PUMP OFF
-    # The oscillator bench drives vctrl from an ideal source, but in the chip vctrl sees only the
-    # filter, and the tank couples onto it. So the lock point is corrected on the whole chip.
+    # The oscillator bench drives vctrl from an ideal source, but in the chip vctrl sees only the filter,
+    # and the tank couples onto it, so the lock point is corrected on the whole chip. A second correction
+    # uses the chip's own slope between the two pre-runs and is not checked by a third run.
+    tried = []
+    free_running = reference_source(vdd, period, 0.0, PRE_RUN)
     for attempt in range(PRE_RUNS):
-        time, traces = run_chip(session, f"prerun{attempt}", band, vlock, 0.0, PRE_RUN + 1e-9, PRE_RUN, state)
-        late = time > PRE_RUN - 6e-9
-        running = 1.0 / np.mean(np.diff(crossings(time[late], (traces["v(xchip.outp)"] - traces["v(xchip.outn)"])[late], 0.0, "rise")))
-        offset = running / target - 1
-        if abs(offset) < LOCK_TOLERANCE:
+        time, traces = run_chip(session, f"prerun{attempt}", band, vlock, free_running, PRE_RUN + 1e-9, PRE_RUN, state)
+        running = edge_frequency(oscillator_edges(time, traces), PRE_RUN - 6e-9, PRE_RUN)
+        tried.append((vlock, running))
+        if abs(running / target - 1) < LOCK_TOLERANCE:
             break
-        vlock += (target - running) / ko
-    else:
-        raise WaveformError(f"the oscillator is still {offset * 1e6:.0f} ppm off target after {PRE_RUNS} pre-runs")
+        gain = ko if len(tried) < 2 else (tried[-1][1] - tried[-2][1]) / (tried[-1][0] - tried[-2][0])
+        if gain <= 0:
+            raise WaveformError(f"the pre-runs give a tuning slope of {gain / 1e6:.0f} MHz/V")
+        vlock += (target - running) / gain
+    spent["pre_runs"] = session.cpu_seconds - sum(spent.values())
+
     feedback = crossings(time, traces["v(xchip.fb)"], vdd / 2, "rise")
     reference = crossings(time, traces["v(ref)"], vdd / 2, "rise")
     feedback = feedback[feedback > EARLIEST_ENABLE]
     if len(feedback) < 1 or len(reference) < 2:
         raise WaveformError("the pre-run gave no feedback edge after start-up")
+    # After an unchecked correction the oscillator runs at the target, so the feedback edges come earlier or
+    # later in proportion; without this the pump starts on a 10 ps error after a 300 ppm correction.
+    first = feedback[0] * (running / target if abs(running / target - 1) >= LOCK_TOLERANCE else 1.0)
     driver = reference[0]
-    wanted = feedback[0] - STEP - driver
-    delay = wanted - math.floor(wanted / period) * period
-    first = feedback[0] - STEP
+    delay = (first - driver) - math.floor((first - driver) / period) * period
     enable = first - period / 2
-    stop = first + CYCLES * period + 0.5e-9
+    step_at = first + LEAD * period
+    stop = step_at + (CYCLES - 1) * period + 0.3e-9
 
-    # CLOSED LOOP
-    time, traces = run_chip(session, "loop", band, vlock, delay, enable, stop, state)
+    # CLOSED LOOP, STEP AFTER LEAD CYCLES
+    stepped = reference_source(vdd, period, delay, stop, step_at - driver)
+    time, traces = run_chip(session, "loop", band, vlock, stepped, enable, stop, state)
+    spent["loop"] = session.cpu_seconds - sum(spent.values())
     reference = crossings(time, traces["v(ref)"], vdd / 2, "rise")
     feedback = crossings(time, traces["v(xchip.fb)"], vdd / 2, "rise")
-    reference = reference[(reference > enable) & (reference < stop - 0.2e-9)][:CYCLES]
-    if len(reference) < CYCLES:
+    reference = reference[reference > enable]
+    if len(reference) < LEAD + CYCLES:
         raise WaveformError(f"only {len(reference)} reference edges after the pump was enabled")
+    reference = reference[:LEAD + CYCLES]
     errors = phase_errors(reference, feedback)
     paired = feedback[np.abs(feedback[None, :] - reference[:, None]).argmin(axis=1)]
-    oscillator = crossings(time, traces["v(xchip.outp)"] - traces["v(xchip.outn)"], 0.0, "rise")
+    oscillator = oscillator_edges(time, traces)
     counts = counts_per_cycle(oscillator, paired)
 
-    vcp = traces["v(xchip.vcp)"]
-    before = float(np.interp(reference[0] - 0.1e-9, time, vcp))
-    after = float(np.interp(reference[0] + period / 2, time, vcp))
-    correction = int(np.sign(after - before) * np.sign(errors[0]) * np.sign(ko))
+    # STATE BEFORE THE STEP
+    phase_before = errors[LEAD - 1]
+    frequency_before = edge_frequency(oscillator, reference[LEAD - 1], reference[LEAD]) - target
 
+    # STEP RESPONSE
+    after = errors[LEAD:]
+    vcp = traces["v(xchip.vcp)"]
+    before = float(np.interp(reference[LEAD] - 0.1e-9, time, vcp))
+    later = float(np.interp(reference[LEAD] + period / 2, time, vcp))
+    correction = int(np.sign(later - before) * np.sign(after[0]) * np.sign(ko))
     window = (time >= reference[-SETTLED]) & (time <= reference[-1])
     current = -np.trapezoid(traces["i(vsupply)"][window], time[window]) / (time[window][-1] - time[window][0])
     vctrl_means = cycle_means(time, traces["v(vctrl)"], np.concatenate([[reference[0] - period], reference]))
@@ -159,19 +199,23 @@ def main():
         table = csv.writer(stream)
         table.writerow(["cycle", "time_ns", "phase_error_ps", "vctrl_mean_v", "oscillator_edges"])
         for index, (edge, error, volts) in enumerate(zip(reference, errors, vctrl_means)):
-            table.writerow([index, f"{edge * 1e9:.4f}", f"{error * 1e12:.3f}", f"{volts:.5f}",
+            table.writerow([index - LEAD, f"{edge * 1e9:.4f}", f"{error * 1e12:.3f}", f"{volts:.5f}",
                             counts[index] if index < len(counts) else ""])
 
     print(f"lock_band = {band}")
     print(f"vctrl_lock_v = {vlock:.4f}")
-    print(f"start_offset_ppm = {offset * 1e6:.0f}")
+    print(f"start_offset_ppm = {(tried[-1][1] / target - 1) * 1e6:.0f}")
     print(f"ko_mhz_v = {ko / 1e6:.1f}")
-    print(f"initial_error_ps = {errors[0] * 1e12:.2f}")
-    print(f"phase_error_ps = {np.max(np.abs(errors[-SETTLED:])) * 1e12:.2f}")
-    print(f"phase_slope_ps = {slope(errors[-SETTLED:] * 1e12):.3f}")
+    print(f"step_phase_ps = {phase_before * 1e12:.2f}")
+    print(f"step_frequency_ppm = {frequency_before / target * 1e6:.1f}")
+    print(f"initial_error_ps = {after[0] * 1e12:.2f}")
+    print(f"phase_error_ps = {np.max(np.abs(after[-SETTLED:])) * 1e12:.2f}")
+    print(f"phase_slope_ps = {slope(after[-SETTLED:] * 1e12):.3f}")
     print(f"count_error = {int(np.max(np.abs(counts - RATIO)))}")
     print(f"correction_sign = {correction}")
     print(f"power_mw = {current * vdd * 1e3:.3f}")
+    for stage, seconds in spent.items():
+        print(f"cpu_{stage}_minutes = {seconds / 60:.2f}")
     print(f"cpu_minutes = {session.cpu_seconds / 60:.2f}")
 
 

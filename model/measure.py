@@ -1,3 +1,5 @@
+import math
+
 import numpy as np
 
 from .waves import WaveformError, crossings
@@ -16,6 +18,17 @@ def period(time, values, level, start=0.0, edge="rise"):
 
 def frequency(time, values, level, start=0.0):
     return 1.0 / period(time, values, level, start)
+
+
+def edge_frequency(edges, start, stop):
+    """Mean frequency of the edges that fall between start and stop, from the first and last of them."""
+    edges = np.asarray(edges, dtype=float)
+    if not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise WaveformError("edges must be finite and increasing")
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if len(inside) < 3:
+        raise WaveformError(f"only {len(inside)} edges between {start:g} s and {stop:g} s, too few for a frequency")
+    return (len(inside) - 1) / (inside[-1] - inside[0])
 
 
 # PHASE ERROR
@@ -54,6 +67,18 @@ def largest(values):
     if values.size == 0:
         raise WaveformError("no values")
     return float(values[np.abs(values).argmax()])
+
+
+def step_error(transistor_errors, model_errors, step):
+    """Largest difference between two phase-step responses, cycle by cycle, in percent of the step."""
+    transistor, model = (np.asarray(values, dtype=float) for values in (transistor_errors, model_errors))
+    if transistor.ndim != 1 or transistor.shape != model.shape or transistor.size == 0:
+        raise WaveformError(f"responses of {transistor.size} and {model.size} cycles cannot be compared")
+    if not (np.all(np.isfinite(transistor)) and np.all(np.isfinite(model))):
+        raise WaveformError("a response holds non-finite values")
+    if not math.isfinite(step) or step == 0:
+        raise WaveformError("the step must be finite and non-zero")
+    return float(np.max(np.abs(transistor - model)) / abs(step) * 100)
 
 
 # CYCLE MEANS

@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from model.measure import (band_overlaps, count_error, counts_per_cycle, cycle_means, frequency, largest, lock_point,
-                           period, phase_errors, slope, tuning_gain, worst)
+from model.measure import (band_overlaps, count_error, counts_per_cycle, cycle_means, edge_frequency, frequency, largest,
+                           lock_point, period, phase_errors, slope, step_error, tuning_gain, worst)
 from model.waves import WaveformError
 
 
@@ -34,6 +34,27 @@ def test_period_needs_three_edges():
     time = np.linspace(0, 1e-9, 1001)
     with pytest.raises(WaveformError):
         period(time, np.sin(2 * np.pi * 1e9 * time), 0.0)
+
+
+def test_edge_frequency_of_one_reference_cycle_400_ppm_fast():
+    edges = 1e-9 + np.arange(200) / (6.4e9 * 1.0004)
+    assert edge_frequency(edges, 5e-9, 10e-9) == pytest.approx(6.4e9 * 1.0004, rel=1e-9)
+    assert edge_frequency(edges[::2], 5e-9, 10e-9) == pytest.approx(3.2e9 * 1.0004, rel=1e-9)
+
+
+def test_edge_frequency_uses_only_the_window():
+    edges = np.concatenate([np.arange(40) * 0.25e-9, 10e-9 + np.arange(1, 41) * 0.125e-9])
+    assert edge_frequency(edges, 0.0, 9.9e-9) == pytest.approx(4e9)
+    assert edge_frequency(edges, 10.1e-9, 20e-9) == pytest.approx(8e9)
+
+
+def test_edge_frequency_refuses_too_few_or_unordered_edges():
+    with pytest.raises(WaveformError):
+        edge_frequency([1e-9, 2e-9, 3e-9], 1.5e-9, 3e-9)
+    with pytest.raises(WaveformError):
+        edge_frequency([1e-9, 3e-9, 2e-9, 4e-9], 0.0, 5e-9)
+    with pytest.raises(WaveformError):
+        edge_frequency([1e-9, np.nan, 3e-9, 4e-9], 0.0, 5e-9)
 
 
 # PHASE ERROR
@@ -78,6 +99,51 @@ def test_slope_refuses_too_few_or_broken_values():
         slope([1.0, 2.0])
     with pytest.raises(WaveformError):
         slope([1.0, np.nan, 2.0, 3.0])
+
+
+# MODEL AGREEMENT
+
+def ringing(cycles=40):
+    index = np.arange(cycles)
+    return 40e-12 * np.exp(-index / 8) * np.cos(index / 5)
+
+
+def test_step_error_of_one_cycle_off_by_4_ps_is_10_percent():
+    transistor = ringing()
+    model = transistor.copy()
+    model[17] += 4e-12
+    assert step_error(transistor, model, 40e-12) == pytest.approx(10.0)
+    assert step_error(transistor, transistor, 40e-12) == 0.0
+
+
+def test_step_error_catches_half_the_response_and_a_swapped_sign():
+    transistor = ringing()
+    assert step_error(transistor, transistor / 2, 40e-12) == pytest.approx(50.0)
+    assert step_error(transistor, -transistor, 40e-12) == pytest.approx(200.0)
+    assert step_error(transistor, transistor, -40e-12) == 0.0
+
+
+def test_step_error_takes_the_larger_difference_in_both_orders():
+    transistor = ringing()
+    model = transistor.copy()
+    model[3] -= 6e-12
+    model[30] += 2e-12
+    assert step_error(transistor, model, 40e-12) == pytest.approx(15.0)
+    assert step_error(model, transistor, 40e-12) == pytest.approx(15.0)
+    assert step_error(transistor[::-1], model[::-1], 40e-12) == pytest.approx(15.0)
+
+
+def test_step_error_refuses_unequal_empty_or_broken_responses():
+    transistor = ringing()
+    for first, second in ((transistor, transistor[:39]), (transistor[:39], transistor), ([], [])):
+        with pytest.raises(WaveformError):
+            step_error(first, second, 40e-12)
+    broken = transistor.copy()
+    broken[5] = np.nan
+    with pytest.raises(WaveformError):
+        step_error(transistor, broken, 40e-12)
+    with pytest.raises(WaveformError):
+        step_error(transistor, transistor, 0.0)
 
 
 # CYCLE MEANS
