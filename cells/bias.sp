@@ -24,10 +24,23 @@ xpdpbias pbias en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.
 xpdnbias nbias enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpdpcp pcp en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpdfirst first enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpdvgsdrive vgsdrive enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpdvgsmirror vgsmirror en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* CONSTANT-GM OUTPUTS
-xmvco ibn_vco pbias vdd vdd sg13_lv_pmos w=40u l=1u ng=5 as=8.8p ad=8.8p ps=50.2u pd=50.2u
+* CONSTANT-GM OUTPUT
 xmcml ibn_cml pbias vdd vdd sg13_lv_pmos w=40u l=1u ng=5 as=8.8p ad=8.8p ps=50.2u pd=50.2u
+
+* OSCILLATOR REFERENCE
+* The constant-gm current rises with temperature and the Vgs/R current of xvgssense falls.
+* Summed at 40 and 60 uA they hold the oscillator within 17 MHz from -40 to 125 C at typical,
+* where the constant-gm current alone moved it by 280 MHz.
+xmvco ibn_vco pbias vdd vdd sg13_lv_pmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ 40 uA, +0.38 %/K
+xvgsfeed vgsdrive pbias vdd vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 20 uA, copy of xmp1
+xvgssense vgsdrive vgsref vss vss sg13_lv_nmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u $ weak inversion, 0.2 V falling 0.6 mV/K
+xvgsfollow vgsmirror vgsdrive vgsref vss sg13_lv_nmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ wide, keeps vgsdrive under 0.7 V at ss, -40 C
+xrvgs vgsref vss vss rppd w=1u l=67.3u b=0 $ 17.4 kohm, 12 uA at 27 C
+xvgsdiode vgsmirror vgsmirror vdd vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ unit of the 1:5 output
+xvgsout ibn_vco vgsmirror vdd vdd sg13_lv_pmos w=40u l=1u ng=5 as=8.8p ad=8.8p ps=50.2u pd=50.2u $ 60 uA, -0.3 %/K
 
 * PUMP REFERENCE DIVIDER
 xrd1 vdd rd1 vss rppd w=1u l=77.2u b=0 $ four equal 20 kohm units give vdd/4
@@ -65,6 +78,9 @@ cwforce force vss 10f
 cwpcp pcp vss 10f
 cwvref vref vss 10f
 cwvco ibn_vco vss 30f
+cwvgsdrive vgsdrive vss 10f
+cwvgsref vgsref vss 10f
+cwvgsmirror vgsmirror vss 10f
 cwcml ibn_cml vss 30f
 cwicp icp_ref vss 30f
 

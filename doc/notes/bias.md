@@ -1,6 +1,6 @@
 # Bias design notes
 
-The bias is a beta multiplier (xmn1, xmn2 with 4.94 kohm of rppd) whose PMOS side is copied five times into ibn_vco and ibn_cml. The pump reference is separate. An amplifier forces vdd/4 from an rppd divider across 15 kohm of rppd, and the resistor current is copied into icp_ref. Icp times R1 then depends on vdd and a resistor ratio only.
+The bias is a beta multiplier (xmn1, xmn2 with 4.94 kohm of rppd) whose PMOS side is copied five times into ibn_cml. ibn_vco adds two copies of it to five copies of a Vgs/R current (xvgssense in weak inversion over 17.4 kohm of rppd), so that the rise of the constant-gm current with temperature cancels the fall of the Vgs/R current. The oscillator notes give the ratio and its effect on the frequency. The pump reference is separate. An amplifier forces vdd/4 from an rppd divider across 15 kohm of rppd, and the resistor current is copied into icp_ref. Icp times R1 then depends on vdd and a resistor ratio only.
 
 ## Failures met
 
@@ -12,14 +12,14 @@ The bias is a beta multiplier (xmn1, xmn2 with 4.94 kohm of rppd) whose PMOS sid
 
 ## Results
 
-From benches/bias_tb.sp, each output loaded by a sg13_lv_nmos diode of 4u/0.5u. The crossings keep the passives of the corner whose process they use. Icp·R uses a replica of the filter R1 at the same corner.
+From benches/bias_tb.sp (schematic, run by hand at each corner and crossing with the oscillator reference in place), each output loaded by a sg13_lv_nmos diode of 4u/0.5u. The crossings keep the passives of the corner whose process they use. Icp·R uses a replica of the filter R1 at the same corner.
 
-| corner | ibn_vco, ibn_cml (uA) | icp_ref (uA) | Icp·R1 error | start-up, slowest output (ns) | power (mW) |
-|---|---|---|---|---|---|
-| typical | 99.3 | 20.01 | +0.1% | 83 | 0.39 |
-| slow | 114.6 | 17.03 | -4.5% | 109 | 0.40 |
-| fast | 95.2 | 23.52 | +5.0% | 65 | 0.41 |
-| ss, 1.14 V, -40 C | 62.8 | 17.34 | -5.5% | 133 | 0.26 |
-| ff, 1.14 V, 125 C | 159.8 | 20.94 | -3.8% | 68 | 0.55 |
+| corner | ibn_vco (uA) | ibn_cml (uA) | icp_ref (uA) | Icp·R1 error | start-up, slowest output (ns) | power (mW) |
+|---|---|---|---|---|---|---|
+| typical | 99.0 | 99.3 | 20.01 | +0.1% | 81 | 0.43 |
+| slow | 91.1 | 114.6 | 17.03 | -4.5% | 105 | 0.41 |
+| fast | 107.7 | 95.2 | 23.52 | +5.0% | 64 | 0.47 |
+| ss, 1.14 V, -40 C | 98.4 | 62.8 | 17.34 | -5.5% | 132 | 0.33 |
+| ff, 1.14 V, 125 C | 101.4 | 159.8 | 20.94 | -3.8% | 64 | 0.53 |
 
 Nearly all of the Icp·R error comes from vdd (±5%), so the remaining terms leave little margin at 1.14 V and -40 C.

@@ -125,31 +125,31 @@ So the bias nodes do not meet the 20 ns rule on the chip's vctrl. A loop started
 
 ## Results of the oscillator bench
 
-Schematic, `signoff sim signoff/chivel.toml vco --corner CORNER`, one corner at a time.
+Schematic, `signoff sim signoff/chivel.toml vco` with the three corners run at once, after the oscillator reference of the bias cell (see below).
 
 | figure | typical | slow | fast |
 |---|---|---|---|
-| range_low (GHz, at most 6.15) | 5.9616 | 5.9385 | 5.9462 |
-| range_high (GHz, at least 6.45) | 7.0776 | 7.1217 | 6.9579 |
-| band_overlap (MHz, at least 1) | 226.9 | 191.7 | 242.0 |
-| lock band and vctrl at 6.4 GHz | 6, 0.538 V | 6, 0.552 V | 7, 0.546 V |
-| Ko at the 6.4 GHz lock point (MHz/V) | 579.7 | 538.3 | 588.5 |
-| Ko over the landing range at 6.4 GHz (MHz/V) | 455.8 to 590.7 | 462.9 to 556.1 | 415.3 to 595.0 |
-| lock band and vctrl at 6.2 GHz | 2, 0.531 V | 3, 0.487 V | 3, 0.500 V |
-| Ko at the 6.2 GHz lock point (MHz/V) | 548.7 | 527.6 | 572.0 |
-| Ko over the landing range at 6.2 GHz (MHz/V) | 417.2 to 557.6 | 434.3 to 528.7 | 382.5 to 564.9 |
-| vctrl ripple at the 6.4 GHz lock point (mV peak to peak) | 83.1 | 79.7 | 86.4 |
-| pushing at vctrl = 0.6 V, 1.14 to 1.26 V (GHz/V) | -0.570 | -0.641 | -0.596 |
-| drift margin (mV, at least 0) | -374.4 | -74.9 | -837.5 |
-| worst drift case | lock at 1.14 V, +0.9%, to 1.26 V and 125 C | lock at 1.26 V, -0.9%, to 1.14 V and -40 C | lock at 1.14 V, +0.9%, to 1.26 V and 125 C |
-| smallest swing, window edges (V peak differential) | 0.846 | 0.867 | 0.846 |
-| bench CPU (minutes) | 8.56 | 7.61 | 7.11 |
+| range_low (GHz, at most 6.15) | 5.9623 | 5.9865 | 5.9023 |
+| range_high (GHz, at least 6.45) | 7.0789 | 7.2159 | 6.8929 |
+| band_overlap (MHz, at least 1) | 227.0 | 206.4 | 242.5 |
+| lock band and vctrl at 6.4 GHz | 6, 0.536 V | 5, 0.517 V | 9, 0.507 V |
+| Ko at the 6.4 GHz lock point (MHz/V) | 581.2 | 606.3 | 575.3 |
+| Ko over the landing range at 6.4 GHz (MHz/V) | 455.6 to 591.4 | 470.9 to 618.4 | 457.1 to 571.6 |
+| lock band and vctrl at 6.2 GHz | 2, 0.530 V | 2, 0.461 V | 4, 0.535 V |
+| Ko at the 6.2 GHz lock point (MHz/V) | 550.1 | 591.5 | 532.6 |
+| Ko over the landing range at 6.2 GHz (MHz/V) | 416.9 to 558.4 | 438.9 to 590.4 | 417.4 to 535.3 |
+| vctrl ripple at the 6.4 GHz lock point (mV peak to peak) | 82.2 | 67.2 | 85.6 |
+| pushing at vctrl = 0.6 V, 1.14 to 1.26 V (GHz/V) | -0.469 | -0.441 | -0.516 |
+| drift margin (mV, at least 0) | 111.1 | 138.7 | 123.6 |
+| worst drift case | lock at 1.14 V, +0.9%, to 1.26 V and -40 C | lock at 1.14 V, +0.9%, to 1.26 V and -40 C | lock at 1.26 V, -0.9%, to 1.14 V and 125 C |
+| smallest swing, window edges (V peak differential) | 0.845 | 0.777 | 0.891 |
+| bench CPU (minutes) | 11.20 | 9.29 | 9.71 |
 
-The range rows hold at every corner with margins close to the old bench's, and the frequencies sit 0.2 to 0.4% below its curves. Ko at the lock point breaks the 575 MHz/V bound at typical and fast, and Ko over the landing range reaches from 383 to 595 MHz/V. The bench takes 23.3 CPU minutes over the three corners.
+The range rows and the drift row hold at every corner. Ko at the lock point breaks the 575 MHz/V bound at every corner, and over the landing range it reaches from 417 to 618 MHz/V. The bench took 30.2 CPU minutes over the three corners when they ran at once, against 23.3 minutes one corner at a time before the change, and the cell grew by nine devices only, so most of the difference is likely the shared machine.
 
 ## Temperature drift through the bias current
 
-The drift row fails at every corner, and temperature is the cause. With the landing error, a supply move alone leaves 117, 82 and 109 mV of window (typical, slow, fast), so the pushing fits its budget once the lock sits within 0.9% of the preset. A temperature move alone leaves -281, -30 and -732 mV (drift.csv). Past the window the curves are extended along their end slopes, so those figures only say how far out the lock point goes. In band 6 at vctrl = 0.6 V and 1.14 V the oscillator runs at 6.564 GHz at -40 C, 6.462 GHz at 27 C and 6.294 GHz at 125 C, about -1.6 MHz/K, where the drift budget allows 24 MHz over the whole range.
+With the constant-gm current as the tail reference, the drift row failed at every corner (-374.4, -74.9 and -837.5 mV), and temperature was the cause. With the landing error, a supply move alone leaves 117, 82 and 109 mV of window (typical, slow, fast), so the pushing fits its budget once the lock sits within 0.9% of the preset. A temperature move alone leaves -281, -30 and -732 mV (drift.csv). Past the window the curves are extended along their end slopes, so those figures only say how far out the lock point goes. In band 6 at vctrl = 0.6 V and 1.14 V the oscillator runs at 6.564 GHz at -40 C, 6.462 GHz at 27 C and 6.294 GHz at 125 C, about -1.6 MHz/K, where the drift budget allows 24 MHz over the whole range.
 
 The cause is the bias cell's constant-gm current, which rises with temperature. We ran the oscillator alone (band 6, vctrl 0.6 V, tt, 1.2 V, 16 ns runs) from an ideal 100 uA source and from the bias cell:
 
@@ -161,7 +161,32 @@ The cause is the bias cell's constant-gm current, which rises with temperature. 
 - From the bias cell the tail current rises by 35% from 27 to 125 C, and the swing from 0.86 to 0.97 V. The tank is current-limited, so a larger swing lowers the frequency, as it does under supply pushing.
 - The varactor gate bias is a diode drop plus an I R drop fed from the same current. With the ideal source vgate falls by 52 mV and tracks the varactor threshold. From the bias cell the I R drop grows faster than the diode drop falls, and vgate rises by 33 mV instead. The 85 mV between the two cases is worth about 40 MHz, and the rest, about 110 MHz, comes with the tail current.
 
-A fix needs an oscillator reference that is flat over temperature (and supply) for both the tail and the gate bias, in place of the constant-gm current that suits the CML stages. It changes the bias cell and has not been tried yet.
+The fix is an oscillator reference of its own, flat over temperature, for both the tail and the gate bias. The constant-gm current still feeds the CML stages.
+
+## Oscillator reference flat over temperature
+
+ibn_vco is now the sum of two currents in the bias cell:
+
+- 40 uA from a copy of the beta multiplier (xmvco), which rises by about 0.38 %/K.
+- 60 uA from a Vgs/R reference (xvgssense, xvgsfollow, xrvgs), mirrored five times, which falls by about 0.3 %/K. xvgssense runs in weak inversion at 20 uA from the beta multiplier, and its Vgs of about 0.2 V across 17.4 kohm of rppd falls by 0.6 mV/K. The rppd temperature coefficient (170 ppm/K) is small next to it.
+
+The ratio was set on the oscillator alone rather than on the current, because with an ideal 100 uA source the oscillator still falls by 23 MHz from 27 to 125 C. A sum of 45 and 55 uA held the current within 1.5% over temperature but left the oscillator 26 MHz higher at -40 C than at 125 C, and 38 and 62 uA left it 9 MHz lower, so 40 and 60 uA was kept. The Vgs/R loop is fed from the beta multiplier, so it needs no start-up circuit of its own, and it is pulled off with the rest of the cell when en is low.
+
+Oscillator alone (band 6, vctrl held at 0.6 V, 16 ns runs, frequency over 40 cycles from 8 ns), hand deck of `benches/vco_tb.sp` with the bias cell in place of the ideal source:
+
+| reference | corner, supply | -40 C | 27 C | 125 C |
+|---|---|---|---|---|
+| constant-gm | tt, 1.2 V | 6.5160 GHz | 6.4098 GHz | 6.2393 GHz |
+| constant-gm and Vgs/R | tt, 1.2 V | 6.3951 GHz | 6.4109 GHz | 6.3938 GHz |
+| constant-gm and Vgs/R | ss, 1.14 V | 6.4992 GHz | 6.5060 GHz | 6.4881 GHz |
+| constant-gm and Vgs/R | ff, 1.26 V | 6.2949 GHz | 6.3125 GHz | 6.2880 GHz |
+
+- The drift over -40 to 125 C falls from 277 MHz to 17 MHz at typical, and to 18 and 25 MHz at ss and ff. What is left is a bow with its top near 27 C, which a sum of two near-linear currents cannot remove.
+- In the same deck the supply pushing at 27 C went from -0.65 to -0.56 GHz/V, because the Vgs/R part depends less on vdd than the beta multiplier copy. The vco bench gives -0.47, -0.44 and -0.52 GHz/V (typical, slow, fast), against -0.57 to -0.64 before.
+- The swing at ss, 1.14 V, 125 C is 0.79 V peak differential. The smallest swing at the slow corner in the vco bench is 0.777 V.
+- In a 40 ns run with the bias cell (band 9, vctrl held at 0.6 V, tt) the new nodes are within 0.1 mV of their final values 5 ns after start-up. The oscillator's own bias nodes settle as they did with the old reference (vgate within 1 mV by 25 ns in both).
+
+With the vco bench (`signoff sim signoff/chivel.toml vco`, schematic), a temperature move alone now shifts the lock point by at most 47 mV (typical, lock at 1.26 V, to -40 C). The drift margin is 111.1, 138.7 and 123.6 mV at typical, slow and fast, and the smallest margin of a supply move alone is 136, 143 and 127 mV.
 
 ## Supply pushing and the tail current
 
@@ -177,7 +202,7 @@ A tail-current sweep on `benches/vco_tb.sp` at band 9, vctrl = 0.6 V, tt (20 ns 
 - vgate rises by 43 mV over the same step (0.36 V/V), through the mirror that feeds the gate bias with 0.19 to 0.31 V across it.
 - The tank common mode follows the supply at 0.9 V/V.
 
-The bench measures -0.57 to -0.64 GHz/V in the lock band over the corners, against the 0.33 GHz/V of the drift budget. The drift row still keeps at least 82 mV for the supply moves, because the budget took the lowest Ko (370 MHz/V) and the lock-band Ko is higher. The pushing was not mended in this change. A longer tail, or a wider mirror output for the gate bias, would lower the first two terms.
+With the constant-gm tail reference the bench measured -0.57 to -0.64 GHz/V in the lock band over the corners, against the 0.33 GHz/V of the drift budget. The drift row still keeps at least 82 mV for the supply moves, because the budget took the lowest Ko (370 MHz/V) and the lock-band Ko is higher. The pushing was not mended in this change. A longer tail, or a wider mirror output for the gate bias, would lower the first two terms.
 
 ## Start-up margin at the cold slow corner
 
