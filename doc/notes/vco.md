@@ -188,6 +188,10 @@ Oscillator alone (band 6, vctrl held at 0.6 V, 16 ns runs, frequency over 40 cyc
 
 With the vco bench (`signoff sim signoff/chivel.toml vco`, schematic), a temperature move alone now shifts the lock point by at most 47 mV (typical, lock at 1.26 V, to -40 C). The drift margin is 111.1, 138.7 and 123.6 mV at typical, slow and fast, and the smallest margin of a supply move alone is 136, 143 and 127 mV.
 
+The loop still locks at typical with the new reference (`signoff sim signoff/chivel.toml loop --corner typical`, schematic): band 5 at vctrl = 0.610 V, start offset -18 ppm, lock_typical 4.14 ps, power 14.626 mW, 27.6 CPU minutes on the shared machine. The phase slope reads -0.902 ps a cycle, against -0.464 before, but loop_cycles.csv shows the phase error ringing between -4.1 and +3.8 ps over the last 15 cycles with vctrl moving by 5 mV, so the slope follows the phase of that ringing rather than a drift.
+
+In power-down the cell leaks 2.1 uA at ff, 1.14 V, 125 C, against 1.1 uA before, through the wide xvgssense and its mirror.
+
 ## Supply pushing and the tail current
 
 A tail-current sweep on `benches/vco_tb.sp` at band 9, vctrl = 0.6 V, tt (20 ns runs) shows that the tank is current-limited at 3 mA, not voltage-limited.
