@@ -8,7 +8,9 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model.measure import counts_per_cycle, cycle_means, edge_frequency, phase_errors, slope  # noqa: E402
+from benches.model import fit_blocks  # noqa: E402
+from model.loop import step_response  # noqa: E402
+from model.measure import counts_per_cycle, cycle_means, edge_frequency, phase_errors, slope, step_error  # noqa: E402
 from model.ngspice import Session, SimulationError  # noqa: E402
 from model.oscillator import bias_nodes, find_lock, start_state  # noqa: E402
 from model.waves import WaveformError, crossings  # noqa: E402
@@ -196,12 +198,18 @@ def main():
     current = -np.trapezoid(traces["i(vsupply)"][window], time[window]) / (time[window][-1] - time[window][0])
     vctrl_means = cycle_means(time, traces["v(vctrl)"], np.concatenate([[reference[0] - period], reference]))
 
+    # MODEL FROM THE SAME STATE
+    fitted = fit_blocks(session, target, lock=(band, vlock, (points, freqs)))
+    predicted = step_response(fitted, STEP, CYCLES, phase_before, frequency_before)
+    spent["model"] = session.cpu_seconds - sum(spent.values())
+
     with open(session.folder / "loop_cycles.csv", "w", newline="") as stream:
         table = csv.writer(stream)
-        table.writerow(["cycle", "time_ns", "phase_error_ps", "vctrl_mean_v", "oscillator_edges"])
+        table.writerow(["cycle", "time_ns", "phase_error_ps", "vctrl_mean_v", "oscillator_edges", "model_error_ps"])
         for index, (edge, error, volts) in enumerate(zip(reference, errors, vctrl_means)):
             table.writerow([index - LEAD, f"{edge * 1e9:.4f}", f"{error * 1e12:.3f}", f"{volts:.5f}",
-                            counts[index] if index < len(counts) else ""])
+                            counts[index] if index < len(counts) else "",
+                            f"{predicted[index - LEAD] * 1e12:.3f}" if index >= LEAD else ""])
 
     print(f"lock_band = {band}")
     print(f"vctrl_lock_v = {vlock:.4f}")
@@ -215,6 +223,7 @@ def main():
     print(f"count_error = {int(np.max(np.abs(counts - RATIO)))}")
     print(f"correction_sign = {correction}")
     print(f"power_mw = {current * vdd * 1e3:.3f}")
+    print(f"step_error_pct = {step_error(after, predicted, STEP):.2f}")
     for stage, seconds in spent.items():
         print(f"cpu_{stage}_minutes = {seconds / 60:.2f}")
     print(f"cpu_minutes = {session.cpu_seconds / 60:.2f}")

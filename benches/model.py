@@ -207,11 +207,13 @@ def filter_values(session):
 # OSCILLATOR
 
 def held_vctrl(body, vlock, ac=False):
-    """The oscillator bench with vctrl held at vlock instead of its ramp."""
+    """The oscillator bench with vctrl held at vlock by a source in place of the filter and its vcp ramp, so that
+    an AC current into vctrl sees the varactors alone."""
     line = f"vtune vctrl 0 dc {vlock:.5f}" + (" ac 1" if ac else "")
     text, found = re.subn(r"(?m)^vtune .*$", line, body)
-    if found != 1:
-        raise SimulationError("the oscillator bench has no single vtune line")
+    text, filters = re.subn(r"(?m)^(xfilter|vpreset) .*\n", "", text)
+    if found != 1 or filters != 2:
+        raise SimulationError("the oscillator bench has no single vtune line, filter and preset")
     return text
 
 

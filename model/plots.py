@@ -18,7 +18,11 @@ def lock_transient(table, output, label):
     errors = [float(row["phase_error_ps"]) for row in rows]
     vctrl = [float(row["vctrl_mean_v"]) for row in rows]
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.2), sharex=True)
-    top.plot(cycles, errors, "o-", markersize=3)
+    top.plot(cycles, errors, "o-", markersize=3, label="transistors")
+    model = [(cycle, float(row["model_error_ps"])) for cycle, row in zip(cycles, rows) if row.get("model_error_ps")]
+    if model:
+        top.plot(*zip(*model), "-", color="tab:red", linewidth=1, label="phase-domain model")
+        top.legend(fontsize=7)
     top.axhline(0, color="grey", linewidth=0.5)
     top.axvline(-0.5, color="grey", linewidth=0.5, linestyle="--")
     top.axvspan(cycles[-1] - 9.5, cycles[-1] + 0.5, color="tab:green", alpha=0.1)
