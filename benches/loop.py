@@ -20,7 +20,6 @@ CYCLES = 40  # reference cycles judged after the step
 LEAD = 3  # closed-loop reference cycles before the step
 SETTLED = 10  # last cycles judged for lock
 RATIO = 32
-FIRST_BAND = 6  # the lock band at every corner so far, so one tuning curve usually serves
 PRE_RUN = 40e-9
 PRE_RUNS = 2
 LOCK_TOLERANCE = 3e-4  # oscillator offset from 32 x fref left uncorrected
@@ -131,7 +130,7 @@ def main():
     spent = {}
 
     # LOCK POINT FROM THE TUNING CURVE
-    band, vlock, (points, freqs) = find_lock(session, target, first_band=FIRST_BAND)
+    band, vlock, (points, freqs) = find_lock(session, target)
     ko = float(np.interp(vlock + 0.05, points, freqs) - np.interp(vlock - 0.05, points, freqs)) / 0.1
     spent["tuning"] = session.cpu_seconds
     state = held_state(session, band, vlock)

@@ -1,5 +1,4 @@
 import csv
-import math
 import re
 import resource
 import subprocess
@@ -22,7 +21,6 @@ from model.waves import WaveformError, crossings  # noqa: E402
 
 RATIO = 32
 RATE_REFERENCE = 193.75e6  # the pump's rate input is set at this reference
-BAND_STEP = 0.0085  # typical band step, for the first band tried
 KO_SPAN = 0.05  # Ko is the slope over the lock point +- this, V
 DRIVER = [
     "xn1{tag} {tag}_mid {tag}_source vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u",
@@ -62,10 +60,6 @@ PHASES = 16  # feedback divider starts, which set the phase error at the preset 
 
 class LockError(RuntimeError):
     pass
-
-
-def first_band(target):
-    return int(np.clip(round(6 + math.log(target / 6.4e9) / math.log(1 + BAND_STEP)), 0, 15))
 
 
 def rate_set(session):
@@ -236,7 +230,7 @@ def fit_blocks(session, target, lock=None):
     """Loop parameters from block runs at session's corner; lock is (band, vctrl, (points, freqs)) if known."""
     rate = rate_set(session)
     if lock is None:
-        lock = find_lock(session, target, first_band=first_band(target))
+        lock = find_lock(session, target)
     band, vlock, (points, freqs) = lock
     up, down, _ = pump_current(session, vlock, rate)
     delay, _, _ = pump_timing(session, vlock, rate)
@@ -491,7 +485,7 @@ def jitter_budget(session, params, lock):
 def main():
     session = Session()
     target = RATIO * session.fref
-    lock = find_lock(session, target, first_band=first_band(target))
+    lock = find_lock(session, target)
     params = fit_blocks(session, target, lock)
 
     with open(session.folder / "loop_parameters.csv", "w", newline="") as stream:

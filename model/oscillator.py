@@ -186,10 +186,20 @@ def tuning_curve(session, band):
     return points, freqs, time, traces
 
 
-def find_lock(session, target, first_band=8, step=0.011):
+# Lock bands that the benches found at 6.4 and 6.2 GHz. Each tuning curve costs about a CPU minute,
+# so find_lock starts from these and needs a second curve only when the oscillator has moved.
+LOCK_BANDS = {"typical": (5, 1), "slow": (4, 1), "fast": (7, 2)}
+
+
+def first_band(corner, target):
+    bands = LOCK_BANDS.get(corner, (6, 2))
+    return bands[0] if target > 6.3e9 else bands[1]
+
+
+def find_lock(session, target, first=None, step=0.011):
     """The band whose curve holds target nearest the middle of the window, its lock vctrl, and its curve."""
     tried = {}
-    band = first_band
+    band = first_band(session.corner, target) if first is None else first
     for _ in range(6):
         if band in tried:
             break
