@@ -21,7 +21,7 @@ LEAD = 3  # closed-loop reference cycles before the step
 SETTLED = 10  # last cycles judged for lock
 RATIO = 32
 PRE_RUN = 40e-9
-PRE_RUNS = 2
+PRE_RUNS = 1
 LOCK_TOLERANCE = 3e-4  # oscillator offset from 32 x fref left uncorrected
 EARLIEST_ENABLE = 34e-9
 EDGE = 40e-12  # reference source rise and fall
@@ -137,9 +137,9 @@ def main():
     spent["operating_point"] = session.cpu_seconds - sum(spent.values())
 
     # PRE-RUNS, PUMP OFF
-    # The oscillator bench drives vctrl from an ideal source, but in the chip vctrl sees only the filter,
-    # and the tank couples onto it, so the lock point is corrected on the whole chip. A second correction
-    # uses the chip's own slope between the two pre-runs and is not checked by a third run.
+    # The whole chip runs about 0.1 % away from the oscillator bench at the same vctrl, so the lock point is
+    # corrected on the chip. One pre-run measures it, and the correction along the bench's slope is not
+    # checked by a second, since the state before the step is measured anyway.
     tried = []
     free_running = reference_source(vdd, period, 0.0, PRE_RUN)
     for attempt in range(PRE_RUNS):

@@ -5,8 +5,10 @@ The plan was reviewed before design work by reviewers who were given only the
 specification and the plan. Each finding below was worked through as a
 concrete failing case, and the plan was changed where the case held. A second
 set of cases, found by reading the plan and not by simulation, is listed after
-the first. The last column names the bench, test or run that covers each case.
-Where that bench does not exist yet, the case stays in ``signoff/pending``.
+the first. The first transistor loop and the changed plan were read again, and
+the blocks built since then added findings of their own. The last column names
+the bench, test or run that covers each case. Where a case is not mended, or
+its bench misses, it stays in ``signoff/pending``.
 
 Findings on the plan
 --------------------
@@ -26,59 +28,62 @@ Findings on the plan
        unity-gain frequency taken as the bandwidth.
      - blocks rows
      - R1 5.5 kohm, C1 36 pF, C2 1.5 pF, R3 8 kohm, C3 0.2 pF, with separate
-       vcp and vctrl ports. These values are in ``cells/loop_filter.sp``. The
-       bandwidth row is the closed-loop -3 dB figure.
-     - model bench rows bandwidth and phase_margin (not built, pending);
-       ``benches/loop_filter_tb.sp`` for the filter's poles and zero
+       vcp and vctrl ports (``cells/loop_filter.sp``). The bandwidth row is
+       the closed-loop -3 dB figure.
+     - model bench rows bandwidth and phase_margin at every corner and both
+       references
    * - 2
      - At 6.2 GHz Ko falls to 0.91 of its 6.4 GHz value and the bandwidth
        falls to 2.86 MHz at the slow corner.
      - blocks rows
      - The rate input raises Icp by 10 %.
-     - bandwidth row at 193.75 MHz (pending); the pump's rate leg in
-       ``benches/pump_tb.sp``
+     - bandwidth row at 193.75 MHz with rate set (model bench)
    * - 3
      - The lock-time budget left out the two lock-detect windows (10.8 us).
      - blocks rows
      - Lock windows of 64 reference cycles overlapped with acquisition.
-     - lock_time row (pending)
+     - model bench row lock_time at every corner and both references (the
+       logic under Icarus closed around the fitted model)
    * - 4
      - One synchronised enable on both edge counters made every count even,
        and the one-sided search landed 1.7 band steps off.
      - blocks lock
-     - Free-running Gray counters on both edges, nearest of the last two
-       bands, Ko of 410 MHz/V or more over each half window.
-     - cocotb swept-target case (pending); the vco bench prints Ko over each
-       half window
+     - Free-running Gray counters on both edges of fb/2, nearer of the last
+       two bands from stored counts.
+     - logic bench cases ``target_*`` (landed vctrl inside the window); the
+       vco bench prints Ko at the lock point and over the landing range
    * - 5
      - A reference switched while locked left the loop railed with locked
        still high.
      - silent failure
      - Accumulated count error as phase slip, loss of lock at 2.
-     - cocotb cases (pending)
+     - logic bench cases ``reference_switch``, ``pinned_at_window_edge`` and
+       ``slip_with_blind_monitor``
    * - 6
      - Frozen counters read across a synchroniser tore in one power-up in
        four.
      - fails some parts
      - Free-running Gray counters sampled through synchronisers.
-     - cocotb phase-sweep case (pending)
+     - logic bench cases ``divider_start_*``
    * - 7
      - Band 0 is never measured, so a part whose band is 0 set cal_fail.
      - blocks rows
-     - cal_fail judged at an end band from the first closed-loop windows.
-     - cocotb end-band cases (pending)
+     - A search that ends at band 0 spends a fifth window there (see 15).
+     - logic bench cases ``above_band_15``, ``below_band_0`` and
+       ``band_0_phase_*``
    * - 8
      - A settle run resolving 6.4 GHz for 2 us takes 16 to 49 minutes.
      - CI time
-     - Oscillator model phase drives a divider model, so PFD edges set the
-       step.
-     - settle bench (pending)
+     - The oscillator model's phase drives a divider model, so the PFD edges
+       set the step.
+     - settle bench, which prints its CPU minutes (3.5 to 4.7 a run)
    * - 9
      - With the loop still ringing, a large phase step left 35 to 38 % over
        cycles 31 to 40.
      - lock_typical margin
-     - The loop bench applies a 40 ps step from the predicted lock point.
-     - ``benches/loop.py`` (rows lock_typical, lock_count, lock_correction)
+     - The loop bench applies a 40 ps step, a few cycles into the closed
+       loop.
+     - loop bench rows lock_typical, lock_count and lock_correction
 
 Cases from the second reading
 -----------------------------
@@ -97,48 +102,34 @@ Cases from the second reading
        of target accepts 3.1 % of frequency error. After a search that lands
        2 % beyond band 15, locked rises and cal_fail never sets.
      - silent failure
-     - Not built yet. The lock detector must need the PFD phase error within
-       a threshold for about 64 reference cycles before locked rises, and
-       cal_fail must be set when that does not happen in time. The counters
-       stay for loss of lock.
-     - ``logic-lock-detect`` (pending)
+     - locked needs the phase monitor quiet for 64 reference cycles as well
+       as the count, and cal_fail is set by a time-out. The monitor cell
+       flags up and dn more than 70 to 140 ps apart.
+     - logic bench cases; phase_monitor bench row monitor_threshold at every
+       corner
    * - R2
      - A locked band keeps only about 50 mV of control range for later drift
-       of temperature and supply, and every bench starts afresh at one fixed
-       condition.
+       of temperature and supply.
      - loses lock in use
-     - Still open. The case holds on the oscillator bench (band 9, tt, fixed
-       vctrl of 0.6 V). The frequency stays within 24 MHz from -40 to 125 C,
-       which vctrl covers with about 0.05 V, but it moves by -0.79 GHz per volt of
-       supply, so a step from 1.26 V to 1.14 V moves the lock point by
-       about 0.2 V. With the landing error that leaves the window. Biasing
-       the varactor gates from a threshold-tracking reference in place of
-       0.8 vdd took the supply pushing down from 1.04 GHz/V. The rest
-       comes from the core and is not yet found. The vco bench must hold
-       the band while sweeping supply and temperature.
-     - ``drift-margin`` (pending)
+     - Drift row on the vco bench (see 14 and 16).
+     - vco bench row drift
    * - R3
      - On a fast part at 6.2 GHz the search can end at unmeasured band 0
        when band 1 reads exactly the target, landing 1.8 % off.
      - fails some parts
-     - Not built yet. At band 0 the search must select band 1 when band 1's
-       count equals the target.
-     - ``logic-band-search`` (pending)
+     - A fifth window on band 0 (see 15).
+     - logic bench cases ``band_0_phase_*``
    * - R4
      - The static-offset bench could be run only at vdd/2, where UP and DN
        match best, while the loop can lock 0.22 V away.
      - hides a row miss
-     - Not built yet in signoff. The pump bench must report the offset of
-       largest magnitude over vcp at 0.35 V, vdd/2 and vdd - 0.35 V for
-       every sample, and the spur bench must use the same points.
-     - static_phase_error row (pending); ``benches/pump_tb.sp`` runs the
-       three points by hand
+     - The pump bench reports the offset of largest magnitude over vcp at
+       0.30 V, vdd/2 and vdd - 0.30 V for every sample, and the spur bench
+       uses the same points.
+     - pump bench row static_phase_error, spur bench row spur
 
-Findings on the first loop
---------------------------
-
-These were found by reading the first transistor loop's netlists and waveforms,
-and by a review of the changed plan given only the specification and the plan.
+Findings on the first loop and the changed plan
+-----------------------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -152,75 +143,131 @@ and by a review of the changed plan given only the specification and the plan.
    * - 10
      - The varactor gate bias fell by 33 mV over about 250 ns once the swing
        built up, and the loop tracked the 0.3 % frequency ramp that followed.
-       lock_typical was read during that drift.
      - blocks lock_typical
      - Gate resistors of 1.1 kohm, a replica-biased PMOS follower on vgate
-       and the tail gate tied to its diode. 20 ns after the swing has built
-       up the frequency is within 84 ppm of its final value, and every bias
-       node is within 1 mV by 30 ns (``doc/notes/vco.md``). The loop bench
-       prints phase_slope_ps and the cycle mean of vctrl.
-     - ``benches/loop.py`` rows lock_typical, lock_count, lock_correction;
-       model_agreement and the noise model's gate-bias input are pending
+       and the tail gate tied to its diode (``doc/notes/vco.md``). With vctrl
+       behind R3 the frequency is still 340 ppm low 21 ns after start-up, so
+       the 20 ns rule is not met on the chip's vctrl.
+     - loop bench (phase_slope_ps printed); the noise model carries the gate
+       bias as an FM source
    * - 11
-     - The whole chip's operating point fails at the fast corner, so the
-       loop bench gives no figure there.
+     - The whole chip's operating point failed at the fast corner.
      - blocks two rows
-     - Not mended yet.
-     - ``lock_count`` and ``lock_correction`` (pending)
+     - Every node shunted by 10 Gohm in place of 1 Tohm; the operating point
+       converges in 3 to 6 s at every corner.
+     - loop bench at the fast corner
    * - 12
      - vctrl carries 78 mV peak to peak at 12.8 GHz in the chip, while the
-       oscillator bench holds it with an ideal source.
+       oscillator bench held it with an ideal source.
      - curves and fit are not the chip's
-     - Not mended yet. The vco bench must reach vctrl through the filter's
-       own R3 and C3.
-     - ``vco-bench-rf-load`` (pending)
+     - The vco bench drives vcp and reaches vctrl through the filter's R3 and
+       C3, and prints the ripple.
+     - vco bench (vctrl_ripple_mv)
    * - 13
-     - The PFD reset is set by gate delays alone, 138 ps at fast and 267 ps
+     - The PFD reset was set by gate delays alone, 138 ps at fast and 267 ps
        at slow.
      - static phase error and spur margins
-     - Not mended yet. A delay stage of its own, 100 to 200 ps at every
-       corner.
-     - ``pfd-reset-width`` (pending)
+     - An rppd and MIM reset stage of its own and a NOR reset on q; 114 to
+       186 ps over corners and crossings (``benches/pfd_tb.sp``).
+     - phase_monitor and pump benches print reset_width_ps
    * - 14
-     - Supply pushing is -0.79 GHz/V with the band held, so a lock at one
-       supply end leaves the window at the other.
+     - Supply pushing of -0.79 GHz/V with the band held took a lock at one
+       supply end out of the window at the other.
      - loses lock in use
-     - Not mended yet. Pushing of at most about 0.33 GHz/V of the measured
-       sign, judged by the drift row.
-     - ``drift-margin`` (pending)
+     - Pushing is -0.44 to -0.52 GHz/V, above the plan's 0.33 GHz/V, but the
+       drift row holds once temperature was mended (see 22).
+     - vco bench row drift at every corner
    * - 15
      - A window count is good to one count, so with fb/4 counters a 1.1 %
        step lands up to 1.08 % off and the band-0 rule took unmeasured
        band 0.
      - drift margin and lock at the window edge
-     - Counters on fb/2 and a fifth window on band 0. Not built yet.
-     - ``logic-band-search`` and ``tspc_div4-half`` (pending)
+     - Counters on fb/2 (the feedback tspc_div4's half output) and a fifth
+       window on band 0.
+     - logic bench cases ``band_0_phase_*`` and ``target_*``
    * - 16
      - The drift sum used 0.08 V for 36 MHz at the lowest Ko, and the preset
        moves with the supply.
      - loses lock in use
-     - Drift judged with the pushing's sign from locks at each supply end.
-     - ``drift-margin`` (pending)
+     - Drift judged from locks at each supply end.
+     - vco bench row drift
    * - 17
      - Ko at the lock frequency does not depend on the band, so bandwidth
-       at its top reached 5.89 MHz, and the margin is 56 to 57 degrees once
-       the varactor loads vctrl.
+       at its top reached 5.89 MHz.
      - blocks bandwidth at its top
-     - Lock-point Ko within 370 to 575 MHz/V at the varactor, and both
-       models carry its 0.3 pF. Not built yet.
-     - ``vco-ko-spread``, bandwidth and phase_margin (pending)
+     - Lock-point Ko within 370 to 575 MHz/V. Not met: the vco bench gives
+       up to 606 MHz/V at the lock point.
+     - model bench rows bandwidth and phase_margin; vco bench Ko figures
+       (``vco-ko-spread`` pending)
    * - 18
      - With a 250 ps reset stage the overlap at slow reaches 300 ps and the
-       mismatch terms of the static phase error reach 57 ps. The pump
-       bench's 0.35 V points missed the last 50 mV of the window.
+       mismatch terms of the static phase error reach 57 ps.
      - blocks static_phase_error at slow
-     - Reset stage of 100 to 200 ps, pump bench at 0.30 V, vdd/2 and
-       vdd - 0.30 V. Not built yet.
-     - static_phase_error and ``pfd-reset-width`` (pending)
+     - Reset stage of 100 to 200 ps; pump bench at 0.30 V, vdd/2 and
+       vdd - 0.30 V with ten samples.
+     - pump bench row static_phase_error
    * - 19
      - A loop bench started from fitted values is a few mV off the
        transistor lock point, so model agreement would judge the start.
      - makes model_agreement meaningless
-     - The step is applied a few cycles into a closed-loop run, and the
-       model starts from the state measured just before it. Not built yet.
-     - model_agreement and ``loop-bench-start`` (pending)
+     - The step is applied after three closed-loop cycles, and the model
+       starts from the phase and frequency error measured just before it.
+     - loop bench row model_agreement
+
+Findings while building the blocks
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 20
+     - From a 1 ns phase error the loop holds a limit cycle of about
+       ±300 ps. Long pump pulses rail the dummy node and upset the replica
+       loop that sets the UP current.
+     - blocks lock_settled and lock in use
+     - Pump output stages that return the full Icp (``doc/notes/charge_pump.md``).
+     - settle bench row lock_settled
+   * - 21
+     - PFD mismatch gives 9.7 ps sigma of static offset at vdd/2, about
+       three times its share.
+     - blocks static_phase_error
+     - Larger PFD devices (``doc/notes/pfd.md``).
+     - pump bench row static_phase_error
+   * - 22
+     - The oscillator's tail followed the constant-gm bias, which rises 35 %
+       from 27 to 125 C, so band 6 fell by 277 MHz and the drift row missed
+       by up to 838 mV.
+     - loses lock in use
+     - The oscillator's reference is 40 % constant-gm and 60 % Vgs/R
+       current; band 6 now moves by 17 to 25 MHz over temperature.
+     - vco bench row drift
+   * - 23
+     - The cml2cmos duty under mismatch was 0.9 to 1.0 % sigma a phase with
+       a trip-point bias, and the output swung only 0.36 to 0.89 V at ss,
+       1.14 V, -40 C.
+     - blocks duty_cycle
+     - A second preamplifier, and the first inverter biased from the
+       buffer's output, which closes a duty loop (0.3 % sigma).
+     - clock bench row duty_cycle; fault ``cml2cmos_open_duty_loop``
+   * - 24
+     - The varactor gate bias is the largest jitter source (0.43 ps of
+       0.56 ps at slow), and the varactor loads vctrl with 0.37 to 0.52 pF,
+       so C3 plus that load exceeds C2/3.
+     - jitter and phase margin margins
+     - None yet. The phase margin is still 56 to 58 degrees, and both
+       models carry the measured load.
+     - model bench rows jitter and phase_margin (``vgate-noise`` and
+       ``varactor-load`` pending)
+   * - 25
+     - The transistor loop answers the 40 ps step faster than the fitted
+       model and rings with a period of 18 to 28 reference cycles, which
+       follows the cycle mean of the pump's dummy node.
+     - blocks model_agreement
+     - Dummy-node tracking (see 20).
+     - loop bench row model_agreement
