@@ -55,8 +55,8 @@ xmprepw replica vss rep_up vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.2
 xmnrepw replica vdd rep_dn vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
 xmnreps rep_dn icp_ref vss vss sg13_lv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 * The loop capacitor returns to vcp, not ground, so the midpoint follows vcp without a current
-* mismatch. Grounded, it needed about 10 uA of mismatch to keep up with vcp during acquisition, and
-* the swing of gate_up that made it changed the UP current by a third and railed the dummy node.
+* mismatch. Grounded, it needed several uA of mismatch to keep up with vcp during acquisition, and
+* the swing of gate_up that made it moved the UP current by tens of percent and railed the dummy node.
 xcrep replica vcp cap_cmim w=36.5u l=36.5u $ dominant pole of the replica loop
 xamprep vdd vss replica vcp gate_up icp_ref pbias charge_pump_amp
 

@@ -74,9 +74,54 @@ A 300 ns rerun of the typical deck at 200 MHz with the pump's nodes saved shows 
 
 The dummy node runs from rail to rail, far from vcp, because the first buffer returns only about 20 uA while the idle side puts the difference of the two currents on it. Each switch edge then shares charge between vcp and com_up or com_dn, which sit hundreds of millivolts away. The replica midpoint lags vcp by up to 0.24 V, so gate_up and with it the UP current move by a large share over each swing, a second path from vctrl to the pump current with the replica loop's slow pole in it. Both grow with the swing, so a small start settles (4 ps start: within 50 ps after 0.25 us) while a 1 ns start does not. With the behavioural pump in place of the transistor pump, the same deck acquired from 1 ns within 0.2 us.
 
-The pump is not changed yet. A fix must hold dummy within a few tens of millivolts of vcp while one side is idle for a nanosecond (a buffer that returns the full 200 uA, or a clamp of dummy to vcp), and keep the replica loop from swinging gate_up during acquisition. The settle bench's lock_settled row is the check.
+## Replica capacitor returned to vcp
 
-The wider buffer above was tried in the closed loop on transistors at typical (loop bench, 200 MHz, 40 ps step). The loop settled with fb 77 ps ahead of ref, so lock_typical missed its 50 ps limit. With the first buffer the same run settled 75 ps ahead, so the buffer is not the cause of that offset, which is still open (`doc/notes/loop.md`). The chip kept the first buffer (1:1 output mirrors, 1 pF on dummy), because the whole chip's operating point converged without a guess at the pump's nodes with it and not with the wider one, and because every closed-loop figure was taken with it.
+The limit cycle came from the replica loop, and the railing dummy followed from it. The replica midpoint integrates the difference of its source and sink currents on its 2 pF capacitor, so it can only follow vcp by running a mismatch of C·dvcp/dt. During acquisition vcp moves by about 4 mV/ns, which asks for about 8 uA in the 20 uA replica branch. The amplifier gets that mismatch by moving gate_up, and every UP device moves with it, so the output side sees about ten times the current, some 80 uA. The UP current grows while vcp rises and shrinks while it falls, which acts as negative damping in the loop. In the idle part of each cycle the same mismatch is steered onto dummy, far beyond what the buffer returns, so dummy rails.
+
+We moved the bottom plate of the replica capacitor from ground to vcp. The midpoint now follows vcp through the capacitor, and the loop only corrects the static difference. No DC path was added, so the operating point is unchanged, and the dominant pole of the replica loop stays on the same capacitor.
+
+Two hand testbenches show the mechanism and the fix:
+
+- `benches/pump_acquire_tb.sp` runs the PFD, pump and filter from 0.6 V for 20 cycles with ref leading fb by 1 ns, and a second loop with fb leading. It integrates the pump current into the filter over each cycle (200 fC nominal).
+- The settle bench's deck, rerun by hand with the pump's nodes saved and the reference source starting at 0 s (see the next section).
+
+Results of `benches/pump_acquire_tb.sp` at typical on the schematic, cycles 1 to 19 (0.8 CPU minutes a run):
+
+| pump | charge a cycle, ref leading | charge a cycle, fb leading | gate_up | replica minus vcp | dummy minus vcp |
+|---|---|---|---|---|---|
+| capacitor to ground | 196 to 292 fC | -186 to -251 fC | 0.599 to 0.742 V | -0.20 to 0.17 V | -0.29 to 0.25 V |
+| capacitor to vcp | 168 to 180 fC | -160 to -181 fC | 0.652 to 0.660 V | 8 to 19 mV | -0.49 to 0.48 V |
+
+With the fix the charge no longer grows along the pulse train. It stays within 20% below nominal, and the loss comes from dummy. A 1 ns pulse every cycle steers 40 uA on average onto dummy, twice what the buffer returns, so dummy still drifts about 0.45 V from vcp, without reaching the rail. Before the fix the swing of gate_up happened to offset part of that drift. A 5 pF dummy capacitor (58 by 58 um) cut the first-cycle error from 0.30 V to 0.18 V but not the drift (-0.45 to 0.42 V by cycle 19), so it was not kept.
+
+On `benches/pump_dummy_tb.sp` at typical (present PFD, 6.4 CPU minutes) the quiet-window error of dummy with the fix is 8.8, 11.1 and 12.3 mV at 0 ps, 54.2, 54.5 and 54.7 mV at 100 ps and 291, 383 and 317 mV at 700 ps (worst sign, starts at 0.3 V, 0.66 V and vdd - 0.3 V). The 700 ps figures are larger than those of the first buffer in the table above, which were taken with the PFD of that time, for the reason just given. The dummy tracking under long pulses stays open and needs a buffer that returns the full 200 uA.
+
+Results of the settle deck at 200 MHz and 193.75 MHz (rate set) from a 1 ns start, run by hand on the schematic with the models fitted by the signoff run at the same corner:
+
+| corner | fref | pump | run length | largest error after 100 ns | phase_error_ps | settling_us | CPU |
+|---|---|---|---|---|---|---|---|
+| typical | 200 MHz | capacitor to ground | 0.7 us | 275 ps | limit cycle of ±230 ps, 160 ns period | none | 1.2 min |
+| typical | 200 MHz | capacitor to vcp | 1.5 us | 175 ps | 2.34 | 0.303 | 2.2 min |
+| slow | 200 MHz | capacitor to vcp | 1.5 us | 201 ps | 6.19 | 0.358 | 2.2 min |
+| fast | 200 MHz | capacitor to vcp | 1.5 us | 219 ps | 3.40 | 0.348 | 2.3 min |
+| typical | 193.75 MHz | capacitor to vcp | 1.5 us | 115 ps | 3.63 | 0.318 | 2.0 min |
+
+With the fix gate_up holds within 3 mV at every corner run, and the lowest cycle mean of dummy at typical is 0.35 V, on the first cycles only. The capacitor to ground run at typical repeats the cycle means of the 300 ns run above (dummy 0.07 to 1.02 V, replica up to 0.21 V from vcp, gate_up 0.60 to 0.75 V).
+
+Results of `signoff sim signoff/chivel.toml pump --corner typical --samples 10`, both with the present PFD:
+
+| pump | static_phase_error mean, sigma | mean + 3 sigma | range | dummy error in lock | CPU, ten runs |
+|---|---|---|---|---|---|
+| capacitor to ground | 10.95, 11.51 ps | 45.47 ps | -7.96 to 29.38 ps | 12.1 to 46.0 mV | 3.39 min |
+| capacitor to vcp | 10.41, 11.02 ps | 43.48 ps | -7.74 to 27.99 ps | 11.5 to 43.9 mV | 2.74 min |
+
+The static offset in lock does not change beyond its sample spread.
+
+The loop bench at typical (`signoff sim signoff/chivel.toml loop --corner typical`, schematic, 22.7 CPU minutes) converged on the held operating point as before and gives lock_typical 2.61 ps and power 14.59 mW with the fix.
+
+## First comparison of the settle bench
+
+The settle bench puts fb 1 ns behind ref, but its reference source first rises one period after the start, while the divider model's first edge comes at about 1.07 ns. The PFD pairs that fb edge with the reference edge one period later, so its first output is a dn pulse of about 4.2 ns and the loop starts 4 ns the wrong way. The oscillator slows, the error passes half a period after about 50 ns, and `phase_errors` refuses the run ("a reference edge has no feedback edge within half a period"). It happened in the signoff run at typical and 200 MHz with the grounded capacitor, and with the fix at typical, slow and fast at 200 MHz and at typical at 193.75 MHz. With the fix each of these runs re-acquires after the slipped cycle and ends within about 10 ps, but the bench still fails. The hand runs above start the reference source at 0 s, so the PFD sees fb 1 ns late at its first comparison. `benches/settle.py` needs the same start before lock_settled can be judged.
 
 ## Static offset in lock
 
