@@ -130,7 +130,9 @@ def settle_body(session, target, fitted, theta_d, rate):
         f"vpreset preset 0 pwl(0 {{vdd}} {release:.6e} {{vdd}} {release + 50e-12:.6e} 0)",
         f"ven_pump en_pump 0 pwl(0 0 {release:.6e} 0 {release + 50e-12:.6e} {{vdd}})",
         f"vrate rate 0 {rate * vdd:g}",
-        f"vrefsource ref_source 0 pulse(0 {{vdd}} {period:.6e} 40p 40p {high:.6e} {period:.6e})",
+        # The reference's first edge comes at 0 s, ahead of the divider model's first edge, so that the PFD
+        # pairs each feedback edge with the reference edge before it and starts on the intended error.
+        f"vrefsource ref_source 0 pulse(0 {{vdd}} 0 40p 40p {high:.6e} {period:.6e})",
         *driver("refdrive", "ref_source", "ref"),
         *clock_loads("ref"),
         "xbias vdd 0 en ibn_vco ibn_cml icp_ref bias",
