@@ -109,6 +109,23 @@ Each sample moves all three points by about the same amount, and the spread grow
 
 The PFD's flip-flops and output paths are built from 1 to 2 um wide devices at 0.13 um, with 4 to 9 mV of threshold sigma, and any skew between the up and dn edges is a static offset on its own. The plan's budget gives the PFD and input path 10 ps at 3 sigma, and the PFD alone takes about 29 ps. The pump's own terms (about 4 ps sigma) are inside their 25 ps at 3 sigma. Larger PFD devices or a PFD with fewer stages between clock and output are needed before this row can be met.
 
+## Static offset with the reset-stage PFD and sharper edges
+
+We reran the pump bench (`signoff sim signoff/chivel.toml pump --corner CORNER --samples 10 -j 1`, schematic) twice. The first run has the PFD with its own RC reset stage and NOR reset on q. The second adds the sharper flip-flop and output edges (`doc/notes/pfd.md`). The pump is unchanged in both. Offsets are fb minus ref in ps, ten samples a corner.
+
+| corner, PFD | static_phase_error mean, sigma | mean + 3 sigma | worst sample | offset sigma at vdd/2 | offset low, mid, high (mean) | high - low (mean, range) | overlap in lock | CPU, ten runs |
+|---|---|---|---|---|---|---|---|---|
+| typical, reset stage | 11.0, 11.5 | 45.5 | 29.4 | 7.8 | 0.2, 6.4, 12.9 | 12.8 (7.5 to 17.9) | 149 to 173 | 2.96 min |
+| slow, reset stage | 16.9, 13.1 | 56.3 | 42.9 | 10.6 | 1.7, 9.4, 18.2 | 16.5 (12.6 to 21.5) | 191 to 227 | 2.41 min |
+| fast, reset stage | 6.7, 9.8 | 36.2 | 19.0 | 5.7 | -1.2, 4.3, 9.2 | 10.4 (4.9 to 16.6) | 119 to 135 | 3.48 min |
+| typical, sharper edges | 18.0, 6.2 | 36.5 | 28.5 | 5.0 | -0.4, 8.7, 18.0 | 18.3 (12.8 to 25.8) | 147 to 160 | 2.76 min |
+| slow, sharper edges | 25.4, 6.3 | 44.2 | 34.3 | 6.3 | -1.0, 12.4, 25.4 | 26.3 (20.9 to 30.6) | 199 to 216 | 2.64 min |
+| fast, sharper edges | 11.0, 7.3 | 32.8 | 21.7 | 3.8 | -0.6, 5.9, 11.9 | 12.4 (6.8 to 20.3) | 111 to 120 | 2.83 min |
+
+The row static_phase_error is now met at every corner, with 5.8 ps to spare at slow. The spread fell by about 40% at every corner. The pump's own terms at vdd/2 (about 4 ps sigma at typical) were not changed, so the PFD's share is now near 3 ps. The sign of the largest offset is now the same in every sample, always at vdd - 0.30 V, so the mean rather than the spread sets the margin.
+
+The window-dependent part grew. High minus low went from 16.5 to 26.3 ps at slow and from 12.8 to 18.3 ps at typical, against its 12 ps budget, while the overlap in lock stayed about the same. An intermediate PFD with a 0.9 um gate nmos (upb rising about 3 ps later at the end of the pulse) gave 48.6 ps at slow, and one with a wider t inverter (1.8/3.6 um), a 1.1 um gate nmos and a 209 ps reset width at slow gave 54.4 ps at slow, with means 4 and 10 ps higher than the final one. So the offset at the top of the window follows the up/upb and dn/dnb timing at the switches, and the sharper edges may add charge there. This was not traced further. The pump mirrors were not resized, because the random part is now inside its budget and the systematic part is what remains.
+
 ## Dummy error and the window-dependent offset
 
 Each common node carries about 130 fF, mostly the drain of the large source or sink and the two switches. A difference between dummy and vcp is charged onto it at every switch edge, so each mV of dummy error moves the static offset by about 0.66 ps. Without mismatch (the bench's hold run by hand with mm_ok=0 on every device) the bench gives at typical -0.5, 8.3 and 15.9 ps at the three points with dummy errors of 8.6, 10.7 and 16.8 mV, and most of the spread across the window is that term.

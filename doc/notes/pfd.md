@@ -35,3 +35,54 @@ The stage still tracks the gates more than the RC alone would, because the delay
 ## Start-up state of the reset loop
 
 With b low in both flip-flops, q, the NAND, the delayed node and the rst inverter close a three-stage ring through the NOR. The operating point found that ring's mid-supply solution (q at 0.6 V, b at 0.03 V) in spite of a nodeset on q, and the PFD oscillated until the first edges cleared it. We made the keeper pmos the stronger side (0.6/0.3 um against an nmos of 0.15/1.5 um). The operating point now lands with b high and q low at every corner and at both crossings, without any nodeset, and the reset widths moved by less than 1 ps.
+
+## Mismatch in the output edges
+
+With the reset stage above, the pump bench (`signoff sim signoff/chivel.toml pump --samples 10`, schematic) still missed static_phase_error at slow, with mean + 3 sigma of 56.3 ps. The PFD carried most of the spread. The edges inside the flip-flops were slow ramps. At typical, b took 60 ps to fall, q rose over about 100 ps through the two series pmos, and t only fell after the latch had flipped, so up rose 277 ps after ref. On such ramps a few mV of threshold mismatch in the gate that reads the node moves the edge by picoseconds.
+
+We ranked the devices by hand. The pump bench's deck was run at vcp = vdd/2 (held by a source, ideal 20 uA reference, tt), with one PFD device at a time shifted in threshold, in length and in mobility. Each shift was scaled by the kit's mismatch sigma for that device (3.9 and 2.2 mV um for nmos and pmos threshold, 2 nm of length, 0.5% and 0.33% um of mobility). Note that the 2 nm of length does not shrink with area. At L = 0.13 um it changes a pmos current by 2.2%, against 0.9% at 0.2 um and 0.3% for an nmos. The offset is the change of the charge per cycle over 200 uA. The largest terms, one flip-flop's share in ps at 1 sigma:
+
+| device | role | before | after |
+|---|---|---|---|
+| xmnref6 | t inverter nmos, fights the latch while t falls | 5.3 | 1.2 |
+| xmpref4, xmpref12 | series pmos of the q stage (length term) | 3.6, 2.9 | 1.9, 1.5 |
+| xmnref9 | latch nmos holding s low | 2.5 | 0.8 |
+| xmnref12 | rst pull-down of q | 1.7 | 0.7 |
+| xmpref6 | t inverter pmos | 1.4 | 0.8 |
+| xmnref2 | b pull-down, clock input | 1.3 | 0.6 |
+| all 19 devices of both output paths, both flip-flops | | 11.5 | 4.7 |
+
+Devices in the reset path before rst (NAND, RC and rst inverter) are common to both outputs and gave less than 0.3 ps each.
+
+We sharpened the edges rather than only enlarging the devices, because a larger gate on a slow node only slows the node further. The changes, on both flip-flops:
+
+- b pull-down stack from 1.5 to 3 um, which moves no reset width because it acts before q rises.
+- q stage pmos from 4 to 8 um, q pull-downs from 1.5 and 2 um to 3 and 6 um.
+- t inverter from 0.6/1.2 to 1.2/2.4 um, transmission gate from 0.55/1.1 to 1/2.2 um. The nmos of the gate sets the falling skew, and 1 um keeps upb rising a few ps before up falls, as before.
+- rst inverter from 2/4 to 4/8 um for the larger load on rst, and the RC cut to 0.9 kohm (0.5 x 1.5 um) into a 1.4 x 1.4 um MIM, to hold the widths.
+
+The reset width is now set mostly by the rst inverter and the q stage, and the RC has little room left. With the 2 x 2 um MIM and a 1.65 um gate nmos the slow corner reached 233 ps, and a three-inverter taper after the RC added about 115 ps in lock at slow. A version with the t inverter and gate three times wider and the q stage pmos at 10/0.16 um reached 4.1 ps of mismatch but gave 240 ps at slow.
+
+Widths and skews from `benches/pfd_tb.sp`, schematic, run by hand as before:
+
+| process, supply, temperature | res and cap | reset width, up / dn (ps) | largest up/upb or dn/dnb skew (ps) |
+|---|---|---|---|
+| tt, 1.20 V, 27 C | typ | 142.1 / 141.4 | 5.8 |
+| ff, 1.26 V, -40 C | bcs | 108.9 / 108.3 | 3.7 |
+| ss, 1.14 V, 125 C | wcs | 191.2 / 190.3 | 6.6 |
+| ss, 1.14 V, -40 C | wcs | 189.4 / 188.5 | 5.6 |
+| ff, 1.14 V, 125 C | bcs | 129.9 / 129.2 | 4.4 |
+
+The operating point of the same testbench, with its nodesets removed, lands with b high and q low in both flip-flops at all five conditions. The reference input now carries 3 um of nmos and 1.5 um of pmos gate.
+
+The phase_monitor bench (`signoff sim signoff/chivel.toml phase_monitor`, schematic) gives:
+
+| corner | monitor threshold, before / after (ps) | reset width, before / after (ps) |
+|---|---|---|
+| typical | 100.9 / 109.7 | 138.1 / 141.6 |
+| slow | 129.4 / 138.1 | 170.5 / 190.8 |
+| fast | 81.2 / 90.0 | 113.6 / 108.4 |
+
+The threshold moved up by 8.8 ps at every corner and holds its 70 to 140 ps row, with 1.9 ps to spare at slow. The difference of the up and dn rising edges at a 100 ps input offset is unchanged at slow (107 and 108 ps), so the shift comes from the monitor's response to the sharper edges, which was not traced further.
+
+The pump bench results with this PFD are in `doc/notes/charge_pump.md`.
