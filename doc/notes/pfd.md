@@ -85,4 +85,4 @@ The phase_monitor bench (`signoff sim signoff/chivel.toml phase_monitor`, schema
 
 The threshold moved up by 8.8 ps at every corner and holds its 70 to 140 ps row, with 1.9 ps to spare at slow. The difference of the up and dn rising edges at a 100 ps input offset is unchanged at slow (107 and 108 ps), so the shift comes from the monitor's response to the sharper edges, which was not traced further.
 
-The pump bench results with this PFD are in `doc/notes/charge_pump.md`.
+The closed loop at typical (`signoff sim signoff/chivel.toml loop --corner typical`, schematic, 23.0 CPU minutes) gives lock_typical 3.25 ps and power 14.63 mW with this PFD, against 6.2 ps and 14.5 mW before. The loop was not run at slow or fast. The pump bench results with this PFD are in `doc/notes/charge_pump.md`.
