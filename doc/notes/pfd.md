@@ -52,7 +52,7 @@ We ranked the devices by hand. The pump bench's deck was run at vcp = vdd/2 (hel
 | xmnref2 | b pull-down, clock input | 1.3 | 0.6 |
 | all 19 devices of both output paths, both flip-flops | | 11.5 | 4.7 |
 
-Devices in the reset path before rst (NAND, RC and rst inverter) are common to both outputs and gave less than 0.3 ps each.
+Devices in the reset path before rst (NAND, RC and rst inverter) are common to both outputs and gave at most 0.3 ps each.
 
 We sharpened the edges rather than only enlarging the devices, because a larger gate on a slow node only slows the node further. The changes, on both flip-flops:
 
@@ -83,6 +83,6 @@ The phase_monitor bench (`signoff sim signoff/chivel.toml phase_monitor`, schema
 | slow | 129.4 / 138.1 | 170.5 / 190.8 |
 | fast | 81.2 / 90.0 | 113.6 / 108.4 |
 
-The threshold moved up by 8.8 ps at every corner and holds its 70 to 140 ps row, with 1.9 ps to spare at slow. The difference of the up and dn rising edges at a 100 ps input offset is unchanged at slow (107 and 108 ps), so the shift comes from the monitor's response to the sharper edges, which was not traced further.
+The threshold moved up by 8.8 ps at every corner and holds its 70 to 140 ps row, with 1.9 ps to spare at slow. The difference of the up and dn rising edges at a 100 ps input offset is about the same at slow (107.1 ps after, 108.5 ps before), so the shift comes from the monitor's response to the sharper edges, which was not traced further.
 
 The closed loop at typical (`signoff sim signoff/chivel.toml loop --corner typical`, schematic, 23.0 CPU minutes) gives lock_typical 3.25 ps and power 14.63 mW with this PFD, against 6.2 ps and 14.5 mW before. The loop was not run at slow or fast. The pump bench results with this PFD are in `doc/notes/charge_pump.md`.
