@@ -231,13 +231,16 @@ Findings while building the blocks
        ±300 ps. Long pump pulses rail the dummy node and upset the replica
        loop that sets the UP current.
      - blocks lock_settled and lock in use
-     - Pump output stages that return the full Icp (``doc/notes/charge_pump.md``).
+     - The replica loop's capacitor now returns to vcp instead of ground, so
+       the UP current holds during acquisition; the loop settles within 0.26
+       to 0.44 us at every corner and reference (``doc/notes/charge_pump.md``).
      - settle bench row lock_settled
    * - 21
      - PFD mismatch gives 9.7 ps sigma of static offset at vdd/2, about
        three times its share.
      - blocks static_phase_error
-     - Larger PFD devices (``doc/notes/pfd.md``).
+     - Sharper flip-flop and output edges in the PFD; estimated PFD
+       mismatch 4.7 ps sigma (``doc/notes/pfd.md``).
      - pump bench row static_phase_error
    * - 22
      - The oscillator's tail followed the constant-gm bias, which rises 35 %
@@ -269,5 +272,5 @@ Findings while building the blocks
        model and rings with a period of 18 to 28 reference cycles, which
        follows the cycle mean of the pump's dummy node.
      - blocks model_agreement
-     - Dummy-node tracking (see 20).
+     - Mended with 20; the difference is now 7 to 10 % of the step.
      - loop bench row model_agreement
