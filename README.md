@@ -13,29 +13,40 @@ The charge pump steers currents that never switch off between the control node a
     │                    │ bias │      │              ┌─────┴──────┐ ref/4  ┌──────────┐       ┌───────────┐
     │                    └──────┘      └──────────────│   logic    │◄───────│ div4 ref │       │ TSPC div16│
     │                                                 │  50 MHz    │◄───────│ div4 fb  │◄──┐   └─────┬─────┘
-    │                                                 └────────────┘ fb/4   └──────────┘   │         │
+    │                                                 └────────────┘ fb/2   └──────────┘   │         │
     └──────────────────────────────────────────────────────────────────────────────────────┴─────────┘ fb 200M
 ```
 
 ## Results
 
-The rows below were run with `signoff sim signoff/chivel.toml vco` and `signoff sim signoff/chivel.toml loop` (the same benches that `signoff run` uses in CI), on schematic netlists.
+Every figure below comes from one CI run of `.ci/run` on a clean clone of commit 5b3f63f (`signoff run signoff/chivel.toml`, schematic netlists with junction areas and estimated wire loads; no block is drawn yet). Rows marked model come from the phase-domain model fitted to block runs at the corner, and the jitter is an estimate from simulated sensitivities and device noise. Cells with two figures are at the 200 and 193.75 MHz references.
 
-| row | limit | typical | slow | fast | bench |
+| row | limit | typical | slow | fast | bench, source |
 |---|---|---|---|---|---|
-| range_low, lowest frequency of band 0 | at most 6.15 GHz | 5.983 GHz | 5.956 GHz | 5.969 GHz | vco |
-| range_high, highest frequency of band 15 | at least 6.45 GHz | 7.100 GHz | 7.133 GHz | 6.979 GHz | vco |
-| band_overlap, smallest of adjacent bands | at least 1 MHz | 223 MHz | 188 MHz | 237 MHz | vco |
-| Ko at 6.4 GHz, lower and upper half window | 370 to 575 MHz/V at the lock point (plan) | 541, 447 MHz/V | 506, 476 MHz/V | 555, 350 MHz/V | vco |
-| lock_typical, largest PFD error over cycles 31 to 40 | at most 50 ps | 6.2 ps | 26.2 ps | no figure | loop |
-| phase-error slope over cycles 31 to 40 (printed, not a row) | | -0.44 ps a cycle | -0.003 ps a cycle | no figure | loop |
-| lock_count, oscillator cycles a reference cycle off 32 | 0 | 0 | 0 | no figure | loop |
-| lock_correction, sign of the pump's correction | 1 | 1 | 1 | no figure | loop |
-| power of the whole loop in lock | at most 36 mW | 14.5 mW | 11.7 mW | no figure | loop |
+| range_low, lowest frequency of band 0 | at most 6.15 GHz | 5.962 GHz | 5.987 GHz | 5.902 GHz | vco, schematic |
+| range_high, highest frequency of band 15 | at least 6.45 GHz | 7.079 GHz | 7.216 GHz | 6.893 GHz | vco, schematic |
+| band_overlap, smallest of adjacent bands | at least 1 MHz | 227 MHz | 206 MHz | 243 MHz | vco, schematic |
+| drift, window left after landing, supply and temperature moves | at least 0 mV | 111 mV | 139 mV | 124 mV | vco, schematic |
+| bandwidth, closed-loop -3 dB | 3.0 to 5.5 MHz | 4.56 / 4.78 MHz | 4.33 / 4.99 MHz | 4.72 / 4.62 MHz | model |
+| phase_margin | at least 50 deg | 58.5 / 58.3 deg | 58.5 / 56.5 deg | 57.9 / 57.9 deg | model |
+| lock_time, reset release to lock | at most 10 us | 7.27 / 9.20 us | 7.35 / 9.28 us | 7.41 / 7.40 us | model, logic in Icarus |
+| jitter, 3.2 GHz clock, 10 kHz to 100 MHz | at most 1.5 ps (stretch 1.2) | | 0.75 / 0.77 ps | | model, estimate |
+| spur | at most -40 dBc (stretch -45) | -88.7 dBc | -88.4 dBc | -89.2 dBc | spur, schematic |
+| static_phase_error, 3 sigma of 10 mismatch samples | within ±50 ps | -16.7 to 47.3 ps | -4.7 to 48.9 ps | -13.9 to 36.5 ps | pump, schematic |
+| duty_cycle, 3 sigma of 10 mismatch samples | 47 to 53 % | 48.6 to 50.7 % | 48.5 to 49.9 % | 49.3 to 51.5 % | clock, schematic |
+| power of the whole loop in lock | at most 36 mW | 18.0 mW | 14.7 mW | 21.9 mW | loop, schematic |
+| lock_typical, largest PFD error over cycles 31 to 40 after a 40 ps step | at most 50 ps | 1.05 ps | 1.48 ps | 3.04 ps | loop, schematic |
+| lock_count, oscillator cycles a reference cycle off 32 | 0 | 0 | 0 | 0 | loop, schematic |
+| lock_correction, sign of the pump's correction | 1 | 1 | 1 | 1 | loop, schematic |
+| model_agreement, model against transistors on the step | at most 20 % | 9.3 % | 10.4 % | 7.0 % | loop, schematic and model |
+| lock_settled, 1.5 us from a 1 ns phase error | at most 50 ps | 1.05 / 1.53 ps | 1.13 / 1.09 ps | 4.58 / 0.94 ps | settle, model oscillator and dividers |
+| monitor_threshold, phase monitor | 70 to 140 ps | 109.7 ps | 138.1 ps | 90.0 ps | phase_monitor, schematic |
+| logic_bench, logic_cases, logic_reset | 0, at least 4, 0 | 0, 36, 0 | | | logic, RTL in Icarus |
+| flow_setup, flow_hold, flow_route | | not built | | | open in `signoff/pending` |
 
-The loop runs 40 reference cycles on transistors after a 40 ps reference phase step, from a lock point found on the oscillator bench and corrected on the whole chip. At typical the error falls from 40 ps to about 6 ps within 17 cycles and ends at 2.1 ps. lock_typical is held at typical alone. At slow the loop is slower and still swinging at cycle 40 (19 ps at cycle 20, 26 ps at cycle 35), so its figure is not a settled offset. At the fast corner the transient's operating point fails, so that run gives no figure and lock_count and lock_correction are open there in `signoff/pending`. The lock transient at typical is in `doc/plots/lock_typical.png` and the tuning curves in `doc/plots/tuning_curves.png`.
+lock_typical is a row at typical alone; its slow and fast figures are printed by the same bench. Four planted faults (a lock-window slip in the logic, a narrow R1 that the model's phase margin catches, the monitor's timing capacitor on the wrong side of its resistor, and the cml2cmos duty loop opened) were each caught in the same run. The last line of that run was SIGNOFF OPEN: everything that failed is on the pending list, and only SIGNOFF PASS is signed off.
 
-Every figure above is from the schematic (no block is drawn yet), with junction areas on every device and estimated wire loads. Rows of the specification that have no bench yet, and every part not built yet, are listed in `signoff/pending`, which CI prints.
+The CI run took 31.5 minutes on 8 cores and 155.6 CPU minutes (user and system), which is over the 150 CPU minutes that CI is held to; `signoff/pending` lists it. The lock transient at typical is in `doc/plots/lock_typical.png`, the tuning curves in `doc/plots/tuning_curves.png` (made before the oscillator's bias change) and the phase noise by source at the slow corner in `doc/plots/phase_noise_slow.png` (model).
 
 ## Getting started
 
@@ -43,10 +54,10 @@ On a machine with the tools below, two commands do all the set-up (a Python virt
 
 ```
 make loop    # the closed loop on transistors at typical, and doc/plots/lock_typical.png (written even when a row misses)
-make test    # the tests: pytest, then signoff run on signoff/chivel.toml
+make test    # the tests: the Verilog-A models compiled, pytest, then signoff run on signoff/chivel.toml
 ```
 
-`.ci/run` installs what is missing and runs `make test`. Other targets are `make vco` (tuning curves of every band at the three corners, and `doc/plots/tuning_curves.png`) and `make swap BEHAVIOURAL=vco,pfd` (the loop with the named blocks as bench models from `benches/behavioural/`).
+`.ci/run` installs what is missing and runs `make test`. Other targets are `make vco` (tuning curves of every band at the three corners, and `doc/plots/tuning_curves.png`), `make model` (the model bench at slow and `doc/plots/phase_noise_slow.png`), `make osdi` (the Verilog-A models) and `make swap BEHAVIOURAL=vco,pfd` (the loop with the named blocks as bench models from `benches/behavioural/`).
 
 ## Tools
 
@@ -55,15 +66,19 @@ make test    # the tests: pytest, then signoff run on signoff/chivel.toml
 | `signoff` | the project's sign-off command. It runs the benches at the corners of `signoff/chivel.limits.toml` and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list |
 | ngspice 45 with OSDI | every simulation |
 | IHP SG13G2 PDK in `$PDK_ROOT` | sg13_lv MOS, rppd and cap_cmim models |
-| Python 3.11 | measurement code and benches (`numpy`, `scipy`, `matplotlib`, `pytest`, `spicelib` for raw files) |
+| OpenVAF | compiles `models/*.va` into `build/osdi` for ngspice, for a generic CPU |
+| Icarus Verilog 13 | the logic's cocotb bench and reset test |
+| Python 3.11 | measurement code, model and benches (`numpy`, `scipy`, `matplotlib`, `pytest`, `spicelib` for raw files, `cocotb` 2.1 for the logic bench) |
 
 ## Contents
 
 | path | what |
 |---|---|
 | `cells/` | one SPICE subcircuit a block; `chivel.sp` is the top, included by decks and never listed as a cell; `coil.sp` is the pi model of the coil, the one ideal part, outside every drawable cell |
-| `benches/` | `loop.py` and `vco.py` are the signoff command benches; `*_tb.sp` are the block testbenches run by hand; `behavioural/` holds the bench models used to close the loop first |
-| `model/` | measurement code (raw files, edges, period, phase error, edge counts, Ko) and plots |
-| `tests/` | pytest tests of the measurement code on synthetic waveforms |
+| `rtl/` | the logic in SystemVerilog, one module a file: sequencer, feedback counters, band search, lock detect, APB3 registers |
+| `models/` | Verilog-A oscillator and divider models for the settle bench |
+| `benches/` | the signoff command benches (`vco`, `loop`, `model`, `settle`, `pump`, `spur`, `clock`, `phase_monitor`, `logic`); `logic_bench/` holds the cocotb bench; `*_tb.sp` are the block testbenches run by hand; `behavioural/` holds the bench models used to close the loop first |
+| `model/` | measurement code (raw files, edges, period, phase error, counts, Ko, spur, duty, jitter), the phase-domain loop and noise model, the acquisition model for the logic bench, and plots |
+| `tests/` | pytest tests on synthetic inputs; `cases/` holds the project's test inputs and `faults/` the planted faults |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `doc/` | the design review, design notes of each failure met, and plots |

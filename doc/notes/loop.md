@@ -54,3 +54,5 @@ The lock transient at typical is in `doc/plots/lock_typical.png`. No run settles
 - The ringing above sets lock_typical and the slope over the last ten cycles, so phase_slope_ps is no measure of settling while it lasts.
 - The first pre-run lands 3100 to 3800 ppm off the target at every corner, because the tuning curve is taken with vctrl held by an ideal source. Once the tuning curve reaches vctrl through R3 and C3, one pre-run will usually serve, which saves about 2 CPU minutes a corner.
 - The model's response to the same step is not yet compared with the transistors (model_agreement).
+
+**Model agreement and the pump's replica loop.** Once the bench compared its step response with the phase-domain model started from the state before the step, the first typical run differed by 61 % of the step. The model had been fitted with 4.3 pF of varactor load, because the varactor's AC measurement still saw the filter that the vco bench now places before vctrl; measured without the filter it is 0.37 pF, and the difference fell to 25 %. The rest was the transistor loop ringing faster than the model, which followed the pump's replica loop (`doc/notes/charge_pump.md`). With the replica capacitor returned to vcp, the CI run on commit 5b3f63f gave 9.3 / 10.4 / 7.0 % (typical / slow / fast), lock errors of 1.05 / 1.48 / 3.04 ps over cycles 31 to 40 with slopes under 0.08 ps a cycle, and 21 CPU minutes a corner. One pre-run now corrects the lock point, since the chip runs 770 to 1250 ppm from the vco bench's curve at every corner and the correction along the bench's slope lands within about 110 ppm, which the state before the step records.
