@@ -1,6 +1,6 @@
 import numpy as np
 
-from .waves import WaveformError, check_time, crossings
+from .waves import WaveformError, crossings, waveform
 
 
 def duty_cycle(time, values, low, high, start=0.0, cycles=3):
@@ -10,12 +10,7 @@ def duty_cycle(time, values, low, high, start=0.0, cycles=3):
     and above high, so a clock that no longer reaches the rails is refused rather than read. A glitch
     shows as a short period and is refused too.
     """
-    time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)
-    if time.shape != values.shape:
-        raise WaveformError("time and values differ in length")
-    check_time(time)
-    if not np.all(np.isfinite(values)):
-        raise WaveformError("the clock holds non-finite values")
+    time, values = waveform(time, values, "clock")
     if not low < high:
         raise ValueError("low must lie below high")
 

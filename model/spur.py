@@ -2,7 +2,7 @@ import math
 
 import numpy as np
 
-from .waves import WaveformError, check_time
+from .waves import WaveformError, waveform
 
 POINTS_PER_CYCLE = 200
 
@@ -14,12 +14,7 @@ def harmonic(time, values, frequency, start, cycles):
     would leak into the fundamental. The original samples are kept in the grid so that narrow
     pulses are integrated as simulated.
     """
-    time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)
-    if time.shape != values.shape:
-        raise WaveformError("time and values differ in length")
-    check_time(time)
-    if not np.all(np.isfinite(values)):
-        raise WaveformError("the waveform holds non-finite values")
+    time, values = waveform(time, values)
     if frequency <= 0 or cycles < 1:
         raise ValueError("frequency and cycles must be positive")
     stop = start + cycles / frequency

@@ -45,6 +45,17 @@ def check_time(time, where="waveform"):
         raise WaveformError(f"{where}: time is not finite and non-decreasing")
 
 
+def waveform(time, values, what="waveform"):
+    """time and values as float arrays of one length, time non-decreasing and every value finite."""
+    time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)
+    if time.shape != values.shape:
+        raise WaveformError("time and values differ in length")
+    check_time(time)
+    if not np.all(np.isfinite(values)):
+        raise WaveformError(f"the {what} holds non-finite values")
+    return time, values
+
+
 # EDGES
 
 def crossings(time, values, level, edge="rise"):
