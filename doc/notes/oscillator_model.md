@@ -62,3 +62,7 @@ The loop does not settle at any corner or reference from a 1 ns start, so lock_s
 **Falling edge in one step.** The first bound covered only the rising edges of the divider model. A falling edge was then taken in one 450 ps step, and at 82 ns the run stopped with timestep too small in the first inverter of the reference driver. The bound now covers both edges.
 
 **Cost of the feedback loads.** A tspc_div4 on ref and on fb made the run 30% dearer. They are replaced by 4 fF estimates of their clock inputs.
+
+## Reference started after the divider's first edge
+
+With the pump's limit cycle mended, every settle run failed with a slip. The reference source first rose one period after the start, while the divider model's first edge came at about 1 ns, so the PFD paired each feedback edge with the reference edge after it and started on a 4 ns DN error in place of the intended 1 ns UP error. The loop then passed half a period and the phase-error pairing refused the run. The reference now rises at 0 s. In the CI run on commit 5b3f63f every corner and reference then settled within 0.26 to 0.44 us from the 1 ns start and ended at 0.94 to 4.58 ps (lock_settled), at 4 to 5.4 CPU minutes a run.
