@@ -188,7 +188,7 @@ def tuning_curve(session, band):
 
 # Lock bands that the benches found at 6.4 and 6.2 GHz. Each tuning curve costs about a CPU minute,
 # so find_lock starts from these and needs a second curve only when the oscillator has moved.
-LOCK_BANDS = {"typical": (5, 1), "slow": (4, 1), "fast": (7, 2)}
+LOCK_BANDS = {"typical": (5, 1), "slow": (4, 1), "fast": (7, 3)}
 
 
 def first_band(corner, target):

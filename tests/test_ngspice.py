@@ -1,0 +1,45 @@
+import pytest
+
+from model.ngspice import Session, SimulationError, with_klu
+
+RC = "\n".join([
+    "vstep in 0 pwl(0 0 1n 0 1.01n 1)",
+    "rseries in out 1k",
+    "cload out 0 1p",
+    ".tran 10p 5n",
+])
+
+
+def session(tmp_path):
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "cells.spice"
+    header.write_text("* no models\n")
+    netlist.write_text("* no cells\n")
+    return Session({"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(tmp_path),
+                    "SIGNOFF_VDD": "1.2"})
+
+
+def test_klu_goes_before_the_last_end_line():
+    text = "* deck\n.subckt a x\n.ends\n.control\n.endc\nr1 x 0 1\n.end\n"
+    assert with_klu(text) == "* deck\n.subckt a x\n.ends\n.control\n.endc\nr1 x 0 1\n.option klu\n.end\n"
+
+
+def test_a_deck_without_end_is_refused():
+    with pytest.raises(SimulationError):
+        with_klu("* deck\nr1 x 0 1\n.ends\n")
+
+
+def test_a_transient_runs_on_klu_and_gives_the_rc_answer(tmp_path):
+    run = session(tmp_path)
+    time, traces = run.simulate("rc", run.deck("rc step", RC), ["v(out)"])
+    assert "Using KLU as Direct Linear Solver" in (tmp_path / "rc.log").read_text()
+    after = time > 2e-9  # one time constant after the step
+    reached = traces["v(out)"][after][0]
+    assert reached == pytest.approx(1 - 2.718281828 ** (-(time[after][0] - 1.01e-9) / 1e-9), abs=0.01)
+
+
+def test_an_operating_point_stays_on_sparse(tmp_path):
+    run = session(tmp_path)
+    found = run.operating_point("divider", run.deck("divider", "vin in 0 1\nr1 in out 1k\nr2 out 0 1k"), ["v(out)"])
+    assert found["v(out)"] == pytest.approx(0.5)
+    assert "KLU" not in (tmp_path / "divider.log").read_text()

@@ -121,7 +121,7 @@ The 20 ns settling of the bias nodes was checked with vctrl held by a source. Wi
 - vctrl itself carries start-up charge, 61 mV above vcp at 1 ns, which R3 removes with about 4 ns.
 - vmirror settles with about 5 ns after the tail's kick on the mirror gate, not the 2 ns expected, and vref, vgate and the varactor gates follow it. gatep is still 2.3 mV high at 21 ns.
 
-So the bias nodes do not meet the 20 ns rule on the chip's vctrl. A loop started 20 ns after the swing would see a drift of about 2 MHz over the next 10 ns. The benches here start their reads 6 ns after start-up, and the rise and fall take most of the remaining drift out of each curve.
+So the bias nodes do not meet the 20 ns rule on the chip's vctrl. A loop started 20 ns after the swing would see a drift of about 2 MHz over the next 10 ns. The benches here start their reads 6 ns after start-up. The rise and fall do not take the drift out: in hand runs of `tuning_curve` at typical, band 5, the curve read from a 6 ns start is 970 ppm below one read from a 24 ns start at 0.3 V, 400 ppm at 0.6 V and 70 ppm at 0.9 V, and one from a 12 ns start is 330, 130 and 20 ppm below it (Ko at 0.61 V 544.6, 538.3 and 535.2 MHz/V). This is a large part of the 770 to 1250 ppm by which the loop bench's pre-run finds the chip off the curve.
 
 ## Results of the oscillator bench
 

@@ -1,0 +1,54 @@
+# CI over its CPU budget
+
+CI is held to 150 CPU minutes, so that a 2-core machine still finishes inside its 120 minutes. Two clean-clone runs of `.ci/run` (commits 5b3f63f and 0994183, 8 cores, empty HOME) took 155.6 and 156.3 CPU minutes (user and system), 31.5 and 31.8 minutes of wall time.
+
+## Where the time went
+
+From the `cpu_minutes` that every bench prints, in the second of those runs (schematic):
+
+| part | CPU minutes | share |
+|---|---|---|
+| loop, three corners (tuning curve 1.0, pre-run 2.4, closed loop 14.2 a corner) | 54.2 | 35% |
+| vco, three corners | 24.7 | 16% |
+| settle, six runs (tuning curve 1.0, closed loop 2.3 a run) | 22.5 | 14% |
+| model, seven runs (tuning curve 1.0 a run; ISF kicks 2.0 at slow) | 20.5 | 13% |
+| pump, thirty samples | 9.3 | 6% |
+| spur, clock, phase_monitor, logic | 9.6 | 6% |
+| the four faults' reruns (narrow_r1 alone 13.6: six model runs) | 19.3 | 12% |
+
+The rest (pytest, OpenVAF, installs) was under a minute.
+
+## Cause
+
+Every ngspice run used ngspice's default linear solver, Sparse 1.3 (the log of each run says so). The large transients (the whole chip, the oscillator with its divider and six buffers) spend most of their time in its factorisations.
+
+## Fix
+
+`Session.simulate` in `model/ngspice.py` sets `.option klu` on every transient deck. Operating points, AC and `.noise` runs keep Sparse 1.3, since KLU breaks `.noise`. `tests/test_ngspice.py` checks that the option lands in the deck and that a run reports KLU.
+
+Checks, each one bench at one corner with `signoff sim signoff/chivel.toml BENCH --corner CORNER` (schematic), against the same run in the CI run on 0994183:
+
+| run | CPU before, after (minutes) | figures after |
+|---|---|---|
+| typical lock-band tuning curve, band 5 (hand run of `tuning_curve`) | 0.998, 0.742 | every point within 1e-5 ppm |
+| vco, typical | 9.53, 7.24 | band_overlap 227.05 MHz, drift 111.2 mV, as before |
+| model, slow, 200 MHz | 3.63, 2.83 | bandwidth 4.327 MHz, phase margin 58.52°, lock time 7.35 µs, jitter 0.7518 ps, as before |
+| settle, slow, 193.75 MHz | 3.64, 2.78 | settling 0.447 µs (was 0.441), phase_error_ps 0.32 (was 1.09) |
+| pump, typical, ten samples | 0.258 to 0.309, 0.229 to 0.255 a sample | static_phase_error 47.28 ps at 3 sigma, as before |
+| spur, fast | 1.313, 1.022 | -89.24 dBc |
+| clock, slow, ten samples | 0.092 to 0.103, 0.075 to 0.089 a sample | duty_cycle 48.52 % at 3 sigma |
+| phase_monitor, typical | 0.72, 0.60 | 109.7 ps, as before |
+
+The settle run ends in a ripple of about a picosecond that is set by rounding over 1.5 µs, so its last figure moves between solvers; the fit, the first error and the settling time do not.
+
+## Tried and not kept
+
+- The lock-band curves of the loop, model, settle and spur benches are the same runs at the same corner. Sharing them would need a cache between benches, and benches share no results.
+- Reading the lock band from 4.5 ns runs with vcp held, as the range rows do: at typical, band 5, vcp held at 0.45, 0.6 and 0.75 V, vctrl still sat 40 to 60 mV off vcp and the frequency read 3000 to 7800 ppm below the curve (hand run). Not settled enough for Ko or the lock point.
+- Faster ramps of the whole-window curve (11 ns each way in place of 16 ns): 30% less CPU, but at mid-window (0.6 V) 1000 ppm below a curve read after a 24 ns start (hand run, typical, band 5), where the present curve is 400 ppm below it. The present curve is low because the bias nodes are still settling when its rise is read (`doc/notes/vco.md`, bias settling).
+
+## Lock band at fast, 193.75 MHz
+
+The lock band at the fast corner and 193.75 MHz is now looked for first in band 3 (it was band 2), where the settle bench had found it after a second curve. The model bench had kept band 2 at 0.693 V while its own acquisition run landed in band 3, so it was fitted off the band that the loop locks in. With band 3 (`signoff sim signoff/chivel.toml model --corner fast --at fref_mhz=193.75`, schematic) the lock is at 0.611 V, Ko 518.1 MHz/V (was 458.0), the varactor load 0.435 pF (was 0.344), bandwidth 5.243 MHz (was 4.622; the row allows 3.0 to 5.5), phase margin 57.09° (was 57.91) and lock time 7.36 µs (was 7.40), in 1.16 CPU minutes. The settle bench at the same point now needs one curve: band 3, lock_settled 1.58 ps, settled at 0.369 µs, 2.94 CPU minutes (was 4.49).
+
+The loop bench at fast (`signoff sim signoff/chivel.toml loop --corner fast`, schematic) with KLU gives the CI run's figures again (lock_typical 3.04 ps, model_agreement 7.02 %, power 21.901 mW, start offset 767 ppm) in 13.36 CPU minutes against 18.07 (closed loop 10.59 against 14.02, pre-run 1.67 against 2.69).
