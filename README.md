@@ -19,7 +19,7 @@ The charge pump steers currents that never switch off between the control node a
 
 ## Results
 
-Every figure below comes from one CI run of `.ci/run` on a clean clone of commit 5b3f63f (`signoff run signoff/chivel.toml`, schematic netlists with junction areas and estimated wire loads; no block is drawn yet). Rows marked model come from the phase-domain model fitted to block runs at the corner, and the jitter is an estimate from simulated sensitivities and device noise. Cells with two figures are at the 200 and 193.75 MHz references.
+Every figure below comes from one CI run of `.ci/run` on a clean clone of commit 0fcb33c (`signoff run signoff/chivel.toml`, schematic netlists with junction areas and estimated wire loads; no block is drawn yet). Rows marked model come from the phase-domain model fitted to block runs at the corner, and the jitter is an estimate from simulated sensitivities and device noise. Cells with two figures are at the 200 and 193.75 MHz references.
 
 | row | limit | typical | slow | fast | bench, source |
 |---|---|---|---|---|---|
@@ -27,9 +27,9 @@ Every figure below comes from one CI run of `.ci/run` on a clean clone of commit
 | range_high, highest frequency of band 15 | at least 6.45 GHz | 7.079 GHz | 7.216 GHz | 6.893 GHz | vco, schematic |
 | band_overlap, smallest of adjacent bands | at least 1 MHz | 227 MHz | 206 MHz | 243 MHz | vco, schematic |
 | drift, window left after landing, supply and temperature moves | at least 0 mV | 111 mV | 139 mV | 124 mV | vco, schematic |
-| bandwidth, closed-loop -3 dB | 3.0 to 5.5 MHz | 4.56 / 4.78 MHz | 4.33 / 4.99 MHz | 4.72 / 4.62 MHz | model |
-| phase_margin | at least 50 deg | 58.5 / 58.3 deg | 58.5 / 56.5 deg | 57.9 / 57.9 deg | model |
-| lock_time, reset release to lock | at most 10 us | 7.27 / 9.20 us | 7.35 / 9.28 us | 7.41 / 7.40 us | model, logic in Icarus |
+| bandwidth, closed-loop -3 dB | 3.0 to 5.5 MHz | 4.56 / 4.78 MHz | 4.33 / 4.99 MHz | 4.72 / 5.24 MHz | model |
+| phase_margin | at least 50 deg | 58.5 / 58.3 deg | 58.5 / 56.5 deg | 57.9 / 57.1 deg | model |
+| lock_time, reset release to lock | at most 10 us | 7.27 / 9.20 us | 7.35 / 9.28 us | 7.41 / 7.36 us | model, logic in Icarus |
 | jitter, 3.2 GHz clock, 10 kHz to 100 MHz | at most 1.5 ps (stretch 1.2) | | 0.75 / 0.77 ps | | model, estimate |
 | spur | at most -40 dBc (stretch -45) | -88.7 dBc | -88.4 dBc | -89.2 dBc | spur, schematic |
 | static_phase_error, 3 sigma of 10 mismatch samples | within ±50 ps | -16.7 to 47.3 ps | -4.7 to 48.9 ps | -13.9 to 36.5 ps | pump, schematic |
@@ -39,14 +39,14 @@ Every figure below comes from one CI run of `.ci/run` on a clean clone of commit
 | lock_count, oscillator cycles a reference cycle off 32 | 0 | 0 | 0 | 0 | loop, schematic |
 | lock_correction, sign of the pump's correction | 1 | 1 | 1 | 1 | loop, schematic |
 | model_agreement, model against transistors on the step | at most 20 % | 9.3 % | 10.4 % | 7.0 % | loop, schematic and model |
-| lock_settled, 1.5 us from a 1 ns phase error | at most 50 ps | 1.05 / 1.53 ps | 1.13 / 1.09 ps | 4.58 / 0.94 ps | settle, model oscillator and dividers |
+| lock_settled, 1.5 us from a 1 ns phase error | at most 50 ps | 1.62 / 1.29 ps | 0.40 / 0.32 ps | 5.21 / 1.58 ps | settle, model oscillator and dividers |
 | monitor_threshold, phase monitor | 70 to 140 ps | 109.7 ps | 138.1 ps | 90.0 ps | phase_monitor, schematic |
 | logic_bench, logic_cases, logic_reset | 0, at least 4, 0 | 0, 36, 0 | | | logic, RTL in Icarus |
 | flow_setup, flow_hold, flow_route | | not built | | | open in `signoff/pending` |
 
 lock_typical is a row at typical alone; its slow and fast figures are printed by the same bench. Four planted faults (a lock-window slip in the logic, a narrow R1 that the model's phase margin catches, the monitor's timing capacitor on the wrong side of its resistor, and the cml2cmos duty loop opened) were each caught in the same run. The last line of that run was SIGNOFF OPEN: everything that failed is on the pending list, and only SIGNOFF PASS is signed off.
 
-The CI run took 31.5 minutes on 8 cores and 155.6 CPU minutes (user and system), which is over the 150 CPU minutes that CI is held to; `signoff/pending` lists it. The lock transient at typical is in `doc/plots/lock_typical.png`, the tuning curves in `doc/plots/tuning_curves.png` (made before the oscillator's bias change) and the phase noise by source at the slow corner in `doc/plots/phase_noise_slow.png` (model).
+The CI run took 25.1 minutes on 8 cores and 123.0 CPU minutes (user and system), inside the 150 CPU minutes that CI is held to; every transient runs on ngspice's KLU solver (`doc/notes/ci_budget.md`). The lock transient at typical is in `doc/plots/lock_typical.png`, the tuning curves in `doc/plots/tuning_curves.png` (made before the oscillator's bias change) and the phase noise by source at the slow corner in `doc/plots/phase_noise_slow.png` (model).
 
 ## Getting started
 

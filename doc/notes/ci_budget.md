@@ -52,3 +52,7 @@ The settle run ends in a ripple of about a picosecond that is set by rounding ov
 The lock band at the fast corner and 193.75 MHz is now looked for first in band 3 (it was band 2), where the settle bench had found it after a second curve. The model bench had kept band 2 at 0.693 V while its own acquisition run landed in band 3, so it was fitted off the band that the loop locks in. With band 3 (`signoff sim signoff/chivel.toml model --corner fast --at fref_mhz=193.75`, schematic) the lock is at 0.611 V, Ko 518.1 MHz/V (was 458.0), the varactor load 0.435 pF (was 0.344), bandwidth 5.243 MHz (was 4.622; the row allows 3.0 to 5.5), phase margin 57.09° (was 57.91) and lock time 7.36 µs (was 7.40), in 1.16 CPU minutes. The settle bench at the same point now needs one curve: band 3, lock_settled 1.58 ps, settled at 0.369 µs, 2.94 CPU minutes (was 4.49).
 
 The loop bench at fast (`signoff sim signoff/chivel.toml loop --corner fast`, schematic) with KLU gives the CI run's figures again (lock_typical 3.04 ps, model_agreement 7.02 %, power 21.901 mW, start offset 767 ppm) in 13.36 CPU minutes against 18.07 (closed loop 10.59 against 14.02, pre-run 1.67 against 2.69).
+
+## Result
+
+`.ci/run` on a clean clone of commit 0fcb33c (empty HOME, CI=true, 8 cores) exited 0 in 25.1 minutes of wall time and 123.0 CPU minutes (121.8 user, 1.2 system), against 156.3. The benches took 107.9 CPU minutes (loop 13.9 / 13.9 / 14.5 at typical / slow / fast) and the faults' reruns 15.3 (narrow_r1 10.8). Every figure of that run equals the one before except lock_settled (the settle run's last picosecond, above) and the model's rows at fast and 193.75 MHz (the band, above). 265 pytest tests passed; signoff gave lock PASS, spec OPEN with 21 of 24 items met (flow_setup, flow_hold and flow_route have no bench yet), faults PASS 4 of 4, SIGNOFF OPEN.
