@@ -99,21 +99,13 @@ class Session:
         replaces the plain run, for a transient that is stopped, altered and resumed."""
         raw = self.folder / f"{name}.raw"
         raw.unlink(missing_ok=True)
-        self._run(name, with_klu(text), f"set filetype=binary\n{control}\nwrite {raw.name} {' '.join(vectors)}")
+        # KLU in place of ngspice's default Sparse 1.3: on the typical lock-band tuning curve it gave the same
+        # frequencies within 1e-5 ppm for 25% less CPU. Only transients use it, since KLU breaks .noise.
+        self._run(name, text, f"option klu\nset filetype=binary\n{control}\nwrite {raw.name} {' '.join(vectors)}")
         try:
             return read_raw(raw, vectors)
         except WaveformError as error:
             raise SimulationError(str(error)) from None
-
-
-def with_klu(text):
-    """A transient deck set to ngspice's KLU solver in place of its default Sparse 1.3. On the typical lock-band
-    tuning curve KLU gave the same frequencies within 1e-5 ppm for 25% less CPU. Only transients use it, since
-    KLU breaks .noise."""
-    head, end, tail = text.rpartition("\n.end\n")
-    if not end:
-        raise SimulationError("the deck has no .end line")
-    return head + "\n.option klu" + end + tail
 
 
 def _child_cpu():

@@ -1,6 +1,8 @@
+import math
+
 import pytest
 
-from model.ngspice import Session, SimulationError, with_klu
+from model.ngspice import Session
 
 RC = "\n".join([
     "vstep in 0 pwl(0 0 1n 0 1.01n 1)",
@@ -19,23 +21,13 @@ def session(tmp_path):
                     "SIGNOFF_VDD": "1.2"})
 
 
-def test_klu_goes_before_the_last_end_line():
-    text = "* deck\n.subckt a x\n.ends\n.control\n.endc\nr1 x 0 1\n.end\n"
-    assert with_klu(text) == "* deck\n.subckt a x\n.ends\n.control\n.endc\nr1 x 0 1\n.option klu\n.end\n"
-
-
-def test_a_deck_without_end_is_refused():
-    with pytest.raises(SimulationError):
-        with_klu("* deck\nr1 x 0 1\n.ends\n")
-
-
 def test_a_transient_runs_on_klu_and_gives_the_rc_answer(tmp_path):
     run = session(tmp_path)
     time, traces = run.simulate("rc", run.deck("rc step", RC), ["v(out)"])
     assert "Using KLU as Direct Linear Solver" in (tmp_path / "rc.log").read_text()
     after = time > 2e-9  # one time constant after the step
     reached = traces["v(out)"][after][0]
-    assert reached == pytest.approx(1 - 2.718281828 ** (-(time[after][0] - 1.01e-9) / 1e-9), abs=0.01)
+    assert reached == pytest.approx(1 - math.exp(-(time[after][0] - 1.01e-9) / 1e-9), abs=0.01)
 
 
 def test_an_operating_point_stays_on_sparse(tmp_path):

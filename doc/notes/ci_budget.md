@@ -24,7 +24,7 @@ Every ngspice run used ngspice's default linear solver, Sparse 1.3 (the log of e
 
 ## Fix
 
-`Session.simulate` in `model/ngspice.py` sets `.option klu` on every transient deck. Operating points, AC and `.noise` runs keep Sparse 1.3, since KLU breaks `.noise`. `tests/test_ngspice.py` checks that the option lands in the deck and that a run reports KLU.
+`Session.simulate` in `model/ngspice.py` starts the control block of every transient with `option klu`, so that ngspice sets the circuit up on KLU. Operating points, AC and `.noise` runs keep Sparse 1.3, since KLU breaks `.noise`. `tests/test_ngspice.py` checks that a transient reports KLU and gives the RC answer, and that an operating point stays on Sparse.
 
 Checks, each one bench at one corner with `signoff sim signoff/chivel.toml BENCH --corner CORNER` (schematic), against the same run in the CI run on 0994183:
 
