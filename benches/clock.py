@@ -8,25 +8,20 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model.duty import duty_cycle, farthest  # noqa: E402
 from model.ngspice import Session, SimulationError  # noqa: E402
+from model.tank import source  # noqa: E402
 from model.waves import WaveformError  # noqa: E402
 
 FIN = float(os.environ.get("SIGNOFF_FIN_GHZ", "6.4")) * 1e9
-# Tank swing (V peak differential) and common mode at 6.4 GHz, read from the vco bench's runs of bands
-# 5 to 7 at each process corner. The divider is AC-coupled, so the common mode only sets the source.
-TANK = {"tt": (0.85, 0.77), "ss": (0.88, 0.68), "ff": (0.85, 0.85)}
-# Parallel resistance of the tank at resonance over two: the coil's 322 ohm (Q = 10) against its
-# 5.2 kohm of substrate shunts is 303 ohm differential.
-RTANK = 150
 SETTLE = 3.5e-9
 STOP = 5.5e-9
 PHASES = ("clk0", "clk90", "clk180", "clk270")
 
 
-def body(session):
-    process = os.environ.get("SIGNOFF_PROCESS", "tt")
-    if process not in TANK:
-        raise SimulationError(f"no tank swing for process {process}")
-    swing, common = TANK[process]
+def body(session, frequency=FIN, stop=STOP, step=2e-12):
+    try:
+        tank = source(os.environ.get("SIGNOFF_PROCESS", "tt"), frequency)
+    except ValueError as error:
+        raise SimulationError(str(error)) from None
     high, low = session.vdd - 0.2, session.vdd - 0.5
     return "\n".join([
         "vsupply vdd 0 {vdd}",
@@ -40,10 +35,7 @@ def body(session):
         "xpumpref icp_ref icp_ref 0 0 sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u",
 
         # TANK
-        f"vtankp tank_sourcep 0 sin({common:g} {swing / 2:g} {FIN:g})",
-        f"vtankn tank_sourcen 0 sin({common:g} {-swing / 2:g} {FIN:g})",
-        f"rtankp tank_sourcep outp {RTANK}",
-        f"rtankn tank_sourcen outn {RTANK}",
+        *tank,
 
         # DIVIDER AND BUFFERS AS PLACED IN THE CHIP
         "xdiv2 vdd 0 outp outn ibn_cml ip in qp qn cml_div2",
@@ -61,7 +53,7 @@ def body(session):
         # The divider is symmetric and would stay balanced, so its outputs start apart.
         f".ic v(ip)={high:.3f} v(in)={low:.3f} v(qp)={high:.3f} v(qn)={low:.3f}",
         ".option method=trap",
-        f".tran 1p {STOP:g} 0 2p",
+        f".tran 1p {stop:g} 0 {step:g}",
     ])
 
 
