@@ -2,9 +2,10 @@ PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
 CONFIG := signoff/chivel.toml
+DIVIDER_CONFIG := signoff/div2.toml
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: setup osdi loop vco model swap test pytest signoff clean
+.PHONY: setup osdi layout layout-plot loop vco model swap test pytest signoff clean
 
 setup: $(VENV)/done
 
@@ -22,11 +23,27 @@ build/osdi/%.osdi: models/%.va
 	@mkdir -p $(@D)
 	openvaf --target_cpu generic $< -o $@
 
+# Drawn blocks, from their klayout.db scripts with the kit's PCells
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+layout: build/layout/cml_div2.gds
+
+build/layout/%.gds: layout/%.py
+	@mkdir -p $(@D)
+	klayout -zz -r $< -rd output=$@
+
+# Picture of the drawn divider, rendered by KLayout's Python module
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+
+layout-plot: layout
+	$(KLAYOUT_PYTHON) layout/plot.py build/layout/cml_div2.gds doc/plots/cml_div2_layout.png
+
 # Closed loop at typical, then the lock-transient plot
 # A missed row still gets its plot, and then fails the target.
 LOOP_CYCLES := build/signoff/chivel.sim.loop/spec/loop/typical/loop_cycles.csv
 
-loop: setup osdi
+loop: setup osdi layout
 	status=0; signoff sim $(CONFIG) loop --corner typical || status=$$?; \
 	if [ -f $(LOOP_CYCLES) ]; then \
 		$(PY) model/plots.py lock doc/plots/lock_typical.png $(LOOP_CYCLES) \
@@ -35,29 +52,33 @@ loop: setup osdi
 	exit $$status
 
 # Tuning curves of every band at the three corners
-vco: setup osdi
+vco: setup osdi layout
 	signoff sim $(CONFIG) vco
 	$(PY) model/plots.py tuning doc/plots/tuning_curves.png \
 		$(foreach corner,typical slow fast,$(corner)=build/signoff/chivel.sim.vco/spec/vco/$(corner)/tuning.csv)
 
 # Model bench at the slow corner with jitter, then the phase-noise plot
-model: setup osdi
+model: setup osdi layout
 	signoff sim $(CONFIG) model --corner slow --at fref_mhz=200
 	$(PY) model/plots.py noise doc/plots/phase_noise_slow.png \
 		build/signoff/chivel.sim.model/spec/model/slow*/phase_noise.csv \
 		--label "Phase noise by source, slow corner, 200 MHz reference (make model)"
 
 # The loop with the named blocks as bench models, e.g. make swap BEHAVIOURAL=vco,cml_div2
-swap: setup osdi
+swap: setup osdi layout
 	CHIVEL_BEHAVIOURAL=$(BEHAVIOURAL) signoff sim $(CONFIG) loop --corner typical
 
 pytest: setup
 	$(PY) -m pytest -q tests
 
-signoff: setup osdi
-	signoff run $(CONFIG)
+# Both configurations run even when the first fails, and either failure fails the target.
+signoff: setup osdi layout
+	status=0; \
+	signoff run $(DIVIDER_CONFIG) || status=$$?; \
+	signoff run $(CONFIG) || status=$$?; \
+	exit $$status
 
-test: osdi pytest signoff
+test: osdi layout pytest signoff
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 

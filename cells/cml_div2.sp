@@ -17,14 +17,6 @@ xrbn ckn ibias vss rppd w=0.5u l=20u b=0
 * LATCHES
 xmaster vdd vss qn qp ckp ckn ip in cml_div2_latch
 xslave vdd vss ip in ckn ckp qp qn cml_div2_latch
-
-* WIRE LOADS (estimated)
-cwckp ckp vss 4f
-cwckn ckn vss 4f
-cwip ip vss 6f
-cwin in vss 6f
-cwqp qp vss 6f
-cwqn qn vss 6f
 .ends cml_div2
 
 .subckt cml_div2_latch vdd vss dp dn track hold qp qn
@@ -44,8 +36,4 @@ xhn qp qn sh vss sg13_lv_nmos w=12u l=0.13u ng=6 as=2.88p ad=2.28p ps=18.88u pd=
 * CLOCK PAIR
 xct st track vss vss sg13_lv_nmos w=12u l=0.13u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
 xch sh hold vss vss sg13_lv_nmos w=12u l=0.13u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
-
-* WIRE LOADS (estimated)
-cwst st vss 2f
-cwsh sh vss 2f
 .ends cml_div2_latch

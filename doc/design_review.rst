@@ -274,3 +274,32 @@ Findings while building the blocks
      - blocks model_agreement
      - Mended with 20; the difference is now 7 to 10 % of the step.
      - loop bench row model_agreement
+
+Findings on the corners landing
+-------------------------------
+
+The landing that met 21 of 24 rows was read again, with its netlists, the
+logic run against one-line mutants, the model recomputed from the CI run and
+short reruns of the block decks at the crossings. Of those findings, only the
+one below is covered so far. Findings C20 to C31 and C33 to C39 (the monitor
+at the cold crossing, the logic's clear pulse and rules, the varactor gate
+bias, the dummy buffer, the PFD delay, lock time at 193.75 MHz, the bandwidth
+at its worst lock point, the loop and settle benches, the range runs) are
+open and listed in ``signoff/pending`` under ``review-corners``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - C32
+     - The divider's locked top_frequency row was run by no configuration
+       and listed nowhere.
+     - a locked row skipped
+     - The divider is drawn, and ``signoff/div2.toml`` runs its DRC, LVS,
+       extraction and the divider bench on the extracted netlist.
+     - divider bench row top_frequency at every corner

@@ -10,7 +10,7 @@ The divider is two CML latches in a ring with rppd loads. The clock devices are 
 
 ## Results
 
-Schematic with estimated wire loads, six cml2cmos copies as loads, tank source of 150 Ω a side. The tank swing is 0.6 and 1.2 V peak differential at 5.5, 6.4 and 7.3 GHz.
+Schematic with the estimated wire loads it had before it was drawn (`benches/cml_div2_tb.sp`), six cml2cmos copies as loads, tank source of 150 Ω a side. The tank swing is 0.6 and 1.2 V peak differential at 5.5, 6.4 and 7.3 GHz.
 
 | corner | output | I/Q phase | output swing (V pk diff) | input C per side | supply current |
 |---|---|---|---|---|---|
@@ -19,3 +19,17 @@ Schematic with estimated wire loads, six cml2cmos copies as loads, tank source o
 | fast | divides at every point | 89.97 to 89.98° | 0.51 to 0.76 | 24.6 to 24.7 fF | 2.94 to 3.80 mA |
 | ss, 1.14 V, -40 °C | divides at every point | 89.94 to 89.96° | 0.48 to 0.67 | 25.9 to 26.5 fF | 2.43 to 2.93 mA |
 | ff, 1.14 V, 125 °C | divides at every point | 89.97 to 89.98° | 0.39 to 0.58 | 24.1 to 24.3 fF | 2.64 to 3.12 mA |
+
+## Drawn and extracted
+
+The divider is drawn (`doc/notes/cml_div2_layout.md`), and its schematic has lost its estimated wire loads. Every Chivel bench now simulates the netlist that Magic extracts from the layout (capacitance only), and `signoff/div2.toml` holds the extracted divider to the top_frequency row on its own.
+
+The divider bench (`benches/divider.py`) feeds the divider from the tank's swing behind 150 Ω a side, through its own coupling capacitors, with the bias cell and the six cml2cmos copies and their loads as in the chip. It starts at 6.4 GHz and steps the input up by 1 GHz from 7.3 GHz until a step fails, bisects that gap to 0.1 GHz, and steps down to 5.5, 4.75 and 4.0 GHz. A step counts as divided when every one of eight output cycles lasts two input periods within 5 %, I and Q swing beyond ±0.15 V differential, and Q lags I by 45 to 135°. The top figure is the last step of an unbroken run upwards from 6.4 GHz. At the top the output swing has fallen to 0.16 to 0.21 V, so the limit is swing rather than a miscount.
+
+| corner | top frequency, extracted (GHz) | schematic, no wire load | schematic, estimated loads | I/Q phase at 6.4 GHz, extracted | I swing at 6.4 GHz, extracted (V pk diff) | divider power (mW) |
+|---|---|---|---|---|---|---|
+| typical | 11.8 | 15.1 | 14.0 | 89.85° | 0.56 | 3.34 |
+| slow | 10.2 | 13.05 | 12.05 | 89.86° | 0.50 | 2.84 |
+| fast | 12.9 | 16.1 | 14.9 | 89.87° | 0.58 | 3.81 |
+
+Every corner still divides at 4.0 GHz, the lowest step. The extracted figures come from `signoff run signoff/div2.toml`, the schematic ones from `signoff sim signoff/div2.toml divider --schematic` before and after the wire loads were removed. The extraction adds about 15 fF to each output against the 6 fF estimate, which costs 16 to 22 % of the top frequency and leaves 2.9 GHz of margin at slow.
