@@ -5,7 +5,7 @@ CONFIG := signoff/chivel.toml
 DIVIDER_CONFIG := signoff/div2.toml
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: setup osdi layout layout-plot loop vco model swap test pytest signoff clean
+.PHONY: setup osdi layout extracted layout-plot loop vco model swap test pytest signoff clean
 
 setup: $(VENV)/done
 
@@ -33,6 +33,13 @@ build/layout/%.gds: layout/%.py
 	@mkdir -p $(@D)
 	klayout -zz -r $< -rd output=$@
 
+# Magic's extraction, by signoff, with each device's fingers joined again
+extracted: build/extracted/cml_div2.merged.spice
+
+build/extracted/%.merged.spice: build/layout/%.gds layout/merge_fingers.py | setup
+	signoff extract $(DIVIDER_CONFIG) -D merged= --out build/signoff/div2.extract $*
+	$(PY) layout/merge_fingers.py build/extracted/$*.spice $@
+
 # Picture of the drawn divider, rendered by KLayout's Python module
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
@@ -43,7 +50,7 @@ layout-plot: layout
 # A missed row still gets its plot, and then fails the target.
 LOOP_CYCLES := build/signoff/chivel.sim.loop/spec/loop/typical/loop_cycles.csv
 
-loop: setup osdi layout
+loop: setup osdi extracted
 	status=0; signoff sim $(CONFIG) loop --corner typical || status=$$?; \
 	if [ -f $(LOOP_CYCLES) ]; then \
 		$(PY) model/plots.py lock doc/plots/lock_typical.png $(LOOP_CYCLES) \
@@ -52,33 +59,33 @@ loop: setup osdi layout
 	exit $$status
 
 # Tuning curves of every band at the three corners
-vco: setup osdi layout
+vco: setup osdi extracted
 	signoff sim $(CONFIG) vco
 	$(PY) model/plots.py tuning doc/plots/tuning_curves.png \
 		$(foreach corner,typical slow fast,$(corner)=build/signoff/chivel.sim.vco/spec/vco/$(corner)/tuning.csv)
 
 # Model bench at the slow corner with jitter, then the phase-noise plot
-model: setup osdi layout
+model: setup osdi extracted
 	signoff sim $(CONFIG) model --corner slow --at fref_mhz=200
 	$(PY) model/plots.py noise doc/plots/phase_noise_slow.png \
 		build/signoff/chivel.sim.model/spec/model/slow*/phase_noise.csv \
 		--label "Phase noise by source, slow corner, 200 MHz reference (make model)"
 
 # The loop with the named blocks as bench models, e.g. make swap BEHAVIOURAL=vco,cml_div2
-swap: setup osdi layout
+swap: setup osdi extracted
 	CHIVEL_BEHAVIOURAL=$(BEHAVIOURAL) signoff sim $(CONFIG) loop --corner typical
 
 pytest: setup
 	$(PY) -m pytest -q tests
 
 # Both configurations run even when the first fails, and either failure fails the target.
-signoff: setup osdi layout
+signoff: setup osdi extracted
 	status=0; \
 	signoff run $(DIVIDER_CONFIG) || status=$$?; \
 	signoff run $(CONFIG) || status=$$?; \
 	exit $$status
 
-test: osdi layout pytest signoff
+test: osdi extracted pytest signoff
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 

@@ -54,10 +54,10 @@ On a machine with the tools below, two commands do all the set-up (a Python virt
 
 ```
 make loop    # the closed loop on transistors at typical, and doc/plots/lock_typical.png (written even when a row misses)
-make test    # the tests: the Verilog-A models compiled, pytest, then signoff run on signoff/chivel.toml
+make test    # the tests: the Verilog-A models compiled, the divider drawn, pytest, then signoff run on signoff/div2.toml and signoff/chivel.toml
 ```
 
-`.ci/run` installs what is missing and runs `make test`. Other targets are `make vco` (tuning curves of every band at the three corners, and `doc/plots/tuning_curves.png`), `make model` (the model bench at slow and `doc/plots/phase_noise_slow.png`), `make osdi` (the Verilog-A models) and `make swap BEHAVIOURAL=vco,pfd` (the loop with the named blocks as bench models from `benches/behavioural/`).
+`.ci/run` installs what is missing and runs `make test`. Other targets are `make vco` (tuning curves of every band at the three corners, and `doc/plots/tuning_curves.png`), `make model` (the model bench at slow and `doc/plots/phase_noise_slow.png`), `make osdi` (the Verilog-A models), `make layout` (the divider's GDS in `build/layout`), `make layout-plot` (`doc/plots/cml_div2_layout.png`) and `make swap BEHAVIOURAL=vco,pfd` (the loop with the named blocks as bench models from `benches/behavioural/`).
 
 ## Tools
 
@@ -65,7 +65,9 @@ make test    # the tests: the Verilog-A models compiled, pytest, then signoff ru
 |---|---|
 | `signoff` | the project's sign-off command. It runs the benches at the corners of `signoff/chivel.limits.toml` and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list |
 | ngspice 45 with OSDI | every simulation |
-| IHP SG13G2 PDK in `$PDK_ROOT` | sg13_lv MOS, rppd and cap_cmim models |
+| IHP SG13G2 PDK in `$PDK_ROOT` | sg13_lv MOS, rppd and cap_cmim models, the SG13_dev PCells, and the KLayout DRC deck |
+| KLayout 0.30 | draws the divider from `layout/cml_div2.py` with the kit's PCells, runs DRC, and renders the layout plot |
+| Magic 8.3 and netgen 1.5 | extraction (capacitance only) and LVS of the drawn divider, run by `signoff` |
 | OpenVAF | compiles `models/*.va` into `build/osdi` for ngspice, for a generic CPU |
 | Icarus Verilog 13 | the logic's cocotb bench and reset test |
 | Python 3.11 | measurement code, model and benches (`numpy`, `scipy`, `matplotlib`, `pytest`, `spicelib` for raw files, `cocotb` 2.1 for the logic bench) |
@@ -74,11 +76,12 @@ make test    # the tests: the Verilog-A models compiled, pytest, then signoff ru
 
 | path | what |
 |---|---|
+| `layout/` | the klayout.db script that draws the CML divide-by-2, and the generator of its plot |
 | `cells/` | one SPICE subcircuit a block; `chivel.sp` is the top, included by decks and never listed as a cell; `coil.sp` is the pi model of the coil, the one ideal part, outside every drawable cell |
 | `rtl/` | the logic in SystemVerilog, one module a file: sequencer, feedback counters, band search, lock detect, APB3 registers |
 | `models/` | Verilog-A oscillator and divider models for the settle bench |
-| `benches/` | the signoff command benches (`vco`, `loop`, `model`, `settle`, `pump`, `spur`, `clock`, `phase_monitor`, `logic`); `logic_bench/` holds the cocotb bench; `*_tb.sp` are the block testbenches run by hand; `behavioural/` holds the bench models used to close the loop first |
+| `benches/` | the signoff command benches (`vco`, `loop`, `model`, `settle`, `pump`, `spur`, `clock`, `phase_monitor`, `logic`, and `divider` for the drawn divider alone); `logic_bench/` holds the cocotb bench; `*_tb.sp` are the block testbenches run by hand; `behavioural/` holds the bench models used to close the loop first |
 | `model/` | measurement code (raw files, edges, period, phase error, counts, Ko, spur, duty, jitter), the phase-domain loop and noise model, the acquisition model for the logic bench, and plots |
 | `tests/` | pytest tests on synthetic inputs; `cases/` holds the project's test inputs and `faults/` the planted faults |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `signoff/` | the configurations (`chivel.toml` for the PLL, `div2.toml` for the drawn divider alone), the locked limits and the pending list |
 | `doc/` | the design review, design notes of each failure met, and plots |
