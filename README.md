@@ -19,34 +19,37 @@ The charge pump steers currents that never switch off between the control node a
 
 ## Results
 
-Every figure below comes from one CI run of `.ci/run` on a clean clone of commit 0fcb33c (`signoff run signoff/chivel.toml`, schematic netlists with junction areas and estimated wire loads; no block is drawn yet). Rows marked model come from the phase-domain model fitted to block runs at the corner, and the jitter is an estimate from simulated sensitivities and device noise. Cells with two figures are at the 200 and 193.75 MHz references.
+Every figure below comes from one CI run of `.ci/run` on a clean clone of commit 416388d (`signoff run signoff/div2.toml` and `signoff run signoff/chivel.toml`). The CML divide-by-2 is drawn, and every bench simulates its extracted layout (capacitance only, each device's fingers joined again, `doc/notes/cml_div2.md`). Every other block is a schematic netlist with junction areas and estimated wire loads. Rows marked model come from the phase-domain model fitted to block runs at the corner, and the jitter is an estimate from simulated sensitivities and device noise. Cells with two figures are at the 200 and 193.75 MHz references.
 
 | row | limit | typical | slow | fast | bench, source |
 |---|---|---|---|---|---|
-| range_low, lowest frequency of band 0 | at most 6.15 GHz | 5.962 GHz | 5.987 GHz | 5.902 GHz | vco, schematic |
-| range_high, highest frequency of band 15 | at least 6.45 GHz | 7.079 GHz | 7.216 GHz | 6.893 GHz | vco, schematic |
-| band_overlap, smallest of adjacent bands | at least 1 MHz | 227 MHz | 206 MHz | 243 MHz | vco, schematic |
-| drift, window left after landing, supply and temperature moves | at least 0 mV | 111 mV | 139 mV | 124 mV | vco, schematic |
-| bandwidth, closed-loop -3 dB | 3.0 to 5.5 MHz | 4.56 / 4.78 MHz | 4.33 / 4.99 MHz | 4.72 / 5.24 MHz | model |
-| phase_margin | at least 50 deg | 58.5 / 58.3 deg | 58.5 / 56.5 deg | 57.9 / 57.1 deg | model |
-| lock_time, reset release to lock | at most 10 us | 7.27 / 9.20 us | 7.35 / 9.28 us | 7.41 / 7.36 us | model, logic in Icarus |
+| range_low, lowest frequency of band 0 | at most 6.15 GHz | 5.961 GHz | 5.985 GHz | 5.901 GHz | vco, schematic and extracted divider |
+| range_high, highest frequency of band 15 | at least 6.45 GHz | 7.077 GHz | 7.214 GHz | 6.891 GHz | vco, schematic and extracted divider |
+| band_overlap, smallest of adjacent bands | at least 1 MHz | 227 MHz | 206 MHz | 242 MHz | vco, schematic and extracted divider |
+| drift, window left after landing, supply and temperature moves | at least 0 mV | 111 mV | 139 mV | 124 mV | vco, schematic and extracted divider |
+| top_frequency, highest input divided correctly | at least 7.3 GHz | 14.7 GHz | 12.6 GHz | 16.2 GHz | divider, extracted |
+| bandwidth, closed-loop -3 dB | 3.0 to 5.5 MHz | 4.54 / 4.76 MHz | 4.30 / 4.98 MHz | 4.70 / 5.23 MHz | model |
+| phase_margin | at least 50 deg | 58.5 / 58.3 deg | 58.6 / 56.6 deg | 57.9 / 57.2 deg | model |
+| lock_time, reset release to lock | at most 10 us | 7.31 / 9.22 us | 7.39 / 9.34 us | 7.43 / 7.40 us | model, logic in Icarus |
 | jitter, 3.2 GHz clock, 10 kHz to 100 MHz | at most 1.5 ps (stretch 1.2) | | 0.75 / 0.77 ps | | model, estimate |
-| spur | at most -40 dBc (stretch -45) | -88.7 dBc | -88.4 dBc | -89.2 dBc | spur, schematic |
+| spur | at most -40 dBc (stretch -45) | -88.7 dBc | -88.4 dBc | -89.3 dBc | spur, schematic and extracted divider |
 | static_phase_error, 3 sigma of 10 mismatch samples | within ±50 ps | -16.7 to 47.3 ps | -4.7 to 48.9 ps | -13.9 to 36.5 ps | pump, schematic |
-| duty_cycle, 3 sigma of 10 mismatch samples | 47 to 53 % | 48.6 to 50.7 % | 48.5 to 49.9 % | 49.3 to 51.5 % | clock, schematic |
-| power of the whole loop in lock | at most 36 mW | 18.0 mW | 14.7 mW | 21.9 mW | loop, schematic |
-| lock_typical, largest PFD error over cycles 31 to 40 after a 40 ps step | at most 50 ps | 1.05 ps | 1.48 ps | 3.04 ps | loop, schematic |
-| lock_count, oscillator cycles a reference cycle off 32 | 0 | 0 | 0 | 0 | loop, schematic |
-| lock_correction, sign of the pump's correction | 1 | 1 | 1 | 1 | loop, schematic |
-| model_agreement, model against transistors on the step | at most 20 % | 9.3 % | 10.4 % | 7.0 % | loop, schematic and model |
-| lock_settled, 1.5 us from a 1 ns phase error | at most 50 ps | 1.62 / 1.29 ps | 0.40 / 0.32 ps | 5.21 / 1.58 ps | settle, model oscillator and dividers |
+| duty_cycle, 3 sigma of 10 mismatch samples | 47 to 53 % | 48.5 to 50.9 % | 48.5 to 49.9 % | 50.1 to 51.0 % | clock, schematic and extracted divider |
+| power of the whole loop in lock | at most 36 mW | 18.1 mW | 14.7 mW | 22.0 mW | loop, schematic and extracted divider |
+| lock_typical, largest PFD error over cycles 31 to 40 after a 40 ps step | at most 50 ps | 1.02 ps | 1.38 ps | 2.98 ps | loop, schematic and extracted divider |
+| lock_count, oscillator cycles a reference cycle off 32 | 0 | 0 | 0 | 0 | loop, schematic and extracted divider |
+| lock_correction, sign of the pump's correction | 1 | 1 | 1 | 1 | loop, schematic and extracted divider |
+| model_agreement, model against transistors on the step | at most 20 % | 9.4 % | 10.4 % | 7.3 % | loop, transistors and model |
+| lock_settled, 1.5 us from a 1 ns phase error | at most 50 ps | 0.66 / 1.61 ps | 0.92 / 0.62 ps | 4.86 / 1.23 ps | settle, model oscillator and dividers |
 | monitor_threshold, phase monitor | 70 to 140 ps | 109.7 ps | 138.1 ps | 90.0 ps | phase_monitor, schematic |
 | logic_bench, logic_cases, logic_reset | 0, at least 4, 0 | 0, 36, 0 | | | logic, RTL in Icarus |
 | flow_setup, flow_hold, flow_route | | not built | | | open in `signoff/pending` |
 
-lock_typical is a row at typical alone; its slow and fast figures are printed by the same bench. Four planted faults (a lock-window slip in the logic, a narrow R1 that the model's phase margin catches, the monitor's timing capacitor on the wrong side of its resistor, and the cml2cmos duty loop opened) were each caught in the same run. The last line of that run was SIGNOFF OPEN: everything that failed is on the pending list, and only SIGNOFF PASS is signed off.
+The drawn divider passes the kit's KLayout DRC deck with no error and matches its schematic in netgen. Its area is 2460.7 µm² (`cml_div2.area_um2`, extracted) and its wiring capacitance 105.0 fF (`cml_div2.wiring_fF`, extracted), from the same run. Its I/Q phase at 6.4 GHz is 89.86 / 89.84 / 89.89° on the extraction.
 
-The CI run took 25.1 minutes on 8 cores and 123.0 CPU minutes (user and system), inside the 150 CPU minutes that CI is held to; every transient runs on ngspice's KLU solver (`doc/notes/ci_budget.md`). The lock transient at typical is in `doc/plots/lock_typical.png`, the tuning curves in `doc/plots/tuning_curves.png` (made before the oscillator's bias change) and the phase noise by source at the slow corner in `doc/plots/phase_noise_slow.png` (model).
+lock_typical is a row at typical alone; its slow and fast figures are printed by the same bench. Five planted faults (a lock-window slip in the logic, a narrow R1 that the model's phase margin catches, the monitor's timing capacitor on the wrong side of its resistor, the cml2cmos duty loop opened, and a missing via on the divider's clock that LVS catches) were each caught in the same run. The divider's configuration ended SIGNOFF PASS. The PLL's ended SIGNOFF OPEN: everything that failed is on the pending list, and only SIGNOFF PASS is signed off.
+
+The CI run took 30.1 minutes on 8 cores and 147.2 CPU minutes (user and system), inside the 150 CPU minutes that CI is held to (`doc/notes/ci_budget.md`). The lock transient at typical is in `doc/plots/lock_typical.png`, the tuning curves in `doc/plots/tuning_curves.png` and the phase noise by source at the slow corner in `doc/plots/phase_noise_slow.png` (model), each drawn from that run's tables. The layout is in `doc/plots/cml_div2_layout.png`, drawn from the GDS that `make layout` writes.
 
 ## Getting started
 
@@ -63,7 +66,7 @@ make test    # the tests: the Verilog-A models compiled, the divider drawn, pyte
 
 | tool | use |
 |---|---|
-| `signoff` | the project's sign-off command. It runs the benches at the corners of `signoff/chivel.limits.toml` and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list |
+| `signoff` | the project's sign-off command. It runs the benches at the corners of `signoff/chivel.limits.toml` and `signoff/div2.limits.toml`, checks the drawn divider (DRC, LVS, extraction), and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list |
 | ngspice 45 with OSDI | every simulation |
 | IHP SG13G2 PDK in `$PDK_ROOT` | sg13_lv MOS, rppd and cap_cmim models, the SG13_dev PCells, and the KLayout DRC deck |
 | KLayout 0.30 | draws the divider from `layout/cml_div2.py` with the kit's PCells, runs DRC, and renders the layout plot |

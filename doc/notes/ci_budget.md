@@ -56,3 +56,19 @@ The loop bench at fast (`signoff sim signoff/chivel.toml loop --corner fast`, sc
 ## Result
 
 `.ci/run` on a clean clone of commit 0fcb33c (empty HOME, CI=true, 8 cores) exited 0 in 25.1 minutes of wall time and 123.0 CPU minutes (121.8 user, 1.2 system), against 156.3. The benches took 107.9 CPU minutes (loop 13.9 / 13.9 / 14.5 at typical / slow / fast) and the faults' reruns 15.3 (narrow_r1 10.8). Every figure of that run equals the one before except lock_settled (the settle run's last picosecond, above) and the model's rows at fast and 193.75 MHz (the band, above). 265 pytest tests passed; signoff gave lock PASS, spec OPEN with 21 of 24 items met (flow_setup, flow_hold and flow_route have no bench yet), faults PASS 4 of 4, SIGNOFF OPEN.
+
+## The drawn divider
+
+Drawing the divider added its own configuration and a larger divider netlist in every bench that carries the oscillator. The first clean-clone run with the extraction as Magic writes it (commit b0e4d23) took 36.0 minutes and 175.3 CPU minutes. Magic extracts every gate finger as a device of its own, so the divider had 84 PSP instances against 14 in its schematic; the loop bench took 51.5 CPU minutes and the vco bench 28.3. With the fingers joined again (`layout/merge_fingers.py`, `doc/notes/cml_div2.md`), the run on commit 416388d took 30.1 minutes and 147.2 CPU minutes (145.8 user, 1.4 system).
+
+| part | CPU minutes, fingers apart | fingers joined |
+|---|---|---|
+| loop, three corners | 51.5 | 46.3 |
+| vco, three corners | 28.3 | 22.3 |
+| settle, six runs | 24.4 | 20.9 |
+| model, seven runs | 19.3 | 16.2 |
+| pump, thirty samples | 8.9 | 8.3 |
+| spur, clock, phase_monitor, logic | 10.7 | 9.2 |
+| divider (div2 configuration), three corners | 5.1 | 3.5 |
+
+The faults' reruns took 508 and 375 s of wall time. The margin to 150 CPU minutes is now under 3 minutes, against 27 before the divider was drawn, and part of the rise is not the divider: the loop bench took 42.3 CPU minutes on the schematic in the run on 0fcb33c and 46.3 here, while the vco bench at typical took 7.65 CPU minutes on the schematic and 7.33 with the joined extraction when each was run alone. Bench CPU minutes move by several percent with the load of the other seven cores.

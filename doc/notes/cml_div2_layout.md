@@ -45,7 +45,7 @@ Per-net capacitance in `build/extracted/cml_div2.spice` (`signoff extract signof
 | slave st, sh | 8.35, 6.67 | 2.32, 2.29 |
 | inp, inn | 2.05, 2.05 | 0.87, 0.87 |
 
-Each output couples about 4.8 fF to its partner, 2.3 fF to its latch's st and 1.9 fF to sh, and 0.83 to 0.95 fF to each net of the other pair. ckp and ckn couple 2.46 fF to each other. This is well above the schematic's estimated wire loads (6 fF an output, 4 fF a clock node), so the divider bench (`divider.fmax_ghz`) must be rerun on the extraction.
+Each output couples about 4.8 fF to its partner, 2.3 fF to its latch's st and 1.9 fF to sh, and 0.83 to 0.95 fF to each net of the other pair. ckp and ckn couple 2.46 fF to each other. This is well above the schematic's estimated wire loads (6 fF an output, 4 fF a clock node). The benches simulate this extraction with each device's fingers joined again (`make extracted`), and the divider bench's figures on it are in `doc/notes/cml_div2.md`.
 
 The rppd bodies come out of Magic as nodes tied to nothing, and signoff ties them off with 1e15 Ω. Nothing is lost, because the PDK's rppd model carries the body capacitance itself.
 
@@ -60,7 +60,7 @@ The drawn junctions match the schematic. Summed over the fingers, Magic's as and
 - With the four tracks at an even 0.9 µm pitch, in ran beside a Q track in both halves and ip in neither. in had 3.0 fF to Q against 1.75 fF for ip (16.05 against 15.19 fF in all). No track order cures this with a mirrored latch, so we moved T3 and T4 to 1.8 µm below T2. The couplings to the other pair are now within 0.12 fF of each other.
 - The first drawing widened the PCell's 0.16 µm S/D strips to enclose Via1. The via_stack's own 0.21 µm Metal1 pad already gives that enclosure, and the narrow strips take 1.4 fF off each output and 2 fF off st.
 
-We also checked the known PCell traps. The rppd PCell draws EXTBlock (111/0), no resistor is bent, and no finger is under 0.3 µm. The block has no NWell, so it needs no ntap. Density and antenna rules were not run, because signoff leaves both out for this block, and the spec bench was not run on the extraction.
+We also checked the known PCell traps. The rppd PCell draws EXTBlock (111/0), no resistor is bent, and no finger is under 0.3 µm. The block has no NWell, so it needs no ntap. Density and antenna rules were not run, because signoff leaves both out for this block.
 
 ## Planted fault
 
