@@ -35,8 +35,10 @@ def merge(lines):
     with ng set to their count and their widths, junction areas and perimeters summed on each net. Every
     other line, the extracted capacitances among them, is kept as it is.
     """
-    groups, order, kept = defaultdict(list), [], []
+    groups, kept = defaultdict(list), []
     for line in lines:
+        if line.startswith("+"):
+            raise NetlistError("continuation lines are not read, so a device could lose its parameters")
         match = MOS.match(line.strip())
         if not match:
             kept.append(line)
@@ -51,7 +53,6 @@ def merge(lines):
         others = tuple(sorted((key, value) for key, value in values.items() if key not in (*SUMMED, "ng")))
         key = (frozenset((drain, source)), gate, bulk, model, others)
         if key not in groups:
-            order.append(key)
             kept.append(key)
         groups[key].append((name, drain, source, values))
 

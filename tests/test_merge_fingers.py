@@ -79,3 +79,8 @@ def test_a_garbled_parameter_fails():
 def test_a_device_that_already_has_fingers_fails():
     with pytest.raises(NetlistError):
         merge([FINGERS[0], FINGERS[1] + " ng=2", FINGERS[-1]])
+
+
+def test_a_continued_line_fails():
+    with pytest.raises(NetlistError):
+        merge([FINGERS[0], FINGERS[1].split(" w=")[0], "+ w=2u l=0.13u", FINGERS[-1]])
