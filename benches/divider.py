@@ -48,12 +48,11 @@ def divide(session, frequency):
 
 def main():
     session = Session()
-    results, readings = {}, {}
+    readings = {}
 
     def step(frequency):
         readings[frequency] = divide(session, frequency)
-        results[frequency] = readings[frequency] is not None
-        return results[frequency]
+        return readings[frequency] is not None
 
     # UPWARD
     passed = CENTRE if step(CENTRE) else None
@@ -73,13 +72,13 @@ def main():
                     failed = middle
 
     # DOWNWARD
-    if results[CENTRE]:
+    if readings[CENTRE] is not None:
         for frequency in DOWNWARD:
             if not step(frequency):
                 break
 
-    span = passing_range(results, CENTRE)
-    print(f"steps = {len(results)}")
+    span = passing_range({frequency: reading is not None for frequency, reading in readings.items()}, CENTRE)
+    print(f"steps = {len(readings)}")
     if span is None:
         print("note: the divider does not divide at 6.4 GHz, so no frequency is divided correctly")
         print("fmax_ghz = 0")
