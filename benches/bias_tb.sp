@@ -16,7 +16,7 @@ vensrc ensrc 0 pwl(0 0 50n 0 50.1n {vdd} 1200n {vdd} 1200.1n 0)
 ren ensrc en 500 $ logic output impedance
 
 * BIAS ENABLED BY EN
-xbias vdd 0 en vco cml icp bias
+xbias vdd 0 en vco cml icp 0 0 bias
 vmvco vco dvco 0
 vmcml cml dcml 0
 vmicp icp dicp 0
@@ -26,7 +26,7 @@ xloadicp dicp dicp 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u 
 
 * BIAS WITH EN TIED TO A RAMPING SUPPLY
 vddramp vddramp 0 pwl(0 0 500n {vdd})
-xramp vddramp 0 vddramp rvco rcml ricp bias
+xramp vddramp 0 vddramp rvco rcml ricp 0 0 bias
 vmrvco rvco drvco 0
 vmrcml rcml drcml 0
 vmricp ricp dricp 0

@@ -30,7 +30,7 @@ def body(session, frequency=FIN, stop=STOP, step=2e-12):
         "ven en 0 {vdd}",
 
         # BIAS AND ITS OTHER LOADS
-        "xbias vdd_bias 0 en ibn_vco ibn_cml icp_ref bias",
+        "xbias vdd_bias 0 en ibn_vco ibn_cml icp_ref 0 0 bias",
         "xvcoref ibn_vco ibn_vco 0 0 sg13_lv_nmos w=16u l=0.5u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u",
         "xpumpref icp_ref icp_ref 0 0 sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u",
 

@@ -79,7 +79,7 @@ def supplies(session, rate):
 def pump_instance(tag, up, down, vcp, vdd):
     """A bias cell and the pump it feeds, switches held, vcp held at vcp. Bias outputs carry diode loads."""
     return [
-        f"xbias{tag} vdd 0 en ibn_vco_{tag} ibn_cml_{tag} icp_ref_{tag} bias",
+        f"xbias{tag} vdd 0 en ibn_vco_{tag} ibn_cml_{tag} icp_ref_{tag} 0 0 bias",
         f"xdvco{tag} ibn_vco_{tag} ibn_vco_{tag} 0 0 sg13_lv_nmos w=16u l=0.5u as=3.64p ad=3.04p ps=23.64u pd=19.04u",
         f"xdcml{tag} ibn_cml_{tag} ibn_cml_{tag} 0 0 sg13_lv_nmos w=16u l=0.5u as=3.64p ad=3.04p ps=23.64u pd=19.04u",
         f"vup{tag} up_{tag} 0 {up * vdd:g}",
@@ -124,10 +124,10 @@ def pump_timing(session, vlock, rate):
             body += [f"v{name} {name}_source 0 pulse(0 {{vdd}} {start + delay:.4e} 40p 40p 2n 10n)"]
             body += [line.format(tag=name) for line in DRIVER]
         body += [
-            f"xbias{tag} vdd 0 en ibn_vco_{tag} ibn_cml_{tag} icp_ref_{tag} bias",
+            f"xbias{tag} vdd 0 en ibn_vco_{tag} ibn_cml_{tag} icp_ref_{tag} ipfd_{tag} 0 bias",
             f"xdvco{tag} ibn_vco_{tag} ibn_vco_{tag} 0 0 sg13_lv_nmos w=16u l=0.5u as=3.64p ad=3.04p ps=23.64u pd=19.04u",
             f"xdcml{tag} ibn_cml_{tag} ibn_cml_{tag} 0 0 sg13_lv_nmos w=16u l=0.5u as=3.64p ad=3.04p ps=23.64u pd=19.04u",
-            f"xpfd{tag} vdd 0 ref_{tag} fb_{tag} up_{tag} upb_{tag} dn_{tag} dnb_{tag} pfd",
+            f"xpfd{tag} vdd 0 ref_{tag} fb_{tag} up_{tag} upb_{tag} dn_{tag} dnb_{tag} ipfd_{tag} pfd",
             f"xpump{tag} vdd 0 up_{tag} upb_{tag} dn_{tag} dnb_{tag} icp_ref_{tag} en rate vcp_{tag} charge_pump",
             f"vhold{tag} vcp_{tag} 0 {vlock:.5f}",
             f".nodeset v(xpfd{tag}.q_ref)=0 v(xpfd{tag}.q_fb)=0 v(xpfd{tag}.rst)=0",
@@ -254,7 +254,7 @@ def bias_start(session):
         "vsupply vdd 0 {vdd}",
         f"venable enable_source 0 pwl(0 0 {ENABLE_AT:g} 0 {ENABLE_AT + 0.1e-9:g} {session.vdd:g})",
         "renable enable_source en 500",
-        "xbias vdd 0 en ibn_vco ibn_cml icp_ref bias",
+        "xbias vdd 0 en ibn_vco ibn_cml icp_ref 0 0 bias",
     ]
     for name in outputs:
         body += [f"vsense_{name} {name} load_{name} 0",

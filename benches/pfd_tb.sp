@@ -13,9 +13,10 @@ PFD reset width and output skew testbench
 
 * PFD LOADED BY THE PUMP
 .subckt front vdd vss ref fb vcp
-xpfd vdd vss ref fb up upb dn dnb pfd
+xpfd vdd vss ref fb up upb dn dnb ipfd pfd
 xcp vdd vss up upb dn dnb icp_ref vdd vss vcp charge_pump
 iref vdd icp_ref 20u $ bench stand-in for the bias block
+ipfd vdd ipfd 20u $ bench stand-in for the bias block
 .ends front
 
 * SUPPLIES

@@ -43,9 +43,10 @@ def pair(name, offset, period):
         f"vfb_{name} fb_source_{name} 0 pulse(0 {{vdd}} {fb_delay:.6e} 40p 40p {high:.6e} {period:.6e})",
         *driver(f"ref_{name}", f"ref_source_{name}", f"ref_{name}", (4, 2)),
         *driver(f"fb_{name}", f"fb_source_{name}", f"fb_{name}", (4, 2)),
-        f"xpfd_{name} vdd 0 ref_{name} fb_{name} up_{name} upb_{name} dn_{name} dnb_{name} pfd",
+        f"xbias_{name} vdd 0 vdd ibn_vco_{name} ibn_cml_{name} 0 ipfd_{name} imon_{name} bias",
+        f"xpfd_{name} vdd 0 ref_{name} fb_{name} up_{name} upb_{name} dn_{name} dnb_{name} ipfd_{name} pfd",
         *(f"cpump_{node}_{name} {node}_{name} 0 {PUMP_LOAD}" for node in ("up", "upb", "dn", "dnb")),
-        f"xmonitor_{name} vdd 0 up_{name} dn_{name} clear wide_{name} phase_monitor",
+        f"xmonitor_{name} vdd 0 up_{name} dn_{name} clear wide_{name} imon_{name} phase_monitor",
         f"csync_{name} wide_{name} 0 {SYNCHRONISER_LOAD}",
     ]
 

@@ -15,12 +15,13 @@ Charge pump under long up and dn pulses
 * PFD, PUMP AND FILTER
 * The zero-volt source meters the pump current into the filter.
 .subckt pump_loop vdd vss ref fb en vcp
-xpfd vdd vss ref fb up upb dn dnb pfd
+xpfd vdd vss ref fb up upb dn dnb ipfd pfd
 xcp vdd vss up upb dn dnb icp_ref en vss pump_out charge_pump
 vmeter pump_out vcp 0
 xfilter vdd vss vcp vctrl vss loop_filter
 cvar vctrl vss 0.3p $ varactor estimate
 iref vdd icp_ref 20u $ bench stand-in for the bias block
+ipfd vdd ipfd 20u $ bench stand-in for the bias block
 .ends pump_loop
 
 * SUPPLY AND ENABLE

@@ -15,11 +15,12 @@ Charge pump dummy tracking testbench
 
 * PFD, PUMP AND FILTER
 .subckt pump_loop vdd vss ref fb en vcp
-xpfd vdd vss ref fb up upb dn dnb pfd
+xpfd vdd vss ref fb up upb dn dnb ipfd pfd
 xcp vdd vss up upb dn dnb icp_ref en vss vcp charge_pump
 xfilter vdd vss vcp vctrl vss loop_filter
 cvar vctrl vss 0.3p $ varactor estimate
 iref vdd icp_ref 20u $ bench stand-in for the bias block
+ipfd vdd ipfd 20u $ bench stand-in for the bias block
 .ends pump_loop
 
 * SUPPLY AND ENABLE

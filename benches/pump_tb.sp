@@ -16,9 +16,10 @@ PFD and charge pump testbench
 
 * PFD DRIVING THE PUMP
 .subckt loop_front vdd vss ref fb vcp rate
-xpfd vdd vss ref fb up upb dn dnb pfd
+xpfd vdd vss ref fb up upb dn dnb ipfd pfd
 xcp vdd vss up upb dn dnb icp_ref vdd rate vcp charge_pump
 iref vdd icp_ref 20u $ bench stand-in for the bias block
+ipfd vdd ipfd 20u $ bench stand-in for the bias block
 .ends loop_front
 
 * SUPPLIES AND CONTROLS

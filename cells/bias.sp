@@ -1,4 +1,4 @@
-.subckt bias vdd vss en ibn_vco ibn_cml icp_ref
+.subckt bias vdd vss en ibn_vco ibn_cml icp_ref ipfd imon
 
 * ENABLE
 xeninvp enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -68,6 +68,8 @@ xrb1 force rb1 vss rppd w=2u l=38.43u b=0 $ three 5 kohm units, same width as R1
 xrb2 rb1 rb2 vss rppd w=2u l=38.43u b=0
 xrb3 rb2 vss vss rppd w=2u l=38.43u b=0
 xmicp icp_ref pcp vdd vdd sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmipfd ipfd pcp vdd vdd sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 20 uA, PFD reset delay
+xmimon imon pcp vdd vdd sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 20 uA, monitor threshold
 
 * WIRE LOADS (estimates)
 cwpbias pbias vss 20f
@@ -83,5 +85,7 @@ cwvgsref vgsref vss 10f
 cwvgsmirror vgsmirror vss 10f
 cwcml ibn_cml vss 30f
 cwicp icp_ref vss 30f
+cwipfd ipfd vss 20f
+cwimon imon vss 20f
 
 .ends bias

@@ -2,11 +2,11 @@
 + clk0 clk90 clk180 clk270 ref4 fb4 fb2 vctrl wide clear
 
 * BIAS
-xbias vdd vss en_bias ibn_vco ibn_cml icp_ref bias
+xbias vdd vss en_bias ibn_vco ibn_cml icp_ref ipfd imon bias
 
 * PHASE DETECTOR, PUMP AND FILTER
-xpfd vdd vss ref fb up upb dn dnb pfd
-xmonitor vdd vss up dn clear wide phase_monitor
+xpfd vdd vss ref fb up upb dn dnb ipfd pfd
+xmonitor vdd vss up dn clear wide imon phase_monitor
 xpump vdd vss up upb dn dnb icp_ref en_pump rate vcp charge_pump
 xfilter vdd vss vcp vctrl preset loop_filter
 

@@ -1,4 +1,7 @@
-.subckt pfd vdd vss ref fb up upb dn dnb
+.subckt pfd vdd vss ref fb up upb dn dnb iref
+
+* REFERENCE
+xmnref iref iref vss vss sg13_lv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ 20 uA from the pump reference
 
 * REF FLIP-FLOP
 * Node a is dynamic while the clock is high. A weak keeper makes b and q a static latch, so the

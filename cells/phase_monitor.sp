@@ -1,4 +1,7 @@
-.subckt phase_monitor vdd vss up dn clear wide
+.subckt phase_monitor vdd vss up dn clear wide iref
+
+* REFERENCE
+xmnref iref iref vss vss sg13_lv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ 20 uA from the pump reference
 
 * INPUT INVERTERS
 xmnup up_b up vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u

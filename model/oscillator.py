@@ -68,7 +68,7 @@ def bench_body(vdd, band, common=None, kind="window", temp=None, centre=None):
         f"vtune vcp 0 pwl({wave})",
         "vpreset preset 0 0",
         "xfilter vdd 0 vcp vctrl preset loop_filter",
-        "xbias vdd 0 en ibn_vco ibn_cml icp_ref bias",
+        "xbias vdd 0 en ibn_vco ibn_cml icp_ref 0 0 bias",
         "xpumpref icp_ref icp_ref 0 0 sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u",
         "xvco vdd 0 vctrl band3 band2 band1 band0 en ibn_vco outp outn vco",
         "xcoil outp outn 0 coil",

@@ -37,7 +37,7 @@ def front_end(vdd, period, vpoint, stop):
         "vrate rate 0 0",
 
         # BIAS AND ITS LOADS
-        "xbias vdd 0 en ibn_vco ibn_cml icp_ref bias",
+        "xbias vdd 0 en ibn_vco ibn_cml icp_ref ipfd 0 bias",
         "xloadvco ibn_vco ibn_vco 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u",
         "xloadcml ibn_cml ibn_cml 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u",
 
@@ -48,7 +48,7 @@ def front_end(vdd, period, vpoint, stop):
         *driver("fb", "fb_source"),
 
         # PFD, PUMP AND FILTER
-        "xpfd vdd 0 ref fb up upb dn dnb pfd",
+        "xpfd vdd 0 ref fb up upb dn dnb ipfd pfd",
         "xpump vdd 0 up upb dn dnb icp_ref en rate pump_out charge_pump",
         "vprobe pump_out vcp 0",
         "xfilter vdd 0 vcp vctrl preset loop_filter",
