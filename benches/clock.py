@@ -6,7 +6,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model.duty import duty_cycle, farthest  # noqa: E402
+from model.duty import complement_skew, duty_cycle, farthest  # noqa: E402
 from model.ngspice import Session, SimulationError  # noqa: E402
 from model.tank import source  # noqa: E402
 from model.waves import WaveformError  # noqa: E402
@@ -15,6 +15,16 @@ FIN = float(os.environ.get("SIGNOFF_FIN_GHZ", "6.4")) * 1e9
 SETTLE = 3.5e-9
 STOP = 5.5e-9
 PHASES = ("clk0", "clk90", "clk180", "clk270")
+PAIRS = (("clk0", "clk180"), ("clk90", "clk270"))
+SPARES = ("clk_fb_dummy", "clk_dummy", "clk_dummy_b")
+
+# Q carries the same two buffers as I, so the divider's loads stay equal.
+BUFFERS = (
+    "xclk0 vdd_buf 0 ip in clk0 clk180 cml2cmos",
+    "xclk90 vdd_buf 0 qp qn clk90 clk270 cml2cmos",
+    "xclkfb vdd_buf 0 ip in clk_fb clk_fb_dummy cml2cmos",
+    "xdummy vdd_buf 0 qp qn clk_dummy clk_dummy_b cml2cmos",
+)
 
 
 def body(session, frequency=FIN, stop=STOP, step=2e-12):
@@ -39,16 +49,12 @@ def body(session, frequency=FIN, stop=STOP, step=2e-12):
 
         # DIVIDER AND BUFFERS AS PLACED IN THE CHIP
         "xdiv2 vdd 0 outp outn ibn_cml ip in qp qn cml_div2",
-        "xclk0 vdd_buf 0 ip in clk0 cml2cmos",
-        "xclk180 vdd_buf 0 in ip clk180 cml2cmos",
-        "xclk90 vdd_buf 0 qp qn clk90 cml2cmos",
-        "xclk270 vdd_buf 0 qn qp clk270 cml2cmos",
-        "xclkfb vdd_buf 0 ip in clk_fb cml2cmos",
-        "xdummy vdd_buf 0 qp qn clk_dummy cml2cmos",
+        *BUFFERS,
 
         # LOADS
-        *(f"cload_{name} {name} 0 50f" for name in (*PHASES, "clk_dummy")),
+        *(f"cload_{name} {name} 0 50f" for name in PHASES),
         "cload_clk_fb clk_fb 0 12f $ estimate, tspc_div16 input and wire",
+        *(f"cload_{name} {name} 0 12f $ matches clk_fb" for name in SPARES),
 
         # The divider is symmetric and would stay balanced, so its outputs start apart.
         f".ic v(ip)={high:.3f} v(in)={low:.3f} v(qp)={high:.3f} v(qn)={low:.3f}",
@@ -68,6 +74,12 @@ def main():
         duties[name] = 100 * duty_cycle(time, traces[f"v({name})"], 0.1 * session.vdd, 0.9 * session.vdd, start=SETTLE)
     worst, value = farthest(duties, centre=50.0)
 
+    skews = {}
+    for first, second in PAIRS:
+        skews[first, second] = 1e12 * complement_skew(time, traces[f"v({first})"], traces[f"v({second})"], 0.5 * session.vdd,
+                                                      start=SETTLE)
+    largest = max(skews.values(), key=abs)
+
     late = time >= SETTLE
     clk0 = traces["v(clk0)"][late]
     buffer_power = -np.trapezoid(traces["i(vbuffer)"][late], time[late]) / (time[-1] - SETTLE) * session.vdd
@@ -77,6 +89,9 @@ def main():
     for name in PHASES:
         print(f"duty_pct_{name} = {duties[name]:.3f}")
     print(f"worst_phase = {PHASES.index(worst) * 90}")
+    for (first, second), skew in skews.items():
+        print(f"skew_ps_{first[3:]}_{second[3:]} = {skew:.3f}")
+    print(f"skew_ps = {largest:.3f}")
     print(f"clk0_low_v = {clk0.min():.4f}")
     print(f"clk0_high_v = {clk0.max():.4f}")
     print(f"buffer_power_mw = {buffer_power * 1e3:.3f}")

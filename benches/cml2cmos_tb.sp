@@ -1,4 +1,4 @@
-CML-to-CMOS buffers on a quadrature CML source, six copies as placed on the divider
+CML-to-CMOS buffers on a quadrature CML source, four copies as placed on the divider
 
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
@@ -30,12 +30,10 @@ cqp qp 0 20f
 cqn qn 0 20f
 
 * BUFFERS
-xclk0 vdd_buf 0 ip in clk0 cml2cmos
-xclk180 vdd_buf 0 in ip clk180 cml2cmos
-xclkfb vdd_buf 0 ip in clkfb cml2cmos
-xclk90 vdd_buf 0 qp qn clk90 cml2cmos
-xclk270 vdd_buf 0 qn qp clk270 cml2cmos
-xdummy vdd_buf 0 qp qn dummy cml2cmos
+xclk0 vdd_buf 0 ip in clk0 clk180 cml2cmos
+xclk90 vdd_buf 0 qp qn clk90 clk270 cml2cmos
+xclkfb vdd_buf 0 ip in clkfb clkfb_dummy cml2cmos
+xdummy vdd_buf 0 qp qn dummy dummy_b cml2cmos
 
 * LOADS
 cl0 clk0 0 50f
@@ -43,7 +41,9 @@ cl180 clk180 0 50f
 cl90 clk90 0 50f
 cl270 clk270 0 50f
 clfb clkfb 0 10f $ TSPC input and wire
+clfbdummy clkfb_dummy 0 10f
 cldummy dummy 0 10f
+cldummyb dummy_b 0 10f
 
 .control
 set noaskquit
@@ -90,7 +90,7 @@ foreach fout 2.75e9 3.2e9 3.65e9
     let skew = 360 * (r90 - r0) / period0
     echo "phase_clk90_deg_$tag = $&skew"
     meas tran ibuf avg i(vbuf) from=$&start to=$&stop
-    let icopy = -ibuf * 1e3 / 6
+    let icopy = -ibuf * 1e3 / 4
     echo "icopy_ma_$tag = $&icopy"
   end
 end

@@ -1,4 +1,4 @@
-CML divide-by-2 with its six cml2cmos loads, fed at the tank's swing and impedance
+CML divide-by-2 with its four cml2cmos loads, fed at the tank's swing and impedance
 
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
@@ -31,12 +31,10 @@ xdiv vdd_div 0 tankp tankn ibias ip in qp qn cml_div2
 .ic v(ip)=1.1 v(in)=0.8 v(qp)=1.1 v(qn)=0.8
 
 * BUFFERS
-xclk0 vdd_buf 0 ip in clk0 cml2cmos
-xclk180 vdd_buf 0 in ip clk180 cml2cmos
-xclkfb vdd_buf 0 ip in clkfb cml2cmos
-xclk90 vdd_buf 0 qp qn clk90 cml2cmos
-xclk270 vdd_buf 0 qn qp clk270 cml2cmos
-xdummy vdd_buf 0 qp qn dummy cml2cmos
+xclk0 vdd_buf 0 ip in clk0 clk180 cml2cmos
+xclk90 vdd_buf 0 qp qn clk90 clk270 cml2cmos
+xclkfb vdd_buf 0 ip in clkfb clkfb_dummy cml2cmos
+xdummy vdd_buf 0 qp qn dummy dummy_b cml2cmos
 
 * LOADS
 cl0 clk0 0 50f
@@ -44,7 +42,9 @@ cl180 clk180 0 50f
 cl90 clk90 0 50f
 cl270 clk270 0 50f
 clfb clkfb 0 10f $ TSPC input and wire
+clfbdummy clkfb_dummy 0 10f
 cldummy dummy 0 10f
+cldummyb dummy_b 0 10f
 
 .control
 set noaskquit

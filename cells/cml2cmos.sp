@@ -1,4 +1,4 @@
-.subckt cml2cmos vdd vss inp inn out
+.subckt cml2cmos vdd vss inp inn out outb
 
 * FIRST PREAMPLIFIER
 * Resistor loads and a resistor tail keep the buffer free of a bias port.
@@ -17,17 +17,31 @@ xm3 o2p on tail2 vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u 
 xm4 o2n op tail2 vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 xrt2 tail2 vss vss rppd w=2u l=2.5u b=0
 
+* INVERTER CHAINS
+xtrue vdd vss o2p out cml2cmos_inverters
+xcomplement vdd vss o2n outb cml2cmos_inverters
+
+* WIRE LOADS (estimated)
+cwop op vss 2f
+cwon on vss 2f
+cwtail tail vss 1f
+cwo2p o2p vss 2f
+cwo2n o2n vss 2f
+cwtail2 tail2 vss 1f
+.ends cml2cmos
+
+.subckt cml2cmos_inverters vdd vss in out
+
 * SELF-BIASED INVERTER
-* The first inverter is AC-coupled and biased from the buffer output through xr1, across an
+* The first inverter is AC-coupled and biased from the chain output through xr1, across an
 * odd number of inversions, so its gate settles where the mean of out is near vdd/2. The
 * duty error of the whole chain, mismatch and corner skew included, falls to about a third.
 * The coupling and feedback time constant is kept near 0.65 ns so that the clock
 * bench settles within 3 ns.
-xc1p o2p g1p cap_cmim w=6u l=6u
-xcdummy o2n vss cap_cmim w=2.8u l=2.8u $ stands for the load on o2p
-xn1 a1 g1p vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
-xp1 a1 g1p vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=4 as=1.272p ad=0.912p ps=9.32u pd=6.32u $ P/N of 1.6 centres the duty
-xr1 out g1p vss rppd w=0.5u l=23u b=0 $ about 12 kohm
+xc1 in g1 cap_cmim w=6u l=6u
+xn1 a1 g1 vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
+xp1 a1 g1 vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=4 as=1.272p ad=0.912p ps=9.32u pd=6.32u $ P/N of 1.6 centres the duty
+xr1 out g1 vss rppd w=0.5u l=23u b=0 $ about 12 kohm
 
 * SECOND STAGE
 xn2 a2 a1 vss vss sg13_lv_nmos w=2.5u l=0.13u ng=2 as=0.85p ad=0.475p ps=6.36u pd=3.26u
@@ -38,14 +52,8 @@ xn3 out a2 vss vss sg13_lv_nmos w=5u l=0.13u ng=3 as=1.2p ad=1.2p ps=8.107u pd=8
 xp3 out a2 vdd vdd sg13_lv_pmos w=9u l=0.13u ng=5 as=1.98p ad=1.98p ps=13u pd=13u
 
 * WIRE LOADS (estimated)
-cwop op vss 2f
-cwon on vss 2f
-cwtail tail vss 1f
-cwo2p o2p vss 2f
-cwo2n o2n vss 2f
-cwtail2 tail2 vss 1f
-cwg1p g1p vss 1f
+cwg1 g1 vss 1f
 cwa1 a1 vss 1f
 cwa2 a2 vss 2f
 cwout out vss 4f
-.ends cml2cmos
+.ends cml2cmos_inverters

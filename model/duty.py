@@ -45,3 +45,31 @@ def farthest(duties, centre=0.5):
         raise WaveformError("no duty cycles")
     name = max(duties, key=lambda key: abs(duties[key] - centre))
     return name, duties[name]
+
+
+def complement_skew(time, first, second, level, start=0.0, cycles=3):
+    """Mean time by which second rises later than half a period after first, over whole cycles after start.
+
+    Each rise of first is paired with the next rise of second. A pair whose offset strays from half a
+    period by over a quarter period is refused, since then the two clocks are not complements.
+    """
+    time, first = waveform(time, first, "first clock")
+    _, second = waveform(time, second, "second clock")
+    leading = crossings(time, first, level, "rise")
+    trailing = crossings(time, second, level, "rise")
+    leading = leading[leading >= start]
+    if len(leading) < cycles + 1:
+        raise WaveformError(f"only {max(len(leading) - 1, 0)} whole cycles after {start:g} s, {cycles} needed")
+    period = float(np.median(np.diff(leading)))
+
+    # PAIRS
+    offsets = []
+    for edge in leading[:-1]:
+        later = trailing[trailing > edge]
+        if later.size == 0:
+            raise WaveformError(f"the second clock has no rise after {edge:g} s")
+        offsets.append(later[0] - edge)
+    skews = np.array(offsets) - 0.5 * period
+    if np.any(np.abs(skews) > 0.25 * period):
+        raise WaveformError("the clocks are not half a period apart")
+    return float(np.mean(skews))

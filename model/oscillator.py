@@ -57,7 +57,7 @@ def stimulus(vdd, kind, centre=None):
 
 
 def bench_body(vdd, band, common=None, kind="window", temp=None, centre=None):
-    """The oscillator with its divider and the divider's six buffers, vcp swept and vctrl behind R3 and C3."""
+    """The oscillator with its divider and the divider's four buffers, vcp swept and vctrl behind R3 and C3."""
     bits = [(band >> bit) & 1 for bit in (3, 2, 1, 0)]
     points, _, stop = stimulus(vdd, kind, vdd / 2 if centre is None else centre)
     wave = " ".join(f"{time:.5e} {volts:.4f}" for time, volts in points)
@@ -73,14 +73,12 @@ def bench_body(vdd, band, common=None, kind="window", temp=None, centre=None):
         "xvco vdd 0 vctrl band3 band2 band1 band0 en ibn_vco outp outn vco",
         "xcoil outp outn 0 coil",
         "xdiv2 vdd 0 outp outn ibn_cml ip in qp qn cml_div2",
-        "xclk0 vdd 0 ip in clk0 cml2cmos",
-        "xclk180 vdd 0 in ip clk180 cml2cmos",
-        "xclkfb vdd 0 ip in clk_fb cml2cmos",
-        "xclk90 vdd 0 qp qn clk90 cml2cmos",
-        "xclk270 vdd 0 qn qp clk270 cml2cmos",
-        "xdummy vdd 0 qp qn clk_dummy cml2cmos",
-        *(f"cload_{name} {name} 0 50f" for name in ("clk0", "clk180", "clk90", "clk270", "clk_dummy")),
-        "cload_clk_fb clk_fb 0 12f",
+        "xclk0 vdd 0 ip in clk0 clk180 cml2cmos",
+        "xclk90 vdd 0 qp qn clk90 clk270 cml2cmos",
+        "xclkfb vdd 0 ip in clk_fb clk_fb_dummy cml2cmos",
+        "xdummy vdd 0 qp qn clk_dummy clk_dummy_b cml2cmos",
+        *(f"cload_{name} {name} 0 50f" for name in ("clk0", "clk180", "clk90", "clk270")),
+        *(f"cload_{name} {name} 0 12f" for name in ("clk_fb", "clk_fb_dummy", "clk_dummy", "clk_dummy_b")),
     ]
     if temp is not None:
         lines.append(f".temp {temp:g}")

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model.duty import duty_cycle, farthest
+from model.duty import complement_skew, duty_cycle, farthest
 from model.waves import WaveformError
 
 PERIOD = 312.5e-12
@@ -90,3 +90,52 @@ def test_farthest_picks_the_larger_distance_in_either_order():
 def test_farthest_of_nothing_fails():
     with pytest.raises(WaveformError):
         farthest({})
+
+
+# SKEW OF COMPLEMENTARY CLOCKS
+
+def shifted(time, duty, delay, cycles=12):
+    """A second clock, later by delay, on the time grid of the first."""
+    edges, values = clock(duty, cycles=cycles + 1, delay=40e-12 + delay)
+    return np.interp(time, edges, values)
+
+@pytest.mark.parametrize("skew", [-6e-12, 0.0, 4e-12])
+def test_known_skew_is_read_within_a_tenth_of_a_picosecond(skew):
+    time, first = clock(0.5, delay=40e-12)
+    second = shifted(time, 0.5, PERIOD / 2 + skew)
+    assert complement_skew(time, first, second, VDD / 2, start=PERIOD) == pytest.approx(skew, abs=1e-13)
+
+
+def test_swapped_clocks_give_the_opposite_sign():
+    time, first = clock(0.5, delay=40e-12)
+    second = shifted(time, 0.5, PERIOD / 2 + 5e-12)
+    forward = complement_skew(time, first, second, VDD / 2, start=PERIOD)
+    backward = complement_skew(time, second, first, VDD / 2, start=PERIOD)
+    assert forward == pytest.approx(5e-12, abs=1e-13)
+    assert backward == pytest.approx(-5e-12, abs=1e-13)
+
+
+def test_skew_ignores_duty():
+    time, first = clock(0.46, delay=40e-12)
+    second = shifted(time, 0.53, PERIOD / 2)
+    assert complement_skew(time, first, second, VDD / 2, start=PERIOD) == pytest.approx(0.0, abs=1e-13)
+
+
+def test_clocks_in_phase_fail():
+    time, first = clock(0.5, delay=40e-12)
+    with pytest.raises(WaveformError):
+        complement_skew(time, first, first.copy(), VDD / 2, start=PERIOD)
+
+
+def test_quadrature_clocks_fail():
+    time, first = clock(0.5, delay=40e-12)
+    second = shifted(time, 0.5, PERIOD / 4)
+    with pytest.raises(WaveformError):
+        complement_skew(time, first, second, VDD / 2, start=PERIOD)
+
+
+def test_short_record_fails_for_skew():
+    time, first = clock(0.5, cycles=3)
+    second = shifted(time, 0.5, PERIOD / 2, cycles=3)
+    with pytest.raises(WaveformError):
+        complement_skew(time, first, second, VDD / 2, start=PERIOD, cycles=3)
