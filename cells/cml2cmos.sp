@@ -11,8 +11,8 @@ xrt tail vss vss rppd w=2u l=5.5u b=0 $ about 750 ohm
 * SECOND PREAMPLIFIER
 * At ss, 1.14 V, -40 C the inverters below sit near threshold at their trip point and have
 * no gain at 3.2 GHz unless the swing at their gates reaches about 0.6 V peak to peak.
-xrl2p vdd o2p vss rppd w=1u l=6u b=0 $ about 1.6 kohm
-xrl2n vdd o2n vss rppd w=1u l=6u b=0
+xrl2p vdd o2p vss rppd w=1u l=7u b=0 $ about 1.6 kohm
+xrl2n vdd o2n vss rppd w=1u l=7u b=0
 xm3 o2p on tail2 vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 xm4 o2n op tail2 vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 xrt2 tail2 vss vss rppd w=2u l=2.5u b=0
@@ -38,7 +38,7 @@ cwtail2 tail2 vss 1f
 * duty error of the whole chain, mismatch and corner skew included, falls to about a third.
 * The coupling and feedback time constant is kept near 0.65 ns so that the clock
 * bench settles within 3 ns.
-xc1 in g1 cap_cmim w=6u l=6u
+xc1 in g1 cap_cmim w=8u l=8u
 xn1 a1 g1 vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
 xp1 a1 g1 vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=4 as=1.272p ad=0.912p ps=9.32u pd=6.32u $ P/N of 1.6 centres the duty
 xr1 out g1 vss rppd w=0.5u l=23u b=0 $ about 12 kohm
