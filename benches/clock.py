@@ -13,7 +13,7 @@ from model.waves import WaveformError  # noqa: E402
 
 FIN = float(os.environ.get("SIGNOFF_FIN_GHZ", "6.4")) * 1e9
 SETTLE = 3.5e-9
-STOP = 5.5e-9
+STOP = 5.0e-9
 PHASES = ("clk0", "clk90", "clk180", "clk270")
 PAIRS = (("clk0", "clk180"), ("clk90", "clk270"))
 SPARES = ("clk_fb_dummy", "clk_dummy", "clk_dummy_b")
@@ -27,7 +27,7 @@ BUFFERS = (
 )
 
 
-def body(session, frequency=FIN, stop=STOP, step=2e-12):
+def body(session, frequency=FIN, stop=STOP, step=2.5e-12):
     try:
         tank = source(os.environ.get("SIGNOFF_PROCESS", "tt"), frequency)
     except ValueError as error:

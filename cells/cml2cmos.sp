@@ -11,7 +11,7 @@ xrt tail vss vss rppd w=2u l=5.5u b=0 $ about 750 ohm
 * SECOND PREAMPLIFIER
 * At ss, 1.14 V, -40 C the inverters below sit near threshold at their trip point and have
 * no gain at 3.2 GHz unless the swing at their gates reaches about 0.6 V peak to peak.
-xrl2p vdd o2p vss rppd w=1u l=7u b=0 $ about 1.6 kohm
+xrl2p vdd o2p vss rppd w=1u l=7u b=0 $ about 1.9 kohm
 xrl2n vdd o2n vss rppd w=1u l=7u b=0
 xm3 o2p on tail2 vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 xm4 o2n op tail2 vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
@@ -20,6 +20,15 @@ xrt2 tail2 vss vss rppd w=2u l=2.5u b=0
 * INVERTER CHAINS
 xtrue vdd vss o2p out cml2cmos_inverters
 xcomplement vdd vss o2n outb cml2cmos_inverters
+
+* KEEPERS
+* Weak cross-coupled inverters pull the two outputs into step and cut the clk0 to clk180
+* skew under mismatch by about a third. They sit on the outputs, a tenth of the drivers,
+* because keepers between small-signal nodes latched.
+xkn1 outb out vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xkp1 outb out vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xkn2 out outb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xkp2 out outb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * WIRE LOADS (estimated)
 cwop op vss 2f
@@ -36,9 +45,9 @@ cwtail2 tail2 vss 1f
 * The first inverter is AC-coupled and biased from the chain output through xr1, across an
 * odd number of inversions, so its gate settles where the mean of out is near vdd/2. The
 * duty error of the whole chain, mismatch and corner skew included, falls to about a third.
-* The coupling and feedback time constant is kept near 0.65 ns so that the clock
-* bench settles within 3 ns.
-xc1 in g1 cap_cmim w=8u l=8u
+* The coupling and feedback time constant is about 1.2 ns (1.4 ns with wcs passives), short
+* enough for the clock bench to settle by 3.5 ns.
+xc1 in g1 cap_cmim w=8u l=8u $ 96 fF passes enough swing at ss, 1.14 V, -40 C up to 7.7 GHz input
 xn1 a1 g1 vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
 xp1 a1 g1 vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=4 as=1.272p ad=0.912p ps=9.32u pd=6.32u $ P/N of 1.6 centres the duty
 xr1 out g1 vss rppd w=0.5u l=23u b=0 $ about 12 kohm
