@@ -49,7 +49,7 @@ cwtail2 tail2 vss 1f
 * enough for the clock bench to settle by 3.5 ns.
 xc1 in g1 cap_cmim w=8u l=8u $ 96 fF passes enough swing at ss, 1.14 V, -40 C up to 7.7 GHz input
 xn1 a1 g1 vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
-xp1 a1 g1 vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=4 as=1.272p ad=0.912p ps=9.32u pd=6.32u $ P/N of 1.6 centres the duty
+xp1 a1 g1 vdd vdd sg13_lv_pmos w=4.6u l=0.13u ng=4 as=1.219p ad=0.874p ps=9.02u pd=6.12u $ P/N of about 1.5 centres the duty between ff hot and ss
 xr1 out g1 vss rppd w=0.5u l=23u b=0 $ about 12 kohm
 
 * SECOND STAGE
