@@ -23,8 +23,8 @@ xcomplement vdd vss o2n outb cml2cmos_inverters
 
 * KEEPERS
 * Weak cross-coupled inverters pull the two outputs into step and cut the clk0 to clk180
-* skew under mismatch by about a third. They sit on the outputs, a tenth of the drivers,
-* because keepers between small-signal nodes latched.
+* skew under mismatch by about a third. Keep them a tenth of the output drivers, because
+* keepers strong enough to overpower a stage stop the clock.
 xkn1 outb out vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xkp1 outb out vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xkn2 out outb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u

@@ -1,50 +1,120 @@
 # CML-to-CMOS buffer
 
-Each buffer has two resistor-loaded NMOS pairs with resistor tails, so it needs no bias port. The second pair drives one AC-coupled inverter, followed by a second inverter and the output driver into the 50 fF load. The first inverter's gate is biased from the buffer output through 12 kΩ of rppd. There are three inversions from that gate to the output, so the DC loop is negative and the gate settles where the mean of the output is near vdd/2. The loop therefore corrects the duty error of the whole chain, device mismatch and corner skew included. The other output of the second pair carries a cap_cmim that stands for the coupling load, so the pair is loaded equally.
+Each buffer turns one differential divider output into a CMOS clock and its complement. Two resistor-loaded NMOS pairs with resistor tails give it gain without a bias port. Each output of the second pair drives its own inverter chain, so one buffer makes `out` and `outb` from the same preamplifier.
+
+A chain has three inverters. The first is AC-coupled from the preamplifier through 96 fF of cap_cmim and biased from the chain's output through 12 kΩ of rppd. There are three inversions from its gate to the output, so the DC loop is negative and the gate settles where the mean of the output equals the first inverter's trip point. The loop therefore corrects the duty error of the whole chain, device mismatch and corner skew included. The trip point sets where the duty lands over the corners, and a P/N ratio of about 1.5 in the first inverter centres it between ff hot and ss. Weak cross-coupled inverters (0.5 µm NMOS, 1 µm PMOS) between `out` and `outb` pull the two edges into step.
 
 | port | direction | meaning |
 |---|---|---|
 | inp, inn | in | divider output, CML |
-| out | out | CMOS clock into 50 fF |
+| out | out | CMOS clock in phase with inp, into 50 fF |
+| outb | out | complement of out, into 50 fF |
 | vdd, vss | supply | |
 
-Six copies sit on the divider (cells/chivel.sp): clk0, clk180, clk90, clk270, clk_fb on I, and a dummy on Q so that I and Q see equal loads.
+Four copies sit on the divider (`cells/chivel.sp`). I and Q each carry two buffer inputs, so the divider sees equal loads on both.
+
+| instance | input | out | outb | load on each output |
+|---|---|---|---|---|
+| xclk0 | ip, in | clk0 | clk180 | 50 fF |
+| xclk90 | qp, qn | clk90 | clk270 | 50 fF |
+| xclkfb | ip, in | clk_fb | clk_fb_dummy | tspc_div16 and wire, 12 fF estimate on the dummy |
+| xdummy | qp, qn | clk_dummy | clk_dummy_b | 12 fF estimate, as xclkfb |
+
+The same four instances appear in `benches/clock.py` (and through it `benches/divider.py`), `benches/settle.py`, `model/oscillator.py` and the hand decks `benches/cml2cmos_tb.sp` and `benches/cml_div2_tb.sp`.
+
+## Clock bench
+
+The clock bench (`benches/clock.py`) runs the bias cell, the divider and the four buffers as placed in the chip, with 50 fF on the four phase clocks and 12 fF on clk_fb and the three dummy outputs. The divider input is a 6.4 GHz sine through 150 Ω a side. This stands for the tank at resonance, whose parallel resistance is about 303 Ω differential (the coil's 322 Ω at Q = 10 against its 5.2 kΩ of substrate shunts). The swing and common mode are those of the vco bench's bands 5 to 7 where they cross 6.4 GHz: 0.85 V peak differential at 0.77 V (tt), 0.88 V at 0.68 V (ss) and 0.85 V at 0.85 V (ff).
+
+The run lasts 5 ns at a 2.5 ps step. The duty of each phase clock is measured at vdd/2 over the whole cycles from 3.5 ns, and every cycle must swing from 10% to 90% of the supply. `duty_pct` is the duty of the phase farthest from 50%, with its value. The skew of a complementary pair (`skew_ps_0_180`, `skew_ps_90_270`) is the mean delay from each rise of the first clock to the next rise of the second, less half the period, over the same cycles. A pair that is not half a period apart within a quarter period is refused. `skew_ps` is the larger of the two, with its sign. The input frequency can be set with SIGNOFF_FIN_GHZ (6.4 by default).
+
+A 14 ns run of one sample at typical and one at ss, 1.14 V, -40 °C moved the duty by at most 0.07% and the skew by at most 0.2 ps between the 3.5 to 5 ns window and the 12 to 14 ns window.
 
 ## Results
 
-The clock bench (`benches/clock.py`) runs the bias cell, the divider and the six buffers as placed in the chip, with 50 fF on the four phase clocks and the dummy and 12 fF on clk_fb (an estimate of the tspc_div16 input and its wire). The divider input is driven by a 6.4 GHz sine through 150 Ω a side. This stands for the tank at resonance, whose parallel resistance is about 303 Ω differential (the coil's 322 Ω at Q = 10 against its 5.2 kΩ of substrate shunts). The swing and common mode are those of the vco bench's bands 5 to 7 where they cross 6.4 GHz: 0.85 V peak differential at 0.77 V (tt), 0.88 V at 0.68 V (ss) and 0.85 V at 0.85 V (ff). The duty of each phase clock is measured at vdd/2 over six whole cycles from 3.5 ns, and every cycle must swing from 10% to 90% of the supply. The bench prints `duty_pct`, the duty of the phase farthest from 50% with its value, and each phase's duty.
+Every row comes from `signoff sim -j 1 signoff/chivel.toml clock --corner CORNER`, ten mismatch samples (seeds 1 to 10), with schematic buffers and the extracted divider. "Six" is commit 6594d13 and "four" is this branch. The skew of the six-copy runs was read from their raw files with the same function. Duty and skew are given as mean ± 3 sigma, the skew pooled over both pairs. The power is that of the buffer supply, loads included. CPU is the sum of the bench's printed `cpu_minutes` over the ten samples, with the two runs of a corner made one after the other.
 
-`signoff sim -j 1 signoff/chivel.toml clock`, schematic, ten mismatch samples (seeds 1 to 10) at each corner:
+| corner | copies | duty mean | duty ± 3 sigma | worst sample | skew sigma | skew ± 3 sigma | worst skew | power | CPU |
+|---|---|---|---|---|---|---|---|---|---|
+| typical | six | 49.57% | 48.53 to 50.61% | 49.07% | 2.11 ps | -5.9 to 6.8 ps | 4.75 ps | 9.94 mW | 1.05 min |
+| typical | four | 49.82% | 48.51 to 51.14% | 49.34% | 1.58 ps | -4.4 to 5.1 ps | 3.56 ps | 8.45 mW | 0.81 min |
+| slow | six | 49.08% | 48.35 to 49.81% | 48.60% | 2.24 ps | -6.2 to 7.3 ps | 4.76 ps | 7.88 mW | 0.86 min |
+| slow | four | 49.01% | 48.37 to 49.66% | 48.70% | 1.77 ps | -5.1 to 5.5 ps | 3.52 ps | 6.82 mW | 0.73 min |
+| fast | six | 50.41% | 49.42 to 51.40% | 50.80% | 1.53 ps | -4.2 to 5.0 ps | 3.57 ps | 12.36 mW | 0.86 min |
+| fast | four | 50.71% | 50.09 to 51.33% | 51.09% | 1.22 ps | -3.3 to 4.0 ps | 2.89 ps | 10.39 mW | 0.81 min |
 
-| corner | duty_pct mean | sigma | mean ± 3 sigma | worst sample | sigma of one phase | six copies with loads | CPU |
-|---|---|---|---|---|---|---|---|
-| typical | 49.70% | 0.49% | 48.22 to 51.17% | 50.90% | 0.30% | 9.9 mW | 0.87 min |
-| slow | 49.14% | 0.23% | 48.45 to 49.83% | 48.79% | 0.33% | 7.9 mW | 0.89 min |
-| fast | 50.40% | 0.41% | 49.16 to 51.63% | 51.26% | 0.29% | 12.4 mW | 0.91 min |
+The duty_cycle row (47 to 53% at 3 sigma) is met at every corner, and so is the buffers' share of ±2%. Without mismatch the skew is under 0.2 ps at every corner.
 
-The duty_cycle row (47 to 53% at 3 sigma) is met at every corner, and so is the ±2% share of the buffers. The 30 runs take 2.7 CPU minutes.
+## Crossings
 
-The crossings were run with the same bench by hand (the bench's deck with the corner's models, supply and temperature set as signoff sets them), ten mismatch samples each with seeds 1 to 10:
+The crossings were run with the same bench from a configuration of our own (crossings.toml, kept out of signoff/ so that CI does not run it) that repeats the `[library]`, `[[cell]]`, `[spice]` and clock bench entries of `signoff/chivel.toml`, holds one row (duty_pct 48 to 52% at 3 sigma, ten samples) and has these corners (fref_mhz = 200 in each):
 
-| condition | duty_pct mean | sigma | mean ± 3 sigma | worst sample | output swing | six copies |
+| corner | process | vdd | temp | res, cap, hbt |
+|---|---|---|---|---|
+| ss_cold | ss | 1.14 V | -40 °C | wcs |
+| ff_hot_low | ff | 1.14 V | 125 °C | bcs |
+| ss_bcs | ss | 1.14 V | 125 °C | bcs |
+| ff_wcs | ff | 1.26 V | -40 °C | wcs |
+
+Each figure comes from `signoff sim -j 1 crossings.toml clock --corner NAME`, schematic buffers, extracted divider, seeds 1 to 10, six copies at 6594d13 and four on this branch.
+
+| condition | copies | duty mean | duty ± 3 sigma | worst sample | skew ± 3 sigma | power |
 |---|---|---|---|---|---|---|
-| ss, 1.14 V, -40 °C, wcs passives | 49.81% | 0.49% | 48.33 to 51.29% | 50.81% | -0.03 to 1.17 V | 7.6 mW |
-| ff, 1.14 V, 125 °C, bcs passives | 50.87% | 0.36% | 49.79 to 51.96% | 51.78% | -0.02 to 1.17 V | 9.9 mW |
-| ss, 1.14 V, 125 °C, bcs passives | 49.07% | 0.23% | 48.37 to 49.77% | 48.71% | -0.02 to 1.15 V | 8.7 mW |
-| ff, 1.26 V, -40 °C, wcs passives | 50.64% | 0.31% | 49.70 to 51.58% | 51.45% | -0.03 to 1.30 V | 11.1 mW |
+| ss, 1.14 V, -40 °C, wcs passives | six | 49.72% | 48.35 to 51.10% | 49.10% | -6.6 to 7.5 ps | 7.59 mW |
+| ss, 1.14 V, -40 °C, wcs passives | four | 49.33% | 48.70 to 49.95% | 49.07% | -5.7 to 6.0 ps | 6.65 mW |
+| ff, 1.14 V, 125 °C, bcs passives | six | 50.83% | 50.13 to 51.54% | 51.29% | -5.8 to 6.9 ps | 9.89 mW |
+| ff, 1.14 V, 125 °C, bcs passives | four | 51.00% | 50.20 to 51.79% | 51.51% | -4.1 to 5.2 ps | 8.35 mW |
+| ss, 1.14 V, 125 °C, bcs passives | six | 49.02% | 48.29 to 49.75% | 48.53% | -6.6 to 7.6 ps | 8.69 mW |
+| ss, 1.14 V, 125 °C, bcs passives | four | 48.88% | 48.26 to 49.49% | 48.55% | -5.2 to 5.8 ps | 7.36 mW |
+| ff, 1.26 V, -40 °C, wcs passives | six | 50.66% | 50.12 to 51.19% | 50.98% | -4.3 to 5.1 ps | 11.08 mW |
+| ff, 1.26 V, -40 °C, wcs passives | four | 51.02% | 50.41 to 51.64% | 51.35% | -4.1 to 3.5 ps | 9.50 mW |
 
-The bench reads the input frequency from SIGNOFF_FIN_GHZ (6.4 by default). Without mismatch the duty stays within 49.5 to 50.2% from 5.5 to 7.3 GHz input at typical, slow and fast. At ss, 1.14 V, -40 °C it is 49.8% at 5.5 GHz and 50.2% at 7.0 GHz, but at 7.15 GHz the output misses cycles while the divider still divides correctly. The bench does not sweep the input frequency.
+The duty at 6.4 GHz holds 50 ± 2% at 3 sigma at every crossing. The margin is smallest at ff, 1.14 V, 125 °C and at ss with bcs passives, about 0.2% on each side.
+
+### Highest input frequency at ss, 1.14 V, -40 °C
+
+The sweep is `signoff sim -j 1 --samples 0 crossings.toml clock --corner ss_cold --at fin_ghz=7.0,7.15,7.3,7.5,7.7,7.9`, without mismatch. A step fails when a phase clock misses a cycle or stops swinging from 10% to 90% of the supply.
+
+| input | six copies (6594d13) | four copies |
+|---|---|---|
+| 7.0 GHz | 50.13% | 49.53% |
+| 7.15 GHz | 50.20% | 49.55% |
+| 7.3 GHz | misses cycles | 49.58% |
+| 7.5 GHz | | 49.63% |
+| 7.7 GHz | | 49.66% |
+| 7.9 GHz | | misses cycles |
+
+With mismatch the four copies still run at 7.5 GHz (`--at fin_ghz=7.5`, ten samples): the duty is 48.66 to 50.16% at 3 sigma and every sample toggles. The divider itself divides to 12.6 GHz at the slow corner, so the buffers still set the top of the chain, but it now lies above the 7.3 GHz top of the band range.
+
+## Quadrature
+
+The divider bench (`signoff sim -j 1 signoff/div2.toml divider --corner typical`, extracted divider, schematic bias and buffers) loads the divider with the clock bench's four buffers.
+
+| copies | iq_phase_deg | fmax_ghz | divider power |
+|---|---|---|---|
+| six (6594d13) | 89.86° | 14.7 GHz | 3.49 mW |
+| four | 89.86° | 16.1 GHz | 3.51 mW |
+
+The I/Q phase is unchanged. The top frequency rose because the divider now drives four buffer inputs rather than six.
 
 ## Power
 
-Six copies with their loads draw 9.9 mW at typical, against 6 mW in the power plan. The second preamplifier takes about 4.4 mW of that, and the slow-cold corner does not reach full swing without it. The whole chip's limit is 36 mW, and the loop bench measured 14.5 mW with the earlier buffers (about 6.6 mW), so the chip should stay near 18 mW. The loop bench has not been rerun with this buffer. The vco bench at typical (`signoff sim signoff/chivel.toml vco --corner typical`, schematic) still meets its rows with these copies on the divider. The lock point is band 6 at 0.5632 V (0.5634 V before), and the bench's supply current rose from 11.6 to 14.4 mA.
+The four copies with their loads draw 8.45 mW at typical, against 9.94 mW for six and 6 mW in the power plan. The two preamplifiers of a buffer take about 1.1 mW at typical and a chain about 0.5 mW on average, so dropping two buffers saved two pairs of preamplifiers but added two chains (the complement outputs of xclkfb and xdummy). The keepers add about 0.1 mW. The whole chip's limit is 36 mW, and the loop bench measured 14.5 mW with the earlier, smaller buffers, so the chip stays far inside the row.
+
+## Planted fault
+
+`tests/faults/cml2cmos_open_duty_loop.patch` biases the first inverter of each chain from its own output, which opens the duty loop. Applied to a copy of this branch, the clock bench misses duty_cycle at typical (46.97% at 3 sigma) and at slow (44.13%), and meets it at fast (47.89%).
 
 ## Failures met
 
 - **Self-biased inverters alone were too slow.** Fed straight from the divider (0.35 to 0.6 V peak differential), an AC-coupled inverter biased at its trip point is near threshold at 1.2 V and has a gain of about 1.5 at 3.2 GHz. At the slow corner the output did not toggle. We placed the resistor-loaded preamplifier in front.
 - **Cross-coupled keepers latched.** Weak inverter pairs between the two sides were tried to force complementary edges. Driven from rail-to-rail nodes, they overpowered the small-signal first stage, and the output stopped. They were removed.
 - **DC offset down the chain.** A first stage biased from a separate threshold replica, or given a P/N ratio other than the later stages, shifted the second stage off its trip point. The output then toggled at 25 to 70% duty, or not at all.
-- **No full swing at ss, 1.14 V, -40 °C.** With one preamplifier the first inverter's gate swung 0.42 V peak to peak and its output no more, so in the clock bench the output swung only 0.25 to 0.89 V. The inverters sit below threshold at their trip point there and have no gain at 3.2 GHz unless they are driven hard. A second resistor-loaded pair (about 1.6 kΩ loads) and a wider first inverter (3 µm NMOS and 4.8 µm PMOS, from 1.5 and 3 µm) now give a full-swing clock.
+- **No full swing at ss, 1.14 V, -40 °C.** With one preamplifier the first inverter's gate swung 0.42 V peak to peak and its output no more, so in the clock bench the output swung only 0.25 to 0.89 V. The inverters sit below threshold at their trip point there and have no gain at 3.2 GHz unless they are driven hard. A second resistor-loaded pair (about 1.6 kΩ loads) and a wider first inverter (3 µm NMOS and 4.8 µm PMOS, from 1.5 and 3 µm) gave a full-swing clock.
 - **Mismatch spread the duty by 1% sigma.** The first clock bench, with the earlier buffer at typical, gave 0.9 to 1.0% sigma for each phase (3 sigma of duty_pct 54.0%). With mismatch switched off in the divider the spread stayed, and with it switched off in the buffers it fell to 0.1%, so the buffers caused it. Switching mismatch on one group at a time at the slow corner showed the second inverter, the output driver and the first inverter as the main sources. Their offsets and current mismatch skew the rise and fall delays, which a trip-point bias cannot see. Larger inverters and keepers between complementary chains brought it only to 0.6 to 0.9% at 12 to 14 mW. Biasing the first inverter from the output, as above, brought it to 0.3% at the same size, and the keepers and the second chain they needed were then removed, which saved 2 mW.
-- **Duty differed between clk0 and clk180.** A first version with a 96 fF coupling cap and 21 kΩ feedback (2 ns) gave 50.0% on clk0 and 52.5% on clk180 at typical, although the divider output crossed at 50.000%. The copies had not settled within the bench's 3 ns and started from opposite states. The time constant is now near 0.65 ns, and a 14 ns run of one sample at ss, 1.14 V, -40 °C moves by less than 0.005% after 3 ns.
+- **Duty differed between clk0 and clk180.** A first version with a 96 fF coupling cap and 21 kΩ feedback (2 ns) gave 50.0% on clk0 and 52.5% on clk180 at typical, although the divider output crossed at 50.000%. The copies had not settled within the bench's 3 ns and started from opposite states. The time constant was then cut to about 0.65 ns. With the 96 fF capacitor now back and 12 kΩ of feedback it is about 1.2 ns (1.4 ns with wcs passives).
 - **Duty skew of the inverters.** Before the output loop, the output driver alone moved the duty by 5 to 9% per unit of its P/N ratio, and 1.8 in place of 2 centred it. With the loop in place and P/N of 2 in the first inverter the duty sat 0.9 to 1.6% high at every corner. A P/N of 1.6 there brought it to 49.4 to 50.6% over the corners and crossings.
+- **Complement chain missed cycles at 7.3 GHz input, ss, 1.14 V, -40 °C.** With the four copies and the first sizing (54 fF coupling, 1.6 kΩ second-stage loads) the clk180 chain's first inverter did not reach full swing at 3.65 GHz, and the duty loop then walked its gate around. A wider second pair (12 µm) loaded the first pair and failed at 7.3 GHz too, and a smaller second inverter did not help. A 96 fF coupling capacitor alone reached 7.5 GHz, and with the feedback resistor cut to 6.8 kΩ to keep the time constant it failed at 7.5 GHz again. The 96 fF capacitor with 1.9 kΩ loads on the second pair reaches 7.7 GHz and was kept.
+- **Complement skew grew.** The four copies without keepers had a skew sigma of 2.5 to 2.8 ps at typical and slow (worst sample 7.3 ps), against 2.1 to 2.2 ps with six copies. The keepers on the outputs brought it to 1.6 to 1.8 ps.
+- **Duty high at ff, 1.14 V, 125 °C.** With the larger coupling capacitor and second-stage loads the duty rose by about 0.4% at ff (the keepers moved it by under 0.05%), and ff, 1.14 V, 125 °C reached 52.04% at 3 sigma. Because the loop sets the output's mean to the first inverter's trip point, the PMOS of that inverter was narrowed from 4.8 to 4.6 µm, which lowers the duty by about 0.25% at every corner.
+- **Bench cost.** The keepers added about 15% to the run's CPU time. The bench now runs to 5 ns rather than 5.5 ns at a 2.5 ps step rather than 2 ps, which moves the duty by under 0.02% and the skew by under 0.05 ps, and its CPU time is below the six-copy bench's at every corner.
