@@ -99,7 +99,14 @@ The I/Q phase is unchanged. The top frequency rose because the divider now drive
 
 ## Power
 
-The four copies with their loads draw 8.45 mW at typical, against 9.94 mW for six and 6 mW in the power plan. The two preamplifiers of a buffer take about 1.1 mW at typical and a chain about 0.5 mW on average, so dropping two buffers saved two pairs of preamplifiers but added two chains (the complement outputs of xclkfb and xdummy). The keepers add about 0.1 mW. The whole chip's limit is 36 mW, and the loop bench measured 14.5 mW with the earlier, smaller buffers, so the chip stays far inside the row.
+The four copies with their loads draw 8.45 mW at typical, against 9.94 mW for six and 6 mW in the power plan. The two preamplifiers of a buffer take about 1.1 mW at typical and a chain about 0.5 mW on average, so dropping two buffers saved two pairs of preamplifiers but added two chains (the complement outputs of xclkfb and xdummy). The keepers add about 0.1 mW.
+
+The plan's 6 mW is out of reach with this buffer. The preamplifiers take about 4.3 mW of the 8.45 mW and the chains with their loads the rest, and the preamplifier current is what keeps the slow cold crossing running. Two further cuts were tried in hand runs of the clock bench's deck without mismatch:
+
+- The second stage's current cut by about 17% (tail 3 µm long, loads 8.4 µm) saved 0.34 mW at typical, but at ss, 1.14 V, -40 °C and 7.7 GHz input the edges began to wander (0.9 ps of skew without mismatch).
+- The same cut in the first stage (tail 7 µm, loads 9.7 µm) saved 0.33 mW and stopped the output at 7.7 GHz.
+
+Neither was kept. The whole chip's limit is 36 mW, and the loop bench measured 14.5 mW with the earlier, smaller buffers, so the chip stays far inside the row.
 
 ## Planted fault
 
