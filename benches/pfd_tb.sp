@@ -5,6 +5,7 @@ PFD reset width and output skew testbench
 .param vdd=1.2
 .temp 27
 
+.include cells/bias.sp
 .include cells/pfd.sp
 .include cells/charge_pump.sp
 
@@ -12,11 +13,13 @@ PFD reset width and output skew testbench
 .csparam vdd_val={vdd}
 
 * PFD LOADED BY THE PUMP
+* The bias cell feeds iref and the pump reference, so the reset delay sees its own corner current.
 .subckt front vdd vss ref fb vcp
+xbias vdd vss vdd ibn_vco ibn_cml icp_ref ipfd vss bias
+xloadvco ibn_vco ibn_vco vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xloadcml ibn_cml ibn_cml vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xpfd vdd vss ref fb up upb dn dnb ipfd pfd
 xcp vdd vss up upb dn dnb icp_ref vdd vss vcp charge_pump
-iref vdd icp_ref 20u $ bench stand-in for the bias block
-ipfd vdd ipfd 20u $ bench stand-in for the bias block
 .ends front
 
 * SUPPLIES
@@ -30,16 +33,20 @@ vfb0 fb_on 0 pulse(0 {vdd} 1n 50p 50p 2.45n 5n)
 vref300 ref_late 0 pulse(0 {vdd} 1.3n 50p 50p 2.45n 5n)
 vfb300 fb_late 0 pulse(0 {vdd} 1.3n 50p 50p 2.45n 5n)
 
-* REF LEADING AND LAGGING
+* REF LEADING, LAGGING AND ALIGNED
 xlead vdd 0 rlead flead vcp front
 rrlead ref_on rlead 100
 rflead fb_late flead 100
 xlag vdd 0 rlag flag vcp front
 rrlag ref_late rlag 100
 rflag fb_on flag 100
+xlock vdd 0 rlock flock vcp front
+rrlock ref_on rlock 100
+rflock fb_on flock 100
 
 .nodeset v(xlead.xpfd.q_ref)=0 v(xlead.xpfd.q_fb)=0
 .nodeset v(xlag.xpfd.q_ref)=0 v(xlag.xpfd.q_fb)=0
+.nodeset v(xlock.xpfd.q_ref)=0 v(xlock.xpfd.q_fb)=0
 
 .control
 set num_threads=1
@@ -52,6 +59,14 @@ meas tran reset_up trig v(xlag.up) val=$&half rise=1 td=10.5n targ v(xlag.up) va
 let reset_up_ps = reset_up*1e12
 let reset_dn_ps = reset_dn*1e12
 print reset_up_ps reset_dn_ps
+
+* Overlap with aligned inputs
+meas tran lock_upr when v(xlock.up)=$&half rise=1 td=10.5n
+meas tran lock_dnr when v(xlock.dn)=$&half rise=1 td=10.5n
+meas tran lock_upf when v(xlock.up)=$&half fall=1 td=10.5n
+meas tran lock_dnf when v(xlock.dn)=$&half fall=1 td=10.5n
+let overlap_lock_ps = (min(lock_upf, lock_dnf) - max(lock_upr, lock_dnr))*1e12
+print overlap_lock_ps
 
 * Complementary skew, positive when the complement is late
 meas tran t_upr when v(xlead.up)=$&half rise=1 td=10.5n

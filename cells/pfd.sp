@@ -5,9 +5,8 @@ xmnref iref iref vss vss sg13_lv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u
 
 * REF FLIP-FLOP
 * Node a is dynamic while the clock is high. A weak keeper makes b and q a static latch, so the
-* state survives leakage at 125 C. The q stage is a NOR with the reset, and with b low the reset
-* loop alone is a three-stage ring that has a DC solution at mid-supply. The keeper pmos is
-* made the stronger side, so the operating point always lands with b high and q low.
+* state survives leakage at 125 C. The q stage is a NOR with the reset. The keeper pmos is made
+* the stronger side, so the operating point lands with b high and q low.
 * The b pull-down and the q stage are sized for fast edges. On a slow ramp the threshold
 * mismatch of the next gate turns directly into static phase error.
 xmpref1 p_ref rst vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
@@ -37,21 +36,22 @@ xmpfb12 q_fb rst m_fb vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16
 xmnfb5 b_fb q_fb vss vss sg13_lv_nmos w=0.15u l=1.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ keeper
 xmpfb5 b_fb q_fb vdd vdd sg13_lv_pmos w=0.6u l=0.3u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ keeper
 
-* RESET
-* The reset is delayed by an rppd and MIM stage of its own and clears q directly through the
-* output NOR, so the overlap of up and dn stays within 100 to 200 ps over corners. The NAND
-* stacks are split in both orders so that neither input is the slow one. The RC is small
-* because the wider q stages load rst, and the rst inverter already sets most of the delay.
-xmnr1 rst_n q_ref m_rst1 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xmnr2 m_rst1 q_fb vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xmnr3 rst_n q_fb m_rst2 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xmnr4 m_rst2 q_ref vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xmpr1 rst_n q_ref vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmpr2 rst_n q_fb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xrd rst_n rst_d vss rppd w=0.5u l=1.5u b=0 $ 0.9 kohm
-xcd rst_d vss cap_cmim w=1.4u l=1.4u
-xmnd3 rst rst_d vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmpd3 rst rst_d vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* RESET DELAY
+* The overlap is the time a copy of the pump reference (vdd over rppd) takes to charge ramp
+* to the trip inverter. ramp starts when the later b falls, about 50 ps before q rises, so most
+* of the q stage delay drops out of the width. The source runs all the time and the clears sink
+* its current while either b is high, so neither its gate nor the cascode node swings.
+xmnmirror pmirror iref vss vss sg13_lv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xmpmirror pmirror pmirror vdd vdd sg13_lv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xmpsource cascode pmirror vdd vdd sg13_lv_pmos w=72u l=0.5u ng=12 as=15.48p ad=13.68p ps=89.16u pd=76.56u $ 240 uA, 12 units
+xmpcascode ramp vss cascode vdd sg13_lv_pmos w=12u l=0.13u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ hides the source drain from ramp
+xmnclear1 ramp b_ref vss vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ wide, so ramp idles near ground with all 290 uA on one clear (ss, bcs)
+xmnclear2 ramp b_fb vss vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xcramp ramp vss cap_cmim w=2.6u l=2.6u $ 10.6 fF, about 40% of ramp
+xmntrip trip ramp vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ strong nmos keeps the trip below the cascode limit
+xmptrip trip ramp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmnrst rst trip vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmprst rst trip vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * COMPLEMENTARY OUTPUTS
 * The transmission gate stands in for one inverter delay, and a weak latch across t and s
@@ -88,8 +88,9 @@ cw_q_ref q_ref vss 1f
 cw_a_fb a_fb vss 1f
 cw_b_fb b_fb vss 1f
 cw_q_fb q_fb vss 1f
-cw_rst_n rst_n vss 1f
-cw_rst_d rst_d vss 1f
+cw_cascode cascode vss 0.5f
+cw_ramp ramp vss 1f
+cw_trip trip vss 1f
 cw_rst rst vss 2f
 cw_t_ref t_ref vss 1f
 cw_s_ref s_ref vss 1f
