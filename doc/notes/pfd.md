@@ -1,22 +1,75 @@
 # PFD design notes
 
-## Reset pulse too long
+The PFD (`cells/pfd.sp`) is two resettable flip-flops at transistor level with complementary outputs for the pump's steering switches. Both flip-flops are cleared together by rst, and the time from the later flip-flop setting to rst rising sets the overlap of up and dn. That delay comes from a current copied from the pump reference charging a node that carries a MIM capacitor.
+
+| port | direction | function |
+|---|---|---|
+| ref, fb | in | reference and divided feedback clocks, rising edges compared |
+| up, upb, dn, dnb | out | pump switch drives, each pair aligned within 10 ps |
+| iref | in | 20 uA copy of the pump reference from the bias cell (ipfd), sunk into the diode xmnref |
+
+## Reset delay from the pump reference
+
+The nmos diode on iref is copied 1:1 into a pmos diode and then 12 times into a pmos source (240 uA), which feeds node ramp through a cascode with its gate on ground. Two 5 um nmos clears, one on each flip-flop's b node, hold ramp near ground while either flip-flop is idle. When the later b falls, ramp charges until an inverter with a strong nmos (4/1 um) trips, and one more inverter drives rst. The source never switches, and the clears carry its current at idle, so neither its gate nor the cascode node swings and no charge is shared with ramp when it starts.
+
+We took b rather than q as the start because b falls about 50 ps before q rises. Most of the q stage delay then appears at both ends of the overlap and drops out. rst stays high until b has risen again, so a flip-flop is always fully cleared before rst falls. The stage re-arms within about 200 ps, far inside the 5 ns reference period, and the overlap never falls to zero, so it adds no dead zone.
+
+The current is vdd/4 over 15 kohm of rppd, so the charging time tracks the rppd and the MIM. The MIM (2.6 x 2.6 um, 10.6 fF) is only about a quarter of the capacitance on ramp. The rest is the cascode and clear drains and the trip inverter's gate, and the ramp has to reach a trip level near the nmos threshold. The width moves by 2.7 ps/fF of MIM at typical and 3.6 ps/fF at slow (same stage with 3 um clears, aligned inputs), so the MIM itself carries about 29 of the 150 ps at typical and 42 of the 165 ps at slow. The parts that follow threshold and gate speed make the cold slow crossing, not the hot slow corner, the long end.
+
+The source and its mirror draw 260 uA from the supply at all times (about 0.31 mW at 1.2 V).
+
+Widths from `benches/pfd_tb.sp`, schematic, run by hand at each condition with the kit's corner libraries (ngspice -b on a copy of the deck with the .lib, vdd and .temp lines changed). The testbench now feeds iref and the pump reference from the bias cell, so the current follows its own corner. The offset column is the later output's pulse with the inputs 300 ps apart, and the aligned column is the overlap with both inputs from one source, as in lock.
+
+| process, supply, temperature | res and cap | before, offset up / dn (ps) | before, aligned (ps) | after, offset up / dn (ps) | after, aligned (ps) | after, largest skew (ps) |
+|---|---|---|---|---|---|---|
+| tt, 1.20 V, 27 C | typ | 142.1 / 141.4 | 156.1 | 140.6 / 139.9 | 150.5 | 5.8 |
+| ss, 1.14 V, 125 C | wcs | 191.2 / 190.3 | 211.3 | 152.6 / 151.8 | 165.2 | 6.6 |
+| ff, 1.26 V, -40 C | bcs | 108.9 / 108.3 | 118.4 | 122.3 / 121.8 | 130.9 | 3.7 |
+| ss, 1.14 V, -40 C | wcs | 189.4 / 188.5 | 207.7 | 174.1 / 173.2 | 186.4 | 5.6 |
+| ff, 1.14 V, 125 C | bcs | 129.9 / 129.2 | 143.7 | 118.1 / 117.5 | 128.5 | 4.4 |
+| ss, 1.14 V, 125 C | bcs | 185.4 / 184.5 | 205.7 | 105.7 / 104.2 | 120.1 | 6.6 |
+| ff, 1.26 V, -40 C | wcs | 114.0 / 113.5 | 123.3 | 152.1 / 151.6 | 162.1 | 3.7 |
+
+The "before" widths were rerun with the same testbench, so they differ from the older tables below by the bias cell feeding iref. Every width is now inside 100 to 200 ps, and the aligned overlap at slow is 165.2 ps against the 155 to 170 ps aim. The shortest case is ss with bcs passives and offset inputs (104.2 ps), where the current is highest with slow gates. The longest is ss at -40 C with aligned inputs (186.4 ps). The operating point of the testbench was not rerun without its nodesets after this change.
+
+The pump bench (`signoff sim signoff/chivel.toml pump --corner CORNER`, schematic, ten mismatch samples, real drivers, aligned inputs held at zero charge) gives, before and after this change:
+
+| corner | reset_width_ps, before | reset_width_ps, after | static_phase_error (3 sigma), before | after | cpu_minutes, before | after |
+|---|---|---|---|---|---|---|
+| typical | 150.6 to 160.5 | 141.2 to 155.6 | 47.9 ps | 43.8 ps | 0.233 to 0.260 | 0.249 to 0.300 |
+| slow | 203.5 to 217.2 | 155.0 to 169.9 | 65.7 ps (missed) | 41.4 ps | 0.234 to 0.266 | 0.241 to 0.258 |
+| fast | 114.7 to 121.7 | 124.2 to 135.7 | 35.6 ps | 42.4 ps | 0.274 to 0.393 | 0.267 to 0.282 |
+
+The shorter overlap at slow brought static_phase_error back inside 50 ps there. At fast the overlap grew by about 12 ps and the error by 6.8 ps. The pump bench's CPU time grew at typical (largest sample 0.300 against 0.260 minutes) and did not grow at slow or fast. The runs shared the machine with other simulations, so part of that spread is load.
+
+## Failed attempts on the current-defined delay
+
+- Current-starved NAND. The q-gated pull-down stacks of the old NAND ended in a 4:1 copy of iref, and ramp drove the rst inverter directly. The foot drain sat at ground while idle, so the stack shared charge with ramp at each start, and the foot's gate (iref) rose by 58 mV through the foot's triode capacitance. The rst inverter's 12 um of gate and its Miller capacitance loaded ramp, and the width was 182 ps at typical with a 1.2 um MIM, mostly gate delay.
+- pmos switches gated by b between a steered pmos source and ramp. A pmos cannot pass a node near ground, so ramp stayed at 0 V until the source node passed the pmos threshold, and the width went past 600 ps.
+- nmos sink with nmos switches gated by an inverted b. A pmos dump held the sink at 1.1 V, which turned the switches off. With nmos followers as the dump the switches conducted, but the gate edges bootstrapped ramp to 1.4 V, and the width was 345 ps at typical.
+- pmos source straight onto ramp. Its gate rose 57 mV during each ramp through the drain capacitance, so the current fell as ramp rose, and the drain added about 15 fF to ramp. A 10 x 10 um MIM on the gate did not help enough (216 / 243 / 183 ps at typical / slow / fast and 291 ps at ss, 1.14 V, -40 C). The cascode fixed both.
+- Clears of 1.5 um. With the inputs apart, one clear holds ramp alone with the whole current (about 290 uA at ss with bcs passives) and ramp idled near 0.4 V, so the offset width fell to 55 ps there. 3 um still gave 93 ps. The clears are 5 um and the MIM was cut from 4 x 4 um to 2.6 x 2.6 um to hold the widths.
+- A trip inverter with equal or weak nmos (2/2 and 2/1 um) tripped with ramp near 0.8 V, past the cascode's range, and the current fell away before the trip. 4/1 um trips near 0.5 to 0.6 V at typical.
+
+## Earlier versions
+
+### Reset pulse too long
 
 The first version had a delay cell in the reset path (inverter, rppd and MIM capacitor, two inverters). With the switch drivers of the pump as load, the overlap of up and dn came out at 637 ps at typical. The flip-flop gates were slower than estimated, at 40 to 60 ps a stage, because each node fans out to three gates. We removed the delay cell and widened the flip-flop devices. The five gates of the reset loop now give about 190 ps at typical.
 
 The overlap is set by gate delay alone, so it follows process, supply and temperature. It spreads from about 138 ps (ff, 1.26 V, -40 C) to about 267 ps (ss, 1.14 V, 125 C), against a target of 150 to 250 ps, so both ends miss by 12 to 17 ps. An RC delay does not help, because rppd and MIM move to their slow ends in the same corner. The pump sources never switch off, so the short end is not a dead zone, but the long end adds pump noise and the short end leaves less settling time for the switches.
 
-## Complementary output skew
+### Complementary output skew
 
 With a transmission gate alone balancing the inverter in the upb path, up and upb were 12 to 17 ps apart and the sign changed with sizing. A weak latch (0.3/0.6 um inverters) across the inputs of the two output inverters pulls them to cross together. The skew is now within about 6 ps over the corners checked.
 
-## Floating state node in DC
+### Floating state node in DC
 
 Node b of each flip-flop floats while its clock is low, so a DC sweep of the testbench had no defined operating point and failed at the slow-cold crossing. A weak keeper (0.15/1 um inverter from q back to b) turns b and q into a static latch. It costs about 10 ps of reset width, and it also holds the state against junction leakage at 125 C.
 
-## Reset delay stage
+### RC reset stage (replaced)
 
-Gate delay alone could not hold the overlap inside 100 to 200 ps, so the reset now has a stage of its own and fewer gates around it. The NAND of q_ref and q_fb drives an rppd of 2.5 kohm (0.5 x 4.5 um) into a 2 x 2 um MIM capacitor, and one inverter turns the delayed node into rst. The q stage of each flip-flop is a NOR of b and rst, so rst clears q in one gate instead of three. Node a is still discharged by rst, and b follows within the reset pulse, so the flip-flop stays cleared after rst falls.
+The RC stage below was replaced by the current-defined delay above, because its width was gate delay. Gate delay alone could not hold the overlap inside 100 to 200 ps, so the reset had a stage of its own and fewer gates around it. The NAND of q_ref and q_fb drives an rppd of 2.5 kohm (0.5 x 4.5 um) into a 2 x 2 um MIM capacitor, and one inverter turns the delayed node into rst. The q stage of each flip-flop is a NOR of b and rst, so rst clears q in one gate instead of three. Node a is still discharged by rst, and b follows within the reset pulse, so the flip-flop stays cleared after rst falls.
 
 Each NAND pull-down is split into two stacks with the inputs in both orders. With a single stack the input at the bottom arrived last in one sign only, and the two reset widths differed by 20 ps at the slow corner.
 
@@ -32,11 +85,11 @@ We measured the width with `benches/pfd_tb.sp` (PFD loaded by the pump, ref lead
 
 The stage still tracks the gates more than the RC alone would, because the delayed node reaches the inverter as a slow ramp. A larger MIM capacitor made the spread worse (132 to 256 ps with 5 x 5 um), so the RC is a high resistance into a small capacitor. The cold slow crossing, not the hot one, sets the long end. The phase_monitor bench prints the same width with lumped pump loads (138.1, 170.5 and 113.6 ps at typical, slow and fast).
 
-## Start-up state of the reset loop
+### Start-up state of the reset loop
 
 With b low in both flip-flops, q, the NAND, the delayed node and the rst inverter close a three-stage ring through the NOR. The operating point found that ring's mid-supply solution (q at 0.6 V, b at 0.03 V) in spite of a nodeset on q, and the PFD oscillated until the first edges cleared it. We made the keeper pmos the stronger side (0.6/0.3 um against an nmos of 0.15/1.5 um). The operating point now lands with b high and q low at every corner and at both crossings, without any nodeset, and the reset widths moved by less than 1 ps.
 
-## Mismatch in the output edges
+### Mismatch in the output edges
 
 With the reset stage above, the pump bench (`signoff sim signoff/chivel.toml pump --samples 10`, schematic) still missed static_phase_error at slow, with mean + 3 sigma of 56.3 ps. The PFD carried most of the spread. The edges inside the flip-flops were slow ramps. At typical, b took 60 ps to fall, q rose over about 100 ps through the two series pmos, and t only fell after the latch had flipped, so up rose 277 ps after ref. On such ramps a few mV of threshold mismatch in the gate that reads the node moves the edge by picoseconds.
 
