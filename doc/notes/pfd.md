@@ -42,6 +42,8 @@ The pump bench (`signoff sim signoff/chivel.toml pump --corner CORNER`, schemati
 
 The shorter overlap at slow brought static_phase_error back inside 50 ps there. At fast the overlap grew by about 12 ps and the error by 6.8 ps. The pump bench's CPU time grew at typical (largest sample 0.300 against 0.260 minutes) and did not grow at slow or fast. The runs shared the machine with other simulations, so part of that spread is load.
 
+The phase_monitor bench (`signoff sim signoff/chivel.toml phase_monitor --corner typical`, schematic) with this PFD reads threshold_ps 111.9 (109.7 with the RC stage, in the table further down) and reset_width_ps 137.5, so the monitor still reads. It was not rerun at slow or fast.
+
 ## Failed attempts on the current-defined delay
 
 - Current-starved NAND. The q-gated pull-down stacks of the old NAND ended in a 4:1 copy of iref, and ramp drove the rst inverter directly. The foot drain sat at ground while idle, so the stack shared charge with ramp at each start, and the foot's gate (iref) rose by 58 mV through the foot's triode capacitance. The rst inverter's 12 um of gate and its Miller capacitance loaded ramp, and the width was 182 ps at typical with a 1.2 um MIM, mostly gate delay.
