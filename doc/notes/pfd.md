@@ -12,11 +12,13 @@ The PFD (`cells/pfd.sp`) is two resettable flip-flops at transistor level with c
 
 The nmos diode on iref is copied 1:1 into a pmos diode and then 12 times into a pmos source (240 uA), which feeds node ramp through a cascode with its gate on ground. Two 5 um nmos clears, one on each flip-flop's b node, hold ramp near ground while either flip-flop is idle. When the later b falls, ramp charges until an inverter with a strong nmos (4/1 um) trips, and one more inverter drives rst. The source never switches, and the clears carry its current at idle, so neither its gate nor the cascode node swings and no charge is shared with ramp when it starts.
 
-We took b rather than q as the start because b falls about 50 ps before q rises. Most of the q stage delay then appears at both ends of the overlap and drops out. rst stays high until b has risen again, so a flip-flop is always fully cleared before rst falls. The stage re-arms within about 200 ps, far inside the 5 ns reference period, and the overlap never falls to zero, so it adds no dead zone.
+We took b rather than q as the start because b falls about 50 ps before q rises. Most of the q stage delay then appears at both ends of the overlap and drops out. rst stays high until b has risen again and ramp is cleared, so a flip-flop is always fully cleared before rst falls. With aligned inputs rst falls 0.65 ns after the input edges at typical and 0.84 ns at ss, 1.14 V, -40 C, where b rises slowly through its 1.5 um pmos. The stage is therefore ready again well inside the 5 ns reference period, and an input edge inside that time is missed, as in any PFD with a reset delay. The overlap never falls to zero, so the stage adds no dead zone.
 
 The current is vdd/4 over 15 kohm of rppd, so the charging time tracks the rppd and the MIM. The MIM (2.6 x 2.6 um, 10.6 fF) is only about a quarter of the capacitance on ramp. The rest is the cascode and clear drains and the trip inverter's gate, and the ramp has to reach a trip level near the nmos threshold. The width moves by 2.7 ps/fF of MIM at typical and 3.6 ps/fF at slow (same stage with 3 um clears, aligned inputs), so the MIM itself carries about 29 of the 150 ps at typical and 42 of the 165 ps at slow. The parts that follow threshold and gate speed make the cold slow crossing, not the hot slow corner, the long end.
 
 The source and its mirror draw 260 uA from the supply at all times (about 0.31 mW at 1.2 V).
+
+The XSPICE model in `benches/behavioural/pfd.sp` keeps the same ports, sinks iref in 20 kohm (0.4 V, near the diode), and gives a 150 ps overlap with aligned inputs.
 
 Widths from `benches/pfd_tb.sp`, schematic, run by hand at each condition with the kit's corner libraries (ngspice -b on a copy of the deck with the .lib, vdd and .temp lines changed). The testbench now feeds iref and the pump reference from the bias cell, so the current follows its own corner. The offset column is the later output's pulse with the inputs 300 ps apart, and the aligned column is the overlap with both inputs from one source, as in lock.
 
@@ -30,7 +32,7 @@ Widths from `benches/pfd_tb.sp`, schematic, run by hand at each condition with t
 | ss, 1.14 V, 125 C | bcs | 185.4 / 184.5 | 205.7 | 105.7 / 104.2 | 120.1 | 6.6 |
 | ff, 1.26 V, -40 C | wcs | 114.0 / 113.5 | 123.3 | 152.1 / 151.6 | 162.1 | 3.7 |
 
-The "before" widths were rerun with the same testbench, so they differ from the older tables below by the bias cell feeding iref. Every width is now inside 100 to 200 ps, and the aligned overlap at slow is 165.2 ps against the 155 to 170 ps aim. The shortest case is ss with bcs passives and offset inputs (104.2 ps), where the current is highest with slow gates. The longest is ss at -40 C with aligned inputs (186.4 ps). The operating point of the testbench was not rerun without its nodesets after this change.
+The "before" widths were rerun with the same testbench, so they differ from the older tables below by the bias cell feeding iref. Every width is now inside 100 to 200 ps, and the aligned overlap at slow is 165.2 ps against the 155 to 170 ps aim. The shortest case is ss with bcs passives and offset inputs (104.2 ps), where the current is highest with slow gates. The longest is ss at -40 C with aligned inputs (186.4 ps). With its nodesets removed, the operating point of the testbench lands with b high, q low and ramp within 22 mV of ground at all seven conditions.
 
 The pump bench (`signoff sim signoff/chivel.toml pump --corner CORNER`, schematic, ten mismatch samples, real drivers, aligned inputs held at zero charge) gives, before and after this change:
 
