@@ -42,7 +42,15 @@ The pump bench (`signoff sim signoff/chivel.toml pump --corner CORNER`, schemati
 | slow | 203.5 to 217.2 | 155.0 to 169.9 | 65.7 ps (missed) | 41.4 ps | 0.234 to 0.266 | 0.241 to 0.258 |
 | fast | 114.7 to 121.7 | 124.2 to 135.7 | 35.6 ps | 42.4 ps | 0.274 to 0.393 | 0.267 to 0.282 |
 
-The shorter overlap at slow brought static_phase_error back inside 50 ps there. At fast the overlap grew by about 12 ps and the error by 6.8 ps. The pump bench's CPU time grew at typical (largest sample 0.300 against 0.260 minutes) and did not grow at slow or fast. The runs shared the machine with other simulations, so part of that spread is load.
+The shorter overlap at slow brought static_phase_error back inside 50 ps there. At fast the overlap grew by about 12 ps and the error by 6.8 ps. The cpu_minutes figures above moved by up to 30% between repeated runs of the same cell, because the runs shared the machine with other simulations. The number of time points is a steadier measure. Summed over the three holds of the ten samples, the same pump bench run back to back with the old and the new cell gives:
+
+| corner | time points, RC stage | time points, current stage | change |
+|---|---|---|---|
+| typical | 39253 | 42071 | +7.2% |
+| slow | 37518 | 39771 | +6.0% |
+| fast | 40142 | 43197 | +7.6% |
+
+The pump bench therefore costs about 7% more CPU time with this PFD at every corner. The cost was not paid back inside the bench.
 
 The phase_monitor bench (`signoff sim signoff/chivel.toml phase_monitor --corner typical`, schematic) with this PFD reads threshold_ps 111.9 (109.7 with the RC stage, in the table further down) and reset_width_ps 137.5, so the monitor still reads. It was not rerun at slow or fast.
 
