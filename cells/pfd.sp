@@ -48,7 +48,7 @@ xmpcascode ramp vss cascode vdd sg13_lv_pmos w=12u l=0.13u ng=1 as=4.08p ad=4.08
 xmnclear1 ramp b_ref vss vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ wide, so ramp idles near ground with all 290 uA on one clear (ss, bcs)
 xmnclear2 ramp b_fb vss vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 xcramp ramp vss cap_cmim w=2.6u l=2.6u $ 10.6 fF, about a quarter of ramp
-xmntrip trip ramp vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ strong nmos keeps the trip below the cascode limit
+xmntrip trip ramp vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ strong nmos lowers the trip, since the source loses headroom above about 0.55 V
 xmptrip trip ramp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmnrst rst trip vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmprst rst trip vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u

@@ -10,7 +10,7 @@ The PFD (`cells/pfd.sp`) is two resettable flip-flops at transistor level with c
 
 ## Reset delay from the pump reference
 
-The nmos diode on iref is copied 1:1 into a pmos diode and then 12 times into a pmos source (240 uA), which feeds node ramp through a cascode with its gate on ground. Two 5 um nmos clears, one on each flip-flop's b node, hold ramp near ground while either flip-flop is idle. When the later b falls, ramp charges until an inverter with a strong nmos (4/1 um) trips, and one more inverter drives rst. The source never switches, and the clears carry its current at idle, so neither its gate nor the cascode node swings and no charge is shared with ramp when it starts.
+The nmos diode on iref is copied 1:1 into a pmos diode and then 12 times into a pmos source (240 uA), which feeds node ramp through a cascode with its gate on ground. Two 5 um nmos clears, one on each flip-flop's b node, hold ramp near ground while either flip-flop is idle. When the later b falls, ramp charges until an inverter with a strong nmos (4/1 um) trips, and one more inverter drives rst. The source never switches, and the clears carry its current at idle, so neither its gate nor the cascode node swings and no charge is shared with ramp when it starts. At typical ramp rises at a constant 6 mV/ps up to about 0.55 V. Above that the cascode leaves saturation and the current falls, and the trip inverter switches with ramp near 0.77 V, so about the last third of the ramp time depends on the pmos threshold and the supply as well as on the current.
 
 We took b rather than q as the start because b falls about 50 ps before q rises. Most of the q stage delay then appears at both ends of the overlap and drops out. rst stays high until b has risen again and ramp is cleared, so a flip-flop is always fully cleared before rst falls. With aligned inputs rst falls 0.65 ns after the input edges at typical and 0.84 ns at ss, 1.14 V, -40 C, where b rises slowly through its 1.5 um pmos. The stage is therefore ready again well inside the 5 ns reference period, and an input edge inside that time is missed, as in any PFD with a reset delay. The overlap never falls to zero, so the stage adds no dead zone.
 
@@ -59,9 +59,9 @@ The phase_monitor bench (`signoff sim signoff/chivel.toml phase_monitor --corner
 - Current-starved NAND. The q-gated pull-down stacks of the old NAND ended in a 4:1 copy of iref, and ramp drove the rst inverter directly. The foot drain sat at ground while idle, so the stack shared charge with ramp at each start, and the foot's gate (iref) rose by 58 mV through the foot's triode capacitance. The rst inverter's 12 um of gate and its Miller capacitance loaded ramp, and the width was 182 ps at typical with a 1.2 um MIM, mostly gate delay.
 - pmos switches gated by b between a steered pmos source and ramp. A pmos cannot pass a node near ground, so ramp stayed at 0 V until the source node passed the pmos threshold, and the width went past 600 ps.
 - nmos sink with nmos switches gated by an inverted b. A pmos dump held the sink at 1.1 V, which turned the switches off. With nmos followers as the dump the switches conducted, but the gate edges bootstrapped ramp to 1.4 V, and the width was 345 ps at typical.
-- pmos source straight onto ramp. Its gate rose 57 mV during each ramp through the drain capacitance, so the current fell as ramp rose, and the drain added about 15 fF to ramp. A 10 x 10 um MIM on the gate did not help enough (216 / 243 / 183 ps at typical / slow / fast and 291 ps at ss, 1.14 V, -40 C). The cascode fixed both.
-- Clears of 1.5 um. With the inputs apart, one clear holds ramp alone with the whole current (about 290 uA at ss with bcs passives) and ramp idled near 0.4 V, so the offset width fell to 55 ps there. 3 um still gave 93 ps. The clears are 5 um and the MIM was cut from 4 x 4 um to 2.6 x 2.6 um to hold the widths.
-- A trip inverter with equal or weak nmos (2/2 and 2/1 um) tripped with ramp near 0.8 V, past the cascode's range, and the current fell away before the trip. 4/1 um trips near 0.5 to 0.6 V at typical.
+- pmos source straight onto ramp. Its gate rose 57 mV during each ramp through the drain capacitance, so the current fell as ramp rose, and ramp carried about 20 fF besides the MIM. A 10 x 10 um MIM on the gate did not help enough (216 / 243 / 183 ps at typical / slow / fast and 291 ps at ss, 1.14 V, -40 C). The cascode fixed both.
+- Clears of 1.5 um. With the inputs apart, one clear holds ramp alone with the whole current (about 290 uA at ss with bcs passives) and ramp idled at 0.22 V instead of 0.09 V, so the offset width fell to 55 ps there. 3 um still gave 93 ps. The clears are 5 um and the MIM was cut from 4 x 4 um to 2.6 x 2.6 um to hold the widths.
+- A trip inverter of 2/1 um switched with ramp near 0.84 V at typical, well past the cascode's range, and the width was 179 ps at typical against 155 ps with 4/1 um (same stage with 1 um clears and a 3 x 3 um MIM). A wider cascode (24 um) moved the current's fall-off up but added more capacitance than it saved (169 ps at typical and 216 ps at ss, 1.14 V, -40 C).
 
 ## Earlier versions
 
