@@ -45,7 +45,7 @@ xmnmirror pmirror iref vss vss sg13_lv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=
 xmpmirror pmirror pmirror vdd vdd sg13_lv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xmpsource cascode pmirror vdd vdd sg13_lv_pmos w=72u l=0.5u ng=12 as=15.48p ad=13.68p ps=89.16u pd=76.56u $ 240 uA, 12 units
 xmpcascode ramp vss cascode vdd sg13_lv_pmos w=12u l=0.13u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ hides the source drain from ramp
-xmnclear1 ramp b_ref vss vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ wide, so ramp idles near ground with all 290 uA on one clear (ss, bcs)
+xmnclear1 ramp b_ref vss vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ wide, so ramp idles near ground with the whole current on one clear
 xmnclear2 ramp b_fb vss vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 xcramp ramp vss cap_cmim w=2.6u l=2.6u $ 10.6 fF, about a quarter of ramp
 xmntrip trip ramp vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ strong nmos lowers the trip, since the source loses headroom above about 0.55 V
