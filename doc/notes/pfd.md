@@ -60,7 +60,7 @@ The phase_monitor bench (`signoff sim signoff/chivel.toml phase_monitor --corner
 - pmos switches gated by b between a steered pmos source and ramp. A pmos cannot pass a node near ground, so ramp stayed at 0 V until the source node passed the pmos threshold, and the width went past 600 ps.
 - nmos sink with nmos switches gated by an inverted b. A pmos dump held the sink at 1.1 V, which turned the switches off. With nmos followers as the dump the switches conducted, but the gate edges bootstrapped ramp to 1.4 V, and the width was 345 ps at typical.
 - pmos source straight onto ramp. Its gate rose 57 mV during each ramp through the drain capacitance, so the current fell as ramp rose, and ramp carried about 20 fF besides the MIM. A 10 x 10 um MIM on the gate did not help enough (216 / 243 / 183 ps at typical / slow / fast and 291 ps at ss, 1.14 V, -40 C). The cascode fixed both.
-- Clears of 1.5 um. With the inputs apart, one clear holds ramp alone with the whole current (about 290 uA at ss with bcs passives) and ramp idled at 0.22 V against 0.09 V on both clears, so the offset width fell to 55 ps there. 3 um still gave 93 ps. With 5 um clears ramp idles at 0.045 V on one clear in the same case. The clears are 5 um and the MIM was cut from 4 x 4 um to 2.6 x 2.6 um to hold the widths.
+- Clears of 1.5 um. With the inputs apart, one clear holds ramp alone with the whole current (about 250 uA at ss with bcs passives) and ramp idled at 0.22 V against 0.09 V on both clears, so the offset width fell to 55 ps there. 3 um still gave 93 ps. With 5 um clears ramp idles at 0.045 V on one clear in the same case. The clears are 5 um and the MIM was cut from 4 x 4 um to 2.6 x 2.6 um to hold the widths.
 - A trip inverter of 2/1 um switched with ramp near 0.84 V at typical, well past the cascode's range. With 1 um clears and a 3 x 3 um MIM it gave 179 ps at typical against 155 ps with 4/1 um. A cascode of 24 um instead of 12 um moved the current's fall-off up but added more capacitance than it saved (176 ps at typical and 222 ps at ss, 1.14 V, -40 C, against 150 and 186 ps).
 
 ## Earlier versions
