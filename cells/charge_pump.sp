@@ -61,8 +61,8 @@ xcrep replica vcp cap_cmim w=36.5u l=36.5u $ dominant pole of the replica loop
 xamprep vdd vss replica vcp gate_up icp_ref pbias charge_pump_amp
 
 * DUMMY BUFFER
-xampbuf vdd vss vcp dummy dummy icp_ref pbias charge_pump_amp
-xcdum dummy vss cap_cmim w=26u l=26u
+xbuf vdd vss vcp dummy icp_ref pbias charge_pump_buffer
+xcdum dummy vss cap_cmim w=36.5u l=36.5u $ 2 pF
 
 * WIRE LOAD ESTIMATES
 cw_com_up com_up vss 5f
@@ -112,3 +112,69 @@ cw_fold_n fold_n vss 1f
 cw_fold_p fold_p vss 1f
 cw_out out vss 1f
 .ends charge_pump_amp
+
+.subckt charge_pump_buffer vdd vss inp out nbias pbias
+* NMOS PAIR
+xmtn tail_n nbias vss vss sg13_lv_nmos w=12u l=2u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u $ 30 uA
+xmn1 load_n1 inp tail_n vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xmn2 load_n2 out tail_n vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xmp3 load_n1 load_n1 vdd vdd sg13_lv_pmos w=12u l=1u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+xmp4 load_n2 load_n2 vdd vdd sg13_lv_pmos w=12u l=1u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+xmp5 gate_p load_n2 vdd vdd sg13_lv_pmos w=12u l=1u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+xmp6 fold_top load_n1 vdd vdd sg13_lv_pmos w=12u l=1u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+* The extra diode holds the drain of xmp6 near the voltage that its own diode sees. These mirrors
+* gain about 10% over 0.4 V of drain voltage even at L = 4 um, which was 5 mV of offset.
+xmn7b fold_top fold_top fold_n vss sg13_lv_nmos w=24u l=0.5u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
+xmn7 fold_n fold_n vss vss sg13_lv_nmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xmn8 gate_n fold_n vss vss sg13_lv_nmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+
+* PMOS PAIR
+xmtp tail_p pbias vdd vdd sg13_lv_pmos w=36u l=2u ng=4 as=9.54p ad=6.84p ps=56.12u pd=37.52u $ 30 uA
+xmp9 load_p1 inp tail_p vdd sg13_lv_pmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+xmp10 load_p2 out tail_p vdd sg13_lv_pmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+xmn11 load_p1 load_p1 vss vss sg13_lv_nmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xmn12 load_p2 load_p2 vss vss sg13_lv_nmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xmn13 gate_n load_p2 vss vss sg13_lv_nmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xmn14 fold_bot load_p1 vss vss sg13_lv_nmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xmp15b fold_bot fold_bot fold_p fold_p sg13_lv_pmos w=24u l=0.5u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u $ own well, as xmn7b
+xmp15 fold_p fold_p vdd vdd sg13_lv_pmos w=12u l=1u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+xmp16 gate_p fold_p vdd vdd sg13_lv_pmos w=12u l=1u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+
+* CLASS AB CONTROL
+* The floating pair and its replicas run at equal density, so each output device idles at about
+* three times the 10 uA of its stack and follows icp_ref.
+xmfn gate_p ab_n gate_n vss sg13_lv_nmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xmfp gate_n ab_p gate_p vdd sg13_lv_pmos w=18u l=0.5u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
+xmbn ab_n pbias vdd vdd sg13_lv_pmos w=12u l=2u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ 10 uA
+xmfnr ab_n ab_n stack_n vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmnr stack_n stack_n vss vss sg13_lv_nmos w=5.4u l=0.5u ng=1 as=1.836p ad=1.836p ps=11.48u pd=11.48u
+xmbp ab_p nbias vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 10 uA
+xmfpr ab_p ab_p stack_p vdd sg13_lv_pmos w=12u l=0.5u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+xmpr stack_p stack_p vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+
+* OUTPUT
+xmno out gate_n vss vss sg13_lv_nmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ sinks 260 uA at 0.3 V
+xmpo out gate_p vdd vdd sg13_lv_pmos w=48u l=0.5u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u $ sources 260 uA at vdd - 0.3 V
+* The resistors move the Miller zero into the left half plane, which gives about 15 degrees.
+xccn out zero_n cap_cmim w=18.2u l=18.2u
+xrzn zero_n gate_n vss rppd w=1u l=23.2u b=0 $ 6 kohm
+xccp out zero_p cap_cmim w=18.2u l=18.2u
+xrzp zero_p gate_p vss rppd w=1u l=23.2u b=0
+
+* WIRE LOAD ESTIMATES
+cw_tail_n tail_n vss 1f
+cw_tail_p tail_p vss 1f
+cw_load_n1 load_n1 vss 1f
+cw_load_n2 load_n2 vss 1f
+cw_load_p1 load_p1 vss 1f
+cw_load_p2 load_p2 vss 1f
+cw_fold_top fold_top vss 1f
+cw_fold_n fold_n vss 1f
+cw_fold_bot fold_bot vss 1f
+cw_fold_p fold_p vss 1f
+cw_gate_n gate_n vss 2f
+cw_gate_p gate_p vss 2f
+cw_ab_n ab_n vss 1f
+cw_ab_p ab_p vss 1f
+cw_out out vss 2f
+.ends charge_pump_buffer
