@@ -7,7 +7,7 @@ from .waves import WaveformError, crossings
 FIRST_EDGE = 1e-9  # first reference edge
 EDGE = 40e-12  # source edge time ahead of the drivers
 MARGIN = 0.30  # control window margin to each rail, V
-CYCLES = 8
+CYCLES = 6
 ICP = 200e-6  # nominal pump current, the servo's slope
 LEAD = 1e-9  # a measured cycle starts this long before its reference edge
 SETTLED = 3e-12  # largest spread of the zero-charge offset over the last three cycles
