@@ -62,7 +62,7 @@ xamprep vdd vss replica vcp gate_up icp_ref pbias charge_pump_amp
 
 * DUMMY BUFFER
 xbuf vdd vss vcp dummy icp_ref pbias charge_pump_buffer
-xcdum dummy vss cap_cmim w=36.5u l=36.5u $ 2 pF
+xcdum dummy vss cap_cmim w=26u l=26u
 
 * WIRE LOAD ESTIMATES
 cw_com_up com_up vss 5f
@@ -155,7 +155,7 @@ xmpr stack_p stack_p vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2 as=5.44p ad=3.04p ps
 * OUTPUT
 xmno out gate_n vss vss sg13_lv_nmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ sinks 260 uA at 0.3 V
 xmpo out gate_p vdd vdd sg13_lv_pmos w=48u l=0.5u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u $ sources 260 uA at vdd - 0.3 V
-* The resistors move the Miller zero into the left half plane, which gives about 15 degrees.
+* The resistors move the Miller zero into the left half plane, which is worth about 30 degrees.
 xccn out zero_n cap_cmim w=18.2u l=18.2u
 xrzn zero_n gate_n vss rppd w=1u l=23.2u b=0 $ 6 kohm
 xccp out zero_p cap_cmim w=18.2u l=18.2u

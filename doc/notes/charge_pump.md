@@ -8,7 +8,7 @@ We fixed it with a replica loop. A branch at one tenth of the output current (so
 
 ## Amplifier output range
 
-A plain pair of five-transistor OTAs with tied outputs could not drive gate_up, because with vcp near vdd - 0.3 V the nmos pair sits at the same voltage as gate_up and falls out of saturation. The amplifier therefore folds both pairs through mirrors into one output branch, so its output range does not depend on the input common mode. The same cell is used as the dummy buffer.
+A plain pair of five-transistor OTAs with tied outputs could not drive gate_up, because with vcp near vdd - 0.3 V the nmos pair sits at the same voltage as gate_up and falls out of saturation. The amplifier therefore folds both pairs through mirrors into one output branch, so its output range does not depend on the input common mode. The first dummy buffer was the same cell. The class AB buffer that replaced it keeps its input stage (see the last sections).
 
 ## Dummy node not tracking vcp
 
@@ -195,3 +195,82 @@ The spur bench (`benches/spur.py`, signoff bench `spur`) holds the same PFD, pum
 
 The spur is 40 dB inside its limit, so the dummy error that the pump leaves does not matter to it. The oscillator's own 12.8 GHz current on vctrl is not in this bench.
 
+
+## Class AB dummy buffer
+
+The dummy node is now held by charge_pump_buffer, a two-stage follower with a class AB output. The replica loop keeps charge_pump_amp, whose output only has to trim gate_up.
+
+The input stage keeps the complementary pairs of charge_pump_amp, with 30 uA tails mirrored from icp_ref and pbias. Its four mirror outputs are split. The two that source current go to gate_p and the two that sink go to gate_n, and each pair's signal moves both nodes the same way. A floating pair between the two gates (xmfn, xmfp) is biased from two stacks of 10 uA, each a replica of one output device over one floating device. At rest each output gate then sits one replica Vgs from its rail, so the output devices idle at about three times the stack current and scale with icp_ref. A large error pulls one gate towards its rail and the floating pair drags the other along, so one output device turns off while the other carries what the dummy node needs. The output devices (48/0.5 um pmos, 16/0.5 um nmos) source or sink 260 uA at 0.30 V from either rail. Miller capacitors of 0.5 pF go from the output to each gate, each with 6 kohm of rppd in series, which moves the right half plane zero into the left half plane and adds about 30 degrees of phase margin. The dummy capacitor stays at 1 pF.
+
+The buffer's mirrors gain about 10% of current over 0.4 V of drain voltage at 5 uA, even at L = 4 um, so a plain fold left 4 to 5 mV of systematic offset. A second diode in each fold (xmn7b, and xmp15b in its own well) holds the fold device's drain near the voltage that its own diode sees. The output gates idle close to the diode voltages of the direct mirrors.
+
+The chip's held operating point converged with the new buffer on the first try, with the nodesets that `benches/loop.py` already puts on dummy and replica at vlock. The loop bench at typical (`signoff sim signoff/chivel.toml loop --corner typical`, schematic, 15.1 CPU minutes, run with a 2 pF dummy capacitor and 0.5 pF Miller capacitors without other changes) gave lock_typical 3.75 ps, power 18.27 mW and model_agreement 5.5%. The pump bench, whose deck forces vcp with `.ic`, converges without a nodeset on dummy.
+
+### Buffer alone
+
+The buffer was run by hand as a follower on the schematic from an ideal reference scaled as icp_ref is (20 uA, 16.9 uA at slow, 23.6 uA at fast), with 1.05 pF on its output for the dummy capacitor, the switch drains and wiring. The loop gain was taken with the feedback input driven apart through 1 kH and 1 F.
+
+| corner | offset at 0.30 V, vdd/2, vdd - 0.30 V | output idle current | buffer supply | largest error with 260 uA sunk or sourced | crossover | phase margin |
+|---|---|---|---|---|---|---|
+| typical | 4.8, 1.0, -0.3 mV | 39 to 59 uA | 148 to 170 uA | 12.2 mV | 35 to 58 MHz | 66 to 81 deg |
+| slow | 5.2, 0.5, -1.5 mV | 33 to 47 uA | 124 to 139 uA | 16.5 mV | 21 to 32 MHz | 71 to 80 deg |
+| fast | 2.2, 0.2, 0.4 mV | 47 to 76 uA | 184 to 217 uA | 7.7 mV | 60 to 102 MHz | 52 to 77 deg |
+| ss, 1.14 V, -40 C | 19.3, 2.9, -1.9 mV | 30 to 41 uA | 114 to 134 uA | 25.7 mV | 29 to 62 MHz | 65 to 81 deg |
+| ff, 1.14 V, 125 C | -1.6, -3.3, -3.4 mV | 44 to 61 uA | 165 to 186 uA | 9.0 mV | 32 to 44 MHz | 66 to 76 deg |
+
+The crossings are run with typical passives and the 20 uA reference. At ss, 1.14 V and -40 C the stacked diode xmp15b leaves the fold device xmn14 with too little drain voltage, so the offset at 0.30 V grows to 19 mV, where only the pmos pair works.
+
+### Pump bench
+
+Results of `signoff sim signoff/chivel.toml pump --corner CORNER --samples 10 -j 1` on the schematic, ten mismatch samples a corner, with the PFD of this branch. Offsets are fb minus ref in ps. The row figure is the mean plus three sigma of the signed largest offset of each sample.
+
+| corner | static_phase_error mean, sigma | row figure | offset low, mid, high (mean) | high - low (mean, range) | dummy_error_mv | reset_width_ps | cpu_minutes, ten runs |
+|---|---|---|---|---|---|---|---|
+| typical, before | 10.3, 12.5 | 47.9 | -1.7, 7.0, 12.2 | 13.8 (4.1 to 22.4) | 13.7 to 29.3 | 150.6 to 160.5 | 2.40 (0.23 to 0.25) |
+| typical, after | 4.8, 6.3 | 23.7 | -0.1, 5.3, 5.8 | 5.9 (3.3 to 9.6) | 1.7 to 8.9 | 150.8 to 160.2 | 2.01 (0.19 to 0.21) |
+| slow, before | 14.3, 17.2 | 65.7 | -2.7, 10.0, 18.8 | 21.5 (14.4 to 27.4) | 10.8 to 27.3 | 203.5 to 217.2 | 2.70 (0.24 to 0.31) |
+| slow, after | 9.1, 9.6 | 38.1 | -2.2, 7.4, 11.5 | 13.7 (10.9 to 17.3) | 2.7 to 9.6 | 203.1 to 217.2 | 2.43 (0.20 to 0.33) |
+| fast, before | 6.7, 9.7 | 35.6 | -1.8, 4.6, 7.6 | 9.5 (1.0 to 17.2) | 14.3 to 29.9 | 114.7 to 121.7 | 2.79 (0.24 to 0.41) |
+| fast, after | 3.5, 4.3 | 16.4 | 0.4, 3.8, 3.1 | 2.7 (0.6 to 6.3) | 2.7 to 6.3 | 114.6 to 121.7 | 2.38 (0.21 to 0.31) |
+
+The dummy node now stays within 10 mV of vcp in lock in every sample at every corner. On this branch the slow corner had missed the row static_phase_error before the change (65.7 ps), because the sign of the largest offset changed from sample to sample.
+
+With the new buffer the bench was first run with its eight held cycles, and the ten runs at typical took 3.62 CPU minutes against 2.40 before. The hold was cut to six cycles (`CYCLES` in `model/pump.py`). In that comparison the offsets of the six-cycle run agreed with those of the eight-cycle run within 0.3 ps in every sample, and settle_ps stayed below 0.9 ps against the bench's 3 ps limit.
+
+### Acquisition
+
+`benches/pump_acquire_tb.sp` now gives each loop its own bias cell, so Icp follows the corner, and takes a rate parameter. It prints the largest cycle mean of dummy minus vcp over cycles 1 to 19 (dummy_mean_mv) and the largest excursion with the pulses included (dummy_peak_mv). We ran it by hand on the schematic, with the corner's model sections, supply and temperature written into a copy of the deck, at 200 MHz in every case. The first buffer was run on the same deck for the figures before.
+
+| corner | buffer | largest cycle mean of dummy - vcp | from the second cycle | largest excursion | charge a cycle, up, dn |
+|---|---|---|---|---|---|
+| typical | first | 470 mV | 470 mV | 608 mV | 163 to 174, -157 to -177 fC |
+| typical | class AB | 44 mV | 32 mV | 197 mV | 184 to 203, -188 to -192 fC |
+| slow | first | 468 mV | 468 mV | 572 mV | 129 to 146, -132 to -152 fC |
+| slow | class AB | 58 mV | 46 mV | 170 mV | 153 to 162, -160 to -164 fC |
+| fast, rate set | first | 471 mV | 471 mV | 672 mV | 212 to 227, -199 to -216 fC |
+| fast, rate set | class AB | 47 mV | 35 mV | 311 mV | 239 to 271, -233 to -245 fC |
+
+The target of 50 mV is met at typical and at fast with rate, and missed at slow by 8 mV in the first measured cycle. Most of the remaining error is set by vcp itself. A 1 ns pulse lifts vcp by 100 to 130 mV through R1 and C2 within the pulse, and the follower slews back at the rate that the first stage's current gives the Miller capacitors. The first measured cycle, the second pulse after enable, is the worst.
+
+### Attempts that did not work
+
+- 10 uA tails with 1.5 pF Miller capacitors and no series resistor. The loop crossed at 8 MHz and the follower slewed at about 7 mV/ns, so under the acquisition pulses the cycle mean of dummy minus vcp reached -163 mV at typical. With 0.5 pF and no resistor the phase margin was 44 degrees.
+- 20 uA tails, 0.5 pF and 6 kohm. The cycle mean reached 57 mV at typical with 1 pF or 2 pF on dummy.
+- 30 uA tails, 0.5 pF and 2 pF on dummy. This met the acquisition at typical (37 mV) and fast with rate (41 mV), but the phase margin at fast in mid-window was 43 degrees, and a 3 pF dummy capacitor raised the error at slow from 71 to 82 mV. Its pump bench figures agree with the final ones within 0.2 ps and 0.3 mV in the means.
+- 0.6 pF Miller capacitors with 1 pF on dummy gave at least 61 degrees everywhere, but the acquisition error rose to 51 mV at typical and 53 mV at fast with rate.
+- 0.3 pF Miller capacitors with 10 or 14 kohm. The crossover rose to 80 to 150 MHz and the phase margin fell to 24 degrees, and below zero at fast.
+- Without the second fold diodes the buffer alone had -4 to -5 mV of systematic offset over most of the window.
+
+## Window-dependent offset after the buffer change
+
+Better tracking took the mean high-minus-low offset from 13.8 to 5.9 ps at typical and from 9.5 to 2.7 ps at fast, inside the 12 ps budget. At slow it went from 21.5 to 13.7 ps and still misses by 1.7 ps.
+
+To see where the charge goes at slow, we reran the bench's three hold decks of sample 1 by hand without mismatch (models without the mismatch sections), with zero-volt sources in series with the two switches on vcp and the switch drives, common nodes and dummy saved. The servo left offsets of -1.0, 8.5 and 12.8 ps at 0.30 V, 0.57 V and 0.84 V, so the window dependence is systematic. The table takes the last held cycle, in which the net charge is below 0.1 fC.
+
+| vcp | fb - ref at zero charge | up, dn width | UP, DN charge | UP, DN charge per ps of width | dummy - vcp | com_dn at rest, lowest |
+|---|---|---|---|---|---|---|
+| 0.30 V | -1.2 ps | 214.0, 214.2 ps | 33.7, 33.8 fC | 0.158, 0.158 fC/ps | 4.9 mV | 0.23, 0.17 V |
+| 0.57 V | 8.6 ps | 219.4, 209.3 ps | 35.8, 35.9 fC | 0.163, 0.171 fC/ps | 0.1 mV | 0.36, 0.23 V |
+| 0.84 V | 12.9 ps | 222.1, 207.6 ps | 36.1, 36.2 fC | 0.163, 0.174 fC/ps | -2.0 mV | 0.39, 0.25 V |
+
+The dummy error is now a few mV, worth at most about 4 ps at the 0.66 ps per mV found above, and it falls from the bottom of the window to the top. The charge that the DN switch passes for each ps of dn width grows by 10% from the bottom to the top of the window, while the UP switch's grows by 3%. The DC mismatch of the sources (-0.2% at 0.30 V and -1.5% at vdd - 0.30 V on `benches/pump_tb.sp` at slow) accounts for about 3 ps. The rest comes with the DN switch. At 0.30 V the nmos switch on vcp runs in triode with com_dn at 0.23 V, near the sink's own saturation edge. At 0.84 V it runs saturated, com_dn idles at 0.39 V and dips to 0.25 V at each edge. The dip discharges about 130 fF, and the sink current that recharges it afterwards is drawn through whichever switch is on. The gate edges also couple 20 to 60 uA through each switch's gate-drain capacitance for a few tens of ps, seen as a reversed switch current at the start of every pulse. The saved waveforms therefore point to edge charge of the nmos steering pair, which depends on its operating region, and not to the dummy. We did not separate the dip from the gate coupling. A smaller com_dn excursion (a slower dn_off fall, or a wider sink with more headroom) is the next thing to try. It was not changed here.
