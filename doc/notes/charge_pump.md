@@ -204,7 +204,7 @@ The input stage keeps the complementary pairs of charge_pump_amp, with 30 uA tai
 
 The buffer's mirrors gain about 10% of current over 0.4 V of drain voltage at 5 uA, even at L = 4 um, so a plain fold left 4 to 5 mV of systematic offset. A second diode in each fold (xmn7b, and xmp15b in its own well) holds the fold device's drain near the voltage that its own diode sees. The output gates idle close to the diode voltages of the direct mirrors.
 
-The chip's held operating point converged with the new buffer on the first try, with the nodesets that `benches/loop.py` already puts on dummy and replica at vlock. The loop bench at typical (`signoff sim signoff/chivel.toml loop --corner typical`, schematic, 15.1 CPU minutes, run with a 2 pF dummy capacitor and 0.5 pF Miller capacitors without other changes) gave lock_typical 3.75 ps, power 18.27 mW and model_agreement 5.5%. The pump bench, whose deck forces vcp with `.ic`, converges without a nodeset on dummy.
+The chip's held operating point converged with the new buffer on the first try, with the nodesets that `benches/loop.py` already puts on dummy and replica at vlock. The loop bench at typical (`signoff sim signoff/chivel.toml loop --corner typical`, schematic, 15.1 CPU minutes, run with a 2 pF dummy capacitor and 0.5 pF Miller capacitors without other changes) gave lock_typical 3.75 ps, power 18.27 mW and model_agreement 5.5%. The settle bench with the final buffer (`signoff sim signoff/chivel.toml settle --corner typical`, schematic, 6.6 CPU minutes for both references) acquired from a 1 ns start and ended at 1.52 ps (200 MHz) and 2.35 ps (193.75 MHz, rate set), settling in 0.353 and 0.364 us. Its deck and the pump bench's, which force vcp with `.ic`, converge without a nodeset on dummy.
 
 ### Buffer alone
 
