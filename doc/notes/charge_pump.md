@@ -252,6 +252,8 @@ With the new buffer the bench was first run with its eight held cycles, and the 
 
 The target of 50 mV is met at typical and at fast with rate, and missed at slow by 8 mV in the first measured cycle. Most of the remaining error is set by vcp itself. A 1 ns pulse lifts vcp by 100 to 130 mV through R1 and C2 within the pulse, and the follower slews back at the rate that the first stage's current gives the Miller capacitors. The first measured cycle, the second pulse after enable, is the worst.
 
+On `benches/pump_dummy_tb.sp` at typical (by hand, schematic, 7.9 CPU minutes) the quiet-window error of dummy is now 5.3, 1.6 and 1.1 mV at 0 ps, 18.5, 14.9 and 14.5 mV at 100 ps and 107, 115 and 107 mV at 700 ps (worst sign, starts at 0.3 V, 0.66 V and vdd - 0.3 V). With the first buffer it was 8.8, 11.1 and 12.3 mV, 54.2, 54.5 and 54.7 mV, and 291, 383 and 317 mV.
+
 ### Attempts that did not work
 
 - 10 uA tails with 1.5 pF Miller capacitors and no series resistor. The loop crossed at 8 MHz and the follower slewed at about 7 mV/ns, so under the acquisition pulses the cycle mean of dummy minus vcp reached -163 mV at typical. With 0.5 pF and no resistor the phase margin was 44 degrees.
