@@ -136,7 +136,7 @@ xmn11 load_p1 load_p1 vss vss sg13_lv_nmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=1
 xmn12 load_p2 load_p2 vss vss sg13_lv_nmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xmn13 gate_n load_p2 vss vss sg13_lv_nmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xmn14 fold_bot load_p1 vss vss sg13_lv_nmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xmp15b fold_bot fold_bot fold_p fold_p sg13_lv_pmos w=24u l=0.5u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u $ own well, as xmn7b
+xmp15b fold_bot fold_bot fold_p fold_p sg13_lv_pmos w=24u l=0.5u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u $ in its own well
 xmp15 fold_p fold_p vdd vdd sg13_lv_pmos w=12u l=1u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
 xmp16 gate_p fold_p vdd vdd sg13_lv_pmos w=12u l=1u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
 
