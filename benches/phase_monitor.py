@@ -8,9 +8,9 @@ from model.ngspice import Session, SimulationError  # noqa: E402
 from model.waves import WaveformError  # noqa: E402
 
 FIRST_EDGE = 1e-9
-READ = 3.4e-9  # after one reference cycle
-SECOND_CLEAR = 3.5e-9
-STOP = 5e-9
+READ = 2.4e-9  # well after the PFD reset at every corner
+SECOND_CLEAR = 2.5e-9
+STOP = 3.6e-9
 QUIET = 20e-12  # offsets that bracket the threshold
 FLAGGED = 300e-12
 HALVINGS = 7
