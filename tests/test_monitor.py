@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from benches.phase_monitor_crossings import CROSSINGS, header
 from model.monitor import farthest, logic_level, narrow, pulse_width
 from model.waves import WaveformError
 
@@ -95,3 +96,23 @@ def test_farthest_picks_the_side_that_fails_first_in_both_orders():
 def test_farthest_of_nothing_fails():
     with pytest.raises(ValueError):
         farthest([], 70e-12, 140e-12)
+
+
+# CROSSING HEADERS
+
+def test_crossing_header_puts_passives_against_transistors():
+    text = header("ss", "bcs", 1.26, 125)
+    assert "cornerMOSlv.lib mos_ss" in text
+    assert "cornerRES.lib res_bcs" in text
+    assert "cornerCAP.lib cap_bcs" in text
+    assert ".temp 125" in text
+    assert ".param vdd=1.26" in text
+    assert "wcs" not in text and "mos_ff" not in text
+
+
+def test_crossings_are_distinct_and_reach_both_supply_and_temperature_ends():
+    assert len(set(CROSSINGS.values())) == len(CROSSINGS)
+    assert {vdd for _, _, vdd, _ in CROSSINGS.values()} == {1.14, 1.26}
+    assert {temp for _, _, _, temp in CROSSINGS.values()} == {-40, 125}
+    assert ("ss", "wcs", 1.14, -40) in CROSSINGS.values()
+    assert ("ff", "bcs", 1.14, 125) in CROSSINGS.values()

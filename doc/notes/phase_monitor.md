@@ -4,40 +4,72 @@ The phase monitor sits beside the PFD on up and dn and sets a sticky flag (wide)
 
 | port | direction | function |
 |---|---|---|
-| up, dn | in | PFD outputs, each loaded by one small inverter and four gates of the difference stage |
+| up, dn | in | PFD outputs, each loaded by one inverter, three steering switches and two refill pmos |
 | clear | in | active high, empties the flag |
 | wide | out | set when the difference of up and dn was wider than the threshold since the last clear |
+| iref | in | 20 uA copy of the pump reference (bias output imon), sunk into the diode xmnref |
 
 ## Operation
 
-A complex gate drives node same low while exactly one of up and dn is high. While same is low, a pmos charges the timing node through a 10.5 kohm rppd into a 2 x 2 um MIM capacitor. The timing node is not discharged when the second output rises. It holds through the overlap of up and dn and is emptied only once both are low again. An inverter on the timing node sets a NAND latch, and the latch has the whole overlap (over 100 ps) to settle. The threshold is therefore the time the timing node needs to reach the inverter threshold, and the reset width does not enter it.
+The threshold is a charge. A 1:6 mirror from the iref diode sinks 120 uA (xmnsink) that is never switched off. While exactly one of up and dn is high it is steered out of the timing node, and otherwise it is taken from vdd. The timing node idles at vdd and falls at I/C while the inputs differ. It holds through the overlap of up and dn, and two pmos stacks refill it once both are low again. An inverter with its threshold near 0.6 V (vdd/2) turns the held level into set_b for the NAND latch, and the latch has the whole overlap to settle.
 
-Both stacks of the difference gate and of the discharge path come in both input orders, so the two signs of offset see the same circuit.
+The pump reference is a fraction of vdd forced over rppd, so I = k·vdd/R. The detector threshold is also a fraction of vdd, so the threshold time is C·ΔV/I, which follows R·C and not the supply. The timing node holds about 16 fF, of which 8.3 fF is the 2.3 x 2.3 um MIM capacitor and the rest is switch drains, refill drains and detector gates. The threshold therefore follows rppd fully and the MIM corner by about half. Scaling the typical 100.9 ps by that R·C gives 118.6 ps at slow and 85.2 ps at fast, against 116.2 and 85.6 ps measured. At ss_cold the same estimate gives 115.3 ps against 125.0 ps, so gate delay adds about 10 ps there and little elsewhere.
+
+Each steering path is a pair of series switches. The path out of the timing node for up leading is up in series with dn_b, and the vdd paths are up_b with dn_b and up with dn. At the first edge the rising input turns the timing path on one inverter delay before the falling inverted input turns the idle path off. At the second edge the rising input turns the overlap path on one inverter delay before dn_b turns the timing path off. The current is shared during both overlaps, so the input inverter delay cancels over the pulse. The two vdd paths come in both input orders, and the two timing paths are mirror images, so the two signs of offset agree within the bisection step.
+
+The input devices sit next to the timing node in the timing paths. The opposite order parks the middle node at a threshold below the gate, and that node had to be discharged before any current left the timing node (see below).
+
+The vdd paths draw the 120 uA whenever the inputs agree, and the mirror adds 20 uA, so the monitor costs about 0.17 mW. With the bias off (en low) iref carries no current and the monitor cannot set.
 
 ## Measured threshold
 
-`signoff sim signoff/chivel.toml phase_monitor --corner CORNER`, schematic. The bench drives a PFD and a monitor from 200 MHz sources through two inverters each, with the pump's switch drivers as 5 fF estimates, and bisects the offset of ref and fb for each sign over 20 to 300 ps in seven halvings (2.2 ps). Every run also checks that clear empties the flag.
+The bench is `signoff sim signoff/chivel.toml phase_monitor --corner CORNER`, schematic. It drives a PFD and a monitor from 200 MHz sources through two inverters each, with a bias cell beside each pair for ipfd and imon and the pump's switch drivers as 5 fF estimates. It bisects the offset of ref and fb for each sign over 20 to 300 ps in seven halvings (2.2 ps), and every run checks that clear empties the flag again. The row monitor_threshold takes, of the two signs, the one farther from 105 ps.
 
-| corner | ref leads (ps) | fb leads (ps) | reset width (ps) | cpu_minutes |
-|---|---|---|---|---|
-| typical | 100.9 | 100.9 | 138.1 | 0.60 |
-| slow | 129.4 | 129.4 | 170.5 | 0.63 |
-| fast | 81.2 | 81.2 | 113.6 | 0.62 |
+| corner | threshold before (ps) | threshold after (ps) | reset width after (ps) | cpu_minutes before | cpu_minutes after |
+|---|---|---|---|---|---|
+| typical | 109.7 | 100.9 | 140.4 | 0.91 | 0.71 |
+| slow | 138.1 | 116.2 | 189.0 | 1.00 | 0.82 |
+| fast | 90.0 | 85.6 | 107.9 | 0.90 | 0.75 |
 
-The row monitor_threshold takes, of the two signs, the one farther from 105 ps, the middle of its 70 to 140 ps band.
+"Before" is the RC cell (a pmos charging the timing node through 10.5 kohm of rppd) on the previous bench, "after" is this cell. Both signs gave the same figure at every corner. Both columns of CPU minutes were run on the same machine in one session, and CI reported 1.19 minutes at typical for the RC cell. The runs now stop at 3.6 ns instead of 5 ns, with the flag read at 2.4 ns and the second clear at 2.5 ns. This pays for the larger cell and leaves the bench 17 to 22% below its old CPU time.
 
-## Latch race in the first version
+## Crossings
 
-The first version emptied the timing node as soon as same rose, so the set pulse ended one gate after the difference pulse and the latch had to capture within that time. With the RC shrunk to its minimum the threshold was still 79 ps at typical and 59 ps at fast, and a 100 ps threshold would have run from about 73 to over 140 ps. Holding the timing node through the overlap removed the latch from the threshold.
+The crossings were run by hand, outside CI, with `.venv/bin/python benches/phase_monitor_crossings.py NAME` (all of them without NAME). The script writes the models, supply and temperature of each crossing into a header and runs `benches/phase_monitor.py` on it, so the bench is exactly the one above. For the RC cell we ran the same script with `--cells DIR` pointing at a folder holding that cell with the present bias and PFD. The two crossings that keep the passives of their MOS corner can also be run through signoff. `signoff sim signoff/chivel.toml phase_monitor --corner slow --at temp=-40` gave 125.0 ps, as the script does for ss_cold.
 
-## Sign asymmetry
+| crossing | process | res and cap | vdd (V) | temperature (C) | threshold before (ps) | threshold after (ps) |
+|---|---|---|---|---|---|---|
+| ss_cold | ss | wcs | 1.14 | -40 | 151.2 | 125.0 |
+| ff_hot_low | ff | bcs | 1.14 | 125 | 94.4 | 85.6 |
+| ss_bcs_low | ss | bcs | 1.14 | 125 | 114.1 | 87.8 |
+| ss_bcs_high | ss | bcs | 1.26 | 125 | 98.8 | 85.6 |
+| ss_bcs_cold | ss | bcs | 1.14 | -40 | 122.8 | 94.4 |
+| ff_wcs_low | ff | wcs | 1.14 | -40 | 127.2 | 114.1 |
+| ff_wcs_high | ff | wcs | 1.26 | -40 | 120.6 | 111.9 |
+| ff_wcs_hot | ff | wcs | 1.14 | 125 | 120.6 | 116.2 |
 
-With the stacks in one order the two signs differed by 13 to 17 ps, and later by 9 ps from the discharge stack alone. In the discharge stack the input that turned off first was at the bottom for one sign only, so the middle node's capacitance was charged along with the timing node. Splitting each stack into two halves in both orders made the signs agree within the bisection step.
+Over the corners and crossings the threshold now spans 85.6 to 125.0 ps, with the signs equal everywhere. The RC cell missed the row at ss_cold. A hand deck of three reference cycles built from the bench's pairs (not kept in the project) was run at typical with offsets of 90 and 110 ps and at ss_cold with 115 and 135 ps. It showed the timing node back at vdd before every reference edge and no flag built up over cycles below the threshold.
+
+## Attempts that did not work
+
+- **Single steering pair after the XNOR.** The first current-mode version kept the XNOR gate (same), added two inverters for a steering pair and put a threshold detector after the timing node. same fell 55 ps after the first input and rose 95 ps after the second, and the current kept flowing until after the PFD reset had started to refill the node. The threshold was 216.9 ps at typical. Steering from the inputs themselves removed the XNOR from the path.
+- **Inverted inputs next to the timing node.** With dn_b and up_b as the upper switches the middle node of each path sat at the gate voltage less a threshold. That node had to be emptied through the sink before the timing node moved, which delayed the start by about 75 ps at typical. The input devices were moved to the top.
+- **Small detector.** A 0.5/1 um detector loaded by a 1/1 um inverter needed about 0.1 V of overdrive to set the latch within the overlap, and more when cold, so the threshold followed gate speed (118.4 ps at typical and 155.6 ps at ss_cold, 1.31 of typical). A 0.3/0.6 um detector was worse (166.6 ps at typical where 0.5/1 um gave 155.6 ps with the same capacitor). The detector is now 1/2 um with a 0.5/0.5 um second stage. With it, a 1.2 x 1.2 um capacitor and the pull-down described below, the threshold was 111.9 ps at typical and 140.3 ps at ss_cold (1.25).
+- **Coupling compensation.** The PFD reset pulled the held node down by up to 0.18 V through the gate overlap of the input switches, before up_b and dn_b rose again. Shorted nmos devices on up_b and dn_b were added to return that charge. Their channels formed once the node fell, which added capacitance right at the threshold. Removing them took the threshold to 105.3 ps at typical and 127.2 ps at ss_cold (1.21), so the reset dip is left in and is part of the measured threshold.
+- **Too little current.** At 80 uA the MIM capacitor had to shrink to 1.2 x 1.2 um to bring the threshold near 105 ps, and the timing node was mostly device capacitance. The sink now carries 120 uA into a 2.3 x 2.3 um capacitor.
+- **Regenerative pull-down.** A 0.3 um nmos from the timing node, driven by the detector output, first held the node low against the refill, so the flag stayed set after clear. Enabled only while up or dn was high it worked but moved nothing (100.9 ps at typical and 127.2 ps at ss_cold with it, 100.9 and 125.0 ps without), so it was removed.
+
+## Earlier RC version
+
+The threshold used to be a pmos switch charging the timing node through 10.5 kohm of rppd into a 2 x 2 um MIM capacitor. It followed gate speed, and at ss, 1.14 V and -40 C it set only at 151.2 ps. The design review (finding 20) found that trimming the resistor would have left 136 to 142 ps cold and 76 to 82 ps fast. Two lessons from that cell carry over to this one:
+
+- The first RC version emptied the timing node as soon as same rose, so the latch had to capture within one gate after the difference pulse. Holding the node through the overlap took the latch out of the threshold.
+- With the stacks in one order the two signs differed by 9 to 17 ps, because the middle node of the stack was charged with the timing node for one sign only. Stacks in both orders made the signs agree.
 
 ## Planted fault
 
-`tests/faults/monitor_cap_before_resistor.patch` places the timing capacitor on the transistor side of the resistor. The threshold falls to 65.9 ps at typical, and monitor_threshold fails.
+`tests/faults/monitor_cap_before_resistor.patch` places the MIM capacitor on the tail node, on the sink side of the steering switches, instead of on the timing node. The timing node keeps only its device capacitance, and the threshold falls to 57.2 ps at typical, 61.6 ps at slow and 50.6 ps at fast, so monitor_threshold fails at every corner (`signoff sim signoff/chivel.toml phase_monitor --corner CORNER` with the patch applied, schematic).
 
 ## In the chip
 
-The monitor is placed on the PFD's up and dn in `cells/chivel.sp`, with wide and clear as top ports. The loop bench holds clear low through a source and loads wide with 50 fF. With the monitor, the new PFD reset and both half outputs in place, `signoff sim signoff/chivel.toml loop --corner typical` (schematic, 23.4 CPU minutes) gave lock_typical 5.82 ps, phase_slope_ps -0.905 ps a cycle and 14.59 mW. The slow and fast corners of the loop bench were not rerun.
+The monitor is placed on the PFD's up and dn in `cells/chivel.sp`, with wide and clear as top ports and iref from the bias output imon. The loop bench holds clear low through a source and loads wide with 50 fF. The loop bench was not rerun with this cell.
