@@ -15,7 +15,7 @@ xmpdn dn_b dn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u 
 * vdd otherwise. At both edges a rising input turns one path on and a falling inverted input turns
 * the other off, so the two paths overlap for one inverter delay and that delay cancels over the
 * pulse. The vdd paths come in both input orders so that neither sign is favoured.
-xmnsa timing up sa vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmnsa timing up sa vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ tail idles at 0.31 V, 0.22 V at ss, -40 C
 xmnsb sa dn_b tail vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmnsc timing dn sb vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmnsd sb up_b tail vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
