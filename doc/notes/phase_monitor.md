@@ -72,4 +72,16 @@ The threshold used to be a pmos switch charging the timing node through 10.5 koh
 
 ## In the chip
 
-The monitor is placed on the PFD's up and dn in `cells/chivel.sp`, with wide and clear as top ports and iref from the bias output imon. The loop bench holds clear low through a source and loads wide with 50 fF. The loop bench was not rerun with this cell.
+The monitor is placed on the PFD's up and dn in `cells/chivel.sp`, with wide and clear as top ports and iref from the bias output imon. The loop bench holds clear low through a source and loads wide with 50 fF. Each up and dn input now carries about 8 um of gate (one inverter, three steering switches and two refill pmos) against 2.7 um in the RC cell. In the phase_monitor bench the PFD reset width moved by less than 2 ps.
+
+We ran `signoff sim signoff/chivel.toml loop --corner typical` (schematic) on this branch with each cell:
+
+| figure | RC cell | this cell |
+|---|---|---|
+| lock_typical (ps) | 1.02 | 11.84 |
+| model_agreement (%) | 9.44 | 15.32 |
+| step_frequency_ppm | -103.8 | -13.5 |
+| power (mW) | 18.117 | 18.26 |
+| cpu_minutes | 14.26 | 15.03 |
+
+Both runs meet their rows. The loop does not settle within its 40 cycles (see the loop notes), and the two runs reach the step from different states (step_frequency_ppm), so the move in lock_typical and model_agreement was not traced to the monitor's load on up and dn. The slow and fast corners of the loop bench were not run.
