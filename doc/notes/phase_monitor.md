@@ -68,7 +68,7 @@ The threshold used to be a pmos switch charging the timing node through 10.5 koh
 
 ## Planted fault
 
-`tests/faults/monitor_cap_before_resistor.patch` places the MIM capacitor on the tail node, on the sink side of the steering switches, instead of on the timing node. The timing node keeps only its device capacitance, and the threshold falls to 57.2 ps at typical, 61.6 ps at slow and 50.6 ps at fast, so monitor_threshold fails at every corner (`signoff sim signoff/chivel.toml phase_monitor --corner CORNER` with the patch applied, schematic).
+`tests/faults/monitor_cap_on_tail.patch` places the MIM capacitor on the tail node, on the sink side of the steering switches, instead of on the timing node. The timing node keeps only its device capacitance, and the threshold falls to 57.2 ps at typical, 61.6 ps at slow and 50.6 ps at fast, so monitor_threshold fails at every corner (`signoff sim signoff/chivel.toml phase_monitor --corner CORNER` with the patch applied, schematic).
 
 ## In the chip
 
