@@ -1,4 +1,5 @@
 import argparse
+import math
 import sys
 from pathlib import Path
 
@@ -19,6 +20,58 @@ def scale_to_curve(typical, band, points, freqs):
         rows.append([measured * typical.frequency(other, point) / typical.frequency(band, point)
                      for point, measured in zip(points, freqs)])
     return BandTable(points, rows)
+
+
+# BAND SEARCH
+
+TARGET_COUNT = 256  # half-cycles of fb/2 in 256 reference cycles at the target frequency
+
+
+def window_counts(freqs, target, phase=0.5):
+    """Each band's window count with vctrl at the preset. phase is where the count's fraction is cut:
+    0.5 rounds, and values near 0 or 1 give the floor or the ceiling that a real sample can take."""
+    if not 0.0 <= phase < 1.0:
+        raise TableError(f"sampling phase {phase} is outside 0 to 1")
+    if not (math.isfinite(target) and target > 0):
+        raise TableError(f"target {target} is not a positive frequency")
+    counts = []
+    for freq in freqs:
+        if not (math.isfinite(freq) and freq > 0):
+            raise TableError(f"{freq} is not a positive frequency")
+        counts.append(math.floor(TARGET_COUNT * freq / target + phase))
+    return counts
+
+
+def search(counts, target=TARGET_COUNT):
+    """The band that the logic's binary search lands on, and the bands that it measured, from the
+    count that each band would give."""
+    if len(counts) != 16:
+        raise TableError(f"expected 16 band counts, found {len(counts)}")
+    if not all(isinstance(count, int) and count >= 0 for count in counts):
+        raise TableError("band counts must be whole and not negative")
+    result, slow, fast, trials = 0, None, None, []
+    for bit in (8, 4, 2, 1):
+        band = result | bit
+        trials.append(band)
+        if counts[band] < target:
+            result, slow = band, counts[band]
+        else:
+            fast = counts[band]
+
+    if fast is None:
+        return 15, trials
+
+    # Four windows never measure band 0, so its count is taken as band 1's less the mean step.
+    if slow is None:
+        step = (counts[8] - counts[1]) / 7
+        return (0 if counts[1] - target > step / 2 else 1), trials
+
+    return (result + 1 if abs(fast - target) < abs(slow - target) else result), trials
+
+
+def lock_band(freqs, target, phase=0.5):
+    """Band chosen for target from each band's frequency at the preset."""
+    return search(window_counts(freqs, target, phase))[0]
 
 
 def write(table, path, source):

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from model.acquisition import BandTable, TableError
-from model.band_table import scale_to_curve, write
+from model.band_table import lock_band, scale_to_curve, search, window_counts, write
 
 ROOT = Path(__file__).resolve().parent.parent
 TYPICAL = ROOT / "tests" / "cases" / "band_table_typical.csv"
@@ -160,3 +160,75 @@ def test_failed_or_missing_starts_fail_the_bench(runs):
     bench = bench_module()
     with pytest.raises(bench.LockError):
         bench.slowest_start(runs, 3)
+
+
+# BAND SEARCH
+def rising(first, step):
+    return [first + step * band for band in range(16)]
+
+
+def test_search_keeps_the_fast_neighbour_from_its_first_window():
+    band, trials = search(rising(240, 2))
+    assert trials == [8, 4, 6, 7]
+    assert band == 8
+
+
+def test_search_takes_the_neighbour_nearer_the_target():
+    assert search(rising(230, 3)) == (9, [8, 12, 10, 9])
+    counts = rising(230, 3)
+    counts[9] = 259
+    assert search(counts)[0] == 8
+
+
+def test_a_tie_between_neighbours_takes_the_lower_band():
+    assert search(rising(241, 2)) == (7, [8, 4, 6, 7])
+
+
+def test_search_ends_at_band_15_when_every_trial_is_slow():
+    assert search(rising(200, 3)) == (15, [8, 12, 14, 15])
+
+
+@pytest.mark.parametrize("counts, band", [
+    (rising(258, 2), 0),                    # c1 is 4 over, half the mean step is 1
+    ([0, 257] + [257 + 3 * band for band in range(1, 15)], 1),  # c1 is 1 over, half the step is 1.5
+    ([999, 258] + [258 + 4 * band for band in range(1, 15)], 1),  # exactly half a step: band 1
+])
+def test_band_0_is_estimated_from_bands_1_and_8(counts, band):
+    found, trials = search(counts)
+    assert trials == [8, 4, 2, 1]
+    assert found == band
+
+
+def test_band_0_count_is_never_read():
+    counts = rising(258, 2)
+    counts[0] = 0
+    assert search(counts)[0] == 0
+    counts[0] = 10_000
+    assert search(counts)[0] == 0
+
+
+def test_lock_band_from_frequencies_and_the_sampling_phase():
+    freqs = [6.0e9 * 1.01 ** band for band in range(16)]
+    assert window_counts(freqs, 6.4e9)[6:8] == [255, 257]
+    assert lock_band(freqs, 6.4e9) == 6
+    assert window_counts(freqs, 6.4e9, phase=0.0)[6:8] == [254, 257]
+    assert lock_band(freqs, 6.4e9, phase=0.0) == 7
+    assert lock_band(freqs, 6.2e9) == 3
+
+
+@pytest.mark.parametrize("counts", [rising(240, 2)[:15], [*rising(240, 2)[:15], 270.5],
+                                    [*rising(240, 2)[:15], -1], [None] * 16])
+def test_search_refuses_missing_or_garbled_counts(counts):
+    with pytest.raises(TableError):
+        search(counts)
+
+
+@pytest.mark.parametrize("freqs, target, phase", [
+    ([6.4e9] * 15 + [float("nan")], 6.4e9, 0.5),
+    ([6.4e9] * 15 + [-6.4e9], 6.4e9, 0.5),
+    ([6.4e9] * 16, 0.0, 0.5),
+    ([6.4e9] * 16, 6.4e9, 1.0),
+])
+def test_window_counts_refuse_bad_inputs(freqs, target, phase):
+    with pytest.raises(TableError):
+        window_counts(freqs, target, phase)
