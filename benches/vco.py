@@ -6,14 +6,17 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from model.acquisition import TableError  # noqa: E402
+from model.band_table import TARGET_COUNT, lock_band  # noqa: E402
 from model.measure import band_overlaps, gain_at, inverse, lock_point, ripple, window_margin  # noqa: E402
 from model.ngspice import Session, SimulationError  # noqa: E402
-from model.oscillator import SPAN, STEP, curve, cycles, run, window  # noqa: E402
+from model.oscillator import SPAN, STEP, bench_body, common_modes, curve, cycles, run, settled, window  # noqa: E402
 from model.waves import WaveformError  # noqa: E402
 
 BANDS = range(16)
 TARGETS = (6.4e9, 6.2e9)
 LANDING = 0.009  # half a band step plus one count
+PRESET_SAG = 0.004  # first guess of the rise at vdd/2 over a band's edge chord
 SUPPLIES = (1.14, 1.26)
 TEMPERATURES = (-40.0, 125.0)
 PUSHING_POINT = 0.6  # vctrl at which pushing is quoted, V
@@ -30,35 +33,59 @@ def label(target):
 
 
 # RANGE
-# Each band is read at the two window edges, from runs with vcp held there. vctrl still carries
+# Each band is read at the two window edges from short runs with vcp held there. vctrl still carries
 # some start-up charge when they are read, so each edge is reached along the line through both.
+# Band 0's low edge and band 15's high edge, where the range rows are read, are held until the bias and
+# vctrl have settled. The short reads sit low by a fraction that those two runs measure at each edge,
+# and every other short edge is raised by it.
 
-def edge_runs(session, band):
-    low, high = window(session.vdd)
-    means, common = [], None
-    for level in (low, high):
-        time, traces, parts, common = run(session, f"band{band:02d}_{level:.2f}", band, "hold", centre=level, common=common)
+def edge_line(edges, volts, freqs, part, band, level):
+    start, stop, _ = part
+    inside = (edges[1:] > start) & (edges[1:] <= stop)
+    if inside.sum() < 5:
+        raise WaveformError(f"band {band}: too few cycles at vctrl = {level:.2f} V")
+    return float(np.mean(volts[inside])), float(np.mean(freqs[inside]))
+
+
+def edge_runs(session, band, common, settle=None):
+    """Short-run frequencies at the two window edges, and at the edge named by settle (0 low, 1 high)
+    the settled frequency, the part of it that was extrapolated and the last vctrl slope."""
+    levels = window(session.vdd)
+    means, held = [], None
+    for side, level in enumerate(levels):
+        kind = "settle" if side == settle else "hold"
+        time, traces, parts, _ = run(session, f"band{band:02d}_{level:.2f}", band, kind, centre=level, common=common)
         edges, volts, freqs, _ = cycles(time, traces["v(outp)"], traces["v(outn)"], traces["v(vctrl)"])
-        start, stop, _ = parts[0]
-        inside = (edges[1:] > start) & (edges[1:] <= stop)
-        if inside.sum() < 5:
-            raise WaveformError(f"band {band}: too few cycles at vctrl = {level:.2f} V")
-        means.append((float(np.mean(volts[inside])), float(np.mean(freqs[inside]))))
-        late = time > time[-1] - 1e-9
+        means.append(edge_line(edges, volts, freqs, parts[0], band, level))
+        if kind == "settle":
+            held = (edges, volts, freqs, parts[1], level)
+        late = (time > parts[0][1] - 1e-9) & (time <= parts[0][1])
         swing = float(np.max(np.abs(traces["v(outp)"][late] - traces["v(outn)"][late])))
         current = float(-np.mean(traces["i(vsupply)"][late]))
     (v0, f0), (v1, f1) = means
     if v1 - v0 < 0.3 or f1 <= f0:
         raise WaveformError(f"band {band}: the window edges read {v0:.3f} V and {v1:.3f} V, {f0 / 1e9:.4f} and {f1 / 1e9:.4f} GHz")
     gain = (f1 - f0) / (v1 - v0)
-    return np.array([f0 + gain * (low - v0), f1 + gain * (high - v1)]), swing, current
+    short = np.array([f0 + gain * (levels[0] - v0), f1 + gain * (levels[1] - v1)])
+    if held is None:
+        return short, None, swing, current
+    return short, settled(*held, gain), swing, current
 
 
 def sweep_bands(session):
-    curves, swings, currents = {}, {}, {}
+    """Window edges of every band, the settled reads of band 0's low and band 15's high edge, and the
+    fractions by which the short reads sat low at each edge."""
+    # The bank is AC coupled, so one operating point serves every band.
+    common = common_modes(session, bench_body(session.vdd, 0, centre=window(session.vdd)[0])[0])
+    short, swings, currents, held = {}, {}, {}, {}
     for band in BANDS:
-        curves[band], swings[band], currents[band] = edge_runs(session, band)
-    return np.array(window(session.vdd)), curves, swings, currents
+        side = {0: 0, 15: 1}.get(band)
+        short[band], found, swings[band], currents[band] = edge_runs(session, band, common, side)
+        if found is not None:
+            held[side] = found
+    errors = [held[0][0] / short[0][0] - 1, held[1][0] / short[15][1] - 1]
+    edges = {band: short[band] * (1 + np.array(errors)) for band in BANDS}
+    return np.array(window(session.vdd)), edges, held, errors, swings, currents
 
 
 def write_table(path, points, curves):
@@ -69,27 +96,70 @@ def write_table(path, points, curves):
             table.writerow([band, *(f"{freq / 1e9:.5f}" for freq in curves[band])])
 
 
-def nearest_band(session, points, curves, target):
-    reach = [(band, lock_point(points, curves[band], target)) for band in BANDS]
-    reach = [(band, volts) for band, volts in reach if volts is not None]
-    if not reach:
-        raise WaveformError(f"no band reaches {target / 1e9:.3f} GHz")
-    return min(reach, key=lambda pair: abs(pair[1] - 0.5 * session.vdd))
+# LOCK BAND
+# The search counts with vctrl preset to vdd/2, which the short runs never visit. A band's frequency
+# there is taken as its edge chord raised by the sag that the landing curve of the band run shows,
+# and the choice is made again until the band run is the band chosen.
+
+def presets(edges, sag):
+    return [0.5 * (edges[band][0] + edges[band][1]) * (1 + sag) for band in BANDS]
+
+
+def landing_curve(session, band):
+    vdd = session.vdd
+    time, traces, parts, _ = run(session, f"landing_band{band:02d}", band, "landing", centre=0.5 * vdd)
+    return time, traces, curve(time, traces, vdd, parts, landing_points(vdd))
+
+
+def sag_of(result, edges, vdd):
+    points, freqs = result[:2]
+    return float(np.interp(0.5 * vdd, points, freqs)) / (0.5 * (edges[0] + edges[1])) - 1
+
+
+def choose_band(session, edges, target, sag, runs):
+    """Band that the search lands on for target, with the sag used. runs holds the landing curves by band."""
+    tried = []
+    for _ in range(3):
+        band = lock_band(presets(edges, sag), target)
+        tried.append(band)
+        if band not in runs:
+            runs[band] = landing_curve(session, band)
+        sag = sag_of(runs[band][2], edges[band], session.vdd)
+        if lock_band(presets(edges, sag), target) == band:
+            return band, sag
+
+    # Neighbours whose own sags each point to the other are settled by their mean.
+    sag = float(np.mean([sag_of(runs[band][2], edges[band], session.vdd) for band in set(tried)]))
+    band = lock_band(presets(edges, sag), target)
+    if band not in runs:
+        runs[band] = landing_curve(session, band)
+    return band, sag
+
+
+def landing_error(edges, band, sag):
+    """Half the larger step to a neighbour plus one count, and at band 0 the difference between its
+    own step and the mean step over bands 1 to 8 that the search takes for it."""
+    freqs = presets(edges, sag)
+    steps = [freqs[other] / freqs[other - 1] - 1 for other in (band, band + 1) if 0 < other < 16]
+    error = 0.5 * max(steps) + 1 / TARGET_COUNT
+    if band == 0:
+        error += abs(steps[0] - ((freqs[8] / freqs[1]) ** (1 / 7) - 1))
+    return max(error, LANDING)
 
 
 # LOCK POINT
 
-def landing_range(points, freqs, vdd):
+def landing_range(points, freqs, vdd, error=LANDING):
     """Control voltages at which a band locks when its preset frequency is off by the landing error."""
     middle = float(np.interp(0.5 * vdd, points, freqs))
-    return [inverse(points, freqs, middle * (1 + sign * LANDING)) for sign in (-1, 1)]
+    return [inverse(points, freqs, middle * (1 + sign * error)) for sign in (-1, 1)]
 
 
-def lock_gains(points, freqs, vdd, target):
+def lock_gains(points, freqs, vdd, target, error=LANDING):
     volts = lock_point(points, freqs, target)
     if volts is None:
         raise WaveformError(f"the lock band does not reach {target / 1e9:.3f} GHz on its fine curve")
-    low, high = landing_range(points, freqs, vdd)
+    low, high = landing_range(points, freqs, vdd, error)
     # A landing range wider than the run is read to its ends only.
     low, high = max(low, points[0] + STEP), min(high, points[-1] - STEP)
     gains = [gain_at(points, freqs, point, STEP) for point in np.linspace(low, high, 9)]
@@ -157,31 +227,40 @@ def main():
     session = Session()
     vdd = session.vdd
 
-    points, curves, swings, currents = sweep_bands(session)
-    write_table(session.folder / "tuning.csv", points, curves)
-    overlaps = band_overlaps({band: list(curves[band]) for band in BANDS})
-    print(f"fmin_ghz = {curves[0][0] / 1e9:.5f}")
-    print(f"fmax_ghz = {curves[15][-1] / 1e9:.5f}")
+    points, edges, held, errors, swings, currents = sweep_bands(session)
+    write_table(session.folder / "tuning.csv", points, edges)
+    overlaps = band_overlaps({band: list(edges[band]) for band in BANDS})
+    print(f"fmin_ghz = {edges[0][0] / 1e9:.5f}")
+    print(f"fmax_ghz = {edges[15][1] / 1e9:.5f}")
     print(f"overlap_mhz = {min(overlaps) / 1e6:.2f}")
+    print(f"short_read_error_low_pct = {(1 / (1 + errors[0]) - 1) * 100:.3f}")
+    print(f"short_read_error_high_pct = {(1 / (1 + errors[1]) - 1) * 100:.3f}")
+    print(f"settled_rest_low_ppm = {held[0][1] * 1e6:.0f}")
+    print(f"settled_rest_high_ppm = {held[1][1] * 1e6:.0f}")
+    print(f"settled_vctrl_slope_low_mv_ns = {held[0][2] * 1e-6:.3f}")
+    print(f"settled_vctrl_slope_high_mv_ns = {held[1][2] * 1e-6:.3f}")
     print(f"swing_min_v = {min(swings.values()):.4f}")
     print(f"current_ma = {np.mean(list(currents.values())) * 1e3:.3f}")
 
-    main_run = None
+    runs, sag, main_run = {}, PRESET_SAG, None
     for target in TARGETS:
-        band, _ = nearest_band(session, points, curves, target)
-        time, traces, parts, _ = run(session, f"lock{label(target)}", band, "landing", centre=0.5 * vdd)
-        result = curve(time, traces, vdd, parts, landing_points(vdd))
-        volts, gain, least, most = lock_gains(*result[:2], vdd, target)
+        band, sag = choose_band(session, edges, target, sag, runs)
+        time, traces, result = runs[band]
+        error = landing_error(edges, band, sag)
+        volts, gain, least, most = lock_gains(*result[:2], vdd, target, error)
         print(f"lock_band_{label(target)} = {band}")
+        print(f"preset_sag_{label(target)}_pct = {sag * 100:.3f}")
+        print(f"landing_{label(target)}_pct = {error * 100:.3f}")
         print(f"lock_vctrl_{label(target)}_v = {volts:.4f}")
         print(f"ko_lock_{label(target)}_mhz_v = {gain / 1e6:.1f}")
         print(f"ko_lock_{label(target)}_min_mhz_v = {least / 1e6:.1f}")
         print(f"ko_lock_{label(target)}_max_mhz_v = {most / 1e6:.1f}")
         if target == TARGETS[0]:
-            main_run, lock_band = result, band
+            main_run, lock_band_main = result, band
             print(f"vctrl_ripple_mv = {lock_ripple(time, traces, volts) * 1e3:.1f}")
+    print(f"landing_runs = {len(runs)}")
 
-    worst, pushing = drift(session, lock_band, main_run)
+    worst, pushing = drift(session, lock_band_main, main_run)
     print(f"pushing_ghz_v = {pushing / 1e9:.3f}")
     print(f"drift_margin_mv = {worst[-1] * 1e3:.1f}")
     print(f"drift_lock_supply_v = {worst[0]:g}")
@@ -194,6 +273,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (SimulationError, WaveformError) as error:
+    except (SimulationError, WaveformError, TableError) as error:
         print(f"vco bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -6,14 +6,18 @@ from .waves import WaveformError, crossings
 WINDOW = 0.3  # control window margin to each rail, V
 BEYOND = 0.05  # the whole-window sweep runs this far past the points it reads, V
 LEAD_IN = 0.08  # the landing sweep runs this far past its points, so the gates' lag has settled, V
-TAU = 6.5e-9  # R3 x (C3 + varactor) as measured on this bench; the varactor adds about 0.6 pF
+TAU = 6.5e-9  # R3 x (C3 + varactor) measured with fourteen varactors a side; twelve give about 6 ns
 EDGE = 20e-12
 START = 6e-9
 RAMP = 16e-9  # whole window
 SHORT = 10e-9  # landing range
 SPAN = 0.18  # half the landing range read, V
-HOLD = 4.5e-9  # window-edge runs
+HOLD = 3e-9  # window-edge runs
 READ = 2e-9  # the swing has built up by then
+SETTLED = 23e-9  # settled window-edge runs, read over their last three LATE windows
+LATE = 4e-9
+QUIET = 5e-6  # a settled read moving less than this a ns is taken as it is
+SLOWEST = 16e-9  # longest time constant that a settled read carries on
 TOP = 0.5e-9
 STEP = 0.05  # tuning-curve point spacing, V
 
@@ -36,10 +40,13 @@ def segment(vdd, start, duration, begin, end):
 def stimulus(vdd, kind, centre=None):
     """vcp corner points, the parts of the run (start, stop, direction) that are read, and the stop time.
 
-    hold: vcp held at centre. window: vctrl up and down over the whole window. landing: up and down
-    over centre +- SPAN. up: the rising half of landing."""
+    hold: vcp held at centre. settle: held for longer, read early as hold is and again at the end.
+    window: vctrl up and down over the whole window. landing: up and down over centre +- SPAN.
+    up: the rising half of landing."""
     if kind == "hold":
         return [(0.0, centre), (HOLD, centre)], [(READ, HOLD, 0)], HOLD
+    if kind == "settle":
+        return [(0.0, centre), (SETTLED, centre)], [(READ, HOLD, 0), (SETTLED - 3 * LATE, SETTLED, 0)], SETTLED
     if kind == "window":
         low, high = window(vdd)
         bottom, top, duration = low - BEYOND, high + BEYOND, RAMP
@@ -144,6 +151,41 @@ def read_part(edges, volts, freqs, rates, part, points):
     pairs = [(local_value(volts[inside], freqs[inside], point, STEP), local_value(volts[inside], rates[inside], point, STEP))
              for point in points]
     return np.array(pairs).T
+
+
+def settled(edges, volts, freqs, part, level, gain):
+    """Frequency at vctrl = level once settled, from the cycles inside part; the part of it that was
+    carried on past the run, as a fraction; and the vctrl slope over the last LATE (V/s).
+
+    Each cycle is moved along gain to level first, since vctrl settles to vcp through R3 on its own
+    time. A read still moving after that is carried on as a single exponential, which must fit it
+    and settle within SLOWEST."""
+    start, stop, _ = part
+    centres = 0.5 * (edges[1:] + edges[:-1])
+    inside = (centres > start) & (centres <= stop)
+    late = inside & (centres > stop - LATE)
+    if late.sum() < 10 or inside.sum() < 30:
+        raise WaveformError(f"only {inside.sum()} cycles between {start * 1e9:.1f} and {stop * 1e9:.1f} ns")
+    times, reads = centres[inside] - stop, freqs[inside] + gain * (level - volts[inside])
+    slope = float(np.polyfit(centres[late], volts[late], 1)[0])
+    last = float(np.mean(reads[times > -LATE]))
+    move = float(np.polyfit(times[times > -LATE], reads[times > -LATE], 1)[0])
+    if abs(move) < QUIET * 1e9 * last:
+        return last, 0.0, slope
+
+    best = None
+    for tau in np.linspace(1e-9, 2 * SLOWEST, 121):
+        basis = np.column_stack([np.ones_like(times), np.exp(-times / tau)])
+        coefficients, residual, *_ = np.linalg.lstsq(basis, reads, rcond=None)
+        error = float(residual[0]) if residual.size else 0.0
+        if best is None or error < best[0]:
+            best = (error, tau, coefficients)
+    error, tau, (final, _) = best
+    explained = 1 - error / float(np.sum((reads - reads.mean()) ** 2))
+    if tau > SLOWEST or explained < 0.5:
+        raise WaveformError(f"not settled by {stop * 1e9:.1f} ns: the frequency still moves {move / last * 1e-3:+.1f} ppm a ns, "
+                            f"and the best exponential ({tau * 1e9:.1f} ns) explains {explained:.0%} of it")
+    return float(final), float(final) / last - 1, slope
 
 
 def static(rising, falling):

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model.oscillator import TAU, stimulus, static
+from model.oscillator import TAU, settled, static, stimulus
 from model.waves import WaveformError
 
 
@@ -41,3 +41,71 @@ def test_vcp_leads_a_rise_by_tau_times_its_slope():
     (start, begin), (end, finish) = points[2], points[3]
     slope = (points[4][1] - points[1][1]) / (end - start)
     assert begin - points[1][1] == pytest.approx(TAU * slope, rel=1e-2)
+
+
+# SETTLED READ
+
+def settling_cycles(tau, stop=25e-9, final=6.4e9, start=0.01, volts=0.3):
+    """Edges of a frequency that rises to final as 1 - start * exp(-t / tau), and flat cycle means."""
+    time = np.linspace(0, stop, 250001)
+    freq = final * (1 - start * np.exp(-time / tau))
+    phase = np.concatenate([[0.0], np.cumsum(0.5 * (freq[1:] + freq[:-1]) * np.diff(time))])
+    edges = np.interp(np.arange(1, int(phase[-1])), phase, time)
+    return edges, np.full(len(edges) - 1, volts), 1 / np.diff(edges)
+
+
+PART = (13e-9, 25e-9, 0)
+
+
+def test_settled_read_of_a_settled_frequency_is_taken_as_it_is():
+    edges, volts, freqs = settling_cycles(1e-9)
+    freq, rest, slope = settled(edges, volts, freqs, PART, 0.3, 5e8)
+    assert freq == pytest.approx(6.4e9, rel=1e-6)
+    assert rest == 0.0 and slope == pytest.approx(0.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("tau", [4e-9, 10e-9, 16e-9])
+def test_settled_read_carries_a_slow_settling_on_to_its_end(tau):
+    edges, volts, freqs = settling_cycles(tau)
+    freq, rest, _ = settled(edges, volts, freqs, PART, 0.3, 5e8)
+    assert freq == pytest.approx(6.4e9, rel=2e-5)
+    late = 0.01 * np.exp(-23e-9 / tau)
+    assert rest == pytest.approx(late, rel=0.25)
+
+
+def test_settled_read_moves_each_window_to_the_level():
+    edges, volts, freqs = settling_cycles(1e-9)
+    offset = 0.3 + 0.004 * np.exp(-(edges[1:] - 13e-9) / 3e-9)  # vctrl still 4 mV high at 13 ns
+    freq, rest, slope = settled(edges, offset, freqs + 5e8 * (offset - 0.3), PART, 0.3, 5e8)
+    assert freq == pytest.approx(6.4e9, rel=1e-6) and rest == 0.0
+    assert slope < 0
+
+
+@pytest.mark.parametrize("tau", [40e-9, -40e-9])
+def test_settled_read_refuses_a_frequency_that_does_not_settle(tau):
+    edges, volts, freqs = settling_cycles(abs(tau))
+    if tau < 0:
+        freqs = 2 * 6.4e9 - freqs  # falling just as slowly
+    with pytest.raises(WaveformError):
+        settled(edges, volts, freqs, PART, 0.3, 5e8)
+
+
+def test_settled_read_refuses_a_move_that_turns_back():
+    edges, volts, freqs = settling_cycles(1e-9)
+    freqs = freqs * (1 + 1e-3 * np.sin(2 * np.pi * edges[1:] / 8e-9))
+    with pytest.raises(WaveformError):
+        settled(edges, volts, freqs, PART, 0.3, 5e8)
+
+
+def test_settled_read_refuses_too_few_cycles():
+    edges, volts, freqs = settling_cycles(2e-9)
+    with pytest.raises(WaveformError):
+        settled(edges, volts, freqs, (23.5e-9, 25e-9, 0), 0.3, 5e8)
+
+
+def test_settle_stimulus_reads_early_as_a_hold_does():
+    points, parts, stop = stimulus(1.2, "settle", 0.3)
+    hold_parts = stimulus(1.2, "hold", 0.3)[1]
+    assert parts[0] == hold_parts[0]
+    assert parts[1][1] == pytest.approx(stop) and parts[1][1] - parts[1][0] <= stop - 2 * parts[0][1]
+    assert all(volts == 0.3 for _, volts in points)
