@@ -60,8 +60,6 @@ xvp9 vctrl gatep vctrl vss sg13_lv_nmos l=0.25u rfmode=1 w=8u ng=4 as=2.12p ad=1
 xvp10 vctrl gatep vctrl vss sg13_lv_nmos l=0.25u rfmode=1 w=8u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 xvp11 vctrl gatep vctrl vss sg13_lv_nmos l=0.25u rfmode=1 w=8u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 xvp12 vctrl gatep vctrl vss sg13_lv_nmos l=0.25u rfmode=1 w=8u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
-xvp13 vctrl gatep vctrl vss sg13_lv_nmos l=0.25u rfmode=1 w=8u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
-xvp14 vctrl gatep vctrl vss sg13_lv_nmos l=0.25u rfmode=1 w=8u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 xvn1 vctrl gaten vctrl vss sg13_lv_nmos l=0.25u rfmode=1 w=8u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 xvn2 vctrl gaten vctrl vss sg13_lv_nmos l=0.25u rfmode=1 w=8u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 xvn3 vctrl gaten vctrl vss sg13_lv_nmos l=0.25u rfmode=1 w=8u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
@@ -74,8 +72,6 @@ xvn9 vctrl gaten vctrl vss sg13_lv_nmos l=0.25u rfmode=1 w=8u ng=4 as=2.12p ad=1
 xvn10 vctrl gaten vctrl vss sg13_lv_nmos l=0.25u rfmode=1 w=8u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 xvn11 vctrl gaten vctrl vss sg13_lv_nmos l=0.25u rfmode=1 w=8u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 xvn12 vctrl gaten vctrl vss sg13_lv_nmos l=0.25u rfmode=1 w=8u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
-xvn13 vctrl gaten vctrl vss sg13_lv_nmos l=0.25u rfmode=1 w=8u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
-xvn14 vctrl gaten vctrl vss sg13_lv_nmos l=0.25u rfmode=1 w=8u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 
 * BAND BANK
 * A high band bit opens its switch and adds frequency. The switch nodes are
@@ -119,6 +115,11 @@ xcn3 outn sn3 cap_cmim w=13.3u l=13.3u
 xsw3 sp3 bandb3 sn3 vss sg13_lv_nmos l=0.13u w=128u ng=64 as=24.92p ad=24.32p ps=156.9u pd=152.3u
 xrp3 sp3 bias3 vss rppd w=0.5u l=38u b=0
 xrn3 sn3 bias3 vss rppd w=0.5u l=38u b=0
+
+* Fixed trim, about 23 fF a side. It takes the place of the two varactors a side that
+* were dropped to bring Ko into its window, so every band keeps its frequency.
+xcfp outp vss cap_cmim w=3.9u l=3.9u
+xcfn outn vss cap_cmim w=3.9u l=3.9u
 
 * WIRE LOADS (ESTIMATES)
 cwp outp vss 15f
