@@ -10,7 +10,7 @@ from model.acquisition import TableError  # noqa: E402
 from model.band_table import TARGET_COUNT, lock_band  # noqa: E402
 from model.measure import band_overlaps, gain_at, inverse, lock_point, ripple, window_margin  # noqa: E402
 from model.ngspice import Session, SimulationError  # noqa: E402
-from model.oscillator import SPAN, STEP, bench_body, common_modes, curve, cycles, run, settled, window  # noqa: E402
+from model.oscillator import SPAN, bench_body, common_modes, curve, cycles, run, settled, window  # noqa: E402
 from model.waves import WaveformError  # noqa: E402
 
 BANDS = range(16)
@@ -156,14 +156,16 @@ def landing_range(points, freqs, vdd, error=LANDING):
 
 
 def lock_gains(points, freqs, vdd, target, error=LANDING):
+    """Lock vctrl, Ko there, and the least and most Ko over the landing range. Each point of the fine
+    curve is already a fit over +-STEP, so Ko is taken over +-FINE."""
     volts = lock_point(points, freqs, target)
     if volts is None:
         raise WaveformError(f"the lock band does not reach {target / 1e9:.3f} GHz on its fine curve")
     low, high = landing_range(points, freqs, vdd, error)
-    # A landing range wider than the run is read to its ends only.
-    low, high = max(low, points[0] + STEP), min(high, points[-1] - STEP)
-    gains = [gain_at(points, freqs, point, STEP) for point in np.linspace(low, high, 9)]
-    return volts, gain_at(points, freqs, volts, STEP), min(gains), max(gains)
+    if low < points[0] + FINE or high > points[-1] - FINE:
+        raise WaveformError(f"the landing range {low:.3f} to {high:.3f} V reaches past the curve read")
+    gains = [gain_at(points, freqs, point, FINE) for point in np.linspace(low, high, 9)]
+    return volts, gain_at(points, freqs, volts, FINE), min(gains), max(gains)
 
 
 def lock_ripple(time, traces, volts):

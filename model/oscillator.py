@@ -10,8 +10,8 @@ TAU = 6.5e-9  # R3 x (C3 + varactor) measured with fourteen varactors a side; tw
 EDGE = 20e-12
 START = 6e-9
 RAMP = 16e-9  # whole window
-SHORT = 10e-9  # landing range
-SPAN = 0.18  # half the landing range read, V
+SHORT = 11.5e-9  # landing range, the ramp rate that 10 ns gave over +-0.18 V
+SPAN = 0.22  # half the landing range read, V
 HOLD = 3e-9  # window-edge runs
 READ = 2e-9  # the swing has built up by then
 SETTLED = 23e-9  # settled window-edge runs, read over their last three LATE windows
@@ -131,7 +131,7 @@ def bias_nodes(session, band, prefix):
 def cycles(time, outp, outn, vctrl):
     """Rising edges of the tank, and each cycle's mean vctrl, frequency and vctrl rate (one fewer than the edges)."""
     edges = crossings(time, np.asarray(outp) - np.asarray(outn), 0.0, "rise")
-    if len(edges) < 20:
+    if len(edges) < 15:
         raise WaveformError(f"the oscillator gave only {len(edges)} edges")
     volts = cycle_means(time, vctrl, edges)
     return edges, volts, 1.0 / np.diff(edges), np.gradient(volts, 0.5 * (edges[1:] + edges[:-1]))

@@ -37,12 +37,20 @@ def test_lock_gains_refuse_a_target_off_the_curve():
 def test_lock_gains_find_the_least_and_most_gain_whichever_way_the_curve_bends(bend):
     points = np.linspace(0.42, 0.78, 15)
     freqs = 6.2e9 + 5e8 * (points - 0.6) + bend * (points - 0.6) ** 2
-    volts, gain, least, most = lock_gains(points, freqs, 1.2, 6.2e9, error=0.012)
+    volts, gain, least, most = lock_gains(points, freqs, 1.2, 6.2e9)
     assert volts == pytest.approx(0.6, abs=1e-3)
-    half = 0.012 * 6.2e9 / 5e8  # about 0.15 V, so the landing range is cut to the curve less a step
-    reach = min(half, 0.18 - 0.05)
-    assert least == pytest.approx(5e8 - 2 * abs(bend) * reach, rel=0.03)
-    assert most == pytest.approx(5e8 + 2 * abs(bend) * reach, rel=0.03)
+    ends = np.array(landing_range(points, freqs, 1.2))
+    slopes = 5e8 + 2 * bend * (ends - 0.6)
+    assert least == pytest.approx(slopes.min(), rel=5e-3)
+    assert most == pytest.approx(slopes.max(), rel=5e-3)
+    assert most - least == pytest.approx(4 * abs(bend) * 0.11, rel=0.05)
+
+
+def test_lock_gains_refuse_a_landing_range_past_the_curve():
+    points = np.linspace(0.42, 0.78, 15)
+    freqs = 6.2e9 + 5e8 * (points - 0.6)
+    with pytest.raises(WaveformError):
+        lock_gains(points, freqs, 1.2, 6.2e9, error=0.015)
 
 
 # LOCK BAND
