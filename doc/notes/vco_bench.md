@@ -1,0 +1,111 @@
+# Oscillator bench notes
+
+The oscillator bench (`benches/vco.py`) runs the oscillator with the divide-by-2 and its six cml2cmos loads, and reaches vctrl only through the filter's own R3 and C3. It reads every band at the two edges of the control window for the range rows, chooses the lock band at 6.4 and 6.2 GHz as the band search does, reads Ko over the landing range of that band, and then holds the 6.4 GHz band while supply and temperature move for the drift row.
+
+## Band edges
+
+Every band is held at vcp = 0.3 V and at vdd - 0.3 V in a short run, and its frequency is read from 2 ns, once the swing has built up, to 3 ns. vctrl still carries start-up charge at that time, so each edge is reached along the line through the two reads.
+
+The bias is still settling in those runs, so the short reads sit low, by 0.36 to 0.55 % against settled runs. The earlier 4.5 ns reads were found 0.32 to 0.46 % low against whole-window curves, which were themselves read before the bias had settled. The range rows are therefore read from settled runs:
+
+- Band 0 at the low edge and band 15 at the high edge are held for 23 ns. Their first 3 ns are read as every short run is.
+- The settled read uses the cycles from 11 to 23 ns. Each cycle is first moved along the band's line to the window edge, because vctrl settles to vcp through R3 on its own time.
+- When the frequency still moves by more than 5 ppm a ns over the last 4 ns, a single exponential is fitted and carried on to its end. The read fails when the best time constant is longer than 16 ns or the exponential explains less than half of the movement. The part carried on is printed (`settled_rest_low_ppm`, `settled_rest_high_ppm`), as is the vctrl slope over the last 4 ns.
+- range_low and range_high are these two settled edges.
+
+The two settled runs also give the fraction by which the short reads sat low at each edge (`short_read_error_low_pct`, `short_read_error_high_pct`). Every short low edge is raised by the low-edge fraction and every short high edge by the high-edge fraction, and band_overlap and tuning.csv are made from the raised edges. The overlap is a difference of two edges, so what is left in it is the change of that fraction from band to band. We checked it by settling all four end edges by hand at typical:
+
+| edge | short read against settled, read to 3.0 ns | read to 3.5 ns | read to 4.5 ns |
+|---|---|---|---|
+| band 0, low | -0.518 % | -0.485 % | -0.432 % |
+| band 15, low | -0.541 % | -0.502 % | -0.454 % |
+| band 0, high | -0.442 % | -0.403 % | -0.341 % |
+| band 15, high | -0.493 % | -0.447 % | -0.381 % |
+
+With reads to 3.0 ns the fraction changes by at most 0.05 % from band 0 to band 15 at either edge, about 3.5 MHz, so the raised overlap is good to a few MHz against a figure near 180 MHz and a limit of 1 MHz. The run was `build/vcobench/exp_overlap.py typical`, the bench's own decks through `run()` of `model/oscillator.py` outside signoff, schematic, twelve varactors a side.
+
+A settled run costs about 30 s of CPU against 5 to 6 s for a short one. To keep the bench's CPU flat, one operating point now serves all 16 bands (the bank is AC coupled, so the DC point does not depend on the band) and the short reads end at 3 ns instead of 4.5 ns.
+
+## Lock band
+
+The bench models the band search of the logic (`search` in `model/band_table.py`):
+
+- Each band's count is 256 times its frequency at vctrl = vdd/2 over the target, cut at the middle of a count (`window_counts`).
+- Bands 8, 4 or 12, and so on are tried MSB first. A band is too slow when its count is below 256.
+- The result is the nearer of the last two neighbours, and a tie takes the lower band.
+- When band 1 still counts fast, band 0's count is taken as c1 less the mean step (c8 - c1)/7, and band 0 is chosen when c1 exceeds 256 by more than half that step. Band 0 is never read.
+- When every trial is slow, band 15 is taken.
+
+The short runs never visit vdd/2, where the search counts. A band's preset frequency is taken as the mean of its two edges raised by a sag, which is read from the landing curve of the band chosen. The choice is then made again, and a landing curve is added only when the band changes. At every corner the first guess of 0.4 % led straight to the band kept, so the bench ran two landing curves, as before. The sag came out at 0.22 to 0.41 %.
+
+Note that a count can read one higher or lower than the rounded value, depending on the sampling phase. The landing error below includes one count for that reason.
+
+`rtl/band_search.sv` on this branch still spends a fifth window on band 0 when band 1 counts fast. The model follows the band-0 estimate that replaces it.
+
+## Landing range and Ko
+
+The landing range of a band is the set of control voltages where it locks when its frequency at vdd/2 is off by the landing error. The landing error is half the larger step to a neighbour plus one count (0.39 %), plus at band 0 the difference between its own step and the mean step. It is never taken below 0.9 %, and at every corner it stayed at 0.9 %. The window for Ko over that range is 370 to 575 MHz/V at 6.4 GHz and 336 to 523 MHz/V at 6.2 GHz.
+
+The landing curve of the chosen band is read on a rise and a fall over vdd/2 ± 0.22 V. Each point of it is already a local fit over ±50 mV of cycles, so Ko is taken as the chord over ±25 mV, at nine points across the landing range. A landing range that reaches past the curve fails the bench.
+
+The earlier bench read the curve over vdd/2 ± 0.18 V with ±50 mV chords, and silently cut the landing range at 0.47 and 0.73 V (typical). Ko falls with vctrl, so the cut hid the lowest Ko. On the typical run with twelve varactors, Ko at the top of the range was 376.9 MHz/V (6.4 GHz) and 342.2 MHz/V (6.2 GHz), where the cut range gave 387.8 and 360.5 MHz/V. The ramps now last 11.5 ns each way, which keeps their rate at what 10 ns gave over the narrower span.
+
+## Varactor count
+
+With fourteen varactors a side, Ko over the landing range reached 417 to 618 MHz/V. Within one band Ko falls steadily with vctrl (586 MHz/V at vdd/2 - 0.12 V and 440 MHz/V at vdd/2 + 0.12 V in band 5 at typical), so most of the spread is the C-V curve itself, and the whole set had to come down by about 0.85.
+
+We dropped two varactors a side (xvp13, xvp14, xvn13, xvn14). The tank then runs 0.75 % fast at vdd/2, so a fixed 3.9 by 3.9 um cap_cmim from each side to vss (about 23 fF) was added in the band bank to put every band back on its frequency. The lock bands, the band table of the logic bench and the start bands of `find_lock` therefore stay as they were.
+
+Hand runs of the bench's landing deck, band 5, typical, schematic (`build/vcobench/exp_landing.py`), with Ko read as the earlier bench did, over a range cut to 0.47 to 0.73 V:
+
+| varactors a side | f at vdd/2 | Ko over a 0.9 % landing range |
+|---|---|---|
+| 14 | 6.3834 GHz | 445.6 to 582.8 MHz/V |
+| 12 | 6.4315 GHz | 395.5 to 520.7 MHz/V |
+| 11 | 6.4565 GHz | 372.1 to 487.3 MHz/V |
+| 12 with the trim | 6.3854 GHz | 387.8 to 512.9 MHz/V |
+
+Eleven a side would put Ko at about 360 to 471 MHz/V once the bands are brought back to their frequencies (Ko goes as f³ at a fixed slope of the varactor), which is below 370 MHz/V.
+
+The varactors also load vctrl less, so R3 with C3 and the varactors is now about 6.0 ns rather than 6.5 ns. The ramps still lead by 6.5 ns, and the read on a rise and a fall takes out the difference.
+
+## Results
+
+Schematic, `signoff sim signoff/chivel.toml vco --corner CORNER`, one corner at a time. Before is commit 6594d13 (fourteen varactors, 4.5 ns edge reads, band nearest vdd/2). After is this branch.
+
+| figure | typical before | typical after | slow before | slow after | fast before | fast after |
+|---|---|---|---|---|---|---|
+| range_low (GHz, at most 6.15) | 5.9613 | 6.0097 | 5.9854 | 6.0281 | 5.9013 | 5.9485 |
+| range_high (GHz, at least 6.45) | 7.0774 | 7.0900 | 7.2136 | 7.2248 | 6.8914 | 6.9020 |
+| band_overlap (MHz, at least 1) | 226.93 | 192.83 | 206.28 | 177.66 | 242.41 | 205.64 |
+| short reads against settled, low / high edge | | -0.518 / -0.493 % | | -0.493 / -0.551 % | | -0.433 / -0.356 % |
+| settled read carried on, low / high edge (ppm) | | 271 / 40 | | 420 / 114 | | 103 / 0 |
+| lock band at 6.4 GHz | 6 (nearest) | 5 | 5 (nearest) | 4 | 9 (nearest) | 7 |
+| lock vctrl at 6.4 GHz (V) | 0.538 | 0.629 | 0.519 | 0.629 | 0.509 | 0.663 |
+| Ko at the 6.4 GHz lock point (MHz/V) | 580.3 | 462.3 | 605.0 | 455.2 | 574.7 | 448.6 |
+| Ko over the 6.4 GHz landing range (MHz/V, 370 to 575) | 455.5 to 591.4 | 374.8 to 515.6 | 470.9 to 618.1 | 383.1 to 534.8 | 456.9 to 571.6 | 377.7 to 498.0 |
+| lock band at 6.2 GHz | 2 (nearest) | 1 | 2 (nearest) | 1 | 4 (nearest) | 2 |
+| lock vctrl at 6.2 GHz (V) | 0.532 | 0.618 | 0.463 | 0.557 | 0.537 | 0.694 |
+| Ko at the 6.2 GHz lock point (MHz/V) | 549.2 | 441.4 | 591.3 | 482.1 | 532.1 | 400.5 |
+| Ko over the 6.2 GHz landing range (MHz/V, 336 to 523) | 416.7 to 558.3 | 339.6 to 487.1 | 438.8 to 590.1 | 354.8 to 511.7 | 417.2 to 535.2 | 339.7 to 465.7 |
+| preset sag at 6.4 / 6.2 GHz | | 0.324 / 0.310 % | | 0.243 / 0.223 % | | 0.408 / 0.397 % |
+| vctrl ripple at the 6.4 GHz lock point (mV) | 83.1 | 81.3 | 66.9 | 64.0 | 85.3 | 91.9 |
+| pushing at vctrl = 0.6 V (GHz/V) | -0.469 | -0.437 | -0.441 | -0.405 | -0.517 | -0.481 |
+| drift margin (mV, at least 0) | 111.3 | 56.1 | 139.3 | 109.5 | 124.1 | 51.8 |
+| worst drift case (lock supply, landing, to supply and temperature) | 1.14 V, +0.9 %, 1.26 V, -40 C | 1.14 V, +0.9 %, 1.26 V, 125 C | 1.14 V, +0.9 %, 1.26 V, -40 C | 1.14 V, +0.9 %, 1.26 V, -40 C | 1.26 V, -0.9 %, 1.14 V, 125 C | 1.14 V, +0.9 %, 1.26 V, 125 C |
+| smallest swing (V peak differential) | 0.845 | 0.861 | 0.777 | 0.796 | 0.891 | 0.903 |
+| supply current, mean over bands (mA) | 14.68 | 14.77 | 12.57 | 12.65 | 16.95 | 17.02 |
+| bench CPU (minutes) | 8.13 | 7.60 | 6.58 | 5.76 | 7.13 | 5.68 |
+
+Every landing error came out at 0.9 %, and every corner needed only the two landing curves of the bands chosen. The Ko figures before were read over a landing range cut to 0.47 to 0.73 V (see above), so their lowest values are optimistic. The bench CPU shifts by up to 10 % between runs of the same code on this shared machine (7.33 and 8.13 minutes at typical before). The edge reads alone cost about 182 s against 203 s before, from timed runs of the decks at typical.
+
+Ko now sits inside its window over the landing range at both lock frequencies and every corner, but with little room at the bottom (3.6 MHz/V at typical and 3.7 MHz/V at fast, 6.2 GHz) and 11.3 MHz/V at the top (slow, 6.2 GHz). The spread over corners and the landing range is 1.52 at 6.2 GHz against a window of 1.56, so a count of varactors cannot buy more margin at both ends. Two gate-bias groups, which flatten the summed C-V over the landing range, are the way to gain margin.
+
+Lower Ko spends more of the control window on the same frequency moves, so the drift margin fell at every corner. It still holds, with the smallest margin (51.8 mV) at fast.
+
+## Attempts that did not work
+
+- A settled read that only checked the slope over its last 3 ns (20 ppm a ns, 0.5 mV a ns) failed at fast with fourteen varactors. At 22 to 25 ns the frequency still rose by 25.9 ppm a ns and vctrl by 0.23 mV a ns, after vctrl had undershot the 0.30 V edge by 3.7 mV at 15 ns. The frequency there settled with a time constant of 12 to 14 ns. We now fit and carry on the exponential, as described above.
+- Landing ramps of 8 ns in place of 10 ns would have saved about 25 s of CPU at typical, but they lowered the largest Ko read over the typical landing range from 512.9 to 503.7 MHz/V. That is a change of the measurement in the direction of the window, so the 10 ns ramps were kept.
+- Short reads to 3 ns at first failed every corner, since `cycles` in `model/oscillator.py` refused runs with fewer than 20 edges. A 3 ns run gives 17 to 21. The floor is now 15 edges, which still refuses an oscillator that has not started.
+- Eleven varactors a side, see above.
