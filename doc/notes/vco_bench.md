@@ -69,6 +69,18 @@ Eleven a side would put Ko at about 360 to 471 MHz/V once the bands are brought 
 
 The varactors also load vctrl less, so R3 with C3 and the varactors is now about 6.0 ns rather than 6.5 ns. The ramps still lead by 6.5 ns, and the read on a rise and a fall takes out the difference.
 
+## Two gate-bias groups
+
+We tried splitting the varactors into two groups of six a side, each with half the coupling cap and its own gate resistors, and lifting the second group's gate bias by an ideal offset. This was a hand run only (band 5, typical, schematic, `build/vcobench/exp_landing.py` on variants in `build/vcobench/variants`), and the cell keeps one bias:
+
+| second group's offset | f at vdd/2 | Ko over the landing range | largest over smallest |
+|---|---|---|---|
+| 0 | 6.4180 GHz | 401.5 to 560.9 MHz/V | 1.40 |
+| +0.1 V | 6.3928 GHz | 458.1 to 555.2 MHz/V | 1.21 |
+| +0.2 V | 6.3667 GHz | 479.9 to 536.0 MHz/V | 1.12 |
+
+The gate resistors were not doubled in the split, so the tank was loaded harder than in the cell and the zero-offset row does not match the cell. Only the change with the offset is meant. A gap of about 0.2 V between the two groups cuts the spread within the landing range from 1.40 to 1.12, which would leave margin at both ends of the window once the count and the trim are set again. Note that 0.2 V above today's vgate is near the supply at 1.14 V, so the gap would be better placed either side of it.
+
 ## Results
 
 Schematic, `signoff sim signoff/chivel.toml vco --corner CORNER`, one corner at a time. Before is commit 6594d13 (fourteen varactors, 4.5 ns edge reads, band nearest vdd/2). After is this branch.
