@@ -22,7 +22,7 @@ The two settled runs also give the fraction by which the short reads sat low at 
 | band 0, high | -0.442 % | -0.403 % | -0.341 % |
 | band 15, high | -0.493 % | -0.447 % | -0.381 % |
 
-With reads to 3.0 ns the fraction changes by at most 0.05 % from band 0 to band 15 at either edge, about 3.5 MHz, so the raised overlap is good to a few MHz against a figure near 180 MHz and a limit of 1 MHz. The run was `build/vcobench/exp_overlap.py typical`, the bench's own decks through `run()` of `model/oscillator.py` outside signoff, schematic, twelve varactors a side.
+With reads to 3.0 ns the fraction changes by at most 0.05 % from band 0 to band 15 at either edge, about 3.5 MHz, so the raised overlap is good to a few MHz against a figure near 180 MHz and a limit of 1 MHz. These were hand runs of the bench's own decks, made through `run()` of `model/oscillator.py` with the signoff netlist and header of the typical corner but outside signoff (schematic, twelve varactors a side).
 
 A settled run costs about 30 s of CPU against 5 to 6 s for a short one. To keep the bench's CPU flat, one operating point now serves all 16 bands (the bank is AC coupled, so the DC point does not depend on the band) and the short reads end at 3 ns instead of 4.5 ns.
 
@@ -56,7 +56,7 @@ With fourteen varactors a side, Ko over the landing range reached 417 to 618 MHz
 
 We dropped two varactors a side (xvp13, xvp14, xvn13, xvn14). The tank then runs 0.75 % fast at vdd/2, so a fixed 3.9 by 3.9 um cap_cmim from each side to vss (about 23 fF) was added in the band bank to put every band back on its frequency. The lock bands, the band table of the logic bench and the start bands of `find_lock` therefore stay as they were.
 
-Hand runs of the bench's landing deck, band 5, typical, schematic (`build/vcobench/exp_landing.py`), with Ko read as the earlier bench did, over a range cut to 0.47 to 0.73 V:
+Hand runs of the bench's landing deck made the same way (band 5, typical, schematic), with Ko read as the earlier bench did, over a range cut to 0.47 to 0.73 V:
 
 | varactors a side | f at vdd/2 | Ko over a 0.9 % landing range |
 |---|---|---|
@@ -71,7 +71,7 @@ The varactors also load vctrl less, so R3 with C3 and the varactors is now about
 
 ## Two gate-bias groups
 
-We tried splitting the varactors into two groups of six a side, each with half the coupling cap and its own gate resistors, and lifting the second group's gate bias by an ideal offset. This was a hand run only (band 5, typical, schematic, `build/vcobench/exp_landing.py` on variants in `build/vcobench/variants`), and the cell keeps one bias:
+We tried splitting the varactors into two groups of six a side, each with half the coupling cap and its own gate resistors, and lifting the second group's gate bias by an ideal offset. These were hand runs of the landing deck only (band 5, typical, schematic), and the cell keeps one bias:
 
 | second group's offset | f at vdd/2 | Ko over the landing range | largest over smallest |
 |---|---|---|---|
