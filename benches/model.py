@@ -15,7 +15,7 @@ from model.band_table import scale_to_curve, write as write_table  # noqa: E402
 from model.loop import LoopParameters, bandwidth, phase_margin, unity_gain  # noqa: E402
 from model.ngspice import Session, SimulationError  # noqa: E402
 from model.noise import (SpectrumError, clock_budget, edge_timing, filter_phase, gate_bias_phase,  # noqa: E402
-                         kick_response, oscillator_phase, pump_phase, read_spectrum, reference_phase)
+                         kick_response, oscillator_phase, pump_phase, read_spectrum, reference_phase, settled_gain)
 from model.oscillator import bench_body, common_modes, find_lock  # noqa: E402
 from model.waves import WaveformError, crossings  # noqa: E402
 
@@ -44,8 +44,14 @@ KICK_WIDTH = 4e-12  # flat top, with 1 ps edges
 BIAS_POINTS = 8
 HELD = ("outp", "outn", "xvco.gatep", "xvco.gaten")
 NOISE_SWEEP = "dec 10 1k 10g"
-GATE_CURRENT = 100e-6  # step into the varactor gate bias, about 30 mV through its follower
-GATE_WINDOW = 4e-9
+# The varactor curve bends, and a 70 mV step read the gain 6 % above its slope at the operating point at
+# slow, so the step is kept near 8 mV.
+GATE_CURRENT = 10e-6
+GATE_LEAD = 3e-9  # last kick to the step, 1 ns more than the span read before it
+# The gates follow vgate through 1.1 kohm, and the follower's gate takes over 10 ns to recover from the
+# step, so the level after it is read 20 ns later.
+GATE_SETTLE = 20e-9
+GATE_SPAN = 2e-9
 
 # LOCK TIME
 TYPICAL_TABLE = ROOT / "tests" / "cases" / "band_table_typical.csv"
@@ -226,17 +232,24 @@ def tuning_slope(points, freqs, vlock):
     return float(np.interp(high, points, freqs) - np.interp(low, points, freqs)) / (high - low)
 
 
+def measure_blocks(session, lock, noise=False):
+    """Loop parameters from block runs at session's corner, the pump's on-time, and with noise the pump's
+    current noise from the same operating point (None without)."""
+    rate = rate_set(session)
+    band, vlock, (points, freqs) = lock
+    up, down, spectrum = pump_current(session, vlock, rate, noise)
+    delay, on_time, _ = pump_timing(session, vlock, rate)
+    values = filter_values(session)
+    params = LoopParameters(icp=0.5 * (up + down), cvar=varactor_load(session, band, vlock), ko=tuning_slope(points, freqs, vlock),
+                            fref=session.fref, ratio=RATIO, delay=delay, **values).check()
+    return params, on_time, spectrum
+
+
 def fit_blocks(session, target, lock=None):
     """Loop parameters from block runs at session's corner; lock is (band, vctrl, (points, freqs)) if known."""
-    rate = rate_set(session)
     if lock is None:
         lock = find_lock(session, target)
-    band, vlock, (points, freqs) = lock
-    up, down, _ = pump_current(session, vlock, rate)
-    delay, _, _ = pump_timing(session, vlock, rate)
-    values = filter_values(session)
-    return LoopParameters(icp=0.5 * (up + down), cvar=varactor_load(session, band, vlock), ko=tuning_slope(points, freqs, vlock),
-                          fref=session.fref, ratio=RATIO, delay=delay, **values).check()
+    return measure_blocks(session, lock)[0]
 
 
 # LOCK TIME
@@ -335,13 +348,14 @@ def slowest_start(runs, expected):
 
 def kicked_run(session, band, vlock, target):
     """One transient of the oscillator bench with small differential charge kicks spread over the cycle, then a
-    current step into the varactor gate bias, whose frequency change gives that node's tuning gain."""
+    current step into the varactor gate bias. The settled frequency change per volt of the gates' common mode
+    gives the gate bias's tuning gain."""
     common = common_modes(session, held_vctrl(bench_body(session.vdd, band)[0], vlock))
     body = held_vctrl(bench_body(session.vdd, band, common)[0], vlock)
     interval = KICK_SPACING / target
     kicks = KICK_START + interval * np.arange(KICKS)
-    step = kicks[-1] + GATE_WINDOW
-    stop = step + 2 * GATE_WINDOW
+    step = kicks[-1] + GATE_LEAD
+    stop = step + GATE_SETTLE + GATE_SPAN
     corners = []
     for kick in kicks:
         corners += [kick, 0.0, kick + 1e-12, KICK_CURRENT, kick + 1e-12 + KICK_WIDTH, KICK_CURRENT, kick + 2e-12 + KICK_WIDTH, 0.0]
@@ -351,7 +365,7 @@ def kicked_run(session, band, vlock, target):
     body, found = re.subn(r"(?m)^\.tran .*$", "\n".join(sources) + f"\n.tran 1p {stop:.5e} 0 3p", body)
     if found != 1:
         raise SimulationError("the oscillator bench has no single .tran line")
-    vectors = ["v(outp)", "v(outn)", "v(xvco.gatep)", "v(xvco.gaten)", "v(xvco.vgate)"]
+    vectors = ["v(outp)", "v(outn)", "v(xvco.gatep)", "v(xvco.gaten)"]
     time, traces = session.simulate("kicks", session.deck(f"oscillator kicks at {session.corner}", body), vectors)
     edges = crossings(time, traces["v(outp)"] - traces["v(outn)"], 0.0, "rise")
 
@@ -362,17 +376,8 @@ def kicked_run(session, band, vlock, target):
     sensitivity = -2 * np.pi * shifts / (period * charge)
 
     # GATE BIAS GAIN
-    levels, rates = [], []
-    for start in (step - GATE_WINDOW + 1e-9, step + GATE_WINDOW):
-        inside = edges[(edges > start) & (edges < start + GATE_WINDOW - 1e-9)]
-        window = (time > start) & (time < start + GATE_WINDOW - 1e-9)
-        if len(inside) < 10:
-            raise WaveformError("too few oscillator edges around the gate bias step")
-        rates.append((len(inside) - 1) / (inside[-1] - inside[0]))
-        levels.append(float(np.mean(traces["v(xvco.vgate)"][window])))
-    if abs(levels[1] - levels[0]) < 1e-3:
-        raise WaveformError("the gate bias step moved vgate by under 1 mV")
-    gate_gain = (rates[1] - rates[0]) / (levels[1] - levels[0])
+    common = 0.5 * (traces["v(xvco.gatep)"] + traces["v(xvco.gaten)"])
+    gate_gain, gate_step = settled_gain(time, common, edges, step, GATE_SETTLE, GATE_SPAN)
 
     # BIAS POINTS OF ONE CLEAN CYCLE AHEAD OF THE FIRST KICK
     clean = edges[(edges < KICK_START - period) & (edges > KICK_START - 6 * period)]
@@ -381,7 +386,7 @@ def kicked_run(session, band, vlock, target):
     places = 2 * np.pi * np.arange(BIAS_POINTS) / BIAS_POINTS
     moments = clean[-2] + places / (2 * np.pi) * (clean[-1] - clean[-2])
     biases = [{node: float(np.interp(moment, time, traces[f"v({node})"])) for node in HELD} for moment in moments]
-    return phases, sensitivity, places, biases, 1 / period, gate_gain
+    return phases, sensitivity, places, biases, 1 / period, (gate_gain, gate_step)
 
 
 def tank_noise(session, band, vlock, index, bias):
@@ -407,10 +412,12 @@ def coil_noise(session, oscillation):
 
 
 def gate_bias_noise(session, band, vlock):
-    body = held_vctrl(bench_body(session.vdd, band)[0], vlock) + "\nvstim stim 0 dc 0 ac 1\nrstim stim 0 1k\n"
-    control = "noise v(xvco.vgate) vstim dec 10 1k 100meg\nsetplot noise1\nwrdata vgate_noise.txt onoise_spectrum"
+    """Noise of the varactor gates' common mode, which is what the gate bias gain is measured against."""
+    body = held_vctrl(bench_body(session.vdd, band)[0], vlock)
+    body += "\negates gate_common 0 poly(2) xvco.gatep 0 xvco.gaten 0 0 0.5 0.5\nvstim stim 0 dc 0 ac 1\nrstim stim 0 1k\n"
+    control = "noise v(gate_common) vstim dec 10 1k 100meg\nsetplot noise1\nwrdata gate_common_noise.txt onoise_spectrum"
     session.measure("vgate", session.deck(f"varactor gate bias noise at {session.corner}", body), control, [])
-    freq, amplitude = read_spectrum(session.folder / "vgate_noise.txt")
+    freq, amplitude = read_spectrum(session.folder / "gate_common_noise.txt")
     return freq, amplitude ** 2
 
 
@@ -447,14 +454,13 @@ def gate_noise(session):
     return freq, (output / gain) ** 2, found["slew"]
 
 
-def jitter_budget(session, params, lock):
+def jitter_budget(session, params, lock, on_time, pump_noise):
     band, vlock, _ = lock
     temperature = session.temp + 273.15
     target = RATIO * session.fref
-    _, _, (pump_freq, pump_density) = pump_current(session, vlock, rate_set(session), noise=True)
-    _, on_time, _ = pump_timing(session, vlock, rate_set(session))
+    pump_freq, pump_density = pump_noise
     gate_freq, gate_density, slew = gate_noise(session)
-    phases, sensitivity, places, biases, oscillation, gate_gain = kicked_run(session, band, vlock, target)
+    phases, sensitivity, places, biases, oscillation, (gate_gain, gate_step) = kicked_run(session, band, vlock, target)
     points = []
     for index, (place, bias) in enumerate(zip(places, biases)):
         freq, density = tank_noise(session, band, vlock, index, bias)
@@ -478,7 +484,8 @@ def jitter_budget(session, params, lock):
     clock_pm = {"cml2cmos": (2 * np.pi * clock) ** 2 * edge_timing(grid, gate_freq, gate_density, slew, CLOCK_EDGES, clock)}
     budget = clock_budget(params, division, pm, fm, clock_pm, grid)
     details = {"on_time": on_time, "slew": slew, "isf_rms": float(np.sqrt(np.mean(sensitivity ** 2))),
-               "isf_mean": float(np.mean(sensitivity)), "tank": tank, "oscillation": oscillation, "gate_gain": gate_gain}
+               "isf_mean": float(np.mean(sensitivity)), "tank": tank, "oscillation": oscillation, "gate_gain": gate_gain,
+               "gate_step": gate_step}
     return budget, details
 
 
@@ -486,7 +493,9 @@ def main():
     session = Session()
     target = RATIO * session.fref
     lock = find_lock(session, target)
-    params = fit_blocks(session, target, lock)
+    # The jitter budget runs at slow alone, on the fit's own pump runs
+    noise = session.corner == "slow"
+    params, on_time, pump_noise = measure_blocks(session, lock, noise)
 
     with open(session.folder / "loop_parameters.csv", "w", newline="") as stream:
         table = csv.writer(stream)
@@ -520,8 +529,8 @@ def main():
     print(f"lock_phase = {worst['phase']:.4f}")
     print(f"lock_cpu_minutes = {used / 60:.2f}")
 
-    if session.corner == "slow":
-        budget, details = jitter_budget(session, params, lock)
+    if noise:
+        budget, details = jitter_budget(session, params, lock, on_time, pump_noise)
         with open(session.folder / "phase_noise.csv", "w", newline="") as stream:
             table = csv.writer(stream)
             names = list(budget.sources)
@@ -533,6 +542,8 @@ def main():
         print(f"pump_on_time_ps = {details['on_time'] * 1e12:.1f}")
         print(f"isf_rms_per_pc = {details['isf_rms'] * 1e-12:.3f}")
         print(f"gate_gain_mhz_v = {details['gate_gain'] / 1e6:.1f}")
+        print(f"gate_step_mv = {details['gate_step'] * 1e3:.2f}")
+        print(f"jitter_vgate_ps = {budget.jitter('varactor_gate_bias') * 1e12:.4f}")
         print(f"jitter_ps = {budget.jitter() * 1e12:.4f}")
 
     print(f"cpu_minutes = {cpu_seconds() / 60:.2f}")

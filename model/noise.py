@@ -5,6 +5,8 @@ import numpy as np
 
 from .jitter import LOW, HIGH, integrated_jitter, to_dbc
 from .loop import oscillator_transfer, reference_transfer
+from .measure import cycle_means
+from .waves import WaveformError
 
 BOLTZMANN = 1.380649e-23
 
@@ -133,6 +135,40 @@ def gate_bias_phase(freq, noise_freq, noise_density, gain):
     """Varactor gate bias noise (V^2/Hz) as FM with gain in Hz/V."""
     frequency_noise = gain ** 2 * resample(freq, noise_freq, noise_density)
     return frequency_noise / np.asarray(freq, dtype=float) ** 2
+
+
+# GATE BIAS GAIN
+
+def settled_gain(time, drive, edges, step, settle, span, tolerance=0.02, smallest=1e-3):
+    """Oscillator frequency change per volt of drive (Hz/V) across a step at time step, and the drive's change.
+    Each cycle between rising edges gives a frequency (the inverse of its period) and a drive (its mean over the
+    cycle). Both are read over the span before the step and over the span that starts settle after it. Over
+    either span a line fitted to each must move by less than tolerance of that quantity's change."""
+    edges = np.asarray(edges, dtype=float)
+    if settle < 0 or span <= 0 or not 0 < tolerance < 1:
+        raise ValueError("settle must not be negative, span must be positive and tolerance inside (0, 1)")
+    levels = cycle_means(time, drive, edges)
+    starts, stops = edges[:-1], edges[1:]
+    freqs = 1 / (stops - starts)
+    centres = 0.5 * (starts + stops)
+    spans = {"before": (starts >= step - span) & (stops <= step),
+             "after": (starts >= step + settle) & (stops <= step + settle + span)}
+    for name, inside in spans.items():
+        if np.count_nonzero(inside) < 4:
+            raise WaveformError(f"only {np.count_nonzero(inside)} whole cycles in the span {name} the step")
+
+    freq_change = np.mean(freqs[spans["after"]]) - np.mean(freqs[spans["before"]])
+    drive_change = np.mean(levels[spans["after"]]) - np.mean(levels[spans["before"]])
+    if abs(drive_change) < smallest:
+        raise WaveformError(f"the step moved the drive by {drive_change * 1e3:.3g} mV, under {smallest * 1e3:g} mV")
+
+    for name, inside in spans.items():
+        for what, values, change in (("frequency", freqs, freq_change), ("drive", levels, drive_change)):
+            drift = np.polyfit(centres[inside], values[inside], 1)[0] * span
+            if abs(drift) >= tolerance * abs(change):
+                raise WaveformError(f"the {what} moves by {drift:.4g} over the span {name} the step, against a change "
+                                    f"of {change:.4g}; it has not settled")
+    return float(freq_change / drive_change), float(drive_change)
 
 
 def filter_phase(params, freq, temperature):

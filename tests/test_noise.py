@@ -6,7 +6,9 @@ import pytest
 from model.jitter import integrated_jitter, to_dbc
 from model.loop import LoopParameters
 from model.noise import (BOLTZMANN, SpectrumError, clock_budget, edge_timing, filter_phase, frequency_grid,
-                         kick_response, oscillator_phase, pump_phase, read_spectrum, reference_phase, split_flicker)
+                         gate_bias_phase, kick_response, oscillator_phase, pump_phase, read_spectrum, reference_phase,
+                         settled_gain, split_flicker)
+from model.waves import WaveformError
 
 PLAN = LoopParameters(icp=200e-6, r1=5.5e3, c1=36e-12, c2=1.5e-12, r3=8e3, c3=0.2e-12, cvar=0.3e-12, ko=542e6, fref=200e6)
 CASES = __import__("pathlib").Path(__file__).parent / "cases"
@@ -130,6 +132,77 @@ def test_budget_shapes():
     assert budget.sources["flat"][0] == pytest.approx(1e-14 * 32 ** 2 / 4, rel=1e-2)
     assert budget.sources["walk"][-1] == pytest.approx(1e3 / freq[-1] ** 2 / 4, rel=1e-2)
     assert budget.jitter() > budget.jitter("flat")
+
+
+# GATE BIAS GAIN
+
+def stepped_oscillator(gain, rise=8e-3, lead=1e-9, lag=2.4e-9, step=10e-9, stop=34e-9, drift=0.0):
+    """An oscillator at 6.4 GHz tuned by the gates' common mode, which follows a bias step through two lags
+    (the bias node's lead and the gate resistors' lag) and carries ripple at twice the carrier. Returns time,
+    the common mode, the rising edges and the step time."""
+    time = np.arange(0, stop, 1e-12)
+    after = np.clip(time - step, 0, None)
+    common = 0.95 + rise * (1 - (lead * np.exp(-after / lead) - lag * np.exp(-after / lag)) / (lead - lag))
+    common = common + drift * time
+    freq = 6.4e9 + gain * (common - 0.95)
+    phase = np.concatenate([[0.0], np.cumsum(0.5 * (freq[1:] + freq[:-1]) * np.diff(time))])
+    edges = np.interp(np.arange(1, int(phase[-1])), phase, time)
+    return time, common + 0.05 * np.cos(4 * np.pi * phase), edges, step
+
+
+@pytest.mark.parametrize("gain", [-480e6, -240e6, 300e6])
+def test_settled_gain_against_lagging_common_mode(gain):
+    time, common, edges, step = stepped_oscillator(gain)
+    found, change = settled_gain(time, common, edges, step, 20e-9, 2e-9)
+    assert found == pytest.approx(gain, rel=0.005)
+    assert change == pytest.approx(8e-3, rel=0.005)
+
+
+def test_settled_gain_refuses_early_read():
+    # 4 ns after the step the gates have made about 70 % of their move
+    time, common, edges, step = stepped_oscillator(-480e6)
+    with pytest.raises(WaveformError, match="not settled"):
+        settled_gain(time, common, edges, step, 4e-9, 2e-9)
+
+
+def test_settled_gain_refuses_slow_lag_and_drift():
+    time, common, edges, step = stepped_oscillator(-480e6, lag=12e-9)
+    with pytest.raises(WaveformError, match="not settled"):
+        settled_gain(time, common, edges, step, 20e-9, 2e-9)
+    time, common, edges, step = stepped_oscillator(-480e6, drift=0.2e6)
+    with pytest.raises(WaveformError, match="before"):
+        settled_gain(time, common, edges, step, 20e-9, 2e-9)
+
+
+def test_settled_gain_refuses_short_or_small_steps():
+    time, common, edges, step = stepped_oscillator(-480e6)
+    with pytest.raises(WaveformError, match="whole cycles"):
+        settled_gain(time, common, edges, step, 30e-9, 2e-9)
+    with pytest.raises(WaveformError, match="whole cycles"):
+        settled_gain(time, common, edges, step, 20e-9, 0.3e-9)
+    time, common, edges, step = stepped_oscillator(-480e6, rise=0.5e-3)
+    with pytest.raises(WaveformError, match="under 1 mV"):
+        settled_gain(time, common, edges, step, 20e-9, 2e-9)
+
+
+# GATE BIAS JITTER TERM
+
+def test_gate_bias_term_from_flat_spectrum():
+    # With no loop gain the term is the free-running FM of a flat 10 nV/rtHz at 480 MHz/V, halved in phase
+    # by the divide-by-2: its phase variance is K^2 S (1/10 kHz - 1/100 MHz) / 4.
+    open_loop = LoopParameters(**{**vars(PLAN), "icp": 1e-15})
+    noise_freq = np.logspace(3, 9, 61)
+    freq = frequency_grid()
+    terms = {}
+    for name, params in (("open", open_loop), ("closed", PLAN)):
+        for gain in (-480e6, -960e6):
+            fm = {"varactor_gate_bias": gate_bias_phase(freq, noise_freq, np.full(61, 1e-16), gain)}
+            terms[name, gain] = clock_budget(params, 2, {}, fm, freq=freq).jitter("varactor_gate_bias")
+    expected = math.sqrt(480e6 ** 2 * 1e-16 * (1 / 10e3 - 1 / 100e6) / 4) / (2 * math.pi * 3.2e9)  # 1.19 ps
+    assert terms["open", -480e6] == pytest.approx(expected, rel=1e-6)
+    assert terms["open", -960e6] == pytest.approx(2 * expected, rel=1e-6)
+    assert terms["closed", -960e6] == pytest.approx(2 * terms["closed", -480e6], rel=1e-6)
+    assert terms["closed", -480e6] < 0.5 * expected
 
 
 # ISF KICKS
