@@ -47,11 +47,11 @@ NOISE_SWEEP = "dec 10 1k 10g"
 # The varactor curve bends, and a 70 mV step read the gain 6 % above its slope at the operating point at
 # slow, so the step is kept near 8 mV.
 GATE_CURRENT = 10e-6
-GATE_LEAD = 3e-9  # last kick to the step, 1 ns more than the span read before it
+GATE_LEAD = 2.5e-9  # last kick to the step, 1 ns more than the span read before it
 # The gates follow vgate through 1.1 kohm, and the follower's gate takes over 10 ns to recover from the
 # step, so the level after it is read 20 ns later.
 GATE_SETTLE = 20e-9
-GATE_SPAN = 2e-9
+GATE_SPAN = 1.5e-9
 
 # LOCK TIME
 TYPICAL_TABLE = ROOT / "tests" / "cases" / "band_table_typical.csv"
@@ -389,20 +389,32 @@ def kicked_run(session, band, vlock, target):
     return phases, sensitivity, places, biases, 1 / period, (gate_gain, gate_step)
 
 
-def tank_noise(session, band, vlock, index, bias):
-    """Differential noise current into the tank, every tank-side node held at one point of the cycle. The
-    coil is left out, since its DC path would carry the held difference; its own noise is run apart."""
+def tank_noise(session, band, vlock, biases):
+    """Differential noise current into the tank with every tank-side node held, at each point of the cycle in
+    biases. The coil is left out, since its DC path would carry the held difference; its own noise is run apart."""
     body = held_vctrl(bench_body(session.vdd, band)[0], vlock)
     body = re.sub(r"(?m)^xcoil .*$", "", body)
     sources = {node: f"vheld{number}" for number, node in enumerate(HELD)}
-    lines = [f"{sources[node]} {node} 0 {bias[node]:.5f}" for node in HELD]
+    lines = [f"{sources[node]} {node} 0 {biases[0][node]:.5f}" for node in HELD]
     body += "\n" + "\n".join(lines) + "\n"
     body += (f"hsense sense 0 poly(4) {' '.join(sources[node] for node in HELD)} 0 0.5 -0.5 0.5 -0.5\n"
              "vstim stim 0 dc 0 ac 1\nrstim stim 0 1k\n")
-    control = f"noise v(sense) vstim {NOISE_SWEEP}\nsetplot noise1\nwrdata tank_noise{index}.txt onoise_spectrum"
-    session.measure(f"tank{index}", session.deck(f"tank noise, cycle point {index}, at {session.corner}", body), control, [])
-    freq, amplitude = read_spectrum(session.folder / f"tank_noise{index}.txt")
-    return freq, amplitude ** 2
+
+    # One deck for every point, which saves an ngspice start each. A noise run leaves two plots, so point
+    # index's spectrum is in noise(2 index + 1).
+    control = []
+    for index, bias in enumerate(biases):
+        control += [f"alter {sources[node]} dc = {bias[node]:.5f}" for node in HELD]
+        control += [f"noise v(sense) vstim {NOISE_SWEEP}", f"setplot noise{2 * index + 1}",
+                    f"wrdata tank_noise{index}.txt onoise_spectrum"]
+    for index in range(len(biases)):
+        (session.folder / f"tank_noise{index}.txt").unlink(missing_ok=True)
+    session.measure("tank", session.deck(f"tank noise over the cycle at {session.corner}", body), "\n".join(control), [])
+    spectra = []
+    for index in range(len(biases)):
+        freq, amplitude = read_spectrum(session.folder / f"tank_noise{index}.txt")
+        spectra.append((freq, amplitude ** 2))
+    return spectra
 
 
 def coil_noise(session, oscillation):
@@ -461,10 +473,7 @@ def jitter_budget(session, params, lock, on_time, pump_noise):
     pump_freq, pump_density = pump_noise
     gate_freq, gate_density, slew = gate_noise(session)
     phases, sensitivity, places, biases, oscillation, (gate_gain, gate_step) = kicked_run(session, band, vlock, target)
-    points = []
-    for index, (place, bias) in enumerate(zip(places, biases)):
-        freq, density = tank_noise(session, band, vlock, index, bias)
-        points.append((place, freq, density))
+    points = [(place, freq, density) for place, (freq, density) in zip(places, tank_noise(session, band, vlock, biases))]
     tank = coil_noise(session, oscillation)
     vgate_freq, vgate_density = gate_bias_noise(session, band, vlock)
 
