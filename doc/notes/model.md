@@ -1,6 +1,6 @@
 # Phase-domain model
 
-The model bench (`benches/model.py`) measures the blocks at the corner, fits the linear phase-domain loop of `model/loop.py` to them, and prints the bandwidth and phase margin. It then closes the logic around the acquisition model at the same corner and prints the lock time. At the slow corner it also builds the phase-noise budget of `model/noise.py` and prints the integrated jitter of the 3.2 GHz clock. Every figure in this note comes from the model fitted to schematic block runs, and every jitter figure is an estimate from `.noise` and the oscillator's impulse sensitivity, because ngspice has no periodic noise analysis and its devices are silent in transient.
+The model bench (`benches/model.py`) measures the blocks at the corner, fits the linear phase-domain loop of `model/loop.py` to them, and prints the bandwidth and phase margin. It then closes the logic around the acquisition model at the same corner and prints the lock time. At the slow corner it also builds the phase-noise budget of `model/noise.py` and prints the integrated jitter of the 3.2 GHz clock. Every figure in this note comes from the model fitted to block runs (schematic, with the extracted divider in the runs of the gate bias change), and every jitter figure is an estimate from `.noise` and the oscillator's impulse sensitivity, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
 ## Loop equations
 
@@ -38,11 +38,79 @@ The lock band and vctrl are those of the oscillator bench, which drives vctrl fr
 | PFD and pump | PM | `.noise` of the current into the held vcp with both switches on, bias cell included; the gate of duty d (the on-time times fref) keeps d² of the spectrum, and the white level at 100 MHz folds down with d(1 - d) |
 | dividers and gates | PM | input-referred `.noise` of a 1/2 µm inverter with a fan-out of three at its trip point, over its slew in a chain; 24 edges in the loop's timing path |
 | oscillator | FM | 24 charge kicks of 5 fC in one transient of the oscillator bench give the ISF; `.noise` of the differential current into the tank with outp, outn and the varactor gates held at 8 points of one cycle; the coil's noise current at the oscillation apart |
-| varactor gate bias | FM | `.noise` of vgate at the oscillator bench's operating point, times the tuning gain of vgate from a 100 µA current step in the same transient |
+| varactor gate bias | FM | `.noise` of the varactor gates' common mode at the oscillator bench's operating point, times the tuning gain against that common mode from a settled 10 µA step into vgate at the end of the kick transient (see below) |
 | loop filter resistors | FM | thermal noise of R1 and R3 at vctrl with the pump open, times Ko |
 | cml2cmos | PM | the same inverter estimate for 3 edges at 3.2 GHz, added after the loop |
 
 White device noise enters the oscillator as the cycle mean of ISF² times its density. Flicker enters as the square of the cycle mean of ISF times its amplitude, so only the ISF's mean upconverts it. The CML divide-by-2 is a current-mode latch with no trip point to estimate, so its own noise is not in the budget. Jitter is the phase noise of the 3.2 GHz clock integrated from 10 kHz to 100 MHz (`model/jitter.py`).
+
+## Gate bias gain
+
+The varactor gates take their bias from vgate through 1.1 kΩ each (xrgp, xrgn), so they lag vgate by about 2.4 ns, and the follower's gate (vlow) takes over 10 ns to recover when vgate is disturbed. The gain that multiplies the gate bias noise is therefore read against the gates' common mode, (gatep + gaten)/2 averaged over each oscillator cycle, and only once the run has settled.
+
+The kick transient ends with a 10 µA step into vgate, 2.5 ns after the last kick. `settled_gain` in `model/noise.py` takes each cycle's frequency and its mean common mode, and averages both over the 1.5 ns before the step and over 1.5 ns that start 20 ns after it. A line fitted over either span must move each of them by less than 2% of its change, or the bench fails. At slow with 200 MHz the step moves the common mode by 8.5 mV, and 20 ns later the frequency still moves by about 0.3% of its change per ns. The ratio of the two changes is -491, -498 and -501 MHz/V when read 10, 15 and 20 ns after the step, so the printed figure is within about 0.3% of its final value.
+
+The gate bias `.noise` is taken at the same common mode, through a controlled source that averages the two gates, so it includes the gate resistors. At slow it is 572, 195, 94 and 65 nV/√Hz at 10 kHz, 100 kHz, 1 MHz and 10 MHz, within 1% of the noise at vgate, and 3.7 nV/√Hz at 100 MHz, where vgate carries 6.9 nV/√Hz.
+
+Before this change the bench divided the frequency change by the change of vgate itself, read over 3 ns from 4 ns after a 100 µA step, while vgate was still rising and the gates lagged it.
+
+We stepped the same deck by hand at slow (band 4, vctrl held at 0.610 V, 20 ns or more after each step) to choose the step. The chord gain against the common mode was:
+
+| current into vgate | common-mode step (mV) | gain (MHz/V) |
+|---|---|---|
+| +100 µA | +70.3 | -522 |
+| +40 µA | +31.8 | -508 |
+| -40 µA | -38.9 | -475 |
+| +10 µA (the bench) | +8.5 | -500 |
+
+A quadratic through the first three gives -493 MHz/V at the operating point, and the chord grows by about 0.9% for every 10 mV of step. The bench's step reads about 1.5% above that slope, where the old 100 µA step would have read 6% above it. A step down settles more slowly (24 ns after the -40 µA step the common mode still moved by 0.4% of its change per ns), so the bench steps up.
+
+Figures at slow, each from `signoff sim signoff/chivel.toml model --corner slow --at fref_mhz=F -j 1` (schematic blocks, extracted divider), before the change on commit 6594d13 and after it on commit 72cab64:
+
+| reference | gain before (MHz/V) | gain after (MHz/V) | gate bias term before (fs) | gate bias term after (fs) | jitter before (ps) | jitter after (ps) |
+|---|---|---|---|---|---|---|
+| 200 MHz | -368.3 | -500.6 | 674.5 | 916.0 | 0.7500 | 0.9729 |
+| 193.75 MHz | -383.1 | -520.2 | 687.5 | 932.3 | 0.7663 | 0.9919 |
+
+The other sources sum to 328 fs at 200 MHz and 339 fs at 193.75 MHz, unchanged. The jitter row (1.5 ps) and its stretch (1.2 ps) still hold, but the gate bias term is six times the plan's 0.15 ps until the bias is filtered.
+
+The bench builds the jitter budget at slow alone, as the row asks. We ran the same functions by hand at typical and fast with 200 MHz, outside signoff, on the decks and corner settings of the runs above (`measure_blocks` and `jitter_budget` of `benches/model.py` on commits 6594d13 and 9b4efcd, whose 2 ns read spans gave -500.4 MHz/V at slow with 200 MHz against -500.6 MHz/V with the bench's 1.5 ns):
+
+| corner | gain before (MHz/V) | gain after (MHz/V) | step after (mV) | gate bias term before (fs) | gate bias term after (fs) | jitter before (ps) | jitter after (ps) |
+|---|---|---|---|---|---|---|---|
+| typical | -393.5 | -502.0 | 6.8 | 723.8 | 922.4 | 0.7722 | 0.9609 |
+| fast | -413.1 | -483.0 | 5.4 | 693.4 | 810.0 | 0.7315 | 0.8429 |
+
+The old reading was 26% low in magnitude at slow, 22% at typical and 14% at fast.
+
+The settled step makes the kick transient 12 ns longer (90.2 ns against 78.2 ns at slow with 200 MHz). At slow the bench pays for it in three ways, none of which changes a figure:
+
+- the pump's current noise is taken from the fit's own operating point, with a third pump copy in that run,
+- the fit's PFD and pump timing run gives the on-time too, where the jitter budget used to repeat the same run,
+- the eight tank noise points run in one ngspice session, with the held sources altered between them (the spectra are identical to those of eight separate runs).
+
+At typical and fast the bench runs exactly as before. Because the printed cpu_minutes moves by up to 25% with the load of the other cores (identical runs at typical gave 1.10 and 1.37), we also timed the changed decks of the slow 200 MHz run by hand, one after another:
+
+| deck | before (CPU s) | after (CPU s) |
+|---|---|---|
+| kick transient | 86.1 (87,905 iterations) | 97.1 (101,207 iterations) |
+| second PFD and pump timing run | 10.0 | none |
+| second pump operating point | about 0.5 | none |
+| tank noise, eight points | 5.7 | 2.6 |
+| total | 102.3 | 99.7 |
+
+cpu_minutes as printed, from the runs in the tables above:
+
+| corner, reference | before (min) | after (min) |
+|---|---|---|
+| typical, 200 MHz | 1.10, 1.28 | 1.37, 1.14 |
+| typical, 193.75 MHz | 1.29 | 1.29 |
+| slow, 200 MHz | 3.60 | 2.76 |
+| slow, 193.75 MHz | 2.85, 3.37 | 2.97 |
+| fast, 200 MHz | 1.22 | 1.18 |
+| fast, 193.75 MHz | 1.30 | 1.15 |
+
+Where two figures are given, the same bench was run twice, some minutes apart.
 
 ## Lock time
 
@@ -85,20 +153,20 @@ At fast with 193.75 MHz some starts land on band 1, which is carried over. Its l
 
 ## Results
 
-Runs of `signoff sim signoff/chivel.toml model --corner CORNER --at fref_mhz=F`, one at a time, model fitted to schematic blocks.
+Runs of `signoff sim signoff/chivel.toml model --corner CORNER --at fref_mhz=F -j 1`, one at a time, model fitted to schematic blocks with the extracted divider, after the gate bias gain change below.
 
-| corner, reference | Icp (µA) | Cv (pF) | Ko (MHz/V) | Td (ps) | bandwidth (MHz) | phase margin (°) | jitter (ps) | CPU (min) |
-|---|---|---|---|---|---|---|---|---|
-| typical, 200 MHz | 200.1 | 0.485 | 556 | 282 | 4.78 | 57.0 | not run | 0.92 |
-| typical, 193.75 MHz | 219.2 | 0.515 | 533 | 279 | 5.04 | 56.5 | not run | 1.00 |
-| slow, 200 MHz | 167.9 | 0.499 | 560 | 391 | 4.54 | 56.9 | 0.562 | 3.28 |
-| slow, 193.75 MHz | 184.3 | 0.424 | 516 | 391 | 4.57 | 57.7 | 0.537 | 3.56 |
-| fast, 200 MHz | 241.9 | 0.347 | 581 | 205 | 5.33 | 58.2 | not run | 0.86 |
-| fast, 193.75 MHz | 264.2 | 0.380 | 551 | 201 | 5.54 | 57.8 | not run | 1.02 |
+| corner, reference | lock band, vctrl (V) | Icp (µA) | Cv (pF) | Ko (MHz/V) | Td (ps) | bandwidth (MHz) | phase margin (°) | jitter (ps) | CPU (min) |
+|---|---|---|---|---|---|---|---|---|---|
+| typical, 200 MHz | 5, 0.624 | 200.9 | 0.367 | 533 | 261 | 4.54 | 58.5 | not run | 1.37 |
+| typical, 193.75 MHz | 1, 0.614 | 220.2 | 0.378 | 508 | 259 | 4.76 | 58.3 | not run | 1.29 |
+| slow, 200 MHz | 4, 0.610 | 168.2 | 0.377 | 536 | 358 | 4.30 | 58.6 | 0.973 | 2.76 |
+| slow, 193.75 MHz | 1, 0.549 | 183.8 | 0.477 | 562 | 355 | 4.98 | 56.6 | 0.992 | 2.97 |
+| fast, 200 MHz | 7, 0.669 | 242.2 | 0.352 | 511 | 193 | 4.70 | 57.9 | not run | 1.18 |
+| fast, 193.75 MHz | 3, 0.613 | 264.5 | 0.429 | 517 | 189 | 5.23 | 57.2 | not run | 1.15 |
 
-The filter fits R1, C1, C2, R3 and C3 at 5.50 kΩ, 36.1 pF, 1.53 pF, 7.98 kΩ and 0.200 pF at typical, 6.17 kΩ, 39.7 pF, 1.68 pF, 8.95 kΩ and 0.218 pF at slow, and 4.91 kΩ, 32.5 pF, 1.38 pF, 7.13 kΩ and 0.181 pF at fast. The six runs take 10.6 CPU minutes. cpu_minutes counts the bench's own Python and the logic runs as well as ngspice, and the lock time adds about 0.1 CPU minutes a run (1 s for the bias run, the rest for 16 logic runs in one Icarus session).
+The filter fits R1, C1, C2, R3 and C3 at 5.50 kΩ, 36.1 pF, 1.53 pF, 7.98 kΩ and 0.200 pF at typical, 6.17 kΩ, 39.7 pF, 1.68 pF, 8.95 kΩ and 0.218 pF at slow, and 4.91 kΩ, 32.5 pF, 1.38 pF, 7.13 kΩ and 0.181 pF at fast. The six runs take 10.7 CPU minutes. cpu_minutes counts the bench's own Python and the logic runs as well as ngspice, and the lock time adds about 0.1 CPU minutes a run (1 s for the bias run, the rest for 16 logic runs in one Icarus session).
 
-Lock time from the same runs, at the slowest of the 16 divider starts:
+The runs above give lock times of 7.31 / 9.22 µs at typical, 7.39 / 9.34 µs at slow and 7.43 / 7.40 µs at fast (200 / 193.75 MHz). The table below and its discussion come from earlier runs, at the slowest of the 16 divider starts:
 
 | corner, reference | measured band | landed band, vctrl (V) | bias start (ns) | locked (µs) | inside ±50 ps (µs) | lock time (µs) | fastest start (µs) | logic CPU (min) |
 |---|---|---|---|---|---|---|---|---|
@@ -111,30 +179,30 @@ Lock time from the same runs, at the slowest of the 16 divider starts:
 
 Every start locked without cal_fail, and every search took four windows. At typical with 200 MHz the starts land on band 5 (0.649 V) or band 6 (0.563 V), and at fast with 193.75 MHz on band 1 or band 2 (0.602 V). In each pair the two bands' distances from the target at vdd/2 differ by less than one count (0.39%), so the rounding of the counts decides, as the search allows. The worst figure, 7.75 µs, is 0.15 µs over the plan's 7.6 µs at 193.75 MHz, and every figure meets the 10 µs limit.
 
-The slow-corner budgets, in fs rms over 10 kHz to 100 MHz:
+The slow-corner budgets from the runs above, in fs rms over 10 kHz to 100 MHz:
 
 | source | plan budget | slow, 200 MHz | slow, 193.75 MHz |
 |---|---|---|---|
-| reference | 200 | 128 | 132 |
-| PFD and pump | 700 | 238 | 234 |
-| dividers and gates | 300 | 57 | 57 |
-| oscillator | 500 | 119 | 120 |
-| varactor gate bias | | 427 | 399 |
-| loop filter resistors | 200 | 207 | 195 |
+| reference | 200 | 126 | 135 |
+| PFD and pump | 700 | 192 | 206 |
+| dividers and gates | 300 | 56 | 57 |
+| oscillator | 500 | 102 | 90 |
+| varactor gate bias | 150 | 916 | 932 |
+| loop filter resistors | 200 | 201 | 205 |
 | cml2cmos (CML divide-by-2 not included) | 200 | 24 | 24 |
-| total | 1000 | 562 | 537 |
+| total | 1000 | 973 | 992 |
 
-The ISF has an rms of 1.17 rad/pC at slow, and vgate tunes the oscillator by -365 MHz/V there. The same functions run by hand at typical (200 MHz, outside signoff) gave 1.02 ps, 0.97 ps of it from the varactor gate bias.
+The ISF has an rms of 1.29 rad/pC at slow with 200 MHz and 1.25 rad/pC with 193.75 MHz.
 
 The phase noise by source at the 200 MHz run is in `doc/plots/phase_noise_slow.png` (`make model`).
 
 ## Findings
 
-**Bandwidth at fast with 193.75 MHz.** The rate bit raises Icp by 10% on the assumption that Ko falls as f³ from 6.4 to 6.2 GHz. At the fast corner the lock points differ (band 6 at 0.647 V against band 2 at 0.602 V), and Ko falls only from 581 to 551 MHz/V. The loop gain then rises by 3.5%, and the bandwidth reaches 5.54 MHz against the 5.5 MHz limit. Ko at the lock point depends on where in the window the lock band lands, so the rate step must be set from the measured Ko at both references, or the band chosen for 6.2 GHz must land nearer the 6.4 GHz point.
+**Bandwidth at fast with 193.75 MHz.** The rate bit raises Icp by 10% on the assumption that Ko falls as f³ from 6.4 to 6.2 GHz. At the fast corner the lock points differ (band 6 at 0.647 V against band 2 at 0.602 V), and Ko falls only from 581 to 551 MHz/V. The loop gain then rises by 3.5%, and the bandwidth reaches 5.54 MHz against the 5.5 MHz limit. Ko at the lock point depends on where in the window the lock band lands, so the rate step must be set from the measured Ko at both references, or the band chosen for 6.2 GHz must land nearer the 6.4 GHz point. The bench now looks for that lock point in band 3 first (`doc/notes/ci_budget.md`), where the loop locks, and gives 5.23 MHz there.
 
 **Varactor load above the plan.** The varactor loads vctrl with 0.35 to 0.52 pF at the lock points, where the plan assumed 0.3 pF. C3 plus that load is 0.53 to 0.72 pF, above C2/3 (0.46 to 0.56 pF). With the measured load in the model the phase margin is still 56 to 58°, and the ripple poles sit at 11.6 and 50 MHz at typical.
 
-**Varactor gate bias noise.** The gate bias is the largest source in the budget. Its `.noise` at vgate is 61 nV/√Hz at 1 MHz at slow and 126 nV/√Hz at typical, and vgate tunes the oscillator with 65 to 77% of Ko, so it acts as a second control input outside the loop filter. A low-pass on vgate would remove most of it.
+**Varactor gate bias noise.** The gate bias is the largest source in the budget. Its noise at the gates' common mode is 94 nV/√Hz at 1 MHz at slow, and the gates tune the oscillator with 93% of Ko at slow with 200 MHz (-500.6 against 536 MHz/V), so the bias acts as a second control input outside the loop filter. A low-pass of 100 kHz or lower on the bias would remove most of it.
 
 **Comparison with the transistor loop.** The first ten cycles of the loop bench's run at typical (40 ps step, `loop_cycles.csv`) agree with the model from fitted typical values within 1 ps. The transistor run then levels out near 6 ps, where the model swings to -8 ps, so the largest difference is 35% of the step. That run started right at the step and still carried the oscillator's start-up drift, and its pump has a static offset of several ps. `step_response` takes such an offset (its offset argument) and then settles there, so the comparison should be made from a run that measures the state before the step.
 
