@@ -414,6 +414,10 @@ def tank_noise(session, band, vlock, biases):
     for index in range(len(biases)):
         freq, amplitude = read_spectrum(session.folder / f"tank_noise{index}.txt")
         spectra.append((freq, amplitude ** 2))
+
+    # An alter that ngspice did not take would repeat the first point without an error.
+    if any(np.array_equal(first[1], second[1]) for first, second in zip(spectra, spectra[1:])):
+        raise SpectrumError("two cycle points gave the same tank noise; the held sources were not altered")
     return spectra
 
 
@@ -502,7 +506,7 @@ def main():
     session = Session()
     target = RATIO * session.fref
     lock = find_lock(session, target)
-    # The jitter budget runs at slow alone, on the fit's own pump runs
+    # The jitter budget is judged at slow alone and reuses the fit's pump runs.
     noise = session.corner == "slow"
     params, on_time, pump_noise = measure_blocks(session, lock, noise)
 
