@@ -105,7 +105,7 @@ cpu_minutes as printed, from the runs in the tables above:
 |---|---|---|
 | typical, 200 MHz | 1.10, 1.28 | 1.37, 1.14 |
 | typical, 193.75 MHz | 1.29 | 1.29 |
-| slow, 200 MHz | 3.60 | 2.76 |
+| slow, 200 MHz | 3.60 | 2.76, 3.25 |
 | slow, 193.75 MHz | 2.85, 3.37 | 2.97 |
 | fast, 200 MHz | 1.22 | 1.18 |
 | fast, 193.75 MHz | 1.30 | 1.15 |
