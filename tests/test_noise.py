@@ -150,10 +150,10 @@ def stepped_oscillator(gain, rise=8e-3, lead=1e-9, lag=2.4e-9, step=10e-9, stop=
     return time, common + 0.05 * np.cos(4 * np.pi * phase), edges, step
 
 
-@pytest.mark.parametrize("gain", [-480e6, -240e6, 300e6])
-def test_settled_gain_against_lagging_common_mode(gain):
+@pytest.mark.parametrize("gain, span", [(-480e6, 1.5e-9), (-240e6, 2e-9), (300e6, 1.5e-9)])
+def test_settled_gain_against_lagging_common_mode(gain, span):
     time, common, edges, step = stepped_oscillator(gain)
-    found, change = settled_gain(time, common, edges, step, 20e-9, 2e-9)
+    found, change = settled_gain(time, common, edges, step, 20e-9, span)
     assert found == pytest.approx(gain, rel=0.005)
     assert change == pytest.approx(8e-3, rel=0.005)
 
@@ -183,6 +183,14 @@ def test_settled_gain_refuses_short_or_small_steps():
     time, common, edges, step = stepped_oscillator(-480e6, rise=0.5e-3)
     with pytest.raises(WaveformError, match="under 1 mV"):
         settled_gain(time, common, edges, step, 20e-9, 2e-9)
+
+
+def test_settled_gain_refuses_garbled_edges():
+    time, common, edges, step = stepped_oscillator(-480e6)
+    with pytest.raises(WaveformError):
+        settled_gain(time, common, edges[::-1], step, 20e-9, 2e-9)
+    with pytest.raises(WaveformError):
+        settled_gain(time[:-1], common, edges, step, 20e-9, 2e-9)
 
 
 # GATE BIAS JITTER TERM
