@@ -34,12 +34,13 @@ xrgn gaten vgate vss rppd w=0.5u l=1.9u b=0
 
 * VARACTOR GATE BIAS
 * A diode drop plus a resistor drop, fed from the tail reference, so that it follows the
-* NMOS threshold over process and not the supply. A PMOS follower copies it onto vgate at
-* low impedance, and a replica of the follower at the same current density takes its Vsg
-* back out.
+* NMOS threshold over process. A PMOS follower copies it onto vgate at low impedance, and
+* a replica of the follower at the same current density takes its Vsg back out. The mirror
+* that feeds it is not cascoded and xmvs runs in triode at 1.14 V, so vgate still rises by
+* 0.4 to 0.7 V per volt of supply.
 xmvm vmirror ibias vss vss sg13_lv_nmos l=1u w=10u ng=4 as=2.65p ad=1.9p ps=17.12u pd=11.52u $ about 52 uA
-xmvp vmirror vmirror vdd vdd sg13_lv_pmos l=1u w=32u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u $ l=1u keeps this node at 2 ns
-xmvs vref vmirror vdd vdd sg13_lv_pmos l=1u w=40u ng=5 as=8.8p ad=8.8p ps=50.2u pd=50.2u $ 65 uA, stays saturated with 0.2 V at 1.14 V
+xmvp vmirror vmirror vdd vdd sg13_lv_pmos l=1u w=32u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u $ settles about 5 ns after the tail's kick
+xmvs vref vmirror vdd vdd sg13_lv_pmos l=1u w=40u ng=5 as=8.8p ad=8.8p ps=50.2u pd=50.2u $ about 60 uA, 0.12 to 0.22 V across it at 1.14 V on ss, under VDSAT
 xrvr vref vdiode vss rppd w=0.5u l=15u b=0 $ sets vref to 0.95 V at typical
 xmvd vdiode vdiode vss vss sg13_lv_nmos l=0.25u w=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ varactor length, tracks its threshold
 xmrs vlow ibias vss vss sg13_lv_nmos l=1u w=2.5u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ 13 uA out of vref
