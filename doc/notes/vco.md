@@ -230,3 +230,55 @@ Wider pairs add current but lower the frequency, and the coil's loss grows as th
 ## Open: gain spread over corners
 
 The lock-point gain is above the 575 MHz/V bound at typical and fast, and over the landing range it spans 383 to 595 MHz/V over the corners and both rates. The curve bends by about 25% across the landing range alone. The whole spread is a ratio of 1.55, the same as that of the bounds, so a smaller varactor alone would meet them with no margin. The varactor needs a flatter curve, for example two groups with gate biases about 0.2 V apart.
+
+## Start-up transient at the cold slow crossing
+
+The small-signal margin at ss, 1.14 V, -40 C stays under 2, so we ran the start-up itself at that crossing with the bias cell in place of the ideal source. `benches/vco_startup_tb.sp` keeps the bias cell on from t = 0, drives en from a logic output through 500 ohm at 5 ns, reaches vctrl through the loop filter cell with vcp at vdd/2, and uses wcs resistors and capacitors. The deck leaves a 40 mV imbalance on the tank at t = 0, which decays while the tail is off, so the time to full swing depends on that seed.
+
+| band | final swing (V peak differential) | 90% of final swing after en | frequency at 80 to 100 ns |
+|---|---|---|---|
+| 0 | 0.804 | 15.9 ns | 6.162 GHz |
+| 15 | 0.923 | 10.5 ns | 7.096 GHz |
+
+Run from the worktree root with `ngspice -b benches/vco_startup_tb.sp` (band 0), and with `.param band=15` for band 15. Both bands start and reach well over the 0.6 V swing that the slow corner needs, so this run is the evidence for keeping the gm margin of 2 as a listed miss with its best figure (1.69 in band 0).
+
+## Varactor gate bias filter (tried, not kept)
+
+The gate bias is a second tuning input with about -480 MHz/V against the gates' common mode, and its noise is the largest term of the jitter estimate. The spectrum at vgate (`.noise v(xvco.vgate)` with the bias cell, band 6, vcp 0.55 V behind the filter cell, no KLU) and the jitter term it gives are below. The term comes from `clock_budget` in `model/noise.py` with the plan's filter values, Icp 200 uA, Ko 600 MHz/V and a gate gain of -480 MHz/V, so it is an estimate and differs from the model bench's figure.
+
+| design, corner | 10 kHz | 100 kHz | 1 MHz | 10 MHz | 100 MHz | vgate term |
+|---|---|---|---|---|---|---|
+| present cell, slow | 572 | 195 | 94 | 65 | 6.9 | 0.79 ps |
+| present cell, typical | 627 | 212 | 100 | 72 | 9.0 | 0.84 ps |
+| attempt 1, slow | 1213 | 206 | 18.9 | 7.3 | 3.8 | 0.13 ps |
+| attempt 1, typical | 1009 | 204 | 19.1 | 6.5 | 3.5 | 0.12 ps |
+| attempt 1 without the two filters, slow | 1293 | 441 | 215 | 133 | 6.8 | 1.75 ps |
+
+Noise densities are in nV/rtHz. The rise at 10 kHz comes from the filter resistors and sits well inside the loop bandwidth.
+
+Attempt 1 changed the bias as follows:
+
+- an rppd of 4 Mohm and a 0.38 pF cap_cmim at the follower's gate (vfollow), and 2.6 Mohm with 0.38 pF at the gate of the pull-up, which with the gate capacitance of the two devices puts both poles near 35 kHz by estimate
+- NMOS cascodes on xmvm and xmrs, from a diode fed through an rppd that en switches
+- the pull-up on a diode of its own, fed by a cascoded mirror
+- PMOS devices in series with the two PMOS diodes, biased from vlow, which hold each diode's drain at the voltage of its output (vref and vgate), so that xmvs and xmpu copy their diodes exactly even in triode
+- an rppd from vdd into the source of the xmvm cascode, which takes more current out of the reference leg as the supply rises and cancels the rise of the bias cell's current (3.6% from 1.14 to 1.26 V)
+- a bypass of both filter resistors, closed from en until an rppd and cap_cmim delay (about 63 ns) trips an inverter, at about 53 ns at typical
+
+With the band held the supply slope of vgate fell from 0.43, 0.46, 0.42 and 0.71 V/V (typical, slow, fast, ss at -40 C) to 0.09, 0.13, 0.06 and 0.05 V/V. In 30 ns runs of the oscillator with the bias cell (vcp 0.6 V, frequency over 20 to 30 ns), pushing went from -0.491 to -0.328 GHz/V at typical in band 6, and was -0.368 GHz/V at fast in band 9. vgate sat 47 mV lower at typical and 55 to 98 mV lower at fast than today. Without the filters the cascode bias, the second diode and the supply compensation raise the noise at 1 MHz from 94 to 215 nV/rtHz, so none of them can be kept alone.
+
+The attempt failed at start-up. The filtered node has to be brought from 0 V to about 0.4 V through the bypass while the bias starts, and it is fed only by the replica, which carries 13 uA out of vref, while vref itself sits behind about 8 kohm. The 4 Mohm rppd adds about 0.37 pF at each end through its model's area and perimeter terms, so the bypass sees roughly 1.5 pF. We measured the bias from an en step at typical in a hand deck built like `benches/vco_startup_tb.sp` (band 6, vcp 0.6 V, en at 5 ns):
+
+| design | vlow or vfollow when the bypass opens | vgate at 130 ns, settled value |
+|---|---|---|
+| attempt 1 | vfollow 0.367 V, 58 mV under vlow's final | 0.834 V, 0.908 V |
+| attempt 2: follower and replica halved, 5 Mohm with 73 fF, vgate pulled up by a 4 um PMOS for the first 28 ns | vfollow 72 mV under vlow's final at 80 ns | 0.816 V at 80 ns, 0.907 V |
+| attempt 3: reference leg and replica doubled, faster cascode bias | vfollow 0.313 V, 21 mV under vlow's final | 0.845 V at 80 ns, 0.874 V |
+
+The error left on the filtered node decays with the filter's 2.6 us, so it would bias the first search windows by up to 1% and then leave a slow drift under the loop. The present cell has no such error. Its vgate is within 1 mV of its final value 40 ns after en, so we kept it and corrected the two comments on the gate bias mirror.
+
+What the filter needs is a stiff source during the bypass. We estimate that the replica and the reference leg would have to carry about four times their present current (about 0.25 mA more) to bring the bypass time constant under 4 ns, with short PMOS mirror devices so that the diode nodes are not slowed by the pull-up's gate, and vgate precharged for the first 20 ns. That is a larger change to the oscillator's power than this round allowed.
+
+## Bias settling from en
+
+The 20 ns rule was measured so far with en high from the operating point. From an en step the present cell does not meet it. In the same hand deck (typical, band 6, vcp 0.6 V) the swing has built up 8 ns after en, and the frequency is 1.04% high at 30 to 40 ns, 0.26% at 40 to 50 ns, 453 ppm at 50 to 60 ns and 40 ppm at 60 to 80 ns, against 6.4334 GHz at 80 to 130 ns. The early error is vgate. Before the follower takes over, the pull-up alone (150 uA) has to charge about 6 pF from 0.28 V to 0.95 V, made of the coupling caps, xcvg and the varactor gates, and that takes about 30 ns. vgate also dips by 67 mV when the tail starts, as the tank common mode falls and the coupling caps carry the step onto the gates. vgate is within 1 mV of its final value 40 ns after en, and the 453 ppm left at 50 to 60 ns was not traced further.
