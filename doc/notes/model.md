@@ -74,7 +74,7 @@ Figures at slow, each from `signoff sim signoff/chivel.toml model --corner slow 
 
 The other sources sum to 328 fs at 200 MHz and 339 fs at 193.75 MHz, unchanged. The jitter row (1.5 ps) and its stretch (1.2 ps) still hold, but the gate bias term is six times the plan's 0.15 ps until the bias is filtered.
 
-The oscillator cell at commit 39607da, which rewords the gate bias comments and has no filter yet, gives the same figures (same command, slow, 200 MHz). The first filter attempt in `doc/notes/vco.md` was not kept. With its spectrum at slow (five points from 10 kHz to 100 MHz), the bench's gain of -500.6 MHz/V and the slow loop fitted at 200 MHz, `clock_budget` gives about 0.18 ps for the gate bias term and 0.37 ps in total. The same five-point reading of the present spectrum gives 0.90 ps against the bench's 0.916 ps. A filter therefore has to bring the bias to about 16 nV/√Hz at 1 MHz, not 19, to meet 0.15 ps with the gain as now measured.
+The oscillator cell at commit 39607da, which rewords the gate bias comments and has no filter yet, gives the same figures (same command, slow, 200 MHz). The first filter attempt in `doc/notes/vco.md` was not kept. With its spectrum at slow (five points from 10 kHz to 100 MHz), the bench's gain of -500.6 MHz/V and the slow loop fitted at 200 MHz, `clock_budget` gives about 0.18 ps for the gate bias term and 0.37 ps in total. The same five-point reading of the present spectrum gives 0.90 ps against the bench's 0.916 ps. A filter of that shape therefore has to bring the bias to about 16 nV/√Hz at 1 MHz, not 19, with the rest of its spectrum lowered alike, to meet 0.15 ps with the gain as now measured.
 
 The bench builds the jitter budget at slow alone, as the row asks. We ran the same functions by hand at typical and fast with 200 MHz, outside signoff, on the decks and corner settings of the runs above (`measure_blocks` and `jitter_budget` of `benches/model.py` on commits 6594d13 and 9b4efcd, whose 2 ns read spans gave -500.4 MHz/V at slow with 200 MHz against -500.6 MHz/V with the bench's 1.5 ns):
 
