@@ -32,6 +32,7 @@ The rfmode=1 model adds a fixed gate resistance of about 40 Ohm to every instanc
 
 - The varactor is split into 14 instances of 8/0.25 um (4 fingers) on each side, with a Q of 14 to 20 over the window.
 - Splitting any further would raise the Q, at the cost of more instances in every simulation.
+- For the Ko window the count later fell to 12 a side, with a 23 fF cap_cmim from each tank side to vss that keeps the bands where they were (`doc/notes/vco_bench.md`).
 
 ## Band step against range
 
@@ -242,7 +243,7 @@ The small-signal margin at ss, 1.14 V, -40 C stays under 2, so we ran the start-
 
 Run from the worktree root with `ngspice -b benches/vco_startup_tb.sp` (band 0), and with `.param band=15` for band 15. Both bands start and reach well over the 0.6 V swing that the slow corner needs, so this run is the evidence for keeping the gm margin of 2 as a listed miss with its best figure (1.69 in band 0).
 
-## Varactor gate bias filter (tried, not kept)
+## Varactor gate bias filter, first round (not kept)
 
 The gate bias is a second tuning input with about -480 MHz/V against the gates' common mode, and its noise is the largest term of the jitter estimate. The spectrum at vgate (`.noise v(xvco.vgate)` with the bias cell, band 6, vcp 0.55 V behind the filter cell, no KLU) and the jitter term it gives are below. The term comes from `clock_budget` in `model/noise.py` with the plan's filter values, Icp 200 uA, Ko 600 MHz/V and a gate gain of -480 MHz/V, so it is an estimate and differs from the model bench's figure.
 
@@ -282,3 +283,93 @@ What the filter needs is a stiff source during the bypass. We estimate that the 
 ## Bias settling from en
 
 The 20 ns rule was measured so far with en high from the operating point. From an en step the present cell does not meet it. In the same hand deck (typical, band 6, vcp 0.6 V) the swing has built up 8 ns after en, and the frequency is 1.04% high at 30 to 40 ns, 0.26% at 40 to 50 ns, 453 ppm at 50 to 60 ns and 40 ppm at 60 to 80 ns, against 6.4334 GHz at 80 to 130 ns. The early error is vgate. Before the follower takes over, the pull-up alone (150 uA) has to charge about 6 pF from 0.28 V to 0.95 V, made of the coupling caps, xcvg and the varactor gates, and that takes about 30 ns. vgate also dips by 67 mV when the tail starts, as the tank common mode falls and the coupling caps carry the step onto the gates. vgate is within 1 mV of its final value 40 ns after en, and the 453 ppm left at 50 to 60 ns was not traced further.
+
+## Varactor gate bias filter with start-up boost (not kept)
+
+This second round was built and measured but is not in the cell. It adds 129 devices that every bench carrying the oscillator must simulate (the vco bench went from 9.03 to 13.19 CPU minutes at typical and the model bench from 3.63 to 4.52 at slow), which CI's 150 CPU-minute budget cannot absorb, and at ss, 1.14 V, -40 C its bias is still about 900 ppm off 80 ns after en. The jitter row holds without the filter, with the gate bias as its largest term (`vgate-noise` pending).
+
+The filter of the first round is reused (4 Mohm and 0.38 pF at vfollow, 2.6 Mohm and 0.38 pF at vpullf, cascoded mirrors, the pull-up on its own diode, the drain-matching PMOS devices and the supply compensation). What is new is how the filtered nodes are brought up from en:
+
+- Start-up boost. Six more copies of the reference leg, the replica and the pull-up diode, each with its own cascode bias, run beside the originals at the same current density while the bypass is closed. They are tied to the originals at vref, vlow and vpull and carry no current through the ties when they match, so the filtered nodes charge about seven times as fast and nothing steps when they are cut off. They draw about 1 mA during start-up and nothing afterwards.
+- The main legs take ibias through a transmission gate that is always on, one sixth the size of the boost legs' gate. Both then see the same filtered ripple from the tail's kick, which the devices rectify.
+- Both filter resistors are split into eight pieces and every tap is shorted to its source while the bypass is closed. The rppd model lumps its capacitance at the two ends, but in silicon it is spread along the 7.7 mm of the 4 Mohm resistor, and with only its ends shorted its middle would still be charging some 0.3 us after the bypass opens.
+- vgate and its 6 pF are precharged from vdd through two 4 um PMOS devices until a shorter copy of the timer trips (about 30 ns after en at typical). vgate is left above its final value and the follower pulls it down within a few ns, while the bypass still takes out the kick that this gives vfollow through the follower's Cgs.
+- The timer is xrtm (rppd, 295 um) into xctm (18 x 18 um cap_cmim) from en, followed by a chain of inverters. The filter switches open first, the ties two gates later, and the boost legs are cut two gates after that, so that the ties' charge lands on the unfiltered nodes.
+
+Steady power is unchanged. The cell has 217 devices against 88 in the present one, 38 of the new ones rppd pieces.
+
+### Start-up from en
+
+Hand deck `build/vcocell/tran2.py` (schematic, band 6, vcp 0.6 V behind the filter cell, bias cell on from t = 0, en at 5 ns through 500 ohm, 130 ns), for example `../../.venv/bin/python tran2.py slow c_slow 130 5` from `build/vcocell`. The cold crossing is ss, 1.14 V, -40 C with wcs passives. Times are after en. A 3 us run costs about an hour of CPU, so the settled frequency is estimated from the 100 to 130 ns window and the offset still left on vfollow, at -480 MHz/V. The offset is taken against vlow at 130 ns plus the small static difference between vfollow and vlow in the operating point.
+
+| corner | bypass opens | vfollow step at opening | vfollow left at 130 ns | f at 80 to 100 ns | f at 100 to 130 ns | f at 80 to 100 ns against the settled estimate |
+|---|---|---|---|---|---|---|
+| typical | 57.1 ns | +0.5 mV | -0.8 mV | 6.455846 GHz | 6.455941 GHz | +43 ppm |
+| slow | 69.8 ns | +0.6 mV | -1.4 mV | 6.502259 GHz | 6.501949 GHz | about +150 ppm |
+| fast (ff, 1.26 V, -40 C, bcs) | 46.6 ns | +0.2 mV | -1.6 mV | 6.357998 GHz | 6.358135 GHz | about +100 ppm |
+| cold | 67.8 ns | not settled | -10.8 mV | 6.467788 GHz | 6.467204 GHz | about +900 ppm |
+
+- At typical, fast and slow the bypass opens with no visible step, and the frequency moves by less than 40 ppm from one 10 ns window to the next after it opens. What remains is about 1 mV on vfollow. Roughly half is charge from the tap switches, which reaches vfollow over the next 50 ns, and the rest is the boosted state sitting slightly below the settled one. At -480 MHz/V, 1 mV is 75 ppm, so the 100 ppm aim needs about 1.3 mV or less.
+- At the cold crossing the bias does not settle within 130 ns, with or without the boost. vmirror moves from 0.411 V at 67 ns to 0.363 V at 125 ns (0.352 V in the operating point) and vpull from 0.437 V to 0.400 V. At -40 C on ss at 1.14 V vref sits 43 mV under vdd, and xmvpc holds the drain of the diode xmvp at vref, so the diode runs in deep triode and its node has almost no conductance. xmpdc does the same to xmpd. The present cell has plain diodes there and does not have this mode.
+- The first search window sees the cold error as about 0.09 % of frequency, well inside the band step, but the loop then has to follow a drift of about 5 MHz over the filter's 2.6 us.
+
+### Noise and jitter
+
+`.noise v(xvco.vgate)` at vcp 0.55 V (no KLU), `build/vcocell/noise.py slow ../../cells v2`, and the term from `build/vcocell/jit.py` (model/noise.py with Ko 600 MHz/V and -480 MHz/V at the gates):
+
+| design, corner | 10 kHz | 100 kHz | 1 MHz | 10 MHz | 100 MHz | vgate term |
+|---|---|---|---|---|---|---|
+| present cell, slow | 572 | 195 | 94 | 65 | 6.9 | 0.79 ps |
+| present cell, typical | 627 | 212 | 100 | 72 | 9.0 | 0.84 ps |
+| boosted filter, slow | 1311 | 239 | 33.6 | 9.4 | 3.9 | 0.20 ps |
+| boosted filter, typical | 1026 | 232 | 35.6 | 9.3 | 3.8 | 0.21 ps |
+
+Noise densities are in nV/rtHz. The term falls by a factor of four but stays above the 0.15 ps target. The first round reported 18.9 nV/rtHz at 1 MHz and 0.13 ps for its filter, a figure we could not rerun because the cell that made it was not kept.
+
+A breakdown over 0.9 to 1.1 MHz at slow (`build/vcocell/nbreak.py slow ../../cells nb`) puts the filter resistors' own thermal noise first, the pieces nearest vfollow and vpullf above all, followed by xmpu and xmfol. At a fixed R*C that noise falls with R, so 2 Mohm with twice the capacitance would halve its power, at the cost of twice the charge for the bypass to deliver.
+
+### Attempts in this round
+
+| attempt | change | result |
+|---|---|---|
+| 1 | three boost copies sharing the cascode bias vcasc, plus a second pull-up and follower for vgate, cut at the bypass | the copies' cascode gates kicked vcasc by 0.12 V when they were cut off, and vref and vlow took 60 ns to recover. Cutting the vgate follower before the pull-up lifted vgate, which carried vfollow up by 26 mV through the follower's Cgs |
+| 2 | own cascode bias for the copies, the second pull-up and follower removed | vgate was now slew limited by the 150 uA pull-up into 6 pF and still rose 30 mV after the bypass opened, which again lifted vfollow (+9 mV) |
+| 3 | six copies, vgate precharge, the copies' cascode bias on a supply switch of its own (sharing xmcs lowered vcasc by 16 mV), wider pull-up bypass switch, sharper bypass edge, ties opened after the filter switches, taps shorted, always-on gate on the main legs | kept, figures above |
+
+A dummy switch on vfollow (2.25 um NMOS, gate on bypassb) was also tried against the tap switches' charge and overcorrected it, to +6.5 mV, so it was removed.
+
+### Oscillator bench
+
+`signoff sim signoff/chivel.toml vco --corner typical`, schematic, each run alone on the shared machine. The column before is the same command on the cell of commit 8fc84d6, run just after.
+
+| figure | before | boosted filter |
+|---|---|---|
+| range_low (GHz) | 5.9613 | 5.9820 |
+| range_high (GHz) | 7.0774 | 7.0871 |
+| band_overlap (MHz) | 226.93 | 211.26 |
+| lock band and vctrl at 6.4 GHz | 6, 0.538 V | 6, 0.496 V |
+| Ko at the 6.4 GHz lock point (MHz/V) | 580.3 | 584.9 |
+| Ko over the landing range at 6.4 GHz (MHz/V) | 455.5 to 591.4 | 394.2 to 584.9 |
+| pushing at vctrl = 0.6 V (GHz/V) | -0.469 | -0.306 |
+| drift margin (mV) | 111.3 | 102.6 |
+| cpu_minutes | 9.03 | 13.19 |
+
+The range, overlap and drift rows still hold, and the pushing meets the plan's 0.33 GHz/V at typical. Slow and fast were not run. The bench's CPU time grew by 46 %, in line with the devices that every transient now carries, although the boost legs, switches and timer do nothing once en is high. That cost lands on every bench that carries the oscillator, and it does not fit the CI budget as it stands.
+
+### Model bench at slow
+
+`signoff sim signoff/chivel.toml model --corner slow`, schematic. On this branch the bench still measures the gate gain the old way (-357 MHz/V at 200 MHz, -372 MHz/V at 193.75 MHz), so its gate bias term is lower than the estimate above at -480 MHz/V.
+
+| jitter term (fs) | 200 MHz | 193.75 MHz |
+|---|---|---|
+| reference | 126.2 | 135.0 |
+| PFD and pump | 191.9 | 205.1 |
+| dividers and gates | 56.2 | 57.0 |
+| oscillator | 109.0 | 92.1 |
+| varactor gate bias | 184.7 | 179.9 |
+| filter resistors | 200.5 | 204.5 |
+| cml2cmos | 24.2 | 24.2 |
+| jitter_ps | 0.3777 | 0.3832 |
+| cpu_minutes | 4.52 | 4.49 |
+
+Before this change the bench gave 0.7518 ps at slow and 200 MHz, with about 0.43 ps from the gate bias, in 3.63 CPU minutes. The gate bias is no longer the largest term, and the other rows of the bench hold (bandwidth 4.289 and 4.962 MHz, phase margin 58.58 and 56.63 degrees, lock time 7.45 and 9.218 us).
