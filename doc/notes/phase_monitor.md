@@ -4,7 +4,7 @@ The phase monitor sits beside the PFD on up and dn and sets a sticky flag (wide)
 
 | port | direction | function |
 |---|---|---|
-| up, dn | in | PFD outputs, each loaded by one inverter, three steering switches and two refill pmos |
+| up, dn | in | PFD outputs, each loaded by one small buffer (0.5/1 um) |
 | clear | in | active high, empties the flag |
 | wide | out | set when the difference of up and dn was wider than the threshold since the last clear |
 | iref | in | 20 uA copy of the pump reference (bias output imon), sunk into the diode xmnref |
@@ -13,7 +13,7 @@ The phase monitor sits beside the PFD on up and dn and sets a sticky flag (wide)
 
 The threshold is a charge. A 1:6 mirror from the iref diode sinks 120 uA (xmnsink) that is never switched off. While exactly one of up and dn is high it is steered out of the timing node, and otherwise it is taken from vdd. The timing node idles at vdd and falls at I/C while the inputs differ. It holds through the overlap of up and dn, and two pmos stacks refill it once both are low again. An inverter with its threshold near 0.6 V (vdd/2) turns the held level into set_b for the NAND latch, and the latch has the whole overlap to settle.
 
-The pump reference is a fraction of vdd forced over rppd, so I = k·vdd/R. The detector threshold is also a fraction of vdd, so the threshold time is C·ΔV/I, which follows R·C and not the supply. The timing node holds about 16 fF, of which 8.3 fF is the 2.3 x 2.3 um MIM capacitor and the rest is switch drains, refill drains and detector gates. The threshold therefore follows rppd fully and the MIM corner by about half. Scaling the typical 100.9 ps by that R·C gives 118.6 ps at slow and 85.2 ps at fast, against 116.2 and 85.6 ps measured. At ss_cold the same estimate gives 115.3 ps against 125.0 ps, so gate delay adds about 10 ps there and little elsewhere.
+The pump reference is a fraction of vdd forced over rppd, so I = k·vdd/R. The detector threshold is also a fraction of vdd, so the threshold time is C·ΔV/I, which follows R·C and not the supply. The timing node holds about 16 fF, of which 8.3 fF is the 2.3 x 2.3 um MIM capacitor and the rest is switch drains, refill drains and detector gates. The threshold therefore follows rppd fully and the MIM corner by about half. Scaling the typical 100.9 ps by that R·C gives 118.6 ps at slow and 85.2 ps at fast, against 125.0 and 85.6 ps measured. At ss_cold the same estimate gives 115.3 ps against 131.6 ps, so gate delay, the input buffers' edges included, adds 6 to 16 ps on slow devices and little on fast ones.
 
 Each steering path is a pair of series switches. The path out of the timing node for up leading is up in series with dn_b, and the vdd paths are up_b with dn_b and up with dn. At the first edge the rising input turns the timing path on one inverter delay before the falling inverted input turns the idle path off. At the second edge the rising input turns the overlap path on one inverter delay before dn_b turns the timing path off. The current is shared during both overlaps, so the input inverter delay cancels over the pulse. The two vdd paths come in both input orders, and the two timing paths are mirror images, so the two signs of offset agree within the bisection step.
 
@@ -21,34 +21,47 @@ The input devices sit next to the timing node in the timing paths. The opposite 
 
 The vdd paths draw the 120 uA whenever the inputs agree, and the mirror adds 20 uA, so the monitor costs about 0.17 mW. With the bias off (en low) iref carries no current and the monitor cannot set.
 
+## Input buffers
+
+Each input reaches the steering through two inverters of its own (0.5/1 um, then 2/4 um). Driven straight from up and dn, the steering, the input inverter and the refill pmos load each PFD output with about 8 um of gate, where the RC cell had about 2.7 um. The PFD edges that drive the pump's switches slowed, and the closed loop at typical answered its step differently. `signoff sim signoff/chivel.toml loop --corner typical` (schematic, old varactor count) gave:
+
+| monitor inputs | lock_typical (ps) | model_agreement (%) |
+|---|---|---|
+| RC cell | 3.52 | 5.7 |
+| unbuffered steering | 13.75 | 21.2 (row missed) |
+| unbuffered steering, rppd and cap_cmim on the sink's gate | 13.75 | 21.2 |
+| buffered steering | 0.60 | 10.5 |
+
+The filtered sink gate ruled out the mirror's kick on the bias as the cause. The buffers add the same delay to both inputs, so the threshold moves only through their edge rates.
+
 ## Measured threshold
 
 The bench is `signoff sim signoff/chivel.toml phase_monitor --corner CORNER`, schematic. It drives a PFD and a monitor from 200 MHz sources through two inverters each, with a bias cell beside each pair for ipfd and imon and the pump's switch drivers as 5 fF estimates. It bisects the offset of ref and fb for each sign over 20 to 300 ps in seven halvings (2.2 ps), and every run checks that clear empties the flag again. The row monitor_threshold takes, of the two signs, the one farther from 105 ps.
 
 | corner | threshold before (ps) | threshold after (ps) | reset width after (ps) | cpu_minutes before | cpu_minutes after |
 |---|---|---|---|---|---|
-| typical | 109.7 | 100.9 | 140.4 | 0.91 | 0.71 |
-| slow | 138.1 | 116.2 | 189.0 | 1.00 | 0.82 |
-| fast | 90.0 | 85.6 | 107.9 | 0.90 | 0.75 |
+| typical | 109.7 | 100.9 | 136.9 | 0.91 | 0.74 |
+| slow | 138.1 | 125.0 | 148.4 | 1.00 | 0.77 |
+| fast | 90.0 | 85.6 | 120.0 | 0.90 | 0.85 |
 
-"Before" is the RC cell (a pmos charging the timing node through 10.5 kohm of rppd) on the previous bench, "after" is this cell. Both signs gave the same figure at every corner. Both columns of CPU minutes were run on the same machine in one session, and CI reported 1.19 minutes at typical for the RC cell. The runs now stop at 3.6 ns instead of 5 ns, with the flag read at 2.4 ns and the second clear at 2.5 ns. This pays for the larger cell and leaves the bench 17 to 22% below its old CPU time.
+"Before" is the RC cell (a pmos charging the timing node through 10.5 kohm of rppd) on the previous bench with the old PFD, "after" is this cell with its input buffers and the current-defined PFD reset. Without the buffers the cell read 100.9, 116.2 and 85.6 ps. Both signs gave the same figure at every corner. Both columns of CPU minutes were run on the same machine in one session, and CI reported 1.19 minutes at typical for the RC cell. The runs now stop at 3.6 ns instead of 5 ns, with the flag read at 2.4 ns and the second clear at 2.5 ns. This pays for the larger cell and leaves the bench 17 to 22% below its old CPU time.
 
 ## Crossings
 
-The crossings were run by hand, outside CI, with `.venv/bin/python benches/phase_monitor_crossings.py NAME` (all of them without NAME). The script writes the models, supply and temperature of each crossing into a header and runs `benches/phase_monitor.py` on it, so the bench is exactly the one above. For the RC cell we ran the same script with `--cells DIR` pointing at a folder holding that cell with the present bias and PFD. The two crossings that keep the passives of their MOS corner can also be run through signoff. `signoff sim signoff/chivel.toml phase_monitor --corner slow --at temp=-40` gave 125.0 ps, as the script does for ss_cold.
+The crossings were run by hand, outside CI, with `.venv/bin/python benches/phase_monitor_crossings.py NAME` (all of them without NAME). The script writes the models, supply and temperature of each crossing into a header and runs `benches/phase_monitor.py` on it, so the bench is exactly the one above. For the RC cell we ran the same script with `--cells DIR` pointing at a folder holding that cell with the present bias and PFD. The two crossings that keep the passives of their MOS corner can also be run through signoff. `signoff sim signoff/chivel.toml phase_monitor --corner slow --at temp=-40` gave 125.0 ps, as the script did for ss_cold before the input buffers. The column after is with the buffers and the current-defined PFD reset.
 
 | crossing | process | res and cap | vdd (V) | temperature (C) | threshold before (ps) | threshold after (ps) |
 |---|---|---|---|---|---|---|
-| ss_cold | ss | wcs | 1.14 | -40 | 151.2 | 125.0 |
-| ff_hot_low | ff | bcs | 1.14 | 125 | 94.4 | 85.6 |
-| ss_bcs_low | ss | bcs | 1.14 | 125 | 114.1 | 87.8 |
-| ss_bcs_high | ss | bcs | 1.26 | 125 | 98.8 | 85.6 |
-| ss_bcs_cold | ss | bcs | 1.14 | -40 | 122.8 | 94.4 |
+| ss_cold | ss | wcs | 1.14 | -40 | 151.2 | 131.6 |
+| ff_hot_low | ff | bcs | 1.14 | 125 | 94.4 | 87.8 |
+| ss_bcs_low | ss | bcs | 1.14 | 125 | 114.1 | 83.4 |
+| ss_bcs_high | ss | bcs | 1.26 | 125 | 98.8 | 94.4 |
+| ss_bcs_cold | ss | bcs | 1.14 | -40 | 122.8 | 85.6 |
 | ff_wcs_low | ff | wcs | 1.14 | -40 | 127.2 | 114.1 |
 | ff_wcs_high | ff | wcs | 1.26 | -40 | 120.6 | 111.9 |
 | ff_wcs_hot | ff | wcs | 1.14 | 125 | 120.6 | 116.2 |
 
-Over the corners and crossings the threshold now spans 85.6 to 125.0 ps, with the signs equal everywhere. The RC cell missed the row at ss_cold. A hand deck of three reference cycles built from the bench's pairs (not kept in the project) was run at typical with offsets of 90 and 110 ps and at ss_cold with 115 and 135 ps. It showed the timing node back at vdd before every reference edge and no flag built up over cycles below the threshold.
+Over the corners and crossings the threshold now spans 83.4 to 131.6 ps, with the signs equal everywhere. The RC cell missed the row at ss_cold. A hand deck of three reference cycles built from the bench's pairs (not kept in the project) was run at typical with offsets of 90 and 110 ps and at ss_cold with 115 and 135 ps. It showed the timing node back at vdd before every reference edge and no flag built up over cycles below the threshold.
 
 ## Attempts that did not work
 
