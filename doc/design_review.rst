@@ -174,7 +174,7 @@ Findings on the first loop and the changed plan
      - Supply pushing of -0.79 GHz/V with the band held took a lock at one
        supply end out of the window at the other.
      - loses lock in use
-     - Pushing is -0.44 to -0.52 GHz/V, above the plan's 0.33 GHz/V, but the
+     - Pushing is -0.41 to -0.48 GHz/V, above the plan's 0.33 GHz/V, but the
        drift row holds once temperature was mended (see 22).
      - vco bench row drift at every corner
    * - 15
@@ -195,10 +195,9 @@ Findings on the first loop and the changed plan
      - Ko at the lock frequency does not depend on the band, so bandwidth
        at its top reached 5.89 MHz.
      - blocks bandwidth at its top
-     - Lock-point Ko within 370 to 575 MHz/V. Not met: the vco bench gives
-       up to 606 MHz/V at the lock point.
+     - Lock-point Ko within 370 to 575 MHz/V, met over the landing range
+       with twelve varactors a side (see C33).
      - model bench rows bandwidth and phase_margin; vco bench Ko figures
-       (``vco-ko-spread`` pending)
    * - 18
      - With a 250 ps reset stage the overlap at slow reaches 300 ps and the
        mismatch terms of the static phase error reach 57 ps.
@@ -263,8 +262,8 @@ Findings while building the blocks
        0.56 ps at slow), and the varactor loads vctrl with 0.37 to 0.52 pF,
        so C3 plus that load exceeds C2/3.
      - jitter and phase margin margins
-     - None yet. The phase margin is still 56 to 58 degrees, and both
-       models carry the measured load.
+     - Not mended (see C22). The phase margin is still 56 to 58 degrees,
+       and both models carry the measured load.
      - model bench rows jitter and phase_margin (``vgate-noise`` and
        ``varactor-load`` pending)
    * - 25
@@ -280,12 +279,12 @@ Findings on the corners landing
 
 The landing that met 21 of 24 rows was read again, with its netlists, the
 logic run against one-line mutants, the model recomputed from the CI run and
-short reruns of the block decks at the crossings. Of those findings, only the
-one below is covered so far. Findings C20 to C31 and C33 to C39 (the monitor
-at the cold crossing, the logic's clear pulse and rules, the varactor gate
-bias, the dummy buffer, the PFD delay, lock time at 193.75 MHz, the bandwidth
-at its worst lock point, the loop and settle benches, the range runs) are
-open and listed in ``signoff/pending`` under ``review-corners``.
+short reruns of the block decks at the crossings. The changed plan was then
+read once more by a reviewer given only the specification and the plan
+(C33 to C39). The numbers carry a C so that they do not clash with the
+findings above. The cases on the benches themselves (C21, C25 to C29, C31,
+C34 and C36 to C38) are taken up with the benches, and each stays in
+``signoff/pending`` under the row named in the last column until then.
 
 .. list-table::
    :header-rows: 1
@@ -296,6 +295,104 @@ open and listed in ``signoff/pending`` under ``review-corners``.
      - Severity
      - Fix, or reason for none
      - Covered by
+   * - C20
+     - At ss, 1.14 V, -40 C the phase monitor stayed clear at 148 ps and
+       set at 151 ps, against 140 ps, because its threshold was a switch
+       charging 10.4 kohm of rppd and followed gate speed.
+     - blocks monitor_threshold at a crossing
+     - A 120 uA copy of the pump reference is steered out of a timing node
+       with a cap_cmim, behind input buffers of its own
+       (``doc/notes/phase_monitor.md``). 100.9 / 125.0 / 85.6 ps at
+       typical, slow and fast, and 83.4 to 131.6 ps over eight crossings.
+     - phase_monitor bench row monitor_threshold at every corner;
+       crossings by ``benches/phase_monitor_crossings.py``; fault
+       ``monitor_cap_on_tail``
+   * - C21
+     - clear is the logic clock ANDed with reset, so it rises on the edge
+       that samples wide, and a flag can be lost before it is read.
+     - silent failure of lock detect
+     - Open: clear from a flop of the logic clock.
+     - ``review-clear-pulse`` pending
+   * - C22
+     - The varactor gate bias carried 572 / 195 / 94 / 65 nV/rtHz at 10 kHz
+       to 10 MHz at slow, unfiltered, and its gain was read 4 to 7 ns after
+       a step while the gates still lagged it.
+     - jitter margin misreported
+     - The gain is read against the gates' common mode from a settled step:
+       -500.6 MHz/V at slow, and the jitter estimate is 0.97 ps there
+       with 0.92 ps from the gate bias. A filter near 40 kHz reached
+       0.20 ps, but with the start-up boost that its bypass needs it added
+       129 devices and 46 % to the vco bench's CPU, so it is not in the
+       cell (``doc/notes/vco.md``). Not mended.
+     - model bench prints the gain and jitter_vgate_ps; jitter row;
+       ``vgate-noise``, ``vco-pushing`` and ``vco-bias-settle`` pending
+   * - C23
+     - The dummy buffer was class A with 10 uA tails, returned 12 to 19 uA,
+       and its offset spanned 20 mV across the window at slow.
+     - static phase error margin
+     - Class AB follower biased from icp_ref (``doc/notes/charge_pump.md``).
+       In lock the dummy sits 1.2 to 8.8 mV from vcp in every sample and
+       corner, and static_phase_error is 26.0 / 32.1 / 21.1 ps (3 sigma).
+       Under a 1 ns pulse every cycle the cycle mean reaches 44 / 58 /
+       47 mV (typical, slow, fast with rate), so slow's first cycle is
+       still over 50 mV.
+     - pump bench (ten samples, dummy_error_mv);
+       ``benches/pump_acquire_tb.sp``; ``pump-dummy-tracking`` pending
+   * - C24
+     - The PFD reset stage was 0.91 kohm into about 8 fF, so the overlap
+       was gate delay and exceeded 200 ps at slow in lock.
+     - static phase error and spur margins
+     - A 240 uA copy of the pump reference charges a ramp node with a
+       cap_cmim, started by the later flip-flop (``doc/notes/pfd.md``).
+       reset_width 142 to 156 / 156 to 171 / 125 to 135 ps at typical,
+       slow and fast.
+     - pump bench prints reset_width_ps at every corner
+   * - C25
+     - At 193.75 MHz 6.2 GHz sits in band 0, so the search spends a fifth
+       window and lock time reaches 9.28 us at slow.
+     - lock_time margin
+     - Open: band 0 estimated from the stored counts (see C34).
+     - ``review-band-0`` pending
+   * - C26
+     - Bandwidth is judged at one fitted band; one landing point at fast
+       and 193.75 MHz gives 5.42 MHz against 5.5.
+     - bandwidth margin
+     - Open for the model bench. The vco bench now prints Ko over the
+       whole landing range at both lock frequencies.
+     - ``review-bandwidth-landing`` pending
+   * - C27
+     - model_agreement passed a model with Ko scaled by 1.3, and moved from
+       9.3 to 17.5 % when the start's frequency estimate was set to zero.
+     - makes model_agreement meaningless
+     - Open: offset-free start and the loop-gain ratio (see C36).
+     - ``review-model-agreement`` pending
+   * - C28
+     - lock_typical applied a 40 ps step against a 50 ps row.
+     - makes lock_typical meaningless
+     - Open: a 120 ps step.
+     - ``review-loop-step`` pending
+   * - C29
+     - The settle bench's solver scattered the pump's charge by about
+       1.6 fC a cycle, about 10 ps of its settled error.
+     - misreports lock_settled
+     - Open: reltol 1e-4 and an own zero-charge offset (see C38).
+     - ``review-settle-solver`` pending
+   * - C30
+     - The range rows came from 4.5 ns runs that read 0.32 to 0.46 % low,
+       and the vco bench reported Ko in other bands than the loop locks in.
+     - misreports range and Ko
+     - Band 0's low and band 15's high edges are read from settled runs
+       of 23 ns, the other edges raised by the error measured there, and
+       the lock band chosen by a model of the band search
+       (``doc/notes/vco_bench.md``).
+     - vco bench rows range_low, range_high and band_overlap; tests in
+       ``tests/test_band_table.py``
+   * - C31
+     - Five slips in the logic each passed all 36 cases of the logic bench.
+     - the logic's rules are unverified
+     - Open: a case for each rule, the slips as planted faults and a
+       structural check of the crossing.
+     - ``review-logic-slips`` pending
    * - C32
      - The divider's locked top_frequency row was run by no configuration
        and listed nowhere.
@@ -303,3 +400,54 @@ open and listed in ``signoff/pending`` under ``review-corners``.
      - The divider is drawn, and ``signoff/div2.toml`` runs its DRC, LVS,
        extraction and the divider bench on the extracted netlist.
      - divider bench row top_frequency at every corner
+   * - C33
+     - A rate trim taken from the Ko at the two lock points gives 6.0 MHz
+       at 6.2 GHz; Ko over the landing range was 417 to 618 MHz/V.
+     - blocks bandwidth at 193.75 MHz
+     - Rate fixed at 1.10. Twelve varactors a side with a 23 fF trim per
+       side: Ko over the landing range is 374.8 to 534.8 MHz/V at 6.4 GHz
+       and 339.6 to 511.7 MHz/V at 6.2 GHz, inside 370 to 575 and 336 to
+       523 MHz/V at every corner, with 3.6 MHz/V left at the bottom.
+     - vco bench Ko figures at both lock frequencies; bandwidth at both
+       references in the model bench
+   * - C34
+     - Centring the bank cannot keep both targets off the end bands, so
+       the fifth window returns at fast.
+     - lock_time margin
+     - Open: band 0 estimated as c1 less the mean step. The vco bench's
+       search model already follows that rule.
+     - ``review-band-0`` pending
+   * - C35
+     - A reset width tracking R*C from 120 to 150 ps at slow falls under
+       100 ps at fast.
+     - contradicts the plan's window
+     - Aimed at 155 to 170 ps at slow. Over seven corners and crossings
+       of ``benches/pfd_tb.sp`` the aligned width is 120.1 to 186.4 ps.
+       The ramp tracks 1.10 and 0.87 of typical rather than R*C, because
+       the trip point and the cascode follow threshold.
+     - pump bench reset_width_ps; crossings in ``doc/notes/pfd.md``
+   * - C36
+     - The largest difference over 40 cycles passes a model with Ko x 1.3
+       or x 0.7.
+     - model_agreement cannot resolve a gain error
+     - Open: the loop-gain ratio as the project's own row.
+     - ``review-model-agreement`` pending
+   * - C37
+     - Waiting for the phase slope to flatten would cost 16 to 74 CPU
+       minutes a corner.
+     - CI time
+     - The step stays a few cycles after the bias settles.
+     - loop bench prints its CPU minutes
+   * - C38
+     - The settle bench cannot compare with the pump bench's offset, which
+       is read at other vcp.
+     - makes the settle check meaningless
+     - Open: the settle bench finds its own zero-charge offset.
+     - ``review-settle-solver`` pending
+   * - C39
+     - Icp is 259 uA at fast with rate, so a dummy buffer sized for
+       200 uA falls short in acquisition.
+     - pump tracking at fast
+     - The class AB output is biased from icp_ref and drives 260 uA both
+       ways; 47 mV under the pulse train at fast with rate.
+     - ``benches/pump_acquire_tb.sp`` at fast with rate
