@@ -24,7 +24,7 @@ Schematic with the estimated wire loads it had before it was drawn (`benches/cml
 
 The divider is drawn (`doc/notes/cml_div2_layout.md`), and its schematic has lost its estimated wire loads. Every Chivel bench now simulates the netlist that Magic extracts from the layout (capacitance only) with each device's fingers joined again (`layout/merge_fingers.py`, below), and `signoff/div2.toml` holds that netlist to the top_frequency row on its own.
 
-The divider bench (`benches/divider.py`) feeds the divider from the tank's swing behind 150 Ω a side, through its own coupling capacitors, with the bias cell and the six cml2cmos copies and their loads as in the chip. It starts at 6.4 GHz and steps the input up by 1 GHz from 7.3 GHz until a step fails, bisects that gap to 0.1 GHz, and steps down to 5.5, 4.75 and 4.0 GHz. A step counts as divided when every one of eight output cycles lasts two input periods within 5 %, I and Q swing beyond ±0.15 V differential, and Q lags I by 45 to 135°. The top figure is the last step of an unbroken run upwards from 6.4 GHz. At the top the output swing has fallen to 0.16 to 0.22 V, so the limit is swing rather than a miscount.
+The divider bench (`benches/divider.py`) feeds the divider from the tank's swing behind 150 Ω a side, through its own coupling capacitors, with the bias cell and the cml2cmos copies and their loads as in the chip (six copies until the clock buffers drove their complements, four since). It starts at 6.4 GHz and steps the input up by 1 GHz from 7.3 GHz until a step fails, bisects that gap to 0.1 GHz, and steps down to 5.5, 4.75 and 4.0 GHz. A step counts as divided when every one of eight output cycles lasts two input periods within 5 %, I and Q swing beyond ±0.15 V differential, and Q lags I by 45 to 135°. The top figure is the last step of an unbroken run upwards from 6.4 GHz. At the top the output swing has fallen to 0.16 to 0.22 V, so the limit is swing rather than a miscount.
 
 | corner | top frequency, extracted (GHz) | extracted, finger by finger | schematic, no wire load | schematic, estimated loads | I/Q phase at 6.4 GHz, extracted | I swing at 6.4 GHz, extracted (V pk diff) | divider power, extracted (mW) |
 |---|---|---|---|---|---|---|---|

@@ -25,7 +25,7 @@ The bench fits the models at its own corner and reference before the settling ru
 - The lock band and lock vctrl come from `find_lock` in `model/oscillator.py`, which ramps vctrl over the control window on the transistor oscillator with its divider load. Two or three bands are run, never all sixteen.
 - f0 and ko are a least-squares line through the tuning-curve points within 0.1 V of the lock vctrl, which covers the path from the preset to lock.
 - The amplitude and common mode are read from the same run where vctrl is within 25 mV of the lock point.
-- θd comes from a run of 2.2 reference periods of the transistor cml_div2, six cml2cmos and tspc_div16 with their chip loads, driven by the fitted oscillator model. The chip's fb edge follows an oscillator edge by a delay known only modulo one oscillator period, because the dividers' start state picks which edge leads, so the remainder is taken less the delay of the model's driver (measured in the same run). The delay left out is a loop delay of a few hundred picoseconds, under 0.5 degrees at the loop bandwidth.
+- θd comes from a run of 2.2 reference periods of the transistor cml_div2, the cml2cmos copies (six, now four) and tspc_div16 with their chip loads, driven by the fitted oscillator model. The chip's fb edge follows an oscillator edge by a delay known only modulo one oscillator period, because the dividers' start state picks which edge leads, so the remainder is taken less the delay of the model's driver (measured in the same run). The delay left out is a loop delay of a few hundred picoseconds, under 0.5 degrees at the loop bandwidth.
 
 The tuning curves are taken with vctrl held by a source, so the fitted line runs about 0.5% below the chip, where vctrl carries the varactors' 12.8 GHz current through the filter.
 
