@@ -2,7 +2,7 @@
 
 Chivel is a 6.4 GHz integer-N charge-pump PLL with a complementary LC oscillator, designed at transistor level on IHP SG13G2 as the clock source of a DDR PHY. It locks the oscillator to a 200 MHz reference with a fixed ratio of 32 (6.2 GHz from 193.75 MHz), and a CML divide-by-2 makes the 3.2 GHz quadrature clocks that time DQ and DQS at 6400 MT/s. Supply is 1.2 V ±5% over -40 to 125 °C.
 
-The charge pump steers currents that never switch off between the control node and a dummy node, and a rail-to-rail unity-gain buffer holds the dummy node at the control voltage, so no charge is shared when a switch closes.
+The charge pump steers currents that never switch off between the control node and a dummy node, and a rail-to-rail class AB buffer holds the dummy node at the control voltage, so no charge is shared when a switch closes. The PFD's reset width and the phase monitor's threshold are set by copies of the pump reference charging MIM capacitors, so they follow R·C rather than gate speed.
 
 ```
  ref 200M ─►┌─────┐ up/upb ┌────┐  ┌────────┐ vctrl ┌───────────────┐ 6.4G ┌────────┐ I,Q 3.2G ┌──────────┐ clk0/90/180/270
@@ -19,37 +19,48 @@ The charge pump steers currents that never switch off between the control node a
 
 ## Results
 
-Every figure below comes from one CI run of `.ci/run` on a clean clone of commit 416388d (`signoff run signoff/div2.toml` and `signoff run signoff/chivel.toml`). The CML divide-by-2 is drawn, and every bench simulates its extracted layout (capacitance only, each device's fingers joined again, `doc/notes/cml_div2.md`). Every other block is a schematic netlist with junction areas and estimated wire loads. Rows marked model come from the phase-domain model fitted to block runs at the corner, and the jitter is an estimate from simulated sensitivities and device noise. Cells with two figures are at the 200 and 193.75 MHz references.
+Every figure below comes from one CI run of `.ci/run` on a clean clone of commit 0c21ccc (`signoff run signoff/div2.toml` and `signoff run signoff/chivel.toml`). The CML divide-by-2 is drawn, and every bench simulates its extracted layout (capacitance only, each device's fingers joined again, `doc/notes/cml_div2.md`). Every other block is a schematic netlist with junction areas and estimated wire loads. Rows marked model come from the phase-domain model fitted to block runs at the corner, and the jitter is an estimate from simulated sensitivities and device noise. Cells with two figures are at the 200 and 193.75 MHz references.
 
 | row | limit | typical | slow | fast | bench, source |
 |---|---|---|---|---|---|
-| range_low, lowest frequency of band 0 | at most 6.15 GHz | 5.961 GHz | 5.985 GHz | 5.901 GHz | vco, schematic and extracted divider |
-| range_high, highest frequency of band 15 | at least 6.45 GHz | 7.077 GHz | 7.214 GHz | 6.891 GHz | vco, schematic and extracted divider |
-| band_overlap, smallest of adjacent bands | at least 1 MHz | 227 MHz | 206 MHz | 242 MHz | vco, schematic and extracted divider |
-| drift, window left after landing, supply and temperature moves | at least 0 mV | 111 mV | 139 mV | 124 mV | vco, schematic and extracted divider |
-| top_frequency, highest input divided correctly | at least 7.3 GHz | 14.7 GHz | 12.6 GHz | 16.2 GHz | divider, extracted |
-| bandwidth, closed-loop -3 dB | 3.0 to 5.5 MHz | 4.54 / 4.76 MHz | 4.30 / 4.98 MHz | 4.70 / 5.23 MHz | model |
-| phase_margin | at least 50 deg | 58.5 / 58.3 deg | 58.6 / 56.6 deg | 57.9 / 57.2 deg | model |
-| lock_time, reset release to lock | at most 10 us | 7.31 / 9.22 us | 7.39 / 9.34 us | 7.43 / 7.40 us | model, logic in Icarus |
-| jitter, 3.2 GHz clock, 10 kHz to 100 MHz | at most 1.5 ps (stretch 1.2) | | 0.75 / 0.77 ps | | model, estimate |
-| spur | at most -40 dBc (stretch -45) | -88.7 dBc | -88.4 dBc | -89.3 dBc | spur, schematic and extracted divider |
-| static_phase_error, 3 sigma of 10 mismatch samples | within ±50 ps | -16.7 to 47.3 ps | -4.7 to 48.9 ps | -13.9 to 36.5 ps | pump, schematic |
-| duty_cycle, 3 sigma of 10 mismatch samples | 47 to 53 % | 48.5 to 50.9 % | 48.5 to 49.9 % | 50.1 to 51.0 % | clock, schematic and extracted divider |
-| power of the whole loop in lock | at most 36 mW | 18.1 mW | 14.7 mW | 22.0 mW | loop, schematic and extracted divider |
-| lock_typical, largest PFD error over cycles 31 to 40 after a 40 ps step | at most 50 ps | 1.02 ps | 1.38 ps | 2.98 ps | loop, schematic and extracted divider |
+| range_low, lowest frequency of band 0 | at most 6.15 GHz | 6.010 GHz | 6.028 GHz | 5.949 GHz | vco, schematic and extracted divider |
+| range_high, highest frequency of band 15 | at least 6.45 GHz | 7.090 GHz | 7.225 GHz | 6.902 GHz | vco, schematic and extracted divider |
+| band_overlap, smallest of adjacent bands | at least 1 MHz | 193 MHz | 178 MHz | 206 MHz | vco, schematic and extracted divider |
+| drift, window left after landing, supply and temperature moves | at least 0 mV | 56 mV | 109 mV | 52 mV | vco, schematic and extracted divider |
+| top_frequency, highest input divided correctly | at least 7.3 GHz | 16.1 GHz | 13.7 GHz | 17.4 GHz | divider, extracted |
+| bandwidth, closed-loop -3 dB | 3.0 to 5.5 MHz | 3.97 / 4.16 MHz | 3.63 / 4.30 MHz | 4.20 / 4.66 MHz | model |
+| phase_margin | at least 50 deg | 58.9 / 58.9 deg | 59.5 / 58.2 deg | 57.8 / 57.0 deg | model |
+| lock_time, reset release to lock | at most 10 us | 7.31 / 9.26 us | 7.41 / 9.30 us | 7.45 / 7.40 us | model, logic in Icarus |
+| jitter, 3.2 GHz clock, 10 kHz to 100 MHz | at most 1.5 ps (stretch 1.2) | | 0.89 / 0.91 ps | | model, estimate |
+| spur | at most -40 dBc (stretch -45) | -90.1 dBc | -91.3 dBc | -88.5 dBc | spur, schematic and extracted divider |
+| static_phase_error, 3 sigma of 10 mismatch samples | within ±50 ps | -16.8 to 26.0 ps | -24.3 to 32.1 ps | -18.0 to 21.1 ps | pump, schematic |
+| duty_cycle, 3 sigma of 10 mismatch samples | 47 to 53 % | 48.5 to 51.1 % | 48.4 to 49.7 % | 50.1 to 51.3 % | clock, schematic and extracted divider |
+| power of the whole loop in lock | at most 36 mW | 17.3 mW | 14.2 mW | 20.9 mW | loop, schematic and extracted divider |
+| lock_typical, largest PFD error over cycles 31 to 40 after a 40 ps step | at most 50 ps | 1.31 ps | 2.10 ps | 4.88 ps | loop, schematic and extracted divider |
 | lock_count, oscillator cycles a reference cycle off 32 | 0 | 0 | 0 | 0 | loop, schematic and extracted divider |
 | lock_correction, sign of the pump's correction | 1 | 1 | 1 | 1 | loop, schematic and extracted divider |
-| model_agreement, model against transistors on the step | at most 20 % | 9.4 % | 10.4 % | 7.3 % | loop, transistors and model |
-| lock_settled, 1.5 us from a 1 ns phase error | at most 50 ps | 0.66 / 1.61 ps | 0.92 / 0.62 ps | 4.86 / 1.23 ps | settle, model oscillator and dividers |
-| monitor_threshold, phase monitor | 70 to 140 ps | 109.7 ps | 138.1 ps | 90.0 ps | phase_monitor, schematic |
+| model_agreement, model against transistors on the step | at most 20 % | 8.8 % | 10.6 % | 4.5 % | loop, transistors and model |
+| lock_settled, 1.5 us from a 1 ns phase error | at most 50 ps | 3.65 / 3.36 ps | 7.62 / 1.57 ps | 2.31 / 1.22 ps | settle, model oscillator and dividers |
+| monitor_threshold, phase monitor | 70 to 140 ps | 100.9 ps | 125.0 ps | 85.6 ps | phase_monitor, schematic |
 | logic_bench, logic_cases, logic_reset | 0, at least 4, 0 | 0, 36, 0 | | | logic, RTL in Icarus |
 | flow_setup, flow_hold, flow_route | | not built | | | open in `signoff/pending` |
 
-The drawn divider passes the kit's KLayout DRC deck with no error and matches its schematic in netgen. Its area is 2460.7 µm² (`cml_div2.area_um2`, extracted) and its wiring capacitance 105.0 fF (`cml_div2.wiring_fF`, extracted), from the same run. Its I/Q phase at 6.4 GHz is 89.86 / 89.84 / 89.89° on the extraction.
+The same run prints the figures behind the margins, each at typical, slow and fast:
 
-lock_typical is a row at typical alone; its slow and fast figures are printed by the same bench. Five planted faults (a lock-window slip in the logic, a narrow R1 that the model's phase margin catches, the monitor's timing capacitor on the wrong side of its resistor, the cml2cmos duty loop opened, and a missing via on the divider's clock that LVS catches) were each caught in the same run. The divider's configuration ended SIGNOFF PASS. The PLL's ended SIGNOFF OPEN: everything that failed is on the pending list, and only SIGNOFF PASS is signed off.
+| figure | typical | slow | fast | bench |
+|---|---|---|---|---|
+| Ko over the landing range at 6.4 GHz (window 370 to 575 MHz/V) | 374.9 to 515.7 MHz/V | 383.2 to 535.1 MHz/V | 377.7 to 498.0 MHz/V | vco |
+| Ko over the landing range at 6.2 GHz (window 336 to 523 MHz/V) | 339.7 to 487.3 MHz/V | 354.9 to 512.0 MHz/V | 339.2 to 465.9 MHz/V | vco |
+| supply pushing with the band held | -0.437 GHz/V | -0.405 GHz/V | -0.481 GHz/V | vco |
+| PFD reset width, ten samples | 142.0 to 155.7 ps | 155.7 to 170.6 ps | 124.6 to 135.4 ps | pump |
+| dummy node from vcp in lock, ten samples | 2.8 to 8.2 mV | 3.1 to 8.8 mV | 1.2 to 5.3 mV | pump |
+| gate-bias term of the jitter | | 0.84 / 0.86 ps | | model, estimate |
 
-The CI run took 30.1 minutes on 8 cores and 147.2 CPU minutes (user and system), inside the 150 CPU minutes that CI is held to (`doc/notes/ci_budget.md`). The lock transient at typical is in `doc/plots/lock_typical.png`, the tuning curves in `doc/plots/tuning_curves.png` and the phase noise by source at the slow corner in `doc/plots/phase_noise_slow.png` (model), each drawn from that run's tables. The layout is in `doc/plots/cml_div2_layout.png`, drawn from the GDS that `make layout` writes.
+The drawn divider passes the kit's KLayout DRC deck with no error and matches its schematic in netgen. Its area is 2460.7 µm² (`cml_div2.area_um2`, extracted) and its wiring capacitance 105.0 fF (`cml_div2.wiring_fF`, extracted), from the same run. Its I/Q phase at 6.4 GHz is 89.86 / 89.83 / 89.90° on the extraction.
+
+lock_typical is a row at typical alone; its slow and fast figures are printed by the same bench. Five planted faults (a lock-window slip in the logic, a narrow R1 that the model's phase margin catches, the monitor's timing capacitor on the tail node, the cml2cmos duty loop opened, and a missing via on the divider's clock that LVS catches) were each caught in the same run. The divider's configuration ended SIGNOFF PASS. The PLL's ended SIGNOFF OPEN: everything that failed is on the pending list, and only SIGNOFF PASS is signed off.
+
+The CI run took 30.9 minutes on 8 cores and 145.9 CPU minutes (user and system), inside the 150 CPU minutes that CI is held to (`doc/notes/ci_budget.md`). The lock transient at typical is in `doc/plots/lock_typical.png`, the tuning curves in `doc/plots/tuning_curves.png` and the phase noise by source at the slow corner in `doc/plots/phase_noise_slow.png` (model), each drawn from that run's tables. The layout is in `doc/plots/cml_div2_layout.png`, drawn from the GDS that `make layout` writes.
 
 ## Getting started
 
@@ -83,7 +94,7 @@ make test    # the tests: the Verilog-A models compiled, the divider drawn, pyte
 | `cells/` | one SPICE subcircuit a block; `chivel.sp` is the top, included by decks and never listed as a cell; `coil.sp` is the pi model of the coil, the one ideal part, outside every drawable cell |
 | `rtl/` | the logic in SystemVerilog, one module a file: sequencer, feedback counters, band search, lock detect, APB3 registers |
 | `models/` | Verilog-A oscillator and divider models for the settle bench |
-| `benches/` | the signoff command benches (`vco`, `loop`, `model`, `settle`, `pump`, `spur`, `clock`, `phase_monitor`, `logic`, and `divider` for the drawn divider alone); `logic_bench/` holds the cocotb bench; `*_tb.sp` are the block testbenches run by hand; `behavioural/` holds the bench models used to close the loop first |
+| `benches/` | the signoff command benches (`vco`, `loop`, `model`, `settle`, `pump`, `spur`, `clock`, `phase_monitor`, `logic`, and `divider` for the drawn divider alone); `logic_bench/` holds the cocotb bench; `*_tb.sp` are the block testbenches run by hand, and `phase_monitor_crossings.py` runs the monitor bench at the crossings; `behavioural/` holds the bench models used to close the loop first |
 | `model/` | measurement code (raw files, edges, period, phase error, counts, Ko, spur, duty, jitter), the phase-domain loop and noise model, the acquisition model for the logic bench, and plots |
 | `tests/` | pytest tests on synthetic inputs; `cases/` holds the project's test inputs and `faults/` the planted faults |
 | `signoff/` | the configurations (`chivel.toml` for the PLL, `div2.toml` for the drawn divider alone), the locked limits and the pending list |

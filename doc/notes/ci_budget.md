@@ -72,3 +72,19 @@ Drawing the divider added its own configuration and a larger divider netlist in 
 | divider (div2 configuration), three corners | 5.1 | 3.5 |
 
 The faults' reruns took 508 and 375 s of wall time. The margin to 150 CPU minutes is now under 3 minutes, against 27 before the divider was drawn, and part of the rise is not the divider: the loop bench took 42.3 CPU minutes on the schematic in the run on 0fcb33c and 46.3 here, while the vco bench at typical took 7.65 CPU minutes on the schematic and 7.33 with the joined extraction when each was run alone. Bench CPU minutes move by several percent with the load of the other seven cores.
+
+## The circuit margins
+
+The class AB dummy buffer, the current-defined PFD reset and phase monitor, the four clock buffers, the oscillator bench's settled band edges and the model bench's settled gate-bias step were each paid for inside their own bench (`model/pump.py` holds six cycles in place of eight, the monitor's runs stop at 3.6 ns, the clock bench steps at 2.5 ps to 5 ns, the vco bench shares one operating point over the bands and shortens its edge reads, and the model bench reuses its pump noise and timing runs). The clean-clone run on commit 0c21ccc took 30.9 minutes and 145.9 CPU minutes (144.6 user, 1.3 system).
+
+| part | CPU minutes, 416388d | 0c21ccc |
+|---|---|---|
+| loop, three corners | 46.3 | 46.3 |
+| vco, three corners | 22.3 | 21.6 |
+| settle, six runs | 20.9 | 21.6 |
+| model, seven runs | 16.2 | 15.6 |
+| pump, thirty samples | 8.3 | 7.3 |
+| spur, clock, phase_monitor, logic | 9.2 | 8.7 |
+| divider (div2 configuration), three corners | 3.5 | 4.4 |
+
+The faults' reruns took 383 s of wall time. The gate-bias filter with start-up boost legs (`doc/notes/vco.md`) would add 129 devices to every bench that carries the oscillator, about 4 CPU minutes a corner on the vco bench alone, which is one reason it is not in the cell.
