@@ -7,7 +7,7 @@ from pathlib import Path
 from .waves import WaveformError, read_raw
 
 ERRORS = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
-                    r"unable to open|undefined parameter|unknown subckt|could not find|no such vector")
+                    r"unable to open|undefined parameter|unknown subckt|could not find|no such vector|no such command")
 
 
 class SimulationError(RuntimeError):

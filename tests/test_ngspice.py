@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from model.ngspice import Session
+from model.ngspice import Session, SimulationError
 
 RC = "\n".join([
     "vstep in 0 pwl(0 0 1n 0 1.01n 1)",
@@ -35,3 +35,11 @@ def test_an_operating_point_stays_on_sparse(tmp_path):
     found = run.operating_point("divider", run.deck("divider", "vin in 0 1\nr1 in out 1k\nr2 out 0 1k"), ["v(out)"])
     assert found["v(out)"] == pytest.approx(0.5)
     assert "KLU" not in (tmp_path / "divider.log").read_text()
+
+
+def test_a_misspelled_control_line_voids_the_run(tmp_path):
+    # ngspice prints "meass: no such command available in ngspice" on stderr and still exits 0
+    run = session(tmp_path)
+    deck = run.deck("divider", "vin in 0 1\nr1 in out 1k\nr2 out 0 1k")
+    with pytest.raises(SimulationError, match="no such command"):
+        run.operating_point("divider", deck, ["v(out)"], before="meass tran foo")
