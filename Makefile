@@ -5,7 +5,7 @@ CONFIG := signoff/chivel.toml
 DIVIDER_CONFIG := signoff/div2.toml
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: setup osdi layout extracted layout-plot loop vco model swap test pytest signoff clean
+.PHONY: setup osdi layout extracted layout-plot loop vco model swap plots test pytest signoff clean
 
 setup: $(VENV)/done
 
@@ -74,6 +74,20 @@ model: setup osdi extracted
 # The loop with the named blocks as bench models, e.g. make swap BEHAVIOURAL=vco,cml_div2
 swap: setup osdi extracted
 	CHIVEL_BEHAVIOURAL=$(BEHAVIOURAL) signoff sim $(CONFIG) loop --corner typical
+
+# The README's plots, redrawn from the tables of one whole signoff run, e.g.
+# make plots RUN=/tmp/ci/chivel/build/signoff/chivel NAME="CI run on 1234abc"
+RUN ?= build/signoff/chivel
+
+plots: setup
+	@test -n "$(NAME)" || { echo "make plots needs NAME, the run that made RUN"; exit 1; }
+	$(PY) model/plots.py lock doc/plots/lock_typical.png $(RUN)/spec/loop/typical/loop_cycles.csv \
+		--label "Closed loop on transistors, typical ($(NAME))"
+	$(PY) model/plots.py tuning doc/plots/tuning_curves.png \
+		$(foreach corner,typical slow fast,$(corner)=$(RUN)/spec/vco/$(corner)/tuning.csv) \
+		--label "Tuning curves, schematic oscillator ($(NAME))"
+	$(PY) model/plots.py noise doc/plots/phase_noise_slow.png $(RUN)/spec/model/slow/phase_noise.csv \
+		--label "Phase noise by source, slow, 200 MHz reference, model from fitted blocks ($(NAME))"
 
 pytest: setup
 	$(PY) -m pytest -q tests

@@ -30,8 +30,8 @@ def lock_transient(table, output, label):
     top.set_title(label, fontsize=10)
     bottom.plot(cycles, [volts * 1e3 for volts in vctrl], "o-", markersize=3, color="tab:orange")
     bottom.set_ylabel("vctrl, cycle mean (mV)")
-    bottom.set_xlabel("reference cycle from the 40 ps step (dashed), pump enabled at the first")
-    figure.text(0.01, 0.005, NOTE.format(source=f"{Path(table).name} of the loop bench (make loop)"), fontsize=6, color="grey")
+    bottom.set_xlabel("reference cycle from the phase step (dashed), pump enabled at the first")
+    figure.text(0.01, 0.005, NOTE.format(source=f"{Path(table).name} of the loop bench"), fontsize=6, color="grey")
     figure.tight_layout()
     figure.savefig(output, dpi=72)
 
@@ -49,7 +49,7 @@ def tuning_curves(tables, output, label=None):
     axes[0][0].set_ylabel("frequency (GHz), bands 0 to 15")
     if label:
         figure.suptitle(label, fontsize=10)
-    figure.text(0.01, 0.005, NOTE.format(source="tuning.csv of the vco bench (make vco)"), fontsize=6, color="grey")
+    figure.text(0.01, 0.005, NOTE.format(source="tuning.csv of the vco bench"), fontsize=6, color="grey")
     figure.tight_layout()
     figure.savefig(output, dpi=72)
 
