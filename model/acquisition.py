@@ -100,6 +100,7 @@ class Parameters:
     phase: float = 0.0                 # feedback divider start, as a fraction of a feedback period
     step: float = 1.25e-9              # longest integration step
     headroom: float = 0.1              # pump current stops this close to a rail
+    leakage: float = 0.0               # steady current into vcp with the preset released (A)
 
 
 @dataclass
@@ -207,7 +208,13 @@ class Loop:
 
     def _current(self):
         p, controls = self.parameters, self.controls
-        if not (controls.en_pump and controls.en_bias) or controls.preset or self.pfd == 0:
+        if controls.preset:
+            return 0.0
+        return p.leakage + self._pump()
+
+    def _pump(self):
+        p, controls = self.parameters, self.controls
+        if not (controls.en_pump and controls.en_bias) or self.pfd == 0:
             return 0.0
         if self.pfd > 0 and self.nodes[1] > p.vdd - p.headroom or self.pfd < 0 and self.nodes[1] < p.headroom:
             return 0.0

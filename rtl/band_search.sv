@@ -24,36 +24,48 @@ module band_search #(
     logic [6:0]       timer;
     logic [1:0]       bit_index;
     logic [3:0]       result;
-    logic             fifth;
     logic             have_low, have_high;
-    logic [WIDTH-1:0] count_low;   // last band found too slow, or band 0 in the fifth window
-    logic [WIDTH-1:0] count_high;  // last band found fast enough
+    logic [WIDTH-1:0] count_first;  // band 8
+    logic [WIDTH-1:0] count_low;    // last band found too slow
+    logic [WIDTH-1:0] count_high;   // last band found fast enough
 
     function automatic logic [WIDTH-1:0] distance(input logic [WIDTH-1:0] value);
         return (value >= TARGET) ? value - TARGET : TARGET - value;
     endfunction
 
+    // Four windows never measure band 0. When band 1 is still fast, band 0's count is taken as
+    // c1 less the mean step (c8 - c1) / 7, and band 0 wins when c1 is more than half that step
+    // over the target, which is 14 (c1 - target) > c8 - c1 in whole numbers.
+    localparam int WIDE = WIDTH + 6;
+
+    logic signed [WIDE-1:0] over_target, mean_steps;
+    logic                   band_zero;
+
+    assign over_target = $signed({{6{1'b0}}, count_high}) - TARGET;
+    assign mean_steps  = $signed({{6{1'b0}}, count_first}) - $signed({{6{1'b0}}, count_high});
+    assign band_zero   = 14 * over_target > mean_steps;
+
     logic       slow;
     logic [3:0] kept;
 
     assign slow = count < TARGET;
-    assign kept = (slow && !fifth) ? band : result;
+    assign kept = slow ? band : result;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            state      <= IDLE;
-            timer      <= '0;
-            bit_index  <= '0;
-            result     <= '0;
-            fifth      <= 1'b0;
-            have_low   <= 1'b0;
-            have_high  <= 1'b0;
-            count_low  <= '0;
-            count_high <= '0;
-            band       <= 4'd8;
-            sample     <= 1'b0;
-            close      <= 1'b0;
-            done       <= 1'b0;
+            state       <= IDLE;
+            timer       <= '0;
+            bit_index   <= '0;
+            result      <= '0;
+            have_low    <= 1'b0;
+            have_high   <= 1'b0;
+            count_first <= '0;
+            count_low   <= '0;
+            count_high  <= '0;
+            band        <= 4'd8;
+            sample      <= 1'b0;
+            close       <= 1'b0;
+            done        <= 1'b0;
         end else begin
             sample <= 1'b0;
             close  <= 1'b0;
@@ -66,7 +78,6 @@ module band_search #(
                 timer     <= '0;
                 bit_index <= 2'd3;
                 result    <= '0;
-                fifth     <= 1'b0;
                 have_low  <= 1'b0;
                 have_high <= 1'b0;
                 band      <= 4'd8;
@@ -93,7 +104,9 @@ module band_search #(
 
                     RESULT:
                         if (count_valid) begin
-                            if (fifth || slow) begin
+                            if (bit_index == 3)
+                                count_first <= count;
+                            if (slow) begin
                                 count_low <= count;
                                 have_low  <= 1'b1;
                             end else begin
@@ -102,21 +115,21 @@ module band_search #(
                             end
                             result <= kept;
 
-                            // A search whose every trial was fast never measured band 0.
                             if (bit_index != 0) begin
                                 bit_index <= bit_index - 1'b1;
                                 band      <= kept | (4'd1 << (bit_index - 1'b1));
                                 state     <= SETTLE;
-                            end else if (!fifth && !slow && !have_low) begin
-                                fifth <= 1'b1;
-                                band  <= 4'd0;
-                                state <= SETTLE;
                             end else
                                 state <= CHOOSE;
                         end
 
+                    // CHOOSE THE NEARER NEIGHBOUR
                     CHOOSE: begin
-                        if (have_high && (!have_low || distance(count_high) < distance(count_low)))
+                        if (!have_high)
+                            band <= 4'd15;
+                        else if (!have_low)
+                            band <= band_zero ? 4'd0 : 4'd1;
+                        else if (distance(count_high) < distance(count_low))
                             band <= result + 1'b1;
                         else
                             band <= result;

@@ -4,7 +4,7 @@ module chivel_logic (
     input  logic        rst_n,
     input  logic        fb2,      // feedback /2, 100 MHz in lock
     input  logic        wide,     // phase_monitor flag
-    output logic        clear,    // phase_monitor reset, high while clk is high
+    output logic        clear,    // phase_monitor reset, from after the rising edge to the falling edge
     output logic        en_bias,
     output logic        en_vco,
     output logic        preset,
@@ -34,6 +34,7 @@ module chivel_logic (
     logic             count_valid;
     logic             lol, cal_fail;
     logic signed [7:0] slip;
+    logic             clear_rise, clear_fall;
 
     // RESET AND MONITOR
     reset_sync logic_reset (
@@ -49,9 +50,25 @@ module chivel_logic (
         .q     (wide_synced)
     );
 
-    // The flag is sampled on the rising edge and cleared for the half cycle after it, so
-    // the monitor collects over the two reference cycles before each sample.
-    assign clear = clk & rst_sync_n;
+    // The flag is sampled on the rising edge and cleared in the high half that follows. clear
+    // must start a clock-to-Q after the sampling edge, never with clk itself, or the monitor
+    // drops a flag before the synchroniser has taken it. One flop toggles on each rising edge
+    // and a second copies it on the falling edge, so their difference is high in the high half.
+    always_ff @(posedge clk or negedge rst_sync_n) begin
+        if (!rst_sync_n)
+            clear_rise <= 1'b0;
+        else
+            clear_rise <= !clear_rise;
+    end
+
+    always_ff @(negedge clk or negedge rst_sync_n) begin
+        if (!rst_sync_n)
+            clear_fall <= 1'b0;
+        else
+            clear_fall <= clear_rise;
+    end
+
+    assign clear = clear_rise ^ clear_fall;
 
     // CONTROL
     apb_registers #(.WIDTH(WIDTH)) registers (
