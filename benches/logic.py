@@ -66,8 +66,22 @@ def reset_test(folder):
     return read_unknowns(done.stdout)
 
 
+def structure(folder):
+    """The crossing paths with their problems, and a case record for the clear output, which must
+    come from flops alone."""
+    import crossing
+
+    try:
+        found = crossing.check(folder)
+    except crossing.CrossingError as error:
+        raise BenchError(f"crossing check: {error}") from None
+    inputs = found["clear_inputs"]
+    problems = [f"clear has a path from input {name} through no flop" for name in inputs]
+    return found["paths"], {"case": "clear_from_flops", "passed": not problems, "problems": problems}
+
+
 def main():
-    for tool in ("iverilog", "vvp"):
+    for tool in ("iverilog", "vvp", "yosys"):
         if shutil.which(tool) is None:
             raise BenchError(f"{tool} is not installed")
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic").resolve()
@@ -75,6 +89,9 @@ def main():
 
     records, crashed = closed_loop(folder)
     unknowns = reset_test(folder)
+    paths, clear_case = structure(folder)
+    records.append(clear_case)
+    faults = [path for path in paths if path["problems"]]
 
     failures = sum(not record["passed"] for record in records) + crashed
     for record in records:
@@ -85,6 +102,11 @@ def main():
     print(f"failures = {failures}")
     print(f"cases = {len(records)}")
     print(f"reset_unknowns = {unknowns}")
+    for path in faults:
+        print(f"bad crossing {path['from']}[{path['bit']}] to {path['to']}[{path['to_bit']}]: "
+              f"{'; '.join(path['problems'])}")
+    print(f"crossing_paths = {len(paths)}")
+    print(f"crossing_faults = {len(faults)}")
     for record in records:
         label = FREQUENCIES.get(record["case"])
         if label and record.get("lock_time_us") is not None:

@@ -15,6 +15,11 @@ CTRL, STATUS, COUNT, SLIP = 0x0, 0x4, 0x8, 0xC
 PICOSECOND = 1e-12
 
 
+def signed(word):
+    """A 32-bit register read as a signed number."""
+    return word - (1 << 32) if word & 0x80000000 else word
+
+
 class ClosedLoop:
     """The logic closed around the acquisition model. The model owns the reference, and ref/4
     (the logic clock) rises delay after every fourth reference edge."""

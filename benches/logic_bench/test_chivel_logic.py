@@ -5,10 +5,11 @@ from dataclasses import replace
 from pathlib import Path
 
 import cocotb
-from cocotb.triggers import Timer
+from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
-from harness import COUNT, CTRL, SLIP, STATUS, ClosedLoop, Results
+from harness import COUNT, CTRL, SLIP, STATUS, ClosedLoop, Results, signed
 from model.acquisition import BandTable, Parameters, window_count
+from model.band_table import TARGET_COUNT, search
 
 ROOT = Path(__file__).resolve().parents[2]
 TABLE = BandTable.read(ROOT / "tests" / "cases" / "band_table_typical.csv")
@@ -17,6 +18,7 @@ WINDOW_LOW, WINDOW_HIGH = 0.3, VDD - 0.3
 LOCK_LIMIT = 10e-6          # reset release to lock
 CAL_FAIL_LIMIT = 13e-6      # a failing search must have said so by then
 SETTLE_AFTER = 2e-6         # run on after lock to see the phase error stay inside 50 ps
+BUSY_LIMIT = 21             # logic cycles from a phase error held over the threshold to lol
 LOCK_TIME_MODE = "CHIVEL_LOCK_PARAMETERS" in os.environ
 
 
@@ -83,6 +85,67 @@ def counts_checks(bench, problems, expect_lock_counts=True):
             problems.append(f"band {band} counted {count}, its frequency gives {expected:.2f}")
 
 
+def preset_counts(fref):
+    return [window_count(TABLE.frequency(band, VDD / 2), fref) for band in range(16)]
+
+
+def search_checks(bench, problems):
+    """The band follows the search rule on the counts that the logic measured, and it is the nearer
+    of the two bands that bracket the target by their counts at the preset, except inside the tie
+    zone where count quantisation can pick either. The landing error is at most half a step plus
+    one count, and at band 0 also the estimate's own error."""
+    band = int(bench.dut.band.value)
+    counts = preset_counts(bench.parameters.fref)
+    measured = [round(count) for count in counts]
+    tried = [trial for _, trial, _ in bench.search_counts]
+    for _, trial, count in bench.search_counts:
+        measured[trial] = count
+    rule, trials = search(measured)
+    if trials != tried:
+        problems.append(f"searched bands {tried}, the rule searches {trials}")
+    elif band != rule:
+        problems.append(f"ended on band {band}, the measured counts give band {rule}")
+
+    lower = max([index for index, count in enumerate(counts) if count < TARGET_COUNT] or [0])
+    lower = min(lower, 14)
+    upper = lower + 1
+    step = counts[upper] - counts[lower]
+    middle, tie, slack = (counts[lower] + counts[upper]) / 2, 1.0, 0.0
+    if lower == 0:
+        # Band 0 is judged on c1 less the mean step, so the middle moves by half the estimate's error
+        # and the count errors of c1 and c8 weigh 15/14 and 1/14.
+        estimate = counts[1] - (counts[8] - counts[1]) / 7
+        slack = abs(estimate - counts[0])
+        middle, tie = (counts[1] + estimate) / 2, 16 / 14 + slack / 2
+    if abs(middle - TARGET_COUNT) > tie:
+        nearer = lower if middle > TARGET_COUNT else upper
+        if band != nearer:
+            problems.append(f"ended on band {band}, band {nearer} is nearer the target")
+    if band not in (lower, upper):
+        problems.append(f"ended on band {band}, outside the bracketing bands {lower} and {upper}")
+        return None
+    error = counts[band] - TARGET_COUNT
+    beyond = (counts[0] - TARGET_COUNT > (counts[1] - counts[0]) / 2
+              or TARGET_COUNT - counts[15] > (counts[15] - counts[14]) / 2)
+    if beyond:
+        return None
+    if abs(error) > step / 2 + 1 + slack:
+        problems.append(f"landed {error:+.2f} counts off with a step of {step:.2f}")
+    return round(error, 3)
+
+
+def slip_checks(bench, slip, problems, from_slip=True):
+    """At loss of lock SLIP holds the sum of the window errors since lock, which reached 2 in size
+    with the last window. A loss of lock from the monitor leaves it under 2."""
+    locked, lol = bench.first("locked"), bench.first("lol")
+    errors = [count - 64 for time, count in bench.lock_counts if locked and lol and locked < time < lol]
+    if not from_slip:
+        if abs(slip) >= 2:
+            problems.append(f"SLIP reads {slip} at a loss of lock from the monitor")
+    elif not errors or abs(slip) < 2 or abs(slip - errors[-1]) >= 2:
+        problems.append(f"SLIP reads {slip} at loss of lock after window errors {errors[-4:]}")
+
+
 # NORMAL OPERATION
 @cocotb.test(skip=LOCK_TIME_MODE)
 async def reset_and_bring_up(dut):
@@ -119,6 +182,49 @@ async def reset_and_bring_up(dut):
         results.case(name, problems, band=int(dut.band.value), vctrl=round(bench.loop.vctrl, 4), **figures)
 
 
+# MONITOR CLEAR
+@cocotb.test(skip=LOCK_TIME_MODE)
+async def clear_pulse(dut):
+    """clear is low at every sampling edge and high through the high half after it. The bench
+    holds the monitor's flag clear while clear is high, and sets it 50 ps before some edges, each
+    of which must reach the synchroniser."""
+    results = Results(dut._log)
+    half = 10_000
+    for name in ("clk", "rst_n", "fb2", "wide", "psel", "penable", "pwrite", "paddr", "pwdata"):
+        getattr(dut, name).value = 0
+    problems, flags, synced = [], [], []
+    for cycle in range(16):
+        await Timer(half - 50, unit="ps")
+        flag = cycle >= 5 and cycle % 3 == 1
+        if flag:
+            dut.wide.value = 1
+        await Timer(49, unit="ps")
+        running = cycle >= 5  # the reset synchroniser releases on edge 4
+        if running and int(dut.clear.value):
+            problems.append(f"clear is high 1 ps before rising edge {cycle}")
+        await Timer(1, unit="ps")
+        dut.clk.value = 1
+        await Timer(1, unit="ps")
+        if running:
+            flags.append(flag)
+            synced.append(int(dut.wide_synced.value))
+            if not int(dut.clear.value):
+                problems.append(f"clear is low after rising edge {cycle}")
+        if int(dut.clear.value):
+            dut.wide.value = 0
+        await Timer(half - 1, unit="ps")
+        dut.clk.value = 0
+        await Timer(1, unit="ps")
+        if int(dut.clear.value):
+            problems.append(f"clear is high after falling edge {cycle}")
+        if cycle == 2:
+            dut.rst_n.value = 1
+    expected = [int(flag) for flag in flags[:-1]]
+    if synced[1:] != expected:
+        problems.append(f"the synchroniser read {synced[1:]} for flags {expected}")
+    results.case("clear_pulse", problems)
+
+
 # SEARCHES THAT CANNOT SUCCEED
 @cocotb.test(skip=LOCK_TIME_MODE)
 async def impossible_searches(dut):
@@ -137,18 +243,41 @@ async def impossible_searches(dut):
         windows = cal_fail_checks(bench, problems)
         results.case(name, problems, cal_fail_windows=windows)
 
-    bench = await bring_up(dut, parameters(icp=0.0))
-    await bench.run_until(lambda state: state["cal_fail"] or state["locked"], CAL_FAIL_LIMIT)
-    await bench.run_for(1e-6)
-    bench.stop()
-    problems = []
-    close = [count for _, count in bench.lock_counts if abs(count - 64) <= 1]
-    if len(close) < len(bench.lock_counts) or not close:
-        problems.append(f"the dead-pump counts are not all within one of 64: {[c for _, c in bench.lock_counts]}")
-    if bench.ever("locked"):
-        problems.append("locked rose with a dead pump")
-    windows = cal_fail_checks(bench, problems)
-    results.case("dead_pump", problems, cal_fail_windows=windows)
+
+
+# DEAD PUMP
+@cocotb.test(skip=LOCK_TIME_MODE)
+async def dead_pump(dut):
+    """With no pump the oscillator stays where the search left it. The quiet rule must hold off
+    lock at a landing 0.1% off or more, and a nearer landing that locks must lose lock as soon as
+    the phase has drifted out of the threshold and the busy rule has run."""
+    results = Results(dut._log)
+    centre = TABLE.frequency(6, VDD / 2)
+    for offset in (0.0003, -0.0006, 0.001, -0.0015, 0.002, -0.003):
+        bench = await bring_up(dut, parameters(centre / (1 + offset) / 32, icp=0.0))
+        await bench.run_until(lambda state: state["cal_fail"] or state["lol"], CAL_FAIL_LIMIT)
+        bench.stop()
+        problems = []
+        fref = bench.parameters.fref
+        landed = TABLE.frequency(int(dut.band.value), bench.loop.vctrl) / (32 * fref) - 1
+        bad = [count for _, count in bench.lock_counts if abs(count - 64) > 1]
+        if bad or not bench.lock_counts:
+            problems.append(f"the dead-pump counts are not all within one of 64: {bad[:5]}")
+        locked, lol = bench.first("locked"), bench.first("lol")
+        figures = {"landed_percent": round(100 * landed, 3)}
+        if locked is None:
+            figures["cal_fail_windows"] = cal_fail_checks(bench, problems)
+        elif abs(landed) >= 0.001:
+            problems.append(f"locked rose with the pump dead and the landing {100 * landed:+.3f}% off")
+        elif lol is None:
+            problems.append("locked rose and lol never followed")
+        else:
+            drift = 2 * bench.parameters.threshold * fref / abs(landed) / 4
+            cycles = (lol - locked) * fref / 4
+            figures["lol_after_cycles"] = round(cycles, 1)
+            if cycles > drift + BUSY_LIMIT:
+                problems.append(f"lol came {cycles:.0f} logic cycles after locked, over {drift + BUSY_LIMIT:.0f}")
+        results.case(f"dead_pump_{100 * offset:+.2f}_percent", problems, **figures)
 
 
 # SEARCH OVER THE BAND TABLE
@@ -166,14 +295,18 @@ async def target_sweep(dut):
         problems = []
         figures = lock_figures(*lock_checks(bench, problems))
         counts_checks(bench, problems)
-        results.case(f"target_{target / 1e9:.3f}_ghz", problems, band=int(dut.band.value),
+        landing = search_checks(bench, problems)
+        results.case(f"target_{target / 1e9:.3f}_ghz", problems, band=int(dut.band.value), landing_counts=landing,
                      vctrl=round(bench.loop.vctrl, 4), **figures)
 
 
 @cocotb.test(skip=LOCK_TIME_MODE)
 async def band_zero_search(dut):
     results = Results(dut._log)
-    target = TABLE.frequency(0, VDD / 2)
+
+    # Band 1 counts 1.5 over the middle of bands 0 and 1 as the logic estimates it, beyond the tie zone.
+    first, eighth = TABLE.frequency(1, VDD / 2), TABLE.frequency(8, VDD / 2)
+    target = (15 * first - eighth) / 14 * TARGET_COUNT / (TARGET_COUNT + 1.5)
     for index in range(6):
         placement = {"reference_state": index % 4, "fb2_level": index % 2, "delay": (100 + 400 * index) * 1e-12}
         bench = await bring_up(dut, parameters(target / 32, phase=index / 6), **placement)
@@ -183,12 +316,13 @@ async def band_zero_search(dut):
         problems = []
         figures = lock_figures(*lock_checks(bench, problems))
         counts_checks(bench, problems)
+        landing = search_checks(bench, problems)
         searched = [band for _, band, _ in bench.search_counts]
-        if searched != [8, 4, 2, 1, 0]:
-            problems.append(f"searched bands {searched}, not 8, 4, 2, 1 and 0")
+        if searched != [8, 4, 2, 1]:
+            problems.append(f"searched bands {searched}, not 8, 4, 2 and 1")
         if int(dut.band.value) != 0:
             problems.append(f"ended on band {int(dut.band.value)}")
-        results.case(f"band_0_phase_{index}", problems, **figures)
+        results.case(f"band_0_phase_{index}", problems, landing_counts=landing, **figures)
 
 
 # LOSS OF LOCK
@@ -215,11 +349,11 @@ async def loss_of_lock(dut):
         slip = await bench.read(SLIP)
         if not status & 0x2 or status & 0x1:
             problems.append(f"STATUS reads {status:#x} after the disturbance, not lol without locked")
-        slip = slip - (1 << 32) if slip & 0x80000000 else slip
+        slip = signed(slip)
         if name != "reference_switch" and bench.loop.vcp < VDD - 0.15:
             problems.append(f"vcp {bench.loop.vcp:.3f} V is not pinned at the top")
-        if blind and abs(slip) < 2:
-            problems.append(f"SLIP reads {slip} at loss of lock")
+        if blind or abs(slip) >= 2:
+            slip_checks(bench, slip, problems)
         lol_time = bench.first("lol")
         figures = {"slip": slip, "lol_after_us": lol_time and round((lol_time - disturbed) * 1e6, 3)}
 
@@ -236,6 +370,66 @@ async def loss_of_lock(dut):
             figures["relocked_band"] = int(dut.band.value)
         bench.stop()
         results.case(name, problems, **figures)
+
+
+@cocotb.test(skip=LOCK_TIME_MODE)
+async def slip_rule(dut):
+    """A blind monitor and a dead pump with the reference 0.5% fast, a third of a count a window,
+    so the slip steps by one and SLIP must read exactly -2 at loss of lock."""
+    results = Results(dut._log)
+    bench = await bring_up(dut, parameters(threshold=1.0))
+    await bench.run_until(lambda state: state["locked"] or state["cal_fail"], LOCK_LIMIT + 1e-6)
+    await bench.run_for(1e-6)
+    problems = []
+    if not bench.ever("locked") or bench.ever("lol"):
+        problems.append("no clean lock before the disturbance")
+    disturbed = bench.now()
+    bench.parameters.icp = 0.0
+    bench.loop.set_reference(bench.parameters.fref * 1.005)
+    await bench.run_until(lambda state: state["lol"], disturbed - bench.release + 5e-6)
+    status, slip = await bench.read(STATUS), signed(await bench.read(SLIP))
+    bench.stop()
+    if not status & 0x2 or status & 0x1:
+        problems.append(f"STATUS reads {status:#x}, not lol without locked")
+    if slip != -2:
+        problems.append(f"SLIP reads {slip} at loss of lock, not -2")
+    slip_checks(bench, slip, problems)
+    lol = bench.first("lol")
+    results.case("slip_rule", problems, slip=slip, lol_after_us=lol and round((lol - disturbed) * 1e6, 3))
+
+
+@cocotb.test(skip=LOCK_TIME_MODE)
+async def monitor_busy_rule(dut):
+    """A pump leak holds the phase 1.5 thresholds off with no frequency error, so only the busy
+    rule can flag the loss of lock."""
+    results = Results(dut._log)
+    bench = await bring_up(dut, parameters())
+    await bench.run_until(lambda state: state["locked"] or state["cal_fail"], LOCK_LIMIT + 1e-6)
+    await bench.run_for(1e-6)
+    problems = []
+    if not bench.ever("locked") or bench.ever("lol"):
+        problems.append("no clean lock before the leak")
+    params = bench.parameters
+    disturbed = bench.now()
+    params.leakage = 1.5 * params.threshold * params.fref * params.icp
+    await bench.run_until(lambda state: state["lol"], disturbed - bench.release + 4e-6)
+    status, slip = await bench.read(STATUS), signed(await bench.read(SLIP))
+    bench.stop()
+    if not status & 0x2 or status & 0x1:
+        problems.append(f"STATUS reads {status:#x} with the phase held off, not lol without locked")
+    slip_checks(bench, slip, problems, from_slip=False)
+    lol = bench.first("lol")
+    errors = [(time, error) for time, error in bench.loop.errors if disturbed < time < (lol or math.inf)]
+    inside = [index for index, (_, error) in enumerate(errors) if abs(error) <= params.threshold]
+    figures = {"slip": slip, "offset_ps": round(errors[-1][1] * 1e12, 1) if errors else None}
+    if lol is None or not inside or inside[-1] + 1 >= len(errors):
+        problems.append("no loss of lock after the phase error left the threshold")
+    else:
+        cycles = (lol - errors[inside[-1] + 1][0]) * params.fref / 4
+        figures["lol_after_cycles"] = round(cycles, 1)
+        if cycles > BUSY_LIMIT:
+            problems.append(f"lol came {cycles:.1f} logic cycles after the phase error left the threshold")
+    results.case("monitor_busy_rule", problems, **figures)
 
 
 @cocotb.test(skip=LOCK_TIME_MODE)
