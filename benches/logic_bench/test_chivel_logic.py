@@ -253,7 +253,7 @@ async def dead_pump(dut):
     the phase has drifted out of the threshold and the busy rule has run."""
     results = Results(dut._log)
     centre = TABLE.frequency(6, VDD / 2)
-    for offset in (0.0003, -0.0006, 0.001, -0.0015, 0.002, -0.003):
+    for offset in (0.0003, -0.0006, 0.001, -0.0015, 0.002, -0.002, 0.0025, -0.003):
         bench = await bring_up(dut, parameters(centre / (1 + offset) / 32, icp=0.0))
         await bench.run_until(lambda state: state["cal_fail"] or state["lol"], CAL_FAIL_LIMIT)
         bench.stop()
