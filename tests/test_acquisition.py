@@ -106,6 +106,32 @@ def test_loop_settles_at_the_control_voltage_of_the_target():
     assert abs(loop.errors[-1][1]) < 1e-12
 
 
+# LEAKAGE
+def test_leakage_charges_the_whole_filter_with_the_pump_off():
+    loop = Loop(Parameters(table=flat(6.4e9), leakage=1e-6))
+    loop.apply(Controls(en_bias=True, en_vco=False, preset=False))
+    loop.advance(1e-6)
+    top, vcp, vctrl = loop.nodes
+    assert (36e-12 * top + 1.5e-12 * vcp + 0.5e-12 * vctrl) / 38e-12 == pytest.approx(1e-6 * 1e-6 / 38e-12, rel=1e-3)
+    assert vcp - top == pytest.approx(1e-6 * 5.5e3 * 36 / 38, rel=0.01)
+
+
+def test_leakage_is_held_off_by_the_preset():
+    loop = Loop(Parameters(table=flat(6.4e9), leakage=1e-6))
+    loop.apply(RUNNING)
+    loop.advance(1e-6)
+    assert loop.vctrl == pytest.approx(0.6, abs=1e-3)
+
+
+def test_leakage_in_lock_is_a_static_phase_error():
+    loop = Loop(Parameters(table=straight(6.4e9, 500e6), leakage=6e-6))
+    loop.apply(RUNNING)
+    loop.advance(300e-9)
+    loop.apply(TRACKING)
+    loop.advance(loop.time + 6e-6)
+    assert loop.errors[-1][1] == pytest.approx(-6e-6 / 200e-6 * 5e-9, rel=0.02)
+
+
 def test_preset_charges_the_filter_to_half_the_supply():
     loop = Loop(Parameters(table=flat(6.4e9), vdd=1.14))
     loop.apply(RUNNING)

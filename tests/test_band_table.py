@@ -199,6 +199,13 @@ def test_band_0_is_estimated_from_bands_1_and_8(counts, band):
     assert found == band
 
 
+@pytest.mark.parametrize("eighth, band", [(285, 0), (286, 1)])
+def test_band_0_rule_matches_the_logic_in_whole_numbers(eighth, band):
+    counts = [0, 258] + [262] * 6 + [eighth] + [300] * 7
+    assert search(counts) == (band, [8, 4, 2, 1])
+    assert (14 * (counts[1] - 256) > counts[8] - counts[1]) == (band == 0)
+
+
 def test_band_0_count_is_never_read():
     counts = rising(258, 2)
     counts[0] = 0

@@ -1,4 +1,5 @@
 import importlib.util
+import sys
 from pathlib import Path
 
 import pytest
@@ -43,3 +44,126 @@ def test_unknown_lock_time_settings_are_refused(tmp_path):
     with pytest.raises(run.BenchError, match="ico"):
         run.lock_time({"ico": 200e-6}, tmp_path)
     assert not (tmp_path / "lock_parameters.json").exists()
+
+
+# CROSSING CHECK
+def crossing_module():
+    spec = importlib.util.spec_from_file_location("logic_crossing", ROOT / "benches" / "logic_bench" / "crossing.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+PAIR = """
+module pair (input logic clk, input logic fb2, input logic rst_n, output logic [3:0] seen, output logic clear);
+    logic [3:0] binary, gray, stage;
+    always_ff @(posedge fb2 or negedge rst_n)
+        if (!rst_n) begin binary <= '0; gray <= '0; end
+        else begin binary <= binary + 1'b1; gray <= (binary + 1'b1) ^ ((binary + 1'b1) >> 1); end
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin stage <= '0; seen <= '0; end
+        else begin stage <= SOURCE; seen <= SECOND; end
+    assign clear = CLEAR;
+endmodule
+"""
+
+
+def run_pair(tmp_path, source="gray", second="stage", clear="seen[0]"):
+    checker = crossing_module()
+    design = tmp_path / "pair.sv"
+    design.write_text(PAIR.replace("SOURCE", source).replace("SECOND", second).replace("CLEAR", clear))
+    return checker, checker.check(tmp_path / "out", [design], top="pair")
+
+
+def test_gray_register_into_a_synchroniser_is_a_good_crossing(tmp_path):
+    _, found = run_pair(tmp_path)
+    assert len(found["paths"]) == 4
+    assert not any(path["problems"] for path in found["paths"])
+    assert found["clear_inputs"] == []
+
+
+@pytest.mark.parametrize("source, second, problem", [
+    ("binary", "stage", "more than one bit"),
+    ("gray ^ {3'd0, gray[3]}", "stage", "through logic"),
+    ("gray", "stage + 1'b1", "first flop of a synchroniser"),
+])
+def test_bad_crossings_are_counted(tmp_path, source, second, problem):
+    _, found = run_pair(tmp_path, source, second)
+    bad = [path for path in found["paths"] if path["problems"]]
+    assert bad
+    assert all(any(problem in text for text in path["problems"]) for path in bad)
+
+
+def test_a_clear_gated_by_the_clock_is_found(tmp_path):
+    _, found = run_pair(tmp_path, clear="clk & seen[0]")
+    assert found["clear_inputs"] == ["clk"]
+
+
+def test_no_crossing_fails(tmp_path):
+    with pytest.raises(RuntimeError, match="no path"):
+        run_pair(tmp_path, source="4'd5")
+
+
+def test_missing_yosys_fails(tmp_path, monkeypatch):
+    checker = crossing_module()
+    monkeypatch.setattr(checker.shutil, "which", lambda name: None)
+    with pytest.raises(checker.CrossingError, match="not installed"):
+        checker.check(tmp_path, [tmp_path / "none.sv"])
+
+
+VCD = """$scope module top $end
+$var wire 1 ! fb2 $end
+$var reg 3 " count [2:0] $end
+$upscope $end
+$enddefinitions $end
+#0
+bx "
+0!
+#5
+b000 "
+#10
+b001 "
+1!
+#20
+b011 "
+#30
+b100 "
+"""
+
+
+def test_waves_are_read_and_jumps_counted():
+    checker = crossing_module()
+    history = checker.read_vcd(VCD)
+    assert history["count"][-1] == (30, "100")
+    values = checker.steps(history, [("count", 0), ("count", 1), ("count", 2)])
+    assert values == [("0", "0", "0"), ("1", "0", "0"), ("1", "1", "0"), ("0", "0", "1")]
+    assert checker.gray_like(values) == (1, 4)
+
+
+@pytest.mark.parametrize("text", ["", "$var wire 1 ! a $end\n", "$enddefinitions $end\n#0\n"])
+def test_garbled_waves_fail(text):
+    checker = crossing_module()
+    with pytest.raises(checker.CrossingError):
+        checker.read_vcd(text)
+
+
+def test_bench_refuses_a_failed_crossing_check(monkeypatch, tmp_path):
+    sys.path.insert(0, str(ROOT / "benches" / "logic_bench"))
+    import crossing
+
+    def broken(folder):
+        raise crossing.CrossingError("no path from the fb2 domain")
+
+    monkeypatch.setattr(crossing, "check", broken)
+    with pytest.raises(bench.BenchError, match="no path"):
+        bench.structure(tmp_path)
+
+
+def test_bench_turns_a_clock_in_clear_into_a_failed_case(monkeypatch, tmp_path):
+    sys.path.insert(0, str(ROOT / "benches" / "logic_bench"))
+    import crossing
+
+    monkeypatch.setattr(crossing, "check", lambda folder: {"paths": [{"problems": []}], "clear_inputs": ["clk"]})
+    paths, case = bench.structure(tmp_path)
+    assert len(paths) == 1
+    assert case["case"] == "clear_from_flops" and not case["passed"]

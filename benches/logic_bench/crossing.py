@@ -252,9 +252,9 @@ def clear_inputs(module, output="clear"):
     return sorted(net.fanin_ports(net.ports[output]))
 
 
-def check(folder, sources=None):
+def check(folder, sources=None, top=TOP):
     sources = sources or sorted((ROOT / "rtl").glob("*.sv"))
-    module, vcd_text = yosys(sources, folder)
+    module, vcd_text = yosys(sources, folder, top=top)
     paths = crossings(module, vcd_text)
     if not paths:
         raise CrossingError(f"no path from the {FEEDBACK_CLOCK} domain into the {LOGIC_CLOCK} domain was found")
