@@ -5,7 +5,7 @@ from dataclasses import replace
 from pathlib import Path
 
 import cocotb
-from cocotb.triggers import FallingEdge, RisingEdge, Timer
+from cocotb.triggers import Timer
 
 from harness import COUNT, CTRL, SLIP, STATUS, ClosedLoop, Results, signed
 from model.acquisition import BandTable, Parameters, window_count
@@ -244,17 +244,17 @@ async def impossible_searches(dut):
         results.case(name, problems, cal_fail_windows=windows)
 
 
-
 # DEAD PUMP
 @cocotb.test(skip=LOCK_TIME_MODE)
 async def dead_pump(dut):
-    """With no pump the oscillator stays where the search left it. The quiet rule must hold off
-    lock at a landing 0.1% off or more, and a nearer landing that locks must lose lock as soon as
-    the phase has drifted out of the threshold and the busy rule has run."""
+    """With no pump the oscillator stays on its band at the preset level. The quiet rule must hold
+    off lock at a landing 0.1% off or more, and a nearer landing that locks must lose lock as soon
+    as the phase has drifted out of the threshold and the busy rule has run. The band is set by
+    hand to skip the search, which the other cases cover."""
     results = Results(dut._log)
     centre = TABLE.frequency(6, VDD / 2)
-    for offset in (0.0003, -0.0006, 0.001, -0.0015, 0.002, -0.002, 0.0025, -0.003):
-        bench = await bring_up(dut, parameters(centre / (1 + offset) / 32, icp=0.0))
+    for offset in (0.0003, -0.0006, 0.001, -0.0015, 0.002, -0.002, -0.0025, 0.003):
+        bench = await bring_up(dut, parameters(centre / (1 + offset) / 32, icp=0.0), manual_band=6)
         await bench.run_until(lambda state: state["cal_fail"] or state["lol"], CAL_FAIL_LIMIT)
         bench.stop()
         problems = []
