@@ -253,8 +253,11 @@ async def dead_pump(dut):
     hand to skip the search, which the other cases cover."""
     results = Results(dut._log)
     centre = TABLE.frequency(6, VDD / 2)
-    for offset in (0.0003, -0.0006, 0.001, -0.0015, 0.002, -0.002, -0.0025, 0.003):
-        bench = await bring_up(dut, parameters(centre / (1 + offset) / 32, icp=0.0), manual_band=6)
+    # The feedback phase at the release decides when the drifting phase error passes zero, so a
+    # start is chosen that passes it inside the ten windows.
+    for offset, phase in ((0.0003, 0.0), (-0.0006, 0.5), (0.001, 0.5), (-0.001, 0.5), (0.0015, 0.5),
+                          (0.002, 0.5), (0.0025, 0.5), (-0.003, 0.5)):
+        bench = await bring_up(dut, parameters(centre / (1 + offset) / 32, icp=0.0, phase=phase), manual_band=6)
         await bench.run_until(lambda state: state["cal_fail"] or state["lol"], CAL_FAIL_LIMIT)
         bench.stop()
         problems = []
