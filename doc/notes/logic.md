@@ -7,7 +7,7 @@ The logic runs on ref/4 (50 MHz at a 200 MHz reference) and brings the loop up f
 | chivel_logic | top: ports, reset synchroniser, wide synchroniser, clear |
 | sequencer | bias, oscillator with preset, band search, settle, tracking |
 | feedback_counter | two free-running Gray counters on fb/2 (one on each edge) and their synchronised samples |
-| band_search | binary search, MSB first, with the fifth window on band 0 |
+| band_search | binary search, MSB first, in four windows with band 0 estimated from bands 1 and 8 |
 | lock_detect | locked, lol, cal_fail and the slip |
 | apb_registers | APB3 slave with CTRL, STATUS, COUNT and SLIP |
 | reset_sync, synchronizer | reset release and two-flop synchronisers |
@@ -20,7 +20,7 @@ The logic runs on ref/4 (50 MHz at a 200 MHz reference) and brings the loop up f
 | rst_n | in | active-low reset, asynchronous assertion |
 | fb2 | in | half output of the feedback tspc_div4 (100 MHz in lock) |
 | wide | in | phase_monitor flag |
-| clear | out | phase_monitor reset, high while clk is high |
+| clear | out | phase_monitor reset, from a clock-to-Q after the rising edge of clk to its falling edge |
 | en_bias, en_vco, preset, en_pump | out | analog enables, each from a flop |
 | band[3:0] | out | oscillator band |
 | rate | out | CTRL.rate to the pump (Icp +10%) |
@@ -45,7 +45,7 @@ Clearing CTRL.enable turns everything off, and setting it again starts from the 
 |---|---|---|
 | bias | 16 | en_bias |
 | oscillator start | 4 | en_vco, preset |
-| band search | 4 or 5 windows of 5 + 64 | band under test, preset held |
+| band search | 4 windows of 5 + 64 | band under test, preset held |
 | settle | 5 | final band, preset held, cal_done at the end |
 | track | until relock | preset released, en_pump, lock detect running |
 
@@ -59,7 +59,11 @@ The Gray bits must reach their first synchroniser flops with less than half an f
 
 ## Band search
 
-Every trial sets one bit, waits 5 cycles with the preset held and counts for 64 cycles (256 reference cycles, target 256 half-cycles). A count below 256 keeps the bit. The module keeps the count of the last kept trial and of the last rejected trial, which are always the two neighbours r and r + 1 of the result r. The final band is the one whose count lies nearer to 256, and a tie takes the lower band. When every trial was fast, band 0 was never measured, so a fifth window is spent on it and the choice is made between bands 0 and 1. When every trial was slow, band 15 is taken.
+Every trial sets one bit, waits 5 cycles with the preset held and counts for 64 cycles (256 reference cycles, target 256 half-cycles). A count below 256 keeps the bit. The module keeps the count of the last kept trial and of the last rejected trial, which are always the two neighbours r and r + 1 of the result r. The final band is the one whose count lies nearer to 256, and a tie takes the lower band. When every trial was slow, band 15 is taken.
+
+When every trial was fast, bands 8, 4, 2 and 1 were measured and band 0 was not. We do not spend a fifth window on it (1.4 us at 193.75 MHz). Band 0's count is estimated as c1 less the mean step (c8 - c1)/7, and band 0 is taken when c1 exceeds 256 by more than half that step, which the RTL tests in whole numbers as 14 (c1 - 256) > c8 - c1. The count of band 8 is kept from the first window for this. `model/band_table.py` (search and lock_band) applies the same rule, and the vco bench chooses its lock band with it.
+
+The landing error is at most half a band step plus one count. At band 0 the difference between band 0's own step and the mean step adds to it, which is 0.14 counts on the typical table.
 
 ## Lock detect
 
@@ -69,7 +73,7 @@ After the preset is released the detector closes a count window every 16 logic c
 - cal_fail is set when locked has not risen by the close of the tenth window. The detector then stays quiet until a relock.
 - After locked rises, the count error of every window is added to the slip. Loss of lock (lol) is set, and locked falls, when the slip reaches ±2 or the flag is set in 16 consecutive logic cycles. lol holds until a relock or a disable.
 
-The monitor is cleared while clk is high, just after each sample, so it collects over the two reference cycles in the low half. The phase_monitor cell must clear its flag while clear is high and hold it otherwise. A loop that is not locked stands apart by more than the threshold over many consecutive reference cycles, so seeing half of them is enough for both the quiet and the busy rules.
+The monitor is cleared in the high half of clk, just after each sample, so it collects over the two reference cycles in the low half. clear is the exclusive-or of two flops, one toggled on every rising edge and one copying it on the falling edge, so it rises a clock-to-Q after the sampling edge and falls a clock-to-Q after the falling edge. It is never a gate on clk itself, because a clear that rises with the clock can empty the flag before the synchroniser's clock arrives through the tree, and every flag is then lost. The flow must still hold the path from the clear flops through the monitor's latch to the first wide flop longer than the clock skew between them plus hold. The phase_monitor cell must clear its flag while clear is high and hold it otherwise. A loop that is not locked stands apart by more than the threshold over many consecutive reference cycles, so seeing half of them is enough for both the quiet and the busy rules.
 
 ## Acquisition model
 
@@ -81,28 +85,52 @@ The monitor is cleared while clk is high, just after each sample, so it collects
 - The preset drives the C1 top plate to vdd/2 through 600 ohm, which charges the filter in about 110 ns.
 - The oscillator frequency is interpolated from a band table and held flat beyond its end points. Its phase is integrated to find each feedback edge, and each feedback edge toggles fb2.
 - The monitor reports the spans in which up and dn stand apart by more than the threshold (100 ps nominal).
+- A steady leakage current into vcp can be given (zero by default). In lock it holds a static phase error of leakage / Icp of a reference period, which the bench uses to hold the phase off with no frequency error.
 
 The band table is `tests/cases/band_table_typical.csv`, made by `model/band_table.py` from the vco bench's tuning.csv at the typical corner. The harness in `benches/logic_bench/harness.py` lets the model own the reference and drives clk 100 ps after every fourth reference edge, with the delay and the divider start state as parameters.
 
 ## Bench
 
-`benches/logic.py` is the signoff command bench (`signoff sim signoff/chivel.toml logic`). It builds the RTL with the cocotb runner on Icarus, runs `benches/logic_bench/test_chivel_logic.py`, runs the Icarus reset test `benches/logic_bench/reset_tb.sv`, and prints failures, cases, reset_unknowns, the two bring-up lock times and cpu_minutes. The reset test checks every output for x or z from reset assertion on, through the release, a read of every register and a second asynchronous assertion.
+`benches/logic.py` is the signoff command bench (`signoff sim signoff/chivel.toml logic`). It builds the RTL with the cocotb runner on Icarus, runs `benches/logic_bench/test_chivel_logic.py`, runs the Icarus reset test `benches/logic_bench/reset_tb.sv` and the structural check `benches/logic_bench/crossing.py`, and prints failures, cases, reset_unknowns, crossing_paths, crossing_faults, the two bring-up lock times and cpu_minutes. The reset test checks every output for x or z from reset assertion on, through the release, a read of every register and a second asynchronous assertion.
 
 | cases | checks |
 |---|---|
 | reset | outputs during reset, and the oscillator step 0.3 to 0.5 us after release |
 | bring-up at 200 MHz, and at 193.75 MHz with rate set | locked within 10 us, no cal_fail or lol, vctrl inside 0.3 to vdd - 0.3 V, counts within one |
+| clear_pulse | clear low 1 ps before every rising edge, high after it and low after the falling edge, and a flag set 50 ps before an edge reaches the synchroniser while the bench empties the flag whenever clear is high |
+| clear_from_flops (Yosys) | no input reaches clear without passing a flop |
 | target beyond band 15 and below band 0 | cal_fail ten windows after the preset release, no lock, end band 15 or 0 |
-| dead pump | lock-window counts within one of 64, locked never rises, cal_fail set |
-| 11 targets across the band table | lock, landed vctrl inside the window, every search count within one of the band's count at the preset |
-| 6 searches ending at band 0, sampling phase swept | bands 8, 4, 2, 1 and 0 searched, band 0 chosen, lock |
+| 8 dead-pump landings from +0.03% to -0.3% on a manual band 6 | lock-window counts within one of 64; at 0.1% off or more locked never rises and cal_fail is set; a landing that locks loses lock within the bound below |
+| 11 targets across the band table | lock, landed vctrl inside the window, every search count within one of the band's count at the preset, the search rule below |
+| 6 searches ending at band 0, sampling phase swept | bands 8, 4, 2 and 1 searched, band 0 chosen, the search rule below, lock |
 | reference switched from 200 to 193.75 MHz while locked | lol without locked, then a relock with rate set lands on band 1 |
 | loop pinned at the top of the window (band table moved down 4%) | lol without locked, vcp at the rail |
-| pinned with a monitor that never flags | lol from the slip alone, SLIP at ±2 |
+| pinned with a monitor that never flags | lol from the slip alone, the slip rule below |
+| slip_rule: blind monitor, pump stopped and the reference 0.5% fast after lock | SLIP reads exactly -2 at lol |
+| monitor_busy_rule: a 6 uA leak after lock holds the phase 150 ps off | lol without locked within 21 logic cycles of the phase error leaving the threshold for good, SLIP under 2 in size |
 | 8 divider start states (ref/4 state, fb/2 level, phase) | no lol, every lock-window count within one; half of them put fb/2 edges on clk edges |
 | registers, manual band and relock | reset values, read-back, read-only registers, disable, COUNT and STATUS in lock, a manual band without search, relock |
 
-The planted fault `tests/faults/lock_window_off_by_one.patch` closes the lock window one cycle late, and 35 of the 36 cases then fail (all but the reset case).
+The rules are checked as follows.
+
+- Search rule. The band must be the one that `model/band_table.py` search gives on the counts that the logic measured. It must also be the nearer of the two bands that bracket the target by their counts at vdd/2, unless the middle of the two counts lies within one count of 256 (at bands 0 and 1, 16/14 counts plus half the estimate's error, using the estimated c0). The landing error must be at most half the step plus one count, plus the estimate's error at band 0, for targets inside the bank.
+- Slip rule. At lol SLIP holds the sum of the window errors since lock, at least 2 in size, and less than 2 in size before the last window. A lol from the monitor leaves SLIP under 2 in size.
+- Dead pump. With the pump dead and a landing δ off, a lock lasts at most as long as the phase error takes to drift across the threshold, so lol must follow locked within 2 × 100 ps / (|δ| Tref) / 4 + 21 logic cycles. The start phase of these cases is chosen so that the drifting phase error passes zero inside the ten windows.
+
+`benches/logic_bench/crossing.py` flattens the RTL with Yosys (read_slang, proc, flatten) and walks every bit path between flops of the clk and fb2 domains. A path is good when it runs from a fb2 flop straight into the D pin of a clk flop whose output feeds only the D pin of one more clk flop, and when the source bits that reach one synchroniser change one at a time. The last rule is checked on a Yosys sim run of 1100 fb/2 cycles, which takes each 10-bit counter through all of its values. The bench fails when Yosys is missing, its netlist or waves cannot be read, or no crossing is found. The RTL has 20 crossing paths (the two 10-bit Gray counters) and none is bad. The row logic_crossing holds crossing_faults at 0.
+
+Six planted faults run on this bench, each a patch in `tests/faults/`.
+
+| patch | slip | row | figure with the fault | cases that fail |
+|---|---|---|---|---|
+| lock_window_off_by_one | lock window 17 cycles long | logic_bench | failures 44 | all but reset, clear_pulse and clear_from_flops |
+| search_one_sided | always keeps the slower neighbour | logic_bench | failures 4 | targets 6.542, 6.640, 6.739 and 6.935 GHz |
+| busy_counter_short | busy counter [3:0], never reaches 16 | logic_bench | failures 2 | monitor_busy_rule, dead pump +0.03% |
+| quiet_cycles_four | 4 quiet cycles for lock | logic_bench | failures 4 | dead pump -0.10, +0.15, +0.20 and +0.25% |
+| slip_limit_four | slip limit 4 | logic_bench | failures 2 | slip_rule, pinned with a blind monitor |
+| binary_crossing | binary counters into the synchronisers | logic_crossing | crossing_faults 20 | none of the cocotb cases |
+
+Each was checked on a clone of this branch with the patch applied (`signoff sim signoff/chivel.toml logic`). Two clear variants were tried the same way by hand: clear as clk and rst_sync_n fails clear_from_flops, and clear as the rising-edge flop alone fails clear_pulse.
 
 ## Lock time
 
@@ -118,19 +146,26 @@ lock_time({"table": "tuning.csv", "ko": 450e6, "icp": 200e-6, "threshold": 100e-
 
 Every key is optional, and an unknown key is refused. Without ko the table is used as it is. With ko every band becomes a line of that slope through its own frequency at vdd/2. The filter values r1, c1, c2, r3, c3 and cvar, vdd, rate_gain (the pump's gain with rate set), start_delay (oscillator swing after en_vco) and limit (the longest run after reset release) can be given too. phases lists feedback divider starts as fractions of a feedback period, and the run is repeated from each. It returns locked_us, settled_us, lock_time_us, phase, band, vctrl and cal_fail of the slowest start, with every start's figures under runs, and raises an error when the run fails. `python benches/logic_bench/run.py '{"fref": 193.75e6}'` prints the same as JSON.
 
-These figures come from `signoff sim signoff/chivel.toml logic` on the typical band table and the nominal filter (model, not a corner of the lock_time row).
+These figures come from `signoff sim signoff/chivel.toml logic` on the typical band table and the nominal filter (model and RTL, not a corner of the lock_time row). "Before" is the logic with the fifth window, "after" the band-0 estimate.
 
-| case | locked (us) | phase inside ±50 ps (us) | lock time (us) |
+| case | lock time before (us) | lock time after (us) | phase inside ±50 ps after (us) |
 |---|---|---|---|
-| 200 MHz, band 6 | 6.97 | 6.69 | 6.97 |
-| 193.75 MHz with rate, band 1 | 7.63 | 7.32 | 7.63 |
-| targets across the table, four windows | 6.36 to 7.41 | 6.14 to 7.09 | 6.36 to 7.41 |
-| searches ending at band 0, five windows | 8.53 to 9.25 | 8.31 to 8.93 | 8.53 to 9.25 |
+| 200 MHz, band 6 | 6.97 | 6.97 | 6.69 |
+| 193.75 MHz with rate, band 1 | 7.63 | 7.63 | 7.32 |
+| targets across the table | 6.36 to 9.25 | 6.36 to 7.92 | 6.14 to 7.61 |
+| searches ending at band 0 | 8.53 to 9.25 | 7.11 to 7.69 | 6.73 to 7.38 |
+| divider start states | 6.81 to 7.47 | 6.81 to 7.47 | 6.47 to 7.19 |
 
-The band-0 cases run at references of 189 to 192 MHz, where each window is longer, and their lock time reaches 9.25 us against the 8.8 us of the budget. The bench holds every case to 10 us.
+Before, the two lowest targets of the sweep and the band-0 cases spent a fifth window and took 8.5 to 9.25 us. The band-0 cases now run at 191.1 MHz (before 191.6 MHz, band 0's own frequency at vdd/2, which lies inside the tie zone). With the table moved up so that 193.75 MHz lands on band 0, `python benches/logic_bench/run.py` with fref 193.75e6, rate set, phases 0 and 0.5 and the typical table scaled by 1.012 gives 7.57 us on band 0 (1.02 gives 7.71 us).
+
+The bench cost 0.19 CPU minutes a run before and 0.21 to 0.23 after, for 47 cases against 36.
 
 ## Failures met
 
 **Reset test saw unknown outputs.** The test first set rst_n to 0 in its declaration, so no flop saw a falling edge, and seven outputs stayed unknown until the first clock. The test now drives rst_n from unknown to 0, as at power-up.
 
 **Logic clock at ref/3 with no divider delay.** With a zero ref/4 delay the harness asked the model to stop exactly on a reference edge, which it found as a sum of periods. The two sums differed in the last bit, the edge slipped into the next step, and each logic cycle lasted three reference cycles (counts of 48). The model now gives the harness its own reference edge times, and the sweep keeps the zero-delay cases.
+
+**Band-0 target inside the tie zone.** The band-0 cases first kept their target at band 0's frequency at vdd/2. Band 1 then counts 257.95 and band 8 272.6, and a sample that reads c1 as 257 and c8 as 273 gives 14 < 16, so band 1 is taken with a landing error of 1.95 counts. That is within the landing bound, but the case could not assert band 0. The target now lies 1.5 counts beyond the middle of band 1 and the estimated band 0, where every sampling phase takes band 0.
+
+**Quiet-cycle fault not caught by the dead pump.** The first dead-pump sweep ran through the search, and one landing (+0.25%) took band 5 at -0.52% through the tie rule. On a manual band with the divider started at phase 0, the fault with 4 quiet cycles passed every landing, because the phase error starts far from zero and crosses it only once in ten windows, in a quiet span shorter than 4 logic cycles. The tri-state PFD's error is a one-sided sawtooth under a frequency error, so the quiet span is threshold / (|δ| Tref) reference cycles, half of what a two-sided error would give. The cases now start at phase 0.5 (0 for the +0.03% landing that locks), and four landings lock under the fault.
