@@ -168,4 +168,4 @@ The bench cost 0.19 CPU minutes a run before and 0.21 to 0.23 after, for 47 case
 
 **Band-0 target inside the tie zone.** The band-0 cases first kept their target at band 0's frequency at vdd/2. Band 1 then counts 257.95 and band 8 272.6, and a sample that reads c1 as 257 and c8 as 273 gives 14 < 16, so band 1 is taken with a landing error of 1.95 counts. That is within the landing bound, but the case could not assert band 0. The target now lies 1.5 counts beyond the middle of band 1 and the estimated band 0, where every sampling phase takes band 0.
 
-**Quiet-cycle fault not caught by the dead pump.** The first dead-pump sweep ran through the search, and one landing (+0.25%) took band 5 at -0.52% through the tie rule. We moved the sweep to a manual band 6 to fix the landings and skip the search. With the divider started at phase 0 the fault with 4 quiet cycles then passed every landing. The model's phase errors show why. At +0.15% the error began 16 ps from zero, so its quiet span ended before the first window had closed and set count_good, and the next crossing came a drift period later (670 reference cycles, against 640 in ten windows). At -0.10% the error did not reach zero within the ten windows at all. Note also that one sign of δ passes zero smoothly (26 reference cycles inside ±100 ps at +0.15%) while the other wraps through a whole period (12 cycles at -0.15%). The cases now start at phase 0.5, where the crossing falls inside the ten windows, except the +0.03% landing, which starts at phase 0 and locks. Four landings then lock under the fault.
+**Quiet-cycle fault not caught by the dead pump.** The first dead-pump sweep ran through the search, and one landing (+0.25%) took band 5 at -0.52% through the tie rule. We moved the sweep to a manual band 6 to fix the landings and skip the search. With the divider started at phase 0 the fault with 4 quiet cycles then passed every landing. We saved the model's PFD errors in a second run of the bench. At +0.15% the error began at -194 ps, drifted away from zero, and came back inside ±100 ps only 3.27 us after the preset release, as cal_fail rose at 3.275 us. At -0.10% it never came inside. Started at phase 0.5 the same landings pass zero at 1.50 us (27 PFD cycles inside ±100 ps) and 2.17 us (19 cycles), well inside the ten windows. The cases now start at phase 0.5, except the +0.03% landing, which starts at phase 0 and locks. Four landings then lock under the fault.
