@@ -50,10 +50,8 @@ module chivel_logic (
         .q     (wide_synced)
     );
 
-    // The flag is sampled on the rising edge and cleared in the high half that follows. clear
-    // must start a clock-to-Q after the sampling edge, never with clk itself, or the monitor
-    // drops a flag before the synchroniser has taken it. One flop toggles on each rising edge
-    // and a second copies it on the falling edge, so their difference is high in the high half.
+    // clear is launched by flops a clock-to-Q after the edge that samples wide, and ends at the
+    // falling edge. A clear gated from clk can empty the flag before the synchroniser takes it.
     always_ff @(posedge clk or negedge rst_sync_n) begin
         if (!rst_sync_n)
             clear_rise <= 1'b0;
