@@ -47,9 +47,29 @@ def edge_line(edges, volts, freqs, part, band, level):
     return float(np.mean(volts[inside])), float(np.mean(freqs[inside]))
 
 
+def edge_chord(levels, means, band):
+    """Frequencies at the two window edges along the line through the two (vctrl, frequency) reads,
+    and the line's slope."""
+    (v0, f0), (v1, f1) = means
+    if v1 - v0 < 0.3 or f1 <= f0:
+        raise WaveformError(f"band {band}: the window edges read {v0:.3f} V and {v1:.3f} V, {f0 / 1e9:.4f} and {f1 / 1e9:.4f} GHz")
+    gain = (f1 - f0) / (v1 - v0)
+    return np.array([f0 + gain * (levels[0] - v0), f1 + gain * (levels[1] - v1)]), gain
+
+
+def late_swing(time, traces, stop):
+    """Peak differential swing and mean supply current over the last ns before stop."""
+    late = (time > stop - 1e-9) & (time <= stop)
+    if not late.any():
+        raise WaveformError(f"no samples in the ns before {stop * 1e9:.2f} ns")
+    swing = float(np.max(np.abs(traces["v(outp)"][late] - traces["v(outn)"][late])))
+    return swing, float(-np.mean(traces["i(vsupply)"][late]))
+
+
 def edge_runs(session, band, common, settle=None):
     """Short-run frequencies at the two window edges, and at the edge named by settle (0 low, 1 high)
-    the settled frequency, the part of it that was extrapolated and the last vctrl slope."""
+    the settled frequency, the part of it that was extrapolated and the last vctrl slope. The swing and
+    supply current are those of the high-edge run."""
     levels = window(session.vdd)
     means, held = [], None
     for side, level in enumerate(levels):
@@ -59,14 +79,8 @@ def edge_runs(session, band, common, settle=None):
         means.append(edge_line(edges, volts, freqs, parts[0], band, level))
         if kind == "settle":
             held = (edges, volts, freqs, parts[1], level)
-        late = (time > parts[0][1] - 1e-9) & (time <= parts[0][1])
-        swing = float(np.max(np.abs(traces["v(outp)"][late] - traces["v(outn)"][late])))
-        current = float(-np.mean(traces["i(vsupply)"][late]))
-    (v0, f0), (v1, f1) = means
-    if v1 - v0 < 0.3 or f1 <= f0:
-        raise WaveformError(f"band {band}: the window edges read {v0:.3f} V and {v1:.3f} V, {f0 / 1e9:.4f} and {f1 / 1e9:.4f} GHz")
-    gain = (f1 - f0) / (v1 - v0)
-    short = np.array([f0 + gain * (levels[0] - v0), f1 + gain * (levels[1] - v1)])
+        swing, current = late_swing(time, traces, parts[0][1])
+    short, gain = edge_chord(levels, means, band)
     if held is None:
         return short, None, swing, current
     return short, settled(*held, gain), swing, current
@@ -200,12 +214,40 @@ def drift(session, band, main):
                 continue
             time, traces, parts, _ = run(session, f"drift_{supply:g}v_{temp:g}c", band, "up", supply, temp, 0.5 * supply)
             points, _, ((rising, rates),), _ = curve(time, traces, supply, parts, landing_points(supply))
-            conditions[(supply, temp)] = (points, rising - lags[supply] * rates)
+            conditions[(supply, temp)] = (points, at_rest(rising, rates, lags[supply]))
+
+    rows, worst = drift_margins(origins, conditions)
+    with open(session.folder / "drift.csv", "w", newline="") as stream:
+        table = csv.writer(stream)
+        table.writerow(["lock_supply_v", "landing_pct", "to_supply_v", "to_temp_c", "lock_vctrl_v", "moved_vctrl_v", "margin_v"])
+        for row in rows:
+            table.writerow([f"{row[0]:g}", f"{row[1] * 100:+.2f}", f"{row[2]:g}", f"{row[3]:g}", *(f"{value:.4f}" for value in row[4:])])
+
+    return worst, pushing_of(origins)
+
+
+def at_rest(rising, rates, lag):
+    """A curve read on a rise, less the lag times the vctrl rate at each point."""
+    return rising - lag * rates
+
+
+def drift_margins(origins, conditions, landing=LANDING):
+    """Every case of the drift row and the one with the least margin. origins holds each lock supply's
+    curve at the corner's temperature, conditions the curve at every supply and temperature moved to.
+    Each case locks at vdd/2 off by a landing error, holds that frequency and moves to a condition; its
+    margin is the smaller window margin of the two control voltages."""
+    missing = [supply for supply in SUPPLIES if supply not in origins]
+    missing += [(supply, temp) for supply in SUPPLIES for temp in TEMPERATURES if (supply, temp) not in conditions]
+    if missing:
+        raise WaveformError(f"the drift row has no curve for {missing}")
+    for points, freqs in [*origins.values(), *conditions.values()]:
+        if len(points) != len(freqs) or not (np.all(np.isfinite(points)) and np.all(np.isfinite(freqs))):
+            raise WaveformError("a drift curve is cut short or holds a non-finite value")
 
     rows, worst = [], None
     for supply, (points, freqs) in origins.items():
         middle = float(np.interp(0.5 * supply, points, freqs))
-        for error in np.linspace(-LANDING, LANDING, 7):
+        for error in np.linspace(-landing, landing, 7):
             locked = middle * (1 + error)
             start = inverse(points, freqs, locked)
             for (to_supply, to_temp), (to_points, to_freqs) in conditions.items():
@@ -214,15 +256,13 @@ def drift(session, band, main):
                 rows.append((supply, error, to_supply, to_temp, start, volts, margin))
                 if worst is None or margin < worst[-1]:
                     worst = rows[-1]
-    with open(session.folder / "drift.csv", "w", newline="") as stream:
-        table = csv.writer(stream)
-        table.writerow(["lock_supply_v", "landing_pct", "to_supply_v", "to_temp_c", "lock_vctrl_v", "moved_vctrl_v", "margin_v"])
-        for row in rows:
-            table.writerow([f"{row[0]:g}", f"{row[1] * 100:+.2f}", f"{row[2]:g}", f"{row[3]:g}", *(f"{value:.4f}" for value in row[4:])])
+    return rows, worst
 
+
+def pushing_of(origins):
+    """Frequency change per volt between the two supply ends, at vctrl = PUSHING_POINT."""
     low, high = (origins[supply] for supply in SUPPLIES)
-    pushing = (np.interp(PUSHING_POINT, *high) - np.interp(PUSHING_POINT, *low)) / (SUPPLIES[1] - SUPPLIES[0])
-    return worst, pushing
+    return (np.interp(PUSHING_POINT, *high) - np.interp(PUSHING_POINT, *low)) / (SUPPLIES[1] - SUPPLIES[0])
 
 
 def main():

@@ -1,7 +1,12 @@
+from types import SimpleNamespace
+
 import numpy as np
 import pytest
 
-from benches.vco import landing_error, landing_range, lock_gains, presets, sag_of
+import benches.vco as vco
+from benches.vco import (at_rest, drift_margins, edge_chord, edge_runs, landing_error, landing_range, lock_gains,
+                         presets, pushing_of, sag_of)
+from model.oscillator import HOLD, SETTLED, stimulus
 from model.waves import WaveformError
 
 
@@ -85,3 +90,207 @@ def test_sag_is_read_at_the_preset():
     edges = np.array([6.0e9, 6.2e9])
     sag = sag_of((points, 6.12e9 + 5e8 * (points - 0.6)), edges, 1.2)
     assert sag == pytest.approx(0.02 / 6.1, rel=1e-9)
+
+
+# WINDOW EDGES
+
+CENTRE = 6.4e9
+GAIN = 5e8  # Hz/V
+
+
+def line(volts):
+    return CENTRE + GAIN * (np.asarray(volts) - 0.6)
+
+
+def oscillator_run(vctrl, stop, step=0.5e-12):
+    """Tank outputs of an oscillator that follows line() at every instant, with vctrl given as a function
+    of time, and a supply current of 12 mA."""
+    time = np.arange(0.0, stop + step / 2, step)
+    volts = vctrl(time)
+    phase = 2 * np.pi * np.concatenate([[0.0], np.cumsum(0.5 * (line(volts[1:]) + line(volts[:-1])) * step)])
+    # The tank starts a quarter cycle in so that its first rising edge comes after the start.
+    swing = 0.4 * np.sin(phase - np.pi / 2)
+    return time, {"v(outp)": swing, "v(outn)": -swing, "v(vctrl)": volts, "i(vsupply)": np.full(time.shape, -12e-3)}
+
+
+def fake_runs(offsets, settle_offset=0.0):
+    """A stand-in for model.oscillator.run whose vctrl sits offset from the level it is held at, and in a
+    settle run comes to level + settle_offset from 11 ns on."""
+    def fake(session, name, band, kind, centre, common):
+        offset = offsets[round(centre, 3)]
+        if kind == "hold":
+            return (*oscillator_run(lambda time: centre + offset + 0 * time, HOLD), stimulus(1.2, "hold", centre)[1], None)
+        late = centre + settle_offset
+        shape = lambda time: np.where(time < 10e-9, centre + offset, late)  # noqa: E731
+        return (*oscillator_run(shape, SETTLED), stimulus(1.2, "settle", centre)[1], None)
+    return fake
+
+
+@pytest.fixture
+def session():
+    return SimpleNamespace(vdd=1.2)
+
+
+def test_edge_runs_reach_the_window_edges_along_the_line(monkeypatch, session):
+    # vctrl still sits 40 mV inside the window when the short runs are read.
+    monkeypatch.setattr(vco, "run", fake_runs({0.3: 0.04, 0.9: -0.04}))
+    short, held, swing, current = edge_runs(session, 3, None)
+    assert held is None
+    assert short == pytest.approx(line([0.3, 0.9]), rel=1e-6)
+    assert swing == pytest.approx(0.8, rel=1e-3)
+    assert current == pytest.approx(12e-3, rel=1e-9)
+
+
+@pytest.mark.parametrize("side", [0, 1])
+def test_edge_runs_settle_the_named_edge(monkeypatch, session, side):
+    level = (0.3, 0.9)[side]
+    monkeypatch.setattr(vco, "run", fake_runs({0.3: 0.03, 0.9: -0.05}, settle_offset=0.02))
+    short, (final, rest, slope), *_ = edge_runs(session, 0, None, settle=side)
+    assert short == pytest.approx(line([0.3, 0.9]), rel=1e-6)
+    # The settled read sits 20 mV off its level, 10 MHz on the line, and is moved back along it.
+    assert final == pytest.approx(line(level), rel=1e-6)
+    assert rest == 0.0
+    assert slope == pytest.approx(0.0, abs=1e-3)
+
+
+def test_edge_chord_moves_each_read_along_the_line():
+    means = [(0.35, float(line(0.35))), (0.82, float(line(0.82)))]
+    short, gain = edge_chord((0.3, 0.9), means, 3)
+    assert gain == pytest.approx(GAIN, rel=1e-12)
+    assert short == pytest.approx(line([0.3, 0.9]), rel=1e-12)
+
+
+@pytest.mark.parametrize("means", [
+    [(0.82, 6.51e9), (0.35, 6.28e9)],      # reads swapped
+    [(0.35, 6.51e9), (0.82, 6.28e9)],      # frequency falling
+    [(0.45, 6.33e9), (0.70, 6.45e9)],      # too little of the window between them
+])
+def test_edge_chord_refuses_reads_that_do_not_span_the_window(means):
+    with pytest.raises(WaveformError):
+        edge_chord((0.3, 0.9), means, 3)
+
+
+def test_edge_runs_fail_on_an_oscillator_that_did_not_start(monkeypatch, session):
+    def dead(session, name, band, kind, centre, common):
+        time = np.arange(0.0, HOLD, 1e-12)
+        flat = np.zeros(time.shape)
+        traces = {"v(outp)": flat, "v(outn)": flat, "v(vctrl)": flat + centre, "i(vsupply)": flat}
+        return time, traces, stimulus(1.2, "hold", centre)[1], None
+    monkeypatch.setattr(vco, "run", dead)
+    with pytest.raises(WaveformError):
+        edge_runs(session, 3, None)
+
+
+# DRIFT MARGIN
+
+def tuning(supply, temp, points=None, pushing=-0.4e9, drift=-0.1e6):
+    """6.4 GHz at vctrl = 0.6 V at 1.2 V and 27 C, 500 MHz/V, with the given pushing (Hz/V) and
+    temperature drift (Hz/C)."""
+    points = np.linspace(0.2, 1.0, 33) if points is None else points
+    return points, line(points) + pushing * (supply - 1.2) + drift * (temp - 27)
+
+
+def drift_curves(corner_temp=125.0, **shift):
+    origins = {supply: tuning(supply, corner_temp, **shift) for supply in vco.SUPPLIES}
+    conditions = {(supply, temp): tuning(supply, temp, **shift)
+                  for supply in vco.SUPPLIES for temp in {corner_temp, *vco.TEMPERATURES}}
+    return origins, conditions
+
+
+def test_drift_margin_of_a_known_case():
+    # Locked at 1.14 V and 125 C with the preset 0.9 % low, moved to 1.26 V and -40 C. At 1.14 V the curve is
+    # 24 MHz high and at 125 C 9.8 MHz low, so vdd/2 gives 6.4142 GHz and the lock 6.35647 GHz.
+    origins, conditions = drift_curves()
+    rows, worst = drift_margins(origins, conditions)
+    assert len(rows) == 2 * 7 * 4
+    case = next(row for row in rows if row[0] == 1.14 and row[1] == pytest.approx(-0.009) and row[2] == 1.26 and row[3] == -40)
+    middle = CENTRE + 0.4e9 * 0.06 - 0.1e6 * 98 + GAIN * (0.57 - 0.6)
+    locked = middle * 0.991
+    start = 0.6 + (locked - CENTRE - 0.4e9 * 0.06 + 0.1e6 * 98) / GAIN
+    moved = 0.6 + (locked - CENTRE + 0.4e9 * 0.06 - 0.1e6 * 67) / GAIN
+    assert case[4] == pytest.approx(start, abs=1e-9)
+    assert case[5] == pytest.approx(moved, abs=1e-9)
+    assert case[6] == pytest.approx(min(start - 0.3, 0.84 - start, moved - 0.3, 0.96 - moved), abs=1e-9)
+    assert worst[-1] == min(row[-1] for row in rows)
+
+
+def margin_by_hand(lock_supply, error, to_supply, to_temp, pushing, drift, corner_temp=125.0):
+    """The same case worked on the straight lines of tuning()."""
+    def offset(supply, temp):
+        return pushing * (supply - 1.2) + drift * (temp - 27)
+    locked = (float(line(lock_supply / 2)) + offset(lock_supply, corner_temp)) * (1 + error)
+    start = 0.6 + (locked - CENTRE - offset(lock_supply, corner_temp)) / GAIN
+    moved = 0.6 + (locked - CENTRE - offset(to_supply, to_temp)) / GAIN
+    return min(start - 0.3, lock_supply - 0.3 - start, moved - 0.3, to_supply - 0.3 - moved)
+
+
+@pytest.mark.parametrize("pushing, drift, case", [
+    # A negative pushing drives vctrl down after a supply fall, and the cold curve lies higher.
+    (-0.4e9, -0.1e6, (1.26, -0.009, 1.14, -40.0)),
+    # A positive pushing drives vctrl up after a supply fall, into the lower top edge at 1.14 V.
+    (+0.4e9, -0.1e6, (1.26, +0.009, 1.14, 125.0)),
+    (+0.4e9, +0.3e6, (1.26, +0.009, 1.14, -40.0)),
+])
+def test_drift_margin_worst_case_follows_the_signs(pushing, drift, case):
+    rows, worst = drift_margins(*drift_curves(pushing=pushing, drift=drift))
+    assert (worst[0], round(worst[1], 6), worst[2], worst[3]) == case
+    assert worst[-1] == pytest.approx(margin_by_hand(*case, pushing, drift), abs=1e-9)
+    for row in rows:
+        assert row[-1] == pytest.approx(margin_by_hand(*row[:4], pushing, drift), abs=1e-9)
+
+
+def test_drift_margin_is_the_same_in_either_order():
+    origins, conditions = drift_curves(pushing=-0.5e9, drift=0.15e6)
+    _, forward = drift_margins(origins, conditions)
+    _, backward = drift_margins(dict(reversed(list(origins.items()))), dict(reversed(list(conditions.items()))))
+    assert forward == backward
+
+
+def test_drift_margin_doubles_its_landing_term():
+    # With no pushing and no temperature drift the worst case locks at 1.26 V, 0.9 % high, and moves to
+    # the 1.14 V window, whose top edge is 0.21 V above the 1.26 V preset.
+    flat = drift_curves(pushing=0.0, drift=0.0)
+    _, one = drift_margins(*flat)
+    _, two = drift_margins(*flat, landing=2 * vco.LANDING)
+    preset = float(line(0.63))
+    assert one[-1] == pytest.approx(0.21 - 0.009 * preset / GAIN, abs=1e-9)
+    assert two[-1] == pytest.approx(0.21 - 0.018 * preset / GAIN, abs=1e-9)
+
+
+def test_drift_margin_fails_without_every_curve():
+    origins, conditions = drift_curves()
+    del conditions[(1.26, -40.0)]
+    with pytest.raises(WaveformError):
+        drift_margins(origins, conditions)
+    origins, conditions = drift_curves()
+    del origins[1.14]
+    with pytest.raises(WaveformError):
+        drift_margins(origins, conditions)
+
+
+def test_drift_margin_fails_on_a_garbled_curve():
+    origins, conditions = drift_curves()
+    points, freqs = conditions[(1.14, -40.0)]
+    conditions[(1.14, -40.0)] = (points, np.where(points > 0.7, np.nan, freqs))
+    with pytest.raises(WaveformError):
+        drift_margins(origins, conditions)
+    origins, conditions = drift_curves()
+    points, freqs = origins[1.26]
+    origins[1.26] = (points, freqs[::-1])
+    with pytest.raises(WaveformError):
+        drift_margins(origins, conditions)
+
+
+def test_pushing_has_the_sign_of_the_curves():
+    origins, _ = drift_curves(pushing=-0.4e9)
+    assert pushing_of(origins) == pytest.approx(-0.4e9, rel=1e-9)
+    origins, _ = drift_curves(pushing=0.3e9)
+    assert pushing_of(origins) == pytest.approx(0.3e9, rel=1e-9)
+
+
+def test_rise_is_brought_to_rest_by_its_lag():
+    points = np.linspace(0.4, 0.8, 9)
+    rates = np.full(points.shape, 0.05e9)  # V/s
+    lag = -2e-7  # Hz per V/s: a rising vctrl reads low
+    rising = line(points) + lag * rates
+    assert at_rest(rising, rates, lag) == pytest.approx(line(points), rel=1e-12)
