@@ -211,3 +211,64 @@ The phase noise by source at the 200 MHz run is in `doc/plots/phase_noise_slow.p
 ## Planted fault
 
 `tests/faults/narrow_r1.patch` draws R1 1 µm wide at the 2 µm resistor's length, so it fits at 10.9 kΩ. On a patched copy at typical with 200 MHz the model bench gave 7.97 MHz and 43.1°, so the `[[fault]]` entry expects the phase_margin row to fail. It reruns that row at every corner and both references, about 10 CPU minutes.
+
+## Jitter against power
+
+The phase-domain model is where jitter is traded against power. `model/trade.py` reads the model bench's run folder at slow with 200 MHz (`loop_parameters.csv`, `phase_noise.csv`, the printed ISF and jitter, and the coil noise in `coil.log`). It takes each source back through the fitted loop's transfers to the PFD input (PM) or the free-running oscillator (FM), scales the sources, and closes the loop again. Before it scales anything it rebuilds the budget as it stands and fails unless that gives the bench's jitter within 0.2%. `make trade` writes `doc/plots/jitter_power.png` and fails when the run folder is missing. Every figure in this section is a model estimate.
+
+Two knobs are swept, each with the other held:
+
+- the pump current, by a factor k, with R1 and R3 divided by k and C1, C2 and C3 multiplied by k, so that the loop keeps its bandwidth,
+- the oscillator's tail current, by a factor t, with the tail device widened or narrowed and the cross-coupled pairs unchanged.
+
+### Scaling laws
+
+| source | pump current times k | tail current times t |
+|---|---|---|
+| PFD and pump | phase at the PFD input divided by k, because the pump's noise current grows as its current when its devices are widened at the same current density | unchanged |
+| loop filter resistors | R1 and R3 noise taken through the scaled filter (about 1/k in power) | unchanged |
+| oscillator devices | unchanged | times t / s², where s is the swing ratio below, because the devices' noise current grows as the tail current and the ISF falls as 1/s |
+| oscillator coil | unchanged | times 1 / s² |
+| reference, dividers, varactor gate bias, cml2cmos | unchanged | unchanged |
+
+The coil's part of the oscillator term is the ISF's rms squared times the coil's noise current, and the devices' part is the rest. The gate bias is fed from the tail reference (ibias) through its own mirror, so the tail knob does not move it. The varactor's load on vctrl (Cv) is not scaled, so the transfers move a little with k: the phase margin runs from 56.0° at k = 0.5 to 62.2° at k = 4, and the bandwidth from 3.73 to 3.51 MHz. These transfer changes are included in the figures.
+
+Power is the whole loop's at slow, 14.2 mW (loop bench at slow, CI run on 0c21ccc), plus 1.14 V times (k - 1) times the pump's supply current and (t - 1) times the tail current. Hand runs at slow on the run folder's header and netlist gave these inputs:
+
+| quantity | value | run |
+|---|---|---|
+| pump supply current, both sources steered into the dummy | 388 µA (541 µA with UP steered into vcp) | op of the bias cell and the charge pump on its own supply, vcp held at 0.6232 V |
+| oscillator supply current, of which tail | 2.508 mA, 2.283 mA | 30 ns transient of the bench's kick deck without kicks, the oscillator on its own supply and a 0 V source in the tail, means over 25 to 30 ns, frequency over 50 cycles from about 16 ns |
+
+With the tail device at 0.6, 0.8, 1.2 and 1.5 times its width in the same deck, the tail current, peak differential swing and frequency were:
+
+| tail width | tail current (mA) | current ratio t | swing (V) | swing ratio s | frequency (GHz) |
+|---|---|---|---|---|---|
+| 0.6 | 1.411 | 0.618 | 0.530 | 0.683 | 6.508 |
+| 0.8 | 1.872 | 0.820 | 0.675 | 0.870 | 6.456 |
+| 1.0 | 2.283 | 1.000 | 0.776 | 1.000 | 6.399 |
+| 1.2 | 2.662 | 1.166 | 0.855 | 1.101 | 6.344 |
+| 1.5 | 3.152 | 1.380 | 0.944 | 1.216 | 6.278 |
+
+The swing grows as about t to the 0.67 near the built point and compresses towards the top. `model/trade.py` interpolates this table and refuses a tail current outside it.
+
+### Results
+
+From `make trade` on the run of `signoff sim signoff/chivel.toml model --corner slow --at fref_mhz=200` at commit 9519bbc (schematic blocks, extracted divider, jitter 0.8904 ps, 3.18 CPU minutes), all at slow with 200 MHz:
+
+| knob | scale | Icp (µA) | C1 (pF) | power (mW) | phase margin (°) | pump (fs) | oscillator (fs) | filter (fs) | gate bias (fs) | jitter (ps) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| pump | 0.5 | 84.1 | 19.9 | 13.98 | 56.0 | 201 | 120 | 262 | 877 | 0.955 |
+| pump | 1 | 168.3 | 39.7 | 14.20 | 59.5 | 142 | 115 | 184 | 841 | 0.890 |
+| pump | 2 | 336.5 | 79.4 | 14.64 | 61.3 | 100 | 113 | 129 | 823 | 0.858 |
+| pump | 4 | 673 | 158.9 | 15.53 | 62.2 | 70 | 112 | 91 | 814 | 0.841 |
+| tail | 0.618 | 168.3 | 39.7 | 13.21 | 59.5 | 142 | 138 | 184 | 841 | 0.894 |
+| tail | 1.380 | 168.3 | 39.7 | 15.19 | 59.5 | 142 | 109 | 184 | 841 | 0.890 |
+
+The full sweep is printed by `make trade`. The varactor gate bias sets the jitter, and neither knob reaches it:
+
+- Four times the pump current costs 1.3 mW and four times the filter capacitance, and buys 50 fs. Without the gate bias term the same step would take the rest of the budget from 293 to 210 fs.
+- The tail current moves the jitter by at most 4 fs over its measured range, because the swing compresses and the devices' noise grows with the current.
+- Halving the pump current saves 0.22 mW and costs 64 fs, still far inside the 1.5 ps row.
+
+Note that the laws hold Ko and the lock band. The tail range moves the frequency by +1.7 to -1.9%, so a search would land on another band, and a narrower tail also lowers the start-up margin, which is already 1.69 at ss, 1.14 V, -40 °C. The pump law assumes that the bias cell's own noise, which the pump's `.noise` run includes, scales with the pump. The bias cell keeps its reference current, so this is slightly optimistic for k above 1.
