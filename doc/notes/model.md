@@ -238,9 +238,9 @@ Power is the whole loop's at slow, 14.2 mW (loop bench at slow, CI run on 0c21cc
 | quantity | value | run |
 |---|---|---|
 | pump supply current, both sources steered into the dummy | 388 µA (541 µA with UP steered into vcp) | op of the bias cell and the charge pump on its own supply, vcp held at 0.6232 V |
-| oscillator supply current, of which tail | 2.508 mA, 2.283 mA | 30 ns transient of the bench's kick deck without kicks, the oscillator on its own supply and a 0 V source in the tail, means over 25 to 30 ns, frequency over 50 cycles from about 16 ns |
+| oscillator supply current, of which tail | 2.508 mA, 2.283 mA | 30 ns transient of the bench's kick deck without kicks, the oscillator on its own supply and a 0 V source in the tail, means over 25 to 30 ns |
 
-With the tail device at 0.6, 0.8, 1.2 and 1.5 times its width in the same deck, the tail current, peak differential swing and frequency were:
+With the tail device at 0.6, 0.8, 1.2 and 1.5 times its width in the same deck, the tail current, peak differential swing and frequency (over 50 cycles from about 16 ns) were:
 
 | tail width | tail current (mA) | current ratio t | swing (V) | swing ratio s | frequency (GHz) |
 |---|---|---|---|---|---|

@@ -121,3 +121,17 @@ Lower Ko spends more of the control window on the same frequency moves, so the d
 - Landing ramps of 8 ns in place of 10 ns would have saved about 25 s of CPU at typical, but they lowered the largest Ko read over the typical landing range from 512.9 to 503.7 MHz/V. That is a change of the measurement in the direction of the window, so the 10 ns ramps were kept.
 - Short reads to 3 ns at first failed every corner, since `cycles` in `model/oscillator.py` refused runs with fewer than 20 edges. A 3 ns run gives 17 to 21. The floor is now 15 edges, which still refuses an oscillator that has not started.
 - Eleven varactors a side, see above.
+
+## Measurement tests
+
+The arithmetic of the edge reads and of the drift row sits in functions that run without ngspice, each with known-answer tests in `tests/test_vco_bench.py`:
+
+- `edge_chord` takes the two short reads along the line through them to the window edges. `edge_runs` is tested whole, with `run` replaced by synthetic tank waveforms that follow a 500 MHz/V line while vctrl sits 30 to 50 mV off its edge, so a doubled gain or a reversed offset is 15 MHz or more out against a tolerance of 6 kHz. The settled read is tested at either edge the same way, and an oscillator that never starts must fail.
+- `drift_margins` works every case of the drift row and picks the least margin. The tests check each case against the same case worked by hand on straight curves, for both signs of the pushing, in either order of the curves, with the landing error doubled, and with a curve missing, cut short or holding a non-finite value.
+- `pushing_of` and `at_rest` (a rise less its lag times the vctrl rate) are tested for their signs.
+
+Each test was checked against a planted slip in a copy of the bench (a doubled gain, a reversed sign, the margin read against the wrong supply, the largest margin picked, a lag added), and every slip failed at least one test.
+
+The figures did not change. `signoff sim signoff/chivel.toml vco --corner fast` after the change (schematic, extracted divider) gave range_low 5.94861 GHz, range_high 6.90234 GHz, band_overlap 205.66 MHz, drift 51.8 mV, pushing -0.481 GHz/V and Ko over the landing range 377.7 to 498.0 MHz/V (6.4 GHz) and 339.2 to 465.9 MHz/V (6.2 GHz), as in the CI run on 0c21ccc. It took 5.83 CPU minutes, against 5.68 in the fast run of the table above. No simulation was added or changed, so the difference is the load of the other cores.
+
+Note that `swing_min_v` and `current_ma` come from the high-edge run of each band alone, because the low-edge run's values are overwritten. The smallest swing is therefore read at vdd - 0.3 V only, although the oscillator notes quote it as the smallest at the window edges. Reading the low edge as well would change the printed figure, so it was left as it is.
