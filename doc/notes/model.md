@@ -214,7 +214,7 @@ The phase noise by source at the 200 MHz run is in `doc/plots/phase_noise_slow.p
 
 ## Jitter against power
 
-The phase-domain model is where jitter is traded against power. `model/trade.py` reads the model bench's run folder at slow with 200 MHz (`loop_parameters.csv`, `phase_noise.csv`, the printed ISF and jitter, and the coil noise in `coil.log`). It takes each source back through the fitted loop's transfers to the PFD input (PM) or the free-running oscillator (FM), scales the sources, and closes the loop again. Before it scales anything it rebuilds the budget as it stands and fails unless that gives the bench's jitter within 0.2%. `make trade` writes `doc/plots/jitter_power.png` and fails when the run folder is missing. Every figure in this section is a model estimate.
+The phase-domain model is where jitter is traded against power. `model/trade.py` reads the model bench's run folder at slow with 200 MHz (`loop_parameters.csv`, `phase_noise.csv`, the printed ISF and jitter, and the coil noise in `coil.log`). It takes each source back through the fitted loop's transfers to the PFD input (PM) or the free-running oscillator (FM), scales the sources, and closes the loop again. Before it scales anything it rebuilds the budget as it stands and fails unless that gives the bench's jitter within 0.2%. `make trade` writes `doc/plots/jitter_power.png` and fails when the run folder is missing. Every jitter figure in this section is a model estimate, and the block runs behind it are schematic.
 
 Two knobs are swept, each with the other held:
 
