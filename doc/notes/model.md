@@ -214,7 +214,7 @@ The phase noise by source at the 200 MHz run is in `doc/plots/phase_noise_slow.p
 
 ## Jitter against power
 
-The phase-domain model is where jitter is traded against power. `model/trade.py` reads the model bench's run folder at slow with 200 MHz (`loop_parameters.csv`, `phase_noise.csv`, the printed ISF and jitter, and the coil noise in `coil.log`). It takes each source back through the fitted loop's transfers to the PFD input (PM) or the free-running oscillator (FM), scales the sources, and closes the loop again. Before it scales anything it rebuilds the budget as it stands and fails unless that gives the bench's jitter within 0.2%. `make trade` writes `doc/plots/jitter_power.png` and fails when the run folder is missing. Every jitter figure in this section is a model estimate, and the block runs behind it are schematic.
+The phase-domain model is where jitter is traded against power. `model/trade.py` reads the model bench's run folder at slow with 200 MHz (`loop_parameters.csv`, `phase_noise.csv`, the printed ISF and jitter, and the coil noise in `coil.log`). It takes each source back through the fitted loop's transfers to the PFD input (PM) or the free-running oscillator (FM), scales the sources, and closes the loop again. Before it scales anything it rebuilds the budget as it stands and fails unless that gives the bench's jitter within 0.2%. `make trade` writes `doc/plots/jitter_power.png` and fails when the run folder is missing. Every jitter figure in this section is a model estimate, and the block runs behind it are schematic with the extracted divider.
 
 Two knobs are swept, each with the other held:
 
@@ -272,3 +272,8 @@ The full sweep is printed by `make trade`. The varactor gate bias sets the jitte
 - Halving the pump current saves 0.22 mW and costs 64 fs, still far inside the 1.5 ps row.
 
 Note that the laws hold Ko and the lock band. The tail range moves the frequency by +1.7 to -1.9%, so a search would land on another band, and a narrower tail also lowers the start-up margin, which is already 1.69 at ss, 1.14 V, -40 °C. The pump law assumes that the bias cell's own noise, which the pump's `.noise` run includes, scales with the pump. The bias cell keeps its reference current, so this is slightly optimistic for k above 1.
+
+### Attempts that did not work
+
+- A single power law for the swing, fitted to the tail sweep at typical and 1.14 V in `doc/notes/vco.md` (exponent 0.45), was replaced by the table above. At slow the exponent is 0.67 near the built point and 0.72 over the whole range, and a single law misses the measured ends by up to 4%.
+- The first law tests compared jitter in seconds with `pytest.approx`, whose default absolute tolerance of 1e-12 passes any two values under a picosecond. They passed with the pump law squared. Every comparison in `tests/test_trade.py` now sets `abs=0`, and each law was checked again by planting the slip by hand.
