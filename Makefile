@@ -5,7 +5,7 @@ CONFIG := signoff/chivel.toml
 DIVIDER_CONFIG := signoff/div2.toml
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: setup osdi layout extracted layout-plot loop vco model swap plots test pytest signoff clean
+.PHONY: setup osdi layout extracted layout-plot loop vco model swap plots trade test pytest signoff clean
 
 setup: $(VENV)/done
 
@@ -88,6 +88,12 @@ plots: setup
 		--label "Tuning curves, schematic oscillator ($(NAME))"
 	$(PY) model/plots.py noise doc/plots/phase_noise_slow.png $(RUN)/spec/model/slow/phase_noise.csv \
 		--label "Phase noise by source, slow, 200 MHz reference, model from fitted blocks ($(NAME))"
+
+# Jitter against power from the model bench's slow run, a model estimate
+TRADE_RUN ?= build/signoff/chivel.sim.model/spec/model/slow_fref_mhz_200.0
+
+trade: setup
+	$(PY) model/trade.py $(TRADE_RUN) --plot doc/plots/jitter_power.png
 
 pytest: setup
 	$(PY) -m pytest -q tests
