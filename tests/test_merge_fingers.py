@@ -30,12 +30,12 @@ def test_three_fingers_become_one_device_with_their_sums():
     name, drain, gate, source, bulk = mos[0].split()[:5]
     assert (name, drain, gate, source, bulk) == ("X0", "a", "g", "t", "vss")
     found = values(mos[0])
-    assert found["ng"] == "3" and number(found["w"]) == pytest.approx(6e-6)
+    assert found["ng"] == "3" and number(found["w"]) == pytest.approx(6e-6, rel=1e-6, abs=0)
     # the flipped middle finger puts its as on a and its ad on t
-    assert number(found["ad"]) == pytest.approx(0.38e-12 + 0.38e-12 + 0.38e-12)
-    assert number(found["as"]) == pytest.approx(0.68e-12 + 0.38e-12 + 0.68e-12)
-    assert number(found["pd"]) == pytest.approx((2.38 + 2.38 + 2.38) * 1e-6)
-    assert number(found["ps"]) == pytest.approx((4.68 + 2.38 + 4.68) * 1e-6)
+    assert number(found["ad"]) == pytest.approx(0.38e-12 + 0.38e-12 + 0.38e-12, rel=1e-6, abs=0)
+    assert number(found["as"]) == pytest.approx(0.68e-12 + 0.38e-12 + 0.68e-12, rel=1e-6, abs=0)
+    assert number(found["pd"]) == pytest.approx((2.38 + 2.38 + 2.38) * 1e-6, rel=1e-6, abs=0)
+    assert number(found["ps"]) == pytest.approx((4.68 + 2.38 + 4.68) * 1e-6, rel=1e-6, abs=0)
     assert found["l"] == "0.13u" and found["pre_layout"] == "0"
 
 
@@ -43,8 +43,8 @@ def test_areas_follow_their_net_when_the_first_finger_is_flipped():
     lines = [FINGERS[0], FINGERS[2], FINGERS[1], FINGERS[-1]]
     found = values(next(line for line in merge(lines) if "nmos" in line))
     assert merge(lines)[1].split()[1] == "t"
-    assert number(found["ad"]) == pytest.approx(0.38e-12 + 0.68e-12)
-    assert number(found["as"]) == pytest.approx(0.38e-12 + 0.38e-12)
+    assert number(found["ad"]) == pytest.approx(0.38e-12 + 0.68e-12, rel=1e-6, abs=0)
+    assert number(found["as"]) == pytest.approx(0.38e-12 + 0.38e-12, rel=1e-6, abs=0)
 
 
 def test_every_other_line_is_kept_in_place():

@@ -25,15 +25,15 @@ def test_charge_of_known_pulses():
     time = grid(4)
     edges = reference_edges(PERIOD, 4)
     current = pulse_train(time, edges, 50e-12, 230e-12, 200e-6) - pulse_train(time, edges, 50e-12, 220e-12, 200e-6)
-    assert cycle_charges(time, current, edges[1:], PERIOD) == pytest.approx(np.full(3, 2e-15), rel=2e-3)
+    assert cycle_charges(time, current, edges[1:], PERIOD) == pytest.approx(np.full(3, 2e-15), rel=5e-3, abs=0)
 
 
 def test_charge_tells_sign_and_size():
     time = grid(3)
     edges = reference_edges(PERIOD, 3)
     current = -pulse_train(time, edges, 50e-12, 20e-12, 200e-6)
-    assert cycle_charges(time, current, edges[1:], PERIOD) == pytest.approx(np.full(2, -4e-15), rel=2e-3)
-    assert cycle_charges(time, 2 * current, edges[1:], PERIOD) == pytest.approx(np.full(2, -8e-15), rel=2e-3)
+    assert cycle_charges(time, current, edges[1:], PERIOD) == pytest.approx(np.full(2, -4e-15), rel=5e-3, abs=0)
+    assert cycle_charges(time, 2 * current, edges[1:], PERIOD) == pytest.approx(np.full(2, -8e-15), rel=5e-3, abs=0)
 
 
 def test_charge_outside_the_run_fails():
