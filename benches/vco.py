@@ -68,10 +68,10 @@ def late_swing(time, traces, stop):
 
 def edge_runs(session, band, common, settle=None):
     """Short-run frequencies at the two window edges, and at the edge named by settle (0 low, 1 high)
-    the settled frequency, the part of it that was extrapolated and the last vctrl slope. The swing and
-    supply current are those of the high-edge run."""
+    the settled frequency, the part of it that was extrapolated and the last vctrl slope, with the smaller
+    swing of the two edges and their mean supply current."""
     levels = window(session.vdd)
-    means, held = [], None
+    means, held, reads = [], None, []
     for side, level in enumerate(levels):
         kind = "settle" if side == settle else "hold"
         time, traces, parts, _ = run(session, f"band{band:02d}_{level:.2f}", band, kind, centre=level, common=common)
@@ -79,7 +79,8 @@ def edge_runs(session, band, common, settle=None):
         means.append(edge_line(edges, volts, freqs, parts[0], band, level))
         if kind == "settle":
             held = (edges, volts, freqs, parts[1], level)
-        swing, current = late_swing(time, traces, parts[0][1])
+        reads.append(late_swing(time, traces, parts[0][1]))
+    swing, current = min(swing for swing, _ in reads), float(np.mean([current for _, current in reads]))
     short, gain = edge_chord(levels, means, band)
     if held is None:
         return short, None, swing, current

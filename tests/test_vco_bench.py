@@ -141,6 +141,22 @@ def test_edge_runs_reach_the_window_edges_along_the_line(monkeypatch, session):
     assert current == pytest.approx(12e-3, rel=1e-9)
 
 
+def test_edge_runs_report_the_smaller_swing_of_the_two_edges(monkeypatch, session):
+    plain = fake_runs({0.3: 0.0, 0.9: 0.0})
+
+    def weaker_low_edge(session, name, band, kind, centre, common):
+        time, traces, *rest = plain(session, name, band, kind, centre, common)
+        scale = 0.75 if centre < 0.6 else 1.0
+        traces = traces | {"v(outp)": scale * traces["v(outp)"], "v(outn)": scale * traces["v(outn)"],
+                           "i(vsupply)": traces["i(vsupply)"] * (2.0 if centre < 0.6 else 1.0)}
+        return (time, traces, *rest)
+
+    monkeypatch.setattr(vco, "run", weaker_low_edge)
+    _, _, swing, current = edge_runs(session, 3, None)
+    assert swing == pytest.approx(0.6, rel=1e-3)
+    assert current == pytest.approx(18e-3, rel=1e-9)
+
+
 @pytest.mark.parametrize("side", [0, 1])
 def test_edge_runs_settle_the_named_edge(monkeypatch, session, side):
     level = (0.3, 0.9)[side]
