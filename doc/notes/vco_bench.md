@@ -40,7 +40,7 @@ The short runs never visit vdd/2, where the search counts. A band's preset frequ
 
 Note that a count can read one higher or lower than the rounded value, depending on the sampling phase. The landing error below includes one count for that reason.
 
-`rtl/band_search.sv` on this branch still spends a fifth window on band 0 when band 1 counts fast. The model follows the band-0 estimate that replaces it.
+`rtl/band_search.sv` estimates band 0 in the same way, so the model and the logic agree on every band.
 
 ## Landing range and Ko
 
@@ -134,4 +134,4 @@ We planted slips in the bench by hand and restored it afterwards (a doubled gain
 
 The figures did not change. `signoff sim signoff/chivel.toml vco --corner fast` after the change (schematic, extracted divider) gave range_low 5.94861 GHz, range_high 6.90234 GHz, band_overlap 205.66 MHz, drift 51.8 mV, pushing -0.481 GHz/V and Ko over the landing range 377.7 to 498.0 MHz/V (6.4 GHz) and 339.2 to 465.9 MHz/V (6.2 GHz), as in the CI run on 0c21ccc. It took 5.83 CPU minutes, against 5.68 in the fast run of the table above. No simulation was added or changed, so the difference is the load of the other cores.
 
-Note that `swing_min_v` and `current_ma` come from the high-edge run of each band alone, because the low-edge run's values are overwritten. The smallest swing is therefore read at vdd - 0.3 V only, although the oscillator notes quote it as the smallest at the window edges. Reading the low edge as well would change the printed figure, so it was left as it is.
+`swing_min_v` is the smallest swing over both window edges of every band, and `current_ma` the mean supply current of those runs. Until the bench's measurement tests were added, both came from the high-edge run alone, because the low-edge run's values were overwritten.
