@@ -1,4 +1,5 @@
 import csv
+import dataclasses
 import re
 import resource
 import subprocess
@@ -10,18 +11,22 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model.acquisition import BandTable  # noqa: E402
-from model.band_table import scale_to_curve, write as write_table  # noqa: E402
+from model.band_table import TARGET_COUNT, measured_table, write as write_table  # noqa: E402
+from model.fit import (filter_values as fit_filter, landing_range, load_capacitance, pump_delay, reset_width,  # noqa: E402
+                       source_admittance, worst_points)
 from model.loop import LoopParameters, bandwidth, phase_margin, unity_gain  # noqa: E402
 from model.ngspice import Session, SimulationError  # noqa: E402
 from model.noise import (SpectrumError, clock_budget, edge_timing, filter_phase, gate_bias_phase,  # noqa: E402
                          kick_response, oscillator_phase, pump_phase, read_spectrum, reference_phase, settled_gain)
-from model.oscillator import bench_body, common_modes, find_lock  # noqa: E402
+from model.oscillator import EVERY_PHASE, bench_body, common_modes, search_lock  # noqa: E402
 from model.waves import WaveformError, crossings  # noqa: E402
 
 RATIO = 32
 RATE_REFERENCE = 193.75e6  # the pump's rate input is set at this reference
 KO_SPAN = 0.05  # Ko is the slope over the lock point +- this, V
+BANDWIDTH_ROW = (3.0e6, 5.5e6)  # the specification's bandwidth limits, to pick the worst lock point
+LANDING = 0.009  # half a band step plus one count, the least landing error allowed for
+LANDING_POINTS = 9
 DRIVER = [
     "xn1{tag} {tag}_mid {tag}_source vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u",
     "xn2{tag} {tag}_mid {tag}_source 0 0 sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u",
@@ -54,7 +59,6 @@ GATE_SETTLE = 20e-9
 GATE_SPAN = 1.5e-9
 
 # LOCK TIME
-TYPICAL_TABLE = ROOT / "tests" / "cases" / "band_table_typical.csv"
 THRESHOLD = 100e-12  # phase_monitor nominal
 OSCILLATOR_START = 50e-9  # after en_vco, and from about 180 ns the first search window counts short
 BIAS_CYCLES = 16  # the sequencer's bias wait, in logic cycles of four reference cycles
@@ -143,27 +147,9 @@ def pump_timing(session, vlock, rate):
     vectors = ["v(ref_wide)", "v(fb_wide)", "i(vholdwide)", "v(up_zero)", "v(dn_zero)"]
     time, traces = session.simulate("pump_timing", session.deck(f"PFD and pump timing at {session.corner}", "\n".join(body)), vectors)
 
-    reference = crossings(time, traces["v(ref_wide)"], vdd / 2, "rise")
-    feedback = crossings(time, traces["v(fb_wide)"], vdd / 2, "rise")
-    if len(reference) != 1 or len(feedback) != 1:
-        raise WaveformError("the timing run did not give one reference and one feedback edge")
-    current = traces["i(vholdwide)"]
-    quiet = time < start
-    pulse = current - np.mean(current[quiet])
-    charge = np.trapezoid(pulse, time)
-    if charge <= 0:
-        raise WaveformError("the timing run's UP pulse put no charge into vcp")
-    centroid = np.trapezoid(pulse * time, time) / charge
-    delay = centroid - 0.5 * (reference[0] + feedback[0])
-
-    widths = []
-    for node in ("v(up_zero)", "v(dn_zero)"):
-        rises = crossings(time, traces[node], vdd / 2, "rise")
-        falls = crossings(time, traces[node], vdd / 2, "fall")
-        if len(rises) != 1 or len(falls) != 1 or falls[0] <= rises[0]:
-            raise WaveformError(f"{node} gave no single reset pulse with aligned inputs")
-        widths.append(falls[0] - rises[0])
-    return delay, float(np.mean(widths)), charge
+    delay, charge = pump_delay(time, traces["v(ref_wide)"], traces["v(fb_wide)"], traces["i(vholdwide)"], vdd, start)
+    width = reset_width(time, [traces["v(up_zero)"], traces["v(dn_zero)"]], vdd)
+    return delay, width, charge
 
 
 # LOOP FILTER
@@ -182,26 +168,15 @@ def filter_values(session):
     ]
     control = []
     for label, freq in (("low", 1e3), ("mid", 1e6)):
-        control += [
-            f"ac lin 1 {freq:g} {freq:g}",
-            f"let ya_re_{label} = -real(i(vdrivea))", f"let ya_im_{label} = -imag(i(vdrivea))",
-            f"let yb_re_{label} = -real(i(vdriveb))", f"let yb_im_{label} = -imag(i(vdriveb))",
-            f"print ya_re_{label} ya_im_{label} yb_re_{label} yb_im_{label}",
-        ]
-    names = [f"{side}_{part}_{label}" for side in ("ya", "yb") for part in ("re", "im") for label in ("low", "mid")]
+        control += [f"ac lin 1 {freq:g} {freq:g}"]
+        control += [f"let {side}_{part}_{label} = {part}(i(vdrive{side}))" for side in ("a", "b") for part in ("real", "imag")]
+        control += ["print " + " ".join(f"{side}_{part}_{label}" for side in ("a", "b") for part in ("real", "imag"))]
+    names = [f"{side}_{part}_{label}" for side in ("a", "b") for part in ("real", "imag") for label in ("low", "mid")]
     found = session.measure("filter", session.deck(f"loop filter admittance at {session.corner}", "\n".join(body)), "\n".join(control), names)
-    low, mid = 2 * np.pi * 1e3, 2 * np.pi * 1e6
-
-    conductance = found["yb_re_low"]
-    c3 = found["yb_im_mid"] / mid
-    total = found["ya_im_low"] / low
-    excess = complex(found["ya_re_mid"] - conductance, found["ya_im_mid"] - mid * total)
-    tau = -excess.imag / (mid * excess.real)
-    c1 = (excess * (1 + 1j * mid * tau)).real / (mid ** 2 * tau)
-    values = {"r1": tau / c1, "c1": c1, "c2": total - c1, "r3": 1 / conductance, "c3": c3}
-    if not all(np.isfinite(value) and value > 0 for value in values.values()):
-        raise SimulationError(f"the filter fit gave non-physical values {values}")
-    return values
+    admittance = {f"{side}_{label}": source_admittance(found[f"{side}_real_{label}"], found[f"{side}_imag_{label}"])
+                  for side in ("a", "b") for label in ("low", "mid")}
+    return fit_filter(admittance["a_low"], admittance["a_mid"], admittance["b_low"], admittance["b_mid"],
+                      2 * np.pi * 1e3, 2 * np.pi * 1e6)
 
 
 # OSCILLATOR
@@ -217,14 +192,20 @@ def held_vctrl(body, vlock, ac=False):
     return text
 
 
-def varactor_load(session, band, vlock):
-    """Small-signal capacitance at vctrl of the oscillator bench's operating point, at 1 MHz."""
-    body = held_vctrl(bench_body(session.vdd, band)[0], vlock, ac=True)
-    control = "ac lin 1 1meg 1meg\nlet cvar = -imag(i(vtune))/(2*pi*1e6)\nprint cvar"
-    found = session.measure("varactor", session.deck(f"varactor load at {session.corner}", body), control, ["cvar"])
-    if not 0 < found["cvar"] < 5e-12:
-        raise SimulationError(f"varactor load {found['cvar']:.3g} F is not credible")
-    return found["cvar"]
+def varactor_loads(session, band, volts):
+    """Small-signal capacitance at vctrl of the oscillator bench's operating point at 1 MHz, at each vctrl."""
+    body = held_vctrl(bench_body(session.vdd, band)[0], volts[0], ac=True)
+    control = []
+    for index, level in enumerate(volts):
+        control += [f"alter vtune dc = {level:.5f}", "ac lin 1 1meg 1meg",
+                    f"let load_real{index} = real(i(vtune))", f"let load_imag{index} = imag(i(vtune))",
+                    f"print load_real{index} load_imag{index}"]
+    names = [f"load_{part}{index}" for index in range(len(volts)) for part in ("real", "imag")]
+    found = session.measure("varactor", session.deck(f"varactor load at {session.corner}", body), "\n".join(control), names)
+    loads = [load_capacitance(found[f"load_real{index}"], found[f"load_imag{index}"], 1e6) for index in range(len(volts))]
+    if len(loads) > 1 and len(set(loads)) == 1:
+        raise SimulationError("every vctrl gave the same varactor load; the held source was not altered")
+    return loads
 
 
 def tuning_slope(points, freqs, vlock):
@@ -240,7 +221,7 @@ def measure_blocks(session, lock, noise=False):
     up, down, spectrum = pump_current(session, vlock, rate, noise)
     delay, on_time, _ = pump_timing(session, vlock, rate)
     values = filter_values(session)
-    params = LoopParameters(icp=0.5 * (up + down), cvar=varactor_load(session, band, vlock), ko=tuning_slope(points, freqs, vlock),
+    params = LoopParameters(icp=0.5 * (up + down), cvar=varactor_loads(session, band, [vlock])[0], ko=tuning_slope(points, freqs, vlock),
                             fref=session.fref, ratio=RATIO, delay=delay, **values).check()
     return params, on_time, spectrum
 
@@ -248,8 +229,69 @@ def measure_blocks(session, lock, noise=False):
 def fit_blocks(session, target, lock=None):
     """Loop parameters from block runs at session's corner; lock is (band, vctrl, (points, freqs)) if known."""
     if lock is None:
-        lock = find_lock(session, target)
+        lock = search_lock(session, target).triple()
     return measure_blocks(session, lock)[0]
+
+
+def lock_currents(session, volts, rate):
+    """Mean of the UP and DN currents into vcp held at each of volts."""
+    body = supplies(session, rate) + pump_instance("up", 1, 0, volts[0], session.vdd) + pump_instance("dn", 0, 1, volts[0], session.vdd)
+    control = []
+    for index, level in enumerate(volts):
+        control += [f"alter vholdup dc = {level:.5f}", f"alter vholddn dc = {level:.5f}", "op",
+                    f"let icp{index} = (i(vholdup) - i(vholddn))/2", f"print icp{index}"]
+    names = [f"icp{index}" for index in range(len(volts))]
+    found = session.measure("pump_points", session.deck(f"pump current at the lock points at {session.corner}", "\n".join(body)),
+                            "\n".join(control), names)
+    currents = [found[name] for name in names]
+    if not all(current > 0 for current in currents):
+        raise SimulationError(f"pump currents {currents} are not all into the loop's sense")
+    return currents
+
+
+# LOCK POINTS
+
+def landing_error(presets, band):
+    """Half the larger measured step to a neighbour plus one count, and at band 0 the difference between its
+    own step and the mean step over bands 1 to 8 that the search takes for it; never below LANDING."""
+    steps = [presets[other] / presets[other - 1] - 1 for other in (band, band + 1)
+             if 0 < other < 16 and other in presets and other - 1 in presets]
+    error = 0.5 * max(steps) + 1 / TARGET_COUNT if steps else 0.0
+    if band == 0 and steps and all(code in presets for code in (1, 8)):
+        error += abs(steps[0] - ((presets[8] / presets[1]) ** (1 / 7) - 1))
+    return max(error, LANDING)
+
+
+def lock_points(session, lock, runs):
+    """(label, band, vctrl) of every distinct point that a start landed on, and of the least and most Ko over
+    the lock band's landing range."""
+    points = []
+    for run in runs:
+        band, volts = int(run["band"]), round(float(run["vctrl"]), 3)
+        if band not in lock.curves:
+            raise LockError(f"a start landed in band {band}, whose curve the search did not measure")
+        if all((band, volts) != (other, level) for _, other, level in points):
+            points.append(("landed", band, volts))
+    curve = lock.curve
+    low, high = landing_range(*curve, 0.5 * session.vdd, landing_error(lock.presets, lock.band))
+    volts = np.linspace(max(low, curve[0][0] + KO_SPAN), min(high, curve[0][-1] - KO_SPAN), LANDING_POINTS)
+    gains = [tuning_slope(*curve, level) for level in volts]
+    points.append(("least Ko", lock.band, float(volts[int(np.argmin(gains))])))
+    points.append(("most Ko", lock.band, float(volts[int(np.argmax(gains))])))
+    return points, (low, high)
+
+
+def judge(session, params, lock, points):
+    """Bandwidth and phase margin at each lock point, with Ko, Cv and Icp of that point."""
+    volts = [level for _, _, level in points]
+    loads = varactor_loads(session, lock.band, volts)
+    currents = lock_currents(session, volts, rate_set(session))
+    rows = []
+    for (label, band, level), load, current in zip(points, loads, currents):
+        there = dataclasses.replace(params, icp=current, cvar=load, ko=tuning_slope(*lock.curves[band], level)).check()
+        rows.append({"label": label, "band": band, "vctrl": level, "ko": there.ko, "cvar": load, "icp": current,
+                     "bandwidth": bandwidth(there), "phase_margin": phase_margin(there)})
+    return rows
 
 
 # LOCK TIME
@@ -298,12 +340,13 @@ def start_time(time, current, enable, name="current", tail=50e-9):
 
 
 def corner_table(session, lock):
-    """The committed typical band table scaled to the lock band's measured curve, written beside the decks."""
-    band, _, (points, freqs) = lock
-    table = scale_to_curve(BandTable.read(TYPICAL_TABLE), band, points, freqs)
+    """The corner's band table from its own curves and preset reads, written beside the decks."""
+    table = measured_table(lock.curves, lock.presets, 0.5 * session.vdd)
+    curves = ", ".join(str(band) for band in sorted(lock.curves))
+    reads = ", ".join(str(band) for band in sorted(set(lock.presets) - set(lock.curves))) or "none"
     path = session.folder / "band_table.csv"
-    write_table(table, path, f"band {band} measured by benches/model.py at {session.corner} and "
-                             f"{session.fref / 1e6:g} MHz, the other bands at the ratios of tests/cases/{TYPICAL_TABLE.name}")
+    write_table(table, path, f"benches/model.py at {session.corner} and {session.fref / 1e6:g} MHz: curves of bands {curves}, "
+                             f"bands {reads} read at vdd/2, the others filled between them and never counted")
     return path
 
 
@@ -330,7 +373,7 @@ def lock_run(session, params, lock):
     before = cpu_seconds()
     result = lock_time(settings, session.folder / "lock")
     used = cpu_seconds() - before
-    return slowest_start(result.get("runs"), PHASES), start, used
+    return slowest_start(result.get("runs"), PHASES), result["runs"], start, used
 
 
 def slowest_start(runs, expected):
@@ -505,10 +548,10 @@ def jitter_budget(session, params, lock, on_time, pump_noise):
 def main():
     session = Session()
     target = RATIO * session.fref
-    lock = find_lock(session, target)
+    lock = search_lock(session, target, phases=EVERY_PHASE, visited=True)
     # The jitter budget is judged at slow alone and reuses the fit's pump runs.
     noise = session.corner == "slow"
-    params, on_time, pump_noise = measure_blocks(session, lock, noise)
+    params, on_time, pump_noise = measure_blocks(session, lock.triple(), noise)
 
     with open(session.folder / "loop_parameters.csv", "w", newline="") as stream:
         table = csv.writer(stream)
@@ -516,8 +559,10 @@ def main():
         for name, value in vars(params).items():
             table.writerow([name, f"{value:.6g}"])
 
-    print(f"lock_band = {lock[0]}")
-    print(f"vctrl_lock_v = {lock[1]:.4f}")
+    print(f"lock_band = {lock.band}")
+    print(f"vctrl_lock_v = {lock.vctrl:.4f}")
+    print(f"curve_bands = {len(lock.curves)}")
+    print(f"preset_reads = {len(set(lock.presets) - set(lock.curves))}")
     print(f"icp_ua = {params.icp * 1e6:.2f}")
     print(f"r1_kohm = {params.r1 / 1e3:.3f}")
     print(f"c1_pf = {params.c1 * 1e12:.2f}")
@@ -528,10 +573,10 @@ def main():
     print(f"ko_mhz_v = {params.ko / 1e6:.1f}")
     print(f"delay_ps = {params.delay * 1e12:.1f}")
     print(f"unity_gain_mhz = {unity_gain(params) / 1e6:.3f}")
-    print(f"bandwidth_mhz = {bandwidth(params) / 1e6:.3f}")
-    print(f"phase_margin_deg = {phase_margin(params):.2f}")
+    print(f"bandwidth_lock_mhz = {bandwidth(params) / 1e6:.3f}")
+    print(f"phase_margin_lock_deg = {phase_margin(params):.2f}")
 
-    (worst, fastest), start, used = lock_run(session, params, lock)
+    (worst, fastest), runs, start, used = lock_run(session, params, lock)
     print(f"bias_start_ns = {start * 1e9:.1f}")
     print(f"search_band = {worst['band']}")
     print(f"vctrl_landed_v = {worst['vctrl']:.4f}")
@@ -542,8 +587,32 @@ def main():
     print(f"lock_phase = {worst['phase']:.4f}")
     print(f"lock_cpu_minutes = {used / 60:.2f}")
 
+    # WORST LOCK POINTS
+    points, (low, high) = lock_points(session, lock, runs)
+    rows = judge(session, params, lock, points)
+    with open(session.folder / "lock_points.csv", "w", newline="") as stream:
+        table = csv.writer(stream)
+        table.writerow(["point", "band", "vctrl_v", "ko_mhz_v", "cvar_pf", "icp_ua", "bandwidth_mhz", "phase_margin_deg"])
+        for row in rows:
+            table.writerow([row["label"], row["band"], f"{row['vctrl']:.4f}", f"{row['ko'] / 1e6:.1f}", f"{row['cvar'] * 1e12:.3f}",
+                            f"{row['icp'] * 1e6:.2f}", f"{row['bandwidth'] / 1e6:.3f}", f"{row['phase_margin']:.2f}"])
+    figures = [(index, row["bandwidth"], row["phase_margin"]) for index, row in enumerate(rows)]
+    (at_bandwidth, _, _), (at_margin, _, _) = worst_points(figures, *BANDWIDTH_ROW)
+    print(f"landing_low_v = {low:.4f}")
+    print(f"landing_high_v = {high:.4f}")
+    print(f"lock_points = {len(rows)}")
+    print(f"bandwidth_least_mhz = {min(row['bandwidth'] for row in rows) / 1e6:.3f}")
+    print(f"bandwidth_most_mhz = {max(row['bandwidth'] for row in rows) / 1e6:.3f}")
+    for name, index in (("bandwidth", at_bandwidth), ("phase_margin", at_margin)):
+        row = rows[index]
+        print(f"{name}_band = {row['band']}")
+        print(f"{name}_vctrl_v = {row['vctrl']:.4f}")
+        print(f"{name}_ko_mhz_v = {row['ko'] / 1e6:.1f}")
+    print(f"bandwidth_mhz = {rows[at_bandwidth]['bandwidth'] / 1e6:.3f}")
+    print(f"phase_margin_deg = {rows[at_margin]['phase_margin']:.2f}")
+
     if noise:
-        budget, details = jitter_budget(session, params, lock, on_time, pump_noise)
+        budget, details = jitter_budget(session, params, lock.triple(), on_time, pump_noise)
         with open(session.folder / "phase_noise.csv", "w", newline="") as stream:
             table = csv.writer(stream)
             names = list(budget.sources)

@@ -3,23 +3,11 @@ import math
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model.acquisition import BandTable, TableError  # noqa: E402
-
-
-def scale_to_curve(typical, band, points, freqs):
-    """A corner's band table from one measured band: that band takes the measured curve, and every
-    other band keeps its typical frequency ratio to it at each vctrl."""
-    if not 0 <= band < len(typical.frequencies):
-        raise TableError(f"band {band} is not in the table")
-    if len(points) != len(freqs) or len(points) < 2:
-        raise TableError(f"the measured curve has {len(points)} points and {len(freqs)} frequencies")
-    rows = []
-    for other in range(len(typical.frequencies)):
-        rows.append([measured * typical.frequency(other, point) / typical.frequency(band, point)
-                     for point, measured in zip(points, freqs)])
-    return BandTable(points, rows)
 
 
 # BAND SEARCH
@@ -72,6 +60,80 @@ def search(counts, target=TARGET_COUNT):
 def lock_band(freqs, target, phase=0.5):
     """Band chosen for target from each band's frequency at the preset."""
     return search(window_counts(freqs, target, phase))[0]
+
+
+# CORNER TABLE
+
+def fill_bands(known, step):
+    """Frequencies of all 16 bands from those known (band: Hz). A band between two known ones lies at a
+    constant ratio a band between them, and one beyond them at the mean ratio of the known bands, or at
+    1 + step with a single band known."""
+    if not known:
+        raise TableError("no band is known")
+    for band, freq in known.items():
+        if not (isinstance(band, int) and 0 <= band < 16):
+            raise TableError(f"band {band} is not in the bank")
+        if not (math.isfinite(freq) and freq > 0):
+            raise TableError(f"band {band}: {freq} is not a positive frequency")
+    codes = sorted(known)
+    first, last = codes[0], codes[-1]
+    ratio = (known[last] / known[first]) ** (1 / (last - first)) if last > first else 1 + step
+    freqs = []
+    for band in range(16):
+        if band in known:
+            freqs.append(known[band])
+        elif band < first:
+            freqs.append(known[first] * ratio ** (band - first))
+        elif band > last:
+            freqs.append(known[last] * ratio ** (band - last))
+        else:
+            low = max(code for code in codes if code < band)
+            high = min(code for code in codes if code > band)
+            freqs.append(known[low] * (known[high] / known[low]) ** ((band - low) / (high - low)))
+    return freqs
+
+
+def deciding_bands(freqs, target, phase=0.5, visited=False):
+    """Bands whose counts decide the search's choice at one sampling phase: the last slow and last fast
+    trials, bands 1 and 8 where band 0 is estimated from them, or band 15 alone. With visited, every band
+    that a window counts, band 0 included where every trial is fast, as a search with a fifth window does."""
+    counts = window_counts(freqs, target, phase)
+    band, trials = search(counts)
+    slow = [trial for trial in trials if counts[trial] < TARGET_COUNT]
+    fast = [trial for trial in trials if counts[trial] >= TARGET_COUNT]
+    if visited:
+        return set(trials) | {band} | (set() if slow else {0})
+    if not fast:
+        return {15}
+    if not slow:
+        return {1, 8}
+    return {slow[-1], fast[-1]}
+
+
+def measured_table(curves, presets, centre):
+    """The corner's band table from its own runs. A band with a curve (band: (points, freqs)) takes it, a band
+    read only at the preset (band: Hz at vctrl = centre) takes the nearest curve's shape through its read, and
+    every other band lies between those at each vctrl as fill_bands places it. Only measured bands may decide
+    a search, so the filled ones never set a count."""
+    if not curves:
+        raise TableError("no band has a measured curve")
+    points = [float(point) for point in next(iter(curves.values()))[0]]
+    rows = {}
+    for band, (where, freqs) in curves.items():
+        if len(where) != len(freqs) or len(where) < 2:
+            raise TableError(f"band {band}: the curve has {len(where)} points and {len(freqs)} frequencies")
+        rows[band] = list(np.interp(points, where, freqs))
+    for band, freq in presets.items():
+        if band in rows:
+            continue
+        nearest = min(rows, key=lambda code: (abs(code - band), code))
+        level = float(np.interp(centre, points, rows[nearest]))
+        rows[band] = [value * freq / level for value in rows[nearest]]
+    for band, row in list(rows.items()):
+        if not all(math.isfinite(value) and value > 0 for value in row):
+            raise TableError(f"band {band} has a value that is not a positive frequency")
+    columns = [fill_bands({band: row[index] for band, row in rows.items()}, 0.0) for index in range(len(points))]
+    return BandTable(points, [[column[band] for column in columns] for band in range(16)])
 
 
 def write(table, path, source):

@@ -1,5 +1,6 @@
 import numpy as np
 
+from .band_table import fill_bands, deciding_bands, lock_band
 from .measure import cycle_means, local_value, lock_point
 from .waves import WaveformError, crossings
 
@@ -227,8 +228,11 @@ def tuning_curve(session, band):
 
 
 # Lock bands that the benches found at 6.4 and 6.2 GHz. Each tuning curve costs about a CPU minute,
-# so find_lock starts from these and needs a second curve only when the oscillator has moved.
+# so the search starts from these and needs a second curve only when the oscillator has moved.
 LOCK_BANDS = {"typical": (5, 1), "slow": (4, 1), "fast": (7, 3)}
+BAND_GUESS = 0.011  # band step assumed where no band has been read yet
+ROUNDED = (0.5,)
+EVERY_PHASE = (0.0, 0.5, 1 - 1e-9)  # the floor, rounding and ceiling of each window count
 
 
 def first_band(corner, target):
@@ -236,21 +240,76 @@ def first_band(corner, target):
     return bands[0] if target > 6.3e9 else bands[1]
 
 
-def find_lock(session, target, first=None, step=0.011):
-    """The band whose curve holds target nearest the middle of the window, its lock vctrl, and its curve."""
-    tried = {}
+def preset_reads(session, bands, common=None):
+    """Each band's mean frequency over READ to HOLD of a short run with vcp held at vdd/2, and the
+    common modes used, which one operating point gives for every band."""
+    centre = 0.5 * session.vdd
+    if common is None:
+        common = common_modes(session, bench_body(session.vdd, bands[0], kind="hold", centre=centre)[0])
+    reads = {}
+    for band in bands:
+        time, traces, parts, _ = run(session, f"preset_band{band:02d}", band, "hold", centre=centre, common=common)
+        edges, _, freqs, _ = cycles(time, traces["v(outp)"], traces["v(outn)"], traces["v(vctrl)"])
+        start, stop, _ = parts[0]
+        inside = (edges[1:] > start) & (edges[1:] <= stop)
+        if inside.sum() < 5:
+            raise WaveformError(f"band {band}: only {inside.sum()} cycles in the preset read")
+        reads[band] = float(np.mean(freqs[inside]))
+    return reads, common
+
+
+class Lock:
+    """Where the band search leaves the loop: the band chosen with each count rounded, its lock vctrl and
+    curve, every curve measured (band: (points, freqs)), and each band's frequency at vdd/2 that was read."""
+
+    def __init__(self, band, vctrl, curves, presets, landed):
+        self.band, self.vctrl, self.curves, self.presets, self.landed = band, vctrl, curves, presets, landed
+
+    @property
+    def curve(self):
+        return self.curves[self.band]
+
+    def triple(self):
+        return self.band, self.vctrl, self.curve
+
+
+def search_lock(session, target, first=None, phases=ROUNDED, visited=False, step=BAND_GUESS, tries=8):
+    """The band search at the corner, from measured bands only. Every band whose count can decide the
+    choice at the given sampling phases is read at vdd/2 (with visited, every band that a window counts),
+    each band chosen at any of them gets a whole curve, and short reads are scaled to a curve through the
+    read of a band that has both."""
+    centre = 0.5 * session.vdd
     band = first_band(session.corner, target) if first is None else first
-    for _ in range(6):
-        if band in tried:
-            break
-        points, freqs, *_ = tuning_curve(session, band)
-        tried[band] = (points, freqs)
-        middle = float(np.interp(0.5 * session.vdd, points, freqs))
-        guess = band + int(np.round(np.log(target / middle) / np.log(1 + step)))
-        band = int(np.clip(guess, 0, 15))
-    found = [(code, lock_point(*curve_of, target)) for code, curve_of in tried.items()]
-    found = [(code, volts) for code, volts in found if volts is not None]
-    if not found:
-        raise WaveformError(f"no band among {sorted(tried)} reaches {target / 1e9:.4f} GHz")
-    code, volts = min(found, key=lambda pair: abs(pair[1] - 0.5 * session.vdd))
-    return code, volts, tried[code]
+    curves = {band: tuning_curve(session, band)[:2]}
+    anchor, reads, common = band, {}, None
+    for _ in range(tries):
+        presets = {code: float(np.interp(centre, *curve_of)) for code, curve_of in curves.items()}
+        if anchor in reads:
+            presets.update({code: presets[anchor] * read / reads[anchor] for code, read in reads.items() if code not in curves})
+        filled = fill_bands(presets, step)
+        needed = set()
+        for phase in phases:
+            needed |= deciding_bands(filled, target, phase, visited)
+        missing = needed - set(presets)
+        if missing:
+            if anchor not in reads:
+                missing.add(anchor)
+            found, common = preset_reads(session, sorted(missing), common)
+            reads.update(found)
+            continue
+        landed = sorted({lock_band(filled, target, phase) for phase in phases})
+        lacking = [code for code in landed if code not in curves]
+        if not lacking:
+            chosen = lock_band(filled, target)
+            volts = lock_point(*curves[chosen], target)
+            if volts is None:
+                raise WaveformError(f"band {chosen}, chosen by the search, does not reach {target / 1e9:.4f} GHz on its curve")
+            return Lock(chosen, volts, curves, presets, landed)
+        for code in lacking:
+            curves[code] = tuning_curve(session, code)[:2]
+    raise WaveformError(f"the search for {target / 1e9:.4f} GHz did not settle on measured bands within {tries} rounds")
+
+
+def find_lock(session, target, first=None, step=BAND_GUESS):
+    """The band that the search lands on for target with its counts rounded, its lock vctrl, and its curve."""
+    return search_lock(session, target, first, step=step).triple()

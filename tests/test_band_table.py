@@ -6,17 +6,10 @@ import numpy as np
 import pytest
 
 from model.acquisition import BandTable, TableError
-from model.band_table import lock_band, scale_to_curve, search, window_counts, write
+from model.band_table import deciding_bands, fill_bands, lock_band, measured_table, search, window_counts, write
 
 ROOT = Path(__file__).resolve().parent.parent
-TYPICAL = ROOT / "tests" / "cases" / "band_table_typical.csv"
-POINTS = [0.3, 0.45, 0.6, 0.75, 0.9]
 CORNER_POINTS = [0.30, 0.40, 0.50, 0.60, 0.70, 0.84]
-
-
-def geometric(step=0.01, base=6.0e9, ko=400e6):
-    """Band b runs 1 + step times faster than band b - 1 at every vctrl."""
-    return BandTable(POINTS, [[(base + ko * (point - 0.6)) * (1 + step) ** band for point in POINTS] for band in range(16)])
 
 
 def bench_module():
@@ -26,38 +19,77 @@ def bench_module():
     return module
 
 
-# SCALING
-def test_measured_band_takes_the_curve_and_the_others_keep_their_ratios():
-    measured = [6.10e9, 6.16e9, 6.25e9, 6.31e9, 6.36e9, 6.40e9]
-    table = scale_to_curve(geometric(), 5, CORNER_POINTS, measured)
-    assert table.points == CORNER_POINTS
-    for point, frequency in zip(CORNER_POINTS, measured):
-        assert table.frequency(5, point) == pytest.approx(frequency, rel=1e-12)
-        assert table.frequency(7, point) == pytest.approx(frequency * 1.01 ** 2, rel=1e-12)
-        assert table.frequency(2, point) == pytest.approx(frequency / 1.01 ** 3, rel=1e-12)
+# CORNER TABLE
+def test_unknown_bands_lie_at_a_constant_ratio_between_known_ones():
+    freqs = fill_bands({2: 6.0e9, 6: 6.0e9 * 1.02 ** 4}, 0.011)
+    assert freqs[4] == pytest.approx(6.0e9 * 1.02 ** 2, rel=1e-12)
+    assert freqs[0] == pytest.approx(6.0e9 / 1.02 ** 2, rel=1e-12)
+    assert freqs[15] == pytest.approx(6.0e9 * 1.02 ** 13, rel=1e-12)
 
 
-def test_ratios_are_taken_at_the_same_vctrl():
-    typical = BandTable(POINTS, [[6.0e9 * (1 + 0.01 * band * point) for point in POINTS] for band in range(16)])
-    table = scale_to_curve(typical, 0, [0.3, 0.9], [5.0e9, 5.5e9])
-    assert table.frequency(10, 0.3) == pytest.approx(5.0e9 * 1.03, rel=1e-12)
-    assert table.frequency(10, 0.9) == pytest.approx(5.5e9 * 1.09, rel=1e-12)
+def test_a_single_known_band_is_stepped_by_the_guess():
+    freqs = fill_bands({5: 6.3e9}, 0.01)
+    assert freqs[5] == 6.3e9
+    assert freqs[7] == pytest.approx(6.3e9 * 1.01 ** 2, rel=1e-12)
+    assert freqs[3] == pytest.approx(6.3e9 / 1.01 ** 2, rel=1e-12)
 
 
-def test_ratios_beyond_the_typical_points_hold_at_the_end_point():
-    typical = BandTable(POINTS, [[6.0e9 * (1 + 0.01 * band * point) for point in POINTS] for band in range(16)])
-    table = scale_to_curve(typical, 0, [0.9, 0.96], [6.0e9, 6.1e9])
-    assert table.frequency(10, 0.96) == pytest.approx(6.1e9 * 1.09, rel=1e-12)
+@pytest.mark.parametrize("known", [{}, {16: 6.3e9}, {-1: 6.3e9}, {5: 0.0}, {5: float("nan")}, {5.0: 6.3e9}])
+def test_fill_refuses_missing_or_garbled_bands(known):
+    with pytest.raises(TableError):
+        fill_bands(known, 0.01)
 
 
-def test_committed_table_scaled_to_its_own_band_is_unchanged():
-    typical = BandTable.read(TYPICAL)
-    table = scale_to_curve(typical, 6, typical.points, typical.frequencies[6])
-    assert np.allclose(table.frequencies, typical.frequencies, rtol=1e-12, atol=0)
+def test_deciding_bands_are_the_last_slow_and_fast_trials():
+    freqs = rising(6.0e9, 0.06e9)
+    target = 0.5 * (freqs[5] + freqs[6])
+    assert deciding_bands(freqs, target) == {5, 6}
+    assert deciding_bands(freqs, target, visited=True) == {8, 4, 6, 5}
+
+
+def test_deciding_bands_at_the_ends_of_the_bank():
+    freqs = rising(6.0e9, 0.06e9)
+    assert deciding_bands(freqs, 7.5e9) == {15}
+    assert deciding_bands(freqs, 5.9e9) == {1, 8}
+    assert deciding_bands(freqs, 5.9e9, visited=True) == {8, 4, 2, 1, 0}
+
+
+def test_measured_table_keeps_curves_and_reads():
+    points = CORNER_POINTS
+    five = [6.0e9 + 0.5e9 * point for point in points]
+    six = [1.01 * value for value in five]
+    table = measured_table({5: (points, five), 6: (points, six)}, {8: 6.5e9, 1: 6.1e9}, 0.6)
+    assert table.points == points
+    for point, value in zip(points, five):
+        assert table.frequency(5, point) == pytest.approx(value, rel=1e-12)
+        assert table.frequency(6, point) == pytest.approx(1.01 * value, rel=1e-12)
+    assert table.frequency(8, 0.6) == pytest.approx(6.5e9, rel=1e-12)
+    assert table.frequency(1, 0.6) == pytest.approx(6.1e9, rel=1e-12)
+    assert table.frequency(8, 0.3) / table.frequency(8, 0.6) == pytest.approx(five[0] / five[3], rel=1e-12)
+    assert table.frequency(1, 0.84) / table.frequency(1, 0.6) == pytest.approx(five[-1] / five[3], rel=1e-12)
+    assert table.frequency(7, 0.6) == pytest.approx((table.frequency(6, 0.6) * 6.5e9) ** 0.5, rel=1e-12)
+
+
+def test_measured_table_reads_at_a_centre_between_points():
+    five = [6.0e9 + 0.5e9 * point for point in CORNER_POINTS]
+    table = measured_table({5: (CORNER_POINTS, five)}, {9: 6.6e9}, 0.57)
+    assert table.frequency(9, 0.57) == pytest.approx(6.6e9, rel=1e-12)
+
+
+@pytest.mark.parametrize("curves, presets", [
+    ({}, {5: 6.3e9}),
+    ({5: (CORNER_POINTS, [6.3e9] * 5)}, {}),
+    ({5: (CORNER_POINTS, [6.3e9, 6.3e9, 0.0, 6.4e9, 6.4e9, 6.5e9])}, {}),
+    ({5: (CORNER_POINTS, [6.3e9, float("nan"), 6.3e9, 6.4e9, 6.4e9, 6.5e9])}, {}),
+    ({5: (CORNER_POINTS, [6.3e9] * 6)}, {7: -6.4e9}),
+])
+def test_measured_table_refuses_bad_curves(curves, presets):
+    with pytest.raises(TableError):
+        measured_table(curves, presets, 0.6)
 
 
 def test_written_table_reads_back(tmp_path):
-    table = scale_to_curve(geometric(), 9, CORNER_POINTS, [6.2e9, 6.3e9, 6.4e9, 6.45e9, 6.5e9, 6.52e9])
+    table = measured_table({9: (CORNER_POINTS, [6.2e9, 6.3e9, 6.4e9, 6.45e9, 6.5e9, 6.52e9])}, {10: 6.5e9}, 0.6)
     path = tmp_path / "corner.csv"
     write(table, path, "a synthetic curve")
     assert path.read_text().startswith("# Made by model/band_table.py from a synthetic curve\n")
@@ -66,46 +98,16 @@ def test_written_table_reads_back(tmp_path):
     assert np.allclose(again.frequencies, table.frequencies, rtol=0, atol=5e3)
 
 
-# REFUSED INPUTS
-@pytest.mark.parametrize("band, points, freqs", [
-    (16, CORNER_POINTS, [6.3e9] * 6),
-    (-1, CORNER_POINTS, [6.3e9] * 6),
-    (5, CORNER_POINTS, [6.3e9] * 5),
-    (5, [0.3], [6.3e9]),
-    (5, CORNER_POINTS, [6.3e9, 6.3e9, 0.0, 6.4e9, 6.4e9, 6.5e9]),
-    (5, CORNER_POINTS, [6.3e9, float("nan"), 6.3e9, 6.4e9, 6.4e9, 6.5e9]),
-    (5, [0.3, 0.4, 0.4, 0.6, 0.7, 0.84], [6.3e9] * 6),
-])
-def test_bad_curves_are_refused(band, points, freqs):
-    with pytest.raises(TableError):
-        scale_to_curve(geometric(), band, points, freqs)
-
-
-def test_bench_table_follows_the_measured_curve(tmp_path):
+def test_bench_table_follows_the_measured_curves(tmp_path):
     bench = bench_module()
-    session = SimpleNamespace(folder=tmp_path, corner="slow", fref=200e6)
+    session = SimpleNamespace(folder=tmp_path, corner="slow", fref=200e6, vdd=1.2)
     measured = [6.0e9 + 0.5e9 * point for point in CORNER_POINTS]
-    path = bench.corner_table(session, (6, 0.57, (CORNER_POINTS, measured)))
+    lock = SimpleNamespace(curves={6: (CORNER_POINTS, measured)}, presets={6: 6.3e9, 7: 6.37e9})
+    path = bench.corner_table(session, lock)
     table = BandTable.read(path)
-    typical = BandTable.read(TYPICAL)
+    assert "curves of bands 6, bands 7 read at vdd/2" in path.read_text().splitlines()[0]
     assert table.frequency(6, 0.6) == pytest.approx(6.3e9, abs=5e3)
-    assert table.frequency(7, 0.6) / table.frequency(6, 0.6) == pytest.approx(
-        typical.frequency(7, 0.6) / typical.frequency(6, 0.6), rel=2e-6)
-
-
-@pytest.mark.parametrize("text", [None, "", "band,0.3,0.6\n0,6.0,6.1\n",
-                                  TYPICAL.read_text().replace("6.12965", "six"),
-                                  TYPICAL.read_text().rsplit("\n", 3)[0] + "\n"])
-def test_bench_refuses_a_missing_or_garbled_typical_table(tmp_path, monkeypatch, text):
-    bench = bench_module()
-    path = tmp_path / "typical.csv"
-    if text is not None:
-        path.write_text(text)
-    monkeypatch.setattr(bench, "TYPICAL_TABLE", path)
-    session = SimpleNamespace(folder=tmp_path, corner="slow", fref=200e6)
-    with pytest.raises((OSError, TableError)):
-        bench.corner_table(session, (6, 0.57, (CORNER_POINTS, [6.3e9] * 6)))
-    assert not (tmp_path / "band_table.csv").exists()
+    assert table.frequency(7, 0.6) == pytest.approx(6.37e9, abs=5e3)
 
 
 # BIAS START-UP

@@ -1,6 +1,10 @@
+from types import SimpleNamespace
+
 import numpy as np
 import pytest
 
+from model import oscillator
+from model.band_table import lock_band
 from model.oscillator import TAU, settled, static, stimulus
 from model.waves import WaveformError
 
@@ -109,3 +113,59 @@ def test_settle_stimulus_reads_early_as_a_hold_does():
     assert parts[0] == hold_parts[0]
     assert parts[1][1] == pytest.approx(stop) and parts[1][1] - parts[1][0] <= stop - 2 * parts[0][1]
     assert all(volts == 0.3 for _, volts in points)
+
+
+# LOCK BAND
+POINTS = np.round(np.arange(0.3, 0.9001, 0.05), 6)
+
+
+def fake_bank(monkeypatch, step=0.009, base=6.0e9, bias=0.997):
+    """Bands a constant ratio apart, 500 MHz/V; short reads sit low by bias, as the real ones do."""
+    curves, reads = [], []
+
+    def curve(band):
+        return POINTS, (base + 500e6 * (POINTS - 0.6)) * (1 + step) ** band
+
+    def tuning_curve(session, band):
+        curves.append(band)
+        return (*curve(band), None, None)
+
+    def preset_reads(session, bands, common=None):
+        reads.extend(bands)
+        return {band: bias * float(np.interp(0.6, *curve(band))) for band in bands}, "common"
+
+    monkeypatch.setattr(oscillator, "tuning_curve", tuning_curve)
+    monkeypatch.setattr(oscillator, "preset_reads", preset_reads)
+    return curve, curves, reads
+
+
+@pytest.mark.parametrize("target, first", [(6.2e9, 3), (6.2e9, 7), (6.4e9, 5), (6.4e9, 12), (6.05e9, 4)])
+def test_search_lock_chooses_as_the_search_does(monkeypatch, target, first):
+    curve, curves, reads = fake_bank(monkeypatch)
+    session = SimpleNamespace(vdd=1.2, corner="typical")
+    lock = oscillator.search_lock(session, target, first)
+    truth = [float(np.interp(0.6, *curve(band))) for band in range(16)]
+    assert lock.band == lock_band(truth, target)
+    assert lock.vctrl == pytest.approx(float(np.interp(target, curve(lock.band)[1], POINTS)), abs=1e-9)
+    for band, freq in lock.presets.items():
+        assert freq == pytest.approx(truth[band], rel=1e-12)
+    assert curves[-1] == lock.band or lock.band in curves
+
+
+def test_search_lock_reads_every_counted_band_and_curves_every_landing(monkeypatch):
+    curve, curves, reads = fake_bank(monkeypatch)
+    session = SimpleNamespace(vdd=1.2, corner="typical")
+    truth = [float(np.interp(0.6, *curve(band))) for band in range(16)]
+    target = 0.5 * (truth[5] + truth[6]) * 1.0005
+    lock = oscillator.search_lock(session, target, 5, phases=oscillator.EVERY_PHASE, visited=True)
+    landed = {lock_band(truth, target, phase) for phase in oscillator.EVERY_PHASE}
+    assert landed == {5, 6}
+    assert landed <= set(lock.curves)
+    assert {8, 4, 6, 5} <= set(lock.presets)
+    assert sorted(lock.landed) == sorted(landed)
+
+
+def test_search_lock_fails_when_the_band_does_not_reach_the_target(monkeypatch):
+    fake_bank(monkeypatch, step=0.0)
+    with pytest.raises(WaveformError):
+        oscillator.search_lock(SimpleNamespace(vdd=1.2, corner="typical"), 7.0e9, 5)

@@ -1,0 +1,219 @@
+import importlib.util
+import math
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from model.fit import (FitError, filter_values, landing_range, load_capacitance, pump_delay, reset_width,
+                       source_admittance, worst_points)
+from model.waves import WaveformError
+
+ROOT = Path(__file__).resolve().parent.parent
+FILTER = {"r1": 5.5e3, "c1": 36e-12, "c2": 1.5e-12, "r3": 8e3, "c3": 0.2e-12}
+LOW, MID = 2 * math.pi * 1e3, 2 * math.pi * 1e6
+
+
+def bench_module():
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+# LOOP FILTER
+def admittances(r1, c1, c2, r3, c3):
+    """vcp driven with vctrl grounded, and vctrl driven with vcp grounded."""
+    def driven(omega):
+        return 1j * omega * c2 + 1j * omega * c1 / (1 + 1j * omega * r1 * c1) + 1 / r3
+
+    def reverse(omega):
+        return 1 / r3 + 1j * omega * c3
+
+    return driven(LOW), driven(MID), reverse(LOW), reverse(MID)
+
+
+def test_filter_values_of_the_planned_filter():
+    found = filter_values(*admittances(**FILTER), LOW, MID)
+    for name, value in FILTER.items():
+        assert found[name] == pytest.approx(value, rel=2e-3), name
+
+
+def test_filter_values_follow_unequal_filters():
+    other = {"r1": 6.2e3, "c1": 40e-12, "c2": 1.7e-12, "r3": 9e3, "c3": 0.22e-12}
+    found = filter_values(*admittances(**other), LOW, MID)
+    for name, value in other.items():
+        assert found[name] == pytest.approx(value, rel=2e-3), name
+
+
+def test_filter_values_scale_with_the_admittance():
+    found = filter_values(*(2 * value for value in admittances(**FILTER)), LOW, MID)
+    assert found["c1"] == pytest.approx(2 * FILTER["c1"], rel=2e-3)
+    assert found["r1"] == pytest.approx(FILTER["r1"] / 2, rel=2e-3)
+    assert found["r3"] == pytest.approx(FILTER["r3"] / 2, rel=2e-3)
+
+
+def test_source_current_flows_into_the_source():
+    assert source_admittance(-1e-4, -2e-4) == complex(1e-4, 2e-4)
+
+
+def test_filter_values_refuse_a_swapped_sign():
+    with pytest.raises(FitError):
+        filter_values(*(-value for value in admittances(**FILTER)), LOW, MID)
+
+
+def test_filter_values_refuse_swapped_frequencies():
+    with pytest.raises(FitError):
+        filter_values(*admittances(**FILTER), MID, LOW)
+
+
+@pytest.mark.parametrize("index", range(4))
+@pytest.mark.parametrize("bad", [None, complex(math.nan, 0.0)])
+def test_filter_values_refuse_a_missing_admittance(index, bad):
+    values = list(admittances(**FILTER))
+    values[index] = bad
+    with pytest.raises(FitError):
+        filter_values(*values, LOW, MID)
+
+
+# PUMP TIMING
+def edge(time, at, vdd=1.2, rise=40e-12):
+    return vdd * np.clip((time - at) / rise + 0.5, 0.0, 1.0)
+
+
+def timing_run(delay=260e-12, leak=2e-6, swap=False):
+    """Reference at 1.0 ns and feedback at 2.0 ns; UP current of 200 uA from the reference edge plus delay
+    to the feedback edge plus delay, on a leakage floor."""
+    time = np.linspace(0, 5e-9, 5001)
+    reference, feedback = edge(time, 1.0e-9), edge(time, 2.0e-9)
+    current = leak + np.where((time > 1.0e-9 + delay) & (time < 2.0e-9 + delay), 200e-6, 0.0)
+    if swap:
+        reference, feedback = feedback, reference
+    return time, reference, feedback, current
+
+
+def test_pump_delay_and_charge_of_a_known_pulse():
+    delay, charge = pump_delay(*timing_run(), 1.2, 0.8e-9)
+    assert delay == pytest.approx(260e-12, abs=2e-12)
+    assert charge == pytest.approx(200e-15, rel=2e-3)
+
+
+@pytest.mark.parametrize("shift", [100e-12, 400e-12])
+def test_pump_delay_follows_the_pulse(shift):
+    delay, _ = pump_delay(*timing_run(delay=shift), 1.2, 0.8e-9)
+    assert delay == pytest.approx(shift, abs=2e-12)
+
+
+def test_pump_delay_refuses_swapped_edges():
+    with pytest.raises(WaveformError):
+        pump_delay(*timing_run(swap=True), 1.2, 0.8e-9)
+
+
+def test_pump_delay_refuses_a_pulse_of_the_wrong_sign():
+    time, reference, feedback, current = timing_run()
+    with pytest.raises(WaveformError):
+        pump_delay(time, reference, feedback, -current, 1.2, 0.8e-9)
+
+
+def test_pump_delay_refuses_a_missing_edge():
+    time, reference, _, current = timing_run()
+    with pytest.raises(WaveformError):
+        pump_delay(time, reference, np.zeros_like(time), current, 1.2, 0.8e-9)
+
+
+def test_reset_width_is_the_mean_pulse():
+    time = np.linspace(0, 2e-9, 20001)
+    up = edge(time, 0.5e-9) - edge(time, 0.65e-9)
+    down = edge(time, 0.5e-9) - edge(time, 0.67e-9)
+    assert reset_width(time, [up, down], 1.2) == pytest.approx(160e-12, abs=0.5e-12)
+
+
+@pytest.mark.parametrize("pulses", [[], [np.zeros(101)], [np.full(101, 1.2)]])
+def test_reset_width_refuses_a_missing_pulse(pulses):
+    with pytest.raises(WaveformError):
+        reset_width(np.linspace(0, 1e-9, 101), pulses, 1.2)
+
+
+# VARACTOR LOAD
+def test_load_capacitance_of_a_known_capacitor():
+    current = -(1j * 2 * math.pi * 1e6 * 0.4e-12)
+    assert load_capacitance(current.real, current.imag, 1e6) == pytest.approx(0.4e-12, rel=1e-9)
+    assert load_capacitance(2 * current.real, 2 * current.imag, 1e6) == pytest.approx(0.8e-12, rel=1e-9)
+
+
+@pytest.mark.parametrize("real, imaginary", [(0.0, 2.5e-6), (0.0, 0.0), (0.0, -1.0), (0.0, math.nan), (None, -2.5e-6)])
+def test_load_capacitance_refuses_a_swapped_sign_or_a_missing_current(real, imaginary):
+    with pytest.raises(FitError):
+        load_capacitance(real, imaginary, 1e6)
+
+
+# LOCK POINTS
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_points_in_either_order(order):
+    figures = [("typical", 4.6e6, 58.0), ("high", 5.3e6, 57.0), ("low", 3.4e6, 56.0)][::order]
+    bandwidth, margin = worst_points(figures, 3.0e6, 5.5e6)
+    assert bandwidth[0] == "high" and margin[0] == "low"
+
+
+def test_worst_points_take_a_bandwidth_outside_the_row():
+    bandwidth, _ = worst_points([("inside", 5.4e6, 58.0), ("below", 2.8e6, 58.0)], 3.0e6, 5.5e6)
+    assert bandwidth[0] == "below"
+
+
+@pytest.mark.parametrize("figures", [[], [("missing", None, 57.0)], [("garbled", 4.0e6, math.nan)]])
+def test_worst_points_refuse_missing_figures(figures):
+    with pytest.raises(FitError):
+        worst_points(figures, 3.0e6, 5.5e6)
+
+
+def test_landing_range_of_a_straight_curve():
+    points = np.linspace(0.3, 0.9, 13)
+    freqs = 6.4e9 + 500e6 * (points - 0.6)
+    low, high = landing_range(points, freqs, 0.6, 0.009)
+    assert low == pytest.approx(0.6 - 0.009 * 6.4e9 / 500e6, abs=1e-9)
+    assert high == pytest.approx(0.6 + 0.009 * 6.4e9 / 500e6, abs=1e-9)
+
+
+@pytest.mark.parametrize("freqs", [np.full(13, 6.4e9), 6.4e9 - 500e6 * (np.linspace(0.3, 0.9, 13) - 0.6),
+                                   6.4e9 + 50e6 * (np.linspace(0.3, 0.9, 13) - 0.6)])
+def test_landing_range_refuses_a_flat_falling_or_short_curve(freqs):
+    with pytest.raises(FitError):
+        landing_range(np.linspace(0.3, 0.9, 13), freqs, 0.6, 0.009)
+
+
+def test_landing_error_takes_the_larger_measured_step():
+    bench = bench_module()
+    presets = {4: 6.30e9, 5: 6.36e9, 6: 6.45e9}
+    step = 6.45 / 6.36 - 1
+    assert bench.landing_error(presets, 5) == pytest.approx(0.5 * step + 1 / 256, rel=1e-12)
+    assert bench.landing_error({5: 6.36e9}, 5) == bench.LANDING
+
+
+def test_landing_error_at_band_0_adds_the_estimate_error():
+    bench = bench_module()
+    presets = {0: 6.0e9, 1: 6.09e9, 8: 6.09e9 * 1.01 ** 7}
+    expected = 0.5 * 0.015 + 1 / 256 + (0.015 - 0.01)
+    assert bench.landing_error(presets, 0) == pytest.approx(expected, rel=1e-9)
+
+
+def test_lock_points_are_the_landed_ones_and_the_ko_ends():
+    bench = bench_module()
+    points = np.round(np.arange(0.3, 0.9001, 0.05), 6)
+    five = 6.2e9 + 600e6 * (points - 0.6) - 400e6 * (points - 0.6) ** 2
+    six = 1.01 * five
+    lock = SimpleNamespace(band=5, curve=(points, five), curves={5: (points, five), 6: (points, six)}, presets={5: five[6]})
+    runs = [{"band": 5, "vctrl": 0.6012}, {"band": 6, "vctrl": 0.52}, {"band": 5, "vctrl": 0.6008}]
+    found, (low, high) = bench.lock_points(SimpleNamespace(vdd=1.2), lock, runs)
+    assert found[:2] == [("landed", 5, 0.601), ("landed", 6, 0.52)]
+    assert [label for label, _, _ in found[2:]] == ["least Ko", "most Ko"]
+    assert found[2][2] == pytest.approx(high) and found[3][2] == pytest.approx(low)
+
+
+def test_lock_points_refuse_a_band_without_a_curve():
+    bench = bench_module()
+    points = np.round(np.arange(0.3, 0.9001, 0.05), 6)
+    five = 6.2e9 + 600e6 * (points - 0.6)
+    lock = SimpleNamespace(band=5, curve=(points, five), curves={5: (points, five)}, presets={5: five[6]})
+    with pytest.raises(bench.LockError):
+        bench.lock_points(SimpleNamespace(vdd=1.2), lock, [{"band": 4, "vctrl": 0.7}])
