@@ -18,7 +18,7 @@ from model.loop import LoopParameters, bandwidth, phase_margin, unity_gain  # no
 from model.ngspice import Session, SimulationError  # noqa: E402
 from model.noise import (SpectrumError, clock_budget, edge_timing, filter_phase, gate_bias_phase,  # noqa: E402
                          kick_response, oscillator_phase, pump_phase, read_spectrum, reference_phase, settled_gain)
-from model.oscillator import EVERY_PHASE, bench_body, common_modes, search_lock  # noqa: E402
+from model.oscillator import EVERY_PHASE, bench_body, common_modes, search_lock, tuning_curve  # noqa: E402
 from model.waves import WaveformError, crossings  # noqa: E402
 
 RATIO = 32
@@ -101,34 +101,37 @@ def pump_instance(tag, up, down, vcp, vdd):
     ]
 
 
-def pump_current(session, vlock, rate, noise=False):
+def pump_current(session, vlock, rate, noise=False, extra=()):
     """UP and DN currents into vcp held at vlock; with noise, also the current noise of both sources steered
-    into vcp (A^2/Hz), from a third copy with both switches on."""
+    into vcp (A^2/Hz), from a third copy with both switches on; and the mean of UP and DN at each of extra."""
     body = supplies(session, rate) + pump_instance("up", 1, 0, vlock, session.vdd) + pump_instance("dn", 0, 1, vlock, session.vdd)
     control = ["op", "let icp_up = i(vholdup)", "let icp_dn = -i(vholddn)", "print icp_up icp_dn"]
     if noise:
         body += pump_instance("both", 1, 1, vlock, session.vdd)
         body += ["hsense sense 0 vholdboth 1", "vstim stim 0 dc 0 ac 1", "rstim stim 0 1k"]
         control += [f"noise v(sense) vstim dec 10 1k 100meg", "setplot noise1", "wrdata pump_noise.txt onoise_spectrum"]
-    found = session.measure("pump", session.deck(f"pump current at {session.corner}", "\n".join(body)), "\n".join(control),
-                            ["icp_up", "icp_dn"])
-    up, down = found["icp_up"], found["icp_dn"]
-    if not (up > 0 and down > 0):
-        raise SimulationError(f"pump currents UP {up:.3g} A and DN {down:.3g} A are not both into the loop's sense")
+    for index, level in enumerate(extra):
+        control += [f"alter vholdup dc = {level:.5f}", f"alter vholddn dc = {level:.5f}", "op",
+                    f"let icp_up{index} = i(vholdup)", f"let icp_dn{index} = -i(vholddn)", f"print icp_up{index} icp_dn{index}"]
+    names = [f"icp_{side}{suffix}" for suffix in ["", *range(len(extra))] for side in ("up", "dn")]
+    found = session.measure("pump", session.deck(f"pump current at {session.corner}", "\n".join(body)), "\n".join(control), names)
+    if not all(found[name] > 0 for name in names):
+        raise SimulationError(f"pump currents {found} are not all into the loop's sense")
     spectrum = None
     if noise:
         freq, amplitude = read_spectrum(session.folder / "pump_noise.txt")
         spectrum = (freq, amplitude ** 2)
-    return up, down, spectrum
+    means = [0.5 * (found[f"icp_up{index}"] + found[f"icp_dn{index}"]) for index in range(len(extra))]
+    return found["icp_up"], found["icp_dn"], spectrum, means
 
 
-def pump_timing(session, vlock, rate):
-    """Sampling delay (the pump current's centroid after the centre of the PFD input pulse) and the on-time
-    of the switches with aligned inputs (the reset width), through real input drivers."""
+def pump_timing(session, vlock, rate, width=True):
+    """Sampling delay (the pump current's centroid after the centre of the PFD input pulse) and, with width,
+    the on-time of the switches with aligned inputs (the reset width), through real input drivers."""
     vdd, lead = session.vdd, 1e-9
     start, stop = 1e-9, 5e-9
     body = supplies(session, rate)
-    for tag, late in (("wide", lead), ("zero", 0.0)):
+    for tag, late in (("wide", lead), ("zero", 0.0))[:2 if width else 1]:
         for side, delay in (("ref", 0.0), ("fb", late)):
             name = f"{side}_{tag}"
             body += [f"v{name} {name}_source 0 pulse(0 {{vdd}} {start + delay:.4e} 40p 40p 2n 10n)"]
@@ -144,12 +147,12 @@ def pump_timing(session, vlock, rate):
             f".ic v(xpfd{tag}.a_ref)={vdd:g} v(xpfd{tag}.b_ref)={vdd:g} v(xpfd{tag}.a_fb)={vdd:g} v(xpfd{tag}.b_fb)={vdd:g}",
         ]
     body += [".option method=trap", f".tran 1p {stop:.3e} 0 2p"]
-    vectors = ["v(ref_wide)", "v(fb_wide)", "i(vholdwide)", "v(up_zero)", "v(dn_zero)"]
+    vectors = ["v(ref_wide)", "v(fb_wide)", "i(vholdwide)"] + (["v(up_zero)", "v(dn_zero)"] if width else [])
     time, traces = session.simulate("pump_timing", session.deck(f"PFD and pump timing at {session.corner}", "\n".join(body)), vectors)
 
     delay, charge = pump_delay(time, traces["v(ref_wide)"], traces["v(fb_wide)"], traces["i(vholdwide)"], vdd, start)
-    width = reset_width(time, [traces["v(up_zero)"], traces["v(dn_zero)"]], vdd)
-    return delay, width, charge
+    on_time = reset_width(time, [traces["v(up_zero)"], traces["v(dn_zero)"]], vdd) if width else None
+    return delay, on_time, charge
 
 
 # LOOP FILTER
@@ -213,17 +216,18 @@ def tuning_slope(points, freqs, vlock):
     return float(np.interp(high, points, freqs) - np.interp(low, points, freqs)) / (high - low)
 
 
-def measure_blocks(session, lock, noise=False):
-    """Loop parameters from block runs at session's corner, the pump's on-time, and with noise the pump's
-    current noise from the same operating point (None without)."""
+def measure_blocks(session, lock, noise=False, extra=()):
+    """Loop parameters from block runs at session's corner; with noise the pump's on-time and its current
+    noise from the same operating point (None without); and Icp and Cv at each vctrl of extra."""
     rate = rate_set(session)
     band, vlock, (points, freqs) = lock
-    up, down, spectrum = pump_current(session, vlock, rate, noise)
-    delay, on_time, _ = pump_timing(session, vlock, rate)
+    up, down, spectrum, currents = pump_current(session, vlock, rate, noise, extra)
+    delay, on_time, _ = pump_timing(session, vlock, rate, width=noise)
     values = filter_values(session)
-    params = LoopParameters(icp=0.5 * (up + down), cvar=varactor_loads(session, band, [vlock])[0], ko=tuning_slope(points, freqs, vlock),
+    load, *loads = varactor_loads(session, band, [vlock, *extra])
+    params = LoopParameters(icp=0.5 * (up + down), cvar=load, ko=tuning_slope(points, freqs, vlock),
                             fref=session.fref, ratio=RATIO, delay=delay, **values).check()
-    return params, on_time, spectrum
+    return params, on_time, spectrum, dict(zip(extra, zip(currents, loads)))
 
 
 def fit_blocks(session, target, lock=None):
@@ -231,22 +235,6 @@ def fit_blocks(session, target, lock=None):
     if lock is None:
         lock = search_lock(session, target).triple()
     return measure_blocks(session, lock)[0]
-
-
-def lock_currents(session, volts, rate):
-    """Mean of the UP and DN currents into vcp held at each of volts."""
-    body = supplies(session, rate) + pump_instance("up", 1, 0, volts[0], session.vdd) + pump_instance("dn", 0, 1, volts[0], session.vdd)
-    control = []
-    for index, level in enumerate(volts):
-        control += [f"alter vholdup dc = {level:.5f}", f"alter vholddn dc = {level:.5f}", "op",
-                    f"let icp{index} = (i(vholdup) - i(vholddn))/2", f"print icp{index}"]
-    names = [f"icp{index}" for index in range(len(volts))]
-    found = session.measure("pump_points", session.deck(f"pump current at the lock points at {session.corner}", "\n".join(body)),
-                            "\n".join(control), names)
-    currents = [found[name] for name in names]
-    if not all(current > 0 for current in currents):
-        raise SimulationError(f"pump currents {currents} are not all into the loop's sense")
-    return currents
 
 
 # LOCK POINTS
@@ -262,9 +250,18 @@ def landing_error(presets, band):
     return max(error, LANDING)
 
 
-def lock_points(session, lock, runs):
-    """(label, band, vctrl) of every distinct point that a start landed on, and of the least and most Ko over
-    the lock band's landing range."""
+def range_points(session, lock):
+    """(label, band, vctrl) of the least and most Ko over the lock band's landing range, and the range."""
+    curve = lock.curve
+    low, high = landing_range(*curve, 0.5 * session.vdd, landing_error(lock.presets, lock.band))
+    volts = np.linspace(max(low, curve[0][0] + KO_SPAN), min(high, curve[0][-1] - KO_SPAN), LANDING_POINTS)
+    gains = [tuning_slope(*curve, level) for level in volts]
+    ends = [("least Ko", lock.band, float(volts[int(np.argmin(gains))])), ("most Ko", lock.band, float(volts[int(np.argmax(gains))]))]
+    return ends, (low, high)
+
+
+def landed_points(lock, runs):
+    """(label, band, vctrl) of every distinct point, to the mV, that a start landed on."""
     points = []
     for run in runs:
         band, volts = int(run["band"]), round(float(run["vctrl"]), 3)
@@ -272,22 +269,22 @@ def lock_points(session, lock, runs):
             raise LockError(f"a start landed in band {band}, whose curve the search did not measure")
         if all((band, volts) != (other, level) for _, other, level in points):
             points.append(("landed", band, volts))
-    curve = lock.curve
-    low, high = landing_range(*curve, 0.5 * session.vdd, landing_error(lock.presets, lock.band))
-    volts = np.linspace(max(low, curve[0][0] + KO_SPAN), min(high, curve[0][-1] - KO_SPAN), LANDING_POINTS)
-    gains = [tuning_slope(*curve, level) for level in volts]
-    points.append(("least Ko", lock.band, float(volts[int(np.argmin(gains))])))
-    points.append(("most Ko", lock.band, float(volts[int(np.argmax(gains))])))
-    return points, (low, high)
+    return points
 
 
-def judge(session, params, lock, points):
-    """Bandwidth and phase margin at each lock point, with Ko, Cv and Icp of that point."""
-    volts = [level for _, _, level in points]
-    loads = varactor_loads(session, lock.band, volts)
-    currents = lock_currents(session, volts, rate_set(session))
+def judge(session, params, lock, points, known):
+    """Bandwidth and phase margin at each lock point, with Ko, Cv and Icp of that point. known holds
+    (Icp, Cv) by vctrl, and a point within a mV of one takes it."""
+    def near(level):
+        return min(known, key=lambda volts: abs(volts - level)) if known else None
+
+    rest = sorted({level for _, _, level in points if near(level) is None or abs(near(level) - level) > 1e-3})
+    if rest:
+        _, _, _, currents = pump_current(session, rest[0], rate_set(session), extra=rest)
+        known = {**known, **dict(zip(rest, zip(currents, varactor_loads(session, lock.band, rest))))}
     rows = []
-    for (label, band, level), load, current in zip(points, loads, currents):
+    for label, band, level in points:
+        current, load = known[near(level)]
         there = dataclasses.replace(params, icp=current, cvar=load, ko=tuning_slope(*lock.curves[band], level)).check()
         rows.append({"label": label, "band": band, "vctrl": level, "ko": there.ko, "cvar": load, "icp": current,
                      "bandwidth": bandwidth(there), "phase_margin": phase_margin(there)})
@@ -548,10 +545,12 @@ def jitter_budget(session, params, lock, on_time, pump_noise):
 def main():
     session = Session()
     target = RATIO * session.fref
-    lock = search_lock(session, target, phases=EVERY_PHASE, visited=True)
+    lock = search_lock(session, target, phases=EVERY_PHASE, visited=True, kind="landing")
     # The jitter budget is judged at slow alone and reuses the fit's pump runs.
     noise = session.corner == "slow"
-    params, on_time, pump_noise = measure_blocks(session, lock.triple(), noise)
+    ends, (low, high) = range_points(session, lock)
+    params, on_time, pump_noise, known = measure_blocks(session, lock.triple(), noise, [level for _, _, level in ends])
+    known[lock.vctrl] = (params.icp, params.cvar)
 
     with open(session.folder / "loop_parameters.csv", "w", newline="") as stream:
         table = csv.writer(stream)
@@ -577,6 +576,16 @@ def main():
     print(f"phase_margin_lock_deg = {phase_margin(params):.2f}")
 
     (worst, fastest), runs, start, used = lock_run(session, params, lock)
+
+    # A search that counts band 0 in a window of its own can land there where the estimate from bands 1
+    # and 8 predicts band 1, so a landed band without a curve is measured and the logic is run again.
+    unmeasured = sorted({int(run["band"]) for run in runs} - set(lock.curves))
+    for band in unmeasured:
+        lock.curves[band] = tuning_curve(session, band, "landing")[:2]
+    if unmeasured:
+        (worst, fastest), runs, start, again = lock_run(session, params, lock)
+        used += again
+    print(f"lock_reruns = {1 if unmeasured else 0}")
     print(f"bias_start_ns = {start * 1e9:.1f}")
     print(f"search_band = {worst['band']}")
     print(f"vctrl_landed_v = {worst['vctrl']:.4f}")
@@ -588,8 +597,7 @@ def main():
     print(f"lock_cpu_minutes = {used / 60:.2f}")
 
     # WORST LOCK POINTS
-    points, (low, high) = lock_points(session, lock, runs)
-    rows = judge(session, params, lock, points)
+    rows = judge(session, params, lock, landed_points(lock, runs) + ends, known)
     with open(session.folder / "lock_points.csv", "w", newline="") as stream:
         table = csv.writer(stream)
         table.writerow(["point", "band", "vctrl_v", "ko_mhz_v", "cvar_pf", "icp_ua", "bandwidth_mhz", "phase_margin_deg"])

@@ -15,6 +15,10 @@ SHORT = 11.5e-9  # landing range, the ramp rate that 10 ns gave over +-0.18 V
 SPAN = 0.22  # half the landing range read, V
 HOLD = 3e-9  # window-edge runs
 READ = 2e-9  # the swing has built up by then
+# Preset reads still drift by about 0.1 % a ns as the bias settles, but the ratio between two bands read
+# over the same span held within 1e-5 from 1 to 3 ns at typical, so they stop early.
+PRESET = 1.6e-9
+PRESET_READ = 1.0e-9
 SETTLED = 23e-9  # settled window-edge runs, read over their last three LATE windows
 LATE = 4e-9
 QUIET = 5e-6  # a settled read moving less than this a ns is taken as it is
@@ -41,11 +45,14 @@ def segment(vdd, start, duration, begin, end):
 def stimulus(vdd, kind, centre=None):
     """vcp corner points, the parts of the run (start, stop, direction) that are read, and the stop time.
 
-    hold: vcp held at centre. settle: held for longer, read early as hold is and again at the end.
+    hold: vcp held at centre. preset: held for a shorter run. settle: held for longer, read early as hold
+    is and again at the end.
     window: vctrl up and down over the whole window. landing: up and down over centre +- SPAN.
     up: the rising half of landing."""
     if kind == "hold":
         return [(0.0, centre), (HOLD, centre)], [(READ, HOLD, 0)], HOLD
+    if kind == "preset":
+        return [(0.0, centre), (PRESET, centre)], [(PRESET_READ, PRESET, 0)], PRESET
     if kind == "settle":
         return [(0.0, centre), (SETTLED, centre)], [(READ, HOLD, 0), (SETTLED - 3 * LATE, SETTLED, 0)], SETTLED
     if kind == "window":
@@ -220,16 +227,21 @@ def run(session, name, band, kind="window", vdd=None, temp=None, centre=None, co
     return time, traces, stimulus(vdd, kind, vdd / 2 if centre is None else centre)[1], common
 
 
-def tuning_curve(session, band):
-    """The band's static curve over the window, from a slow rise and fall of vctrl."""
-    time, traces, parts, _ = run(session, f"band{band:02d}", band)
-    points, freqs, *_ = curve(time, traces, session.vdd, parts)
-    return points, freqs, time, traces
+def landing_grid(vdd, step=0.025):
+    return np.round(np.arange(-SPAN, SPAN + 1e-9, step) + 0.5 * vdd, 6)
+
+
+def tuning_curve(session, band, kind="window"):
+    """The band's static curve from a rise and fall of vctrl, over the whole window or (landing) over
+    vdd/2 +- SPAN, with the run's traces and its common modes."""
+    time, traces, parts, common = run(session, f"band{band:02d}", band, kind, centre=0.5 * session.vdd)
+    points, freqs, *_ = curve(time, traces, session.vdd, parts, landing_grid(session.vdd) if kind == "landing" else None)
+    return points, freqs, time, traces, common
 
 
 # Lock bands that the benches found at 6.4 and 6.2 GHz. Each tuning curve costs about a CPU minute,
 # so the search starts from these and needs a second curve only when the oscillator has moved.
-LOCK_BANDS = {"typical": (5, 1), "slow": (4, 1), "fast": (7, 3)}
+LOCK_BANDS = {"typical": (5, 1), "slow": (4, 1), "fast": (7, 2)}
 BAND_GUESS = 0.011  # band step assumed where no band has been read yet
 ROUNDED = (0.5,)
 EVERY_PHASE = (0.0, 0.5, 1 - 1e-9)  # the floor, rounding and ceiling of each window count
@@ -240,22 +252,20 @@ def first_band(corner, target):
     return bands[0] if target > 6.3e9 else bands[1]
 
 
-def preset_reads(session, bands, common=None):
-    """Each band's mean frequency over READ to HOLD of a short run with vcp held at vdd/2, and the
-    common modes used, which one operating point gives for every band."""
+def preset_reads(session, bands, common):
+    """Each band's mean frequency over a short run with vcp held at vdd/2. The bank is AC coupled, so the
+    common modes of one operating point serve every band."""
     centre = 0.5 * session.vdd
-    if common is None:
-        common = common_modes(session, bench_body(session.vdd, bands[0], kind="hold", centre=centre)[0])
     reads = {}
     for band in bands:
-        time, traces, parts, _ = run(session, f"preset_band{band:02d}", band, "hold", centre=centre, common=common)
-        edges, _, freqs, _ = cycles(time, traces["v(outp)"], traces["v(outn)"], traces["v(vctrl)"])
+        time, traces, parts, _ = run(session, f"preset_band{band:02d}", band, "preset", centre=centre, common=common)
+        edges = crossings(time, np.asarray(traces["v(outp)"]) - np.asarray(traces["v(outn)"]), 0.0, "rise")
         start, stop, _ = parts[0]
-        inside = (edges[1:] > start) & (edges[1:] <= stop)
-        if inside.sum() < 5:
-            raise WaveformError(f"band {band}: only {inside.sum()} cycles in the preset read")
-        reads[band] = float(np.mean(freqs[inside]))
-    return reads, common
+        inside = edges[(edges >= start) & (edges <= stop)]
+        if len(inside) < 3:
+            raise WaveformError(f"band {band}: only {len(inside)} edges in the preset read")
+        reads[band] = (len(inside) - 1) / float(inside[-1] - inside[0])
+    return reads
 
 
 class Lock:
@@ -273,15 +283,16 @@ class Lock:
         return self.band, self.vctrl, self.curve
 
 
-def search_lock(session, target, first=None, phases=ROUNDED, visited=False, step=BAND_GUESS, tries=8):
+def search_lock(session, target, first=None, phases=ROUNDED, visited=False, step=BAND_GUESS, kind="window", tries=8):
     """The band search at the corner, from measured bands only. Every band whose count can decide the
     choice at the given sampling phases is read at vdd/2 (with visited, every band that a window counts),
-    each band chosen at any of them gets a whole curve, and short reads are scaled to a curve through the
-    read of a band that has both."""
+    each band chosen at any of them gets a curve of the given kind, and short reads are scaled to a curve
+    through the read of a band that has both."""
     centre = 0.5 * session.vdd
     band = first_band(session.corner, target) if first is None else first
-    curves = {band: tuning_curve(session, band)[:2]}
-    anchor, reads, common = band, {}, None
+    points, freqs, _, _, common = tuning_curve(session, band, kind)
+    curves = {band: (points, freqs)}
+    anchor, reads = band, {}
     for _ in range(tries):
         presets = {code: float(np.interp(centre, *curve_of)) for code, curve_of in curves.items()}
         if anchor in reads:
@@ -294,8 +305,7 @@ def search_lock(session, target, first=None, phases=ROUNDED, visited=False, step
         if missing:
             if anchor not in reads:
                 missing.add(anchor)
-            found, common = preset_reads(session, sorted(missing), common)
-            reads.update(found)
+            reads.update(preset_reads(session, sorted(missing), common))
             continue
         landed = sorted({lock_band(filled, target, phase) for phase in phases})
         lacking = [code for code in landed if code not in curves]
@@ -306,7 +316,7 @@ def search_lock(session, target, first=None, phases=ROUNDED, visited=False, step
                 raise WaveformError(f"band {chosen}, chosen by the search, does not reach {target / 1e9:.4f} GHz on its curve")
             return Lock(chosen, volts, curves, presets, landed)
         for code in lacking:
-            curves[code] = tuning_curve(session, code)[:2]
+            curves[code] = tuning_curve(session, code, kind)[:2]
     raise WaveformError(f"the search for {target / 1e9:.4f} GHz did not settle on measured bands within {tries} rounds")
 
 

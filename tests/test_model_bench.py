@@ -197,23 +197,40 @@ def test_landing_error_at_band_0_adds_the_estimate_error():
     assert bench.landing_error(presets, 0) == pytest.approx(expected, rel=1e-9)
 
 
-def test_lock_points_are_the_landed_ones_and_the_ko_ends():
-    bench = bench_module()
+def curved_lock():
     points = np.round(np.arange(0.3, 0.9001, 0.05), 6)
     five = 6.2e9 + 600e6 * (points - 0.6) - 400e6 * (points - 0.6) ** 2
-    six = 1.01 * five
-    lock = SimpleNamespace(band=5, curve=(points, five), curves={5: (points, five), 6: (points, six)}, presets={5: five[6]})
+    curves = {5: (points, five), 6: (points, 1.01 * five)}
+    return SimpleNamespace(band=5, curve=curves[5], curves=curves, presets={5: five[6]})
+
+
+def test_landed_points_are_distinct_to_the_mv():
     runs = [{"band": 5, "vctrl": 0.6012}, {"band": 6, "vctrl": 0.52}, {"band": 5, "vctrl": 0.6008}]
-    found, (low, high) = bench.lock_points(SimpleNamespace(vdd=1.2), lock, runs)
-    assert found[:2] == [("landed", 5, 0.601), ("landed", 6, 0.52)]
-    assert [label for label, _, _ in found[2:]] == ["least Ko", "most Ko"]
-    assert found[2][2] == pytest.approx(high) and found[3][2] == pytest.approx(low)
+    assert bench_module().landed_points(curved_lock(), runs) == [("landed", 5, 0.601), ("landed", 6, 0.52)]
 
 
-def test_lock_points_refuse_a_band_without_a_curve():
+def test_range_points_are_the_ko_ends_of_the_landing_range():
+    ends, (low, high) = bench_module().range_points(SimpleNamespace(vdd=1.2), curved_lock())
+    assert [label for label, _, _ in ends] == ["least Ko", "most Ko"]
+    assert ends[0][2] == pytest.approx(high) and ends[1][2] == pytest.approx(low)
+    assert low < 0.6 < high
+
+
+def test_landed_points_refuse_a_band_without_a_curve():
     bench = bench_module()
-    points = np.round(np.arange(0.3, 0.9001, 0.05), 6)
-    five = 6.2e9 + 600e6 * (points - 0.6)
-    lock = SimpleNamespace(band=5, curve=(points, five), curves={5: (points, five)}, presets={5: five[6]})
     with pytest.raises(bench.LockError):
-        bench.lock_points(SimpleNamespace(vdd=1.2), lock, [{"band": 4, "vctrl": 0.7}])
+        bench.landed_points(curved_lock(), [{"band": 4, "vctrl": 0.7}])
+
+
+def test_judge_takes_each_point_from_its_own_curve_and_load():
+    bench = bench_module()
+    lock = curved_lock()
+    params = bench.LoopParameters(icp=200e-6, r1=5.5e3, c1=36e-12, c2=1.5e-12, r3=8e3, c3=0.2e-12, cvar=0.3e-12,
+                                  ko=500e6, fref=200e6, delay=260e-12)
+    known = {0.5: (200e-6, 0.5e-12), 0.7: (210e-6, 0.3e-12)}
+    rows = bench.judge(None, params, lock, [("a", 5, 0.5004), ("b", 6, 0.7)], known)
+    assert rows[0]["cvar"] == 0.5e-12 and rows[1]["icp"] == 210e-6
+    assert rows[0]["ko"] == pytest.approx(bench.tuning_slope(*lock.curves[5], 0.5004))
+    assert rows[1]["ko"] == pytest.approx(bench.tuning_slope(*lock.curves[6], 0.7))
+    lower = bench.dataclasses.replace(params, icp=210e-6, cvar=0.3e-12, ko=rows[1]["ko"])
+    assert rows[1]["bandwidth"] == pytest.approx(bench.bandwidth(lower))

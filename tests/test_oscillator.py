@@ -40,6 +40,13 @@ def test_vcp_stays_inside_the_rails_and_the_parts_follow_in_order(vdd, kind):
         assert parts[1][2] == -1 and parts[1][0] == pytest.approx(parts[0][1])
 
 
+def test_preset_read_holds_vcp_and_ends_before_a_hold():
+    points, parts, stop = stimulus(1.14, "preset", 0.57)
+    assert [volts for _, volts in points] == [0.57, 0.57]
+    assert len(parts) == 1 and 0 < parts[0][0] < parts[0][1] == stop
+    assert stop < stimulus(1.14, "hold", 0.57)[2]
+
+
 def test_vcp_leads_a_rise_by_tau_times_its_slope():
     points, _, _ = stimulus(1.2, "landing", 0.6)
     (start, begin), (end, finish) = points[2], points[3]
@@ -126,13 +133,14 @@ def fake_bank(monkeypatch, step=0.009, base=6.0e9, bias=0.997):
     def curve(band):
         return POINTS, (base + 500e6 * (POINTS - 0.6)) * (1 + step) ** band
 
-    def tuning_curve(session, band):
+    def tuning_curve(session, band, kind="window"):
         curves.append(band)
-        return (*curve(band), None, None)
+        return (*curve(band), None, None, "common")
 
-    def preset_reads(session, bands, common=None):
+    def preset_reads(session, bands, common):
+        assert common == "common"
         reads.extend(bands)
-        return {band: bias * float(np.interp(0.6, *curve(band))) for band in bands}, "common"
+        return {band: bias * float(np.interp(0.6, *curve(band))) for band in bands}
 
     monkeypatch.setattr(oscillator, "tuning_curve", tuning_curve)
     monkeypatch.setattr(oscillator, "preset_reads", preset_reads)
