@@ -270,10 +270,10 @@ def preset_reads(session, bands, common):
 
 class Lock:
     """Where the band search leaves the loop: the band chosen with each count rounded, its lock vctrl and
-    curve, every curve measured (band: (points, freqs)), and each band's frequency at vdd/2 that was read."""
+    curve, every curve measured (band: (points, freqs)), and each band's frequency at vdd/2."""
 
-    def __init__(self, band, vctrl, curves, presets, landed):
-        self.band, self.vctrl, self.curves, self.presets, self.landed = band, vctrl, curves, presets, landed
+    def __init__(self, band, vctrl, curves, presets):
+        self.band, self.vctrl, self.curves, self.presets = band, vctrl, curves, presets
 
     @property
     def curve(self):
@@ -314,7 +314,7 @@ def search_lock(session, target, first=None, phases=ROUNDED, visited=False, step
             volts = lock_point(*curves[chosen], target)
             if volts is None:
                 raise WaveformError(f"band {chosen}, chosen by the search, does not reach {target / 1e9:.4f} GHz on its curve")
-            return Lock(chosen, volts, curves, presets, landed)
+            return Lock(chosen, volts, curves, presets)
         for code in lacking:
             curves[code] = tuning_curve(session, code, kind)[:2]
     raise WaveformError(f"the search for {target / 1e9:.4f} GHz did not settle on measured bands within {tries} rounds")

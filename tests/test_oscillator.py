@@ -170,7 +170,6 @@ def test_search_lock_reads_every_counted_band_and_curves_every_landing(monkeypat
     assert landed == {5, 6}
     assert landed <= set(lock.curves)
     assert {8, 4, 6, 5} <= set(lock.presets)
-    assert sorted(lock.landed) == sorted(landed)
 
 
 def test_search_lock_fails_when_the_band_does_not_reach_the_target(monkeypatch):
