@@ -18,7 +18,7 @@ from model.loop import LoopParameters, bandwidth, phase_margin, unity_gain  # no
 from model.ngspice import Session, SimulationError  # noqa: E402
 from model.noise import (SpectrumError, clock_budget, edge_timing, filter_phase, gate_bias_phase,  # noqa: E402
                          kick_response, oscillator_phase, pump_phase, read_spectrum, reference_phase, settled_gain)
-from model.oscillator import EVERY_PHASE, bench_body, common_modes, search_lock, tuning_curve  # noqa: E402
+from model.oscillator import EVERY_PHASE, bench_body, common_modes, search_lock  # noqa: E402
 from model.waves import WaveformError, crossings  # noqa: E402
 
 RATIO = 32
@@ -265,16 +265,16 @@ def landed_points(lock, runs):
     points = []
     for run in runs:
         band, volts = int(run["band"]), round(float(run["vctrl"]), 3)
-        if band not in lock.curves:
-            raise LockError(f"a start landed in band {band}, whose curve the search did not measure")
+        if band not in lock.presets:
+            raise LockError(f"a start landed in band {band}, which the search did not read")
         if all((band, volts) != (other, level) for _, other, level in points):
             points.append(("landed", band, volts))
     return points
 
 
-def judge(session, params, lock, points, known):
-    """Bandwidth and phase margin at each lock point, with Ko, Cv and Icp of that point. known holds
-    (Icp, Cv) by vctrl, and a point within a mV of one takes it."""
+def judge(session, params, lock, table, points, known):
+    """Bandwidth and phase margin at each lock point, with Ko from the band table and Cv and Icp of that
+    point. known holds (Icp, Cv) by vctrl, and a point within a mV of one takes it."""
     def near(level):
         return min(known, key=lambda volts: abs(volts - level)) if known else None
 
@@ -285,7 +285,7 @@ def judge(session, params, lock, points, known):
     rows = []
     for label, band, level in points:
         current, load = known[near(level)]
-        there = dataclasses.replace(params, icp=current, cvar=load, ko=tuning_slope(*lock.curves[band], level)).check()
+        there = dataclasses.replace(params, icp=current, cvar=load, ko=tuning_slope(table.points, table.frequencies[band], level)).check()
         rows.append({"label": label, "band": band, "vctrl": level, "ko": there.ko, "cvar": load, "icp": current,
                      "bandwidth": bandwidth(there), "phase_margin": phase_margin(there)})
     return rows
@@ -337,24 +337,25 @@ def start_time(time, current, enable, name="current", tail=50e-9):
 
 
 def corner_table(session, lock):
-    """The corner's band table from its own curves and preset reads, written beside the decks."""
+    """The corner's band table from its own curves and preset reads, and its copy beside the decks."""
     table = measured_table(lock.curves, lock.presets, 0.5 * session.vdd)
     curves = ", ".join(str(band) for band in sorted(lock.curves))
     reads = ", ".join(str(band) for band in sorted(set(lock.presets) - set(lock.curves))) or "none"
     path = session.folder / "band_table.csv"
     write_table(table, path, f"benches/model.py at {session.corner} and {session.fref / 1e6:g} MHz: curves of bands {curves}, "
                              f"bands {reads} read at vdd/2, the others filled between them and never counted")
-    return path
+    return table, path
 
 
-def lock_run(session, params, lock):
-    """Reset release to lock of the logic under Icarus closed around the acquisition model at the corner."""
+def lock_run(session, params, path):
+    """Reset release to lock of the logic under Icarus closed around the acquisition model at the corner,
+    with the band table at path."""
     from benches.logic_bench.run import lock_time
 
     start = bias_start(session)
     wait = BIAS_CYCLES * 4 / session.fref
     settings = {
-        "table": str(corner_table(session, lock)),
+        "table": str(path),
         "icp": params.icp,
         # The fitted Icp was measured with rate set at 193.75 MHz, so the model must add no rate gain.
         "rate": rate_set(session),
@@ -575,17 +576,8 @@ def main():
     print(f"bandwidth_lock_mhz = {bandwidth(params) / 1e6:.3f}")
     print(f"phase_margin_lock_deg = {phase_margin(params):.2f}")
 
-    (worst, fastest), runs, start, used = lock_run(session, params, lock)
-
-    # A search that counts band 0 in a window of its own can land there where the estimate from bands 1
-    # and 8 predicts band 1, so a landed band without a curve is measured and the logic is run again.
-    unmeasured = sorted({int(run["band"]) for run in runs} - set(lock.curves))
-    for band in unmeasured:
-        lock.curves[band] = tuning_curve(session, band, "landing")[:2]
-    if unmeasured:
-        (worst, fastest), runs, start, again = lock_run(session, params, lock)
-        used += again
-    print(f"lock_reruns = {1 if unmeasured else 0}")
+    table, path = corner_table(session, lock)
+    (worst, fastest), runs, start, used = lock_run(session, params, path)
     print(f"bias_start_ns = {start * 1e9:.1f}")
     print(f"search_band = {worst['band']}")
     print(f"vctrl_landed_v = {worst['vctrl']:.4f}")
@@ -597,7 +589,7 @@ def main():
     print(f"lock_cpu_minutes = {used / 60:.2f}")
 
     # WORST LOCK POINTS
-    rows = judge(session, params, lock, landed_points(lock, runs) + ends, known)
+    rows = judge(session, params, lock, table, landed_points(lock, runs) + ends, known)
     with open(session.folder / "lock_points.csv", "w", newline="") as stream:
         table = csv.writer(stream)
         table.writerow(["point", "band", "vctrl_v", "ko_mhz_v", "cvar_pf", "icp_ua", "bandwidth_mhz", "phase_margin_deg"])

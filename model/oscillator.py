@@ -286,8 +286,8 @@ class Lock:
 def search_lock(session, target, first=None, phases=ROUNDED, visited=False, step=BAND_GUESS, kind="window", tries=8):
     """The band search at the corner, from measured bands only. Every band whose count can decide the
     choice at the given sampling phases is read at vdd/2 (with visited, every band that a window counts),
-    each band chosen at any of them gets a curve of the given kind, and short reads are scaled to a curve
-    through the read of a band that has both."""
+    the band chosen with rounded counts gets a curve of the given kind, and short reads are scaled to a
+    curve through the read of a band that has both."""
     centre = 0.5 * session.vdd
     band = first_band(session.corner, target) if first is None else first
     points, freqs, _, _, common = tuning_curve(session, band, kind)
@@ -307,16 +307,13 @@ def search_lock(session, target, first=None, phases=ROUNDED, visited=False, step
                 missing.add(anchor)
             reads.update(preset_reads(session, sorted(missing), common))
             continue
-        landed = sorted({lock_band(filled, target, phase) for phase in phases})
-        lacking = [code for code in landed if code not in curves]
-        if not lacking:
-            chosen = lock_band(filled, target)
+        chosen = lock_band(filled, target)
+        if chosen in curves:
             volts = lock_point(*curves[chosen], target)
             if volts is None:
                 raise WaveformError(f"band {chosen}, chosen by the search, does not reach {target / 1e9:.4f} GHz on its curve")
             return Lock(chosen, volts, curves, presets)
-        for code in lacking:
-            curves[code] = tuning_curve(session, code, kind)[:2]
+        curves[chosen] = tuning_curve(session, chosen, kind)[:2]
     raise WaveformError(f"the search for {target / 1e9:.4f} GHz did not settle on measured bands within {tries} rounds")
 
 

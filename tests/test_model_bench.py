@@ -8,6 +8,7 @@ import pytest
 
 from model.fit import (FitError, filter_values, landing_range, load_capacitance, pump_delay, reset_width,
                        source_admittance, worst_points)
+from model.band_table import measured_table
 from model.waves import WaveformError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -200,8 +201,7 @@ def test_landing_error_at_band_0_adds_the_estimate_error():
 def curved_lock():
     points = np.round(np.arange(0.3, 0.9001, 0.05), 6)
     five = 6.2e9 + 600e6 * (points - 0.6) - 400e6 * (points - 0.6) ** 2
-    curves = {5: (points, five), 6: (points, 1.01 * five)}
-    return SimpleNamespace(band=5, curve=curves[5], curves=curves, presets={5: five[6]})
+    return SimpleNamespace(band=5, curve=(points, five), curves={5: (points, five)}, presets={5: five[6], 6: 1.01 * five[6]})
 
 
 def test_landed_points_are_distinct_to_the_mv():
@@ -216,21 +216,22 @@ def test_range_points_are_the_ko_ends_of_the_landing_range():
     assert low < 0.6 < high
 
 
-def test_landed_points_refuse_a_band_without_a_curve():
+def test_landed_points_refuse_a_band_that_was_not_read():
     bench = bench_module()
     with pytest.raises(bench.LockError):
         bench.landed_points(curved_lock(), [{"band": 4, "vctrl": 0.7}])
 
 
-def test_judge_takes_each_point_from_its_own_curve_and_load():
+def test_judge_takes_each_point_from_its_own_band_and_load():
     bench = bench_module()
     lock = curved_lock()
+    table = measured_table(lock.curves, lock.presets, 0.6)
     params = bench.LoopParameters(icp=200e-6, r1=5.5e3, c1=36e-12, c2=1.5e-12, r3=8e3, c3=0.2e-12, cvar=0.3e-12,
                                   ko=500e6, fref=200e6, delay=260e-12)
     known = {0.5: (200e-6, 0.5e-12), 0.7: (210e-6, 0.3e-12)}
-    rows = bench.judge(None, params, lock, [("a", 5, 0.5004), ("b", 6, 0.7)], known)
+    rows = bench.judge(None, params, lock, table, [("a", 5, 0.5004), ("b", 6, 0.7)], known)
     assert rows[0]["cvar"] == 0.5e-12 and rows[1]["icp"] == 210e-6
     assert rows[0]["ko"] == pytest.approx(bench.tuning_slope(*lock.curves[5], 0.5004))
-    assert rows[1]["ko"] == pytest.approx(bench.tuning_slope(*lock.curves[6], 0.7))
+    assert rows[1]["ko"] == pytest.approx(1.01 * bench.tuning_slope(*lock.curves[5], 0.7))
     lower = bench.dataclasses.replace(params, icp=210e-6, cvar=0.3e-12, ko=rows[1]["ko"])
     assert rows[1]["bandwidth"] == pytest.approx(bench.bandwidth(lower))

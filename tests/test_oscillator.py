@@ -160,16 +160,17 @@ def test_search_lock_chooses_as_the_search_does(monkeypatch, target, first):
     assert curves[-1] == lock.band or lock.band in curves
 
 
-def test_search_lock_reads_every_counted_band_and_curves_every_landing(monkeypatch):
+def test_search_lock_reads_every_counted_band_and_curves_the_rounded_choice(monkeypatch):
     curve, curves, reads = fake_bank(monkeypatch)
     session = SimpleNamespace(vdd=1.2, corner="typical")
     truth = [float(np.interp(0.6, *curve(band))) for band in range(16)]
     target = 0.5 * (truth[5] + truth[6]) * 1.0005
     lock = oscillator.search_lock(session, target, 5, phases=oscillator.EVERY_PHASE, visited=True)
-    landed = {lock_band(truth, target, phase) for phase in oscillator.EVERY_PHASE}
-    assert landed == {5, 6}
-    assert landed <= set(lock.curves)
-    assert {8, 4, 6, 5} <= set(lock.presets)
+    assert {lock_band(truth, target, phase) for phase in oscillator.EVERY_PHASE} == {5, 6}
+    assert lock.band == lock_band(truth, target) and lock.band in lock.curves
+    assert {8, 4, 6, 5, 7} >= set(lock.presets) >= {8, 4, 6, 5}
+    for band, freq in lock.presets.items():
+        assert freq == pytest.approx(truth[band], rel=1e-12)
 
 
 def test_search_lock_fails_when_the_band_does_not_reach_the_target(monkeypatch):

@@ -1,6 +1,6 @@
 # Phase-domain model
 
-The model bench (`benches/model.py`) measures the blocks at the corner, fits the linear phase-domain loop of `model/loop.py` to them, and prints the bandwidth and phase margin. It then closes the logic around the acquisition model at the same corner and prints the lock time. At the slow corner it also builds the phase-noise budget of `model/noise.py` and prints the integrated jitter of the 3.2 GHz clock. Every figure in this note comes from the model fitted to block runs (schematic, with the extracted divider in the runs of the gate bias change), and every jitter figure is an estimate from `.noise` and the oscillator's impulse sensitivity, because ngspice has no periodic noise analysis and its devices are silent in transient.
+The model bench (`benches/model.py`) measures the blocks at the corner, fits the linear phase-domain loop of `model/loop.py` to them, and prints the bandwidth and phase margin at the worst lock point. It then closes the logic around the acquisition model at the same corner and prints the lock time. At the slow corner it also builds the phase-noise budget of `model/noise.py` and prints the integrated jitter of the 3.2 GHz clock. Every figure in this note comes from the model fitted to block runs (schematic, with the extracted divider in the runs of the gate bias change), and every jitter figure is an estimate from `.noise` and the oscillator's impulse sensitivity, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
 ## Loop equations
 
@@ -22,13 +22,33 @@ Each value comes from a short run of the block at the corner, through `$SIGNOFF_
 
 | value | block run |
 |---|---|
-| Icp | bias cell and charge pump, switches held UP or DN, vcp held at the lock vctrl by a source, mean of the two currents; rate set at 193.75 MHz |
-| Td, pump on-time | bias, PFD and pump from 200 MHz edges through two-inverter drivers, vcp held; Td from a 1 ns UP pulse, the on-time from the reset pulse with aligned edges |
+| Icp | bias cell and charge pump, switches held UP or DN, vcp held at each lock point by a source, mean of the two currents; rate set at 193.75 MHz |
+| Td, pump on-time | bias, PFD and pump from 200 MHz edges through two-inverter drivers, vcp held at the lock vctrl; Td from a 1 ns UP pulse, the on-time (slow only) from the reset pulse with aligned edges |
 | R1, C1, C2, R3, C3 | AC admittance of the loop_filter cell at 1 kHz and 1 MHz, driven at vcp with vctrl at AC ground and the reverse |
-| Cv | AC capacitance at vctrl at 1 MHz of the oscillator bench's operating point (lock band, vctrl held at the lock point) |
-| Ko | slope of the lock band's tuning curve (`model.oscillator.find_lock`) over the lock vctrl ±50 mV |
+| Cv | AC capacitance at vctrl at 1 MHz of the oscillator bench's operating point, vctrl held at each lock point |
+| Ko | slope of the band's landing curve over the point ±50 mV |
 
-The lock band and vctrl are those of the oscillator bench, which drives vctrl from a source. The chip runs about 0.5% faster at the same vctrl, so its lock point sits lower (0.524 V in the loop bench at typical against 0.563 V here), and Ko moves with it.
+The arithmetic of the filter, pump timing and varactor runs is in `model/fit.py`, and `tests/test_model_bench.py` checks it on synthetic admittances, edges and currents.
+
+The lock points come from the oscillator bench, which drives vcp from a source. The chip runs about 0.5% faster at the same vctrl, so its lock point sits lower (0.524 V in the loop bench at typical against 0.563 V here), and Ko moves with it.
+
+## Lock band and lock points
+
+The bench chooses the lock band as the logic's search does (`model.band_table.search`), from the corner's own runs.
+
+- The first band is a guess per corner and reference (`LOCK_BANDS`). It gets a landing curve, a rise and a fall of vctrl over vdd/2 ±0.22 V read at 25 mV points, which is the curve the vco bench takes its lock Ko from.
+- Every band that a search window counts at that corner is read at the preset. Each read is a 1.6 ns run with vcp held at vdd/2, averaged over its last 0.6 ns, and is scaled to the curve through a read of the curved band. The reads still drift by about 0.1% a ns while the bias settles, but the ratio of two bands changed by at most 1.3e-4 between reads at 0.7 and 2.9 ns (3 ns reads of bands 4, 5, 6 and 8 at typical and 200 MHz by the bench on commit ad6ce8f), against 3.9e-3 for one count.
+- The counts are taken at the floor, the rounding and the ceiling of each count, which covers every sampling phase. Bands that are not read yet are placed at a constant ratio between read ones, and reading continues until every band that a search counts has been read.
+- Every band that a search can choose gets its own landing curve. The band chosen with rounded counts is the fit band, which gives Icp, Td, Cv and Ko for the lock time and the jitter.
+
+`model.oscillator.find_lock`, which the loop and settle benches use, runs the same search with rounded counts only, and reads only the bands that decide the choice (the last slow and last fast trial, or bands 1 and 8 where band 0 is estimated). It keeps the whole-window curve for those benches.
+
+The bandwidth and phase margin are then judged at these lock points:
+
+- every distinct band and vctrl that the 16 logic runs land on,
+- the points of least and most Ko over the fit band's landing range, from nine points across it.
+
+The landing range holds the vctrl at which the band locks when the target sits off its preset frequency by the landing error, which is half the larger measured step to a neighbour plus one count (0.9% at least), as in the vco bench. Each point has its own Ko, Cv and Icp, from the same runs as the fit, and every other value is the fit's. The row figure is the point whose bandwidth sits nearest a limit of the specification's 3.0 to 5.5 MHz, and the point of least phase margin. Both points are printed (band, vctrl and Ko), and every point is written to `lock_points.csv`.
 
 ## Noise sources
 
@@ -123,14 +143,17 @@ The bench runs the logic in `rtl/` under Icarus, closed around the acquisition m
 | Icp | the fitted pump current. At 193.75 MHz it is measured with rate set, so the model adds no rate gain of its own |
 | R1, C1, C2, R3, C3, Cv | the fitted filter and varactor load |
 | vdd | the corner's supply, which sets the preset level and the pump's headroom |
-| lock band | the tuning curve measured at the corner by `find_lock`, the same curve that gives Ko |
-| every other band | the measured curve times that band's ratio to the lock band at the same vctrl in `tests/cases/band_table_typical.csv`, the ratio held beyond the table's 0.9 V |
+| bands that a search can land in | their own landing curves at the corner |
+| bands that a search counts | their preset reads, each on the shape of the nearest curve |
+| every other band | placed at a constant ratio between those at each vctrl; no search counts it |
 | bias start | measured at the corner, see below |
 | oscillator start | 50 ns after en_vco, not measured |
 | phase_monitor threshold | 100 ps nominal, because no measured threshold is available yet |
 | feedback divider start | 16 starts a sixteenth of a feedback period apart, the slowest printed as lock_time_us |
 
-Ko is not passed on its own. The table's slope at the lock point is the fitted Ko, because both come from the same curve points. The acquisition model has no PFD and pump delay, so Td is not carried. The corner's table is written as `band_table.csv` beside the decks by `model.band_table.scale_to_curve`. At typical it reproduces the committed table exactly, since the committed table comes from the same oscillator bench.
+Ko is not passed on its own. The table's slope at the lock point is the fitted Ko, because both come from the same curve points. The acquisition model has no PFD and pump delay, so Td is not carried. The corner's table is written as `band_table.csv` beside the decks by `model.band_table.measured_table`. It spans the landing curves' vdd/2 ±0.22 V and is held flat beyond, which no landed vctrl reaches.
+
+A search that counts band 0 in a window of its own, as the present RTL does, can land there where the estimate from bands 1 and 8 predicts band 1. A landed band without a curve is then measured and the logic is run again (printed as lock_reruns), so the lock time never rests on a band shape that was not measured.
 
 A failed Icarus run, a run with cal_fail set, and a run in which locked has not risen or the phase error has not settled within 20 µs of reset release (the limit of the logic run) each make the bench exit non-zero.
 
@@ -139,17 +162,6 @@ A failed Icarus run, a run with cal_fail set, and a run in which locked has not 
 **Oscillator start.** The oscillator benches start from a kick, with the swing built up in about 10 ns and every bias node settled by 30 ns, so a start from noise after en_vco is not simulated. We moved the model's start by hand with the typical values at 200 MHz. From 50 to 170 ns the lock time changed by at most 0.02 µs. At 180 ns the first search window (band 8) opens before the oscillator runs and counts short, and every start then ends on band 8 with vctrl at 0.38 V. The oscillator must run within 170 ns of en_vco.
 
 **Feedback divider start.** The phase error at the preset release follows from where the feedback divider started, and the acquisition time follows that error. Over 32 starts at slow with 200 MHz, run by hand, lock time ran from 6.71 to 7.55 µs. It jumps by 0.84 µs where the release error wraps, then falls by about 0.6 µs per feedback period of start, so 16 starts can miss the worst by up to about 0.04 µs. locked only rises on a logic clock edge, every 20 ns (20.6 ns at 193.75 MHz).
-
-**Carried-over bands.** A vco bench run whose typical curves equal the committed table also holds every band at slow and fast, and its bands 2 and 6 there match this bench's measured curves point for point. Against that run the scaled tables are within 0.21% in the bands next to the measured one, and up to 1.0 to 1.5% at the far end of the bank, because the band step is larger at slow and smaller at fast than at typical. The logic run with the vco bench's full table in place of the scaled one gave the same landed bands and the lock times below.
-
-| corner, reference | scaled table (µs) | full vco bench table (µs) |
-|---|---|---|
-| slow, 200 MHz | 7.53 | 7.55 |
-| slow, 193.75 MHz | 7.67 | 7.65 |
-| fast, 200 MHz | 7.29 | 7.25 |
-| fast, 193.75 MHz | 7.75 | 7.69 |
-
-At fast with 193.75 MHz some starts land on band 1, which is carried over. Its landed vctrl is 0.688 V with the scaled table and 0.679 V with the full one.
 
 **Threshold and Ko.** With the phase_monitor threshold at 70 and 140 ps, the ends of its range over corners, the lock time moved by +0.02 to +0.06 µs and -0.02 to -0.06 µs at the six runs' values. With every band replaced by a line of the fitted Ko through its frequency at vdd/2, typical at 200 MHz gave 7.37 µs against 7.51 µs.
 
