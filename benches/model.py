@@ -591,10 +591,10 @@ def main():
     # WORST LOCK POINTS
     rows = judge(session, params, lock, table, landed_points(lock, runs) + ends, known)
     with open(session.folder / "lock_points.csv", "w", newline="") as stream:
-        table = csv.writer(stream)
-        table.writerow(["point", "band", "vctrl_v", "ko_mhz_v", "cvar_pf", "icp_ua", "bandwidth_mhz", "phase_margin_deg"])
+        sheet = csv.writer(stream)
+        sheet.writerow(["point", "band", "vctrl_v", "ko_mhz_v", "cvar_pf", "icp_ua", "bandwidth_mhz", "phase_margin_deg"])
         for row in rows:
-            table.writerow([row["label"], row["band"], f"{row['vctrl']:.4f}", f"{row['ko'] / 1e6:.1f}", f"{row['cvar'] * 1e12:.3f}",
+            sheet.writerow([row["label"], row["band"], f"{row['vctrl']:.4f}", f"{row['ko'] / 1e6:.1f}", f"{row['cvar'] * 1e12:.3f}",
                             f"{row['icp'] * 1e6:.2f}", f"{row['bandwidth'] / 1e6:.3f}", f"{row['phase_margin']:.2f}"])
     figures = [(index, row["bandwidth"], row["phase_margin"]) for index, row in enumerate(rows)]
     (at_bandwidth, _, _), (at_margin, _, _) = worst_points(figures, *BANDWIDTH_ROW)

@@ -39,13 +39,14 @@ The bench chooses the lock band as the logic's search does (`model.band_table.se
 - The first band is a guess per corner and reference (`LOCK_BANDS`). It gets a landing curve, a rise and a fall of vctrl over vdd/2 ±0.22 V read at 25 mV points, which is the curve the vco bench takes its lock Ko from.
 - Every band that a search window counts at that corner is read at the preset. Each read is a 1.6 ns run with vcp held at vdd/2, averaged over its last 0.6 ns, and is scaled to the curve through a read of the curved band. The reads still drift by about 0.1% a ns while the bias settles, but the ratio of two bands changed by at most 1.3e-4 between reads at 0.7 and 2.9 ns (3 ns reads of bands 4, 5, 6 and 8 at typical and 200 MHz by the bench on commit ad6ce8f), against 3.9e-3 for one count.
 - The counts are taken at the floor, the rounding and the ceiling of each count, which covers every sampling phase. Bands that are not read yet are placed at a constant ratio between read ones, and reading continues until every band that a search counts has been read.
-- Every band that a search can choose gets its own landing curve. The band chosen with rounded counts is the fit band, which gives Icp, Td, Cv and Ko for the lock time and the jitter.
+- The band chosen with rounded counts gets a landing curve of its own if the guess was another band. It is the fit band, which gives Icp, Td, Cv and Ko for the lock time and the jitter.
+- A band that only some sampling phases choose, next to the fit band, takes the fit band's curve through its own preset read (see the attempts below for why it has no curve of its own).
 
 `model.oscillator.find_lock`, which the loop and settle benches use, runs the same search with rounded counts only, and reads only the bands that decide the choice (the last slow and last fast trial, or bands 1 and 8 where band 0 is estimated). It keeps the whole-window curve for those benches.
 
 The bandwidth and phase margin are then judged at these lock points:
 
-- every distinct band and vctrl that the 16 logic runs land on,
+- every distinct band and vctrl that the 16 logic runs land on, with Ko from the corner's band table,
 - the points of least and most Ko over the fit band's landing range, from nine points across it.
 
 The landing range holds the vctrl at which the band locks when the target sits off its preset frequency by the landing error, which is half the larger measured step to a neighbour plus one count (0.9% at least), as in the vco bench. Each point has its own Ko, Cv and Icp, from the same runs as the fit, and every other value is the fit's. The row figure is the point whose bandwidth sits nearest a limit of the specification's 3.0 to 5.5 MHz, and the point of least phase margin. Both points are printed (band, vctrl and Ko), and every point is written to `lock_points.csv`.
@@ -143,8 +144,8 @@ The bench runs the logic in `rtl/` under Icarus, closed around the acquisition m
 | Icp | the fitted pump current. At 193.75 MHz it is measured with rate set, so the model adds no rate gain of its own |
 | R1, C1, C2, R3, C3, Cv | the fitted filter and varactor load |
 | vdd | the corner's supply, which sets the preset level and the pump's headroom |
-| bands that a search can land in | their own landing curves at the corner |
-| bands that a search counts | their preset reads, each on the shape of the nearest curve |
+| fit band | its landing curve at the corner |
+| bands that a search counts or lands in | their preset reads, each on the shape of the nearest curve |
 | every other band | placed at a constant ratio between those at each vctrl; no search counts it |
 | bias start | measured at the corner, see below |
 | oscillator start | 50 ns after en_vco, not measured |
@@ -153,7 +154,7 @@ The bench runs the logic in `rtl/` under Icarus, closed around the acquisition m
 
 Ko is not passed on its own. The table's slope at the lock point is the fitted Ko, because both come from the same curve points. The acquisition model has no PFD and pump delay, so Td is not carried. The corner's table is written as `band_table.csv` beside the decks by `model.band_table.measured_table`. It spans the landing curves' vdd/2 ±0.22 V and is held flat beyond, which no landed vctrl reaches.
 
-A search that counts band 0 in a window of its own, as the present RTL does, can land there where the estimate from bands 1 and 8 predicts band 1. A landed band without a curve is then measured and the logic is run again (printed as lock_reruns), so the lock time never rests on a band shape that was not measured.
+Where every trial is fast, band 0 is read too, because a search that counts band 0 in a window of its own (the present RTL) can land there where the estimate from bands 1 and 8 predicts band 1. A start that lands in a band that was not read fails the bench.
 
 A failed Icarus run, a run with cal_fail set, and a run in which locked has not risen or the phase error has not settled within 20 µs of reset release (the limit of the logic run) each make the bench exit non-zero.
 
@@ -167,52 +168,58 @@ A failed Icarus run, a run with cal_fail set, and a run in which locked has not 
 
 ## Results
 
-Runs of `signoff sim signoff/chivel.toml model --corner CORNER --at fref_mhz=F -j 1`, one at a time, model fitted to schematic blocks with the extracted divider, after the gate bias gain change below.
+Runs of `signoff sim signoff/chivel.toml model --corner CORNER --at fref_mhz=F -j 1`, one at a time, model fitted to schematic blocks with the extracted divider. Before is commit 9519bbc and after is commit 115422e. The lock times come from the present RTL, which still counts band 0 in a fifth window at 193.75 MHz.
 
-| corner, reference | lock band, vctrl (V) | Icp (µA) | Cv (pF) | Ko (MHz/V) | Td (ps) | bandwidth (MHz) | phase margin (°) | jitter (ps) | CPU (min) |
-|---|---|---|---|---|---|---|---|---|---|
-| typical, 200 MHz | 5, 0.624 | 200.9 | 0.367 | 533 | 261 | 4.54 | 58.5 | not run | 1.37 |
-| typical, 193.75 MHz | 1, 0.614 | 220.2 | 0.378 | 508 | 259 | 4.76 | 58.3 | not run | 1.29 |
-| slow, 200 MHz | 4, 0.610 | 168.2 | 0.377 | 536 | 358 | 4.30 | 58.6 | 0.973 | 2.76 |
-| slow, 193.75 MHz | 1, 0.549 | 183.8 | 0.477 | 562 | 355 | 4.98 | 56.6 | 0.992 | 2.97 |
-| fast, 200 MHz | 7, 0.669 | 242.2 | 0.352 | 511 | 193 | 4.70 | 57.9 | not run | 1.18 |
-| fast, 193.75 MHz | 3, 0.613 | 264.5 | 0.429 | 517 | 189 | 5.23 | 57.2 | not run | 1.15 |
+| corner, reference | bandwidth before, after (MHz) | phase margin before, after (°) | lock time before, after (µs) | jitter before, after (ps) | CPU before, after (min) |
+|---|---|---|---|---|---|
+| typical, 200 MHz | 3.967, 3.198 | 58.86, 55.67 | 7.310, 7.510 | not run | 1.13, 1.14 |
+| typical, 193.75 MHz | 4.158, 3.178 | 58.85, 55.56 | 9.259, 9.363 | not run | 1.20, 1.27 |
+| slow, 200 MHz | 3.627, 3.026 | 59.47, 56.12 | 7.410, 7.430 | 0.8904, 0.8797 | 3.08, 3.17 |
+| slow, 193.75 MHz | 4.303, 3.078 | 58.21, 55.85 | 9.301, 9.383 | 0.9076, 0.9073 | 2.88, 3.27 |
+| fast, 200 MHz | 4.197, 3.513 | 57.79, 54.23 | 7.450, 7.630 | not run | 1.28, 1.27 |
+| fast, 193.75 MHz | 4.659, 3.470 | 57.04, 54.22 | 7.401, 7.566 | not run | 1.31, 1.22 |
 
-The filter fits R1, C1, C2, R3 and C3 at 5.50 kΩ, 36.1 pF, 1.53 pF, 7.98 kΩ and 0.200 pF at typical, 6.17 kΩ, 39.7 pF, 1.68 pF, 8.95 kΩ and 0.218 pF at slow, and 4.91 kΩ, 32.5 pF, 1.38 pF, 7.13 kΩ and 0.181 pF at fast. The six runs take 10.7 CPU minutes. cpu_minutes counts the bench's own Python and the logic runs as well as ngspice, and the lock time adds about 0.1 CPU minutes a run (1 s for the bias run, the rest for 16 logic runs in one Icarus session).
+Before, both rows were read at the fit band's lock point. After, they are read at the worst lock point:
 
-The runs above give lock times of 7.31 / 9.22 µs at typical, 7.39 / 9.34 µs at slow and 7.43 / 7.40 µs at fast (200 / 193.75 MHz). The table below and its discussion come from earlier runs, at the slowest of the 16 divider starts:
+| corner, reference | fit band, vctrl (V), Ko (MHz/V) | landed starts, band (vctrl) | landing range (V) | bandwidth point, vctrl (V), Ko (MHz/V) | phase margin point, vctrl (V), Ko (MHz/V) | bandwidth over the points (MHz) |
+|---|---|---|---|---|---|---|
+| typical, 200 MHz | 5, 0.629, 462.2 | 16 in 5 | 0.485 to 0.732 | 5, 0.732, 373.6 | 5, 0.485, 514.6 | 3.198 to 4.423 |
+| typical, 193.75 MHz | 1, 0.618, 440.5 | 16 in 1 | 0.482 to 0.738 | 1, 0.738, 338.5 | 1, 0.482, 486.0 | 3.178 to 4.583 |
+| slow, 200 MHz | 4, 0.629, 453.9 | 14 in 4, 2 in 5 (0.516) | 0.460 to 0.698 | 4, 0.698, 381.4 | 4, 0.460, 533.1 | 3.026 to 4.294 |
+| slow, 193.75 MHz | 1, 0.557, 481.5 | 15 in 1, 1 in 0 (0.673) | 0.458 to 0.702 | 1, 0.702, 354.2 | 1, 0.458, 509.9 | 3.078 to 4.506 |
+| fast, 200 MHz | 7, 0.662, 448.0 | 16 in 7 | 0.511 to 0.764 | 7, 0.764, 375.2 | 7, 0.511, 497.1 | 3.513 to 4.620 |
+| fast, 193.75 MHz | 2, 0.694, 400.1 | 7 in 2, 9 in 3 (0.599) | 0.507 to 0.771 | 2, 0.771, 337.4 | 2, 0.507, 464.9 | 3.470 to 4.735 |
 
-| corner, reference | measured band | landed band, vctrl (V) | bias start (ns) | locked (µs) | inside ±50 ps (µs) | lock time (µs) | fastest start (µs) | logic CPU (min) |
-|---|---|---|---|---|---|---|---|---|
-| typical, 200 MHz | 6 | 5, 0.649 | 83 | 7.51 | 7.23 | 7.51 | 6.81 | 0.10 |
-| typical, 193.75 MHz | 2 | 1, 0.646 | 83 | 7.71 | 7.42 | 7.71 | 7.01 | 0.10 |
-| slow, 200 MHz | 6 | 6, 0.573 | 109 | 7.53 | 7.28 | 7.53 | 6.71 | 0.09 |
-| slow, 193.75 MHz | 2 | 2, 0.609 | 109 | 7.67 | 7.40 | 7.67 | 7.09 | 0.13 |
-| fast, 200 MHz | 6 | 6, 0.647 | 65 | 7.29 | 6.98 | 7.29 | 6.97 | 0.09 |
-| fast, 193.75 MHz | 2 | 1, 0.688 | 65 | 7.75 | 7.42 | 7.75 | 7.03 | 0.10 |
+The fit band is unchanged except at fast with 193.75 MHz, where the rounded counts choose band 2 and the old rule (nearest vdd/2) took band 3. Before, the band table was the fit band's curve with the typical table's ratios, and every start at slow with 193.75 MHz landed in band 1. With band 0's own read, one start in 16 lands there.
 
-Every start locked without cal_fail, and every search took four windows. At typical with 200 MHz the starts land on band 5 (0.649 V) or band 6 (0.563 V), and at fast with 193.75 MHz on band 1 or band 2 (0.602 V). In each pair the two bands' distances from the target at vdd/2 differ by less than one count (0.39%), so the rounding of the counts decides, as the search allows. The worst figure, 7.75 µs, is 0.15 µs over the plan's 7.6 µs at 193.75 MHz, and every figure meets the 10 µs limit.
+Every row figure now sits at an end of the landing range. The least Ko sets the bandwidth, and the most Ko sets the phase margin, because the crossover rises with Ko while Cv doubles towards the low end of the range (0.29 pF at 0.73 V against 0.60 pF at 0.49 V at typical), which lowers the ripple pole of R3 with C3 plus Cv. The landed points always lie inside the range. The landing curve reads the lock vctrl 4.7 mV higher than the whole-window curve at typical with 200 MHz (0.6289 against 0.6242 V, Ko 462.2 against 468.2 MHz/V), and the worst of the 16 starts then moves from 7.33 to 7.51 µs, because the lock time jumps where the release error wraps.
 
-The slow-corner budgets from the runs above, in fs rms over 10 kHz to 100 MHz:
+The filter fits R1, C1, C2, R3 and C3 at 5.50 kΩ, 36.1 pF, 1.53 pF, 7.98 kΩ and 0.200 pF at typical, 6.17 kΩ, 39.7 pF, 1.68 pF, 8.95 kΩ and 0.218 pF at slow, and 4.91 kΩ, 32.5 pF, 1.38 pF, 7.13 kΩ and 0.181 pF at fast, as before.
+
+cpu_minutes counts the bench's own Python and the logic runs as well as ngspice, and moves by several percent with the load of the other cores (the same code gave 1.08 and 1.14 at typical with 200 MHz). The six runs took 10.88 CPU minutes before and 11.34 after. The bench now adds one 1.6 ns preset run for each band that a window counts (2.8 CPU s each at fast), two operating points and two AC points for the landing range's ends, and at fast with 193.75 MHz a second curve when the guess is another band. It saves the whole-window curve (a landing curve is about 0.17 CPU minutes shorter), the operating point of the reads, and the on-time copy of the PFD and pump timing run outside slow (about 5 CPU s).
+
+The slow-corner budgets after, in fs rms over 10 kHz to 100 MHz:
 
 | source | plan budget | slow, 200 MHz | slow, 193.75 MHz |
 |---|---|---|---|
-| reference | 200 | 126 | 135 |
-| PFD and pump | 700 | 192 | 206 |
-| dividers and gates | 300 | 56 | 57 |
-| oscillator | 500 | 102 | 90 |
-| varactor gate bias | 150 | 916 | 932 |
-| loop filter resistors | 200 | 201 | 205 |
+| reference | 200 | 122 | 130 |
+| PFD and pump | 700 | 141 | 150 |
+| dividers and gates | 300 | 55 | 56 |
+| oscillator | 500 | 104 | 94 |
+| varactor gate bias | 150 | 832 | 858 |
+| loop filter resistors | 200 | 183 | 188 |
 | cml2cmos (CML divide-by-2 not included) | 200 | 24 | 24 |
-| total | 1000 | 973 | 992 |
+| total | 1000 | 880 | 907 |
 
-The ISF has an rms of 1.29 rad/pC at slow with 200 MHz and 1.25 rad/pC with 193.75 MHz.
+The ISF has an rms of 1.27 rad/pC at slow with 200 MHz and 1.23 rad/pC with 193.75 MHz, and the gate bias gain is -420.5 and -448.7 MHz/V. The jitter is still estimated at the fit band's lock point.
 
 The phase noise by source at the 200 MHz run is in `doc/plots/phase_noise_slow.png` (`make model`).
 
 ## Findings
 
-**Bandwidth at fast with 193.75 MHz.** The rate bit raises Icp by 10% on the assumption that Ko falls as f³ from 6.4 to 6.2 GHz. At the fast corner the lock points differ (band 6 at 0.647 V against band 2 at 0.602 V), and Ko falls only from 581 to 551 MHz/V. The loop gain then rises by 3.5%, and the bandwidth reaches 5.54 MHz against the 5.5 MHz limit. Ko at the lock point depends on where in the window the lock band lands, so the rate step must be set from the measured Ko at both references, or the band chosen for 6.2 GHz must land nearer the 6.4 GHz point. The bench now looks for that lock point in band 3 first (`doc/notes/ci_budget.md`), where the loop locks, and gives 5.23 MHz there.
+**Bandwidth at the landing range's ends.** At the worst lock points the bandwidth spans 3.03 to 4.74 MHz over the corners and references, inside the 3.0 to 5.5 MHz row, and the phase margin stays at 54.2° or more. The low end has little margin. At slow with 200 MHz the landing range's high end (band 4, 0.698 V, Ko 381.4 MHz/V) gives 3.026 MHz, 0.9% above the limit. That end is set by the landing error, which is the 0.9% floor there (half the measured step to band 5 plus one count is 0.83%), and by Ko falling towards the top of the varactor's range. The fast corner with 193.75 MHz is no longer near 5.5 MHz: its fit band moved to band 2, and its most-Ko point (0.507 V, 464.9 MHz/V) gives 4.74 MHz.
+
+**Sampling delay and the length of the timing run.** The pump current does not return to its leakage after the UP pulse. At typical a tail of 2 to 4 µA stays from 2.6 to 4.5 ns, so the centroid, and with it Td, depends on where the run stops. Cutting the same 5 ns run at 4.0 and 3.5 ns gives 303 and 284 ps against 329 ps at typical, 386 and 377 ps against 409 ps at slow with 200 MHz, and 253 and 238 ps against 243 ps at fast with 193.75 MHz (`pump_timing.raw` of the runs on commit 3f63905, whose timing decks equal the final ones, read by `model.fit.pump_delay`). The bench keeps the 5 ns run. The tail should be traced to its node before Td is taken from a longer run or from the charge alone.
 
 **Varactor load above the plan.** The varactor loads vctrl with 0.35 to 0.52 pF at the lock points, where the plan assumed 0.3 pF. C3 plus that load is 0.53 to 0.72 pF, above C2/3 (0.46 to 0.56 pF). With the measured load in the model the phase margin is still 56 to 58°, and the ripple poles sit at 11.6 and 50 MHz at typical.
 
@@ -220,6 +227,12 @@ The phase noise by source at the 200 MHz run is in `doc/plots/phase_noise_slow.p
 
 **Comparison with the transistor loop.** The first ten cycles of the loop bench's run at typical (40 ps step, `loop_cycles.csv`) agree with the model from fitted typical values within 1 ps. The transistor run then levels out near 6 ps, where the model swings to -8 ps, so the largest difference is 35% of the step. That run started right at the step and still carried the oscillator's start-up drift, and its pump has a static offset of several ps. `step_response` takes such an offset (its offset argument) and then settles there, so the comparison should be made from a run that measures the state before the step.
 
+## Attempts that did not work
+
+- **A curve for every band that a search can land in** (commit 3f63905). At slow with 200 MHz (2 starts in band 5), fast with 193.75 MHz (9 starts in band 3) and slow with 193.75 MHz (band 0, with a second logic run) the second curve (and at slow the second logic run) added 0.49 to 0.75 CPU minutes a run against the final code, about 2.3 minutes over the seven runs of CI. The landed point from the fit band's shape through the band's read agrees with the point from its own curve within 0.2 mV (0.5157 against 0.5156 V at slow, 0.5987 against 0.5990 V at fast), Ko within 0.8% (446.3 against 449.8 MHz/V in band 3 at fast, the f³ law predicting about 2% low) and the bandwidth there within 0.04 MHz. The lock time moved by at most 0.02 µs. Those points lie inside the landing range, whose ends are judged on the fit band's own curve, so the second curve was dropped.
+- **The preset reads in one deck.** Four bench copies as subcircuits in one transient (fast, 193.75 MHz, bands 2, 3, 4 and 8) gave band 2's read within 5e-7 of its own run, but took 15.7 CPU s against 2.8 s for each run apart, because the time step follows all four tanks. Not kept.
+- **The preset reads as cycles of the curve code.** The first 1.6 ns reads failed, because `model.oscillator.cycles` needs 15 edges and the reads have about 10. They now count the edges of the read span directly.
+
 ## Planted fault
 
-`tests/faults/narrow_r1.patch` draws R1 1 µm wide at the 2 µm resistor's length, so it fits at 10.9 kΩ. On a patched copy at typical with 200 MHz the model bench gave 7.97 MHz and 43.1°, so the `[[fault]]` entry expects the phase_margin row to fail. It reruns that row at every corner and both references, about 10 CPU minutes.
+`tests/faults/narrow_r1.patch` draws R1 1 µm wide at the 2 µm resistor's length, so it fits at 10.9 kΩ. On a patched copy of commit 115422e at typical with 200 MHz the model bench gave 7.35 MHz and 43.05° at the worst lock points (49.58° at the fit band's lock point), so the `[[fault]]` entry expects the phase_margin row to fail. It reruns that row at every corner and both references, about 10 CPU minutes.
