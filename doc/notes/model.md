@@ -192,7 +192,7 @@ Before, both rows were read at the fit band's lock point. After, they are read a
 
 The fit band is unchanged except at fast with 193.75 MHz, where the rounded counts choose band 2 and the old rule (nearest vdd/2) took band 3. Before, the band table was the fit band's curve with the typical table's ratios, and every start at slow with 193.75 MHz landed in band 1. With band 0's own read, one start in 16 lands there.
 
-Every row figure now sits at an end of the landing range. The least Ko sets the bandwidth, and the most Ko sets the phase margin, because the crossover rises with Ko while Cv doubles towards the low end of the range (0.29 pF at 0.73 V against 0.60 pF at 0.49 V at typical), which lowers the ripple pole of R3 with C3 plus Cv. The landed points always lie inside the range. The landing curve reads the lock vctrl 4.7 mV higher than the whole-window curve at typical with 200 MHz (0.6289 against 0.6242 V, Ko 462.2 against 468.2 MHz/V), and the worst of the 16 starts then moves from 7.33 to 7.51 µs, because the lock time jumps where the release error wraps.
+The Ko over each landing range agrees with the vco bench's landing-range figures in the CI run on 0c21ccc within 2 MHz/V (373.6 to 514.6 against 374.9 to 515.7 MHz/V at typical and 6.4 GHz, 337.4 to 464.9 against 339.2 to 465.9 MHz/V at fast and 6.2 GHz), because both take it from the same landing curve of the same band. Every row figure now sits at an end of the landing range. The least Ko sets the bandwidth, and the most Ko sets the phase margin, because the crossover rises with Ko while Cv doubles towards the low end of the range (0.29 pF at 0.73 V against 0.60 pF at 0.49 V at typical), which lowers the ripple pole of R3 with C3 plus Cv. The landed points always lie inside the range. The landing curve reads the lock vctrl 4.7 mV higher than the whole-window curve at typical with 200 MHz (0.6289 against 0.6242 V, Ko 462.2 against 468.2 MHz/V), and the worst of the 16 starts then moves from 7.33 to 7.51 µs, because the lock time jumps where the release error wraps.
 
 The filter fits R1, C1, C2, R3 and C3 at 5.50 kΩ, 36.1 pF, 1.53 pF, 7.98 kΩ and 0.200 pF at typical, 6.17 kΩ, 39.7 pF, 1.68 pF, 8.95 kΩ and 0.218 pF at slow, and 4.91 kΩ, 32.5 pF, 1.38 pF, 7.13 kΩ and 0.181 pF at fast, as before.
 
