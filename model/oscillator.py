@@ -1,5 +1,6 @@
 import numpy as np
 
+from .band_table import fill_bands, deciding_bands, lock_band
 from .measure import cycle_means, local_value, lock_point
 from .waves import WaveformError, crossings
 
@@ -14,6 +15,10 @@ SHORT = 11.5e-9  # landing range, the ramp rate that 10 ns gave over +-0.18 V
 SPAN = 0.22  # half the landing range read, V
 HOLD = 3e-9  # window-edge runs
 READ = 2e-9  # the swing has built up by then
+# Preset reads still drift by about 0.1 % a ns as the bias settles, but the ratio between two bands read
+# over the same span held within 1e-5 from 1 to 3 ns at typical, so they stop early.
+PRESET = 1.6e-9
+PRESET_READ = 1.0e-9
 SETTLED = 23e-9  # settled window-edge runs, read over their last three LATE windows
 LATE = 4e-9
 QUIET = 5e-6  # a settled read moving less than this a ns is taken as it is
@@ -40,11 +45,14 @@ def segment(vdd, start, duration, begin, end):
 def stimulus(vdd, kind, centre=None):
     """vcp corner points, the parts of the run (start, stop, direction) that are read, and the stop time.
 
-    hold: vcp held at centre. settle: held for longer, read early as hold is and again at the end.
+    hold: vcp held at centre. preset: held for a shorter run. settle: held for longer, read early as hold
+    is and again at the end.
     window: vctrl up and down over the whole window. landing: up and down over centre +- SPAN.
     up: the rising half of landing."""
     if kind == "hold":
         return [(0.0, centre), (HOLD, centre)], [(READ, HOLD, 0)], HOLD
+    if kind == "preset":
+        return [(0.0, centre), (PRESET, centre)], [(PRESET_READ, PRESET, 0)], PRESET
     if kind == "settle":
         return [(0.0, centre), (SETTLED, centre)], [(READ, HOLD, 0), (SETTLED - 3 * LATE, SETTLED, 0)], SETTLED
     if kind == "window":
@@ -219,16 +227,24 @@ def run(session, name, band, kind="window", vdd=None, temp=None, centre=None, co
     return time, traces, stimulus(vdd, kind, vdd / 2 if centre is None else centre)[1], common
 
 
-def tuning_curve(session, band):
-    """The band's static curve over the window, from a slow rise and fall of vctrl."""
-    time, traces, parts, _ = run(session, f"band{band:02d}", band)
-    points, freqs, *_ = curve(time, traces, session.vdd, parts)
-    return points, freqs, time, traces
+def landing_grid(vdd, step=0.025):
+    return np.round(np.arange(-SPAN, SPAN + 1e-9, step) + 0.5 * vdd, 6)
+
+
+def tuning_curve(session, band, kind="window"):
+    """The band's static curve from a rise and fall of vctrl, over the whole window or (landing) over
+    vdd/2 +- SPAN, with the run's traces and its common modes."""
+    time, traces, parts, common = run(session, f"band{band:02d}", band, kind, centre=0.5 * session.vdd)
+    points, freqs, *_ = curve(time, traces, session.vdd, parts, landing_grid(session.vdd) if kind == "landing" else None)
+    return points, freqs, time, traces, common
 
 
 # Lock bands that the benches found at 6.4 and 6.2 GHz. Each tuning curve costs about a CPU minute,
-# so find_lock starts from these and needs a second curve only when the oscillator has moved.
-LOCK_BANDS = {"typical": (5, 1), "slow": (4, 1), "fast": (7, 3)}
+# so the search starts from these and needs a second curve only when the oscillator has moved.
+LOCK_BANDS = {"typical": (5, 1), "slow": (4, 1), "fast": (7, 2)}
+BAND_GUESS = 0.011  # band step assumed where no band has been read yet
+ROUNDED = (0.5,)
+EVERY_PHASE = (0.0, 0.5, 1 - 1e-9)  # the floor, rounding and ceiling of each window count
 
 
 def first_band(corner, target):
@@ -236,21 +252,71 @@ def first_band(corner, target):
     return bands[0] if target > 6.3e9 else bands[1]
 
 
-def find_lock(session, target, first=None, step=0.011):
-    """The band whose curve holds target nearest the middle of the window, its lock vctrl, and its curve."""
-    tried = {}
+def preset_reads(session, bands, common):
+    """Each band's mean frequency over a short run with vcp held at vdd/2. The bank is AC coupled, so the
+    common modes of one operating point serve every band."""
+    centre = 0.5 * session.vdd
+    reads = {}
+    for band in bands:
+        time, traces, parts, _ = run(session, f"preset_band{band:02d}", band, "preset", centre=centre, common=common)
+        edges = crossings(time, np.asarray(traces["v(outp)"]) - np.asarray(traces["v(outn)"]), 0.0, "rise")
+        start, stop, _ = parts[0]
+        inside = edges[(edges >= start) & (edges <= stop)]
+        if len(inside) < 3:
+            raise WaveformError(f"band {band}: only {len(inside)} edges in the preset read")
+        reads[band] = (len(inside) - 1) / float(inside[-1] - inside[0])
+    return reads
+
+
+class Lock:
+    """Where the band search leaves the loop: the band chosen with each count rounded, its lock vctrl and
+    curve, every curve measured (band: (points, freqs)), and each band's frequency at vdd/2."""
+
+    def __init__(self, band, vctrl, curves, presets):
+        self.band, self.vctrl, self.curves, self.presets = band, vctrl, curves, presets
+
+    @property
+    def curve(self):
+        return self.curves[self.band]
+
+    def triple(self):
+        return self.band, self.vctrl, self.curve
+
+
+def search_lock(session, target, first=None, phases=ROUNDED, visited=False, step=BAND_GUESS, kind="window", tries=8):
+    """The band search at the corner, from measured bands only. Every band whose count can decide the
+    choice at the given sampling phases is read at vdd/2 (with visited, every band that a window counts),
+    the band chosen with rounded counts gets a curve of the given kind, and short reads are scaled to a
+    curve through the read of a band that has both."""
+    centre = 0.5 * session.vdd
     band = first_band(session.corner, target) if first is None else first
-    for _ in range(6):
-        if band in tried:
-            break
-        points, freqs, *_ = tuning_curve(session, band)
-        tried[band] = (points, freqs)
-        middle = float(np.interp(0.5 * session.vdd, points, freqs))
-        guess = band + int(np.round(np.log(target / middle) / np.log(1 + step)))
-        band = int(np.clip(guess, 0, 15))
-    found = [(code, lock_point(*curve_of, target)) for code, curve_of in tried.items()]
-    found = [(code, volts) for code, volts in found if volts is not None]
-    if not found:
-        raise WaveformError(f"no band among {sorted(tried)} reaches {target / 1e9:.4f} GHz")
-    code, volts = min(found, key=lambda pair: abs(pair[1] - 0.5 * session.vdd))
-    return code, volts, tried[code]
+    points, freqs, _, _, common = tuning_curve(session, band, kind)
+    curves = {band: (points, freqs)}
+    anchor, reads = band, {}
+    for _ in range(tries):
+        presets = {code: float(np.interp(centre, *curve_of)) for code, curve_of in curves.items()}
+        if anchor in reads:
+            presets.update({code: presets[anchor] * read / reads[anchor] for code, read in reads.items() if code not in curves})
+        filled = fill_bands(presets, step)
+        needed = set()
+        for phase in phases:
+            needed |= deciding_bands(filled, target, phase, visited)
+        missing = needed - set(presets)
+        if missing:
+            if anchor not in reads:
+                missing.add(anchor)
+            reads.update(preset_reads(session, sorted(missing), common))
+            continue
+        chosen = lock_band(filled, target)
+        if chosen in curves:
+            volts = lock_point(*curves[chosen], target)
+            if volts is None:
+                raise WaveformError(f"band {chosen}, chosen by the search, does not reach {target / 1e9:.4f} GHz on its curve")
+            return Lock(chosen, volts, curves, presets)
+        curves[chosen] = tuning_curve(session, chosen, kind)[:2]
+    raise WaveformError(f"the search for {target / 1e9:.4f} GHz did not settle on measured bands within {tries} rounds")
+
+
+def find_lock(session, target, first=None, step=BAND_GUESS):
+    """The band that the search lands on for target with its counts rounded, its lock vctrl, and its curve."""
+    return search_lock(session, target, first, step=step).triple()
