@@ -29,10 +29,10 @@ def edges_in_window(loop, cycles=256):
 
 # WINDOW COUNTS
 def test_window_count_known_answers():
-    assert window_count(6.4e9, 200e6) == pytest.approx(256)
-    assert window_count(6.2e9, 193.75e6) == pytest.approx(256)
-    assert window_count(6.4e9 * 1.01, 200e6) == pytest.approx(258.56)
-    assert window_count(6.4e9, 200e6, reference_cycles=64) == pytest.approx(64)
+    assert window_count(6.4e9, 200e6) == pytest.approx(256, rel=1e-6, abs=0)
+    assert window_count(6.2e9, 193.75e6) == pytest.approx(256, rel=1e-6, abs=0)
+    assert window_count(6.4e9 * 1.01, 200e6) == pytest.approx(258.56, rel=1e-6, abs=0)
+    assert window_count(6.4e9, 200e6, reference_cycles=64) == pytest.approx(64, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("frequency, low, high", [(6.4e9, 255, 257), (6.4e9 * 1.01, 258, 259), (6.4e9 * 0.99, 253, 254)])
@@ -112,8 +112,8 @@ def test_leakage_charges_the_whole_filter_with_the_pump_off():
     loop.apply(Controls(en_bias=True, en_vco=False, preset=False))
     loop.advance(1e-6)
     top, vcp, vctrl = loop.nodes
-    assert (36e-12 * top + 1.5e-12 * vcp + 0.5e-12 * vctrl) / 38e-12 == pytest.approx(1e-6 * 1e-6 / 38e-12, rel=1e-3)
-    assert vcp - top == pytest.approx(1e-6 * 5.5e3 * 36 / 38, rel=0.01)
+    assert (36e-12 * top + 1.5e-12 * vcp + 0.5e-12 * vctrl) / 38e-12 == pytest.approx(1e-6 * 1e-6 / 38e-12, rel=1e-3, abs=0)
+    assert vcp - top == pytest.approx(1e-6 * 5.5e3 * 36 / 38, rel=0.01, abs=0)
 
 
 def test_leakage_is_held_off_by_the_preset():
@@ -129,7 +129,7 @@ def test_leakage_in_lock_is_a_static_phase_error():
     loop.advance(300e-9)
     loop.apply(TRACKING)
     loop.advance(loop.time + 6e-6)
-    assert loop.errors[-1][1] == pytest.approx(-6e-6 / 200e-6 * 5e-9, rel=0.02)
+    assert loop.errors[-1][1] == pytest.approx(-6e-6 / 200e-6 * 5e-9, rel=0.02, abs=0)
 
 
 def test_preset_charges_the_filter_to_half_the_supply():
@@ -143,18 +143,18 @@ def test_preset_charges_the_filter_to_half_the_supply():
 # BAND TABLE
 def test_table_interpolates_and_holds_beyond_its_ends():
     table = BandTable(POINTS, [[6.0e9 + 1e8 * band + 4e8 * (point - 0.3) for point in POINTS] for band in range(16)])
-    assert table.frequency(2, 0.5) == pytest.approx(6.28e9)
-    assert table.lookup(2, 0.5)[1] == pytest.approx(4e8)
-    assert table.frequency(2, 0.1) == pytest.approx(6.2e9)
-    assert table.frequency(2, 1.1) == pytest.approx(6.44e9)
-    assert table.vctrl_for(2, 6.28e9) == pytest.approx(0.5)
+    assert table.frequency(2, 0.5) == pytest.approx(6.28e9, rel=1e-6, abs=0)
+    assert table.lookup(2, 0.5)[1] == pytest.approx(4e8, rel=1e-6, abs=0)
+    assert table.frequency(2, 0.1) == pytest.approx(6.2e9, rel=1e-6, abs=0)
+    assert table.frequency(2, 1.1) == pytest.approx(6.44e9, rel=1e-6, abs=0)
+    assert table.vctrl_for(2, 6.28e9) == pytest.approx(0.5, rel=1e-6, abs=0)
     assert table.vctrl_for(2, 7e9) is None
-    assert table.linear(1e9, 0.6).lookup(5, 0.4) == (pytest.approx(table.frequency(5, 0.6) - 2e8), pytest.approx(1e9))
+    assert table.linear(1e9, 0.6).lookup(5, 0.4) == (pytest.approx(table.frequency(5, 0.6) - 2e8, rel=1e-6, abs=0), pytest.approx(1e9, rel=1e-6, abs=0))
 
 
 def test_committed_table_reads():
     table = BandTable.read(ROOT / "tests" / "cases" / "band_table_typical.csv")
-    assert table.frequency(6, 0.6) == pytest.approx(6.42002e9)
+    assert table.frequency(6, 0.6) == pytest.approx(6.42002e9, rel=1e-6, abs=0)
     assert table.frequency(0, 0.3) < table.frequency(15, 0.9)
 
 
@@ -188,7 +188,7 @@ def test_band_table_script(tmp_path):
                     "--source", "a test run"], check=True)
     lines = output.read_text().splitlines()
     assert lines[0] == "# Made by model/band_table.py from a test run"
-    assert BandTable.read(output).frequency(15, 0.6) == pytest.approx(6.95e9)
+    assert BandTable.read(output).frequency(15, 0.6) == pytest.approx(6.95e9, rel=1e-6, abs=0)
     source.write_text(GOOD.replace("6.20", "six"))
     done = subprocess.run([sys.executable, str(ROOT / "model" / "band_table.py"), str(source), str(output),
                            "--source", "a test run"], capture_output=True, text=True)

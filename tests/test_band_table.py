@@ -22,16 +22,16 @@ def bench_module():
 # CORNER TABLE
 def test_unknown_bands_lie_at_a_constant_ratio_between_known_ones():
     freqs = fill_bands({2: 6.0e9, 6: 6.0e9 * 1.02 ** 4}, 0.011)
-    assert freqs[4] == pytest.approx(6.0e9 * 1.02 ** 2, rel=1e-12)
-    assert freqs[0] == pytest.approx(6.0e9 / 1.02 ** 2, rel=1e-12)
-    assert freqs[15] == pytest.approx(6.0e9 * 1.02 ** 13, rel=1e-12)
+    assert freqs[4] == pytest.approx(6.0e9 * 1.02 ** 2, rel=1e-12, abs=0)
+    assert freqs[0] == pytest.approx(6.0e9 / 1.02 ** 2, rel=1e-12, abs=0)
+    assert freqs[15] == pytest.approx(6.0e9 * 1.02 ** 13, rel=1e-12, abs=0)
 
 
 def test_a_single_known_band_is_stepped_by_the_guess():
     freqs = fill_bands({5: 6.3e9}, 0.01)
     assert freqs[5] == 6.3e9
-    assert freqs[7] == pytest.approx(6.3e9 * 1.01 ** 2, rel=1e-12)
-    assert freqs[3] == pytest.approx(6.3e9 / 1.01 ** 2, rel=1e-12)
+    assert freqs[7] == pytest.approx(6.3e9 * 1.01 ** 2, rel=1e-12, abs=0)
+    assert freqs[3] == pytest.approx(6.3e9 / 1.01 ** 2, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("known", [{}, {16: 6.3e9}, {-1: 6.3e9}, {5: 0.0}, {5: float("nan")}, {5.0: 6.3e9}])
@@ -61,19 +61,19 @@ def test_measured_table_keeps_curves_and_reads():
     table = measured_table({5: (points, five), 6: (points, six)}, {8: 6.5e9, 1: 6.1e9}, 0.6)
     assert table.points == points
     for point, value in zip(points, five):
-        assert table.frequency(5, point) == pytest.approx(value, rel=1e-12)
-        assert table.frequency(6, point) == pytest.approx(1.01 * value, rel=1e-12)
-    assert table.frequency(8, 0.6) == pytest.approx(6.5e9, rel=1e-12)
-    assert table.frequency(1, 0.6) == pytest.approx(6.1e9, rel=1e-12)
-    assert table.frequency(8, 0.3) / table.frequency(8, 0.6) == pytest.approx(five[0] / five[3], rel=1e-12)
-    assert table.frequency(1, 0.84) / table.frequency(1, 0.6) == pytest.approx(five[-1] / five[3], rel=1e-12)
-    assert table.frequency(7, 0.6) == pytest.approx((table.frequency(6, 0.6) * 6.5e9) ** 0.5, rel=1e-12)
+        assert table.frequency(5, point) == pytest.approx(value, rel=1e-12, abs=0)
+        assert table.frequency(6, point) == pytest.approx(1.01 * value, rel=1e-12, abs=0)
+    assert table.frequency(8, 0.6) == pytest.approx(6.5e9, rel=1e-12, abs=0)
+    assert table.frequency(1, 0.6) == pytest.approx(6.1e9, rel=1e-12, abs=0)
+    assert table.frequency(8, 0.3) / table.frequency(8, 0.6) == pytest.approx(five[0] / five[3], rel=1e-12, abs=0)
+    assert table.frequency(1, 0.84) / table.frequency(1, 0.6) == pytest.approx(five[-1] / five[3], rel=1e-12, abs=0)
+    assert table.frequency(7, 0.6) == pytest.approx((table.frequency(6, 0.6) * 6.5e9) ** 0.5, rel=1e-12, abs=0)
 
 
 def test_measured_table_reads_at_a_centre_between_points():
     five = [6.0e9 + 0.5e9 * point for point in CORNER_POINTS]
     table = measured_table({5: (CORNER_POINTS, five)}, {9: 6.6e9}, 0.57)
-    assert table.frequency(9, 0.57) == pytest.approx(6.6e9, rel=1e-12)
+    assert table.frequency(9, 0.57) == pytest.approx(6.6e9, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("curves, presets", [
@@ -94,7 +94,7 @@ def test_written_table_reads_back(tmp_path):
     write(table, path, "a synthetic curve")
     assert path.read_text().startswith("# Made by model/band_table.py from a synthetic curve\n")
     again = BandTable.read(path)
-    assert again.points == pytest.approx(CORNER_POINTS)
+    assert again.points == pytest.approx(CORNER_POINTS, rel=1e-6, abs=0)
     assert np.allclose(again.frequencies, table.frequencies, rtol=0, atol=5e3)
 
 
@@ -116,7 +116,7 @@ def test_start_time_of_an_exponential():
     tau, enable = 30e-9, 20e-9
     time = np.linspace(0, 600e-9, 6001)
     current = np.where(time > enable, 100e-6 * (1 - np.exp(-(time - enable) / tau)), 0.0)
-    assert bench_module().start_time(time, current, enable) == pytest.approx(tau * np.log(10), rel=1e-3)
+    assert bench_module().start_time(time, current, enable) == pytest.approx(tau * np.log(10), rel=1e-3, abs=0)
 
 
 def test_start_time_counts_from_enable():

@@ -29,8 +29,8 @@ def closed_form(params):
 # TRANSFERS
 
 def test_pm_transfer_tends_to_n_at_low_offsets():
-    assert abs(reference_transfer(PLAN, 1e3)) == pytest.approx(32, rel=1e-3)
-    assert abs(reference_transfer(replace(PLAN, ratio=16), 1e3)) == pytest.approx(16, rel=1e-3)
+    assert abs(reference_transfer(PLAN, 1e3)) == pytest.approx(32, rel=1e-3, abs=0)
+    assert abs(reference_transfer(replace(PLAN, ratio=16), 1e3)) == pytest.approx(16, rel=1e-3, abs=0)
 
 
 def test_oscillator_transfer_tends_to_one_at_high_offsets():
@@ -41,14 +41,14 @@ def test_oscillator_transfer_tends_to_one_at_high_offsets():
 def test_filter_is_c_total_at_low_frequency():
     total = PLAN.c1 + PLAN.c2 + PLAN.c3 + PLAN.cvar
     impedance = filter_impedance(PLAN, 10.0)
-    assert abs(impedance) == pytest.approx(1 / (2 * math.pi * 10.0 * total), rel=1e-3)
+    assert abs(impedance) == pytest.approx(1 / (2 * math.pi * 10.0 * total), rel=1e-3, abs=0)
     assert np.angle(impedance, deg=True) == pytest.approx(-90, abs=0.5)
 
 
 def test_delay_only_adds_phase():
     late = replace(PLAN, delay=1e-9)
-    assert abs(open_loop(late, 3e6)) == pytest.approx(abs(open_loop(PLAN, 3e6)), rel=1e-9)
-    assert phase_margin(PLAN) - phase_margin(late) == pytest.approx(360 * unity_gain(PLAN) * 1e-9, rel=1e-3)
+    assert abs(open_loop(late, 3e6)) == pytest.approx(abs(open_loop(PLAN, 3e6)), rel=1e-9, abs=0)
+    assert phase_margin(PLAN) - phase_margin(late) == pytest.approx(360 * unity_gain(PLAN) * 1e-9, rel=1e-3, abs=0)
 
 
 # KNOWN SECOND-ORDER CASE
@@ -57,9 +57,9 @@ def test_delay_only_adds_phase():
 def test_second_order_figures(ko):
     params = second_order(ko=ko)
     crossover, margin, corner = closed_form(params)
-    assert unity_gain(params) == pytest.approx(crossover, rel=1e-4)
+    assert unity_gain(params) == pytest.approx(crossover, rel=1e-4, abs=0)
     assert phase_margin(params) == pytest.approx(margin, abs=0.01)
-    assert bandwidth(params) == pytest.approx(corner, rel=1e-4)
+    assert bandwidth(params) == pytest.approx(corner, rel=1e-4, abs=0)
 
 
 def test_bandwidth_follows_gain():

@@ -38,21 +38,21 @@ def admittances(r1, c1, c2, r3, c3):
 def test_filter_values_of_the_planned_filter():
     found = filter_values(*admittances(**FILTER), LOW, MID)
     for name, value in FILTER.items():
-        assert found[name] == pytest.approx(value, rel=2e-3), name
+        assert found[name] == pytest.approx(value, rel=2e-3, abs=0), name
 
 
 def test_filter_values_follow_unequal_filters():
     other = {"r1": 6.2e3, "c1": 40e-12, "c2": 1.7e-12, "r3": 9e3, "c3": 0.22e-12}
     found = filter_values(*admittances(**other), LOW, MID)
     for name, value in other.items():
-        assert found[name] == pytest.approx(value, rel=2e-3), name
+        assert found[name] == pytest.approx(value, rel=2e-3, abs=0), name
 
 
 def test_filter_values_scale_with_the_admittance():
     found = filter_values(*(2 * value for value in admittances(**FILTER)), LOW, MID)
-    assert found["c1"] == pytest.approx(2 * FILTER["c1"], rel=2e-3)
-    assert found["r1"] == pytest.approx(FILTER["r1"] / 2, rel=2e-3)
-    assert found["r3"] == pytest.approx(FILTER["r3"] / 2, rel=2e-3)
+    assert found["c1"] == pytest.approx(2 * FILTER["c1"], rel=2e-3, abs=0)
+    assert found["r1"] == pytest.approx(FILTER["r1"] / 2, rel=2e-3, abs=0)
+    assert found["r3"] == pytest.approx(FILTER["r3"] / 2, rel=2e-3, abs=0)
 
 
 def test_source_current_flows_into_the_source():
@@ -97,7 +97,7 @@ def timing_run(delay=260e-12, leak=2e-6, swap=False):
 def test_pump_delay_and_charge_of_a_known_pulse():
     delay, charge = pump_delay(*timing_run(), 1.2, 0.8e-9)
     assert delay == pytest.approx(260e-12, abs=2e-12)
-    assert charge == pytest.approx(200e-15, rel=2e-3)
+    assert charge == pytest.approx(200e-15, rel=2e-3, abs=0)
 
 
 @pytest.mark.parametrize("shift", [100e-12, 400e-12])
@@ -139,8 +139,8 @@ def test_reset_width_refuses_a_missing_pulse(pulses):
 # VARACTOR LOAD
 def test_load_capacitance_of_a_known_capacitor():
     current = -(1j * 2 * math.pi * 1e6 * 0.4e-12)
-    assert load_capacitance(current.real, current.imag, 1e6) == pytest.approx(0.4e-12, rel=1e-9)
-    assert load_capacitance(2 * current.real, 2 * current.imag, 1e6) == pytest.approx(0.8e-12, rel=1e-9)
+    assert load_capacitance(current.real, current.imag, 1e6) == pytest.approx(0.4e-12, rel=1e-9, abs=0)
+    assert load_capacitance(2 * current.real, 2 * current.imag, 1e6) == pytest.approx(0.8e-12, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("real, imaginary", [(0.0, 2.5e-6), (0.0, 0.0), (0.0, -1.0), (0.0, math.nan), (None, -2.5e-6)])
@@ -187,7 +187,7 @@ def test_landing_error_takes_the_larger_measured_step():
     bench = bench_module()
     presets = {4: 6.30e9, 5: 6.36e9, 6: 6.45e9}
     step = 6.45 / 6.36 - 1
-    assert bench.landing_error(presets, 5) == pytest.approx(0.5 * step + 1 / 256, rel=1e-12)
+    assert bench.landing_error(presets, 5) == pytest.approx(0.5 * step + 1 / 256, rel=1e-12, abs=0)
     assert bench.landing_error({5: 6.36e9}, 5) == bench.LANDING
 
 
@@ -195,7 +195,7 @@ def test_landing_error_at_band_0_adds_the_estimate_error():
     bench = bench_module()
     presets = {0: 6.0e9, 1: 6.09e9, 8: 6.09e9 * 1.01 ** 7}
     expected = 0.5 * 0.015 + 1 / 256 + (0.015 - 0.01)
-    assert bench.landing_error(presets, 0) == pytest.approx(expected, rel=1e-9)
+    assert bench.landing_error(presets, 0) == pytest.approx(expected, rel=1e-9, abs=0)
 
 
 def curved_lock():
@@ -212,7 +212,7 @@ def test_landed_points_are_distinct_to_the_mv():
 def test_range_points_are_the_ko_ends_of_the_landing_range():
     ends, (low, high) = bench_module().range_points(SimpleNamespace(vdd=1.2), curved_lock())
     assert [label for label, _, _ in ends] == ["least Ko", "most Ko"]
-    assert ends[0][2] == pytest.approx(high) and ends[1][2] == pytest.approx(low)
+    assert ends[0][2] == pytest.approx(high, rel=1e-6, abs=0) and ends[1][2] == pytest.approx(low, rel=1e-6, abs=0)
     assert low < 0.6 < high
 
 
@@ -231,7 +231,7 @@ def test_judge_takes_each_point_from_its_own_band_and_load():
     known = {0.5: (200e-6, 0.5e-12), 0.7: (210e-6, 0.3e-12)}
     rows = bench.judge(None, params, lock, table, [("a", 5, 0.5004), ("b", 6, 0.7)], known)
     assert rows[0]["cvar"] == 0.5e-12 and rows[1]["icp"] == 210e-6
-    assert rows[0]["ko"] == pytest.approx(bench.tuning_slope(*lock.curves[5], 0.5004))
-    assert rows[1]["ko"] == pytest.approx(1.01 * bench.tuning_slope(*lock.curves[5], 0.7))
+    assert rows[0]["ko"] == pytest.approx(bench.tuning_slope(*lock.curves[5], 0.5004), rel=1e-6, abs=0)
+    assert rows[1]["ko"] == pytest.approx(1.01 * bench.tuning_slope(*lock.curves[5], 0.7), rel=1e-6, abs=0)
     lower = bench.dataclasses.replace(params, icp=210e-6, cvar=0.3e-12, ko=rows[1]["ko"])
-    assert rows[1]["bandwidth"] == pytest.approx(bench.bandwidth(lower))
+    assert rows[1]["bandwidth"] == pytest.approx(bench.bandwidth(lower), rel=1e-6, abs=0)

@@ -33,7 +33,7 @@ def test_a_transient_runs_on_klu_and_gives_the_rc_answer(tmp_path):
 def test_an_operating_point_stays_on_sparse(tmp_path):
     run = session(tmp_path)
     found = run.operating_point("divider", run.deck("divider", "vin in 0 1\nr1 in out 1k\nr2 out 0 1k"), ["v(out)"])
-    assert found["v(out)"] == pytest.approx(0.5)
+    assert found["v(out)"] == pytest.approx(0.5, rel=1e-6, abs=0)
     assert "KLU" not in (tmp_path / "divider.log").read_text()
 
 

@@ -19,7 +19,7 @@ CASES = __import__("pathlib").Path(__file__).parent / "cases"
 def test_flat_spectrum_known_jitter():
     freq = np.logspace(4, 8, 9)
     expected = math.sqrt(2 * 1e-10 * (100e6 - 10e3)) / (2 * math.pi * 3.2e9)  # 7.03 ps
-    assert integrated_jitter(freq, np.full(9, -100.0), 3.2e9) == pytest.approx(expected, rel=1e-9)
+    assert integrated_jitter(freq, np.full(9, -100.0), 3.2e9) == pytest.approx(expected, rel=1e-9, abs=0)
 
 
 def test_falling_spectrum_known_jitter():
@@ -27,14 +27,14 @@ def test_falling_spectrum_known_jitter():
     freq = np.array([1e3, 1e4, 1e8, 1e9])
     dbc = -80 - 20 * np.log10(freq / 1e4)
     expected = math.sqrt(2 * 1e-8 * 1e4 * (1 - 1e-4)) / (2 * math.pi * 6.4e9)
-    assert integrated_jitter(freq, dbc, 6.4e9) == pytest.approx(expected, rel=1e-9)
+    assert integrated_jitter(freq, dbc, 6.4e9) == pytest.approx(expected, rel=1e-9, abs=0)
 
 
 def test_jitter_scales_with_power_and_carrier():
     freq = np.logspace(4, 8, 5)
     base = integrated_jitter(freq, np.full(5, -110.0), 3.2e9)
-    assert integrated_jitter(freq, np.full(5, -110.0 + 10 * math.log10(4)), 3.2e9) == pytest.approx(2 * base, rel=1e-9)
-    assert integrated_jitter(freq, np.full(5, -110.0), 6.4e9) == pytest.approx(0.5 * base, rel=1e-9)
+    assert integrated_jitter(freq, np.full(5, -110.0 + 10 * math.log10(4)), 3.2e9) == pytest.approx(2 * base, rel=1e-9, abs=0)
+    assert integrated_jitter(freq, np.full(5, -110.0), 6.4e9) == pytest.approx(0.5 * base, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("freq, dbc", [
@@ -51,7 +51,7 @@ def test_bad_spectrum_fails(freq, dbc):
 
 
 def test_to_dbc_is_half_the_phase_spectrum():
-    assert to_dbc([2e-10])[0] == pytest.approx(-100)
+    assert to_dbc([2e-10])[0] == pytest.approx(-100, rel=1e-6, abs=0)
     with pytest.raises(ValueError):
         to_dbc([0.0])
 
@@ -67,8 +67,8 @@ def test_split_flicker_reads_flat_part():
     freq = np.logspace(3, 9, 61)
     density = 1e-22 * (1 + 1e5 / freq) / (1 + (freq / 1e8) ** 2)
     white, flicker = split_flicker(freq, density)
-    assert white == pytest.approx(1e-22, rel=0.05)
-    assert flicker[0] == pytest.approx(1e-22 * 100, rel=0.05)
+    assert white == pytest.approx(1e-22, rel=0.05, abs=0)
+    assert flicker[0] == pytest.approx(1e-22 * 100, rel=0.05, abs=0)
 
 
 def test_pump_duty_weighting():
@@ -78,9 +78,9 @@ def test_pump_duty_weighting():
     icp = 200e-6
     short = pump_phase(grid, freq, flat, icp, 100e-12, 200e6)[0]
     double = pump_phase(grid, freq, flat, icp, 200e-12, 200e6)[0]
-    assert short == pytest.approx(0.02 * 1e-22 / (icp / (2 * math.pi)) ** 2, rel=1e-6)
-    assert double / short == pytest.approx(2, rel=0.03)
-    assert pump_phase(grid, freq, flat, 2 * icp, 100e-12, 200e6)[0] == pytest.approx(short / 4, rel=1e-6)
+    assert short == pytest.approx(0.02 * 1e-22 / (icp / (2 * math.pi)) ** 2, rel=1e-6, abs=0)
+    assert double / short == pytest.approx(2, rel=0.03, abs=0)
+    assert pump_phase(grid, freq, flat, 2 * icp, 100e-12, 200e6)[0] == pytest.approx(short / 4, rel=1e-6, abs=0)
     with pytest.raises(SpectrumError):
         pump_phase(grid, freq, flat, icp, 6e-9, 200e6)
 
@@ -90,7 +90,7 @@ def test_edge_timing_white_part():
     density = np.full(81, 1e-16) / (1 + (freq / 1e10) ** 2)
     timing = edge_timing(np.array([1e6]), freq, density, 1e10, 4, 200e6)[0]
     variance = np.trapezoid(density, freq)
-    assert timing == pytest.approx(4 * 2 * variance / 200e6 / 1e20, rel=0.05)
+    assert timing == pytest.approx(4 * 2 * variance / 200e6 / 1e20, rel=0.05, abs=0)
 
 
 def nodal_vctrl_noise(params, freq, temperature):
@@ -109,7 +109,7 @@ def nodal_vctrl_noise(params, freq, temperature):
 @pytest.mark.parametrize("freq", [1e5, 2e6, 3e7])
 def test_filter_resistor_noise_matches_nodal_solution(freq):
     spectrum = filter_phase(PLAN, np.array([freq]), 300.0)[0]
-    assert spectrum * freq ** 2 / PLAN.ko ** 2 == pytest.approx(nodal_vctrl_noise(PLAN, freq, 300.0), rel=1e-6)
+    assert spectrum * freq ** 2 / PLAN.ko ** 2 == pytest.approx(nodal_vctrl_noise(PLAN, freq, 300.0), rel=1e-6, abs=0)
 
 
 def test_oscillator_white_noise_from_isf():
@@ -118,9 +118,9 @@ def test_oscillator_white_noise_from_isf():
     points = [(place, np.logspace(3, 10, 8), np.full(8, 1e-22)) for place in np.linspace(0, 2 * np.pi, 8, endpoint=False)]
     freq = np.array([1e6])
     spectrum = oscillator_phase(freq, phases, gain, points, 1e-22)[0]
-    assert spectrum == pytest.approx((0.5e24 * 2e-22) / (2 * math.pi * 1e6) ** 2, rel=0.02)
+    assert spectrum == pytest.approx((0.5e24 * 2e-22) / (2 * math.pi * 1e6) ** 2, rel=0.02, abs=0)
     doubled = oscillator_phase(freq, phases, 2 * gain, points, 1e-22)[0]
-    assert doubled == pytest.approx(4 * spectrum, rel=1e-9)
+    assert doubled == pytest.approx(4 * spectrum, rel=1e-9, abs=0)
 
 
 def test_budget_shapes():
@@ -128,9 +128,9 @@ def test_budget_shapes():
     pm = {"flat": np.full(freq.shape, 1e-14)}
     fm = {"walk": 1e3 / freq ** 2}
     budget = clock_budget(PLAN, 2, pm, fm, freq=freq)
-    assert budget.carrier == pytest.approx(3.2e9)
-    assert budget.sources["flat"][0] == pytest.approx(1e-14 * 32 ** 2 / 4, rel=1e-2)
-    assert budget.sources["walk"][-1] == pytest.approx(1e3 / freq[-1] ** 2 / 4, rel=1e-2)
+    assert budget.carrier == pytest.approx(3.2e9, rel=1e-6, abs=0)
+    assert budget.sources["flat"][0] == pytest.approx(1e-14 * 32 ** 2 / 4, rel=1e-2, abs=0)
+    assert budget.sources["walk"][-1] == pytest.approx(1e3 / freq[-1] ** 2 / 4, rel=1e-2, abs=0)
     assert budget.jitter() > budget.jitter("flat")
 
 
@@ -154,8 +154,8 @@ def stepped_oscillator(gain, rise=8e-3, lead=1e-9, lag=2.4e-9, step=10e-9, stop=
 def test_settled_gain_against_lagging_common_mode(gain, span):
     time, common, edges, step = stepped_oscillator(gain)
     found, change = settled_gain(time, common, edges, step, 20e-9, span)
-    assert found == pytest.approx(gain, rel=0.005)
-    assert change == pytest.approx(8e-3, rel=0.005)
+    assert found == pytest.approx(gain, rel=0.005, abs=0)
+    assert change == pytest.approx(8e-3, rel=0.005, abs=0)
 
 
 def test_settled_gain_refuses_early_read():
@@ -207,9 +207,9 @@ def test_gate_bias_term_from_flat_spectrum():
             fm = {"varactor_gate_bias": gate_bias_phase(freq, noise_freq, np.full(61, 1e-16), gain)}
             terms[name, gain] = clock_budget(params, 2, {}, fm, freq=freq).jitter("varactor_gate_bias")
     expected = math.sqrt(480e6 ** 2 * 1e-16 * (1 / 10e3 - 1 / 100e6) / 4) / (2 * math.pi * 3.2e9)  # 1.19 ps
-    assert terms["open", -480e6] == pytest.approx(expected, rel=1e-6)
-    assert terms["open", -960e6] == pytest.approx(2 * expected, rel=1e-6)
-    assert terms["closed", -960e6] == pytest.approx(2 * terms["closed", -480e6], rel=1e-6)
+    assert terms["open", -480e6] == pytest.approx(expected, rel=1e-6, abs=0)
+    assert terms["open", -960e6] == pytest.approx(2 * expected, rel=1e-6, abs=0)
+    assert terms["closed", -960e6] == pytest.approx(2 * terms["closed", -480e6], rel=1e-6, abs=0)
     assert terms["closed", -480e6] < 0.5 * expected
 
 
@@ -247,7 +247,7 @@ def test_kick_response_refuses_crowded_kicks():
 
 def test_read_spectrum_case():
     freq, density = read_spectrum(CASES / "noise_spectrum.txt")
-    assert len(freq) == 9 and freq[0] == pytest.approx(1e3) and density[-1] == pytest.approx(1e-11)
+    assert len(freq) == 9 and freq[0] == pytest.approx(1e3, rel=1e-6, abs=0) and density[-1] == pytest.approx(1e-11, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("text", ["", "1e3 1e-9\n2e3 x\n3e3 1e-9\n4e3 1e-9\n5e3 1e-9\n",

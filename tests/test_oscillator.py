@@ -16,8 +16,8 @@ def test_static_removes_an_offset_in_proportion_to_rate():
     lag = np.array([-3e-7, -2e-7, -1e-7])  # Hz per V/s
     up_rate, down_rate = np.array([4e7, 5e7, 6e7]), np.array([-6e7, -5e7, -4e7])
     freqs, found = static((truth + lag * up_rate, up_rate), (truth + lag * down_rate, down_rate))
-    assert freqs == pytest.approx(truth, rel=1e-12)
-    assert found == pytest.approx(lag)
+    assert freqs == pytest.approx(truth, rel=1e-12, abs=0)
+    assert found == pytest.approx(lag, rel=1e-6, abs=0)
 
 
 def test_static_refuses_a_fall_read_as_a_rise():
@@ -33,11 +33,11 @@ def test_static_refuses_a_fall_read_as_a_rise():
 def test_vcp_stays_inside_the_rails_and_the_parts_follow_in_order(vdd, kind):
     points, parts, stop = stimulus(vdd, kind, vdd / 2)
     times, volts = np.array(points).T
-    assert np.all(np.diff(times) > 0) and times[-1] == pytest.approx(stop)
+    assert np.all(np.diff(times) > 0) and times[-1] == pytest.approx(stop, rel=1e-6, abs=0)
     assert volts.min() >= 0.0 and volts.max() <= vdd
     assert parts[0][2] == 1 and all(part[0] < part[1] for part in parts)
     if kind != "up":
-        assert parts[1][2] == -1 and parts[1][0] == pytest.approx(parts[0][1])
+        assert parts[1][2] == -1 and parts[1][0] == pytest.approx(parts[0][1], rel=1e-6, abs=0)
 
 
 def test_preset_read_holds_vcp_and_ends_before_a_hold():
@@ -51,7 +51,7 @@ def test_vcp_leads_a_rise_by_tau_times_its_slope():
     points, _, _ = stimulus(1.2, "landing", 0.6)
     (start, begin), (end, finish) = points[2], points[3]
     slope = (points[4][1] - points[1][1]) / (end - start)
-    assert begin - points[1][1] == pytest.approx(TAU * slope, rel=1e-2)
+    assert begin - points[1][1] == pytest.approx(TAU * slope, rel=1e-2, abs=0)
 
 
 # SETTLED READ
@@ -71,7 +71,7 @@ PART = (13e-9, 25e-9, 0)
 def test_settled_read_of_a_settled_frequency_is_taken_as_it_is():
     edges, volts, freqs = settling_cycles(1e-9)
     freq, rest, slope = settled(edges, volts, freqs, PART, 0.3, 5e8)
-    assert freq == pytest.approx(6.4e9, rel=1e-6)
+    assert freq == pytest.approx(6.4e9, rel=1e-6, abs=0)
     assert rest == 0.0 and slope == pytest.approx(0.0, abs=1e-3)
 
 
@@ -79,16 +79,16 @@ def test_settled_read_of_a_settled_frequency_is_taken_as_it_is():
 def test_settled_read_carries_a_slow_settling_on_to_its_end(tau):
     edges, volts, freqs = settling_cycles(tau)
     freq, rest, _ = settled(edges, volts, freqs, PART, 0.3, 5e8)
-    assert freq == pytest.approx(6.4e9, rel=2e-5)
+    assert freq == pytest.approx(6.4e9, rel=2e-5, abs=0)
     late = 0.01 * np.exp(-23e-9 / tau)
-    assert rest == pytest.approx(late, rel=0.25)
+    assert rest == pytest.approx(late, rel=0.25, abs=0)
 
 
 def test_settled_read_moves_each_window_to_the_level():
     edges, volts, freqs = settling_cycles(1e-9)
     offset = 0.3 + 0.004 * np.exp(-(edges[1:] - 13e-9) / 3e-9)  # vctrl still 4 mV high at 13 ns
     freq, rest, slope = settled(edges, offset, freqs + 5e8 * (offset - 0.3), PART, 0.3, 5e8)
-    assert freq == pytest.approx(6.4e9, rel=1e-6) and rest == 0.0
+    assert freq == pytest.approx(6.4e9, rel=1e-6, abs=0) and rest == 0.0
     assert slope < 0
 
 
@@ -118,7 +118,7 @@ def test_settle_stimulus_reads_early_as_a_hold_does():
     points, parts, stop = stimulus(1.2, "settle", 0.3)
     hold_parts = stimulus(1.2, "hold", 0.3)[1]
     assert parts[0] == hold_parts[0]
-    assert parts[1][1] == pytest.approx(stop) and parts[1][1] - parts[1][0] <= stop - 2 * parts[0][1]
+    assert parts[1][1] == pytest.approx(stop, rel=1e-6, abs=0) and parts[1][1] - parts[1][0] <= stop - 2 * parts[0][1]
     assert all(volts == 0.3 for _, volts in points)
 
 
@@ -156,7 +156,7 @@ def test_search_lock_chooses_as_the_search_does(monkeypatch, target, first):
     assert lock.band == lock_band(truth, target)
     assert lock.vctrl == pytest.approx(float(np.interp(target, curve(lock.band)[1], POINTS)), abs=1e-9)
     for band, freq in lock.presets.items():
-        assert freq == pytest.approx(truth[band], rel=1e-12)
+        assert freq == pytest.approx(truth[band], rel=1e-12, abs=0)
     assert curves[-1] == lock.band or lock.band in curves
 
 
@@ -170,7 +170,7 @@ def test_search_lock_reads_every_counted_band_and_curves_the_rounded_choice(monk
     assert lock.band == lock_band(truth, target) and lock.band in lock.curves
     assert {8, 4, 6, 5, 7} >= set(lock.presets) >= {8, 4, 6, 5}
     for band, freq in lock.presets.items():
-        assert freq == pytest.approx(truth[band], rel=1e-12)
+        assert freq == pytest.approx(truth[band], rel=1e-12, abs=0)
 
 
 def test_search_lock_fails_when_the_band_does_not_reach_the_target(monkeypatch):

@@ -13,20 +13,20 @@ POINTS = np.round(np.arange(0.30, 0.901, 0.05), 3)
 
 def test_line_through_a_straight_curve():
     f0, ko = tuning_line(POINTS, 6.1e9 + 520e6 * POINTS, 0.6)
-    assert ko == pytest.approx(520e6, rel=1e-9)
-    assert f0 == pytest.approx(6.1e9, rel=1e-12)
+    assert ko == pytest.approx(520e6, rel=1e-9, abs=0)
+    assert f0 == pytest.approx(6.1e9, rel=1e-12, abs=0)
 
 
 def test_line_uses_only_the_points_near_the_centre():
     # The curve flattens at the top of the window, as the varactor saturates.
     freqs = 6.1e9 + 500e6 * POINTS - np.where(POINTS > 0.75, 2e9 * (POINTS - 0.75) ** 2, 0)
     f0, ko = tuning_line(POINTS, freqs, 0.5)
-    assert ko == pytest.approx(500e6, rel=1e-9)
+    assert ko == pytest.approx(500e6, rel=1e-9, abs=0)
     assert tuning_line(POINTS, freqs, 0.8)[1] < 450e6
 
 
 def test_line_tells_a_gain_from_its_double():
-    assert tuning_line(POINTS, 6e9 + 1e9 * POINTS, 0.6)[1] == pytest.approx(1e9, rel=1e-9)
+    assert tuning_line(POINTS, 6e9 + 1e9 * POINTS, 0.6)[1] == pytest.approx(1e9, rel=1e-9, abs=0)
 
 
 def test_line_needs_three_points():
@@ -60,7 +60,7 @@ def ramp_run(peak=0.45, common=0.72):
 
 def test_swing_and_common_mode_at_the_lock_point():
     amplitude, common = output_swing(*ramp_run(), 0.6)
-    assert amplitude == pytest.approx(0.45, rel=0.005)
+    assert amplitude == pytest.approx(0.45, rel=0.005, abs=0)
     assert common == pytest.approx(0.72, abs=1e-3)
 
 
@@ -68,7 +68,7 @@ def test_swing_is_read_near_the_centre_only():
     high = output_swing(*ramp_run(), 0.85)[0]
     low = output_swing(*ramp_run(), 0.35)[0]
     assert high > low
-    assert high == pytest.approx(0.45 * 1.05, rel=0.005)
+    assert high == pytest.approx(0.45 * 1.05, rel=0.005, abs=0)
 
 
 def test_swing_outside_the_ramp_is_refused():
@@ -91,13 +91,13 @@ PERIOD = 1 / (32 * FREF)
 def test_delay_remainder_less_the_driver():
     edges = np.arange(200) * PERIOD + 3e-12
     theta = divider_delay(edges, edges[150] + 2 * PERIOD + 100e-12, 30e-12, FREF)
-    assert theta == pytest.approx(2 * math.pi * FREF * 70e-12, rel=1e-6)
+    assert theta == pytest.approx(2 * math.pi * FREF * 70e-12, rel=1e-6, abs=0)
 
 
 def test_driver_longer_than_the_remainder_wraps_round():
     edges = np.arange(200) * PERIOD
     theta = divider_delay(edges, edges[150] + 20e-12, 50e-12, FREF)
-    assert theta == pytest.approx(2 * math.pi * FREF * (PERIOD - 30e-12), rel=1e-6)
+    assert theta == pytest.approx(2 * math.pi * FREF * (PERIOD - 30e-12), rel=1e-6, abs=0)
 
 
 def test_delay_refuses_an_oscillator_at_half_rate():
@@ -137,19 +137,19 @@ def test_start_phase_at_193m75():
 def test_settling_time_after_the_last_excursion():
     times = np.arange(20) * 5e-9
     errors = np.array([900, 400, -120, 60, -30, 20, 55, 10, 5, -3] + [1] * 10) * 1e-12
-    assert settling_time(times, errors, 50e-12) == pytest.approx(times[7])
+    assert settling_time(times, errors, 50e-12) == pytest.approx(times[7], rel=1e-6, abs=0)
 
 
 def test_settling_time_sees_a_negative_excursion():
     times = np.arange(20) * 5e-9
     errors = np.full(20, 1e-12)
     errors[12] = -51e-12
-    assert settling_time(times, errors, 50e-12) == pytest.approx(times[13])
+    assert settling_time(times, errors, 50e-12) == pytest.approx(times[13], rel=1e-6, abs=0)
 
 
 def test_run_settled_from_the_start():
     times = np.arange(5) * 5e-9 + 1e-9
-    assert settling_time(times, np.zeros(5), 50e-12) == pytest.approx(1e-9)
+    assert settling_time(times, np.zeros(5), 50e-12) == pytest.approx(1e-9, rel=1e-6, abs=0)
 
 
 def test_unsettled_run_has_no_settling_time():
@@ -162,7 +162,7 @@ def test_passing_through_the_limit_at_the_end_is_not_settled():
     errors = np.full(20, 300e-12)
     errors[-2:] = [20e-12, -40e-12]
     assert settling_time(times, errors, 50e-12, hold=10) is None
-    assert settling_time(times, errors, 50e-12, hold=2) == pytest.approx(times[18])
+    assert settling_time(times, errors, 50e-12, hold=2) == pytest.approx(times[18], rel=1e-6, abs=0)
 
 
 def test_settling_refuses_garbled_errors():

@@ -22,22 +22,22 @@ def ripple(amplitude, cycles=4, drift=0.0, points=6000):
 
 def test_known_tone_is_recovered():
     time, values = ripple(1e-4)
-    assert harmonic(time, values, FREF, 0.0, 4) == pytest.approx(1e-4, rel=2e-3)
+    assert harmonic(time, values, FREF, 0.0, 4) == pytest.approx(1e-4, rel=2e-3, abs=0)
 
 
 def test_double_amplitude_reads_double():
     time, values = ripple(2e-4)
-    assert harmonic(time, values, FREF, 0.0, 4) == pytest.approx(2e-4, rel=2e-3)
+    assert harmonic(time, values, FREF, 0.0, 4) == pytest.approx(2e-4, rel=2e-3, abs=0)
 
 
 def test_drift_over_the_window_is_removed():
     time, values = ripple(1e-4, drift=5e-4)
-    assert harmonic(time, values, FREF, 0.0, 4) == pytest.approx(1e-4, rel=5e-3)
+    assert harmonic(time, values, FREF, 0.0, 4) == pytest.approx(1e-4, rel=5e-3, abs=0)
 
 
 def test_window_inside_the_run():
     time, values = ripple(1e-4, cycles=6)
-    assert harmonic(time, values, FREF, 1 / FREF, 4) == pytest.approx(1e-4, rel=2e-3)
+    assert harmonic(time, values, FREF, 1 / FREF, 4) == pytest.approx(1e-4, rel=2e-3, abs=0)
 
 
 def test_truncated_waveform_fails():
@@ -103,8 +103,8 @@ def test_worst_of_nothing_fails():
 def test_local_gain_of_a_curved_tuning_curve():
     vctrl = np.round(np.arange(0.30, 0.901, 0.05), 6)
     freq = 6.3e9 + 600e6 * (vctrl - 0.3) - 300e6 * (vctrl - 0.3) ** 2
-    assert local_gain(vctrl, freq, 0.60) == pytest.approx(600e6 - 600e6 * 0.3, rel=1e-6)
-    assert local_gain(vctrl, freq, 0.30) == pytest.approx(600e6 - 300e6 * 0.05, rel=1e-6)
+    assert local_gain(vctrl, freq, 0.60) == pytest.approx(600e6 - 600e6 * 0.3, rel=1e-6, abs=0)
+    assert local_gain(vctrl, freq, 0.30) == pytest.approx(600e6 - 300e6 * 0.05, rel=1e-6, abs=0)
 
 
 def test_local_gain_refuses_a_bad_curve():

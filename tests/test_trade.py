@@ -116,8 +116,8 @@ def test_tail_scale_follows_the_swing(tmp_path):
 
 def test_swing_is_read_from_the_table_and_not_past_it():
     table = ((0.5, 0.6), (1.0, 1.0), (2.0, 1.5))
-    assert trade.swing_ratio(1.0, table) == pytest.approx(1.0)
-    assert trade.swing_ratio(2.0, table) == pytest.approx(1.5)
+    assert trade.swing_ratio(1.0, table) == pytest.approx(1.0, rel=1e-6, abs=0)
+    assert trade.swing_ratio(2.0, table) == pytest.approx(1.5, rel=1e-6, abs=0)
     assert trade.swing_ratio(np.sqrt(2), table) == pytest.approx(np.sqrt(1.5), rel=1e-9, abs=0)
     assert trade.swing_ratio(1 / np.sqrt(2), table) == pytest.approx(np.sqrt(0.6), rel=1e-9, abs=0)
     for outside in (0.4, 2.1):
@@ -126,9 +126,9 @@ def test_swing_is_read_from_the_table_and_not_past_it():
 
 
 def test_power_adds_each_block_at_its_own_current():
-    assert trade.power(1.0, 1.0) == pytest.approx(trade.CHIP_POWER)
-    assert trade.power(3.0, 1.0) - trade.power(1.0, 1.0) == pytest.approx(2 * 1.14 * trade.PUMP_CURRENT)
-    assert trade.power(1.0, 0.5) - trade.power(1.0, 1.0) == pytest.approx(-0.5 * 1.14 * trade.TAIL_CURRENT)
+    assert trade.power(1.0, 1.0) == pytest.approx(trade.CHIP_POWER, rel=1e-6, abs=0)
+    assert trade.power(3.0, 1.0) - trade.power(1.0, 1.0) == pytest.approx(2 * 1.14 * trade.PUMP_CURRENT, rel=1e-6, abs=0)
+    assert trade.power(1.0, 0.5) - trade.power(1.0, 1.0) == pytest.approx(-0.5 * 1.14 * trade.TAIL_CURRENT, rel=1e-6, abs=0)
 
 
 def test_sweep_holds_the_as_built_point_on_both_knobs(tmp_path):
@@ -138,7 +138,7 @@ def test_sweep_holds_the_as_built_point_on_both_knobs(tmp_path):
     assert [row["knob"] for row in built] == ["pump", "tail"]
     for row in built:
         assert row["jitter_ps"] == pytest.approx(budget.jitter() * 1e12, rel=1e-4, abs=0)
-        assert row["power_mw"] == pytest.approx(trade.CHIP_POWER * 1e3)
+        assert row["power_mw"] == pytest.approx(trade.CHIP_POWER * 1e3, rel=1e-6, abs=0)
     pump = [row["pump_fs"] for row in rows if row["knob"] == "pump"]
     assert pump == sorted(pump, reverse=True)
 

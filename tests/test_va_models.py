@@ -51,9 +51,9 @@ def test_oscillator_runs_at_f0_plus_ko_times_vctrl(compiled, vctrl):
     edges = crossings(time, traces["v(outp)"] - traces["v(outn)"], 0.0, "rise")
     frequency = (len(edges) - 1) / (edges[-1] - edges[0])
     expected = 6.1e9 + 500e6 * vctrl
-    assert frequency == pytest.approx(expected, rel=1e-3)
+    assert frequency == pytest.approx(expected, rel=1e-3, abs=0)
     slope = np.polyfit(time[time > 1e-9], traces["v(phase)"][time > 1e-9], 1)[0]
-    assert slope == pytest.approx(2 * math.pi * (expected - TARGET), rel=1e-3)
+    assert slope == pytest.approx(2 * math.pi * (expected - TARGET), rel=1e-3, abs=0)
     assert np.max(traces["v(outp)"]) == pytest.approx(0.7 + 0.4, abs=2e-3)
 
 
@@ -68,7 +68,7 @@ def test_divider_divides_by_32_and_delays_by_theta_d(compiled):
         ".ic v(phase)=0",
     ]), 16e-9, ["v(divided)", "v(phase)"])
     edges = crossings(time, traces["v(divided)"], 0.6, "rise")
-    assert np.diff(edges) == pytest.approx(np.full(len(edges) - 1, 5e-9), rel=1e-3)
+    assert np.diff(edges) == pytest.approx(np.full(len(edges) - 1, 5e-9), rel=1e-3, abs=0)
     assert edges[0] == pytest.approx(theta_d / (2 * math.pi * 200e6), abs=0.5e-12)
     assert np.min(traces["v(divided)"]) == pytest.approx(0, abs=1e-3)
     assert np.max(traces["v(divided)"]) == pytest.approx(1.2, abs=1e-3)
@@ -84,7 +84,7 @@ def test_divider_follows_the_phase_node(compiled):
         ".ic v(phase)=0",
     ]), 40e-9, ["v(divided)"])
     edges = crossings(time, traces["v(divided)"], 0.6, "rise")
-    assert (len(edges) - 1) / (edges[-1] - edges[0]) == pytest.approx(6.45e9 / 32, rel=1e-3)
+    assert (len(edges) - 1) / (edges[-1] - edges[0]) == pytest.approx(6.45e9 / 32, rel=1e-3, abs=0)
 
 
 def test_oscillator_loads_vctrl_with_the_varactor(compiled):
@@ -95,4 +95,4 @@ def test_oscillator_loads_vctrl_with_the_varactor(compiled):
         ".ic v(phase)=0",
     ]), 10e-9, ["v(vctrl)"])
     rise = crossings(time, traces["v(vctrl)"], 1 - math.exp(-1), "rise")
-    assert rise[0] - 5e-12 == pytest.approx(10e3 * 0.3e-12, rel=0.02)
+    assert rise[0] - 5e-12 == pytest.approx(10e3 * 0.3e-12, rel=0.02, abs=0)

@@ -18,18 +18,18 @@ def bent(points):
 def test_landing_range_spans_the_landing_error_either_side_of_the_preset():
     points = np.linspace(0.4, 0.8, 17)
     low, high = landing_range(points, bent(points), 1.2)
-    assert bent(np.array(low)) == pytest.approx(6.4e9 * 0.991, rel=2e-5)
-    assert bent(np.array(high)) == pytest.approx(6.4e9 * 1.009, rel=2e-5)
+    assert bent(np.array(low)) == pytest.approx(6.4e9 * 0.991, rel=2e-5, abs=0)
+    assert bent(np.array(high)) == pytest.approx(6.4e9 * 1.009, rel=2e-5, abs=0)
 
 
 def test_lock_gains_at_the_lock_point_and_over_the_landing_range():
     points = np.linspace(0.42, 0.78, 15)
     volts, gain, least, most = lock_gains(points, bent(points), 1.2, 6.4e9)
     assert volts == pytest.approx(0.6, abs=1e-3)
-    assert gain == pytest.approx(6e8, rel=2e-3)
+    assert gain == pytest.approx(6e8, rel=2e-3, abs=0)
     assert least < gain < most
-    assert least == pytest.approx(6e8 - 4e8 * 0.1, rel=0.02)
-    assert most == pytest.approx(6e8 + 4e8 * 0.1, rel=0.02)
+    assert least == pytest.approx(6e8 - 4e8 * 0.1, rel=0.02, abs=0)
+    assert most == pytest.approx(6e8 + 4e8 * 0.1, rel=0.02, abs=0)
 
 
 def test_lock_gains_refuse_a_target_off_the_curve():
@@ -46,9 +46,9 @@ def test_lock_gains_find_the_least_and_most_gain_whichever_way_the_curve_bends(b
     assert volts == pytest.approx(0.6, abs=1e-3)
     ends = np.array(landing_range(points, freqs, 1.2))
     slopes = 5e8 + 2 * bend * (ends - 0.6)
-    assert least == pytest.approx(slopes.min(), rel=5e-3)
-    assert most == pytest.approx(slopes.max(), rel=5e-3)
-    assert most - least == pytest.approx(4 * abs(bend) * 0.11, rel=0.05)
+    assert least == pytest.approx(slopes.min(), rel=5e-3, abs=0)
+    assert most == pytest.approx(slopes.max(), rel=5e-3, abs=0)
+    assert most - least == pytest.approx(4 * abs(bend) * 0.11, rel=0.05, abs=0)
 
 
 def test_lock_gains_refuse_a_landing_range_past_the_curve():
@@ -70,7 +70,7 @@ def chords(steps, first=6.0e9, width=0.04):
 
 def test_presets_are_the_edge_chords_raised_by_the_sag():
     edges = chords([0.01] * 15)
-    assert presets(edges, 0.004)[3] == pytest.approx(6.0e9 * 1.01 ** 3 * 1.004, rel=1e-12)
+    assert presets(edges, 0.004)[3] == pytest.approx(6.0e9 * 1.01 ** 3 * 1.004, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("steps, band, error", [
@@ -82,14 +82,14 @@ def test_presets_are_the_edge_chords_raised_by_the_sag():
     ([0.01] * 14 + [0.013], 15, 0.0065 + 1 / 256),
 ])
 def test_landing_error_from_the_neighbouring_steps(steps, band, error):
-    assert landing_error(chords(steps), band, 0.003) == pytest.approx(error, rel=1e-3)
+    assert landing_error(chords(steps), band, 0.003) == pytest.approx(error, rel=1e-3, abs=0)
 
 
 def test_sag_is_read_at_the_preset():
     points = np.linspace(0.42, 0.78, 15)
     edges = np.array([6.0e9, 6.2e9])
     sag = sag_of((points, 6.12e9 + 5e8 * (points - 0.6)), edges, 1.2)
-    assert sag == pytest.approx(0.02 / 6.1, rel=1e-9)
+    assert sag == pytest.approx(0.02 / 6.1, rel=1e-9, abs=0)
 
 
 # WINDOW EDGES
@@ -136,9 +136,9 @@ def test_edge_runs_reach_the_window_edges_along_the_line(monkeypatch, session):
     monkeypatch.setattr(vco, "run", fake_runs({0.3: 0.04, 0.9: -0.04}))
     short, held, swing, current = edge_runs(session, 3, None)
     assert held is None
-    assert short == pytest.approx(line([0.3, 0.9]), rel=1e-6)
-    assert swing == pytest.approx(0.8, rel=1e-3)
-    assert current == pytest.approx(12e-3, rel=1e-9)
+    assert short == pytest.approx(line([0.3, 0.9]), rel=1e-6, abs=0)
+    assert swing == pytest.approx(0.8, rel=1e-3, abs=0)
+    assert current == pytest.approx(12e-3, rel=1e-9, abs=0)
 
 
 def test_edge_runs_report_the_smaller_swing_of_the_two_edges(monkeypatch, session):
@@ -153,8 +153,8 @@ def test_edge_runs_report_the_smaller_swing_of_the_two_edges(monkeypatch, sessio
 
     monkeypatch.setattr(vco, "run", weaker_low_edge)
     _, _, swing, current = edge_runs(session, 3, None)
-    assert swing == pytest.approx(0.6, rel=1e-3)
-    assert current == pytest.approx(18e-3, rel=1e-9)
+    assert swing == pytest.approx(0.6, rel=1e-3, abs=0)
+    assert current == pytest.approx(18e-3, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("side", [0, 1])
@@ -162,9 +162,9 @@ def test_edge_runs_settle_the_named_edge(monkeypatch, session, side):
     level = (0.3, 0.9)[side]
     monkeypatch.setattr(vco, "run", fake_runs({0.3: 0.03, 0.9: -0.05}, settle_offset=0.02))
     short, (final, rest, slope), *_ = edge_runs(session, 0, None, settle=side)
-    assert short == pytest.approx(line([0.3, 0.9]), rel=1e-6)
+    assert short == pytest.approx(line([0.3, 0.9]), rel=1e-6, abs=0)
     # The settled read sits 20 mV off its level, 10 MHz on the line, and is moved back along it.
-    assert final == pytest.approx(line(level), rel=1e-6)
+    assert final == pytest.approx(line(level), rel=1e-6, abs=0)
     assert rest == 0.0
     assert slope == pytest.approx(0.0, abs=1e-3)
 
@@ -172,8 +172,8 @@ def test_edge_runs_settle_the_named_edge(monkeypatch, session, side):
 def test_edge_chord_moves_each_read_along_the_line():
     means = [(0.35, float(line(0.35))), (0.82, float(line(0.82)))]
     short, gain = edge_chord((0.3, 0.9), means, 3)
-    assert gain == pytest.approx(GAIN, rel=1e-12)
-    assert short == pytest.approx(line([0.3, 0.9]), rel=1e-12)
+    assert gain == pytest.approx(GAIN, rel=1e-12, abs=0)
+    assert short == pytest.approx(line([0.3, 0.9]), rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("means", [
@@ -219,7 +219,7 @@ def test_drift_margin_of_a_known_case():
     origins, conditions = drift_curves()
     rows, worst = drift_margins(origins, conditions)
     assert len(rows) == 2 * 7 * 4
-    case = next(row for row in rows if row[0] == 1.14 and row[1] == pytest.approx(-0.009) and row[2] == 1.26 and row[3] == -40)
+    case = next(row for row in rows if row[0] == 1.14 and row[1] == pytest.approx(-0.009, rel=1e-6, abs=0) and row[2] == 1.26 and row[3] == -40)
     middle = CENTRE + 0.4e9 * 0.06 - 0.1e6 * 98 + GAIN * (0.57 - 0.6)
     locked = middle * 0.991
     start = 0.6 + (locked - CENTRE - 0.4e9 * 0.06 + 0.1e6 * 98) / GAIN
@@ -299,9 +299,9 @@ def test_drift_margin_fails_on_a_garbled_curve():
 
 def test_pushing_has_the_sign_of_the_curves():
     origins, _ = drift_curves(pushing=-0.4e9)
-    assert pushing_of(origins) == pytest.approx(-0.4e9, rel=1e-9)
+    assert pushing_of(origins) == pytest.approx(-0.4e9, rel=1e-9, abs=0)
     origins, _ = drift_curves(pushing=0.3e9)
-    assert pushing_of(origins) == pytest.approx(0.3e9, rel=1e-9)
+    assert pushing_of(origins) == pytest.approx(0.3e9, rel=1e-9, abs=0)
 
 
 def test_rise_is_brought_to_rest_by_its_lag():
@@ -309,4 +309,4 @@ def test_rise_is_brought_to_rest_by_its_lag():
     rates = np.full(points.shape, 0.05e9)  # V/s
     lag = -2e-7  # Hz per V/s: a rising vctrl reads low
     rising = line(points) + lag * rates
-    assert at_rest(rising, rates, lag) == pytest.approx(line(points), rel=1e-12)
+    assert at_rest(rising, rates, lag) == pytest.approx(line(points), rel=1e-12, abs=0)

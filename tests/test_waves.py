@@ -27,7 +27,7 @@ def test_falling_edges_are_half_a_period_from_rising():
 
 def test_crossing_interpolates_between_samples():
     edges = crossings([0.0, 1.0, 2.0], [0.0, 0.25, 1.0], 0.5)
-    assert edges == pytest.approx([4.0 / 3.0])
+    assert edges == pytest.approx([4.0 / 3.0], rel=1e-6, abs=0)
 
 
 def test_both_edges_and_an_unknown_edge():
