@@ -311,8 +311,13 @@ C34 and C36 to C38) are taken up with the benches, and each stays in
      - clear is the logic clock ANDed with reset, so it rises on the edge
        that samples wide, and a flag can be lost before it is read.
      - silent failure of lock detect
-     - Open: clear from a flop of the logic clock.
-     - ``review-clear-pulse`` pending
+     - clear is the exclusive OR of a flop that toggles on each rising
+       edge and a copy of it taken on the falling edge, so it rises a
+       clock-to-Q after the sampling edge and falls at the falling edge.
+     - logic bench cases ``clear_pulse`` (clear low before each sampling
+       edge, a flag set 50 ps before the edge is read) and
+       ``clear_from_flops`` (Yosys: no input reaches clear except through
+       a flop)
    * - C22
      - The varactor gate bias carried 572 / 195 / 94 / 65 nV/rtHz at 10 kHz
        to 10 MHz at slow, unfiltered, and its gain was read 4 to 7 ns after
@@ -351,15 +356,20 @@ C34 and C36 to C38) are taken up with the benches, and each stays in
      - At 193.75 MHz 6.2 GHz sits in band 0, so the search spends a fifth
        window and lock time reaches 9.28 us at slow.
      - lock_time margin
-     - Open: band 0 estimated from the stored counts (see C34).
-     - ``review-band-0`` pending
+     - Band 0 is estimated from the stored counts (see C34).
+     - lock_time row at both references; logic bench cases ending at
+       band 0
    * - C26
      - Bandwidth is judged at one fitted band; one landing point at fast
        and 193.75 MHz gives 5.42 MHz against 5.5.
      - bandwidth margin
-     - Open for the model bench. The vco bench now prints Ko over the
-       whole landing range at both lock frequencies.
-     - ``review-bandwidth-landing`` pending
+     - The model bench judges bandwidth and phase margin at every point
+       that the sixteen starts land on and at the least and most Ko of
+       the landing range, each with its own Ko, varactor load and pump
+       current, and prints the point behind each row figure. The
+       lock-time band table is built from the corner's own runs.
+     - model bench rows bandwidth and phase_margin at both references
+       (``lock_points.csv``)
    * - C27
      - model_agreement passed a model with Ko scaled by 1.3, and moved from
        9.3 to 17.5 % when the start's frequency estimate was set to zero.
@@ -390,9 +400,15 @@ C34 and C36 to C38) are taken up with the benches, and each stays in
    * - C31
      - Five slips in the logic each passed all 36 cases of the logic bench.
      - the logic's rules are unverified
-     - Open: a case for each rule, the slips as planted faults and a
-       structural check of the crossing.
-     - ``review-logic-slips`` pending
+     - Each rule has a case that fails when it is broken: the nearer band
+       and the landing bound on every swept target, the 16-cycle rule
+       alone under a constant offset, the 64 quiet cycles and the dead
+       pump over eight landing offsets, and SLIP at exactly 2. The five
+       slips are planted faults, and a Yosys check follows every path
+       from the fb/2 domain into the logic clock.
+     - faults ``search_one_sided``, ``busy_counter_short``,
+       ``quiet_cycles_four`` and ``slip_limit_four`` (row logic_bench)
+       and ``binary_crossing`` (row logic_crossing)
    * - C32
      - The divider's locked top_frequency row was run by no configuration
        and listed nowhere.
@@ -414,9 +430,12 @@ C34 and C36 to C38) are taken up with the benches, and each stays in
      - Centring the bank cannot keep both targets off the end bands, so
        the fifth window returns at fast.
      - lock_time margin
-     - Open: band 0 estimated as c1 less the mean step. The vco bench's
-       search model already follows that rule.
-     - ``review-band-0`` pending
+     - Band 0 is taken when c1 exceeds the target by more than half the
+       mean step (c8 - c1)/7, in ``rtl/band_search.sv`` and in the vco
+       bench's search model. Searches ending at band 0 lock in 7.11 to
+       7.69 us (logic bench, phase swept), against 8.53 to 9.25 us.
+     - logic bench cases ending at band 0 with the sampling phase swept;
+       lock_time row
    * - C35
      - A reset width tracking R*C from 120 to 150 ps at slow falls under
        100 ps at fast.
