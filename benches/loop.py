@@ -1,21 +1,29 @@
 import csv
 import math
+import os
 import re
 import sys
+from dataclasses import replace
 from pathlib import Path
 
-import numpy as np
+# OpenBLAS threads spin on the model's 5 x 5 matrix exponentials and cost about 5 CPU seconds a response,
+# against 0.02 s on one thread, so BLAS is held to one thread before numpy loads.
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+
+import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches.model import fit_blocks  # noqa: E402
-from model.loop import step_response  # noqa: E402
-from model.measure import counts_per_cycle, cycle_means, edge_frequency, phase_errors, slope, step_error  # noqa: E402
+from benches.model import fit_blocks, rate_set  # noqa: E402
+from model.loop import loop_gain_ratio, start_time, step_response  # noqa: E402
+from model.measure import (correction_sign, counts_per_cycle, cycle_means, edge_frequency, phase_errors, slope,  # noqa: E402
+                           step_error)
 from model.ngspice import Session, SimulationError  # noqa: E402
 from model.oscillator import bias_nodes, find_lock, start_state  # noqa: E402
 from model.waves import WaveformError, crossings  # noqa: E402
 
-STEP = 40e-12  # reference phase step, a quarter oscillator period
+# The step must exceed the lock_typical row's 50 ps, so that a loop that does not correct fails it.
+STEP = 120e-12
 CYCLES = 40  # reference cycles judged after the step
 LEAD = 3  # closed-loop reference cycles before the step
 SETTLED = 10  # last cycles judged for lock
@@ -26,8 +34,11 @@ LOCK_TOLERANCE = 3e-4  # oscillator offset from 32 x fref left uncorrected
 EARLIEST_ENABLE = 34e-9
 EDGE = 40e-12  # reference source rise and fall
 TIME_STEP = 3e-12
+SCALES = (0.7, 1.3)  # model Ko errors that the loop-gain fit must resolve
 FOLLOWERS = ["v(xchip.vcp)", "v(xchip.xpump.dummy)", "v(xchip.xpump.replica)"]  # nodes that track vcp
-VECTORS = ["v(ref)", "v(xchip.fb)", "v(xchip.outp)", "v(xchip.outn)", "v(xchip.vcp)", "v(vctrl)", "v(en_pump)", "i(vsupply)"]
+PLATE = "v(xchip.xfilter.c1top)"
+VECTORS = ["v(ref)", "v(xchip.fb)", "v(xchip.outp)", "v(xchip.outn)", "v(xchip.vcp)", "v(vctrl)", PLATE, "v(en_pump)",
+           "i(vsupply)"]
 
 
 def reference_source(vdd, period, delay, stop, step_at=None):
@@ -57,7 +68,7 @@ def chip_body(session, band, vlock, reference, enable, stop, state=None, guesses
         "ven_vco en_vco 0 {vdd}",
         f"ven_pump en_pump 0 pwl(0 0 {enable:.6e} 0 {enable + 50e-12:.6e} {{vdd}})",
         "vpreset preset 0 0",
-        "vrate rate 0 0",
+        f"vrate rate 0 {vdd if rate_set(session) else 0:g}",
         *(f"vband{bit} band{bit} 0 {bits[bit] * vdd:g}" for bit in (3, 2, 1, 0)),
         # REFERENCE DRIVER
         reference,
@@ -183,23 +194,30 @@ def main():
     oscillator = oscillator_edges(time, traces)
     counts = counts_per_cycle(oscillator, paired)
 
-    # STATE BEFORE THE STEP
-    phase_before = errors[LEAD - 1]
-    frequency_before = edge_frequency(oscillator, reference[LEAD - 1], reference[LEAD]) - target
-
     # STEP RESPONSE
     after = errors[LEAD:]
-    vcp = traces["v(xchip.vcp)"]
-    before = float(np.interp(reference[LEAD] - 0.1e-9, time, vcp))
-    later = float(np.interp(reference[LEAD] + period / 2, time, vcp))
-    correction = int(np.sign(later - before) * np.sign(after[0]) * np.sign(ko))
+    correction = correction_sign(time, traces["v(xchip.vcp)"], reference[LEAD], period, after[0], ko)
     window = (time >= reference[-SETTLED]) & (time <= reference[-1])
     current = -np.trapezoid(traces["i(vsupply)"][window], time[window]) / (time[window][-1] - time[window][0])
     vctrl_means = cycle_means(time, traces["v(vctrl)"], np.concatenate([[reference[0] - period], reference]))
 
     # MODEL FROM THE SAME STATE
+    # The model starts from the filter less its C1 plate and from the measured frequency error, which puts its
+    # own C1 plate. Absolute voltages would turn a few MHz of error in its fitted lock point into a start error.
     fitted = fit_blocks(session, target, lock=(band, vlock, (points, freqs)))
-    predicted = step_response(fitted, STEP, CYCLES, phase_before, frequency_before)
+    plate = traces[PLATE]
+    begin = reference[LEAD] + STEP + start_time(fitted, STEP, after[0] - STEP)
+    around = [begin - 0.5 / target, begin + 0.5 / target]
+    start = {
+        "phase_error": after[0] - STEP,
+        "frequency_error": edge_frequency(oscillator, reference[LEAD - 1], reference[LEAD]) - target,
+        "vcp": float(cycle_means(time, traces["v(xchip.vcp)"] - plate, around)[0]),
+        "vctrl": float(cycle_means(time, traces["v(vctrl)"] - plate, around)[0]),
+        "vctrl_mean": float(cycle_means(time, traces["v(vctrl)"] - plate, reference[LEAD - 1:LEAD + 1])[0]),
+    }
+    predicted = step_response(fitted, STEP, CYCLES, **start)
+    gain = loop_gain_ratio(fitted, after, STEP, **start)
+    scaled = [loop_gain_ratio(replace(fitted, ko=fitted.ko * scale), after, STEP, **start) for scale in SCALES]
     spent["model"] = session.cpu_seconds - sum(spent.values())
 
     with open(session.folder / "loop_cycles.csv", "w", newline="") as stream:
@@ -214,8 +232,11 @@ def main():
     print(f"vctrl_lock_v = {vlock:.4f}")
     print(f"start_offset_ppm = {(tried[-1][1] / target - 1) * 1e6:.0f}")
     print(f"ko_mhz_v = {ko / 1e6:.1f}")
-    print(f"step_phase_ps = {phase_before * 1e12:.2f}")
-    print(f"step_frequency_ppm = {frequency_before / target * 1e6:.1f}")
+    print(f"rate = {int(rate_set(session))}")
+    print(f"step_phase_ps = {start['phase_error'] * 1e12:.2f}")
+    print(f"step_frequency_ppm = {start['frequency_error'] / target * 1e6:.1f}")
+    print(f"step_vcp_mv = {start['vcp'] * 1e3:.2f}")
+    print(f"step_vctrl_mv = {start['vctrl'] * 1e3:.2f}")
     print(f"initial_error_ps = {after[0] * 1e12:.2f}")
     print(f"phase_error_ps = {np.max(np.abs(after[-SETTLED:])) * 1e12:.2f}")
     print(f"phase_slope_ps = {slope(after[-SETTLED:] * 1e12):.3f}")
@@ -223,6 +244,9 @@ def main():
     print(f"correction_sign = {correction}")
     print(f"power_mw = {current * vdd * 1e3:.3f}")
     print(f"step_error_pct = {step_error(after, predicted, STEP):.2f}")
+    print(f"loop_gain_ratio = {gain:.3f}")
+    for scale, value in zip(SCALES, scaled):
+        print(f"loop_gain_ratio_ko{round(scale * 100)} = {value:.3f}")
     for stage, seconds in spent.items():
         print(f"cpu_{stage}_minutes = {seconds / 60:.2f}")
     print(f"cpu_minutes = {session.cpu_seconds / 60:.2f}")
@@ -231,6 +255,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (SimulationError, WaveformError) as error:
+    except (SimulationError, WaveformError, ValueError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

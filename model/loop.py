@@ -1,8 +1,9 @@
-from dataclasses import dataclass
+import math
+from dataclasses import dataclass, replace
 
 import numpy as np
 from scipy.linalg import expm
-from scipy.optimize import brentq
+from scipy.optimize import brentq, minimize_scalar
 
 
 @dataclass
@@ -145,24 +146,41 @@ class _PhaseDomain:
                       time, limit, xtol=1e-17, rtol=1e-15)
 
 
-def step_response(params, step, cycles, phase_error=0.0, frequency_error=0.0, offset=0.0):
+def start_time(params, step, phase_error=0.0):
+    """Time at which step_response starts, a tenth of a period before the earlier of reference edge 0 (at
+    -step) and its feedback edge, on the time axis where the unstepped reference edge 0 is at zero."""
+    return min(-step, phase_error) - 0.1 / params.fref
+
+
+def step_response(params, step, cycles, phase_error=0.0, frequency_error=0.0, offset=0.0, vcp=0.0, vctrl=0.0,
+                  vctrl_mean=None):
     """PFD phase error (s), feedback edge minus reference edge as in model.measure.phase_errors, at each of cycles
     reference edges after the reference is advanced by step at edge 0. Just before the step the loop has the
-    given phase error and oscillator frequency error (Hz from ratio x fref), with the filter at rest. offset is
-    a static phase error at which the pump puts no net charge into the filter, so the loop settles there."""
+    given phase error and oscillator frequency error (Hz from ratio x fref). offset is a static phase error at
+    which the pump puts no net charge into the filter, so the loop settles there.
+
+    vcp and vctrl are those nodes less the C1 plate at start_time, and vctrl_mean is vctrl less the C1 plate
+    averaged over the cycle in which frequency_error was measured (vctrl if None). The C1 plate is placed
+    where that mean gives frequency_error through Ko, so the model's own lock voltage never enters."""
     if offset:
-        return offset + step_response(params, step, cycles, phase_error - offset, frequency_error)
+        return offset + step_response(params, step, cycles, phase_error - offset, frequency_error, 0.0, vcp, vctrl,
+                                      vctrl_mean)
     model = _PhaseDomain(params)
     period, delay, icp = 1 / params.fref, params.delay, params.icp
     if cycles < 1:
         raise ValueError("cycles must be one or more")
+    if vctrl_mean is None:
+        vctrl_mean = vctrl
+    if not all(np.isfinite([step, phase_error, frequency_error, vcp, vctrl, vctrl_mean])):
+        raise ValueError("the start state holds a non-finite value")
 
     # START JUST BEFORE EDGE 0
-    offset = frequency_error / params.ko
+    plate = frequency_error / params.ko - vctrl_mean
     first_reference, first_feedback = -step, phase_error
-    time = min(first_reference, first_feedback) - 0.1 * period
-    lead = -params.fref * first_feedback - frequency_error / params.ratio * (first_feedback - time)
-    state = np.array([offset, offset, offset, lead])
+    time = start_time(params, step, phase_error)
+    running = params.ko * (plate + vctrl)
+    lead = -params.fref * first_feedback - running / params.ratio * (first_feedback - time)
+    state = np.array([plate, plate + vcp, plate + vctrl, lead])
 
     errors = []
     for count in range(cycles):
@@ -191,3 +209,36 @@ def step_response(params, step, cycles, phase_error=0.0, frequency_error=0.0, of
         if abs(errors[-1]) > period / 2 - delay:
             raise ValueError(f"phase error {errors[-1]:.3g} s at edge {count} leaves the PFD's linear range")
     return np.array(errors)
+
+
+# LOOP-GAIN FIT
+
+def loop_gain_ratio(params, measured, step, **start):
+    """Factor g on the model's Ko whose step response best fits the measured one (least squares, s).
+
+    start holds step_response's start state. g is searched from 0.25 to 4, on a grid first so that the fit
+    does not stop in a side minimum; a best fit at either end of the range is refused."""
+    measured = np.asarray(measured, dtype=float)
+    if measured.ndim != 1 or measured.size < 10:
+        raise ValueError(f"a loop-gain fit needs ten or more samples, not {measured.size}")
+    if not np.all(np.isfinite(measured)):
+        raise ValueError("the measured response holds a non-finite sample")
+    if not math.isfinite(step) or step == 0:
+        raise ValueError("the step must be finite and non-zero")
+
+    def misfit(log_gain):
+        scaled = replace(params, ko=params.ko * math.exp(log_gain))
+        try:
+            predicted = step_response(scaled, step, measured.size, **start)
+        except ValueError:
+            return math.inf
+        return float(np.sum((predicted - measured) ** 2)) / step ** 2
+
+    grid = np.linspace(math.log(0.25), math.log(4.0), 25)
+    values = [misfit(point) for point in grid]
+    best = int(np.argmin(values))
+    if not math.isfinite(values[best]) or best in (0, len(grid) - 1):
+        raise ValueError("the loop-gain fit has no minimum between 0.25 and 4")
+    found = minimize_scalar(misfit, bounds=(grid[best - 1], grid[best + 1]), method="bounded",
+                            options={"xatol": 1e-5})
+    return math.exp(found.x if found.fun <= values[best] else grid[best])

@@ -81,6 +81,29 @@ def step_error(transistor_errors, model_errors, step):
     return float(np.max(np.abs(transistor - model)) / abs(step) * 100)
 
 
+# CORRECTION SIGN
+
+def correction_sign(time, vcp, edge, period, error, ko, least=1e-3):
+    """1 where the pump's answer to the first error after a step drives it towards zero, -1 where it drives it
+    away, and 0 where vcp moves by less than least volts from just before the edge to half a period after it.
+
+    error is feedback minus reference as in phase_errors, so a lagging feedback needs the oscillator faster."""
+    time, vcp = np.asarray(time, dtype=float), np.asarray(vcp, dtype=float)
+    if time.shape != vcp.shape or time.size < 2:
+        raise WaveformError("time and vcp differ in length or hold under two points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(vcp))):
+        raise WaveformError("time or vcp holds a non-finite value")
+    if not all(math.isfinite(value) for value in (edge, period, error, ko)) or period <= 0 or ko == 0:
+        raise WaveformError("edge, period, error and a non-zero ko must be finite, and the period positive")
+    before, later = edge - 0.02 * period, edge + period / 2
+    if before < time[0] or later > time[-1]:
+        raise WaveformError("the correction is read outside the waveform")
+    move = float(np.interp(later, time, vcp) - np.interp(before, time, vcp))
+    if abs(move) < least:
+        return 0
+    return int(np.sign(move) * np.sign(error) * np.sign(ko))
+
+
 # CYCLE MEANS
 
 def cycle_means(time, values, edges):
