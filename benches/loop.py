@@ -1,16 +1,11 @@
 import csv
 import math
-import os
 import re
 import sys
 from dataclasses import replace
 from pathlib import Path
 
-# OpenBLAS threads spin on the model's 5 x 5 matrix exponentials and cost about 5 CPU seconds a response,
-# against 0.02 s on one thread, so BLAS is held to one thread before numpy loads.
-os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
-
-import numpy as np  # noqa: E402
+import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 

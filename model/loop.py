@@ -2,7 +2,6 @@ import math
 from dataclasses import dataclass, replace
 
 import numpy as np
-from scipy.linalg import expm
 from scipy.optimize import brentq, minimize_scalar
 
 
@@ -103,9 +102,24 @@ def bandwidth(params):
 
 # TIME DOMAIN
 
+def _phi1(x):
+    """(e^x - 1) / x, with its series near zero, where the filter's charge mode sits."""
+    small = np.abs(x) < 1e-8
+    return np.where(small, 1 + x / 2, np.expm1(x) / np.where(small, 1.0, x))
+
+
+def _phi2(x):
+    """(e^x - 1 - x) / x^2, with its series near zero."""
+    small = np.abs(x) < 1e-3
+    safe = np.where(small, 1.0, x)
+    return np.where(small, 0.5 + x / 6 + x ** 2 / 24, (np.expm1(safe) - safe) / safe ** 2)
+
+
 class _PhaseDomain:
     """Filter nodes (C1 plate, vcp, vctrl, as offsets from lock) and the feedback's phase lead u in reference
-    cycles. Between pump edges the current is constant, so each interval is solved exactly by expm."""
+    cycles. Between pump edges the current is constant, so each interval is solved exactly on the filter's
+    modes. A matrix exponential per interval gave the same answer, but OpenBLAS threads spun on its 5 x 5
+    products and cost about 5 CPU seconds a response."""
 
     def __init__(self, params):
         params.check()
@@ -122,15 +136,26 @@ class _PhaseDomain:
         ])
         self.input = np.array([0, 1 / p.c2, 0, 0])
 
+        # FILTER MODES
+        rates, modes = np.linalg.eig(self.matrix[:3, :3])
+        if np.max(np.abs(rates.imag)) > 1e-9 * np.max(np.abs(rates)):
+            raise ValueError("the filter has complex modes")
+        self.rates, self.modes = rates.real, modes.real
+        self.inverse = np.linalg.inv(self.modes)
+        self.drive = self.inverse @ self.input[:3]
+        self.gain = p.ko / p.ratio * self.modes[2]
+
     def advance(self, state, interval, current):
         if interval < 0:
             raise ValueError("time runs backwards")
         if interval == 0:
             return state
-        augmented = np.zeros((5, 5))
-        augmented[:4, :4] = self.matrix
-        augmented[:4, 4] = self.input * current
-        return (expm(augmented * interval) @ np.append(state, 1.0))[:4]
+        x = self.rates * interval
+        first, second = interval * _phi1(x), interval ** 2 * _phi2(x)
+        modal = self.inverse @ state[:3]
+        drive = self.drive * current
+        nodes = self.modes @ (np.exp(x) * modal + drive * first)
+        return np.append(nodes, state[3] + self.gain @ (modal * first + drive * second))
 
     def cycles(self, time, state):
         """Feedback edges counted at time: the ideal grid plus the phase lead."""

@@ -4,8 +4,8 @@ from dataclasses import replace
 import numpy as np
 import pytest
 
-from model.loop import (LoopParameters, bandwidth, filter_impedance, open_loop, oscillator_transfer, phase_margin,
-                        reference_transfer, step_response, unity_gain)
+from model.loop import (LoopParameters, _PhaseDomain, bandwidth, filter_impedance, loop_gain_ratio, open_loop,
+                        oscillator_transfer, phase_margin, reference_transfer, start_time, step_response, unity_gain)
 
 PLAN = LoopParameters(icp=200e-6, r1=5.5e3, c1=36e-12, c2=1.5e-12, r3=8e3, c3=0.2e-12, cvar=0.3e-12, ko=542e6, fref=200e6)
 
@@ -97,6 +97,18 @@ def continuous_step(params, step, cycles):
     return np.array(errors)
 
 
+@pytest.mark.parametrize("interval, current", [(1e-12, 0.0), (0.1e-9, 2e-4), (2.5e-9, -2e-4), (5e-9, 0.0)])
+def test_modal_solution_equals_the_matrix_exponential(interval, current):
+    from scipy.linalg import expm
+    model = _PhaseDomain(PLAN)
+    state = np.array([1e-3, 4e-3, -2e-3, 0.3])
+    augmented = np.zeros((5, 5))
+    augmented[:4, :4] = model.matrix
+    augmented[:4, 4] = model.input * current
+    expected = (expm(augmented * interval) @ np.append(state, 1.0))[:4]
+    assert np.allclose(model.advance(state, interval, current), expected, rtol=1e-12, atol=1e-18)
+
+
 def test_step_starts_at_step_and_settles():
     errors = step_response(PLAN, 40e-12, 200)
     assert errors[0] == pytest.approx(40e-12, abs=1e-16)
@@ -145,6 +157,79 @@ def test_sampling_delay_slows_first_correction():
     late = step_response(replace(PLAN, delay=0.5e-9), 40e-12, 3)
     assert late[1] == pytest.approx(fast[1], abs=1e-12)
     assert not np.allclose(late, fast, atol=1e-16)
+
+
+# OFFSET-FREE START
+
+def test_plate_is_placed_by_the_frequency_and_the_mean_vctrl():
+    # Both starts put the C1 plate at the lock point with vcp and vctrl 5 mV above it.
+    measured = step_response(PLAN, 120e-12, 20, frequency_error=PLAN.ko * 5e-3, vcp=5e-3, vctrl=5e-3, vctrl_mean=5e-3)
+    charged = step_response(PLAN, 120e-12, 20, vcp=5e-3, vctrl=5e-3, vctrl_mean=0.0)
+    assert np.allclose(measured, charged, atol=1e-18)
+
+
+def test_zero_filter_state_is_the_plain_start():
+    plain = step_response(PLAN, 120e-12, 20, phase_error=3e-12, frequency_error=2e5)
+    same = step_response(PLAN, 120e-12, 20, phase_error=3e-12, frequency_error=2e5, vcp=0.0, vctrl=0.0, vctrl_mean=0.0)
+    assert np.array_equal(plain, same)
+
+
+def test_charge_on_c2_runs_the_oscillator_fast():
+    rest = step_response(PLAN, 120e-12, 10)
+    charged = step_response(PLAN, 120e-12, 10, vcp=5e-3, vctrl=5e-3, vctrl_mean=0.0)
+    assert charged[0] == pytest.approx(rest[0], abs=1e-15)
+    assert np.all(charged[1:] < rest[1:] - 1e-12)
+
+
+def test_start_time_is_before_both_first_edges():
+    assert start_time(PLAN, 120e-12, 3e-12) == pytest.approx(-120e-12 - 0.5e-9)
+    assert start_time(PLAN, -20e-12, 30e-12) == pytest.approx(20e-12 - 0.5e-9)
+
+
+def test_non_finite_start_fails():
+    with pytest.raises(ValueError):
+        step_response(PLAN, 120e-12, 10, vcp=float("nan"))
+
+
+# LOOP-GAIN FIT
+
+START = {"phase_error": -2e-12, "frequency_error": 6e4, "vcp": 3e-3, "vctrl": 1.5e-3, "vctrl_mean": 1e-3}
+
+
+@pytest.mark.parametrize("gain", [0.8, 1.0, 1.25])
+def test_fit_recovers_a_known_gain(gain):
+    measured = step_response(replace(PLAN, ko=PLAN.ko * gain), 120e-12, 40, **START)
+    assert loop_gain_ratio(PLAN, measured, 120e-12, **START) == pytest.approx(gain, rel=1e-3)
+
+
+def test_fit_resolves_the_scaled_models():
+    measured = step_response(PLAN, 120e-12, 40, **START)
+    for scale in (0.7, 1.3):
+        found = loop_gain_ratio(replace(PLAN, ko=PLAN.ko * scale), measured, 120e-12, **START)
+        assert found == pytest.approx(1 / scale, rel=1e-3)
+        assert not 0.85 <= found <= 1.15
+
+
+def test_fit_catches_a_factor_of_two():
+    measured = step_response(replace(PLAN, icp=2 * PLAN.icp), 120e-12, 40)
+    assert loop_gain_ratio(PLAN, measured, 120e-12) == pytest.approx(2.0, rel=1e-3)
+
+
+def test_fit_refuses_a_swapped_sign():
+    measured = step_response(PLAN, 120e-12, 40, **START)
+    with pytest.raises(ValueError):
+        loop_gain_ratio(PLAN, -measured, 120e-12, **START)
+
+
+def test_fit_refuses_a_loop_that_does_not_correct():
+    with pytest.raises(ValueError):
+        loop_gain_ratio(PLAN, np.full(40, 120e-12), 120e-12)
+
+
+@pytest.mark.parametrize("measured", [np.array([]), np.full(5, 1e-12), np.where(np.arange(40) == 7, np.nan, 1e-12)])
+def test_fit_refuses_missing_samples(measured):
+    with pytest.raises(ValueError):
+        loop_gain_ratio(PLAN, measured, 120e-12)
 
 
 # BAD INPUT

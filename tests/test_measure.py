@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from model.measure import (band_overlaps, count_error, counts_per_cycle, cycle_means, edge_frequency, frequency, gain_at,
-                           inverse, largest, local_value, lock_point, period, phase_errors, ripple, slope, step_error,
+from model.measure import (band_overlaps, correction_sign, count_error, counts_per_cycle, cycle_means, edge_frequency,
+                           frequency, gain_at, inverse, largest, local_value, lock_point, period, phase_errors, ripple, slope, step_error,
                            tuning_gain, window_margin, worst)
 from model.waves import WaveformError
 
@@ -145,6 +145,41 @@ def test_step_error_refuses_unequal_empty_or_broken_responses():
         step_error(transistor, broken, 40e-12)
     with pytest.raises(WaveformError):
         step_error(transistor, transistor, 0.0)
+
+
+# CORRECTION SIGN
+
+def pump_answer(move):
+    """vcp at 0.6 V that moves by move after an edge at 20 ns, on a 200 MHz reference."""
+    time = np.linspace(0, 30e-9, 3001)
+    return time, 0.6 + move * np.clip((time - 20e-9) / 0.2e-9, 0, 1)
+
+
+def test_pump_raising_vcp_after_a_lagging_feedback_corrects():
+    time, vcp = pump_answer(8e-3)
+    assert correction_sign(time, vcp, 20e-9, 5e-9, 120e-12, 5.4e8) == 1
+    assert correction_sign(time, 2 * 0.6 - vcp, 20e-9, 5e-9, -120e-12, 5.4e8) == 1
+
+
+def test_swapped_sign_is_caught():
+    time, vcp = pump_answer(-8e-3)
+    assert correction_sign(time, vcp, 20e-9, 5e-9, 120e-12, 5.4e8) == -1
+    time, vcp = pump_answer(8e-3)
+    assert correction_sign(time, vcp, 20e-9, 5e-9, 120e-12, -5.4e8) == -1
+
+
+def test_a_dead_pump_is_no_correction():
+    time, vcp = pump_answer(0.2e-3)
+    assert correction_sign(time, vcp, 20e-9, 5e-9, 120e-12, 5.4e8) == 0
+
+
+@pytest.mark.parametrize("change", [{"time": np.array([])}, {"vcp": np.full(3001, np.nan)}, {"edge": 28e-9},
+                                    {"error": float("nan")}, {"ko": 0.0}, {"vcp": np.zeros(10)}])
+def test_correction_sign_refuses_missing_input(change):
+    time, vcp = pump_answer(8e-3)
+    arguments = {"time": time, "vcp": vcp, "edge": 20e-9, "period": 5e-9, "error": 120e-12, "ko": 5.4e8} | change
+    with pytest.raises(WaveformError):
+        correction_sign(**arguments)
 
 
 # CYCLE MEANS
