@@ -211,8 +211,16 @@ def main():
         "vctrl_mean": float(cycle_means(time, traces["v(vctrl)"] - plate, reference[LEAD - 1:LEAD + 1])[0]),
     }
     predicted = step_response(fitted, STEP, CYCLES, **start)
-    gain = loop_gain_ratio(fitted, after, STEP, **start)
-    scaled = [loop_gain_ratio(replace(fitted, ko=fitted.ko * scale), after, STEP, **start) for scale in SCALES]
+
+    # LOOP-GAIN FIT
+    # A response that no gain fits, such as a loop that does not correct, still prints the transistors' figures
+    # and then fails the bench.
+    unfitted = None
+    try:
+        gain = loop_gain_ratio(fitted, after, STEP, **start)
+        scaled = [loop_gain_ratio(replace(fitted, ko=fitted.ko * scale), after, STEP, **start) for scale in SCALES]
+    except ValueError as error:
+        unfitted = error
     spent["model"] = session.cpu_seconds - sum(spent.values())
 
     with open(session.folder / "loop_cycles.csv", "w", newline="") as stream:
@@ -239,12 +247,15 @@ def main():
     print(f"correction_sign = {correction}")
     print(f"power_mw = {current * vdd * 1e3:.3f}")
     print(f"step_error_pct = {step_error(after, predicted, STEP):.2f}")
-    print(f"loop_gain_ratio = {gain:.3f}")
-    for scale, value in zip(SCALES, scaled):
-        print(f"loop_gain_ratio_ko{round(scale * 100)} = {value:.3f}")
+    if unfitted is None:
+        print(f"loop_gain_ratio = {gain:.3f}")
+        for scale, value in zip(SCALES, scaled):
+            print(f"loop_gain_ratio_ko{round(scale * 100)} = {value:.3f}")
     for stage, seconds in spent.items():
         print(f"cpu_{stage}_minutes = {seconds / 60:.2f}")
     print(f"cpu_minutes = {session.cpu_seconds / 60:.2f}")
+    if unfitted is not None:
+        raise WaveformError(f"no loop gain fits the transistors' step response: {unfitted}")
 
 
 if __name__ == "__main__":
