@@ -1,8 +1,9 @@
 import csv
+import json
 import math
 import re
 import sys
-from dataclasses import replace
+from dataclasses import asdict, replace
 from pathlib import Path
 
 import numpy as np
@@ -223,6 +224,8 @@ def main():
         unfitted = error
     spent["model"] = session.cpu_seconds - sum(spent.values())
 
+    with open(session.folder / "loop_model.json", "w") as stream:
+        json.dump({"parameters": asdict(fitted), "start": start, "step": STEP}, stream, indent=1)
     with open(session.folder / "loop_cycles.csv", "w", newline="") as stream:
         table = csv.writer(stream)
         table.writerow(["cycle", "time_ns", "phase_error_ps", "vctrl_mean_v", "oscillator_edges", "model_error_ps"])
