@@ -1,25 +1,56 @@
 # Closed loop on transistors
 
-The loop bench (`benches/loop.py`) finds the band and control voltage of lock from the oscillator's tuning curve and corrects that point on the whole chip with the pump off. It then enables the pump, lets the loop run for three reference cycles, and moves every later reference edge 40 ps earlier. The phase error and the oscillator's frequency error over the cycle just before the step are printed (`step_phase_ps`, `step_frequency_ppm`), so that the phase-domain model can start from the same state, and the 40 cycles after the step are judged. `loop_cycles.csv` holds every closed-loop cycle, numbered from the step (the lead cycles are -3 to -1). This note keeps the failures met while bringing the bench up.
+The loop bench (`benches/loop.py`) finds the band and control voltage of lock from the oscillator's tuning curve and corrects that point on the whole chip with the pump off. It then enables the pump, lets the loop run for three reference cycles, and moves every later reference edge 120 ps earlier. The step is larger than the lock_typical row's 50 ps, so a loop that does not correct fails that row. The 40 cycles after the step are judged, and `loop_cycles.csv` holds every closed-loop cycle, numbered from the step (the lead cycles are -3 to -1).
+
+The phase-domain model (`model/loop.py`) is fitted from block runs at the same corner and started from the transistors' state at the step:
+
+- the phase error at the step edge, less the step
+- vcp and vctrl less the C1 plate (`xchip.xfilter.c1top`), each averaged over one oscillator period at the model's start, half a nanosecond before the step edge
+- the oscillator's frequency error over the last reference cycle, with vctrl less the C1 plate averaged over the same cycle
+
+The model places its own C1 plate where that mean vctrl gives the measured frequency error through its Ko, so neither its fitted lock voltage nor any absolute filter voltage enters. The fitted parameters and this state are written to `loop_model.json` beside the cycle table.
+
+Two figures compare the model with the transistors. step_error_pct is the largest difference over the 40 cycles as a share of the step. loop_gain_ratio is the factor g on the model's Ko whose response best fits the 40 transistor samples in least squares, searched from 0.25 to 4 (a best fit at either end fails the bench). The bench also prints g for the model with its Ko scaled by 0.7 and 1.3 (loop_gain_ratio_ko70, loop_gain_ratio_ko130). These are not gated, but both must fall outside the row's window, or the fit cannot tell a 30 % gain error.
+
+| row | figure | limit | corners |
+|---|---|---|---|
+| lock_typical | largest error over cycles 31 to 40 (phase_error_ps) | at most 50 ps | typical |
+| lock_count | count_error | 0 | every corner |
+| lock_correction | correction_sign | 1 | every corner |
+| model_agreement | step_error_pct | at most 20 % | every corner |
+| loop_gain_ratio | loop_gain_ratio | 0.85 to 1.15 | every corner |
+| power | power_mw | at most 36 mW | typical |
+
+correction_sign is 1 when vcp, read 0.1 ns before the step edge and half a period after it, moves by 1 mV or more in the direction that pulls the error towards zero, -1 when it moves the other way, and 0 when it moves less.
 
 ## Results
 
-Each corner was run once with `signoff sim signoff/chivel.toml loop --corner CORNER` on schematic netlists, 200 MHz reference, 3 ps largest step. The lead cycles' state is printed as step_phase_ps and step_frequency_ppm.
+Each corner was run once with `signoff sim signoff/chivel.toml loop --corner CORNER` (commits 7086c65 at typical, b72772d at slow, 20911d4 at fast, which differ only in what they print and write), schematic netlists with the extracted divider, 200 MHz reference. The 193.75 MHz column was run with `signoff sim signoff/chivel.toml loop --corner typical --at fref_mhz=193.75` (commit 20911d4), with the rate input set.
 
-| figure | typical | slow | fast |
-|---|---|---|---|
-| lock band, vctrl (V) | 6, 0.5236 | 6, 0.5368 | 6, 0.6131 |
-| last pre-run offset (ppm) | -302, then corrected | 31 | 156 |
-| Ko from the tuning curve (MHz/V) | 555.9 | 560.1 | 581.4 |
-| phase error before the step (ps) | 0.41 | 0.25 | -0.84 |
-| frequency error before the step (ppm) | -104.4 | -93.6 | -11.3 |
-| error at the step edge (ps) | 40.90 | 40.69 | 39.18 |
-| largest error over cycles 31 to 40 (ps) | 8.63 | 15.74 | 7.21 |
-| slope over cycles 31 to 40 (ps a cycle) | -0.164 | 0.339 | -0.120 |
-| count error, correction sign | 0, 1 | 0, 1 | 0, 1 |
-| power (mW) | 14.55 | 11.75 | 17.40 |
+| figure | typical | slow | fast | typical, 193.75 MHz |
+|---|---|---|---|---|
+| lock band, vctrl (V) | 5, 0.6123 | 4, 0.6082 | 7, 0.6500 | 1, 0.6011 |
+| pre-run offset from 32 x fref (ppm) | 867 | 1068 | 623 | 840 |
+| Ko from the tuning curve (MHz/V) | 468.2 | 457.4 | 456.8 | 447.3 |
+| phase error at the step, less the step (ps) | -0.52 | -0.93 | -0.16 | -0.31 |
+| frequency error over the last cycle (ppm) | -88.6 | -50.1 | -78.7 | -79.4 |
+| vcp, vctrl less the C1 plate (mV) | -0.49, -0.44 | -0.84, -0.84 | -0.13, -0.05 | -0.40, -0.35 |
+| error at the step edge (ps) | 119.48 | 119.07 | 119.84 | 119.69 |
+| largest error over cycles 31 to 40 (ps) | 18.29 | 18.62 | 23.82 | 19.55 |
+| slope over cycles 31 to 40 (ps a cycle) | 0.001 | 0.369 | -0.048 | 0.227 |
+| count error, correction sign | 0, 1 | 0, 1 | 0, 1 | 0, 1 |
+| power (mW) | 17.289 | 14.201 | 20.947 | 17.167 |
+| step_error_pct (%) | 4.08 | 7.43 | 4.28 | 4.18 |
+| loop_gain_ratio | 1.032 | 1.094 | 1.003 | 1.034 |
+| g with Ko x 0.7, x 1.3 | 1.475, 0.794 | 1.563, 0.841 | 1.433, 0.772 | 1.477, 0.795 |
+| CPU minutes (tuning, operating point, pre-run, loop, model) | 0.85, 0.08, 1.85, 11.24, 0.24 | 0.75, 0.13, 1.74, 10.89, 0.26 | 0.84, 0.10, 2.06, 12.01, 0.29 | 0.88, 0.08, 2.01, 13.79, 0.26 |
+| CPU minutes, whole bench | 14.26 | 13.78 | 15.30 | 17.02 |
 
-The lock transient at typical is in `doc/plots/lock_typical.png`. No run settles within its 40 cycles (see the ringing below), so the slope is printed but does not show settling.
+The error overshoots the step by 15 to 20 % and turns near cycle 34, where the model also turns (-21.7 ps at typical, -22.7 ps at slow, -24.4 ps at fast at cycle 39). lock_typical is therefore read at the bottom of the overshoot, not at a static offset.
+
+For comparison, the CI run on commit 0c21ccc used a 40 ps step, started the model from the phase of the edge before the step and a one-cycle frequency estimate on C1, and gave lock_typical 1.31 / 2.10 / 4.88 ps, model_agreement 8.8 / 10.6 / 4.5 %, power 17.3 / 14.2 / 20.9 mW, count error 0 and correction sign 1 (typical / slow / fast), in 15.39 / 15.60 / 15.71 CPU minutes. The bench's CPU time moves by several percent with the load of the other cores.
+
+The 193.75 MHz run is not part of CI. Four whole-loop runs take about 60 CPU minutes against the loop bench's share of 47, and dropping every pre-run would save only about 2 CPU minutes a run. It is the make target `loop-rate`.
 
 ## Failures met
 
@@ -49,10 +80,28 @@ The lock transient at typical is in `doc/plots/lock_typical.png`. No run settles
 
 **Residual ringing from the pump's dummy node.** At the fast corner the phase error after the step rings between -7.2 ps and +0.2 ps with a period of about 18 reference cycles and does not decay between cycles 17 and 35 (-7.21 ps at both). The step response of this loop (about 1.6 MHz natural frequency, damping near 1) has no such ringing. A repeat of the same deck with more nodes saved (4 ps step, so 23 ps offset in start phase) showed the cycle mean of the pump's dummy node swinging by ±50 mV with the same period, and vcp's cycle mean following by about ±8 mV while the C1 plate moved smoothly by 7 mV. The oscillator's bias nodes (vgate, gatep, gaten, tail, ibn_vco) moved by under 1 mV. The ringing is therefore the open dummy-tracking item of the pump (`doc/notes/charge_pump.md`), not the oscillator. Typical swings the same way, from 1.0 ps at cycle 22 to 8.6 ps at cycle 34.
 
+**Model agreement and the pump's replica loop.** Once the bench compared its step response with the phase-domain model started from the state before the step, the first typical run differed by 61 % of the step. The model had been fitted with 4.3 pF of varactor load, because the varactor's AC measurement still saw the filter that the vco bench now places before vctrl; measured without the filter it is 0.37 pF, and the difference fell to 25 %. The rest was the transistor loop ringing faster than the model, which followed the pump's replica loop (`doc/notes/charge_pump.md`). With the replica capacitor returned to vcp, the CI run on commit 5b3f63f gave 9.3 / 10.4 / 7.0 % (typical / slow / fast), lock errors of 1.05 / 1.48 / 3.04 ps over cycles 31 to 40 with slopes under 0.08 ps a cycle, and 21 CPU minutes a corner. One pre-run now corrects the lock point, since the chip runs 770 to 1250 ppm from the vco bench's curve at every corner and the correction along the bench's slope lands within about 110 ppm, which the state before the step records.
+
+**Step smaller than the row.** The 40 ps step was smaller than lock_typical's 50 ps, so a loop that never corrected would still have passed that row. The step is now 120 ps. A patched copy of the bench that disables the pump half a reference period before the step edge was run once by hand at typical (`signoff sim signoff/chivel.toml loop --corner typical` in a copy of commit 20911d4 with that patch). The error drifted from 119.46 ps at the step edge to 133.10 ps at cycle 39 with the frequency error left at the step, so lock_typical read 133.10 ps against 50. correction_sign was 0 (vcp moved by under 1 mV), step_error_pct was 129.09 %, no loop gain between 0.25 and 4 fitted the response, and the bench exited with an error after printing its figures.
+
+**Model started from an estimate on C1.** The model used to start from the phase error of the edge before the step and a one-cycle frequency estimate placed on C1, with vcp and vctrl at the C1 voltage. The design review found that setting that estimate to zero moved model_agreement from 9.3 to 17.5 % at typical, so the start rather than the model set the figure, and that a start from absolute filter voltages turns a 3 MHz error in the model's fitted lock point into 18 % of disagreement. The model now starts from the offset-free state above. The starts were compared on the saved runs by recomputing the model from `loop_model.json` and `loop.raw` with the bench's own functions (no new simulation):
+
+| start of the model | fast, step_error_pct, g | typical at 193.75 MHz, step_error_pct, g |
+|---|---|---|
+| offset-free state (the bench) | 4.28, 1.003 | 4.18, 1.034 |
+| offset-free, frequency error set to zero | 6.14, 0.941 | 6.19, 0.968 |
+| offset-free, vcp and vctrl set to the C1 plate | 4.18, 1.008 | 5.12, 1.051 |
+| previous start | 4.40, 1.007 | 5.12, 1.050 |
+| previous start, frequency error set to zero | 6.22, 0.944 | 5.39, 0.985 |
+
+At the step the loop is now within 0.9 ps and 90 ppm of rest, so the starts differ by about 2 % of the step at most. The frequency error is the term that matters.
+
+**Largest difference blind to a gain error.** On the same fast run, the model with its Ko scaled by 1.3 differs from the transistors by at most 16.27 % of the step, inside model_agreement's 20 %, and with Ko scaled by 0.7 by 20.85 % (15.13 and 23.23 % at 193.75 MHz). A 30 % error in Ko or Icp can therefore pass model_agreement. The fitted loop-gain ratio tells them apart (1.433 and 0.772 at fast), and it is now a row of its own.
+
+**Matrix exponentials on threaded BLAS.** The model solved each interval between pump edges with scipy's matrix exponential. With OpenBLAS on its default eight threads a 40-cycle response cost about 5 CPU seconds (1.5 s of wall time), against 0.02 s on one thread, because the threads spin on the 5 x 5 products. A loop-gain fit needs about 40 responses. The intervals are now solved in closed form on the filter's three modes, which agrees with the matrix exponential to 1e-12 and costs 0.03 CPU seconds a response with the threads left on. The model stage stays at 0.24 to 0.29 CPU minutes with the three fits.
+
 ## Still open
 
-- The ringing above sets lock_typical and the slope over the last ten cycles, so phase_slope_ps is no measure of settling while it lasts.
-- The first pre-run lands 3100 to 3800 ppm off the target at every corner, because the tuning curve is taken with vctrl held by an ideal source. Once the tuning curve reaches vctrl through R3 and C3, one pre-run will usually serve, which saves about 2 CPU minutes a corner.
-- The model's response to the same step is not yet compared with the transistors (model_agreement).
-
-**Model agreement and the pump's replica loop.** Once the bench compared its step response with the phase-domain model started from the state before the step, the first typical run differed by 61 % of the step. The model had been fitted with 4.3 pF of varactor load, because the varactor's AC measurement still saw the filter that the vco bench now places before vctrl; measured without the filter it is 0.37 pF, and the difference fell to 25 %. The rest was the transistor loop ringing faster than the model, which followed the pump's replica loop (`doc/notes/charge_pump.md`). With the replica capacitor returned to vcp, the CI run on commit 5b3f63f gave 9.3 / 10.4 / 7.0 % (typical / slow / fast), lock errors of 1.05 / 1.48 / 3.04 ps over cycles 31 to 40 with slopes under 0.08 ps a cycle, and 21 CPU minutes a corner. One pre-run now corrects the lock point, since the chip runs 770 to 1250 ppm from the vco bench's curve at every corner and the correction along the bench's slope lands within about 110 ppm, which the state before the step records.
+- The pre-run finds the chip 620 to 1070 ppm from the vco bench's curve, and after the correction 50 to 90 ppm of frequency error is left at the step. The model starts from it, so it costs no agreement, but the loop is not at rest when stepped.
+- At slow, g for the model with Ko x 1.3 is 0.841, only 0.009 below the window, because the transistor loop there is 9 % faster than the model (g 1.094). If the model's own gain error at slow grew by a few percent, that print would fall inside the window.
+- The 193.75 MHz run is outside CI (`make loop-rate`).
