@@ -198,7 +198,7 @@ def main():
     vctrl_means = cycle_means(time, traces["v(vctrl)"], np.concatenate([[reference[0] - period], reference]))
 
     # MODEL FROM THE SAME STATE
-    # The model starts from the filter less its C1 plate and from the measured frequency error, which puts its
+    # The model starts from the filter less its C1 plate and from the measured frequency error, which places its
     # own C1 plate. Absolute voltages would turn a few MHz of error in its fitted lock point into a start error.
     fitted = fit_blocks(session, target, lock=(band, vlock, (points, freqs)))
     plate = traces[PLATE]

@@ -239,10 +239,11 @@ def step_response(params, step, cycles, phase_error=0.0, frequency_error=0.0, of
 # LOOP-GAIN FIT
 
 def loop_gain_ratio(params, measured, step, **start):
-    """Factor g on the model's Ko whose step response best fits the measured one (least squares, s).
+    """Factor g on the model's Ko whose step response best fits measured (s) in least squares, with start
+    holding step_response's start state.
 
-    start holds step_response's start state. g is searched from 0.25 to 4, on a grid first so that the fit
-    does not stop in a side minimum; a best fit at either end of the range is refused."""
+    g is searched from 0.25 to 4 on a grid first, so that the fit does not stop in a side minimum. A best fit
+    at either end of the range is refused."""
     measured = np.asarray(measured, dtype=float)
     if measured.ndim != 1 or measured.size < 10:
         raise ValueError(f"a loop-gain fit needs ten or more samples, not {measured.size}")
