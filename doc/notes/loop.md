@@ -25,7 +25,7 @@ correction_sign is 1 when vcp, read 0.1 ns before the step edge and half a perio
 
 ## Results
 
-Each corner was run once with `signoff sim signoff/chivel.toml loop --corner CORNER` (commits 7086c65 at typical, b72772d at slow, 20911d4 at fast, which differ only in what they print and write), schematic netlists with the extracted divider, 200 MHz reference. The 193.75 MHz column was run with `signoff sim signoff/chivel.toml loop --corner typical --at fref_mhz=193.75` (commit 20911d4), with the rate input set.
+Each corner was run once with `signoff sim signoff/chivel.toml loop --corner CORNER` (commits 7086c65 at typical, b72772d at slow, 20911d4 at fast, which differ only in what they print and write and in how the model solves its intervals, to the same answer within 1e-12), schematic netlists with the extracted divider, 200 MHz reference. The 193.75 MHz column was run with `signoff sim signoff/chivel.toml loop --corner typical --at fref_mhz=193.75` (commit 20911d4), with the rate input set.
 
 | figure | typical | slow | fast | typical, 193.75 MHz |
 |---|---|---|---|---|
@@ -48,7 +48,7 @@ Each corner was run once with `signoff sim signoff/chivel.toml loop --corner COR
 
 The error overshoots the step by 15 to 20 % and turns near cycle 34, where the model also turns (-21.7 ps at typical, -22.7 ps at slow, -24.4 ps at fast at cycle 39). lock_typical is therefore read at the bottom of the overshoot, not at a static offset.
 
-For comparison, the CI run on commit 0c21ccc used a 40 ps step, started the model from the phase of the edge before the step and a one-cycle frequency estimate on C1, and gave lock_typical 1.31 / 2.10 / 4.88 ps, model_agreement 8.8 / 10.6 / 4.5 %, power 17.3 / 14.2 / 20.9 mW, count error 0 and correction sign 1 (typical / slow / fast), in 15.39 / 15.60 / 15.71 CPU minutes. The bench's CPU time moves by several percent with the load of the other cores.
+For comparison, the CI run on commit 0c21ccc used a 40 ps step, started the model from the phase of the edge before the step and a one-cycle frequency estimate on C1, and gave lock_typical 1.31 / 2.10 / 4.88 ps, model_agreement 8.8 / 10.6 / 4.5 %, power 17.3 / 14.2 / 20.9 mW, count error 0 and correction sign 1 (typical / slow / fast), in 15.39 / 15.60 / 15.71 CPU minutes. The bench's CPU time moves with the state of the machine. A repeat at typical on commit 6418ffd gave every figure and every cycle of the table again, in 18.48 CPU minutes (1.02, 0.15, 2.60, 14.38, 0.32 by stage) against 14.26.
 
 The 193.75 MHz run is not part of CI. Four whole-loop runs take about 60 CPU minutes against the loop bench's share of 47, and dropping every pre-run would save only about 2 CPU minutes a run. It is the make target `loop-rate`.
 
@@ -84,19 +84,19 @@ The 193.75 MHz run is not part of CI. Four whole-loop runs take about 60 CPU min
 
 **Step smaller than the row.** The 40 ps step was smaller than lock_typical's 50 ps, so a loop that never corrected would still have passed that row. The step is now 120 ps. A patched copy of the bench that disables the pump half a reference period before the step edge was run once by hand at typical (`signoff sim signoff/chivel.toml loop --corner typical` in a copy of commit 20911d4 with that patch). The error drifted from 119.46 ps at the step edge to 133.10 ps at cycle 39 with the frequency error left at the step, so lock_typical read 133.10 ps against 50. correction_sign was 0 (vcp moved by under 1 mV), step_error_pct was 129.09 %, no loop gain between 0.25 and 4 fitted the response, and the bench exited with an error after printing its figures.
 
-**Model started from an estimate on C1.** The model used to start from the phase error of the edge before the step and a one-cycle frequency estimate placed on C1, with vcp and vctrl at the C1 voltage. The design review found that setting that estimate to zero moved model_agreement from 9.3 to 17.5 % at typical, so the start rather than the model set the figure, and that a start from absolute filter voltages turns a 3 MHz error in the model's fitted lock point into 18 % of disagreement. The model now starts from the offset-free state above. The starts were compared on the saved runs by recomputing the model from `loop_model.json` and `loop.raw` with the bench's own functions (no new simulation):
+**Model started from an estimate on C1.** The model used to start from the phase error of the edge before the step and a one-cycle frequency estimate placed on C1, with vcp and vctrl at the C1 voltage. The design review found that setting that estimate to zero moved model_agreement from 9.3 to 17.5 % at typical, so the start rather than the model set the figure, and that a start from absolute filter voltages turns a 3 MHz error in the model's fitted lock point into 18 % of disagreement. The model now starts from the offset-free state above. The starts were compared on the saved runs (typical from the repeat on 6418ffd) by recomputing the model from `loop_model.json` and `loop.raw` with the bench's own functions (no new simulation):
 
-| start of the model | fast, step_error_pct, g | typical at 193.75 MHz, step_error_pct, g |
-|---|---|---|
-| offset-free state (the bench) | 4.28, 1.003 | 4.18, 1.034 |
-| offset-free, frequency error set to zero | 6.14, 0.941 | 6.19, 0.968 |
-| offset-free, vcp and vctrl set to the C1 plate | 4.18, 1.008 | 5.12, 1.051 |
-| previous start | 4.40, 1.007 | 5.12, 1.050 |
-| previous start, frequency error set to zero | 6.22, 0.944 | 5.39, 0.985 |
+| start of the model | typical | fast | typical at 193.75 MHz |
+|---|---|---|---|
+| offset-free state (the bench) | 4.08 %, g 1.032 | 4.28 %, g 1.003 | 4.18 %, g 1.034 |
+| offset-free, frequency error set to zero | 6.32 %, g 0.954 | 6.14 %, g 0.941 | 6.19 %, g 0.968 |
+| offset-free, vcp and vctrl set to the C1 plate | 4.57 %, g 1.041 | 4.18 %, g 1.008 | 5.12 %, g 1.051 |
+| previous start | 4.58 %, g 1.039 | 4.40 %, g 1.007 | 5.12 %, g 1.050 |
+| previous start, frequency error set to zero | 5.78 %, g 0.961 | 6.22 %, g 0.944 | 5.39 %, g 0.985 |
 
 At the step the loop is now within 0.9 ps and 90 ppm of rest, so the starts differ by about 2 % of the step at most. The frequency error is the term that matters.
 
-**Largest difference blind to a gain error.** On the same fast run, the model with its Ko scaled by 1.3 differs from the transistors by at most 16.27 % of the step, inside model_agreement's 20 %, and with Ko scaled by 0.7 by 20.85 % (15.13 and 23.23 % at 193.75 MHz). A 30 % error in Ko or Icp can therefore pass model_agreement. The fitted loop-gain ratio tells them apart (1.433 and 0.772 at fast), and it is now a row of its own.
+**Largest difference blind to a gain error.** On the same runs, the model with its Ko scaled by 1.3 differs from the transistors by at most 14.69 % of the step at typical and 16.27 % at fast, inside model_agreement's 20 %, and with Ko scaled by 0.7 by 23.01 % and 20.85 % (15.13 and 23.23 % at 193.75 MHz). A 30 % error in Ko or Icp can therefore pass model_agreement. The fitted loop-gain ratio tells them apart (1.433 and 0.772 at fast), and it is now a row of its own.
 
 **Matrix exponentials on threaded BLAS.** The model solved each interval between pump edges with scipy's matrix exponential. With OpenBLAS on its default eight threads a 40-cycle response cost about 5 CPU seconds (1.5 s of wall time), against 0.02 s on one thread, because the threads spin on the 5 x 5 products. A loop-gain fit needs about 40 responses. The intervals are now solved in closed form on the filter's three modes, which agrees with the matrix exponential to 1e-12 and costs 0.03 CPU seconds a response with the threads left on. The model stage stays at 0.24 to 0.29 CPU minutes with the three fits.
 
