@@ -46,7 +46,7 @@ Each corner was run once with `signoff sim signoff/chivel.toml loop --corner COR
 | CPU minutes (tuning, operating point, pre-run, loop, model) | 0.85, 0.08, 1.85, 11.24, 0.24 | 0.75, 0.13, 1.74, 10.89, 0.26 | 0.84, 0.10, 2.06, 12.01, 0.29 | 0.88, 0.08, 2.01, 13.79, 0.26 |
 | CPU minutes, whole bench | 14.26 | 13.78 | 15.30 | 17.02 |
 
-The error overshoots the step by 15 to 20 % and turns near cycle 34, where the model also turns (-21.7 ps at typical, -22.7 ps at slow, -24.4 ps at fast at cycle 39). lock_typical is therefore read at the bottom of the overshoot, not at a static offset.
+The error overshoots the step by 15 to 20 % and turns between cycles 31 and 35. The model overshoots a little further and turns a few cycles later (-21.7 ps at typical, -22.7 ps at slow and -24.4 ps at fast at cycle 39). lock_typical is therefore read at the bottom of the overshoot, not at a static offset.
 
 For comparison, the CI run on commit 0c21ccc used a 40 ps step, started the model from the phase of the edge before the step and a one-cycle frequency estimate on C1, and gave lock_typical 1.31 / 2.10 / 4.88 ps, model_agreement 8.8 / 10.6 / 4.5 %, power 17.3 / 14.2 / 20.9 mW, count error 0 and correction sign 1 (typical / slow / fast), in 15.39 / 15.60 / 15.71 CPU minutes. The bench's CPU time moves with the state of the machine. A repeat at typical on commit 6418ffd gave every figure and every cycle of the table again, in 18.48 CPU minutes (1.02, 0.15, 2.60, 14.38, 0.32 by stage) against 14.26.
 
