@@ -5,7 +5,7 @@ CONFIG := signoff/chivel.toml
 DIVIDER_CONFIG := signoff/div2.toml
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: setup osdi layout extracted layout-plot loop vco model swap plots trade test pytest signoff clean
+.PHONY: setup osdi layout extracted layout-plot loop loop-rate vco model swap plots trade test pytest signoff clean
 
 setup: $(VENV)/done
 
@@ -57,6 +57,10 @@ loop: setup osdi extracted
 			--label "Closed loop on transistors, typical (make loop)" || status=1; \
 	fi; \
 	exit $$status
+
+# The closed loop at typical with the 193.75 MHz reference and rate set, outside CI for its CPU time
+loop-rate: setup osdi extracted
+	signoff sim $(CONFIG) loop --corner typical --at fref_mhz=193.75
 
 # Tuning curves of every band at the three corners
 vco: setup osdi extracted
