@@ -374,13 +374,19 @@ C34 and C36 to C38) are taken up with the benches, and each stays in
      - model_agreement passed a model with Ko scaled by 1.3, and moved from
        9.3 to 17.5 % when the start's frequency estimate was set to zero.
      - makes model_agreement meaningless
-     - Open: offset-free start and the loop-gain ratio (see C36).
-     - ``review-model-agreement`` pending
+     - The model starts from the phase error at the step, vcp and vctrl
+       less the C1 plate and the frequency error over the last reference
+       cycle (see C36).
+     - loop bench rows model_agreement and loop_gain_ratio
    * - C28
      - lock_typical applied a 40 ps step against a 50 ps row.
      - makes lock_typical meaningless
-     - Open: a 120 ps step.
-     - ``review-loop-step`` pending
+     - A 120 ps step. A copy with the pump disabled before the step read
+       133.1 ps, and the bench exited on a response that no gain fits
+       (``doc/notes/loop.md``). The loop overshoots by 15 to 20 % of the
+       step and turns near cycle 34, so the row is read at the bottom of
+       the overshoot.
+     - loop bench row lock_typical
    * - C29
      - The settle bench's solver scattered the pump's charge by about
        1.6 fC a cycle, about 10 ps of its settled error.
@@ -449,8 +455,13 @@ C34 and C36 to C38) are taken up with the benches, and each stays in
      - The largest difference over 40 cycles passes a model with Ko x 1.3
        or x 0.7.
      - model_agreement cannot resolve a gain error
-     - Open: the loop-gain ratio as the project's own row.
-     - ``review-model-agreement`` pending
+     - The loop-gain ratio g that best fits the 40 transistor samples is
+       the project's row loop_gain_ratio, 0.85 to 1.15. The model with Ko
+       x 0.7 and x 1.3 gives g of 1.43 to 1.56 and 0.77 to 0.84, outside
+       the window at every corner, while its largest difference still
+       passes model_agreement (14.7 % at typical with Ko x 1.3).
+     - loop bench row loop_gain_ratio and its ungated prints
+       loop_gain_ratio_ko70 and loop_gain_ratio_ko130
    * - C37
      - Waiting for the phase slope to flatten would cost 16 to 74 CPU
        minutes a corner.
