@@ -3,12 +3,18 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
 
+from model import pump  # noqa: E402
+from model.acquisition import BandTable, Parameters  # noqa: E402
+from model.band_table import lock_band, scale_to_curve  # noqa: E402
 from model.measure import cycle_means, phase_errors, slope  # noqa: E402
 from model.ngspice import Session, SimulationError  # noqa: E402
 from model.oscillator import find_lock  # noqa: E402
-from model.oscillator_model import divider_delay, output_swing, settling_time, start_phase, tuning_line  # noqa: E402
+from model.oscillator_model import (acquisition_time, charge_scatter, divider_delay, filter_values,  # noqa: E402
+                                    landing_error, output_swing, reference_delay, settling_time, start_phase,
+                                    tuning_line)
 from model.waves import WaveformError, crossings, read_raw  # noqa: E402
 
 RATIO = 32
@@ -16,12 +22,19 @@ BAND_STEP = 0.008  # band step at mid-window, for the search's guesses
 CVAR = 0.3e-12  # varactor load on vctrl
 SHARPNESS = 30  # tanh edge of the divider model, about 50 ps 10 to 90 %
 PHASE_ERROR = 1e-9  # feedback behind the reference at the first comparison
-SETTLE = 1.5e-6
+SETTLE = 1.0e-6
 SETTLED = 10  # last cycles judged
 LIMIT = 50e-12
 DELAY_CYCLES = 2.2  # length of the divider run in reference periods
 RATE_BELOW = 196.875e6  # references under this set the pump's rate input
-VECTORS = ["v(ref)", "v(fb)", "v(vctrl)", "v(vcp)", "v(phase)"]
+VECTORS = ["v(ref)", "v(fb)", "v(vctrl)", "v(vcp)", "v(phase)", "i(vprobe)"]
+OFFSET_VECTORS = ["v(ref)", "v(fb)", "v(up)", "v(dn)", "v(vcp)", "i(vprobe)"]
+
+# ACQUISITION
+TYPICAL_TABLE = ROOT / "tests" / "cases" / "band_table_typical.csv"
+TARGETS = (200e6, 193.75e6)  # references of the lock_time row
+PHASES = 16  # sampling phases of the search, as in the model bench's lock runs
+ACQUISITION_MARGIN = 1.3  # run length over the model's acquisition time, before the judged cycles
 
 INVERTER = ("sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u",
             "sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u")
@@ -29,6 +42,10 @@ INVERTER = ("sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u",
 # The bias outputs end in the mirror inputs of the blocks that the models stand in for.
 VCO_TAIL = "xvcotail ibn_vco ibn_vco 0 0 sg13_lv_nmos l=0.5u w=16u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u"
 CML_TAIL = "xcmltail ibn_cml ibn_cml 0 0 sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u"
+
+# The pump's charge per cycle in lock is a fraction of a femtocoulomb, and ngspice's default reltol
+# scattered it by 0.4 fC a cycle and moved the settled error by 3 ps at typical.
+SOLVER = ".option method=trap reltol=1e-4"
 
 
 def driver(name, source, output):
@@ -50,6 +67,21 @@ def models(target, f0, ko, amplitude, common, theta_d):
 def clock_loads(node):
     return [f"cwire_{node} {node} 0 10f $ estimate, across the macro to the PFD",
             f"cdiv4_{node} {node} 0 4f $ estimate, clock input of its tspc_div4 (1.7 um of gate) and wire"]
+
+
+def loop_blocks(rate, vdd):
+    """Bias, PFD, pump and filter on transistors, with the pump current read in vprobe."""
+    return [
+        f"vrate rate 0 {rate * vdd:g}",
+        "xbias vdd 0 en ibn_vco ibn_cml icp_ref ipfd 0 bias",
+        VCO_TAIL,
+        CML_TAIL,
+        "xpfd vdd 0 ref fb up upb dn dnb ipfd pfd",
+        "xpump vdd 0 up upb dn dnb icp_ref en_pump rate pump_out charge_pump",
+        "vprobe pump_out vcp 0",
+        "xfilter vdd 0 vcp vctrl preset loop_filter",
+        "cwire_vctrl vctrl 0 5f $ estimate, filter to varactor",
+    ]
 
 
 # DIVIDER DELAY RUN
@@ -115,49 +147,184 @@ def fit_delay(session, target, fitted):
     return divider_delay(oscillator, chip[-1], driver_delay, target / RATIO, RATIO), driver_delay
 
 
-# SETTLING RUN
+# CLOSED-LOOP RUN
 
-def settle_body(session, target, fitted, theta_d, rate):
+def loop_body(session, target, fitted, theta_d, rate, length, error=PHASE_ERROR):
+    """The loop from error behind, held in preset for 1.5 reference periods and then released."""
     vdd, period = session.vdd, 1.0 / session.fref
+    delay = reference_delay(error)
     release = 1.5 * period
-    stop = release + SETTLE + 0.6 * period
+    stop = release + length + 0.6 * period
     high = period / 2 - 40e-12
     body = "\n".join([
         "vsupply vdd 0 {vdd}",
         "ven en 0 {vdd}",
         f"vpreset preset 0 pwl(0 {{vdd}} {release:.6e} {{vdd}} {release + 50e-12:.6e} 0)",
         f"ven_pump en_pump 0 pwl(0 0 {release:.6e} 0 {release + 50e-12:.6e} {{vdd}})",
-        f"vrate rate 0 {rate * vdd:g}",
         # The reference's first edge comes at 0 s, ahead of the divider model's first edge, so that the PFD
         # pairs each feedback edge with the reference edge before it and starts on the intended error.
-        f"vrefsource ref_source 0 pulse(0 {{vdd}} 0 40p 40p {high:.6e} {period:.6e})",
+        # A lead is started with the reference delayed past the first feedback edge.
+        f"vrefsource ref_source 0 pulse(0 {{vdd}} {delay:.6e} 40p 40p {high:.6e} {period:.6e})",
         *driver("refdrive", "ref_source", "ref"),
         *clock_loads("ref"),
-        "xbias vdd 0 en ibn_vco ibn_cml icp_ref ipfd 0 bias",
-        VCO_TAIL,
-        CML_TAIL,
-        "xpfd vdd 0 ref fb up upb dn dnb ipfd pfd",
-        "xpump vdd 0 up upb dn dnb icp_ref en_pump rate vcp charge_pump",
-        "xfilter vdd 0 vcp vctrl preset loop_filter",
-        "cwire_vctrl vctrl 0 5f $ estimate, filter to varactor",
+        *loop_blocks(rate, vdd),
         *models(target, *fitted, theta_d),
         "noscillator vctrl outp outn phase 0 oscillator",
         "ndivider phase divided vdd 0 divider",
         *driver("fbdrive", "divided", "fb"),
         *clock_loads("fb"),
-        f".ic v(phase)={start_phase(theta_d, PHASE_ERROR, session.fref, RATIO):.6f}",
+        f".ic v(phase)={start_phase(theta_d, delay + error, session.fref, RATIO):.6f}",
         f".save {' '.join(VECTORS)}",
-        ".option method=trap",
+        SOLVER,
         # The divider model bounds the step at its own edges, so the step elsewhere is left free.
         f".tran 10p {stop:.6e} 0 1n",
     ])
     return body, release, stop
 
 
+class Run:
+    """Phase errors at the PFD inputs of a closed-loop run after its release."""
+
+    def __init__(self, session, name, title, body, release, stop):
+        self.time, self.traces = session.simulate(name, session.deck(title, body), VECTORS)
+        half = session.vdd / 2
+        reference = crossings(self.time, self.traces["v(ref)"], half, "rise")
+        feedback = crossings(self.time, self.traces["v(fb)"], half, "rise")
+        self.reference = reference[(reference > release) & (reference < stop - 0.2e-9)]
+        if len(self.reference) < SETTLED + 2:
+            raise WaveformError(f"{name}: only {len(self.reference)} reference edges after the release")
+        self.errors = phase_errors(self.reference, feedback)
+        self.settled = settling_time(self.reference, self.errors, LIMIT, SETTLED)
+        self.release = release
+
+    def last(self, name):
+        """Cycle means of a trace over the judged cycles."""
+        return cycle_means(self.time, self.traces[name], self.reference[-SETTLED - 1:])
+
+    def charges(self, period):
+        """Pump charge into vcp in each judged cycle."""
+        return pump.cycle_charges(self.time, self.traces["i(vprobe)"], self.reference[-SETTLED - 1:-1], period)
+
+
+# ZERO-CHARGE OFFSET
+
+def offset_body(session, vpoint, rate, stop):
+    """The closed-loop run's blocks with the filter charged to vpoint and both PFD inputs from sources,
+    for the pump module's servo."""
+    period = 1.0 / session.fref
+    high = period / 2 - pump.EDGE
+    lines = [
+        "vsupply vdd 0 {vdd}",
+        "ven en 0 {vdd}",
+        "vpreset preset 0 0",
+        "ven_pump en_pump 0 {vdd}",
+        f"vrefsource ref_source 0 pulse(0 {{vdd}} {pump.FIRST_EDGE:.6e} {pump.EDGE:.3e} {pump.EDGE:.3e} {high:.6e} {period:.6e})",
+        f"vfbsource fb_source 0 pulse(0 {{vdd}} {pump.FIRST_EDGE:.6e} {pump.EDGE:.3e} {pump.EDGE:.3e} {high:.6e} {period:.6e})",
+        *driver("refdrive", "ref_source", "ref"),
+        *clock_loads("ref"),
+        *driver("fbdrive", "fb_source", "fb"),
+        *clock_loads("fb"),
+        *loop_blocks(rate, session.vdd),
+        f"cvaractor vctrl 0 {CVAR:g} $ the oscillator model's load",
+        ".nodeset v(xpfd.q_ref)=0 v(xpfd.q_fb)=0 v(xpfd.rst)=0",
+        ".ic v(xpfd.a_ref)={vdd} v(xpfd.b_ref)={vdd} v(xpfd.a_fb)={vdd} v(xpfd.b_fb)={vdd}",
+        f".ic v(vcp)={vpoint:.5f} v(xfilter.c1top)={vpoint:.5f} v(vctrl)={vpoint:.5f}",
+        SOLVER,
+        f".tran 10p {stop:.6e} 0 100p",
+    ]
+    return "\n".join(lines)
+
+
+def zero_charge_offset(session, vpoint, rate, current):
+    """Feedback minus reference at the PFD inputs where the pump's charge per cycle is zero, with the
+    filter held near vpoint by the servo; read over its last three cycles as the pump bench reads it."""
+    period = 1.0 / session.fref
+    stop = pump.FIRST_EDGE + pump.CYCLES * period - pump.LEAD + 0.2e-9
+    text = session.deck(f"zero-charge offset at vcp {vpoint:.4f} V at {session.corner}",
+                        offset_body(session, vpoint, rate, stop))
+    time, traces = session.simulate("offset", text, OFFSET_VECTORS,
+                                    control=pump.servo(session.vdd, period, pump.CYCLES, current))
+    edges = pump.reference_edges(period, pump.CYCLES)[-3:]
+    charges = pump.cycle_charges(time, traces["i(vprobe)"], edges, period)
+    estimates = [pump.cycle_timing(time, traces, session.vdd, edge, period)[0] - charge / current
+                 for edge, charge in zip(edges, charges)]
+    if max(estimates) - min(estimates) > pump.SETTLED:
+        raise WaveformError(f"the zero-charge offset still spreads over {np.ptp(estimates) * 1e12:.2f} ps")
+    vcp = cycle_means(time, traces["v(vcp)"], [edges[0] - pump.LEAD, edges[-1] - pump.LEAD + period])
+    return float(np.mean(estimates)), float(np.mean(vcp))
+
+
+# MODEL OF THE ACQUISITION
+
+def pump_current(session, vpoint, rate):
+    """Mean of the UP and DN currents into vcp held at vpoint, from the bias cell as loaded in the loop run."""
+    vdd = session.vdd
+    body = ["vsupply vdd 0 {vdd}", "ven en 0 {vdd}", f"vrate rate 0 {rate * vdd:g}"]
+    for tag, up, down in (("up", 1, 0), ("dn", 0, 1)):
+        body += [
+            f"xbias{tag} vdd 0 en ibn_vco_{tag} ibn_cml_{tag} icp_ref_{tag} ipfd_{tag} 0 bias",
+            VCO_TAIL.replace("xvcotail ibn_vco ibn_vco", f"xvcotail{tag} ibn_vco_{tag} ibn_vco_{tag}"),
+            CML_TAIL.replace("xcmltail ibn_cml ibn_cml", f"xcmltail{tag} ibn_cml_{tag} ibn_cml_{tag}"),
+            f"vup{tag} up_{tag} 0 {up * vdd:g}",
+            f"vupb{tag} upb_{tag} 0 {(1 - up) * vdd:g}",
+            f"vdn{tag} dn_{tag} 0 {down * vdd:g}",
+            f"vdnb{tag} dnb_{tag} 0 {(1 - down) * vdd:g}",
+            f"xpump{tag} vdd 0 up_{tag} upb_{tag} dn_{tag} dnb_{tag} icp_ref_{tag} en rate vcp_{tag} charge_pump",
+            f"vhold{tag} vcp_{tag} 0 {vpoint:.5f}",
+        ]
+    control = "op\nlet icp_up = i(vholdup)\nlet icp_dn = -i(vholddn)\nprint icp_up icp_dn"
+    found = session.measure("pump_current", session.deck(f"pump current at {session.corner}", "\n".join(body)),
+                            control, ["icp_up", "icp_dn"])
+    if not (found["icp_up"] > 0 and found["icp_dn"] > 0):
+        raise SimulationError(f"pump currents {found['icp_up']:.3g} A and {found['icp_dn']:.3g} A do not both flow into vcp")
+    return 0.5 * (found["icp_up"] + found["icp_dn"])
+
+
+def loop_filter(session):
+    """The filter's R1, C1, C2, R3 and C3 from its admittances at 1 kHz and 1 MHz."""
+    half = session.vdd / 2
+    body = [
+        "vsupply vdd 0 {vdd}",
+        "xfa vdd 0 vcpa vctrla 0 loop_filter",
+        f"vdrivea vcpa 0 dc {half:g} ac 1",
+        f"vgnda vctrla 0 dc {half:g} ac 0",
+        "xfb vdd 0 vcpb vctrlb 0 loop_filter",
+        f"vgndb vcpb 0 dc {half:g} ac 0",
+        f"vdriveb vctrlb 0 dc {half:g} ac 1",
+    ]
+    control, names = [], []
+    for label, freq in (("low", 1e3), ("mid", 1e6)):
+        control += [f"ac lin 1 {freq:g} {freq:g}"]
+        for side in ("a", "b"):
+            control += [f"let y{side}_re_{label} = -real(i(vdrive{side}))", f"let y{side}_im_{label} = -imag(i(vdrive{side}))"]
+            names += [f"y{side}_re_{label}", f"y{side}_im_{label}"]
+        control += [f"print {' '.join(names[-4:])}"]
+    found = session.measure("filter", session.deck(f"loop filter admittance at {session.corner}", "\n".join(body)),
+                            "\n".join(control), names)
+    admittance = {f"y{side}_{label}": complex(found[f"y{side}_re_{label}"], found[f"y{side}_im_{label}"])
+                  for side in ("a", "b") for label in ("low", "mid")}
+    return filter_values(2 * np.pi * 1e3, 2 * np.pi * 1e6, **admittance)
+
+
+def corner_table(points, freqs, band):
+    """The committed typical band table scaled to this corner's measured lock band."""
+    return scale_to_curve(BandTable.read(TYPICAL_TABLE), band, points, freqs)
+
+
+def landings(session, table):
+    """Worst landing band and error at this reference and each of the lock_time row's, from this corner's table."""
+    phases = [index / PHASES for index in range(PHASES)]
+    return {fref: landing_error(table, RATIO * fref, session.vdd / 2, phases, lock_band)
+            for fref in {*TARGETS, session.fref}}
+
+
+# MAIN
+
 def main():
     session = Session()
     target = RATIO * session.fref
     rate = int(session.fref < RATE_BELOW)
+    period = 1.0 / session.fref
 
     # OSCILLATOR FIT
     band, vlock, (points, freqs) = find_lock(session, target, step=BAND_STEP)
@@ -169,17 +336,17 @@ def main():
     # DIVIDER DELAY
     theta_d, driver_delay = fit_delay(session, target, fitted)
 
-    # SETTLING
-    body, release, stop = settle_body(session, target, fitted, theta_d, rate)
-    time, traces = session.simulate("settle", session.deck(f"chivel settling at {session.corner}", body), VECTORS)
-    reference = crossings(time, traces["v(ref)"], session.vdd / 2, "rise")
-    feedback = crossings(time, traces["v(fb)"], session.vdd / 2, "rise")
-    reference = reference[(reference > release) & (reference < stop - 0.2e-9)]
-    if len(reference) < SETTLED + 2:
-        raise WaveformError(f"only {len(reference)} reference edges after the release")
-    errors = phase_errors(reference, feedback)
-    settled = settling_time(reference, errors, LIMIT, SETTLED)
-    vctrl = cycle_means(time, traces["v(vctrl)"], reference[-SETTLED - 1:])
+    # SETTLING FROM A PHASE ERROR
+    body, release, stop = loop_body(session, target, fitted, theta_d, rate, SETTLE)
+    settle = Run(session, "settle", f"chivel settling at {session.corner}", body, release, stop)
+    errors = settle.errors
+    vcp = float(np.mean(settle.last("v(vcp)")))
+    scatter = charge_scatter(settle.charges(period))
+
+    # OWN ZERO-CHARGE OFFSET
+    current = pump_current(session, vcp, rate)
+    offset, offset_vcp = zero_charge_offset(session, vcp, rate, current)
+    settled_error = float(np.mean(errors[-SETTLED:]))
 
     print(f"lock_band = {band}")
     print(f"vctrl_lock_v = {vlock:.4f}")
@@ -191,15 +358,69 @@ def main():
     print(f"driver_delay_ps = {driver_delay * 1e12:.2f}")
     print(f"rate = {rate}")
     print(f"initial_error_ps = {errors[0] * 1e12:.2f}")
-    print(f"vctrl_final_v = {np.mean(vctrl):.4f}")
+    print(f"vctrl_final_v = {np.mean(settle.last('v(vctrl)')):.4f}")
+    print(f"vcp_final_v = {vcp:.4f}")
     print(f"phase_error_ps = {np.max(np.abs(errors[-SETTLED:])) * 1e12:.2f}")
     print(f"phase_slope_ps = {slope(errors[-SETTLED:] * 1e12):.3f}")
-    if settled is None:
+    print(f"charge_scatter_fc = {scatter * 1e15:.3f}")
+    print(f"settled_error_ps = {settled_error * 1e12:.2f}")
+    print(f"icp_ua = {current * 1e6:.2f}")
+    print(f"offset_vcp_v = {offset_vcp:.4f}")
+    print(f"own_offset_ps = {offset * 1e12:.2f}")
+    print(f"offset_difference_ps = {(settled_error - offset) * 1e12:.2f}")
+    if settle.settled is None:
         print(f"settle bench: the phase error is not within {LIMIT * 1e12:.0f} ps over the last {SETTLED} cycles",
               file=sys.stderr)
     else:
-        print(f"settling_us = {(settled - release) * 1e6:.4f}")
+        print(f"settling_us = {(settle.settled - release) * 1e6:.4f}")
+
+    # ACQUISITION FROM THE WORST LANDING
+    landed = landings(session, corner_table(points, freqs, band))
+    landed_band, landing = landed[session.fref]
+    worse = max(TARGETS, key=lambda fref: (abs(landed[fref][1]), fref))
+    print(f"landing_band = {landed_band}")
+    print(f"landing_error_mhz = {landing / 1e6:.2f}")
+    for fref in TARGETS:
+        if fref != session.fref:
+            print(f"landing_error_{fref / 1e6:g}_mhz = {landed[fref][1] / 1e6:.2f}".replace(".", "m", 1).replace("m", ".", 1))
+    if session.fref == worse:
+        acquire(session, target, fitted, theta_d, rate, landing)
+
     print(f"cpu_minutes = {session.cpu_seconds / 60:.2f}")
+
+
+def acquire(session, target, fitted, theta_d, rate, landing):
+    """Acquisition from the landing error on transistors, beside the acquisition model for the same start."""
+    f0, ko, amplitude, common = fitted
+    vpreset = session.vdd / 2
+    start = (target + landing - ko * vpreset, ko, amplitude, common)
+    params = Parameters(table=BandTable([0.0, session.vdd], [[start[0], start[0] + ko * session.vdd]] * 16),
+                        fref=session.fref, icp=pump_current(session, (target - f0) / ko, rate), rate_gain=1.0,
+                        cvar=CVAR + 5e-15, vdd=session.vdd, ratio=RATIO, **loop_filter(session))
+    period = 1.0 / session.fref
+    release = 1.5 * period
+
+    # The start is the worse of a lag and a lead in the model, as the model bench takes its slowest start.
+    times = {}
+    for error in (PHASE_ERROR, -PHASE_ERROR):
+        times[error] = acquisition_time(params, error, release, release + 4e-6, LIMIT, SETTLED)
+        if times[error] is None:
+            raise WaveformError(f"the acquisition model from {error * 1e12:.0f} ps did not settle within 4 us")
+    error = max(times, key=times.get)
+    model = times[error]
+
+    length = ACQUISITION_MARGIN * model + SETTLED * period
+    body, release, stop = loop_body(session, target, start, theta_d, rate, length, error)
+    run = Run(session, "acquire", f"chivel acquisition at {session.corner}", body, release, stop)
+    print(f"acquisition_start_ps = {run.errors[0] * 1e12:.1f}")
+    print(f"model_acquisition_us = {model * 1e6:.4f}")
+    if run.settled is None:
+        print(f"settle bench: the acquisition from {landing / 1e6:.1f} MHz is not within {LIMIT * 1e12:.0f} ps "
+              f"for good by {(stop - release) * 1e6:.3f} us", file=sys.stderr)
+        return
+    transistors = run.settled - release
+    print(f"acquisition_us = {transistors * 1e6:.4f}")
+    print(f"acquisition_ratio = {transistors / model:.3f}")
 
 
 if __name__ == "__main__":

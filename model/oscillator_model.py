@@ -1,7 +1,9 @@
 import math
+from dataclasses import replace
 
 import numpy as np
 
+from .acquisition import Controls, Loop
 from .waves import WaveformError
 
 
@@ -76,3 +78,89 @@ def settling_time(times, errors, limit, hold=1):
     if len(times) - first < hold:
         return None
     return float(times[first])
+
+
+# LANDING ERROR
+
+def landing_error(table, target, vpreset, phases, search_band):
+    """Band and frequency error (Hz) at the preset of the worst landing over the sampling phases.
+
+    search_band(freqs, target, phase) is the logic's band choice from each band's frequency at the
+    preset. The error of largest magnitude is returned, the higher band on a tie.
+    """
+    freqs = [table.frequency(band, vpreset) for band in range(len(table.frequencies))]
+    landed = sorted({search_band(freqs, target, phase) for phase in phases})
+    if not landed:
+        raise WaveformError("no sampling phases to search with")
+    errors = [(abs(freqs[band] - target), band) for band in landed]
+    _, band = max(errors)
+    return band, freqs[band] - target
+
+
+# PUMP CHARGE SCATTER
+
+def charge_scatter(charges):
+    """Largest departure of a cycle's pump charge from the mean of the cycles given, in C."""
+    charges = np.asarray(charges, dtype=float)
+    if charges.size < 3 or not np.all(np.isfinite(charges)):
+        raise WaveformError("the scatter needs three or more finite cycle charges")
+    return float(np.max(np.abs(charges - charges.mean())))
+
+
+# FILTER VALUES
+
+def filter_values(low, mid, ya_low, ya_mid, yb_low, yb_mid):
+    """R1, C1, C2, R3 and C3 of the third-order filter from two admittance readings at the angular
+    frequencies low and mid: ya into vcp with vctrl grounded, yb into vctrl with vcp grounded.
+
+    low must sit far below the R1 C1 zero and mid well above it, and the R3 C3 pole well above mid.
+    """
+    conductance = yb_low.real
+    c3 = yb_mid.imag / mid
+    total = ya_low.imag / low
+    excess = complex(ya_mid.real - conductance, ya_mid.imag - mid * total)
+    if excess.real <= 0:
+        raise WaveformError("the filter's admittance shows no R1 C1 branch")
+    tau = -excess.imag / (mid * excess.real)
+    c1 = (excess * (1 + 1j * mid * tau)).real / (mid ** 2 * tau)
+    values = {"r1": tau / c1, "c1": c1, "c2": total - c1, "r3": 1 / conductance, "c3": c3}
+    if not all(math.isfinite(value) and value > 0 for value in values.values()):
+        raise WaveformError(f"the filter fit gave non-physical values {values}")
+    return values
+
+
+# ACQUISITION MODEL
+
+def reference_delay(error):
+    """First reference edge of a closed-loop run that starts error seconds behind. A lead puts the first
+    feedback edge ahead of the first reference edge, so that the PFD reads it as a lead."""
+    return -2.0 * error if error < 0 else 0.0
+
+
+def acquisition_time(parameters, error, release, stop, limit, hold=1):
+    """Time from the pump enable to the PFD error within ±limit for good, from the acquisition model.
+
+    The reference rises at reference_delay(error) and every period after, the oscillator runs from
+    0 s with its first feedback edge error seconds after the first reference edge at ratio times
+    fref, every filter node starts at vdd/2, and the preset and the pump switch over at release, as
+    in the closed-loop run. The time is judged as settling_time judges the transistors' errors, or
+    None if the run ends unsettled.
+    """
+    delay = reference_delay(error)
+    # The model's reference first rises one period after its start, so its oscillator starts late by
+    # shift, and its times are shifted back.
+    shift = 1.0 / parameters.fref - delay
+    p = replace(parameters, phase=1.0 - parameters.fref * (delay + error), start_delay=shift)
+    loop = Loop(p)
+    loop.nodes = [0.5 * p.vdd] * 3
+    loop.apply(Controls(en_bias=True, en_vco=True))
+    loop.advance(shift + release)
+    loop.apply(Controls(en_bias=True, en_vco=True, en_pump=True))
+    loop.advance(shift + stop)
+    # Each error is logged at the later of its two edges, and is put back on its reference edge.
+    cycles = [(time - shift - max(value, 0.0), value) for time, value in loop.errors if time - shift > release]
+    if len(cycles) < 2:
+        raise WaveformError("the acquisition model ran under two cycles after the release")
+    times, values = zip(*cycles)
+    settled = settling_time(times, values, limit, hold)
+    return None if settled is None else settled - release

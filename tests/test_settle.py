@@ -1,0 +1,137 @@
+import numpy as np
+import pytest
+
+from model.acquisition import BandTable, Parameters
+from model.band_table import lock_band
+from model.oscillator_model import acquisition_time, charge_scatter, filter_values, landing_error, reference_delay
+from model.waves import WaveformError
+
+PERIOD = 5e-9
+RELEASE = 1.5 * PERIOD
+KO = 470e6
+
+
+def stepped_table(bottom=6.0e9, step=0.008, ko=KO):
+    """Sixteen straight bands a fixed ratio apart."""
+    points = [0.0, 0.6, 1.2]
+    rows = []
+    for band in range(16):
+        middle = bottom * (1 + step) ** band
+        rows.append([middle + ko * (point - 0.6) for point in points])
+    return BandTable(points, rows)
+
+
+def line(landing, ko=KO, vdd=1.2, target=6.4e9):
+    """A table whose every band is the straight line through target plus landing at vdd/2."""
+    f0 = target + landing - ko * vdd / 2
+    return BandTable([0.0, vdd], [[f0, f0 + ko * vdd]] * 16)
+
+
+def model(landing, icp=200e-6):
+    return Parameters(table=line(landing), icp=icp, rate_gain=1.0, cvar=0.305e-12)
+
+
+# LANDING ERROR
+
+def test_landing_error_is_the_band_at_the_preset_less_the_target():
+    table = stepped_table()
+    target = 6.4e9
+    freqs = [table.frequency(band, 0.6) for band in range(16)]
+    chosen = lock_band(freqs, target)
+    band, error = landing_error(table, target, 0.6, [0.5], lock_band)
+    assert band == chosen
+    assert error == pytest.approx(freqs[chosen] - target)
+    assert abs(error) < 0.5 * 0.008 * target
+
+
+def test_landing_error_keeps_the_worst_of_the_phases():
+    # Two bands straddle the target, 10 and 30 MHz away; phases that floor or ceil the count pick either.
+    def pick(freqs, target, phase):
+        return 4 if phase < 0.5 else 5
+    points = [0.0, 1.2]
+    rows = [[6.3e9, 6.3e9]] * 4 + [[6.39e9, 6.39e9], [6.43e9, 6.43e9]] + [[6.5e9, 6.5e9]] * 10
+    band, error = landing_error(BandTable(points, rows), 6.4e9, 0.6, [0.0, 0.25, 0.75], pick)
+    assert (band, error) == (5, pytest.approx(30e6))
+    band, error = landing_error(BandTable(points, rows), 6.4e9, 0.6, [0.0, 0.25], pick)
+    assert (band, error) == (4, pytest.approx(-10e6))
+
+
+def test_landing_error_needs_phases():
+    with pytest.raises(WaveformError):
+        landing_error(stepped_table(), 6.4e9, 0.6, [], lock_band)
+
+
+# PUMP CHARGE SCATTER
+
+def test_scatter_is_the_largest_departure_from_the_mean():
+    assert charge_scatter([1e-15, 1.2e-15, 0.5e-15, 1.3e-15]) == pytest.approx(0.5e-15)
+    assert charge_scatter(np.full(10, -2e-15)) == pytest.approx(0.0, abs=1e-30)
+
+
+def test_scatter_refuses_too_few_or_garbled_cycles():
+    with pytest.raises(WaveformError):
+        charge_scatter([1e-15, 2e-15])
+    with pytest.raises(WaveformError):
+        charge_scatter([1e-15, np.nan, 2e-15])
+
+
+# FILTER VALUES
+
+def admittances(r1, c1, c2, r3, c3, omega):
+    ya = 1j * omega * c2 + 1 / (r1 + 1 / (1j * omega * c1)) + 1 / r3
+    yb = 1 / r3 + 1j * omega * c3
+    return ya, yb
+
+
+def test_filter_values_of_a_known_network():
+    values = {"r1": 5.5e3, "c1": 36e-12, "c2": 1.5e-12, "r3": 8e3, "c3": 0.2e-12}
+    low, mid = 2 * np.pi * 1e3, 2 * np.pi * 1e6
+    ya_low, yb_low = admittances(omega=low, **values)
+    ya_mid, yb_mid = admittances(omega=mid, **values)
+    found = filter_values(low, mid, ya_low, ya_mid, yb_low, yb_mid)
+    for name, value in values.items():
+        assert found[name] == pytest.approx(value, rel=2e-3), name
+
+
+def test_filter_values_tell_a_narrow_r1():
+    low, mid = 2 * np.pi * 1e3, 2 * np.pi * 1e6
+    narrow = {"r1": 2.75e3, "c1": 36e-12, "c2": 1.5e-12, "r3": 8e3, "c3": 0.2e-12}
+    ya_low, yb_low = admittances(omega=low, **narrow)
+    ya_mid, yb_mid = admittances(omega=mid, **narrow)
+    assert filter_values(low, mid, ya_low, ya_mid, yb_low, yb_mid)["r1"] == pytest.approx(2.75e3, rel=2e-3)
+
+
+def test_filter_without_r1_branch_is_refused():
+    low, mid = 2 * np.pi * 1e3, 2 * np.pi * 1e6
+    with pytest.raises(WaveformError):
+        filter_values(low, mid, 1 / 8e3 + 1j * low * 1.5e-12, 1 / 8e3 + 1j * mid * 1.5e-12,
+                      1 / 8e3 + 1j * low * 0.2e-12, 1 / 8e3 + 1j * mid * 0.2e-12)
+
+
+# ACQUISITION MODEL
+
+def test_reference_delay_only_for_a_lead():
+    assert reference_delay(1e-9) == 0.0
+    assert reference_delay(-1e-9) == pytest.approx(2e-9)
+
+
+def test_aligned_start_is_acquired_at_the_first_edge():
+    # No frequency error and no phase error: the first reference edge after the release is inside.
+    assert acquisition_time(model(0.0), 0.0, RELEASE, RELEASE + 0.2e-6, 50e-12, 10) == pytest.approx(0.5 * PERIOD)
+
+
+def test_lag_and_lead_take_about_as_long():
+    lag = acquisition_time(model(0.0), 1e-9, RELEASE, RELEASE + 2e-6, 50e-12, 10)
+    lead = acquisition_time(model(0.0), -1e-9, RELEASE, RELEASE + 2e-6, 50e-12, 10)
+    assert 0.2e-6 < lag < 1e-6
+    assert lead == pytest.approx(lag, abs=2 * PERIOD)
+
+
+def test_larger_landing_error_takes_longer():
+    times = [acquisition_time(model(landing), 0.0, RELEASE, RELEASE + 3e-6, 50e-12, 10)
+             for landing in (-10e6, -30e6, -50e6)]
+    assert times[0] < times[1] < times[2]
+
+
+def test_without_pump_current_the_loop_never_acquires():
+    assert acquisition_time(model(-30e6, icp=0.0), 0.0, RELEASE, RELEASE + 1e-6, 50e-12, 10) is None
