@@ -21,8 +21,8 @@ RATIO = 32
 BAND_STEP = 0.008  # band step at mid-window, for the search's guesses
 CVAR = 0.3e-12  # varactor load on vctrl
 SHARPNESS = 30  # tanh edge of the divider model, about 50 ps 10 to 90 %
-PHASE_ERROR = 1e-9  # feedback behind the reference at the first comparison
-SETTLE = 1.0e-6
+PHASE_ERROR = 1e-9  # feedback lag or lead at the first comparison
+SETTLE = 1.0e-6  # shortest run after the release
 SETTLED = 10  # last cycles judged
 LIMIT = 50e-12
 DELAY_CYCLES = 2.2  # length of the divider run in reference periods
@@ -32,9 +32,9 @@ OFFSET_VECTORS = ["v(ref)", "v(fb)", "v(up)", "v(dn)", "v(vcp)", "i(vprobe)"]
 
 # ACQUISITION
 TYPICAL_TABLE = ROOT / "tests" / "cases" / "band_table_typical.csv"
-TARGETS = (200e6, 193.75e6)  # references of the lock_time row
 PHASES = 16  # sampling phases of the search, as in the model bench's lock runs
 ACQUISITION_MARGIN = 1.3  # run length over the model's acquisition time, before the judged cycles
+MODEL_RUN = 4e-6
 
 INVERTER = ("sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u",
             "sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u")
@@ -149,7 +149,7 @@ def fit_delay(session, target, fitted):
 
 # CLOSED-LOOP RUN
 
-def loop_body(session, target, fitted, theta_d, rate, length, error=PHASE_ERROR):
+def loop_body(session, target, fitted, theta_d, rate, length, error):
     """The loop from error behind, held in preset for 1.5 reference periods and then released."""
     vdd, period = session.vdd, 1.0 / session.fref
     delay = reference_delay(error)
@@ -311,13 +311,6 @@ def corner_table(points, freqs, band):
     return scale_to_curve(BandTable.read(TYPICAL_TABLE), band, points, freqs)
 
 
-def landings(session, table):
-    """Worst landing band and error at this reference and each of the lock_time row's, from this corner's table."""
-    phases = [index / PHASES for index in range(PHASES)]
-    return {fref: landing_error(table, RATIO * fref, session.vdd / 2, phases, lock_band)
-            for fref in {*TARGETS, session.fref}}
-
-
 # MAIN
 
 def main():
@@ -325,6 +318,8 @@ def main():
     target = RATIO * session.fref
     rate = int(session.fref < RATE_BELOW)
     period = 1.0 / session.fref
+    release = 1.5 * period
+    vpreset = session.vdd / 2
 
     # OSCILLATOR FIT
     band, vlock, (points, freqs) = find_lock(session, target, step=BAND_STEP)
@@ -336,17 +331,39 @@ def main():
     # DIVIDER DELAY
     theta_d, driver_delay = fit_delay(session, target, fitted)
 
-    # SETTLING FROM A PHASE ERROR
-    body, release, stop = loop_body(session, target, fitted, theta_d, rate, SETTLE)
-    settle = Run(session, "settle", f"chivel settling at {session.corner}", body, release, stop)
-    errors = settle.errors
-    vcp = float(np.mean(settle.last("v(vcp)")))
-    scatter = charge_scatter(settle.charges(period))
+    # WORST LANDING
+    # The oscillator line is moved to the band that the search lands in, with Ko kept, since at one
+    # frequency the tank capacitance and so Ko do not depend on the band.
+    phases = [index / PHASES for index in range(PHASES)]
+    landed, landing = landing_error(corner_table(points, freqs, band), target, vpreset, phases, lock_band)
+    start = (target + landing - ko * vpreset, ko, amplitude, common)
+    vsettled = vpreset - landing / ko
+
+    # ACQUISITION MODEL
+    filter_fit = loop_filter(session)
+    params = Parameters(table=BandTable([0.0, session.vdd], [[start[0], start[0] + ko * session.vdd]] * 16),
+                        fref=session.fref, icp=pump_current(session, vsettled, rate), rate_gain=1.0,
+                        cvar=CVAR + 5e-15, vdd=session.vdd, ratio=RATIO, **filter_fit)
+    # The start is the slower of a lag and a lead in the model, as the model bench keeps its slowest start.
+    times = {error: acquisition_time(params, error, release, release + MODEL_RUN, LIMIT, SETTLED)
+             for error in (PHASE_ERROR, -PHASE_ERROR)}
+    if None in times.values():
+        raise WaveformError(f"the acquisition model did not settle within {MODEL_RUN * 1e6:g} us")
+    error = max(times, key=times.get)
+    model = times[error]
+
+    # CLOSED LOOP
+    length = max(SETTLE, ACQUISITION_MARGIN * model + SETTLED * period)
+    body, release, stop = loop_body(session, target, start, theta_d, rate, length, error)
+    run = Run(session, "settle", f"chivel acquisition and settling at {session.corner}", body, release, stop)
+    errors = run.errors
+    vcp = float(np.mean(run.last("v(vcp)")))
+    scatter = charge_scatter(run.charges(period))
+    settled_error = float(np.mean(errors[-SETTLED:]))
 
     # OWN ZERO-CHARGE OFFSET
     current = pump_current(session, vcp, rate)
     offset, offset_vcp = zero_charge_offset(session, vcp, rate, current)
-    settled_error = float(np.mean(errors[-SETTLED:]))
 
     print(f"lock_band = {band}")
     print(f"vctrl_lock_v = {vlock:.4f}")
@@ -357,8 +374,10 @@ def main():
     print(f"divider_delay_ps = {theta_d / (2 * np.pi * session.fref) * 1e12:.2f}")
     print(f"driver_delay_ps = {driver_delay * 1e12:.2f}")
     print(f"rate = {rate}")
+    print(f"landing_band = {landed}")
+    print(f"landing_error_mhz = {landing / 1e6:.2f}")
     print(f"initial_error_ps = {errors[0] * 1e12:.2f}")
-    print(f"vctrl_final_v = {np.mean(settle.last('v(vctrl)')):.4f}")
+    print(f"vctrl_final_v = {np.mean(run.last('v(vctrl)')):.4f}")
     print(f"vcp_final_v = {vcp:.4f}")
     print(f"phase_error_ps = {np.max(np.abs(errors[-SETTLED:])) * 1e12:.2f}")
     print(f"phase_slope_ps = {slope(errors[-SETTLED:] * 1e12):.3f}")
@@ -368,59 +387,14 @@ def main():
     print(f"offset_vcp_v = {offset_vcp:.4f}")
     print(f"own_offset_ps = {offset * 1e12:.2f}")
     print(f"offset_difference_ps = {(settled_error - offset) * 1e12:.2f}")
-    if settle.settled is None:
+    print(f"model_acquisition_us = {model * 1e6:.4f}")
+    if run.settled is None:
         print(f"settle bench: the phase error is not within {LIMIT * 1e12:.0f} ps over the last {SETTLED} cycles",
               file=sys.stderr)
     else:
-        print(f"settling_us = {(settle.settled - release) * 1e6:.4f}")
-
-    # ACQUISITION FROM THE WORST LANDING
-    landed = landings(session, corner_table(points, freqs, band))
-    landed_band, landing = landed[session.fref]
-    worse = max(TARGETS, key=lambda fref: (abs(landed[fref][1]), fref))
-    print(f"landing_band = {landed_band}")
-    print(f"landing_error_mhz = {landing / 1e6:.2f}")
-    for fref in TARGETS:
-        if fref != session.fref:
-            print(f"landing_error_{fref / 1e6:g}_mhz = {landed[fref][1] / 1e6:.2f}".replace(".", "m", 1).replace("m", ".", 1))
-    if session.fref == worse:
-        acquire(session, target, fitted, theta_d, rate, landing)
-
+        print(f"acquisition_us = {(run.settled - release) * 1e6:.4f}")
+        print(f"acquisition_ratio = {(run.settled - release) / model:.3f}")
     print(f"cpu_minutes = {session.cpu_seconds / 60:.2f}")
-
-
-def acquire(session, target, fitted, theta_d, rate, landing):
-    """Acquisition from the landing error on transistors, beside the acquisition model for the same start."""
-    f0, ko, amplitude, common = fitted
-    vpreset = session.vdd / 2
-    start = (target + landing - ko * vpreset, ko, amplitude, common)
-    params = Parameters(table=BandTable([0.0, session.vdd], [[start[0], start[0] + ko * session.vdd]] * 16),
-                        fref=session.fref, icp=pump_current(session, (target - f0) / ko, rate), rate_gain=1.0,
-                        cvar=CVAR + 5e-15, vdd=session.vdd, ratio=RATIO, **loop_filter(session))
-    period = 1.0 / session.fref
-    release = 1.5 * period
-
-    # The start is the worse of a lag and a lead in the model, as the model bench takes its slowest start.
-    times = {}
-    for error in (PHASE_ERROR, -PHASE_ERROR):
-        times[error] = acquisition_time(params, error, release, release + 4e-6, LIMIT, SETTLED)
-        if times[error] is None:
-            raise WaveformError(f"the acquisition model from {error * 1e12:.0f} ps did not settle within 4 us")
-    error = max(times, key=times.get)
-    model = times[error]
-
-    length = ACQUISITION_MARGIN * model + SETTLED * period
-    body, release, stop = loop_body(session, target, start, theta_d, rate, length, error)
-    run = Run(session, "acquire", f"chivel acquisition at {session.corner}", body, release, stop)
-    print(f"acquisition_start_ps = {run.errors[0] * 1e12:.1f}")
-    print(f"model_acquisition_us = {model * 1e6:.4f}")
-    if run.settled is None:
-        print(f"settle bench: the acquisition from {landing / 1e6:.1f} MHz is not within {LIMIT * 1e12:.0f} ps "
-              f"for good by {(stop - release) * 1e6:.3f} us", file=sys.stderr)
-        return
-    transistors = run.settled - release
-    print(f"acquisition_us = {transistors * 1e6:.4f}")
-    print(f"acquisition_ratio = {transistors / model:.3f}")
 
 
 if __name__ == "__main__":
