@@ -12,8 +12,8 @@ from model.band_table import lock_band, scale_to_curve  # noqa: E402
 from model.measure import cycle_means, phase_errors, slope  # noqa: E402
 from model.ngspice import Session, SimulationError  # noqa: E402
 from model.oscillator import find_lock  # noqa: E402
-from model.oscillator_model import (acquisition_time, charge_scatter, divider_delay, filter_values,  # noqa: E402
-                                    landing_error, output_swing, reference_delay, settling_time, start_phase,
+from model.oscillator_model import (charge_scatter, divider_delay, filter_values, landing_error,  # noqa: E402
+                                    model_errors, output_swing, reference_delay, settling_time, start_phase,
                                     tuning_line)
 from model.waves import WaveformError, crossings, read_raw  # noqa: E402
 
@@ -22,7 +22,6 @@ BAND_STEP = 0.008  # band step at mid-window, for the search's guesses
 CVAR = 0.3e-12  # varactor load on vctrl
 SHARPNESS = 30  # tanh edge of the divider model, about 50 ps 10 to 90 %
 PHASE_ERROR = 1e-9  # feedback lag or lead at the first comparison
-SETTLE = 1.0e-6  # shortest run after the release
 SETTLED = 10  # last cycles judged
 LIMIT = 50e-12
 DELAY_CYCLES = 2.2  # length of the divider run in reference periods
@@ -35,6 +34,7 @@ TYPICAL_TABLE = ROOT / "tests" / "cases" / "band_table_typical.csv"
 PHASES = 16  # sampling phases of the search, as in the model bench's lock runs
 ACQUISITION_MARGIN = 1.3  # run length over the model's acquisition time, before the judged cycles
 MODEL_RUN = 4e-6
+TAIL = 0.5e-12  # the model's error this close to its end counts as static
 
 INVERTER = ("sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u",
             "sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u")
@@ -345,15 +345,22 @@ def main():
                         fref=session.fref, icp=pump_current(session, vsettled, rate), rate_gain=1.0,
                         cvar=CVAR + 5e-15, vdd=session.vdd, ratio=RATIO, **filter_fit)
     # The start is the slower of a lag and a lead in the model, as the model bench keeps its slowest start.
-    times = {error: acquisition_time(params, error, release, release + MODEL_RUN, LIMIT, SETTLED)
-             for error in (PHASE_ERROR, -PHASE_ERROR)}
+    starts = {error: model_errors(params, error, release, release + MODEL_RUN) for error in (PHASE_ERROR, -PHASE_ERROR)}
+    times = {error: settling_time(*run, LIMIT, SETTLED) for error, run in starts.items()}
     if None in times.values():
         raise WaveformError(f"the acquisition model did not settle within {MODEL_RUN * 1e6:g} us")
     error = max(times, key=times.get)
-    model = times[error]
+    model = times[error] - release
+
+    # The run lasts until the model's error has come within TAIL of its end, so that the last cycles
+    # are static, but at least long enough to see an acquisition slower than the model's.
+    edges, values = starts[error]
+    quiet = settling_time(edges, values - np.mean(values[-SETTLED:]), TAIL, SETTLED)
+    if quiet is None:
+        raise WaveformError(f"the acquisition model's error is not static within {MODEL_RUN * 1e6:g} us")
 
     # CLOSED LOOP
-    length = max(SETTLE, ACQUISITION_MARGIN * model + SETTLED * period)
+    length = max(quiet - release, ACQUISITION_MARGIN * model) + SETTLED * period
     body, release, stop = loop_body(session, target, start, theta_d, rate, length, error)
     run = Run(session, "settle", f"chivel acquisition and settling at {session.corner}", body, release, stop)
     errors = run.errors
@@ -387,6 +394,7 @@ def main():
     print(f"offset_vcp_v = {offset_vcp:.4f}")
     print(f"own_offset_ps = {offset * 1e12:.2f}")
     print(f"offset_difference_ps = {(settled_error - offset) * 1e12:.2f}")
+    print(f"run_us = {(stop - release) * 1e6:.3f}")
     print(f"model_acquisition_us = {model * 1e6:.4f}")
     if run.settled is None:
         print(f"settle bench: the phase error is not within {LIMIT * 1e12:.0f} ps over the last {SETTLED} cycles",

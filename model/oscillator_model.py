@@ -137,14 +137,13 @@ def reference_delay(error):
     return -2.0 * error if error < 0 else 0.0
 
 
-def acquisition_time(parameters, error, release, stop, limit, hold=1):
-    """Time from the pump enable to the PFD error within ±limit for good, from the acquisition model.
+def model_errors(parameters, error, release, stop):
+    """Reference edge times and PFD errors after release from the acquisition model, started as the
+    closed-loop run is.
 
     The reference rises at reference_delay(error) and every period after, the oscillator runs from
     0 s with its first feedback edge error seconds after the first reference edge at ratio times
-    fref, every filter node starts at vdd/2, and the preset and the pump switch over at release, as
-    in the closed-loop run. The time is judged as settling_time judges the transistors' errors, or
-    None if the run ends unsettled.
+    fref, every filter node starts at vdd/2, and the preset and the pump switch over at release.
     """
     delay = reference_delay(error)
     # The model's reference first rises one period after its start, so its oscillator starts late by
@@ -162,5 +161,11 @@ def acquisition_time(parameters, error, release, stop, limit, hold=1):
     if len(cycles) < 2:
         raise WaveformError("the acquisition model ran under two cycles after the release")
     times, values = zip(*cycles)
-    settled = settling_time(times, values, limit, hold)
+    return np.array(times), np.array(values)
+
+
+def acquisition_time(parameters, error, release, stop, limit, hold=1):
+    """Time from the pump enable to the PFD error within ±limit for good in the acquisition model, judged
+    as settling_time judges the transistors' errors, or None if the run ends unsettled."""
+    settled = settling_time(*model_errors(parameters, error, release, stop), limit, hold)
     return None if settled is None else settled - release
