@@ -3,7 +3,8 @@ import pytest
 
 from model.acquisition import BandTable, Parameters
 from model.band_table import lock_band
-from model.oscillator_model import acquisition_time, charge_scatter, filter_values, landing_error, reference_delay
+from model.oscillator_model import (acquisition_time, charge_scatter, filter_values, landing_error, model_errors,
+                                    reference_delay)
 from model.waves import WaveformError
 
 PERIOD = 5e-9
@@ -135,3 +136,16 @@ def test_larger_landing_error_takes_longer():
 
 def test_without_pump_current_the_loop_never_acquires():
     assert acquisition_time(model(-30e6, icp=0.0), 0.0, RELEASE, RELEASE + 1e-6, 50e-12, 10) is None
+
+
+def test_model_errors_sit_on_the_reference_edges():
+    times, errors = model_errors(model(-20e6), 1e-9, RELEASE, RELEASE + 0.1e-6)
+    assert times[0] == pytest.approx(2 * PERIOD)
+    assert np.diff(times) == pytest.approx(np.full(len(times) - 1, PERIOD))
+    # The first error is the start's lag, grown by the slow oscillator over two periods.
+    assert errors[0] == pytest.approx(1e-9 + 20e6 / 6.4e9 * 2 * PERIOD, rel=0.05)
+
+
+def test_model_with_an_ideal_pump_ends_on_zero_error():
+    _, errors = model_errors(model(-30e6), -1e-9, RELEASE, RELEASE + 4e-6)
+    assert np.abs(errors[-10:]).max() < 0.01e-12

@@ -12,7 +12,7 @@ The band search ends with vctrl preset to vdd/2 in whatever band it chose, so th
 
 The phase at the release is the slower of a 1 ns lag and a 1 ns lead, as the acquisition model judges them, since the model bench also keeps its slowest start. For a lead the reference's first edge is delayed by 2 ns, so that the first feedback edge reaches the PFD first and is read as a lead. The preset is released and the pump enabled at 1.5 reference periods.
 
-The run lasts 1.0 us after the release, or 1.3 times the model's acquisition time plus ten cycles if that is longer. Every run so far was set by the 1.0 us.
+The run lasts until the model's error, from the same start, has come within 0.5 ps of its final value, and then ten cycles more. A run is never shorter than 1.3 times the model's acquisition time plus ten cycles, so that an acquisition up to 30 % slower than the model's is still measured. The model tracks the transistors closely (at typical and 200 MHz the two errors stay within 30 ps of each other through an overshoot of 278 ps), so its tail sets the length well.
 
 ## Solver
 
@@ -25,7 +25,7 @@ The run uses trap with reltol 1e-4 and a 1 ns step cap, while the divider model 
 
 The scatter is the largest departure of a cycle's charge from the mean over the last 20 cycles. The own offset at the same vcp is 7.07 ps, so the default tolerance put the settled error 3.5 ps low. Both runs were hand runs of the bench's deck with a current probe added (`build/explore` decks, not kept).
 
-The error has settled to within 0.1 ps of its final value 1.0 us after the release (0.3 ps at 0.9 us), so the run was cut from 1.5 us to 1.0 us to pay for the tighter tolerance.
+The tighter tolerance costs 1.7 times the CPU for the same length of run. It is paid for by ending the run when the model says the error is static, which is 0.85 to 1.25 us after the release where the old run lasted 1.5 us.
 
 ## Own zero-charge offset
 
