@@ -34,7 +34,8 @@ TYPICAL_TABLE = ROOT / "tests" / "cases" / "band_table_typical.csv"
 PHASES = 16  # sampling phases of the search, as in the model bench's lock runs
 ACQUISITION_MARGIN = 1.3  # run length over the model's acquisition time, before the judged cycles
 MODEL_RUN = 4e-6
-TAIL = 0.5e-12  # the model's error this close to its end counts as static
+TAIL = 0.3e-12  # the model's error this close to its end counts as static
+SETTLE = 1.0e-6  # shortest run after the release
 
 INVERTER = ("sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u",
             "sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u")
@@ -353,24 +354,29 @@ def main():
     model = times[error] - release
 
     # The run lasts until the model's error has come within TAIL of its end, so that the last cycles
-    # are static, but at least long enough to see an acquisition slower than the model's.
+    # are static, but at least long enough to see an acquisition slower than the model's. The
+    # transistors' last picosecond decays more slowly than the model's, hence the floor of SETTLE.
     edges, values = starts[error]
     quiet = settling_time(edges, values - np.mean(values[-SETTLED:]), TAIL, SETTLED)
     if quiet is None:
         raise WaveformError(f"the acquisition model's error is not static within {MODEL_RUN * 1e6:g} us")
 
     # CLOSED LOOP
-    length = max(quiet - release, ACQUISITION_MARGIN * model) + SETTLED * period
+    length = max(SETTLE, quiet - release, ACQUISITION_MARGIN * model) + SETTLED * period
     body, release, stop = loop_body(session, target, start, theta_d, rate, length, error)
     run = Run(session, "settle", f"chivel acquisition and settling at {session.corner}", body, release, stop)
     errors = run.errors
     vcp = float(np.mean(run.last("v(vcp)")))
-    scatter = charge_scatter(run.charges(period))
+    charges = run.charges(period)
+    scatter = charge_scatter(charges)
     settled_error = float(np.mean(errors[-SETTLED:]))
 
     # OWN ZERO-CHARGE OFFSET
     current = pump_current(session, vcp, rate)
     offset, offset_vcp = zero_charge_offset(session, vcp, rate, current)
+    # The run's error taken back to zero charge, as the servo takes its own, shows how much of the
+    # difference is a tail that has not died out.
+    corrected = float(np.mean(errors[-SETTLED - 1:-1] - charges / current))
 
     print(f"lock_band = {band}")
     print(f"vctrl_lock_v = {vlock:.4f}")
@@ -394,6 +400,7 @@ def main():
     print(f"offset_vcp_v = {offset_vcp:.4f}")
     print(f"own_offset_ps = {offset * 1e12:.2f}")
     print(f"offset_difference_ps = {(settled_error - offset) * 1e12:.2f}")
+    print(f"zero_charge_error_ps = {corrected * 1e12:.2f}")
     print(f"run_us = {(stop - release) * 1e6:.3f}")
     print(f"model_acquisition_us = {model * 1e6:.4f}")
     if run.settled is None:
