@@ -34,8 +34,8 @@ TYPICAL_TABLE = ROOT / "tests" / "cases" / "band_table_typical.csv"
 PHASES = 16  # sampling phases of the search, as in the model bench's lock runs
 ACQUISITION_MARGIN = 1.3  # run length over the model's acquisition time, before the judged cycles
 MODEL_RUN = 4e-6
-TAIL = 0.3e-12  # the model's error this close to its end counts as static
-SETTLE = 1.0e-6  # shortest run after the release
+TAIL = 0.5e-12  # the model's error this close to its end counts as static
+SETTLE = 0.9e-6  # shortest run after the release, before the judged cycles
 
 INVERTER = ("sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u",
             "sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u")

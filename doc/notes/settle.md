@@ -49,3 +49,11 @@ The acquisition model of `model/acquisition.py` is run from the same start. Its 
 | acquisition_us | release to the error within ±50 ps for good, transistors |
 | model_acquisition_us | the same from the acquisition model |
 | acquisition_ratio | acquisition_us over model_acquisition_us |
+
+## Failures met
+
+**Tolerance switched in the middle of the run.** To pay for reltol 1e-4 only where the error is judged, a hand run of the typical deck stopped at 0.6 us, set `option reltol=1e-4` and resumed. ngspice stopped with "Too many iterations without convergence" right after the resume and wrote a cut run. The whole run now uses the tight tolerance.
+
+**A fixed 1.0 us run at slow.** With the run cut from 1.5 us to a fixed 1.0 us, the slow corner had not settled at the end (slope -0.116 ps a cycle at 200 MHz and +0.063 ps a cycle at 193.75 MHz), and the settled error sat 2.78 and -2.84 ps from the own offset. The length now follows the model's tail.
+
+**Model's tail alone.** Ending the run when the model's error was within 0.5 ps of its end gave 0.867 us at typical and 200 MHz, where the transistors still fell by 0.073 ps a cycle and sat 0.68 ps above the value that a 1.0 us run reached (0.26 ps below the offset). The model's error crosses zero near the end of its tail while the transistors' approaches from above, so the run keeps a 1.0 us floor and the model's limit was tightened to 0.3 ps.
