@@ -391,8 +391,11 @@ C34 and C36 to C38) are taken up with the benches, and each stays in
      - The settle bench's solver scattered the pump's charge by about
        1.6 fC a cycle, about 10 ps of its settled error.
      - misreports lock_settled
-     - Open: reltol 1e-4 and an own zero-charge offset (see C38).
-     - ``review-settle-solver`` pending
+     - reltol 1e-4, with the run ended once the model's error is static
+       (0.95 to 1.30 us, at least 0.9 us). The charge scatter at typical
+       and 200 MHz fell from 0.38 to 0.13 fC in hand runs and reads 0.01
+       to 0.12 fC in the bench (``doc/notes/settle.md``).
+     - settle bench row settle_offset; charge_scatter_fc printed
    * - C30
      - The range rows came from 4.5 ns runs that read 0.32 to 0.46 % low,
        and the vco bench reported Ko in other bands than the loop locks in.
@@ -472,8 +475,13 @@ C34 and C36 to C38) are taken up with the benches, and each stays in
      - The settle bench cannot compare with the pump bench's offset, which
        is read at other vcp.
      - makes the settle check meaningless
-     - Open: the settle bench finds its own zero-charge offset.
-     - ``review-settle-solver`` pending
+     - The settle bench runs the pump bench's servo on its own bias, PFD,
+       pump and filter instances at the settled vcp. The settled error
+       is within 1.02 ps of that offset at every corner and reference.
+       The run now starts from the worst landing of the search model,
+       and its acquisition time is held against the acquisition model
+       (ratio 0.85 to 1.00).
+     - settle bench rows settle_offset and acquisition_agreement
    * - C39
      - Icp is 259 uA at fast with rate, so a dummy buffer sized for
        200 uA falls short in acquisition.

@@ -31,9 +31,7 @@ The tuning curves are taken with vctrl held by a source, so the fitted line runs
 
 ## Settling run
 
-The operating point is solved with the preset asserted, so C1, vcp and vctrl start at the preset divider's voltage. At 1.5 reference periods the preset is released and the pump enabled, and the oscillator model's phase is set so that fb reaches the PFD 1 ns behind ref at the first comparison. The band is the search's, so the run also starts with the landing's frequency error. At 193.75 MHz the target is 6.2 GHz and the pump's rate input is set.
-
-The bench prints the largest |phase error| over the last ten reference cycles (phase_error_ps, the lock_settled row), the slope over those cycles (phase_slope_ps, in ps a cycle), the time after release from which the error stays within 50 ps (settling_us, printed only when that happens) and the fitted values.
+The settle bench's start, solver, run length, own zero-charge offset and acquisition check are described in `doc/notes/settle.md`. The results below are those of the first settle bench, which ran 1.5 us from a 1 ns lag in the band nearest vdd/2 with the default reltol.
 
 ## Results
 
