@@ -8,17 +8,16 @@ sys.path.insert(0, str(ROOT))
 
 from model import pump  # noqa: E402
 from model.acquisition import BandTable, Parameters  # noqa: E402
-from model.band_table import lock_band, scale_to_curve  # noqa: E402
+from model.band_table import lock_band, measured_table  # noqa: E402
 from model.measure import cycle_means, phase_errors, slope  # noqa: E402
 from model.ngspice import Session, SimulationError  # noqa: E402
-from model.oscillator import find_lock  # noqa: E402
+from model.oscillator import EVERY_PHASE, search_lock  # noqa: E402
 from model.oscillator_model import (charge_scatter, divider_delay, filter_values, landing_error,  # noqa: E402
                                     model_errors, output_swing, reference_delay, settling_time, start_phase,
                                     tuning_line)
 from model.waves import WaveformError, crossings, read_raw  # noqa: E402
 
 RATIO = 32
-BAND_STEP = 0.008  # band step at mid-window, for the search's guesses
 CVAR = 0.3e-12  # varactor load on vctrl
 SHARPNESS = 30  # tanh edge of the divider model, about 50 ps 10 to 90 %
 PHASE_ERROR = 1e-9  # feedback lag or lead at the first comparison
@@ -30,7 +29,6 @@ VECTORS = ["v(ref)", "v(fb)", "v(vctrl)", "v(vcp)", "v(phase)", "i(vprobe)"]
 OFFSET_VECTORS = ["v(ref)", "v(fb)", "v(up)", "v(dn)", "v(vcp)", "i(vprobe)"]
 
 # ACQUISITION
-TYPICAL_TABLE = ROOT / "tests" / "cases" / "band_table_typical.csv"
 PHASES = 16  # sampling phases of the search, as in the model bench's lock runs
 ACQUISITION_MARGIN = 1.3  # run length over the model's acquisition time, before the judged cycles
 MODEL_RUN = 4e-6
@@ -307,11 +305,6 @@ def loop_filter(session):
     return filter_values(2 * np.pi * 1e3, 2 * np.pi * 1e6, **admittance)
 
 
-def corner_table(points, freqs, band):
-    """The committed typical band table scaled to this corner's measured lock band."""
-    return scale_to_curve(BandTable.read(TYPICAL_TABLE), band, points, freqs)
-
-
 # MAIN
 
 def main():
@@ -323,7 +316,9 @@ def main():
     vpreset = session.vdd / 2
 
     # OSCILLATOR FIT
-    band, vlock, (points, freqs) = find_lock(session, target, step=BAND_STEP)
+    # Every band that a window can count is read, so the worst landing below comes from this corner's own runs.
+    lock = search_lock(session, target, phases=EVERY_PHASE, visited=True)
+    band, vlock, (points, freqs) = lock.triple()
     f0, ko = tuning_line(points, freqs, vlock)
     time, traces = read_raw(session.folder / f"band{band:02d}.raw", ["v(outp)", "v(outn)", "v(vctrl)"])
     amplitude, common = output_swing(time, traces["v(outp)"], traces["v(outn)"], traces["v(vctrl)"], vlock)
@@ -336,7 +331,7 @@ def main():
     # The oscillator line is moved to the band that the search lands in, with Ko kept, since at one
     # frequency the tank capacitance and so Ko do not depend on the band.
     phases = [index / PHASES for index in range(PHASES)]
-    landed, landing = landing_error(corner_table(points, freqs, band), target, vpreset, phases, lock_band)
+    landed, landing = landing_error(measured_table(lock.curves, lock.presets, vpreset), target, vpreset, phases, lock_band)
     start = (target + landing - ko * vpreset, ko, amplitude, common)
     vsettled = vpreset - landing / ko
 

@@ -8,7 +8,7 @@ The settle bench (`benches/settle.py`) closes the loop on the transistor bias, P
 
 ## Start of the run
 
-The band search ends with vctrl preset to vdd/2 in whatever band it chose, so the loop starts from that band's frequency error. The bench rebuilds this corner's band table as the model bench does (the committed typical table scaled to the measured lock band) and runs the search of `model/band_table.py` over 16 sampling phases, where each window count's fraction is cut. The model bench's lock runs start the feedback divider at 16 phases instead, which moves the same cut. The landed band with the largest frequency error at vdd/2 sets the start. The oscillator model keeps its fitted Ko and is moved so that it runs at that frequency at vdd/2, because at a given frequency Ko depends on the varactor and the corner but not on the band.
+The band search ends with vctrl preset to vdd/2 in whatever band it chose, so the loop starts from that band's frequency error. The bench builds this corner's band table from its own runs as the model bench does (the lock band's curve, and a read at vdd/2 of every band that a window can count) and runs the search of `model/band_table.py` over 16 sampling phases, where each window count's fraction is cut. The model bench's lock runs start the feedback divider at 16 phases instead, which moves the same cut. The landed band with the largest frequency error at vdd/2 sets the start. The oscillator model keeps its fitted Ko and is moved so that it runs at that frequency at vdd/2, because at a given frequency Ko depends on the varactor and the corner but not on the band.
 
 The phase at the release is the slower of a 1 ns lag and a 1 ns lead, as the acquisition model judges them, since the model bench also keeps its slowest start. For a lead the reference's first edge is delayed by 2 ns, so that the first feedback edge reaches the PFD first and is read as a lead. The preset is released and the pump enabled at 1.5 reference periods.
 
