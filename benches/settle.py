@@ -6,13 +6,14 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from benches.model import filter_values as measure_filter  # noqa: E402
 from model import pump  # noqa: E402
 from model.acquisition import BandTable, Parameters  # noqa: E402
 from model.band_table import lock_band, measured_table  # noqa: E402
 from model.measure import cycle_means, phase_errors, slope  # noqa: E402
 from model.ngspice import Session, SimulationError  # noqa: E402
 from model.oscillator import EVERY_PHASE, search_lock  # noqa: E402
-from model.oscillator_model import (charge_scatter, divider_delay, filter_values, landing_error,  # noqa: E402
+from model.oscillator_model import (charge_scatter, divider_delay, landing_error,  # noqa: E402
                                     model_errors, output_swing, reference_delay, settling_time, start_phase,
                                     tuning_line)
 from model.waves import WaveformError, crossings, read_raw  # noqa: E402
@@ -279,32 +280,6 @@ def pump_current(session, vpoint, rate):
     return 0.5 * (found["icp_up"] + found["icp_dn"])
 
 
-def loop_filter(session):
-    """The filter's R1, C1, C2, R3 and C3 from its admittances at 1 kHz and 1 MHz."""
-    half = session.vdd / 2
-    body = [
-        "vsupply vdd 0 {vdd}",
-        "xfa vdd 0 vcpa vctrla 0 loop_filter",
-        f"vdrivea vcpa 0 dc {half:g} ac 1",
-        f"vgnda vctrla 0 dc {half:g} ac 0",
-        "xfb vdd 0 vcpb vctrlb 0 loop_filter",
-        f"vgndb vcpb 0 dc {half:g} ac 0",
-        f"vdriveb vctrlb 0 dc {half:g} ac 1",
-    ]
-    control, names = [], []
-    for label, freq in (("low", 1e3), ("mid", 1e6)):
-        control += [f"ac lin 1 {freq:g} {freq:g}"]
-        for side in ("a", "b"):
-            control += [f"let y{side}_re_{label} = -real(i(vdrive{side}))", f"let y{side}_im_{label} = -imag(i(vdrive{side}))"]
-            names += [f"y{side}_re_{label}", f"y{side}_im_{label}"]
-        control += [f"print {' '.join(names[-4:])}"]
-    found = session.measure("filter", session.deck(f"loop filter admittance at {session.corner}", "\n".join(body)),
-                            "\n".join(control), names)
-    admittance = {f"y{side}_{label}": complex(found[f"y{side}_re_{label}"], found[f"y{side}_im_{label}"])
-                  for side in ("a", "b") for label in ("low", "mid")}
-    return filter_values(2 * np.pi * 1e3, 2 * np.pi * 1e6, **admittance)
-
-
 # MAIN
 
 def main():
@@ -336,7 +311,7 @@ def main():
     vsettled = vpreset - landing / ko
 
     # ACQUISITION MODEL
-    filter_fit = loop_filter(session)
+    filter_fit = measure_filter(session)
     params = Parameters(table=BandTable([0.0, session.vdd], [[start[0], start[0] + ko * session.vdd]] * 16),
                         fref=session.fref, icp=pump_current(session, vsettled, rate), rate_gain=1.0,
                         cvar=CVAR + 5e-15, vdd=session.vdd, ratio=RATIO, **filter_fit)

@@ -107,28 +107,6 @@ def charge_scatter(charges):
     return float(np.max(np.abs(charges - charges.mean())))
 
 
-# FILTER VALUES
-
-def filter_values(low, mid, ya_low, ya_mid, yb_low, yb_mid):
-    """R1, C1, C2, R3 and C3 of the third-order filter from two admittance readings at the angular
-    frequencies low and mid: ya into vcp with vctrl grounded, yb into vctrl with vcp grounded.
-
-    low must sit far below the R1 C1 zero and mid well above it, and the R3 C3 pole well above mid.
-    """
-    conductance = yb_low.real
-    c3 = yb_mid.imag / mid
-    total = ya_low.imag / low
-    excess = complex(ya_mid.real - conductance, ya_mid.imag - mid * total)
-    if excess.real <= 0:
-        raise WaveformError("the filter's admittance shows no R1 C1 branch")
-    tau = -excess.imag / (mid * excess.real)
-    c1 = (excess * (1 + 1j * mid * tau)).real / (mid ** 2 * tau)
-    values = {"r1": tau / c1, "c1": c1, "c2": total - c1, "r3": 1 / conductance, "c3": c3}
-    if not all(math.isfinite(value) and value > 0 for value in values.values()):
-        raise WaveformError(f"the filter fit gave non-physical values {values}")
-    return values
-
-
 # ACQUISITION MODEL
 
 def reference_delay(error):

@@ -3,7 +3,7 @@ import pytest
 
 from model.acquisition import BandTable, Parameters
 from model.band_table import lock_band
-from model.oscillator_model import (acquisition_time, charge_scatter, filter_values, landing_error, model_errors,
+from model.oscillator_model import (acquisition_time, charge_scatter, landing_error, model_errors,
                                     reference_delay)
 from model.waves import WaveformError
 
@@ -77,37 +77,6 @@ def test_scatter_refuses_too_few_or_garbled_cycles():
 
 
 # FILTER VALUES
-
-def admittances(r1, c1, c2, r3, c3, omega):
-    ya = 1j * omega * c2 + 1 / (r1 + 1 / (1j * omega * c1)) + 1 / r3
-    yb = 1 / r3 + 1j * omega * c3
-    return ya, yb
-
-
-def test_filter_values_of_a_known_network():
-    values = {"r1": 5.5e3, "c1": 36e-12, "c2": 1.5e-12, "r3": 8e3, "c3": 0.2e-12}
-    low, mid = 2 * np.pi * 1e3, 2 * np.pi * 1e6
-    ya_low, yb_low = admittances(omega=low, **values)
-    ya_mid, yb_mid = admittances(omega=mid, **values)
-    found = filter_values(low, mid, ya_low, ya_mid, yb_low, yb_mid)
-    for name, value in values.items():
-        assert found[name] == pytest.approx(value, rel=2e-3), name
-
-
-def test_filter_values_tell_a_narrow_r1():
-    low, mid = 2 * np.pi * 1e3, 2 * np.pi * 1e6
-    narrow = {"r1": 2.75e3, "c1": 36e-12, "c2": 1.5e-12, "r3": 8e3, "c3": 0.2e-12}
-    ya_low, yb_low = admittances(omega=low, **narrow)
-    ya_mid, yb_mid = admittances(omega=mid, **narrow)
-    assert filter_values(low, mid, ya_low, ya_mid, yb_low, yb_mid)["r1"] == pytest.approx(2.75e3, rel=2e-3)
-
-
-def test_filter_without_r1_branch_is_refused():
-    low, mid = 2 * np.pi * 1e3, 2 * np.pi * 1e6
-    with pytest.raises(WaveformError):
-        filter_values(low, mid, 1 / 8e3 + 1j * low * 1.5e-12, 1 / 8e3 + 1j * mid * 1.5e-12,
-                      1 / 8e3 + 1j * low * 0.2e-12, 1 / 8e3 + 1j * mid * 0.2e-12)
-
 
 # ACQUISITION MODEL
 

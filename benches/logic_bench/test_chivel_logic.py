@@ -329,6 +329,17 @@ async def band_zero_search(dut):
 
 
 # LOSS OF LOCK
+async def locked_bench(dut, params):
+    """A bench brought up and held 1 us in lock, with a problem listed unless the lock was clean."""
+    bench = await bring_up(dut, params)
+    await bench.run_until(lambda state: state["locked"] or state["cal_fail"], LOCK_LIMIT + 1e-6)
+    await bench.run_for(1e-6)
+    problems = []
+    if not bench.ever("locked") or bench.ever("lol"):
+        problems.append("no clean lock before the disturbance")
+    return bench, problems
+
+
 @cocotb.test(skip=LOCK_TIME_MODE)
 async def loss_of_lock(dut):
     results = Results(dut._log)
@@ -336,12 +347,7 @@ async def loss_of_lock(dut):
     # With a monitor that never flags, loss of lock must come from the slip alone.
     for name in ("reference_switch", "pinned_at_window_edge", "slip_with_blind_monitor"):
         blind = name == "slip_with_blind_monitor"
-        bench = await bring_up(dut, parameters(threshold=1.0 if blind else 100e-12))
-        await bench.run_until(lambda state: state["locked"] or state["cal_fail"], LOCK_LIMIT + 1e-6)
-        await bench.run_for(1e-6)
-        problems = []
-        if not bench.ever("locked") or bench.ever("lol"):
-            problems.append("no clean lock before the disturbance")
+        bench, problems = await locked_bench(dut, parameters(threshold=1.0 if blind else 100e-12))
         disturbed = bench.now()
         if name == "reference_switch":
             bench.loop.set_reference(193.75e6)
@@ -380,12 +386,7 @@ async def slip_rule(dut):
     """A blind monitor and a dead pump with the reference 0.5% fast, a third of a count a window,
     so the slip steps by one and SLIP must read exactly -2 at loss of lock."""
     results = Results(dut._log)
-    bench = await bring_up(dut, parameters(threshold=1.0))
-    await bench.run_until(lambda state: state["locked"] or state["cal_fail"], LOCK_LIMIT + 1e-6)
-    await bench.run_for(1e-6)
-    problems = []
-    if not bench.ever("locked") or bench.ever("lol"):
-        problems.append("no clean lock before the disturbance")
+    bench, problems = await locked_bench(dut, parameters(threshold=1.0))
     disturbed = bench.now()
     bench.parameters.icp = 0.0
     bench.loop.set_reference(bench.parameters.fref * 1.005)
