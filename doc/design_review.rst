@@ -489,3 +489,47 @@ C34 and C36 to C38) are taken up with the benches, and each stays in
      - The class AB output is biased from icp_ref and drives 260 uA both
        ways; 47 mV under the pulse train at fast with rate.
      - ``benches/pump_acquire_tb.sp`` at fast with rate
+
+Findings while mending the benches
+----------------------------------
+
+These came up while the benches above were made able to fail.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - C40
+     - ``pytest.approx`` keeps an absolute tolerance of 1e-12 unless told
+       otherwise, so a test of femtocoulombs, junction areas or jitter in
+       seconds passed with a swapped sign or a factor of 2.
+     - tests that cannot fail
+     - Every comparison in ``tests/`` sets ``abs=0``. Two pump charge
+       tests then showed a 0.27 % grid error and were given 0.5 %.
+     - pytest
+   * - C41
+     - ngspice prints "no such command" for a misspelled control line
+       and still exits 0, so a bench could return a stale value.
+     - silent pass of a broken deck
+     - ``model/ngspice.py`` voids the run on that message.
+     - ``tests/test_ngspice.py``
+   * - C42
+     - The pump current keeps a 2 to 4 uA tail after the UP pulse, so the
+       sampling delay read from the model bench's 5 ns timing run moves
+       by 26 to 45 ps with the run's length.
+     - bandwidth and phase margin read with an uncertain delay
+     - Open; the tail is to be traced to its node first.
+     - ``model-sampling-delay`` pending
+   * - C43
+     - The settle bench's band table came from the committed typical
+       table scaled to the lock band, which the model bench no longer
+       uses, so its worst landing was not the corner's own.
+     - misreported acquisition start
+     - Both benches build the table from the corner's own curve and
+       preset reads (``model/band_table.measured_table``).
+     - settle bench rows acquisition_agreement and lock_settled

@@ -28,21 +28,25 @@ Every figure below comes from one CI run of `.ci/run` on a clean clone of commit
 | band_overlap, smallest of adjacent bands | at least 1 MHz | 193 MHz | 178 MHz | 206 MHz | vco, schematic and extracted divider |
 | drift, window left after landing, supply and temperature moves | at least 0 mV | 56 mV | 109 mV | 52 mV | vco, schematic and extracted divider |
 | top_frequency, highest input divided correctly | at least 7.3 GHz | 16.1 GHz | 13.7 GHz | 17.4 GHz | divider, extracted |
-| bandwidth, closed-loop -3 dB | 3.0 to 5.5 MHz | 3.97 / 4.16 MHz | 3.63 / 4.30 MHz | 4.20 / 4.66 MHz | model |
-| phase_margin | at least 50 deg | 58.9 / 58.9 deg | 59.5 / 58.2 deg | 57.8 / 57.0 deg | model |
-| lock_time, reset release to lock | at most 10 us | 7.31 / 9.26 us | 7.41 / 9.30 us | 7.45 / 7.40 us | model, logic in Icarus |
-| jitter, 3.2 GHz clock, 10 kHz to 100 MHz | at most 1.5 ps (stretch 1.2) | | 0.89 / 0.91 ps | | model, estimate |
+| bandwidth, closed-loop -3 dB, at the worst lock point of the landing range | 3.0 to 5.5 MHz | 3.20 / 3.18 MHz | 3.03 / 3.08 MHz | 3.51 / 3.47 MHz | model |
+| phase_margin, at the worst lock point of the landing range | at least 50 deg | 55.7 / 55.6 deg | 56.1 / 55.9 deg | 54.2 / 54.2 deg | model |
+| lock_time, reset release to lock | at most 10 us | 7.51 / 7.51 us | 7.43 / 7.81 us | 7.63 / 7.57 us | model, logic in Icarus |
+| jitter, 3.2 GHz clock, 10 kHz to 100 MHz | at most 1.5 ps (stretch 1.2) | | 0.88 / 0.91 ps | | model, estimate |
 | spur | at most -40 dBc (stretch -45) | -90.1 dBc | -91.3 dBc | -88.5 dBc | spur, schematic and extracted divider |
 | static_phase_error, 3 sigma of 10 mismatch samples | within ±50 ps | -16.8 to 26.0 ps | -24.3 to 32.1 ps | -18.0 to 21.1 ps | pump, schematic |
 | duty_cycle, 3 sigma of 10 mismatch samples | 47 to 53 % | 48.5 to 51.1 % | 48.4 to 49.7 % | 50.1 to 51.3 % | clock, schematic and extracted divider |
 | power of the whole loop in lock | at most 36 mW | 17.3 mW | 14.2 mW | 20.9 mW | loop, schematic and extracted divider |
-| lock_typical, largest PFD error over cycles 31 to 40 after a 40 ps step | at most 50 ps | 1.31 ps | 2.10 ps | 4.88 ps | loop, schematic and extracted divider |
+| lock_typical, largest PFD error over cycles 31 to 40 after a 120 ps step | at most 50 ps | @LT@ | loop, schematic and extracted divider |
 | lock_count, oscillator cycles a reference cycle off 32 | 0 | 0 | 0 | 0 | loop, schematic and extracted divider |
 | lock_correction, sign of the pump's correction | 1 | 1 | 1 | 1 | loop, schematic and extracted divider |
-| model_agreement, model against transistors on the step | at most 20 % | 8.8 % | 10.6 % | 4.5 % | loop, transistors and model |
-| lock_settled, 1.5 us from a 1 ns phase error | at most 50 ps | 3.65 / 3.36 ps | 7.62 / 1.57 ps | 2.31 / 1.22 ps | settle, model oscillator and dividers |
+| model_agreement, model against transistors on the step | at most 20 % | @MA@ | loop, transistors and model |
+| loop_gain_ratio, factor on the model's Ko that best fits the step (project's row) | 0.85 to 1.15 | @LG@ | loop, transistors and model |
+| lock_settled, from the worst landing and a 1 ns phase error, run until static | at most 50 ps | 7.06 / 6.34 ps | 5.95 / 5.39 ps | 4.02 / 3.83 ps | settle, model oscillator and dividers |
+| settle_offset, settled error less the bench's own zero-charge offset (project's row) | within ±2 ps | -0.15 / 0.45 ps | -1.31 / -1.02 ps | -0.54 / -0.26 ps | settle, model oscillator and dividers |
+| acquisition_agreement, acquisition time on transistors over the acquisition model's (project's row) | 0.8 to 1.2 | 1.000 / 0.989 | 0.891 / 0.849 | 1.000 / 1.013 | settle and acquisition model |
 | monitor_threshold, phase monitor | 70 to 140 ps | 100.9 ps | 125.0 ps | 85.6 ps | phase_monitor, schematic |
-| logic_bench, logic_cases, logic_reset | 0, at least 4, 0 | 0, 36, 0 | | | logic, RTL in Icarus |
+| logic_bench, logic_cases, logic_reset | 0, at least 4, 0 | 0, 47, 0 | | | logic, RTL in Icarus |
+| logic_crossing, fb/2-domain bit paths into the logic clock that are not Gray registers into a first synchroniser flop (project's row) | 0 | 0 of 20 | | | logic, RTL in Yosys |
 | flow_setup, flow_hold, flow_route | | not built | | | open in `signoff/pending` |
 
 The same run prints the figures behind the margins, each at typical, slow and fast:
@@ -54,13 +58,15 @@ The same run prints the figures behind the margins, each at typical, slow and fa
 | supply pushing with the band held | -0.437 GHz/V | -0.405 GHz/V | -0.481 GHz/V | vco |
 | PFD reset width, ten samples | 142.0 to 155.7 ps | 155.7 to 170.6 ps | 124.6 to 135.4 ps | pump |
 | dummy node from vcp in lock, ten samples | 2.8 to 8.2 mV | 3.1 to 8.8 mV | 1.2 to 5.3 mV | pump |
-| gate-bias term of the jitter | | 0.84 / 0.86 ps | | model, estimate |
+| gate-bias term of the jitter | | 0.83 / 0.86 ps | | model, estimate |
+| lock point behind the bandwidth figure (band, Ko) | 5, 373.6 / 1, 338.5 MHz/V | 4, 381.4 / 1, 354.2 MHz/V | 7, 375.2 / 2, 337.4 MHz/V | model |
+| loop-gain ratio with the model's Ko x 0.7 and x 1.3 (must fall outside 0.85 to 1.15) | @KO@ | loop |
 
 The drawn divider passes the kit's KLayout DRC deck with no error and matches its schematic in netgen. Its area is 2460.7 µm² (`cml_div2.area_um2`, extracted) and its wiring capacitance 105.0 fF (`cml_div2.wiring_fF`, extracted), from the same run. Its I/Q phase at 6.4 GHz is 89.86 / 89.83 / 89.90° on the extraction.
 
-lock_typical is a row at typical alone; its slow and fast figures are printed by the same bench. Five planted faults (a lock-window slip in the logic, a narrow R1 that the model's phase margin catches, the monitor's timing capacitor on the tail node, the cml2cmos duty loop opened, and a missing via on the divider's clock that LVS catches) were each caught in the same run. The divider's configuration ended SIGNOFF PASS. The PLL's ended SIGNOFF OPEN: everything that failed is on the pending list, and only SIGNOFF PASS is signed off.
+lock_typical is a row at typical alone; its slow and fast figures are printed by the same bench (@LTSF@). The whole transistor loop at 193.75 MHz with rate set does not fit in CI's CPU budget and is `make loop-rate`; its one run at typical gave lock_typical 19.55 ps, model_agreement 4.18 % and loop_gain_ratio 1.034 (commit 20911d4, with the 3 ps step cap, listed in `signoff/pending`). Ten planted faults were each caught in the same run. Six are in the logic (a lock-window slip, a one-sided band search, a busy counter one bit short, four quiet logic cycles in place of 16 and a slip limit of four, caught by logic_bench, and a binary counter across the fb/2 crossing, caught by logic_crossing), three in the circuits (a narrow R1 that the model's phase margin catches, the monitor's timing capacitor on the tail node, and the cml2cmos duty loop opened) and one in the layout (a missing via on the divider's clock that LVS catches). The divider's configuration ended SIGNOFF PASS. The PLL's ended SIGNOFF OPEN: everything that failed is on the pending list, and only SIGNOFF PASS is signed off.
 
-The CI run took 30.9 minutes on 8 cores and 145.9 CPU minutes (user and system), inside the 150 CPU minutes that CI is held to (`doc/notes/ci_budget.md`). The lock transient at typical is in `doc/plots/lock_typical.png`, the tuning curves in `doc/plots/tuning_curves.png` and the phase noise by source at the slow corner in `doc/plots/phase_noise_slow.png` (model), each drawn from that run's tables. The layout is in `doc/plots/cml_div2_layout.png`, drawn from the GDS that `make layout` writes.
+The CI run took @WALL@ minutes on 8 cores and @CPU@ CPU minutes (user and system), against the 150 CPU minutes that CI is held to (`doc/notes/ci_budget.md`). The lock transient at typical is in `doc/plots/lock_typical.png`, the tuning curves in `doc/plots/tuning_curves.png`, the phase noise by source at the slow corner in `doc/plots/phase_noise_slow.png` (model) and jitter against power in `doc/plots/jitter_power.png` (model estimate), each drawn from that run's tables by `make plots` and `make trade`. The layout is in `doc/plots/cml_div2_layout.png`, drawn from the GDS that `make layout` writes.
 
 ## Getting started
 
@@ -71,7 +77,7 @@ make loop    # the closed loop on transistors at typical, and doc/plots/lock_typ
 make test    # the tests: the Verilog-A models compiled, the divider drawn, pytest, then signoff run on signoff/div2.toml and signoff/chivel.toml
 ```
 
-`.ci/run` installs what is missing and runs `make test`. Other targets are `make vco` (tuning curves of every band at the three corners, and `doc/plots/tuning_curves.png`), `make model` (the model bench at slow and `doc/plots/phase_noise_slow.png`), `make osdi` (the Verilog-A models), `make layout` (the divider's GDS in `build/layout`), `make layout-plot` (`doc/plots/cml_div2_layout.png`) and `make swap BEHAVIOURAL=vco,pfd` (the loop with the named blocks as bench models from `benches/behavioural/`).
+`.ci/run` installs what is missing and runs `make test`. Other targets are `make vco` (tuning curves of every band at the three corners, and `doc/plots/tuning_curves.png`), `make model` (the model bench at slow and `doc/plots/phase_noise_slow.png`), `make loop-rate` (the whole transistor loop at typical with the 193.75 MHz reference, outside CI), `make trade` (jitter against power from the model bench's slow run, `doc/plots/jitter_power.png`), `make plots RUN=... NAME=...` (the README's plots from one named signoff run), `make osdi` (the Verilog-A models), `make layout` (the divider's GDS in `build/layout`), `make layout-plot` (`doc/plots/cml_div2_layout.png`) and `make swap BEHAVIOURAL=vco,pfd` (the loop with the named blocks as bench models from `benches/behavioural/`).
 
 ## Tools
 
