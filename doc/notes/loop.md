@@ -105,3 +105,6 @@ At the step the loop is now within 0.9 ps and 90 ppm of rest, so the starts diff
 - The pre-run finds the chip 620 to 1070 ppm from the vco bench's curve, and after the correction 50 to 90 ppm of frequency error is left at the step. The model starts from it, so it costs no agreement, but the loop is not at rest when stepped.
 - At slow, g for the model with Ko x 1.3 is 0.841, only 0.009 below the window, because the transistor loop there is 9 % faster than the model (g 1.094). If the model's own gain error at slow grew by a few percent, that print would fall inside the window.
 - The 193.75 MHz run is outside CI (`make loop-rate`).
+
+**A 4 ps step cap to pay for the 120 ps step.** The CI run on commit 2ba01f6 took 17.5 / 18.0 / 18.4 CPU minutes for the loop bench (closed loop 13.6 / 14.1 / 14.6), and the 3 ps cap binds almost everywhere (82833 points over 247 ns at typical). With a 4 ps cap (a copy of 2ba01f6, the three corners run side by side) the points fell by 17 to 25 %, but the CPU minutes fell by less than the spread between repeats of one run (15.9 / 13.9 / 17.1), and the start moved: the pre-run offset read 192 / 134 / -8 ppm against 867 / 1068 / 623 ppm, the lead cycles ended 140 / 120 / -50 ppm off, and lock_typical read 25.74 ps against 18.29 ps at typical (model_agreement 5.14 / 7.76 / 6.08 %, loop_gain_ratio 1.019 / 1.074 / 0.947). The cap was kept at 3 ps, and the time was found in the faults instead.
+
