@@ -36,11 +36,11 @@ Every figure below comes from one CI run of `.ci/run` on a clean clone of commit
 | static_phase_error, 3 sigma of 10 mismatch samples | within ±50 ps | -16.8 to 26.0 ps | -24.3 to 32.1 ps | -18.0 to 21.1 ps | pump, schematic |
 | duty_cycle, 3 sigma of 10 mismatch samples | 47 to 53 % | 48.5 to 51.1 % | 48.4 to 49.7 % | 50.1 to 51.3 % | clock, schematic and extracted divider |
 | power of the whole loop in lock | at most 36 mW | 17.3 mW | 14.2 mW | 20.9 mW | loop, schematic and extracted divider |
-| lock_typical, largest PFD error over cycles 31 to 40 after a 120 ps step | at most 50 ps | @LT@ | loop, schematic and extracted divider |
+| lock_typical, largest PFD error over cycles 31 to 40 after a 120 ps step | at most 50 ps | 18.29 ps | | | loop, schematic and extracted divider |
 | lock_count, oscillator cycles a reference cycle off 32 | 0 | 0 | 0 | 0 | loop, schematic and extracted divider |
 | lock_correction, sign of the pump's correction | 1 | 1 | 1 | 1 | loop, schematic and extracted divider |
-| model_agreement, model against transistors on the step | at most 20 % | @MA@ | loop, transistors and model |
-| loop_gain_ratio, factor on the model's Ko that best fits the step (project's row) | 0.85 to 1.15 | @LG@ | loop, transistors and model |
+| model_agreement, model against transistors on the step | at most 20 % | 4.1 % | 7.4 % | 4.3 % | loop, transistors and model |
+| loop_gain_ratio, factor on the model's Ko that best fits the step (project's row) | 0.85 to 1.15 | 1.032 | 1.094 | 1.003 | loop, transistors and model |
 | lock_settled, from the worst landing and a 1 ns phase error, run until static | at most 50 ps | 7.06 / 6.34 ps | 5.95 / 5.39 ps | 4.02 / 3.83 ps | settle, model oscillator and dividers |
 | settle_offset, settled error less the bench's own zero-charge offset (project's row) | within ±2 ps | -0.15 / 0.45 ps | -1.31 / -1.02 ps | -0.54 / -0.26 ps | settle, model oscillator and dividers |
 | acquisition_agreement, acquisition time on transistors over the acquisition model's (project's row) | 0.8 to 1.2 | 1.000 / 0.989 | 0.891 / 0.849 | 1.000 / 1.013 | settle and acquisition model |
@@ -60,11 +60,11 @@ The same run prints the figures behind the margins, each at typical, slow and fa
 | dummy node from vcp in lock, ten samples | 2.8 to 8.2 mV | 3.1 to 8.8 mV | 1.2 to 5.3 mV | pump |
 | gate-bias term of the jitter | | 0.83 / 0.86 ps | | model, estimate |
 | lock point behind the bandwidth figure (band, Ko) | 5, 373.6 / 1, 338.5 MHz/V | 4, 381.4 / 1, 354.2 MHz/V | 7, 375.2 / 2, 337.4 MHz/V | model |
-| loop-gain ratio with the model's Ko x 0.7 and x 1.3 (must fall outside 0.85 to 1.15) | @KO@ | loop |
+| loop-gain ratio with the model's Ko x 0.7 and x 1.3 (must fall outside 0.85 to 1.15) | 1.475, 0.794 | 1.563, 0.841 | 1.433, 0.772 | loop |
 
 The drawn divider passes the kit's KLayout DRC deck with no error and matches its schematic in netgen. Its area is 2460.7 µm² (`cml_div2.area_um2`, extracted) and its wiring capacitance 105.0 fF (`cml_div2.wiring_fF`, extracted), from the same run. Its I/Q phase at 6.4 GHz is 89.86 / 89.83 / 89.90° on the extraction.
 
-lock_typical is a row at typical alone; its slow and fast figures are printed by the same bench (@LTSF@). The whole transistor loop at 193.75 MHz with rate set does not fit in CI's CPU budget and is `make loop-rate`; its one run at typical gave lock_typical 19.55 ps, model_agreement 4.18 % and loop_gain_ratio 1.034 (commit 20911d4, with the 3 ps step cap, listed in `signoff/pending`). Ten planted faults were each caught in the same run. Six are in the logic (a lock-window slip, a one-sided band search, a busy counter one bit short, four quiet logic cycles in place of 16 and a slip limit of four, caught by logic_bench, and a binary counter across the fb/2 crossing, caught by logic_crossing), three in the circuits (a narrow R1 that the model's phase margin catches, the monitor's timing capacitor on the tail node, and the cml2cmos duty loop opened) and one in the layout (a missing via on the divider's clock that LVS catches). The divider's configuration ended SIGNOFF PASS. The PLL's ended SIGNOFF OPEN: everything that failed is on the pending list, and only SIGNOFF PASS is signed off.
+lock_typical is a row at typical alone; its slow and fast figures are printed by the same bench (18.62 ps at slow and 23.82 ps at fast, each at the bottom of an overshoot of 15 to 20 % of the step). The whole transistor loop at 193.75 MHz with rate set does not fit in CI's CPU budget and is `make loop-rate`; its one run at typical gave lock_typical 19.55 ps, model_agreement 4.18 % and loop_gain_ratio 1.034 (commit 20911d4, with the 3 ps step cap, listed in `signoff/pending`). Nine planted faults were each caught in the same run. Six are in the logic (a lock-window slip, a one-sided band search, a busy counter one bit short, four quiet logic cycles in place of 16 and a slip limit of four, caught by logic_bench, and a binary counter across the fb/2 crossing, caught by logic_crossing), two in the circuits (the monitor's timing capacitor on the tail node, and the cml2cmos duty loop opened) and one in the layout (a missing via on the divider's clock that LVS catches). A tenth, a narrow R1 that the model's phase margin catches, reruns six model runs (11.5 CPU minutes) and runs only with `signoff run --release`, for CI's CPU budget. It is listed in `signoff/pending`, and in the CI run on commit 2ba01f6 it was caught at all six (39.3 to 45.0 deg). The divider's configuration ended SIGNOFF PASS. The PLL's ended SIGNOFF OPEN: everything that failed is on the pending list, and only SIGNOFF PASS is signed off.
 
 The CI run took @WALL@ minutes on 8 cores and @CPU@ CPU minutes (user and system), against the 150 CPU minutes that CI is held to (`doc/notes/ci_budget.md`). The lock transient at typical is in `doc/plots/lock_typical.png`, the tuning curves in `doc/plots/tuning_curves.png`, the phase noise by source at the slow corner in `doc/plots/phase_noise_slow.png` (model) and jitter against power in `doc/plots/jitter_power.png` (model estimate), each drawn from that run's tables by `make plots` and `make trade`. The layout is in `doc/plots/cml_div2_layout.png`, drawn from the GDS that `make layout` writes.
 
