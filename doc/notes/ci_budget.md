@@ -91,16 +91,16 @@ The faults' reruns took 383 s of wall time. The gate-bias filter with start-up b
 
 ## Benches that can fail
 
-The 120 ps loop step, the settle bench's tighter solver and its own offset and acquisition run, the worst lock points of the model bench and five more logic faults took CI over its budget again. `.ci/run` on a clean clone of commit 2ba01f6 (empty HOME, CI=true, 8 cores) exited 0 in 38.1 minutes of wall time and 159.8 CPU minutes (158.2 user, 1.7 system):
+The 120 ps loop step, the settle bench's tighter solver and its own offset and acquisition run, the worst lock points of the model bench and five more logic faults took CI over its budget again (141.5 CPU minutes on e900c48, whose figures equal those of 0c21ccc). `.ci/run` on a clean clone of commit 2ba01f6 (empty HOME, CI=true, 8 cores) exited 0 in 38.1 minutes of wall time and 159.8 CPU minutes (158.2 user, 1.7 system):
 
-| part | CPU minutes before (0c21ccc) | on 2ba01f6 |
+| part | CPU minutes on e900c48 | on 2ba01f6 |
 |---|---|---|
 | loop, three corners | 46.7 | 53.9 (closed loop 13.6 / 14.1 / 14.6) |
-| settle, six runs | 21.6 | 29.5 (closed loop about 4 of 5.9 at slow, 200 MHz) |
-| model, seven runs | 15.6 | 14.7 |
-| vco, three corners | 21.6 | 21.4 |
-| pump, spur, clock, phase_monitor, logic | 16.0 | 16.0 |
-| faults | 13.9 (4 faults) | 17.7 (9 faults; narrow_r1 11.5) |
+| settle, six runs | 22.1 | 29.5 (closed loop about 4 of 5.9 at slow, 200 MHz) |
+| model, seven runs | 14.0 | 14.7 |
+| vco, three corners | 20.9 | 21.4 |
+| pump, spur, clock, phase_monitor, logic | 16.3 | 16.0 |
+| faults | 15.9 (4 faults) | 17.7 (9 faults; narrow_r1 11.5) |
 
 The settle bench pays 1.7 times the CPU per microsecond for reltol 1e-4 and runs 0.95 to 1.30 us where it ran 1.5 us. The loop bench's closed loop costs 10 to 20 % more than with the 40 ps step, while the 3 ps step cap still binds at almost every point. A 4 ps cap cut the points by 17 to 25 % but moved the start and lock_typical by 7 ps, so it was not kept (`doc/notes/loop.md`). Repeats of one loop run moved by up to 30 % in CPU minutes with the load of the other cores.
 
