@@ -97,7 +97,7 @@ plots: setup
 TRADE_RUN ?= build/signoff/chivel.sim.model/spec/model/slow_fref_mhz_200.0
 
 trade: setup
-	$(PY) model/trade.py $(TRADE_RUN) --plot doc/plots/jitter_power.png
+	$(PY) model/trade.py $(TRADE_RUN) --plot doc/plots/jitter_power.png $(if $(NAME),--name "$(NAME)")
 
 pytest: setup
 	$(PY) -m pytest -q tests

@@ -265,6 +265,7 @@ def main(argv=None):
     parser.add_argument("folder", help="the model bench's run folder at slow")
     parser.add_argument("--plot", help="PNG to write")
     parser.add_argument("--csv", help="table to write")
+    parser.add_argument("--name", help="the run that made the folder, for the plot's caption")
     args = parser.parse_args(argv)
     try:
         run = read_run(args.folder)
@@ -284,7 +285,7 @@ def main(argv=None):
             table.writeheader()
             table.writerows(rows)
     if args.plot:
-        plot(rows, args.plot, f"the model bench at slow, 200 MHz ({Path(args.folder).name})")
+        plot(rows, args.plot, f"the model bench at slow, 200 MHz ({args.name or Path(args.folder).name})")
     return 0
 
 

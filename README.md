@@ -19,7 +19,7 @@ The charge pump steers currents that never switch off between the control node a
 
 ## Results
 
-Every figure below comes from one CI run of `.ci/run` on a clean clone of commit 0c21ccc (`signoff run signoff/div2.toml` and `signoff run signoff/chivel.toml`). The CML divide-by-2 is drawn, and every bench simulates its extracted layout (capacitance only, each device's fingers joined again, `doc/notes/cml_div2.md`). Every other block is a schematic netlist with junction areas and estimated wire loads. Rows marked model come from the phase-domain model fitted to block runs at the corner, and the jitter is an estimate from simulated sensitivities and device noise. Cells with two figures are at the 200 and 193.75 MHz references.
+Every figure below comes from one CI run of `.ci/run` on a clean clone of commit 976ae49 (`signoff run signoff/div2.toml` and `signoff run signoff/chivel.toml`). The CML divide-by-2 is drawn, and every bench simulates its extracted layout (capacitance only, each device's fingers joined again, `doc/notes/cml_div2.md`). Every other block is a schematic netlist with junction areas and estimated wire loads. Rows marked model come from the phase-domain model fitted to block runs at the corner, and the jitter is an estimate from simulated sensitivities and device noise. Cells with two figures are at the 200 and 193.75 MHz references.
 
 | row | limit | typical | slow | fast | bench, source |
 |---|---|---|---|---|---|
@@ -66,7 +66,7 @@ The drawn divider passes the kit's KLayout DRC deck with no error and matches it
 
 lock_typical is a row at typical alone; its slow and fast figures are printed by the same bench (18.62 ps at slow and 23.82 ps at fast, each at the bottom of an overshoot of 15 to 20 % of the step). The whole transistor loop at 193.75 MHz with rate set does not fit in CI's CPU budget and is `make loop-rate`; its one run at typical gave lock_typical 19.55 ps, model_agreement 4.18 % and loop_gain_ratio 1.034 (commit 20911d4, with the 3 ps step cap, listed in `signoff/pending`). Nine planted faults were each caught in the same run. Six are in the logic (a lock-window slip, a one-sided band search, a busy counter one bit short, four quiet logic cycles in place of 16 and a slip limit of four, caught by logic_bench, and a binary counter across the fb/2 crossing, caught by logic_crossing), two in the circuits (the monitor's timing capacitor on the tail node, and the cml2cmos duty loop opened) and one in the layout (a missing via on the divider's clock that LVS catches). A tenth, a narrow R1 that the model's phase margin catches, reruns six model runs (11.5 CPU minutes) and runs only with `signoff run --release`, for CI's CPU budget. It is listed in `signoff/pending`, and in the CI run on commit 2ba01f6 it was caught at all six (39.3 to 45.0 deg). The divider's configuration ended SIGNOFF PASS. The PLL's ended SIGNOFF OPEN: everything that failed is on the pending list, and only SIGNOFF PASS is signed off.
 
-The CI run took @WALL@ minutes on 8 cores and @CPU@ CPU minutes (user and system), against the 150 CPU minutes that CI is held to (`doc/notes/ci_budget.md`). The lock transient at typical is in `doc/plots/lock_typical.png`, the tuning curves in `doc/plots/tuning_curves.png`, the phase noise by source at the slow corner in `doc/plots/phase_noise_slow.png` (model) and jitter against power in `doc/plots/jitter_power.png` (model estimate), each drawn from that run's tables by `make plots` and `make trade`. The layout is in `doc/plots/cml_div2_layout.png`, drawn from the GDS that `make layout` writes.
+The CI run took 32.9 minutes on 8 cores and 171.6 CPU minutes (user and system), over the 150 CPU minutes that CI is held to. The same benches on commit 2ba01f6 took 159.8 CPU minutes with the narrow R1 fault, and unchanged benches moved by up to 60 % in CPU minutes between the two runs (`doc/notes/ci_budget.md`); the overrun is listed in `signoff/pending`. The lock transient at typical is in `doc/plots/lock_typical.png`, the tuning curves in `doc/plots/tuning_curves.png`, the phase noise by source at the slow corner in `doc/plots/phase_noise_slow.png` (model) and jitter against power in `doc/plots/jitter_power.png` (model estimate), each drawn from that run's tables by `make plots` and `make trade`. The layout is in `doc/plots/cml_div2_layout.png`, drawn from the GDS that `make layout` writes.
 
 ## Getting started
 

@@ -104,4 +104,15 @@ The 120 ps loop step, the settle bench's tighter solver and its own offset and a
 
 The settle bench pays 1.7 times the CPU per microsecond for reltol 1e-4 and runs 0.95 to 1.30 us where it ran 1.5 us. The loop bench's closed loop costs 10 to 20 % more than with the 40 ps step, while the 3 ps step cap still binds at almost every point. A 4 ps cap cut the points by 17 to 25 % but moved the start and lock_typical by 7 ps, so it was not kept (`doc/notes/loop.md`). Repeats of one loop run moved by up to 30 % in CPU minutes with the load of the other cores.
 
-The narrow_r1 fault now runs only with `signoff run --release` (its six model runs), which is listed in `signoff/pending`. `.ci/run` on a clean clone of commit @HASH@ then took @WALL@ minutes and @CPU@ CPU minutes.
+The narrow_r1 fault now runs only with `signoff run --release` (its six model runs), which is listed in `signoff/pending`. `.ci/run` on a clean clone of commit 976ae49 then took 32.9 minutes and 171.6 CPU minutes (169.9 user, 1.7 system), with every figure equal to the run on 2ba01f6. The faults took 7.4 CPU minutes, but benches whose code did not change took far longer than on 2ba01f6:
+
+| bench | CPU minutes on 2ba01f6 | on 976ae49 |
+|---|---|---|
+| loop | 53.9 | 54.7 |
+| settle | 29.5 | 29.2 |
+| vco | 21.4 | 28.8 |
+| model | 14.7 | 23.1 (slow, 200 MHz: 3.31 against 5.29) |
+| pump, spur, clock, phase_monitor, logic | 16.0 | 19.7 |
+| faults | 17.7 | 7.4 |
+
+The machine has 8 virtual cores, one thread each, and the same decks gave the same figures, so the difference is in the host, not in the work. The budget is therefore not met on this machine, by 10 to 22 CPU minutes, and is listed in `signoff/pending` as ci-cpu-budget. The loop bench's closed loop (41 to 44 CPU minutes) and the settle bench's tighter solver (about 24) are the places to look next.

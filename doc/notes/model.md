@@ -168,7 +168,7 @@ A failed Icarus run, a run with cal_fail set, and a run in which locked has not 
 
 ## Results
 
-Runs of `signoff sim signoff/chivel.toml model --corner CORNER --at fref_mhz=F -j 1`, one at a time, model fitted to schematic blocks with the extracted divider. Before is commit 9519bbc and after is commit 115422e. These lock times come from the RTL before the band-0 estimate, which still counted band 0 in a fifth window at 193.75 MHz. With the estimate (@RUN@) lock_time reads 7.51 / 7.51 µs at typical, 7.43 / 7.81 µs at slow and 7.63 / 7.57 µs at fast (200 / 193.75 MHz), and every other figure of the table is unchanged.
+Runs of `signoff sim signoff/chivel.toml model --corner CORNER --at fref_mhz=F -j 1`, one at a time, model fitted to schematic blocks with the extracted divider. Before is commit 9519bbc and after is commit 115422e. These lock times come from the RTL before the band-0 estimate, which still counted band 0 in a fifth window at 193.75 MHz. With the estimate (CI run on 976ae49) lock_time reads 7.51 / 7.51 µs at typical, 7.43 / 7.81 µs at slow and 7.63 / 7.57 µs at fast (200 / 193.75 MHz), and every other figure of the table is unchanged.
 
 | corner, reference | bandwidth before, after (MHz) | phase margin before, after (°) | lock time before, after (µs) | jitter before, after (ps) | CPU before, after (min) |
 |---|---|---|---|---|---|
