@@ -493,7 +493,8 @@ C34 and C36 to C38) are taken up with the benches, and each stays in
 Findings while mending the benches
 ----------------------------------
 
-These came up while the benches above were made able to fail.
+These came up while the benches above were made able to fail. They carry
+letters of their own, so that the numbers stay those of the plan's review.
 
 .. list-table::
    :header-rows: 1
@@ -504,7 +505,7 @@ These came up while the benches above were made able to fail.
      - Severity
      - Fix, or reason for none
      - Covered by
-   * - C40
+   * - B1
      - ``pytest.approx`` keeps an absolute tolerance of 1e-12 unless told
        otherwise, so a test of femtocoulombs, junction areas or jitter in
        seconds passed with a swapped sign or a factor of 2.
@@ -512,20 +513,20 @@ These came up while the benches above were made able to fail.
      - Every comparison in ``tests/`` sets ``abs=0``. Two pump charge
        tests then showed a 0.27 % grid error and were given 0.5 %.
      - pytest
-   * - C41
+   * - B2
      - ngspice prints "no such command" for a misspelled control line
        and still exits 0, so a bench could return a stale value.
      - silent pass of a broken deck
      - ``model/ngspice.py`` voids the run on that message.
      - ``tests/test_ngspice.py``
-   * - C42
+   * - B3
      - The pump current keeps a 2 to 4 uA tail after the UP pulse, so the
        sampling delay read from the model bench's 5 ns timing run moves
        by 26 to 45 ps with the run's length.
      - bandwidth and phase margin read with an uncertain delay
      - Open; the tail is to be traced to its node first.
      - ``model-sampling-delay`` pending
-   * - C43
+   * - B4
      - The settle bench's band table came from the committed typical
        table scaled to the lock band, which the model bench no longer
        uses, so its worst landing was not the corner's own.
