@@ -125,6 +125,7 @@ class ClosedLoop:
             "band": controls.band,
             "preset": controls.preset,
             "en_pump": controls.en_pump,
+            "wide": int(dut.wide_synced.value),
             "vctrl": self.loop.vctrl,
         }
         self.cycles.append(state)

@@ -19,6 +19,8 @@ LOCK_LIMIT = 10e-6          # reset release to lock
 CAL_FAIL_LIMIT = 13e-6      # a failing search must have said so by then
 SETTLE_AFTER = 2e-6         # run on after lock to see the phase error stay inside 50 ps
 BUSY_LIMIT = 21             # logic cycles from a phase error held over the threshold to lol
+QUIET_CYCLES = 16           # quiet monitor cycles before lock
+DECISION_LAG = 2            # logic cycles from the sixteenth quiet cycle to locked
 LOCK_TIME_MODE = "CHIVEL_LOCK_PARAMETERS" in os.environ
 
 
@@ -132,6 +134,30 @@ def search_checks(bench, problems):
     if abs(error) > step / 2 + 1 + slack:
         problems.append(f"landed {error:+.2f} counts off with a step of {step:.2f}")
     return round(error, 3)
+
+
+def decision_checks(bench, problems, expected):
+    """locked rises within DECISION_LAG logic cycles of the sixteenth consecutive quiet cycle of the
+    synchronised monitor flag, and the window count in hand at that cycle reads expected."""
+    quiet, decided = 0, None
+    for index, state in enumerate(bench.cycles):
+        quiet = quiet + 1 if state["en_pump"] and not state["wide"] else 0
+        if quiet == QUIET_CYCLES:
+            decided = index
+            break
+    if decided is None:
+        problems.append(f"the monitor was never quiet for {QUIET_CYCLES} cycles")
+        return {}
+    moment = bench.cycles[decided]["time"]
+    in_hand = [count for time, count in bench.lock_counts if time <= moment]
+    count = in_hand[-1] if in_hand else None
+    if count != expected:
+        problems.append(f"the window count in hand at the lock decision is {count}, not {expected}")
+    locked = next((index for index, state in enumerate(bench.cycles) if state["locked"]), None)
+    lag = None if locked is None else locked - decided
+    if lag is None or not 0 < lag <= DECISION_LAG:
+        problems.append(f"locked rose {lag} logic cycles after the sixteenth quiet cycle, not within {DECISION_LAG}")
+    return {"count_in_hand": count, "lock_lag_cycles": lag}
 
 
 def slip_checks(bench, slip, problems, from_slip=True):
@@ -281,6 +307,34 @@ async def dead_pump(dut):
             if cycles > drift + BUSY_LIMIT:
                 problems.append(f"lol came {cycles:.0f} logic cycles after locked, over {drift + BUSY_LIMIT:.0f}")
         results.case(f"dead_pump_{100 * offset:+.2f}_percent", problems, **figures)
+
+
+# LOCK WINDOW EDGES
+@cocotb.test(skip=LOCK_TIME_MODE)
+async def lock_window_edges(dut):
+    """A lock-window count one off the target must be accepted on either side. The oscillator lands
+    0.3% off on a manual band 6, and the settling phase error carries one feedback edge across a
+    sampling edge of the logic clock inside the window that lock detect holds when the monitor
+    has been quiet for 16 cycles."""
+    results = Results(dut._log)
+    centre = TABLE.frequency(6, VDD / 2)
+    # Fast landing: clk rises 50 ps ahead of a reference edge, and the phase error rises through
+    # -50 ps in the second window, which counts 63. Slow landing: clk rises 50 ps after the edge,
+    # and from this start the phase error falls from about +580 ps through +50 ps in the first
+    # window, which counts 65.
+    for name, offset, phase, lead, expected in (("lock_at_floor", 0.003, 0.5, True, 63),
+                                                ("lock_at_ceiling", -0.003, 0.0, False, 65)):
+        fref = centre / (1 + offset) / 32
+        delay = 1 / fref - 50e-12 if lead else 50e-12
+        bench = await bring_up(dut, parameters(fref, phase=phase), manual_band=6, delay=delay)
+        await bench.run_until(lambda state: state["locked"] or state["cal_fail"], LOCK_LIMIT)
+        await bench.run_for(1e-6)
+        bench.stop()
+        problems = []
+        figures = lock_figures(*lock_checks(bench, problems))
+        counts_checks(bench, problems)
+        figures.update(decision_checks(bench, problems, expected))
+        results.case(name, problems, **figures)
 
 
 # SEARCH OVER THE BAND TABLE
