@@ -1,6 +1,7 @@
 import importlib.util
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
@@ -167,3 +168,60 @@ def test_bench_turns_a_clock_in_clear_into_a_failed_case(monkeypatch, tmp_path):
     paths, case = bench.structure(tmp_path)
     assert len(paths) == 1
     assert case["case"] == "clear_from_flops" and not case["passed"]
+
+
+# LOCK DECISION
+def decision_module():
+    sys.path.insert(0, str(ROOT / "benches" / "logic_bench"))
+    import test_chivel_logic
+
+    return test_chivel_logic
+
+
+def decision_bench(wide=(3, 4), locked_from=22, counts=((10, 65), (20, 63), (21, 64)), pump_from=3, cycles=30):
+    """Logic cycles 20 ns apart with the flag set at the indices in wide; counts are (index, count)."""
+    states = [{"time": index * 20e-9, "en_pump": index >= pump_from, "wide": int(index in wide),
+               "locked": int(locked_from is not None and index >= locked_from)} for index in range(cycles)]
+    return SimpleNamespace(cycles=states, lock_counts=[(index * 20e-9, count) for index, count in counts])
+
+
+def test_lock_decision_known_answer():
+    checks = decision_module()
+    problems = []
+    figures = checks.decision_checks(decision_bench(), problems, 63)
+    assert problems == []
+    assert figures == {"count_in_hand": 63, "lock_lag_cycles": 2}
+
+
+def test_a_flag_restarts_the_quiet_run():
+    checks = decision_module()
+    problems = []
+    figures = checks.decision_checks(decision_bench(wide=(6,), locked_from=24), problems, 64)
+    assert problems == []
+    assert figures == {"count_in_hand": 64, "lock_lag_cycles": 2}
+
+
+@pytest.mark.parametrize("held, expected", [(63, 65), (65, 63)])
+def test_the_wrong_count_in_hand_fails(held, expected):
+    checks = decision_module()
+    problems = []
+    figures = checks.decision_checks(decision_bench(counts=((10, 64), (18, held))), problems, expected)
+    assert figures["count_in_hand"] == held
+    assert len(problems) == 1 and f"is {held}, not {expected}" in problems[0]
+
+
+@pytest.mark.parametrize("locked_from, lag", [(20, 0), (23, 3), (31, None)])
+def test_a_lock_off_the_decision_fails(locked_from, lag):
+    checks = decision_module()
+    problems = []
+    figures = checks.decision_checks(decision_bench(locked_from=locked_from), problems, 63)
+    assert figures["lock_lag_cycles"] == lag
+    assert len(problems) == 1 and "locked" in problems[0]
+
+
+@pytest.mark.parametrize("changes", [{"wide": range(5, 30, 8)}, {"pump_from": 30}, {"counts": ()}])
+def test_a_missing_decision_fails(changes):
+    checks = decision_module()
+    problems = []
+    checks.decision_checks(decision_bench(**changes), problems, 63)
+    assert problems

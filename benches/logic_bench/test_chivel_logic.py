@@ -155,8 +155,11 @@ def decision_checks(bench, problems, expected):
         problems.append(f"the window count in hand at the lock decision is {count}, not {expected}")
     locked = next((index for index, state in enumerate(bench.cycles) if state["locked"]), None)
     lag = None if locked is None else locked - decided
-    if lag is None or not 0 < lag <= DECISION_LAG:
-        problems.append(f"locked rose {lag} logic cycles after the sixteenth quiet cycle, not within {DECISION_LAG}")
+    if lag is None:
+        problems.append("locked never rose after the sixteenth quiet cycle")
+    elif not 0 < lag <= DECISION_LAG:
+        problems.append(f"locked rose {lag:+d} logic cycles from the sixteenth quiet cycle, "
+                        f"not +1 to +{DECISION_LAG}")
     return {"count_in_hand": count, "lock_lag_cycles": lag}
 
 
