@@ -100,6 +100,7 @@ The band table is `tests/cases/band_table_typical.csv`, made by `model/band_tabl
 | clear_pulse | clear low 1 ps before every rising edge, high after it and low after the falling edge, and a flag set 50 ps before an edge reaches the synchroniser while the bench empties the flag whenever clear is high |
 | clear_from_flops (Yosys) | no input reaches clear without passing a flop |
 | target beyond band 15 and below band 0 | cal_fail ten windows after the preset release, no lock, end band 15 or 0 |
+| lock_at_floor and lock_at_ceiling: band 6 by hand, landing 0.3% fast and 0.3% slow | the window count in hand at the lock decision reads 63 and 65, locked rises within 2 logic cycles of the sixteenth quiet cycle of the synchronised flag, lock within 10 us, counts within one after lock |
 | 8 dead-pump landings from +0.03% to -0.3% on a manual band 6 | lock-window counts within one of 64; at 0.1% off or more locked never rises and cal_fail is set; a landing that locks loses lock within the bound below |
 | 11 targets across the band table | lock, landed vctrl inside the window, every search count within one of the band's count at the preset, the search rule below |
 | 6 searches ending at band 0, sampling phase swept | bands 8, 4, 2 and 1 searched, band 0 chosen, the search rule below, lock |
@@ -115,22 +116,40 @@ The rules are checked as follows.
 
 - Search rule. The band must be the one that `model/band_table.py` search gives on the counts that the logic measured. It must also be the nearer of the two bands that bracket the target by their counts at vdd/2, unless the middle of the two counts lies within one count of 256 (at bands 0 and 1, 16/14 counts plus half the estimate's error, using the estimated c0). The landing error must be at most half the step plus one count, plus the estimate's error at band 0, for targets inside the bank.
 - Slip rule. At lol SLIP holds the sum of the window errors since lock, at least 2 in size, and less than 2 in size before the last window. A lol from the monitor leaves SLIP under 2 in size.
+- Lock decision. The bench counts the logic cycles in which the pump runs and the synchronised flag is low. At the sixteenth in a row, the last window count that the detector has received is the count in hand, and locked must rise one or two logic cycles later (two in the RTL).
 - Dead pump. With the pump dead and a landing δ off, a lock lasts at most as long as the phase error takes to drift across the threshold, so lol must follow locked within 2 × 100 ps / (|δ| Tref) / 4 + 21 logic cycles. The start phase of these cases is chosen so that the drifting phase error passes zero inside the ten windows.
+
+### Counts one off at the lock decision
+
+In lock a window holds exactly 64 feedback edges, because the loop has no frequency error. A count of 63 or 65 only appears when the phase error moves a feedback edge across a sampling edge of clk inside the window. An edge that moves from before a sampling edge to after it leaves its window one short (63), and one that moves the other way adds one (65). The sum over contiguous windows is unchanged, so a 63 is paid back by a later 65 or by a 64 after the phase has settled.
+
+The two edge cases place clk so that this crossing falls inside the window that lock detect holds at its decision.
+
+| case | landing | clk | phase error in the window in hand | count in hand | locked after the sixteenth quiet cycle |
+|---|---|---|---|---|---|
+| lock_at_floor | 0.3% fast, divider phase 0.5 | 50 ps ahead of a reference edge | rises through -50 ps (second window) | 63 | 2 cycles |
+| lock_at_ceiling | 0.3% slow, divider phase 0 | 50 ps after a reference edge | falls from about +580 ps through +50 ps (first window) | 65 | 2 cycles |
+
+Each case fails when the count in hand is not the one it was built for, so a change in the model that moves the crossing out of that window cannot leave the case passing without testing the edge. The placements were chosen with a scratch sweep of divider phases and clk placements at both landings, which is not kept in the repository. In nearly every start the phase error came inside ±100 ps for good from below, also with the slow landing, because acquisition first carries it well past zero. The ceiling case therefore uses the fall from the start value in the first window, which is the window in hand only when the flag goes quiet early.
+
+Before these cases, a detector that refuses 63 and one that refuses 65 both passed all 47 cases (commit 335c603). The 200 MHz bring-up already holds a 65 at its decision, and the detector that refuses 65 locks there 0.06 us later (lock_time_200_us 7.03 against 6.97), which its 10 us limit does not catch.
 
 `benches/logic_bench/crossing.py` flattens the RTL with Yosys (read_slang, proc, flatten) and walks every bit path between flops of the clk and fb2 domains. A path is good when it runs from a fb2 flop straight into the D pin of a clk flop whose output feeds only the D pin of one more clk flop, and when the source bits that reach one synchroniser change one at a time. The last rule is checked on a Yosys sim run of 1100 fb/2 cycles, which takes each 10-bit counter through all of its values. The bench fails when Yosys is missing, its netlist or waves cannot be read, or no crossing is found. The RTL has 20 crossing paths (the two 10-bit Gray counters) and none is bad. The row logic_crossing holds crossing_faults at 0.
 
-Six planted faults run on this bench, each a patch in `tests/faults/`.
+Eight planted faults run on this bench, each a patch in `tests/faults/`.
 
 | patch | slip | row | figure with the fault | cases that fail |
 |---|---|---|---|---|
-| lock_window_off_by_one | lock window 17 cycles long | logic_bench | failures 44 | all but reset, clear_pulse and clear_from_flops |
+| lock_window_off_by_one | lock window 17 cycles long | logic_bench | failures 46 | all but reset, clear_pulse and clear_from_flops |
+| lock_window_one_sided | lock window accepts 64 and 65, refuses 63 | logic_bench | failures 1 | lock_at_floor (locked 13 cycles after the sixteenth quiet cycle) |
+| lock_window_one_sided_ceiling | lock window accepts 63 and 64, refuses 65 | logic_bench | failures 1 | lock_at_ceiling (locked 14 cycles after) |
 | search_one_sided | always keeps the slower neighbour | logic_bench | failures 4 | targets 6.542, 6.640, 6.739 and 6.935 GHz |
 | busy_counter_short | busy counter [3:0], never reaches 16 | logic_bench | failures 2 | monitor_busy_rule, dead pump +0.03% |
-| quiet_cycles_four | 4 quiet cycles for lock | logic_bench | failures 4 | dead pump -0.10, +0.15, +0.20 and +0.25% |
+| quiet_cycles_four | 4 quiet cycles for lock | logic_bench | failures 6 | dead pump -0.10, +0.15, +0.20 and +0.25%, lock_at_floor, lock_at_ceiling |
 | slip_limit_four | slip limit 4 | logic_bench | failures 2 | slip_rule, pinned with a blind monitor |
 | binary_crossing | binary counters into the synchronisers | logic_crossing | crossing_faults 20 | none of the cocotb cases |
 
-Each was checked on a clone of this branch with the patch applied (`signoff sim signoff/chivel.toml logic`). Two clear variants were tried the same way by hand: clear as clk and rst_sync_n fails clear_from_flops, and clear as the rising-edge flop alone fails clear_pulse.
+Each was checked on a clone of this branch with the patch applied (`signoff sim signoff/chivel.toml logic`, figures from commit e16cb63 with 49 cases). Two clear variants were tried the same way by hand: clear as clk and rst_sync_n fails clear_from_flops, and clear as the rising-edge flop alone fails clear_pulse.
 
 ## Lock time
 
@@ -158,7 +177,7 @@ These figures come from `signoff sim signoff/chivel.toml logic` on the typical b
 
 Before, the two lowest targets of the sweep and the band-0 cases spent a fifth window and took 8.5 to 9.25 us. The band-0 cases now run at 191.1 MHz (before 191.6 MHz, band 0's own frequency at vdd/2, which lies inside the tie zone). With the table moved up so that 193.75 MHz lands on band 0, `python benches/logic_bench/run.py` with fref 193.75e6, rate set, phases 0 and 0.5 and the typical table scaled by 1.012 gives 7.57 us on band 0 (1.02 gives 7.71 us).
 
-The bench cost 0.19 CPU minutes a run before and 0.21 to 0.23 after, for 47 cases against 36.
+The bench cost 0.19 CPU minutes a run before and 0.21 to 0.23 after, for 47 cases against 36. With the two lock-edge cases the bench takes 0.20 to 0.21 CPU minutes for 49 cases (commits 39f6472 and e16cb63).
 
 ## Failures met
 
