@@ -23,6 +23,10 @@ STEP = 120e-12
 CYCLES = 40  # reference cycles judged after the step
 LEAD = 3  # closed-loop reference cycles before the step
 SETTLED = 10  # last cycles judged for lock
+# Only lock_typical needs a settled loop. At slow and fast the settle bench is the settling run, and ten
+# cycles after the step still show the count, the correction and the loop gain.
+SHORT_CYCLES = 10
+SHORT_CORNERS = ("slow", "fast")
 RATIO = 32
 PRE_RUN = 40e-9
 PRE_RUNS = 1
@@ -31,10 +35,35 @@ EARLIEST_ENABLE = 34e-9
 EDGE = 40e-12  # reference source rise and fall
 TIME_STEP = 3e-12
 SCALES = (0.7, 1.3)  # model Ko errors that the loop-gain fit must resolve
+GAIN_WINDOW = (0.85, 1.15)  # loop_gain_ratio row
 FOLLOWERS = ["v(xchip.vcp)", "v(xchip.xpump.dummy)", "v(xchip.xpump.replica)"]  # nodes that track vcp
 PLATE = "v(xchip.xfilter.c1top)"
 VECTORS = ["v(ref)", "v(xchip.fb)", "v(xchip.outp)", "v(xchip.outn)", "v(xchip.vcp)", "v(vctrl)", PLATE, "v(en_pump)",
            "i(vsupply)"]
+
+
+def judged_cycles(corner):
+    return SHORT_CYCLES if corner in SHORT_CORNERS else CYCLES
+
+
+def settled_names(cycles):
+    """Names of the largest error and the slope over the last SETTLED cycles. Only the 40-cycle run's are
+    lock_typical's, so a shorter run names the cycles that it read."""
+    if cycles == CYCLES:
+        return "phase_error_ps", "phase_slope_ps"
+    if cycles < SETTLED:
+        raise ValueError(f"{cycles} cycles are fewer than the {SETTLED} that the lock figures read")
+    span = f"cycles_{cycles - SETTLED + 1}_{cycles}"
+    return f"phase_error_{span}_ps", f"phase_slope_{span}_ps"
+
+
+def resolves(scaled):
+    """True when every fit of a Ko-scaled model falls outside the loop_gain_ratio row's window."""
+    scaled = np.asarray(scaled, dtype=float)
+    if scaled.size == 0 or not np.all(np.isfinite(scaled)):
+        raise ValueError(f"no finite fit of the scaled models: {scaled}")
+    low, high = GAIN_WINDOW
+    return bool(np.all((scaled < low) | (scaled > high)))
 
 
 def reference_source(vdd, period, delay, stop, step_at=None):
@@ -134,6 +163,7 @@ def main():
     session = Session()
     vdd, period = session.vdd, 1.0 / session.fref
     target = RATIO * session.fref
+    cycles = judged_cycles(session.corner)
     spent = {}
 
     # LOCK POINT FROM THE TUNING CURVE
@@ -173,7 +203,7 @@ def main():
     delay = (first - driver) - math.floor((first - driver) / period) * period
     enable = first - period / 2
     step_at = first + LEAD * period
-    stop = step_at + (CYCLES - 1) * period + 0.3e-9
+    stop = step_at + (cycles - 1) * period + 0.3e-9
 
     # CLOSED LOOP, STEP AFTER LEAD CYCLES
     stepped = reference_source(vdd, period, delay, stop, step_at - driver)
@@ -182,9 +212,9 @@ def main():
     reference = crossings(time, traces["v(ref)"], vdd / 2, "rise")
     feedback = crossings(time, traces["v(xchip.fb)"], vdd / 2, "rise")
     reference = reference[reference > enable]
-    if len(reference) < LEAD + CYCLES:
+    if len(reference) < LEAD + cycles:
         raise WaveformError(f"only {len(reference)} reference edges after the pump was enabled")
-    reference = reference[:LEAD + CYCLES]
+    reference = reference[:LEAD + cycles]
     errors = phase_errors(reference, feedback)
     paired = feedback[np.abs(feedback[None, :] - reference[:, None]).argmin(axis=1)]
     oscillator = oscillator_edges(time, traces)
@@ -211,7 +241,7 @@ def main():
         "vctrl": float(cycle_means(time, traces["v(vctrl)"] - plate, around)[0]),
         "vctrl_mean": float(cycle_means(time, traces["v(vctrl)"] - plate, reference[LEAD - 1:LEAD + 1])[0]),
     }
-    predicted = step_response(fitted, STEP, CYCLES, **start)
+    predicted = step_response(fitted, STEP, cycles, **start)
 
     # LOOP-GAIN FIT
     # A response that no gain fits, such as a loop that does not correct, still prints the transistors' figures
@@ -244,8 +274,10 @@ def main():
     print(f"step_vcp_mv = {start['vcp'] * 1e3:.2f}")
     print(f"step_vctrl_mv = {start['vctrl'] * 1e3:.2f}")
     print(f"initial_error_ps = {after[0] * 1e12:.2f}")
-    print(f"phase_error_ps = {np.max(np.abs(after[-SETTLED:])) * 1e12:.2f}")
-    print(f"phase_slope_ps = {slope(after[-SETTLED:] * 1e12):.3f}")
+    error_name, slope_name = settled_names(cycles)
+    print(f"judged_cycles = {cycles}")
+    print(f"{error_name} = {np.max(np.abs(after[-SETTLED:])) * 1e12:.2f}")
+    print(f"{slope_name} = {slope(after[-SETTLED:] * 1e12):.3f}")
     print(f"count_error = {int(np.max(np.abs(counts - RATIO)))}")
     print(f"correction_sign = {correction}")
     print(f"power_mw = {current * vdd * 1e3:.3f}")
@@ -259,6 +291,11 @@ def main():
     print(f"cpu_minutes = {session.cpu_seconds / 60:.2f}")
     if unfitted is not None:
         raise WaveformError(f"no loop gain fits the transistors' step response: {unfitted}")
+    # The short run stands in for the 40 cycles only while its fit still tells a 30 % gain error.
+    if cycles < CYCLES and not resolves(scaled):
+        found = ", ".join(f"{value:.3f}" for value in scaled)
+        raise WaveformError(f"over {cycles} cycles the models with Ko x {SCALES} fit at {found}, not all outside "
+                            f"{GAIN_WINDOW}, so this corner needs {CYCLES} cycles")
 
 
 if __name__ == "__main__":

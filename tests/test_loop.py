@@ -1,5 +1,7 @@
+import importlib.util
 import math
 from dataclasses import replace
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -248,3 +250,46 @@ def test_slipping_loop_fails():
 def test_time_domain_needs_ripple_poles():
     with pytest.raises(ValueError):
         step_response(second_order(), 40e-12, 5)
+
+
+# CYCLES BY CORNER
+
+def loop_bench():
+    spec = importlib.util.spec_from_file_location("loop_bench", Path(__file__).resolve().parent.parent / "benches" / "loop.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+@pytest.mark.parametrize("corner, cycles", [("typical", 40), ("slow", 10), ("fast", 10), ("", 40), ("Slow", 40)])
+def test_only_slow_and_fast_run_ten_cycles(corner, cycles):
+    assert loop_bench().judged_cycles(corner) == cycles
+
+
+def test_lock_typical_figure_keeps_its_name_at_forty_cycles():
+    bench = loop_bench()
+    assert bench.settled_names(40) == ("phase_error_ps", "phase_slope_ps")
+    assert bench.settled_names(10) == ("phase_error_cycles_1_10_ps", "phase_slope_cycles_1_10_ps")
+    assert bench.settled_names(25) == ("phase_error_cycles_16_25_ps", "phase_slope_cycles_16_25_ps")
+
+
+def test_fewer_cycles_than_the_lock_window_fail():
+    with pytest.raises(ValueError):
+        loop_bench().settled_names(9)
+
+
+@pytest.mark.parametrize("scaled, resolved", [
+    ((1.38, 0.743), True), ((0.743, 1.38), True),
+    ((1.38, 0.86), False), ((0.86, 1.38), False),
+    ((1.14, 0.70), False), ((0.70, 1.14), False),
+    ((0.85, 1.3), False), ((1.15, 0.7), False),
+    ((0.849, 1.151), True),
+])
+def test_scaled_fits_must_all_fall_outside_the_window(scaled, resolved):
+    assert loop_bench().resolves(scaled) is resolved
+
+
+@pytest.mark.parametrize("scaled", [(), (1.4, float("nan")), (float("inf"), 0.7)])
+def test_missing_scaled_fits_fail(scaled):
+    with pytest.raises(ValueError):
+        loop_bench().resolves(scaled)
