@@ -1,6 +1,6 @@
 # Closed loop on transistors
 
-The loop bench (`benches/loop.py`) finds the band and control voltage of lock from the oscillator's tuning curve and corrects that point on the whole chip with the pump off. It then enables the pump, lets the loop run for three reference cycles, and moves every later reference edge 120 ps earlier. The step is larger than the lock_typical row's 50 ps, so a loop that does not correct fails that row. The 40 cycles after the step are judged, and `loop_cycles.csv` holds every closed-loop cycle, numbered from the step (the lead cycles are -3 to -1).
+The loop bench (`benches/loop.py`) finds the band and control voltage of lock from the oscillator's tuning curve and corrects that point on the whole chip with the pump off. It then enables the pump, lets the loop run for three reference cycles, and moves every later reference edge 120 ps earlier. The step is larger than the lock_typical row's 50 ps, so a loop that does not correct fails that row. At typical the 40 cycles after the step are judged. At slow and fast only ten are run, in the two-run form described below, with the settle bench as the settling run. `loop_cycles.csv` holds every closed-loop cycle, numbered from the step (the lead cycles are -3 to -1).
 
 The phase-domain model (`model/loop.py`) is fitted from block runs at the same corner and started from the transistors' state at the step:
 
@@ -10,7 +10,7 @@ The phase-domain model (`model/loop.py`) is fitted from block runs at the same c
 
 The model places its own C1 plate where that mean vctrl gives the measured frequency error through its Ko, so neither its fitted lock voltage nor any absolute filter voltage enters. The fitted parameters and this state are written to `loop_model.json` beside the cycle table.
 
-Two figures compare the model with the transistors. step_error_pct is the largest difference over the 40 cycles as a share of the step. loop_gain_ratio is the factor g on the model's Ko whose response best fits the 40 transistor samples in least squares, searched from 0.25 to 4 (a best fit at either end fails the bench). The bench also prints g for the model with its Ko scaled by 0.7 and 1.3 (loop_gain_ratio_ko70, loop_gain_ratio_ko130). These are not gated, but both must fall outside the row's window, or the fit cannot tell a 30 % gain error.
+Two figures compare the model with the transistors over the judged cycles. step_error_pct is the largest difference as a share of the step. loop_gain_ratio is the factor g on the model's Ko whose response best fits the transistor samples in least squares, searched from 0.25 to 4 (a best fit at either end fails the bench). The bench also prints g for the model with its Ko scaled by 0.7 and 1.3 (loop_gain_ratio_ko70, loop_gain_ratio_ko130). These are not rows, but both must fall outside the row's window, or the fit cannot tell a 30 % gain error. In the ten-cycle form the bench fails when either does not.
 
 | row | figure | limit | corners |
 |---|---|---|---|
@@ -25,7 +25,7 @@ correction_sign is 1 when vcp, read 0.1 ns before the step edge and half a perio
 
 ## Results
 
-Each corner was run once with `signoff sim signoff/chivel.toml loop --corner CORNER` (commits 7086c65 at typical, b72772d at slow, 20911d4 at fast, which differ only in what they print and write and in how the model solves its intervals, to the same answer within 1e-12), schematic netlists with the extracted divider, 200 MHz reference. The 193.75 MHz column was run with `signoff sim signoff/chivel.toml loop --corner typical --at fref_mhz=193.75` (commit 20911d4), with the rate input set.
+Each corner was run once with `signoff sim signoff/chivel.toml loop --corner CORNER` (commits 7086c65 at typical, b72772d at slow, 20911d4 at fast, which differ only in what they print and write and in how the model solves its intervals, to the same answer within 1e-12), schematic netlists with the extracted divider, 200 MHz reference. The slow and fast columns are the 40-cycle form that those corners ran before the change below. The 193.75 MHz column was run with `signoff sim signoff/chivel.toml loop --corner typical --at fref_mhz=193.75` (commit 20911d4), with the rate input set.
 
 | figure | typical | slow | fast | typical, 193.75 MHz |
 |---|---|---|---|---|
@@ -51,6 +51,46 @@ The error overshoots the step by 15 to 20 % and turns between cycles 31 and 35. 
 For comparison, the CI run on commit 0c21ccc used a 40 ps step, started the model from the phase of the edge before the step and a one-cycle frequency estimate on C1, and gave lock_typical 1.31 / 2.10 / 4.88 ps, model_agreement 8.8 / 10.6 / 4.5 %, power 17.3 / 14.2 / 20.9 mW, count error 0 and correction sign 1 (typical / slow / fast), in 15.39 / 15.60 / 15.71 CPU minutes. The bench's CPU time moves with the state of the machine. A repeat at typical on commit 6418ffd gave every figure and every cycle of the table again, in 18.48 CPU minutes (1.02, 0.15, 2.60, 14.38, 0.32 by stage) against 14.26.
 
 The 193.75 MHz run is not part of CI. Four whole-loop runs take about 60 CPU minutes against the loop bench's share of 47, and dropping every pre-run would save only about 2 CPU minutes a run. It is the make target `loop-rate`.
+
+## Ten cycles at slow and fast
+
+A 40-cycle corner costs 13 to 15 CPU minutes here, and the closed loop alone took 24.1 CPU minutes at typical on the slowest machine seen, so slow and fast run the specification's two-run form. The bench takes its corner from `SIGNOFF_CORNER`. At slow and fast the closed loop stops after ten reference cycles past the step (LEAD stays 3), and count_error, correction_sign, step_error_pct, loop_gain_ratio and the two Ko-scaled fits are read over those ten. Settling is left to the settle bench, which runs at every corner. Typical keeps its 40 cycles, because lock_typical reads cycles 31 to 40.
+
+The largest error and the slope are still printed over the last ten judged cycles. At slow and fast these are the first ten after the step, so they are printed as phase_error_cycles_1_10_ps and phase_slope_cycles_1_10_ps, and phase_error_ps stays the 40-cycle figure of lock_typical. The first of those cycles is the step edge itself, so phase_error_cycles_1_10_ps equals initial_error_ps. Note that `signoff sim --corner slow` places every row at slow, and then lists lock_typical as not measured. Under `signoff run` the row stays at typical. Power is still printed, read over the ten cycles.
+
+The short form holds only while the fits with the model's Ko scaled by 0.7 and 1.3 still fall outside 0.85 to 1.15 over the ten cycles. Otherwise the fit cannot tell a 30 % gain error, and that corner must go back to 40 cycles. The bench checks this itself and exits with an error after printing its figures when either fit falls inside the window.
+
+We checked the condition first on the 40-cycle runs below, by refitting `loop_gain_ratio` from `loop_model.json` to the first ten rows of `loop_cycles.csv`. That gave the same four figures at each corner as the committed bench then printed.
+
+| figure | slow, 40 cycles | slow, 10 cycles | fast, 40 cycles | fast, 10 cycles |
+|---|---|---|---|---|
+| lock band, vctrl (V) | 4, 0.6082 | 4, 0.6082 | 7, 0.6500 | 7, 0.6500 |
+| pre-run offset from 32 x fref (ppm) | 1068 | 1068 | 623 | 623 |
+| Ko from the tuning curve (MHz/V) | 457.4 | 457.4 | 456.8 | 456.8 |
+| phase error at the step, less the step (ps) | -0.93 | -0.93 | -0.16 | -0.16 |
+| frequency error over the last cycle (ppm) | -50.1 | -50.1 | -78.7 | -78.7 |
+| vcp, vctrl less the C1 plate (mV) | -0.84, -0.84 | -0.84, -0.84 | -0.13, -0.05 | -0.13, -0.05 |
+| error at the step edge (ps) | 119.07 | 119.07 | 119.84 | 119.84 |
+| error at cycle 9 (ps) | 69.285 | 69.285 | 61.629 | 61.629 |
+| largest error over the last ten judged cycles (ps) | 18.62 | 119.07 | 23.82 | 119.84 |
+| slope over the last ten judged cycles (ps a cycle) | 0.369 | -5.792 | -0.048 | -6.820 |
+| count error, correction sign | 0, 1 | 0, 1 | 0, 1 | 0, 1 |
+| power (mW) | 14.201 | 14.208 | 20.947 | 20.958 |
+| step_error_pct (%) | 7.43 | 1.72 | 4.28 | 4.28 |
+| loop_gain_ratio | 1.094 | 0.966 | 1.003 | 0.890 |
+| g with Ko x 0.7, x 1.3 | 1.563, 0.841 | 1.380, 0.743 | 1.433, 0.772 | 1.271, 0.684 |
+| CPU minutes (tuning, operating point, pre-run, loop, model) | 0.84, 0.13, 1.66, 10.57, 0.14 | 1.08, 0.15, 2.03, 5.04, 0.13 | 0.88, 0.07, 1.73, 11.36, 0.16 | 1.11, 0.08, 2.06, 5.09, 0.14 |
+| CPU minutes, whole bench | 13.34 | 8.43 | 14.20 | 8.49 |
+
+Every figure comes from the schematic blocks with the extracted divider at the 200 MHz reference. The 40-cycle columns were run on commit 335c603 and the 10-cycle columns on commit dc602ac, each with `signoff sim signoff/chivel.toml loop --corner CORNER` (with `--out` where two ran side by side). The 40-cycle figures equal those of the results table above.
+
+The short run is the long run's deck with an earlier stop. Compared from the two runs' `loop.raw`, every time point and every saved vector of the short run before its last point equals the long run's exactly, so the lock point, the start state, the model's parameters and every cycle up to cycle 9 are the same. Only the figures read over a different set of cycles move.
+
+The two forms do not give the same g. Over the first ten cycles the transistors correct more slowly than the model, at fast by 1.0 ps against 1.9 ps in the first cycle and by up to 5.1 ps at cycle 6, and the fit reads that lag as a lower gain. Over 40 cycles the transistors' earlier turn outweighs it. g is 0.13 lower at slow and 0.11 lower at fast, and the scaled fits move with it, so each still sits about 1.43 and 0.77 times g. At fast the gated figure now stands 0.040 above the row's 0.85.
+
+The closed loop now runs to 97 ns in place of 247 ns. The decks of the other stages are unchanged, but the 10-cycle runs took 19 to 29 % more CPU in the tuning curve and the pre-run than the 40-cycle runs did, so the machine was busier. The loop stage fell from 10.57 to 5.04 CPU minutes at slow and from 11.36 to 5.09 at fast. Scaled by each corner's pre-run ratio, that is about 4.1 and 4.3 at the load of the 40-cycle runs.
+
+We looked for repeated work in the other stages. The only run that repeats another is the oscillator bench's operating point for the varactor bias guesses (`op_bias`), which is the tuning curve's `op_oscillator` deck with other nodes printed. It costs 0.65 CPU seconds, and sharing it would mean changing `tuning_curve`, which the model, settle and spur benches use too, so it was left. The pre-run and the closed loop's first 35 ns with the pump off are alike but start from different control voltages, so neither can stand in for the other without moving the figures. No other stage was changed.
 
 ## Failures met
 
@@ -103,7 +143,8 @@ At the step the loop is now within 0.9 ps and 90 ppm of rest, so the starts diff
 ## Still open
 
 - The pre-run finds the chip 620 to 1070 ppm from the vco bench's curve, and after the correction 50 to 90 ppm of frequency error is left at the step. The model starts from it, so it costs no agreement, but the loop is not at rest when stepped.
-- At slow, g for the model with Ko x 1.3 is 0.841, only 0.009 below the window, because the transistor loop there is 9 % faster than the model (g 1.094). If the model's own gain error at slow grew by a few percent, that print would fall inside the window.
+- At fast, loop_gain_ratio over the ten cycles is 0.890, 0.040 above the row's lower limit, because the transistors' first corrections lag the model's. The lag is not traced yet.
+- g for the model with Ko x 1.3 is 0.794 at typical over 40 cycles, and 0.743 at slow and 0.684 at fast over ten. At slow over 40 cycles it had been 0.841, only 0.009 below the window.
 - The 193.75 MHz run is outside CI (`make loop-rate`).
 
 **A 4 ps step cap to pay for the 120 ps step.** The CI run on commit 2ba01f6 took 17.5 / 18.0 / 18.4 CPU minutes for the loop bench (closed loop 13.6 / 14.1 / 14.6), and the 3 ps cap binds almost everywhere (82833 points over 247 ns at typical). With a 4 ps cap (a copy of 2ba01f6, the three corners run side by side) the points fell by 17 to 25 %, but the CPU minutes fell by less than the spread between repeats of one run (15.9 / 13.9 / 17.1), and the start moved: the pre-run offset read 192 / 134 / -8 ppm against 867 / 1068 / 623 ppm, the lead cycles ended 140 / 120 / -50 ppm off, and lock_typical read 25.74 ps against 18.29 ps at typical (model_agreement 5.14 / 7.76 / 6.08 %, loop_gain_ratio 1.019 / 1.074 / 0.947). The cap was kept at 3 ps, and the time was found in the faults instead.
