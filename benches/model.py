@@ -546,12 +546,19 @@ def jitter_budget(session, params, lock, on_time, pump_noise):
 def main():
     session = Session()
     target = RATIO * session.fref
+    stages = {}
+
+    def mark(stage):
+        stages[stage] = cpu_seconds() - sum(stages.values())
+
     lock = search_lock(session, target, phases=EVERY_PHASE, visited=True, kind="landing")
+    mark("search")
     # The jitter budget is judged at slow alone and reuses the fit's pump runs.
     noise = session.corner == "slow"
     ends, (low, high) = range_points(session, lock)
     params, on_time, pump_noise, known = measure_blocks(session, lock.triple(), noise, [level for _, _, level in ends])
     known[lock.vctrl] = (params.icp, params.cvar)
+    mark("blocks")
 
     with open(session.folder / "loop_parameters.csv", "w", newline="") as stream:
         table = csv.writer(stream)
@@ -587,9 +594,11 @@ def main():
     print(f"lock_time_fastest_us = {fastest:.3f}")
     print(f"lock_phase = {worst['phase']:.4f}")
     print(f"lock_cpu_minutes = {used / 60:.2f}")
+    mark("lock")
 
     # WORST LOCK POINTS
     rows = judge(session, params, lock, table, landed_points(lock, runs) + ends, known)
+    mark("points")
     with open(session.folder / "lock_points.csv", "w", newline="") as stream:
         sheet = csv.writer(stream)
         sheet.writerow(["point", "band", "vctrl_v", "ko_mhz_v", "cvar_pf", "icp_ua", "bandwidth_mhz", "phase_margin_deg"])
@@ -613,6 +622,7 @@ def main():
 
     if noise:
         budget, details = jitter_budget(session, params, lock.triple(), on_time, pump_noise)
+        mark("jitter")
         with open(session.folder / "phase_noise.csv", "w", newline="") as stream:
             table = csv.writer(stream)
             names = list(budget.sources)
@@ -628,6 +638,12 @@ def main():
         print(f"jitter_vgate_ps = {budget.jitter('varactor_gate_bias') * 1e12:.4f}")
         print(f"jitter_ps = {budget.jitter() * 1e12:.4f}")
 
+    with open(session.folder / "cpu_runs.csv", "w", newline="") as stream:
+        sheet = csv.writer(stream)
+        sheet.writerow(["deck", "cpu_s"])
+        sheet.writerows([name, f"{seconds:.2f}"] for name, seconds in session.spent)
+    for stage, seconds in stages.items():
+        print(f"cpu_{stage}_minutes = {seconds / 60:.2f}")
     print(f"cpu_minutes = {cpu_seconds() / 60:.2f}")
 
 

@@ -32,6 +32,7 @@ class Session:
         self.behavioural = [name for name in environ.get("CHIVEL_BEHAVIOURAL", "").split(",") if name]
         self.cpu_seconds = 0.0
         self.runs = 0
+        self.spent = []  # (deck, CPU seconds) of each run in order
 
     def deck(self, title, body, top=False):
         lines = [f"* {title}", f'.include "{self.header}"', f'.include "{self.cells()}"']
@@ -63,7 +64,9 @@ class Session:
         started = _child_cpu()
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True, text=True)
         log.write_text(done.stdout + done.stderr)
-        self.cpu_seconds += _child_cpu() - started
+        used = _child_cpu() - started
+        self.cpu_seconds += used
+        self.spent.append((name, used))
         self.runs += 1
         bad = [line.strip() for line in (done.stdout + done.stderr).split("\n") if ERRORS.search(line)]
         if done.returncode != 0 or bad:

@@ -43,3 +43,12 @@ def test_a_misspelled_control_line_voids_the_run(tmp_path):
     deck = run.deck("divider", "vin in 0 1\nr1 in out 1k\nr2 out 0 1k")
     with pytest.raises(SimulationError, match="no such command"):
         run.operating_point("divider", deck, ["v(out)"], before="meass tran foo")
+
+
+def test_each_run_records_its_own_cpu_in_order(tmp_path):
+    run = session(tmp_path)
+    run.operating_point("divider", run.deck("divider", "vin in 0 1\nr1 in out 1k\nr2 out 0 1k"), ["v(out)"])
+    run.simulate("rc", run.deck("rc step", RC), ["v(out)"])
+    assert [name for name, _ in run.spent] == ["divider", "rc"]
+    assert all(seconds >= 0 for _, seconds in run.spent)
+    assert sum(seconds for _, seconds in run.spent) == pytest.approx(run.cpu_seconds, rel=1e-12, abs=0)
