@@ -18,7 +18,7 @@ from model.loop import LoopParameters, bandwidth, phase_margin, unity_gain  # no
 from model.ngspice import Session, SimulationError  # noqa: E402
 from model.noise import (SpectrumError, clock_budget, edge_timing, filter_phase, gate_bias_phase,  # noqa: E402
                          kick_response, oscillator_phase, pump_phase, read_spectrum, reference_phase, settled_gain)
-from model.oscillator import EVERY_PHASE, bench_body, common_modes, search_lock  # noqa: E402
+from model.oscillator import EVERY_PHASE, bench_body, search_lock  # noqa: E402
 from model.waves import WaveformError, crossings  # noqa: E402
 
 RATIO = 32
@@ -27,6 +27,10 @@ KO_SPAN = 0.05  # Ko is the slope over the lock point +- this, V
 BANDWIDTH_ROW = (3.0e6, 5.5e6)  # the specification's bandwidth limits, to pick the worst lock point
 LANDING = 0.009  # half a band step plus one count, the least landing error allowed for
 LANDING_POINTS = 9
+# A step cap of 4 ps in place of 2 ps moved Td by -0.01 ps at slow and +0.03 ps at typical. The reset
+# width keeps 2 ps, where 4 ps moved it by 0.05 ps.
+DELAY_STEP = 4e-12
+RESET_RUN = 1e-9  # aligned edges to the end of the reset run; the pulse ends 0.53 ns after them at slow
 DRIVER = [
     "xn1{tag} {tag}_mid {tag}_source vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u",
     "xn2{tag} {tag}_mid {tag}_source 0 0 sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u",
@@ -125,34 +129,44 @@ def pump_current(session, vlock, rate, noise=False, extra=()):
     return found["icp_up"], found["icp_dn"], spectrum, means
 
 
+def timing_copy(tag, lead, vlock, vdd, start):
+    """Bias, PFD and pump fed through the input drivers, the feedback edge lead after the reference edge."""
+    lines = []
+    for side, delay in (("ref", 0.0), ("fb", lead)):
+        name = f"{side}_{tag}"
+        lines += [f"v{name} {name}_source 0 pulse(0 {{vdd}} {start + delay:.4e} 40p 40p 2n 10n)"]
+        lines += [line.format(tag=name) for line in DRIVER]
+    return lines + [
+        f"xbias{tag} vdd 0 en ibn_vco_{tag} ibn_cml_{tag} icp_ref_{tag} ipfd_{tag} 0 bias",
+        f"xdvco{tag} ibn_vco_{tag} ibn_vco_{tag} 0 0 sg13_lv_nmos w=16u l=0.5u as=3.64p ad=3.04p ps=23.64u pd=19.04u",
+        f"xdcml{tag} ibn_cml_{tag} ibn_cml_{tag} 0 0 sg13_lv_nmos w=16u l=0.5u as=3.64p ad=3.04p ps=23.64u pd=19.04u",
+        f"xpfd{tag} vdd 0 ref_{tag} fb_{tag} up_{tag} upb_{tag} dn_{tag} dnb_{tag} ipfd_{tag} pfd",
+        f"xpump{tag} vdd 0 up_{tag} upb_{tag} dn_{tag} dnb_{tag} icp_ref_{tag} en rate vcp_{tag} charge_pump",
+        f"vhold{tag} vcp_{tag} 0 {vlock:.5f}",
+        f".nodeset v(xpfd{tag}.q_ref)=0 v(xpfd{tag}.q_fb)=0 v(xpfd{tag}.rst)=0",
+        f".ic v(xpfd{tag}.a_ref)={vdd:g} v(xpfd{tag}.b_ref)={vdd:g} v(xpfd{tag}.a_fb)={vdd:g} v(xpfd{tag}.b_fb)={vdd:g}",
+    ]
+
+
 def pump_timing(session, vlock, rate, width=True):
     """Sampling delay (the pump current's centroid after the centre of the PFD input pulse) and, with width,
     the on-time of the switches with aligned inputs (the reset width), through real input drivers."""
     vdd, lead = session.vdd, 1e-9
     start, stop = 1e-9, 5e-9
-    body = supplies(session, rate)
-    for tag, late in (("wide", lead), ("zero", 0.0))[:2 if width else 1]:
-        for side, delay in (("ref", 0.0), ("fb", late)):
-            name = f"{side}_{tag}"
-            body += [f"v{name} {name}_source 0 pulse(0 {{vdd}} {start + delay:.4e} 40p 40p 2n 10n)"]
-            body += [line.format(tag=name) for line in DRIVER]
-        body += [
-            f"xbias{tag} vdd 0 en ibn_vco_{tag} ibn_cml_{tag} icp_ref_{tag} ipfd_{tag} 0 bias",
-            f"xdvco{tag} ibn_vco_{tag} ibn_vco_{tag} 0 0 sg13_lv_nmos w=16u l=0.5u as=3.64p ad=3.04p ps=23.64u pd=19.04u",
-            f"xdcml{tag} ibn_cml_{tag} ibn_cml_{tag} 0 0 sg13_lv_nmos w=16u l=0.5u as=3.64p ad=3.04p ps=23.64u pd=19.04u",
-            f"xpfd{tag} vdd 0 ref_{tag} fb_{tag} up_{tag} upb_{tag} dn_{tag} dnb_{tag} ipfd_{tag} pfd",
-            f"xpump{tag} vdd 0 up_{tag} upb_{tag} dn_{tag} dnb_{tag} icp_ref_{tag} en rate vcp_{tag} charge_pump",
-            f"vhold{tag} vcp_{tag} 0 {vlock:.5f}",
-            f".nodeset v(xpfd{tag}.q_ref)=0 v(xpfd{tag}.q_fb)=0 v(xpfd{tag}.rst)=0",
-            f".ic v(xpfd{tag}.a_ref)={vdd:g} v(xpfd{tag}.b_ref)={vdd:g} v(xpfd{tag}.a_fb)={vdd:g} v(xpfd{tag}.b_fb)={vdd:g}",
-        ]
-    body += [".option method=trap", f".tran 1p {stop:.3e} 0 2p"]
-    vectors = ["v(ref_wide)", "v(fb_wide)", "i(vholdwide)"] + (["v(up_zero)", "v(dn_zero)"] if width else [])
+    body = supplies(session, rate) + timing_copy("wide", lead, vlock, vdd, start)
+    body += [".option method=trap", f".tran 1p {stop:.3e} 0 {DELAY_STEP:g}"]
+    vectors = ["v(ref_wide)", "v(fb_wide)", "i(vholdwide)"]
     time, traces = session.simulate("pump_timing", session.deck(f"PFD and pump timing at {session.corner}", "\n".join(body)), vectors)
-
     delay, charge = pump_delay(time, traces["v(ref_wide)"], traces["v(fb_wide)"], traces["i(vholdwide)"], vdd, start)
-    on_time = reset_width(time, [traces["v(up_zero)"], traces["v(dn_zero)"]], vdd) if width else None
-    return delay, on_time, charge
+    if not width:
+        return delay, None, charge
+
+    # The aligned copy has its own short run. In the 5 ns run it doubled the cost of the whole tail.
+    body = supplies(session, rate) + timing_copy("zero", 0.0, vlock, vdd, start)
+    body += [".option method=trap", f".tran 1p {start + RESET_RUN:.3e} 0 2p"]
+    vectors = ["v(up_zero)", "v(dn_zero)"]
+    time, traces = session.simulate("pump_reset", session.deck(f"PFD reset width at {session.corner}", "\n".join(body)), vectors)
+    return delay, reset_width(time, [traces["v(up_zero)"], traces["v(dn_zero)"]], vdd), charge
 
 
 # LOOP FILTER
@@ -197,18 +211,36 @@ def held_vctrl(body, vlock, ac=False):
 
 def varactor_loads(session, band, volts):
     """Small-signal capacitance at vctrl of the oscillator bench's operating point at 1 MHz, at each vctrl."""
+    return held_runs(session, band, volts)[0]
+
+
+def held_runs(session, band, volts, noise=False):
+    """Varactor loads at each vctrl of volts, as varactor_loads gives them. With noise, the same deck also
+    gives the tank and divider common modes at volts[0] and the noise spectrum of the varactor gates'
+    common mode there (V^2/Hz); otherwise both are None."""
     body = held_vctrl(bench_body(session.vdd, band)[0], volts[0], ac=True)
-    control = []
+    control, names = [], []
+    if noise:
+        # vtune carries the AC drive of the loads as well, which leaves the output noise as it is.
+        body += "\negates gate_common 0 poly(2) xvco.gatep 0 xvco.gaten 0 0 0.5 0.5\nvstim stim 0 dc 0 ac 1\nrstim stim 0 1k\n"
+        control += ["op", "let tank_mode = v(outp)", "let divider_mode = v(ip)", "print tank_mode divider_mode",
+                    "noise v(gate_common) vstim dec 10 1k 100meg", "setplot noise1", "wrdata gate_common_noise.txt onoise_spectrum"]
+        names += ["tank_mode", "divider_mode"]
+        (session.folder / "gate_common_noise.txt").unlink(missing_ok=True)
     for index, level in enumerate(volts):
         control += [f"alter vtune dc = {level:.5f}", "ac lin 1 1meg 1meg",
                     f"let load_real{index} = real(i(vtune))", f"let load_imag{index} = imag(i(vtune))",
                     f"print load_real{index} load_imag{index}"]
-    names = [f"load_{part}{index}" for index in range(len(volts)) for part in ("real", "imag")]
-    found = session.measure("varactor", session.deck(f"varactor load at {session.corner}", body), "\n".join(control), names)
+    names += [f"load_{part}{index}" for index in range(len(volts)) for part in ("real", "imag")]
+    name, title = ("held_oscillator", "held oscillator") if noise else ("varactor", "varactor load")
+    found = session.measure(name, session.deck(f"{title} at {session.corner}", body), "\n".join(control), names)
     loads = [load_capacitance(found[f"load_real{index}"], found[f"load_imag{index}"], 1e6) for index in range(len(volts))]
     if len(loads) > 1 and len(set(loads)) == 1:
         raise SimulationError("every vctrl gave the same varactor load; the held source was not altered")
-    return loads
+    if not noise:
+        return loads, None, None
+    freq, amplitude = read_spectrum(session.folder / "gate_common_noise.txt")
+    return loads, {"tank": found["tank_mode"], "divider": found["divider_mode"]}, (freq, amplitude ** 2)
 
 
 def tuning_slope(points, freqs, vlock):
@@ -217,17 +249,19 @@ def tuning_slope(points, freqs, vlock):
 
 
 def measure_blocks(session, lock, noise=False, extra=()):
-    """Loop parameters from block runs at session's corner; with noise the pump's on-time and its current
-    noise from the same operating point (None without); and Icp and Cv at each vctrl of extra."""
+    """Loop parameters from block runs at session's corner, and Icp and Cv at each vctrl of extra. With noise
+    also the inputs of the jitter budget that come from the same runs (None without): the pump's on-time and
+    current noise, and the held oscillator's common modes and gate bias noise at the lock point."""
     rate = rate_set(session)
     band, vlock, (points, freqs) = lock
     up, down, spectrum, currents = pump_current(session, vlock, rate, noise, extra)
     delay, on_time, _ = pump_timing(session, vlock, rate, width=noise)
     values = filter_values(session)
-    load, *loads = varactor_loads(session, band, [vlock, *extra])
+    (load, *loads), common, gate_bias = held_runs(session, band, [vlock, *extra], noise)
     params = LoopParameters(icp=0.5 * (up + down), cvar=load, ko=tuning_slope(points, freqs, vlock),
                             fref=session.fref, ratio=RATIO, delay=delay, **values).check()
-    return params, on_time, spectrum, dict(zip(extra, zip(currents, loads)))
+    shared = {"on_time": on_time, "pump_noise": spectrum, "common": common, "gate_bias": gate_bias} if noise else None
+    return params, shared, dict(zip(extra, zip(currents, loads)))
 
 
 def fit_blocks(session, target, lock=None):
@@ -280,7 +314,8 @@ def judge(session, params, lock, table, points, known):
 
     rest = sorted({level for _, _, level in points if near(level) is None or abs(near(level) - level) > 1e-3})
     if rest:
-        _, _, _, currents = pump_current(session, rest[0], rate_set(session), extra=rest)
+        up, down, _, currents = pump_current(session, rest[0], rate_set(session), extra=rest[1:])
+        currents = [0.5 * (up + down), *currents]
         known = {**known, **dict(zip(rest, zip(currents, varactor_loads(session, lock.band, rest))))}
     rows = []
     for label, band, level in points:
@@ -387,11 +422,10 @@ def slowest_start(runs, expected):
 
 # OSCILLATOR NOISE
 
-def kicked_run(session, band, vlock, target):
+def kicked_run(session, band, vlock, target, common):
     """One transient of the oscillator bench with small differential charge kicks spread over the cycle, then a
-    current step into the varactor gate bias. The settled frequency change per volt of the gates' common mode
-    gives the gate bias's tuning gain."""
-    common = common_modes(session, held_vctrl(bench_body(session.vdd, band)[0], vlock))
+    current step into the varactor gate bias, started from the common modes of the held operating point. The
+    settled frequency change per volt of the gates' common mode gives the gate bias's tuning gain."""
     body = held_vctrl(bench_body(session.vdd, band, common)[0], vlock)
     interval = KICK_SPACING / target
     kicks = KICK_START + interval * np.arange(KICKS)
@@ -468,16 +502,6 @@ def coil_noise(session, oscillation):
     return session.measure("coil", session.deck(f"coil noise at {session.corner}", body), control, ["coil"])["coil"]
 
 
-def gate_bias_noise(session, band, vlock):
-    """Noise of the varactor gates' common mode, which is what the gate bias gain is measured against."""
-    body = held_vctrl(bench_body(session.vdd, band)[0], vlock)
-    body += "\negates gate_common 0 poly(2) xvco.gatep 0 xvco.gaten 0 0 0.5 0.5\nvstim stim 0 dc 0 ac 1\nrstim stim 0 1k\n"
-    control = "noise v(gate_common) vstim dec 10 1k 100meg\nsetplot noise1\nwrdata gate_common_noise.txt onoise_spectrum"
-    session.measure("vgate", session.deck(f"varactor gate bias noise at {session.corner}", body), control, [])
-    freq, amplitude = read_spectrum(session.folder / "gate_common_noise.txt")
-    return freq, amplitude ** 2
-
-
 # GATE EDGES
 
 def gate_noise(session):
@@ -511,16 +535,19 @@ def gate_noise(session):
     return freq, (output / gain) ** 2, found["slew"]
 
 
-def jitter_budget(session, params, lock, on_time, pump_noise):
+def jitter_budget(session, params, lock, shared):
+    """Phase-noise budget of the clock at the lock point. shared holds what the fit's runs gave for it, as
+    measure_blocks returns it with noise."""
     band, vlock, _ = lock
     temperature = session.temp + 273.15
     target = RATIO * session.fref
-    pump_freq, pump_density = pump_noise
+    on_time = shared["on_time"]
+    pump_freq, pump_density = shared["pump_noise"]
+    vgate_freq, vgate_density = shared["gate_bias"]
     gate_freq, gate_density, slew = gate_noise(session)
-    phases, sensitivity, places, biases, oscillation, (gate_gain, gate_step) = kicked_run(session, band, vlock, target)
+    phases, sensitivity, places, biases, oscillation, (gate_gain, gate_step) = kicked_run(session, band, vlock, target, shared["common"])
     points = [(place, freq, density) for place, (freq, density) in zip(places, tank_noise(session, band, vlock, biases))]
     tank = coil_noise(session, oscillation)
-    vgate_freq, vgate_density = gate_bias_noise(session, band, vlock)
 
     division = 2
     grid = np.logspace(4, 8, 161)
@@ -553,10 +580,10 @@ def main():
 
     lock = search_lock(session, target, phases=EVERY_PHASE, visited=True, kind="landing")
     mark("search")
-    # The jitter budget is judged at slow alone and reuses the fit's pump runs.
+    # The jitter budget is judged at slow alone and reuses the fit's pump and held oscillator runs.
     noise = session.corner == "slow"
     ends, (low, high) = range_points(session, lock)
-    params, on_time, pump_noise, known = measure_blocks(session, lock.triple(), noise, [level for _, _, level in ends])
+    params, shared, known = measure_blocks(session, lock.triple(), noise, [level for _, _, level in ends])
     known[lock.vctrl] = (params.icp, params.cvar)
     mark("blocks")
 
@@ -621,7 +648,7 @@ def main():
     print(f"phase_margin_deg = {rows[at_margin]['phase_margin']:.2f}")
 
     if noise:
-        budget, details = jitter_budget(session, params, lock.triple(), on_time, pump_noise)
+        budget, details = jitter_budget(session, params, lock.triple(), shared)
         mark("jitter")
         with open(session.folder / "phase_noise.csv", "w", newline="") as stream:
             table = csv.writer(stream)

@@ -10,6 +10,11 @@ ERRORS = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\
                     r"unable to open|undefined parameter|unknown subckt|could not find|no such vector|no such command")
 
 
+# KLU in place of ngspice's default Sparse 1.3: on the typical lock-band tuning curve it gave the same
+# frequencies within 1e-5 ppm for 25% less CPU. Only transients use it, since KLU breaks .noise.
+TRANSIENT = "option klu\nset filetype=binary"
+
+
 class SimulationError(RuntimeError):
     pass
 
@@ -102,9 +107,21 @@ class Session:
         replaces the plain run, for a transient that is stopped, altered and resumed."""
         raw = self.folder / f"{name}.raw"
         raw.unlink(missing_ok=True)
-        # KLU in place of ngspice's default Sparse 1.3: on the typical lock-band tuning curve it gave the same
-        # frequencies within 1e-5 ppm for 25% less CPU. Only transients use it, since KLU breaks .noise.
-        self._run(name, text, f"option klu\nset filetype=binary\n{control}\nwrite {raw.name} {' '.join(vectors)}")
+        self._run(name, text, f"{TRANSIENT}\n{control}\nwrite {raw.name} {' '.join(vectors)}")
+        return self._read(raw, vectors)
+
+    def simulate_each(self, name, text, vectors, steps):
+        """Several transients of one deck in one ngspice session, which saves parsing it for each. steps
+        holds (label, control lines) pairs, each run after its lines (alters) and written to label.raw.
+        Returns {label: (time, {vector: values})}."""
+        control = [TRANSIENT]
+        for label, lines in steps:
+            (self.folder / f"{label}.raw").unlink(missing_ok=True)
+            control += [*lines, "run", f"write {label}.raw {' '.join(vectors)}"]
+        self._run(name, text, "\n".join(control))
+        return {label: self._read(self.folder / f"{label}.raw", vectors) for label, _ in steps}
+
+    def _read(self, raw, vectors):
         try:
             return read_raw(raw, vectors)
         except WaveformError as error:

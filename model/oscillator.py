@@ -71,15 +71,19 @@ def stimulus(vdd, kind, centre=None):
     return points, [(START, peak, 1), (peak, stop, -1)], stop
 
 
+def band_inputs(band):
+    """(bit, level as a share of vdd) of each band input, most significant first."""
+    return [(bit, (band >> bit) & 1) for bit in (3, 2, 1, 0)]
+
+
 def bench_body(vdd, band, common=None, kind="window", temp=None, centre=None):
     """The oscillator with its divider and the divider's four buffers, vcp swept and vctrl behind R3 and C3."""
-    bits = [(band >> bit) & 1 for bit in (3, 2, 1, 0)]
     points, _, stop = stimulus(vdd, kind, vdd / 2 if centre is None else centre)
     wave = " ".join(f"{time:.5e} {volts:.4f}" for time, volts in points)
     lines = [
         f"vsupply vdd 0 {vdd:g}",
         f"ven en 0 {vdd:g}",
-        *(f"vband{bit} band{bit} 0 {value * vdd:g}" for bit, value in zip((3, 2, 1, 0), bits)),
+        *(f"vband{bit} band{bit} 0 {value * vdd:g}" for bit, value in band_inputs(band)),
         f"vtune vcp 0 pwl({wave})",
         "vpreset preset 0 0",
         "xfilter vdd 0 vcp vctrl preset loop_filter",
@@ -254,17 +258,28 @@ def first_band(corner, target):
 
 def preset_reads(session, bands, common):
     """Each band's mean frequency over a short run with vcp held at vdd/2. The bank is AC coupled, so the
-    common modes of one operating point serve every band."""
+    common modes of one operating point serve every band. The bands run in one session, the band inputs
+    altered between runs."""
     centre = 0.5 * session.vdd
+    body, _ = bench_body(session.vdd, bands[0], common, "preset", centre=centre)
+    parts = stimulus(session.vdd, "preset", centre)[1]
+    steps = [(f"preset_band{band:02d}", [f"alter vband{bit} dc = {value * session.vdd:g}" for bit, value in band_inputs(band)])
+             for band in bands]
+    name = "preset_band" + "_".join(f"{band:02d}" for band in bands)
+    text = session.deck(f"oscillator bands {', '.join(map(str, bands))}, preset, at {session.corner}", body)
+    runs = session.simulate_each(name, text, ["v(outp)", "v(outn)"], steps)
     reads = {}
-    for band in bands:
-        time, traces, parts, _ = run(session, f"preset_band{band:02d}", band, "preset", centre=centre, common=common)
+    for band, (label, _) in zip(bands, steps):
+        time, traces = runs[label]
         edges = crossings(time, np.asarray(traces["v(outp)"]) - np.asarray(traces["v(outn)"]), 0.0, "rise")
         start, stop, _ = parts[0]
         inside = edges[(edges >= start) & (edges <= stop)]
         if len(inside) < 3:
             raise WaveformError(f"band {band}: only {len(inside)} edges in the preset read")
         reads[band] = (len(inside) - 1) / float(inside[-1] - inside[0])
+    # An alter that ngspice did not take would repeat the band before it without an error.
+    if len(set(reads.values())) < len(reads):
+        raise WaveformError(f"two bands gave the same preset read {reads}; the band inputs were not altered")
     return reads
 
 

@@ -136,6 +136,41 @@ def test_reset_width_refuses_a_missing_pulse(pulses):
         reset_width(np.linspace(0, 1e-9, 101), pulses, 1.2)
 
 
+class TimingSession:
+    """Stands in for ngspice on the two timing decks: a 260 ps sampling delay and a 160 ps reset pulse."""
+
+    def __init__(self):
+        self.vdd, self.corner, self.fref, self.decks = 1.2, "typical", 200e6, {}
+
+    def deck(self, title, body):
+        return body
+
+    def simulate(self, name, text, vectors):
+        self.decks[name] = text
+        if name == "pump_timing":
+            time, reference, feedback, current = timing_run()
+            return time, {"v(ref_wide)": reference, "v(fb_wide)": feedback, "i(vholdwide)": current}
+        time = np.linspace(0, 2e-9, 20001)
+        return time, {"v(up_zero)": edge(time, 1.05e-9) - edge(time, 1.20e-9), "v(dn_zero)": edge(time, 1.05e-9) - edge(time, 1.22e-9)}
+
+
+def test_pump_timing_takes_the_delay_and_the_reset_width_from_their_own_runs():
+    bench = bench_module()
+    session = TimingSession()
+    delay, on_time, charge = bench.pump_timing(session, 0.6, False)
+    assert delay == pytest.approx(260e-12, abs=2e-12) and on_time == pytest.approx(160e-12, abs=0.5e-12)
+    assert charge == pytest.approx(200e-15, rel=2e-3, abs=0)
+    assert "_zero" not in session.decks["pump_timing"] and "_wide" not in session.decks["pump_reset"]
+    assert ".tran 1p 2.000e-09 0 2p" in session.decks["pump_reset"]
+
+
+def test_pump_timing_without_width_runs_the_delay_alone():
+    bench = bench_module()
+    session = TimingSession()
+    assert bench.pump_timing(session, 0.6, False, width=False)[1] is None
+    assert list(session.decks) == ["pump_timing"]
+
+
 # VARACTOR LOAD
 def test_load_capacitance_of_a_known_capacitor():
     current = -(1j * 2 * math.pi * 1e6 * 0.4e-12)
@@ -235,3 +270,79 @@ def test_judge_takes_each_point_from_its_own_band_and_load():
     assert rows[1]["ko"] == pytest.approx(1.01 * bench.tuning_slope(*lock.curves[5], 0.7), rel=1e-6, abs=0)
     lower = bench.dataclasses.replace(params, icp=210e-6, cvar=0.3e-12, ko=rows[1]["ko"])
     assert rows[1]["bandwidth"] == pytest.approx(bench.bandwidth(lower), rel=1e-6, abs=0)
+
+
+@pytest.mark.parametrize("rest", [[0.45, 0.75], [0.75, 0.45]])
+def test_judge_measures_each_new_point_once_and_keeps_its_own_values(monkeypatch, rest):
+    """Icp rises and Cv falls with vctrl here, so a point given its neighbour's values shows."""
+    bench = bench_module()
+    lock = curved_lock()
+    table = measured_table(lock.curves, lock.presets, 0.6)
+    params = bench.LoopParameters(icp=200e-6, r1=5.5e3, c1=36e-12, c2=1.5e-12, r3=8e3, c3=0.2e-12, cvar=0.3e-12,
+                                  ko=500e6, fref=200e6, delay=260e-12)
+    calls = []
+
+    def pump_current(session, vlock, rate, noise=False, extra=()):
+        calls.append((vlock, list(extra)))
+        return 190e-6 + 40e-6 * vlock, 210e-6 + 40e-6 * vlock, None, [200e-6 + 40e-6 * level for level in extra]
+
+    monkeypatch.setattr(bench, "pump_current", pump_current)
+    monkeypatch.setattr(bench, "rate_set", lambda session: False)
+    monkeypatch.setattr(bench, "varactor_loads", lambda session, band, volts: [1e-12 - 1e-12 * level for level in volts])
+    points = [("landed", 5, rest[0]), ("landed", 5, rest[1]), ("fit", 5, 0.6)]
+    rows = bench.judge(None, params, lock, table, points, {0.6: (200e-6, 0.3e-12)})
+    assert calls == [(min(rest), [max(rest)])]
+    for row in rows:
+        assert row["icp"] == pytest.approx(200e-6 + 40e-6 * row["vctrl"] if row["label"] == "landed" else 200e-6, rel=1e-12, abs=0)
+        assert row["cvar"] == pytest.approx(1e-12 - 1e-12 * row["vctrl"] if row["label"] == "landed" else 0.3e-12, rel=1e-12, abs=0)
+
+
+# HELD OSCILLATOR
+class HeldSession:
+    """Stands in for ngspice on the held oscillator deck: each vctrl's load is a capacitor of 1 pF less vctrl
+    times 1 pF, and the gates' noise file is written unless told not to."""
+
+    def __init__(self, folder, spectrum=True):
+        self.folder, self.vdd, self.corner, self.spectrum, self.decks = folder, 1.2, "typical", spectrum, []
+
+    def deck(self, title, body):
+        return body
+
+    def measure(self, name, text, control, names):
+        self.decks.append((text, control))
+        levels = [float(line.split()[-1]) for line in control.split("\n") if line.startswith("alter vtune")]
+        found = {"tank_mode": 0.61, "divider_mode": 0.83}
+        for index, level in enumerate(levels):
+            current = -(1j * 2 * math.pi * 1e6 * (1e-12 - 1e-12 * level))
+            found[f"load_real{index}"], found[f"load_imag{index}"] = current.real, current.imag
+        if self.spectrum and "wrdata gate_common_noise.txt" in control:
+            rows = [f"{freq:g} {1e-7 / math.sqrt(freq / 1e3):g}" for freq in np.logspace(3, 8, 11)]
+            (self.folder / "gate_common_noise.txt").write_text("\n".join(rows) + "\n")
+        return {key: found[key] for key in names}
+
+
+@pytest.mark.parametrize("volts", [[0.6, 0.45, 0.75], [0.6, 0.75, 0.45]])
+def test_held_runs_give_the_loads_in_order_and_the_noise_at_the_first_point(tmp_path, volts):
+    bench = bench_module()
+    session = HeldSession(tmp_path)
+    loads, common, (freq, density) = bench.held_runs(session, 5, volts, noise=True)
+    assert loads == pytest.approx([1e-12 - 1e-12 * level for level in volts], rel=1e-9, abs=0)
+    assert common == {"tank": 0.61, "divider": 0.83}
+    assert density[0] == pytest.approx(1e-14, rel=1e-6, abs=0) and density[-1] == pytest.approx(1e-19, rel=1e-5, abs=0)
+    (text, control), = session.decks
+    assert "vtune vctrl 0 dc 0.60000 ac 1" in text
+    assert control.index("op") < control.index("noise v(gate_common)") < control.index("alter vtune")
+
+
+def test_varactor_loads_are_the_held_runs_without_noise(tmp_path):
+    bench = bench_module()
+    session = HeldSession(tmp_path)
+    assert bench.varactor_loads(session, 5, [0.5, 0.7]) == pytest.approx([0.5e-12, 0.3e-12], rel=1e-9, abs=0)
+    (text, control), = session.decks
+    assert "gate_common" not in text and "noise" not in control
+
+
+def test_held_runs_refuse_a_missing_gate_noise_spectrum(tmp_path):
+    bench = bench_module()
+    with pytest.raises(bench.SpectrumError):
+        bench.held_runs(HeldSession(tmp_path, spectrum=False), 5, [0.6, 0.45], noise=True)

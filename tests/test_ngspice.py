@@ -1,5 +1,6 @@
 import math
 
+import numpy as np
 import pytest
 
 from model.ngspice import Session, SimulationError
@@ -43,6 +44,46 @@ def test_a_misspelled_control_line_voids_the_run(tmp_path):
     deck = run.deck("divider", "vin in 0 1\nr1 in out 1k\nr2 out 0 1k")
     with pytest.raises(SimulationError, match="no such command"):
         run.operating_point("divider", deck, ["v(out)"], before="meass tran foo")
+
+
+PULSE = "\n".join([
+    "vstep in 0 pulse(0 1 1n 10p 10p 10n 20n)",
+    "rseries in out 1k",
+    "cload out 0 1p",
+    ".tran 10p 4n",
+])
+
+
+def reached(time, values, after):
+    """v(out) at the first point after the given time, and that time past the step."""
+    index = int(np.argmax(time > after))
+    return values[index], time[index] - 1.01e-9
+
+
+@pytest.mark.parametrize("order", [("slow", "fast"), ("fast", "slow")])
+def test_each_labelled_run_keeps_its_own_alter(tmp_path, order):
+    run = session(tmp_path)
+    resistors = {"slow": "2k", "fast": "1k"}
+    steps = [(label, [f"alter rseries {resistors[label]}"]) for label in order]
+    runs = run.simulate_each("rc_each", run.deck("rc steps", PULSE), ["v(out)"], steps)
+    for label, tau in (("slow", 2e-9), ("fast", 1e-9)):
+        time, traces = runs[label]
+        value, since = reached(time, traces["v(out)"], 2e-9)
+        assert value == pytest.approx(1 - math.exp(-since / tau), abs=0.01), label
+    assert "Using KLU as Direct Linear Solver" in (tmp_path / "rc_each.log").read_text()
+
+
+def test_a_run_whose_alter_fails_voids_the_session(tmp_path):
+    run = session(tmp_path)
+    steps = [("first", []), ("second", ["alter rmissing 2k"])]
+    with pytest.raises(SimulationError, match="no such device"):
+        run.simulate_each("rc_each", run.deck("rc steps", PULSE), ["v(out)"], steps)
+
+
+def test_a_missing_vector_voids_the_session(tmp_path):
+    run = session(tmp_path)
+    with pytest.raises(SimulationError):
+        run.simulate_each("rc_each", run.deck("rc steps", PULSE), ["v(nowhere)"], [("first", []), ("second", [])])
 
 
 def test_each_run_records_its_own_cpu_in_order(tmp_path):

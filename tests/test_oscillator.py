@@ -177,3 +177,47 @@ def test_search_lock_fails_when_the_band_does_not_reach_the_target(monkeypatch):
     fake_bank(monkeypatch, step=0.0)
     with pytest.raises(WaveformError):
         oscillator.search_lock(SimpleNamespace(vdd=1.2, corner="typical"), 7.0e9, 5)
+
+
+# PRESET READS
+class PresetSession:
+    """Stands in for ngspice: each labelled run is a clean sine at the frequency of its band's alters."""
+
+    def __init__(self, frequency, vdd=1.2):
+        self.frequency, self.vdd, self.corner, self.steps = frequency, vdd, "typical", []
+
+    def deck(self, title, body):
+        return body
+
+    def simulate_each(self, name, text, vectors, steps):
+        self.steps.append(steps)
+        time = np.linspace(0.0, oscillator.PRESET, 16001)
+        runs = {}
+        for label, lines in steps:
+            levels = {line.split()[1]: float(line.split()[-1]) for line in lines}
+            band = sum(1 << bit for bit in range(4) if levels[f"vband{bit}"] > self.vdd / 2)
+            swing = 0.2 * np.sin(2 * np.pi * self.frequency(band) * time)
+            runs[label] = (time, {"v(outp)": 0.6 + swing, "v(outn)": 0.6 - swing})
+        return runs
+
+
+@pytest.mark.parametrize("bands", [[4, 5, 8], [8, 5, 4]])
+def test_preset_reads_give_each_band_its_own_frequency(bands):
+    session = PresetSession(lambda band: 6.0e9 * 1.009 ** band)
+    reads = oscillator.preset_reads(session, bands, {"tank": 0.6, "divider": 0.8})
+    for band in bands:
+        assert reads[band] == pytest.approx(6.0e9 * 1.009 ** band, rel=1e-5, abs=0)
+    (steps,) = session.steps
+    assert [label for label, _ in steps] == [f"preset_band{band:02d}" for band in bands]
+    assert dict(steps)["preset_band05"] == ["alter vband3 dc = 0", "alter vband2 dc = 1.2", "alter vband1 dc = 0",
+                                            "alter vband0 dc = 1.2"]
+
+
+def test_preset_reads_refuse_two_bands_that_read_alike():
+    with pytest.raises(WaveformError, match="not altered"):
+        oscillator.preset_reads(PresetSession(lambda band: 6.4e9), [4, 5], {"tank": 0.6, "divider": 0.8})
+
+
+def test_preset_reads_refuse_a_run_without_edges():
+    with pytest.raises(WaveformError, match="edges"):
+        oscillator.preset_reads(PresetSession(lambda band: 1e6 * (band + 1)), [4, 5], {"tank": 0.6, "divider": 0.8})
