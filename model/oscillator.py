@@ -72,7 +72,7 @@ def stimulus(vdd, kind, centre=None):
 
 
 def band_inputs(band):
-    """(bit, level as a share of vdd) of each band input, most significant first."""
+    """(bit, 0 or 1) of each band input, most significant first."""
     return [(bit, (band >> bit) & 1) for bit in (3, 2, 1, 0)]
 
 

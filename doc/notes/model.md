@@ -23,7 +23,7 @@ Each value comes from a short run of the block at the corner, through `$SIGNOFF_
 | value | block run |
 |---|---|
 | Icp | bias cell and charge pump, switches held UP or DN, vcp held at each lock point by a source, mean of the two currents; rate set at 193.75 MHz |
-| Td, pump on-time | bias, PFD and pump from 200 MHz edges through two-inverter drivers, vcp held at the lock vctrl; Td from a 1 ns UP pulse, the on-time (slow only) from the reset pulse with aligned edges |
+| Td, pump on-time | bias, PFD and pump from 200 MHz edges through two-inverter drivers, vcp held at the lock vctrl; Td from a 1 ns UP pulse in a 5 ns run with a 4 ps step cap, the on-time (slow only) from the reset pulse with aligned edges in a 2 ns run of its own with a 2 ps cap |
 | R1, C1, C2, R3, C3 | AC admittance of the loop_filter cell at 1 kHz and 1 MHz, driven at vcp with vctrl at AC ground and the reverse |
 | Cv | AC capacitance at vctrl at 1 MHz of the oscillator bench's operating point, vctrl held at each lock point |
 | Ko | slope of the band's landing curve over the point ±50 mV |
@@ -37,7 +37,7 @@ The lock points come from the oscillator bench, which drives vcp from a source. 
 The bench chooses the lock band as the logic's search does (`model.band_table.search`), from the corner's own runs.
 
 - The first band is a guess per corner and reference (`LOCK_BANDS`). It gets a landing curve, a rise and a fall of vctrl over vdd/2 ±0.22 V read at 25 mV points, which is the curve the vco bench takes its lock Ko from.
-- Every band that a search window counts at that corner is read at the preset. Each read is a 1.6 ns run with vcp held at vdd/2, averaged over its last 0.6 ns, and is scaled to the curve through a read of the curved band. The reads still drift by about 0.1% a ns while the bias settles, but the ratio of two bands changed by at most 1.3e-4 between reads at 0.7 and 2.9 ns (3 ns reads of bands 4, 5, 6 and 8 at typical and 200 MHz by the bench on commit ad6ce8f), against 3.9e-3 for one count.
+- Every band that a search window counts at that corner is read at the preset. Each read is a 1.6 ns run with vcp held at vdd/2, averaged over its last 0.6 ns, and is scaled to the curve through a read of the curved band. The reads that one round of the search asks for run in one ngspice session, with the band inputs altered between them. The reads still drift by about 0.1% a ns while the bias settles, but the ratio of two bands changed by at most 1.3e-4 between reads at 0.7 and 2.9 ns (3 ns reads of bands 4, 5, 6 and 8 at typical and 200 MHz by the bench on commit ad6ce8f), against 3.9e-3 for one count.
 - The counts are taken at the floor, the rounding and the ceiling of each count, which covers every sampling phase. Bands that are not read yet are placed at a constant ratio between read ones, and reading continues until every band that a search counts has been read.
 - The band chosen with rounded counts gets a landing curve of its own if the guess was another band. It is the fit band, which gives Icp, Td, Cv and Ko for the lock time and the jitter.
 - A band that only some sampling phases choose, next to the fit band, takes the fit band's curve through its own preset read (see the attempts below for why it has no curve of its own).
@@ -215,6 +215,62 @@ The ISF has an rms of 1.27 rad/pC at slow with 200 MHz and 1.23 rad/pC with 193.
 
 The phase noise by source at the 200 MHz run is in `doc/plots/phase_noise_slow.png` (`make model`).
 
+## CPU
+
+The bench prints its CPU by stage and writes the CPU of each ngspice deck to `cpu_runs.csv` beside the decks:
+
+| figure | stage |
+|---|---|
+| cpu_search_minutes | the band search: the landing curve, its operating point and the preset reads |
+| cpu_blocks_minutes | the fit's block runs: pump current, PFD and pump timing, filter, held oscillator |
+| cpu_lock_minutes | bias start-up and the logic run under Icarus |
+| cpu_points_minutes | the pump and varactor runs of lock points that the fit did not solve |
+| cpu_jitter_minutes | at slow, the gate noise, kick transient, tank and coil noise |
+
+Two transients set the floor of every run. The fit band's landing curve took 37 to 52 CPU s in the runs below, and at slow the kick transient took 103 to 108 CPU s, more than half of the run. Neither repeats another run, and both are stepped at 3 ps, about 50 steps a cycle, the coarsest step we use for frequency figures. We left both alone. The changes below take out the work that was repeated or finer than its figure needs.
+
+- **Reset width in its own run.** At slow the aligned-edge copy of the PFD and pump sat in the 5 ns timing deck and doubled its cost for the whole tail. It now runs alone to 1 ns after the edges (the pulse ends 0.53 ns after them at slow). The on-time moved from 164.2550 to 164.2551 ps at slow with 200 MHz, and from 164.2499 to 164.2500 ps with 193.75 MHz.
+- **Step cap of the delay run.** The Td run is capped at 4 ps in place of 2 ps. Td moved by -0.010 and -0.011 ps at slow, +0.026 and +0.025 ps at typical and -0.015 and -0.009 ps at fast (200 and 193.75 MHz, from `loop_parameters.csv`), and delay_ps prints as before at all six. At these crossovers one ps of Td moves the phase margin by about 1e-3°. The loop bench fits the same run through `fit_blocks`.
+- **Preset reads in one session.** Parsing the oscillator deck costs about 0.6 CPU s, so each round of reads now parses it once. Four reads at typical with 200 MHz in one session equal four separate runs within 2e-13, and the first is bit for bit the same (hand runs of the bench's decks, 9.43 CPU s in one session against 10.91 s for the four). The bench fails if two bands read alike, which is what an alter that ngspice ignored would give.
+- **One held oscillator deck at slow.** The varactor loads, the common modes that start the kick transient and the gate bias noise were three decks with the same operating point. One deck now gives all three. The loads and common modes agree to the ten digits printed and the noise file is identical (hand runs at slow with 200 MHz, 2.03 CPU s against 2.96 s for the three decks, the least of five runs each).
+- **Lock points solved once.** The pump deck for the lock points that the fit did not cover solved the first of them twice. The two solutions were equal to 11 digits.
+
+We ran each corner and reference as a pair, the code before (commit ef01c86, which is 335c603 with the CPU prints) and after (commit 926754a) at the same time, with `signoff sim signoff/chivel.toml model --corner CORNER --at fref_mhz=F` in two worktrees. The figures come from the model fitted to schematic blocks with the extracted divider.
+
+| corner, reference | bandwidth (MHz) | phase margin (°) | lock time (µs) | jitter (ps) | cvar (pF) | Ko (MHz/V) | CPU before (min) | CPU after (min) |
+|---|---|---|---|---|---|---|---|---|
+| typical, 200 MHz | 3.198 | 55.67 | 7.510 | not run | 0.311 | 462.2 | 1.17 | 1.13 |
+| typical, 193.75 MHz | 3.178 | 55.56 | 7.505 | not run | 0.320 | 440.5 | 1.27 | 1.13 |
+| slow, 200 MHz | 3.026 | 56.12 | 7.430 | 0.8797 | 0.310 | 453.9 | 3.12 | 2.97 |
+| slow, 193.75 MHz | 3.078 | 55.85 | 7.814 | 0.9073 | 0.393 | 481.5 | 3.19 | 3.09 |
+| fast, 200 MHz | 3.513 | 54.23 | 7.630 | not run | 0.304 | 448.0 | 1.41 | 1.29 |
+| fast, 193.75 MHz | 3.470 | 54.22 | 7.566 | not run | 0.294 | 400.1 | 1.35 | 1.30 |
+
+Every printed figure is the same before and after, every jitter term included, except pump_on_time_ps at slow with 193.75 MHz, which now prints 164.3 where it printed 164.2, because the change above crosses 164.25. `lock_points.csv` and `band_table.csv` are byte for byte the same at all six. `phase_noise.csv` is the same at slow with 193.75 MHz, and at slow with 200 MHz two entries move by 0.001 dB, through the change of Td. The six runs took 11.51 CPU minutes before and 10.91 after, 5% less. Rounded as in the README, the figures are those of the last CI run.
+
+CPU of the deck groups in the pair at slow and typical with 200 MHz (CPU s from `cpu_runs.csv`):
+
+| decks | slow before | slow after | typical before | typical after |
+|---|---|---|---|---|
+| landing curve and its operating point | 38.8 | 37.5 | 40.0 | 43.1 |
+| preset reads | 11.3 | 10.2 | 12.7 | 10.4 |
+| PFD and pump timing | 13.4 | 6.2 | 6.0 | 3.6 |
+| held oscillator (loads, common modes, gate bias noise) | 3.0 | 1.9 | 1.8 | 1.6 |
+| lock points that the fit did not cover | 2.2 | 1.7 | none | none |
+| kick transient | 103.0 | 105.4 | not run | not run |
+| pump current, filter, bias start, gate, tank and coil | 8.9 | 8.7 | 2.9 | 2.8 |
+| total | 180.7 | 171.6 | 63.4 | 61.5 |
+
+The decks that did not change moved by up to 10% between the two runs of a pair (the typical curve 40.0 and 43.1 s), because the other cores were loaded. The load average reached 10 on 8 cores during these runs, so a saving of a few seconds is only seen in the changed decks.
+
+### Tried and not kept
+
+- A step cap of 5 ps on the delay run moved Td by -0.031 ps at typical, which changes the printed 329.3 ps to 329.2. A 4 ps cap on the reset run moved the on-time by +0.049 ps at slow, 400 times the change that the separate run made, so the reset run keeps 2 ps.
+- `save` of the four written vectors ahead of the kick transient saved 1.6 of 97.4 CPU s in one hand run, which is inside the scatter from the load.
+- The fall of the landing curve runs on after its last read cycle, but only by 0.53 ns of 30 ns at slow with 200 MHz, and the vco bench shares the stimulus. Not changed.
+
+Not run: the loop and settle benches, which now take their preset reads in one session and, for the loop bench, Td from the 4 ps run. Their figures were not checked against these changes.
+
 ## Findings
 
 **Bandwidth at the landing range's ends.** At the worst lock points the bandwidth spans 3.03 to 4.74 MHz over the corners and references, inside the 3.0 to 5.5 MHz row, and the phase margin stays at 54.2° or more. The low end has little margin. At slow with 200 MHz the landing range's high end (band 4, 0.698 V, Ko 381.4 MHz/V) gives 3.026 MHz, 0.9% above the limit. That end is set by the landing error, which is the 0.9% floor there (half the measured step to band 5 plus one count is 0.83%), and by Ko falling towards the top of the varactor's range. The fast corner with 193.75 MHz is no longer near 5.5 MHz: its fit band moved to band 2, and its most-Ko point (0.507 V, 464.9 MHz/V) gives 4.74 MHz.
@@ -235,7 +291,7 @@ The phase noise by source at the 200 MHz run is in `doc/plots/phase_noise_slow.p
 
 ## Planted fault
 
-`tests/faults/narrow_r1.patch` draws R1 1 µm wide at the 2 µm resistor's length, so it fits at 10.9 kΩ. On a patched copy of commit 115422e at typical with 200 MHz the model bench gave 7.35 MHz and 43.05° at the worst lock points (49.58° at the fit band's lock point), so the `[[fault]]` entry expects the phase_margin row to fail. It reruns that row at every corner and both references, about 10 CPU minutes.
+`tests/faults/narrow_r1.patch` draws R1 1 µm wide at the 2 µm resistor's length, so it fits at 10.9 kΩ. On a patched copy of commit 115422e at typical with 200 MHz the model bench gave 7.35 MHz and 43.05° at the worst lock points (49.58° at the fit band's lock point), so the `[[fault]]` entry expects the phase_margin row to fail. It reruns that row at every corner and both references, about 10 CPU minutes. On a patched copy of commit 926754a (`patch -p1 < tests/faults/narrow_r1.patch`, then `signoff sim signoff/chivel.toml model --corner typical --at fref_mhz=200`) the bench gave the same 7.345 MHz and 43.05° (49.58° at the fit band's lock point, R1 fitted at 10.938 kΩ) in 1.49 CPU minutes, so the fault is still caught. The other five corners and references were not run with the fault. Note that at slow each fault run also repeats the jitter budget, about 1.9 CPU minutes, which the phase_margin row does not use.
 
 ## Jitter against power
 
