@@ -6,20 +6,21 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches.model import filter_values as measure_filter  # noqa: E402
+from benches.model import filter_values as measure_filter, varactor_loads  # noqa: E402
 from model import pump  # noqa: E402
 from model.acquisition import BandTable, Parameters  # noqa: E402
 from model.band_table import lock_band, measured_table  # noqa: E402
+from model.fit import FitError  # noqa: E402
 from model.measure import cycle_means, phase_errors, slope  # noqa: E402
 from model.ngspice import Session, SimulationError  # noqa: E402
 from model.oscillator import EVERY_PHASE, search_lock  # noqa: E402
 from model.oscillator_model import (charge_scatter, divider_delay, landing_error,  # noqa: E402
-                                    model_errors, output_swing, reference_delay, settling_time, start_phase,
-                                    tuning_line)
+                                    model_errors, output_swing, reference_delay, settled_vctrl, settling_time,
+                                    start_phase, tuning_line)
 from model.waves import WaveformError, crossings, read_raw  # noqa: E402
 
 RATIO = 32
-CVAR = 0.3e-12  # varactor load on vctrl
+VCTRL_WIRE = 5e-15  # estimate, filter to varactor
 SHARPNESS = 30  # tanh edge of the divider model, about 50 ps 10 to 90 %
 PHASE_ERROR = 1e-9  # feedback lag or lead at the first comparison
 SETTLED = 10  # last cycles judged
@@ -56,10 +57,10 @@ def driver(name, source, output):
             f"x{name}p2 {output} {middle} vdd vdd {pmos}", f"x{name}n2 {output} {middle} 0 0 {nmos}"]
 
 
-def models(target, f0, ko, amplitude, common, theta_d):
+def models(target, f0, ko, amplitude, common, theta_d, cvar):
     return [
         f".model oscillator vco_model ftarget={target:.6e} f0={f0:.9e} ko={ko:.6e} amplitude={amplitude:.4f} "
-        f"common={common:.4f} cvar={CVAR:g}",
+        f"common={common:.4f} cvar={cvar:.4e}",
         f".model divider divider_model ftarget={target:.6e} ratio={RATIO} delay={theta_d:.6f} sharpness={SHARPNESS}",
     ]
 
@@ -80,19 +81,19 @@ def loop_blocks(rate, vdd):
         "xpump vdd 0 up upb dn dnb icp_ref en_pump rate pump_out charge_pump",
         "vprobe pump_out vcp 0",
         "xfilter vdd 0 vcp vctrl preset loop_filter",
-        "cwire_vctrl vctrl 0 5f $ estimate, filter to varactor",
+        f"cwire_vctrl vctrl 0 {VCTRL_WIRE:g} $ estimate, filter to varactor",
     ]
 
 
 # DIVIDER DELAY RUN
 
-def delay_body(target, fitted, vhold, kicks="", stop=0.0):
+def delay_body(target, fitted, vhold, cvar, kicks="", stop=0.0):
     """The transistor divider chain and the divider model with its driver, both from one model oscillator."""
     lines = [
         "vsupply vdd 0 {vdd}",
         "ven en 0 {vdd}",
         f"vtune vctrl 0 {vhold:.6f}",
-        *models(target, *fitted, 0.0),
+        *models(target, *fitted, 0.0, cvar),
         "xbias vdd 0 en ibn_vco ibn_cml icp_ref ipfd 0 bias",
         "xpumpref icp_ref icp_ref 0 0 sg13_lv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u",
         VCO_TAIL,
@@ -119,18 +120,18 @@ def delay_body(target, fitted, vhold, kicks="", stop=0.0):
     return "\n".join(lines)
 
 
-def fit_delay(session, target, fitted):
+def fit_delay(session, target, fitted, cvar):
     """theta_d from a short run of the transistor dividers, and the driver's own delay."""
     f0, ko = fitted[0], fitted[1]
     vhold = (target - f0) / ko
-    body = delay_body(target, fitted, vhold)
+    body = delay_body(target, fitted, vhold, cvar)
     found = session.operating_point("op_dividers", session.deck(f"divider chain at {session.corner}", body),
                                     ["v(ip)", "v(in)"])
     middle = 0.5 * (found["v(ip)"] + found["v(in)"])
     # The latches sit balanced in the operating point and a balanced clock would keep them there.
     kicks = ".ic " + " ".join(f"v({node})={middle + sign * 0.15:.4f}"
                               for node, sign in (("ip", 1), ("in", -1), ("qp", 1), ("qn", -1)))
-    body = delay_body(target, fitted, vhold, kicks, DELAY_CYCLES * RATIO / target)
+    body = delay_body(target, fitted, vhold, cvar, kicks, DELAY_CYCLES * RATIO / target)
     time, traces = session.simulate("dividers", session.deck(f"divider chain at {session.corner}", body),
                                     ["v(outp)", "v(outn)", "v(fb)", "v(divided)", "v(fb_model)"])
     vdd = session.vdd
@@ -149,7 +150,7 @@ def fit_delay(session, target, fitted):
 
 # CLOSED-LOOP RUN
 
-def loop_body(session, target, fitted, theta_d, rate, length, error):
+def loop_body(session, target, fitted, theta_d, cvar, rate, length, error):
     """The loop from error behind, held in preset for 1.5 reference periods and then released."""
     vdd, period = session.vdd, 1.0 / session.fref
     delay = reference_delay(error)
@@ -168,7 +169,7 @@ def loop_body(session, target, fitted, theta_d, rate, length, error):
         *driver("refdrive", "ref_source", "ref"),
         *clock_loads("ref"),
         *loop_blocks(rate, vdd),
-        *models(target, *fitted, theta_d),
+        *models(target, *fitted, theta_d, cvar),
         "noscillator vctrl outp outn phase 0 oscillator",
         "ndivider phase divided vdd 0 divider",
         *driver("fbdrive", "divided", "fb"),
@@ -208,7 +209,7 @@ class Run:
 
 # ZERO-CHARGE OFFSET
 
-def offset_body(session, vpoint, rate, stop):
+def offset_body(session, vpoint, rate, stop, cvar):
     """The closed-loop run's blocks with the filter charged to vpoint and both PFD inputs from sources,
     for the pump module's servo."""
     period = 1.0 / session.fref
@@ -225,7 +226,7 @@ def offset_body(session, vpoint, rate, stop):
         *driver("fbdrive", "fb_source", "fb"),
         *clock_loads("fb"),
         *loop_blocks(rate, session.vdd),
-        f"cvaractor vctrl 0 {CVAR:g} $ the oscillator model's load",
+        f"cvaractor vctrl 0 {cvar:.4e} $ the oscillator model's load",
         ".nodeset v(xpfd.q_ref)=0 v(xpfd.q_fb)=0 v(xpfd.rst)=0",
         ".ic v(xpfd.a_ref)={vdd} v(xpfd.b_ref)={vdd} v(xpfd.a_fb)={vdd} v(xpfd.b_fb)={vdd}",
         f".ic v(vcp)={vpoint:.5f} v(xfilter.c1top)={vpoint:.5f} v(vctrl)={vpoint:.5f}",
@@ -235,13 +236,13 @@ def offset_body(session, vpoint, rate, stop):
     return "\n".join(lines)
 
 
-def zero_charge_offset(session, vpoint, rate, current):
+def zero_charge_offset(session, vpoint, rate, current, cvar):
     """Feedback minus reference at the PFD inputs where the pump's charge per cycle is zero, with the
     filter held near vpoint by the servo; read over its last three cycles as the pump bench reads it."""
     period = 1.0 / session.fref
     stop = pump.FIRST_EDGE + pump.CYCLES * period - pump.LEAD + 0.2e-9
     text = session.deck(f"zero-charge offset at vcp {vpoint:.4f} V at {session.corner}",
-                        offset_body(session, vpoint, rate, stop))
+                        offset_body(session, vpoint, rate, stop, cvar))
     time, traces = session.simulate("offset", text, OFFSET_VECTORS,
                                     control=pump.servo(session.vdd, period, pump.CYCLES, current))
     edges = pump.reference_edges(period, pump.CYCLES)[-3:]
@@ -299,22 +300,27 @@ def main():
     amplitude, common = output_swing(time, traces["v(outp)"], traces["v(outn)"], traces["v(vctrl)"], vlock)
     fitted = (f0, ko, amplitude, common)
 
-    # DIVIDER DELAY
-    theta_d, driver_delay = fit_delay(session, target, fitted)
-
     # WORST LANDING
     # The oscillator line is moved to the band that the search lands in, with Ko kept, since at one
     # frequency the tank capacitance and so Ko do not depend on the band.
     phases = [index / PHASES for index in range(PHASES)]
     landed, landing = landing_error(measured_table(lock.curves, lock.presets, vpreset), target, vpreset, phases, lock_band)
     start = (target + landing - ko * vpreset, ko, amplitude, common)
-    vsettled = vpreset - landing / ko
+    vsettled = settled_vctrl(vpreset, landing, ko)
+
+    # VARACTOR LOAD
+    # Read in the landed band at the vctrl where the moved line meets the target, which is where the run
+    # settles and where the offset run is held.
+    cvar = varactor_loads(session, landed, [vsettled])[0]
+
+    # DIVIDER DELAY
+    theta_d, driver_delay = fit_delay(session, target, fitted, cvar)
 
     # ACQUISITION MODEL
     filter_fit = measure_filter(session)
     params = Parameters(table=BandTable([0.0, session.vdd], [[start[0], start[0] + ko * session.vdd]] * 16),
                         fref=session.fref, icp=pump_current(session, vsettled, rate), rate_gain=1.0,
-                        cvar=CVAR + 5e-15, vdd=session.vdd, ratio=RATIO, **filter_fit)
+                        cvar=cvar + VCTRL_WIRE, vdd=session.vdd, ratio=RATIO, **filter_fit)
     # The start is the slower of a lag and a lead in the model, as the model bench keeps its slowest start.
     starts = {error: model_errors(params, error, release, release + MODEL_RUN) for error in (PHASE_ERROR, -PHASE_ERROR)}
     times = {error: settling_time(*run, LIMIT, SETTLED) for error, run in starts.items()}
@@ -333,7 +339,7 @@ def main():
 
     # CLOSED LOOP
     length = max(SETTLE, quiet - release, ACQUISITION_MARGIN * model) + SETTLED * period
-    body, release, stop = loop_body(session, target, start, theta_d, rate, length, error)
+    body, release, stop = loop_body(session, target, start, theta_d, cvar, rate, length, error)
     run = Run(session, "settle", f"chivel acquisition and settling at {session.corner}", body, release, stop)
     errors = run.errors
     vcp = float(np.mean(run.last("v(vcp)")))
@@ -343,7 +349,7 @@ def main():
 
     # OWN ZERO-CHARGE OFFSET
     current = pump_current(session, vcp, rate)
-    offset, offset_vcp = zero_charge_offset(session, vcp, rate, current)
+    offset, offset_vcp = zero_charge_offset(session, vcp, rate, current, cvar)
     # The run's error taken back to zero charge, as the servo takes its own, shows how much of the
     # difference is a tail that has not died out.
     corrected = float(np.mean(errors[-SETTLED - 1:-1] - charges / current))
@@ -359,6 +365,8 @@ def main():
     print(f"rate = {rate}")
     print(f"landing_band = {landed}")
     print(f"landing_error_mhz = {landing / 1e6:.2f}")
+    print(f"cvar_vctrl_v = {vsettled:.4f}")
+    print(f"cvar_pf = {cvar * 1e12:.3f}")
     print(f"initial_error_ps = {errors[0] * 1e12:.2f}")
     print(f"vctrl_final_v = {np.mean(run.last('v(vctrl)')):.4f}")
     print(f"vcp_final_v = {vcp:.4f}")
@@ -385,6 +393,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (SimulationError, WaveformError) as error:
+    except (SimulationError, WaveformError, FitError) as error:
         print(f"settle bench failed: {error}", file=sys.stderr)
         sys.exit(1)

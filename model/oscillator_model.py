@@ -23,6 +23,13 @@ def tuning_line(vctrl, freq, centre, span=0.1):
     return float(f0), float(ko)
 
 
+def settled_vctrl(vpreset, landing, ko):
+    """vctrl at which a line that runs landing (Hz) above the target at vpreset reaches the target."""
+    if any(value is None or not np.isfinite(value) for value in (vpreset, landing, ko)) or ko <= 0:
+        raise WaveformError(f"no lock point from vpreset {vpreset}, landing {landing} and Ko {ko}")
+    return float(vpreset - landing / ko)
+
+
 # OUTPUT SWING
 
 def output_swing(time, outp, outn, vctrl, centre, width=0.025):

@@ -10,7 +10,7 @@ module vco_model(vctrl, outp, outn, phase, vss);
     parameter real ko = 500e6;                       // Hz/V
     parameter real amplitude = 1.0 from [0:inf);     // differential peak, V
     parameter real common = 0.7;                     // output common mode, V
-    parameter real cvar = 0.3e-12 from [0:inf);      // varactor load on vctrl, F
+    parameter real cvar = 0 from [0:inf);            // varactor load on vctrl, F
     parameter real rout = 10 from (0:inf);           // output resistance of each side, ohm
 
     // The phase node carries radians ahead of ftarget, scaled by a nominal capacitance so that its

@@ -4,7 +4,7 @@ import pytest
 from model.acquisition import BandTable, Parameters
 from model.band_table import lock_band
 from model.oscillator_model import (acquisition_time, charge_scatter, landing_error, model_errors,
-                                    reference_delay)
+                                    reference_delay, settled_vctrl)
 from model.waves import WaveformError
 
 PERIOD = 5e-9
@@ -60,6 +60,21 @@ def test_landing_error_keeps_the_worst_of_the_phases():
 def test_landing_error_needs_phases():
     with pytest.raises(WaveformError):
         landing_error(stepped_table(), 6.4e9, 0.6, [], lock_band)
+
+
+# SETTLED VCTRL
+
+def test_a_band_landed_high_settles_below_the_preset():
+    assert settled_vctrl(0.57, 30.59e6, 455.2e6) == pytest.approx(0.57 - 0.067201, abs=1e-6)
+    assert settled_vctrl(0.6, -25e6, 500e6) == pytest.approx(0.65, abs=1e-12)
+    assert settled_vctrl(0.6, 0.0, 500e6) == pytest.approx(0.6, abs=0)
+
+
+@pytest.mark.parametrize("vpreset, landing, ko", [(0.6, 20e6, 0.0), (0.6, 20e6, -500e6), (0.6, np.nan, 500e6),
+                                                   (None, 20e6, 500e6)])
+def test_settled_vctrl_refuses_a_missing_or_falling_line(vpreset, landing, ko):
+    with pytest.raises(WaveformError):
+        settled_vctrl(vpreset, landing, ko)
 
 
 # PUMP CHARGE SCATTER
