@@ -14,7 +14,7 @@ from model.fit import FitError  # noqa: E402
 from model.measure import cycle_means, phase_errors, slope  # noqa: E402
 from model.ngspice import Session, SimulationError  # noqa: E402
 from model.oscillator import EVERY_PHASE, search_lock  # noqa: E402
-from model.oscillator_model import (charge_scatter, divider_delay, landing_error,  # noqa: E402
+from model.oscillator_model import (charge_scatter, landing_error,  # noqa: E402
                                     model_errors, output_swing, reference_delay, settled_vctrl, settling_time,
                                     start_phase, tuning_line)
 from model.waves import WaveformError, crossings, read_raw  # noqa: E402
@@ -25,7 +25,6 @@ SHARPNESS = 30  # tanh edge of the divider model, about 50 ps 10 to 90 %
 PHASE_ERROR = 1e-9  # feedback lag or lead at the first comparison
 SETTLED = 10  # last cycles judged
 LIMIT = 50e-12
-DELAY_CYCLES = 2.2  # length of the divider run in reference periods
 RATE_BELOW = 196.875e6  # references under this set the pump's rate input
 VECTORS = ["v(ref)", "v(fb)", "v(vctrl)", "v(vcp)", "v(phase)", "i(vprobe)"]
 OFFSET_VECTORS = ["v(ref)", "v(fb)", "v(up)", "v(dn)", "v(vcp)", "i(vprobe)"]
@@ -57,11 +56,11 @@ def driver(name, source, output):
             f"x{name}p2 {output} {middle} vdd vdd {pmos}", f"x{name}n2 {output} {middle} 0 0 {nmos}"]
 
 
-def models(target, f0, ko, amplitude, common, theta_d, cvar):
+def models(target, f0, ko, amplitude, common, cvar):
     return [
         f".model oscillator vco_model ftarget={target:.6e} f0={f0:.9e} ko={ko:.6e} amplitude={amplitude:.4f} "
         f"common={common:.4f} cvar={cvar:.4e}",
-        f".model divider divider_model ftarget={target:.6e} ratio={RATIO} delay={theta_d:.6f} sharpness={SHARPNESS}",
+        f".model divider divider_model ftarget={target:.6e} ratio={RATIO} sharpness={SHARPNESS}",
     ]
 
 
@@ -85,72 +84,9 @@ def loop_blocks(rate, vdd):
     ]
 
 
-# DIVIDER DELAY RUN
-
-def delay_body(target, fitted, vhold, cvar, kicks="", stop=0.0):
-    """The transistor divider chain and the divider model with its driver, both from one model oscillator."""
-    lines = [
-        "vsupply vdd 0 {vdd}",
-        "ven en 0 {vdd}",
-        f"vtune vctrl 0 {vhold:.6f}",
-        *models(target, *fitted, 0.0, cvar),
-        "xbias vdd 0 en ibn_vco ibn_cml icp_ref ipfd 0 bias",
-        "xpumpref icp_ref icp_ref 0 0 sg13_lv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u",
-        VCO_TAIL,
-        "noscillator vctrl outp outn phase 0 oscillator",
-        "xdiv2 vdd 0 outp outn ibn_cml ip in qp qn cml_div2",
-        "xclk0 vdd 0 ip in clk0 clk180 cml2cmos",
-        "xclk90 vdd 0 qp qn clk90 clk270 cml2cmos",
-        "xclkfb vdd 0 ip in clk_fb clk_fb_dummy cml2cmos",
-        "xdummy vdd 0 qp qn clk_dummy clk_dummy_b cml2cmos",
-        *(f"cload_{name} {name} 0 50f" for name in ("clk0", "clk180", "clk90", "clk270")),
-        *(f"cwire_{name} {name} 0 12f $ estimate, matches clk_fb with the divider input" for name in ("clk_fb_dummy", "clk_dummy", "clk_dummy_b")),
-        "cwire_clkfb clk_fb 0 5f $ estimate",
-        "xdiv16 vdd 0 clk_fb fb tspc_div16",
-        "ndivider phase divided vdd 0 divider",
-        *driver("fbdrive", "divided", "fb_model"),
-        # One PFD loads both chains, the model's on its reference input.
-        "xpfd vdd 0 fb_model fb up upb dn dnb ipfd pfd",
-        *clock_loads("fb"),
-        *clock_loads("fb_model"),
-    ]
-    if kicks:
-        lines += [".ic v(phase)=0", kicks, ".save v(outp) v(outn) v(fb) v(divided) v(fb_model)",
-                  ".option method=trap", f".tran 1p {stop:.6e} 0 3p"]
-    return "\n".join(lines)
-
-
-def fit_delay(session, target, fitted, cvar):
-    """theta_d from a short run of the transistor dividers, and the driver's own delay."""
-    f0, ko = fitted[0], fitted[1]
-    vhold = (target - f0) / ko
-    body = delay_body(target, fitted, vhold, cvar)
-    found = session.operating_point("op_dividers", session.deck(f"divider chain at {session.corner}", body),
-                                    ["v(ip)", "v(in)"])
-    middle = 0.5 * (found["v(ip)"] + found["v(in)"])
-    # The latches sit balanced in the operating point and a balanced clock would keep them there.
-    kicks = ".ic " + " ".join(f"v({node})={middle + sign * 0.15:.4f}"
-                              for node, sign in (("ip", 1), ("in", -1), ("qp", 1), ("qn", -1)))
-    body = delay_body(target, fitted, vhold, cvar, kicks, DELAY_CYCLES * RATIO / target)
-    time, traces = session.simulate("dividers", session.deck(f"divider chain at {session.corner}", body),
-                                    ["v(outp)", "v(outn)", "v(fb)", "v(divided)", "v(fb_model)"])
-    vdd = session.vdd
-    oscillator = crossings(time, traces["v(outp)"] - traces["v(outn)"], 0.0, "rise")
-    # A rising edge counts once the divider has toggled, since the first level is the operating point's.
-    falls = crossings(time, traces["v(fb)"], vdd / 2, "fall")
-    chip = crossings(time, traces["v(fb)"], vdd / 2, "rise")
-    chip = chip[chip > falls[0]] if len(falls) else chip[:0]
-    model = crossings(time, traces["v(fb_model)"], vdd / 2, "rise")
-    divided = crossings(time, traces["v(divided)"], vdd / 2, "rise")
-    if len(chip) < 1 or len(model) < 1 or len(divided) < 1 or model[-1] < divided[0]:
-        raise WaveformError(f"the divider run gave {len(chip)} chip and {len(model)} model feedback edges")
-    driver_delay = model[-1] - divided[divided <= model[-1]][-1]
-    return divider_delay(oscillator, chip[-1], driver_delay, target / RATIO, RATIO), driver_delay
-
-
 # CLOSED-LOOP RUN
 
-def loop_body(session, target, fitted, theta_d, cvar, rate, length, error):
+def loop_body(session, target, fitted, cvar, rate, length, error):
     """The loop from error behind, held in preset for 1.5 reference periods and then released."""
     vdd, period = session.vdd, 1.0 / session.fref
     delay = reference_delay(error)
@@ -169,12 +105,14 @@ def loop_body(session, target, fitted, theta_d, cvar, rate, length, error):
         *driver("refdrive", "ref_source", "ref"),
         *clock_loads("ref"),
         *loop_blocks(rate, vdd),
-        *models(target, *fitted, theta_d, cvar),
+        *models(target, *fitted, cvar),
         "noscillator vctrl outp outn phase 0 oscillator",
         "ndivider phase divided vdd 0 divider",
         *driver("fbdrive", "divided", "fb"),
         *clock_loads("fb"),
-        f".ic v(phase)={start_phase(theta_d, delay + error, session.fref, RATIO):.6f}",
+        # The divider model has no delay of its own. A fixed delay there would only shift the phase node,
+        # and the start phase would take it back, so the loop cannot see it.
+        f".ic v(phase)={start_phase(0.0, delay + error, session.fref, RATIO):.6f}",
         f".save {' '.join(VECTORS)}",
         SOLVER,
         # The divider model bounds the step at its own edges, so the step elsewhere is left free.
@@ -313,9 +251,6 @@ def main():
     # settles and where the offset run is held.
     cvar = varactor_loads(session, landed, [vsettled])[0]
 
-    # DIVIDER DELAY
-    theta_d, driver_delay = fit_delay(session, target, fitted, cvar)
-
     # ACQUISITION MODEL
     filter_fit = measure_filter(session)
     params = Parameters(table=BandTable([0.0, session.vdd], [[start[0], start[0] + ko * session.vdd]] * 16),
@@ -339,7 +274,7 @@ def main():
 
     # CLOSED LOOP
     length = max(SETTLE, quiet - release, ACQUISITION_MARGIN * model) + SETTLED * period
-    body, release, stop = loop_body(session, target, start, theta_d, cvar, rate, length, error)
+    body, release, stop = loop_body(session, target, start, cvar, rate, length, error)
     run = Run(session, "settle", f"chivel acquisition and settling at {session.corner}", body, release, stop)
     errors = run.errors
     vcp = float(np.mean(run.last("v(vcp)")))
@@ -360,8 +295,6 @@ def main():
     print(f"ko_mhz_v = {ko / 1e6:.1f}")
     print(f"amplitude_v = {amplitude:.4f}")
     print(f"common_v = {common:.4f}")
-    print(f"divider_delay_ps = {theta_d / (2 * np.pi * session.fref) * 1e12:.2f}")
-    print(f"driver_delay_ps = {driver_delay * 1e12:.2f}")
     print(f"rate = {rate}")
     print(f"landing_band = {landed}")
     print(f"landing_error_mhz = {landing / 1e6:.2f}")

@@ -44,25 +44,7 @@ def output_swing(time, outp, outn, vctrl, centre, width=0.025):
     return float(0.5 * (difference.max() - difference.min())), float(np.mean(0.5 * (outp[near] + outn[near])))
 
 
-# DIVIDER DELAY
-
-def divider_delay(oscillator_edges, feedback_edge, driver_delay, fref, ratio=32):
-    """theta_d (radians of the divided output) that puts the model's feedback edge where the chip's falls.
-
-    The chip's edge follows an oscillator rising edge by a chain delay that is only known modulo one
-    oscillator period, because the dividers' start state picks which edge leads. The remainder is
-    taken, less the delay of the driver that follows the divider model.
-    """
-    edges = np.sort(np.asarray(oscillator_edges, dtype=float))
-    before = edges[edges <= feedback_edge]
-    if len(before) < 2:
-        raise WaveformError("no oscillator edges ahead of the feedback edge")
-    period = 1.0 / (ratio * fref)
-    if abs(np.mean(np.diff(before[-8:])) / period - 1) > 0.01:
-        raise WaveformError("the oscillator edges are not at ratio times the reference")
-    remainder = (feedback_edge - before[-1] - driver_delay) % period
-    return 2 * math.pi * fref * remainder
-
+# START PHASE
 
 def start_phase(theta_d, error, fref, ratio=32):
     """Phase node value (radians of the oscillator) that puts the divider model's rising edges error

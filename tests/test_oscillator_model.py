@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from model.oscillator_model import divider_delay, output_swing, settling_time, start_phase, tuning_line
+from model.oscillator_model import output_swing, settling_time, start_phase, tuning_line
 from model.waves import WaveformError
 
 POINTS = np.round(np.arange(0.30, 0.901, 0.05), 3)
@@ -82,36 +82,10 @@ def test_swing_of_cut_traces_is_refused():
         output_swing(time, outp[:-5], outn, vctrl, 0.6)
 
 
-# DIVIDER DELAY
+# START PHASE
 
 FREF = 200e6
-PERIOD = 1 / (32 * FREF)
 
-
-def test_delay_remainder_less_the_driver():
-    edges = np.arange(200) * PERIOD + 3e-12
-    theta = divider_delay(edges, edges[150] + 2 * PERIOD + 100e-12, 30e-12, FREF)
-    assert theta == pytest.approx(2 * math.pi * FREF * 70e-12, rel=1e-6, abs=0)
-
-
-def test_driver_longer_than_the_remainder_wraps_round():
-    edges = np.arange(200) * PERIOD
-    theta = divider_delay(edges, edges[150] + 20e-12, 50e-12, FREF)
-    assert theta == pytest.approx(2 * math.pi * FREF * (PERIOD - 30e-12), rel=1e-6, abs=0)
-
-
-def test_delay_refuses_an_oscillator_at_half_rate():
-    edges = np.arange(200) * 2 * PERIOD
-    with pytest.raises(WaveformError):
-        divider_delay(edges, edges[150] + 20e-12, 10e-12, FREF)
-
-
-def test_delay_needs_edges_before_the_feedback():
-    with pytest.raises(WaveformError):
-        divider_delay(np.arange(10) * PERIOD + 1e-9, 0.5e-9, 10e-12, FREF)
-
-
-# START PHASE
 
 def divided_edge(phase, theta_d, fref=FREF, ratio=32):
     """First rising zero of sin(2 pi fref t + phase / ratio - theta_d) after t = 0."""
