@@ -4,17 +4,17 @@ The settle bench (`benches/settle.py`) runs the bias, PFD, charge pump and loop 
 
 ## Models
 
-The oscillator (`models/vco.va`, module `vco_model`) runs at f0 + ko·V(vctrl). Its phase is integrated on the `phase` node in radians ahead of ftarget·t, so the node stays within tens of radians in lock where the whole phase would reach 60,000 radians in 1.5 us. The outputs are a differential sine of the fitted amplitude about the fitted common mode, each side behind rout. The model loads vctrl with the varactor's 0.3 pF, so the filter sees the chip's load.
+The oscillator (`models/vco.va`, module `vco_model`) runs at f0 + ko·V(vctrl). Its phase is integrated on the `phase` node in radians ahead of ftarget·t, so the node stays within tens of radians in lock where the whole phase would reach 60,000 radians in 1.5 us. The outputs are a differential sine of the fitted amplitude about the fitted common mode, each side behind rout. The model loads vctrl with a fixed capacitance, cvar. The settle bench measures the varactor load at the vctrl where its own run settles and gives it to the model (`doc/notes/settle.md`), so the filter sees the chip's load at the lock point. The chip's load falls as vctrl rises (0.65 pF at 0.40 V and 0.29 pF at 0.70 V at slow, band 5), and the model keeps the lock point's value through the whole acquisition.
 
 | parameter | meaning | value in the settle bench |
 |---|---|---|
 | ftarget | frequency that the phase node is taken against | 32 x fref |
 | f0, ko | frequency at vctrl = 0 and gain | fitted at the corner |
 | amplitude, common | differential peak and common mode of the outputs | fitted at the corner |
-| cvar | load on vctrl | 0.3 pF |
+| cvar | load on vctrl | measured at the run's lock point |
 | rout | output resistance of each side | 10 ohm |
 
-The divider (`models/divider.va`, module `divider_model`) reads the oscillator's phase node and gives vdd/2·(1 + tanh(k·sin(2π·ftarget·t/32 + phase/32 - θd))), with k = 30 (an edge of about 50 ps). Its output drives the PFD's fb through two inverters, as the reference pin is driven. θd is the delay of the transistor chain (CML divide-by-2, cml2cmos and TSPC divide-by-16) in radians of the divided output.
+The divider (`models/divider.va`, module `divider_model`) reads the oscillator's phase node and gives vdd/2·(1 + tanh(k·sin(2π·ftarget·t/32 + phase/32 - θd))), with k = 30 (an edge of about 50 ps). Its output drives the PFD's fb through two inverters, as the reference pin is driven. θd is a fixed phase offset in radians of the divided output. The settle bench leaves it at 0, because the start value of the phase node is chosen for the intended first error whatever θd is, and nothing else in the loop run reads the oscillator's phase. A nonzero θd would only shift the phase node.
 
 Neither model uses an event function, since OpenVAF compiles cross, timer, transition, idtmod and absdelay but does not run them correctly. The divider's edges carry no breakpoint, so the model bounds the time step with `$bound_step` to half the time left to its next edge and to 2 ps at the edge itself.
 
@@ -22,12 +22,14 @@ Neither model uses an event function, since OpenVAF compiles cross, timer, trans
 
 The bench fits the models at its own corner and reference before the settling run:
 
-- The lock band and lock vctrl come from `find_lock` in `model/oscillator.py`, which ramps vctrl over the control window on the transistor oscillator with its divider load. Two or three bands are run, never all sixteen.
+- The lock band and lock vctrl come from `search_lock` in `model/oscillator.py`, which sweeps vcp over the control window on the transistor oscillator with its divider load. The first band tried and the chosen band get a curve, and every other band that a search window can count is read at vdd/2 from a short run.
 - f0 and ko are a least-squares line through the tuning-curve points within 0.1 V of the lock vctrl, which covers the path from the preset to lock.
 - The amplitude and common mode are read from the same run where vctrl is within 25 mV of the lock point.
-- θd comes from a run of 2.2 reference periods of the transistor cml_div2, the cml2cmos copies (six, now four) and tspc_div16 with their chip loads, driven by the fitted oscillator model. The chip's fb edge follows an oscillator edge by a delay known only modulo one oscillator period, because the dividers' start state picks which edge leads, so the remainder is taken less the delay of the model's driver (measured in the same run). The delay left out is a loop delay of a few hundred picoseconds, under 0.5 degrees at the loop bandwidth.
+- cvar is the load that `varactor_loads` in `benches/model.py` measures, in the band that the run starts in and at the vctrl where the moved line meets the target.
 
-The tuning curves are taken with vctrl held by a source, so the fitted line runs about 0.5% below the chip, where vctrl carries the varactors' 12.8 GHz current through the filter.
+The divider chain's delay is not modelled. It is a loop delay of a few hundred picoseconds, under 0.5 degrees at the loop bandwidth. The bench used to fit θd from a short run of the transistor dividers, which changed no figure (`doc/notes/settle.md`).
+
+The tuning curves are taken with vcp driven by a source and vctrl behind the loop filter cell with its preset off, so vctrl carries the varactors' 12.8 GHz current through R3 and C3 as it does in the chip. Each point is read on a rise and a fall of vcp and taken at zero vctrl rate. Only the varactor load is measured with vctrl held by a source (an AC analysis at the oscillator bench's operating point, with the filter removed). The curves still run below the chip, because their reads begin 6 ns after start-up while the varactor bias is still settling. The loop bench's pre-run finds the chip 620 to 1070 ppm off the curve (`doc/notes/loop.md`), and a curve read from a 24 ns start lies 400 ppm higher at 0.6 V (`doc/notes/vco.md`).
 
 ## Settling run
 
@@ -46,7 +48,7 @@ The settle bench's start, solver, run length, own zero-charge offset and acquisi
 | fast | 200 MHz | 6 | 0.647 V | 6.0172 GHz | 590.2 MHz/V | 0.851 V | 20.3 ps | 1002 ps | 289.3 | 34.4 | 3.62 min |
 | fast | 193.75 MHz | 2 | 0.602 V | 5.8688 GHz | 552.1 MHz/V | 0.832 V | 4.4 ps | 953 ps | 292.9 | 28.5 | 4.05 min |
 
-f0 is the line's frequency at vctrl = 0, not a frequency the oscillator reaches. θd is printed as divider_delay_ps, the remainder described above. No run printed settling_us, so none stayed within 50 ps over its last ten cycles. The CPU minutes include the fit (about 1.2 to 1.6 minutes for the tuning curves and the divider run) and vary by up to 25% between repeats of the same run on the shared machine.
+f0 is the line's frequency at vctrl = 0, not a frequency the oscillator reaches. θd was then fitted from a run of the transistor dividers and printed as divider_delay_ps. No run printed settling_us, so none stayed within 50 ps over its last ten cycles. The CPU minutes include the fit (about 1.2 to 1.6 minutes for the tuning curves and the divider run) and vary by up to 25% between repeats of the same run on the shared machine.
 
 The loop does not settle at any corner or reference from a 1 ns start, so lock_settled is not met. After the first overshoot it falls into a limit cycle with peaks of 200 to 350 ps at the PFD and vctrl swinging by about ±0.12 V (a period of about 180 ns at typical, 200 MHz), and holds it to the end of the run. The cause is in the charge pump (`doc/notes/charge_pump.md`). Two hand runs of the typical decks, not repeated in CI, bound it:
 
