@@ -236,7 +236,6 @@ def main():
     f0, ko = tuning_line(points, freqs, vlock)
     time, traces = read_raw(session.folder / f"band{band:02d}.raw", ["v(outp)", "v(outn)", "v(vctrl)"])
     amplitude, common = output_swing(time, traces["v(outp)"], traces["v(outn)"], traces["v(vctrl)"], vlock)
-    fitted = (f0, ko, amplitude, common)
 
     # WORST LANDING
     # The oscillator line is moved to the band that the search lands in, with Ko kept, since at one
