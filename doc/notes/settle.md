@@ -77,7 +77,7 @@ The acquisition model of `model/acquisition.py` is run from the same start. Its 
 
 ## Results
 
-Each run after the change is `signoff sim signoff/chivel.toml settle --corner CORNER --at fref_mhz=F` on commit 15a4ac8, on the schematic of every transistor block, with the models fitted in the same run. The figures before are those of the last CI run (commit 976ae49) as the README gives them. A fresh run of the same command at slow and 200 MHz on commit 335c603 gave the same rows.
+Each run after the change is `signoff sim signoff/chivel.toml settle --corner CORNER --at fref_mhz=F` on commit 15a4ac8, on the schematic of every transistor block, with the models fitted in the same run. The figures before are those of the last CI run (commit 976ae49) as the README gives them. A fresh run of the same command at slow and 200 MHz on commit 335c603 gave the same rows. The run at typical and 200 MHz on commit 4092c2d, which only drops an unused tuple, printed the same figures as on 15a4ac8.
 
 | corner | fref | landing | cvar_vctrl_v | cvar_pf | lock_settled before / after | settle_offset before / after | acquisition_agreement before / after |
 |---|---|---|---|---|---|---|---|
