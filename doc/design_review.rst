@@ -534,3 +534,144 @@ letters of their own, so that the numbers stay those of the plan's review.
      - Both benches build the table from the corner's own curve and
        preset reads (``model/band_table.measured_table``).
      - settle bench rows acquisition_agreement and lock_settled
+
+Findings on the benches landing
+-------------------------------
+
+The landing that met 25 of 28 rows was read again: a clean-clone CI run on
+an idle machine, the monitor deck at five corners and crossings, six one-line
+slips through the logic bench, the loop waveforms at typical and slow, and a
+reading of the cells and the benches. The changed plan was read once more by
+a reviewer given only the specification and the plan (C52 to C55). Findings
+C44 to C48, C50 and C53 to C55 belong to the circuit repairs and the
+crossings that follow, and each stays in ``signoff/pending`` until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - C40
+     - The narrow R1 fault, the only one that moves a row of the model, ran
+       only with ``--release``, which cannot run while anything is pending.
+     - a gate eased
+     - Back in CI without ``release``. The fault was applied to a copy of
+       the model bench's branch and gave 43.05 degrees at typical and
+       200 MHz (bandwidth 7.35 MHz, R1 fitted at 10.94 kohm).
+     - ``narrow_r1`` fault in ``signoff/chivel.toml``, every corner and
+       reference in CI
+   * - C41
+     - The drift row judged every lock point with a fixed 0.9 % landing
+       error while the vco bench measures its own.
+     - a row that cannot fail for its case
+     - DRIFT_FIX
+     - vco bench row drift; DRIFT_TEST
+   * - C42
+     - The settle bench's model oscillator loaded vctrl with a constant
+       0.3 pF, and the acquisition model carried the same constant.
+     - three rows judged on an assumed load
+     - The bench measures the varactor load with the model bench's deck in
+       its landed band at the vctrl where it settles (0.295 to 0.503 pF
+       over corners and references) and gives it to the model oscillator,
+       the offset run and the acquisition model. lock_settled moved by at
+       most 0.08 ps and the acquisition ratio by at most 0.01.
+     - settle bench rows lock_settled, settle_offset and
+       acquisition_agreement; ``cvar_pf`` printed
+   * - C43
+     - The 193.75 MHz transistor loop's figures came from an older commit.
+     - a figure older than its code
+     - ``make loop-rate`` is run on the final commit and quoted with its
+       run in the README and the ``rate-193m75`` row.
+     - ``make loop-rate``
+   * - C44
+     - The DN steering pair's drivers run at about 0.9 of UP's pull-down to
+       pull-up strength, so com_dn dips 0.14 V at slow and the
+       window-dependent offset reads 13.7 ps against 12.
+     - static phase error margin
+     - Open: DN's drivers are to get UP's ratio.
+     - ``pump-window-offset`` pending; pump bench at every corner
+   * - C45
+     - At ss, 1.14 V, -40 C the dummy buffer's fold sits at Vdsat and
+       static_phase_error was never run there.
+     - a binding row unproven at a crossing
+     - Open: the pump bench is to run at that crossing.
+     - ``crossing-record`` pending
+   * - C46
+     - The replica loop's gate node carries about 5.4 pF on one 20 uA
+       diode, so its 2 pF compensation may not be dominant (hand estimate
+       20 to 30 degrees).
+     - ringing of the pump current
+     - Open: its loop gain and margin are to be measured at each corner.
+     - ``replica-loop-margin`` pending
+   * - C47
+     - up and dn each drive a monitor input buffer that no PFD or pump
+       bench carries.
+     - alignment budget
+     - Open: the load is to be added to both benches, with dummies on the
+       complements if needed.
+     - ``monitor-buffer-load`` pending
+   * - C48
+     - The PFD's reset width was not run at ss, bcs passives, 1.26 V,
+       125 C, about 97 ps by estimate.
+     - plan window
+     - Open: run with the crossings.
+     - ``crossing-record`` pending
+   * - C49
+     - CI on a clean clone took 48.4 minutes and 256.5 CPU minutes on an
+       idle machine, about 130 minutes on two cores.
+     - CI may not finish
+     - CI_FIX
+     - ``doc/notes/ci_budget.md``; CI_PENDING
+   * - C50
+     - The landing-range bandwidth sits 0.9 % above its 3.0 MHz floor at
+       slow and 200 MHz.
+     - bandwidth margin
+     - Open: R1 from 5.5 to about 5.9 kohm (C53).
+     - ``bandwidth-centre`` pending; model bench bandwidth row
+   * - C51
+     - A lock detector that accepts a window count of 0 or +1 off target
+       but not -1 passed every case of the logic bench; one that refuses
+       +1 passed too.
+     - a rule not pinned
+     - Cases ``lock_at_floor`` and ``lock_at_ceiling`` read the count in
+       hand at the sixteenth quiet cycle (63 and 65) and require locked
+       one or two cycles later. Each one-sided slip fails its own case.
+     - faults ``lock_window_one_sided`` and
+       ``lock_window_one_sided_ceiling`` (row logic_bench)
+   * - C52
+     - A budget read on an idle machine does not fit two cores; the model
+       bench ran slow twice for the stretch jitter row; the settle run at
+       slow and 193.75 MHz took 9.62 of its 10 minutes there.
+     - CI may not finish, or time out on a loaded host
+     - The stretch row carries the jitter row's references, so slow runs
+       once a reference. The loop runs ten cycles after the step at slow
+       and fast, and exits if the fits with Ko x 0.7 and x 1.3 fall inside
+       0.85 to 1.15 there (LOOP_FIGURES). Every bench's limit is at least
+       1.5 times its slowest run scaled to the slowest machine.
+     - loop bench ``loop_gain_ratio_ko70`` and ``_ko130`` at slow and
+       fast; ``doc/notes/ci_budget.md``
+   * - C53
+     - Raising Icp by 7 % would move the dummy buffer past its output
+       devices, the PFD's reset and the monitor's threshold.
+     - margins of three blocks
+     - Open: R1 and not Icp is to be raised.
+     - ``bandwidth-centre`` pending
+   * - C54
+     - The fitted Icp*R spreads -5.6 % at slow and +8.1 % at fast, so the
+       Ko window no longer protects the bandwidth at fast.
+     - a guide that passes a failing case
+     - The bandwidth row is already judged at the worst lock points of the
+       landing range, each with its own Ko, load and pump current; the
+       windows per corner stay a guide.
+     - model bench rows bandwidth and phase_margin
+   * - C55
+     - clear is high for half of every logic cycle, so the quiet rule
+       watches 16 to 32 of its 64 reference cycles.
+     - lock detect coverage
+     - Open: stated in the datasheet; a lock-margin monitor with two
+       latches follows.
+     - ``datasheet`` pending
