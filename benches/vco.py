@@ -15,7 +15,7 @@ from model.waves import WaveformError  # noqa: E402
 
 BANDS = range(16)
 TARGETS = (6.4e9, 6.2e9)
-LANDING = 0.009  # half a band step plus one count
+LANDING = 0.009  # landing error that the loop budget was closed with
 PRESET_SAG = 0.004  # first guess of the rise at vdd/2 over a band's edge chord
 SUPPLIES = (1.14, 1.26)
 TEMPERATURES = (-40.0, 125.0)
@@ -156,21 +156,29 @@ def landing_error(edges, band, sag):
     own step and the mean step over bands 1 to 8 that the search takes for it."""
     freqs = presets(edges, sag)
     steps = [freqs[other] / freqs[other - 1] - 1 for other in (band, band + 1) if 0 < other < 16]
+    if not all(np.isfinite(step) and step > 0 for step in steps):
+        raise WaveformError(f"band {band}: its neighbours do not step up from it ({steps})")
     error = 0.5 * max(steps) + 1 / TARGET_COUNT
     if band == 0:
         error += abs(steps[0] - ((freqs[8] / freqs[1]) ** (1 / 7) - 1))
+    return error
+
+
+def ko_landing(error):
+    # The Ko window is the loop budget's, which assumes a landing of up to 0.9 %. Ko is read over at least
+    # that range so that the budget's own assumption is checked where a band happens to land closer.
     return max(error, LANDING)
 
 
 # LOCK POINT
 
-def landing_range(points, freqs, vdd, error=LANDING):
+def landing_range(points, freqs, vdd, error):
     """Control voltages at which a band locks when its preset frequency is off by the landing error."""
     middle = float(np.interp(0.5 * vdd, points, freqs))
     return [inverse(points, freqs, middle * (1 + sign * error)) for sign in (-1, 1)]
 
 
-def lock_gains(points, freqs, vdd, target, error=LANDING):
+def lock_gains(points, freqs, vdd, target, error):
     """Lock vctrl, Ko there, and the least and most Ko over the landing range. Each point of the fine
     curve is already a fit over +-STEP, so Ko is taken over +-FINE."""
     volts = lock_point(points, freqs, target)
@@ -194,7 +202,7 @@ def lock_ripple(time, traces, volts):
 
 # DRIFT
 
-def drift(session, band, main):
+def drift(session, band, main, landing):
     """Window margin left after the landing error, a supply move to the other end and a temperature move,
     with the band held; locks are made at either supply end at the corner's temperature."""
     corner_temp = session.temp
@@ -217,7 +225,7 @@ def drift(session, band, main):
             points, _, ((rising, rates),), _ = curve(time, traces, supply, parts, landing_points(supply))
             conditions[(supply, temp)] = (points, at_rest(rising, rates, lags[supply]))
 
-    rows, worst = drift_margins(origins, conditions)
+    rows, worst = drift_margins(origins, conditions, landing)
     with open(session.folder / "drift.csv", "w", newline="") as stream:
         table = csv.writer(stream)
         table.writerow(["lock_supply_v", "landing_pct", "to_supply_v", "to_temp_c", "lock_vctrl_v", "moved_vctrl_v", "margin_v"])
@@ -232,15 +240,17 @@ def at_rest(rising, rates, lag):
     return rising - lag * rates
 
 
-def drift_margins(origins, conditions, landing=LANDING):
+def drift_margins(origins, conditions, landing):
     """Every case of the drift row and the one with the least margin. origins holds each lock supply's
     curve at the corner's temperature, conditions the curve at every supply and temperature moved to.
-    Each case locks at vdd/2 off by a landing error, holds that frequency and moves to a condition; its
-    margin is the smaller window margin of the two control voltages."""
+    Each case locks at vdd/2 off by up to the landing error, holds that frequency and moves to a condition;
+    its margin is the smaller window margin of the two control voltages."""
     missing = [supply for supply in SUPPLIES if supply not in origins]
     missing += [(supply, temp) for supply in SUPPLIES for temp in TEMPERATURES if (supply, temp) not in conditions]
     if missing:
         raise WaveformError(f"the drift row has no curve for {missing}")
+    if not (np.isfinite(landing) and landing > 0):
+        raise WaveformError(f"the drift row was given a landing error of {landing}")
     for points, freqs in [*origins.values(), *conditions.values()]:
         if len(points) != len(freqs) or not (np.all(np.isfinite(points)) and np.all(np.isfinite(freqs))):
             raise WaveformError("a drift curve is cut short or holds a non-finite value")
@@ -290,21 +300,23 @@ def main():
         band, sag = choose_band(session, edges, target, sag, runs)
         time, traces, result = runs[band]
         error = landing_error(edges, band, sag)
-        volts, gain, least, most = lock_gains(*result[:2], vdd, target, error)
+        volts, gain, least, most = lock_gains(*result[:2], vdd, target, ko_landing(error))
         print(f"lock_band_{label(target)} = {band}")
         print(f"preset_sag_{label(target)}_pct = {sag * 100:.3f}")
         print(f"landing_{label(target)}_pct = {error * 100:.3f}")
+        print(f"ko_landing_{label(target)}_pct = {ko_landing(error) * 100:.3f}")
         print(f"lock_vctrl_{label(target)}_v = {volts:.4f}")
         print(f"ko_lock_{label(target)}_mhz_v = {gain / 1e6:.1f}")
         print(f"ko_lock_{label(target)}_min_mhz_v = {least / 1e6:.1f}")
         print(f"ko_lock_{label(target)}_max_mhz_v = {most / 1e6:.1f}")
         if target == TARGETS[0]:
-            main_run, lock_band_main = result, band
+            main_run, lock_band_main, landing_main = result, band, error
             print(f"vctrl_ripple_mv = {lock_ripple(time, traces, volts) * 1e3:.1f}")
     print(f"landing_runs = {len(runs)}")
 
-    worst, pushing = drift(session, lock_band_main, main_run)
+    worst, pushing = drift(session, lock_band_main, main_run, landing_main)
     print(f"pushing_ghz_v = {pushing / 1e9:.3f}")
+    print(f"drift_landing_error_pct = {landing_main * 100:.3f}")
     print(f"drift_margin_mv = {worst[-1] * 1e3:.1f}")
     print(f"drift_lock_supply_v = {worst[0]:g}")
     print(f"drift_landing_pct = {worst[1] * 100:.2f}")

@@ -4,8 +4,8 @@ import numpy as np
 import pytest
 
 import benches.vco as vco
-from benches.vco import (at_rest, drift_margins, edge_chord, edge_runs, landing_error, landing_range, lock_gains,
-                         presets, pushing_of, sag_of)
+from benches.vco import (at_rest, drift_margins, edge_chord, edge_runs, ko_landing, landing_error, landing_range,
+                         lock_gains, presets, pushing_of, sag_of)
 from model.oscillator import HOLD, SETTLED, stimulus
 from model.waves import WaveformError
 
@@ -17,14 +17,14 @@ def bent(points):
 
 def test_landing_range_spans_the_landing_error_either_side_of_the_preset():
     points = np.linspace(0.4, 0.8, 17)
-    low, high = landing_range(points, bent(points), 1.2)
+    low, high = landing_range(points, bent(points), 1.2, 0.009)
     assert bent(np.array(low)) == pytest.approx(6.4e9 * 0.991, rel=2e-5, abs=0)
     assert bent(np.array(high)) == pytest.approx(6.4e9 * 1.009, rel=2e-5, abs=0)
 
 
 def test_lock_gains_at_the_lock_point_and_over_the_landing_range():
     points = np.linspace(0.42, 0.78, 15)
-    volts, gain, least, most = lock_gains(points, bent(points), 1.2, 6.4e9)
+    volts, gain, least, most = lock_gains(points, bent(points), 1.2, 6.4e9, 0.009)
     assert volts == pytest.approx(0.6, abs=1e-3)
     assert gain == pytest.approx(6e8, rel=2e-3, abs=0)
     assert least < gain < most
@@ -35,16 +35,16 @@ def test_lock_gains_at_the_lock_point_and_over_the_landing_range():
 def test_lock_gains_refuse_a_target_off_the_curve():
     points = np.linspace(0.42, 0.78, 15)
     with pytest.raises(WaveformError):
-        lock_gains(points, bent(points), 1.2, 6.6e9)
+        lock_gains(points, bent(points), 1.2, 6.6e9, 0.009)
 
 
 @pytest.mark.parametrize("bend", [-2e8, 2e8])
 def test_lock_gains_find_the_least_and_most_gain_whichever_way_the_curve_bends(bend):
     points = np.linspace(0.42, 0.78, 15)
     freqs = 6.2e9 + 5e8 * (points - 0.6) + bend * (points - 0.6) ** 2
-    volts, gain, least, most = lock_gains(points, freqs, 1.2, 6.2e9)
+    volts, gain, least, most = lock_gains(points, freqs, 1.2, 6.2e9, 0.009)
     assert volts == pytest.approx(0.6, abs=1e-3)
-    ends = np.array(landing_range(points, freqs, 1.2))
+    ends = np.array(landing_range(points, freqs, 1.2, 0.009))
     slopes = 5e8 + 2 * bend * (ends - 0.6)
     assert least == pytest.approx(slopes.min(), rel=5e-3, abs=0)
     assert most == pytest.approx(slopes.max(), rel=5e-3, abs=0)
@@ -74,7 +74,7 @@ def test_presets_are_the_edge_chords_raised_by_the_sag():
 
 
 @pytest.mark.parametrize("steps, band, error", [
-    ([0.01] * 15, 6, 0.009),                              # 0.89 %, held at the floor
+    ([0.01] * 15, 6, 0.005 + 1 / 256),                    # 0.89 %, below the loop budget's 0.9 %
     ([0.012] * 15, 6, 0.006 + 1 / 256),
     ([0.01] * 6 + [0.014] + [0.01] * 8, 6, 0.007 + 1 / 256),   # the larger step is above band 6
     ([0.01] * 5 + [0.014] + [0.01] * 9, 6, 0.007 + 1 / 256),   # and here below it
@@ -83,6 +83,22 @@ def test_presets_are_the_edge_chords_raised_by_the_sag():
 ])
 def test_landing_error_from_the_neighbouring_steps(steps, band, error):
     assert landing_error(chords(steps), band, 0.003) == pytest.approx(error, rel=1e-3, abs=0)
+
+
+def test_landing_error_refuses_bands_that_do_not_rise():
+    edges = chords([0.01] * 15)
+    edges[7] = edges[6] * 0.998
+    with pytest.raises(WaveformError):
+        landing_error(edges, 6, 0.003)
+    edges = chords([0.01] * 15)
+    edges[5] = edges[5] * np.nan
+    with pytest.raises(WaveformError):
+        landing_error(edges, 6, 0.003)
+
+
+@pytest.mark.parametrize("error, read_over", [(0.0079, 0.009), (0.0092, 0.0092), (0.0119, 0.0119)])
+def test_ko_is_read_over_at_least_the_budget_landing(error, read_over):
+    assert ko_landing(error) == pytest.approx(read_over, rel=1e-12, abs=0)
 
 
 def test_sag_is_read_at_the_preset():
@@ -217,7 +233,7 @@ def test_drift_margin_of_a_known_case():
     # Locked at 1.14 V and 125 C with the preset 0.9 % low, moved to 1.26 V and -40 C. At 1.14 V the curve is
     # 24 MHz high and at 125 C 9.8 MHz low, so vdd/2 gives 6.4142 GHz and the lock 6.35647 GHz.
     origins, conditions = drift_curves()
-    rows, worst = drift_margins(origins, conditions)
+    rows, worst = drift_margins(origins, conditions, 0.009)
     assert len(rows) == 2 * 7 * 4
     case = next(row for row in rows if row[0] == 1.14 and row[1] == pytest.approx(-0.009, rel=1e-6, abs=0) and row[2] == 1.26 and row[3] == -40)
     middle = CENTRE + 0.4e9 * 0.06 - 0.1e6 * 98 + GAIN * (0.57 - 0.6)
@@ -248,7 +264,7 @@ def margin_by_hand(lock_supply, error, to_supply, to_temp, pushing, drift, corne
     (+0.4e9, +0.3e6, (1.26, +0.009, 1.14, -40.0)),
 ])
 def test_drift_margin_worst_case_follows_the_signs(pushing, drift, case):
-    rows, worst = drift_margins(*drift_curves(pushing=pushing, drift=drift))
+    rows, worst = drift_margins(*drift_curves(pushing=pushing, drift=drift), 0.009)
     assert (worst[0], round(worst[1], 6), worst[2], worst[3]) == case
     assert worst[-1] == pytest.approx(margin_by_hand(*case, pushing, drift), abs=1e-9)
     for row in rows:
@@ -257,8 +273,8 @@ def test_drift_margin_worst_case_follows_the_signs(pushing, drift, case):
 
 def test_drift_margin_is_the_same_in_either_order():
     origins, conditions = drift_curves(pushing=-0.5e9, drift=0.15e6)
-    _, forward = drift_margins(origins, conditions)
-    _, backward = drift_margins(dict(reversed(list(origins.items()))), dict(reversed(list(conditions.items()))))
+    _, forward = drift_margins(origins, conditions, 0.009)
+    _, backward = drift_margins(dict(reversed(list(origins.items()))), dict(reversed(list(conditions.items()))), 0.009)
     assert forward == backward
 
 
@@ -266,22 +282,28 @@ def test_drift_margin_doubles_its_landing_term():
     # With no pushing and no temperature drift the worst case locks at 1.26 V, 0.9 % high, and moves to
     # the 1.14 V window, whose top edge is 0.21 V above the 1.26 V preset.
     flat = drift_curves(pushing=0.0, drift=0.0)
-    _, one = drift_margins(*flat)
-    _, two = drift_margins(*flat, landing=2 * vco.LANDING)
+    _, one = drift_margins(*flat, 0.009)
+    _, two = drift_margins(*flat, 0.018)
     preset = float(line(0.63))
     assert one[-1] == pytest.approx(0.21 - 0.009 * preset / GAIN, abs=1e-9)
     assert two[-1] == pytest.approx(0.21 - 0.018 * preset / GAIN, abs=1e-9)
+
+
+@pytest.mark.parametrize("landing", [0.0, -0.009, np.nan])
+def test_drift_margin_fails_on_a_landing_error_that_is_not_one(landing):
+    with pytest.raises(WaveformError):
+        drift_margins(*drift_curves(), landing)
 
 
 def test_drift_margin_fails_without_every_curve():
     origins, conditions = drift_curves()
     del conditions[(1.26, -40.0)]
     with pytest.raises(WaveformError):
-        drift_margins(origins, conditions)
+        drift_margins(origins, conditions, 0.009)
     origins, conditions = drift_curves()
     del origins[1.14]
     with pytest.raises(WaveformError):
-        drift_margins(origins, conditions)
+        drift_margins(origins, conditions, 0.009)
 
 
 def test_drift_margin_fails_on_a_garbled_curve():
@@ -289,12 +311,12 @@ def test_drift_margin_fails_on_a_garbled_curve():
     points, freqs = conditions[(1.14, -40.0)]
     conditions[(1.14, -40.0)] = (points, np.where(points > 0.7, np.nan, freqs))
     with pytest.raises(WaveformError):
-        drift_margins(origins, conditions)
+        drift_margins(origins, conditions, 0.009)
     origins, conditions = drift_curves()
     points, freqs = origins[1.26]
     origins[1.26] = (points, freqs[::-1])
     with pytest.raises(WaveformError):
-        drift_margins(origins, conditions)
+        drift_margins(origins, conditions, 0.009)
 
 
 def test_pushing_has_the_sign_of_the_curves():
@@ -310,3 +332,69 @@ def test_rise_is_brought_to_rest_by_its_lag():
     lag = -2e-7  # Hz per V/s: a rising vctrl reads low
     rising = line(points) + lag * rates
     assert at_rest(rising, rates, lag) == pytest.approx(line(points), rel=1e-12, abs=0)
+
+
+# DRIFT ROW FROM THE MEASURED LANDING
+
+def fake_bench(monkeypatch, tmp_path, step):
+    """Replaces every simulation of main() at a slow-like corner (1.14 V, 125 C) by the straight curves
+    of tuning(), with bands stepping by step around the 6.4 GHz lock band 6, and returns the session."""
+    session = SimpleNamespace(vdd=1.14, temp=125.0, corner="slow", folder=tmp_path, cpu_seconds=0.0)
+    edges = chords([step] * 15, first=6.4e9 / (1 + step) ** 6)
+    lag = -2e-7
+
+    def landing_result(supply, temp, points, shift=0.0):
+        points, freqs = tuning(supply, temp, points)
+        return points, freqs + shift, None, lag
+
+    def sweep(session):
+        return (np.array([0.3, 0.84]), edges, {0: (edges[0][0], 0.0, 0.0), 1: (edges[15][1], 0.0, 0.0)}, [0.0, 0.0],
+                dict.fromkeys(vco.BANDS, 0.8), dict.fromkeys(vco.BANDS, 12e-3))
+
+    def choose(session, edges, target, sag, runs):
+        band, shift = (6, 0.0) if target > 6.3e9 else (3, -0.2e9)
+        runs[band] = (None, None, landing_result(1.14, 125.0, vco.landing_points(1.14), shift))
+        return band, 0.003
+
+    def run(session, name, band, kind, vdd, temp, centre):
+        return None, {"supply": vdd, "temp": temp}, stimulus(vdd, kind, centre)[1], None
+
+    def curve(time, traces, vdd, parts, points):
+        if len(parts) == 2:
+            return landing_result(traces["supply"], traces["temp"], points)
+        rates = np.full(points.shape, 0.05e9)
+        rising = tuning(traces["supply"], traces["temp"], points)[1] + lag * rates
+        return points, rising, ((rising, rates),), None
+
+    monkeypatch.setattr(vco, "Session", lambda: session)
+    monkeypatch.setattr(vco, "sweep_bands", sweep)
+    monkeypatch.setattr(vco, "choose_band", choose)
+    monkeypatch.setattr(vco, "lock_ripple", lambda time, traces, volts: 0.08)
+    monkeypatch.setattr(vco, "run", run)
+    monkeypatch.setattr(vco, "curve", curve)
+    return session
+
+
+def printed(text):
+    return {name: float(value) for name, value in (line.split(" = ") for line in text.strip().split("\n"))}
+
+
+@pytest.mark.parametrize("step", [0.016, 0.008])
+def test_drift_row_is_judged_with_the_measured_landing_error(monkeypatch, tmp_path, capsys, step):
+    # A 1.6 % step lands the band 1.19 % off and a 0.8 % step 0.79 % off, either side of the budget's 0.9 %.
+    # Each moves the least margin by more than 13 mV from what 0.9 % would give.
+    fake_bench(monkeypatch, tmp_path, step)
+    vco.main()
+    figures = printed(capsys.readouterr().out)
+    landing = 0.5 * step + 1 / 256
+    assert figures["landing_6400_pct"] == pytest.approx(landing * 100, abs=5e-4)
+    assert figures["drift_landing_error_pct"] == pytest.approx(landing * 100, abs=5e-4)
+    assert figures["ko_landing_6400_pct"] == pytest.approx(max(landing, 0.009) * 100, abs=5e-4)
+
+    def least(error):
+        return min(margin_by_hand(supply, sign * error, to_supply, to_temp, -0.4e9, -0.1e6) for supply in vco.SUPPLIES
+                   for sign in (-1, 1) for to_supply in vco.SUPPLIES for to_temp in vco.TEMPERATURES)
+
+    assert figures["drift_margin_mv"] == pytest.approx(least(landing) * 1e3, abs=0.05)
+    assert abs(least(landing) - least(0.009)) > 0.013
+    assert (tmp_path / "drift.csv").is_file()
