@@ -87,11 +87,15 @@ def edge_runs(session, band, common, settle=None):
     return short, settled(*held, gain), swing, current
 
 
-def sweep_bands(session):
+def band_common(session):
+    # The bank and the varactors are AC coupled to the tank, so one operating point serves every band and
+    # every vctrl at the corner's supply and temperature.
+    return common_modes(session, bench_body(session.vdd, 0, centre=window(session.vdd)[0])[0])
+
+
+def sweep_bands(session, common):
     """Window edges of every band, the settled reads of band 0's low and band 15's high edge, and the
     fractions by which the short reads sat low at each edge."""
-    # The bank is AC coupled, so one operating point serves every band.
-    common = common_modes(session, bench_body(session.vdd, 0, centre=window(session.vdd)[0])[0])
     short, swings, currents, held = {}, {}, {}, {}
     for band in BANDS:
         side = {0: 0, 15: 1}.get(band)
@@ -120,9 +124,9 @@ def presets(edges, sag):
     return [0.5 * (edges[band][0] + edges[band][1]) * (1 + sag) for band in BANDS]
 
 
-def landing_curve(session, band):
+def landing_curve(session, band, common):
     vdd = session.vdd
-    time, traces, parts, _ = run(session, f"landing_band{band:02d}", band, "landing", centre=0.5 * vdd)
+    time, traces, parts, _ = run(session, f"landing_band{band:02d}", band, "landing", centre=0.5 * vdd, common=common)
     return time, traces, curve(time, traces, vdd, parts, landing_points(vdd))
 
 
@@ -131,14 +135,14 @@ def sag_of(result, edges, vdd):
     return float(np.interp(0.5 * vdd, points, freqs)) / (0.5 * (edges[0] + edges[1])) - 1
 
 
-def choose_band(session, edges, target, sag, runs):
+def choose_band(session, edges, target, sag, runs, common):
     """Band that the search lands on for target, with the sag used. runs holds the landing curves by band."""
     tried = []
     for _ in range(3):
         band = lock_band(presets(edges, sag), target)
         tried.append(band)
         if band not in runs:
-            runs[band] = landing_curve(session, band)
+            runs[band] = landing_curve(session, band, common)
         sag = sag_of(runs[band][2], edges[band], session.vdd)
         if lock_band(presets(edges, sag), target) == band:
             return band, sag
@@ -147,7 +151,7 @@ def choose_band(session, edges, target, sag, runs):
     sag = float(np.mean([sag_of(runs[band][2], edges[band], session.vdd) for band in set(tried)]))
     band = lock_band(presets(edges, sag), target)
     if band not in runs:
-        runs[band] = landing_curve(session, band)
+        runs[band] = landing_curve(session, band, common)
     return band, sag
 
 
@@ -280,7 +284,8 @@ def main():
     session = Session()
     vdd = session.vdd
 
-    points, edges, held, errors, swings, currents = sweep_bands(session)
+    common = band_common(session)
+    points, edges, held, errors, swings, currents = sweep_bands(session, common)
     write_table(session.folder / "tuning.csv", points, edges)
     overlaps = band_overlaps({band: list(edges[band]) for band in BANDS})
     print(f"fmin_ghz = {edges[0][0] / 1e9:.5f}")
@@ -297,7 +302,7 @@ def main():
 
     runs, sag, main_run = {}, PRESET_SAG, None
     for target in TARGETS:
-        band, sag = choose_band(session, edges, target, sag, runs)
+        band, sag = choose_band(session, edges, target, sag, runs, common)
         time, traces, result = runs[band]
         error = landing_error(edges, band, sag)
         volts, gain, least, most = lock_gains(*result[:2], vdd, target, ko_landing(error))

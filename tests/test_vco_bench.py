@@ -347,11 +347,11 @@ def fake_bench(monkeypatch, tmp_path, step):
         points, freqs = tuning(supply, temp, points)
         return points, freqs + shift, None, lag
 
-    def sweep(session):
+    def sweep(session, common):
         return (np.array([0.3, 0.84]), edges, {0: (edges[0][0], 0.0, 0.0), 1: (edges[15][1], 0.0, 0.0)}, [0.0, 0.0],
                 dict.fromkeys(vco.BANDS, 0.8), dict.fromkeys(vco.BANDS, 12e-3))
 
-    def choose(session, edges, target, sag, runs):
+    def choose(session, edges, target, sag, runs, common):
         band, shift = (6, 0.0) if target > 6.3e9 else (3, -0.2e9)
         runs[band] = (None, None, landing_result(1.14, 125.0, vco.landing_points(1.14), shift))
         return band, 0.003
@@ -367,6 +367,7 @@ def fake_bench(monkeypatch, tmp_path, step):
         return points, rising, ((rising, rates),), None
 
     monkeypatch.setattr(vco, "Session", lambda: session)
+    monkeypatch.setattr(vco, "band_common", lambda session: None)
     monkeypatch.setattr(vco, "sweep_bands", sweep)
     monkeypatch.setattr(vco, "choose_band", choose)
     monkeypatch.setattr(vco, "lock_ripple", lambda time, traces, volts: 0.08)
