@@ -232,7 +232,8 @@ def drift(session, band, main, landing):
     rows, worst = drift_margins(origins, conditions, landing)
     with open(session.folder / "drift.csv", "w", newline="") as stream:
         table = csv.writer(stream)
-        table.writerow(["lock_supply_v", "landing_pct", "to_supply_v", "to_temp_c", "lock_vctrl_v", "moved_vctrl_v", "margin_v"])
+        table.writerow(["lock_supply_v", "landing_pct", "to_supply_v", "to_temp_c", "lock_vctrl_v", "moved_vctrl_v", "past_curve_v",
+                        "margin_v"])
         for row in rows:
             table.writerow([f"{row[0]:g}", f"{row[1] * 100:+.2f}", f"{row[2]:g}", f"{row[3]:g}", *(f"{value:.4f}" for value in row[4:])])
 
@@ -248,7 +249,8 @@ def drift_margins(origins, conditions, landing):
     """Every case of the drift row and the one with the least margin. origins holds each lock supply's
     curve at the corner's temperature, conditions the curve at every supply and temperature moved to.
     Each case locks at vdd/2 off by up to the landing error, holds that frequency and moves to a condition;
-    its margin is the smaller window margin of the two control voltages."""
+    its margin is the smaller window margin of the two control voltages. Each case also carries how far
+    either voltage lies past the end of its curve, where it was read on the end segment extended."""
     missing = [supply for supply in SUPPLIES if supply not in origins]
     missing += [(supply, temp) for supply in SUPPLIES for temp in TEMPERATURES if (supply, temp) not in conditions]
     if missing:
@@ -268,10 +270,15 @@ def drift_margins(origins, conditions, landing):
             for (to_supply, to_temp), (to_points, to_freqs) in conditions.items():
                 volts = inverse(to_points, to_freqs, locked)
                 margin = min(window_margin(start, supply), window_margin(volts, to_supply))
-                rows.append((supply, error, to_supply, to_temp, start, volts, margin))
+                past = max(beyond(points, start), beyond(to_points, volts))
+                rows.append((supply, error, to_supply, to_temp, start, volts, past, margin))
                 if worst is None or margin < worst[-1]:
                     worst = rows[-1]
     return rows, worst
+
+
+def beyond(points, volts):
+    return max(points[0] - volts, volts - points[-1], 0.0)
 
 
 def pushing_of(origins):
@@ -323,6 +330,7 @@ def main():
     print(f"pushing_ghz_v = {pushing / 1e9:.3f}")
     print(f"drift_landing_error_pct = {landing_main * 100:.3f}")
     print(f"drift_margin_mv = {worst[-1] * 1e3:.1f}")
+    print(f"drift_past_curve_mv = {worst[6] * 1e3:.1f}")
     print(f"drift_lock_supply_v = {worst[0]:g}")
     print(f"drift_landing_pct = {worst[1] * 100:.2f}")
     print(f"drift_to_supply_v = {worst[2]:g}")

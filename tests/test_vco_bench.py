@@ -242,7 +242,8 @@ def test_drift_margin_of_a_known_case():
     moved = 0.6 + (locked - CENTRE + 0.4e9 * 0.06 - 0.1e6 * 67) / GAIN
     assert case[4] == pytest.approx(start, abs=1e-9)
     assert case[5] == pytest.approx(moved, abs=1e-9)
-    assert case[6] == pytest.approx(min(start - 0.3, 0.84 - start, moved - 0.3, 0.96 - moved), abs=1e-9)
+    assert case[-1] == pytest.approx(min(start - 0.3, 0.84 - start, moved - 0.3, 0.96 - moved), abs=1e-9)
+    assert case[6] == 0.0
     assert worst[-1] == min(row[-1] for row in rows)
 
 
@@ -287,6 +288,33 @@ def test_drift_margin_doubles_its_landing_term():
     preset = float(line(0.63))
     assert one[-1] == pytest.approx(0.21 - 0.009 * preset / GAIN, abs=1e-9)
     assert two[-1] == pytest.approx(0.21 - 0.018 * preset / GAIN, abs=1e-9)
+
+
+@pytest.mark.parametrize("short_origins, short_conditions", [(True, True), (True, False), (False, True)])
+def test_drift_margin_reports_a_case_read_past_its_curve(short_origins, short_conditions):
+    # With no pushing and no temperature drift every curve is the same line. Locked at 1.26 V 0.9 % high,
+    # vctrl sits 0.11547 V above the 0.63 V preset, 45.47 mV past curves that end at 0.70 V. Locked at
+    # 1.14 V 0.9 % low, it sits 0.11493 V below 0.57 V, 44.93 mV under curves that start at 0.50 V.
+    full_origins, full_conditions = drift_curves(pushing=0.0, drift=0.0)
+    short_origins_set, short_conditions_set = drift_curves(pushing=0.0, drift=0.0, points=np.linspace(0.5, 0.7, 9))
+    origins = short_origins_set if short_origins else full_origins
+    conditions = short_conditions_set if short_conditions else full_conditions
+    rows, worst = drift_margins(origins, conditions, 0.009)
+    assert 0.009 * float(line(0.63)) / GAIN == pytest.approx(0.11547, abs=1e-9)
+    assert 0.009 * float(line(0.57)) / GAIN == pytest.approx(0.11493, abs=1e-9)
+    assert (worst[0], round(worst[1], 6)) == (1.26, 0.009)
+    assert worst[6] == pytest.approx(0.04547, abs=1e-9)
+    assert worst[-1] == pytest.approx(0.21 - 0.11547, abs=1e-9)
+    case = next(row for row in rows if row[0] == 1.14 and round(row[1], 6) == -0.009 and row[2] == 1.14 and row[3] == -40)
+    assert case[6] == pytest.approx(0.04493, abs=1e-9)
+    inside = next(row for row in rows if row[0] == 1.14 and row[1] == 0.0)
+    assert inside[6] == 0.0
+
+
+def test_drift_margin_reports_no_case_past_curves_that_cover_it():
+    rows, worst = drift_margins(*drift_curves(pushing=0.0, drift=0.0), 0.009)
+    assert max(row[6] for row in rows) == 0.0
+    assert worst[-1] == pytest.approx(0.21 - 0.11547, abs=1e-9)
 
 
 @pytest.mark.parametrize("landing", [0.0, -0.009, np.nan])
