@@ -247,13 +247,18 @@ def test_drift_margin_of_a_known_case():
     assert worst[-1] == min(row[-1] for row in rows)
 
 
-def margin_by_hand(lock_supply, error, to_supply, to_temp, pushing, drift, corner_temp=125.0):
-    """The same case worked on the straight lines of tuning()."""
+def volts_by_hand(lock_supply, error, to_supply, to_temp, pushing, drift, corner_temp=125.0):
+    """Lock and moved vctrl of a case worked on the straight lines of tuning()."""
     def offset(supply, temp):
         return pushing * (supply - 1.2) + drift * (temp - 27)
     locked = (float(line(lock_supply / 2)) + offset(lock_supply, corner_temp)) * (1 + error)
     start = 0.6 + (locked - CENTRE - offset(lock_supply, corner_temp)) / GAIN
     moved = 0.6 + (locked - CENTRE - offset(to_supply, to_temp)) / GAIN
+    return start, moved
+
+
+def margin_by_hand(lock_supply, error, to_supply, to_temp, pushing, drift, corner_temp=125.0):
+    start, moved = volts_by_hand(lock_supply, error, to_supply, to_temp, pushing, drift, corner_temp)
     return min(start - 0.3, lock_supply - 0.3 - start, moved - 0.3, to_supply - 0.3 - moved)
 
 
@@ -388,6 +393,8 @@ def fake_bench(monkeypatch, tmp_path, step):
         return None, {"supply": vdd, "temp": temp}, stimulus(vdd, kind, centre)[1], None
 
     def curve(time, traces, vdd, parts, points):
+        # The drift runs read 0.12 V either side of vdd/2 only, so that the worst case lies past their ends.
+        points = points[np.abs(points - 0.5 * vdd) <= 0.12 + 1e-9]
         if len(parts) == 2:
             return landing_result(traces["supply"], traces["temp"], points)
         rates = np.full(points.shape, 0.05e9)
@@ -421,9 +428,20 @@ def test_drift_row_is_judged_with_the_measured_landing_error(monkeypatch, tmp_pa
     assert figures["ko_landing_6400_pct"] == pytest.approx(max(landing, 0.009) * 100, abs=5e-4)
 
     def least(error):
-        return min(margin_by_hand(supply, sign * error, to_supply, to_temp, -0.4e9, -0.1e6) for supply in vco.SUPPLIES
-                   for sign in (-1, 1) for to_supply in vco.SUPPLIES for to_temp in vco.TEMPERATURES)
+        cases = [(supply, sign * error, to_supply, to_temp) for supply in vco.SUPPLIES for sign in (-1, 1)
+                 for to_supply in vco.SUPPLIES for to_temp in vco.TEMPERATURES]
+        return min((margin_by_hand(*case, -0.4e9, -0.1e6), case) for case in cases)
 
-    assert figures["drift_margin_mv"] == pytest.approx(least(landing) * 1e3, abs=0.05)
-    assert abs(least(landing) - least(0.009)) > 0.013
+    margin, case = least(landing)
+    assert figures["drift_margin_mv"] == pytest.approx(margin * 1e3, abs=0.05)
+    assert abs(margin - least(0.009)[0]) > 0.013
+
+    # Only the lock band's own curve at 1.14 V and 125 C reaches 0.22 V either side of vdd/2.
+    def reach(supply, temp):
+        return 0.22 if (supply, temp) == (1.14, 125.0) else 0.12
+
+    start, moved = volts_by_hand(*case, -0.4e9, -0.1e6)
+    past = max(abs(start - case[0] / 2) - reach(case[0], 125.0), abs(moved - case[2] / 2) - reach(*case[2:]), 0.0)
+    assert past > 0.01
+    assert figures["drift_past_curve_mv"] == pytest.approx(past * 1e3, abs=0.05)
     assert (tmp_path / "drift.csv").is_file()
