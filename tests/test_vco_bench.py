@@ -436,12 +436,14 @@ def test_drift_row_is_judged_with_the_measured_landing_error(monkeypatch, tmp_pa
     assert figures["drift_margin_mv"] == pytest.approx(margin * 1e3, abs=0.05)
     assert abs(margin - least(0.009)[0]) > 0.013
 
-    # Only the lock band's own curve at 1.14 V and 125 C reaches 0.22 V either side of vdd/2.
-    def reach(supply, temp):
-        return 0.22 if (supply, temp) == (1.14, 125.0) else 0.12
+    # The lock band's own curve at 1.14 V and 125 C runs from vdd/2 - 0.22 V to vdd/2 + 0.205 V, and every
+    # other curve from vdd/2 - 0.12 V to vdd/2 + 0.105 V.
+    def past_ends(volts, supply, temp):
+        low, high = (-0.22, 0.205) if (supply, temp) == (1.14, 125.0) else (-0.12, 0.105)
+        return max(supply / 2 + low - volts, volts - supply / 2 - high, 0.0)
 
     start, moved = volts_by_hand(*case, -0.4e9, -0.1e6)
-    past = max(abs(start - case[0] / 2) - reach(case[0], 125.0), abs(moved - case[2] / 2) - reach(*case[2:]), 0.0)
+    past = max(past_ends(start, case[0], 125.0), past_ends(moved, *case[2:]))
     assert past > 0.01
     assert figures["drift_past_curve_mv"] == pytest.approx(past * 1e3, abs=0.05)
     assert (tmp_path / "drift.csv").is_file()
