@@ -44,11 +44,50 @@ Note that a count can read one higher or lower than the rounded value, depending
 
 ## Landing range and Ko
 
-The landing range of a band is the set of control voltages where it locks when its frequency at vdd/2 is off by the landing error. The landing error is half the larger step to a neighbour plus one count (0.39 %), plus at band 0 the difference between its own step and the mean step. It is never taken below 0.9 %, and at every corner it stayed at 0.9 %. The window for Ko over that range is 370 to 575 MHz/V at 6.4 GHz and 336 to 523 MHz/V at 6.2 GHz.
+The landing range of a band is the set of control voltages where it locks when its frequency at vdd/2 is off by the landing error. The landing error is half the larger step to a neighbour plus one count (0.39 %), plus at band 0 the difference between its own step and the mean step. The bench prints it as measured (`landing_6400_pct`, `landing_6200_pct`). Ko is read over at least ±0.9 % (`ko_landing_6400_pct`, `ko_landing_6200_pct`), because the loop budget was closed with that landing and the Ko window comes from it, so a band that lands closer does not narrow the check. The window for Ko over that range is 370 to 575 MHz/V at 6.4 GHz and 336 to 523 MHz/V at 6.2 GHz.
 
-The landing curve of the chosen band is read on a rise and a fall over vdd/2 ± 0.22 V. Each point of it is already a local fit over ±50 mV of cycles, so Ko is taken as the chord over ±25 mV, at nine points across the landing range. A landing range that reaches past the curve fails the bench.
+The landing curve of the chosen band is read on a rise and a fall, at points from vdd/2 - 0.22 V to vdd/2 + 0.205 V (the ramp runs 80 mV further each way). Each point of it is already a local fit over ±50 mV of cycles, so Ko is taken as the chord over ±25 mV, at nine points across the landing range. A landing range that reaches past the curve fails the bench.
 
 The earlier bench read the curve over vdd/2 ± 0.18 V with ±50 mV chords, and silently cut the landing range at 0.47 and 0.73 V (typical). Ko falls with vctrl, so the cut hid the lowest Ko. On the typical run with twelve varactors, Ko at the top of the range was 376.9 MHz/V (6.4 GHz) and 342.2 MHz/V (6.2 GHz), where the cut range gave 387.8 and 360.5 MHz/V. The ramps now last 11.5 ns each way, which keeps their rate at what 10 ns gave over the narrower span.
+
+## Drift row
+
+The drift row holds the 6.4 GHz lock band and locks at each supply end (1.14 and 1.26 V) at the corner's temperature, with vctrl off vdd/2 by up to the landing error in seven steps from -error to +error. From each lock it moves to the other supply and to -40 and 125 C. The margin of a case is the smaller distance of its two control voltages to the window edges (0.3 V and vdd - 0.3 V), and the row is the least margin over all cases.
+
+Every lock used to be judged with a fixed 0.9 % (review finding 41), while the bench already measured the landing error of its lock band. The row now takes the measured figure, prints it again as `drift_landing_error_pct`, and has no floor. The error is already a bound over every target that lands in the band, and its steps are ratios of presets read at one corner, which the short-read correction and the sag change by a few hundredths of a percent at most.
+
+All three lock bands at 6.4 GHz land closer than 0.9 %, so the row gained margin at every corner. Schematic with the extracted divider, `signoff sim signoff/chivel.toml vco --corner CORNER`. Before is commit 335c603, whose bench and cells equal those of the CI run on 976ae49, and after is e091ae9:
+
+| figure | typical before | typical after | slow before | slow after | fast before | fast after |
+|---|---|---|---|---|---|---|
+| lock band at 6.4 GHz | 5 | 5 | 4 | 4 | 7 | 7 |
+| landing_6400_pct | 0.900 (floor) | 0.800 | 0.900 (floor) | 0.846 | 0.900 (floor) | 0.754 |
+| landing error used by the drift row (%) | 0.9 | 0.800 | 0.9 | 0.846 | 0.9 | 0.754 |
+| drift margin (mV, at least 0) | 56.2 | 81.4 | 109.4 | 119.5 | 51.8 | 91.1 |
+| worst case (lock supply, landing, to supply and temperature) | 1.14 V, +0.90 %, 1.26 V, 125 C | 1.14 V, +0.80 %, 1.26 V, 125 C | 1.14 V, +0.90 %, 1.26 V, -40 C | 1.14 V, +0.85 %, 1.26 V, -40 C | 1.14 V, +0.90 %, 1.26 V, 125 C | 1.14 V, +0.75 %, 1.26 V, 125 C |
+| worst case read past its curve (mV) | 68.8 | 43.6 | 15.6 | 5.5 | 73.2 | 33.9 |
+| landing_6200_pct | 0.900 (floor) | 0.771 | 0.900 (floor) | 0.823 | 0.900 (floor) | 0.722 |
+
+The range rows, the pushing and Ko are unchanged to the last printed digit: range_low 6.00987 / 6.02821 / 5.94861 GHz, range_high 7.09031 / 7.22512 / 6.90234 GHz, band_overlap 192.91 / 177.72 / 205.66 MHz, pushing -0.437 / -0.405 / -0.481 GHz/V, Ko over the landing range 374.9 to 515.7 / 383.2 to 535.1 / 377.7 to 498.0 MHz/V at 6.4 GHz and 339.7 to 487.3 / 354.9 to 512.0 / 339.2 to 465.9 MHz/V at 6.2 GHz (typical / slow / fast). The before columns of the past-curve row were worked from each run's `drift.csv`, since the bench did not print it then.
+
+The case that the review named does exist, but not in a lock band. At slow the step between bands 13 and 14 is 1.06 %, and those two bands land 0.919 % off (worked from the slow run's `tuning.csv` with `landing_error`). Over all sixteen bands the landing error spans 0.771 to 0.847 % at typical, 0.823 to 0.919 % at slow and 0.722 to 0.781 % at fast. Note that the drift row is run for the 6.4 GHz lock band only, not for the 6.2 GHz one.
+
+### Cases read past the curve
+
+At typical and fast the worst case moves vctrl towards the top of the 1.26 V window (0.96 V), but the curves end at vdd/2 + 0.205 V (0.835 V at 1.26 V), and `inverse` extends their last segment. Ko falls there, from about 325 MHz/V near 0.80 V to 220 MHz/V near 0.87 V on the typical 1.26 V, 125 C rise, so the extended segment places vctrl too low and the margin reads high. The bench now prints how far the worst case lies past its curve (`drift_past_curve_mv`), and `drift.csv` has the same figure for every case.
+
+To size the error, we read the same runs' rises on to vdd/2 + 0.28 V, holding the lag at its value at the top of the static curve, and worked the row again with `drift_margins`. This was a hand script on the raw files of the runs above, not part of the bench:
+
+| corner, landing error | margin as the bench reads it (mV) | margin with rises read to vdd/2 + 0.28 V (mV) | still past that curve (mV) |
+|---|---|---|---|
+| typical, 0.9 % | 56.2 | 43.8 | 6.2 |
+| typical, 0.800 % | 81.4 | 78.6 | 0 |
+| slow, 0.9 % | 109.4 | 108.9 | 0 |
+| slow, 0.846 % | 119.5 | 119.3 | 0 |
+| fast, 0.9 % | 51.8 | 37.1 | 12.9 |
+| fast, 0.754 % | 91.1 | 89.7 | 0 |
+
+So the old figures at typical and fast overstated the margin by 12 to 15 mV or more, and the present ones overstate it by 0.2 to 2.8 mV. The bench cannot read further with the present stimulus, since its ramps stop at vdd/2 + 0.30 V and the vcp lead (TAU times the ramp rate, about 0.34 V) already reaches the supply near the top. A drift curve that covers the whole window needs a different stimulus and more CPU, and is left open.
 
 ## Varactor count
 
@@ -109,11 +148,50 @@ Schematic, `signoff sim signoff/chivel.toml vco --corner CORNER`, one corner at 
 | supply current, mean over bands (mA) | 14.68 | 14.77 | 12.57 | 12.65 | 16.95 | 17.02 |
 | bench CPU (minutes) | 8.13 | 7.60 | 6.58 | 5.76 | 7.13 | 5.68 |
 
-Every landing error came out at 0.9 %, and every corner needed only the two landing curves of the bands chosen. The Ko figures before were read over a landing range cut to 0.47 to 0.73 V (see above), so their lowest values are optimistic. The bench CPU shifts by up to 10 % between runs of the same code on this shared machine (7.33 and 8.13 minutes at typical before). The edge reads alone cost about 182 s against 203 s before, from timed runs of the decks at typical.
+Every landing error was printed at its 0.9 % floor of that time (the measured figures are under Drift row), and every corner needed only the two landing curves of the bands chosen. The Ko figures before were read over a landing range cut to 0.47 to 0.73 V (see above), so their lowest values are optimistic. The bench CPU shifts by up to 10 % between runs of the same code on this shared machine (7.33 and 8.13 minutes at typical before). The edge reads alone cost about 182 s against 203 s before, from timed runs of the decks at typical.
 
 Ko now sits inside its window over the landing range at both lock frequencies and every corner, but with little room at the bottom (3.6 MHz/V at typical and 3.7 MHz/V at fast, 6.2 GHz) and 11.3 MHz/V at the top (slow, 6.2 GHz). The spread over corners and the landing range is 1.52 at 6.2 GHz against a window of 1.56, so a count of varactors cannot buy more margin at both ends. Two gate-bias groups, which flatten the summed C-V over the landing range, are the way to gain margin.
 
 Lower Ko spends more of the control window on the same frequency moves, so the drift margin fell at every corner. It still holds, with the smallest margin (51.8 mV) at fast.
+
+## Bench CPU
+
+The vco bench took about 9.6 CPU minutes a corner in the CI run on 976ae49. We looked for runs that repeat another with the same figures, runs longer than their rows need and a solver tighter than its figures need. On a quiet host the typical run of 335c603 spent its time as follows (wall time of each deck, one thread):
+
+| part | decks | seconds |
+|---|---|---|
+| short edge reads | 30 of 3 ns, 4.35 s each | 130 |
+| settled edges | 2 of 23 ns | 54 |
+| lock-band landing curves at 6.4 and 6.2 GHz | 2 of 30 ns | 72 |
+| drift row | landing curves at 1.14 and 1.26 V, four rises of 18 ns | 156 |
+| operating points | 8 | about 4 |
+
+At slow and fast the drift row takes the lock band's own curve at the corner's supply and needs one landing curve and two rises. Inside a deck, ngspice spends 84 % of the transient loading the PSP devices, at 3.8 Newton iterations a time point, and the 3 ps step cap binds (1020 points in a 3 ns run). Of each short run, 0.47 s is the set-up of the circuit and 0.45 s its initial operating point, which every run needs. Only fewer simulated nanoseconds would save much, and every run left feeds a row or a printed figure.
+
+Kept: the two lock-band landing curves now start from the operating point of the band sweep, since the bank and the varactors are AC coupled to the tank. That removes two operating-point decks a corner (0.5 s each on a quiet host, up to 1.7 s on a loaded one). Every deck that the bench wrote at typical and slow was compared with the run before the change, and all 41 and 38 decks are the same apart from their include paths.
+
+Tried and not kept:
+
+- Stopping each run at the end of its last ramp, which drops a 0.5 ns hold and would leave every earlier time point as it was. At typical and fast the last cycle read ends 0.5 to 1.5 ns before the ramp ends, but at slow the lock-band curves at 1.14 V and 125 C read cycles up to 29.47 ns, and the next edge falls after the 29.5 ns end of the ramp, so the slow figures would move. This was worked from the raw files of the runs above, and no run was made with it.
+- Several short reads in one ngspice process. A band set by `alter` needs `reset`, which sets the circuit up again. Two bands in one process took 9.19 s against 4.3 s each alone, and without `reset` the second band's waveform differed from its own run by 0.4 V.
+- Saving only the five vectors written. A short run took 4.26 and 4.41 s with `save`, against 4.26 and 4.46 s without.
+- A coarser step for the drift runs alone was not tried. The trapezoidal rule at 3 ps reads the tank about 0.11 % low (band 5's short deck at typical reads 0.086 % higher at 1.5 ps, and an ideal LC at 6.4 GHz reads 0.121 % low at 3 ps). The row compares curves, so that offset cancels only when every curve uses the same step, and at slow and fast one drift curve is the lock band's own curve, which Ko needs at 3 ps.
+
+The bench's CPU is therefore unchanged to within the load of the shared host. Each run below is `signoff sim signoff/chivel.toml vco --corner CORNER --out build/signoff/NAME` (schematic, extracted divider):
+
+| run | commit | run beside it | cpu_minutes |
+|---|---|---|---|
+| typical before | 335c603 | none | 6.99 |
+| slow before | 335c603 | fast | 6.15 |
+| fast before | 335c603 | slow | 6.25 |
+| typical, operating point shared | 2f93ed4 | slow | 7.92 |
+| slow, operating point shared | 2f93ed4 | typical | 6.51 |
+| typical after | e091ae9 | fast | 8.64 |
+| fast after | e091ae9 | typical | 6.73 |
+| slow after | e091ae9 | none | 6.94 |
+| typical after | e091ae9 | none | 7.37 |
+
+Other jobs shared the host throughout. The same short decks took 4.35 s on average in the first typical run, 6.30 s in the second and 4.54 s in the last, so the spread is the host's.
 
 ## Attempts that did not work
 
@@ -129,8 +207,15 @@ The arithmetic of the edge reads and of the drift row sits in functions that run
 - `edge_chord` takes the two short reads along the line through them to the window edges. `edge_runs` is tested whole, with `run` replaced by synthetic tank waveforms that follow a 500 MHz/V line while vctrl sits 30 to 50 mV off its edge, so a doubled gain or a reversed offset is 15 MHz or more out against a tolerance of 6 kHz. The settled read is tested at either edge the same way, and an oscillator that never starts must fail.
 - `drift_margins` works every case of the drift row and picks the least margin. The tests check each case against the same case worked by hand on straight curves, for both signs of the pushing, in either order of the curves, with the landing error doubled, and with a curve missing, cut short or holding a non-finite value.
 - `pushing_of` and `at_rest` (a rise less its lag times the vctrl rate) are tested for their signs.
+- `landing_error` is tested on steps either side of the larger neighbour and at band 0, and must refuse bands that do not rise. `ko_landing` keeps 0.9 % below it and passes a larger error.
+- `main` is run whole at a slow-like corner with every simulation replaced by straight curves, once with 1.6 % band steps (landing 1.19 %) and once with 0.8 % steps (0.79 %). The printed drift margin must match the case worked by hand with that landing error, which is 13 mV or more away from what 0.9 % gives, and the printed past-curve figure must match the hand case on curves that end before it.
+- `drift_margins` must refuse a landing error that is zero, negative or not a number, and reports how far a case lies past either end of the lock curve or of the curve moved to.
 
 We planted slips in the bench by hand and restored it afterwards (a doubled gain, a reversed sign, the margin read against the wrong supply, the largest margin picked, a lag added), and every slip failed at least one test.
+
+For the drift row's landing error we planted these slips the same way: the fixed 0.9 % passed to `drift` or to `drift_margins`, the Ko floor passed to the drift row, the floor dropped from Ko, a whole step in place of half, only the positive landing errors, the past-curve distance with its sign reversed or read from one curve only, and the wrong field printed. Each failed at least one test.
+
+No bench run failed. Two slips were met in the tests themselves. The whole-bench test first asked for 14 mV between the measured and the 0.9 % margins, and the 0.8 % case gives 13.96 mV, so the bound is now 13 mV. It also assumed that the landing curves end at vdd/2 + 0.22 V, but their points run from vdd/2 - 0.22 V in 25 mV steps and end at vdd/2 + 0.205 V. The test passed only because its worst case lies at the low end. We found it when the hand estimate above first failed to reproduce the bench's figure, and the test now takes the ends from the points.
 
 The figures did not change. `signoff sim signoff/chivel.toml vco --corner fast` after the change (schematic, extracted divider) gave range_low 5.94861 GHz, range_high 6.90234 GHz, band_overlap 205.66 MHz, drift 51.8 mV, pushing -0.481 GHz/V and Ko over the landing range 377.7 to 498.0 MHz/V (6.4 GHz) and 339.2 to 465.9 MHz/V (6.2 GHz), as in the CI run on 0c21ccc. It took 5.83 CPU minutes, against 5.68 in the fast run of the table above. No simulation was added or changed, so the difference is the load of the other cores.
 
