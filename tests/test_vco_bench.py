@@ -369,11 +369,12 @@ def test_rise_is_brought_to_rest_by_its_lag():
 
 # DRIFT ROW FROM THE MEASURED LANDING
 
-def fake_bench(monkeypatch, tmp_path, step):
+def fake_bench(monkeypatch, tmp_path, near, elsewhere):
     """Replaces every simulation of main() at a slow-like corner (1.14 V, 125 C) by the straight curves
-    of tuning(), with bands stepping by step around the 6.4 GHz lock band 6, and returns the session."""
+    of tuning(), with the bands stepping by near either side of the 6.4 GHz lock band 6 and by elsewhere
+    around the 6.2 GHz lock band 3, and returns the session."""
     session = SimpleNamespace(vdd=1.14, temp=125.0, corner="slow", folder=tmp_path, cpu_seconds=0.0)
-    edges = chords([step] * 15, first=6.4e9 / (1 + step) ** 6)
+    edges = chords([elsewhere] * 5 + [near] * 2 + [elsewhere] * 8)
     lag = -2e-7
 
     def landing_result(supply, temp, points, shift=0.0):
@@ -415,14 +416,16 @@ def printed(text):
     return {name: float(value) for name, value in (line.split(" = ") for line in text.strip().split("\n"))}
 
 
-@pytest.mark.parametrize("step", [0.016, 0.008])
-def test_drift_row_is_judged_with_the_measured_landing_error(monkeypatch, tmp_path, capsys, step):
-    # A 1.6 % step lands the band 1.19 % off and a 0.8 % step 0.79 % off, either side of the budget's 0.9 %.
-    # Each moves the least margin by more than 13 mV from what 0.9 % would give.
-    fake_bench(monkeypatch, tmp_path, step)
+@pytest.mark.parametrize("near, elsewhere", [(0.016, 0.010), (0.008, 0.012)])
+def test_drift_row_is_judged_with_the_measured_landing_error(monkeypatch, tmp_path, capsys, near, elsewhere):
+    # Steps of 1.6 % beside band 6 land it 1.19 % off and steps of 0.8 % 0.79 % off, either side of the
+    # budget's 0.9 %. Each moves the least margin by more than 13 mV from what 0.9 % would give. The 6.2 GHz
+    # band lands 0.89 or 0.99 % off, which the drift row must not take.
+    fake_bench(monkeypatch, tmp_path, near, elsewhere)
     vco.main()
     figures = printed(capsys.readouterr().out)
-    landing = 0.5 * step + 1 / 256
+    landing = 0.5 * near + 1 / 256
+    assert figures["landing_6200_pct"] == pytest.approx((0.5 * elsewhere + 1 / 256) * 100, abs=5e-4)
     assert figures["landing_6400_pct"] == pytest.approx(landing * 100, abs=5e-4)
     assert figures["drift_landing_error_pct"] == pytest.approx(landing * 100, abs=5e-4)
     assert figures["ko_landing_6400_pct"] == pytest.approx(max(landing, 0.009) * 100, abs=5e-4)

@@ -208,12 +208,12 @@ The arithmetic of the edge reads and of the drift row sits in functions that run
 - `drift_margins` works every case of the drift row and picks the least margin. The tests check each case against the same case worked by hand on straight curves, for both signs of the pushing, in either order of the curves, with the landing error doubled, and with a curve missing, cut short or holding a non-finite value.
 - `pushing_of` and `at_rest` (a rise less its lag times the vctrl rate) are tested for their signs.
 - `landing_error` is tested on steps either side of the larger neighbour and at band 0, and must refuse bands that do not rise. `ko_landing` keeps 0.9 % below it and passes a larger error.
-- `main` is run whole at a slow-like corner with every simulation replaced by straight curves, once with 1.6 % band steps (landing 1.19 %) and once with 0.8 % steps (0.79 %). The printed drift margin must match the case worked by hand with that landing error, which is 13 mV or more away from what 0.9 % gives, and the printed past-curve figure must match the hand case on curves that end before it.
+- `main` is run whole at a slow-like corner with every simulation replaced by straight curves, once with 1.6 % steps beside the 6.4 GHz band (landing 1.19 %) and once with 0.8 % steps (0.79 %), and other steps around the 6.2 GHz band. The printed drift margin must match the case worked by hand with that landing error, which is 13 mV or more away from what 0.9 % gives, and the printed past-curve figure must match the hand case on curves that end before it.
 - `drift_margins` must refuse a landing error that is zero, negative or not a number, and reports how far a case lies past either end of the lock curve or of the curve moved to.
 
 We planted slips in the bench by hand and restored it afterwards (a doubled gain, a reversed sign, the margin read against the wrong supply, the largest margin picked, a lag added), and every slip failed at least one test.
 
-For the drift row's landing error we planted these slips the same way: the fixed 0.9 % passed to `drift` or to `drift_margins`, the Ko floor passed to the drift row, the floor dropped from Ko, a whole step in place of half, only the positive landing errors, the past-curve distance with its sign reversed or read from one curve only, and the wrong field printed. Each failed at least one test.
+For the drift row's landing error we planted these slips the same way: the fixed 0.9 % passed to `drift` or to `drift_margins`, the Ko floor or the 6.2 GHz band's landing error passed to the drift row, the floor dropped from Ko, a whole step in place of half, only the positive landing errors, the past-curve distance with its sign reversed or read from one curve only, and the wrong field printed. Each failed at least one test.
 
 No bench run failed. Two slips were met in the tests themselves. The whole-bench test first asked for 14 mV between the measured and the 0.9 % margins, and the 0.8 % case gives 13.96 mV, so the bound is now 13 mV. It also assumed that the landing curves end at vdd/2 + 0.22 V, but their points run from vdd/2 - 0.22 V in 25 mV steps and end at vdd/2 + 0.205 V. The test passed only because its worst case lies at the low end. We found it when the hand estimate above first failed to reproduce the bench's figure, and the test now takes the ends from the points.
 
