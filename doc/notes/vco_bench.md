@@ -166,14 +166,14 @@ The vco bench took about 9.6 CPU minutes a corner in the CI run on 976ae49. We l
 | drift row | landing curves at 1.14 and 1.26 V, four rises of 18 ns | 156 |
 | operating points | 8 | about 4 |
 
-At slow and fast the drift row takes the lock band's own curve at the corner's supply and needs one landing curve and two rises. Inside a deck, ngspice spends 84 % of the transient loading the PSP devices, at 3.8 Newton iterations a time point, and the 3 ps step cap binds (1020 points in a 3 ns run). Of each short run, 0.47 s is the set-up of the circuit and 0.45 s its initial operating point, which every run needs. Only fewer simulated nanoseconds would save much, and every run left feeds a row or a printed figure.
+At slow and fast the drift row takes the lock band's own curve at the corner's supply and needs one landing curve and two rises. Inside a deck, ngspice spends 84 % of the transient loading the PSP devices, at 3.4 Newton iterations a time point, and the 3 ps step cap binds (1020 points in a 3 ns run). Of each short run, 0.47 s is the set-up of the circuit and 0.45 s its initial operating point, which every run needs. Only fewer simulated nanoseconds would save much, and every run left feeds a row or a printed figure.
 
 Kept: the two lock-band landing curves now start from the operating point of the band sweep, since the bank and the varactors are AC coupled to the tank. That removes two operating-point decks a corner (0.5 s each on a quiet host, up to 1.7 s on a loaded one). Every deck that the bench wrote at typical and slow was compared with the run before the change, and all 41 and 38 decks are the same apart from their include paths.
 
 Tried and not kept:
 
-- Stopping each run at the end of its last ramp, which drops a 0.5 ns hold and would leave every earlier time point as it was. At typical and fast the last cycle read ends 0.5 to 1.5 ns before the ramp ends, but at slow the lock-band curves at 1.14 V and 125 C read cycles up to 29.47 ns, and the next edge falls after the 29.5 ns end of the ramp, so the slow figures would move. This was worked from the raw files of the runs above, and no run was made with it.
-- Several short reads in one ngspice process. A band set by `alter` needs `reset`, which sets the circuit up again. Two bands in one process took 9.19 s against 4.3 s each alone, and without `reset` the second band's waveform differed from its own run by 0.4 V.
+- Stopping each run at the end of its last ramp, which drops a 0.5 ns hold and would leave every earlier time point as it was. At typical and fast the edge after the last cycle read comes 0.5 to 2.2 ns before the ramp ends, but at slow the lock-band curves at 1.14 V and 125 C read cycles up to 29.47 ns, and the next edge falls after the 29.5 ns end of the ramp, so the slow figures would move. This was worked from the raw files of the runs above, and no run was made with it.
+- Several short reads in one ngspice process, the band bits changed by `alter` and the circuit set up again by `reset` between runs. Two bands in one process took 9.19 s against 4.3 s each alone, and the second band's waveform differed from its own run by up to 0.4 V.
 - Saving only the five vectors written. A short run took 4.26 and 4.41 s with `save`, against 4.26 and 4.46 s without.
 - A coarser step for the drift runs alone was not tried. The trapezoidal rule at 3 ps reads the tank about 0.11 % low (band 5's short deck at typical reads 0.086 % higher at 1.5 ps, and an ideal LC at 6.4 GHz reads 0.121 % low at 3 ps). The row compares curves, so that offset cancels only when every curve uses the same step, and at slow and fast one drift curve is the lock band's own curve, which Ko needs at 3 ps.
 
