@@ -164,7 +164,7 @@ The vco bench took about 9.6 CPU minutes a corner in the CI run on 976ae49. We l
 | settled edges | 2 of 23 ns | 54 |
 | lock-band landing curves at 6.4 and 6.2 GHz | 2 of 30 ns | 72 |
 | drift row | landing curves at 1.14 and 1.26 V, four rises of 18 ns | 156 |
-| operating points | 8 | about 4 |
+| operating points | 9 | about 4 |
 
 At slow and fast the drift row takes the lock band's own curve at the corner's supply and needs one landing curve and two rises. Inside a deck, ngspice spends 84 % of the transient loading the PSP devices, at 3.4 Newton iterations a time point, and the 3 ps step cap binds (1020 points in a 3 ns run). Of each short run, 0.47 s is the set-up of the circuit and 0.45 s its initial operating point, which every run needs. Only fewer simulated nanoseconds would save much, and every run left feeds a row or a printed figure.
 
