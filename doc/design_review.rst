@@ -568,8 +568,14 @@ crossings that follow, and each stays in ``signoff/pending`` until then.
      - The drift row judged every lock point with a fixed 0.9 % landing
        error while the vco bench measures its own.
      - a row that cannot fail for its case
-     - DRIFT_FIX
-     - vco bench row drift; DRIFT_TEST
+     - Every lock point is judged with the landing error measured for its
+       lock band (0.800 / 0.846 / 0.754 % at typical / slow / fast), with
+       no 0.9 % floor. The drift row reads 81.4 / 119.5 / 91.1 mV, where
+       it read 56.2 / 109.4 / 51.8. At typical and fast the worst case
+       lies past the end of its curve, which stays listed.
+     - vco bench row drift, ``drift_landing_error_pct`` printed;
+       ``tests/test_vco_bench.py`` runs the bench on straight curves landing
+       1.19 and 0.79 % off; ``vco-drift-extrapolated`` pending
    * - C42
      - The settle bench's model oscillator loaded vctrl with a constant
        0.3 pF, and the acquisition model carried the same constant.
