@@ -1,8 +1,14 @@
-# CI over its CPU budget
+# CI's CPU budget
 
-CI is held to 150 CPU minutes, so that a 2-core machine still finishes inside its 120 minutes. Two clean-clone runs of `.ci/run` (commits 5b3f63f and 0994183, 8 cores, empty HOME) took 155.6 and 156.3 CPU minutes (user and system), 31.5 and 31.8 minutes of wall time.
+CI must finish inside its hard 120 minutes on a 2-core machine as slow as the slowest seen, and it aims at 30 minutes of wall time on 8 cores. CPU minutes read on one host move with that host's load, so the budget is read against a yardstick that runs in the same CI run: the closed loop of the loop bench at typical (`cpu_loop_minutes`), which took 24.1 CPU minutes on the slowest machine. CI's scaled CPU is the total of a clean-clone run (user and system) times 24.1 over that run's own `cpu_loop_minutes` at typical, and it must stay under 200 minutes. Each bench's `minutes` limit is at least 1.5 times its slowest run scaled the same way, so that a loaded host cannot time it out. CPU comes out of repeated work, never by moving a check or a planted fault out of CI.
 
-## Where the time went
+The sections below keep the history under the earlier rule of 150 CPU minutes read directly, and end with the run that this rule judges.
+
+## The first overrun
+
+Two clean-clone runs of `.ci/run` (commits 5b3f63f and 0994183, 8 cores, empty HOME) took 155.6 and 156.3 CPU minutes (user and system), 31.5 and 31.8 minutes of wall time.
+
+### Where the time went
 
 From the `cpu_minutes` that every bench prints, in the second of those runs (schematic):
 
@@ -18,11 +24,11 @@ From the `cpu_minutes` that every bench prints, in the second of those runs (sch
 
 The rest (pytest, OpenVAF, installs) was under a minute.
 
-## Cause
+### Cause
 
 Every ngspice run used ngspice's default linear solver, Sparse 1.3 (the log of each run says so). The large transients (the whole chip, the oscillator with its divider and six buffers) spend most of their time in its factorisations.
 
-## Fix
+### Fix
 
 `Session.simulate` in `model/ngspice.py` starts the control block of every transient with `option klu`, so that ngspice sets the circuit up on KLU. Operating points, AC and `.noise` runs keep Sparse 1.3, since KLU breaks `.noise`. `tests/test_ngspice.py` checks that a transient reports KLU and gives the RC answer, and that an operating point stays on Sparse.
 
@@ -41,19 +47,19 @@ Checks, each one bench at one corner with `signoff sim signoff/chivel.toml BENCH
 
 The settle run ends in a ripple of about a picosecond that is set by rounding over 1.5 µs, so its last figure moves between solvers; the fit, the first error and the settling time do not.
 
-## Tried and not kept
+### Tried and not kept
 
 - The lock-band curves of the loop, model, settle and spur benches are the same runs at the same corner. Sharing them would need a cache between benches, and benches share no results.
 - Reading the lock band from 4.5 ns runs with vcp held, as the range rows do: at typical, band 5, vcp held at 0.45, 0.6 and 0.75 V, vctrl still sat 40 to 60 mV off vcp and the frequency read 3000 to 7800 ppm below the curve (hand run). Not settled enough for Ko or the lock point.
 - Faster ramps of the whole-window curve (11 ns each way in place of 16 ns): 30% less CPU, but at mid-window (0.6 V) 1000 ppm below a curve read after a 24 ns start (hand run, typical, band 5), where the present curve is 400 ppm below it. The present curve is low because the bias nodes are still settling when its rise is read (`doc/notes/vco.md`, bias settling).
 
-## Lock band at fast, 193.75 MHz
+### Lock band at fast, 193.75 MHz
 
 The lock band at the fast corner and 193.75 MHz is now looked for first in band 3 (it was band 2), where the settle bench had found it after a second curve. The model bench had kept band 2 at 0.693 V while its own acquisition run landed in band 3, so it was fitted off the band that the loop locks in. With band 3 (`signoff sim signoff/chivel.toml model --corner fast --at fref_mhz=193.75`, schematic) the lock is at 0.611 V, Ko 518.1 MHz/V (was 458.0), the varactor load 0.435 pF (was 0.344), bandwidth 5.243 MHz (was 4.622; the row allows 3.0 to 5.5), phase margin 57.09° (was 57.91) and lock time 7.36 µs (was 7.40), in 1.16 CPU minutes. The settle bench at the same point now needs one curve: band 3, lock_settled 1.58 ps, settled at 0.369 µs, 2.94 CPU minutes (was 4.49).
 
 The loop bench at fast (`signoff sim signoff/chivel.toml loop --corner fast`, schematic) with KLU gives the CI run's figures again (lock_typical 3.04 ps, model_agreement 7.02 %, power 21.901 mW, start offset 767 ppm) in 13.36 CPU minutes against 18.07 (closed loop 10.59 against 14.02, pre-run 1.67 against 2.69).
 
-## Result
+### Result
 
 `.ci/run` on a clean clone of commit 0fcb33c (empty HOME, CI=true, 8 cores) exited 0 in 25.1 minutes of wall time and 123.0 CPU minutes (121.8 user, 1.2 system), against 156.3. The benches took 107.9 CPU minutes (loop 13.9 / 13.9 / 14.5 at typical / slow / fast) and the faults' reruns 15.3 (narrow_r1 10.8). Every figure of that run equals the one before except lock_settled (the settle run's last picosecond, above) and the model's rows at fast and 193.75 MHz (the band, above). 265 pytest tests passed; signoff gave lock PASS, spec OPEN with 21 of 24 items met (flow_setup, flow_hold and flow_route have no bench yet), faults PASS 4 of 4, SIGNOFF OPEN.
 
