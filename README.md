@@ -90,6 +90,7 @@ make test    # the tests: the Verilog-A models compiled, the divider drawn, pyte
 | Magic 8.3 and netgen 1.5 | extraction (capacitance only) and LVS of the drawn divider, run by `signoff` |
 | OpenVAF | compiles `models/*.va` into `build/osdi` for ngspice, for a generic CPU |
 | Icarus Verilog 13 | the logic's cocotb bench and reset test |
+| Yosys with its built-in `read_slang`, OpenROAD and OpenROAD-flow-scripts in `$FLOW_HOME` | the logic's crossing check, and the stock ihp-sg13g2 flow that places, routes and times the logic (`flow/`) |
 | Python 3.11 | measurement code, model and benches (`numpy`, `scipy`, `matplotlib`, `pytest`, `spicelib` for raw files, `cocotb` 2.1 for the logic bench) |
 
 ## Contents
@@ -99,8 +100,9 @@ make test    # the tests: the Verilog-A models compiled, the divider drawn, pyte
 | `layout/` | the klayout.db script that draws the CML divide-by-2, and the generator of its plot |
 | `cells/` | one SPICE subcircuit a block; `chivel.sp` is the top, included by decks and never listed as a cell; `coil.sp` is the pi model of the coil, the one ideal part, outside every drawable cell |
 | `rtl/` | the logic in SystemVerilog, one module a file: sequencer, feedback counters, band search, lock detect, APB3 registers |
+| `flow/` | the logic's stock OpenROAD flow: `config.mk`, the SDC, the run script `run.sh` and the short Tcl that the flow reads (tracks, routing layers, the final slack and clear/wide reports) |
 | `models/` | Verilog-A oscillator and divider models for the settle bench |
-| `benches/` | the signoff command benches (`vco`, `loop`, `model`, `settle`, `pump`, `spur`, `clock`, `phase_monitor`, `logic`, and `divider` for the drawn divider alone); `logic_bench/` holds the cocotb bench; `*_tb.sp` are the block testbenches run by hand, and `phase_monitor_crossings.py` runs the monitor bench at the crossings; `behavioural/` holds the bench models used to close the loop first |
+| `benches/` | the signoff command benches (`vco`, `loop`, `model`, `settle`, `pump`, `spur`, `clock`, `phase_monitor`, `logic`, `flow`, and `divider` for the drawn divider alone); `logic_bench/` holds the cocotb bench; `*_tb.sp` are the block testbenches run by hand, and `phase_monitor_crossings.py` runs the monitor bench at the crossings; `behavioural/` holds the bench models used to close the loop first |
 | `model/` | measurement code (raw files, edges, period, phase error, counts, Ko, spur, duty, jitter), the phase-domain loop and noise model, the acquisition model for the logic bench, and plots |
 | `tests/` | pytest tests on synthetic inputs; `cases/` holds the project's test inputs and `faults/` the planted faults |
 | `signoff/` | the configurations (`chivel.toml` for the PLL, `div2.toml` for the drawn divider alone), the locked limits and the pending list |
