@@ -86,6 +86,7 @@ def main():
 
     # BRACKET AND RESET WIDTH
     time, traces = run(session, "bracket", [QUIET, FLAGGED, -QUIET, -FLAGGED])
+    bracket_seconds = session.cpu_seconds
     if flags(session, time, traces, 4) != [False, True, False, True]:
         raise WaveformError("the monitor does not stay quiet at 20 ps and set at 300 ps for both signs")
     after = FIRST_EDGE - 0.5e-9
@@ -105,6 +106,8 @@ def main():
     print(f"threshold_ps = {farthest([ref_leads, fb_leads], *BAND) * 1e12:.1f}")
     print(f"resolution_ps = {(brackets[0][1] - brackets[0][0]) * 1e12:.1f}")
     print(f"reset_width_ps = {max(widths) * 1e12:.1f}")
+    print(f"cpu_bracket_minutes = {bracket_seconds / 60:.2f}")
+    print(f"cpu_search_minutes = {(session.cpu_seconds - bracket_seconds) / 60:.2f}")
     print(f"cpu_minutes = {session.cpu_seconds / 60:.2f}")
 
 

@@ -11,7 +11,11 @@ from model.waves import WaveformError  # noqa: E402
 
 def main():
     session = Session()
-    held = {label: pump.hold(session, f"hold_{label}", vpoint) for label, vpoint in pump.points(session.vdd).items()}
+    held, spent = {}, {}
+    for label, vpoint in pump.points(session.vdd).items():
+        before = session.cpu_seconds
+        held[label] = pump.hold(session, f"hold_{label}", vpoint)
+        spent[label] = session.cpu_seconds - before
 
     print(f"static_phase_error_ps = {largest([run.offset for run in held.values()]) * 1e12:.2f}")
     for label, run in held.items():
@@ -19,6 +23,8 @@ def main():
     print(f"reset_width_ps = {max(run.overlap for run in held.values()) * 1e12:.1f}")
     print(f"dummy_error_mv = {max(run.dummy for run in held.values()) * 1e3:.2f}")
     print(f"settle_ps = {max(run.move for run in held.values()) * 1e12:.3f}")
+    for label, seconds in spent.items():
+        print(f"cpu_hold_{label}_minutes = {seconds / 60:.3f}")
     print(f"cpu_minutes = {session.cpu_seconds / 60:.3f}")
 
 

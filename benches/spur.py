@@ -16,6 +16,7 @@ RIPPLE_CYCLES = 2  # last cycles of the held run, read for the ripple
 def main():
     session = Session()
     points, freqs, *_ = tuning_curve(session, BAND)
+    curve_seconds = session.cpu_seconds
 
     spurs = {}
     for label, vpoint in pump.points(session.vdd).items():
@@ -29,6 +30,8 @@ def main():
         print(f"spur_{label}_dbc = {spurs[label]:.2f}")
 
     print(f"spur_dbc = {worst(spurs)[1]:.2f}")
+    print(f"cpu_curve_minutes = {curve_seconds / 60:.3f}")
+    print(f"cpu_hold_minutes = {(session.cpu_seconds - curve_seconds) / 60:.3f}")
     print(f"cpu_minutes = {session.cpu_seconds / 60:.3f}")
 
 
