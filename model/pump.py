@@ -157,14 +157,14 @@ class Hold:
     edges: np.ndarray
 
 
-def hold(session, name, vpoint):
+def hold(session, name, vpoint, cycles=CYCLES):
     """PFD, pump and filter held at vpoint by the servo, read over its last three cycles."""
     period = 1.0 / session.fref
-    stop = FIRST_EDGE + (CYCLES - 1) * period + period - LEAD + 0.2e-9
+    stop = FIRST_EDGE + (cycles - 1) * period + period - LEAD + 0.2e-9
     text = session.deck(f"PFD, pump and filter held at vcp {vpoint:.3f} V at {session.corner}",
                         front_end(session.vdd, period, vpoint, stop))
-    time, traces = session.simulate(name, text, MEASURED, control=servo(session.vdd, period, CYCLES, ICP))
-    edges = reference_edges(period, CYCLES)
+    time, traces = session.simulate(name, text, MEASURED, control=servo(session.vdd, period, cycles, ICP))
+    edges = reference_edges(period, cycles)
     charges = cycle_charges(time, traces["i(vprobe)"], edges, period)
     estimates, overlaps = [], []
     for edge, charge in zip(edges[-3:], charges[-3:]):

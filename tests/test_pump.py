@@ -1,6 +1,9 @@
+import re
+
 import numpy as np
 import pytest
 
+from model import pump
 from model.pump import cycle_charges, cycle_timing, reference_edges
 from model.waves import WaveformError
 
@@ -78,3 +81,60 @@ def test_missing_edge_fails():
     traces["v(dn)"] = np.zeros_like(time)
     with pytest.raises(WaveformError):
         cycle_timing(time, traces, VDD, edges[1], PERIOD)
+
+
+# HOLD
+
+class HeldSession:
+    """Stands in for ngspice: every cycle has fb at its own offset after ref and a net charge into vcp."""
+
+    fref, vdd, corner = 1 / PERIOD, VDD, "typical"
+
+    def __init__(self, offsets, charge, dummy=4e-3, short=0.0):
+        self.offsets, self.charge, self.dummy, self.short = offsets, charge, dummy, short
+        self.control = ""
+
+    def deck(self, title, body):
+        return body
+
+    def simulate(self, name, text, vectors, control):
+        self.control = control
+        stop = float(re.search(r"\.tran 10p (\S+) 0 100p", text).group(1)) - self.short
+        time = np.arange(0, stop, 0.1e-12)
+        edges = reference_edges(PERIOD, len(self.offsets))
+        traces = {name: np.zeros_like(time) for name in vectors}
+        for edge, offset in zip(edges, self.offsets):
+            late = edge + max(offset, 0.0)
+            for name, start, stop_at in (("v(ref)", edge, edge + PERIOD / 2), ("v(fb)", edge + offset, edge + offset + PERIOD / 2),
+                                         ("v(up)", edge + 50e-12, late + 200e-12), ("v(dn)", edge + offset + 50e-12, late + 200e-12)):
+                traces[name][(time >= start) & (time < stop_at)] = VDD
+            traces["i(vprobe)"][(time >= edge + 1e-9) & (time < edge + 1.1e-9)] = self.charge / 100e-12
+        traces["v(vcp)"][:] = 0.6
+        traces["v(xpump.dummy)"][:] = 0.6 + self.dummy
+        return time, traces
+
+
+def test_hold_reads_the_zero_charge_offset_of_the_last_three_cycles():
+    session = HeldSession([40e-12, 25e-12, 10e-12, 10e-12, 10e-12], 1e-15)
+    held = pump.hold(session, "hold", 0.6, cycles=5)
+    assert "while cycle lt 4" in session.control
+    assert held.offset == pytest.approx(5e-12, abs=0.05e-12)
+    assert held.overlap == pytest.approx(150e-12, abs=0.2e-12)
+    assert held.dummy == pytest.approx(4e-3, abs=1e-9)
+
+
+def test_hold_keeps_the_sign_of_an_early_feedback():
+    session = HeldSession([-8e-12] * 5, -1e-15, dummy=-3e-3)
+    held = pump.hold(session, "hold", 0.6, cycles=5)
+    assert held.offset == pytest.approx(-3e-12, abs=0.05e-12)
+    assert held.dummy == pytest.approx(3e-3, abs=1e-9)
+
+
+def test_hold_that_still_moves_fails():
+    with pytest.raises(WaveformError):
+        pump.hold(HeldSession([10e-12, 10e-12, 10e-12, 14e-12, 10e-12], 0.0), "hold", 0.6, cycles=5)
+
+
+def test_hold_cut_short_fails():
+    with pytest.raises(WaveformError):
+        pump.hold(HeldSession([10e-12] * 5, 0.0, short=0.5e-9), "hold", 0.6, cycles=5)
