@@ -11,6 +11,9 @@ FIRST_EDGE = 1e-9
 READ = 2.4e-9  # well after the PFD reset at every corner
 SECOND_CLEAR = 2.5e-9
 STOP = 3.6e-9
+# A search run ends once its flags are read. Only the bracket run goes on through the second clear,
+# since its flagged pairs are the ones that show clear emptying the latch.
+SEARCH_STOP = READ + 50e-12
 QUIET = 20e-12  # offsets that bracket the threshold
 FLAGGED = 300e-12
 HALVINGS = 7
@@ -51,7 +54,7 @@ def pair(name, offset, period):
     ]
 
 
-def run(session, name, offsets):
+def run(session, name, offsets, stop=STOP):
     """One transient with a PFD and monitor for each offset; returns the waveforms."""
     period = 1.0 / session.fref
     body = [
@@ -63,18 +66,18 @@ def run(session, name, offsets):
     ]
     for index, offset in enumerate(offsets):
         body += pair(f"p{index}", offset, period)
-    body += [".option method=trap", f".tran 1p {STOP:.6e} 0 3p"]
+    body += [".option method=trap", f".tran 1p {stop:.6e} 0 3p"]
     vectors = [f"v({node}_p{index})" for index in range(len(offsets)) for node in ("up", "dn", "wide")]
     return session.simulate(name, session.deck(f"phase monitor, offsets {offsets}", "\n".join(body)), vectors)
 
 
-def flags(session, time, traces, count):
-    """Whether each monitor was set after the offset cycles, checking that clear empties it again."""
+def flags(session, time, traces, count, cleared=True):
+    """Whether each monitor was set after the offset cycles; with cleared, also that clear empties it again."""
     result = []
     for index in range(count):
         wide = traces[f"v(wide_p{index})"]
         result.append(logic_level(time, wide, READ, session.vdd))
-        if logic_level(time, wide, STOP - 0.2e-9, session.vdd):
+        if cleared and logic_level(time, wide, STOP - 0.2e-9, session.vdd):
             raise WaveformError(f"monitor {index} stays set after clear")
     return result
 
@@ -96,8 +99,8 @@ def main():
     brackets = [(QUIET, FLAGGED), (QUIET, FLAGGED)]
     for step in range(HALVINGS):
         trials = [(quiet + flagged) / 2 for quiet, flagged in brackets]
-        time, traces = run(session, f"search{step}", [trials[0], -trials[1]])
-        found = flags(session, time, traces, 2)
+        time, traces = run(session, f"search{step}", [trials[0], -trials[1]], stop=SEARCH_STOP)
+        found = flags(session, time, traces, 2, cleared=False)
         brackets = [narrow(*brackets[side], trials[side], found[side]) for side in range(2)]
 
     ref_leads, fb_leads = brackets[0][1], brackets[1][1]

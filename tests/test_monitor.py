@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from benches.phase_monitor import READ, SEARCH_STOP, STOP, flags
 from benches.phase_monitor_crossings import CROSSINGS, header
 from model.monitor import farthest, logic_level, narrow, pulse_width
 from model.waves import WaveformError
@@ -96,6 +97,42 @@ def test_farthest_picks_the_side_that_fails_first_in_both_orders():
 def test_farthest_of_nothing_fails():
     with pytest.raises(ValueError):
         farthest([], 70e-12, 140e-12)
+
+
+# FLAGS OF ONE RUN
+
+class Supply:
+    vdd = 1.2
+
+
+def monitor_run(sets, stop, cleared_at=2.94e-9):
+    """wide of each monitor, rising at 1.5 ns where it sets and falling again when clear ends."""
+    time = np.linspace(0, stop, int(stop / 1e-12) + 1)
+    traces = {}
+    for index, set_there in enumerate(sets):
+        wide = np.where((time > 1.5e-9) & (time < cleared_at), 1.2, 0.0) if set_there else np.zeros_like(time)
+        traces[f"v(wide_p{index})"] = wide
+    return time, traces
+
+
+def test_flags_read_each_monitor_in_order():
+    time, traces = monitor_run([True, False], SEARCH_STOP)
+    assert flags(Supply, time, traces, 2, cleared=False) == [True, False]
+    time, traces = monitor_run([False, True], STOP)
+    assert flags(Supply, time, traces, 2) == [False, True]
+
+
+def test_flag_that_clear_leaves_set_fails():
+    time, traces = monitor_run([True], STOP, cleared_at=STOP)
+    with pytest.raises(WaveformError):
+        flags(Supply, time, traces, 1)
+
+
+def test_search_run_ends_after_the_read_and_cannot_stand_for_the_clear_check():
+    assert READ < SEARCH_STOP < STOP - 0.2e-9
+    time, traces = monitor_run([True], SEARCH_STOP)
+    with pytest.raises(WaveformError):
+        flags(Supply, time, traces, 1)
 
 
 # CROSSING HEADERS
