@@ -14,6 +14,7 @@ from model.waves import WaveformError  # noqa: E402
 FIN = float(os.environ.get("SIGNOFF_FIN_GHZ", "6.4")) * 1e9
 SETTLE = 3.5e-9
 STOP = 5.0e-9
+STEPS = 50  # time steps in a cycle of the input
 PHASES = ("clk0", "clk90", "clk180", "clk270")
 PAIRS = (("clk0", "clk180"), ("clk90", "clk270"))
 SPARES = ("clk_fb_dummy", "clk_dummy", "clk_dummy_b")
@@ -27,12 +28,13 @@ BUFFERS = (
 )
 
 
-def body(session, frequency=FIN, stop=STOP, step=2.5e-12):
+def body(session, frequency=FIN, stop=STOP, step=None):
     try:
         tank = source(os.environ.get("SIGNOFF_PROCESS", "tt"), frequency)
     except ValueError as error:
         raise SimulationError(str(error)) from None
     high, low = session.vdd - 0.2, session.vdd - 0.5
+    step = 1 / (STEPS * frequency) if step is None else step
     return "\n".join([
         "vsupply vdd 0 {vdd}",
         "vbuffer vdd_buf 0 {vdd}",
