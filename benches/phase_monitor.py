@@ -66,7 +66,7 @@ def run(session, name, offsets, stop=STOP):
     ]
     for index, offset in enumerate(offsets):
         body += pair(f"p{index}", offset, period)
-    body += [".option method=trap", f".tran 1p {stop:.6e} 0 3p"]
+    body += [".option method=trap", f".tran 1p {stop:.6e} 0 5p"]
     vectors = [f"v({node}_p{index})" for index in range(len(offsets)) for node in ("up", "dn", "wide")]
     return session.simulate(name, session.deck(f"phase monitor, offsets {offsets}", "\n".join(body)), vectors)
 
