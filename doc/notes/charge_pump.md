@@ -276,3 +276,26 @@ To see where the charge goes at slow, we reran the bench's three hold decks of s
 | 0.84 V | 12.9 ps | 222.1, 207.6 ps | 36.1, 36.2 fC | 0.163, 0.174 fC/ps | -2.0 mV | 0.39, 0.25 V |
 
 The dummy error is now a few mV, worth at most about 4 ps at the 0.66 ps per mV found above, and it falls from the bottom of the window to the top. The charge that the DN switch passes for each ps of dn width grows by 10% from the bottom to the top of the window, while the UP switch's grows by 3%. The DC mismatch of the sources (-0.2% at 0.30 V and -1.5% at vdd - 0.30 V on `benches/pump_tb.sp` at slow) accounts for about 3 ps. The rest comes with the DN switch. At 0.30 V the nmos switch on vcp runs in triode with com_dn at 0.23 V, near the sink's own saturation edge. At 0.84 V it runs saturated, com_dn idles at 0.39 V and dips to 0.25 V at each edge. The dip discharges about 130 fF, and the sink current that recharges it afterwards is drawn through whichever switch is on. The gate edges also couple 20 to 60 uA through each switch's gate-drain capacitance for a few tens of ps, seen as a reversed switch current at the start of every pulse. The saved waveforms therefore point to edge charge of the nmos steering pair, which depends on its operating region, and not to the dummy. We did not separate the dip from the gate coupling. A smaller com_dn excursion (a slower dn_off fall, or a wider sink with more headroom) is the next thing to try. It was not changed here.
+
+## Bench cost of the pump and spur benches
+
+The pump bench now prints the CPU minutes of each hold (cpu_hold_low_minutes and so on), and the spur bench those of its tuning curve and of its three holds (cpu_curve_minutes, cpu_hold_minutes). Every hold costs about the same, 0.06 to 0.10 CPU minutes.
+
+Within one hold, most of the time goes to the transient. We ran the mid-window hold of sample 1 at typical by hand (deck of the pump bench on commit 8183664, schematic). It spent about 0.5 s reading the netlist and 0.4 s on the operating point (418 Newton iterations, 317 of them in gmin stepping). The 30 ns transient took about 3.5 s, with 1045 accepted and 223 rejected time points and 4172 iterations. Of the roughly 190 points in each reference cycle, about 90 fall in the nanosecond around the rising clock edges and the pump pulses, about 55 around the falling clock edges, and the rest at the 100 ps cap. The spur bench spends about 80% of its time on the band 6 curve (0.79 to 0.82 of 1.0 CPU minutes at each corner). That curve is the oscillator bench's whole-window run in `model/oscillator.py`, which the vco, model, loop and settle benches share, so it was not changed here.
+
+Neither bench was made cheaper. Their figures before and after this work are equal at every corner (`signoff sim -j 2 signoff/chivel.toml pump --corner CORNER`, ten samples, and `signoff sim -j 1 signoff/chivel.toml spur --corner CORNER`, schematic, on commits 8183664 and d51eaa2):
+
+| corner | static_phase_error (3 sigma) | spur_dbc | pump cpu_minutes, ten runs, two sessions | spur cpu_minutes, two sessions |
+|---|---|---|---|---|
+| typical | -16.81 to 25.96 ps | -90.13 | 2.24, 2.14 | 1.02, 1.00 |
+| slow | -24.28 to 32.12 ps | -91.29 | 2.35, 2.08 | 1.03, 1.00 |
+| fast | -17.95 to 21.15 ps | -88.51 | 2.38, 2.21 | 1.04, 1.03 |
+
+The same code gave up to 12% less CPU in its second session, so the CPU minutes of one run say little about a change below that size. The time points and Newton iterations are the steadier measure.
+
+Two changes were tried and not kept:
+
+- **Five held cycles in place of six.** This cuts the time points of the thirty holds by 17% (31647 to 26360 at typical) and the Newton iterations of the sample deck above by 15%. It moves the figures, though. The row figure moved by up to 0.17, 0.16 and 0.52 ps in a sample and a point's offset by up to 0.34, 0.16 and 0.80 ps (typical, slow, fast). The 3 sigma bounds became -16.81 to 25.95, -24.17 to 31.91 and -17.95 to 21.23 ps. The largest settle_ps at fast rose from 1.98 to 2.34 ps against the 3 ps gate. At fast the zero-charge offset of some holds alternates by about 2 ps from cycle to cycle (sample 10 at vdd - 0.30 V: -6.35, -4.01, -5.93 and -3.95 ps in cycles 2 to 5 of the six-cycle run), so the mean over three cycles depends on which three are read. These runs (`signoff sim -j 2 signoff/chivel.toml pump --corner CORNER`, schematic) called `hold` with five cycles, on top of commit c209774.
+- **Skipping ngspice's plain Newton attempt on the operating point** (`.option noopiter`). Plain Newton fails on every hold's operating point at every corner, and ngspice then starts gmin stepping from the same guess, so the waveforms came out the same to the bit. It saves 100 of about 4600 iterations in a hold, and the side-by-side run at typical took 2.29 against 2.24 CPU minutes, so it was not worth a line of the deck.
+
+The spur's holds would move by 0.04 dB with five cycles (typical, read from the six-cycle waveforms), but the spur bench was not run that way.

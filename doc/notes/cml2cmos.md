@@ -26,7 +26,7 @@ The same four instances appear in `benches/clock.py` (and through it `benches/di
 
 The clock bench (`benches/clock.py`) runs the bias cell, the divider and the four buffers as placed in the chip, with 50 fF on the four phase clocks and 12 fF on clk_fb and the three dummy outputs. The divider input is a 6.4 GHz sine through 150 Ω a side. This stands for the tank at resonance, whose parallel resistance is about 303 Ω differential (the coil's 322 Ω at Q = 10 against its 5.2 kΩ of substrate shunts). The swing and common mode are those of the vco bench's bands 5 to 7 where they cross 6.4 GHz: 0.85 V peak differential at 0.77 V (tt), 0.88 V at 0.68 V (ss) and 0.85 V at 0.85 V (ff).
 
-The run lasts 5 ns at a 2.5 ps step. The duty of each phase clock is measured at vdd/2 over the whole cycles from 3.5 ns, and every cycle must swing from 10% to 90% of the supply. `duty_pct` is the duty of the phase farthest from 50%, with its value. The skew of a complementary pair (`skew_ps_0_180`, `skew_ps_90_270`) is the mean delay from each rise of the first clock to the next rise of the second, less half the period, over the same cycles. A pair that is not half a period apart within a quarter period is refused. `skew_ps` is the larger of the two, with its sign. The input frequency can be set with SIGNOFF_FIN_GHZ (6.4 by default).
+The run lasts 5 ns, with the time step capped at a fiftieth of the input period (3.125 ps at 6.4 GHz). The duty of each phase clock is measured at vdd/2 over the whole cycles from 3.5 ns, and every cycle must swing from 10% to 90% of the supply. `duty_pct` is the duty of the phase farthest from 50%, with its value. The skew of a complementary pair (`skew_ps_0_180`, `skew_ps_90_270`) is the mean delay from each rise of the first clock to the next rise of the second, less half the period, over the same cycles. A pair that is not half a period apart within a quarter period is refused. `skew_ps` is the larger of the two, with its sign. The input frequency can be set with SIGNOFF_FIN_GHZ (6.4 by default).
 
 A 14 ns run of one sample at typical and one at ss, 1.14 V, -40 °C moved the duty by at most 0.07% and the skew by at most 0.2 ps between the 3.5 to 5 ns window and the 12 to 14 ns window.
 
@@ -111,6 +111,20 @@ Neither was kept. The whole chip's limit is 36 mW, and the loop bench measured 1
 ## Planted fault
 
 `tests/faults/cml2cmos_open_duty_loop.patch` biases the first inverter of each chain from its own output, which opens the duty loop. Applied to a copy of this branch, the clock bench misses duty_cycle at typical (46.97% at 3 sigma) and at slow (44.13%), and meets it at fast (47.89%).
+
+## Bench cost
+
+The clock bench's run is one transient whose step was set by its cap almost everywhere, so its cost follows the number of steps. The cap was 2.5 ps, 62 steps to a 6.4 GHz input cycle. It is now 50 steps to a cycle, which is 3.125 ps at 6.4 GHz and follows SIGNOFF_FIN_GHZ. We ran the bench before and after at each corner, the two runs side by side (`signoff sim -j 1 signoff/chivel.toml clock --corner CORNER`, schematic buffers and extracted divider, ten samples, before on commit 8183664, after on d51eaa2):
+
+| corner | duty_cycle (3 sigma) before | after | largest change of a sample's duty | largest change of a skew | time points before, after | cpu_minutes before, after (ten runs) |
+|---|---|---|---|---|---|---|
+| typical | 48.509 to 51.138% | 48.505 to 51.138% | 0.003% | 0.013 ps | 20090, 16100 | 0.81, 0.67 |
+| slow | 48.367 to 49.655% | 48.365 to 49.655% | 0.003% | 0.008 ps | 20090, 16100 | 0.69, 0.58 |
+| fast | 50.094 to 51.335% | 50.092 to 51.333% | 0.004% | 0.015 ps | 20090, 16100 | 0.70, 0.58 |
+
+The buffer power moved by at most 0.014 mW and the divider power by 0.006 mW. With the planted fault applied to d51eaa2 the bench still misses duty_cycle, at 46.97% at typical and 44.13% at slow (3 sigma).
+
+The run cannot be shortened for free. The duty loop starts from the operating point without a clock, and clk0 climbs from 22% in its first cycle to within 0.1% of its final duty by about 3.5 ns (typical, sample 1). Every later cycle still moves by a few hundredths of a percent, and the window from 3.5 to 5 ns holds three whole cycles of one phase clock and four of the others, where the measure asks for three. A start nearer the running bias would move the figures, so it was not tried.
 
 ## Failures met
 

@@ -36,7 +36,7 @@ The filtered sink gate ruled out the mirror's kick on the bias as the cause. The
 
 ## Measured threshold
 
-The bench is `signoff sim signoff/chivel.toml phase_monitor --corner CORNER`, schematic. It drives a PFD and a monitor from 200 MHz sources through two inverters each, with a bias cell beside each pair for ipfd and imon and the pump's switch drivers as 5 fF estimates. It bisects the offset of ref and fb for each sign over 20 to 300 ps in seven halvings (2.2 ps), and every run checks that clear empties the flag again. The row monitor_threshold takes, of the two signs, the one farther from 105 ps.
+The bench is `signoff sim signoff/chivel.toml phase_monitor --corner CORNER`, schematic. It drives a PFD and a monitor from 200 MHz sources through two inverters each, with a bias cell beside each pair for ipfd and imon and the pump's switch drivers as 5 fF estimates. A first run checks that the monitor stays quiet at 20 ps and sets at 300 ps for both signs, and that clear empties the set flags again. The bench then bisects the offset of ref and fb for each sign over 20 to 300 ps in seven halvings (2.2 ps). The row monitor_threshold takes, of the two signs, the one farther from 105 ps.
 
 | corner | threshold before (ps) | threshold after (ps) | reset width after (ps) | cpu_minutes before | cpu_minutes after |
 |---|---|---|---|---|---|
@@ -44,7 +44,7 @@ The bench is `signoff sim signoff/chivel.toml phase_monitor --corner CORNER`, sc
 | slow | 138.1 | 125.0 | 148.4 | 1.00 | 0.77 |
 | fast | 90.0 | 85.6 | 120.0 | 0.90 | 0.85 |
 
-"Before" is the RC cell (a pmos charging the timing node through 10.5 kohm of rppd) on the previous bench with the old PFD, "after" is this cell with its input buffers and the current-defined PFD reset. Without the buffers the cell read 100.9, 116.2 and 85.6 ps. Both signs gave the same figure at every corner. Both columns of CPU minutes were run on the same machine in one session, and CI reported 1.19 minutes at typical for the RC cell. The runs now stop at 3.6 ns instead of 5 ns, with the flag read at 2.4 ns and the second clear at 2.5 ns. This pays for the larger cell and leaves the bench 17 to 22% below its old CPU time.
+"Before" is the RC cell (a pmos charging the timing node through 10.5 kohm of rppd) on the previous bench with the old PFD, "after" is this cell with its input buffers and the current-defined PFD reset. Without the buffers the cell read 100.9, 116.2 and 85.6 ps. Both signs gave the same figure at every corner. Both columns of CPU minutes were run on the same machine in one session, and CI reported 1.19 minutes at typical for the RC cell. The runs were then cut from 5 ns to 3.6 ns, with the flag read at 2.4 ns and the second clear at 2.5 ns. This paid for the larger cell and left the bench 17 to 22% below its old CPU time. The bench has been made cheaper again since (see Bench cost).
 
 ## Crossings
 
@@ -82,6 +82,25 @@ The threshold used to be a pmos switch charging the timing node through 10.5 koh
 ## Planted fault
 
 `tests/faults/monitor_cap_on_tail.patch` places the MIM capacitor on the tail node, on the sink side of the steering switches, instead of on the timing node. The timing node keeps only its device capacitance, and the threshold falls to 57.2 ps at typical, 61.6 ps at slow and 50.6 ps at fast, so monitor_threshold fails at every corner (`signoff sim signoff/chivel.toml phase_monitor --corner CORNER` with the patch applied, schematic).
+
+## Bench cost
+
+Two changes took about 40% out of the bench without moving its threshold:
+
+- Each search run stops 50 ps after its flags are read at 2.4 ns. Only the first run goes on to 3.6 ns through the second clear, because its flagged pairs at 300 ps are the ones that show clear emptying the latch. Up to the read a search run is the same as before (search0 at typical, rerun by hand with the earlier stop, agreed on every saved node within 1 nV).
+- The time step is capped at 5 ps instead of 3 ps. Between edges the 3 ps cap had set almost every step.
+
+We ran the bench before and after at each corner, the two runs side by side (`signoff sim -j 1 signoff/chivel.toml phase_monitor --corner CORNER`, schematic, before on commit 8183664, after on d51eaa2):
+
+| corner | threshold_ps before, after | reset_width_ps before, after | time points before, after | cpu_minutes before, after |
+|---|---|---|---|---|
+| typical | 100.9, 100.9 | 136.9, 137.0 | 10016, 4451 | 0.75, 0.45 |
+| slow | 125.0, 125.0 | 148.4, 148.4 | 10012, 4451 | 0.82, 0.46 |
+| fast | 85.6, 85.6 | 120.0, 120.1 | 10030, 4451 | 0.85, 0.55 |
+
+Both signs gave the same threshold in every run. The time points are summed over the eight runs. The first run takes 0.12 to 0.16 CPU minutes of the total (cpu_bracket_minutes). With the earlier stop alone the bench took 0.63 CPU minutes at typical against 0.80 in a side-by-side run. The 5 ps cap also leaves the crossings ss_cold and ff_hot_low at 131.6 and 87.8 ps, as in the table of crossings (`benches/phase_monitor_crossings.py` on d51eaa2). With the planted fault applied to d51eaa2 the bench reads 57.2 ps at typical, as before, and monitor_threshold fails. The slow and fast corners of the fault were not rerun.
+
+Moving the first search trial (160 ps) into the first run in place of 300 ps would save one more search run, but it moves the reset width by 0.2 ps and leaves no figure for a threshold above 160 ps, so it was not done. Running the whole bisection inside one ngspice session would save a netlist parse (about 0.6 s) per search run. It was not tried.
 
 ## In the chip
 
