@@ -90,7 +90,7 @@ plots: setup
 	$(PY) model/plots.py tuning doc/plots/tuning_curves.png \
 		$(foreach corner,typical slow fast,$(corner)=$(RUN)/spec/vco/$(corner)/tuning.csv) \
 		--label "Tuning curves, schematic oscillator ($(NAME))"
-	$(PY) model/plots.py noise doc/plots/phase_noise_slow.png $(RUN)/spec/model/slow/phase_noise.csv \
+	$(PY) model/plots.py noise doc/plots/phase_noise_slow.png $(RUN)/spec/model/slow_fref_mhz_200/phase_noise.csv \
 		--label "Phase noise by source, slow, 200 MHz reference, model from fitted blocks ($(NAME))"
 
 # Jitter against power from the model bench's slow run, a model estimate

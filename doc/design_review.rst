@@ -559,9 +559,9 @@ crossings that follow, and each stays in ``signoff/pending`` until then.
      - The narrow R1 fault, the only one that moves a row of the model, ran
        only with ``--release``, which cannot run while anything is pending.
      - a gate eased
-     - Back in CI without ``release``. The fault was applied to a copy of
-       the model bench's branch and gave 43.05 degrees at typical and
-       200 MHz (bandwidth 7.35 MHz, R1 fitted at 10.94 kohm).
+     - Back in CI without ``release``. In the clean-clone CI run on
+       d6826d1 it was caught at all six corners and references (phase
+       margin 39.28 to 45.04 degrees against 50).
      - ``narrow_r1`` fault in ``signoff/chivel.toml``, every corner and
        reference in CI
    * - C41
@@ -590,8 +590,9 @@ crossings that follow, and each stays in ``signoff/pending`` until then.
    * - C43
      - The 193.75 MHz transistor loop's figures came from an older commit.
      - a figure older than its code
-     - ``make loop-rate`` is run on the final commit and quoted with its
-       run in the README and the ``rate-193m75`` row.
+     - ``make loop-rate`` on d6826d1 gave lock_typical 19.55 ps,
+       agreement 4.18 % and ratio 1.034, the same figures as before,
+       quoted with its run in the README and the ``rate-193m75`` row.
      - ``make loop-rate``
    * - C44
      - The DN steering pair's drivers run at about 0.9 of UP's pull-down to
@@ -630,8 +631,13 @@ crossings that follow, and each stays in ``signoff/pending`` until then.
      - CI on a clean clone took 48.4 minutes and 256.5 CPU minutes on an
        idle machine, about 130 minutes on two cores.
      - CI may not finish
-     - CI_FIX
-     - ``doc/notes/ci_budget.md``; CI_PENDING
+     - Budget restated against the typical closed loop of the same run
+       (24.1 CPU minutes on the slowest machine), under 200 scaled
+       minutes and 30 minutes of wall time on 8 cores. The clean-clone run
+       on d6826d1 took 121.6 CPU minutes (171.6 on 976ae49) and 32.7
+       minutes; its closed loop of 11.02 minutes scales that to 266.
+     - ``doc/notes/ci_budget.md``; ``ci-cpu-budget`` pending with both
+       figures
    * - C50
      - The landing-range bandwidth sits 0.9 % above its 3.0 MHz floor at
        slow and 200 MHz.
@@ -656,7 +662,8 @@ crossings that follow, and each stays in ``signoff/pending`` until then.
      - The stretch row carries the jitter row's references, so slow runs
        once a reference. The loop runs ten cycles after the step at slow
        and fast, and exits if the fits with Ko x 0.7 and x 1.3 fall inside
-       0.85 to 1.15 there (LOOP_FIGURES). Every bench's limit is at least
+       0.85 to 1.15 there (1.380 and 0.743 at slow, 1.271 and 0.684 at fast,
+       loop bench on commit dc602ac). Every bench's limit is at least
        1.5 times its slowest run scaled to the slowest machine.
      - loop bench ``loop_gain_ratio_ko70`` and ``_ko130`` at slow and
        fast; ``doc/notes/ci_budget.md``

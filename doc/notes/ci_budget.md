@@ -122,3 +122,41 @@ The narrow_r1 fault now runs only with `signoff run --release` (its six model ru
 | faults | 17.7 | 7.4 |
 
 The machine has 8 virtual cores, one thread each, and the same decks gave the same figures, so the difference is in the host, not in the work. The budget is therefore not met on this machine, by 10 to 22 CPU minutes, and is listed in `signoff/pending` as ci-cpu-budget. The loop bench's closed loop (41 to 44 CPU minutes) and the settle bench's tighter solver (about 24) are the places to look next.
+
+## Two cores, read against the typical closed loop
+
+The budget is now the one at the top of this note. We took CPU out of repeated work in every bench, each change checked against the same figures before and after at one corner (the bench notes give each). The loop bench runs the specification's two-run form at slow and fast, ten reference cycles after the step with the settle bench as the settling run. It exits if the fits with the model's Ko x 0.7 and x 1.3 fall inside 0.85 to 1.15 there, which they do not (1.380 and 0.743 at slow, 1.271 and 0.684 at fast). The stretch jitter row carries the jitter row's references, so the model bench runs slow once a reference. The narrow R1 fault is back in CI, the flow bench and two logic faults are new.
+
+`.ci/run` on a clean clone of commit d6826d1 (empty HOME, CI=true, 8 cores) exited 0 in 32.7 minutes of wall time and 121.6 CPU minutes (120.2 user, 1.4 system). `make loop-rate` ran beside it for its first 16 minutes, on one more core. The typical closed loop took 11.02 CPU minutes, so the scaled CPU is 121.6 x 24.1 / 11.02 = 266 minutes against 200, and the wall time 32.7 minutes against the aim of 30. Both are missed and listed in `signoff/pending`.
+
+| part | CPU minutes, 976ae49 | d6826d1 |
+|---|---|---|
+| loop, three corners | 54.7 | 28.9 (13.98 / 7.49 / 7.44; closed loop 11.02 / 4.44 / 4.43) |
+| settle, six runs | 29.2 | 22.2 (3.47 to 4.12 a run) |
+| vco, three corners | 28.8 | 20.3 (7.72 / 6.20 / 6.39) |
+| model, six runs (seven on 976ae49) | 23.1 | 11.2 (1.11 to 3.23 a run) |
+| pump, thirty samples | 9.2 | 6.9 |
+| spur, three corners | 4.5 | 3.5 |
+| flow | | 4.4 (4.7 minutes of wall time) |
+| phase_monitor, three corners | 3.1 | 1.3 |
+| clock, thirty samples | 2.7 | 1.9 |
+| logic | 0.23 | 0.24 |
+| faults | 7.4 (8, narrow R1 at release only) | 14.8 (11: narrow R1 10.0, duty loop 1.7, monitor 1.3, eight logic faults 1.8) |
+| divider configuration, pytest, installs | about 8 | about 6 |
+| whole CI | 171.6 | 121.6 |
+
+Every row's figure of the run on d6826d1 equals that of 976ae49, except where a bench was changed to judge what it measures (drift, the settle rows on their own varactor load) and the loop rows at slow and fast, which now come from ten cycles.
+
+The faults run one after another once the benches are done, 625 s of the wall time, and the narrow R1 fault alone reruns the model bench six times (10.0 CPU minutes, including the slow corner's jitter work, which the phase_margin row does not read).
+
+### Limits
+
+Each bench's `minutes` is at least 1.5 x 24.1 / 11.02 = 3.3 times its slowest run here: loop 60 (typical 13.98), vco 40 (7.72), settle 15 (4.12), model 15 (3.23), flow 20 (4.68 of wall time), spur 6 (1.20), phase_monitor 5 (0.47), pump 3 (0.25 a sample), clock 2 (0.07 a sample), logic 10 (0.24).
+
+### Tried for the budget, in order
+
+1. KLU for every transient (first overrun above): 156.3 to 123.0 CPU minutes under the old rule.
+2. The divider's fingers joined again after extraction: 175.3 to 147.2.
+3. This round: the two-run form of the loop (25.8 minutes saved), a shorter reset width and delay run and one session for the preset reads in the model bench (about 5 %), the divider delay run removed from the settle bench (about 1.8 over six runs), the monitor's search runs ended once read and stepped at 5 ps, and the clock bench stepped at 50 points a cycle. Five servo cycles in the pump bench moved its figures and were not kept. Benches searched for repeated work with nothing further found: vco (84 % of each transient is device evaluation at a 3 ps cap that the Ko reads need) and spur (80 % is its lock-band curve, which benches cannot share).
+
+What is left is the three 40-cycle-class runs that no row can shorten (the typical closed loop, the settle runs at reltol 1e-4 and the vco bench's 41 decks a corner) and the faults' reruns. A further cut of a quarter would need the benches' lock-band curves and operating points shared, which the sign-off rules forbid, or a faster device evaluation.
