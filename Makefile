@@ -5,7 +5,7 @@ CONFIG := signoff/chivel.toml
 DIVIDER_CONFIG := signoff/div2.toml
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: setup osdi layout extracted layout-plot loop loop-rate vco model swap plots trade test pytest signoff clean
+.PHONY: setup osdi layout extracted layout-plot area loop loop-rate vco model swap plots trade test pytest signoff clean
 
 setup: $(VENV)/done
 
@@ -39,6 +39,11 @@ extracted: build/extracted/cml_div2.merged.spice
 build/extracted/%.merged.spice: build/layout/%.gds layout/merge_fingers.py | setup
 	signoff extract $(DIVIDER_CONFIG) -D merged= --out build/signoff/div2.extract $*
 	$(PY) layout/merge_fingers.py build/extracted/$*.spice $@
+
+# Area estimate of every block from its devices' PCells; the drawn divider counts at its measured area
+area:
+	@test -n "$(DRAWN_AREA)" || { echo "make area DRAWN_AREA=<the drawn divider's area_um2 from a signoff run>"; exit 1; }
+	klayout -zz -r layout/area.py -rd args="--drawn-area $(DRAWN_AREA)"
 
 # Picture of the drawn divider, rendered by KLayout's Python module
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
