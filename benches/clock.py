@@ -17,14 +17,14 @@ STOP = 5.0e-9
 STEPS = 50  # time steps in a cycle of the input
 PHASES = ("clk0", "clk90", "clk180", "clk270")
 PAIRS = (("clk0", "clk180"), ("clk90", "clk270"))
-SPARES = ("clk_fb_dummy", "clk_dummy", "clk_dummy_b")
+FEEDBACK = "clk_fb"
 
-# Q carries the same two buffers as I, so the divider's loads stay equal.
+# Q carries the same two buffer inputs as I, so the divider's loads stay equal.
 BUFFERS = (
     "xclk0 vdd_buf 0 ip in clk0 clk180 cml2cmos",
     "xclk90 vdd_buf 0 qp qn clk90 clk270 cml2cmos",
-    "xclkfb vdd_buf 0 ip in clk_fb clk_fb_dummy cml2cmos",
-    "xdummy vdd_buf 0 qp qn clk_dummy clk_dummy_b cml2cmos",
+    "xclkfb vdd_buf 0 ip in clk_fb cml2cmos_feedback",
+    "xdummy vdd_buf 0 qp qn cml2cmos_dummy",
 )
 
 
@@ -56,7 +56,6 @@ def body(session, frequency=FIN, stop=STOP, step=None):
         # LOADS
         *(f"cload_{name} {name} 0 50f" for name in PHASES),
         "cload_clk_fb clk_fb 0 12f $ estimate, tspc_div16 input and wire",
-        *(f"cload_{name} {name} 0 12f $ matches clk_fb" for name in SPARES),
 
         # The divider is symmetric and would stay balanced, so its outputs start apart.
         f".ic v(ip)={high:.3f} v(in)={low:.3f} v(qp)={high:.3f} v(qn)={low:.3f}",
@@ -68,13 +67,17 @@ def body(session, frequency=FIN, stop=STOP, step=None):
 def main():
     session = Session()
     text = session.deck(f"divider and clock buffers at {session.corner}", body(session))
-    vectors = [f"v({name})" for name in PHASES] + ["i(vsupply)", "i(vbuffer)"]
+    vectors = [f"v({name})" for name in PHASES + (FEEDBACK,)] + ["i(vsupply)", "i(vbuffer)"]
     time, traces = session.simulate("clock", text, vectors)
 
     duties = {}
     for name in PHASES:
         duties[name] = 100 * duty_cycle(time, traces[f"v({name})"], 0.1 * session.vdd, 0.9 * session.vdd, start=SETTLE)
     worst, value = farthest(duties, centre=50.0)
+
+    # clk_fb has a smaller buffer of its own and is kept out of duty_pct, but a missed cycle or a
+    # short swing there still fails the run, because the feedback divider would then miscount.
+    feedback = 100 * duty_cycle(time, traces[f"v({FEEDBACK})"], 0.1 * session.vdd, 0.9 * session.vdd, start=SETTLE)
 
     skews = {}
     for first, second in PAIRS:
@@ -91,6 +94,7 @@ def main():
     for name in PHASES:
         print(f"duty_pct_{name} = {duties[name]:.3f}")
     print(f"worst_phase = {PHASES.index(worst) * 90}")
+    print(f"duty_pct_clk_fb = {feedback:.3f}")
     for (first, second), skew in skews.items():
         print(f"skew_ps_{first[3:]}_{second[3:]} = {skew:.3f}")
     print(f"skew_ps = {largest:.3f}")

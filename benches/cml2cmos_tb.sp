@@ -32,8 +32,8 @@ cqn qn 0 20f
 * BUFFERS
 xclk0 vdd_buf 0 ip in clk0 clk180 cml2cmos
 xclk90 vdd_buf 0 qp qn clk90 clk270 cml2cmos
-xclkfb vdd_buf 0 ip in clkfb clkfb_dummy cml2cmos
-xdummy vdd_buf 0 qp qn dummy dummy_b cml2cmos
+xclkfb vdd_buf 0 ip in clkfb cml2cmos_feedback
+xdummy vdd_buf 0 qp qn cml2cmos_dummy
 
 * LOADS
 cl0 clk0 0 50f
@@ -41,9 +41,6 @@ cl180 clk180 0 50f
 cl90 clk90 0 50f
 cl270 clk270 0 50f
 clfb clkfb 0 10f $ TSPC input and wire
-clfbdummy clkfb_dummy 0 10f
-cldummy dummy 0 10f
-cldummyb dummy_b 0 10f
 
 .control
 set noaskquit

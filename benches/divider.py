@@ -21,7 +21,7 @@ OUTPUT_CYCLES = 8
 SWING = 0.15  # V peak differential, well inside what the cml2cmos preamplifier resolves
 
 # The bias and the buffers stay schematic here, since the divider is the only drawn block.
-INCLUDES = ("bias", "cml2cmos")
+INCLUDES = ("bias", "cml2cmos", "cml2cmos_feedback", "cml2cmos_dummy")
 
 
 def divide(session, frequency):

@@ -18,8 +18,8 @@ xcoil outp outn vss coil
 xdiv2 vdd vss outp outn ibn_cml ip in qp qn cml_div2
 xclk0 vdd vss ip in clk0 clk180 cml2cmos
 xclk90 vdd vss qp qn clk90 clk270 cml2cmos
-xclkfb vdd vss ip in clk_fb clk_fb_dummy cml2cmos
-xdummy vdd vss qp qn clk_dummy clk_dummy_b cml2cmos $ matches xclkfb so that I and Q carry equal loads
+xclkfb vdd vss ip in clk_fb cml2cmos_feedback
+xdummy vdd vss qp qn cml2cmos_dummy $ matches the input of xclkfb so that I and Q carry equal loads
 
 * FEEDBACK AND LOGIC CLOCKS
 xdiv16 vdd vss clk_fb fb tspc_div16
@@ -29,9 +29,6 @@ xdiv4fb vdd vss fb fb2 fb4 tspc_div4
 * ESTIMATED WIRE LOADS
 cwire_fb fb vss 10f $ estimate, divider to PFD across the macro
 cwire_clkfb clk_fb vss 5f $ estimate
-cwire_fb_dummy clk_fb_dummy vss 12f $ estimate, matches clk_fb with the divider input
-cwire_dummy clk_dummy vss 12f $ estimate, matches clk_fb with the divider input
-cwire_dummy_b clk_dummy_b vss 12f $ estimate, matches clk_fb with the divider input
 cwire_vctrl vctrl vss 5f $ estimate, filter to varactor
 cwire_ref ref vss 10f $ estimate, reference pin to PFD
 cload_ref2 ref2 vss 50f $ matches the feedback counters on fb2

@@ -94,10 +94,10 @@ def bench_body(vdd, band, common=None, kind="window", temp=None, centre=None):
         "xdiv2 vdd 0 outp outn ibn_cml ip in qp qn cml_div2",
         "xclk0 vdd 0 ip in clk0 clk180 cml2cmos",
         "xclk90 vdd 0 qp qn clk90 clk270 cml2cmos",
-        "xclkfb vdd 0 ip in clk_fb clk_fb_dummy cml2cmos",
-        "xdummy vdd 0 qp qn clk_dummy clk_dummy_b cml2cmos",
+        "xclkfb vdd 0 ip in clk_fb cml2cmos_feedback",
+        "xdummy vdd 0 qp qn cml2cmos_dummy",
         *(f"cload_{name} {name} 0 50f" for name in ("clk0", "clk180", "clk90", "clk270")),
-        *(f"cload_{name} {name} 0 12f" for name in ("clk_fb", "clk_fb_dummy", "clk_dummy", "clk_dummy_b")),
+        "cload_clk_fb clk_fb 0 12f",
     ]
     if temp is not None:
         lines.append(f".temp {temp:g}")
