@@ -11,22 +11,24 @@ A chain has three inverters. The first is AC-coupled from the preamplifier throu
 | outb | out | complement of out, into 50 fF |
 | vdd, vss | supply | |
 
-Four copies sit on the divider (`cells/chivel.sp`). I and Q each carry two buffer inputs, so the divider sees equal loads on both.
+Two copies of cml2cmos make the four phase clocks. clk_fb comes from a smaller buffer of its own, `cml2cmos_feedback` (`cells/cml2cmos_feedback.sp`), because it drives only tspc_div16 and its duty is not part of the clock budget. It has the same two pairs at three quarters of the current, one chain on the true output at three quarters (first inverter) and half (later stages) of the phase chain, and no keepers. On Q its place is taken by `cml2cmos_dummy` (`cells/cml2cmos_dummy.sp`), which is the input pair of cml2cmos_feedback with its loads and tail, and the second pair's gates as a load. The dummy draws the first stage's current only, and it keeps I and Q equally loaded.
 
-| instance | input | out | outb | load on each output |
+| instance | cell | input | outputs | load |
 |---|---|---|---|---|
-| xclk0 | ip, in | clk0 | clk180 | 50 fF |
-| xclk90 | qp, qn | clk90 | clk270 | 50 fF |
-| xclkfb | ip, in | clk_fb | clk_fb_dummy | tspc_div16 and wire, 12 fF estimate on the dummy |
-| xdummy | qp, qn | clk_dummy | clk_dummy_b | 12 fF estimate, as xclkfb |
+| xclk0 | cml2cmos | ip, in | clk0, clk180 | 50 fF each |
+| xclk90 | cml2cmos | qp, qn | clk90, clk270 | 50 fF each |
+| xclkfb | cml2cmos_feedback | ip, in | clk_fb | tspc_div16 and wire, 12 fF estimate |
+| xdummy | cml2cmos_dummy | qp, qn | none | |
 
-The same four instances appear in `benches/clock.py` (and through it `benches/divider.py`), `benches/settle.py`, `model/oscillator.py` and the hand decks `benches/cml2cmos_tb.sp` and `benches/cml_div2_tb.sp`.
+The same four instances appear in `cells/chivel.sp`, `benches/clock.py` (and through it `benches/divider.py`), `model/oscillator.py` and the hand decks `benches/cml2cmos_tb.sp` and `benches/cml_div2_tb.sp`. Each of the two new cells has a bench model in `benches/behavioural/`, so a swap of all the buffers is `make swap BEHAVIOURAL=cml2cmos,cml2cmos_feedback,cml2cmos_dummy`.
+
+The two new cells must be listed in `signoff/chivel.toml`, in `[library] cells` and in the `cell` list of every bench that lists cml2cmos (vco, loop, model, settle, spur and clock), because the netlist that signoff writes holds only the listed cells and their children.
 
 ## Clock bench
 
-The clock bench (`benches/clock.py`) runs the bias cell, the divider and the four buffers as placed in the chip, with 50 fF on the four phase clocks and 12 fF on clk_fb and the three dummy outputs. The divider input is a 6.4 GHz sine through 150 Ω a side. This stands for the tank at resonance, whose parallel resistance is about 303 Ω differential (the coil's 322 Ω at Q = 10 against its 5.2 kΩ of substrate shunts). The swing and common mode are those of the vco bench's bands 5 to 7 where they cross 6.4 GHz: 0.85 V peak differential at 0.77 V (tt), 0.88 V at 0.68 V (ss) and 0.85 V at 0.85 V (ff).
+The clock bench (`benches/clock.py`) runs the bias cell, the divider and the four buffers as placed in the chip, with 50 fF on the four phase clocks and 12 fF on clk_fb. The divider input is a 6.4 GHz sine through 150 Ω a side. This stands for the tank at resonance, whose parallel resistance is about 303 Ω differential (the coil's 322 Ω at Q = 10 against its 5.2 kΩ of substrate shunts). The swing and common mode are those of the vco bench's bands 5 to 7 where they cross 6.4 GHz: 0.85 V peak differential at 0.77 V (tt), 0.88 V at 0.68 V (ss) and 0.85 V at 0.85 V (ff).
 
-The run lasts 5 ns, with the time step capped at a fiftieth of the input period (3.125 ps at 6.4 GHz). The duty of each phase clock is measured at vdd/2 over the whole cycles from 3.5 ns, and every cycle must swing from 10% to 90% of the supply. `duty_pct` is the duty of the phase farthest from 50%, with its value. The skew of a complementary pair (`skew_ps_0_180`, `skew_ps_90_270`) is the mean delay from each rise of the first clock to the next rise of the second, less half the period, over the same cycles. A pair that is not half a period apart within a quarter period is refused. `skew_ps` is the larger of the two, with its sign. The input frequency can be set with SIGNOFF_FIN_GHZ (6.4 by default).
+The run lasts 5 ns, with the time step capped at a fiftieth of the input period (3.125 ps at 6.4 GHz). The duty of each phase clock is measured at vdd/2 over the whole cycles from 3.5 ns, and every cycle must swing from 10% to 90% of the supply. `duty_pct` is the duty of the phase farthest from 50%, with its value. clk_fb is measured the same way and printed as `duty_pct_clk_fb`, outside duty_pct, but a clk_fb that misses a cycle or does not swing fails the run, since the feedback divider would then miscount. The skew of a complementary pair (`skew_ps_0_180`, `skew_ps_90_270`) is the mean delay from each rise of the first clock to the next rise of the second, less half the period, over the same cycles. A pair that is not half a period apart within a quarter period is refused. `skew_ps` is the larger of the two, with its sign. The input frequency can be set with SIGNOFF_FIN_GHZ (6.4 by default).
 
 A 14 ns run of one sample at typical and one at ss, 1.14 V, -40 °C moved the duty by at most 0.07% and the skew by at most 0.2 ps between the 3.5 to 5 ns window and the 12 to 14 ns window.
 
@@ -44,6 +46,21 @@ Every row comes from `signoff sim -j 1 signoff/chivel.toml clock --corner CORNER
 | fast | four | 50.71% | 50.09 to 51.33% | 51.09% | 1.22 ps | -3.3 to 4.0 ps | 2.89 ps | 10.39 mW | 0.81 min |
 
 The duty_cycle row (47 to 53% at 3 sigma) is met at every corner, and so is the buffers' share of ±2%. Without mismatch the skew is under 0.2 ps at every corner.
+
+### Feedback buffer
+
+The feedback buffer and the input-load dummy were checked against the clean-clone CI run of d6826d1 (`/work/ci-d6826d1/clock`, four cml2cmos copies). The after runs are commit 98ccfff with `signoff sim -j 1 build/chivel_cells.toml clock --corner CORNER`, where build/chivel_cells.toml is `signoff/chivel.toml` with cml2cmos_feedback and cml2cmos_dummy added to the cell lists as described above. Both use schematic buffers, the extracted divider and seeds 1 to 10. CPU is the sum of the ten samples' `cpu_minutes`, and the before figures come from a different machine.
+
+| corner | | duty ± 3 sigma | duty mean | worst sample | skew sigma | worst skew | buffer power | clk_fb duty, ten samples | CPU |
+|---|---|---|---|---|---|---|---|---|---|
+| typical | before | 48.505 to 51.138% | 49.82% | 49.34% | 1.58 ps | 3.56 ps | 8.44 mW | | 0.65 min |
+| typical | after | 48.501 to 51.130% | 49.82% | 49.33% | 1.58 ps | 3.55 ps | 5.92 mW | 49.66 to 51.08% | 0.54 min |
+| slow | before | 48.365 to 49.655% | 49.01% | 48.70% | 1.77 ps | 3.52 ps | 6.81 mW | | 0.65 min |
+| slow | after | 48.364 to 49.652% | 49.01% | 48.70% | 1.77 ps | 3.51 ps | 4.75 mW | 48.86 to 50.42% | 0.51 min |
+| fast | before | 50.092 to 51.333% | 50.71% | 51.09% | 1.22 ps | 2.89 ps | 10.38 mW | | 0.61 min |
+| fast | after | 50.084 to 51.328% | 50.71% | 51.08% | 1.22 ps | 2.87 ps | 7.32 mW | 50.11 to 51.44% | 0.52 min |
+
+The phase clocks moved by under 0.01% of duty and 0.02 ps of skew, since their buffers are unchanged and only the divider's other loads are smaller.
 
 ## Crossings
 
@@ -71,20 +88,26 @@ Each figure comes from `signoff sim -j 1 crossings.toml clock --corner NAME`, sc
 
 The duty at 6.4 GHz holds 50 ± 2% at 3 sigma at every crossing. The margin is smallest at ff, 1.14 V, 125 °C and at ss with bcs passives, about 0.2% on each side.
 
+These crossings were not rerun with the feedback buffer. The phase buffers are unchanged, and at the three corners the phase clocks moved by under 0.01%, so we expect the same figures, but only the slow cold top frequency below was run.
+
 ### Highest input frequency at ss, 1.14 V, -40 °C
 
 The sweep is `signoff sim -j 1 --samples 0 crossings.toml clock --corner ss_cold --at fin_ghz=7.0,7.15,7.3,7.5,7.7,7.9`, without mismatch. A step fails when a phase clock misses a cycle or stops swinging from 10% to 90% of the supply.
 
-| input | six copies (6594d13) | four copies |
-|---|---|---|
-| 7.0 GHz | 50.13% | 49.53% |
-| 7.15 GHz | 50.20% | 49.55% |
-| 7.3 GHz | misses cycles | 49.58% |
-| 7.5 GHz | | 49.63% |
-| 7.7 GHz | | 49.66% |
-| 7.9 GHz | | misses cycles |
+The feedback buffer was swept at commit 98ccfff with `signoff sim -j 1 --samples 0 build/chivel_cells.toml clock --corner slow --at temp=-40 --at fin_ghz=7.0,7.3,7.5,7.7,7.9`, which is the same condition as ss_cold. Its runs took 0.06 to 0.07 CPU minutes each.
 
-With mismatch the four copies still run at 7.5 GHz (`--at fin_ghz=7.5`, ten samples): the duty is 48.66 to 50.16% at 3 sigma and every sample toggles. The divider itself divides to 12.6 GHz at the slow corner, so the buffers still set the top of the chain, but it now lies above the 7.3 GHz top of the band range.
+| input | six copies (6594d13) | four copies | feedback buffer, phase clocks | feedback buffer, clk_fb |
+|---|---|---|---|---|
+| 7.0 GHz | 50.13% | 49.53% | 49.53% | 49.95% |
+| 7.15 GHz | 50.20% | 49.55% | | |
+| 7.3 GHz | misses cycles | 49.58% | 49.59% | 49.94% |
+| 7.5 GHz | | 49.63% | 49.64% | 49.96% |
+| 7.7 GHz | | 49.66% | 49.67% | 50.00% |
+| 7.9 GHz | | misses cycles | misses cycles | |
+
+With mismatch the four copies still run at 7.5 GHz (`--at fin_ghz=7.5`, ten samples): the duty is 48.66 to 50.16% at 3 sigma and every sample toggles. With the feedback buffer the same run gives 48.665 to 50.159%, clk_fb toggles in every sample (49.25 to 50.67%), and the ten samples took 0.78 CPU minutes. The divider itself divides to 12.6 GHz at the slow corner, so the buffers still set the top of the chain, but it now lies above the 7.3 GHz top of the band range.
+
+We keep 7.7 GHz without mismatch and 7.5 GHz with it as the requirement for clk_fb as well as the phase clocks. The loop needs 6.45 GHz, but the band search and acquisition can drive the oscillator to the top of its highest band, which reaches 7.13 GHz at slow, and the divider is designed to 7.3 GHz. If clk_fb missed cycles there, the feedback count would read low and the loop would push the oscillator further up, so clk_fb must follow the whole band range with some margin. A half-current feedback buffer that still reached 7.5 GHz was rejected for this reason (see Failures met).
 
 ## Quadrature
 
@@ -97,20 +120,32 @@ The divider bench (`signoff sim -j 1 signoff/div2.toml divider --corner typical`
 
 The I/Q phase is unchanged. The top frequency rose because the divider now drives four buffer inputs rather than six.
 
+The divider bench was not rerun with the feedback buffer. In hand runs of the clock bench's deck at typical without mismatch, clk90 lags clk0 by 89.91° with four cml2cmos copies and by 89.93° with the feedback buffer and its dummy. A dummy made of the input stage alone, without the second pair's gates, gave 90.30°.
+
 ## Power
 
-The four copies with their loads draw 8.45 mW at typical, against 9.94 mW for six and 6 mW in the power plan. The two preamplifiers of a buffer take about 1.1 mW at typical and a chain about 0.5 mW on average, so dropping two buffers saved two pairs of preamplifiers but added two chains (the complement outputs of xclkfb and xdummy). The keepers add about 0.1 mW.
+The buffers with their loads draw 5.92 mW at typical (mean of ten samples), against 6 mW in the power plan. The four cml2cmos copies drew 8.44 mW. The breakdown below comes from hand runs of the clock bench's deck at typical without mismatch, with a zero-volt source in each supply branch of the cml2cmos copies. The split between xclkfb and xdummy after the change is estimated from the first pair's share, and only their sum is measured.
 
-The plan's 6 mW is out of reach with this buffer. The preamplifiers take about 4.3 mW of the 8.45 mW and the chains with their loads the rest, and the preamplifier current is what keeps the slow cold crossing running. Two further cuts were tried in hand runs of the clock bench's deck without mismatch:
+| part | four cml2cmos | feedback buffer |
+|---|---|---|
+| preamplifiers of xclk0 and xclk90 | 2.16 mW | 2.16 mW |
+| chains and keepers of xclk0 and xclk90, 50 fF loads | 2.38 mW | 2.38 mW |
+| xclkfb | 1.92 mW | about 1.1 mW |
+| xdummy | 1.92 mW | about 0.3 mW |
+| total | 8.45 mW | 5.93 mW |
+
+A cml2cmos preamplifier takes 1.08 mW (0.40 mW in the first pair and 0.68 mW in the second), a chain with 50 fF 0.58 mW and a chain with 12 fF 0.41 mW. The four copies spent 3.84 mW on clk_fb and its matching dummy, whose three spare outputs drove nothing. The phase buffers were left alone, so their duty, skew and slow cold top frequency stay as they were.
+
+Three attempts are recorded. The first two cut the current of every copy and were tried in hand runs of the clock bench's deck without mismatch:
 
 - The second stage's current cut by about 17% (tail 3 µm long, loads 8.4 µm) saved 0.34 mW at typical, but at ss, 1.14 V, -40 °C and 7.7 GHz input the edges began to wander (0.9 ps of skew without mismatch).
 - The same cut in the first stage (tail 7 µm, loads 9.7 µm) saved 0.33 mW and stopped the output at 7.7 GHz.
 
-Neither was kept. The whole chip's limit is 36 mW, and the loop bench measured 14.5 mW with the earlier, smaller buffers, so the chip stays far inside the row.
+The third sizes the feedback path for its own load (cml2cmos_feedback) and replaces the Q dummy by a copy of its input load (cml2cmos_dummy). It meets 6 mW with 0.08 mW to spare at typical and keeps every other figure above.
 
 ## Planted fault
 
-`tests/faults/cml2cmos_open_duty_loop.patch` biases the first inverter of each chain from its own output, which opens the duty loop. Applied to a copy of this branch, the clock bench misses duty_cycle at typical (46.97% at 3 sigma) and at slow (44.13%), and meets it at fast (47.89%).
+`tests/faults/cml2cmos_open_duty_loop.patch` biases the first inverter of each chain from its own output, which opens the duty loop. Applied to a copy of this branch, the clock bench misses duty_cycle at typical (46.97% at 3 sigma) and at slow (44.13%), and meets it at fast (47.89%). With the feedback buffer (98ccfff, the patch applied to a copy, `signoff sim -j 1 build/chivel_cells.toml clock --corner CORNER`) it misses at typical with 46.96% (0.62 CPU minutes) and at slow with 44.13% (0.52 CPU minutes). The patch touches only cml2cmos, so the feedback buffer keeps its duty loop under the fault. Fast was not run.
 
 ## Bench cost
 
@@ -138,4 +173,7 @@ The run cannot be shortened for free. The duty loop starts from the operating po
 - **Complement chain missed cycles at 7.3 GHz input, ss, 1.14 V, -40 °C.** With the four copies and the first sizing (54 fF coupling, 1.6 kΩ second-stage loads) the clk180 chain's first inverter did not reach full swing at 3.65 GHz, and the duty loop then walked its gate around. A wider second pair (12 µm) loaded the first pair and failed at 7.3 GHz too, and a smaller second inverter did not help. A 96 fF coupling capacitor alone reached 7.5 GHz, and with the feedback resistor cut to 6.8 kΩ to keep the time constant it failed at 7.5 GHz again. The 96 fF capacitor with 1.9 kΩ loads on the second pair reaches 7.7 GHz and was kept.
 - **Complement skew grew.** The four copies without keepers had a skew sigma of 2.5 to 2.8 ps at typical and slow (worst sample 7.3 ps), against 2.1 to 2.2 ps with six copies. The keepers on the outputs brought it to 1.6 to 1.8 ps.
 - **Duty high at ff, 1.14 V, 125 °C.** With the larger coupling capacitor and second-stage loads the duty rose by about 0.4% at ff (the keepers moved it by under 0.05%), and ff, 1.14 V, 125 °C reached 52.04% at 3 sigma. Because the loop sets the output's mean to the first inverter's trip point, the PMOS of that inverter was narrowed from 4.8 to 4.6 µm, which lowers the duty by about 0.25% at every corner.
+- **Half-size feedback buffer.** cml2cmos_feedback at half the current, with every device and the coupling and feedback parts scaled alike, drew 5.82 mW in all but reached 7.5 GHz at ss, 1.14 V, -40 °C only with the wire estimates halved too. With the estimates kept whole it stopped at 7.3 GHz, and a half-size chain behind a full preamplifier stopped at 7.7 GHz. The chain's gate then swung only 0.5 V, and the duty loop walked it around while the output toggled near 1.2 GHz, a relaxation of the feedback resistor rather than the input. Three quarters of the current with a three-quarter first inverter reaches 7.7 GHz with the estimates whole and was kept.
+- **Quarter-size feedback buffer.** At a quarter of the size the single-finger devices' junctions and the fixed wire loads outweighed the gates, the first inverter's output no longer reached the rails, and clk_fb ran near 1 GHz at 6.4 GHz input at ss, 1.14 V, -40 °C.
+- **Dummy without the second pair.** An input stage alone on Q saved the same power but moved clk90 by 0.4° against clk0. The second pair's gates, kept as a load with no current, bring it back within 0.05°.
 - **Bench cost.** The keepers added about 15% to the run's CPU time. The bench now runs to 5 ns rather than 5.5 ns at a 2.5 ps step rather than 2 ps, which moves the duty by under 0.02% and the skew by under 0.05 ps, and its CPU time is below the six-copy bench's at every corner.
