@@ -7,6 +7,8 @@ CML-to-CMOS buffers on a quadrature CML source, four copies as placed on the div
 .temp 27
 
 .include cells/cml2cmos.sp
+.include cells/cml2cmos_feedback.sp
+.include cells/cml2cmos_dummy.sp
 
 .param fout=3.2e9 swing=0.45 vcm=0.88 rout=400
 .option method=trap

@@ -8,6 +8,8 @@ CML divide-by-2 with its four cml2cmos loads, fed at the tank's swing and impeda
 
 .include cells/cml_div2.sp
 .include cells/cml2cmos.sp
+.include cells/cml2cmos_feedback.sp
+.include cells/cml2cmos_dummy.sp
 
 .param fin=6.4e9 swing=0.6 rtank=150 $ rtank is repeated in the control block
 .option method=trap
