@@ -5,7 +5,7 @@ CONFIG := signoff/chivel.toml
 DIVIDER_CONFIG := signoff/div2.toml
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: setup osdi layout extracted layout-plot area loop loop-rate vco model swap plots trade test pytest signoff clean
+.PHONY: setup osdi layout extracted layout-plot area loop loop-rate vco model swap power plots trade test pytest signoff clean
 
 setup: $(VENV)/done
 
@@ -83,6 +83,15 @@ model: setup osdi extracted
 # The loop with the named blocks as bench models, e.g. make swap BEHAVIOURAL=vco,cml_div2
 swap: setup osdi extracted
 	CHIVEL_BEHAVIOURAL=$(BEHAVIOURAL) signoff sim $(CONFIG) loop --corner typical
+
+# Power of every block in lock at typical, and the logic's from the flow's report, outside CI
+FLOW_REPORT ?= build/flow/reports/ihp-sg13g2/chivel_logic/base/6_finish.rpt
+
+power: setup osdi extracted $(FLOW_REPORT)
+	CHIVEL_FLOW_REPORT=$(abspath $(FLOW_REPORT)) signoff sim signoff/power.toml power --corner typical
+
+build/flow/reports/ihp-sg13g2/chivel_logic/base/6_finish.rpt:
+	flow/run.sh
 
 # The README's plots, redrawn from the tables of one whole signoff run, e.g.
 # make plots RUN=/tmp/ci/chivel/build/signoff/chivel NAME="CI run on 1234abc"

@@ -3,7 +3,7 @@ import json
 import math
 import re
 import sys
-from dataclasses import asdict, replace
+from dataclasses import asdict, dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -84,7 +84,7 @@ def reference_source(vdd, period, delay, stop, step_at=None):
     return "vrefsource ref_source 0 pwl(\n+ " + "\n+ ".join(lines) + ")"
 
 
-def chip_body(session, band, vlock, reference, enable, stop, state=None, guesses=None):
+def chip_body(session, band, vlock, reference, enable, stop, state=None, guesses=None, driver_supply="vdd"):
     vdd = session.vdd
     bits = {bit: (band >> bit) & 1 for bit in range(4)}
     return "\n".join([
@@ -97,9 +97,9 @@ def chip_body(session, band, vlock, reference, enable, stop, state=None, guesses
         *(f"vband{bit} band{bit} 0 {bits[bit] * vdd:g}" for bit in (3, 2, 1, 0)),
         # REFERENCE DRIVER
         reference,
-        "xrefn1 ref_mid ref_source vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u",
+        f"xrefn1 ref_mid ref_source {driver_supply} {driver_supply} sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u",
         "xrefn2 ref_mid ref_source 0 0 sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u",
-        "xrefp1 ref ref_mid vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u",
+        f"xrefp1 ref ref_mid {driver_supply} {driver_supply} sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u",
         "xrefp2 ref ref_mid 0 0 sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u",
         # CHIP AND ITS LOADS
         "xchip vdd 0 ref en_bias en_vco en_pump preset band3 band2 band1 band0 rate clk0 clk90 clk180 clk270 ref4 fb4 fb2 vctrl wide clear chivel",
@@ -159,12 +159,24 @@ def oscillator_edges(time, traces):
     return crossings(time, traces["v(xchip.outp)"] - traces["v(xchip.outn)"], 0.0, "rise")
 
 
-def main():
-    session = Session()
+@dataclass
+class LockPoint:
+    band: int
+    vlock: float
+    curve: tuple  # control voltages and frequencies of the lock band
+    ko: float
+    state: dict
+    running: float  # oscillator frequency in the last pre-run
+    delay: float  # reference source delay that lines its edges up with the feedback
+    enable: float
+    first: float  # first feedback edge after start-up
+    driver: float  # first edge of the reference driver
+
+
+def lock_point(session, spent):
+    """Lock band, vctrl and held state of the chip, and the reference timing that starts the pump in lock."""
     vdd, period = session.vdd, 1.0 / session.fref
     target = RATIO * session.fref
-    cycles = judged_cycles(session.corner)
-    spent = {}
 
     # LOCK POINT FROM THE TUNING CURVE
     band, vlock, (points, freqs) = find_lock(session, target)
@@ -201,7 +213,20 @@ def main():
     first = feedback[0] * (running / target if abs(running / target - 1) >= LOCK_TOLERANCE else 1.0)
     driver = reference[0]
     delay = (first - driver) - math.floor((first - driver) / period) * period
-    enable = first - period / 2
+    return LockPoint(band, vlock, (points, freqs), ko, state, tried[-1][1], delay, first - period / 2, first, driver)
+
+
+def main():
+    session = Session()
+    vdd, period = session.vdd, 1.0 / session.fref
+    target = RATIO * session.fref
+    cycles = judged_cycles(session.corner)
+    spent = {}
+
+    point = lock_point(session, spent)
+    band, vlock, ko, state = point.band, point.vlock, point.ko, point.state
+    points, freqs = point.curve
+    delay, enable, first, driver = point.delay, point.enable, point.first, point.driver
     step_at = first + LEAD * period
     stop = step_at + (cycles - 1) * period + 0.3e-9
 
@@ -266,7 +291,7 @@ def main():
 
     print(f"lock_band = {band}")
     print(f"vctrl_lock_v = {vlock:.4f}")
-    print(f"start_offset_ppm = {(tried[-1][1] / target - 1) * 1e6:.0f}")
+    print(f"start_offset_ppm = {(point.running / target - 1) * 1e6:.0f}")
     print(f"ko_mhz_v = {ko / 1e6:.1f}")
     print(f"rate = {int(rate_set(session))}")
     print(f"step_phase_ps = {start['phase_error'] * 1e12:.2f}")
