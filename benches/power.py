@@ -14,7 +14,9 @@ from model.power import PowerError, flow_power, mean_power, mismatch, split_supp
 from model.waves import WaveformError, crossings  # noqa: E402
 
 SKIP = 2  # reference cycles after the pump is enabled, left out of the average
-CYCLES = 4  # whole reference cycles averaged
+# The supply repeats every four reference cycles with the two divide-by-4 counters (0.1 mW from cycle to
+# cycle), so the window must hold a whole multiple of four.
+CYCLES = 4
 AGREEMENT = 1e-3  # largest mismatch of the blocks' sum from the chip's draw on the main supply
 DRIVER = "vdd_driver"
 
