@@ -88,7 +88,7 @@ swap: setup osdi extracted
 FLOW_REPORT ?= build/flow/reports/ihp-sg13g2/chivel_logic/base/6_finish.rpt
 
 power: setup osdi extracted $(FLOW_REPORT)
-	CHIVEL_FLOW_REPORT=$(abspath $(FLOW_REPORT)) signoff sim signoff/power.toml power --corner typical
+	CHIVEL_FLOW_REPORT=$(abspath $(FLOW_REPORT)) signoff sim benches/power.toml power --corner typical
 
 build/flow/reports/ihp-sg13g2/chivel_logic/base/6_finish.rpt:
 	flow/run.sh
