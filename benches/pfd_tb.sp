@@ -8,18 +8,24 @@ PFD reset width and output skew testbench
 .include cells/bias.sp
 .include cells/pfd.sp
 .include cells/charge_pump.sp
+.include cells/phase_monitor.sp
 
 .option method=trap
 .csparam vdd_val={vdd}
 
-* PFD LOADED BY THE PUMP
+* PFD LOADED AS IN THE CHIP
 * The bias cell feeds iref and the pump reference, so the reset delay sees its own corner current.
+* The monitor's clear is held low, as in the loop bench, because only its input buffers load up and dn.
 .subckt front vdd vss ref fb vcp
-xbias vdd vss vdd ibn_vco ibn_cml icp_ref ipfd vss bias
+xbias vdd vss vdd ibn_vco ibn_cml icp_ref ipfd imon bias
 xloadvco ibn_vco ibn_vco vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xloadcml ibn_cml ibn_cml vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xpfd vdd vss ref fb up upb dn dnb ipfd pfd
 xcp vdd vss up upb dn dnb icp_ref vdd vss vcp charge_pump
+xmonitor vdd vss up dn vss wide imon phase_monitor
+cwide wide vss 50f
+xdummyupb vdd vss upb phase_monitor_dummy
+xdummydnb vdd vss dnb phase_monitor_dummy
 .ends front
 
 * SUPPLIES

@@ -7,6 +7,8 @@ xbias vdd vss en_bias ibn_vco ibn_cml icp_ref ipfd imon bias
 * PHASE DETECTOR, PUMP AND FILTER
 xpfd vdd vss ref fb up upb dn dnb ipfd pfd
 xmonitor vdd vss up dn clear wide imon phase_monitor
+xdummyupb vdd vss upb phase_monitor_dummy $ matches the monitor's buffer on up
+xdummydnb vdd vss dnb phase_monitor_dummy $ matches the monitor's buffer on dn
 xpump vdd vss up upb dn dnb icp_ref en_pump rate vcp charge_pump
 xfilter vdd vss vcp vctrl preset loop_filter
 

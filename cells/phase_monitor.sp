@@ -45,7 +45,7 @@ xmnhg4 hg2 upi tail vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68
 * The node holds through the overlap of up and dn and is refilled only once both are low, so
 * the latch has the whole overlap to settle. Switch drains and detector gates add about as much
 * capacitance as the MIM capacitor.
-xct timing vss cap_cmim w=2.3u l=2.3u $ 7.9 fF
+xct timing vss cap_cmim w=2.3u l=2.3u $ 8.3 fF, of which 0.4 fF is perimeter
 xmpr1 timing upi t1 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmpr2 t1 dni vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmpr3 timing dni t2 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -85,3 +85,23 @@ cw_flag_b flag_b vss 0.5f
 cw_wide wide vss 2f
 cw_iref iref vss 2f
 .ends phase_monitor
+
+.subckt phase_monitor_dummy vdd vss in
+* Placed on upb and dnb so that they carry the load that the monitor puts on up and dn. The buffer
+* matches xmnub1 to xmpub2, and the devices after it carry the same gates as upi in the monitor.
+
+* BUFFER
+xmnb1 mid in vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmpb1 mid in vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmnb2 out mid vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmpb2 out mid vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* LOAD
+xmninv out_b out vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ input inverter
+xmpinv out_b out vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmnsteer vss out vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ timing switch
+xmnhold1 vss out vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ vdd paths
+xmnhold2 vss out vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmprefill1 vdd out vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ refill stacks
+xmprefill2 vdd out vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+.ends phase_monitor_dummy

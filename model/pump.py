@@ -37,7 +37,7 @@ def front_end(vdd, period, vpoint, stop):
         "vrate rate 0 0",
 
         # BIAS AND ITS LOADS
-        "xbias vdd 0 en ibn_vco ibn_cml icp_ref ipfd 0 bias",
+        "xbias vdd 0 en ibn_vco ibn_cml icp_ref ipfd imon bias",
         "xloadvco ibn_vco ibn_vco 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u",
         "xloadcml ibn_cml ibn_cml 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u",
 
@@ -53,6 +53,14 @@ def front_end(vdd, period, vpoint, stop):
         "vprobe pump_out vcp 0",
         "xfilter vdd 0 vcp vctrl preset loop_filter",
         "cvar vctrl 0 0.3p $ varactor load, estimate",
+
+        # MONITOR AND COMPLEMENT DUMMIES
+        # clear is held low, as in the loop bench, since only the monitor's input buffers load up and dn.
+        "vclear clear 0 0",
+        "xmonitor vdd 0 up dn clear wide imon phase_monitor",
+        "cwide wide 0 50f",
+        "xdummyupb vdd 0 upb phase_monitor_dummy",
+        "xdummydnb vdd 0 dnb phase_monitor_dummy",
 
         # PFD idle, filter charged to the point
         ".nodeset v(xpfd.q_ref)=0 v(xpfd.q_fb)=0 v(xpfd.rst)=0",

@@ -13,7 +13,7 @@ The phase monitor sits beside the PFD on up and dn and sets a sticky flag (wide)
 
 The threshold is a charge. A 1:6 mirror from the iref diode sinks 120 uA (xmnsink) that is never switched off. While exactly one of up and dn is high it is steered out of the timing node, and otherwise it is taken from vdd. The timing node idles at vdd and falls at I/C while the inputs differ. It holds through the overlap of up and dn, and two pmos stacks refill it once both are low again. An inverter with its threshold near 0.6 V (vdd/2) turns the held level into set_b for the NAND latch, and the latch has the whole overlap to settle.
 
-The pump reference is a fraction of vdd forced over rppd, so I = k·vdd/R. The detector threshold is also a fraction of vdd, so the threshold time is C·ΔV/I, which follows R·C and not the supply. The timing node holds about 16 fF, of which 8.3 fF is the 2.3 x 2.3 um MIM capacitor and the rest is switch drains, refill drains and detector gates. The threshold therefore follows rppd fully and the MIM corner by about half. Scaling the typical 100.9 ps by that R·C gives 118.6 ps at slow and 85.2 ps at fast, against 125.0 and 85.6 ps measured. At ss_cold the same estimate gives 115.3 ps against 131.6 ps, so gate delay, the input buffers' edges included, adds 6 to 16 ps on slow devices and little on fast ones.
+The pump reference is a fraction of vdd forced over rppd, so I = k·vdd/R. The detector threshold is also a fraction of vdd, so the threshold time is C·ΔV/I, which follows R·C and not the supply. The timing node holds about 16 fF, of which 8.3 fF is the 2.3 x 2.3 um MIM capacitor (7.9 fF of plate area and 0.4 fF of perimeter in the kit's typical model, checked with an AC run of the capacitor alone) and the rest is switch drains, refill drains and detector gates. The threshold therefore follows rppd fully and the MIM corner by about half. Scaling the typical 100.9 ps by that R·C gives 118.6 ps at slow and 85.2 ps at fast, against 125.0 and 85.6 ps measured. At ss_cold the same estimate gives 115.3 ps against 131.6 ps, so gate delay, the input buffers' edges included, adds 6 to 16 ps on slow devices and little on fast ones.
 
 Each steering path is a pair of series switches. The path out of the timing node for up leading is up in series with dn_b, and the vdd paths are up_b with dn_b and up with dn. At the first edge the rising input turns the timing path on one inverter delay before the falling inverted input turns the idle path off. At the second edge the rising input turns the overlap path on one inverter delay before dn_b turns the timing path off. The current is shared during both overlaps, so the input inverter delay cancels over the pulse. The two vdd paths come in both input orders, and the two timing paths are mirror images, so the two signs of offset agree within the bisection step.
 
@@ -33,6 +33,8 @@ Each input reaches the steering through two inverters of its own (0.5/1 um, then
 | buffered steering | 0.60 | 10.5 |
 
 The filtered sink gate ruled out the mirror's kick on the bias as the cause. The buffers add the same delay to both inputs, so the threshold moves only through their edge rates.
+
+Each of up and dn now sees only the first inverter of its buffer (1.5 um of gate), while upb and dnb drive nothing else in the chip. To keep the complements aligned, `phase_monitor_dummy` (in the same file) is placed on upb and dnb in `cells/chivel.sp`. It contains the same two inverters and, after them, the same gates that upi carries in the monitor (input inverter, three nmos switches and two refill pmos), with the switches' other terminals on the rails. `tests/test_monitor_dummy.py` compares its devices with the monitor's, so a resized buffer fails the tests until the dummy follows. The effect on the PFD's alignment is in `doc/notes/pfd.md`.
 
 ## Measured threshold
 
@@ -104,11 +106,11 @@ Moving the first search trial (160 ps) into the first run in place of 300 ps wou
 
 ## In the chip
 
-The monitor is placed on the PFD's up and dn in `cells/chivel.sp`, with wide and clear as top ports and iref from the bias output imon. The loop bench holds clear low through a source and loads wide with 50 fF. Each up and dn input now carries about 8 um of gate (one inverter, three steering switches and two refill pmos) against 2.7 um in the RC cell. In the phase_monitor bench the PFD reset width moved by less than 2 ps.
+The monitor is placed on the PFD's up and dn in `cells/chivel.sp`, with wide and clear as top ports and iref from the bias output imon, and a `phase_monitor_dummy` is placed on each of upb and dnb. The loop bench holds clear low through a source and loads wide with 50 fF. The pump bench (`model/pump.py`) and `benches/pfd_tb.sp` carry the monitor and the two dummies in the same way, with clear held low.
 
-We ran `signoff sim signoff/chivel.toml loop --corner typical` (schematic) on this branch with each cell:
+The inputs are buffered (see Input buffers), so each of up and dn carries 1.5 um of gate. Before the buffers were added, each input carried about 8 um of gate (one inverter, three steering switches and two refill pmos) against 2.7 um in the RC cell, and in the phase_monitor bench the PFD reset width moved by less than 2 ps. The comparison below was run with those unbuffered inputs. We ran `signoff sim signoff/chivel.toml loop --corner typical` (schematic) with each cell:
 
-| figure | RC cell | this cell |
+| figure | RC cell | unbuffered current-mode cell |
 |---|---|---|
 | lock_typical (ps) | 1.02 | 11.84 |
 | model_agreement (%) | 9.44 | 15.32 |
