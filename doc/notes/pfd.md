@@ -54,6 +54,53 @@ The pump bench therefore costs about 7% more CPU time with this PFD at every cor
 
 The phase_monitor bench (`signoff sim signoff/chivel.toml phase_monitor --corner typical`, schematic) with this PFD reads threshold_ps 111.9 (109.7 with the RC stage, in the table further down) and reset_width_ps 137.5, so the monitor still reads. It was not rerun at slow or fast.
 
+## Monitor load and complement dummies
+
+In the chip, up and dn also drive the phase monitor, whose first stage on each is a small input buffer (0.5/1 um, then 2/4 um), while upb and dnb drive only the pump. The extra gate on up and dn delays them against upb and dnb, so we balance the complements with `phase_monitor_dummy` (in `cells/phase_monitor.sp`) on upb and dnb. The dummy contains the monitor's buffer and the same gates that the buffer drives in the monitor. It is placed in `cells/chivel.sp`, in `benches/pfd_tb.sp` and in the pump bench (`model/pump.py`). In both benches the monitor is fed from the bias cell's imon, and clear is held low as in the loop bench, because the latch that clear resets does not load up or dn.
+
+The skews below are from `benches/pfd_tb.sp` (schematic, run with `ngspice -b` on a copy of the deck with the `.lib`, vdd and `.temp` lines changed for each condition). The bench prints four skews, positive when the complement is late. The table gives the one of largest magnitude, which at every condition is the falling edge of up (upb rises before up falls). "Unloaded" is the deck of dfa6b70, "monitor only" is the present deck with the two dummies removed, and "balanced" is the present deck (6ba72f5).
+
+| process, passives, supply, temperature | unloaded (ps) | monitor only (ps) | balanced (ps) |
+|---|---|---|---|
+| tt, typ, 1.20 V, 27 C | -5.82 | -7.93 | -5.44 |
+| ss, wcs, 1.14 V, 125 C | -6.60 | -9.51 | -6.15 |
+| ff, bcs, 1.26 V, -40 C | -3.72 | -5.32 | -3.42 |
+| ss, bcs, 1.14 V, 125 C | -6.63 | -9.54 | -6.17 |
+| ss, wcs, 1.14 V, -40 C | -5.64 | | -5.27 |
+| ff, bcs, 1.14 V, 125 C | -4.43 | | -4.10 |
+| ss, bcs, 1.26 V, 125 C | -6.62 | | -6.26 |
+| ff, wcs, 1.14 V, -40 C | -3.67 | | -3.35 |
+
+The monitor alone moves every skew by 2 to 3 ps towards the complement and leaves 0.5 ps of the 10 ps budget at ss and 125 C. With the dummies the skews are about 0.4 ps smaller than with no load at all, and the largest is 6.26 ps.
+
+## Reset width over corners and crossings
+
+Same runs as above. The offset columns are the later output's pulse with the inputs 300 ps apart, and the aligned column is the overlap with both inputs from one source.
+
+| process, passives, supply, temperature | unloaded, offset up / dn (ps) | unloaded, aligned (ps) | balanced, offset up / dn (ps) | balanced, aligned (ps) |
+|---|---|---|---|---|
+| tt, typ, 1.20 V, 27 C | 140.6 / 139.9 | 150.5 | 140.0 / 139.4 | 150.1 |
+| ss, wcs, 1.14 V, 125 C | 152.6 / 151.8 | 165.2 | 151.6 / 150.7 | 164.5 |
+| ff, bcs, 1.26 V, -40 C | 122.3 / 121.8 | 130.9 | 122.0 / 121.5 | 130.7 |
+| ss, bcs, 1.14 V, 125 C | 105.7 / 104.2 | 120.1 | 104.1 / 102.3 | 118.6 |
+| ss, wcs, 1.14 V, -40 C | 174.1 / 173.3 | 186.4 | 173.4 / 172.7 | 185.9 |
+| ff, bcs, 1.14 V, 125 C | 118.1 / 117.5 | 128.5 | 117.6 / 117.1 | 128.2 |
+| ss, bcs, 1.26 V, 125 C | 115.0 / 114.2 | 125.6 | 113.9 / 113.0 | 124.9 |
+| ff, wcs, 1.14 V, -40 C | 161.2 / 160.6 | 172.0 | 160.9 / 160.3 | 171.8 |
+
+Every width is inside 100 to 200 ps, and the aligned overlap at slow is 164.5 ps, so the reset delay was left as it is. The monitor shortens the widths by 0.3 to 1.9 ps, with or without the dummies. The shortest case is still ss with bcs passives at 1.14 V and 125 C (102.3 ps), not the same corner at 1.26 V.
+
+We had expected 1.26 V to be shorter, because the ramp current is vdd over rppd. The waveforms of the lagging pair (balanced deck, later flip-flop) show why it is not:
+
+| from the later b falling | 1.14 V | 1.26 V |
+|---|---|---|
+| ramp reaches the trip level | 144.7 ps (at 0.79 V) | 136.2 ps (at 0.82 V) |
+| rst rises | 206.2 ps | 189.8 ps |
+| the later output rises | 223.9 ps | 185.6 ps |
+| rst rising to the output falling | 121.8 ps | 109.7 ps |
+
+The trip level rises with the supply, so the ramp is only 8.5 ps faster at 1.26 V. The q stage and the output inverters are 38 ps faster, and at 1.14 V the later output rises 18 ps after rst. At that condition the width is set by the output path racing rst as much as by the ramp. A slower output path shortens the pulse, so this condition has only 2.3 ps of margin. The pump bench spreads the overlap over about 14 ps across its ten mismatch samples at slow, so a sample here could fall under 100 ps. Mismatch was not run at this condition.
+
 ## Failed attempts on the current-defined delay
 
 - Current-starved NAND. The q-gated pull-down stacks of the old NAND ended in a 4:1 copy of iref, and ramp drove the rst inverter directly. The foot drain sat at ground while idle, so the stack shared charge with ramp at each start, and the foot's gate (iref) rose by 58 mV through the foot's triode capacitance. The rst inverter's 12 um of gate and its Miller capacitance loaded ramp, and the width was 182 ps at typical with a 1.2 um MIM, mostly gate delay.
