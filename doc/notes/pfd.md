@@ -71,7 +71,29 @@ The skews below are from `benches/pfd_tb.sp` (schematic, run with `ngspice -b` o
 | ss, bcs, 1.26 V, 125 C | -6.62 | | -6.26 |
 | ff, wcs, 1.14 V, -40 C | -3.67 | | -3.35 |
 
-The monitor alone moves every skew by 2 to 3 ps towards the complement and leaves 0.5 ps of the 10 ps budget at ss and 125 C. With the dummies the skews are about 0.4 ps smaller than with no load at all, and the largest is 6.26 ps.
+The monitor alone delays up and dn by 2 to 3 ps against their complements and leaves 0.5 ps of the 10 ps budget at ss and 125 C. With the dummies the skews are about 0.4 ps smaller than with no load at all, and the largest is 6.26 ps.
+
+The pump bench carries the same loads. We ran `signoff sim -j 1 signoff/chivel.toml pump --corner CORNER` (schematic, ten mismatch samples) on 6ba72f5 with the configuration changes listed below, against the clean-clone CI run of d6826d1. Each cell gives the range over the ten samples, and the static_phase_error row is mean and 3 sigma as the row takes it.
+
+| print | typical, before | typical, after | slow, before | slow, after | fast, before | fast, after |
+|---|---|---|---|---|---|---|
+| static_phase_error row, 3 sigma (ps) | -16.81 to 25.96 | -16.32 to 26.13 | -24.28 to 32.12 | -21.40 to 30.59 | -17.95 to 21.15 | -15.35 to 20.78 |
+| static_phase_error_ps | -7.70 to 11.24 | -7.11 to 11.25 | -7.96 to 14.96 | -7.73 to 14.86 | -8.92 to 8.79 | -8.45 to 9.06 |
+| offset_low_ps | -7.70 to 6.56 | -7.11 to 7.51 | -7.96 to 5.47 | -7.73 to 5.85 | -8.92 to 6.62 | -8.45 to 6.90 |
+| offset_mid_ps | -2.04 to 10.55 | -1.69 to 10.72 | -1.27 to 12.36 | -1.37 to 12.83 | -4.40 to 8.79 | -4.14 to 9.06 |
+| offset_high_ps | -2.94 to 11.24 | -3.01 to 11.25 | 0.54 to 14.96 | 0.15 to 14.86 | -4.63 to 7.31 | -4.75 to 7.68 |
+| reset_width_ps | 142.0 to 155.7 | 140.9 to 154.9 | 155.7 to 170.6 | 155.1 to 169.4 | 124.6 to 135.4 | 123.8 to 135.3 |
+| dummy_error_mv | 2.83 to 8.18 | 2.84 to 8.34 | 3.13 to 8.77 | 3.15 to 8.80 | 1.20 to 5.31 | 1.25 to 5.31 |
+| settle_ps | 0.104 to 1.042 | 0.088 to 1.004 | 0.086 to 0.573 | 0.119 to 0.540 | 0.175 to 1.983 | 0.235 to 1.312 |
+| cpu_hold_low_minutes | 0.069 to 0.077 | 0.104 to 0.143 | 0.067 to 0.076 | 0.094 to 0.117 | 0.076 to 0.087 | 0.099 to 0.120 |
+| cpu_hold_mid_minutes | 0.071 to 0.080 | 0.103 to 0.141 | 0.073 to 0.079 | 0.096 to 0.126 | 0.078 to 0.093 | 0.103 to 0.127 |
+| cpu_hold_high_minutes | 0.068 to 0.077 | 0.100 to 0.156 | 0.067 to 0.092 | 0.092 to 0.124 | 0.075 to 0.087 | 0.098 to 0.123 |
+| cpu_minutes | 0.211 to 0.229 | 0.311 to 0.411 | 0.207 to 0.235 | 0.294 to 0.346 | 0.233 to 0.254 | 0.302 to 0.356 |
+| cpu_minutes, sum of ten | 2.20 | 3.61 | 2.21 | 3.11 | 2.45 | 3.25 |
+
+No offset of any sample moved by more than 1.34 ps, and the row holds at every corner with a little more room than before. The printed static_phase_error_ps changes sign in sample 5 at slow (-4.34 to 4.12 ps) and samples 4 and 5 at fast, because their low and high offsets are nearly equal and opposite, and the larger one is taken. The cost is the monitor's devices rather than the time step. The transistors of the cells in the deck grow from 190 to 258 (the monitor and two dummies), while the time points of samples 1 and 2 at typical grow by 1% (6306 to 6369 over the three holds). The same two samples of the d6826d1 bench, run on the same machine in the same session, took 0.249 and 0.233 CPU minutes against 0.323 and 0.331 after, so the pump bench costs about 35% more. The CI figures were taken on an idle machine, and the runs after shared the machine with other simulations, which accounts for the rest of the difference.
+
+For signoff, phase_monitor_dummy must be a cell of the configuration, because signoff netlists a cell as its own subckt and the subckts under it and drops any other subckt in the same file. The runs above used a copy of `signoff/chivel.toml` with the dummy added to `[library] cells`, a `[[cell]]` entry giving its schematic as `cells/phase_monitor.sp`, and the dummy added to the cell lists of the pump and loop benches.
 
 ## Reset width over corners and crossings
 
@@ -90,16 +112,16 @@ Same runs as above. The offset columns are the later output's pulse with the inp
 
 Every width is inside 100 to 200 ps, and the aligned overlap at slow is 164.5 ps, so the reset delay was left as it is. The monitor shortens the widths by 0.3 to 1.9 ps, with or without the dummies. The shortest case is still ss with bcs passives at 1.14 V and 125 C (102.3 ps), not the same corner at 1.26 V.
 
-We had expected 1.26 V to be shorter, because the ramp current is vdd over rppd. The waveforms of the lagging pair (balanced deck, later flip-flop) show why it is not:
+The ramp current is vdd over rppd, so 1.26 V was expected to be the shorter case (about 97 ps from 104.2 ps at 1.14 V). The waveforms of the lagging pair (balanced deck, later flip-flop) show why it is not:
 
 | from the later b falling | 1.14 V | 1.26 V |
 |---|---|---|
-| ramp reaches the trip level | 144.7 ps (at 0.79 V) | 136.2 ps (at 0.82 V) |
+| trip inverter switches | 144.7 ps (at 0.79 V) | 136.2 ps (at 0.82 V) |
 | rst rises | 206.2 ps | 189.8 ps |
 | the later output rises | 223.9 ps | 185.6 ps |
 | rst rising to the output falling | 121.8 ps | 109.7 ps |
 
-The trip level rises with the supply, so the ramp is only 8.5 ps faster at 1.26 V. The q stage and the output inverters are 38 ps faster, and at 1.14 V the later output rises 18 ps after rst. At that condition the width is set by the output path racing rst as much as by the ramp. A slower output path shortens the pulse, so this condition has only 2.3 ps of margin. The pump bench spreads the overlap over about 14 ps across its ten mismatch samples at slow, so a sample here could fall under 100 ps. Mismatch was not run at this condition.
+The trip level rises with the supply, so the ramp reaches it only 8.5 ps sooner at 1.26 V. The q stage and the output inverters are 38 ps faster, and at 1.14 V the later output rises 18 ps after rst. At that condition the width is set by the output path racing rst as much as by the ramp. A slower output path shortens the pulse, so this condition has only 2.3 ps of margin. The pump bench spreads the overlap over about 14 ps across its ten mismatch samples at slow, so a sample here could fall under 100 ps. Mismatch was not run at this condition.
 
 ## Failed attempts on the current-defined delay
 
