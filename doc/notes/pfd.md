@@ -93,7 +93,18 @@ The pump bench carries the same loads. We ran `signoff sim -j 1 signoff/chivel.t
 
 No offset of any sample moved by more than 1.34 ps, and the row holds at every corner with a little more room than before. The printed static_phase_error_ps changes sign in sample 5 at slow (-4.34 to 4.12 ps) and samples 4 and 5 at fast, because their low and high offsets are nearly equal and opposite, and the larger one is taken. The cost is the monitor's devices rather than the time step. The transistors of the cells in the deck grow from 190 to 258 (the monitor and two dummies), while the time points of samples 1 and 2 at typical grow by 1% (6306 to 6369 over the three holds). The same two samples of the d6826d1 bench, run on the same machine in the same session, took 0.249 and 0.233 CPU minutes against 0.323 and 0.331 after, so the pump bench costs about 35% more. The CI figures were taken on an idle machine, and the runs after shared the machine with other simulations, which accounts for the rest of the difference.
 
-For signoff, phase_monitor_dummy must be a cell of the configuration, because signoff netlists a cell as its own subckt and the subckts under it and drops any other subckt in the same file. The runs above used a copy of `signoff/chivel.toml` with the dummy added to `[library] cells`, a `[[cell]]` entry giving its schematic as `cells/phase_monitor.sp`, and the dummy added to the cell lists of the pump and loop benches.
+For signoff, phase_monitor_dummy must be a cell of the configuration, because signoff netlists a cell as its own subckt and the subckts under it and drops any other subckt in the same file. The runs above used a copy of `signoff/chivel.toml` with the dummy added to `[library] cells`, a `[[cell]]` entry giving its schematic as `cells/phase_monitor.sp`, and the dummy added to the cell lists of the pump and loop benches. The spur bench holds the same front end (`pump.hold`), so its cell list needs phase_monitor and phase_monitor_dummy as well. With them, `signoff sim -j 1 ... spur --corner typical` (schematic, same copy) gives:
+
+| print | before (d6826d1 CI) | after |
+|---|---|---|
+| ripple_low_uv / mid / high | 25.732 / 22.468 / 31.280 | 24.940 / 22.621 / 31.874 |
+| spur_low_dbc / mid / high | -90.13 / -91.17 / -97.09 | -90.40 / -91.11 / -96.92 |
+| spur_dbc | -90.13 | -90.40 |
+| cpu_curve_minutes | 0.964 | 1.059 |
+| cpu_hold_minutes | 0.231 | 0.333 |
+| cpu_minutes | 1.195 | 1.391 |
+
+The loop bench was not run with the dummies, and the spur bench was not run at slow or fast.
 
 ## Reset width over corners and crossings
 
