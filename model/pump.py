@@ -54,11 +54,11 @@ def front_end(vdd, period, vpoint, stop):
         "xfilter vdd 0 vcp vctrl preset loop_filter",
         "cvar vctrl 0 0.3p $ varactor load, estimate",
 
-        # MONITOR AND COMPLEMENT DUMMIES
-        # clear is held low, as in the loop bench, since only the monitor's input buffers load up and dn.
-        "vclear clear 0 0",
-        "xmonitor vdd 0 up dn clear wide imon phase_monitor",
-        "cwide wide 0 50f",
+        # MONITOR LOAD AND COMPLEMENT DUMMIES
+        # The dummy is the monitor's input buffer with its gates, so it stands in for the monitor on up
+        # and dn as well, with far fewer devices to simulate.
+        "xloadup vdd 0 up phase_monitor_dummy",
+        "xloaddn vdd 0 dn phase_monitor_dummy",
         "xdummyupb vdd 0 upb phase_monitor_dummy",
         "xdummydnb vdd 0 dnb phase_monitor_dummy",
 

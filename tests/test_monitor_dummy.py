@@ -60,7 +60,8 @@ def test_missing_subckt_fails():
 
 def test_pump_front_end_carries_the_monitor_and_both_dummies():
     deck = pump.front_end(1.2, 5e-9, 0.6, 30e-9)
-    assert "xmonitor vdd 0 up dn clear wide imon phase_monitor" in deck
+    assert "xloadup vdd 0 up phase_monitor_dummy" in deck
+    assert "xloaddn vdd 0 dn phase_monitor_dummy" in deck
     assert "xdummyupb vdd 0 upb phase_monitor_dummy" in deck
     assert "xdummydnb vdd 0 dnb phase_monitor_dummy" in deck
     assert "ipfd imon bias" in deck
