@@ -5,7 +5,7 @@ CONFIG := signoff/chivel.toml
 DIVIDER_CONFIG := signoff/div2.toml
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: setup osdi layout extracted layout-plot loop loop-rate vco model swap plots trade test pytest signoff clean
+.PHONY: setup osdi layout extracted layout-plot loop loop-rate vco model swap plots trade crossings test pytest signoff clean
 
 setup: $(VENV)/done
 
@@ -98,6 +98,13 @@ TRADE_RUN ?= build/signoff/chivel.sim.model/spec/model/slow_fref_mhz_200.0
 
 trade: setup
 	$(PY) model/trade.py $(TRADE_RUN) --plot doc/plots/jitter_power.png $(if $(NAME),--name "$(NAME)")
+
+# Each block's shortest bench once at each of the four crossings, outside CI, into doc/crossings.md
+# A missed or failed figure still gets its table, and then fails the target.
+JOBS ?= 4
+
+crossings: setup osdi extracted
+	$(PY) benches/crossings.py --jobs $(JOBS) --command "make crossings JOBS=$(JOBS)"
 
 pytest: setup
 	$(PY) -m pytest -q tests

@@ -48,7 +48,7 @@ The bench is `signoff sim signoff/chivel.toml phase_monitor --corner CORNER`, sc
 
 ## Crossings
 
-The crossings were run by hand, outside CI, with `.venv/bin/python benches/phase_monitor_crossings.py NAME` (all of them without NAME). The script writes the models, supply and temperature of each crossing into a header and runs `benches/phase_monitor.py` on it, so the bench is exactly the one above. For the RC cell we ran the same script with `--cells DIR` pointing at a folder holding that cell with the present bias and PFD. The two crossings that keep the passives of their MOS corner can also be run through signoff. `signoff sim signoff/chivel.toml phase_monitor --corner slow --at temp=-40` gave 125.0 ps, as the script did for ss_cold before the input buffers. The column after is with the buffers and the current-defined PFD reset.
+`make crossings` now runs this bench outside CI at four crossings (ss_cold, ff_hot_low, ss_bcs_hot_high and ff_wcs_cold_low) through `signoff sim` with a configuration of crossings, and writes the threshold into `doc/crossings.md`. The table below was made before that with a script of our own (`benches/phase_monitor_crossings.py`, since removed) that wrote the models, supply and temperature of each crossing into a header and ran `benches/phase_monitor.py` on it, so the bench was exactly the one above. For the RC cell the same script was pointed at a folder holding that cell with the present bias and PFD. The two crossings that keep the passives of their MOS corner can also be run through signoff. `signoff sim signoff/chivel.toml phase_monitor --corner slow --at temp=-40` gave 125.0 ps, as the script did for ss_cold before the input buffers. The column after is with the buffers and the current-defined PFD reset.
 
 | crossing | process | res and cap | vdd (V) | temperature (C) | threshold before (ps) | threshold after (ps) |
 |---|---|---|---|---|---|---|
@@ -98,7 +98,7 @@ We ran the bench before and after at each corner, the two runs side by side (`si
 | slow | 125.0, 125.0 | 148.4, 148.4 | 10012, 4451 | 0.82, 0.46 |
 | fast | 85.6, 85.6 | 120.0, 120.1 | 10030, 4451 | 0.85, 0.55 |
 
-Both signs gave the same threshold in every run. The time points are summed over the eight runs. The first run takes 0.12 to 0.16 CPU minutes of the total (cpu_bracket_minutes). With the earlier stop alone the bench took 0.63 CPU minutes at typical against 0.80 in a side-by-side run. The 5 ps cap also leaves the crossings ss_cold and ff_hot_low at 131.6 and 87.8 ps, as in the table of crossings (`benches/phase_monitor_crossings.py` on d51eaa2). With the planted fault applied to d51eaa2 the bench reads 57.2 ps at typical, as before, and monitor_threshold fails. The slow and fast corners of the fault were not rerun.
+Both signs gave the same threshold in every run. The time points are summed over the eight runs. The first run takes 0.12 to 0.16 CPU minutes of the total (cpu_bracket_minutes). With the earlier stop alone the bench took 0.63 CPU minutes at typical against 0.80 in a side-by-side run. The 5 ps cap also leaves the crossings ss_cold and ff_hot_low at 131.6 and 87.8 ps, as in the table of crossings (the crossings script of that time, on d51eaa2). With the planted fault applied to d51eaa2 the bench reads 57.2 ps at typical, as before, and monitor_threshold fails. The slow and fast corners of the fault were not rerun.
 
 Moving the first search trial (160 ps) into the first run in place of 300 ps would save one more search run, but it moves the reset width by 0.2 ps and leaves no figure for a threshold above 160 ps, so it was not done. Running the whole bisection inside one ngspice session would save a netlist parse (about 0.6 s) per search run. It was not tried.
 
