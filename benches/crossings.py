@@ -1,5 +1,6 @@
 import argparse
 import os
+import pickle
 import shutil
 import subprocess
 import sys
@@ -18,6 +19,7 @@ MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tec
 BUILD = ROOT / "build" / "crossings"
 LIMITS = "benches/crossings.limits.toml"
 DOCUMENT = ROOT / "doc" / "crossings.md"
+RUNS = BUILD / "runs.pickle"
 
 
 @dataclass
@@ -65,7 +67,9 @@ def run_decks(run, decks):
     crossing_header = "\n".join([header(CROSSINGS[run.crossing], MODELS),
                                  f".include {MODELS / 'models' / 'sg13g2_bondpad.lib'}"])
     (run.folder / ".spiceinit").write_text(spiceinit())
-    run.netlist = "schematic"
+    run.netlist = "schematic " + " and ".join(sorted({Path(line.split()[1]).stem for _, deck, _ in decks
+                                                     for line in (ROOT / deck).read_text().splitlines()
+                                                     if line.lower().startswith(".include cells/")} - {"coil"}))
     for tag, deck, parameters in decks:
         text = localise((ROOT / deck).read_text(), crossing_header, ROOT, parameters)
         (run.folder / f"{tag}.sp").write_text(text)
@@ -86,8 +90,7 @@ def run_signoff(run, bench, config):
     status, seconds = execute(command, ROOT, log)
     run.cpu_seconds += seconds
     text = log.read_text(errors="replace")
-    run.netlist = next((line.split(";")[0].removeprefix("Not a sign-off.").strip() for line in text.splitlines()
-                        if line.startswith("Not a sign-off.")), "")
+    run.netlist = netlists(run.folder / "netlists")
     spec = run.folder / "spec"
     logs = sorted((spec / bench).glob(f"{run.crossing}*/command.log"))
     if not logs:
@@ -98,6 +101,15 @@ def run_signoff(run, bench, config):
     run.outputs["status"] = row_status((spec / "table.md").read_text() if (spec / "table.md").exists() else "")
     if status != 0 and not run.outputs["status"]:
         run.error = f"signoff sim exited {status}, see {log.relative_to(ROOT)}"
+
+
+def netlists(folder):
+    """Which cells signoff simulated from their schematic and which from their extracted layout."""
+    kinds = {"schematic": [], "extracted": []}
+    for path in sorted(folder.glob("*.spice")):
+        name, _, rest = path.name.partition(".")
+        kinds["schematic" if rest == "schematic.spice" else "extracted"].append(name)
+    return ", ".join(f"{kind} {' and '.join(names)}" for kind, names in kinds.items() if names)
 
 
 def row_status(table):
@@ -341,13 +353,13 @@ def window(item):
     elif item.high is not None:
         text = f"at most {item.high:g}"
     else:
-        return ""
+        return "none"
     return f"{text} ({item.source})"
 
 
 def shown(item, cell):
     if cell.error:
-        return f"**failed**: {cell.error}"
+        return "**failed**"
     text = f"{cell.value:.{item.digits}f}"
     return f"**{text}** (missed)" if cell.verdict == "fail" else text
 
@@ -392,18 +404,20 @@ def document(runs, names, command):
         netlists = sorted({run.netlist for run in block_runs if run.netlist})
         lines += ["", f"## {block.title}", "", block.method, ""]
         if netlists:
-            lines += [f"Netlist: {'; '.join(netlists)}.", ""]
+            lines += [f"Netlists: {'; '.join(netlists)}.", ""]
         lines += ["| figure | unit | limit | " + " | ".join(names) + " | verdict |",
                   "|---|---|---|" + "---|" * len(names) + "---|"]
+        reasons = [f"{run.crossing}: {run.error}" for run in block_runs if run.error]
         for item in block.figures:
             cells = [evaluate(item, run) for run in block_runs]
             result = overall(cells, names)
             failures += result != "met" and result != "no limit"
             lines.append(f"| {item.label} | {item.unit} | {window(item)} | "
                          + " | ".join(shown(item, cell) for cell in cells) + f" | {result} |")
-        errors = [run for run in block_runs if run.error]
-        if errors:
-            lines += ["", *(f"- {run.crossing}: {run.error}" for run in errors)]
+            reasons += [f"{run.crossing}, {item.label}: {cell.error}" for run, cell in zip(block_runs, cells)
+                        if cell.error and not run.error]
+        if reasons:
+            lines += ["", "Failures:", "", *(f"- {reason}" for reason in reasons)]
         lines += ["", "CPU minutes: " + ", ".join(f"{run.crossing} {run.cpu_seconds / 60:.2f}" for run in block_runs)
                   + f", in all {sum(run.cpu_seconds for run in block_runs) / 60:.2f}."]
     total = sum(run.cpu_seconds for run in runs.values()) / 60
@@ -418,16 +432,27 @@ def main():
     parser.add_argument("--command", default="make crossings", help="the command named in doc/crossings.md")
     parser.add_argument("--only", nargs="+", metavar="BLOCK", choices=[block.name for block in BLOCKS],
                         help="run these blocks alone and leave doc/crossings.md as it is")
+    parser.add_argument("--at", nargs="+", metavar="CROSSING", choices=list(CROSSINGS),
+                        help="with --only, run these crossings alone")
+    parser.add_argument("--document-again", action="store_true",
+                        help="write doc/crossings.md again from the last whole run's saved results")
     arguments = parser.parse_args()
 
     BUILD.mkdir(parents=True, exist_ok=True)
+    if arguments.document_again:
+        runs = pickle.loads(RUNS.read_bytes())
+        sys.exit(1 if document(runs, list(CROSSINGS), arguments.command) else 0)
     config = crossings_config()
-    names = list(CROSSINGS)
+    if arguments.at and not arguments.only:
+        parser.error("--at needs --only, since doc/crossings.md holds every crossing")
+    names = arguments.at or list(CROSSINGS)
     blocks = [block for block in BLOCKS if not arguments.only or block.name in arguments.only]
     jobs = [(block, name) for block in blocks for name in names]
     with ThreadPoolExecutor(max_workers=max(1, arguments.jobs)) as pool:
         done = list(pool.map(lambda job: run_job(*job, config), jobs))
     runs = {(run.block, run.crossing): run for run in done}
+    if not arguments.only:
+        RUNS.write_bytes(pickle.dumps(runs))
 
     for block in blocks:
         minutes = sum(runs[(block.name, name)].cpu_seconds for name in names) / 60

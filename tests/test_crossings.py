@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from benches.crossings import (BIAS, CLOCK, PFD, PUMP, Cell, Figure, Run, evaluate, overall, row_status, shown,
+from benches.crossings import (BIAS, CLOCK, PFD, PUMP, Cell, Figure, Run, evaluate, netlists, overall, row_status, shown,
                                spiceinit)
 from model.crossings import (CROSSINGS, FigureError, figure, header, largest_signed, localise, printed, sample_band,
                              verdict)
@@ -210,7 +210,7 @@ def test_clock_worst_sample_is_the_one_farthest_from_half(duties, worst):
 
 def test_crashed_run_shows_as_failed_in_every_figure():
     cell = evaluate(BIAS[1], run_with({}, error="ngspice failed"))
-    assert cell.error == "run failed" and "failed" in shown(BIAS[1], cell)
+    assert cell.error == "run failed" and shown(BIAS[1], cell) == "**failed**"
     assert overall([Cell(1.0, "pass"), cell], ["a", "b"]) == "failed"
 
 
@@ -228,3 +228,29 @@ def test_row_status_of_a_one_row_table():
              "| smallest offset | at least 70, at most 140 | 131.6 | ps | ss_cold | 131.6 | 131.6 | met on the schematic |\n")
     assert row_status(table) == "met on the schematic"
     assert row_status("") == ""
+
+
+def test_netlists_tell_schematic_from_extracted(tmp_path):
+    for name in ("bias.schematic.spice", "cml2cmos.schematic.spice", "cml_div2.spice"):
+        (tmp_path / name).write_text("")
+    assert netlists(tmp_path) == "schematic bias and cml2cmos, extracted cml_div2"
+
+
+def test_document_of_a_failed_and_a_missing_run(tmp_path, monkeypatch):
+    import benches.crossings as runner
+    monkeypatch.setattr(runner, "DOCUMENT", tmp_path / "crossings.md")
+    monkeypatch.setattr(runner, "commit", lambda: "abc1234")
+    names = list(CROSSINGS)
+    runs = {(block.name, name): Run(block.name, name, None, cpu_seconds=60.0, netlist="schematic bias")
+            for block in runner.BLOCKS for name in names}
+    runs[("bias", "ss_cold")].outputs = {"bias": {"t_start_vco": [20e-9], "t_start_cml": [30e-9],
+                                                  "t_start_icp": [400e-9]}}
+    runs[("bias", "ff_hot_low")].error = "ngspice failed on bias"
+    failures = runner.document(runs, names, "make crossings")
+    text = (tmp_path / "crossings.md").read_text()
+    assert failures > 0
+    assert "abc1234" in text and "`make crossings`" in text
+    assert "| start-up from en, slowest output | ns | at most 300 (plan) | **400.0** (missed) | **failed** |" in text
+    assert "- ss_cold, ibn_vco: missing" in text
+    assert "- ff_hot_low: ngspice failed on bias" in text
+    assert f"{len(runs):.1f} CPU minutes" in text
