@@ -1,4 +1,5 @@
 import math
+from dataclasses import astuple
 
 import pytest
 
@@ -120,6 +121,22 @@ def test_header_of_the_hot_high_supply_crossing():
     assert ".lib /pdk/models/cornerCAP.lib cap_bcs" in text
     assert ".param vdd=1.26" in text.splitlines()
     assert ".temp 125" in text.splitlines()
+
+
+def test_header_puts_passives_against_transistors():
+    text = header(CROSSINGS["ss_bcs_hot_high"], "/pdk")
+    assert "wcs" not in text and "mos_ff" not in text
+    text = header(CROSSINGS["ff_wcs_cold_low"], "/pdk")
+    assert "cornerMOSlv.lib mos_ff" in text and "cornerCAP.lib cap_wcs" in text and "bcs" not in text
+
+
+def test_crossings_are_distinct_and_reach_both_supply_and_temperature_ends():
+    rows = [astuple(crossing) for crossing in CROSSINGS.values()]
+    assert len(set(rows)) == len(rows) == 4
+    assert {vdd for _, _, vdd, _ in rows} == {1.14, 1.26}
+    assert {temp for _, _, _, temp in rows} == {-40, 125}
+    assert ("ss", "wcs", 1.14, -40) in rows
+    assert ("ff", "bcs", 1.14, 125) in rows
 
 
 def test_localise_replaces_corner_lines_and_sets_parameters():

@@ -2,7 +2,6 @@ import numpy as np
 import pytest
 
 from benches.phase_monitor import READ, SEARCH_STOP, STOP, flags
-from benches.phase_monitor_crossings import CROSSINGS, header
 from model.monitor import farthest, logic_level, narrow, pulse_width
 from model.waves import WaveformError
 
@@ -133,23 +132,3 @@ def test_search_run_ends_after_the_read_and_cannot_stand_for_the_clear_check():
     time, traces = monitor_run([True], SEARCH_STOP)
     with pytest.raises(WaveformError):
         flags(Supply, time, traces, 1)
-
-
-# CROSSING HEADERS
-
-def test_crossing_header_puts_passives_against_transistors():
-    text = header("ss", "bcs", 1.26, 125)
-    assert "cornerMOSlv.lib mos_ss" in text
-    assert "cornerRES.lib res_bcs" in text
-    assert "cornerCAP.lib cap_bcs" in text
-    assert ".temp 125" in text
-    assert ".param vdd=1.26" in text
-    assert "wcs" not in text and "mos_ff" not in text
-
-
-def test_crossings_are_distinct_and_reach_both_supply_and_temperature_ends():
-    assert len(set(CROSSINGS.values())) == len(CROSSINGS)
-    assert {vdd for _, _, vdd, _ in CROSSINGS.values()} == {1.14, 1.26}
-    assert {temp for _, _, _, temp in CROSSINGS.values()} == {-40, 125}
-    assert ("ss", "wcs", 1.14, -40) in CROSSINGS.values()
-    assert ("ff", "bcs", 1.14, 125) in CROSSINGS.values()

@@ -23,3 +23,5 @@ From benches/bias_tb.sp (schematic, run by hand at each corner and crossing with
 | ff, 1.14 V, 125 C | 101.4 | 159.8 | 20.94 | -3.8% | 64 | 0.53 |
 
 Nearly all of the Icp·R error comes from vdd (±5%), so the remaining terms leave little margin at 1.14 V and -40 C.
+
+`make crossings` now runs this testbench at ss_cold, ff_hot_low, ss_bcs_hot_high and ff_wcs_cold_low, with each crossing's own passives, and records the start-up time, the three output currents and the Icp·R1 error in `doc/crossings.md`. The first two are the crossings of the table above.
