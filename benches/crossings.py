@@ -89,7 +89,6 @@ def run_signoff(run, bench, config):
     command = ["signoff", "sim", "-j", "1", "--out", str(run.folder), str(config), bench, "--corner", run.crossing]
     status, seconds = execute(command, ROOT, log)
     run.cpu_seconds += seconds
-    text = log.read_text(errors="replace")
     run.netlist = netlists(run.folder / "netlists")
     spec = run.folder / "spec"
     logs = sorted((spec / bench).glob(f"{run.crossing}*/command.log"))
