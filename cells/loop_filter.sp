@@ -5,7 +5,7 @@ xinvp presetb preset vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps
 xinvn presetb preset vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * HALF-SUPPLY DIVIDER
-* The divider tap is the C1 top plate itself, because R1*C1 alone is 198 ns and a switch
+* The divider tap is the C1 top plate itself, because R1*C1 alone is 212 ns and a switch
 * at mid-rail has almost no gate drive at 1.14 V and -40 C. The switches sit at the rails
 * instead, each a stack of two whose middle node is clamped to the opposite rail while
 * preset is low, so that the device facing C1 is reverse biased and leaks little.
@@ -42,7 +42,8 @@ cwpresetb presetb vss 10f
 
 .ends loop_filter
 
-* R1 of 5.5 kohm, also the replica that the pump reference is checked against
+* R1 of 5.9 kohm, also the replica that the pump reference is checked against
+* 260 ohm/sq over 45.39u / 2.012u effective width, plus 17.5 ohm at each head
 .subckt loop_filter_r1 plus minus bulk
-xr plus minus bulk rppd w=2u l=42.3u b=0 $ w=2u keeps width error under 0.5%
+xr plus minus bulk rppd w=2u l=45.39u b=0 $ w=2u keeps width error under 0.5%
 .ends loop_filter_r1
