@@ -113,7 +113,7 @@ def test_leakage_charges_the_whole_filter_with_the_pump_off():
     loop.advance(1e-6)
     top, vcp, vctrl = loop.nodes
     assert (36e-12 * top + 1.5e-12 * vcp + 0.5e-12 * vctrl) / 38e-12 == pytest.approx(1e-6 * 1e-6 / 38e-12, rel=1e-3, abs=0)
-    assert vcp - top == pytest.approx(1e-6 * 5.5e3 * 36 / 38, rel=0.01, abs=0)
+    assert vcp - top == pytest.approx(1e-6 * 5.9e3 * 36 / 38, rel=0.01, abs=0)
 
 
 def test_leakage_is_held_off_by_the_preset():
