@@ -12,14 +12,15 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model.band_table import TARGET_COUNT, measured_table, write as write_table  # noqa: E402
-from model.fit import (filter_values as fit_filter, landing_range, load_capacitance, pump_delay, reset_width,  # noqa: E402
-                       source_admittance, worst_points)
+from model.fit import (filter_values as fit_filter, landing_range, load_capacitance, pump_delay, ramp_loads,  # noqa: E402
+                       reset_width, source_admittance, worst_points)
 from model.loop import LoopParameters, bandwidth, phase_margin, unity_gain  # noqa: E402
 from model.ngspice import Session, SimulationError  # noqa: E402
 from model.noise import (SpectrumError, clock_budget, edge_timing, filter_phase, gate_bias_phase,  # noqa: E402
                          kick_response, oscillator_phase, pump_phase, read_spectrum, reference_phase, settled_gain)
-from model.oscillator import EVERY_PHASE, bench_body, search_lock  # noqa: E402
-from model.waves import WaveformError, crossings  # noqa: E402
+from model.measure import cycle_means  # noqa: E402
+from model.oscillator import EVERY_PHASE, bench_body, search_lock, stimulus  # noqa: E402
+from model.waves import WaveformError, crossings, read_raw  # noqa: E402
 
 RATIO = 32
 RATE_REFERENCE = 193.75e6  # the pump's rate input is set at this reference
@@ -243,6 +244,16 @@ def held_runs(session, band, volts, noise=False):
     return loads, {"tank": found["tank_mode"], "divider": found["divider_mode"]}, (freq, amplitude ** 2)
 
 
+def ramp_load(session, lock, params):
+    """Varactor load at each vctrl, as a function of a list of vctrl, from the lag of vctrl behind vcp on the
+    lock band's landing curve, where the tank swings and vctrl sits behind R3 and C3 as in the chip."""
+    time, traces = read_raw(session.folder / f"band{lock.band:02d}.raw", ["v(outp)", "v(outn)", "v(vcp)", "v(vctrl)"])
+    edges = crossings(time, traces["v(outp)"] - traces["v(outn)"], 0.0, "rise")
+    vcp, vctrl = (cycle_means(time, traces[name], edges) for name in ("v(vcp)", "v(vctrl)"))
+    parts = stimulus(session.vdd, "landing", 0.5 * session.vdd)[1]
+    return lambda volts: ramp_loads(edges, vcp, vctrl, parts, params.r3, params.c3, volts)
+
+
 def tuning_slope(points, freqs, vlock):
     low, high = max(points[0], vlock - KO_SPAN), min(points[-1], vlock + KO_SPAN)
     return float(np.interp(high, points, freqs) - np.interp(low, points, freqs)) / (high - low)
@@ -306,9 +317,10 @@ def landed_points(lock, runs):
     return points
 
 
-def judge(session, params, lock, table, points, known):
+def judge(session, params, lock, table, points, known, loads):
     """Bandwidth and phase margin at each lock point, with Ko from the band table and Cv and Icp of that
-    point. known holds (Icp, Cv) by vctrl, and a point within a mV of one takes it."""
+    point. known holds (Icp, Cv) by vctrl, and a point within a mV of one takes it; loads gives Cv at the
+    others."""
     def near(level):
         return min(known, key=lambda volts: abs(volts - level)) if known else None
 
@@ -316,7 +328,7 @@ def judge(session, params, lock, table, points, known):
     if rest:
         up, down, _, currents = pump_current(session, rest[0], rate_set(session), extra=rest[1:])
         currents = [0.5 * (up + down), *currents]
-        known = {**known, **dict(zip(rest, zip(currents, varactor_loads(session, lock.band, rest))))}
+        known = {**known, **dict(zip(rest, zip(currents, loads(rest))))}
     rows = []
     for label, band, level in points:
         current, load = known[near(level)]
@@ -585,6 +597,13 @@ def main():
     ends, (low, high) = range_points(session, lock)
     params, shared, known = measure_blocks(session, lock.triple(), noise, [level for _, _, level in ends])
     known[lock.vctrl] = (params.icp, params.cvar)
+
+    # The held runs read the varactor with the tank at rest and vctrl on a source, which misses up to a third
+    # of the load near the lock point. The loop takes its load from the landing curve instead.
+    held = params.cvar
+    loads = ramp_load(session, lock, params)
+    known = {level: (current, load) for (level, (current, _)), load in zip(known.items(), loads(list(known)))}
+    params = dataclasses.replace(params, cvar=known[lock.vctrl][1]).check()
     mark("blocks")
 
     with open(session.folder / "loop_parameters.csv", "w", newline="") as stream:
@@ -604,6 +623,7 @@ def main():
     print(f"r3_kohm = {params.r3 / 1e3:.3f}")
     print(f"c3_pf = {params.c3 * 1e12:.3f}")
     print(f"cvar_pf = {params.cvar * 1e12:.3f}")
+    print(f"cvar_held_pf = {held * 1e12:.3f}")
     print(f"ko_mhz_v = {params.ko / 1e6:.1f}")
     print(f"delay_ps = {params.delay * 1e12:.1f}")
     print(f"unity_gain_mhz = {unity_gain(params) / 1e6:.3f}")
@@ -624,7 +644,7 @@ def main():
     mark("lock")
 
     # WORST LOCK POINTS
-    rows = judge(session, params, lock, table, landed_points(lock, runs) + ends, known)
+    rows = judge(session, params, lock, table, landed_points(lock, runs) + ends, known, loads)
     mark("points")
     with open(session.folder / "lock_points.csv", "w", newline="") as stream:
         sheet = csv.writer(stream)

@@ -97,6 +97,50 @@ def load_capacitance(real, imaginary, freq, largest=5e-12):
     return load
 
 
+
+def ramp_loads(edges, vcp, vctrl, parts, r3, c3, volts, span=6):
+    """Load on vctrl beyond C3 at each of volts, from a run in which a source ramps vcp up and down and vctrl
+    follows behind R3 and C3, so that R3 carries (C3 + load) times the rate of vctrl. vcp and vctrl are means
+    over the oscillator cycles between edges, and parts are the (start, stop, direction) of the rise and the
+    fall. Each line is fitted over 2 span + 1 cycles. The load at a point is the mean of the rise's and the
+    fall's, which takes out any steady current into vctrl."""
+    edges, vcp, vctrl = (np.asarray(values, dtype=float) for values in (edges, vcp, vctrl))
+    _finite("ramp run", edges, vcp, vctrl, r3, c3, volts)
+    if len(vcp) != len(edges) - 1 or len(vctrl) != len(vcp):
+        raise FitError("the ramp run's cycle means do not match its edges")
+    if sorted(direction for _, _, direction in parts) != [-1, 1]:
+        raise FitError("the ramp run needs one rise and one fall")
+    middle = 0.5 * (edges[1:] + edges[:-1])
+    found = []
+    for start, stop, direction in parts:
+        levels, loads, rates = [], [], []
+        for index in range(span, len(middle) - span):
+            window = slice(index - span, index + span + 1)
+            if middle[index - span] < start or middle[index + span] > stop:
+                continue
+            rate = np.polyfit(middle[window], vctrl[window], 1)[0]
+            if rate * direction <= 0:
+                continue
+            levels.append(np.mean(vctrl[window]))
+            rates.append(abs(rate))
+            loads.append(np.mean(vcp[window] - vctrl[window]) / (r3 * rate) - c3)
+        if not levels:
+            raise FitError(f"vctrl does not follow the ramp from {start * 1e9:.2f} to {stop * 1e9:.2f} ns")
+        # Where the ramp turns the rate falls to zero and the load cannot be read.
+        steady = np.asarray(rates) >= 0.5 * np.median(rates)
+        levels, loads = np.asarray(levels)[steady], np.asarray(loads)[steady]
+        order = np.argsort(levels)
+        levels, loads = levels[order], loads[order]
+        outside = [level for level in np.atleast_1d(volts) if not levels[0] <= level <= levels[-1]]
+        if outside:
+            raise FitError(f"vctrl {outside[0]:.4f} V lies outside the ramp read, {levels[0]:.4f} to {levels[-1]:.4f} V")
+        found.append(np.interp(volts, levels, loads))
+    loads = 0.5 * (found[0] + found[1])
+    if np.any(loads <= 0):
+        raise FitError(f"the ramp gave a load of {np.min(loads):.3g} F")
+    return [float(load) for load in np.atleast_1d(loads)]
+
+
 # LOCK POINTS
 
 def worst_points(figures, low, high):

@@ -9,6 +9,9 @@ EDGE = 40e-12  # source edge time ahead of the drivers
 MARGIN = 0.30  # control window margin to each rail, V
 CYCLES = 6
 ICP = 200e-6  # nominal pump current, the servo's slope
+# The least varactor load over the control window at any corner (0.279 pF at typical, vdd - 0.3 V), since
+# the least load gives the most ripple on vctrl. The held offset hardly depends on it.
+VARACTOR = 0.28e-12
 LEAD = 1e-9  # a measured cycle starts this long before its reference edge
 SETTLED = 3e-12  # largest spread of the zero-charge offset over the last three cycles
 QUIET = (1.3e-9, 1.05e-9)  # quiet part of a cycle, after the reference edge and before the next
@@ -52,7 +55,7 @@ def front_end(vdd, period, vpoint, stop):
         "xpump vdd 0 up upb dn dnb icp_ref en rate pump_out charge_pump",
         "vprobe pump_out vcp 0",
         "xfilter vdd 0 vcp vctrl preset loop_filter",
-        "cvar vctrl 0 0.3p $ varactor load, estimate",
+        f"cvar vctrl 0 {VARACTOR:g}",
 
         # PFD idle, filter charged to the point
         ".nodeset v(xpfd.q_ref)=0 v(xpfd.q_fb)=0 v(xpfd.rst)=0",

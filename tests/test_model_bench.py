@@ -6,8 +6,8 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from model.fit import (FitError, filter_values, landing_range, load_capacitance, pump_delay, reset_width,
-                       source_admittance, worst_points)
+from model.fit import (FitError, filter_values, landing_range, load_capacitance, pump_delay, ramp_loads,
+                       reset_width, source_admittance, worst_points)
 from model.band_table import measured_table
 from model.waves import WaveformError
 
@@ -264,7 +264,7 @@ def test_judge_takes_each_point_from_its_own_band_and_load():
     params = bench.LoopParameters(icp=200e-6, r1=5.5e3, c1=36e-12, c2=1.5e-12, r3=8e3, c3=0.2e-12, cvar=0.3e-12,
                                   ko=500e6, fref=200e6, delay=260e-12)
     known = {0.5: (200e-6, 0.5e-12), 0.7: (210e-6, 0.3e-12)}
-    rows = bench.judge(None, params, lock, table, [("a", 5, 0.5004), ("b", 6, 0.7)], known)
+    rows = bench.judge(None, params, lock, table, [("a", 5, 0.5004), ("b", 6, 0.7)], known, None)
     assert rows[0]["cvar"] == 0.5e-12 and rows[1]["icp"] == 210e-6
     assert rows[0]["ko"] == pytest.approx(bench.tuning_slope(*lock.curves[5], 0.5004), rel=1e-6, abs=0)
     assert rows[1]["ko"] == pytest.approx(1.01 * bench.tuning_slope(*lock.curves[5], 0.7), rel=1e-6, abs=0)
@@ -288,13 +288,85 @@ def test_judge_measures_each_new_point_once_and_keeps_its_own_values(monkeypatch
 
     monkeypatch.setattr(bench, "pump_current", pump_current)
     monkeypatch.setattr(bench, "rate_set", lambda session: False)
-    monkeypatch.setattr(bench, "varactor_loads", lambda session, band, volts: [1e-12 - 1e-12 * level for level in volts])
+    loads = []
+
+    def ramp(volts):
+        loads.append(list(volts))
+        return [1e-12 - 1e-12 * level for level in volts]
+
     points = [("landed", 5, rest[0]), ("landed", 5, rest[1]), ("fit", 5, 0.6)]
-    rows = bench.judge(None, params, lock, table, points, {0.6: (200e-6, 0.3e-12)})
+    rows = bench.judge(None, params, lock, table, points, {0.6: (200e-6, 0.3e-12)}, ramp)
     assert calls == [(min(rest), [max(rest)])]
+    assert loads == [sorted(rest)]
     for row in rows:
         assert row["icp"] == pytest.approx(200e-6 + 40e-6 * row["vctrl"] if row["label"] == "landed" else 200e-6, rel=1e-12, abs=0)
         assert row["cvar"] == pytest.approx(1e-12 - 1e-12 * row["vctrl"] if row["label"] == "landed" else 0.3e-12, rel=1e-12, abs=0)
+
+
+# VARACTOR LOAD ON THE RAMPS
+RAMP_R3, RAMP_C3 = 8e3, 0.2e-12
+RAMP_PARTS = [(6e-9, 18e-9, 1), (18e-9, 30e-9, -1)]
+
+
+def varactor(volts):
+    """A load that falls with vctrl, as the varactors' does."""
+    return 0.3e-12 + 0.5e-12 * (0.9 - volts)
+
+
+def ramp_run(load=varactor, leak=0.0, cycle=156e-12):
+    """Cycle means of vcp and vctrl with vctrl ramped from 0.3 to 0.9 V and back behind R3 into C3 and load,
+    which also draws a steady current leak. vcp leads each ramp by 5 ns times its slope, as on the bench."""
+    step = cycle / 8
+    time = np.arange(0.0, 30e-9 + step, step)
+    lead = 5e-9 * 0.6 / 12e-9
+    vcp = np.interp(time, [0, 6e-9, 6.02e-9, 18e-9, 18.02e-9, 30e-9], [0.3, 0.3, 0.3 + lead, 0.9 + lead, 0.9 - lead, 0.3 - lead])
+    vctrl = np.empty_like(time)
+    vctrl[0] = 0.3
+    for index in range(1, len(time)):
+        level = vctrl[index - 1]
+        current = (vcp[index - 1] - level) / RAMP_R3 - leak
+        vctrl[index] = level + step * current / (RAMP_C3 + load(level))
+    edges = time[::8]
+    means = [np.array([np.mean(trace[index * 8:index * 8 + 9]) for index in range(len(edges) - 1)]) for trace in (vcp, vctrl)]
+    return edges, *means
+
+
+def test_ramp_loads_read_the_load_behind_r3():
+    edges, vcp, vctrl = ramp_run()
+    found = ramp_loads(edges, vcp, vctrl, RAMP_PARTS, RAMP_R3, RAMP_C3, [0.45, 0.6, 0.75])
+    assert found == pytest.approx([varactor(level) for level in (0.45, 0.6, 0.75)], rel=0.02, abs=0)
+
+
+def test_ramp_loads_take_out_a_steady_current_by_the_rise_and_fall():
+    edges, vcp, vctrl = ramp_run(leak=2e-6)
+    assert ramp_loads(edges, vcp, vctrl, RAMP_PARTS, RAMP_R3, RAMP_C3, [0.6]) == pytest.approx([varactor(0.6)], rel=0.02, abs=0)
+
+
+def test_ramp_loads_follow_the_fall_and_rise_in_either_order():
+    edges, vcp, vctrl = ramp_run()
+    forward = ramp_loads(edges, vcp, vctrl, RAMP_PARTS, RAMP_R3, RAMP_C3, [0.6])
+    assert ramp_loads(edges, vcp, vctrl, RAMP_PARTS[::-1], RAMP_R3, RAMP_C3, [0.6]) == forward
+
+
+def test_ramp_loads_refuse_a_ramp_read_the_wrong_way():
+    edges, vcp, vctrl = ramp_run()
+    with pytest.raises(FitError):
+        ramp_loads(edges, vcp, vctrl, [(6e-9, 18e-9, -1), (18e-9, 30e-9, 1)], RAMP_R3, RAMP_C3, [0.6])
+
+
+def test_ramp_loads_refuse_a_point_off_the_ramp():
+    edges, vcp, vctrl = ramp_run()
+    with pytest.raises(FitError):
+        ramp_loads(edges, vcp, vctrl, RAMP_PARTS, RAMP_R3, RAMP_C3, [0.95])
+
+
+def test_ramp_loads_refuse_a_garbled_run():
+    edges, vcp, vctrl = ramp_run()
+    vctrl[40] = np.nan
+    with pytest.raises(FitError):
+        ramp_loads(edges, vcp, vctrl, RAMP_PARTS, RAMP_R3, RAMP_C3, [0.6])
+    with pytest.raises(FitError):
+        ramp_loads(edges, vcp[:-1], vctrl, RAMP_PARTS, RAMP_R3, RAMP_C3, [0.6])
 
 
 # HELD OSCILLATOR
