@@ -8,7 +8,7 @@ Loop filter testbench: impedance, preset charging, leakage
 .option method=trap
 .include cells/loop_filter.sp
 
-.param cvaractor=0.3p
+.param cvaractor=0.47p $ varactor load at the typical lock point, read on the landing ramp
 .csparam cvaractor={cvaractor}
 
 * SUPPLY AND PRESET

@@ -25,7 +25,7 @@ Each value comes from a short run of the block at the corner, through `$SIGNOFF_
 | Icp | bias cell and charge pump, switches held UP or DN, vcp held at each lock point by a source, mean of the two currents; rate set at 193.75 MHz |
 | Td, pump on-time | bias, PFD and pump from 200 MHz edges through two-inverter drivers, vcp held at the lock vctrl; Td from a 1 ns UP pulse in a 5 ns run with a 4 ps step cap, the on-time (slow only) from the reset pulse with aligned edges in a 2 ns run of its own with a 2 ps cap |
 | R1, C1, C2, R3, C3 | AC admittance of the loop_filter cell at 1 kHz and 1 MHz, driven at vcp with vctrl at AC ground and the reverse |
-| Cv | AC capacitance at vctrl at 1 MHz of the oscillator bench's operating point, vctrl held at each lock point |
+| Cv | lag of vctrl behind vcp on the fit band's landing curve, where the tank swings and vctrl sits behind R3 and C3, read at each lock point (`doc/notes/loop_filter.md`); the AC capacitance at 1 MHz with vctrl held and the tank at rest is printed as cvar_held_pf |
 | Ko | slope of the band's landing curve over the point ±50 mV |
 
 The arithmetic of the filter, pump timing and varactor runs is in `model/fit.py`, and `tests/test_model_bench.py` checks it on synthetic admittances, edges and currents.
@@ -273,11 +273,11 @@ Not run: the loop and settle benches, which now take their preset reads in one s
 
 ## Findings
 
-**Bandwidth at the landing range's ends.** At the worst lock points the bandwidth spans 3.03 to 4.74 MHz over the corners and references, inside the 3.0 to 5.5 MHz row, and the phase margin stays at 54.2° or more. The low end has little margin. At slow with 200 MHz the landing range's high end (band 4, 0.698 V, Ko 381.4 MHz/V) gives 3.026 MHz, 0.9% above the limit. That end is set by the landing error, which is the 0.9% floor there (half the measured step to band 5 plus one count is 0.83%), and by Ko falling towards the top of the varactor's range. The fast corner with 193.75 MHz is no longer near 5.5 MHz: its fit band moved to band 2, and its most-Ko point (0.507 V, 464.9 MHz/V) gives 4.74 MHz.
+**Bandwidth at the landing range's ends.** With R1 at 5.5 kΩ and the held varactor load, the bandwidth at the worst lock points spanned 3.03 to 4.74 MHz over the corners and references, and the phase margin stayed at 54.2° or more. The low end had little margin. At slow with 200 MHz the landing range's high end (band 4, 0.698 V, Ko 381.4 MHz/V) gives 3.026 MHz, 0.9% above the limit. That end is set by the landing error, which is the 0.9% floor there (half the measured step to band 5 plus one count is 0.83%), and by Ko falling towards the top of the varactor's range. The fast corner with 193.75 MHz is no longer near 5.5 MHz: its fit band moved to band 2, and its most-Ko point (0.507 V, 464.9 MHz/V) gives 4.74 MHz. R1 is now 5.9 kΩ, and with the ramp load the span is 3.27 to 5.01 MHz with 56.0° or more (`doc/notes/loop_filter.md`).
 
 **Sampling delay and the length of the timing run.** The pump current does not return to its leakage after the UP pulse. At typical a tail of 2 to 4 µA stays from 2.6 to 4.5 ns, so the centroid, and with it Td, depends on where the run stops. Cutting the same 5 ns run at 4.0 and 3.5 ns gives 303 and 284 ps against 329 ps at typical, 386 and 377 ps against 409 ps at slow with 200 MHz, and 253 and 238 ps against 243 ps at fast with 193.75 MHz (`pump_timing.raw` of the runs on commit 3f63905, whose timing decks equal the final ones, read by `model.fit.pump_delay`). The bench keeps the 5 ns run. The tail should be traced to its node before Td is taken from a longer run or from the charge alone.
 
-**Varactor load above the plan.** The varactor loads vctrl with 0.35 to 0.52 pF at the lock points, where the plan assumed 0.3 pF. C3 plus that load is 0.53 to 0.72 pF, above C2/3 (0.46 to 0.56 pF). With the measured load in the model the phase margin is still 56 to 58°, and the ripple poles sit at 11.6 and 50 MHz at typical.
+**Varactor load above the plan.** Read on the landing ramps, the varactor loads vctrl with 0.39 to 0.55 pF over the lock points, where the plan assumed 0.3 pF. C3 plus that load is 0.59 to 0.77 pF, above C2/3 (0.46 to 0.56 pF). With this load in the model the phase margin is still 56 to 59°.
 
 **Varactor gate bias noise.** The gate bias is the largest source in the budget. Its noise at the gates' common mode is 94 nV/√Hz at 1 MHz at slow, and the gates tune the oscillator with 93% of Ko at slow with 200 MHz (-500.6 against 536 MHz/V), so the bias acts as a second control input outside the loop filter. A low-pass of 100 kHz or lower on the bias would remove most of it.
 
@@ -292,6 +292,8 @@ Not run: the loop and settle benches, which now take their preset reads in one s
 ## Planted fault
 
 `tests/faults/narrow_r1.patch` draws R1 1 µm wide at the 2 µm resistor's length, so it fits at 10.9 kΩ. On a patched copy of commit 115422e at typical with 200 MHz the model bench gave 7.35 MHz and 43.05° at the worst lock points (49.58° at the fit band's lock point), so the `[[fault]]` entry expects the phase_margin row to fail. It reruns that row at every corner and both references, about 10 CPU minutes. On a patched copy of commit 926754a (`patch -p1 < tests/faults/narrow_r1.patch`, then `signoff sim signoff/chivel.toml model --corner typical --at fref_mhz=200`) the bench gave the same 7.345 MHz and 43.05° (49.58° at the fit band's lock point, R1 fitted at 10.938 kΩ) in 1.49 CPU minutes, so the fault is still caught. The other five corners and references were not run with the fault. Note that at slow each fault run also repeats the jitter budget, about 1.9 CPU minutes, which the phase_margin row does not use.
+
+With R1 at 5.9 kΩ the patch keeps the 2u resistor's new length (45.39u) at 1u, which is 11.73 kΩ at typical (operating point of the bare rppd). On a patched copy of commit 6091af0 at slow with 193.75 MHz, the case with the least margin before, `signoff sim signoff/chivel.toml model --corner slow --at fref_mhz=193.75` fitted R1 at 13.154 kΩ and gave 7.311 MHz and 37.67° at the worst lock points (39.47° at the fit band's lock point) in 2.95 CPU minutes, 1.76 of them in the jitter budget. The fault is still caught. The other five corners and references were not run with the fault.
 
 ## Jitter against power
 
