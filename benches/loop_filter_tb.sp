@@ -8,7 +8,7 @@ Loop filter testbench: impedance, preset charging, leakage
 .option method=trap
 .include cells/loop_filter.sp
 
-.param cvaractor=0.3p
+.param cvaractor=0.47p $ varactor load at the typical lock point, read on the landing ramp
 .csparam cvaractor={cvaractor}
 
 * SUPPLY AND PRESET
@@ -78,7 +78,7 @@ let qa = c2_meas*tau1*tau3
 let qb = c2_meas*(tau1 + tau3) + c1_meas*tau3 + c3_load*tau1
 let fp2 = (qb - sqrt(qb^2 - 4*qa*c_total))/(2*qa)/(2*pi)
 let fp3 = (qb + sqrt(qb^2 - 4*qa*c_total))/(2*qa)/(2*pi)
-let pt1 = 5.5k*36p
+let pt1 = 5.9k*36p
 let pt3 = 8k*(0.2p + cvaractor)
 let pc = 36p + 1.5p + 0.2p + cvaractor
 let pa = 1.5p*pt1*pt3
