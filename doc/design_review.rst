@@ -305,7 +305,7 @@ C34 and C36 to C38) are taken up with the benches, and each stays in
        (``doc/notes/phase_monitor.md``). 100.9 / 125.0 / 85.6 ps at
        typical, slow and fast, and 83.4 to 131.6 ps over eight crossings.
      - phase_monitor bench row monitor_threshold at every corner;
-       crossings by ``benches/phase_monitor_crossings.py``; fault
+       crossings by ``make crossings`` (``doc/crossings.md``); fault
        ``monitor_cap_on_tail``
    * - C21
      - clear is the logic clock ANDed with reset, so it rises on the edge

@@ -83,7 +83,7 @@ make loop    # the closed loop on transistors at typical, and doc/plots/lock_typ
 make test    # the tests: the Verilog-A models compiled, the divider drawn, pytest, then signoff run on signoff/div2.toml and signoff/chivel.toml
 ```
 
-`.ci/run` installs what is missing and runs `make test`. Other targets are `make vco` (tuning curves of every band at the three corners, and `doc/plots/tuning_curves.png`), `make model` (the model bench at slow and `doc/plots/phase_noise_slow.png`), `make loop-rate` (the whole transistor loop at typical with the 193.75 MHz reference, outside CI), `make trade` (jitter against power from the model bench's slow run, `doc/plots/jitter_power.png`), `make plots RUN=... NAME=...` (the README's plots from one named signoff run), `make osdi` (the Verilog-A models), `make layout` (the divider's GDS in `build/layout`), `make layout-plot` (`doc/plots/cml_div2_layout.png`) and `make swap BEHAVIOURAL=vco,pfd` (the loop with the named blocks as bench models from `benches/behavioural/`).
+`.ci/run` installs what is missing and runs `make test`. Other targets are `make vco` (tuning curves of every band at the three corners, and `doc/plots/tuning_curves.png`), `make model` (the model bench at slow and `doc/plots/phase_noise_slow.png`), `make loop-rate` (the whole transistor loop at typical with the 193.75 MHz reference, outside CI), `make trade` (jitter against power from the model bench's slow run, `doc/plots/jitter_power.png`), `make plots RUN=... NAME=...` (the README's plots from one named signoff run), `make osdi` (the Verilog-A models), `make layout` (the divider's GDS in `build/layout`), `make layout-plot` (`doc/plots/cml_div2_layout.png`) `make swap BEHAVIOURAL=vco,pfd` (the loop with the named blocks as bench models from `benches/behavioural/`), `make crossings` (each block's shortest bench at the four crossings, into `doc/crossings.md`), `make power` (power of every block in lock at typical) and `make area DRAWN_AREA=...` (area estimate of every block).
 
 ## Tools
 
@@ -108,8 +108,8 @@ make test    # the tests: the Verilog-A models compiled, the divider drawn, pyte
 | `rtl/` | the logic in SystemVerilog, one module a file: sequencer, feedback counters, band search, lock detect, APB3 registers |
 | `flow/` | the logic's stock OpenROAD flow: `config.mk`, the SDC, the run script `run.sh` and the short Tcl that the flow reads (tracks, routing layers, the final slack and clear/wide reports) |
 | `models/` | Verilog-A oscillator and divider models for the settle bench |
-| `benches/` | the signoff command benches (`vco`, `loop`, `model`, `settle`, `pump`, `spur`, `clock`, `phase_monitor`, `logic`, `flow`, and `divider` for the drawn divider alone); `logic_bench/` holds the cocotb bench; `*_tb.sp` are the block testbenches run by hand, and `phase_monitor_crossings.py` runs the monitor bench at the crossings; `behavioural/` holds the bench models used to close the loop first |
+| `benches/` | the signoff command benches (`vco`, `loop`, `model`, `settle`, `pump`, `spur`, `clock`, `phase_monitor`, `logic`, `flow`, and `divider` for the drawn divider alone); `logic_bench/` holds the cocotb bench; `*_tb.sp` are the block testbenches run by hand; `crossings.py` (`make crossings`) runs each block's shortest bench at the four crossings into `doc/crossings.md`, and `power.py` (`make power`) meters every block in lock at typical; `behavioural/` holds the bench models used to close the loop first |
 | `model/` | measurement code (raw files, edges, period, phase error, counts, Ko, spur, duty, jitter), the phase-domain loop and noise model, the acquisition model for the logic bench, and plots |
 | `tests/` | pytest tests on synthetic inputs; `cases/` holds the project's test inputs and `faults/` the planted faults |
 | `signoff/` | the configurations (`chivel.toml` for the PLL, `div2.toml` for the drawn divider alone), the locked limits and the pending list |
-| `doc/` | the design review, design notes of each failure met, and plots |
+| `doc/` | the datasheet, the crossings, the design review, design notes of each failure met, and plots; `results.py` writes the results table of this README and the datasheet from a run's values, `layout/area.py` (`make area`) estimates each block's area from the kit's PCells |
