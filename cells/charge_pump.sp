@@ -60,8 +60,14 @@ xmnreps rep_dn icp_ref vss vss sg13_lv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=
 * The loop capacitor returns to vcp, not ground, so the midpoint follows vcp without a current
 * mismatch. Grounded, it needed several uA of mismatch to keep up with vcp during acquisition, and
 * the swing of gate_up that made it moved the UP current by tens of percent and railed the dummy node.
-xcrep replica vcp cap_cmim w=36.5u l=36.5u $ dominant pole of the replica loop
-xamprep vdd vss replica vcp gate_up icp_ref pbias charge_pump_amp
+xcrep replica rep_zero cap_cmim w=36.5u l=36.5u $ dominant pole of the replica loop
+* gate_up carries about 5 pF of mirror gates on one 20 uA diode, a pole at 5 to 7 MHz near the loop's
+* crossing. The resistor puts a zero near 13 MHz, which took the phase margin from 28 to 60 degrees at fast.
+xrrep rep_zero vcp vss rppd w=1u l=23.2u b=0 $ 6 kohm
+* The amplifier reads the midpoint through a zero-volt source, where benches/pump_replica_tb.sp
+* injects its test signal to take the loop gain.
+vrepsense replica_sense replica 0
+xamprep vdd vss replica_sense vcp gate_up icp_ref pbias charge_pump_amp
 
 * DUMMY BUFFER
 xbuf vdd vss vcp dummy icp_ref pbias charge_pump_buffer
@@ -74,6 +80,7 @@ cw_vcp vcp vss 10f
 cw_dummy dummy vss 5f
 cw_gate_up gate_up vss 5f
 cw_replica replica vss 3f
+cw_rep_zero rep_zero vss 1f
 cw_up_on up_on vss 3f
 cw_up_off up_off vss 3f
 cw_dn_on dn_on vss 3f
