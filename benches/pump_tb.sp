@@ -7,6 +7,7 @@ PFD and charge pump testbench
 
 .include cells/pfd.sp
 .include cells/charge_pump.sp
+.include cells/bias.sp
 
 .option method=trap
 .csparam vdd_val={vdd}
@@ -14,12 +15,20 @@ PFD and charge pump testbench
 * Window points given at 1.14 V and scaled to the supply
 .param vlow={0.35*vdd/1.14} vmid={vdd/2} vhigh={0.79*vdd/1.14}
 
+* BIAS CELL WITH ITS OSCILLATOR AND DIVIDER OUTPUTS LOADED
+.subckt bias_front supply vss icp_ref ipfd
+xbias supply vss supply ibn_vco ibn_cml icp_ref ipfd vss bias
+xloadvco ibn_vco ibn_vco vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xloadcml ibn_cml ibn_cml vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+.ends bias_front
+
 * PFD DRIVING THE PUMP
-.subckt loop_front vdd vss ref fb vcp rate
+* Each copy has its own bias cell on the main supply, so Icp and the reset current follow the corner
+* and the supply current of the mid-window copy leaves the bias cell out.
+.subckt loop_front vdd vss supply ref fb vcp rate
+xbias supply vss icp_ref ipfd bias_front
 xpfd vdd vss ref fb up upb dn dnb ipfd pfd
 xcp vdd vss up upb dn dnb icp_ref vdd rate vcp charge_pump
-iref vdd icp_ref 20u $ bench stand-in for the bias block
-ipfd vdd ipfd 20u $ bench stand-in for the bias block
 .ends loop_front
 
 * SUPPLIES AND CONTROLS
@@ -35,25 +44,25 @@ vref100 ref_late 0 pulse(0 {vdd} 1.1n 50p 50p 2.45n 5n)
 vfb100 fb_late 0 pulse(0 {vdd} 1.1n 50p 50p 2.45n 5n)
 
 * STATIC OFFSET, vcp held by a source
-xlow vdd 0 rlow flow vcp_low rate loop_front
+xlow vdd 0 vdd rlow flow vcp_low rate loop_front
 rrlow ref_on rlow 100
 rflow fb_on flow 100
 vlow vcp_low 0 {vlow}
-xmid vdd_lock 0 rmid fmid vcp_mid rate loop_front
+xmid vdd_lock 0 vdd rmid fmid vcp_mid rate loop_front
 rrmid ref_on rmid 100
 rfmid fb_on fmid 100
 vmid vcp_mid 0 {vmid}
-xhigh vdd 0 rhigh fhigh vcp_high rate loop_front
+xhigh vdd 0 vdd rhigh fhigh vcp_high rate loop_front
 rrhigh ref_on rhigh 100
 rfhigh fb_on fhigh 100
 vhigh vcp_high 0 {vhigh}
 
 * REF LEADING AND LAGGING BY 100 PS, filter load
-xlead vdd 0 rlead flead vcp_lead rate loop_front
+xlead vdd 0 vdd rlead flead vcp_lead rate loop_front
 rrlead ref_on rlead 100
 rflead fb_late flead 100
 vmlead vcp_lead filt_lead 0
-xlag vdd 0 rlag flag vcp_lag rate loop_front
+xlag vdd 0 vdd rlag flag vcp_lag rate loop_front
 rrlag ref_late rlag 100
 rflag fb_on flag 100
 vmlag vcp_lag filt_lag 0
@@ -73,9 +82,9 @@ c3lag vctrl_lag 0 0.5p
 * CURRENT AGAINST VCP, switches held on
 * One pump sources only and one sinks only, each into its own source at vcp.
 xsrc vdd 0 vdd 0 0 vdd icp_src vdd rate vcp_src charge_pump
-isrc vdd icp_src 20u
+xbiassrc vdd 0 icp_src 0 bias_front
 xsnk vdd 0 0 vdd vdd 0 icp_snk vdd rate vcp_snk charge_pump
-isnk vdd icp_snk 20u
+xbiassnk vdd 0 icp_snk 0 bias_front
 vsrc vcp_src vsweep 0
 vsnk vcp_snk vsweep 0
 vsweep vsweep 0 0.6
@@ -202,7 +211,7 @@ if abs(offset_high_ps) gt abs(static_phase_error_ps)
 end
 print static_phase_error_ps
 
-* Supply current of one PFD and pump, its 20 uA reference included
+* Supply current of one PFD and pump, without the bias cell
 meas tran idd_lock avg i(vdl) from=$&tstart to=$&tstop
 let idd_ua = -idd_lock*1e6
 let power_uw = idd_ua*$icp_vdd
