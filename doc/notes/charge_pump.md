@@ -4,7 +4,7 @@
 
 With plain mirrors the UP and DN currents drifted apart towards the ends of the control window. At 0.3 V from either rail the output device has about 0.28 V across it, close to its saturation edge, and its current falls while the opposite device runs with 0.8 V. We measured 7% to 11% mismatch at vcp = 0.3 V and up to -7% at vdd - 0.3 V over the corners with L = 2 um mirrors, and L = 4 um with twice the width improved this by less than one point. A cascode does not fit in 0.3 V.
 
-We fixed it with a replica loop. A branch at one tenth of the output current (source, an always-on switch, sink) has its midpoint compared with vcp by a second copy of the rail-to-rail amplifier, which trims the pmos gate (gate_up) until source and sink agree at the present vcp. A 2 pF MIM capacitor on the replica midpoint is the dominant pole of that loop. The pmos bias diode stays on gate_up so the amplifier only supplies a correction current and gate_up remains a low-impedance node. With the units widened to 8/2 um (nmos) and 24/2 um (pmos) the DC mismatch is within 1.5% over the window at every corner run.
+We fixed it with a replica loop. A branch at one tenth of the output current (source, an always-on switch, sink) has its midpoint compared with vcp by a second copy of the rail-to-rail amplifier, which trims the pmos gate (gate_up) until source and sink agree at the present vcp. A 2 pF MIM capacitor on the replica midpoint, with 6 kohm in series since the section on the replica loop's phase margin, is the dominant pole of that loop. The pmos bias diode stays on gate_up so the amplifier only supplies a correction current and gate_up remains a low-impedance node. With the units widened to 8/2 um (nmos) and 24/2 um (pmos) the DC mismatch is within 1.5% over the window at every corner run.
 
 ## Amplifier output range
 
@@ -299,3 +299,131 @@ Two changes were tried and not kept:
 - **Skipping ngspice's plain Newton attempt on the operating point** (`.option noopiter`). Plain Newton fails on every hold's operating point at every corner, and ngspice then starts gmin stepping from the same guess, so the waveforms came out the same to the bit. It saves 100 of about 4600 iterations in a hold, and the side-by-side run at typical took 2.29 against 2.24 CPU minutes, so it was not worth a line of the deck.
 
 The spur's holds would move by 0.04 dB with five cycles (typical, read from the six-cycle waveforms), but the spur bench was not run that way.
+
+## DN switch drivers
+
+The DN steering pair is nmos, so its drivers set whether the pair makes or breaks first. We measured each driver's pull-down and pull-up current with its output held at vdd/2 and the inputs at the rails (DC, typical). The UP drivers give a pull-down to pull-up ratio of 2.43 (NAND, up_off) and 2.07 (NOR, up_on), so the pmos pair makes before it breaks. The DN drivers gave 1.23 (NAND, dn_off) and 1.05 (NOR, dn_on), so both DN gates crossed at mid-swing, well below com_dn + Vth. At slow with vcp at 0.84 V, com_dn rests at 0.385 V and dipped by 130 mV at the start of every dn pulse and by 109 mV at its end.
+
+We first gave DN the mirror of UP's ratio (pull-up 2.2 times the pull-down), so that the nmos pair makes before it breaks. That halved the dip, but it nearly doubled the window-dependent offset. Ratios in the other direction flattened it. The nmos drivers in the chip now pull down about 1.5 times harder than they pull up (1.63 for dn_off, 1.39 for dn_on), so the nmos pair breaks before it makes:
+
+| driver | nmos | pmos |
+|---|---|---|
+| dn_off (NAND of dn and en) | 2 um, two in series | 1.5 um each, was 2 um |
+| dn_on (NOR of dnb and en_b) | 1 um each | 3 um, two in series, was 4 um |
+
+The charge that DN takes from vcp is Icp times the time from the moment dn_off opens to the moment dn_on opens. While both switches are open the sink discharges com_dn, and the switch that closes next recharges it, so neither gap changes where the charge comes from. Both instants are falling gates crossing com_dn + Vth. When com_dn moves across the window both instants move by nearly the same amount, and the DN charge stays put. With make before break the current divides between the two switches during each overlap, and the split depends on whether the switch on vcp is in triode (0.30 V) or saturated (0.84 V). The load on dn falls from 4 to 3.5 um of gate and the load on dnb from 5 to 4 um.
+
+Each driver variant was run on the pump bench without mismatch (`signoff sim signoff/chivel.toml pump --corner CORNER --samples 0`, schematic, only the four DN driver sizes changed on top of commit f8ca3c6). Offsets are fb minus ref at 0.30 V, vdd/2 and vdd - 0.30 V, and the window term is high minus low, in ps.
+
+| DN drivers (NAND n/p, NOR n/p, um) | pull-down / pull-up | typical | slow | fast | window typical, slow, fast |
+|---|---|---|---|---|---|
+| 2/2, 1/4 (commit d6826d1) | 1.23, 1.05 | 1.1, 6.6, 6.9 | 1.8, 7.7, 9.8 | 0.3, 4.2, 4.0 | 5.8, 8.0, 3.7 |
+| 1/3, 0.5/4.5 (mirror of UP) | 0.39, 0.44 | 1.5, 10.7, 12.5 | 6.7, 14.9, 18.1 | -1.3, 5.9, 6.9 | 11.1, 11.4, 8.2 |
+| 1.5/2.5, 0.75/4.25 | 0.72, 0.72 | 2.5, 9.0, 9.6 | 5.6, 12.2, 14.4 | -0.2, 5.3, 5.4 | 7.1, 8.8, 5.6 |
+| 2/1.75, 1/3.5 (with the replica resistor) | 1.41, 1.20 | 0.3, 4.6, 4.5 | -1.5, 4.4, 5.7 | -0.9, 2.8, 2.6 | 4.2, 7.2, 3.5 |
+| 2/1.5, 1/3 (kept) | 1.63, 1.39 | -1.4, 1.8, 1.7 | -6.3, -0.6, 0.6 | -1.5, 1.1, 0.6 | 3.1, 6.9, 2.1 |
+| 2/1.25, 1/2.5 | 1.95, 1.66 | -4.1, -1.3, -2.9 | -14.4, -8.3, -7.5 | -2.6, -0.9, -2.0 | 1.2, 6.9, 0.6 |
+| 2/1, 1/2 (UP's own ratio) | 2.43, 2.07 | -8.8, -8.6, -10.2 | -26.6, -20.9, -19.9 | -4.4, -4.4, -6.6 | -1.4, 6.7, -2.2 |
+
+Stronger pull-downs flatten the window term but shift every offset negative, by 27 ps at slow and 0.30 V with UP's ratio. The kept sizes put the slow offsets on both sides of zero. The 1.41/1.20 variant centres slow a little better but gives back about 1 ps of window at every corner.
+
+com_dn at slow, read from the hold decks of the same runs rerun by hand with the pump's nodes written:
+
+| DN drivers | vcp | com_dn at rest | lowest at dn rising | lowest at dn falling |
+|---|---|---|---|---|
+| d6826d1 | 0.84 V | 0.385 V | -130 mV | -109 mV |
+| mirror of UP | 0.84 V | 0.385 V | -71 mV (and +58 mV while both switches are on) | -66 mV |
+| kept | 0.84 V | 0.385 V | -153 mV | -152 mV |
+| d6826d1 | 0.30 V | 0.233 V | -57 mV | -51 mV |
+| mirror of UP | 0.30 V | 0.233 V | -26 mV | -24 mV |
+| kept | 0.30 V | 0.233 V | -68 mV | -68 mV |
+
+The dip is larger with the kept drivers and the window term is smaller, so the dip by itself does not set the window-dependent offset.
+
+### Pump bench
+
+Results of `signoff sim signoff/chivel.toml pump --corner CORNER` on the schematic, ten mismatch samples a corner, one corner at a time. "Before" is the CI run on d6826d1 (/work/ci-d6826d1/pump). "DN drivers" is commit f8ca3c6 and "final" adds the replica resistor (commit 42f98f8). The window term is the mean over the ten samples of offset_high_ps minus offset_low_ps, each sample's pair taken from its own command.log. Offsets are in ps.
+
+| corner | run | static_phase_error, 3 sigma bounds | offset low, mid, high (mean) | window term, mean (range) | reset_width_ps | dummy_error_mv | settle_ps, largest | cpu_minutes, ten runs |
+|---|---|---|---|---|---|---|---|---|
+| typical | before | -16.81 to 25.96 | -0.02, 5.26, 5.46 | 5.48 (2.47 to 8.21) | 142.0 to 155.7 | 2.83 to 8.18 | 1.04 | 2.20 |
+| typical | DN drivers | -20.55 to 18.26 | -3.09, 0.37, 0.03 | 3.12 (0.61 to 5.25) | 141.9 to 157.7 | 3.01 to 8.27 | 0.79 | 2.62 |
+| typical | final | -20.74 to 19.20 | -3.18, 0.32, 0.56 | 3.74 (0.12 to 6.42) | 142.0 to 157.2 | 2.50 to 8.54 | 1.33 | 2.68 |
+| slow | before | -24.28 to 32.12 | -0.28, 5.80, 7.35 | 7.63 (4.70 to 10.64) | 155.7 to 170.6 | 3.13 to 8.77 | 0.57 | 2.21 |
+| slow | DN drivers | -30.06 to 16.22 | -8.63, -2.82, -1.88 | 6.76 (4.72 to 9.04) | 154.5 to 174.2 | 3.30 to 9.13 | 0.26 | 2.32 |
+| slow | final | -30.68 to 17.39 | -8.56, -2.84, -1.36 | 7.20 (4.62 to 11.12) | 155.3 to 174.5 | 3.74 to 9.36 | 0.44 | 2.88 |
+| fast | before | -17.95 to 21.15 | -0.75, 3.23, 3.03 | 3.78 (0.45 to 6.56) | 124.6 to 135.4 | 1.20 to 5.31 | 1.98 | 2.45 |
+| fast | DN drivers | -19.20 to 15.83 | -2.42, 0.38, -0.66 | 1.76 (-1.59 to 4.53) | 123.6 to 137.2 | 1.26 to 5.59 | 1.68 | 2.91 |
+| fast | final | -18.02 to 14.77 | -2.40, 0.27, -0.44 | 1.96 (-1.80 to 5.71) | 124.8 to 136.5 | 1.30 to 6.00 | 1.82 | 2.57 |
+
+The window term is within its 12 ps budget at every corner, and the largest bound of static_phase_error falls from 25.96, 32.12 and 21.15 ps to 20.74, 30.68 and 18.02 ps. At slow the worst bound is now the negative one. Note that the window terms before were already inside 12 ps on d6826d1 (the 13.7 ps at slow came from the PFD with the old reset). The CPU minutes were taken while other simulations shared the machine, and a session-to-session spread of 12% was seen before on the same code.
+
+## Replica loop phase margin
+
+gate_up carries the gates of every pmos mirror, about 5 pF, on one 20 uA diode, which puts a pole at 5 to 7 MHz. The loop's dominant pole is the 2 pF replica capacitor, and with it alone the loop crossed at 5 to 11 MHz, right on top of that pole.
+
+`benches/pump_replica_tb.sp` measures the loop gain. The bias cell feeds the pump, the switches rest on dummy, and vcp is a source at 0.30 V, vdd/2 and vdd - 0.30 V in turn. The amplifier reads the replica midpoint through a zero-volt source in the cell (vrepsense), and the testbench gives that source an AC value of 1 V. Since the amplifier input is a gate, this voltage injection reads the loop gain within a few percent, and the DC point is untouched. The loop gain is -v(replica)/v(replica_sense). The figures are from commit 42f98f8 and from the same cell without the resistor. The testbench was run by hand on the schematic from the worktree root, with a copy of the deck for each corner that had its model sections, supply and temperature changed (a few seconds a corner).
+
+| corner | vcp | replica - vcp at DC | DC loop gain | 2 pF alone: unity gain, margin | with 6 kohm: unity gain, margin, gain margin |
+|---|---|---|---|---|---|
+| typical | 0.30 V | 21.2 mV | 26.9 dB | 6.70 MHz, 39.2 deg | 7.09 MHz, 65.0 deg, 27.1 dB |
+| typical | 0.60 V | 12.2 mV | 40.0 dB | 7.62 MHz, 32.9 deg | 8.38 MHz, 61.9 deg, 24.5 dB |
+| typical | 0.90 V | 12.9 mV | 20.6 dB | 4.93 MHz, 52.2 deg | 5.00 MHz, 71.6 deg, 30.6 dB |
+| slow | 0.30 V | 22.1 mV | 23.1 dB | 4.68 MHz, 45.6 deg | 4.84 MHz, 68.2 deg, 29.0 dB |
+| slow | 0.57 V | 13.2 mV | 38.5 dB | 5.10 MHz, 38.7 deg | 5.46 MHz, 63.3 deg, 27.0 dB |
+| slow | 0.84 V | 7.9 mV | 13.9 dB | 3.11 MHz, 65.4 deg | 3.04 MHz, 80.9 deg, 33.0 dB |
+| fast | 0.30 V | 22.7 mV | 27.5 dB | 9.45 MHz, 33.8 deg | 10.15 MHz, 62.5 deg, 25.2 dB |
+| fast | 0.63 V | 12.7 mV | 39.4 dB | 10.87 MHz, 27.5 deg | 12.22 MHz, 60.0 deg, 22.4 dB |
+| fast | 0.96 V | 15.3 mV | 24.9 dB | 7.30 MHz, 43.7 deg | 7.58 MHz, 66.4 deg, 28.2 dB |
+
+Mid-window is the worst point at every corner, because the amplifier's gain is highest there. We tried three ways to reach 45 degrees, each at every corner and point:
+
+- A larger replica capacitor. At 4 pF (51.6 um square) the worst margin was 41.1 degrees (fast, mid-window). At 6 pF (63.2 um square) it was 49.9 degrees, for 4000 um2 of MIM.
+- A resistor in series with the 2 pF, which puts a zero under the crossing. 2, 4, 6 and 10 kohm of rppd gave worst margins of 39.9, 50.6, 60.0 and 72.8 degrees, while the crossing at fast rose from 11.0 to 14.9 MHz.
+- The chip keeps 6 kohm (rppd, 1 by 23.2 um, as in the dummy buffer's zero), which gives at least 60.0 degrees with a zero near 13 MHz.
+
+A lower-impedance diode on gate_up was not tried, because it would cost 20 uA and lower the DC loop gain, which already leaves the replica midpoint up to 23 mV from vcp at the window ends.
+
+As a check on the AC method, a 1 mV step was put on vrepsense in a transient at fast and 0.63 V. The replica midpoint overshot its final value by 46% with the 2 pF alone and by 13% with the resistor, which is what 28 and 60 degrees of margin predict.
+
+The resistor does not move the DC point, and it moved the mean offsets on the pump bench above by less than 0.6 ps.
+
+## Current tail after a lone UP pulse
+
+The model bench takes the sampling delay Td from a 5 ns timing run (`pump_timing` in `benches/model.py`). A 1 ns UP pulse from the bias cell, PFD and pump is put into vcp held by a source, and Td is the centroid of the current after the midpoint of the two input edges. The current keeps a tail of a few uA after the pulse, so Td depends on where the run stops.
+
+We reran that deck by hand at typical (from the model bench run below, schematic) to 12 ns, with zero-volt meters in series with every pump terminal on vcp: the UP and DN switches, the replica capacitor, the amplifier input and the dummy buffer input. Currents are into vcp, in uA, less their level before the pulse:
+
+| meter | 2.6 ns | 3.0 ns | 3.5 ns | 4.0 ns | 5.0 ns | 6.0 ns | 7.0 ns | 8.0 ns | 10.0 ns |
+|---|---|---|---|---|---|---|---|---|---|
+| all of vcp | 4.05 | 3.90 | 4.36 | 3.50 | 0.75 | -0.69 | -1.12 | -0.97 | -0.10 |
+| dummy buffer input | 2.68 | 3.60 | 4.24 | 3.54 | 0.96 | -0.50 | -1.01 | -0.94 | -0.14 |
+| replica capacitor | -0.04 | 0.24 | 0.12 | 0.00 | -0.16 | -0.17 | -0.11 | -0.04 | 0.03 |
+| amplifier input | 0.12 | 0.06 | 0.00 | -0.04 | -0.05 | -0.02 | 0.00 | 0.01 | 0.01 |
+| UP switch | 1.30 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
+| DN switch | -0.01 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
+
+These figures are with the cell of d6826d1, and the final cell gives the same within 0.5 uA. The tail comes through the input of the dummy buffer. During the lone pulse the DN sink pulls its whole current from dummy, which falls 105 mV below vcp. It then swings 60 mV above at 5 ns and settles by about 10 ns. The gates of the buffer's input pairs sit on vcp while their sources follow dummy, so the gate capacitance carries the recovery into vcp. After 3 ns the replica loop and the switches carry at most 0.2 uA, in the old cell or the new one.
+
+The tail carries little net charge, and its first moment pulls Td back once it has died away:
+
+| run read to | 3.5 ns | 4.0 ns | 5.0 ns | 6.0 ns | 8.0 ns | 9.0 ns | 10.0 ns | 10.5 ns |
+|---|---|---|---|---|---|---|---|---|
+| Td, cell of d6826d1 | 284.1 ps | 303.2 ps | 329.3 ps | 327.2 ps | 274.4 ps | 249.0 ps | 237.4 ps | 237.0 ps |
+| Td, final cell | 287.6 ps | 306.8 ps | 333.2 ps | 331.2 ps | 277.8 ps | 252.2 ps | 240.6 ps | 240.3 ps |
+
+So the pump has no circuit fault here. The tail is the dummy buffer's large-signal recovery, which does not arise in lock, where both pulses last about one reset width. Td settles by 10 ns, before the sources' next edge at 11 ns, and the 5 ns run reads it about 90 ps long. At the model's 2.5 MHz crossing that is under 0.1 degree of phase margin.
+
+The model bench at typical and 200 MHz (`signoff sim signoff/chivel.toml model --corner typical --at fref_mhz=200`, schematic, commit 42f98f8, 1.34 CPU minutes) against the CI run on d6826d1 (1.11 CPU minutes):
+
+| figure | d6826d1 | final |
+|---|---|---|
+| delay_ps | 329.3 | 333.2 |
+| icp_ua | 200.92 | 200.92 |
+| unity_gain_mhz | 2.483 | 2.483 |
+| bandwidth_mhz (least, most) | 3.198 (3.198, 4.423) | 3.198 (3.198, 4.424) |
+| phase_margin_deg | 55.67 | 55.66 |
+| phase_margin_lock_deg | 58.86 | 58.85 |
+| lock_time_us | 7.510 | 7.510 |
+
+Every other figure it prints is unchanged, apart from the CPU lines.
