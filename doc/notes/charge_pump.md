@@ -443,4 +443,4 @@ Results of the testbench before and after the change, both with the final pump c
 | fast | 20 uA sources | 192.6, 191.4 | 207.3, 208.5 | 210.4, 211.3 | 0.68 % | -0.80, 2.00, 3.12 | 141.7, 141.5 | 975 |
 | fast | bias cell | 225.1, 223.8 | 240.8, 242.3 | 244.3, 245.3 | 0.69 % | 0.09, 2.22, 2.73 | 122.3, 122.0 | 1058 |
 
-With the bias cell, Icp follows the filter's resistance (0.84 of typical at slow, 1.2 at fast) and the reset width follows R·C, as on the pump bench. The stand-ins had given the slow corner a reset width 31 ps short and offsets 9 to 14 ps more negative.
+With the bias cell, Icp follows the filter's resistance (0.84 of typical at slow, 1.2 at fast) and the reset width follows R·C, as on the pump bench. The stand-ins had given the slow corner a reset width 31 ps short and offsets 11 to 14 ps more negative.
