@@ -302,7 +302,7 @@ The spur's holds would move by 0.04 dB with five cycles (typical, read from the 
 
 ## DN switch drivers
 
-The DN steering pair is nmos, so its drivers set whether the pair makes or breaks first. We measured each driver's pull-down and pull-up current with its output held at vdd/2 and the inputs at the rails (DC, typical). The UP drivers give a pull-down to pull-up ratio of 2.43 (NAND, up_off) and 2.07 (NOR, up_on), so the pmos pair makes before it breaks. The DN drivers gave 1.23 (NAND, dn_off) and 1.05 (NOR, dn_on), so both DN gates crossed at mid-swing, well below com_dn + Vth. At slow with vcp at 0.84 V, com_dn rests at 0.385 V and dipped by 130 mV at the start of every dn pulse and by 109 mV at its end.
+The DN steering pair is nmos, so its drivers set whether the pair makes or breaks first. We measured each driver's pull-down and pull-up current with its output held at vdd/2 and the inputs at the rails (DC, typical). The UP drivers give a pull-down to pull-up ratio of 2.43 (NAND, up_off) and 2.07 (NOR, up_on), so the pmos pair makes before it breaks. The DN drivers gave 1.23 (NAND, dn_off) and 1.05 (NOR, dn_on), so both DN gates crossed near mid-swing, below com_dn + Vth at the top of the window. At slow with vcp at 0.84 V, com_dn rests at 0.385 V and dipped by 130 mV at the start of every dn pulse and by 109 mV at its end.
 
 We first gave DN the mirror of UP's ratio (pull-up 2.2 times the pull-down), so that the nmos pair makes before it breaks. That halved the dip, but it nearly doubled the window-dependent offset. Ratios in the other direction flattened it. The nmos drivers in the chip now pull down about 1.5 times harder than they pull up (1.63 for dn_off, 1.39 for dn_on), so the nmos pair breaks before it makes:
 
@@ -311,9 +311,9 @@ We first gave DN the mirror of UP's ratio (pull-up 2.2 times the pull-down), so 
 | dn_off (NAND of dn and en) | 2 um, two in series | 1.5 um each, was 2 um |
 | dn_on (NOR of dnb and en_b) | 1 um each | 3 um, two in series, was 4 um |
 
-The charge that DN takes from vcp is Icp times the time from the moment dn_off opens to the moment dn_on opens. While both switches are open the sink discharges com_dn, and the switch that closes next recharges it, so neither gap changes where the charge comes from. Both instants are falling gates crossing com_dn + Vth. When com_dn moves across the window both instants move by nearly the same amount, and the DN charge stays put. With make before break the current divides between the two switches during each overlap, and the split depends on whether the switch on vcp is in triode (0.30 V) or saturated (0.84 V). The load on dn falls from 4 to 3.5 um of gate and the load on dnb from 5 to 4 um.
+The charge that DN takes from vcp is Icp times the time from the moment dn_off opens to the moment dn_on opens. While both switches are open the sink discharges com_dn, and the switch that closes next puts that charge back, so the charge drawn in the first gap comes from vcp and that drawn in the second from dummy. Both instants are falling gates crossing com_dn + Vth. When com_dn moves across the window both instants move by nearly the same amount, and the DN charge stays put. With make before break the current divides between the two switches during each overlap, and the split depends on whether the switch on vcp is in triode (0.30 V) or saturated (0.84 V). The load on dn falls from 4 to 3.5 um of gate and the load on dnb from 5 to 4 um.
 
-Each driver variant was run on the pump bench without mismatch (`signoff sim signoff/chivel.toml pump --corner CORNER --samples 0`, schematic, only the four DN driver sizes changed on top of commit f8ca3c6). Offsets are fb minus ref at 0.30 V, vdd/2 and vdd - 0.30 V, and the window term is high minus low, in ps.
+Each driver variant was run on the pump bench without mismatch (`signoff sim signoff/chivel.toml pump --corner CORNER --samples 0`, schematic, the cell of commit f8ca3c6 with only the four DN driver sizes changed, and the replica resistor where the table says so). Offsets are fb minus ref at 0.30 V, vdd/2 and vdd - 0.30 V, and the window term is high minus low, in ps.
 
 | DN drivers (NAND n/p, NOR n/p, um) | pull-down / pull-up | typical | slow | fast | window typical, slow, fast |
 |---|---|---|---|---|---|
