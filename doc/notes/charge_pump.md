@@ -340,6 +340,8 @@ com_dn at slow, read from the hold decks of the same runs rerun by hand with the
 
 The dip is larger with the kept drivers and the window term is smaller, so the dip by itself does not set the window-dependent offset.
 
+Under the long pulses of `benches/pump_acquire_tb.sp` (by hand, schematic, corner copies of the deck), the largest cycle mean of dummy - vcp moved from 44.3 to 44.7 mV at typical and from 58.4 to 59.2 mV at slow with the final cell against the cell of d6826d1, and the charge per cycle stayed within 2 fC of its old range. That row stays open as before.
+
 ### Pump bench
 
 Results of `signoff sim signoff/chivel.toml pump --corner CORNER` on the schematic, ten mismatch samples a corner, one corner at a time. "Before" is the CI run on d6826d1 (/work/ci-d6826d1/pump). "DN drivers" is commit f8ca3c6 and "final" adds the replica resistor (commit 42f98f8). The window term is the mean over the ten samples of offset_high_ps minus offset_low_ps, each sample's pair taken from its own command.log. Offsets are in ps.
