@@ -340,7 +340,7 @@ com_dn at slow, read from the hold decks of the same runs rerun by hand with the
 
 The dip is larger with the kept drivers and the window term is smaller, so the dip by itself does not set the window-dependent offset.
 
-Under the long pulses of `benches/pump_acquire_tb.sp` (by hand, schematic, corner copies of the deck), the largest cycle mean of dummy - vcp moved from 44.3 to 44.7 mV at typical and from 58.4 to 59.2 mV at slow with the final cell against the cell of d6826d1, and the charge per cycle stayed within 2 fC of its old range. That row stays open as before.
+Under the long pulses of `benches/pump_acquire_tb.sp` (by hand, schematic, corner copies of the deck), the largest cycle mean of dummy - vcp moved from 44.3 to 44.7 mV at typical and from 58.4 to 59.2 mV at slow with the final cell against the cell of d6826d1, and the ends of the charge per cycle moved by at most 3 fC. That row stays open as before.
 
 ### Pump bench
 
