@@ -24,10 +24,9 @@ xmnsw2 dummy dn_off com_dn vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p 
 
 * SWITCH DRIVERS
 * The UP drivers pull down about 2.2 times harder than they pull up, so the pmos pair makes before
-* it breaks. The DN drivers pull down about 1.5 times harder, so the nmos pair breaks before it
-* makes. The charge that DN takes from vcp is then Icp times the time between the two falling
-* gates, which cross com_dn + Vth at nearly the same level and cancel its move across the window.
-* Drivers at the mirror of UP's ratio (make before break) nearly doubled the window-dependent offset.
+* it breaks. The DN drivers are near equal strength, so the nmos pair breaks briefly first and
+* com_dn dips at each edge. DN drivers at the mirror of UP's ratio doubled the window-dependent
+* offset, and a pull-down 1.5 times stronger reduced it but raised the closed loop's gain by 10%.
 xmnupoffa up_off up m_upoff vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmnupoffb m_upoff en vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmpupoffa up_off up vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -38,12 +37,12 @@ xmpupona up_on upb m_upon vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p p
 xmpuponb m_upon en_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmndnona dn_on dnb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmndnonb dn_on en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmpdnona dn_on dnb m_dnon vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ 1.4 times weaker than its pull-down
-xmpdnonb m_dnon en_b vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xmpdnona dn_on dnb m_dnon vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmpdnonb m_dnon en_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmndnoffa dn_off dn m_dnoff vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmndnoffb m_dnoff en vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmpdnoffa dn_off dn vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ 1.6 times weaker than its pull-down
-xmpdnoffb dn_off en vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xmpdnoffa dn_off dn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmpdnoffb dn_off en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmnenb en_b en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmpenb en_b en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmnrateb rate_b rate vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
