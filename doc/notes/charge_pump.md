@@ -304,14 +304,16 @@ The spur's holds would move by 0.04 dB with five cycles (typical, read from the 
 
 The DN steering pair is nmos, so its drivers set whether the pair makes or breaks first. We measured each driver's pull-down and pull-up current with its output held at vdd/2 and the inputs at the rails (DC, typical). The UP drivers give a pull-down to pull-up ratio of 2.43 (NAND, up_off) and 2.07 (NOR, up_on), so the pmos pair makes before it breaks. The DN drivers gave 1.23 (NAND, dn_off) and 1.05 (NOR, dn_on), so both DN gates crossed near mid-swing, below com_dn + Vth at the top of the window. At slow with vcp at 0.84 V, com_dn rests at 0.385 V and dipped by 130 mV at the start of every dn pulse and by 109 mV at its end.
 
-We first gave DN the mirror of UP's ratio (pull-up 2.2 times the pull-down), so that the nmos pair makes before it breaks. That halved the dip, but it nearly doubled the window-dependent offset. Ratios in the other direction flattened it. The nmos drivers in the chip now pull down about 1.5 times harder than they pull up (1.63 for dn_off, 1.39 for dn_on), so the nmos pair breaks before it makes:
+We first gave DN the mirror of UP's ratio (pull-up 2.2 times the pull-down), so that the nmos pair makes before it breaks. That halved the dip, but it nearly doubled the window-dependent offset. Ratios in the other direction flattened it. Commit f8ca3c6 made the DN drivers pull down about 1.5 times harder than they pull up (1.63 for dn_off, 1.39 for dn_on), so that the nmos pair breaks before it makes:
 
 | driver | nmos | pmos |
 |---|---|---|
 | dn_off (NAND of dn and en) | 2 um, two in series | 1.5 um each, was 2 um |
 | dn_on (NOR of dnb and en_b) | 1 um each | 3 um, two in series, was 4 um |
 
-The charge that DN takes from vcp is Icp times the time from the moment dn_off opens to the moment dn_on opens. While both switches are open the sink discharges com_dn, and the switch that closes next puts that charge back, so the charge drawn in the first gap comes from vcp and that drawn in the second from dummy. Both instants are falling gates crossing com_dn + Vth. When com_dn moves across the window both instants move by nearly the same amount, and the DN charge stays put. With make before break the current divides between the two switches during each overlap, and the split depends on whether the switch on vcp is in triode (0.30 V) or saturated (0.84 V). The load on dn falls from 4 to 3.5 um of gate and the load on dnb from 5 to 4 um.
+That change was taken back in commit a81be7f, and the chip keeps the old drivers. It lowered the window-dependent offset and static_phase_error at every corner, but on the loop bench at typical it raised loop_gain_ratio from 1.032 to 1.132, against a window of 0.85 to 1.15 (see the table at the end of this section).
+
+The charge that DN takes from vcp is Icp times the time from the moment dn_off opens to the moment dn_on opens. While both switches are open the sink discharges com_dn, and the switch that closes next puts that charge back, so the charge drawn in the first gap comes from vcp and that drawn in the second from dummy. Both instants are falling gates crossing com_dn + Vth. When com_dn moves across the window both instants move by nearly the same amount, and the DN charge stays put. With make before break the current divides between the two switches during each overlap, and the split depends on whether the switch on vcp is in triode (0.30 V) or saturated (0.84 V). With those sizes the load on dn fell from 4 to 3.5 um of gate and the load on dnb from 5 to 4 um.
 
 Each driver variant was run on the pump bench without mismatch (`signoff sim signoff/chivel.toml pump --corner CORNER --samples 0`, schematic, the cell of commit f8ca3c6 with only the four DN driver sizes changed, and the replica resistor where the table says so). Offsets are fb minus ref at 0.30 V, vdd/2 and vdd - 0.30 V, and the window term is high minus low, in ps.
 
@@ -321,11 +323,11 @@ Each driver variant was run on the pump bench without mismatch (`signoff sim sig
 | 1/3, 0.5/4.5 (mirror of UP) | 0.39, 0.44 | 1.5, 10.7, 12.5 | 6.7, 14.9, 18.1 | -1.3, 5.9, 6.9 | 11.1, 11.4, 8.2 |
 | 1.5/2.5, 0.75/4.25 | 0.72, 0.72 | 2.5, 9.0, 9.6 | 5.6, 12.2, 14.4 | -0.2, 5.3, 5.4 | 7.1, 8.8, 5.6 |
 | 2/1.75, 1/3.5 (with the replica resistor) | 1.41, 1.20 | 0.3, 4.6, 4.5 | -1.5, 4.4, 5.7 | -0.9, 2.8, 2.6 | 4.2, 7.2, 3.5 |
-| 2/1.5, 1/3 (kept) | 1.63, 1.39 | -1.4, 1.8, 1.7 | -6.3, -0.6, 0.6 | -1.5, 1.1, 0.6 | 3.1, 6.9, 2.1 |
+| 2/1.5, 1/3 (f8ca3c6) | 1.63, 1.39 | -1.4, 1.8, 1.7 | -6.3, -0.6, 0.6 | -1.5, 1.1, 0.6 | 3.1, 6.9, 2.1 |
 | 2/1.25, 1/2.5 | 1.95, 1.66 | -4.1, -1.3, -2.9 | -14.4, -8.3, -7.5 | -2.6, -0.9, -2.0 | 1.2, 6.9, 0.6 |
 | 2/1, 1/2 (UP's own ratio) | 2.43, 2.07 | -8.8, -8.6, -10.2 | -26.6, -20.9, -19.9 | -4.4, -4.4, -6.6 | -1.4, 6.7, -2.2 |
 
-Stronger pull-downs flatten the window term but shift every offset negative, by 27 ps at slow and 0.30 V with UP's ratio. The kept sizes put the slow offsets on both sides of zero. The 1.41/1.20 variant centres slow a little better but gives back about 1 ps of window at every corner.
+Stronger pull-downs flatten the window term but shift every offset negative, by 27 ps at slow and 0.30 V with UP's ratio. The sizes of f8ca3c6 put the slow offsets on both sides of zero. The 1.41/1.20 variant centres slow a little better but gives back about 1 ps of window at every corner.
 
 com_dn at slow, read from the hold decks of the same runs rerun by hand with the pump's nodes written:
 
@@ -333,32 +335,51 @@ com_dn at slow, read from the hold decks of the same runs rerun by hand with the
 |---|---|---|---|---|
 | d6826d1 | 0.84 V | 0.385 V | -130 mV | -109 mV |
 | mirror of UP | 0.84 V | 0.385 V | -71 mV (and +58 mV while both switches are on) | -66 mV |
-| kept | 0.84 V | 0.385 V | -153 mV | -152 mV |
+| f8ca3c6 | 0.84 V | 0.385 V | -153 mV | -152 mV |
 | d6826d1 | 0.30 V | 0.233 V | -57 mV | -51 mV |
 | mirror of UP | 0.30 V | 0.233 V | -26 mV | -24 mV |
-| kept | 0.30 V | 0.233 V | -68 mV | -68 mV |
+| f8ca3c6 | 0.30 V | 0.233 V | -68 mV | -68 mV |
 
-The dip is larger with the kept drivers and the window term is smaller, so the dip by itself does not set the window-dependent offset.
+The dip is larger with the drivers of f8ca3c6 and the window term is smaller, so the dip by itself does not set the window-dependent offset.
 
 Under the long pulses of `benches/pump_acquire_tb.sp` (by hand, schematic, corner copies of the deck), the largest cycle mean of dummy - vcp moved from 44.3 to 44.7 mV at typical and from 58.4 to 59.2 mV at slow with the final cell against the cell of d6826d1, and the ends of the charge per cycle moved by at most 3 fC. That row stays open as before.
 
 ### Pump bench
 
-Results of `signoff sim signoff/chivel.toml pump --corner CORNER` on the schematic, ten mismatch samples a corner, one corner at a time. "Before" is the CI run on d6826d1 (/work/ci-d6826d1/pump). "DN drivers" is commit f8ca3c6 and "final" adds the replica resistor (commit 42f98f8). The window term is the mean over the ten samples of offset_high_ps minus offset_low_ps, each sample's pair taken from its own command.log. Offsets are in ps.
+Results of `signoff sim signoff/chivel.toml pump --corner CORNER` on the schematic, ten mismatch samples a corner, one corner at a time. "Before" is the CI run on d6826d1 (/work/ci-d6826d1/pump). "DN drivers" is commit f8ca3c6, "DN and resistor" adds the replica resistor (commit 42f98f8), and "final" is the chip as kept, with the old DN drivers and the resistor (commit a81be7f). The window term is the mean over the ten samples of offset_high_ps minus offset_low_ps, each sample's pair taken from its own command.log. Offsets are in ps.
 
 | corner | run | static_phase_error, 3 sigma bounds | offset low, mid, high (mean) | window term, mean (range) | reset_width_ps | dummy_error_mv | settle_ps, largest | cpu_minutes, ten runs |
 |---|---|---|---|---|---|---|---|---|
 | typical | before | -16.81 to 25.96 | -0.02, 5.26, 5.46 | 5.48 (2.47 to 8.21) | 142.0 to 155.7 | 2.83 to 8.18 | 1.04 | 2.20 |
 | typical | DN drivers | -20.55 to 18.26 | -3.09, 0.37, 0.03 | 3.12 (0.61 to 5.25) | 141.9 to 157.7 | 3.01 to 8.27 | 0.79 | 2.62 |
-| typical | final | -20.74 to 19.20 | -3.18, 0.32, 0.56 | 3.74 (0.12 to 6.42) | 142.0 to 157.2 | 2.50 to 8.54 | 1.33 | 2.68 |
+| typical | DN and resistor | -20.74 to 19.20 | -3.18, 0.32, 0.56 | 3.74 (0.12 to 6.42) | 142.0 to 157.2 | 2.50 to 8.54 | 1.33 | 2.68 |
+| typical | final | -18.13 to 27.71 | 0.02, 5.28, 5.96 | 5.94 (2.52 to 9.36) | 141.7 to 155.5 | 2.43 to 8.54 | 1.42 | 2.25 |
 | slow | before | -24.28 to 32.12 | -0.28, 5.80, 7.35 | 7.63 (4.70 to 10.64) | 155.7 to 170.6 | 3.13 to 8.77 | 0.57 | 2.21 |
 | slow | DN drivers | -30.06 to 16.22 | -8.63, -2.82, -1.88 | 6.76 (4.72 to 9.04) | 154.5 to 174.2 | 3.30 to 9.13 | 0.26 | 2.32 |
-| slow | final | -30.68 to 17.39 | -8.56, -2.84, -1.36 | 7.20 (4.62 to 11.12) | 155.3 to 174.5 | 3.74 to 9.36 | 0.44 | 2.88 |
+| slow | DN and resistor | -30.68 to 17.39 | -8.56, -2.84, -1.36 | 7.20 (4.62 to 11.12) | 155.3 to 174.5 | 3.74 to 9.36 | 0.44 | 2.88 |
+| slow | final | -20.45 to 32.49 | -0.19, 5.84, 7.92 | 8.11 (4.82 to 12.54) | 156.2 to 170.3 | 3.36 to 9.00 | 0.58 | 2.19 |
 | fast | before | -17.95 to 21.15 | -0.75, 3.23, 3.03 | 3.78 (0.45 to 6.56) | 124.6 to 135.4 | 1.20 to 5.31 | 1.98 | 2.45 |
 | fast | DN drivers | -19.20 to 15.83 | -2.42, 0.38, -0.66 | 1.76 (-1.59 to 4.53) | 123.6 to 137.2 | 1.26 to 5.59 | 1.68 | 2.91 |
-| fast | final | -18.02 to 14.77 | -2.40, 0.27, -0.44 | 1.96 (-1.80 to 5.71) | 124.8 to 136.5 | 1.30 to 6.00 | 1.82 | 2.57 |
+| fast | DN and resistor | -18.02 to 14.77 | -2.40, 0.27, -0.44 | 1.96 (-1.80 to 5.71) | 124.8 to 136.5 | 1.30 to 6.00 | 1.82 | 2.57 |
+| fast | final | -16.30 to 21.41 | -0.81, 3.20, 3.40 | 4.22 (0.45 to 7.60) | 124.3 to 135.2 | 1.67 to 5.66 | 2.73 | 2.63 |
 
-The window term is within its 12 ps budget at every corner, and the largest bound of static_phase_error falls from 25.96, 32.12 and 21.15 ps to 20.74, 30.68 and 18.02 ps. At slow the worst bound is now the negative one. Note that the window terms before were already inside 12 ps on d6826d1 (the 13.7 ps at slow came from the PFD with the old reset). The CPU minutes were taken while other simulations shared the machine, and a session-to-session spread of 12% was seen before on the same code.
+With the drivers of f8ca3c6 the window term fell at every corner and the largest bound of static_phase_error fell from 25.96, 32.12 and 21.15 ps to 20.74, 30.68 and 18.02 ps. As kept, the window term is 5.94, 8.11 and 4.22 ps, within its 12 ps budget at every corner, and the largest bounds are 27.71, 32.49 and 21.41 ps. Against d6826d1 the resistor moved the mean offsets by at most 0.6 ps and the typical bound by 1.75 ps. One slow sample reads 12.54 ps of window term, above the budget, while the mean is what the budget is judged on. settle_ps in fast sample 10 rose from 1.98 to 2.73 ps against the bench's 3 ps gate. That hold alternates by about 2.5 ps from cycle to cycle at vdd - 0.30 V (-1.25, -3.98 and -1.47 ps over its last three cycles), as it did before. Note that the window terms before were already inside 12 ps on d6826d1 (the 13.7 ps at slow came from the PFD with the old reset). The CPU minutes were taken while other simulations shared the machine, and a session-to-session spread of 12% was seen before on the same code.
+
+### Closed loop
+
+The loop bench at typical (`signoff sim signoff/chivel.toml loop --corner typical`, schematic with the extracted divider, 40 cycles) was run with the drivers of f8ca3c6 and the resistor (commit 42f98f8), and with the resistor alone (the netlist of commit a81be7f, run before its comments were written):
+
+| figure | d6826d1 (CI) | DN drivers and resistor | resistor alone (final) |
+|---|---|---|---|
+| lock_typical (phase_error_ps) | 18.29 | 24.46 | 18.55 |
+| step_error_pct | 4.08 | 9.23 | 3.87 |
+| loop_gain_ratio | 1.032 | 1.132 | 1.032 |
+| loop_gain_ratio_ko70, ko130 | 1.475, 0.794 | 1.617, 0.871 | 1.475, 0.794 |
+| frequency error at the step | -88.6 ppm | -43.1 ppm | -90.9 ppm |
+| power_mw | 17.289 | 17.287 | 17.289 |
+| cpu_minutes | 13.98 | 15.01 | 14.47 |
+
+With the drivers of f8ca3c6 the transistor loop came down from the 120 ps step faster than the model fitted from the same blocks (1.9 against 12.2 ps at cycle 18) and overshot further (-24.5 against -21.7 ps), so loop_gain_ratio rose by 10% to within 0.02 of its bound. The model bench's Icp and Td did not move, so the model did not see it. We took the drivers back rather than risk the slow corner, whose 40-cycle fit read 1.094 before. The cause was not traced. The charge per cycle at fixed offsets of -50 to +30 ps (the pump bench's deck at typical without the servo, five cycles) gave an average slope of 229 uA with the cell of d6826d1 and 228 uA with that of 42f98f8, and those runs had not settled well enough to show a 10% difference within a smaller span.
 
 ## Replica loop phase margin
 
@@ -388,7 +409,7 @@ A lower-impedance diode on gate_up was not tried, because it would cost 20 uA an
 
 As a check on the AC method, a 1 mV step was put on vrepsense in a transient at fast and 0.63 V. The replica midpoint overshot its final value by 46% with the 2 pF alone and by 13% with the resistor, which is what 28 and 60 degrees of margin predict.
 
-The resistor does not move the DC point, and it moved the mean offsets on the pump bench above by less than 0.6 ps.
+The resistor does not move the DC point, and it moved the mean offsets on the pump bench above by at most 0.6 ps. Without mismatch (`--samples 0`) the pump bench's offsets with no resistor, 4 kohm, 6 kohm and the 6 pF capacitor alone agree within 0.45 ps at every corner and point.
 
 ## Current tail after a lone UP pulse
 
@@ -405,28 +426,29 @@ We reran that deck by hand at typical (from the model bench run below, schematic
 | UP switch | 1.30 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
 | DN switch | -0.01 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
 
-These figures are with the cell of d6826d1, and the final cell gives the same within 0.5 uA. The tail comes through the input of the dummy buffer. During the lone pulse the DN sink pulls its whole current from dummy, which falls 105 mV below vcp. It then swings 60 mV above at 5 ns and settles by about 10 ns. The gates of the buffer's input pairs sit on vcp while their sources follow dummy, so the gate capacitance carries the recovery into vcp. After 3 ns the replica loop and the switches carry at most 0.2 uA, in the old cell or the new one.
+These figures are with the cell of d6826d1, and the final cell gives the same within 0.4 uA. The tail comes through the input of the dummy buffer. During the lone pulse the DN sink pulls its whole current from dummy, which falls 105 mV below vcp. It then swings 60 mV above at 5 ns and settles by about 10 ns. The gates of the buffer's input pairs sit on vcp while their sources follow dummy, so the gate capacitance carries the recovery into vcp. After 3 ns the replica loop and the switches carry at most 0.2 uA, in the old cell or the new one.
 
 The tail carries little net charge, and its first moment pulls Td back once it has died away:
 
 | run read to | 3.5 ns | 4.0 ns | 5.0 ns | 6.0 ns | 8.0 ns | 9.0 ns | 10.0 ns | 10.5 ns |
 |---|---|---|---|---|---|---|---|---|
 | Td, cell of d6826d1 | 284.1 ps | 303.2 ps | 329.3 ps | 327.2 ps | 274.4 ps | 249.0 ps | 237.4 ps | 237.0 ps |
-| Td, final cell | 287.6 ps | 306.8 ps | 333.2 ps | 331.2 ps | 277.8 ps | 252.2 ps | 240.6 ps | 240.3 ps |
+| Td, final cell | 284.1 ps | 303.3 ps | 329.8 ps | 327.8 ps | 274.2 ps | 248.6 ps | 237.0 ps | 236.8 ps |
+| Td, DN drivers of f8ca3c6 and resistor | 287.6 ps | 306.8 ps | 333.2 ps | 331.2 ps | 277.8 ps | 252.2 ps | 240.6 ps | 240.3 ps |
 
 So the pump has no circuit fault here. The tail is the dummy buffer's large-signal recovery, which does not arise in lock, where both pulses last about one reset width. Td settles by 10 ns, before the sources' next edge at 11 ns, and the 5 ns run reads it about 90 ps long. At the model's 2.5 MHz crossing that is under 0.1 degree of phase margin.
 
-The model bench at typical and 200 MHz (`signoff sim signoff/chivel.toml model --corner typical --at fref_mhz=200`, schematic, commit 42f98f8, 1.34 CPU minutes) against the CI run on d6826d1 (1.11 CPU minutes):
+The model bench at typical and 200 MHz (`signoff sim signoff/chivel.toml model --corner typical --at fref_mhz=200`, schematic) was run on commit 42f98f8 (1.34 CPU minutes) and with the final netlist of a81be7f (1.12 CPU minutes), against the CI run on d6826d1 (1.11 CPU minutes):
 
-| figure | d6826d1 | final |
-|---|---|---|
-| delay_ps | 329.3 | 333.2 |
-| icp_ua | 200.92 | 200.92 |
-| unity_gain_mhz | 2.483 | 2.483 |
-| bandwidth_mhz (least, most) | 3.198 (3.198, 4.423) | 3.198 (3.198, 4.424) |
-| phase_margin_deg | 55.67 | 55.66 |
-| phase_margin_lock_deg | 58.86 | 58.85 |
-| lock_time_us | 7.510 | 7.510 |
+| figure | d6826d1 | DN drivers and resistor | final |
+|---|---|---|---|
+| delay_ps | 329.3 | 333.2 | 329.9 |
+| icp_ua | 200.92 | 200.92 | 200.92 |
+| unity_gain_mhz | 2.483 | 2.483 | 2.483 |
+| bandwidth_mhz (least, most) | 3.198 (3.198, 4.423) | 3.198 (3.198, 4.424) | 3.198 (3.198, 4.423) |
+| phase_margin_deg | 55.67 | 55.66 | 55.67 |
+| phase_margin_lock_deg | 58.86 | 58.85 | 58.86 |
+| lock_time_us | 7.510 | 7.510 | 7.510 |
 
 Every other figure it prints is unchanged, apart from the CPU lines.
 
