@@ -319,7 +319,7 @@ Each driver variant was run on the pump bench without mismatch (`signoff sim sig
 
 | DN drivers (NAND n/p, NOR n/p, um) | pull-down / pull-up | typical | slow | fast | window typical, slow, fast |
 |---|---|---|---|---|---|
-| 2/2, 1/4 (commit d6826d1) | 1.23, 1.05 | 1.1, 6.6, 6.9 | 1.8, 7.7, 9.8 | 0.3, 4.2, 4.0 | 5.8, 8.0, 3.7 |
+| 2/2, 1/4 (commit d6826d1, kept) | 1.23, 1.05 | 1.1, 6.6, 6.9 | 1.8, 7.7, 9.8 | 0.3, 4.2, 4.0 | 5.8, 8.0, 3.7 |
 | 1/3, 0.5/4.5 (mirror of UP) | 0.39, 0.44 | 1.5, 10.7, 12.5 | 6.7, 14.9, 18.1 | -1.3, 5.9, 6.9 | 11.1, 11.4, 8.2 |
 | 1.5/2.5, 0.75/4.25 | 0.72, 0.72 | 2.5, 9.0, 9.6 | 5.6, 12.2, 14.4 | -0.2, 5.3, 5.4 | 7.1, 8.8, 5.6 |
 | 2/1.75, 1/3.5 (with the replica resistor) | 1.41, 1.20 | 0.3, 4.6, 4.5 | -1.5, 4.4, 5.7 | -0.9, 2.8, 2.6 | 4.2, 7.2, 3.5 |
@@ -385,7 +385,7 @@ With the drivers of f8ca3c6 the transistor loop came down from the 120 ps step f
 
 gate_up carries the gates of every pmos mirror, about 5 pF, on one 20 uA diode, which puts a pole at 5 to 7 MHz. The loop's dominant pole is the 2 pF replica capacitor, and with it alone the loop crossed at 5 to 11 MHz, right on top of that pole.
 
-`benches/pump_replica_tb.sp` measures the loop gain. The bias cell feeds the pump, the switches rest on dummy, and vcp is a source at 0.30 V, vdd/2 and vdd - 0.30 V in turn. The amplifier reads the replica midpoint through a zero-volt source in the cell (vrepsense), and the testbench gives that source an AC value of 1 V. Since the amplifier input is a gate, this voltage injection reads the loop gain within a few percent, and the DC point is untouched. The loop gain is -v(replica)/v(replica_sense). The figures are from commit 42f98f8 and from the same cell without the resistor. The testbench was run by hand on the schematic from the worktree root, with a copy of the deck for each corner that had its model sections, supply and temperature changed (a few seconds a corner).
+`benches/pump_replica_tb.sp` measures the loop gain. The bias cell feeds the pump, the switches rest on dummy, and vcp is a source at 0.30 V, vdd/2 and vdd - 0.30 V in turn. The amplifier reads the replica midpoint through a zero-volt source in the cell (vrepsense), and the testbench gives that source an AC value of 1 V. Since the amplifier input is a gate, this voltage injection reads the loop gain within a few percent, and the DC point is untouched. The loop gain is -v(replica)/v(replica_sense). The figures are from commit 42f98f8 and from the same cell without the resistor. Its DN drivers do not enter here, because the switches rest. The testbench was run by hand on the schematic from the worktree root, with a copy of the deck for each corner that had its model sections, supply and temperature changed (a few seconds a corner).
 
 | corner | vcp | replica - vcp at DC | DC loop gain | 2 pF alone: unity gain, margin | with 6 kohm: unity gain, margin, gain margin |
 |---|---|---|---|---|---|
@@ -399,11 +399,12 @@ gate_up carries the gates of every pmos mirror, about 5 pF, on one 20 uA diode, 
 | fast | 0.63 V | 12.7 mV | 39.4 dB | 10.87 MHz, 27.5 deg | 12.22 MHz, 60.0 deg, 22.4 dB |
 | fast | 0.96 V | 15.3 mV | 24.9 dB | 7.30 MHz, 43.7 deg | 7.58 MHz, 66.4 deg, 28.2 dB |
 
-Mid-window is the worst point at every corner, because the amplifier's gain is highest there. We tried three ways to reach 45 degrees, each at every corner and point:
+Mid-window is the worst point at every corner, because the amplifier's gain is highest there. We tried two ways to reach 45 degrees, each at every corner and point:
 
 - A larger replica capacitor. At 4 pF (51.6 um square) the worst margin was 41.1 degrees (fast, mid-window). At 6 pF (63.2 um square) it was 49.9 degrees, for 4000 um2 of MIM.
 - A resistor in series with the 2 pF, which puts a zero under the crossing. 2, 4, 6 and 10 kohm of rppd gave worst margins of 39.9, 50.6, 60.0 and 72.8 degrees, while the crossing at fast rose from 11.0 to 14.9 MHz.
-- The chip keeps 6 kohm (rppd, 1 by 23.2 um, as in the dummy buffer's zero), which gives at least 60.0 degrees with a zero near 13 MHz.
+
+The chip keeps 6 kohm (rppd, 1 by 23.2 um, as in the dummy buffer's zero), which gives at least 60.0 degrees with a zero near 13 MHz.
 
 A lower-impedance diode on gate_up was not tried, because it would cost 20 uA and lower the DC loop gain, which already leaves the replica midpoint up to 23 mV from vcp at the window ends.
 
