@@ -342,7 +342,7 @@ com_dn at slow, read from the hold decks of the same runs rerun by hand with the
 
 The dip is larger with the drivers of f8ca3c6 and the window term is smaller, so the dip by itself does not set the window-dependent offset.
 
-Under the long pulses of `benches/pump_acquire_tb.sp` (by hand, schematic, corner copies of the deck), the largest cycle mean of dummy - vcp moved from 44.3 to 44.7 mV at typical and from 58.4 to 59.2 mV at slow with the final cell against the cell of d6826d1, and the ends of the charge per cycle moved by at most 3 fC. That row stays open as before.
+Under the long pulses of `benches/pump_acquire_tb.sp` (by hand, schematic, corner copies of the deck), the largest cycle mean of dummy - vcp moved from 44.3 to 44.7 mV at typical and from 58.4 to 59.2 mV at slow with the cell of 42f98f8 against that of d6826d1, and the ends of the charge per cycle moved by at most 3 fC. With the final cell it reads 44.3 and 58.3 mV. That row stays open as before.
 
 ### Pump bench
 
@@ -457,15 +457,15 @@ Every other figure it prints is unchanged, apart from the CPU lines.
 
 `benches/pump_tb.sp` fed the pump's and the PFD's references from ideal 20 uA sources, so at slow and fast its Icp and reset width did not follow R and vdd as they do in the chip. Each PFD and pump copy and each of the two DC sweep pumps now has its own bias cell with diode loads on its oscillator and divider outputs, as in `benches/pump_acquire_tb.sp`. The bias cells run from the main supply, so the supply current of the mid-window copy no longer includes the two 20 uA references.
 
-Results of the testbench before and after the change, both with the final pump cell, run by hand on the schematic with a copy of the deck for each corner (about 1.7 CPU minutes a run). Currents are in uA, offsets and reset widths in ps. The offsets come from this testbench's fixed clocks with vcp held by a source, not from the pump bench's servo.
+Results of the testbench before and after the change, both with the final pump cell (commit a81be7f), run by hand on the schematic with a copy of the deck for each corner (about 1.7 CPU minutes a run). Currents are in uA, offsets and reset widths in ps. The offsets come from this testbench's fixed clocks with vcp held by a source, not from the pump bench's servo.
 
 | corner | references | UP, DN at 0.30 V | UP, DN at vdd/2 | UP, DN at vdd - 0.30 V | largest mismatch | offset low, mid, high | reset width, up, dn | supply current |
 |---|---|---|---|---|---|---|---|---|
-| typical | 20 uA sources | 190.1, 189.6 | 199.7, 201.4 | 202.2, 203.4 | 0.90 % | 0.40, 2.90, 3.55 | 140.5, 140.1 | 913 |
-| typical | bias cell | 190.2, 189.7 | 199.7, 201.5 | 202.2, 203.4 | 0.90 % | 0.44, 2.92, 3.57 | 140.4, 140.1 | 873 |
-| slow | 20 uA sources | 185.1, 185.5 | 193.9, 196.0 | 194.7, 197.7 | 1.50 % | -17.35, -12.01, -8.94 | 120.7, 120.4 | 864 |
-| slow | bias cell | 160.3, 160.4 | 167.0, 168.7 | 168.7, 170.2 | 1.07 % | -3.38, 0.03, 2.07 | 151.7, 151.4 | 734 |
-| fast | 20 uA sources | 192.6, 191.4 | 207.3, 208.5 | 210.4, 211.3 | 0.68 % | -0.80, 2.00, 3.12 | 141.7, 141.5 | 975 |
-| fast | bias cell | 225.1, 223.8 | 240.8, 242.3 | 244.3, 245.3 | 0.69 % | 0.09, 2.22, 2.73 | 122.3, 122.0 | 1058 |
+| typical | 20 uA sources | 190.1, 189.6 | 199.7, 201.4 | 202.2, 203.4 | 0.90 % | 4.08, 8.36, 9.61 | 140.4, 139.8 | 914 |
+| typical | bias cell | 190.2, 189.7 | 199.7, 201.5 | 202.2, 203.4 | 0.90 % | 4.11, 8.39, 9.63 | 140.4, 139.7 | 874 |
+| slow | 20 uA sources | 185.1, 185.5 | 193.9, 196.0 | 194.7, 197.7 | 1.50 % | 1.01, 5.98, 8.58 | 120.7, 119.5 | 865 |
+| slow | bias cell | 160.3, 160.4 | 167.0, 168.7 | 168.7, 170.2 | 1.07 % | 6.55, 11.30, 13.71 | 151.7, 150.8 | 735 |
+| fast | 20 uA sources | 192.6, 191.4 | 207.3, 208.5 | 210.4, 211.3 | 0.68 % | 0.81, 5.12, 6.72 | 141.7, 141.3 | 977 |
+| fast | bias cell | 225.1, 223.8 | 240.8, 242.3 | 244.3, 245.3 | 0.69 % | 2.02, 5.30, 6.31 | 122.3, 121.8 | 1059 |
 
-With the bias cell, Icp follows the filter's resistance (0.84 of typical at slow, 1.2 at fast) and the reset width follows R·C, as on the pump bench. The stand-ins had given the slow corner a reset width 31 ps short and offsets 11 to 14 ps more negative.
+With the bias cell, Icp follows the filter's resistance (0.84 of typical at slow, 1.2 at fast) and the reset width follows R·C, as on the pump bench. The stand-ins had given the slow corner a reset width 31 ps short and offsets about 5 ps lower.
