@@ -23,8 +23,10 @@ xmnsw1 vcp dn_on com_dn vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=
 xmnsw2 dummy dn_off com_dn vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 
 * SWITCH DRIVERS
-* Falling edges on the pmos gates and rising edges on the nmos gates are the fast ones, so a
-* switch pair makes before it breaks and its common node stays put.
+* The UP drivers pull down about 2.2 times harder than they pull up, so the pmos pair makes before
+* it breaks. The DN drivers are near equal strength, so the nmos pair breaks briefly first and
+* com_dn dips at each edge. DN drivers at the mirror of UP's ratio doubled the window-dependent
+* offset, and a pull-down 1.5 times stronger reduced it but raised the closed loop's gain by 10%.
 xmnupoffa up_off up m_upoff vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmnupoffb m_upoff en vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmpupoffa up_off up vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -57,8 +59,14 @@ xmnreps rep_dn icp_ref vss vss sg13_lv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=
 * The loop capacitor returns to vcp, not ground, so the midpoint follows vcp without a current
 * mismatch. Grounded, it needed several uA of mismatch to keep up with vcp during acquisition, and
 * the swing of gate_up that made it moved the UP current by tens of percent and railed the dummy node.
-xcrep replica vcp cap_cmim w=36.5u l=36.5u $ dominant pole of the replica loop
-xamprep vdd vss replica vcp gate_up icp_ref pbias charge_pump_amp
+xcrep replica rep_zero cap_cmim w=36.5u l=36.5u $ dominant pole of the replica loop
+* gate_up carries about 5 pF of mirror gates on one 20 uA diode, a pole at 5 to 7 MHz near the loop's
+* crossing. The resistor puts a zero near 13 MHz, which took the phase margin from 28 to 60 degrees at fast.
+xrrep rep_zero vcp vss rppd w=1u l=23.2u b=0 $ 6 kohm
+* The amplifier reads the midpoint through a zero-volt source, where benches/pump_replica_tb.sp
+* injects its test signal to take the loop gain.
+vrepsense replica_sense replica 0
+xamprep vdd vss replica_sense vcp gate_up icp_ref pbias charge_pump_amp
 
 * DUMMY BUFFER
 xbuf vdd vss vcp dummy icp_ref pbias charge_pump_buffer
@@ -71,6 +79,7 @@ cw_vcp vcp vss 10f
 cw_dummy dummy vss 5f
 cw_gate_up gate_up vss 5f
 cw_replica replica vss 3f
+cw_rep_zero rep_zero vss 1f
 cw_up_on up_on vss 3f
 cw_up_off up_off vss 3f
 cw_dn_on dn_on vss 3f
