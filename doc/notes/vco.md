@@ -373,3 +373,77 @@ The range, overlap and drift rows still hold, and the pushing meets the plan's 0
 | cpu_minutes | 4.52 | 4.49 |
 
 Before this change the bench gave 0.7518 ps at slow and 200 MHz, with about 0.43 ps from the gate bias, in 3.63 CPU minutes. The gate bias is no longer the largest term, and the other rows of the bench hold (bandwidth 4.289 and 4.962 MHz, phase margin 58.58 and 56.63 degrees, lock time 7.45 and 9.218 us).
+
+## Gate bias with a flipped follower (not kept)
+
+Supply pushing and the settling from en both come from the varactor gate bias. We traced each to its devices and tried five gate-bias circuits in hand decks. None met the pushing and the settling together without moving the cold crossing, so the cell is unchanged. The figures below are schematic, from hand decks on commit dfa6b70, whose cells equal those of the CI run on d6826d1. The decks were run by hand with ngspice and are not part of any bench:
+
+- DC deck: the oscillator with the bias cell, band code 6, vctrl held at 0.6 V by a source, operating points at 1.14, 1.2 and 1.26 V. The oscillator does not run in it. The slope is taken from 1.14 to 1.26 V and the level at 1.2 V. Cold is ss, -40 C with wcs passives.
+- Pushing deck: built like `benches/vco_startup_tb.sp` but with en high from t = 0 and vcp held at 0.6 V, 30 ns, frequency over 60 cycles from 20 ns, at 1.14 and 1.26 V with the corner's process and temperature. It gives -0.453 and -0.497 GHz/V for the present cell at typical (band 5) and fast (band 7), against -0.437 and -0.481 GHz/V from the vco bench in the CI run.
+- Start-up deck: `benches/vco_startup_tb.sp` at typical with band 6, vcp 0.6 V and 130 ns. Errors are against the mean frequency over 80 to 130 ns.
+- Cold margin: `benches/vco_tb.sp` at ss, 1.14 V, -40 C, band 0, wcs passives, ideal 100 uA reference (the crossing of `crossing-vco`).
+
+### Where the supply slope comes from
+
+vgate rises by 0.43, 0.46 and 0.42 V per volt of supply at typical, slow and fast, and by 0.71 V/V at cold. Nearly all of it is already on vref. The follower and pull-up add only 0.03 V/V. At typical the parts are:
+
+| change in the DC deck | vgate slope (V/V) |
+|---|---|
+| present cell | 0.43 |
+| ideal 100 uA in place of the bias cell (its current rises 3.5 % from 1.14 to 1.26 V) | 0.35 |
+| also xmvm replaced by an ideal 52 uA sink | 0.175 |
+
+So the bias cell gives about 0.08 V/V, the output conductance of xmvm about 0.17 V/V, and xmvs in triode with the rest of the leg about 0.175 V/V. Every term reaches vref as a current error times R plus the diode's 1/gm, about 10 kohm.
+
+With vgate held by an ideal source the pushing deck gives -0.260 GHz/V at typical (band 5) and -0.314 GHz/V at fast (band 9). A flat gate bias would therefore meet 0.33 GHz/V with little margin at fast, and for margin the gate bias must fall slightly as the supply rises. Each 0.1 V/V of vgate slope is worth about 0.045 GHz/V.
+
+### Where the settling time goes
+
+From an en step the present cell is 9041 ppm high at 30 to 40 ns and 9 ppm at 60 to 80 ns in the start-up deck. vgate reaches 0.95 V only at about 40 ns, because the 150 uA pull-up charges the gates. A second term follows it. As vgate rises the varactors' gate charge lifts vctrl by up to 50 mV, and vctrl then returns through R3 and C3 with about 6 ns. So the frequency settles 15 to 20 ns after vgate. Note that a gate bias which settles at 25 ns still leaves a few hundred ppm at 30 to 40 ns through vctrl, and only a smaller vgate step after en can remove it.
+
+### Circuits tried
+
+All five use a flipped voltage follower at vgate. xmfol keeps its gate on vlow, but its drain goes to a new node vfold with a 150 uA NMOS sink (xmfs, 30/1 um, from ibias), and xmpu (48/0.5 um) takes its gate from vfold. The follower's current is then set by the sink, and the pull-up is no longer limited to a fixed current when vgate has to rise. xcfc (12 by 12 um cap_cmim from vfold to vdd) compensates the loop at vfold. No ringing was seen in the start-up runs, but the loop's phase margin was not measured. xmgoff (2/0.13 um NMOS on enb) holds vgate at vss while en is low, because vgate otherwise charges to vdd in power-down and has to come down on the 150 uA sink alone. xcvl is removed, because it slowed vlow after en. The device counts below are net of xcvl.
+
+| attempt | further changes | devices |
+|---|---|---|
+| A | none (xmfs 30 um, or 20 um to bring vgate back to the present level) | +2 |
+| B | a drain-matched PMOS mirror (xmvpc, 16/0.5 um, gate on vlow, n-well on its source, between xmvp and vmirror) so that xmvp sees the drain voltage of xmvs, a 26 kohm rppd from vdd into that node, which takes current out of the reference leg as the supply rises, and xrvr at 18 um | +4 |
+| C | B with xmvp and xmvs at l = 0.5 um and a quarter of the gate area, to speed up vmirror | +4 |
+| D | A with the replica's n-well on vdd (its body effect lowers vlow as the supply rises) and an NMOS cascode (10/0.5 um, gate on vgate) on xmvm | +3 |
+| E | D with a 36 kohm rppd from vdd into an NMOS diode (2/1 um) mirrored 1:1 out of vref, and xrvr 30 um | +6 |
+
+DC deck, vgate at 1.2 V and its supply slope:
+
+| design | typical | slow | fast | cold |
+|---|---|---|---|---|
+| present | 0.951 V, +0.43 V/V | 0.949 V, +0.46 V/V | 0.947 V, +0.42 V/V | 1.048 V, +0.71 V/V |
+| A, xmfs 30 um | 0.977 V, +0.43 V/V | 0.975 V, +0.46 V/V | 0.972 V, +0.43 V/V | 1.079 V, +0.70 V/V |
+| A, xmfs 20 um | 0.936 V, +0.43 V/V | 0.930 V, +0.46 V/V | 0.935 V, +0.43 V/V | 1.042 V, +0.68 V/V |
+| B | 0.948 V, -0.19 V/V | 0.931 V, -0.18 V/V | 0.950 V, -0.15 V/V | 1.155 V, +0.90 V/V |
+| C | 0.962 V, -0.22 V/V | 0.944 V, -0.22 V/V | 0.966 V, -0.18 V/V | 1.153 V, +0.90 V/V |
+| D | 0.903 V, +0.21 V/V | 0.902 V, +0.25 V/V | 0.895 V, +0.21 V/V | 1.048 V, +0.57 V/V |
+| E | 0.877 V, -0.04 V/V | 0.879 V, +0.05 V/V | 0.861 V, -0.02 V/V | 1.063 V, +0.66 V/V |
+
+Pushing deck, start-up deck and cold margin:
+
+| design | pushing, typical band 5 (GHz/V) | pushing, fast band 7 (GHz/V) | 30 to 40 ns | 40 to 50 ns | 50 to 60 ns | 60 to 80 ns | cold margin, f |
+|---|---|---|---|---|---|---|---|
+| present | -0.453 | -0.497 | 9041 ppm | 2008 ppm | 247 ppm | 9 ppm | 1.688, 6.152 GHz |
+| A, xmfs 30 um | not run | not run | 635 ppm | 143 ppm | 39 ppm | 8 ppm | 1.656, 6.116 GHz |
+| A, xmfs 20 um | not run | not run | 557 ppm | 123 ppm | 33 ppm | 8 ppm | 1.691, 6.155 GHz |
+| B | -0.154 | -0.226 | 4475 ppm | 1106 ppm | 242 ppm | 36 ppm | 1.593, 6.001 GHz |
+| C | -0.146 | not run | 1823 ppm | 347 ppm | 86 ppm | 16 ppm | 1.594, 6.003 GHz |
+| D | -0.359 | -0.412 | 700 ppm | 149 ppm | 40 ppm | 9 ppm | 1.682, 6.146 GHz |
+| E | -0.264 | -0.320 | 1203 ppm | 226 ppm | 59 ppm | 12 ppm | 1.672, 6.135 GHz |
+
+- A settles. vgate is within 1 mV of its final value 25 ns after en, some 17 ns after the swing has built up, and what remains at 30 to 40 ns is vctrl returning through R3. It leaves the pushing as it is. With xmfs at 20 um the cold point is back where it was, and the DC deck draws 2.833 mA against 2.865 mA.
+- B and C meet the pushing with margin, but xmvpc takes its gate from vlow, so the rppd, the mirror and vref form a positive loop with a gain of about 0.5. It slows the start, since vmirror waits for vlow while xmvpc sits in triode, and by estimate it doubles the spread of vref over process and temperature (in B vgate at slow sits 17 mV under typical, against 2 mV in the present cell). C is faster than B but still 1823 ppm off at 30 to 40 ns. Worse, the drain matching removes the triode limit that holds the present vref about 0.14 V under the supply at cold, where the diode and resistor ask for about 1.15 V. vgate then sits about 0.1 V higher at cold, the small-signal resonance falls by 150 MHz and the cold margin drops from 1.69 to 1.59.
+- D has no loop and settles like A, with the cold margin nearly unchanged (1.682), but it halves the slope only, which leaves -0.36 and -0.41 GHz/V.
+- E reaches a flat vgate without a loop, but only at 0.86 to 0.88 V, and vgate rises more slowly after en than in A. Raising it to 0.95 V with xrvr pushes xmvs deeper into triode and brings the slope back (0.92 V and +0.10 V/V at slow with xrvr 33 um). Raising it through the follower instead lifts the cold point with it. A trial with the follower at a third of its width overshot to 1.08 V at typical and put vgate at 1.18 V at cold, with a cold margin of 1.59. The cold margin is already 0.016 lower, and the pushing at fast is -0.320 GHz/V, inside 0.33 GHz/V by a small margin only.
+
+Two intermediate steps of B were also run: with vgate charging to vdd in power-down (no xmgoff) and xcvl in place it was 8969 ppm off at 30 to 40 ns, and without xcvl 6397 ppm.
+
+### Conclusion
+
+A settling fix alone is cheap. Attempt A with xmfs at 20 um adds two devices and no current, and brings the error at 30 to 40 ns from 9041 to 557 ppm at typical without moving the cold point. Its vgate sits 15 mV lower at typical, which moves the tuning curves by about 0.1 % and would have to be checked on the vco bench. The pushing needs the reference leg itself to stop following the supply, and in the present topology the same triode that spoils the pushing is what keeps vgate off the rail at the cold crossing. A reference that is flat with supply will sit near 1.15 V at ss and -40 C unless its target there comes down. That needs the leg's current to track the cold corner less. In attempt C the resistor drop shows about 20 % more current in the leg at cold than at typical. One suspect is that xmvm (l = 1 um) mirrors a diode at l = 0.5 um, which we did not try. None of the attempts was put into the cell, so the vco bench, the model bench and the gate bias noise were not run for them. Slow was not run in the pushing or start-up decks, nor cold in the start-up deck.
