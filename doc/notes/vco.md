@@ -282,7 +282,7 @@ What the filter needs is a stiff source during the bypass. We estimate that the 
 
 ## Bias settling from en
 
-The 20 ns rule was measured so far with en high from the operating point. From an en step the present cell does not meet it. In the same hand deck (typical, band 6, vcp 0.6 V) the swing has built up 8 ns after en, and the frequency is 1.04% high at 30 to 40 ns, 0.26% at 40 to 50 ns, 453 ppm at 50 to 60 ns and 40 ppm at 60 to 80 ns, against 6.4334 GHz at 80 to 130 ns. The early error is vgate. Before the follower takes over, the pull-up alone (150 uA) has to charge about 6 pF from 0.28 V to 0.95 V, made of the coupling caps, xcvg and the varactor gates, and that takes about 30 ns. vgate also dips by 67 mV when the tail starts, as the tank common mode falls and the coupling caps carry the step onto the gates. vgate is within 1 mV of its final value 40 ns after en, and the 453 ppm left at 50 to 60 ns was not traced further.
+The 20 ns rule was measured so far with en high from the operating point. From an en step the present cell does not meet it. In the same hand deck (typical, band 6, vcp 0.6 V) the swing has built up 8 ns after en, and the frequency is 1.04% high at 30 to 40 ns, 0.26% at 40 to 50 ns, 453 ppm at 50 to 60 ns and 40 ppm at 60 to 80 ns, against 6.4334 GHz at 80 to 130 ns. The early error is vgate. Before the follower takes over, the pull-up alone (150 uA) has to charge about 6 pF from 0.28 V to 0.95 V, made of the coupling caps, xcvg and the varactor gates, and that takes about 30 ns. vgate also dips by 67 mV when the tail starts, as the tank common mode falls and the coupling caps carry the step onto the gates. vgate is within 1 mV of its final value 40 ns after en. The error left after that is vctrl, which the rising gates lift through the varactors and which returns through R3 (section on the flipped follower below).
 
 ## Varactor gate bias filter with start-up boost (not kept)
 
