@@ -442,7 +442,7 @@ Pushing deck, start-up deck and cold margin:
 - D has no loop and settles like A, with the cold margin nearly unchanged (1.682), but it halves the slope only, which leaves -0.36 and -0.41 GHz/V.
 - E reaches a flat vgate without a loop, but only at 0.86 to 0.88 V, and vgate rises more slowly after en than in A. Raising it to 0.95 V with xrvr pushes xmvs deeper into triode and brings the slope back (0.92 V and +0.10 V/V at slow with xrvr 33 um). Raising it through the follower instead lifts the cold point with it. A trial with the follower at a third of its width overshot to 1.08 V at typical and put vgate at 1.18 V at cold, with a cold margin of 1.59. The cold margin is already 0.016 lower, and the pushing at fast is -0.320 GHz/V, inside 0.33 GHz/V by a small margin only.
 
-A clamp on C was also tried, a PMOS from vref to vss with its gate on vmirror (4/0.5 um, n-well on vdd), meant to conduct only when vref comes within the mirror's overdrive of the supply. It held typical, slow and fast within 0.2 mV but lowered vgate at cold by 29 mV only, and the cold margin stayed at 1.61.
+A clamp on C was also tried, a PMOS from vref to vss with its gate on vmirror (4/0.5 um, n-well on vdd), meant to conduct only when vref comes within the mirror's overdrive of the supply. It moved vgate at typical, slow and fast by 1 mV or less but lowered vgate at cold by 29 mV only, and the cold margin stayed at 1.61.
 
 Two intermediate steps of B were also run: with vgate charging to vdd in power-down (no xmgoff) and xcvl in place it was 8969 ppm off at 30 to 40 ns, and without xcvl 6397 ppm.
 
