@@ -34,10 +34,10 @@ xrgn gaten vgate vss rppd w=0.5u l=1.9u b=0
 
 * VARACTOR GATE BIAS
 * A diode drop plus a resistor drop, fed from the tail reference, so that it follows the
-* NMOS threshold over process. A flipped PMOS follower copies it onto vgate at low impedance,
-* and a replica of the follower at the same current density takes its Vsg back out. The
-* mirror that feeds it is not cascoded and xmvs runs in triode at 1.14 V, so vgate still
-* rises by 0.4 to 0.7 V per volt of supply.
+* NMOS threshold over process. A PMOS follower copies it onto vgate at low impedance, and
+* a replica of the follower at the same current density takes its Vsg back out. The mirror
+* that feeds it is not cascoded and xmvs runs in triode at 1.14 V, so vgate still rises by
+* 0.4 to 0.7 V per volt of supply.
 xmvm vmirror ibias vss vss sg13_lv_nmos l=1u w=10u ng=4 as=2.65p ad=1.9p ps=17.12u pd=11.52u $ about 52 uA
 xmvp vmirror vmirror vdd vdd sg13_lv_pmos l=1u w=32u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u $ settles about 5 ns after the tail's kick
 xmvs vref vmirror vdd vdd sg13_lv_pmos l=1u w=40u ng=5 as=8.8p ad=8.8p ps=50.2u pd=50.2u $ about 60 uA, 0.12 to 0.22 V across it at 1.14 V on ss, under VDSAT
@@ -45,15 +45,9 @@ xrvr vref vdiode vss rppd w=0.5u l=15u b=0 $ sets vref to 0.95 V at typical
 xmvd vdiode vdiode vss vss sg13_lv_nmos l=0.25u w=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ varactor length, tracks its threshold
 xmrs vlow ibias vss vss sg13_lv_nmos l=1u w=2.5u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ 13 uA out of vref
 xmrep vlow vlow vref vref sg13_lv_pmos l=0.5u w=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-
-* The follower's current is set by xmfs and the pull-up is driven from vfold, so vgate is
-* no longer charged by a fixed 150 uA after en and settles within 1 mV in 25 ns.
-xmfol vfold vlow vgate vgate sg13_lv_pmos l=0.5u w=48u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u $ 12 x replica
-xmpu vgate vfold vdd vdd sg13_lv_pmos l=0.5u w=48u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u
-xmfs vfold ibias vss vss sg13_lv_nmos l=1u w=20u ng=4 as=5.44p ad=4.08p ps=32.36u pd=24.28u $ 20 um holds the cold start-up margin, 30 um lifted vgate by 26 mV and cost 0.03 of it
-xcfc vdd vfold cap_cmim w=12u l=12u $ loop compensation at vfold
-* vgate would charge to vdd in power-down and then have to come down on xmfs alone.
-xmgoff vgate enb vss vss sg13_lv_nmos l=0.13u w=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmfol vss vlow vgate vgate sg13_lv_pmos l=0.5u w=48u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u $ 12 x replica, about 300 ohm out
+xmpu vgate vmirror vdd vdd sg13_lv_pmos l=1u w=96u ng=12 as=20.64p ad=18.24p ps=117.2u pd=100.6u $ 156 uA, 12 x the replica's
+xcvl vlow vss cap_cmim w=10u l=10u
 xcvg vgate vss cap_cmim w=20u l=20u
 xvp1 vctrl gatep vctrl vss sg13_lv_nmos l=0.25u rfmode=1 w=8u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 xvp2 vctrl gatep vctrl vss sg13_lv_nmos l=0.25u rfmode=1 w=8u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
