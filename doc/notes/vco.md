@@ -449,3 +449,61 @@ Two intermediate steps of B were also run: with vgate charging to vdd in power-d
 ### Conclusion
 
 A settling fix alone is cheap. Attempt A with xmfs at 20 um adds two devices and no current, and brings the error at 30 to 40 ns from 9041 to 557 ppm at typical without moving the cold point. Its vgate sits 15 mV lower at typical, which moves the tuning curves by about 0.1 % and would have to be checked on the vco bench. The pushing needs the reference leg itself to stop following the supply, and in the present topology the same triode that spoils the pushing is what keeps vgate off the rail at the cold crossing. A reference that is flat with supply will sit near 1.15 V at ss and -40 C unless its target there comes down. That needs the leg's current to track the cold corner less. In attempt C the resistor drop shows about 20 % more current in the leg at cold than at typical. One suspect is that xmvm (l = 1 um) mirrors a diode at l = 0.5 um, which we did not try. None of the attempts was put into the cell, so the vco bench, the model bench and the gate bias noise were not run for them. Slow was not run in the pushing or start-up decks, nor cold in the start-up deck.
+
+## Flipped follower in the cell (not kept)
+
+We put attempt A of the previous section into `cells/vco.sp` (xmfs 20/1 um, xmpu 48/0.5 um from vfold, xcfc, xmgoff, xcvl removed) on commit aa393ef, after merging main, and ran the oscillator and model benches on it. It settles as the hand decks said, but it bends the lock-band curves enough to take Ko over the landing range out of its window at every corner, and the loop bandwidth at slow falls under 3 MHz. The cell was put back in 52e71f6.
+
+### Oscillator bench
+
+`signoff sim signoff/chivel.toml vco --corner CORNER`, schematic, one corner at a time. Before is the CI run on d6826d1. The same command on the merged tree with the old cell (fa853a2, typical) gave the same figures to the last digit printed, apart from current_ma (11.400 against 13.509 mA), which follows the cells that main added. That rerun took 6.59 CPU minutes, so the CPU of the new cell is no different from the old.
+
+| figure | typical before | typical A | slow before | slow A | fast before | fast A |
+|---|---|---|---|---|---|---|
+| range_low (GHz) | 6.00987 | 6.01530 | 6.02821 | 6.03494 | 5.94861 | 5.95229 |
+| range_high (GHz) | 7.09031 | 7.09258 | 7.22512 | 7.22921 | 6.90234 | 6.90307 |
+| band_overlap (MHz) | 192.91 | 188.75 | 177.72 | 173.05 | 205.66 | 202.44 |
+| drift margin (mV) | 81.4 | 39.5 | 119.5 | 89.8 | 91.1 | 26.2 |
+| drift case past the curve (mV) | 43.6 | 85.5 | 5.5 | 35.2 | 33.9 | 98.8 |
+| Ko over the 6.4 GHz landing range (MHz/V, 370 to 575) | 374.9 to 515.7 | 341.6 to 530.3 | 383.2 to 535.1 | 326.6 to 556.1 | 377.7 to 498.0 | 363.7 to 513.1 |
+| Ko over the 6.2 GHz landing range (MHz/V, 336 to 523) | 339.7 to 487.3 | 301.0 to 501.2 | 354.9 to 512.0 | 292.9 to 533.4 | 339.2 to 465.9 | 320.9 to 480.0 |
+| lock band, vctrl and Ko at 6.4 GHz | 5, 0.629 V, 462.7 | 5, 0.604 V, 481.9 | 4, 0.629 V, 455.7 | 4, 0.596 V, 466.8 | 7, 0.662 V, 449.0 | 7, 0.645 V, 471.6 |
+| settled rest, low and high edge (ppm) | 272, 40 | 0, 0 | 421, 115 | -7, 0 | 103, 0 | 0, 0 |
+| pushing at vctrl = 0.6 V (GHz/V) | -0.437 | -0.448 | -0.405 | -0.413 | -0.481 | -0.502 |
+| smallest swing (V peak differential) | 0.8357 | 0.8375 | 0.7696 | 0.7700 | 0.8765 | 0.8790 |
+| cpu_minutes | 7.72 | 6.58 | 6.20 | 5.85 | 6.39 | 5.44 |
+
+The range, overlap and drift rows hold at every corner. The band edges settle fully by the time the bench reads them, where the old cell still moved by up to 421 ppm. The pushing moves by 0.021 GHz/V at most, as expected.
+
+Ko is what fails. Over the landing range its lowest value falls by 14 to 62 MHz/V and its highest rises by 14 to 21 MHz/V, so it leaves the 370 MHz/V and 336 MHz/V floors at every corner and passes the 523 MHz/V ceiling at slow. The lock points sit 17 to 33 mV lower, and the worst drift case now runs up to 99 mV past the end of its curve, which halves the drift margin at typical and leaves 26 mV at fast.
+
+The band 5 landing curve at typical (`landing_band05.raw` of both runs, static curve from the rise and fall) shows the change in shape:
+
+| vctrl | 0.405 V | 0.455 V | 0.58 V | 0.68 V | 0.78 V |
+|---|---|---|---|---|---|
+| frequency before (GHz) | 6.2874 | 6.3132 | 6.3767 | 6.4229 | 6.4605 |
+| frequency with A (GHz) | 6.2965 | 6.3231 | 6.3883 | 6.4344 | 6.4693 |
+| Ko before (MHz/V) | 513 | 518 | 488 | 428 | 317 |
+| Ko with A (MHz/V) | 531 | 534 | 497 | 413 | 280 |
+
+A 15 mV lower vgate alone would slide the curve by 15 mV along vctrl. It would not raise the peak gain, so the curve itself has become steeper at the bottom and flatter at the top. The offset of a rising read against a falling one also fell from about 245 to 141 MHz per V/ns at 0.38 V, likely because the stiffer vgate lets the gates follow a moving vctrl. We did not separate the two effects. Reading the curve at held points would tell whether the static curve moved or only the two-way read did.
+
+### Model bench at slow
+
+`signoff sim signoff/chivel.toml model --corner slow`, schematic, on aa393ef. Before is the CI run on d6826d1.
+
+| figure | 200 MHz before | 200 MHz A | 193.75 MHz before | 193.75 MHz A |
+|---|---|---|---|---|
+| bandwidth (MHz, 3.0 to 5.5) | 3.026 | 2.611 | 3.078 | 2.568 |
+| Ko where the bandwidth is least (MHz/V) | 381.4 | 326.5 | 354.2 | 292.6 |
+| phase margin (degrees) | 56.12 | 56.29 | 55.85 | 55.96 |
+| lock time (us) | 7.430 | 7.690 | 7.814 | 7.835 |
+| jitter (ps) | 0.8797 | not measured | 0.9073 | not measured |
+| varactor gate bias term (fs) | 831.5 | not measured | 857.9 | not measured |
+| cpu_minutes | 3.20 | not printed | 3.23 | not printed |
+
+The bandwidth row fails at both reference frequencies, at the top of the landing range where Ko is least. The jitter was not measured. The bench steps a current into vgate to read the gate gain, and with the flipped follower that step moved the gates' common mode by 0.846 mV (0.836 mV at 193.75 MHz) against 8.52 and 8.50 mV before, under the bench's 1 mV floor, so the run stopped with an error. The figure says that the flipped follower lowers vgate's impedance about tenfold at low frequency. It gives no noise figure, and the gate bias noise of this circuit was not simulated. The lines printed before the error are those above.
+
+### What is left
+
+Attempt A settles as intended, but the cell cannot take it as it stands. The next step is to read the band 5 curve at held vctrl points with both cells, which tells whether the static curve changed or only the two-way read did. If the curve itself changed, Ko has to be brought back into its window (varactor count or split) before the flipped follower can go in, and the three corners and the model bench have to be run again. For this cell we did not run the start-up deck at slow or fast, the cold start-up transient, or the gate bias noise.
