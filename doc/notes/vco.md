@@ -486,6 +486,149 @@ The band 5 landing curve at typical (`landing_band05.raw` of both runs, static c
 | Ko before (MHz/V) | 513 | 518 | 488 | 428 | 317 |
 | Ko with A (MHz/V) | 531 | 534 | 497 | 413 | 280 |
 
+To separate a change in the static curve from an error of the two-way read, we ran the same landing deck of each run with vcp held at four points for 40 ns (band 5, typical, `ngspice -b` on copies of `landing_band05.sp` in `build/scratch/held/`, not a bench). Ko is the chord between two held points, read over 28 to 40 ns:
+
+| vctrl | Ko before, held | Ko with A, held | Ko before, bench read | Ko with A, bench read |
+|---|---|---|---|---|
+| 0.405 to 0.455 V | 533.8 MHz/V | 534.8 MHz/V | 513 to 518 MHz/V | 531 to 534 MHz/V |
+| 0.755 to 0.805 V | 300.7 MHz/V | 280.4 MHz/V | 317 MHz/V at 0.78 V | 280 MHz/V at 0.78 V |
+
+- With A the held frequency moves by 40 ppm or less from 15 to 25 ns to 28 to 40 ns, so its held and bench reads agree.
+- With the old cell the held frequency still rises by 240 to 410 ppm between the same two spans. Its bench read, taken from 6 to 30 ns, carries that settling and puts Ko about 20 MHz/V too low at the bottom of the landing range and about 16 MHz/V too high at the top.
+- At the top the held Ko with A is 20 MHz/V lower than with the old cell. That is about what a 15 mV lower vgate gives, since Ko falls there by about 1.3 MHz/V per mV of vctrl.
+
+So about half of the drop at the top of the range is real and comes from the lower vgate, and the other half is the old cell's settling, which the bench's Ko figures for the present cell still carry. The present cell's settled Ko over the landing range is therefore likely lower than the bench prints, and may already sit under 370 MHz/V at the top. Only band 5 at typical was checked.
+
+### Model bench at slow
+
+`signoff sim signoff/chivel.toml model --corner slow`, schematic. On this branch the bench still measures the gate gain the old way (-357 MHz/V at 200 MHz, -372 MHz/V at 193.75 MHz), so its gate bias term is lower than the estimate above at -480 MHz/V.
+
+| jitter term (fs) | 200 MHz | 193.75 MHz |
+|---|---|---|
+| reference | 126.2 | 135.0 |
+| PFD and pump | 191.9 | 205.1 |
+| dividers and gates | 56.2 | 57.0 |
+| oscillator | 109.0 | 92.1 |
+| varactor gate bias | 184.7 | 179.9 |
+| filter resistors | 200.5 | 204.5 |
+| cml2cmos | 24.2 | 24.2 |
+| jitter_ps | 0.3777 | 0.3832 |
+| cpu_minutes | 4.52 | 4.49 |
+
+Before this change the bench gave 0.7518 ps at slow and 200 MHz, with about 0.43 ps from the gate bias, in 3.63 CPU minutes. The gate bias is no longer the largest term, and the other rows of the bench hold (bandwidth 4.289 and 4.962 MHz, phase margin 58.58 and 56.63 degrees, lock time 7.45 and 9.218 us).
+
+## Gate bias with a flipped follower (not kept)
+
+Supply pushing and the settling from en both come from the varactor gate bias. We traced each to its devices and tried five gate-bias circuits in hand decks. None met the pushing and the settling together without moving the cold crossing, so the cell is unchanged. The figures below are schematic, from hand decks on commit dfa6b70, whose cells equal those of the CI run on d6826d1. The decks were run by hand with ngspice and are not part of any bench:
+
+- DC deck: the oscillator with the bias cell, band code 6, vctrl held at 0.6 V by a source, operating points at 1.14, 1.2 and 1.26 V. The oscillator does not run in it. The slope is taken from 1.14 to 1.26 V and the level at 1.2 V. Cold is ss, -40 C with wcs passives.
+- Pushing deck: built like `benches/vco_startup_tb.sp` but with en high from t = 0 and vcp held at 0.6 V, 30 ns, frequency over 60 cycles from 20 ns, at 1.14 and 1.26 V with the corner's process and temperature. It gives -0.453 and -0.497 GHz/V for the present cell at typical (band 5) and fast (band 7), against -0.437 and -0.481 GHz/V from the vco bench in the CI run.
+- Start-up deck: `benches/vco_startup_tb.sp` at typical with band 6, vcp 0.6 V and 130 ns. Errors are against the mean frequency over 80 to 130 ns.
+- Cold margin: `benches/vco_tb.sp` at ss, 1.14 V, -40 C, band 0, wcs passives, ideal 100 uA reference (the crossing of `crossing-vco`).
+
+### Where the supply slope comes from
+
+vgate rises by 0.43, 0.46 and 0.42 V per volt of supply at typical, slow and fast, and by 0.71 V/V at cold. Nearly all of it is already on vref. The follower and pull-up add only 0.03 V/V. At typical the parts are:
+
+| change in the DC deck | vgate slope (V/V) |
+|---|---|
+| present cell | 0.43 |
+| ideal 100 uA in place of the bias cell (its current rises 3.5 % from 1.14 to 1.26 V) | 0.35 |
+| also xmvm replaced by an ideal 52 uA sink | 0.175 |
+
+So the bias cell gives about 0.08 V/V, the output conductance of xmvm about 0.17 V/V, and xmvs in triode with the rest of the leg about 0.175 V/V. Every term reaches vref as a current error times R plus the diode's 1/gm, about 10 kohm.
+
+With vgate held by an ideal source the pushing deck gives -0.260 GHz/V at typical (band 5) and -0.314 GHz/V at fast (band 9). A flat gate bias would therefore meet 0.33 GHz/V with little margin at fast, and for margin the gate bias must fall slightly as the supply rises. Each 0.1 V/V of vgate slope is worth about 0.045 GHz/V.
+
+### Where the settling time goes
+
+From an en step the present cell is 9041 ppm high at 30 to 40 ns and 9 ppm at 60 to 80 ns in the start-up deck. vgate reaches 0.95 V only at about 40 ns, because the 150 uA pull-up charges the gates. A second term follows it. As vgate rises the varactors' gate charge lifts vctrl by up to 50 mV, and vctrl then returns through R3 and C3 with about 6 ns. So the frequency settles 15 to 20 ns after vgate. Note that a gate bias which settles at 25 ns still leaves a few hundred ppm at 30 to 40 ns through vctrl, and only a smaller vgate step after en can remove it.
+
+### Circuits tried
+
+All five use a flipped voltage follower at vgate. xmfol keeps its gate on vlow, but its drain goes to a new node vfold with a 150 uA NMOS sink (xmfs, 30/1 um, from ibias), and xmpu (48/0.5 um) takes its gate from vfold. The follower's current is then set by the sink, and the pull-up is no longer limited to a fixed current when vgate has to rise. xcfc (12 by 12 um cap_cmim from vfold to vdd) compensates the loop at vfold. No ringing was seen in the start-up runs, but the loop's phase margin was not measured. xmgoff (2/0.13 um NMOS on enb) holds vgate at vss while en is low, because vgate otherwise charges to vdd in power-down and has to come down on the 150 uA sink alone. xcvl is removed, because it slowed vlow after en. The device counts below are net of xcvl.
+
+| attempt | further changes | devices |
+|---|---|---|
+| A | none (xmfs 30 um, or 20 um to bring vgate back to the present level) | +2 |
+| B | a drain-matched PMOS mirror (xmvpc, 16/0.5 um, gate on vlow, n-well on its source, between xmvp and vmirror) so that xmvp sees the drain voltage of xmvs, a 26 kohm rppd from vdd into that node, which takes current out of the reference leg as the supply rises, and xrvr at 18 um | +4 |
+| C | B with xmvp and xmvs at l = 0.5 um and a quarter of the gate area, to speed up vmirror | +4 |
+| D | A with the replica's n-well on vdd (its body effect lowers vlow as the supply rises) and an NMOS cascode (10/0.5 um, gate on vgate) on xmvm | +3 |
+| E | D with a 36 kohm rppd from vdd into an NMOS diode (2/1 um) mirrored 1:1 out of vref, and xrvr 30 um | +6 |
+
+DC deck, vgate at 1.2 V and its supply slope:
+
+| design | typical | slow | fast | cold |
+|---|---|---|---|---|
+| present | 0.951 V, +0.43 V/V | 0.949 V, +0.46 V/V | 0.947 V, +0.42 V/V | 1.048 V, +0.71 V/V |
+| A, xmfs 30 um | 0.977 V, +0.43 V/V | 0.975 V, +0.46 V/V | 0.972 V, +0.43 V/V | 1.079 V, +0.70 V/V |
+| A, xmfs 20 um | 0.936 V, +0.43 V/V | 0.930 V, +0.46 V/V | 0.935 V, +0.43 V/V | 1.042 V, +0.68 V/V |
+| B | 0.948 V, -0.19 V/V | 0.931 V, -0.18 V/V | 0.950 V, -0.15 V/V | 1.155 V, +0.90 V/V |
+| C | 0.962 V, -0.22 V/V | 0.944 V, -0.22 V/V | 0.966 V, -0.18 V/V | 1.153 V, +0.90 V/V |
+| D | 0.903 V, +0.21 V/V | 0.902 V, +0.25 V/V | 0.895 V, +0.21 V/V | 1.048 V, +0.57 V/V |
+| E | 0.877 V, -0.04 V/V | 0.879 V, +0.05 V/V | 0.861 V, -0.02 V/V | 1.063 V, +0.66 V/V |
+
+Pushing deck, start-up deck and cold margin:
+
+| design | pushing, typical band 5 (GHz/V) | pushing, fast band 7 (GHz/V) | 30 to 40 ns | 40 to 50 ns | 50 to 60 ns | 60 to 80 ns | cold margin, f |
+|---|---|---|---|---|---|---|---|
+| present | -0.453 | -0.497 | 9041 ppm | 2008 ppm | 247 ppm | 9 ppm | 1.688, 6.152 GHz |
+| A, xmfs 30 um | not run | not run | 635 ppm | 143 ppm | 39 ppm | 8 ppm | 1.656, 6.116 GHz |
+| A, xmfs 20 um | not run | not run | 557 ppm | 123 ppm | 33 ppm | 8 ppm | 1.691, 6.155 GHz |
+| B | -0.154 | -0.226 | 4475 ppm | 1106 ppm | 242 ppm | 36 ppm | 1.593, 6.001 GHz |
+| C | -0.146 | not run | 1823 ppm | 347 ppm | 86 ppm | 16 ppm | 1.594, 6.003 GHz |
+| D | -0.359 | -0.412 | 700 ppm | 149 ppm | 40 ppm | 9 ppm | 1.682, 6.146 GHz |
+| E | -0.264 | -0.320 | 1203 ppm | 226 ppm | 59 ppm | 12 ppm | 1.672, 6.135 GHz |
+
+- A settles. vgate is within 1 mV of its final value 25 ns after en, some 17 ns after the swing has built up, and what remains at 30 to 40 ns is vctrl returning through R3. It leaves the pushing as it is. With xmfs at 20 um the cold point is back where it was, and the DC deck draws 2.833 mA against 2.865 mA.
+- B and C meet the pushing with margin, but xmvpc takes its gate from vlow, so the rppd, the mirror and vref form a positive loop with a gain of about 0.5. It slows the start, since vmirror waits for vlow while xmvpc sits in triode, and by estimate it doubles the spread of vref over process and temperature (in B vgate at slow sits 17 mV under typical, against 2 mV in the present cell). C is faster than B but still 1823 ppm off at 30 to 40 ns. Worse, the drain matching removes the triode limit that holds the present vref about 0.14 V under the supply at cold, where the diode and resistor ask for about 1.15 V. vgate then sits about 0.1 V higher at cold, the small-signal resonance falls by 150 MHz and the cold margin drops from 1.69 to 1.59.
+- D has no loop and settles like A, with the cold margin nearly unchanged (1.682), but it halves the slope only, which leaves -0.36 and -0.41 GHz/V.
+- E reaches a flat vgate without a loop, but only at 0.86 to 0.88 V, and vgate rises more slowly after en than in A. Raising it to 0.95 V with xrvr pushes xmvs deeper into triode and brings the slope back (0.92 V and +0.10 V/V at slow with xrvr 33 um). Raising it through the follower instead lifts the cold point with it. A trial with the follower at a third of its width overshot to 1.08 V at typical and put vgate at 1.18 V at cold, with a cold margin of 1.59. The cold margin is already 0.016 lower, and the pushing at fast is -0.320 GHz/V, inside 0.33 GHz/V by a small margin only.
+
+A clamp on C was also tried, a PMOS from vref to vss with its gate on vmirror (4/0.5 um, n-well on vdd), meant to conduct only when vref comes within the mirror's overdrive of the supply. It moved vgate at typical, slow and fast by 1 mV or less but lowered vgate at cold by 29 mV only, and the cold margin stayed at 1.61.
+
+Two intermediate steps of B were also run: with vgate charging to vdd in power-down (no xmgoff) and xcvl in place it was 8969 ppm off at 30 to 40 ns, and without xcvl 6397 ppm.
+
+### Conclusion
+
+A settling fix alone is cheap. Attempt A with xmfs at 20 um adds two devices and no current, and brings the error at 30 to 40 ns from 9041 to 557 ppm at typical without moving the cold point. Its vgate sits 15 mV lower at typical, which moves the tuning curves by about 0.1 % and would have to be checked on the vco bench. The pushing needs the reference leg itself to stop following the supply, and in the present topology the same triode that spoils the pushing is what keeps vgate off the rail at the cold crossing. A reference that is flat with supply will sit near 1.15 V at ss and -40 C unless its target there comes down. That needs the leg's current to track the cold corner less. In attempt C the resistor drop shows about 20 % more current in the leg at cold than at typical. One suspect is that xmvm (l = 1 um) mirrors a diode at l = 0.5 um, which we did not try. None of the attempts was put into the cell, so the vco bench, the model bench and the gate bias noise were not run for them. Slow was not run in the pushing or start-up decks, nor cold in the start-up deck.
+
+## Flipped follower in the cell (not kept)
+
+We put attempt A of the previous section into `cells/vco.sp` (xmfs 20/1 um, xmpu 48/0.5 um from vfold, xcfc, xmgoff, xcvl removed) on commit aa393ef, after merging main, and ran the oscillator and model benches on it. It settles as the hand decks said, but it bends the lock-band curves enough to take Ko over the landing range out of its window at every corner, and the loop bandwidth at slow falls under 3 MHz. The cell was put back in 52e71f6.
+
+### Oscillator bench
+
+`signoff sim signoff/chivel.toml vco --corner CORNER`, schematic, one corner at a time. Before is the CI run on d6826d1. The same command on the merged tree with the old cell (fa853a2, typical) gave the same figures to the last digit printed, apart from current_ma (11.400 against 13.509 mA), which follows the cells that main added. That rerun took 6.59 CPU minutes, so the CPU of the new cell is no different from the old.
+
+| figure | typical before | typical A | slow before | slow A | fast before | fast A |
+|---|---|---|---|---|---|---|
+| range_low (GHz) | 6.00987 | 6.01530 | 6.02821 | 6.03494 | 5.94861 | 5.95229 |
+| range_high (GHz) | 7.09031 | 7.09258 | 7.22512 | 7.22921 | 6.90234 | 6.90307 |
+| band_overlap (MHz) | 192.91 | 188.75 | 177.72 | 173.05 | 205.66 | 202.44 |
+| drift margin (mV) | 81.4 | 39.5 | 119.5 | 89.8 | 91.1 | 26.2 |
+| drift case past the curve (mV) | 43.6 | 85.5 | 5.5 | 35.2 | 33.9 | 98.8 |
+| Ko over the 6.4 GHz landing range (MHz/V, 370 to 575) | 374.9 to 515.7 | 341.6 to 530.3 | 383.2 to 535.1 | 326.6 to 556.1 | 377.7 to 498.0 | 363.7 to 513.1 |
+| Ko over the 6.2 GHz landing range (MHz/V, 336 to 523) | 339.7 to 487.3 | 301.0 to 501.2 | 354.9 to 512.0 | 292.9 to 533.4 | 339.2 to 465.9 | 320.9 to 480.0 |
+| lock band, vctrl and Ko at 6.4 GHz | 5, 0.629 V, 462.7 | 5, 0.604 V, 481.9 | 4, 0.629 V, 455.7 | 4, 0.596 V, 466.8 | 7, 0.662 V, 449.0 | 7, 0.645 V, 471.6 |
+| settled rest, low and high edge (ppm) | 272, 40 | 0, 0 | 421, 115 | -7, 0 | 103, 0 | 0, 0 |
+| pushing at vctrl = 0.6 V (GHz/V) | -0.437 | -0.448 | -0.405 | -0.413 | -0.481 | -0.502 |
+| smallest swing (V peak differential) | 0.8357 | 0.8375 | 0.7696 | 0.7700 | 0.8765 | 0.8790 |
+| cpu_minutes | 7.72 | 6.58 | 6.20 | 5.85 | 6.39 | 5.44 |
+
+The range, overlap and drift rows hold at every corner. The band edges settle fully by the time the bench reads them, where the old cell still moved by up to 421 ppm. The pushing moves by 0.021 GHz/V at most, as expected.
+
+Ko is what fails. Over the landing range its lowest value falls by 14 to 62 MHz/V and its highest rises by 14 to 21 MHz/V, so it leaves the 370 MHz/V and 336 MHz/V floors at every corner and passes the 523 MHz/V ceiling at slow. The lock points sit 17 to 33 mV lower, and the worst drift case now runs up to 99 mV past the end of its curve, which halves the drift margin at typical and leaves 26 mV at fast.
+
+The band 5 landing curve at typical (`landing_band05.raw` of both runs, static curve from the rise and fall) shows the change in shape:
+
+| vctrl | 0.405 V | 0.455 V | 0.58 V | 0.68 V | 0.78 V |
+|---|---|---|---|---|---|
+| frequency before (GHz) | 6.2874 | 6.3132 | 6.3767 | 6.4229 | 6.4605 |
+| frequency with A (GHz) | 6.2965 | 6.3231 | 6.3883 | 6.4344 | 6.4693 |
+| Ko before (MHz/V) | 513 | 518 | 488 | 428 | 317 |
+| Ko with A (MHz/V) | 531 | 534 | 497 | 413 | 280 |
+
 A 15 mV lower vgate alone would slide the curve by 15 mV along vctrl. It would not raise the peak gain, so the curve itself has become steeper at the bottom and flatter at the top. The offset of a rising read against a falling one also fell from about 245 to 141 MHz per V/ns at 0.38 V, likely because the stiffer vgate lets the gates follow a moving vctrl. We did not separate the two effects. Reading the curve at held points would tell whether the static curve moved or only the two-way read did.
 
 ### Model bench at slow
@@ -506,4 +649,4 @@ The bandwidth row fails at both reference frequencies, at the top of the landing
 
 ### What is left
 
-Attempt A settles as intended, but the cell cannot take it as it stands. The next step is to read the band 5 curve at held vctrl points with both cells, which tells whether the static curve changed or only the two-way read did. If the curve itself changed, Ko has to be brought back into its window (varactor count or split) before the flipped follower can go in, and the three corners and the model bench have to be run again. For this cell we did not run the start-up deck at slow or fast, the cold start-up transient, or the gate bias noise.
+Attempt A settles as intended, but the cell cannot take it as it stands. A sink between 20 and 30 um would bring vgate back to its old level and remove the real part of the Ko drop, at some cost in the cold margin, but the Ko window would still miss by the part that the old cell's settling had hidden. Ko has to be brought back into its window on settled curves (varactor count or split) before the flipped follower can go in, and the three corners and the model bench have to be run again. For this cell we did not run the start-up deck at slow or fast, the cold start-up transient, or the gate bias noise.
