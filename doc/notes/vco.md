@@ -493,9 +493,9 @@ To separate a change in the static curve from an error of the two-way read, we r
 | 0.405 to 0.455 V | 533.8 MHz/V | 534.8 MHz/V | 513 to 518 MHz/V | 531 to 534 MHz/V |
 | 0.755 to 0.805 V | 300.7 MHz/V | 280.4 MHz/V | 317 MHz/V at 0.78 V | 280 MHz/V at 0.78 V |
 
-- With A the held frequency moves by 40 ppm or less from 15 to 25 ns to 28 to 40 ns, so its held and bench reads agree.
+- With A the held frequency moves by 46 ppm or less from 15 to 25 ns to 28 to 40 ns, so its held and bench reads agree.
 - With the old cell the held frequency still rises by 240 to 410 ppm between the same two spans. Its bench read, taken from 6 to 30 ns, carries that settling and puts Ko about 20 MHz/V too low at the bottom of the landing range and about 16 MHz/V too high at the top.
-- At the top the held Ko with A is 20 MHz/V lower than with the old cell. That is about what a 15 mV lower vgate gives, since Ko falls there by about 1.3 MHz/V per mV of vctrl.
+- At the top the held Ko with A is 20 MHz/V lower than with the old cell. That is about what a 15 mV lower vgate gives, since Ko falls there by about 1.3 to 1.5 MHz/V per mV of vctrl.
 
 So about half of the drop at the top of the range is real and comes from the lower vgate, and the other half is the old cell's settling, which the bench's Ko figures for the present cell still carry. The present cell's settled Ko over the landing range is therefore likely lower than the bench prints, and may already sit under 370 MHz/V at the top. Only band 5 at typical was checked.
 
