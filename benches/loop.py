@@ -255,7 +255,7 @@ def main():
     # MODEL FROM THE SAME STATE
     # The model starts from the filter less its C1 plate and from the measured frequency error, which places its
     # own C1 plate. Absolute voltages would turn a few MHz of error in its fitted lock point into a start error.
-    fitted = fit_blocks(session, target, lock=(band, vlock, (points, freqs)))
+    fitted, held = fit_blocks(session, target, lock=(band, vlock, (points, freqs)))
     plate = traces[PLATE]
     begin = reference[LEAD] + STEP + start_time(fitted, STEP, after[0] - STEP)
     around = [begin - 0.5 / target, begin + 0.5 / target]
@@ -293,6 +293,8 @@ def main():
     print(f"vctrl_lock_v = {vlock:.4f}")
     print(f"start_offset_ppm = {(point.running / target - 1) * 1e6:.0f}")
     print(f"ko_mhz_v = {ko / 1e6:.1f}")
+    print(f"cvar_pf = {fitted.cvar * 1e12:.3f}")
+    print(f"cvar_held_pf = {held * 1e12:.3f}")
     print(f"rate = {int(rate_set(session))}")
     print(f"step_phase_ps = {start['phase_error'] * 1e12:.2f}")
     print(f"step_frequency_ppm = {start['frequency_error'] / target * 1e6:.1f}")

@@ -210,13 +210,9 @@ def held_vctrl(body, vlock, ac=False):
     return text
 
 
-def varactor_loads(session, band, volts):
-    """Small-signal capacitance at vctrl of the oscillator bench's operating point at 1 MHz, at each vctrl."""
-    return held_runs(session, band, volts)[0]
-
-
 def held_runs(session, band, volts, noise=False):
-    """Varactor loads at each vctrl of volts, as varactor_loads gives them. With noise, the same deck also
+    """Small-signal capacitance at vctrl of the oscillator bench's operating point at 1 MHz, with vctrl held at
+    each of volts and the tank at rest. With noise, the same deck also
     gives the tank and divider common modes at volts[0] and the noise spectrum of the varactor gates'
     common mode there (V^2/Hz); otherwise both are None."""
     body = held_vctrl(bench_body(session.vdd, band)[0], volts[0], ac=True)
@@ -244,14 +240,14 @@ def held_runs(session, band, volts, noise=False):
     return loads, {"tank": found["tank_mode"], "divider": found["divider_mode"]}, (freq, amplitude ** 2)
 
 
-def ramp_load(session, lock, params):
+def ramp_load(session, band, r3, c3, kind="landing"):
     """Varactor load at each vctrl, as a function of a list of vctrl, from the lag of vctrl behind vcp on the
-    lock band's landing curve, where the tank swings and vctrl sits behind R3 and C3 as in the chip."""
-    time, traces = read_raw(session.folder / f"band{lock.band:02d}.raw", ["v(outp)", "v(outn)", "v(vcp)", "v(vctrl)"])
+    band's tuning curve of the given kind, where the tank swings and vctrl sits behind R3 and C3 as in the chip."""
+    time, traces = read_raw(session.folder / f"band{band:02d}.raw", ["v(outp)", "v(outn)", "v(vcp)", "v(vctrl)"])
     edges = crossings(time, traces["v(outp)"] - traces["v(outn)"], 0.0, "rise")
     vcp, vctrl = (cycle_means(time, traces[name], edges) for name in ("v(vcp)", "v(vctrl)"))
-    parts = stimulus(session.vdd, "landing", 0.5 * session.vdd)[1]
-    return lambda volts: ramp_loads(edges, vcp, vctrl, parts, params.r3, params.c3, volts)
+    parts = stimulus(session.vdd, kind, 0.5 * session.vdd)[1]
+    return lambda volts: ramp_loads(edges, vcp, vctrl, parts, r3, c3, volts)
 
 
 def tuning_slope(points, freqs, vlock):
@@ -276,10 +272,15 @@ def measure_blocks(session, lock, noise=False, extra=()):
 
 
 def fit_blocks(session, target, lock=None):
-    """Loop parameters from block runs at session's corner; lock is (band, vctrl, (points, freqs)) if known."""
+    """Loop parameters from block runs at session's corner, and the held varactor load; lock is (band, vctrl,
+    (points, freqs)) if known, and the band's whole-window curve must sit in the session's folder either way.
+    The load in the parameters is read off that curve at vctrl, as the model bench reads its landing curve."""
     if lock is None:
         lock = search_lock(session, target).triple()
-    return measure_blocks(session, lock)[0]
+    params = measure_blocks(session, lock)[0]
+    band, vlock, _ = lock
+    load = ramp_load(session, band, params.r3, params.c3, "window")([vlock])[0]
+    return dataclasses.replace(params, cvar=load).check(), params.cvar
 
 
 # LOCK POINTS
@@ -601,7 +602,7 @@ def main():
     # The held runs read the varactor with the tank at rest and vctrl on a source, which misses up to a third
     # of the load near the lock point. The loop takes its load from the landing curve instead.
     held = params.cvar
-    loads = ramp_load(session, lock, params)
+    loads = ramp_load(session, lock.band, params.r3, params.c3)
     known = {level: (current, load) for (level, (current, _)), load in zip(known.items(), loads(list(known)))}
     params = dataclasses.replace(params, cvar=known[lock.vctrl][1]).check()
     mark("blocks")

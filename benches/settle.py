@@ -6,7 +6,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches.model import filter_values as measure_filter, varactor_loads  # noqa: E402
+from benches.model import filter_values as measure_filter, ramp_load  # noqa: E402
 from model import pump  # noqa: E402
 from model.acquisition import BandTable, Parameters  # noqa: E402
 from model.band_table import lock_band, measured_table  # noqa: E402
@@ -246,12 +246,13 @@ def main():
     vsettled = settled_vctrl(vpreset, landing, ko)
 
     # VARACTOR LOAD
-    # Read in the landed band at the vctrl where the moved line meets the target, which is where the run
-    # settles and where the offset run is held.
-    cvar = varactor_loads(session, landed, [vsettled])[0]
+    # Read off a whole-window curve at the vctrl where the moved line meets the target, which is where the run
+    # settles and where the offset run is held. A landed band without a curve of its own takes the lock band's.
+    filter_fit = measure_filter(session)
+    curve_band = landed if landed in lock.curves else band
+    cvar = ramp_load(session, curve_band, filter_fit["r3"], filter_fit["c3"], "window")([vsettled])[0]
 
     # ACQUISITION MODEL
-    filter_fit = measure_filter(session)
     params = Parameters(table=BandTable([0.0, session.vdd], [[start[0], start[0] + ko * session.vdd]] * 16),
                         fref=session.fref, icp=pump_current(session, vsettled, rate), rate_gain=1.0,
                         cvar=cvar + VCTRL_WIRE, vdd=session.vdd, ratio=RATIO, **filter_fit)

@@ -91,7 +91,7 @@ class Parameters:
     c2: float = 1.5e-12
     r3: float = 8e3
     c3: float = 0.2e-12
-    cvar: float = 0.3e-12              # varactor load on vctrl, the plan's estimate
+    cvar: float = 0.465e-12            # varactor load on vctrl, landing ramp at typical and 200 MHz
     vdd: float = 1.2
     preset_resistance: float = 600.0   # divider halves in parallel, onto the C1 top plate
     threshold: float = 100e-12         # phase_monitor

@@ -108,12 +108,13 @@ def test_loop_settles_at_the_control_voltage_of_the_target():
 
 # LEAKAGE
 def test_leakage_charges_the_whole_filter_with_the_pump_off():
-    loop = Loop(Parameters(table=flat(6.4e9), leakage=1e-6))
+    loop = Loop(Parameters(table=flat(6.4e9), leakage=1e-6, cvar=0.465e-12))
     loop.apply(Controls(en_bias=True, en_vco=False, preset=False))
     loop.advance(1e-6)
     top, vcp, vctrl = loop.nodes
-    assert (36e-12 * top + 1.5e-12 * vcp + 0.5e-12 * vctrl) / 38e-12 == pytest.approx(1e-6 * 1e-6 / 38e-12, rel=1e-3, abs=0)
-    assert vcp - top == pytest.approx(1e-6 * 5.9e3 * 36 / 38, rel=0.01, abs=0)
+    total = 36e-12 + 1.5e-12 + 0.665e-12
+    assert (36e-12 * top + 1.5e-12 * vcp + 0.665e-12 * vctrl) / total == pytest.approx(1e-6 * 1e-6 / total, rel=1e-3, abs=0)
+    assert vcp - top == pytest.approx(1e-6 * 5.9e3 * 36e-12 / total, rel=0.01, abs=0)
 
 
 def test_leakage_is_held_off_by_the_preset():

@@ -9,6 +9,8 @@ import pytest
 from model.fit import (FitError, filter_values, landing_range, load_capacitance, pump_delay, ramp_loads,
                        reset_width, source_admittance, worst_points)
 from model.band_table import measured_table
+from model.loop import LoopParameters
+from model.oscillator import stimulus
 from model.waves import WaveformError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -369,6 +371,67 @@ def test_ramp_loads_refuse_a_garbled_run():
         ramp_loads(edges, vcp[:-1], vctrl, RAMP_PARTS, RAMP_R3, RAMP_C3, [0.6])
 
 
+# VARACTOR LOAD ON A BENCH CURVE
+def curve_raw(folder, band, kind, writer, load=varactor, vdd=1.2, oscillation=6.4e9):
+    """The oscillator run of a tuning curve of the given kind, with vcp as the stimulus drives it and vctrl
+    behind R3 into C3 and load, written as band's raw file."""
+    points, _, stop = stimulus(vdd, kind, 0.5 * vdd)
+    step = 1 / (16 * oscillation)
+    time = np.arange(0.0, stop, step)
+    vcp = np.interp(time, *zip(*points))
+    vctrl = np.empty_like(time)
+    vctrl[0] = vcp[0]
+    for index in range(1, len(time)):
+        level = vctrl[index - 1]
+        vctrl[index] = level + step * (vcp[index - 1] - level) / (RAMP_R3 * (RAMP_C3 + load(level)))
+    phase = 2 * np.pi * oscillation * time + 0.3
+    traces = {"v(outp)": 0.8 + 0.4 * np.sin(phase), "v(outn)": 0.8 - 0.4 * np.sin(phase), "v(vcp)": vcp, "v(vctrl)": vctrl}
+    return writer(folder / f"band{band:02d}.raw", time, traces)
+
+
+@pytest.mark.parametrize("kind", ["window", "landing"])
+def test_ramp_load_reads_the_curve_of_its_kind(tmp_path, raw_writer, kind):
+    bench = bench_module()
+    curve_raw(tmp_path, 5, kind, raw_writer)
+    session = SimpleNamespace(folder=tmp_path, vdd=1.2)
+    found = bench.ramp_load(session, 5, RAMP_R3, RAMP_C3, kind)([0.7, 0.5])
+    assert found == pytest.approx([varactor(0.7), varactor(0.5)], rel=0.005, abs=0)
+
+
+def test_ramp_load_refuses_a_curve_of_another_kind(tmp_path, raw_writer):
+    bench = bench_module()
+    curve_raw(tmp_path, 5, "window", raw_writer)
+    session = SimpleNamespace(folder=tmp_path, vdd=1.2)
+    with pytest.raises(FitError):
+        bench.ramp_load(session, 5, RAMP_R3, RAMP_C3, "landing")([0.6])
+
+
+def test_ramp_load_refuses_a_missing_curve_or_trace(tmp_path, raw_writer):
+    bench = bench_module()
+    session = SimpleNamespace(folder=tmp_path, vdd=1.2)
+    with pytest.raises(WaveformError):
+        bench.ramp_load(session, 5, RAMP_R3, RAMP_C3, "window")
+    time = np.linspace(0.0, 40e-9, 1000)
+    raw_writer(tmp_path / "band05.raw", time, {"v(outp)": np.sin(time * 4e10), "v(outn)": -np.sin(time * 4e10), "v(vcp)": time})
+    with pytest.raises(WaveformError):
+        bench.ramp_load(session, 5, RAMP_R3, RAMP_C3, "window")
+
+
+def test_fit_blocks_carry_the_ramp_load_at_the_lock_point(tmp_path, raw_writer):
+    bench = bench_module()
+    curve_raw(tmp_path, 6, "window", raw_writer)
+    held = LoopParameters(icp=200e-6, cvar=0.3e-12, ko=470e6, fref=200e6, delay=300e-12,
+                          **dict(FILTER, r3=RAMP_R3, c3=RAMP_C3))
+    bench.measure_blocks = lambda session, lock: (held, None, {})
+    session = SimpleNamespace(folder=tmp_path, vdd=1.2)
+    fitted, load = bench.fit_blocks(session, 6.4e9, lock=(6, 0.55, ([0.3, 0.9], [6.2e9, 6.5e9])))
+    assert load == pytest.approx(0.3e-12, rel=0, abs=0)
+    assert fitted.cvar == pytest.approx(varactor(0.55), rel=0.005, abs=0)
+    assert fitted.r1 == held.r1 and fitted.ko == held.ko
+    with pytest.raises(WaveformError):
+        bench.fit_blocks(session, 6.4e9, lock=(7, 0.55, ([0.3, 0.9], [6.2e9, 6.5e9])))
+
+
 # HELD OSCILLATOR
 class HeldSession:
     """Stands in for ngspice on the held oscillator deck: each vctrl's load is a capacitor of 1 pF less vctrl
@@ -406,10 +469,10 @@ def test_held_runs_give_the_loads_in_order_and_the_noise_at_the_first_point(tmp_
     assert control.index("op") < control.index("noise v(gate_common)") < control.index("alter vtune")
 
 
-def test_varactor_loads_are_the_held_runs_without_noise(tmp_path):
+def test_held_runs_without_noise_give_the_loads_alone(tmp_path):
     bench = bench_module()
     session = HeldSession(tmp_path)
-    assert bench.varactor_loads(session, 5, [0.5, 0.7]) == pytest.approx([0.5e-12, 0.3e-12], rel=1e-9, abs=0)
+    assert bench.held_runs(session, 5, [0.5, 0.7]) == ([pytest.approx(0.5e-12, rel=1e-9, abs=0), pytest.approx(0.3e-12, rel=1e-9, abs=0)], None, None)
     (text, control), = session.decks
     assert "gate_common" not in text and "noise" not in control
 
