@@ -88,7 +88,68 @@ The loop sees vctrl behind R3 and C3 with the tank swinging, so the model must c
 
 The ramp load varies less with vctrl than the held one, because the ripple and the swing spread each read over a range of vctrl. It is larger at the high end of the landing range, which lowers the ripple pole there, and smaller at the low end, which raises the phase margin at the most-Ko point. C3 plus the load is 0.59 to 0.77 pF, still above C2/3 (0.46 to 0.56 pF), and the phase margin holds at 56° or more.
 
-The loop and settle benches still take the held figure (`fit_blocks` and `varactor_loads`), and the acquisition model's default stays at 0.3 pF. Neither bench was run with the ramp load.
+### Settle and loop benches
+
+The settle and loop benches read the load in the same way, with `ramp_load` in `benches/model.py`, from the whole-window curve that their band search already runs. That curve ramps vcp over the whole window in 16 ns (0.044 V/ns on vctrl) where the landing curve covers ±0.22 V in 11.5 ns (0.052 V/ns), and each read uses the rise and fall of its own stimulus. No deck was added.
+
+- The settle bench reads the landed band's curve, or the lock band's where the landed band has none, at the vctrl where the run settles (cvar_vctrl_v). The same load goes to the Verilog-A oscillator, the zero-charge offset run and the acquisition model (plus 5 fF of wire, as before). The held AC deck no longer runs in this bench.
+- The loop bench's model fit (`fit_blocks`) reads its lock band's curve at the chip's lock vctrl, after the pre-run correction. It prints the load as cvar_pf and the held figure as cvar_held_pf.
+- The acquisition model's default is now 0.465 pF, the model bench's ramp load at typical and 200 MHz. Every bench gives the model its own measured load, so the default only reaches the logic bench's cocotb cases and the unit tests.
+
+At typical with 200 MHz the whole-window curve gives 0.472 pF at 0.624 V, and the model bench's landing curve gave 0.465 pF at 0.629 V, so the two ramps agree within the slope of the load with vctrl. Over the window the whole-window curve of the loop bench's run reads 0.556, 0.511, 0.485, 0.456, 0.425 and 0.364 pF at 0.45, 0.55, 0.60, 0.65, 0.70 and 0.80 V (typical, band 5).
+
+Runs of `signoff sim signoff/chivel.toml settle --corner typical` on commit 820e42f (both references, schematic blocks with the extracted divider, Verilog-A oscillator model), against the CI run on d6826d1 with the held load:
+
+| figure | 200 MHz, held (d6826d1) | 200 MHz, ramp (820e42f) | 193.75 MHz, held (d6826d1) | 193.75 MHz, ramp (820e42f) |
+|---|---|---|---|---|
+| cvar_pf | 0.315 | 0.472 | 0.325 | 0.476 |
+| lock_settled, phase_error_ps | 7.03 | 7.21 | 6.34 | 6.38 |
+| settled_error_ps | 6.90 | 7.05 | 6.30 | 6.35 |
+| own_offset_ps | 7.04 | 7.04 | 5.83 | 5.90 |
+| settle_offset, offset_difference_ps | -0.14 | 0.01 | 0.47 | 0.45 |
+| zero_charge_error_ps | 6.53 | 6.29 | 5.82 | 5.77 |
+| charge_scatter_fc | 0.109 | 0.115 | 0.010 | 0.024 |
+| phase_slope_ps | -0.027 | -0.030 | -0.007 | -0.008 |
+| model_acquisition_us | 0.4745 | 0.4695 | 0.4588 | 0.4536 |
+| acquisition_us | 0.4696 | 0.4696 | 0.4537 | 0.4485 |
+| acquisition_agreement, acquisition_ratio | 0.990 | 1.000 | 0.989 | 0.989 |
+| run_us | 0.953 | 1.082 | 0.955 | 1.092 |
+| cpu_minutes | 3.53 | 3.63 | 3.47 | 3.51 |
+
+The CI run still had R1 of 5.5 kohm, which moves the other prints very little (landing error by 0.05 MHz, lock vctrl by 0.1 mV). The model's acquisition is 5 ns shorter at both references, and the transistors' is the same at 200 MHz and 5 ns shorter at 193.75 MHz. The model's error now takes about 1.03 µs after release to come within 0.5 ps of its end, more than the 0.9 µs floor, and that sets the longer run. The two references ran at the same time, as signoff starts them. Slow and fast were not run.
+
+The loop bench at typical (`signoff sim signoff/chivel.toml loop --corner typical`, commit 820e42f, schematic blocks with the extracted divider) against the CI run on d6826d1:
+
+| figure | d6826d1, held load | 820e42f, ramp load |
+|---|---|---|
+| vctrl_lock_v | 0.6123 | 0.6121 |
+| start_offset_ppm | 867 | 880 |
+| ko_mhz_v | 468.2 | 468.3 |
+| cvar_pf (model fit) | not printed | 0.479 |
+| cvar_held_pf | not printed | 0.326 |
+| step_phase_ps | -0.52 | -0.09 |
+| step_frequency_ppm | -88.6 | -131 |
+| step_vcp_mv, step_vctrl_mv | -0.49, -0.44 | -0.98, -0.87 |
+| initial_error_ps | 119.48 | 119.91 |
+| lock_typical, phase_error_ps | 18.29 | 12.60 |
+| phase_slope_ps | 0.001 | 0.211 |
+| count_error, correction_sign | 0, 1 | 0, 1 |
+| power_mw | 17.289 | 14.797 |
+| model_agreement, step_error_pct | 4.08 | 8.87 |
+| loop_gain_ratio | 1.032 | 0.970 |
+| loop_gain_ratio_ko70, ko130 | 1.475, 0.794 | 1.386, 0.746 |
+| cpu_minutes (tuning, pre-runs, loop) | 13.98 (0.92, 1.88, 11.02) | 13.38 (0.78, 1.76, 10.67) |
+
+Most of this change is not the load. The transistor run is a different chip (R1 of 5.9 kohm, the PFD complement dummy and the feedback clock buffer cell came in between), and it sets the phase error, the slope and the power. To separate the load, we refitted the model of this same run with the held load, from its `loop_model.json` and `loop_cycles.csv`, with `step_response`, `loop_gain_ratio` and `step_error` of the bench:
+
+| model load (pF) | step_error_pct | loop_gain_ratio | with Ko × 0.7, × 1.3 |
+|---|---|---|---|
+| 0.479 (ramp, as run) | 8.87 | 0.970 | 1.386, 0.746 |
+| 0.326 (held) | 7.87 | 0.959 | 1.369, 0.737 |
+
+The ramp load moves the fitted gain from 0.959 to 0.970 and the disagreement from 7.87 to 8.87%. After the step the transistors undershoot to -12.6 ps, and the model to -21.3 ps with the ramp load (-20.1 ps with the held one), so the larger load deepens an undershoot that the model already overstates. The rest of the rise from 4.08% came in with the chip changes, since the held load gives 7.87% on this run. Every row holds. Slow and fast were not run.
+
+The logic bench (`signoff sim signoff/chivel.toml logic`, commit 820e42f), whose cocotb cases use the model's defaults, passes all 49 cases with lock times of 6.97 and 7.649 µs at 200 and 193.75 MHz, against 6.97 and 7.628 µs in CI. That run also carries the R1 default of 5.9 kohm, so the load's own share of the 21 ns was not separated.
 
 ### Pump and spur benches
 
