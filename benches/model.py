@@ -212,9 +212,9 @@ def held_vctrl(body, vlock, ac=False):
 
 def held_runs(session, band, volts, noise=False):
     """Small-signal capacitance at vctrl of the oscillator bench's operating point at 1 MHz, with vctrl held at
-    each of volts and the tank at rest. With noise, the same deck also
-    gives the tank and divider common modes at volts[0] and the noise spectrum of the varactor gates'
-    common mode there (V^2/Hz); otherwise both are None."""
+    each of volts and the tank at rest. With noise, the same deck also gives the tank and divider common modes
+    at volts[0] and the noise spectrum of the varactor gates' common mode there (V^2/Hz); otherwise both are
+    None."""
     body = held_vctrl(bench_body(session.vdd, band)[0], volts[0], ac=True)
     control, names = [], []
     if noise:

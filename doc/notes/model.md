@@ -42,7 +42,7 @@ The bench chooses the lock band as the logic's search does (`model.band_table.se
 - The band chosen with rounded counts gets a landing curve of its own if the guess was another band. It is the fit band, which gives Icp, Td, Cv and Ko for the lock time and the jitter.
 - A band that only some sampling phases choose, next to the fit band, takes the fit band's curve through its own preset read (see the attempts below for why it has no curve of its own).
 
-`model.oscillator.find_lock`, which the loop and settle benches use, runs the same search with rounded counts only, and reads only the bands that decide the choice (the last slow and last fast trial, or bands 1 and 8 where band 0 is estimated). It keeps the whole-window curve for those benches.
+`model.oscillator.find_lock`, which the loop and settle benches use, runs the same search with rounded counts only, and reads only the bands that decide the choice (the last slow and last fast trial, or bands 1 and 8 where band 0 is estimated). It keeps the whole-window curve for those benches, which also read their varactor load off it (`doc/notes/loop_filter.md`).
 
 The bandwidth and phase margin are then judged at these lock points:
 
