@@ -293,3 +293,13 @@ def test_scaled_fits_must_all_fall_outside_the_window(scaled, resolved):
 def test_missing_scaled_fits_fail(scaled):
     with pytest.raises(ValueError):
         loop_bench().resolves(scaled)
+
+
+@pytest.mark.parametrize("ko", [370e6, 575e6])
+def test_varactor_load_costs_phase(ko):
+    # The load sits at vctrl beside C3, below the third pole it adds to C2's lag, so more load can only
+    # lower the margin at a fixed lock point.
+    light = LoopParameters(icp=200e-6, r1=5.9e3, c1=36e-12, c2=1.5e-12, r3=8e3, c3=0.2e-12, cvar=0.30e-12, ko=ko,
+                           fref=200e6, delay=330e-12)
+    heavy = replace(light, cvar=0.55e-12)
+    assert phase_margin(light) > phase_margin(heavy) + 1.0
