@@ -135,8 +135,11 @@ xmp10 load_p2 out tail_p vdd sg13_lv_pmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=3
 xmn11 load_p1 load_p1 vss vss sg13_lv_nmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xmn12 load_p2 load_p2 vss vss sg13_lv_nmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xmn13 gate_n load_p2 vss vss sg13_lv_nmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xmn14 fold_bot load_p1 vss vss sg13_lv_nmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xmp15b fold_bot fold_bot fold_p fold_p sg13_lv_pmos w=24u l=0.5u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u $ in its own well
+xmn14 fold_low load_p1 vss vss sg13_lv_nmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+* The cascode holds the drain of xmn14 one nmos Vgs up, near load_p1, with its gate on the two
+* diodes of ab_n. A second pmos diode in its place set that drain from vdd and left it at 0.1 V
+* at ss, 1.14 V and -40 C.
+xmn14c fold_p ab_n fold_low vss sg13_lv_nmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xmp15 fold_p fold_p vdd vdd sg13_lv_pmos w=12u l=1u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
 xmp16 gate_p fold_p vdd vdd sg13_lv_pmos w=12u l=1u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
 
@@ -170,7 +173,7 @@ cw_load_p1 load_p1 vss 1f
 cw_load_p2 load_p2 vss 1f
 cw_fold_top fold_top vss 1f
 cw_fold_n fold_n vss 1f
-cw_fold_bot fold_bot vss 1f
+cw_fold_low fold_low vss 1f
 cw_fold_p fold_p vss 1f
 cw_gate_n gate_n vss 2f
 cw_gate_p gate_p vss 2f
