@@ -25,7 +25,7 @@ xpfd vdd vss ref fb up upb dn dnb ipfd pfd
 xcp vdd vss up upb dn dnb icp_ref en rate pump_out charge_pump
 vmeter pump_out vcp 0
 xfilter vdd vss vcp vctrl vss loop_filter
-cvar vctrl vss 0.3p $ varactor estimate
+cvar vctrl vss 0.29p $ smallest varactor load over the landing ranges, the worst case for tracking
 .ends pump_loop
 
 * SUPPLY, ENABLE AND RATE

@@ -8,19 +8,22 @@ Charge pump dummy tracking testbench
 .include cells/pfd.sp
 .include cells/charge_pump.sp
 .include cells/loop_filter.sp
+.include cells/bias.sp
 
 .option method=trap
 .csparam vdd_val={vdd}
 .param vlow=0.3 vmid=0.66 vhigh={vdd-0.3}
 
 * PFD, PUMP AND FILTER
+* Each loop has its own bias cell, so Icp and the PFD's reset follow the corner as in the chip.
 .subckt pump_loop vdd vss ref fb en vcp
+xbias vdd vss vdd ibn_vco ibn_cml icp_ref ipfd vss bias
+xloadvco ibn_vco ibn_vco vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xloadcml ibn_cml ibn_cml vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xpfd vdd vss ref fb up upb dn dnb ipfd pfd
 xcp vdd vss up upb dn dnb icp_ref en vss vcp charge_pump
 xfilter vdd vss vcp vctrl vss loop_filter
-cvar vctrl vss 0.3p $ varactor estimate
-iref vdd icp_ref 20u $ bench stand-in for the bias block
-ipfd vdd ipfd 20u $ bench stand-in for the bias block
+cvar vctrl vss 0.29p $ smallest varactor load over the landing ranges, the worst case for tracking
 .ends pump_loop
 
 * SUPPLY AND ENABLE
