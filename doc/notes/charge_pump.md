@@ -202,7 +202,7 @@ The dummy node is now held by charge_pump_buffer, a two-stage follower with a cl
 
 The input stage keeps the complementary pairs of charge_pump_amp, with 30 uA tails mirrored from icp_ref and pbias. Its four mirror outputs are split. The two that source current go to gate_p and the two that sink go to gate_n, and each pair's signal moves both nodes the same way. A floating pair between the two gates (xmfn, xmfp) is biased from two stacks of 10 uA, each a replica of one output device over one floating device. At rest each output gate then sits one replica Vgs from its rail, so the output devices idle at about three times the stack current and scale with icp_ref. A large error pulls one gate towards its rail and the floating pair drags the other along, so one output device turns off while the other carries what the dummy node needs. The output devices (48/0.5 um pmos, 16/0.5 um nmos) source or sink 260 uA at 0.30 V from either rail. Miller capacitors of 0.5 pF go from the output to each gate, each with 6 kohm of rppd in series, which moves the right half plane zero into the left half plane and adds about 30 degrees of phase margin. The dummy capacitor stays at 1 pF.
 
-The buffer's mirrors gain about 10% of current over 0.4 V of drain voltage at 5 uA, even at L = 4 um, so a plain fold left 4 to 5 mV of systematic offset. A second diode in each fold (xmn7b, and xmp15b in its own well) holds the fold device's drain near the voltage that its own diode sees. The output gates idle close to the diode voltages of the direct mirrors.
+The buffer's mirrors gain about 10% of current over 0.4 V of drain voltage at 5 uA, even at L = 4 um, so a plain fold left 4 to 5 mV of systematic offset. A second diode in the nmos-pair fold (xmn7b) holds the fold device's drain near the voltage that its own diode sees. The pmos-pair fold first had the same (xmp15b in its own well) and now has a cascode instead (see the cold crossing below). The output gates idle close to the diode voltages of the direct mirrors.
 
 The chip's held operating point converged with the new buffer on the first try, with the nodesets that `benches/loop.py` already puts on dummy and replica at vlock. The loop bench at typical (`signoff sim signoff/chivel.toml loop --corner typical`, schematic, 15.1 CPU minutes, run with a 2 pF dummy capacitor and 0.5 pF Miller capacitors without other changes) gave lock_typical 3.75 ps, power 18.27 mW and model_agreement 5.5%. The settle bench with the final buffer (`signoff sim signoff/chivel.toml settle --corner typical`, schematic, 6.6 CPU minutes for both references) acquired from a 1 ns start and ended at 1.52 ps (200 MHz) and 2.35 ps (193.75 MHz, rate set), settling in 0.353 and 0.364 us. Its deck and the pump bench's, which force vcp with `.ic`, converge without a nodeset on dummy.
 
@@ -299,3 +299,104 @@ Two changes were tried and not kept:
 - **Skipping ngspice's plain Newton attempt on the operating point** (`.option noopiter`). Plain Newton fails on every hold's operating point at every corner, and ngspice then starts gmin stepping from the same guess, so the waveforms came out the same to the bit. It saves 100 of about 4600 iterations in a hold, and the side-by-side run at typical took 2.29 against 2.24 CPU minutes, so it was not worth a line of the deck.
 
 The spur's holds would move by 0.04 dB with five cycles (typical, read from the six-cycle waveforms), but the spur bench was not run that way.
+
+## Dummy buffer at the cold crossing
+
+At ss, 1.14 V and -40 C both pmos thresholds of the old pmos-pair fold (xmp15 and the stacked diode xmp15b) came to about 1.04 V together, so the drain of the fold device xmn14 sat 0.096 V above ground while its own diode (load_p1) sat at 0.41 V. At vcp = 0.30 V only the pmos pair works, and the short fold current left the dummy node about 16 mV above vcp.
+
+The fold now has an nmos cascode (xmn14c, 6/1 um like xmn14) whose gate is on ab_n. That node is already two nmos diodes above ground (the class AB stack), so the cascode holds the drain of xmn14 one nmos Vgs up, at 0.32 to 0.40 V, within 30 mV of load_p1 at every corner, and leaves 0.18 V across the cascode at the cold crossing. The stacked diode xmp15b is gone, and xmp15 is a plain diode again. The device count is unchanged, and no current was added.
+
+### Buffer alone
+
+The dummy error was taken from the DC operating point of the pump with its bias cell, both switches idle and vcp forced, on the schematic without mismatch (scratch deck, not in the repository). Values are dummy - vcp at 0.30 V, vdd/2 and vdd - 0.30 V.
+
+| corner | stacked diode (d6826d1) | drain of xmn14 at 0.30 V | fold cascode (29c0ba4) | drain of xmn14 at 0.30 V |
+|---|---|---|---|---|
+| typical | 4.8, 1.0, -0.3 mV | 0.25 V | 2.6, 0.0, -0.1 mV | 0.32 V |
+| slow | 5.3, 0.5, -1.5 mV | 0.23 V | 3.2, -0.2, -0.9 mV | 0.31 V |
+| fast | 2.2, 0.2, 0.4 mV | 0.33 V | 2.4, 0.5, 0.6 mV | 0.33 V |
+| ss, 1.14 V, -40 C, wcs passives | 15.8, 3.0, -1.6 mV | 0.096 V | 1.6, -1.3, -1.6 mV | 0.40 V |
+
+### Pump bench at the crossing
+
+The pump bench (`benches/pump.py`) was run at ss, wcs passives, 1.14 V and -40 C from a scratch script built like `benches/phase_monitor_crossings.py`, with the kit's mismatch sections and seeds 1 to 10. The same script at the slow corner reproduced the CI figures of samples 1 and 2 exactly. Offsets are fb minus ref in ps, on the schematic.
+
+| case | static_phase_error mean, sigma | 3 sigma bounds | offset low, mid, high (mean) | high - low (mean, range) | dummy_error_mv | settle_ps | cpu_minutes, ten runs |
+|---|---|---|---|---|---|---|---|
+| slow corner, stacked diode (CI on d6826d1) | 3.92, 9.40 | -24.28 to 32.12 | -0.28, 5.80, 7.35 | 7.63 (4.70 to 10.64) | 3.13 to 8.77 | 0.09 to 0.57 | 2.21 |
+| crossing, stacked diode (d6826d1) | 9.55, 10.29 | -21.32 to 40.43 | -2.58, 8.77, 12.35 | 14.93 (11.31 to 18.76) | 9.01 to 19.94 | 0.25 to 1.77 | 2.52 |
+| crossing, fold cascode (29c0ba4) | 11.07, 7.97 | -12.85 to 34.99 | 0.61, 9.41, 12.33 | 11.72 (8.34 to 15.54) | 2.05 to 5.54 | 0.31 to 2.00 | 2.66 |
+
+With the stacked diode the crossing held the row but moved its upper bound by 8.3 ps, and the dummy missed the 10 mV tracking in nine samples of ten, always at 0.30 V (9.0 to 19.9 mV there, against 5.5 mV or less at the other two points). With the cascode the largest dummy error is 5.5 mV and the 3 sigma bounds narrow from 61.8 to 47.8 ps wide. The mean window-dependent offset at the crossing (11.7 ps) is still larger than at the slow corner.
+
+### Pump bench at the corners
+
+Results of `signoff sim signoff/chivel.toml pump --corner CORNER -j 1` (ten samples, schematic). The figures before are the CI run on d6826d1, and those after were run on 29c0ba4, one corner at a time, on a shared machine.
+
+| corner | static_phase_error mean, sigma | 3 sigma bounds | offset low, mid, high (mean) | high - low (mean) | dummy_error_mv | reset_width_ps | settle_ps | cpu_minutes, ten runs |
+|---|---|---|---|---|---|---|---|---|
+| typical, before | 4.58, 7.13 | -16.81 to 25.96 | -0.02, 5.26, 5.46 | 5.48 | 2.83 to 8.18 | 142.0 to 155.7 | 0.10 to 1.04 | 2.20 |
+| typical, after | 4.74, 6.92 | -16.03 to 25.52 | 0.51, 5.49, 5.34 | 4.83 | 1.53 to 5.93 | 141.7 to 155.7 | 0.17 to 0.97 | 2.38 |
+| slow, before | 3.92, 9.40 | -24.28 to 32.12 | -0.28, 5.80, 7.35 | 7.63 | 3.13 to 8.77 | 155.7 to 170.6 | 0.09 to 0.57 | 2.21 |
+| slow, after | 4.02, 8.92 | -22.74 to 30.78 | 0.24, 5.92, 7.04 | 6.80 | 2.48 to 6.70 | 155.9 to 170.4 | 0.11 to 0.51 | 2.50 |
+| fast, before | 1.60, 6.52 | -17.95 to 21.15 | -0.75, 3.23, 3.03 | 3.78 | 1.20 to 5.31 | 124.6 to 135.4 | 0.17 to 1.98 | 2.45 |
+| fast, after | 1.51, 6.48 | -17.93 to 20.94 | -0.79, 3.09, 2.89 | 3.68 | 1.19 to 6.00 | 124.3 to 135.5 | 0.18 to 1.33 | 2.77 |
+
+Every bound narrowed a little, and the largest settle_ps at fast fell from 1.98 to 1.33 ps. The CPU minutes of the runs after are 8 to 13% above CI's, which ran on an idle machine. To separate the change from the load, the bench was run at typical back to back from the scratch script: 2.35 CPU minutes with the stacked diode, 2.54 with the cascode and 2.35 with the stacked diode again. The three hold decks of sample 1, rerun by hand with `rusage`, took the same work with both cells (4391 to 4624 Newton iterations and 1269 to 1292 time points a hold, within 1.6% of each other). The cell has the same device count and one more node, so we do not see where 8% would come from, and an interleaved comparison was not run.
+
+### Attempts that were not kept
+
+- **A wide-swing pmos cascode in place of the stacked diode.** xmp15b took its gate from ab_p, and xmp15 and xmp16 their gates from its drain. That lifts the drain of xmn14 to vdd less one pmos Vgs (0.57 to 0.74 V), far above load_p1, and the buffer alone read -7.2, -6.5, -0.8 mV at typical, -6.8 mV at slow, -8.4 mV at fast and -4.8 mV at the crossing at 0.30 V. It trades one mirror error for another.
+- **The nmos cascode at 6/0.5 um.** DC figures within 0.5 mV of the kept 6/1 um device, but the hold at vdd - 0.30 V of seed 6 at the crossing failed its transient operating point (NaN at every node, ngspice naming xbias.enb). With 6/1, 4/0.5 or 12/1 um the same deck converged, and the 6/1 um cell then ran all 30 crossing holds and all 90 holds of the three corners.
+
+Note that ab_p, the pmos stack of the class AB control, sits at 0.087 V at the crossing, so its nmos current source (xmbp) is in triode there as well. It was not changed, because the output idle current that it sets is only a bias and the tracking now holds.
+
+## Acquisition tracking with the fold cascode
+
+`benches/pump_acquire_tb.sp` was run by hand at each corner (the corner's model sections, supply and temperature written into a copy of the deck, schematic, 0.9 to 1.1 CPU minutes a run). R1 is about to rise from 5.5 to about 5.9 kohm, so every case was also run with l of loop_filter_r1 scaled by 5.9/5.5 in the copy. The figure is the largest cycle mean of dummy - vcp over cycles 1 to 19 (dummy_mean_mv), and in parentheses the largest from the second cycle on. The target is 50 mV.
+
+| corner | buffer, varactor load | R1 5.5 kohm | R1 5.9 kohm | largest excursion |
+|---|---|---|---|---|
+| typical | stacked diode, 0.3 pF | 44.3 (32.2) mV | | 196 mV |
+| typical | fold cascode, 0.29 pF | 44.9 (32.6) mV | 46.3 (34.4) mV | 194 mV |
+| slow | stacked diode, 0.3 pF | 58.4 (46.7) mV | | 170 mV |
+| slow | fold cascode, 0.3 pF | 59.2 (46.9) mV | 60.5 (48.7) mV | 168 mV |
+| slow | fold cascode, 0.29 pF | 59.3 (47.0) mV | 60.6 (48.8) mV | 168 mV |
+| slow | fold cascode, 0.66 pF | | 58.4 (45.6) mV | 168 mV |
+| fast, rate set | stacked diode, 0.3 pF | 47.3 (35.3) mV | | 309 mV |
+| fast, rate set | fold cascode, 0.29 pF | 46.1 (34.0) mV | 47.5 (35.7) mV | 313 mV |
+
+The fold cascode leaves the acquisition figures where they were (within 1.2 mV), as expected of a change to the static path. The target is met at typical and at fast with rate and missed at slow, by 9.3 mV with R1 at 5.5 kohm and by 10.6 mV at 5.9 kohm, in the first measured cycle. From the second cycle on it holds with 1.2 mV to spare at 5.9 kohm.
+
+The smallest varactor load of the landing ranges (0.29 pF) is the worst case for the tracking, 2.2 mV above the largest (0.66 pF) at slow. With less capacitance behind R3, less of each pulse's charge leaves vcp during the pulse, so vcp rises further and the follower has more to catch up. Both hand testbenches now put 0.29 pF on vctrl.
+
+### What sets the cycle mean
+
+The waveforms of the up loop at typical (fold cascode) show the mechanism. During each 1 ns lone UP pulse the DN sink is steered onto dummy and pulls 200 uA from it, while vcp rises by about 100 mV. gate_p falls at only about 50 mV/ns, the rate that the first stage's 30 uA gives its 0.5 pF Miller capacitor and the 48 um output gate, so dummy - vcp reaches -220 mV at the end of the pulse. The buffer then recovers at about 110 mV/ns and overshoots to +40 to +57 mV before the next pulse. Because the output current follows the integral of the error, a linear follower would give a cycle mean of zero in a repeating pattern. The negative lobe is made while the first stage slews, so it is far larger than the positive one, and the mean is set by the slew rate of the output gates and not by the offset or the loop gain.
+
+### Attempts under acquisition pulses
+
+These come on top of the five variants of the class AB work and did not repeat them. Each was a copy of the cell at the fold cascode, on the schematic.
+
+| attempt | typical | slow | fast, rate set | why not kept |
+|---|---|---|---|---|
+| 1 pF from inp to out (feedforward) | 46.6 mV | | | peak error halved to 103 mV, mean unchanged |
+| 0.5 pF from inp to out | 42.8 mV | 65.9 mV | | slow 6.6 mV worse |
+| tails of 45 uA (from 30 uA) | 41.7 mV | 50.5 mV | | still misses at slow |
+| tails of 60 uA, R1 5.9 kohm | | 49.8 mV | 28.2 mV | overshoot to a 10 mV input step at fast mid-window rises from 17 to 31% |
+
+The feedforward capacitor lets vcp carry dummy through the pulse, which halves the peak, but the buffer must still return the same 200 fC afterwards, so the mean does not move. Larger tails raise the slew rate, but the slow corner gains only 0.7 mV from 45 to 60 uA while the fast corner loses damping. For a two-pole loop a 31% overshoot is about 38 degrees of phase margin (17% is about 51 degrees), below the 43 degrees that ruled out the 30 uA tails with 2 pF above, and the output excursion at fast grew from 313 to 360 mV. The tails of 60 uA were not run on the pump bench or at typical. The step figures come from a scratch deck that forces vcp with a 10 mV step (pump idle, bias cell, no mismatch).
+
+The remaining gap needs the output gates to slew faster without more first-stage gain, for example a slew boost that adds current to gate_p and gate_n only when |dummy - vcp| exceeds about 50 mV.
+
+## Hand testbenches on the bias cell
+
+`benches/pump_dummy_tb.sp` now gives each of its fifteen loops its own bias cell with the vco and cml loads, as `benches/pump_acquire_tb.sp` does, in place of the ideal 20 uA sources on icp_ref and ipfd, so Icp and the PFD's reset follow the corner. Run by hand at typical on the schematic (fold cascode, 0.29 pF on vctrl, 10.0 CPU minutes against 7.9 with the ideal sources), the quiet-window error of dummy is:
+
+| phase step | start at 0.3 V | start at 0.6 V | start at vdd - 0.3 V |
+|---|---|---|---|
+| 0 ps | 3.3 mV | 1.2 mV | 0.9 mV |
+| 100 ps, worst sign | 15.9 mV | 13.9 mV | 14.0 mV |
+| 700 ps, worst sign | 108 mV | 115 mV | 107 mV |
+
+These agree within 2.6 mV with the class AB figures above, which were taken with the ideal sources, the stacked diode and 0.3 pF. The deck was not run at slow or fast.
