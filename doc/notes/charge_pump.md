@@ -302,9 +302,9 @@ The spur's holds would move by 0.04 dB with five cycles (typical, read from the 
 
 ## Dummy buffer at the cold crossing
 
-At ss, 1.14 V and -40 C both pmos thresholds of the old pmos-pair fold (xmp15 and the stacked diode xmp15b) came to about 1.04 V together, so the drain of the fold device xmn14 sat 0.096 V above ground while its own diode (load_p1) sat at 0.41 V. At vcp = 0.30 V only the pmos pair works, and the short fold current left the dummy node about 16 mV above vcp.
+At ss, 1.14 V and -40 C the gate-source voltages of the two pmos diodes in the old pmos-pair fold (xmp15 and the stacked xmp15b) added up to 1.04 V, so the drain of the fold device xmn14 sat 0.096 V above ground while its own diode (load_p1) sat at 0.41 V. At vcp = 0.30 V only the pmos pair works, and the short fold current left the dummy node about 16 mV above vcp.
 
-The fold now has an nmos cascode (xmn14c, 6/1 um like xmn14) whose gate is on ab_n. That node is already two nmos diodes above ground (the class AB stack), so the cascode holds the drain of xmn14 one nmos Vgs up, at 0.32 to 0.40 V, within 30 mV of load_p1 at every corner, and leaves 0.18 V across the cascode at the cold crossing. The stacked diode xmp15b is gone, and xmp15 is a plain diode again. The device count is unchanged, and no current was added.
+The fold now has an nmos cascode (xmn14c, 6/1 um like xmn14) whose gate is on ab_n. That node is already two nmos diodes above ground (the class AB stack), so the cascode holds the drain of xmn14 one nmos Vgs up, at 0.29 to 0.40 V and within 50 mV of load_p1 at every corner, and leaves 0.18 V across the cascode at the cold crossing. The stacked diode xmp15b is gone, and xmp15 is a plain diode again. The device count is unchanged, and no current was added.
 
 ### Buffer alone
 
@@ -313,8 +313,8 @@ The dummy error was taken from the DC operating point of the pump with its bias 
 | corner | stacked diode (d6826d1) | drain of xmn14 at 0.30 V | fold cascode (29c0ba4) | drain of xmn14 at 0.30 V |
 |---|---|---|---|---|
 | typical | 4.8, 1.0, -0.3 mV | 0.25 V | 2.6, 0.0, -0.1 mV | 0.32 V |
-| slow | 5.3, 0.5, -1.5 mV | 0.23 V | 3.2, -0.2, -0.9 mV | 0.31 V |
-| fast | 2.2, 0.2, 0.4 mV | 0.33 V | 2.4, 0.5, 0.6 mV | 0.33 V |
+| slow | 5.3, 0.5, -1.5 mV | 0.23 V | 3.2, -0.2, -0.9 mV | 0.29 V |
+| fast | 2.2, 0.2, 0.4 mV | 0.33 V | 2.4, 0.5, 0.6 mV | 0.32 V |
 | ss, 1.14 V, -40 C, wcs passives | 15.8, 3.0, -1.6 mV | 0.096 V | 1.6, -1.3, -1.6 mV | 0.40 V |
 
 ### Pump bench at the crossing
@@ -327,7 +327,7 @@ The pump bench (`benches/pump.py`) was run at ss, wcs passives, 1.14 V and -40 C
 | crossing, stacked diode (d6826d1) | 9.55, 10.29 | -21.32 to 40.43 | -2.58, 8.77, 12.35 | 14.93 (11.31 to 18.76) | 9.01 to 19.94 | 0.25 to 1.77 | 2.52 |
 | crossing, fold cascode (29c0ba4) | 11.07, 7.97 | -12.85 to 34.99 | 0.61, 9.41, 12.33 | 11.72 (8.34 to 15.54) | 2.05 to 5.54 | 0.31 to 2.00 | 2.66 |
 
-With the stacked diode the crossing held the row but moved its upper bound by 8.3 ps, and the dummy missed the 10 mV tracking in nine samples of ten, always at 0.30 V (9.0 to 19.9 mV there, against 5.5 mV or less at the other two points). With the cascode the largest dummy error is 5.5 mV and the 3 sigma bounds narrow from 61.8 to 47.8 ps wide. The mean window-dependent offset at the crossing (11.7 ps) is still larger than at the slow corner.
+With the stacked diode the crossing held the row but moved its upper bound by 8.3 ps, and the dummy missed the 10 mV tracking in nine samples of ten, always at 0.30 V (9.0 to 19.9 mV there, against 6.0 mV or less at the other two points). With the cascode the largest dummy error is 5.5 mV and the 3 sigma bounds narrow from 61.8 to 47.8 ps wide. The mean window-dependent offset at the crossing (11.7 ps) is still larger than at the slow corner.
 
 ### Pump bench at the corners
 
@@ -366,9 +366,9 @@ Note that ab_p, the pmos stack of the class AB control, sits at 0.087 V at the c
 | fast, rate set | stacked diode, 0.3 pF | 47.3 (35.3) mV | | 309 mV |
 | fast, rate set | fold cascode, 0.29 pF | 46.1 (34.0) mV | 47.5 (35.7) mV | 313 mV |
 
-The fold cascode leaves the acquisition figures where they were (within 1.2 mV), as expected of a change to the static path. The target is met at typical and at fast with rate and missed at slow, by 9.3 mV with R1 at 5.5 kohm and by 10.6 mV at 5.9 kohm, in the first measured cycle. From the second cycle on it holds with 1.2 mV to spare at 5.9 kohm.
+The fold cascode leaves the acquisition figures where they were (within 1.3 mV), as expected of a change to the static path. The target is met at typical and at fast with rate and missed at slow, by 9.3 mV with R1 at 5.5 kohm and by 10.6 mV at 5.9 kohm, in the first measured cycle. From the second cycle on it holds with 1.2 mV to spare at 5.9 kohm.
 
-The smallest varactor load of the landing ranges (0.29 pF) is the worst case for the tracking, 2.2 mV above the largest (0.66 pF) at slow. With less capacitance behind R3, less of each pulse's charge leaves vcp during the pulse, so vcp rises further and the follower has more to catch up. Both hand testbenches now put 0.29 pF on vctrl.
+The smallest varactor load of the landing ranges (0.29 pF) is the worst case for the tracking, 2.2 mV above the largest (0.66 pF) at slow. The waveforms of the two loads were not compared. With less capacitance behind R3 less of each pulse's charge leaves vcp during the pulse, which would explain the direction. Both hand testbenches now put 0.29 pF on vctrl.
 
 ### What sets the cycle mean
 
@@ -376,7 +376,7 @@ The waveforms of the up loop at typical (fold cascode) show the mechanism. Durin
 
 ### Attempts under acquisition pulses
 
-These come on top of the five variants of the class AB work and did not repeat them. Each was a copy of the cell at the fold cascode, on the schematic.
+These come on top of the five variants of the class AB work and did not repeat them. Each was a copy of the cell at the fold cascode, on the schematic, with R1 at 5.5 kohm unless noted.
 
 | attempt | typical | slow | fast, rate set | why not kept |
 |---|---|---|---|---|
@@ -393,7 +393,7 @@ The remaining gap needs the output gates to slew faster without more first-stage
 
 `benches/pump_dummy_tb.sp` now gives each of its fifteen loops its own bias cell with the vco and cml loads, as `benches/pump_acquire_tb.sp` does, in place of the ideal 20 uA sources on icp_ref and ipfd, so Icp and the PFD's reset follow the corner. Run by hand at typical on the schematic (fold cascode, 0.29 pF on vctrl, 10.0 CPU minutes against 7.9 with the ideal sources), the quiet-window error of dummy is:
 
-| phase step | start at 0.3 V | start at 0.6 V | start at vdd - 0.3 V |
+| phase step | start at 0.3 V | start at 0.66 V | start at vdd - 0.3 V |
 |---|---|---|---|
 | 0 ps | 3.3 mV | 1.2 mV | 0.9 mV |
 | 100 ps, worst sign | 15.9 mV | 13.9 mV | 14.0 mV |
