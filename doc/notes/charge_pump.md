@@ -342,14 +342,14 @@ Results of `signoff sim signoff/chivel.toml pump --corner CORNER -j 1` (ten samp
 | fast, before | 1.60, 6.52 | -17.95 to 21.15 | -0.75, 3.23, 3.03 | 3.78 | 1.20 to 5.31 | 124.6 to 135.4 | 0.17 to 1.98 | 2.45 |
 | fast, after | 1.51, 6.48 | -17.93 to 20.94 | -0.79, 3.09, 2.89 | 3.68 | 1.19 to 6.00 | 124.3 to 135.5 | 0.18 to 1.33 | 2.77 |
 
-Every bound narrowed a little, and the largest settle_ps at fast fell from 1.98 to 1.33 ps. The CPU minutes of the runs after are 8 to 13% above CI's, which ran on an idle machine. To separate the change from the load, the bench was run at typical back to back from the scratch script: 2.35 CPU minutes with the stacked diode, 2.54 with the cascode and 2.35 with the stacked diode again. The three hold decks of sample 1, rerun by hand with `rusage`, took the same work with both cells (4391 to 4624 Newton iterations and 1269 to 1292 time points a hold, within 1.6% of each other). The cell has the same device count and one more node, so we do not see where 8% would come from, and an interleaved comparison was not run.
+Every bound narrowed a little, and the largest settle_ps at fast fell from 1.98 to 1.33 ps. The CPU minutes of the runs after are 8 to 13% above CI's, which ran on an idle machine. To separate the change from the load, the bench was run at typical from the scratch script with the two cells interleaved sample by sample: 2.19 CPU minutes for the ten samples with the stacked diode and 2.17 with the cascode, each sample within 0.02 minutes of its pair. The three hold decks of sample 1, rerun by hand with `rusage`, took the same work with both cells (4391 to 4624 Newton iterations and 1269 to 1292 time points a hold, within 1.6% of each other). The bench's CPU is unchanged, and the rise against CI is the machine's load.
 
 ### Attempts that were not kept
 
 - **A wide-swing pmos cascode in place of the stacked diode.** xmp15b took its gate from ab_p, and xmp15 and xmp16 their gates from its drain. That lifts the drain of xmn14 to vdd less one pmos Vgs (0.57 to 0.74 V), far above load_p1, and the buffer alone read -7.2, -6.5, -0.8 mV at typical, -6.8 mV at slow, -8.4 mV at fast and -4.8 mV at the crossing at 0.30 V. It trades one mirror error for another.
 - **The nmos cascode at 6/0.5 um.** DC figures within 0.5 mV of the kept 6/1 um device, but the hold at vdd - 0.30 V of seed 6 at the crossing failed its transient operating point (NaN at every node, ngspice naming xbias.enb). With 6/1, 4/0.5 or 12/1 um the same deck converged, and the 6/1 um cell then ran all 30 crossing holds and all 90 holds of the three corners.
 
-Note that ab_p, the pmos stack of the class AB control, sits at 0.087 V at the crossing, so its nmos current source (xmbp) is in triode there as well. It was not changed, because the output idle current that it sets is only a bias and the tracking now holds.
+Note that ab_p, the node of the pmos stack in the class AB control, sits at 0.087 V at the crossing, which leaves its nmos current source (xmbp) with the same 0.087 V. It was not changed, because it only sets the output idle current and the tracking now holds there. The idle current at the crossing was not measured.
 
 ## Acquisition tracking with the fold cascode
 
