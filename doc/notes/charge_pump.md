@@ -344,6 +344,16 @@ Results of `signoff sim signoff/chivel.toml pump --corner CORNER -j 1` (ten samp
 
 Every bound narrowed a little, and the largest settle_ps at fast fell from 1.98 to 1.33 ps. The CPU minutes of the runs after are 8 to 13% above CI's, which ran on an idle machine. To separate the change from the load, the bench was run at typical from the scratch script with the two cells interleaved sample by sample: 2.19 CPU minutes for the ten samples with the stacked diode and 2.17 with the cascode, each sample within 0.02 minutes of its pair. The three hold decks of sample 1, rerun by hand with `rusage`, took the same work with both cells (4391 to 4624 Newton iterations and 1269 to 1292 time points a hold, within 1.6% of each other). The bench's CPU is unchanged, and the rise against CI is the machine's load.
 
+The spur and settle benches, which carry the same pump, were run once at typical on e34cc34's cell (`signoff sim signoff/chivel.toml spur --corner typical -j 1` and the same for settle, schematic). Both converged without a nodeset change.
+
+| bench, reference | figure | CI on d6826d1 | fold cascode | cpu_minutes, before and after |
+|---|---|---|---|---|
+| spur | spur_dbc | -90.13 | -90.15 | 1.20, 0.99 |
+| settle, 200 MHz | phase_error_ps, offset_difference_ps, acquisition_ratio | 7.03, -0.14, 0.990 | 7.21, -0.36, 1.000 | 3.53, 3.39 |
+| settle, 193.75 MHz | phase_error_ps, offset_difference_ps, acquisition_ratio | 6.34, 0.47, 0.989 | 6.44, 0.50, 0.989 | 3.47, 3.31 |
+
+The loop and model benches were not run, nor were spur and settle at slow and fast.
+
 ### Attempts that were not kept
 
 - **A wide-swing pmos cascode in place of the stacked diode.** xmp15b took its gate from ab_p, and xmp15 and xmp16 their gates from its drain. That lifts the drain of xmn14 to vdd less one pmos Vgs (0.57 to 0.74 V), far above load_p1, and the buffer alone read -7.2, -6.5, -0.8 mV at typical, -6.8 mV at slow, -8.4 mV at fast and -4.8 mV at the crossing at 0.30 V. It trades one mirror error for another.
