@@ -5,7 +5,7 @@ CONFIG := signoff/chivel.toml
 DIVIDER_CONFIG := signoff/div2.toml
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: setup osdi layout extracted layout-plot area loop loop-rate vco model swap power plots trade crossings test pytest signoff clean
+.PHONY: setup osdi layout extracted layout-plot area replica-probe loop loop-rate vco model swap power plots trade crossings test pytest signoff clean
 
 setup: $(VENV)/done
 
@@ -44,6 +44,14 @@ build/extracted/%.merged.spice: build/layout/%.gds layout/merge_fingers.py | set
 area:
 	@test -n "$(DRAWN_AREA)" || { echo "make area DRAWN_AREA=<the drawn divider's area_um2 from a signoff run>"; exit 1; }
 	klayout -zz -r layout/area.py -rd args="--drawn-area $(DRAWN_AREA)"
+
+# Charge pump copy with a zero-volt source at the replica amplifier's input, for benches/pump_replica_tb.sp
+replica-probe: build/pump_replica/charge_pump.sp
+
+build/pump_replica/charge_pump.sp: cells/charge_pump.sp
+	@mkdir -p $(@D)
+	sed 's/^xamprep vdd vss replica /vrepsense replica_sense replica 0\nxamprep vdd vss replica_sense /' $< > $@
+	@grep -q '^vrepsense replica_sense replica 0$$' $@ || { echo "replica amplifier not found in $<"; rm -f $@; exit 1; }
 
 # Picture of the drawn divider, rendered by KLayout's Python module
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)

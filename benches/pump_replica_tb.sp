@@ -5,7 +5,9 @@ Charge pump replica loop gain
 .param vdd=1.2
 .temp 27
 
-.include cells/charge_pump.sp
+* A copy of the cell with a zero-volt source at the amplifier's input, written by make replica-probe,
+* so that the cell itself carries no test source.
+.include build/pump_replica/charge_pump.sp
 .include cells/bias.sp
 
 .option method=trap

@@ -63,10 +63,7 @@ xcrep replica rep_zero cap_cmim w=36.5u l=36.5u $ dominant pole of the replica l
 * gate_up carries about 5 pF of mirror gates on one 20 uA diode, a pole at 5 to 7 MHz near the loop's
 * crossing. The resistor puts a zero near 13 MHz, which took the phase margin from 28 to 60 degrees at fast.
 xrrep rep_zero vcp vss rppd w=1u l=23.2u b=0 $ 6 kohm
-* The amplifier reads the midpoint through a zero-volt source, where benches/pump_replica_tb.sp
-* injects its test signal to take the loop gain.
-vrepsense replica_sense replica 0
-xamprep vdd vss replica_sense vcp gate_up icp_ref pbias charge_pump_amp
+xamprep vdd vss replica vcp gate_up icp_ref pbias charge_pump_amp
 
 * DUMMY BUFFER
 xbuf vdd vss vcp dummy icp_ref pbias charge_pump_buffer

@@ -385,7 +385,7 @@ With the drivers of f8ca3c6 the transistor loop came down from the 120 ps step f
 
 gate_up carries the gates of every pmos mirror, about 5 pF, on one 20 uA diode, which puts a pole at 5 to 7 MHz. The loop's dominant pole is the 2 pF replica capacitor, and with it alone the loop crossed at 5 to 11 MHz, right on top of that pole.
 
-`benches/pump_replica_tb.sp` measures the loop gain. The bias cell feeds the pump, the switches rest on dummy, and vcp is a source at 0.30 V, vdd/2 and vdd - 0.30 V in turn. The amplifier reads the replica midpoint through a zero-volt source in the cell (vrepsense), and the testbench gives that source an AC value of 1 V. Since the amplifier input is a gate, this voltage injection reads the loop gain within a few percent, and the DC point is untouched. The loop gain is -v(replica)/v(replica_sense). The figures are from commit 42f98f8 and from the same cell without the resistor. Its DN drivers do not enter here, because the switches rest. The testbench was run by hand on the schematic from the worktree root, with a copy of the deck for each corner that had its model sections, supply and temperature changed (a few seconds a corner).
+`benches/pump_replica_tb.sp` measures the loop gain. The bias cell feeds the pump, the switches rest on dummy, and vcp is a source at 0.30 V, vdd/2 and vdd - 0.30 V in turn. The testbench reads a copy of the cell in which the amplifier takes the replica midpoint through a zero-volt source (vrepsense, inserted by `make replica-probe`, so that the cell itself carries no test source), and gives that source an AC value of 1 V. Since the amplifier input is a gate, this voltage injection reads the loop gain within a few percent, and the DC point is untouched. The loop gain is -v(replica)/v(replica_sense). The figures are from commit 42f98f8 and from the same cell without the resistor. Its DN drivers do not enter here, because the switches rest. The testbench was run by hand on the schematic from the worktree root, with a copy of the deck for each corner that had its model sections, supply and temperature changed (a few seconds a corner).
 
 | corner | vcp | replica - vcp at DC | DC loop gain | 2 pF alone: unity gain, margin | with 6 kohm: unity gain, margin, gain margin |
 |---|---|---|---|---|---|
