@@ -10,7 +10,7 @@ from model.acquisition import TableError  # noqa: E402
 from model.band_table import TARGET_COUNT, lock_band  # noqa: E402
 from model.measure import band_overlaps, gain_at, inverse, lock_point, ripple, window_margin  # noqa: E402
 from model.ngspice import Session, SimulationError  # noqa: E402
-from model.oscillator import SPAN, bench_body, common_modes, curve, cycles, run, settled, window  # noqa: E402
+from model.oscillator import SPAN, TMAX, bench_body, common_modes, curve, cycles, run, settled, window  # noqa: E402
 from model.waves import WaveformError  # noqa: E402
 
 BANDS = range(16)
@@ -26,6 +26,17 @@ FINE = 0.025  # point spacing of the lock-band curves, V
 def landing_points(vdd):
     points = np.arange(-SPAN, SPAN + 1e-9, FINE) + 0.5 * vdd
     return np.round(points, 6)
+
+
+def drift_points(vdd):
+    low, high = window(vdd)
+    return np.round(np.linspace(low, high, int(np.ceil((high - low) / FINE - 1e-9)) + 1), 6)
+
+
+def trap_correction(freq):
+    """Fraction by which a frequency read at the step cap was raised to give freq."""
+    phase = np.pi * freq * TMAX
+    return phase / np.arctan(phase) - 1
 
 
 def label(target):
@@ -75,7 +86,7 @@ def edge_runs(session, band, common, settle=None):
     for side, level in enumerate(levels):
         kind = "settle" if side == settle else "hold"
         time, traces, parts, _ = run(session, f"band{band:02d}_{level:.2f}", band, kind, centre=level, common=common)
-        edges, volts, freqs, _ = cycles(time, traces["v(outp)"], traces["v(outn)"], traces["v(vctrl)"])
+        edges, volts, freqs, _ = cycles(time, traces["v(outp)"], traces["v(outn)"], traces["v(vctrl)"], trap=True)
         means.append(edge_line(edges, volts, freqs, parts[0], band, level))
         if kind == "settle":
             held = (edges, volts, freqs, parts[1], level)
@@ -127,7 +138,7 @@ def presets(edges, sag):
 def landing_curve(session, band, common):
     vdd = session.vdd
     time, traces, parts, _ = run(session, f"landing_band{band:02d}", band, "landing", centre=0.5 * vdd, common=common)
-    return time, traces, curve(time, traces, vdd, parts, landing_points(vdd))
+    return time, traces, curve(time, traces, vdd, parts, landing_points(vdd), trap=True)
 
 
 def sag_of(result, edges, vdd):
@@ -206,18 +217,15 @@ def lock_ripple(time, traces, volts):
 
 # DRIFT
 
-def drift(session, band, main, landing):
+def drift(session, band, landing):
     """Window margin left after the landing error, a supply move to the other end and a temperature move,
-    with the band held; locks are made at either supply end at the corner's temperature."""
+    with the band held; locks are made at either supply end at the corner's temperature. Every curve
+    covers the whole window at its supply."""
     corner_temp = session.temp
     origins, lags, conditions = {}, {}, {}
     for supply in SUPPLIES:
-        if abs(supply - session.vdd) < 1e-6:
-            result = main
-        else:
-            time, traces, parts, _ = run(session, f"drift_{supply:g}v", band, "landing", supply, corner_temp, 0.5 * supply)
-            result = curve(time, traces, supply, parts, landing_points(supply))
-        points, freqs, _, lags[supply] = result
+        time, traces, parts, _ = run(session, f"drift_{supply:g}v", band, "drift", supply, corner_temp, 0.5 * supply)
+        points, freqs, _, lags[supply] = curve(time, traces, supply, parts, drift_points(supply), trap=True)
         origins[supply] = conditions[(supply, corner_temp)] = (points, freqs)
 
     # The other temperatures are read on the rise alone, less the lag found at the same supply.
@@ -225,15 +233,14 @@ def drift(session, band, main, landing):
         for temp in TEMPERATURES:
             if temp == corner_temp:
                 continue
-            time, traces, parts, _ = run(session, f"drift_{supply:g}v_{temp:g}c", band, "up", supply, temp, 0.5 * supply)
-            points, _, ((rising, rates),), _ = curve(time, traces, supply, parts, landing_points(supply))
+            time, traces, parts, _ = run(session, f"drift_{supply:g}v_{temp:g}c", band, "drift_up", supply, temp, 0.5 * supply)
+            points, _, ((rising, rates),), _ = curve(time, traces, supply, parts, drift_points(supply), trap=True)
             conditions[(supply, temp)] = (points, at_rest(rising, rates, lags[supply]))
 
     rows, worst = drift_margins(origins, conditions, landing)
     with open(session.folder / "drift.csv", "w", newline="") as stream:
         table = csv.writer(stream)
-        table.writerow(["lock_supply_v", "landing_pct", "to_supply_v", "to_temp_c", "lock_vctrl_v", "moved_vctrl_v", "past_curve_v",
-                        "margin_v"])
+        table.writerow(["lock_supply_v", "landing_pct", "to_supply_v", "to_temp_c", "lock_vctrl_v", "moved_vctrl_v", "margin_v"])
         for row in rows:
             table.writerow([f"{row[0]:g}", f"{row[1] * 100:+.2f}", f"{row[2]:g}", f"{row[3]:g}", *(f"{value:.4f}" for value in row[4:])])
 
@@ -249,8 +256,8 @@ def drift_margins(origins, conditions, landing):
     """Every case of the drift row and the one with the least margin. origins holds each lock supply's
     curve at the corner's temperature, conditions the curve at every supply and temperature moved to.
     Each case locks at vdd/2 off by up to the landing error, holds that frequency and moves to a condition;
-    its margin is the smaller window margin of the two control voltages. Each case also carries how far
-    either voltage lies past the end of its curve, where it was read on the end segment extended."""
+    its margin is the smaller window margin of the two control voltages. A voltage past the end of its
+    curve fails the row, since it could only be read on an extended end segment."""
     missing = [supply for supply in SUPPLIES if supply not in origins]
     missing += [(supply, temp) for supply in SUPPLIES for temp in TEMPERATURES if (supply, temp) not in conditions]
     if missing:
@@ -269,16 +276,16 @@ def drift_margins(origins, conditions, landing):
             start = inverse(points, freqs, locked)
             for (to_supply, to_temp), (to_points, to_freqs) in conditions.items():
                 volts = inverse(to_points, to_freqs, locked)
+                for ends, read, name in ((points, start, f"lock curve at {supply:g} V"),
+                                         (to_points, volts, f"curve at {to_supply:g} V and {to_temp:g} C")):
+                    if not ends[0] <= read <= ends[-1]:
+                        raise WaveformError(f"locked at {supply:g} V {error * 100:+.2f} % off and moved to {to_supply:g} V and "
+                                            f"{to_temp:g} C, vctrl reads {read:.4f} V past the {name} ({ends[0]:.3f} to {ends[-1]:.3f} V)")
                 margin = min(window_margin(start, supply), window_margin(volts, to_supply))
-                past = max(beyond(points, start), beyond(to_points, volts))
-                rows.append((supply, error, to_supply, to_temp, start, volts, past, margin))
+                rows.append((supply, error, to_supply, to_temp, start, volts, margin))
                 if worst is None or margin < worst[-1]:
                     worst = rows[-1]
     return rows, worst
-
-
-def beyond(points, volts):
-    return max(points[0] - volts, volts - points[-1], 0.0)
 
 
 def pushing_of(origins):
@@ -298,6 +305,8 @@ def main():
     print(f"fmin_ghz = {edges[0][0] / 1e9:.5f}")
     print(f"fmax_ghz = {edges[15][1] / 1e9:.5f}")
     print(f"overlap_mhz = {min(overlaps) / 1e6:.2f}")
+    print(f"trap_correction_low_pct = {trap_correction(edges[0][0]) * 100:.4f}")
+    print(f"trap_correction_high_pct = {trap_correction(edges[15][1]) * 100:.4f}")
     print(f"short_read_error_low_pct = {(1 / (1 + errors[0]) - 1) * 100:.3f}")
     print(f"short_read_error_high_pct = {(1 / (1 + errors[1]) - 1) * 100:.3f}")
     print(f"settled_rest_low_ppm = {held[0][1] * 1e6:.0f}")
@@ -307,7 +316,7 @@ def main():
     print(f"swing_min_v = {min(swings.values()):.4f}")
     print(f"current_ma = {np.mean(list(currents.values())) * 1e3:.3f}")
 
-    runs, sag, main_run = {}, PRESET_SAG, None
+    runs, sag = {}, PRESET_SAG
     for target in TARGETS:
         band, sag = choose_band(session, edges, target, sag, runs, common)
         time, traces, result = runs[band]
@@ -322,15 +331,14 @@ def main():
         print(f"ko_lock_{label(target)}_min_mhz_v = {least / 1e6:.1f}")
         print(f"ko_lock_{label(target)}_max_mhz_v = {most / 1e6:.1f}")
         if target == TARGETS[0]:
-            main_run, lock_band_main, landing_main = result, band, error
+            lock_band_main, landing_main = band, error
             print(f"vctrl_ripple_mv = {lock_ripple(time, traces, volts) * 1e3:.1f}")
     print(f"landing_runs = {len(runs)}")
 
-    worst, pushing = drift(session, lock_band_main, main_run, landing_main)
+    worst, pushing = drift(session, lock_band_main, landing_main)
     print(f"pushing_ghz_v = {pushing / 1e9:.3f}")
     print(f"drift_landing_error_pct = {landing_main * 100:.3f}")
     print(f"drift_margin_mv = {worst[-1] * 1e3:.1f}")
-    print(f"drift_past_curve_mv = {worst[6] * 1e3:.1f}")
     print(f"drift_lock_supply_v = {worst[0]:g}")
     print(f"drift_landing_pct = {worst[1] * 100:.2f}")
     print(f"drift_to_supply_v = {worst[2]:g}")

@@ -13,6 +13,7 @@ START = 6e-9
 RAMP = 16e-9  # whole window
 SHORT = 11.5e-9  # landing range, the ramp rate that 10 ns gave over +-0.18 V
 SPAN = 0.22  # half the landing range read, V
+RATE = 2 * (SPAN + LEAD_IN) / SHORT  # landing and drift ramps, V/s
 HOLD = 3e-9  # window-edge runs
 READ = 2e-9  # the swing has built up by then
 # Preset reads still drift by about 0.1 % a ns as the bias settles, but the ratio between two bands read
@@ -25,6 +26,7 @@ QUIET = 5e-6  # a settled read moving less than this a ns is taken as it is
 SLOWEST = 16e-9  # longest time constant that a settled read carries on
 TOP = 0.5e-9
 STEP = 0.05  # tuning-curve point spacing, V
+TMAX = 3e-12  # transient step cap, 50 steps a cycle at 6.4 GHz
 
 
 def window(vdd):
@@ -42,19 +44,50 @@ def segment(vdd, start, duration, begin, end):
     return [(start + EDGE, clip(begin + lead)), (start + duration, clip(end + lead)), (start + duration + EDGE, end)]
 
 
+def clipped_ramp(vdd, start, begin, end):
+    """vcp corner points of a vctrl ramp from begin to end at RATE, and the time it ends.
+
+    Where the lead would take vcp past a rail, vcp rests on the rail until vctrl, now settling towards
+    the rail through R3, reaches end."""
+    rising = end > begin
+    lead = TAU * RATE if rising else -TAU * RATE
+    rail = vdd if rising else 0.0
+    if not 0.0 <= begin + lead <= vdd:
+        raise ValueError(f"a ramp from {begin:.3f} V starts with vcp past a rail")
+    room = abs(rail - end)
+    if room >= abs(lead):
+        stop = start + abs(end - begin) / RATE
+        return [(start + EDGE, begin + lead), (stop, end + lead), (stop + EDGE, end)], stop
+    clip = start + abs(rail - begin - lead) / RATE
+    stop = clip + TAU * np.log(abs(lead) / room)
+    return [(start + EDGE, begin + lead), (clip, rail), (stop, rail), (stop + EDGE, end)], float(stop)
+
+
 def stimulus(vdd, kind, centre=None):
     """vcp corner points, the parts of the run (start, stop, direction) that are read, and the stop time.
 
     hold: vcp held at centre. preset: held for a shorter run. settle: held for longer, read early as hold
     is and again at the end.
     window: vctrl up and down over the whole window. landing: up and down over centre +- SPAN.
-    up: the rising half of landing."""
+    up: the rising half of landing. drift: up and down over the whole window at the landing rate.
+    drift_up: the rising half of drift."""
     if kind == "hold":
         return [(0.0, centre), (HOLD, centre)], [(READ, HOLD, 0)], HOLD
     if kind == "preset":
         return [(0.0, centre), (PRESET, centre)], [(PRESET_READ, PRESET, 0)], PRESET
     if kind == "settle":
         return [(0.0, centre), (SETTLED, centre)], [(READ, HOLD, 0), (SETTLED - 3 * LATE, SETTLED, 0)], SETTLED
+    if kind in ("drift", "drift_up"):
+        low, high = window(vdd)
+        bottom, top = low - LEAD_IN, high + LEAD_IN
+        rise, peak = clipped_ramp(vdd, START, bottom, top)
+        peak += TOP
+        points = [(0.0, bottom), (START, bottom), *rise, (peak, top)]
+        if kind == "drift_up":
+            return points, [(START, peak, 1)], peak
+        fall, stop = clipped_ramp(vdd, peak, top, bottom)
+        stop += TOP
+        return [*points, *fall, (stop, bottom)], [(START, peak, 1), (peak, stop, -1)], stop
     if kind == "window":
         low, high = window(vdd)
         bottom, top, duration = low - BEYOND, high + BEYOND, RAMP
@@ -107,7 +140,7 @@ def bench_body(vdd, band, common=None, kind="window", temp=None, centre=None):
             # The kicks keep the operating point's common mode, so the AC-coupled nodes start settled.
             start_state("", common),
             ".option method=trap",
-            f".tran 1p {stop:.5e} 0 3p",
+            f".tran 1p {stop:.5e} 0 {TMAX * 1e12:g}p",
         ]
     return "\n".join(lines), stop
 
@@ -138,13 +171,35 @@ def bias_nodes(session, band, prefix):
 
 # CURVES
 
-def cycles(time, outp, outn, vctrl):
-    """Rising edges of the tank, and each cycle's mean vctrl, frequency and vctrl rate (one fewer than the edges)."""
+def cycle_steps(time, edges):
+    """Effective time step of each cycle between edges, the root of its time-weighted mean square step."""
+    time = np.asarray(time, dtype=float)
+    cubes = np.concatenate([[0.0], np.cumsum(np.diff(time) ** 3)])
+    return np.sqrt(np.diff(np.interp(edges, time, cubes)) / np.diff(edges))
+
+
+def trap_frequency(freqs, steps):
+    """Frequency of the LC that the trapezoidal rule at the given steps shows at freqs.
+
+    The rule maps a resonance at w to one at w_sim with tan(w_sim h / 2) = w h / 2."""
+    freqs, steps = np.asarray(freqs, dtype=float), np.asarray(steps, dtype=float)
+    phase = np.pi * freqs * steps
+    if not (np.all(np.isfinite(phase)) and np.all(phase > 0) and np.all(phase < 0.25 * np.pi)):
+        raise WaveformError("a cycle has fewer than four time steps, or a step or frequency that is not positive")
+    return np.tan(phase) / (np.pi * steps)
+
+
+def cycles(time, outp, outn, vctrl, trap=False):
+    """Rising edges of the tank, and each cycle's mean vctrl, frequency and vctrl rate (one fewer than the edges).
+    With trap, each frequency is taken back through the trapezoidal rule at its cycle's own step."""
     edges = crossings(time, np.asarray(outp) - np.asarray(outn), 0.0, "rise")
     if len(edges) < 15:
         raise WaveformError(f"the oscillator gave only {len(edges)} edges")
     volts = cycle_means(time, vctrl, edges)
-    return edges, volts, 1.0 / np.diff(edges), np.gradient(volts, 0.5 * (edges[1:] + edges[:-1]))
+    freqs = 1.0 / np.diff(edges)
+    if trap:
+        freqs = trap_frequency(freqs, cycle_steps(time, edges))
+    return edges, volts, freqs, np.gradient(volts, 0.5 * (edges[1:] + edges[:-1]))
 
 
 def points_of(vdd, step=STEP):
@@ -207,11 +262,11 @@ def static(rising, falling):
     return up - lag * up_rate, lag
 
 
-def curve(time, traces, vdd, parts, points=None):
+def curve(time, traces, vdd, parts, points=None, trap=False):
     """Frequency at points: static where the run rises and falls, else as read. Also each part's
     (frequency, rate) arrays and the offset per unit rate (None for a single part)."""
     points = points_of(vdd) if points is None else points
-    edges, volts, freqs, rates = cycles(time, traces["v(outp)"], traces["v(outn)"], traces["v(vctrl)"])
+    edges, volts, freqs, rates = cycles(time, traces["v(outp)"], traces["v(outn)"], traces["v(vctrl)"], trap)
     each = [read_part(edges, volts, freqs, rates, part, points) for part in parts]
     if len(each) == 2:
         freqs, lag = static(*each)

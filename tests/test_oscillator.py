@@ -5,7 +5,8 @@ import pytest
 
 from model import oscillator
 from model.band_table import lock_band
-from model.oscillator import TAU, settled, static, stimulus
+from model.ngspice import Session
+from model.oscillator import LEAD_IN, RATE, TAU, cycle_steps, cycles, settled, static, stimulus, trap_frequency
 from model.waves import WaveformError
 
 
@@ -29,14 +30,14 @@ def test_static_refuses_a_fall_read_as_a_rise():
 # STIMULI
 
 @pytest.mark.parametrize("vdd", [1.14, 1.2, 1.26])
-@pytest.mark.parametrize("kind", ["window", "landing", "up"])
+@pytest.mark.parametrize("kind", ["window", "landing", "up", "drift", "drift_up"])
 def test_vcp_stays_inside_the_rails_and_the_parts_follow_in_order(vdd, kind):
     points, parts, stop = stimulus(vdd, kind, vdd / 2)
     times, volts = np.array(points).T
     assert np.all(np.diff(times) > 0) and times[-1] == pytest.approx(stop, rel=1e-6, abs=0)
     assert volts.min() >= 0.0 and volts.max() <= vdd
     assert parts[0][2] == 1 and all(part[0] < part[1] for part in parts)
-    if kind != "up":
+    if not kind.endswith("up"):
         assert parts[1][2] == -1 and parts[1][0] == pytest.approx(parts[0][1], rel=1e-6, abs=0)
 
 
@@ -52,6 +53,70 @@ def test_vcp_leads_a_rise_by_tau_times_its_slope():
     (start, begin), (end, finish) = points[2], points[3]
     slope = (points[4][1] - points[1][1]) / (end - start)
     assert begin - points[1][1] == pytest.approx(TAU * slope, rel=1e-2, abs=0)
+
+
+def vctrl_of(points, stop, tau=TAU):
+    """vctrl behind a first-order lag of tau from the vcp corner points, on a 1 ps grid."""
+    times, volts = np.array(points).T
+    time = np.arange(0.0, stop, 1e-12)
+    vcp = np.interp(time, times, volts)
+    vctrl = np.empty_like(time)
+    vctrl[0] = volts[0]
+    for index in range(1, len(time)):
+        vctrl[index] = vctrl[index - 1] + (vcp[index] - vctrl[index - 1]) * 1e-12 / tau
+    return time, vctrl
+
+
+@pytest.mark.parametrize("vdd", [1.14, 1.26])
+def test_drift_sweep_covers_the_window_at_the_landing_rate(vdd):
+    points, parts, stop = stimulus(vdd, "drift", vdd / 2)
+    time, vctrl = vctrl_of(points, stop)
+    rise = (time > parts[0][0]) & (time < parts[0][1])
+    fall = (time > parts[1][0]) & (time < parts[1][1])
+    # vctrl reaches LEAD_IN past either window edge, though vcp rests on a rail on the way.
+    assert vctrl[rise].max() == pytest.approx(vdd - 0.3 + LEAD_IN, abs=2e-3)
+    assert vctrl[fall].min() == pytest.approx(0.3 - LEAD_IN, abs=2e-3)
+    assert any(volts == vdd for _, volts in points) and any(volts == 0.0 for _, volts in points)
+    middle = rise & (vctrl > vdd / 2 - 0.1) & (vctrl < vdd / 2 + 0.1)
+    assert np.mean(np.gradient(vctrl[middle], time[middle])) == pytest.approx(RATE, rel=0.01, abs=0)
+    up_points, up_parts, up_stop = stimulus(vdd, "drift_up", vdd / 2)
+    assert up_parts == parts[:1] and up_stop == parts[0][1] and up_points == points[:len(up_points)]
+
+
+# TRAPEZOIDAL RULE
+
+def test_cycle_steps_weight_each_step_by_its_time():
+    # One cycle of ten 3 ps steps, the next of 20 ps in 2 ps steps and 10 ps in 1 ps steps.
+    time = np.concatenate([np.arange(0, 30.1, 3), 30 + np.arange(2, 20.1, 2), 50 + np.arange(1, 10.1, 1)]) * 1e-12
+    steps = cycle_steps(time, np.array([0.0, 30e-12, 60e-12]))
+    assert steps == pytest.approx([3e-12, np.sqrt((20 * 4 + 10 * 1) / 30) * 1e-12], rel=1e-12, abs=0)
+
+
+def test_trap_frequency_undoes_the_rule():
+    step = 3e-12
+    truth = np.array([5.9e9, 6.4e9, 7.2e9])
+    shown = np.arctan(np.pi * truth * step) / (np.pi * step)
+    assert shown / truth - 1 == pytest.approx([-0.001029, -0.001210, -0.001531], abs=1e-6)
+    assert trap_frequency(shown, step) == pytest.approx(truth, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("freqs, steps", [(6.4e9, 0.0), (-6.4e9, 3e-12), (6.4e9, 50e-12), (np.nan, 3e-12)])
+def test_trap_frequency_refuses_a_step_or_frequency_it_cannot_undo(freqs, steps):
+    with pytest.raises(WaveformError):
+        trap_frequency(freqs, steps)
+
+
+def test_cycles_take_the_rule_off_at_each_cycle_step():
+    # A tank at 6.4 GHz integrated at 3 ps, then at 1.5 ps from 1.5 ns on.
+    time = np.concatenate([np.arange(0, 1.5e-9, 3e-12), np.arange(1.5e-9, 3e-9 + 1e-15, 1.5e-12)])
+    steps = np.diff(time)
+    phase = np.concatenate([[0.0], np.cumsum(2 * np.arctan(np.pi * 6.4e9 * steps))]) - np.pi / 2
+    swing = 0.4 * np.sin(phase)
+    edges, _, freqs, _ = cycles(time, swing, -swing, np.full(time.shape, 0.6), trap=True)
+    whole = (edges[1:] < 1.5e-9) | (edges[:-1] > 1.5e-9)
+    assert freqs[whole] == pytest.approx(6.4e9, rel=1e-5, abs=0)
+    _, _, shown, _ = cycles(time, swing, -swing, np.full(time.shape, 0.6))
+    assert np.mean(shown[edges[1:] < 1.5e-9]) / 6.4e9 - 1 == pytest.approx(-0.001210, abs=2e-5)
 
 
 # SETTLED READ
@@ -221,3 +286,26 @@ def test_preset_reads_refuse_two_bands_that_read_alike():
 def test_preset_reads_refuse_a_run_without_edges():
     with pytest.raises(WaveformError, match="edges"):
         oscillator.preset_reads(PresetSession(lambda band: 1e6 * (band + 1)), [4, 5], {"tank": 0.6, "divider": 0.8})
+
+
+@pytest.mark.parametrize("cap", ["3p", "1.5p"])
+def test_an_ideal_lc_in_ngspice_is_taken_back_to_its_own_frequency(tmp_path, cap):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* no models\n")
+    netlist.write_text("* no cells\n")
+    session = Session({"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(tmp_path),
+                       "SIGNOFF_VDD": "1.2"})
+    inductance, freq = 1e-9, 6.4e9
+    body = "\n".join([
+        f"ltank a 0 {inductance:g} ic=0",
+        f"ctank a 0 {1 / ((2 * np.pi * freq) ** 2 * inductance):.6e} ic=0.5",
+        ".option method=trap",
+        f".tran 1p 3n 0 {cap} uic",
+    ])
+    time, traces = session.simulate("lc", session.deck("ideal LC", body), ["v(a)"])
+    zero = np.zeros(time.shape)
+    _, _, freqs, _ = cycles(time, traces["v(a)"], zero, zero, trap=True)
+    _, _, shown, _ = cycles(time, traces["v(a)"], zero, zero)
+    assert np.mean(freqs) == pytest.approx(freq, rel=1e-4, abs=0)
+    low = {"3p": -0.001210, "1.5p": -0.000303}[cap]
+    assert np.mean(shown) / freq - 1 == pytest.approx(low, abs=1e-5)

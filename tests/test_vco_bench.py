@@ -4,8 +4,8 @@ import numpy as np
 import pytest
 
 import benches.vco as vco
-from benches.vco import (at_rest, drift_margins, edge_chord, edge_runs, ko_landing, landing_error, landing_range,
-                         lock_gains, presets, pushing_of, sag_of)
+from benches.vco import (at_rest, drift_margins, drift_points, edge_chord, edge_runs, ko_landing, landing_error,
+                         landing_range, lock_gains, presets, pushing_of, sag_of, trap_correction)
 from model.oscillator import HOLD, SETTLED, stimulus
 from model.waves import WaveformError
 
@@ -119,11 +119,12 @@ def line(volts):
 
 
 def oscillator_run(vctrl, stop, step=0.5e-12):
-    """Tank outputs of an oscillator that follows line() at every instant, with vctrl given as a function
-    of time, and a supply current of 12 mA."""
+    """Tank outputs of an oscillator that follows line() at every instant, as the trapezoidal rule at step
+    shows it, with vctrl given as a function of time, and a supply current of 12 mA."""
     time = np.arange(0.0, stop + step / 2, step)
     volts = vctrl(time)
-    phase = 2 * np.pi * np.concatenate([[0.0], np.cumsum(0.5 * (line(volts[1:]) + line(volts[:-1])) * step)])
+    freqs = 0.5 * (line(volts[1:]) + line(volts[:-1]))
+    phase = 2 * np.concatenate([[0.0], np.cumsum(np.arctan(np.pi * freqs * step))])
     # The tank starts a quarter cycle in so that its first rising edge comes after the start.
     swing = 0.4 * np.sin(phase - np.pi / 2)
     return time, {"v(outp)": swing, "v(outn)": -swing, "v(vctrl)": volts, "i(vsupply)": np.full(time.shape, -12e-3)}
@@ -243,7 +244,6 @@ def test_drift_margin_of_a_known_case():
     assert case[4] == pytest.approx(start, abs=1e-9)
     assert case[5] == pytest.approx(moved, abs=1e-9)
     assert case[-1] == pytest.approx(min(start - 0.3, 0.84 - start, moved - 0.3, 0.96 - moved), abs=1e-9)
-    assert case[6] == 0.0
     assert worst[-1] == min(row[-1] for row in rows)
 
 
@@ -296,30 +296,30 @@ def test_drift_margin_doubles_its_landing_term():
 
 
 @pytest.mark.parametrize("short_origins, short_conditions", [(True, True), (True, False), (False, True)])
-def test_drift_margin_reports_a_case_read_past_its_curve(short_origins, short_conditions):
+def test_drift_margin_fails_on_a_case_read_past_its_curve(short_origins, short_conditions):
     # With no pushing and no temperature drift every curve is the same line. Locked at 1.26 V 0.9 % high,
-    # vctrl sits 0.11547 V above the 0.63 V preset, 45.47 mV past curves that end at 0.70 V. Locked at
-    # 1.14 V 0.9 % low, it sits 0.11493 V below 0.57 V, 44.93 mV under curves that start at 0.50 V.
+    # vctrl sits 0.11547 V above the 0.63 V preset, past curves that end at 0.70 V.
     full_origins, full_conditions = drift_curves(pushing=0.0, drift=0.0)
-    short_origins_set, short_conditions_set = drift_curves(pushing=0.0, drift=0.0, points=np.linspace(0.5, 0.7, 9))
-    origins = short_origins_set if short_origins else full_origins
-    conditions = short_conditions_set if short_conditions else full_conditions
-    rows, worst = drift_margins(origins, conditions, 0.009)
-    assert 0.009 * float(line(0.63)) / GAIN == pytest.approx(0.11547, abs=1e-9)
-    assert 0.009 * float(line(0.57)) / GAIN == pytest.approx(0.11493, abs=1e-9)
-    assert (worst[0], round(worst[1], 6)) == (1.26, 0.009)
-    assert worst[6] == pytest.approx(0.04547, abs=1e-9)
-    assert worst[-1] == pytest.approx(0.21 - 0.11547, abs=1e-9)
-    case = next(row for row in rows if row[0] == 1.14 and round(row[1], 6) == -0.009 and row[2] == 1.14 and row[3] == -40)
-    assert case[6] == pytest.approx(0.04493, abs=1e-9)
-    inside = next(row for row in rows if row[0] == 1.14 and row[1] == 0.0)
-    assert inside[6] == 0.0
+    cut_origins, cut_conditions = drift_curves(pushing=0.0, drift=0.0, points=np.linspace(0.5, 0.7, 9))
+    origins = cut_origins if short_origins else full_origins
+    conditions = cut_conditions if short_conditions else full_conditions
+    with pytest.raises(WaveformError, match="past the"):
+        drift_margins(origins, conditions, 0.009)
 
 
-def test_drift_margin_reports_no_case_past_curves_that_cover_it():
+def test_drift_margin_takes_a_case_read_at_the_end_of_its_curve():
+    # The curves end exactly where the worst case reads, 0.63 V + 0.11547 V.
+    end = 0.63 + 0.009 * float(line(0.63)) / GAIN
+    rows, worst = drift_margins(*drift_curves(pushing=0.0, drift=0.0, points=np.linspace(0.4, end, 9)), 0.009)
+    assert worst[5] == pytest.approx(end, abs=1e-9)
+    assert worst[-1] == pytest.approx(0.21 - 0.11547, abs=1e-6)
+
+
+def test_drift_margin_of_curves_that_cover_every_case():
     rows, worst = drift_margins(*drift_curves(pushing=0.0, drift=0.0), 0.009)
-    assert max(row[6] for row in rows) == 0.0
-    assert worst[-1] == pytest.approx(0.21 - 0.11547, abs=1e-9)
+    assert 0.009 * float(line(0.63)) / GAIN == pytest.approx(0.11547, abs=1e-6)
+    assert (worst[0], round(worst[1], 6)) == (1.26, 0.009)
+    assert worst[-1] == pytest.approx(0.21 - 0.11547, abs=1e-6)
 
 
 @pytest.mark.parametrize("landing", [0.0, -0.009, np.nan])
@@ -369,13 +369,15 @@ def test_rise_is_brought_to_rest_by_its_lag():
 
 # DRIFT ROW FROM THE MEASURED LANDING
 
-def fake_bench(monkeypatch, tmp_path, near, elsewhere):
+def fake_bench(monkeypatch, tmp_path, near, elsewhere, reach=None):
     """Replaces every simulation of main() at a slow-like corner (1.14 V, 125 C) by the straight curves
     of tuning(), with the bands stepping by near either side of the 6.4 GHz lock band 6 and by elsewhere
-    around the 6.2 GHz lock band 3, and returns the session."""
+    around the 6.2 GHz lock band 3, and returns the session and a list of each drift run's kind. With
+    reach, the drift curves run only that far either side of vdd/2."""
     session = SimpleNamespace(vdd=1.14, temp=125.0, corner="slow", folder=tmp_path, cpu_seconds=0.0)
     edges = chords([elsewhere] * 5 + [near] * 2 + [elsewhere] * 8)
     lag = -2e-7
+    kinds = []
 
     def landing_result(supply, temp, points, shift=0.0):
         points, freqs = tuning(supply, temp, points)
@@ -391,11 +393,13 @@ def fake_bench(monkeypatch, tmp_path, near, elsewhere):
         return band, 0.003
 
     def run(session, name, band, kind, vdd, temp, centre):
+        kinds.append((kind, vdd, temp))
         return None, {"supply": vdd, "temp": temp}, stimulus(vdd, kind, centre)[1], None
 
-    def curve(time, traces, vdd, parts, points):
-        # The drift runs read 0.12 V either side of vdd/2 only, so that the worst case lies past their ends.
-        points = points[np.abs(points - 0.5 * vdd) <= 0.12 + 1e-9]
+    def curve(time, traces, vdd, parts, points, trap=False):
+        assert trap
+        if reach is not None:
+            points = points[np.abs(points - 0.5 * vdd) <= reach + 1e-9]
         if len(parts) == 2:
             return landing_result(traces["supply"], traces["temp"], points)
         rates = np.full(points.shape, 0.05e9)
@@ -409,11 +413,17 @@ def fake_bench(monkeypatch, tmp_path, near, elsewhere):
     monkeypatch.setattr(vco, "lock_ripple", lambda time, traces, volts: 0.08)
     monkeypatch.setattr(vco, "run", run)
     monkeypatch.setattr(vco, "curve", curve)
-    return session
+    return session, kinds
 
 
 def printed(text):
     return {name: float(value) for name, value in (line.split(" = ") for line in text.strip().split("\n"))}
+
+
+def least_margin(error):
+    cases = [(supply, sign * error, to_supply, to_temp) for supply in vco.SUPPLIES for sign in (-1, 1)
+             for to_supply in vco.SUPPLIES for to_temp in vco.TEMPERATURES]
+    return min((margin_by_hand(*case, -0.4e9, -0.1e6), case) for case in cases)
 
 
 @pytest.mark.parametrize("near, elsewhere", [(0.016, 0.010), (0.008, 0.012)])
@@ -421,7 +431,7 @@ def test_drift_row_is_judged_with_the_measured_landing_error(monkeypatch, tmp_pa
     # Steps of 1.6 % beside band 6 land it 1.19 % off and steps of 0.8 % 0.79 % off, either side of the
     # budget's 0.9 %. Each moves the least margin by more than 13 mV from what 0.9 % would give. The 6.2 GHz
     # band lands 0.89 or 0.99 % off, which the drift row must not take.
-    fake_bench(monkeypatch, tmp_path, near, elsewhere)
+    _, kinds = fake_bench(monkeypatch, tmp_path, near, elsewhere)
     vco.main()
     figures = printed(capsys.readouterr().out)
     landing = 0.5 * near + 1 / 256
@@ -430,23 +440,44 @@ def test_drift_row_is_judged_with_the_measured_landing_error(monkeypatch, tmp_pa
     assert figures["drift_landing_error_pct"] == pytest.approx(landing * 100, abs=5e-4)
     assert figures["ko_landing_6400_pct"] == pytest.approx(max(landing, 0.009) * 100, abs=5e-4)
 
-    def least(error):
-        cases = [(supply, sign * error, to_supply, to_temp) for supply in vco.SUPPLIES for sign in (-1, 1)
-                 for to_supply in vco.SUPPLIES for to_temp in vco.TEMPERATURES]
-        return min((margin_by_hand(*case, -0.4e9, -0.1e6), case) for case in cases)
-
-    margin, case = least(landing)
+    margin, case = least_margin(landing)
     assert figures["drift_margin_mv"] == pytest.approx(margin * 1e3, abs=0.05)
-    assert abs(margin - least(0.009)[0]) > 0.013
-
-    # The lock band's own curve at 1.14 V and 125 C runs from vdd/2 - 0.22 V to vdd/2 + 0.205 V, and every
-    # other curve from vdd/2 - 0.12 V to vdd/2 + 0.105 V.
-    def past_ends(volts, supply, temp):
-        low, high = (-0.22, 0.205) if (supply, temp) == (1.14, 125.0) else (-0.12, 0.105)
-        return max(supply / 2 + low - volts, volts - supply / 2 - high, 0.0)
-
-    start, moved = volts_by_hand(*case, -0.4e9, -0.1e6)
-    past = max(past_ends(start, case[0], 125.0), past_ends(moved, *case[2:]))
-    assert past > 0.01
-    assert figures["drift_past_curve_mv"] == pytest.approx(past * 1e3, abs=0.05)
+    assert abs(margin - least_margin(0.009)[0]) > 0.013
     assert (tmp_path / "drift.csv").is_file()
+
+    # Both supplies get their own whole-window curve, the corner's own too.
+    assert sorted(kinds) == [("drift", 1.14, 125.0), ("drift", 1.26, 125.0), ("drift_up", 1.14, -40.0), ("drift_up", 1.26, -40.0)]
+
+
+def test_drift_row_fails_when_its_curves_stop_short_of_a_case(monkeypatch, tmp_path):
+    # Curves cut to vdd/2 +- 0.12 V miss the worst case, which reads 0.16 V or more from vdd/2.
+    fake_bench(monkeypatch, tmp_path, 0.016, 0.010, reach=0.12)
+    start, moved = volts_by_hand(*least_margin(0.5 * 0.016 + 1 / 256)[1], -0.4e9, -0.1e6)
+    assert abs(moved - 0.63) > 0.16
+    with pytest.raises(WaveformError, match="past the"):
+        vco.main()
+
+
+# TRAPEZOIDAL RULE
+
+def test_drift_points_run_over_the_whole_window_at_the_fine_spacing():
+    for vdd in (1.14, 1.26):
+        points = drift_points(vdd)
+        assert points[0] == 0.3 and points[-1] == pytest.approx(vdd - 0.3, rel=1e-12, abs=0)
+        assert np.max(np.diff(points)) <= vco.FINE + 1e-9 and np.min(np.diff(points)) > 0.9 * vco.FINE
+
+
+def test_trap_correction_is_what_the_rule_takes_off():
+    # An ideal LC at 6.4 GHz reads 0.1210 % low at 3 ps, so it is raised by 0.1212 %.
+    shown = np.arctan(np.pi * 6.4e9 * 3e-12) / (np.pi * 3e-12)
+    assert 6.4e9 / shown - 1 == pytest.approx(0.0012116, abs=1e-7)
+    assert trap_correction(6.4e9) == pytest.approx(6.4e9 / shown - 1, rel=1e-9, abs=0)
+    assert trap_correction(7.0e9) > trap_correction(6.0e9) > 0
+
+
+def test_every_curve_of_the_bench_is_read_through_the_rule(monkeypatch):
+    taken = []
+    monkeypatch.setattr(vco, "run", lambda *args, **kwargs: (None, None, None, None))
+    monkeypatch.setattr(vco, "curve", lambda *args, **kwargs: taken.append(kwargs.get("trap")) or "curve")
+    assert vco.landing_curve(SimpleNamespace(vdd=1.2), 5, None)[2] == "curve"
+    assert taken == [True]
