@@ -119,6 +119,20 @@ def test_cycles_take_the_rule_off_at_each_cycle_step():
     assert np.mean(shown[edges[1:] < 1.5e-9]) / 6.4e9 - 1 == pytest.approx(-0.001210, abs=2e-5)
 
 
+def test_curve_is_read_through_the_rule_when_asked():
+    # vctrl rises 40 mV a ns through a 500 MHz/V tank integrated at 3 ps.
+    time = np.arange(0.0, 10e-9, 3e-12)
+    vctrl = 0.4 + 0.04e9 * time
+    freqs = 6.4e9 + 5e8 * (0.5 * (vctrl[1:] + vctrl[:-1]) - 0.6)
+    swing = 0.4 * np.sin(np.concatenate([[0.0], np.cumsum(2 * np.arctan(np.pi * freqs * 3e-12))]) - np.pi / 2)
+    traces = {"v(outp)": swing, "v(outn)": -swing, "v(vctrl)": vctrl}
+    points = np.array([0.5, 0.6, 0.7])
+    found = oscillator.curve(time, traces, 1.2, [(0.0, 10e-9, 1)], points, trap=True)[1]
+    assert found == pytest.approx(6.4e9 + 5e8 * (points - 0.6), rel=2e-6, abs=0)
+    shown = oscillator.curve(time, traces, 1.2, [(0.0, 10e-9, 1)], points)[1]
+    assert shown / found - 1 == pytest.approx([-0.001191, -0.001210, -0.001229], abs=2e-6)
+
+
 # SETTLED READ
 
 def settling_cycles(tau, stop=25e-9, final=6.4e9, start=0.01, volts=0.3):
