@@ -10,7 +10,7 @@ from model.acquisition import TableError  # noqa: E402
 from model.band_table import TARGET_COUNT, lock_band  # noqa: E402
 from model.measure import band_overlaps, gain_at, inverse, lock_point, ripple, window_margin  # noqa: E402
 from model.ngspice import Session, SimulationError  # noqa: E402
-from model.oscillator import SPAN, TMAX, bench_body, common_modes, curve, cycles, run, settled, window  # noqa: E402
+from model.oscillator import SPAN, TMAX, bench_body, common_modes, curve, cycles, run, settled, stimulus, window  # noqa: E402
 from model.waves import WaveformError  # noqa: E402
 
 BANDS = range(16)
@@ -136,8 +136,10 @@ def presets(edges, sag):
 
 
 def landing_curve(session, band, common):
+    # The lock-band runs sweep the whole window at the landing rate, so that the drift row can take the
+    # lock band's own run at the corner's supply.
     vdd = session.vdd
-    time, traces, parts, _ = run(session, f"landing_band{band:02d}", band, "landing", centre=0.5 * vdd, common=common)
+    time, traces, parts, _ = run(session, f"landing_band{band:02d}", band, "drift", centre=0.5 * vdd, common=common)
     return time, traces, curve(time, traces, vdd, parts, landing_points(vdd), trap=True)
 
 
@@ -217,14 +219,18 @@ def lock_ripple(time, traces, volts):
 
 # DRIFT
 
-def drift(session, band, landing):
+def drift(session, band, landing, own):
     """Window margin left after the landing error, a supply move to the other end and a temperature move,
     with the band held; locks are made at either supply end at the corner's temperature. Every curve
-    covers the whole window at its supply."""
+    covers the whole window at its supply. own holds the time and traces of the band's run at the corner."""
     corner_temp = session.temp
     origins, lags, conditions = {}, {}, {}
     for supply in SUPPLIES:
-        time, traces, parts, _ = run(session, f"drift_{supply:g}v", band, "drift", supply, corner_temp, 0.5 * supply)
+        if abs(supply - session.vdd) < 1e-6:
+            time, traces = own
+            parts = stimulus(supply, "drift", 0.5 * supply)[1]
+        else:
+            time, traces, parts, _ = run(session, f"drift_{supply:g}v", band, "drift", supply, corner_temp, 0.5 * supply)
         points, freqs, _, lags[supply] = curve(time, traces, supply, parts, drift_points(supply), trap=True)
         origins[supply] = conditions[(supply, corner_temp)] = (points, freqs)
 
@@ -331,11 +337,11 @@ def main():
         print(f"ko_lock_{label(target)}_min_mhz_v = {least / 1e6:.1f}")
         print(f"ko_lock_{label(target)}_max_mhz_v = {most / 1e6:.1f}")
         if target == TARGETS[0]:
-            lock_band_main, landing_main = band, error
+            lock_band_main, landing_main, own = band, error, (time, traces)
             print(f"vctrl_ripple_mv = {lock_ripple(time, traces, volts) * 1e3:.1f}")
     print(f"landing_runs = {len(runs)}")
 
-    worst, pushing = drift(session, lock_band_main, landing_main)
+    worst, pushing = drift(session, lock_band_main, landing_main, own)
     print(f"pushing_ghz_v = {pushing / 1e9:.3f}")
     print(f"drift_landing_error_pct = {landing_main * 100:.3f}")
     print(f"drift_margin_mv = {worst[-1] * 1e3:.1f}")

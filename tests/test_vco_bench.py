@@ -389,7 +389,7 @@ def fake_bench(monkeypatch, tmp_path, near, elsewhere, reach=None):
 
     def choose(session, edges, target, sag, runs, common):
         band, shift = (6, 0.0) if target > 6.3e9 else (3, -0.2e9)
-        runs[band] = (None, None, landing_result(1.14, 125.0, vco.landing_points(1.14), shift))
+        runs[band] = (None, {"supply": 1.14, "temp": 125.0}, landing_result(1.14, 125.0, vco.landing_points(1.14), shift))
         return band, 0.003
 
     def run(session, name, band, kind, vdd, temp, centre):
@@ -445,8 +445,8 @@ def test_drift_row_is_judged_with_the_measured_landing_error(monkeypatch, tmp_pa
     assert abs(margin - least_margin(0.009)[0]) > 0.013
     assert (tmp_path / "drift.csv").is_file()
 
-    # Both supplies get their own whole-window curve, the corner's own too.
-    assert sorted(kinds) == [("drift", 1.14, 125.0), ("drift", 1.26, 125.0), ("drift_up", 1.14, -40.0), ("drift_up", 1.26, -40.0)]
+    # The corner's own supply takes the lock band's run, and the other supply gets a whole-window run.
+    assert sorted(kinds) == [("drift", 1.26, 125.0), ("drift_up", 1.14, -40.0), ("drift_up", 1.26, -40.0)]
 
 
 def test_drift_row_fails_when_its_curves_stop_short_of_a_case(monkeypatch, tmp_path):
@@ -476,8 +476,8 @@ def test_trap_correction_is_what_the_rule_takes_off():
 
 
 def test_every_curve_of_the_bench_is_read_through_the_rule(monkeypatch):
-    taken = []
-    monkeypatch.setattr(vco, "run", lambda *args, **kwargs: (None, None, None, None))
+    taken, kinds = [], []
+    monkeypatch.setattr(vco, "run", lambda session, name, band, kind, **kwargs: kinds.append(kind) or (None, None, None, None))
     monkeypatch.setattr(vco, "curve", lambda *args, **kwargs: taken.append(kwargs.get("trap")) or "curve")
     assert vco.landing_curve(SimpleNamespace(vdd=1.2), 5, None)[2] == "curve"
-    assert taken == [True]
+    assert taken == [True] and kinds == ["drift"]
