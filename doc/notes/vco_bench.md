@@ -1,6 +1,6 @@
 # Oscillator bench notes
 
-The oscillator bench (`benches/vco.py`) runs the oscillator with the divide-by-2 and its six cml2cmos loads, and reaches vctrl only through the filter's own R3 and C3. It reads every band at the two edges of the control window for the range rows, chooses the lock band at 6.4 and 6.2 GHz as the band search does, reads Ko over the landing range of that band, and then holds the 6.4 GHz band while supply and temperature move for the drift row.
+The oscillator bench (`benches/vco.py`) runs the oscillator with the divide-by-2 and its six cml2cmos loads, and reaches vctrl only through the filter's own R3 and C3. It reads every band at the two edges of the control window for the range rows, chooses the lock band at 6.4 and 6.2 GHz as the band search does, reads Ko over the landing range of that band, and then holds the 6.4 GHz band while supply and temperature move for the drift row. Every frequency it reads is taken back through the trapezoidal rule at the run's own time step.
 
 ## Band edges
 
@@ -46,13 +46,17 @@ Note that a count can read one higher or lower than the rounded value, depending
 
 The landing range of a band is the set of control voltages where it locks when its frequency at vdd/2 is off by the landing error. The landing error is half the larger step to a neighbour plus one count (0.39 %), plus at band 0 the difference between its own step and the mean step. The bench prints it as measured (`landing_6400_pct`, `landing_6200_pct`). Ko is read over at least ±0.9 % (`ko_landing_6400_pct`, `ko_landing_6200_pct`), because the loop budget was closed with that landing and the Ko window comes from it, so a band that lands closer does not narrow the check. The window for Ko over that range is 370 to 575 MHz/V at 6.4 GHz and 336 to 523 MHz/V at 6.2 GHz.
 
-The landing curve of the chosen band is read on a rise and a fall, at points from vdd/2 - 0.22 V to vdd/2 + 0.205 V (the ramp runs 80 mV further each way). Each point of it is already a local fit over ±50 mV of cycles, so Ko is taken as the chord over ±25 mV, at nine points across the landing range. A landing range that reaches past the curve fails the bench.
+The run of the chosen band sweeps the whole window (see Drift row), and its landing curve is read on the rise and the fall at points from vdd/2 - 0.22 V to vdd/2 + 0.205 V. Each point of it is already a local fit over ±50 mV of cycles, so Ko is taken as the chord over ±25 mV, at nine points across the landing range. A landing range that reaches past the curve fails the bench.
 
-The earlier bench read the curve over vdd/2 ± 0.18 V with ±50 mV chords, and silently cut the landing range at 0.47 and 0.73 V (typical). Ko falls with vctrl, so the cut hid the lowest Ko. On the typical run with twelve varactors, Ko at the top of the range was 376.9 MHz/V (6.4 GHz) and 342.2 MHz/V (6.2 GHz), where the cut range gave 387.8 and 360.5 MHz/V. The ramps now last 11.5 ns each way, which keeps their rate at what 10 ns gave over the narrower span.
+The earlier bench read the curve over vdd/2 ± 0.18 V with ±50 mV chords, and silently cut the landing range at 0.47 and 0.73 V (typical). Ko falls with vctrl, so the cut hid the lowest Ko. On the typical run with twelve varactors, Ko at the top of the range was 376.9 MHz/V (6.4 GHz) and 342.2 MHz/V (6.2 GHz), where the cut range gave 387.8 and 360.5 MHz/V. The ramps run at 52 mV/ns, the rate that 10 ns gave over the narrower span.
 
 ## Drift row
 
 The drift row holds the 6.4 GHz lock band and locks at each supply end (1.14 and 1.26 V) at the corner's temperature, with vctrl off vdd/2 by up to the landing error in seven steps from -error to +error. From each lock it moves to the other supply and to -40 and 125 C. The margin of a case is the smaller distance of its two control voltages to the window edges (0.3 V and vdd - 0.3 V), and the row is the least margin over all cases.
+
+Every curve of the row covers the whole window at its supply. Its run sweeps vctrl from 0.22 V to vdd - 0.22 V and back at 52 mV/ns, and it is read at 23 to 28 points from 0.3 V to vdd - 0.3 V, about 25 mV apart. The other temperatures are read on the rise alone, less the lag that the rise and fall give at the same supply. The vcp lead of 0.34 V would take vcp past the supply near the top of a sweep and below ground near the bottom, so vcp rests on the rail there until vctrl, now settling towards the rail through R3, reaches the end of the sweep (`clipped_ramp` in `model/oscillator.py`). The rate read near the ends therefore differs from the middle, which the lag takes out point by point as elsewhere.
+
+The lock-band runs use the same sweep. At slow and fast the row takes the lock band's own run at the corner's supply, and at typical it runs both supply ends. A case whose control voltage falls outside its curve fails the bench, because it could only be read on an extended end segment.
 
 Every lock used to be judged with a fixed 0.9 % (review finding 41), while the bench already measured the landing error of its lock band. The row now takes the measured figure, prints it again as `drift_landing_error_pct`, and has no floor. The error is already a bound over every target that lands in the band, and its steps are ratios of presets read at one corner, which the short-read correction and the sag change by a few hundredths of a percent at most.
 
@@ -74,20 +78,82 @@ The case that the review named does exist, but not in a lock band. At slow the s
 
 ### Cases read past the curve
 
-At typical and fast the worst case moves vctrl towards the top of the 1.26 V window (0.96 V), but the curves end at vdd/2 + 0.205 V (0.835 V at 1.26 V), and `inverse` extends their last segment. Ko falls there, from about 325 MHz/V near 0.80 V to 220 MHz/V near 0.87 V on the typical 1.26 V, 125 C rise, so the extended segment places vctrl too low and the margin reads high. The bench now prints how far the worst case lies past its curve (`drift_past_curve_mv`), and `drift.csv` has the same figure for every case.
+The curves used to run from vdd/2 - 0.22 V to vdd/2 + 0.205 V, and `inverse` extended their end segments. At typical and fast the worst case moves vctrl towards the top of the 1.26 V window (0.96 V), and it lay 43.6 and 33.9 mV past the end of its curve in the CI run on d6826d1, so its margin was read on the extended segment. Ko falls steeply there. On the typical 1.26 V, 125 C curve of the whole-window run it is 298 MHz/V at 0.79 V, 173 MHz/V at 0.89 V and 95 MHz/V at 0.96 V, so the extended segment placed vctrl too low and the margin read high.
 
-To size the error, we read the same runs' rises on to vdd/2 + 0.28 V, holding the lag at its value at the top of the static curve, and worked the row again with `drift_margins`. This was a hand script on the raw files of the runs above, not part of the bench:
+A hand read of the old runs' rises on to vdd/2 + 0.28 V gave 78.6 / 119.3 / 89.7 mV (typical / slow / fast), which still sits above the whole-window figures below. That read held the lag at its value at the top of the old static curve (-50 MHz per V/ns). The whole-window run shows the lag falling to -25 MHz per V/ns near 0.89 V, so the hand read raised the rise by about 1.5 MHz too much there, which is 9 mV at 173 MHz/V.
 
-| corner, landing error | margin as the bench reads it (mV) | margin with rises read to vdd/2 + 0.28 V (mV) | still past that curve (mV) |
+## Time step
+
+Every transient runs the trapezoidal rule with its step capped at 3 ps, about 50 steps a cycle. The rule maps an LC resonance at ω to one at ω_sim with tan(ω_sim h/2) = ω h/2, so a 6.4 GHz tank reads 0.121 % low at 3 ps, and the error grows as (ωh)². The bench takes each cycle's frequency back through that relation (`trap_frequency` in `model/oscillator.py`). For h it uses the root of the time-weighted mean square step inside the cycle (`cycle_steps`), so that the short steps at the breakpoints of the vcp source count for what they are. In the bench's runs the cap binds, and the effective step over a read is 3.000 ps (2.998 ps over the 2 to 3 ns read of a short run). The correction at the two range edges is printed as `trap_correction_low_pct` and `trap_correction_high_pct`.
+
+We checked the relation on an ideal LC and on the oscillator itself. The oscillator decks are the bench's short decks of band 5 at typical from `signoff sim signoff/chivel.toml vco --corner typical` on commit dfa6b70 (schematic, extracted divider), run again by hand with the step cap changed and read from 2 to 3 ns. They are compared with the corrected read at 0.75 ps, and the LC with 1/(2π√(LC)):
+
+| deck | step cap | read as run | read corrected |
 |---|---|---|---|
-| typical, 0.9 % | 56.2 | 43.8 | 6.2 |
-| typical, 0.800 % | 81.4 | 78.6 | 0 |
-| slow, 0.9 % | 109.4 | 108.9 | 0 |
-| slow, 0.846 % | 119.5 | 119.3 | 0 |
-| fast, 0.9 % | 51.8 | 37.1 | 12.9 |
-| fast, 0.754 % | 91.1 | 89.7 | 0 |
+| ideal LC, 6.4 GHz | 3 ps | -0.1210 % | 0.0000 % |
+| ideal LC, 6.4 GHz | 2.94 ps | -0.1162 % | +0.0000 % |
+| ideal LC, 6.4 GHz | 1.5 ps | -0.0303 % | +0.0000 % |
+| band 5, vcp at 0.9 V (6.4757 GHz) | 3 ps | -0.1226 % | +0.0013 % |
+| band 5, vcp at 0.9 V | 1.5 ps | -0.0308 % | +0.0003 % |
+| band 5, vcp at 0.3 V (6.2261 GHz) | 3 ps | -0.1145 % | +0.0000 % |
+| band 5, vcp at 0.3 V | 1.5 ps | -0.0287 % | +0.0000 % |
 
-So the old figures at typical and fast overstated the margin by 12 to 15 mV or more, and the present ones overstate it by 0.2 to 2.8 mV. The bench cannot read further with the present stimulus, since its ramps stop at vdd/2 + 0.30 V and the vcp lead (TAU times the ramp rate, about 0.34 V) already reaches the supply near the top. A drift curve that covers the whole window needs a different stimulus and more CPU, and is left open.
+The corrected reads at 3 and 1.5 ps agree within 0.001 %, against 0.092 % between the uncorrected ones. The ideal LC at 3 and 1.5 ps is also a test in `tests/test_oscillator.py`.
+
+With a cap of 4.5 or 6 ps the step control takes over (3.9 to 5.6 ps effective), and the corrected reads of the same decks still agree within 0.004 %. The bench keeps 3 ps.
+
+## Results
+
+Schematic with the extracted divider, `signoff sim signoff/chivel.toml vco --corner CORNER --out build/signoff/NAME`, one corner at a time. Before is the CI run on d6826d1, and after is this branch (commit 4f6c26a, with the lock-band runs shared). Every print of the bench:
+
+| print | typical before | typical after | slow before | slow after | fast before | fast after |
+|---|---|---|---|---|---|---|
+| `fmin_ghz` | 6.00987 | 6.01630 | 6.02821 | 6.03458 | 5.94861 | 5.95485 |
+| `fmax_ghz` | 7.09031 | 7.10087 | 7.22512 | 7.23631 | 6.90234 | 6.91209 |
+| `overlap_mhz` | 192.91 | 193.62 | 177.72 | 178.47 | 205.66 | 206.37 |
+| `short_read_error_low_pct` | -0.519 | -0.520 | -0.493 | -0.492 | -0.434 | -0.435 |
+| `short_read_error_high_pct` | -0.494 | -0.496 | -0.551 | -0.553 | -0.356 | -0.357 |
+| `settled_rest_low_ppm` | 272 | 272 | 421 | 402 | 103 | 103 |
+| `settled_rest_high_ppm` | 40 | 40 | 115 | 115 | 0 | 0 |
+| `settled_vctrl_slope_low_mv_ns` | 0.203 | 0.203 | 0.030 | 0.030 | 0.244 | 0.244 |
+| `settled_vctrl_slope_high_mv_ns` | 0.172 | 0.172 | 0.100 | 0.100 | 0.138 | 0.138 |
+| `swing_min_v` | 0.8357 | 0.8357 | 0.7696 | 0.7696 | 0.8765 | 0.8765 |
+| `current_ma` | 13.509 | 13.509 | 11.741 | 11.741 | 15.396 | 15.396 |
+| `lock_band_6400` | 5 | 5 | 4 | 4 | 7 | 7 |
+| `preset_sag_6400_pct` | 0.324 | 0.345 | 0.244 | 0.259 | 0.409 | 0.428 |
+| `landing_6400_pct` | 0.800 | 0.801 | 0.846 | 0.847 | 0.754 | 0.755 |
+| `ko_landing_6400_pct` | 0.900 | 0.900 | 0.900 | 0.900 | 0.900 | 0.900 |
+| `lock_vctrl_6400_v` | 0.6289 | 0.6095 | 0.6287 | 0.6101 | 0.6624 | 0.6425 |
+| `ko_lock_6400_mhz_v` | 462.7 | 479.5 | 455.7 | 472.6 | 449.0 | 467.5 |
+| `ko_lock_6400_min_mhz_v` | 374.9 | 373.8 | 383.2 | 383.1 | 377.7 | 380.9 |
+| `ko_lock_6400_max_mhz_v` | 515.7 | 522.7 | 535.1 | 539.5 | 498.0 | 509.6 |
+| `vctrl_ripple_mv` | 81.2 | 81.3 | 64.5 | 64.9 | 91.8 | 91.6 |
+| `lock_band_6200` | 1 | 1 | 1 | 1 | 2 | 2 |
+| `preset_sag_6200_pct` | 0.310 | 0.331 | 0.223 | 0.238 | 0.397 | 0.418 |
+| `landing_6200_pct` | 0.771 | 0.772 | 0.823 | 0.824 | 0.722 | 0.723 |
+| `ko_landing_6200_pct` | 0.900 | 0.900 | 0.900 | 0.900 | 0.900 | 0.900 |
+| `lock_vctrl_6200_v` | 0.6176 | 0.5990 | 0.5569 | 0.5409 | 0.6939 | 0.6730 |
+| `ko_lock_6200_mhz_v` | 441.8 | 456.6 | 482.4 | 494.7 | 401.3 | 419.7 |
+| `ko_lock_6200_min_mhz_v` | 339.7 | 339.4 | 354.9 | 355.5 | 339.2 | 340.1 |
+| `ko_lock_6200_max_mhz_v` | 487.3 | 493.9 | 512.0 | 516.2 | 465.9 | 476.8 |
+| `landing_runs` | 2 | 2 | 2 | 2 | 2 | 2 |
+| `pushing_ghz_v` | -0.437 | -0.434 | -0.405 | -0.399 | -0.481 | -0.482 |
+| `drift_landing_error_pct` | 0.800 | 0.801 | 0.846 | 0.847 | 0.754 | 0.755 |
+| `drift_margin_mv` | 81.4 | 72.7 | 119.5 | 122.0 | 91.1 | 85.3 |
+| `drift_past_curve_mv` | 43.6 | not printed | 5.5 | not printed | 33.9 | not printed |
+| `drift_lock_supply_v` | 1.14 | 1.14 | 1.14 | 1.14 | 1.14 | 1.14 |
+| `drift_landing_pct` | 0.80 | 0.80 | 0.85 | 0.85 | 0.75 | 0.75 |
+| `drift_to_supply_v` | 1.26 | 1.26 | 1.26 | 1.26 | 1.26 | 1.26 |
+| `drift_to_temp_c` | 125 | 125 | -40 | -40 | 125 | 125 |
+| `cpu_minutes` | 7.72 | 9.25 | 6.20 | 6.54 | 6.39 | 7.41 |
+| `trap_correction_low_pct` | not printed | 0.1071 | not printed | 0.1077 | not printed | 0.1049 |
+| `trap_correction_high_pct` | not printed | 0.1491 | not printed | 0.1549 | not printed | 0.1413 |
+
+Every frequency rises by its correction (0.10 to 0.15 %), so range_low rises by 6.3 to 6.4 MHz and range_high by 9.8 to 11.2 MHz. The bands now reach 6.4 and 6.2 GHz 16 to 21 mV lower in vctrl, where Ko is higher, so Ko at the lock point rises by 3 to 5 %. Ko over the landing range stays inside 370 to 575 MHz/V and 336 to 523 MHz/V at every corner. Its lowest value at typical, 6.4 GHz, is 373.8 MHz/V (3.8 MHz/V of room).
+
+The drift row now reads every case on its own curve. It fell by 8.7 mV at typical and 5.8 mV at fast, where the worst case had been read past its curve, and rose by 2.5 mV at slow. The worst cases are the same as before (moved vctrl 0.8873, 0.8380 and 0.8747 V at typical, slow and fast).
+
+Sharing the lock band's run at the corner's supply changed only the Ko figures and the sag. At fast, the same code without the sharing (commit 648ade4) gave Ko over the landing range of 379.6 to 499.6 MHz/V at 6.4 GHz and 340.7 to 467.4 MHz/V at 6.2 GHz, and the same drift margin (85.3 mV). The old landing runs read the ends of the landing range within about 0.1 V of their turnaround, where the lag is not yet in proportion to the rate, while the sweep passes them far from both ends. We did not check with a slower ramp which of the two is closer.
 
 ## Varactor count
 
@@ -120,7 +186,7 @@ We tried splitting the varactors into two groups of six a side, each with half t
 
 The gate resistors were not doubled in the split, so the tank was loaded harder than in the cell and the zero-offset row does not match the cell. Only the change with the offset is meant. A gap of about 0.2 V between the two groups cuts the spread within the landing range from 1.40 to 1.12, which would leave margin at both ends of the window once the count and the trim are set again. Note that 0.2 V above today's vgate is near the supply at 1.14 V, so the gap would be better placed either side of it.
 
-## Results
+## Results with twelve varactors
 
 Schematic, `signoff sim signoff/chivel.toml vco --corner CORNER`, one corner at a time. Before is commit 6594d13 (fourteen varactors, 4.5 ns edge reads, band nearest vdd/2). After is this branch.
 
@@ -175,7 +241,7 @@ Tried and not kept:
 - Stopping each run at the end of its last ramp, which drops a 0.5 ns hold and would leave every earlier time point as it was. At typical and fast the edge after the last cycle read comes 0.5 to 2.2 ns before the ramp ends, but at slow the lock-band curves at 1.14 V and 125 C read cycles up to 29.47 ns, and the next edge falls after the 29.5 ns end of the ramp, so the slow figures would move. This was worked from the raw files of the runs above, and no run was made with it.
 - Several short reads in one ngspice process, the band bits changed by `alter` and the circuit set up again by `reset` between runs. Two bands in one process took 9.19 s against 4.3 s each alone, and the second band's waveform differed from its own run by up to 0.4 V.
 - Saving only the five vectors written. A short run took 4.26 and 4.41 s with `save`, against 4.26 and 4.46 s without.
-- A coarser step for the drift runs alone was not tried. The trapezoidal rule at 3 ps reads the tank about 0.11 % low (band 5's short deck at typical reads 0.086 % higher at 1.5 ps, and an ideal LC at 6.4 GHz reads 0.121 % low at 3 ps). The row compares curves, so that offset cancels only when every curve uses the same step, and at slow and fast one drift curve is the lock band's own curve, which Ko needs at 3 ps.
+- A coarser step for the drift runs alone was not tried. The row compares curves, and at slow and fast one drift curve is the lock band's own curve, which Ko needs at 3 ps. Every read is now corrected for the step (see Time step).
 
 The bench's CPU is therefore unchanged to within the load of the shared host. Each run below is `signoff sim signoff/chivel.toml vco --corner CORNER --out build/signoff/NAME` (schematic, extracted divider):
 
@@ -193,6 +259,37 @@ The bench's CPU is therefore unchanged to within the load of the shared host. Ea
 
 Other jobs shared the host throughout. The same short decks took 4.35 s on average in the first typical run, 6.30 s in the second and 4.54 s in the last, so the spread is the host's.
 
+### Whole-window drift
+
+The whole-window sweeps simulate more nanoseconds than the landing runs and rises they replace:
+
+| corner | simulated ns before | simulated ns after |
+|---|---|---|
+| typical | 328 | 371 |
+| slow | 298 | 327 |
+| fast | 298 | 331 |
+
+These include the 136 ns of edge reads, which did not change. Each run below is `signoff sim signoff/chivel.toml vco --corner CORNER --out build/signoff/NAME` (schematic, extracted divider), with every other job of the host beside it (load average 8 to 12 during the runs on this branch):
+
+| run | commit | cpu_minutes |
+|---|---|---|
+| typical before, CI | d6826d1 | 7.72 |
+| typical before, this host | dfa6b70 | 7.54 |
+| typical, whole-window drift | 648ade4 | 8.65 |
+| typical, lock-band run shared | 4f6c26a | 9.25 |
+| fast before, CI | d6826d1 | 6.39 |
+| fast, whole-window drift | 648ade4 | 8.01 |
+| fast, lock-band run shared | 4f6c26a | 7.41 |
+| slow before, CI | d6826d1 | 6.20 |
+| slow, lock-band run shared | 4f6c26a | 6.54 |
+
+Kept: the lock-band runs sweep the whole window, so that at slow and fast the drift row takes the lock band's own run at the corner's supply, as it did before. At fast this saved 0.60 CPU minutes with the drift figures unchanged. At typical the corner's supply is not a drift end, so the longer lock-band runs cost about 14 ns more there.
+
+Tried and not kept:
+
+- A `.nodeset` of every node from the shared operating point, to spare each run the gmin stepping of its own operating point (a singular matrix at an rppd node of the bias). With KLU, ngspice stops on it ("KLU mode cannot create a new element"), both for every node and for the bias cell's nodes alone. This was a hand run of band 5's short deck, and no bench run was made.
+- The TOP hold after the last ramp of a drift run is read by no point, and dropping it would save about 3 ns a corner. It was not made, since it saves under 1 %.
+
 ## Attempts that did not work
 
 - A settled read that only checked the slope over its last 3 ns (20 ppm a ns, 0.5 mV a ns) failed at fast with fourteen varactors. At 22 to 25 ns the frequency still rose by 25.9 ppm a ns and vctrl by 0.23 mV a ns, after vctrl had undershot the 0.30 V edge by 3.7 mV at 15 ns. The frequency there settled with a time constant of 12 to 14 ns. We now fit and carry on the exponential, as described above.
@@ -208,10 +305,14 @@ The arithmetic of the edge reads and of the drift row sits in functions that run
 - `drift_margins` works every case of the drift row and picks the least margin. The tests check each case against the same case worked by hand on straight curves, for both signs of the pushing, in either order of the curves, with the landing error doubled, and with a curve missing, cut short or holding a non-finite value.
 - `pushing_of` and `at_rest` (a rise less its lag times the vctrl rate) are tested for their signs.
 - `landing_error` is tested on steps either side of the larger neighbour and at band 0, and must refuse bands that do not rise. `ko_landing` keeps 0.9 % below it and passes a larger error.
-- `main` is run whole at a slow-like corner with every simulation replaced by straight curves, once with 1.6 % steps beside the 6.4 GHz band (landing 1.19 %) and once with 0.8 % steps (0.79 %), and other steps around the 6.2 GHz band. The printed drift margin must match the case worked by hand with that landing error, which is 13 mV or more away from what 0.9 % gives, and the printed past-curve figure must match the hand case on curves that end before it.
-- `drift_margins` must refuse a landing error that is zero, negative or not a number, and reports how far a case lies past either end of the lock curve or of the curve moved to.
+- `main` is run whole at a slow-like corner with every simulation replaced by straight curves, once with 1.6 % steps beside the 6.4 GHz band (landing 1.19 %) and once with 0.8 % steps (0.79 %), and other steps around the 6.2 GHz band. The printed drift margin must match the case worked by hand with that landing error, which is 13 mV or more away from what 0.9 % gives. The corner's own supply must take the lock band's run, and drift curves cut to vdd/2 ± 0.12 V must fail the bench.
+- `drift_margins` must refuse a landing error that is zero, negative or not a number, and a case that lies past either end of the lock curve or of the curve moved to. A case that reads exactly at the end of a curve passes.
+- `trap_frequency` must undo the rule at 5.9, 6.4 and 7.2 GHz to 1e-12 and refuse a step or frequency it cannot undo. `cycle_steps` is tested on cycles of mixed steps, `cycles` on a tank whose step halves partway, and `curve` on a ramp through a 500 MHz/V tank, each against the same tank read without the correction (0.119 to 0.123 % low). The bench's edge tests now run their synthetic tanks through the rule at 0.5 ps, so an edge read without the correction is 34 ppm out against a tolerance of 1 ppm.
+- The drift sweep is tested through a first-order lag of TAU: vctrl must reach 80 mV past each window edge, with vcp on the rail on the way, and run at the landing rate in the middle.
 
 We planted slips in the bench by hand and restored it afterwards (a doubled gain, a reversed sign, the margin read against the wrong supply, the largest margin picked, a lag added), and every slip failed at least one test.
+
+For the whole-window drift and the correction we planted these slips the same way, and each failed at least one test: the edge reads without the correction, the drift runs on the old landing stimulus or read at the old landing points, the check of a read past its curve dropped, the printed correction with its sign reversed, the tangent taken at twice the phase, the effective step halved, the clip time taken as a straight line, and `curve` not passing the correction on to `cycles` (which passed every test until the `curve` test was added).
 
 For the drift row's landing error we planted these slips the same way: the fixed 0.9 % passed to `drift` or to `drift_margins`, the Ko floor or the 6.2 GHz band's landing error passed to the drift row, the floor dropped from Ko, a whole step in place of half, only the positive landing errors, the past-curve distance with its sign reversed or read from one curve only, and the wrong field printed. Each failed at least one test.
 
