@@ -149,7 +149,7 @@ Schematic with the extracted divider, `signoff sim signoff/chivel.toml vco --cor
 | `trap_correction_low_pct` | not printed | 0.1071 | not printed | 0.1077 | not printed | 0.1049 |
 | `trap_correction_high_pct` | not printed | 0.1491 | not printed | 0.1549 | not printed | 0.1413 |
 
-Every frequency rises by its correction (0.10 to 0.15 %), so range_low rises by 6.3 to 6.4 MHz and range_high by 9.8 to 11.2 MHz. The bands now reach 6.4 and 6.2 GHz 16 to 21 mV lower in vctrl, where Ko is higher, so Ko at the lock point rises by 3 to 5 %. Ko over the landing range stays inside 370 to 575 MHz/V and 336 to 523 MHz/V at every corner. Its lowest value at typical, 6.4 GHz, is 373.8 MHz/V (3.8 MHz/V of room).
+Every frequency rises by its correction (0.10 to 0.15 %), so range_low rises by 6.2 to 6.4 MHz and range_high by 9.8 to 11.2 MHz. The bands now reach 6.4 and 6.2 GHz 16 to 21 mV lower in vctrl, where Ko is higher, so Ko at the lock point rises by 2.5 to 4.6 %. Ko over the landing range stays inside 370 to 575 MHz/V and 336 to 523 MHz/V at every corner. Its lowest value at typical, 6.4 GHz, is 373.8 MHz/V (3.8 MHz/V of room).
 
 The drift row now reads every case on its own curve. It fell by 8.7 mV at typical and 5.8 mV at fast, where the worst case had been read past its curve, and rose by 2.5 mV at slow. The worst cases are the same as before (moved vctrl 0.8873, 0.8380 and 0.8747 V at typical, slow and fast).
 
