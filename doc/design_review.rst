@@ -599,34 +599,52 @@ crossings that follow, and each stays in ``signoff/pending`` until then.
        pull-up strength, so com_dn dips 0.14 V at slow and the
        window-dependent offset reads 13.7 ps against 12.
      - static phase error margin
-     - Open: DN's drivers are to get UP's ratio.
-     - ``pump-window-offset`` pending; pump bench at every corner
+     - None. Measured at vdd/2, UP's drivers run at 2.43 and 2.07 and
+       DN's at 1.23 and 1.05. DN at UP's ratio halved the dip on com_dn
+       but nearly doubled the window-dependent offset (11.1 / 11.4 / 8.2
+       ps without mismatch), and a 1.5 times stronger pull-down lowered it
+       to 3.1 / 6.8 / 1.8 ps but took the loop's fitted gain ratio to
+       1.132 at typical, so DN's drivers were kept. The mean offset is
+       5.9 / 8.1 / 4.2 ps against 12 (``doc/notes/charge_pump.md``).
+     - pump bench at every corner
    * - C45
      - At ss, 1.14 V, -40 C the dummy buffer's fold sits at Vdsat and
        static_phase_error was never run there.
      - a binding row unproven at a crossing
-     - Open: the pump bench is to run at that crossing.
-     - ``crossing-record`` pending
+     - The pump bench at that crossing read 9.0 to 19.9 mV of dummy error
+       at vcp = 0.30 V, with the fold device's drain at 0.096 V. An nmos
+       cascode from ab_n now replaces the stacked pmos diode, and the
+       error is 2.1 to 5.5 mV there; static_phase_error -12.9 to 35.0 ps
+       (3 sigma).
+     - ``make crossings`` (``doc/crossings.md``)
    * - C46
      - The replica loop's gate node carries about 5.4 pF on one 20 uA
        diode, so its 2 pF compensation may not be dominant (hand estimate
        20 to 30 degrees).
      - ringing of the pump current
-     - Open: its loop gain and margin are to be measured at each corner.
-     - ``replica-loop-margin`` pending
+     - Measured: 27.5 degrees at fast with vcp at vdd/2. A 6 kohm rppd in
+       series with the 2 pF puts a zero near 13 MHz; the margin is now 60.0
+       degrees or more and the gain margin 22.4 dB or more over the
+       corners and the three vcp points.
+     - ``benches/pump_replica_tb.sp`` (``make replica-probe``)
    * - C47
      - up and dn each drive a monitor input buffer that no PFD or pump
        bench carries.
      - alignment budget
-     - Open: the load is to be added to both benches, with dummies on the
-       complements if needed.
-     - ``monitor-buffer-load`` pending
+     - The monitor's input load is on both benches, and copies of it
+       (``phase_monitor_dummy``) sit on upb and dnb in the chip, the PFD
+       testbench and the pump and spur benches. The monitor alone took
+       the slow skew to 9.5 ps; with the dummies it is 3.4 to 6.3 ps over
+       the corners and crossings.
+     - pump bench; ``benches/pfd_tb.sp``; ``make crossings``
    * - C48
      - The PFD's reset width was not run at ss, bcs passives, 1.26 V,
        125 C, about 97 ps by estimate.
      - plan window
-     - Open: run with the crossings.
-     - ``crossing-record`` pending
+     - Run: 113.0 / 114.2 ps there, because the trip level rises with
+       vdd and the ramp gains only 8.5 ps. The short end is ss, bcs,
+       1.14 V, 125 C at 102.3 ps (no mismatch run there).
+     - ``make crossings``
    * - C49
      - CI on a clean clone took 48.4 minutes and 256.5 CPU minutes on an
        idle machine, about 130 minutes on two cores.
@@ -642,8 +660,10 @@ crossings that follow, and each stays in ``signoff/pending`` until then.
      - The landing-range bandwidth sits 0.9 % above its 3.0 MHz floor at
        slow and 200 MHz.
      - bandwidth margin
-     - Open: R1 from 5.5 to about 5.9 kohm (C53).
-     - ``bandwidth-centre`` pending; model bench bandwidth row
+     - R1 is 5.9 kohm (rppd 2 x 45.39 um). The worst lock points give
+       3.27 to 5.01 MHz, 8.9 % inside each bound, with 55.97 degrees or
+       more (model bench on 6091af0).
+     - model bench rows bandwidth and phase_margin; fault ``narrow_r1``
    * - C51
      - A lock detector that accepts a window count of 0 or +1 off target
        but not -1 passed every case of the logic bench; one that refuses
@@ -671,8 +691,8 @@ crossings that follow, and each stays in ``signoff/pending`` until then.
      - Raising Icp by 7 % would move the dummy buffer past its output
        devices, the PFD's reset and the monitor's threshold.
      - margins of three blocks
-     - Open: R1 and not Icp is to be raised.
-     - ``bandwidth-centre`` pending
+     - R1 and not Icp was raised (C50).
+     - model bench rows bandwidth and phase_margin
    * - C54
      - The fitted Icp*R spreads -5.6 % at slow and +8.1 % at fast, so the
        Ko window no longer protects the bandwidth at fast.
@@ -685,6 +705,80 @@ crossings that follow, and each stays in ``signoff/pending`` until then.
      - clear is high for half of every logic cycle, so the quiet rule
        watches 16 to 32 of its 64 reference cycles.
      - lock detect coverage
-     - Open: stated in the datasheet; a lock-margin monitor with two
-       latches follows.
-     - ``datasheet`` pending
+     - Stated in the datasheet; a lock-margin monitor with two latches is
+       left for later.
+     - ``doc/datasheet.md``; ``lock-margin-monitor`` pending
+
+Findings while mending the crossings and the repairs
+----------------------------------------------------
+
+These came up in the repairs above, in ``make crossings`` and in the
+review of the changed blocks (R1), which one reviewer worked through by
+hand from the specification and the plan alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - B5
+     - The pump's current keeps a 2 to 4 uA tail after the model bench's
+       1 ns timing pulse, so its sampling delay read 284 / 303 / 329 ps at
+       3.5 / 4.0 / 5.0 ns.
+     - a figure that depends on where a run stops
+     - Traced with meters on every pump terminal on vcp: the dummy buffer's
+       input gates while dummy recovers from a 105 mV dip. Td settles at
+       237 ps by 10 ns, so the 5 ns read is 93 ps long, which costs under
+       0.1 degree of the margin it reports.
+     - ``doc/notes/charge_pump.md``; model bench
+   * - B6
+     - The model carried the varactor load read by AC with vctrl on a
+       source (0.29 to 0.66 pF), while vctrl behind R3 and C3 with the
+       tank swinging carries 0.39 to 0.55 pF, which the oscillator
+       model's 6 to 6.5 ns time constant had pointed to.
+     - rows judged on the wrong load
+     - The model, settle and loop benches read the load from a landing
+       ramp they already run; the pump and spur benches carry the least
+       load, 0.28 pF. C3 plus the load (0.59 to 0.77 pF) stays above the
+       plan's C2/3, so the margin of the whole filter judges instead.
+     - model, settle and loop benches; ``tests/test_model_bench.py``
+   * - B7
+     - Four full cml2cmos copies drew 8.45 mW against the plan's 6 mW.
+     - power budget
+     - The feedback clock has its own buffer (``cml2cmos_feedback``, three
+       quarters of the current, one chain for 12 fF) and Q an input-load
+       dummy: 5.92 mW, clk_fb to 7.7 GHz at ss, 1.14 V, -40 C.
+     - clock bench (``duty_pct_clk_fb``); ``make crossings``
+   * - B8
+     - The vco bench read every frequency about 0.11 % low from the
+       trapezoidal rule at 3 ps, and read the drift row's worst cases on an
+       extended end segment past its curve.
+     - optimistic range_low; a drift read outside its data
+     - Each cycle is corrected by tan(pi f_sim h) = pi f h (0.105 to
+       0.155 %), and the drift curves sweep the whole window; a read past
+       a curve fails the bench.
+     - vco bench; ``tests/test_oscillator.py``, ``tests/test_vco_bench.py``
+   * - B9
+     - The Ko that the vco and model benches read on ramped curves still
+       carries the oscillator's bias settling: held for 40 ns, band 5 at
+       typical reads 300.7 against 317 MHz/V near 0.78 V.
+     - bandwidth margin rests on the ramp read
+     - Open.
+     - ``vco-ko-settling`` pending
+   * - R1
+     - (review) More varactor load can only cost phase, yet the model's
+       margin rose from 54.2 to 56.0 degrees at fast when the ramp load
+       replaced the held one; the reviewer put the true minimum near 51
+       degrees.
+     - a row judged by one model
+     - None needed. The model puts the load beside C3 at vctrl
+       (``filter_impedance``), and the margin falls with it (a test pins
+       this). The margin rose because the worst lock point, the one with
+       the most Ko at low vctrl, carried the largest held load (up to 0.66
+       pF) and carries 0.42 to 0.55 pF read from the ramp.
+     - ``tests/test_loop.py::test_varactor_load_costs_phase``; model
+       bench
