@@ -160,3 +160,29 @@ Each bench's `minutes` is at least 1.5 x 24.1 / 11.02 = 3.3 times its slowest ru
 3. This round: the two-run form of the loop (25.8 minutes saved), a shorter reset width and delay run and one session for the preset reads in the model bench (about 5 %), the divider delay run removed from the settle bench (about 1.8 over six runs), the monitor's search runs ended once read and stepped at 5 ps, and the clock bench stepped at 50 points a cycle. Five servo cycles in the pump bench moved its figures and were not kept. Benches searched for repeated work with nothing further found: vco (84 % of each transient is device evaluation at a 3 ps cap that the Ko reads need) and spur (80 % is its lock-band curve, which benches cannot share).
 
 What is left is the three 40-cycle-class runs that no row can shorten (the typical closed loop, the settle runs at reltol 1e-4 and the vco bench's 41 decks a corner) and the faults' reruns. A further cut of a quarter would need the benches' lock-band curves and operating points shared, which the sign-off rules forbid, or a faster device evaluation.
+
+## The repairs and crossings
+
+`.ci/run` on a clean clone of commit aabb14c (empty HOME, CI=true, 8 cores) exited 0 in 36.5 minutes of wall time and 135.0 CPU minutes (133.4 user, 1.7 system). `make loop-rate` (16.2 CPU minutes) and `make power` (8.8) ran beside it on the same host. The typical closed loop took 12.66 CPU minutes, so the scaled CPU is 135.0 x 24.1 / 12.66 = 257 minutes against 200 (266 on d6826d1). Both the budget and the 30-minute aim are still missed.
+
+| part | CPU minutes, d6826d1 | aabb14c |
+|---|---|---|
+| loop, three corners | 28.9 | 32.6 (15.96 / 8.23 / 8.44; closed loop 12.66 / 4.96 / 5.09) |
+| vco, three corners | 20.3 | 21.8 (largest 8.32) |
+| settle, six runs | 22.2 | 25.8 (largest 5.06) |
+| model, six runs | 11.2 | 10.7 |
+| pump, thirty samples | 6.9 | 9.4 |
+| spur, clock, phase_monitor, logic | 7.1 | 6.7 |
+| flow | 4.4 | 4.9 |
+| faults | 14.8 | 17.0 (narrow R1 11.2) |
+
+What moved:
+
+- The pump and spur benches carry the phase monitor's input load on up and dn and its copies on upb and dnb. With the whole monitor on up and dn the pump bench cost 35 % more; with the monitor's input copy (`phase_monitor_dummy`) in its place, which loads up and dn exactly as the monitor does, it costs about 10 % more.
+- The vco bench's drift curves now sweep the whole window (about 10 % more simulated time), and its lock-band run at the corner's supply is shared with the drift row at slow and fast.
+- The model bench no longer runs an AC varactor deck for lock points outside its fit's set.
+- The CPU figures of the same decks move by 10 to 30 % with the load on the host, and two more jobs ran beside this run.
+
+Each bench's limit still holds 1.5 x 24.1 / 12.66 = 2.86 times its slowest run here: loop 60 (15.96), vco 40 (8.32), settle 15 (5.06), model 15 (2.99), flow 20 (4.87), spur 6 (1.10), phase_monitor 5 (0.50), pump 3 (0.36 a sample), clock 2 (0.07 a sample), logic 10 (0.26). The settle bench's limit has the least room (14.5 needed).
+
+The next cut would be the narrow R1 fault's six model runs, whose slow runs spend 1.7 CPU minutes each on the jitter budget that its phase_margin row does not read; the bench cannot tell a fault run from a sign-off run, and signoff runs every corner and reference of the row.

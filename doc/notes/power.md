@@ -12,46 +12,47 @@ The average is taken over 4 whole reference cycles, from the third rising refere
 
 ## Results
 
-All analog figures come from one run of `make power FLOW_REPORT=<the d6826d1 CI run's 6_finish.rpt>` on commit faafa78. It used schematic netlists with the extracted divider (`build/extracted/cml_div2.merged.spice`) at typical (tt, 1.2 V, 27 °C, 200 MHz reference), one ngspice thread and seed 1.
+All analog figures come from one run of `make power FLOW_REPORT=<6_finish.rpt of the clean-clone CI run on aabb14c>` on commit aabb14c, beside that CI run. It used schematic netlists with the extracted divider (`build/extracted/cml_div2.merged.spice`) at typical (tt, 1.2 V, 27 °C, 200 MHz reference), one ngspice thread and seed 1. The feedback clock has its own buffer (`cml2cmos_feedback`) and Q an input-load dummy (`cml2cmos_dummy`), and the PFD's complements carry the monitor's input copies.
 
 | block | instance | mW | share |
 |---|---|---|---|
-| bias | xbias | 0.4753 | 2.75 % |
-| PFD | xpfd | 0.4650 | 2.69 % |
-| phase monitor | xmonitor | 0.1633 | 0.95 % |
-| charge pump | xpump | 0.5843 | 3.38 % |
+| bias | xbias | 0.4753 | 3.22 % |
+| PFD | xpfd | 0.4665 | 3.16 % |
+| phase monitor | xmonitor | 0.1633 | 1.10 % |
+| PFD complement dummies | xdummyupb, xdummydnb | 0.0212 | 0.14 % |
+| charge pump | xpump | 0.5847 | 3.96 % |
 | loop filter | xfilter | 0.0000 | 0.00 % |
-| oscillator | xvco | 3.3760 | 19.55 % |
-| CML divide-by-2 | xdiv2 | 3.5711 | 20.68 % |
-| cml2cmos, clk0 and clk180 | xclk0 | 2.2940 | 13.28 % |
-| cml2cmos, clk90 and clk270 | xclk90 | 2.2938 | 13.28 % |
-| cml2cmos, feedback clock | xclkfb | 1.9492 | 11.29 % |
-| cml2cmos, Q dummy | xdummy | 1.9400 | 11.23 % |
-| TSPC divide-by-16 | xdiv16 | 0.1183 | 0.68 % |
-| TSPC divide-by-4, reference | xdiv4ref | 0.0200 | 0.12 % |
-| TSPC divide-by-4, feedback | xdiv4fb | 0.0200 | 0.12 % |
-| sum of the blocks | | 17.2702 | 100 % |
-| chip, main supply less the driver | | 17.2702 | |
+| oscillator | xvco | 3.3765 | 22.85 % |
+| CML divide-by-2 | xdiv2 | 3.5752 | 24.19 % |
+| cml2cmos, clk0 and clk180 | xclk0 | 2.2948 | 15.53 % |
+| cml2cmos, clk90 and clk270 | xclk90 | 2.2944 | 15.52 % |
+| feedback clock buffer | xclkfb | 1.0739 | 7.27 % |
+| Q input-load dummy | xdummy | 0.2959 | 2.00 % |
+| TSPC divide-by-16 | xdiv16 | 0.1174 | 0.79 % |
+| TSPC divide-by-4, reference | xdiv4ref | 0.0200 | 0.14 % |
+| TSPC divide-by-4, feedback | xdiv4fb | 0.0200 | 0.14 % |
+| sum of the blocks | | 14.7793 | 100 % |
+| chip, main supply less the driver | | 14.7793 | |
 | reference driver (testbench) | | 0.0132 | |
-| main supply | | 17.283 | |
+| main supply | | 14.792 | |
 
-The sum of the blocks matches the chip's draw on the main supply to better than 0.0001 % (the bench fails above 0.1 %). The main supply reads 17.283 mW against the loop bench's 17.289 mW at typical in the CI run on d6826d1, which is 0.035 % lower. Both include the reference driver. The difference comes from the windows. The loop bench averages the last 10 of its 40 cycles after a 120 ps step, and ten cycles are not a whole multiple of the four-cycle pattern described above.
+The sum of the blocks matches the chip's draw on the main supply to better than 0.0001 % (the bench fails above 0.1 %). The average runs over 4 reference cycles from 12.5 ns after the pump is enabled, with at most 2.51 ps of phase error in the window. The run took 8.82 CPU minutes (tuning curve 1.04, operating point 0.10, pre-run 2.34, metered closed loop 5.35) on a host shared with the CI run.
 
-The run took 6.45 CPU minutes (tuning curve 1.00, operating point 0.09, pre-run 2.09, metered closed loop 3.27).
+The first run of this bench (commit faafa78, four full cml2cmos copies) gave 17.2702 mW for the blocks, with 1.9492 mW for the feedback copy and 1.9400 mW for the Q dummy copy. The two smaller cells take 1.37 mW in all, so the chip draws 2.49 mW less.
 
 Grouped as in the architecture's power budget:
 
 | group | measured, mW | budget, mW |
 |---|---|---|
 | oscillator | 3.38 | 3.6 |
-| CML divide-by-2 | 3.57 | 3.5 |
-| four cml2cmos with loads | 8.48 | 8.5 |
+| CML divide-by-2 | 3.58 | 3.5 |
+| cml2cmos, two phase buffers, the feedback buffer and the Q dummy | 5.96 | 8.5 |
 | TSPC dividers | 0.16 | 1.7 |
 | PFD and pump | 1.05 | 1.0 |
 | bias | 0.48 | 0.5 |
-| phase monitor | 0.16 | none |
+| phase monitor and its complement dummies | 0.18 | none |
 
-The divider is 2 % over its line and the PFD and pump 5 % over theirs, while the TSPC dividers use a tenth of their budget. The phase monitor has no line of its own. The analog total of 17.3 mW stays well inside the 36 mW limit.
+The divider is 2 % over its line and the PFD and pump 5 % over theirs, while the TSPC dividers use a tenth of their budget. The analog total of 14.8 mW stays well inside the 36 mW limit.
 
 ## Logic
 
@@ -62,7 +63,7 @@ The logic is not in `chivel`. Its figure comes from the flow, whose final report
 | slow | sg13g2_stdcell_slow_1p08V_125C | 1.190 |
 | fast | sg13g2_stdcell_fast_1p32V_m40C | 1.810 |
 
-The report used is the one written by the flow bench of the clean-clone CI run on d6826d1, from the routed layout. `rtl/` and `flow/` are the same at d6826d1 and faafa78. The flow has no typical corner, so there is no logic figure at typical, and none is given here. Without FLOW_REPORT, `make power` runs `flow/run.sh` to make the report in `build/flow` when it is missing.
+The report used is the one written by the flow bench of the clean-clone CI run on aabb14c, from the routed layout. The flow has no typical corner, so there is no logic figure at typical, and none is given here. Without FLOW_REPORT, `make power` runs `flow/run.sh` to make the report in `build/flow` when it is missing.
 
 ## Not run
 
