@@ -186,3 +186,5 @@ What moved:
 Each bench's limit still holds 1.5 x 24.1 / 12.66 = 2.86 times its slowest run here: loop 60 (15.96), vco 40 (8.32), settle 15 (5.06), model 15 (2.99), flow 20 (4.87), spur 6 (1.10), phase_monitor 5 (0.50), pump 3 (0.36 a sample), clock 2 (0.07 a sample), logic 10 (0.26). The settle bench's limit has the least room (14.5 needed).
 
 The next cut would be the narrow R1 fault's six model runs, whose slow runs spend 1.7 CPU minutes each on the jitter budget that its phase_margin row does not read; the bench cannot tell a fault run from a sign-off run, and signoff runs every corner and reference of the row.
+
+A second clean-clone `.ci/run`, on commit b30e0e7 (the docs, plots and pending text from the run above), ran alone on the machine and exited 0 in 33.4 minutes of wall time and 134.9 CPU minutes (133.3 user, 1.6 system), with every row figure equal to the run on aabb14c. Its typical closed loop took 11.96 CPU minutes, which scales the run to 272 minutes. The scaled figure moves by about 6 % between two runs of the same benches, because the yardstick moves with the host as well.
