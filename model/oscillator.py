@@ -47,7 +47,7 @@ def segment(vdd, start, duration, begin, end):
 def clipped_ramp(vdd, start, begin, end):
     """vcp corner points of a vctrl ramp from begin to end at RATE, and the time it ends.
 
-    Where the lead would take vcp past a rail, vcp rests on the rail until vctrl, now settling towards
+    Where the vcp offset ahead of vctrl would cross a rail, vcp rests on the rail until vctrl, now settling towards
     the rail through R3, reaches end."""
     rising = end > begin
     lead = TAU * RATE if rising else -TAU * RATE
