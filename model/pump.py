@@ -30,14 +30,19 @@ def driver(name, source):
     ]
 
 
-def front_end(vdd, period, vpoint, stop):
-    """Bias, PFD, pump and loop filter with the filter charged to vpoint; one ngspice transient."""
+def front_end(vdd, period, vpoint, stop, rate=False, holds=None):
+    """Bias, PFD, pump and loop filter with the filter charged to vpoint; one ngspice transient. With holds (a
+    pair of offsets) vcp is held at vpoint by a source in place of the filter, and fb sits HOLD_CYCLES cycles
+    at each offset from ref in turn."""
     high = period / 2 - EDGE
+    fb = f"vfbsource fb_source 0 pulse(0 {{vdd}} {FIRST_EDGE:.6e} {EDGE:.3e} {EDGE:.3e} {high:.6e} {period:.6e})"
+    if holds is not None:
+        fb = f"vfbsource fb_source 0 pwl({train(vdd, period, holds, HOLD_CYCLES)})"
     lines = [
         "vsupply vdd 0 {vdd}",
         "ven en 0 {vdd}",
-        "vpreset preset 0 0",
-        "vrate rate 0 0",
+        *([] if holds else ["vpreset preset 0 0"]),
+        f"vrate rate 0 {'{vdd}' if rate else 0}",
 
         # BIAS AND ITS LOADS
         "xbias vdd 0 en ibn_vco ibn_cml icp_ref ipfd imon bias",
@@ -46,7 +51,7 @@ def front_end(vdd, period, vpoint, stop):
 
         # CLOCKS
         f"vrefsource ref_source 0 pulse(0 {{vdd}} {FIRST_EDGE:.6e} {EDGE:.3e} {EDGE:.3e} {high:.6e} {period:.6e})",
-        f"vfbsource fb_source 0 pulse(0 {{vdd}} {FIRST_EDGE:.6e} {EDGE:.3e} {EDGE:.3e} {high:.6e} {period:.6e})",
+        fb,
         *driver("ref", "ref_source"),
         *driver("fb", "fb_source"),
 
@@ -54,8 +59,7 @@ def front_end(vdd, period, vpoint, stop):
         "xpfd vdd 0 ref fb up upb dn dnb ipfd pfd",
         "xpump vdd 0 up upb dn dnb icp_ref en rate pump_out charge_pump",
         "vprobe pump_out vcp 0",
-        "xfilter vdd 0 vcp vctrl preset loop_filter",
-        f"cvar vctrl 0 {VARACTOR:g}",
+        *([f"vhold vcp 0 {vpoint:.5f}"] if holds else ["xfilter vdd 0 vcp vctrl preset loop_filter", f"cvar vctrl 0 {VARACTOR:g}"]),
 
         # MONITOR LOAD AND COMPLEMENT DUMMIES
         # The dummy is the monitor's input buffer with its gates, so it stands in for the monitor on up
@@ -68,7 +72,7 @@ def front_end(vdd, period, vpoint, stop):
         # PFD idle, filter charged to the point
         ".nodeset v(xpfd.q_ref)=0 v(xpfd.q_fb)=0 v(xpfd.rst)=0",
         ".ic v(xpfd.a_ref)={vdd} v(xpfd.b_ref)={vdd} v(xpfd.a_fb)={vdd} v(xpfd.b_fb)={vdd}",
-        f".ic v(vcp)={vpoint:.5f} v(xfilter.c1top)={vpoint:.5f} v(vctrl)={vpoint:.5f}",
+        *([] if holds else [f".ic v(vcp)={vpoint:.5f} v(xfilter.c1top)={vpoint:.5f} v(vctrl)={vpoint:.5f}"]),
         # The charge per cycle is a few fC out of 40 fC pulses. A 100 ps step cap with reltol 1e-4
         # keeps it within 0.05 fC of a 2 ps step run at a quarter of the cost.
         ".option method=trap reltol=1e-4",
@@ -188,3 +192,101 @@ def hold(session, name, vpoint, cycles=CYCLES):
     quiet = (time > edges[-1] + QUIET[0]) & (time < edges[-1] + period - QUIET[1])
     dummy = float(np.max(np.abs(traces["v(xpump.dummy)"][quiet] - traces["v(vcp)"][quiet])))
     return Hold(float(np.mean(estimates)), overlaps[-1], dummy, move, time, traces, edges)
+
+
+# GAIN NEAR LOCK
+SPAN = 10e-12  # hold offset either side of zero charge
+HOLD_CYCLES = 3  # per hold, the first one not read
+# First guess at the gain, the middle of the 220 to 270 uA found over the landing ranges. With it one
+# aligned cycle put the centre of the holds within 2 ps of the zero-charge offset.
+GUESS = 250e-6
+# Over twelve points of the landing ranges at slow, typical and fast (and slow with rate set) the second to
+# fifth cycles of a hold spread by at most 0.032 fC, a numerical scatter of the edges of about 0.1 ps. The
+# first cycle after a move sat mostly 0.03 to 0.1 fC away from the next. The holds differ by 4 fC or more,
+# so a spread within this bound moves the gain by 1 % at most.
+SPREAD = 0.04e-15
+ALIGNED = (0.5e-9, 2e-9)  # read window around the aligned edge
+GAIN_VECTORS = ["v(ref)", "v(fb)", "v(up)", "v(dn)", "i(vprobe)"]
+
+
+def train(vdd, period, shifts, count):
+    """PWL points of a clock like the reference that sits count cycles at each shift from it in turn.
+
+    A pulse source moved with alter lost its breakpoints, and the next fb edges strayed by up to 0.25 ps,
+    so every edge here is a point of the source."""
+    high = period / 2 - EDGE
+    points = [(0.0, 0.0)]
+    for index, shift in enumerate(np.repeat(shifts, count)):
+        rise = FIRST_EDGE + index * period + shift
+        points += [(rise, 0.0), (rise + EDGE, vdd), (rise + EDGE + high, vdd), (rise + 2 * EDGE + high, 0.0)]
+    return " ".join(f"{time:.6e} {value:g}" for time, value in points)
+
+
+@dataclass
+class Gain:
+    gain: float  # charge per cycle over feedback minus reference at the PFD inputs, near zero charge, A
+    offset: float  # feedback minus reference at the PFD inputs where the charge per cycle is zero, s
+    offsets: tuple  # mean offset of the read cycles of the hold below and of the hold above, s
+    charges: tuple  # mean charge per cycle of the same cycles, C
+    spread: float  # largest spread of one hold's read charges, C
+
+
+def hold_gain(below, above, bound=SPREAD):
+    """Gain and zero-charge offset from two holds given as (offsets, charges) of their read cycles, one below
+    the zero-charge offset and one above it. A hold whose charges spread over more than bound has not settled."""
+    means, spreads = [], []
+    for offsets, charges in (below, above):
+        offsets, charges = np.asarray(offsets, dtype=float), np.asarray(charges, dtype=float)
+        if offsets.ndim != 1 or offsets.shape != charges.shape or offsets.size < 2:
+            raise WaveformError("a hold needs two or more read cycles, each with an offset and a charge")
+        if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(charges))):
+            raise WaveformError("a hold's offsets or charges are not finite")
+        spreads.append(float(np.ptp(charges)))
+        if spreads[-1] > bound:
+            raise WaveformError(f"a hold's charge per cycle spreads over {spreads[-1] * 1e15:.3f} fC, above "
+                                f"{bound * 1e15:.3f} fC: it has not settled")
+        means.append((float(np.mean(offsets)), float(np.mean(charges))))
+    (low, low_charge), (high, high_charge) = means
+    if high <= low:
+        raise WaveformError(f"the upper hold's offset {high * 1e12:.2f} ps is not above the lower's {low * 1e12:.2f} ps")
+    gain = (high_charge - low_charge) / (high - low)
+    if gain <= 0:
+        raise WaveformError(f"the charge per cycle falls as fb lags: {gain * 1e6:.1f} uA")
+    offset = low - low_charge / gain
+    if not low <= offset <= high:
+        raise WaveformError(f"the zero-charge offset {offset * 1e12:.2f} ps lies outside the holds, "
+                            f"{low * 1e12:.2f} to {high * 1e12:.2f} ps")
+    return Gain(gain, offset, (low, high), (low_charge, high_charge), max(spreads))
+
+
+def near_lock(session, name, vpoint, rate, span=SPAN):
+    """Charge per cycle over offset of the PFD and pump near lock, with vcp held at vpoint. This is the loop's
+    small-signal gain, and near lock it is well above the static pump current.
+
+    One aligned cycle gives the zero-charge offset through GUESS. A second run holds fb span below it and
+    then span above it."""
+    period = 1.0 / session.fref
+    before, after = ALIGNED
+    title = f"PFD and pump gain at vcp {vpoint:.4f} V at {session.corner}"
+
+    # ALIGNED CYCLE
+    text = session.deck(title, front_end(session.vdd, period, vpoint, FIRST_EDGE + after + 0.1e-9, rate, holds=(0.0, 0.0)))
+    time, traces = session.simulate(f"{name}_aligned", text, ["i(vprobe)"])
+    charge = cycle_charges(time, traces["i(vprobe)"], [FIRST_EDGE], before + after, lead=before)[0]
+    centre = -charge / GUESS
+    if not abs(centre) < period / 4:
+        raise WaveformError(f"the aligned cycle put {charge * 1e15:.1f} fC into vcp, too far from lock to hold near it")
+
+    # HOLDS
+    cycles = 2 * HOLD_CYCLES
+    stop = FIRST_EDGE + (cycles - 1) * period + period - LEAD + 0.2e-9
+    text = session.deck(title, front_end(session.vdd, period, vpoint, stop, rate, holds=(centre - span, centre + span)))
+    time, traces = session.simulate(name, text, GAIN_VECTORS)
+    edges = reference_edges(period, cycles)
+    charges = cycle_charges(time, traces["i(vprobe)"], edges, period)
+    holds = []
+    for first in (0, HOLD_CYCLES):
+        read = range(first + 1, first + HOLD_CYCLES)
+        holds.append(([cycle_timing(time, traces, session.vdd, edges[index], period)[0] for index in read],
+                      charges[list(read)]))
+    return hold_gain(*holds)

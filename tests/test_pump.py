@@ -1,3 +1,4 @@
+import math
 import re
 
 import numpy as np
@@ -138,3 +139,137 @@ def test_hold_that_still_moves_fails():
 def test_hold_cut_short_fails():
     with pytest.raises(WaveformError):
         pump.hold(HeldSession([10e-12] * 5, 0.0, short=0.5e-9), "hold", 0.6, cycles=5)
+
+
+# GAIN NEAR LOCK
+
+def ramp(time, at, rise=10e-12):
+    """0 to VDD through VDD/2 at at, straight over rise."""
+    return VDD * np.clip((time - at) / rise + 0.5, 0.0, 1.0)
+
+
+class GainSession:
+    """Stands in for ngspice on the near-lock decks: fb crosses where its PWL points put it, ref where its
+    pulse does, and each cycle puts gain times (offset - zero) into vcp, plus wobble in alternate cycles."""
+
+    fref, vdd, corner = 1 / PERIOD, VDD, "typical"
+
+    def __init__(self, gain, zero, wobble=0.0, short=0.0):
+        self.gain, self.zero, self.wobble, self.short = gain, zero, wobble, short
+        self.runs, self.texts = [], []
+
+    def deck(self, title, body):
+        return body
+
+    def simulate(self, name, text, vectors, control="run"):
+        self.runs.append(name)
+        self.texts.append(text)
+        stop = float(re.search(r"\.tran 10p (\S+) 0 100p", text).group(1)) - self.short
+        words = [float(word) for word in re.search(r"vfbsource fb_source 0 pwl\(([^)]*)\)", text).group(1).split()]
+        times, levels = np.array(words[0::2]), np.array(words[1::2])
+        rises = times[:-1][(levels[:-1] == 0) & (levels[1:] > 0)] + pump.EDGE / 2
+        edges = reference_edges(PERIOD, len(rises))
+        time = np.arange(0, stop, 0.5e-12)
+        traces = {name: np.zeros_like(time) for name in ("v(ref)", "v(fb)", "v(up)", "v(dn)", "i(vprobe)")}
+        for index, (edge, rise) in enumerate(zip(edges + pump.EDGE / 2, rises)):
+            offset = rise - edge
+            late = max(rise, edge) + 200e-12
+            traces["v(ref)"] += ramp(time, edge) - ramp(time, edge + PERIOD / 2)
+            traces["v(fb)"] += ramp(time, rise) - ramp(time, rise + PERIOD / 2)
+            traces["v(up)"] += ramp(time, edge + 50e-12) - ramp(time, late)
+            traces["v(dn)"] += ramp(time, rise + 50e-12) - ramp(time, late)
+            charge = self.gain * (offset - self.zero) + self.wobble * (index % 2)
+            traces["i(vprobe)"] += charge * np.exp(-0.5 * ((time - edge - 0.35e-9) / 20e-12) ** 2) / (20e-12 * math.sqrt(2 * math.pi))
+        return time, {name: traces[name] for name in vectors}
+
+
+def test_train_holds_each_shift_for_its_cycles():
+    words = [float(word) for word in pump.train(VDD, PERIOD, (-3e-12, 17e-12), pump.HOLD_CYCLES).split()]
+    times, levels = np.array(words[0::2]), np.array(words[1::2])
+    rises = times[:-1][(levels[:-1] == 0) & (levels[1:] > 0)]
+    shifts = np.repeat([-3e-12, 17e-12], pump.HOLD_CYCLES)
+    assert rises == pytest.approx(reference_edges(PERIOD, 2 * pump.HOLD_CYCLES) + shifts, rel=0, abs=1e-18)
+    assert np.all(np.diff(times) > 0) and set(levels) == {0.0, VDD}
+
+
+def test_held_front_end_holds_vcp_in_place_of_the_filter():
+    deck = pump.front_end(VDD, PERIOD, 0.55, 30e-9, rate=True, holds=(-3e-12, 17e-12))
+    assert "vhold vcp 0 0.55000" in deck and "vrate rate 0 {vdd}" in deck and "pwl(" in deck
+    assert "xfilter" not in deck and "c1top" not in deck and "vpreset" not in deck
+    assert "xdummyupb vdd 0 upb phase_monitor_dummy" in deck
+
+
+@pytest.mark.parametrize("gain, zero", [(240e-6, 6e-12), (270e-6, -4e-12), (120e-6, 3e-12)])
+def test_near_lock_reads_a_known_gain_and_zero_charge_offset(gain, zero):
+    session = GainSession(gain, zero)
+    found = pump.near_lock(session, "gain", 0.6, False)
+    assert found.gain == pytest.approx(gain, rel=2e-3)
+    assert found.offset == pytest.approx(zero, abs=0.05e-12)
+    centre = gain * zero / pump.GUESS
+    assert found.offsets == pytest.approx((centre - pump.SPAN, centre + pump.SPAN), abs=0.05e-12)
+    assert found.charges[0] < 0 < found.charges[1]
+    assert session.runs == ["gain_aligned", "gain"]
+    assert "vrate rate 0 0" in session.texts[0] and "vhold vcp 0 0.60000" in session.texts[1]
+
+
+def test_near_lock_holds_a_given_span():
+    found = pump.near_lock(GainSession(240e-6, 6e-12), "gain", 0.6, True, span=5e-12)
+    assert found.offsets[1] - found.offsets[0] == pytest.approx(10e-12, abs=0.05e-12)
+    assert found.gain == pytest.approx(240e-6, rel=2e-3)
+
+
+def test_near_lock_refuses_a_swapped_sign():
+    with pytest.raises(WaveformError):
+        pump.near_lock(GainSession(-240e-6, 6e-12), "gain", 0.6, False)
+
+
+def test_near_lock_refuses_holds_beside_the_zero_charge_offset():
+    # A gain four times the guess puts the holds far past a zero-charge offset of 20 ps.
+    with pytest.raises(WaveformError):
+        pump.near_lock(GainSession(1000e-6, 20e-12), "gain", 0.6, False)
+
+
+def test_near_lock_refuses_a_hold_that_has_not_settled():
+    with pytest.raises(WaveformError):
+        pump.near_lock(GainSession(240e-6, 6e-12, wobble=2 * pump.SPREAD), "gain", 0.6, False)
+    assert pump.near_lock(GainSession(240e-6, 6e-12, wobble=0.5 * pump.SPREAD), "gain", 0.6, False).spread == \
+        pytest.approx(0.5 * pump.SPREAD, rel=1e-3)
+
+
+def test_near_lock_cut_short_fails():
+    with pytest.raises(WaveformError):
+        pump.near_lock(GainSession(240e-6, 6e-12, short=1.5e-9), "gain", 0.6, False)
+
+
+def hold(offset, charge, wobble=0.0):
+    return [offset, offset], [charge, charge + wobble]
+
+
+def test_hold_gain_of_known_holds():
+    found = pump.hold_gain(hold(-4e-12, -2.4e-15), hold(16e-12, 2.4e-15))
+    assert found.gain == pytest.approx(240e-6, rel=1e-9)
+    assert found.offset == pytest.approx(6e-12, rel=1e-9)
+    assert found.spread == 0
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_hold_gain_takes_the_larger_spread_in_either_order(order):
+    wobbles = [0.004e-15, 0.011e-15][::order]
+    found = pump.hold_gain(hold(-4e-12, -2.4e-15, wobbles[0]), hold(16e-12, 2.4e-15, wobbles[1]))
+    assert found.spread == pytest.approx(0.011e-15, rel=1e-6)
+
+
+@pytest.mark.parametrize("below, above", [
+    (hold(16e-12, 2.4e-15), hold(-4e-12, -2.4e-15)),  # holds swapped
+    (hold(-4e-12, 2.4e-15), hold(16e-12, -2.4e-15)),  # charge falls as fb lags
+    (hold(-4e-12, 1e-15), hold(16e-12, 6e-15)),  # zero charge below both holds
+    (hold(-4e-12, -6e-15), hold(16e-12, -1e-15)),  # zero charge above both holds
+    (hold(-4e-12, -2.4e-15, 1.2 * pump.SPREAD), hold(16e-12, 2.4e-15)),  # not settled
+    (([-4e-12], [-2.4e-15]), hold(16e-12, 2.4e-15)),  # one read cycle
+    (([-4e-12, -4e-12], [-2.4e-15]), hold(16e-12, 2.4e-15)),  # unequal columns
+    (hold(-4e-12, math.nan), hold(16e-12, 2.4e-15)),  # garbled charge
+    (hold(-4e-12, -2.4e-15), hold(math.inf, 2.4e-15)),  # garbled offset
+])
+def test_hold_gain_refuses_bad_holds(below, above):
+    with pytest.raises(WaveformError):
+        pump.hold_gain(below, above)
