@@ -74,8 +74,9 @@ def front_end(vdd, period, vpoint, stop, rate=False, holds=None):
         ".ic v(xpfd.a_ref)={vdd} v(xpfd.b_ref)={vdd} v(xpfd.a_fb)={vdd} v(xpfd.b_fb)={vdd}",
         *([] if holds else [f".ic v(vcp)={vpoint:.5f} v(xfilter.c1top)={vpoint:.5f} v(vctrl)={vpoint:.5f}"]),
         # The charge per cycle is a few fC out of 40 fC pulses. A 100 ps step cap with reltol 1e-4
-        # keeps it within 0.05 fC of a 2 ps step run at a quarter of the cost.
-        ".option method=trap reltol=1e-4",
+        # keeps it within 0.05 fC of a 2 ps step run at a quarter of the cost. The held decks read the
+        # difference of two such charges, where 1e-4 scattered the edges by up to 0.3 ps from cycle to cycle.
+        f".option method=trap reltol={'1e-5' if holds else '1e-4'}",
         f".tran 10p {stop:.6e} 0 100p",
     ]
     return "\n".join(lines)
@@ -201,19 +202,16 @@ HOLD_CYCLES = 3  # per hold, the first one not read
 # aligned cycle put the centre of the holds within 2 ps of the zero-charge offset.
 GUESS = 250e-6
 # Over twelve points of the landing ranges at slow, typical and fast (and slow with rate set) the second to
-# fifth cycles of a hold spread by at most 0.032 fC, a numerical scatter of the edges of about 0.1 ps. The
-# first cycle after a move sat mostly 0.03 to 0.1 fC away from the next. The holds differ by 4 fC or more,
-# so a spread within this bound moves the gain by 1 % at most.
-SPREAD = 0.04e-15
+# fifth cycles of a hold spread by at most 0.020 fC, and the two read cycles by at most 0.015 fC. The first
+# cycle after a move sat mostly 0.03 to 0.1 fC away from the next. The holds differ by 4 fC or more, so a
+# spread within this bound moves the gain by 0.6 % at most.
+SPREAD = 0.025e-15
 ALIGNED = (0.5e-9, 2e-9)  # read window around the aligned edge
 GAIN_VECTORS = ["v(ref)", "v(fb)", "v(up)", "v(dn)", "i(vprobe)"]
 
 
 def train(vdd, period, shifts, count):
-    """PWL points of a clock like the reference that sits count cycles at each shift from it in turn.
-
-    A pulse source moved with alter lost its breakpoints, and the next fb edges strayed by up to 0.25 ps,
-    so every edge here is a point of the source."""
+    """PWL points of a clock like the reference that sits count cycles at each shift from it in turn."""
     high = period / 2 - EDGE
     points = [(0.0, 0.0)]
     for index, shift in enumerate(np.repeat(shifts, count)):
