@@ -16,6 +16,7 @@ from model.fit import (filter_values as fit_filter, landing_range, load_capacita
                        reset_width, source_admittance, worst_points)
 from model.loop import LoopParameters, bandwidth, phase_margin, unity_gain  # noqa: E402
 from model.ngspice import Session, SimulationError  # noqa: E402
+from model.pump import near_lock  # noqa: E402
 from model.noise import (SpectrumError, clock_budget, edge_timing, filter_phase, gate_bias_phase,  # noqa: E402
                          kick_response, oscillator_phase, pump_phase, read_spectrum, reference_phase, settled_gain)
 from model.measure import cycle_means  # noqa: E402
@@ -128,6 +129,12 @@ def pump_current(session, vlock, rate, noise=False, extra=()):
         spectrum = (freq, amplitude ** 2)
     means = [0.5 * (found[f"icp_up{index}"] + found[f"icp_dn{index}"]) for index in range(len(extra))]
     return found["icp_up"], found["icp_dn"], spectrum, means
+
+
+def pump_gains(session, volts, rate):
+    """Near-lock gain of the PFD and pump (A) with vcp held at each of volts, one deck each. A deck with a copy
+    for each point cost more than the separate decks together, since each copy's edges cut the others' steps."""
+    return [near_lock(session, f"pump_gain_{level:.4f}", level, rate).gain for level in volts]
 
 
 def timing_copy(tag, lead, vlock, vdd, start):
@@ -256,19 +263,22 @@ def tuning_slope(points, freqs, vlock):
 
 
 def measure_blocks(session, lock, noise=False, extra=()):
-    """Loop parameters from block runs at session's corner, and Icp and Cv at each vctrl of extra. With noise
-    also the inputs of the jitter budget that come from the same runs (None without): the pump's on-time and
-    current noise, and the held oscillator's common modes and gate bias noise at the lock point."""
+    """Loop parameters from block runs at session's corner, with the pump's near-lock gain as Icp, and the
+    static Icp, the near-lock gain and Cv at each vctrl of extra. With noise also the inputs of the jitter
+    budget that come from the same runs (None without): the pump's on-time and current noise, and the held
+    oscillator's common modes and gate bias noise at the lock point. The static Icp at the lock point comes
+    last."""
     rate = rate_set(session)
     band, vlock, (points, freqs) = lock
     up, down, spectrum, currents = pump_current(session, vlock, rate, noise, extra)
+    gain, *gains = pump_gains(session, [vlock, *extra], rate)
     delay, on_time, _ = pump_timing(session, vlock, rate, width=noise)
     values = filter_values(session)
     (load, *loads), common, gate_bias = held_runs(session, band, [vlock, *extra], noise)
-    params = LoopParameters(icp=0.5 * (up + down), cvar=load, ko=tuning_slope(points, freqs, vlock),
+    params = LoopParameters(icp=gain, cvar=load, ko=tuning_slope(points, freqs, vlock),
                             fref=session.fref, ratio=RATIO, delay=delay, **values).check()
     shared = {"on_time": on_time, "pump_noise": spectrum, "common": common, "gate_bias": gate_bias} if noise else None
-    return params, shared, dict(zip(extra, zip(currents, loads)))
+    return params, shared, dict(zip(extra, zip(currents, gains, loads))), 0.5 * (up + down)
 
 
 def fit_blocks(session, target, lock=None):
@@ -319,23 +329,24 @@ def landed_points(lock, runs):
 
 
 def judge(session, params, lock, table, points, known, loads):
-    """Bandwidth and phase margin at each lock point, with Ko from the band table and Cv and Icp of that
-    point. known holds (Icp, Cv) by vctrl, and a point within a mV of one takes it; loads gives Cv at the
-    others."""
+    """Bandwidth and phase margin at each lock point, with Ko from the band table and Cv and the pump's
+    near-lock gain of that point. known holds (static Icp, near-lock gain, Cv) by vctrl, and a point within a
+    mV of one takes it; loads gives Cv at the others."""
     def near(level):
         return min(known, key=lambda volts: abs(volts - level)) if known else None
 
     rest = sorted({level for _, _, level in points if near(level) is None or abs(near(level) - level) > 1e-3})
     if rest:
-        up, down, _, currents = pump_current(session, rest[0], rate_set(session), extra=rest[1:])
+        rate = rate_set(session)
+        up, down, _, currents = pump_current(session, rest[0], rate, extra=rest[1:])
         currents = [0.5 * (up + down), *currents]
-        known = {**known, **dict(zip(rest, zip(currents, loads(rest))))}
+        known = {**known, **dict(zip(rest, zip(currents, pump_gains(session, rest, rate), loads(rest))))}
     rows = []
     for label, band, level in points:
-        current, load = known[near(level)]
-        there = dataclasses.replace(params, icp=current, cvar=load, ko=tuning_slope(table.points, table.frequencies[band], level)).check()
+        current, gain, load = known[near(level)]
+        there = dataclasses.replace(params, icp=gain, cvar=load, ko=tuning_slope(table.points, table.frequencies[band], level)).check()
         rows.append({"label": label, "band": band, "vctrl": level, "ko": there.ko, "cvar": load, "icp": current,
-                     "bandwidth": bandwidth(there), "phase_margin": phase_margin(there)})
+                     "gain": gain, "bandwidth": bandwidth(there), "phase_margin": phase_margin(there)})
     return rows
 
 
@@ -395,16 +406,17 @@ def corner_table(session, lock):
     return table, path
 
 
-def lock_run(session, params, path):
+def lock_run(session, params, path, current):
     """Reset release to lock of the logic under Icarus closed around the acquisition model at the corner,
-    with the band table at path."""
+    with the band table at path. The model's pump carries the static current, since acquisition runs at
+    offsets far beyond those where the near-lock gain holds."""
     from benches.logic_bench.run import lock_time
 
     start = bias_start(session)
     wait = BIAS_CYCLES * 4 / session.fref
     settings = {
         "table": str(path),
-        "icp": params.icp,
+        "icp": current,
         # The fitted Icp was measured with rate set at 193.75 MHz, so the model must add no rate gain.
         "rate": rate_set(session),
         "rate_gain": 1.0,
@@ -596,15 +608,15 @@ def main():
     # The jitter budget is judged at slow alone and reuses the fit's pump and held oscillator runs.
     noise = session.corner == "slow"
     ends, (low, high) = range_points(session, lock)
-    params, shared, known = measure_blocks(session, lock.triple(), noise, [level for _, _, level in ends])
-    known[lock.vctrl] = (params.icp, params.cvar)
+    params, shared, known, static = measure_blocks(session, lock.triple(), noise, [level for _, _, level in ends])
+    known[lock.vctrl] = (static, params.icp, params.cvar)
 
     # The held runs read the varactor with the tank at rest and vctrl on a source, which misses up to a third
     # of the load near the lock point. The loop takes its load from the landing curve instead.
     held = params.cvar
     loads = ramp_load(session, lock.band, params.r3, params.c3)
-    known = {level: (current, load) for (level, (current, _)), load in zip(known.items(), loads(list(known)))}
-    params = dataclasses.replace(params, cvar=known[lock.vctrl][1]).check()
+    known = {level: (current, gain, load) for (level, (current, gain, _)), load in zip(known.items(), loads(list(known)))}
+    params = dataclasses.replace(params, cvar=known[lock.vctrl][2]).check()
     mark("blocks")
 
     with open(session.folder / "loop_parameters.csv", "w", newline="") as stream:
@@ -617,7 +629,9 @@ def main():
     print(f"vctrl_lock_v = {lock.vctrl:.4f}")
     print(f"curve_bands = {len(lock.curves)}")
     print(f"preset_reads = {len(set(lock.presets) - set(lock.curves))}")
-    print(f"icp_ua = {params.icp * 1e6:.2f}")
+    print(f"icp_static_ua = {static * 1e6:.2f}")
+    print(f"pump_gain_ua = {params.icp * 1e6:.2f}")
+    print(f"pump_gain_ratio = {params.icp / static:.3f}")
     print(f"r1_kohm = {params.r1 / 1e3:.3f}")
     print(f"c1_pf = {params.c1 * 1e12:.2f}")
     print(f"c2_pf = {params.c2 * 1e12:.3f}")
@@ -632,7 +646,7 @@ def main():
     print(f"phase_margin_lock_deg = {phase_margin(params):.2f}")
 
     table, path = corner_table(session, lock)
-    (worst, fastest), runs, start, used = lock_run(session, params, path)
+    (worst, fastest), runs, start, used = lock_run(session, params, path, static)
     print(f"bias_start_ns = {start * 1e9:.1f}")
     print(f"search_band = {worst['band']}")
     print(f"vctrl_landed_v = {worst['vctrl']:.4f}")
@@ -649,10 +663,12 @@ def main():
     mark("points")
     with open(session.folder / "lock_points.csv", "w", newline="") as stream:
         sheet = csv.writer(stream)
-        sheet.writerow(["point", "band", "vctrl_v", "ko_mhz_v", "cvar_pf", "icp_ua", "bandwidth_mhz", "phase_margin_deg"])
+        sheet.writerow(["point", "band", "vctrl_v", "ko_mhz_v", "cvar_pf", "icp_ua", "pump_gain_ua", "bandwidth_mhz",
+                        "phase_margin_deg"])
         for row in rows:
             sheet.writerow([row["label"], row["band"], f"{row['vctrl']:.4f}", f"{row['ko'] / 1e6:.1f}", f"{row['cvar'] * 1e12:.3f}",
-                            f"{row['icp'] * 1e6:.2f}", f"{row['bandwidth'] / 1e6:.3f}", f"{row['phase_margin']:.2f}"])
+                            f"{row['icp'] * 1e6:.2f}", f"{row['gain'] * 1e6:.2f}", f"{row['bandwidth'] / 1e6:.3f}",
+                            f"{row['phase_margin']:.2f}"])
     figures = [(index, row["bandwidth"], row["phase_margin"]) for index, row in enumerate(rows)]
     (at_bandwidth, _, _), (at_margin, _, _) = worst_points(figures, *BANDWIDTH_ROW)
     print(f"landing_low_v = {low:.4f}")

@@ -7,7 +7,7 @@ from scipy.optimize import brentq, minimize_scalar
 
 @dataclass
 class LoopParameters:
-    icp: float  # pump current, A (UP and DN mean)
+    icp: float  # PFD and pump gain near lock, A (charge per cycle per second of phase error)
     r1: float  # zero resistor, ohm
     c1: float  # integrating capacitor, F
     c2: float  # ripple capacitor at vcp, F

@@ -265,18 +265,21 @@ def test_judge_takes_each_point_from_its_own_band_and_load():
     table = measured_table(lock.curves, lock.presets, 0.6)
     params = bench.LoopParameters(icp=200e-6, r1=5.5e3, c1=36e-12, c2=1.5e-12, r3=8e3, c3=0.2e-12, cvar=0.3e-12,
                                   ko=500e6, fref=200e6, delay=260e-12)
-    known = {0.5: (200e-6, 0.5e-12), 0.7: (210e-6, 0.3e-12)}
+    known = {0.5: (200e-6, 240e-6, 0.5e-12), 0.7: (210e-6, 280e-6, 0.3e-12)}
     rows = bench.judge(None, params, lock, table, [("a", 5, 0.5004), ("b", 6, 0.7)], known, None)
-    assert rows[0]["cvar"] == 0.5e-12 and rows[1]["icp"] == 210e-6
+    assert rows[0]["cvar"] == 0.5e-12 and rows[1]["icp"] == 210e-6 and rows[1]["gain"] == 280e-6
     assert rows[0]["ko"] == pytest.approx(bench.tuning_slope(*lock.curves[5], 0.5004), rel=1e-6, abs=0)
     assert rows[1]["ko"] == pytest.approx(1.01 * bench.tuning_slope(*lock.curves[5], 0.7), rel=1e-6, abs=0)
-    lower = bench.dataclasses.replace(params, icp=210e-6, cvar=0.3e-12, ko=rows[1]["ko"])
+    # The loop at each point runs on the near-lock gain, not on the static current.
+    lower = bench.dataclasses.replace(params, icp=280e-6, cvar=0.3e-12, ko=rows[1]["ko"])
     assert rows[1]["bandwidth"] == pytest.approx(bench.bandwidth(lower), rel=1e-6, abs=0)
+    static = bench.dataclasses.replace(lower, icp=210e-6)
+    assert rows[1]["bandwidth"] > 1.2 * bench.bandwidth(static)
 
 
 @pytest.mark.parametrize("rest", [[0.45, 0.75], [0.75, 0.45]])
 def test_judge_measures_each_new_point_once_and_keeps_its_own_values(monkeypatch, rest):
-    """Icp rises and Cv falls with vctrl here, so a point given its neighbour's values shows."""
+    """Icp and the gain rise and Cv falls with vctrl here, so a point given its neighbour's values shows."""
     bench = bench_module()
     lock = curved_lock()
     table = measured_table(lock.curves, lock.presets, 0.6)
@@ -288,7 +291,14 @@ def test_judge_measures_each_new_point_once_and_keeps_its_own_values(monkeypatch
         calls.append((vlock, list(extra)))
         return 190e-6 + 40e-6 * vlock, 210e-6 + 40e-6 * vlock, None, [200e-6 + 40e-6 * level for level in extra]
 
+    gained = []
+
+    def pump_gains(session, volts, rate):
+        gained.append(list(volts))
+        return [250e-6 + 100e-6 * level for level in volts]
+
     monkeypatch.setattr(bench, "pump_current", pump_current)
+    monkeypatch.setattr(bench, "pump_gains", pump_gains)
     monkeypatch.setattr(bench, "rate_set", lambda session: False)
     loads = []
 
@@ -297,11 +307,12 @@ def test_judge_measures_each_new_point_once_and_keeps_its_own_values(monkeypatch
         return [1e-12 - 1e-12 * level for level in volts]
 
     points = [("landed", 5, rest[0]), ("landed", 5, rest[1]), ("fit", 5, 0.6)]
-    rows = bench.judge(None, params, lock, table, points, {0.6: (200e-6, 0.3e-12)}, ramp)
+    rows = bench.judge(None, params, lock, table, points, {0.6: (200e-6, 260e-6, 0.3e-12)}, ramp)
     assert calls == [(min(rest), [max(rest)])]
-    assert loads == [sorted(rest)]
+    assert loads == [sorted(rest)] and gained == [sorted(rest)]
     for row in rows:
         assert row["icp"] == pytest.approx(200e-6 + 40e-6 * row["vctrl"] if row["label"] == "landed" else 200e-6, rel=1e-12, abs=0)
+        assert row["gain"] == pytest.approx(250e-6 + 100e-6 * row["vctrl"] if row["label"] == "landed" else 260e-6, rel=1e-12, abs=0)
         assert row["cvar"] == pytest.approx(1e-12 - 1e-12 * row["vctrl"] if row["label"] == "landed" else 0.3e-12, rel=1e-12, abs=0)
 
 
@@ -481,3 +492,57 @@ def test_held_runs_refuse_a_missing_gate_noise_spectrum(tmp_path):
     bench = bench_module()
     with pytest.raises(bench.SpectrumError):
         bench.held_runs(HeldSession(tmp_path, spectrum=False), 5, [0.6, 0.45], noise=True)
+
+
+# NEAR-LOCK GAIN
+def test_pump_gains_measure_each_point_in_order_with_the_rate(monkeypatch):
+    bench = bench_module()
+    calls = []
+
+    def near_lock(session, name, level, rate):
+        calls.append((name, level, rate))
+        return SimpleNamespace(gain=200e-6 + 100e-6 * level)
+
+    monkeypatch.setattr(bench, "near_lock", near_lock)
+    assert bench.pump_gains(None, [0.7, 0.45], True) == pytest.approx([270e-6, 245e-6], rel=1e-12, abs=0)
+    assert [level for _, level, _ in calls] == [0.7, 0.45] and all(rate is True for _, _, rate in calls)
+    assert len({name for name, _, _ in calls}) == 2
+
+
+@pytest.mark.parametrize("extra", [[0.45, 0.75], [0.75, 0.45]])
+def test_measure_blocks_take_the_near_lock_gain_as_icp_and_keep_the_static_current(monkeypatch, extra):
+    """The static current and the gain both rise with vctrl here, so a swapped or shifted value shows."""
+    bench = bench_module()
+    monkeypatch.setattr(bench, "rate_set", lambda session: False)
+    monkeypatch.setattr(bench, "pump_current", lambda session, vlock, rate, noise, extra: (
+        190e-6 + 20e-6 * vlock, 210e-6 + 20e-6 * vlock, None, [200e-6 + 20e-6 * level for level in extra]))
+    monkeypatch.setattr(bench, "pump_gains", lambda session, volts, rate: [250e-6 + 100e-6 * level for level in volts])
+    monkeypatch.setattr(bench, "pump_timing", lambda session, vlock, rate, width: (300e-12, None, 1e-13))
+    monkeypatch.setattr(bench, "filter_values", lambda session: dict(FILTER))
+    monkeypatch.setattr(bench, "held_runs", lambda session, band, volts, noise: ([0.3e-12 + 0.1e-12 * level for level in volts], None, None))
+    session = SimpleNamespace(fref=200e6)
+    params, shared, known, static = bench.measure_blocks(session, (5, 0.6, ([0.3, 0.9], [6.2e9, 6.5e9])), extra=extra)
+    assert params.icp == pytest.approx(310e-6, rel=1e-12, abs=0)
+    assert static == pytest.approx(212e-6, rel=1e-12, abs=0)
+    assert shared is None
+    for level in extra:
+        assert known[level] == pytest.approx((200e-6 + 20e-6 * level, 250e-6 + 100e-6 * level, 0.3e-12 + 0.1e-12 * level),
+                                             rel=1e-12, abs=0)
+
+
+def test_lock_run_closes_the_logic_around_the_static_current(monkeypatch, tmp_path):
+    bench = bench_module()
+    from benches.logic_bench import run as logic
+    seen = {}
+
+    def lock_time(settings, folder):
+        seen.update(settings)
+        return {"runs": [{"locked_us": 7.0, "settled_us": 6.9, "lock_time_us": 7.0 + 0.01 * index, "cal_fail": 0}
+                         for index in range(bench.PHASES)]}
+
+    monkeypatch.setattr(logic, "lock_time", lock_time)
+    monkeypatch.setattr(bench, "bias_start", lambda session: 80e-9)
+    params = LoopParameters(icp=260e-6, cvar=0.4e-12, ko=470e6, fref=200e6, delay=300e-12, **FILTER)
+    session = SimpleNamespace(fref=200e6, vdd=1.2, folder=tmp_path)
+    bench.lock_run(session, params, tmp_path / "band_table.csv", 200e-6)
+    assert seen["icp"] == 200e-6 and seen["cvar"] == 0.4e-12
