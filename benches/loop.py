@@ -3,7 +3,7 @@ import json
 import math
 import re
 import sys
-from dataclasses import asdict, dataclass, replace
+from dataclasses import asdict, dataclass
 from pathlib import Path
 
 import numpy as np
@@ -11,7 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches.model import fit_blocks, rate_set  # noqa: E402
-from model.loop import loop_gain_ratio, start_time, step_response  # noqa: E402
+from model.loop import scaled_fits, start_time, step_response  # noqa: E402
 from model.measure import (correction_sign, counts_per_cycle, cycle_means, edge_frequency, phase_errors, slope,  # noqa: E402
                            step_error)
 from model.ngspice import Session, SimulationError  # noqa: E402
@@ -273,8 +273,7 @@ def main():
     # and then fails the bench.
     unfitted = None
     try:
-        gain = loop_gain_ratio(fitted, after, STEP, **start)
-        scaled = [loop_gain_ratio(replace(fitted, ko=fitted.ko * scale), after, STEP, **start) for scale in SCALES]
+        gain, *scaled = scaled_fits(fitted, after, STEP, SCALES, **start)
     except ValueError as error:
         unfitted = error
     spent["model"] = session.cpu_seconds - sum(spent.values())

@@ -268,3 +268,8 @@ def loop_gain_ratio(params, measured, step, **start):
     found = minimize_scalar(misfit, bounds=(grid[best - 1], grid[best + 1]), method="bounded",
                             options={"xatol": 1e-5})
     return math.exp(found.x if found.fun <= values[best] else grid[best])
+
+
+def scaled_fits(params, measured, step, scales, **start):
+    """loop_gain_ratio of params, then of params with Ko times each of scales."""
+    return [loop_gain_ratio(replace(params, ko=params.ko * scale), measured, step, **start) for scale in (1.0, *scales)]

@@ -7,7 +7,8 @@ import numpy as np
 import pytest
 
 from model.loop import (LoopParameters, _PhaseDomain, bandwidth, filter_impedance, loop_gain_ratio, open_loop,
-                        oscillator_transfer, phase_margin, reference_transfer, start_time, step_response, unity_gain)
+                        oscillator_transfer, phase_margin, reference_transfer, scaled_fits, start_time, step_response,
+                        unity_gain)
 
 PLAN = LoopParameters(icp=200e-6, r1=5.5e3, c1=36e-12, c2=1.5e-12, r3=8e3, c3=0.2e-12, cvar=0.3e-12, ko=542e6, fref=200e6)
 
@@ -210,6 +211,13 @@ def test_fit_resolves_the_scaled_models():
         found = loop_gain_ratio(replace(PLAN, ko=PLAN.ko * scale), measured, 120e-12, **START)
         assert found == pytest.approx(1 / scale, rel=1e-3)
         assert not 0.85 <= found <= 1.15
+
+
+@pytest.mark.parametrize("scales", [(0.7, 1.3), (1.3, 0.7)])
+def test_scaled_fits_come_in_order_after_the_plain_fit(scales):
+    measured = step_response(replace(PLAN, ko=PLAN.ko * 1.1), 120e-12, 40, **START)
+    found = scaled_fits(PLAN, measured, 120e-12, scales, **START)
+    assert found == pytest.approx([1.1, 1.1 / scales[0], 1.1 / scales[1]], rel=1e-3)
 
 
 def test_fit_catches_a_factor_of_two():
