@@ -1,3 +1,4 @@
+import csv
 import sys
 from pathlib import Path
 
@@ -6,17 +7,18 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches.model import filter_values as measure_filter, ramp_load  # noqa: E402
+from benches.loop import SCALES, resolves  # noqa: E402
+from benches.model import filter_values as measure_filter, pump_timing, ramp_load  # noqa: E402
 from model import pump  # noqa: E402
 from model.acquisition import BandTable, Parameters  # noqa: E402
 from model.band_table import lock_band, measured_table  # noqa: E402
-from model.fit import FitError  # noqa: E402
-from model.measure import cycle_means, phase_errors, slope  # noqa: E402
+from model.loop import LoopParameters, scaled_fits, start_time, step_response  # noqa: E402
+from model.measure import cycle_means, phase_errors, slope, step_error  # noqa: E402
 from model.ngspice import Session, SimulationError  # noqa: E402
 from model.oscillator import EVERY_PHASE, search_lock  # noqa: E402
 from model.oscillator_model import (charge_scatter, landing_error,  # noqa: E402
-                                    model_errors, output_swing, reference_delay, settled_vctrl, settling_time,
-                                    start_phase, tuning_line)
+                                    model_errors, output_swing, phase_frequency, reference_delay, settled_vctrl,
+                                    settling_time, start_phase, step_moment, stepped_edges, tuning_line)
 from model.waves import WaveformError, crossings, read_raw  # noqa: E402
 
 RATIO = 32
@@ -26,7 +28,8 @@ PHASE_ERROR = 1e-9  # feedback lag or lead at the first comparison
 SETTLED = 10  # last cycles judged
 LIMIT = 50e-12
 RATE_BELOW = 196.875e6  # references under this set the pump's rate input
-VECTORS = ["v(ref)", "v(fb)", "v(vctrl)", "v(vcp)", "v(phase)", "i(vprobe)"]
+PLATE = "v(xfilter.c1top)"
+VECTORS = ["v(ref)", "v(fb)", "v(vctrl)", "v(vcp)", "v(phase)", "i(vprobe)", PLATE]
 OFFSET_VECTORS = ["v(ref)", "v(fb)", "v(up)", "v(dn)", "v(vcp)", "i(vprobe)"]
 
 # ACQUISITION
@@ -35,6 +38,12 @@ ACQUISITION_MARGIN = 1.3  # run length over the model's acquisition time, before
 MODEL_RUN = 4e-6
 TAIL = 0.5e-12  # the model's error this close to its end counts as static
 SETTLE = 0.9e-6  # shortest run after the release, before the judged cycles
+
+# NEAR-LOCK STEP
+# The step keeps the PFD near lock, where the pump's gain is well above its static current.
+STEP = 20e-12
+STEP_CYCLES = 16
+JUDGED_END = 0.2e-9  # reference edges this close to the end of the judged run are not judged
 
 INVERTER = ("sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u",
             "sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u")
@@ -87,12 +96,25 @@ def loop_blocks(rate, vdd):
 # CLOSED-LOOP RUN
 
 def loop_body(session, target, fitted, cvar, rate, length, error):
-    """The loop from error behind, held in preset for 1.5 reference periods and then released."""
+    """The loop from error behind, held in preset for 1.5 reference periods, released and judged up to stop.
+    The control lines then move the reference edges STEP earlier at moment and run on to end, STEP_CYCLES
+    cycles later."""
     vdd, period = session.vdd, 1.0 / session.fref
     delay = reference_delay(error)
     release = 1.5 * period
     stop = release + length + 0.6 * period
     high = period / 2 - 40e-12
+    # The step comes after every judged edge and the alter changes nothing before it, so the judged cycles
+    # stay those of the run without the step.
+    moment = step_moment(delay, period, stop - JUDGED_END)
+    end = moment + (STEP_CYCLES + 0.35) * period
+    control = "\n".join([
+        f"stop when time > {moment:.6e}",
+        "run",
+        f"alter @vrefsource[pulse] = [ 0 {vdd:g} {delay - STEP:.6e} 4e-11 4e-11 {high:.6e} {period:.6e} ]",
+        "delete all",
+        "resume",
+    ])
     body = "\n".join([
         "vsupply vdd 0 {vdd}",
         "ven en 0 {vdd}",
@@ -116,23 +138,24 @@ def loop_body(session, target, fitted, cvar, rate, length, error):
         f".save {' '.join(VECTORS)}",
         SOLVER,
         # The divider model bounds the step at its own edges, so the step elsewhere is left free.
-        f".tran 10p {stop:.6e} 0 1n",
+        f".tran 10p {end:.6e} 0 1n",
     ])
-    return body, release, stop
+    return body, release, stop, control, moment, end
 
 
 class Run:
     """Phase errors at the PFD inputs of a closed-loop run after its release."""
 
-    def __init__(self, session, name, title, body, release, stop):
-        self.time, self.traces = session.simulate(name, session.deck(title, body), VECTORS)
+    def __init__(self, session, name, title, body, release, stop, control="run"):
+        self.time, self.traces = session.simulate(name, session.deck(title, body), VECTORS, control=control)
         half = session.vdd / 2
         reference = crossings(self.time, self.traces["v(ref)"], half, "rise")
-        feedback = crossings(self.time, self.traces["v(fb)"], half, "rise")
-        self.reference = reference[(reference > release) & (reference < stop - 0.2e-9)]
+        self.feedback = crossings(self.time, self.traces["v(fb)"], half, "rise")
+        self.edges = reference
+        self.reference = reference[(reference > release) & (reference < stop - JUDGED_END)]
         if len(self.reference) < SETTLED + 2:
             raise WaveformError(f"{name}: only {len(self.reference)} reference edges after the release")
-        self.errors = phase_errors(self.reference, feedback)
+        self.errors = phase_errors(self.reference, self.feedback)
         self.settled = settling_time(self.reference, self.errors, LIMIT, SETTLED)
         self.release = release
 
@@ -191,6 +214,37 @@ def zero_charge_offset(session, vpoint, rate, current, cvar):
         raise WaveformError(f"the zero-charge offset still spreads over {np.ptp(estimates) * 1e12:.2f} ps")
     vcp = cycle_means(time, traces["v(vcp)"], [edges[0] - pump.LEAD, edges[-1] - pump.LEAD + period])
     return float(np.mean(estimates)), float(np.mean(vcp))
+
+
+# NEAR-LOCK STEP
+
+def step_start(run, moment, end, target, offset, params):
+    """Phase errors at the STEP_CYCLES reference edges after the step, and the phase-domain model's start
+    state as the loop bench reads it. The state holds the error that the first moved edge would have had
+    unmoved, the oscillator's frequency error over the cycle before it, the given static offset, vcp and vctrl
+    less the C1 plate at the model's start, and vctrl less the plate over the cycle before the step."""
+    period = 1.0 / params.fref
+    before, stepped = stepped_edges(run.edges[run.edges < end - JUDGED_END], moment, period, STEP, STEP_CYCLES)
+    after = phase_errors(np.concatenate([[before], stepped]), run.feedback)[1:]
+    time, plate = run.time, run.traces[PLATE]
+    begin = stepped[0] + STEP + start_time(params, STEP, after[0] - STEP)
+    around = [begin - 0.5 / target, begin + 0.5 / target]
+    return after, {
+        "phase_error": float(after[0] - STEP),
+        "frequency_error": phase_frequency(time, run.traces["v(phase)"], before, stepped[0]),
+        "offset": offset,
+        "vcp": float(cycle_means(time, run.traces["v(vcp)"] - plate, around)[0]),
+        "vctrl": float(cycle_means(time, run.traces["v(vctrl)"] - plate, around)[0]),
+        "vctrl_mean": float(cycle_means(time, run.traces["v(vctrl)"] - plate, [before, stepped[0]])[0]),
+    }
+
+
+def write_step(path, measured, predicted):
+    with open(path, "w", newline="") as stream:
+        table = csv.writer(stream)
+        table.writerow(["cycle", "phase_error_ps", "model_error_ps"])
+        for index, error in enumerate(measured):
+            table.writerow([index, f"{error * 1e12:.3f}", "" if predicted is None else f"{predicted[index] * 1e12:.3f}"])
 
 
 # MODEL OF THE ACQUISITION
@@ -274,8 +328,8 @@ def main():
 
     # CLOSED LOOP
     length = max(SETTLE, quiet - release, ACQUISITION_MARGIN * model) + SETTLED * period
-    body, release, stop = loop_body(session, target, start, cvar, rate, length, error)
-    run = Run(session, "settle", f"chivel acquisition and settling at {session.corner}", body, release, stop)
+    body, release, stop, control, moment, end = loop_body(session, target, start, cvar, rate, length, error)
+    run = Run(session, "settle", f"chivel acquisition and settling at {session.corner}", body, release, stop, control)
     errors = run.errors
     vcp = float(np.mean(run.last("v(vcp)")))
     charges = run.charges(period)
@@ -320,12 +374,48 @@ def main():
     else:
         print(f"acquisition_us = {(run.settled - release) * 1e6:.4f}")
         print(f"acquisition_ratio = {(run.settled - release) / model:.3f}")
+
+    # NEAR-LOCK STEP
+    before = session.cpu_seconds
+    gain = pump.near_lock(session, "near_lock", vcp, rate)
+    sampling = pump_timing(session, vcp, rate, width=False)[0]
+    added = session.cpu_seconds - before
+    near = LoopParameters(icp=gain.gain, cvar=cvar + VCTRL_WIRE, ko=ko, fref=session.fref, ratio=RATIO,
+                          delay=sampling, **filter_fit).check()
+    after, state = step_start(run, moment, end, target, offset, near)
+    # A response that no gain fits still prints the figures above, and then fails the bench.
+    unfitted = None
+    try:
+        predicted = step_response(near, STEP, STEP_CYCLES, **state)
+        fitted, *scaled = scaled_fits(near, after, STEP, SCALES, **state)
+    except ValueError as error:
+        unfitted = error
+    write_step(session.folder / "near_lock_cycles.csv", after, None if unfitted else predicted)
+
+    print(f"pump_gain_ua = {gain.gain * 1e6:.2f}")
+    print(f"pump_gain_ratio = {gain.gain / current:.3f}")
+    print(f"near_lock_delay_ps = {sampling * 1e12:.1f}")
+    print(f"near_lock_phase_ps = {state['phase_error'] * 1e12:.2f}")
+    print(f"near_lock_frequency_ppm = {state['frequency_error'] / target * 1e6:.2f}")
+    if unfitted is None:
+        print(f"near_lock_error_pct = {step_error(after, predicted, STEP):.2f}")
+        print(f"near_lock_gain_ratio = {fitted:.3f}")
+        for scale, value in zip(SCALES, scaled):
+            print(f"near_lock_gain_ratio_ko{round(scale * 100)} = {value:.3f}")
+    print(f"cpu_near_lock_minutes = {added / 60:.2f}")
     print(f"cpu_minutes = {session.cpu_seconds / 60:.2f}")
+    if unfitted is not None:
+        raise WaveformError(f"no loop gain fits the transistors' response to the near-lock step: {unfitted}")
+    # A fit that cannot tell the Ko-scaled models apart cannot tell a 30 % gain error either.
+    if not resolves(scaled):
+        found = ", ".join(f"{value:.3f}" for value in scaled)
+        raise WaveformError(f"the models with Ko x {SCALES} fit the near-lock step at {found}, not all outside "
+                            f"the near_lock_gain_ratio row")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (SimulationError, WaveformError, FitError) as error:
+    except (SimulationError, ValueError) as error:
         print(f"settle bench failed: {error}", file=sys.stderr)
         sys.exit(1)

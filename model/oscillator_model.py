@@ -136,3 +136,44 @@ def acquisition_time(parameters, error, release, stop, limit, hold=1):
     as settling_time judges the transistors' errors, or None if the run ends unsettled."""
     settled = settling_time(*model_errors(parameters, error, release, stop), limit, hold)
     return None if settled is None else settled - release
+
+
+# NEAR-LOCK STEP
+
+def step_moment(delay, period, after):
+    """Time at which to move a reference pulse train that rises at delay and every period after. It falls a
+    quarter period after the first rising edge at or after the time after, while the source is high and flat."""
+    if not period > 0 or not all(math.isfinite(value) for value in (delay, period, after)):
+        raise WaveformError(f"no step moment from delay {delay}, period {period} and time {after}")
+    return delay + math.ceil((after - delay) / period) * period + 0.25 * period
+
+
+def stepped_edges(edges, moment, period, step, count, tolerance=1e-12):
+    """The last reference edge before moment and the count edges after it, which must come step early and
+    then every period, each within tolerance."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise WaveformError("the reference edges are not finite and increasing")
+    before, after = edges[edges < moment], edges[edges > moment]
+    if len(before) < 1 or len(after) < count:
+        raise WaveformError(f"{len(before)} reference edges before the step and {len(after)} after it, expected "
+                            f"one and {count}")
+    spacing = np.diff(np.concatenate([before[-1:], after[:count]]))
+    expected = np.full(count, period)
+    expected[0] -= step
+    worst = float(np.max(np.abs(spacing - expected)))
+    if worst > tolerance:
+        raise WaveformError(f"the reference edges after the step are {worst * 1e12:.2f} ps off a {step * 1e12:.0f} ps step")
+    return float(before[-1]), after[:count]
+
+
+def phase_frequency(time, phase, start, stop):
+    """Mean frequency (Hz) of the oscillator model above its ftarget from start to stop, read off its phase
+    node in radians ahead of ftarget."""
+    time, phase = np.asarray(time, dtype=float), np.asarray(phase, dtype=float)
+    if time.shape != phase.shape or len(time) < 2 or not np.all(np.isfinite(phase)):
+        raise WaveformError("the phase node is missing, short or not finite")
+    if not time[0] <= start < stop <= time[-1]:
+        raise WaveformError(f"the span {start:g} to {stop:g} s is empty or reaches outside the run")
+    turns = np.interp([start, stop], time, phase)
+    return float(turns[1] - turns[0]) / (2 * math.pi * (stop - start))

@@ -1,10 +1,12 @@
+import importlib.util
 import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
 
 
 def write_raw(path, time, traces):
@@ -29,3 +31,14 @@ def write_raw(path, time, traces):
 @pytest.fixture
 def raw_writer():
     return write_raw
+
+
+@pytest.fixture
+def bench_loader():
+    """A bench script loaded as a module by its name under benches/."""
+    def load(name):
+        spec = importlib.util.spec_from_file_location(f"{name}_bench", ROOT / "benches" / f"{name}.py")
+        module = importlib.util.module_from_spec(spec)
+        spec.loader.exec_module(module)
+        return module
+    return load
