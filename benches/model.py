@@ -262,16 +262,16 @@ def tuning_slope(points, freqs, vlock):
     return float(np.interp(high, points, freqs) - np.interp(low, points, freqs)) / (high - low)
 
 
-def measure_blocks(session, lock, noise=False, extra=()):
+def measure_blocks(session, lock, noise=False, extra=(), near=True):
     """Loop parameters from block runs at session's corner, with the pump's near-lock gain as Icp, and the
     static Icp, the near-lock gain and Cv at each vctrl of extra. With noise also the inputs of the jitter
     budget that come from the same runs (None without): the pump's on-time and current noise, and the held
     oscillator's common modes and gate bias noise at the lock point. The static Icp at the lock point comes
-    last."""
+    last. Without near the parameters take the static Icp and no gain is measured."""
     rate = rate_set(session)
     band, vlock, (points, freqs) = lock
     up, down, spectrum, currents = pump_current(session, vlock, rate, noise, extra)
-    gain, *gains = pump_gains(session, [vlock, *extra], rate)
+    gain, *gains = pump_gains(session, [vlock, *extra], rate) if near else [0.5 * (up + down), *currents]
     delay, on_time, _ = pump_timing(session, vlock, rate, width=noise)
     values = filter_values(session)
     (load, *loads), common, gate_bias = held_runs(session, band, [vlock, *extra], noise)
@@ -284,10 +284,12 @@ def measure_blocks(session, lock, noise=False, extra=()):
 def fit_blocks(session, target, lock=None):
     """Loop parameters from block runs at session's corner, and the held varactor load; lock is (band, vctrl,
     (points, freqs)) if known, and the band's whole-window curve must sit in the session's folder either way.
-    The load in the parameters is read off that curve at vctrl, as the model bench reads its landing curve."""
+    The load in the parameters is read off that curve at vctrl, as the model bench reads its landing curve.
+    The pump carries its static current, because the loop bench's 120 ps step spends its judged cycles at
+    offsets where the transistor loop follows that current and not the near-lock gain."""
     if lock is None:
         lock = search_lock(session, target).triple()
-    params = measure_blocks(session, lock)[0]
+    params = measure_blocks(session, lock, near=False)[0]
     band, vlock, _ = lock
     load = ramp_load(session, band, params.r3, params.c3, "window")([vlock])[0]
     return dataclasses.replace(params, cvar=load).check(), params.cvar

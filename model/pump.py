@@ -201,11 +201,11 @@ HOLD_CYCLES = 3  # per hold, the first one not read
 # First guess at the gain, the middle of the 220 to 270 uA found over the landing ranges. With it one
 # aligned cycle put the centre of the holds within 2 ps of the zero-charge offset.
 GUESS = 250e-6
-# Over twelve points of the landing ranges at slow, typical and fast (and slow with rate set) the second to
-# fifth cycles of a hold spread by at most 0.020 fC, and the two read cycles by at most 0.015 fC. The first
-# cycle after a move sat mostly 0.03 to 0.1 fC away from the next. The holds differ by 4 fC or more, so a
-# spread within this bound moves the gain by 0.6 % at most.
-SPREAD = 0.025e-15
+# Largest spread of one hold's read charges as a share of the difference between the two holds, which keeps
+# the gain within 1 %. Over twelve points of the landing ranges at slow, typical and fast the read cycles
+# spread by at most 0.015 fC against holds 4 fC or more apart, and at -40 C by up to 0.032 fC. The first
+# cycle after a move sat mostly 0.03 to 0.1 fC away from the next, so it is not read.
+SPREAD = 0.01
 ALIGNED = (0.5e-9, 2e-9)  # read window around the aligned edge
 GAIN_VECTORS = ["v(ref)", "v(fb)", "v(up)", "v(dn)", "i(vprobe)"]
 
@@ -229,9 +229,10 @@ class Gain:
     spread: float  # largest spread of one hold's read charges, C
 
 
-def hold_gain(below, above, bound=SPREAD):
+def hold_gain(below, above, share=SPREAD):
     """Gain and zero-charge offset from two holds given as (offsets, charges) of their read cycles, one below
-    the zero-charge offset and one above it. A hold whose charges spread over more than bound has not settled."""
+    the zero-charge offset and one above it. A hold whose charges spread over more than share of the
+    difference between the holds has not settled."""
     means, spreads = [], []
     for offsets, charges in (below, above):
         offsets, charges = np.asarray(offsets, dtype=float), np.asarray(charges, dtype=float)
@@ -240,9 +241,6 @@ def hold_gain(below, above, bound=SPREAD):
         if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(charges))):
             raise WaveformError("a hold's offsets or charges are not finite")
         spreads.append(float(np.ptp(charges)))
-        if spreads[-1] > bound:
-            raise WaveformError(f"a hold's charge per cycle spreads over {spreads[-1] * 1e15:.3f} fC, above "
-                                f"{bound * 1e15:.3f} fC: it has not settled")
         means.append((float(np.mean(offsets)), float(np.mean(charges))))
     (low, low_charge), (high, high_charge) = means
     if high <= low:
@@ -250,6 +248,10 @@ def hold_gain(below, above, bound=SPREAD):
     gain = (high_charge - low_charge) / (high - low)
     if gain <= 0:
         raise WaveformError(f"the charge per cycle falls as fb lags: {gain * 1e6:.1f} uA")
+    bound = share * (high_charge - low_charge)
+    if max(spreads) > bound:
+        raise WaveformError(f"a hold's charge per cycle spreads over {max(spreads) * 1e15:.3f} fC, above "
+                            f"{bound * 1e15:.3f} fC: it has not settled")
     offset = low - low_charge / gain
     if not low <= offset <= high:
         raise WaveformError(f"the zero-charge offset {offset * 1e12:.2f} ps lies outside the holds, "

@@ -433,7 +433,7 @@ def test_fit_blocks_carry_the_ramp_load_at_the_lock_point(tmp_path, raw_writer):
     curve_raw(tmp_path, 6, "window", raw_writer)
     held = LoopParameters(icp=200e-6, cvar=0.3e-12, ko=470e6, fref=200e6, delay=300e-12,
                           **dict(FILTER, r3=RAMP_R3, c3=RAMP_C3))
-    bench.measure_blocks = lambda session, lock: (held, None, {})
+    bench.measure_blocks = lambda session, lock, near=True: (held, None, {})
     session = SimpleNamespace(folder=tmp_path, vdd=1.2)
     fitted, load = bench.fit_blocks(session, 6.4e9, lock=(6, 0.55, ([0.3, 0.9], [6.2e9, 6.5e9])))
     assert load == pytest.approx(0.3e-12, rel=0, abs=0)
@@ -528,6 +528,24 @@ def test_measure_blocks_take_the_near_lock_gain_as_icp_and_keep_the_static_curre
     for level in extra:
         assert known[level] == pytest.approx((200e-6 + 20e-6 * level, 250e-6 + 100e-6 * level, 0.3e-12 + 0.1e-12 * level),
                                              rel=1e-12, abs=0)
+
+
+def test_measure_blocks_without_the_gain_take_the_static_current(monkeypatch):
+    bench = bench_module()
+    monkeypatch.setattr(bench, "rate_set", lambda session: False)
+    monkeypatch.setattr(bench, "pump_current", lambda session, vlock, rate, noise, extra: (
+        190e-6 + 20e-6 * vlock, 210e-6 + 20e-6 * vlock, None, [200e-6 + 20e-6 * level for level in extra]))
+
+    def no_gains(session, volts, rate):
+        raise AssertionError("the gain was measured")
+
+    monkeypatch.setattr(bench, "pump_gains", no_gains)
+    monkeypatch.setattr(bench, "pump_timing", lambda session, vlock, rate, width: (300e-12, None, 1e-13))
+    monkeypatch.setattr(bench, "filter_values", lambda session: dict(FILTER))
+    monkeypatch.setattr(bench, "held_runs", lambda session, band, volts, noise: ([0.3e-12 + 0.1e-12 * level for level in volts], None, None))
+    params, _, _, static = bench.measure_blocks(SimpleNamespace(fref=200e6), (5, 0.6, ([0.3, 0.9], [6.2e9, 6.5e9])), near=False)
+    assert params.icp == pytest.approx(212e-6, rel=1e-12, abs=0)
+    assert static == params.icp
 
 
 def test_lock_run_closes_the_logic_around_the_static_current(monkeypatch, tmp_path):

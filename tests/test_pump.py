@@ -212,6 +212,10 @@ def test_near_lock_reads_a_known_gain_and_zero_charge_offset(gain, zero):
     assert "vrate rate 0 0" in session.texts[0] and "vhold vcp 0 0.60000" in session.texts[1]
 
 
+# Spread bound of GainSession's holds, 240 uA over twice the span
+BOUND = pump.SPREAD * 240e-6 * 2 * pump.SPAN
+
+
 def test_near_lock_holds_a_given_span():
     found = pump.near_lock(GainSession(240e-6, 6e-12), "gain", 0.6, True, span=5e-12)
     assert found.offsets[1] - found.offsets[0] == pytest.approx(10e-12, abs=0.05e-12)
@@ -231,9 +235,9 @@ def test_near_lock_refuses_holds_beside_the_zero_charge_offset():
 
 def test_near_lock_refuses_a_hold_that_has_not_settled():
     with pytest.raises(WaveformError):
-        pump.near_lock(GainSession(240e-6, 6e-12, wobble=2 * pump.SPREAD), "gain", 0.6, False)
-    assert pump.near_lock(GainSession(240e-6, 6e-12, wobble=0.5 * pump.SPREAD), "gain", 0.6, False).spread == \
-        pytest.approx(0.5 * pump.SPREAD, rel=1e-3)
+        pump.near_lock(GainSession(240e-6, 6e-12, wobble=2 * BOUND), "gain", 0.6, False)
+    assert pump.near_lock(GainSession(240e-6, 6e-12, wobble=0.5 * BOUND), "gain", 0.6, False).spread == \
+        pytest.approx(0.5 * BOUND, rel=1e-3)
 
 
 def test_near_lock_cut_short_fails():
@@ -264,7 +268,7 @@ def test_hold_gain_takes_the_larger_spread_in_either_order(order):
     (hold(-4e-12, 2.4e-15), hold(16e-12, -2.4e-15)),  # charge falls as fb lags
     (hold(-4e-12, 1e-15), hold(16e-12, 6e-15)),  # zero charge below both holds
     (hold(-4e-12, -6e-15), hold(16e-12, -1e-15)),  # zero charge above both holds
-    (hold(-4e-12, -2.4e-15, 1.2 * pump.SPREAD), hold(16e-12, 2.4e-15)),  # not settled
+    (hold(-4e-12, -2.4e-15, 1.2 * pump.SPREAD * 4.8e-15), hold(16e-12, 2.4e-15)),  # not settled
     (([-4e-12], [-2.4e-15]), hold(16e-12, 2.4e-15)),  # one read cycle
     (([-4e-12, -4e-12], [-2.4e-15]), hold(16e-12, 2.4e-15)),  # unequal columns
     (hold(-4e-12, math.nan), hold(16e-12, 2.4e-15)),  # garbled charge
