@@ -83,7 +83,7 @@ meas tran i_icp_ramp avg i(vmricp) from=1000n to=1150n
 meas tran i_rep find i(vrep) at=1100n
 let r1_value = -0.1/i_rep
 let icp_r1 = i_icp*r1_value
-let icp_r1_error_pct = 100*(icp_r1/118m - 1)
+let icp_r1_error_pct = 100*(icp_r1/96.2m - 1)
 print r1_value icp_r1 icp_r1_error_pct power
 .endc
 

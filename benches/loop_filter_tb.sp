@@ -78,7 +78,7 @@ let qa = c2_meas*tau1*tau3
 let qb = c2_meas*(tau1 + tau3) + c1_meas*tau3 + c3_load*tau1
 let fp2 = (qb - sqrt(qb^2 - 4*qa*c_total))/(2*qa)/(2*pi)
 let fp3 = (qb + sqrt(qb^2 - 4*qa*c_total))/(2*qa)/(2*pi)
-let pt1 = 5.9k*36p
+let pt1 = 4.81k*36p
 let pt3 = 8k*(0.2p + cvaractor)
 let pc = 36p + 1.5p + 0.2p + cvaractor
 let pa = 1.5p*pt1*pt3

@@ -42,8 +42,8 @@ cwpresetb presetb vss 10f
 
 .ends loop_filter
 
-* R1 of 5.9 kohm, also the replica that the pump reference is checked against
-* 260 ohm/sq over 45.39u / 2.012u effective width, plus 17.5 ohm at each head
+* R1 of 4.81 kohm, also the replica that the pump reference is checked against
+* 260 ohm/sq over 36.94u / 2.012u effective width, plus 17.5 ohm at each head
 .subckt loop_filter_r1 plus minus bulk
-xr plus minus bulk rppd w=2u l=45.39u b=0 $ w=2u keeps width error under 0.5%
+xr plus minus bulk rppd w=2u l=36.94u b=0 $ w=2u keeps width error under 0.5%
 .ends loop_filter_r1

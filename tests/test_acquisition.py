@@ -114,7 +114,7 @@ def test_leakage_charges_the_whole_filter_with_the_pump_off():
     top, vcp, vctrl = loop.nodes
     total = 36e-12 + 1.5e-12 + 0.665e-12
     assert (36e-12 * top + 1.5e-12 * vcp + 0.665e-12 * vctrl) / total == pytest.approx(1e-6 * 1e-6 / total, rel=1e-3, abs=0)
-    assert vcp - top == pytest.approx(1e-6 * 5.9e3 * 36e-12 / total, rel=0.01, abs=0)
+    assert vcp - top == pytest.approx(1e-6 * 4.81e3 * 36e-12 / total, rel=0.01, abs=0)
 
 
 def test_leakage_is_held_off_by_the_preset():

@@ -1,5 +1,5 @@
 .subckt loop_filter vdd vss vcp vctrl preset
-r1 vcp c1top 5.9k
+r1 vcp c1top 4.81k
 c1 c1top vss 36p
 c2 vcp vss 1.5p
 r3 vcp vctrl 8k
