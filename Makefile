@@ -5,7 +5,7 @@ CONFIG := signoff/chivel.toml
 DIVIDER_CONFIG := signoff/div2.toml
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: setup osdi layout extracted layout-plot area replica-probe loop loop-rate vco model swap power plots trade crossings test pytest signoff clean
+.PHONY: setup osdi layout extracted layout-plot area replica-probe loop loop-rate vco model swap power plots trade crossings bandwidth-corners test pytest signoff clean
 
 setup: $(VENV)/done
 
@@ -127,6 +127,11 @@ JOBS ?= 4
 
 crossings: setup osdi extracted
 	$(PY) benches/crossings.py --jobs $(JOBS) --command "make crossings JOBS=$(JOBS)"
+
+# The model bench at every corner, supply, temperature and reference, outside CI, into doc/bandwidth_corners.md
+# A missed point still gets its table, and then fails the target.
+bandwidth-corners: setup osdi extracted
+	$(PY) benches/bandwidth_corners.py --jobs $(JOBS) --command "make bandwidth-corners JOBS=$(JOBS)"
 
 pytest: setup
 	$(PY) -m pytest -q tests
