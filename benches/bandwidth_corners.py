@@ -142,11 +142,13 @@ def document(found, command, commit):
 
 
 def commit():
+    """The commit that the sweep runs on, with any tracked files changed since."""
     done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
     dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True, text=True)
-    if done.returncode != 0:
+    if done.returncode != 0 or dirty.returncode != 0:
         raise CornerError("git could not name the commit")
-    return done.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
+    changed = [line[3:] for line in dirty.stdout.splitlines() if line.strip()]
+    return done.stdout.strip() + (f" with uncommitted changes to {', '.join(changed)}" if changed else "")
 
 
 def main():
@@ -156,9 +158,13 @@ def main():
     parser.add_argument("--document-again", action="store_true", help="write the document from the last sweep's folders")
     arguments = parser.parse_args()
     BUILD.parent.mkdir(parents=True, exist_ok=True)
+    record = BUILD.parent / "bandwidth_corners.commit"
     if not arguments.document_again:
+        record.write_text(commit())
         sweep(arguments.jobs)
-    missed = document(points(), arguments.command, commit())
+    if not record.is_file():
+        raise CornerError("no sweep has been run to document")
+    missed = document(points(), arguments.command, record.read_text().strip())
     print(f"wrote {DOCUMENT.relative_to(ROOT)}, {missed} point(s) missed")
     sys.exit(1 if missed else 0)
 

@@ -769,6 +769,12 @@ hand from the specification and the plan alone.
      - bandwidth margin rests on the ramp read
      - Open.
      - ``vco-ko-settling`` pending
+   * - B10
+     - Near lock the PFD and pump give up to 1.37 times the static current
+       per unit offset; the model hid slow's 6.4 MHz bandwidth.
+     - blocks bandwidth
+     - Model takes the measured gain; R1 4.81 kohm; excess open.
+     - model and settle benches; ``make bandwidth-corners``
    * - R1
      - (review) More varactor load can only cost phase, yet the model's
        margin rose from 54.2 to 56.0 degrees at fast when the ramp load

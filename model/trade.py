@@ -140,8 +140,8 @@ def sources(run):
 # SCALING LAWS
 
 def scaled_loop(params, pump):
-    """Pump current times pump, with the filter's resistors divided and its capacitors multiplied by the
-    same factor. The varactor's load on vctrl stays."""
+    """The pump current, and with it the PFD and pump gain, times pump, with the filter's resistors divided and
+    its capacitors multiplied by the same factor. The varactor's load on vctrl stays."""
     if not pump > 0:
         raise ValueError("the pump scale must be positive")
     return replace(params, icp=params.icp * pump, r1=params.r1 / pump, c1=params.c1 * pump, c2=params.c2 * pump,
@@ -208,7 +208,7 @@ def sweep(run):
             params = scaled_loop(run.params, pump)
             budget = budget_at(run, pump, tail, parts)
             rows.append({
-                "knob": knob, "scale": scale, "icp_ua": params.icp * 1e6, "c1_pf": params.c1 * 1e12,
+                "knob": knob, "scale": scale, "pump_gain_ua": params.icp * 1e6, "c1_pf": params.c1 * 1e12,
                 "power_mw": power(pump, tail) * 1e3,
                 "bandwidth_mhz": bandwidth(params) / 1e6, "phase_margin_deg": phase_margin(params),
                 "pump_fs": budget.jitter("pfd_pump") * 1e15, "oscillator_fs": oscillator_jitter(budget) * 1e15,
@@ -256,7 +256,7 @@ def plot(rows, output, source):
     figure.savefig(output, dpi=72)
 
 
-COLUMNS = ("knob", "scale", "icp_ua", "c1_pf", "power_mw", "bandwidth_mhz", "phase_margin_deg", "pump_fs",
+COLUMNS = ("knob", "scale", "pump_gain_ua", "c1_pf", "power_mw", "bandwidth_mhz", "phase_margin_deg", "pump_fs",
            "oscillator_fs", "filter_fs", "gate_bias_fs", "jitter_ps")
 
 

@@ -1,6 +1,6 @@
 # Loop filter design notes
 
-The filter is R1 (5.9 kohm rppd, 2u wide) in series with C1 (six 6 pF cap_cmim units) from vcp to vss, C2 (1.5 pF) at vcp, and R3 (8 kohm, 1u wide) to vctrl with C3 at vctrl. C3 is drawn at 0.19 pF so that the node, with its wire estimate and the R3 parasitic, holds 0.20 pF ahead of the varactor.
+The filter is R1 (4.81 kohm rppd, 2u wide, 36.94u long) in series with C1 (six 6 pF cap_cmim units) from vcp to vss, C2 (1.5 pF) at vcp, and R3 (8 kohm, 1u wide) to vctrl with C3 at vctrl. C3 is drawn at 0.19 pF so that the node, with its wire estimate and the R3 parasitic, holds 0.20 pF ahead of the varactor.
 
 The preset divider (two 1.2 kohm rppd halves) has its tap on the C1 top plate (node c1top). Preset closes a two-device switch stack at each rail. While preset is low, the middle node of each stack is clamped to the opposite rail, so the device next to the divider has a reverse gate bias and the divider draws only leakage.
 
@@ -21,6 +21,8 @@ We chose R1 with the loop model of `model/loop.py` on the fitted parameters and 
 At 5.9 kohm the two ends sit 7.6% and 8.3% inside the limits, which is the centre on a log scale. 6.2 kohm would cross the 5.225 MHz aim at fast with 193.75 MHz.
 
 The resistor is sized from the kit's rppd model. The sheet resistance is 260 ohm/sq at typical, the effective width is w + 0.012u (2.012u at w = 2u), and each head adds rzspec/w = 17.5 ohm. For 5.9 kohm this gives l = (5900 - 35) x 2.012u / 260 = 45.39u. An operating point of the bare resistor at typical gives 5900.5 ohm (5501.2 ohm at the old 42.3u). The 2u width is kept, so the width error stays under 0.5%. The same subcircuit is the R1 replica of `benches/bias_tb.sp`, whose Icp·R1 error is now taken against 200 uA times 5.9 kohm.
+
+R1 is now 4.81 kohm. The model takes the PFD and pump's gain near lock, which is 1.09 to 1.37 times the static current, and with it R1 at 5.9 kohm put the bandwidth up to 6.39 MHz. The choice of 4.81 kohm and the corner sweep behind it are in `doc/notes/pump_gain.md`. The same sizing rule gives l = (4810 - 35) x 2.012u / 260 = 36.94u, and `benches/bias_tb.sp` takes its Icp·R1 error against 200 uA times 4.81 kohm.
 
 ## Failures met
 
@@ -176,7 +178,7 @@ As expected the held offset does not move, and the ripple grows by 4%. Neither b
 
 ## Planted fault
 
-`tests/faults/narrow_r1.patch` draws R1 1u wide at the 2u resistor's length (45.39u), which is 11.73 kohm at typical instead of 5.9 kohm. The patch applies with `patch -p1` to this cell. On a patched copy of commit 6091af0, the model bench at slow with 193.75 MHz (the case with the least margin under the fault) fitted R1 at 13.154 kohm and gave a phase margin of 37.67° and a bandwidth of 7.311 MHz at the worst lock points, so the phase_margin row fails as it must. With the held varactor load (commit f3734e3) the same run gave 36.81°. The other five corners and references were not run with the fault.
+`tests/faults/narrow_r1.patch` draws R1 1u wide at the 2u resistor's length (36.94u), about 9.5 kohm at typical instead of 4.81 kohm. The runs below were made with R1 at 5.9 kohm, when the patch drew 45.39u at 1u, 11.73 kohm. The patch applies with `patch -p1` to this cell. On a patched copy of commit 6091af0, the model bench at slow with 193.75 MHz (the case with the least margin under the fault) fitted R1 at 13.154 kohm and gave a phase margin of 37.67° and a bandwidth of 7.311 MHz at the worst lock points, so the phase_margin row fails as it must. With the held varactor load (commit f3734e3) the same run gave 36.81°. The other five corners and references were not run with the fault.
 
 ## CPU of the model bench
 

@@ -22,7 +22,7 @@ Each value comes from a short run of the block at the corner, through `$SIGNOFF_
 
 | value | block run |
 |---|---|
-| Icp | bias cell and charge pump, switches held UP or DN, vcp held at each lock point by a source, mean of the two currents; rate set at 193.75 MHz |
+| Icp | the PFD and pump's gain near lock: bias, PFD and pump from 200 MHz edges through two-inverter drivers, vcp held at each lock point by a source, fb held 10 ps below and then 10 ps above the zero-charge offset, charge per cycle over offset (`near_lock` in `model/pump.py`); rate set at 193.75 MHz. The static current (switches held UP or DN, mean of the two) is printed beside it as icp_static_ua |
 | Td, pump on-time | bias, PFD and pump from 200 MHz edges through two-inverter drivers, vcp held at the lock vctrl; Td from a 1 ns UP pulse in a 5 ns run with a 4 ps step cap, the on-time (slow only) from the reset pulse with aligned edges in a 2 ns run of its own with a 2 ps cap |
 | R1, C1, C2, R3, C3 | AC admittance of the loop_filter cell at 1 kHz and 1 MHz, driven at vcp with vctrl at AC ground and the reverse |
 | Cv | lag of vctrl behind vcp on the fit band's landing curve, where the tank swings and vctrl sits behind R3 and C3, read at each lock point (`doc/notes/loop_filter.md`); the AC capacitance at 1 MHz with vctrl held and the tank at rest is printed as cvar_held_pf |
@@ -141,7 +141,7 @@ The bench runs the logic in `rtl/` under Icarus, closed around the acquisition m
 
 | model input | taken from |
 |---|---|
-| Icp | the fitted pump current. At 193.75 MHz it is measured with rate set, so the model adds no rate gain of its own |
+| Icp | the static pump current, since acquisition runs at offsets far beyond those where the near-lock gain holds. At 193.75 MHz it is measured with rate set, so the model adds no rate gain of its own |
 | R1, C1, C2, R3, C3, Cv | the fitted filter and varactor load |
 | vdd | the corner's supply, which sets the preset level and the pump's headroom |
 | fit band | its landing curve at the corner |
