@@ -41,6 +41,8 @@ ROWS = {
                       "settle, model oscillator and dividers", 2),
     "acquisition_agreement": ("acquisition time on transistors over the acquisition model's (project's row)",
                               "settle and acquisition model", 3),
+    "near_lock_gain_ratio": ("factor on the model's Ko that best fits a 20 ps step near lock, the model on the "
+                             "pump's near-lock gain (project's row)", "settle, model oscillator and dividers", 3),
     "monitor_threshold": ("phase monitor (project's row)", "phase_monitor, schematic", 1),
     "logic_bench": ("failed cases of the logic bench", "logic, RTL in Icarus", 0),
     "logic_cases": ("cases of the logic bench", "logic, RTL in Icarus", 0),

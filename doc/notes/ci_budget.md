@@ -188,3 +188,19 @@ Each bench's limit still holds 1.5 x 24.1 / 12.66 = 2.86 times its slowest run h
 The next cut would be the narrow R1 fault's six model runs, whose slow runs spend 1.7 CPU minutes each on the jitter budget that its phase_margin row does not read; the bench cannot tell a fault run from a sign-off run, and signoff runs every corner and reference of the row.
 
 A second clean-clone `.ci/run`, on commit b30e0e7 (the docs, plots and pending text from the run above), ran alone on the machine and exited 0 in 33.4 minutes of wall time and 134.9 CPU minutes (133.3 user, 1.6 system), with every row figure equal to the run on aabb14c. Its typical closed loop took 11.96 CPU minutes, which scales the run to 272 minutes. The scaled figure moves by about 6 % between two runs of the same benches, because the yardstick moves with the host as well.
+
+## The near-lock gain
+
+`.ci/run` on a clean clone of commit a2afcd1 (empty HOME, CI=true, 8 cores) exited 0 in 54.5 minutes of wall time and 206.7 CPU minutes (205.2 user, 1.6 system). `make loop-rate` ran beside it for its first 25 minutes. The typical closed loop took 18.16 CPU minutes, so the scaled CPU is 206.7 x 24.1 / 18.16 = 274 minutes against 200.
+
+| part | CPU minutes, aabb14c | a2afcd1 |
+|---|---|---|
+| loop, three corners | 32.6 | 48.1 (22.98 / 12.65 / 12.48; closed loop 18.16 at typical) |
+| vco, three corners | 21.8 | 33.2 |
+| settle, six runs | 25.8 | 38.4 (5.74 to 6.94) |
+| model, six runs | 10.7 | 23.0 (2.80 to 5.80) |
+| pump, thirty samples | 9.4 | 13.9 |
+| spur, clock, phase_monitor, logic | 6.7 | 10.2 |
+| flow | 4.9 | 7.2 |
+
+The vco, pump, clock and spur benches did not change, and they took 1.4 to 1.5 times their CPU of aabb14c, as did the typical closed loop, so most of the rise is the host. Read against the vco bench, the model bench's near-lock gain decks added about 5 CPU minutes over its six runs and the settle bench's 20 ps step about 1. The narrow R1 fault reruns the model bench six times and carries the gain decks too. Each bench's limit still holds 1.5 x 24.1 / 18.16 = 2.0 times its slowest run here: loop 60 (22.98), vco 40 (12.59), settle 15 (6.94), model 15 (5.80), flow 20, spur 6 (1.78), phase_monitor 5 (0.87), pump 3 (0.53 a sample), clock 2 (0.09 a sample), logic 10 (0.29).

@@ -23,6 +23,8 @@ Two figures compare the model with the transistors over the judged cycles. step_
 
 correction_sign is 1 when vcp, read 0.1 ns before the step edge and half a period after it, moves by 1 mV or more in the direction that pulls the error towards zero, -1 when it moves the other way, and 0 when it moves less.
 
+The model that the step is compared with takes the pump's static current (`fit_blocks` in `benches/model.py`), because the judged cycles run at offsets where the transistor loop follows it. Near lock the PFD and pump deliver more, and the settle bench judges that gain on a 20 ps step (`doc/notes/pump_gain.md`).
+
 ## Results
 
 Each corner was run once with `signoff sim signoff/chivel.toml loop --corner CORNER` (commits 7086c65 at typical, b72772d at slow, 20911d4 at fast, which differ only in what they print and write and in how the model solves its intervals, to the same answer within 1e-12), schematic netlists with the extracted divider, 200 MHz reference. The slow and fast columns are the 40-cycle form that those corners ran before the change below. The 193.75 MHz column was run with `signoff sim signoff/chivel.toml loop --corner typical --at fref_mhz=193.75` (commit 20911d4), with the rate input set.

@@ -74,6 +74,9 @@ The acquisition model of `model/acquisition.py` is run from the same start. Its 
 | model_acquisition_us | the same from the acquisition model |
 | acquisition_ratio | acquisition_us over model_acquisition_us |
 | run_us | length of the run after the release |
+| pump_gain_ua, pump_gain_ratio | the PFD and pump's near-lock gain at the settled vcp, and its ratio to icp_ua |
+| near_lock_gain_ratio | loop-gain ratio of the phase-domain model on that gain, fitted to the 16 cycles after a 20 ps reference step that follows the judged cycles (`doc/notes/pump_gain.md`) |
+| near_lock_gain_ratio_ko70, _ko130 | the same fit with the model's Ko scaled by 0.7 and 1.3, which must fall outside 0.85 to 1.15 |
 
 ## Results
 
