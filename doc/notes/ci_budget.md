@@ -204,3 +204,5 @@ A second clean-clone `.ci/run`, on commit b30e0e7 (the docs, plots and pending t
 | flow | 4.9 | 7.2 |
 
 The vco, pump, clock and spur benches did not change, and they took 1.4 to 1.5 times their CPU of aabb14c, as did the typical closed loop, so most of the rise is the host. Read against the vco bench, the model bench's near-lock gain decks added about 5 CPU minutes over its six runs and the settle bench's 20 ps step about 1. The narrow R1 fault reruns the model bench six times and carries the gain decks too. Each bench's limit still holds 1.5 x 24.1 / 18.16 = 2.0 times its slowest run here: loop 60 (22.98), vco 40 (12.59), settle 15 (6.94), model 15 (5.80), flow 20, spur 6 (1.78), phase_monitor 5 (0.87), pump 3 (0.53 a sample), clock 2 (0.09 a sample), logic 10 (0.29).
+
+A second clean-clone `.ci/run`, on commit 48dc415 (the docs, plots and pending text from the run above), ran alone on the machine and exited 0 in 52.7 minutes of wall time and 191.0 CPU minutes (189.5 user, 1.5 system), with every row figure equal to the run on a2afcd1. Its typical closed loop took 19.80 CPU minutes, which scales the run to 232 minutes against 200.
