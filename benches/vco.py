@@ -6,12 +6,16 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from benches.model import RATIO, filter_values, pump_current, pump_gains, pump_timing, rate_set, tuning_slope  # noqa: E402
 from model.acquisition import TableError  # noqa: E402
 from model.band_table import TARGET_COUNT, lock_band  # noqa: E402
-from model.measure import band_overlaps, gain_at, inverse, lock_point, ripple, window_margin  # noqa: E402
+from model.fit import ramp_loads, worst_points  # noqa: E402
+from model.loop import LoopParameters, bandwidth, phase_margin  # noqa: E402
+from model.measure import band_overlaps, cycle_means, gain_at, inverse, lock_point, ripple, window_margin  # noqa: E402
 from model.ngspice import Session, SimulationError  # noqa: E402
-from model.oscillator import SPAN, TMAX, bench_body, common_modes, curve, cycles, run, settled, stimulus, window  # noqa: E402
-from model.waves import WaveformError  # noqa: E402
+from model.oscillator import (SPAN, TMAX, bench_body, common_modes, curve, cycles, landing_grid, run, settled,  # noqa: E402
+                              stimulus, window)
+from model.waves import WaveformError, crossings  # noqa: E402
 
 BANDS = range(16)
 TARGETS = (6.4e9, 6.2e9)
@@ -31,6 +35,13 @@ def landing_points(vdd):
 def drift_points(vdd):
     low, high = window(vdd)
     return np.round(np.linspace(low, high, int(np.ceil((high - low) / FINE - 1e-9)) + 1), 6)
+
+
+def held_points(vdd):
+    """The band-held curves are read one fine step past each window edge, inside the ramp's lead-in, so that a lock
+    point just outside the window still has its Ko and the drift row a negative margin."""
+    low, high = window(vdd)
+    return np.concatenate([[round(low - FINE, 6)], drift_points(vdd), [round(high + FINE, 6)]])
 
 
 def trap_correction(freq):
@@ -218,44 +229,68 @@ def lock_ripple(time, traces, volts):
 
 
 # DRIFT
+# Every curve of the band held is a whole-window run up and down at the landing rate, read at zero rate, with
+# the varactor load of the same ramp: at each supply end at the corner's temperature and at every supply and
+# temperature end.
 
-def drift(session, band, landing, own):
+ENDS = tuple((supply, temp) for supply in SUPPLIES for temp in TEMPERATURES)
+
+
+class HeldCurve:
+    """A band's static curve over the whole window at one supply and temperature, from a run up and down at the
+    landing rate, whose time, traces and parts it keeps for the varactor load."""
+
+    def __init__(self, points, freqs, run):
+        self.points, self.freqs, self.run = points, freqs, run
+
+    def pair(self):
+        return self.points, self.freqs
+
+    def loads(self, volts, r3, c3):
+        """Varactor load at each of volts, off the same ramp, given the filter's R3 and C3."""
+        return ramp_load(*self.run, r3, c3, volts)
+
+
+def ramp_load(time, traces, parts, r3, c3, volts):
+    edges = crossings(time, np.asarray(traces["v(outp)"]) - np.asarray(traces["v(outn)"]), 0.0, "rise")
+    vcp, vctrl = (cycle_means(time, traces[name], edges) for name in ("v(vcp)", "v(vctrl)"))
+    return ramp_loads(edges, vcp, vctrl, parts, r3, c3, volts)
+
+
+def band_curve(session, band, supply, temp, own=None):
+    """The band held at supply and temp. own holds the time and traces of that run if it has been made."""
+    if own is None:
+        time, traces, parts, _ = run(session, f"band{band:02d}_{supply:g}v_{temp:g}c", band, "drift", supply, temp, 0.5 * supply)
+    else:
+        time, traces = own
+        parts = stimulus(supply, "drift", 0.5 * supply)[1]
+    points, freqs, *_ = curve(time, traces, supply, parts, held_points(supply), trap=True)
+    return HeldCurve(points, freqs, (time, traces, parts))
+
+
+def band_curves(session, band, conditions, own):
+    """band_curve at each (supply, temp) of conditions, with own, the band's run at the corner, where it fits."""
+    here = (session.vdd, session.temp)
+    return {condition: band_curve(session, band, *condition, own if np.allclose(condition, here) else None)
+            for condition in conditions}
+
+
+def drift_conditions(corner_temp):
+    return tuple(dict.fromkeys([(supply, corner_temp) for supply in SUPPLIES] + list(ENDS)))
+
+
+def drift(session, landing, curves):
     """Window margin left after the landing error, a supply move to the other end and a temperature move,
-    with the band held; locks are made at either supply end at the corner's temperature. Every curve
-    covers the whole window at its supply. own holds the time and traces of the band's run at the corner."""
-    corner_temp = session.temp
-    origins, lags, conditions = {}, {}, {}
-    for supply in SUPPLIES:
-        if abs(supply - session.vdd) < 1e-6:
-            time, traces = own
-            parts = stimulus(supply, "drift", 0.5 * supply)[1]
-        else:
-            time, traces, parts, _ = run(session, f"drift_{supply:g}v", band, "drift", supply, corner_temp, 0.5 * supply)
-        points, freqs, _, lags[supply] = curve(time, traces, supply, parts, drift_points(supply), trap=True)
-        origins[supply] = conditions[(supply, corner_temp)] = (points, freqs)
-
-    # The other temperatures are read on the rise alone, less the lag found at the same supply.
-    for supply in SUPPLIES:
-        for temp in TEMPERATURES:
-            if temp == corner_temp:
-                continue
-            time, traces, parts, _ = run(session, f"drift_{supply:g}v_{temp:g}c", band, "drift_up", supply, temp, 0.5 * supply)
-            points, _, ((rising, rates),), _ = curve(time, traces, supply, parts, drift_points(supply), trap=True)
-            conditions[(supply, temp)] = (points, at_rest(rising, rates, lags[supply]))
-
-    rows, worst = drift_margins(origins, conditions, landing)
+    with the band held; locks are made at either supply end at the corner's temperature. curves holds the
+    band's curves at drift_conditions."""
+    origins = {supply: curves[(supply, session.temp)].pair() for supply in SUPPLIES}
+    rows, worst = drift_margins(origins, {condition: held.pair() for condition, held in curves.items()}, landing)
     with open(session.folder / "drift.csv", "w", newline="") as stream:
         table = csv.writer(stream)
         table.writerow(["lock_supply_v", "landing_pct", "to_supply_v", "to_temp_c", "lock_vctrl_v", "moved_vctrl_v", "margin_v"])
         for row in rows:
             table.writerow([f"{row[0]:g}", f"{row[1] * 100:+.2f}", f"{row[2]:g}", f"{row[3]:g}", *(f"{value:.4f}" for value in row[4:])])
-
     return worst, pushing_of(origins)
-
-
-def at_rest(rising, rates, lag):
-    """A curve read on a rise, less the lag times the vctrl rate at each point."""
-    return rising - lag * rates
 
 
 def drift_margins(origins, conditions, landing):
@@ -300,6 +335,132 @@ def pushing_of(origins):
     return (np.interp(PUSHING_POINT, *high) - np.interp(PUSHING_POINT, *low)) / (SUPPLIES[1] - SUPPLIES[0])
 
 
+# BANDWIDTH OVER THE DRIFT
+# A band chosen at any supply and temperature end, or at 1.2 V and 27 C, and then held locks wherever its curve
+# at the end it has moved to meets the frequency it was chosen for. Over the landing range of every origin that
+# frequency runs from the least origin's frequency at vdd/2 less the landing error to the most one's plus it.
+# The loop's bandwidth and phase margin are judged over that range at each end, at both references, with the
+# blocks run there: the filter at the end's temperature, the pump's static current at each point, its near-lock
+# gain at the middle point, carried to the others in proportion to their static current, its delay there, and
+# the varactor load read off the end's own ramp. The lock band of each reference stands for the band that each
+# origin chooses, as in the drift row.
+
+NOMINAL = (1.2, 27.0)
+REFERENCES = dict(zip(TARGETS, (200e6, 193.75e6)))
+DRIFT_POINTS = 9  # judged lock points over each end's range
+BANDWIDTH_ROW = (3.0e6, 5.5e6)  # the specification's bandwidth limits, to pick the worst point
+
+
+def nominal_middle(session, band, own):
+    """The band's frequency at vdd/2 at 1.2 V and 27 C: from own, its run at the corner, where that is the
+    corner, and else from a run up and down over the landing range there."""
+    supply, temp = NOMINAL
+    if np.allclose((session.vdd, session.temp), NOMINAL):
+        time, traces = own
+        parts, points = stimulus(supply, "drift", 0.5 * supply)[1], drift_points(supply)
+    else:
+        time, traces, parts, _ = run(session, f"band{band:02d}_{supply:g}v_{temp:g}c", band, "landing", supply, temp, 0.5 * supply)
+        points = landing_grid(supply)
+    points, freqs, *_ = curve(time, traces, supply, parts, points, trap=True)
+    return float(np.interp(0.5 * supply, points, freqs))
+
+
+def drift_ranges(middles, curves, landing):
+    """vctrl from the lowest to the highest lock point at each end of curves ((points, freqs) by end) of a band
+    chosen at any origin of middles (its frequency at vdd/2 there, by origin) with up to the landing error either
+    way, each cut to its curve, and the ends whose lock points reach past their curve, where the loop would lock
+    beyond what was read."""
+    if not middles or not curves:
+        raise WaveformError("the drift ranges need an origin and an end")
+    if not (np.isfinite(landing) and landing > 0):
+        raise WaveformError(f"the drift ranges were given a landing error of {landing}")
+    low, high = min(middles.values()) * (1 - landing), max(middles.values()) * (1 + landing)
+    ranges, past = {}, []
+    for end, (points, freqs) in curves.items():
+        if high <= freqs[0] or low >= freqs[-1]:
+            raise WaveformError(f"at {end[0]:g} V and {end[1]:g} C the lock frequencies {low / 1e9:.4f} to {high / 1e9:.4f} GHz "
+                                f"all lie past the curve, {freqs[0] / 1e9:.4f} to {freqs[-1] / 1e9:.4f} GHz")
+        if low < freqs[0] or high > freqs[-1]:
+            past.append(end)
+        ranges[end] = (inverse(points, freqs, max(low, freqs[0])), inverse(points, freqs, min(high, freqs[-1])))
+    return ranges, past
+
+
+def end_parameters(session, end, fref, volts, held):
+    """Loop parameters at each of volts with the band held at end (supply, temp) and the given reference, and the
+    pump's static current at each."""
+    moved = session.at(*end, fref=fref)
+    rate = rate_set(moved)
+    middle = len(volts) // 2
+    up, down, _, currents = pump_current(moved, volts[0], rate, extra=volts[1:])
+    static = [0.5 * (up + down), *currents]
+    share = pump_gains(moved, [volts[middle]], rate)[0] / static[middle]
+    delay = pump_timing(moved, volts[middle], rate, width=False)[0]
+    values = filter_values(moved)
+    loads = held.loads(volts, values["r3"], values["c3"])
+    found = []
+    for level, current, load in zip(volts, static, loads):
+        params = LoopParameters(icp=share * current, cvar=load, ko=tuning_slope(held.points, held.freqs, level),
+                                fref=fref, ratio=RATIO, delay=delay, **values).check()
+        found.append((params, current))
+    return found
+
+
+def drift_bandwidth(session, chosen):
+    """Bandwidth and phase margin at every judged lock point. chosen holds, by target, the lock band, its
+    landing error and its curves at every end, and the band's frequency at vdd/2 at 1.2 V and 27 C."""
+    rows = []
+    for target, (band, landing, curves, nominal) in chosen.items():
+        fref = REFERENCES[target]
+        middles = {end: float(np.interp(0.5 * end[0], *curves[end].pair())) for end in ENDS}
+        middles[NOMINAL] = nominal
+        ranges, past = drift_ranges(middles, {end: curves[end].pair() for end in ENDS}, landing)
+        for end in ENDS:
+            volts = np.linspace(*ranges[end], DRIFT_POINTS)
+            for level, (params, current) in zip(volts, end_parameters(session, end, fref, volts, curves[end])):
+                rows.append({"fref": fref, "band": band, "supply": end[0], "temp": end[1], "past": end in past, "vctrl": float(level),
+                             "ko": params.ko, "cvar": params.cvar, "icp": current, "gain": params.icp,
+                             "delay": params.delay, "bandwidth": bandwidth(params), "phase_margin": phase_margin(params)})
+    with open(session.folder / "drift_loop.csv", "w", newline="") as stream:
+        sheet = csv.writer(stream)
+        sheet.writerow(["fref_mhz", "band", "supply_v", "temp_c", "past_curve", "vctrl_v", "ko_mhz_v", "cvar_pf", "icp_ua",
+                        "pump_gain_ua", "delay_ps", "bandwidth_mhz", "phase_margin_deg"])
+        for row in rows:
+            sheet.writerow([f"{row['fref'] / 1e6:g}", row["band"], f"{row['supply']:g}", f"{row['temp']:g}", int(row["past"]),
+                            f"{row['vctrl']:.4f}",
+                            f"{row['ko'] / 1e6:.1f}", f"{row['cvar'] * 1e12:.3f}", f"{row['icp'] * 1e6:.2f}",
+                            f"{row['gain'] * 1e6:.2f}", f"{row['delay'] * 1e12:.1f}", f"{row['bandwidth'] / 1e6:.3f}",
+                            f"{row['phase_margin']:.2f}"])
+    return rows
+
+
+def print_drift_bandwidth(rows):
+    """The figures over the judged lock points. Where the lock points of an end reach past its curve, the points
+    read are not all the loop's, so the rows' figures are left out and fail as not measured."""
+    for target, fref in REFERENCES.items():
+        mine = [row for row in rows if row["fref"] == fref]
+        print(f"drift_bandwidth_least_{label(target)}_mhz = {min(row['bandwidth'] for row in mine) / 1e6:.3f}")
+        print(f"drift_bandwidth_most_{label(target)}_mhz = {max(row['bandwidth'] for row in mine) / 1e6:.3f}")
+        print(f"drift_phase_margin_least_{label(target)}_deg = {min(row['phase_margin'] for row in mine):.2f}")
+    past = sorted({(row["fref"], row["supply"], row["temp"]) for row in rows if row["past"]})
+    print(f"drift_ends_past_curve = {len(past)}")
+    if past:
+        print("vco bench: lock points reach past the curve read at " + ", ".join(
+            f"{supply:g} V and {temp:g} C ({fref / 1e6:g} MHz)" for fref, supply, temp in past)
+            + "; the drift bandwidth and phase margin rows are not judged", file=sys.stderr)
+        return
+    figures = [(index, row["bandwidth"], row["phase_margin"]) for index, row in enumerate(rows)]
+    (at_bandwidth, _, _), (at_margin, _, _) = worst_points(figures, *BANDWIDTH_ROW)
+    for name, index in (("bandwidth", at_bandwidth), ("phase_margin", at_margin)):
+        row = rows[index]
+        print(f"drift_{name}_fref_mhz = {row['fref'] / 1e6:g}")
+        print(f"drift_{name}_supply_v = {row['supply']:g}")
+        print(f"drift_{name}_temp_c = {row['temp']:g}")
+        print(f"drift_{name}_vctrl_v = {row['vctrl']:.4f}")
+        print(f"drift_{name}_ko_mhz_v = {row['ko'] / 1e6:.1f}")
+    print(f"drift_bandwidth_mhz = {rows[at_bandwidth]['bandwidth'] / 1e6:.3f}")
+    print(f"drift_phase_margin_deg = {rows[at_margin]['phase_margin']:.2f}")
+
 def main():
     session = Session()
     vdd = session.vdd
@@ -322,7 +483,7 @@ def main():
     print(f"swing_min_v = {min(swings.values()):.4f}")
     print(f"current_ma = {np.mean(list(currents.values())) * 1e3:.3f}")
 
-    runs, sag = {}, PRESET_SAG
+    runs, sag, chosen = {}, PRESET_SAG, {}
     for target in TARGETS:
         band, sag = choose_band(session, edges, target, sag, runs, common)
         time, traces, result = runs[band]
@@ -337,24 +498,34 @@ def main():
         print(f"ko_lock_{label(target)}_min_mhz_v = {least / 1e6:.1f}")
         print(f"ko_lock_{label(target)}_max_mhz_v = {most / 1e6:.1f}")
         if target == TARGETS[0]:
-            lock_band_main, landing_main, own = band, error, (time, traces)
             print(f"vctrl_ripple_mv = {lock_ripple(time, traces, volts) * 1e3:.1f}")
+        chosen[target] = (band, error, (time, traces))
     print(f"landing_runs = {len(runs)}")
 
-    worst, pushing = drift(session, lock_band_main, landing_main, own)
+    # The drift row takes the band's measured landing error, the loop's rows at least the budget's.
+    band, landing, own = chosen[TARGETS[0]]
+    curves = {band: band_curves(session, band, drift_conditions(session.temp), own)}
+    worst, pushing = drift(session, landing, curves[band])
     print(f"pushing_ghz_v = {pushing / 1e9:.3f}")
-    print(f"drift_landing_error_pct = {landing_main * 100:.3f}")
+    print(f"drift_landing_error_pct = {landing * 100:.3f}")
     print(f"drift_margin_mv = {worst[-1] * 1e3:.1f}")
     print(f"drift_lock_supply_v = {worst[0]:g}")
     print(f"drift_landing_pct = {worst[1] * 100:.2f}")
     print(f"drift_to_supply_v = {worst[2]:g}")
     print(f"drift_to_temp_c = {worst[3]:g}")
+
+    held = {}
+    for target, (band, error, own) in chosen.items():
+        if band not in curves:
+            curves[band] = band_curves(session, band, ENDS, own)
+        held[target] = (band, ko_landing(error), curves[band], nominal_middle(session, band, own))
+    print_drift_bandwidth(drift_bandwidth(session, held))
     print(f"cpu_minutes = {session.cpu_seconds / 60:.2f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (SimulationError, WaveformError, TableError) as error:
+    except (SimulationError, WaveformError, TableError, ValueError) as error:
         print(f"vco bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,3 +1,4 @@
+import copy
 import os
 import re
 import resource
@@ -35,12 +36,31 @@ class Session:
         self.fref = float(environ.get("SIGNOFF_FREF_MHZ", "200")) * 1e6
         self.root = Path.cwd()
         self.behavioural = [name for name in environ.get("CHIVEL_BEHAVIOURAL", "").split(",") if name]
-        self.cpu_seconds = 0.0
-        self.runs = 0
         self.spent = []  # (deck, CPU seconds) of each run in order
+        self.moved = []  # deck lines after the header that set another supply or temperature
+
+    @property
+    def cpu_seconds(self):
+        return sum(seconds for _, seconds in self.spent)
+
+    @property
+    def runs(self):
+        return len(self.spent)
+
+    def at(self, vdd, temp, fref=None):
+        """The same corner's models at another supply and temperature (and reference, if given): its decks set
+        them after the header, and its runs go to a folder of their own. Its runs count in this session's CPU."""
+        moved = copy.copy(self)
+        moved.vdd, moved.temp = float(vdd), float(temp)
+        moved.fref = self.fref if fref is None else float(fref)
+        moved.folder = self.folder / f"at_{moved.vdd:g}v_{moved.temp:g}c_{moved.fref / 1e6:g}mhz"
+        moved.folder.mkdir(exist_ok=True)
+        moved.moved = [f".temp {moved.temp:g}", f".param vdd={moved.vdd:g}"]
+        moved.corner = f"{self.corner}, {moved.vdd:g} V, {moved.temp:g} C"
+        return moved
 
     def deck(self, title, body, top=False):
-        lines = [f"* {title}", f'.include "{self.header}"', f'.include "{self.cells()}"']
+        lines = [f"* {title}", f'.include "{self.header}"', *self.moved, f'.include "{self.cells()}"']
         if top:
             lines.append(f'.include "{self.root / "cells" / "chivel.sp"}"')
         return "\n".join(lines + [body, ".end", ""])
@@ -70,9 +90,7 @@ class Session:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True, text=True)
         log.write_text(done.stdout + done.stderr)
         used = _child_cpu() - started
-        self.cpu_seconds += used
         self.spent.append((name, used))
-        self.runs += 1
         bad = [line.strip() for line in (done.stdout + done.stderr).split("\n") if ERRORS.search(line)]
         if done.returncode != 0 or bad:
             raise SimulationError(f"ngspice failed on {deck.name} (exit {done.returncode}): {'; '.join(bad[:3])}; see {log}")

@@ -93,3 +93,24 @@ def test_each_run_records_its_own_cpu_in_order(tmp_path):
     assert [name for name, _ in run.spent] == ["divider", "rc"]
     assert all(seconds >= 0 for _, seconds in run.spent)
     assert sum(seconds for _, seconds in run.spent) == pytest.approx(run.cpu_seconds, rel=1e-12, abs=0)
+
+
+def test_a_moved_session_sets_its_supply_and_temperature_after_the_header(tmp_path):
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "cells.spice"
+    header.write_text("* corner\n.temp -40\n.param vdd=1.26\n")
+    netlist.write_text("* no cells\n")
+    run = Session({"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(tmp_path),
+                   "SIGNOFF_VDD": "1.26", "SIGNOFF_TEMP": "-40"})
+    # tc1 moves the resistor by 0.1 % a degree from 27 C, so its current tells the temperature.
+    body = "vin in 0 {vdd}\nr1 in 0 1k tc1=1e-3"
+    control = "op\nlet supply = v(in)\nlet current = -i(vin)\nprint supply current"
+    here = run.measure("here", run.deck("here", body), control, ["supply", "current"])
+    moved = run.at(1.14, 125, fref=193.75e6)
+    there = moved.measure("there", moved.deck("there", body), control, ["supply", "current"])
+    assert here["supply"] == pytest.approx(1.26) and here["current"] == pytest.approx(1.26 / (1e3 * (1 - 67e-3)))
+    assert there["supply"] == pytest.approx(1.14) and there["current"] == pytest.approx(1.14 / (1e3 * (1 + 98e-3)))
+    assert (moved.vdd, moved.temp, moved.fref, run.vdd, run.temp) == (1.14, 125, 193.75e6, 1.26, -40)
+    assert (moved.folder / "there.log").is_file() and not (tmp_path / "there.log").exists()
+    # Both runs count in the first session's CPU.
+    assert run.runs == 2 and run.cpu_seconds == moved.cpu_seconds

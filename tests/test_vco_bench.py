@@ -1,11 +1,13 @@
+import csv
 from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
 import benches.vco as vco
-from benches.vco import (at_rest, drift_margins, drift_points, edge_chord, edge_runs, ko_landing, landing_error,
+from benches.vco import (drift_margins, drift_points, drift_ranges, edge_chord, edge_runs, ko_landing, landing_error,
                          landing_range, lock_gains, presets, pushing_of, sag_of, trap_correction)
+from model.loop import LoopParameters, bandwidth, phase_margin
 from model.oscillator import HOLD, SETTLED, stimulus
 from model.waves import WaveformError
 
@@ -359,29 +361,37 @@ def test_pushing_has_the_sign_of_the_curves():
     assert pushing_of(origins) == pytest.approx(0.3e9, rel=1e-9, abs=0)
 
 
-def test_rise_is_brought_to_rest_by_its_lag():
-    points = np.linspace(0.4, 0.8, 9)
-    rates = np.full(points.shape, 0.05e9)  # V/s
-    lag = -2e-7  # Hz per V/s: a rising vctrl reads low
-    rising = line(points) + lag * rates
-    assert at_rest(rising, rates, lag) == pytest.approx(line(points), rel=1e-12, abs=0)
-
-
 # DRIFT ROW FROM THE MEASURED LANDING
+
+FILTER = {"r1": 4.81e3, "c1": 36e-12, "c2": 1.5e-12, "r3": 8e3, "c3": 0.2e-12}
+LOAD = 0.45e-12
+DELAY = 330e-12
+SHARE = 1.2  # near-lock gain over the static current at the middle point
+
+
+def static_current(volts, fref):
+    """A pump whose static current rises 20 % a volt about 0.6 V, and by a tenth with rate set at 193.75 MHz."""
+    return 200e-6 * (1.1 if fref < 199e6 else 1.0) * (1 + 0.2 * (np.asarray(volts) - 0.6))
+
 
 def fake_bench(monkeypatch, tmp_path, near, elsewhere, reach=None):
     """Replaces every simulation of main() at a slow-like corner (1.14 V, 125 C) by the straight curves
     of tuning(), with the bands stepping by near either side of the 6.4 GHz lock band 6 and by elsewhere
-    around the 6.2 GHz lock band 3, and returns the session and a list of each drift run's kind. With
-    reach, the drift curves run only that far either side of vdd/2."""
-    session = SimpleNamespace(vdd=1.14, temp=125.0, corner="slow", folder=tmp_path, cpu_seconds=0.0)
+    around the 6.2 GHz lock band 3, and the block runs at each end by static_current(), SHARE, FILTER, LOAD
+    and DELAY; returns the session, a list of each oscillator run's (kind, supply, temperature) and a list
+    of each pump gain run's (supply, temperature, reference, vcp). With reach, the curves of the band held
+    run only that far either side of vdd/2."""
+    kinds, gains = [], []
+
+    def at(vdd, temp, fref=None):
+        return SimpleNamespace(vdd=vdd, temp=temp, fref=fref, corner="slow", folder=tmp_path)
+
+    session = SimpleNamespace(vdd=1.14, temp=125.0, corner="slow", folder=tmp_path, cpu_seconds=0.0, at=at)
     edges = chords([elsewhere] * 5 + [near] * 2 + [elsewhere] * 8)
-    lag = -2e-7
-    kinds = []
 
     def landing_result(supply, temp, points, shift=0.0):
         points, freqs = tuning(supply, temp, points)
-        return points, freqs + shift, None, lag
+        return points, freqs + shift, None, -2e-7
 
     def sweep(session, common):
         return (np.array([0.3, 0.84]), edges, {0: (edges[0][0], 0.0, 0.0), 1: (edges[15][1], 0.0, 0.0)}, [0.0, 0.0],
@@ -389,22 +399,29 @@ def fake_bench(monkeypatch, tmp_path, near, elsewhere, reach=None):
 
     def choose(session, edges, target, sag, runs, common):
         band, shift = (6, 0.0) if target > 6.3e9 else (3, -0.2e9)
-        runs[band] = (None, {"supply": 1.14, "temp": 125.0}, landing_result(1.14, 125.0, vco.landing_points(1.14), shift))
+        runs[band] = (None, {"supply": 1.14, "temp": 125.0, "shift": shift},
+                      landing_result(1.14, 125.0, vco.landing_points(1.14), shift))
         return band, 0.003
 
     def run(session, name, band, kind, vdd, temp, centre):
         kinds.append((kind, vdd, temp))
-        return None, {"supply": vdd, "temp": temp}, stimulus(vdd, kind, centre)[1], None
+        shift = 0.0 if band == 6 else -0.2e9
+        return None, {"supply": vdd, "temp": temp, "shift": shift}, stimulus(vdd, kind, centre)[1], None
 
     def curve(time, traces, vdd, parts, points, trap=False):
-        assert trap
+        assert trap and len(parts) == 2
         if reach is not None:
             points = points[np.abs(points - 0.5 * vdd) <= reach + 1e-9]
-        if len(parts) == 2:
-            return landing_result(traces["supply"], traces["temp"], points)
-        rates = np.full(points.shape, 0.05e9)
-        rising = tuning(traces["supply"], traces["temp"], points)[1] + lag * rates
-        return points, rising, ((rising, rates),), None
+        return landing_result(traces["supply"], traces["temp"], points, traces["shift"])
+
+    def pump_current(moved, vlock, rate, extra=()):
+        assert rate == (moved.fref < 199e6)
+        first, *rest = static_current([vlock, *extra], moved.fref)
+        return first, first, None, rest
+
+    def pump_gains(moved, volts, rate):
+        gains.append((moved.vdd, moved.temp, moved.fref, *volts))
+        return [SHARE * current for current in static_current(volts, moved.fref)]
 
     monkeypatch.setattr(vco, "Session", lambda: session)
     monkeypatch.setattr(vco, "band_common", lambda session: None)
@@ -413,7 +430,12 @@ def fake_bench(monkeypatch, tmp_path, near, elsewhere, reach=None):
     monkeypatch.setattr(vco, "lock_ripple", lambda time, traces, volts: 0.08)
     monkeypatch.setattr(vco, "run", run)
     monkeypatch.setattr(vco, "curve", curve)
-    return session, kinds
+    monkeypatch.setattr(vco, "ramp_load", lambda time, traces, parts, r3, c3, volts: [LOAD] * len(volts))
+    monkeypatch.setattr(vco, "pump_current", pump_current)
+    monkeypatch.setattr(vco, "pump_gains", pump_gains)
+    monkeypatch.setattr(vco, "pump_timing", lambda moved, vlock, rate, width: (DELAY, None, 0.0))
+    monkeypatch.setattr(vco, "filter_values", lambda moved: dict(FILTER))
+    return session, kinds, gains
 
 
 def printed(text):
@@ -431,7 +453,7 @@ def test_drift_row_is_judged_with_the_measured_landing_error(monkeypatch, tmp_pa
     # Steps of 1.6 % beside band 6 land it 1.19 % off and steps of 0.8 % 0.79 % off, either side of the
     # budget's 0.9 %. Each moves the least margin by more than 13 mV from what 0.9 % would give. The 6.2 GHz
     # band lands 0.89 or 0.99 % off, which the drift row must not take.
-    _, kinds = fake_bench(monkeypatch, tmp_path, near, elsewhere)
+    _, kinds, _ = fake_bench(monkeypatch, tmp_path, near, elsewhere)
     vco.main()
     figures = printed(capsys.readouterr().out)
     landing = 0.5 * near + 1 / 256
@@ -445,8 +467,10 @@ def test_drift_row_is_judged_with_the_measured_landing_error(monkeypatch, tmp_pa
     assert abs(margin - least_margin(0.009)[0]) > 0.013
     assert (tmp_path / "drift.csv").is_file()
 
-    # The corner's own supply takes the lock band's run, and the other supply gets a whole-window run.
-    assert sorted(kinds) == [("drift", 1.26, 125.0), ("drift_up", 1.14, -40.0), ("drift_up", 1.26, -40.0)]
+    # The corner's own supply and temperature take each lock band's run, and every other end gets a whole-window
+    # run of each band; 1.2 V and 27 C get a landing-range run of each.
+    assert sorted(kinds) == sorted([("drift", 1.14, -40.0), ("drift", 1.26, -40.0), ("drift", 1.26, 125.0),
+                                    ("landing", 1.2, 27.0)] * 2)
 
 
 def test_drift_row_fails_when_its_curves_stop_short_of_a_case(monkeypatch, tmp_path):
@@ -481,3 +505,131 @@ def test_every_curve_of_the_bench_is_read_through_the_rule(monkeypatch):
     monkeypatch.setattr(vco, "curve", lambda *args, **kwargs: taken.append(kwargs.get("trap")) or "curve")
     assert vco.landing_curve(SimpleNamespace(vdd=1.2), 5, None)[2] == "curve"
     assert taken == [True] and kinds == ["drift"]
+
+
+# BANDWIDTH OVER THE DRIFT
+
+def test_drift_ranges_run_from_the_least_origin_less_the_landing_to_the_most_plus_it():
+    # Origins at 6.40 and 6.44 GHz, 0.9 % either way: 6.3424 to 6.49796 GHz. On a 500 MHz/V line through
+    # 6.4 GHz at 0.6 V that is 0.4848 to 0.79592 V, and on one 20 MHz higher 0.0400 V lower.
+    points = np.linspace(0.2, 1.0, 33)
+    curves = {(1.14, -40.0): (points, line(points)), (1.26, 125.0): (points, line(points) + 20e6)}
+    ranges, past = drift_ranges({(1.2, 27.0): 6.40e9, (1.14, 125.0): 6.44e9}, curves, 0.009)
+    assert past == []
+    assert ranges[(1.14, -40.0)] == pytest.approx((0.4848, 0.79592), abs=1e-9)
+    assert ranges[(1.26, 125.0)] == pytest.approx((0.4448, 0.75592), abs=1e-9)
+
+
+def test_drift_ranges_are_the_same_in_either_order():
+    points = np.linspace(0.2, 1.0, 33)
+    middles = {(1.2, 27.0): 6.40e9, (1.14, 125.0): 6.44e9, (1.26, -40.0): 6.38e9}
+    curves = {(1.14, -40.0): (points, line(points)), (1.26, 125.0): (points, line(points) + 20e6)}
+    forward = drift_ranges(middles, curves, 0.009)
+    backward = drift_ranges(dict(reversed(list(middles.items()))), dict(reversed(list(curves.items()))), 0.009)
+    assert forward == backward
+
+
+@pytest.mark.parametrize("ends, cut", [((0.5, 1.0), (0.5, 0.7152)), ((0.2, 0.7), (0.4848, 0.7))])
+def test_drift_ranges_cut_a_range_at_its_curve_and_name_the_end(ends, cut):
+    # 6.3424 to 6.4576 GHz on a 500 MHz/V line through 6.4 GHz at 0.6 V is 0.4848 to 0.7152 V.
+    points = np.linspace(*ends, 21)
+    inside = np.linspace(0.2, 1.0, 33)
+    curves = {(1.14, -40.0): (points, line(points)), (1.26, 125.0): (inside, line(inside))}
+    ranges, past = drift_ranges({(1.2, 27.0): 6.40e9}, curves, 0.009)
+    assert past == [(1.14, -40.0)]
+    assert ranges[(1.14, -40.0)] == pytest.approx(cut, abs=1e-9)
+    assert ranges[(1.26, 125.0)] == pytest.approx((0.4848, 0.7152), abs=1e-9)
+
+
+def test_drift_ranges_fail_when_every_lock_point_lies_past_a_curve():
+    points = np.linspace(0.8, 1.0, 9)
+    with pytest.raises(WaveformError, match="all lie past the curve"):
+        drift_ranges({(1.2, 27.0): 6.40e9}, {(1.14, -40.0): (points, line(points))}, 0.009)
+
+
+@pytest.mark.parametrize("landing", [0.0, -0.009, float("nan")])
+def test_drift_ranges_fail_on_a_landing_error_that_is_not_one(landing):
+    points = np.linspace(0.2, 1.0, 33)
+    with pytest.raises(WaveformError, match="landing error"):
+        drift_ranges({(1.2, 27.0): 6.40e9}, {(1.14, -40.0): (points, line(points))}, landing)
+
+
+def hand_rows(near, elsewhere, pushing=-0.4e9, drift=-0.1e6):
+    """Every judged lock point of fake_bench, worked from tuning()'s straight lines."""
+    rows = []
+    for target, fref, shift, step in ((6.4e9, 200e6, 0.0, near), (6.2e9, 193.75e6, -0.2e9, elsewhere)):
+        landing = max(0.5 * step + 1 / 256, 0.009)
+        def offset(supply, temp):
+            return shift + pushing * (supply - 1.2) + drift * (temp - 27)
+        middles = [line(0.5 * supply) + offset(supply, temp) for supply, temp in vco.ENDS] + [line(0.6) + shift]
+        low, high = min(middles) * (1 - landing), max(middles) * (1 + landing)
+        for supply, temp in vco.ENDS:
+            volts = [0.6 + (frequency - CENTRE - offset(supply, temp)) / GAIN for frequency in (low, high)]
+            for level in np.linspace(*volts, vco.DRIFT_POINTS):
+                params = LoopParameters(icp=SHARE * float(static_current(level, fref)), cvar=LOAD, ko=GAIN, fref=fref,
+                                        delay=DELAY, **FILTER)
+                rows.append((fref, supply, temp, level, bandwidth(params), phase_margin(params)))
+    return rows
+
+
+def test_drift_bandwidth_of_a_known_case(monkeypatch, tmp_path, capsys):
+    # Straight curves of 500 MHz/V with -0.4 GHz/V pushing, so every lock point sees the same Ko and the pump's
+    # static current sets the bandwidth from point to point.
+    _, _, gains = fake_bench(monkeypatch, tmp_path, 0.016, 0.010)
+    vco.main()
+    figures = printed(capsys.readouterr().out)
+    expected = hand_rows(0.016, 0.010)
+    with open(tmp_path / "drift_loop.csv") as stream:
+        table = list(csv.DictReader(stream))
+    assert len(table) == len(expected) == 2 * 4 * vco.DRIFT_POINTS
+    for row, (fref, supply, temp, level, width, margin) in zip(table, expected):
+        assert (float(row["fref_mhz"]), float(row["supply_v"]), float(row["temp_c"])) == (fref / 1e6, supply, temp)
+        assert float(row["vctrl_v"]) == pytest.approx(level, abs=1e-4)
+        assert float(row["ko_mhz_v"]) == pytest.approx(GAIN / 1e6, abs=0.1)
+        assert float(row["bandwidth_mhz"]) == pytest.approx(width / 1e6, abs=1e-3)
+        assert float(row["phase_margin_deg"]) == pytest.approx(margin, abs=0.01)
+    # The figure is the point nearest a limit of 3.0 to 5.5 MHz.
+    worst = min(expected, key=lambda row: min(row[4] - 3.0e6, 5.5e6 - row[4]))
+    assert figures["drift_bandwidth_mhz"] == pytest.approx(worst[4] / 1e6, abs=1e-3)
+    assert (figures["drift_bandwidth_supply_v"], figures["drift_bandwidth_temp_c"]) == (worst[1], worst[2])
+    assert figures["drift_bandwidth_fref_mhz"] == worst[0] / 1e6
+    assert figures["drift_phase_margin_deg"] == pytest.approx(min(row[5] for row in expected), abs=0.01)
+    assert figures["drift_bandwidth_least_6200_mhz"] == pytest.approx(
+        min(row[4] for row in expected if row[0] < 199e6) / 1e6, abs=1e-3)
+    # One near-lock gain run at the middle point of each end and reference.
+    assert len(gains) == 8 and {(vdd, temp) for vdd, temp, *_ in gains} == set(vco.ENDS)
+
+
+
+def test_held_points_reach_one_fine_step_past_the_window_and_stay_inside_the_ramp():
+    # Each point is a line fitted over STEP either side, which must end inside the ramp's lead-in.
+    from model.oscillator import LEAD_IN, STEP
+    for vdd in (1.14, 1.2, 1.26):
+        points = vco.held_points(vdd)
+        assert points[0] == pytest.approx(0.3 - vco.FINE) and points[-1] == pytest.approx(vdd - 0.3 + vco.FINE)
+        assert np.all(np.diff(points) > 0) and np.max(np.diff(points)) <= vco.FINE + 1e-9
+        assert vco.FINE + STEP <= LEAD_IN + 1e-9
+
+
+def drift_row(fref, supply, temp, width, margin, past=False):
+    return {"fref": fref, "band": 6, "supply": supply, "temp": temp, "past": past, "vctrl": 0.6, "ko": 4.5e8,
+            "bandwidth": width, "phase_margin": margin}
+
+
+def test_drift_rows_are_left_out_when_an_end_reaches_past_its_curve(capsys):
+    rows = [drift_row(200e6, 1.14, -40.0, 3.5e6, 55.0), drift_row(193.75e6, 1.26, 125.0, 3.2e6, 52.0, past=True)]
+    vco.print_drift_bandwidth(rows)
+    out, err = capsys.readouterr()
+    figures = printed(out)
+    assert figures["drift_ends_past_curve"] == 1 and figures["drift_bandwidth_least_6200_mhz"] == 3.2
+    assert "drift_bandwidth_mhz" not in figures and "drift_phase_margin_deg" not in figures
+    assert "1.26 V and 125 C (193.75 MHz)" in err
+
+
+def test_drift_rows_take_the_point_nearest_a_limit_when_every_point_was_read(capsys):
+    rows = [drift_row(200e6, 1.14, -40.0, 3.2e6, 55.0), drift_row(193.75e6, 1.26, 125.0, 5.4e6, 51.0)]
+    vco.print_drift_bandwidth(rows)
+    figures = printed(capsys.readouterr().out)
+    assert figures["drift_ends_past_curve"] == 0
+    assert figures["drift_bandwidth_mhz"] == 5.4 and figures["drift_bandwidth_supply_v"] == 1.26
+    assert figures["drift_phase_margin_deg"] == 51.0

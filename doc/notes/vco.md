@@ -113,7 +113,7 @@ In the chip vctrl carries the varactors' even-harmonic current at 12.8 GHz, and 
 - tuning_curve in model/oscillator.py reads the whole window the same way (16 ns each way), for the benches that fit the oscillator. Its decks hold the loop filter cell, so a bench that calls it must list loop_filter among its cells.
 - With these curves the loop bench still locks at typical (`signoff sim signoff/chivel.toml loop --corner typical`, schematic): band 5 at vctrl = 0.612 V, start offset -19 ppm after two pre-runs, lock_typical 8.91 ps, phase slope -0.464 ps a cycle, power 14.549 mW, 20.2 CPU minutes.
 
-The drift part holds the 6.4 GHz lock band. It reads the band at 1.14 and 1.26 V at the corner's temperature on a rise and a fall, and at -40 and 125 C on the rise alone, less the lag found at the same supply. A lock is made at either supply end, with the preset frequency off by up to +-0.9%, and moved to every other supply and temperature. drift.csv holds every case. Beyond the landing range read (vdd/2 +- 0.18 V) the curves are extended along their end slopes, which flatters a move that goes past the top of the window.
+The drift part holds the lock band while supply and temperature move; `doc/notes/vco_bench.md` describes how it is read now.
 
 ## Bias settling with vctrl behind R3
 

@@ -1,6 +1,6 @@
 # Oscillator bench notes
 
-The oscillator bench (`benches/vco.py`) runs the oscillator with the divide-by-2 and its six cml2cmos loads, and reaches vctrl only through the filter's own R3 and C3. It reads every band at the two edges of the control window for the range rows, chooses the lock band at 6.4 and 6.2 GHz as the band search does, reads Ko over the landing range of that band, and then holds the 6.4 GHz band while supply and temperature move for the drift row. Every frequency it reads is taken back through the trapezoidal rule at the run's own time step.
+The oscillator bench (`benches/vco.py`) runs the oscillator with the divide-by-2 and its six cml2cmos loads, and reaches vctrl only through the filter's own R3 and C3. It reads every band at the two edges of the control window for the range rows, chooses the lock band at 6.4 and 6.2 GHz as the band search does, reads Ko over the landing range of that band, and then holds each lock band while supply and temperature move, for the drift row (6.4 GHz band) and the drift bandwidth rows (both bands, `doc/notes/drift_bandwidth.md`). Every frequency it reads is taken back through the trapezoidal rule at the run's own time step.
 
 ## Band edges
 
@@ -54,7 +54,7 @@ The earlier bench read the curve over vdd/2 ± 0.18 V with ±50 mV chords, and s
 
 The drift row holds the 6.4 GHz lock band and locks at each supply end (1.14 and 1.26 V) at the corner's temperature, with vctrl off vdd/2 by up to the landing error in seven steps from -error to +error. From each lock it moves to the other supply and to -40 and 125 C. The margin of a case is the smaller distance of its two control voltages to the window edges (0.3 V and vdd - 0.3 V), and the row is the least margin over all cases.
 
-Every curve of the row covers the whole window at its supply. Its run sweeps vctrl from 0.22 V to vdd - 0.22 V and back at 52 mV/ns, and it is read at 23 to 28 points from 0.3 V to vdd - 0.3 V, about 25 mV apart. The other temperatures are read on the rise alone, less the lag that the rise and fall give at the same supply. The vcp lead of 0.34 V would take vcp past the supply near the top of a sweep and below ground near the bottom, so vcp rests on the rail there until vctrl, now settling towards the rail through R3, reaches the end of the sweep (`clipped_ramp` in `model/oscillator.py`). The rate read near the ends therefore differs from the middle, which the lag takes out point by point as elsewhere.
+Every curve of the row covers the whole window at its supply. Its run sweeps vctrl from 0.22 V to vdd - 0.22 V and back at 52 mV/ns, and it is read on the rise and the fall at 25 to 30 points from 0.275 V to vdd - 0.275 V, about 25 mV apart, one step past each window edge, so that a case just outside the window gets a negative margin. Each supply end at the corner's temperature and each supply and temperature end has a run of its own (the lock band's run at the corner serves where the corner is an end), and each run also gives the varactor load for the drift bandwidth rows. The vcp lead of 0.34 V would take vcp past the supply near the top of a sweep and below ground near the bottom, so vcp rests on the rail there until vctrl, now settling towards the rail through R3, reaches the end of the sweep (`clipped_ramp` in `model/oscillator.py`). The rate read near the ends therefore differs from the middle, which the lag takes out point by point as elsewhere.
 
 The lock-band runs use the same sweep. At slow and fast the row takes the lock band's own run at the corner's supply, and at typical it runs both supply ends. A case whose control voltage falls outside its curve fails the bench, because it could only be read on an extended end segment.
 
@@ -303,9 +303,9 @@ The arithmetic of the edge reads and of the drift row sits in functions that run
 
 - `edge_chord` takes the two short reads along the line through them to the window edges. `edge_runs` is tested whole, with `run` replaced by synthetic tank waveforms that follow a 500 MHz/V line while vctrl sits 30 to 50 mV off its edge, so a doubled gain or a reversed offset is 15 MHz or more out against a tolerance of 6 kHz. The settled read is tested at either edge the same way, and an oscillator that never starts must fail.
 - `drift_margins` works every case of the drift row and picks the least margin. The tests check each case against the same case worked by hand on straight curves, for both signs of the pushing, in either order of the curves, with the landing error doubled, and with a curve missing, cut short or holding a non-finite value.
-- `pushing_of` and `at_rest` (a rise less its lag times the vctrl rate) are tested for their signs.
+- `pushing_of` is tested for its sign.
 - `landing_error` is tested on steps either side of the larger neighbour and at band 0, and must refuse bands that do not rise. `ko_landing` keeps 0.9 % below it and passes a larger error.
-- `main` is run whole at a slow-like corner with every simulation replaced by straight curves, once with 1.6 % steps beside the 6.4 GHz band (landing 1.19 %) and once with 0.8 % steps (0.79 %), and other steps around the 6.2 GHz band. The printed drift margin must match the case worked by hand with that landing error, which is 13 mV or more away from what 0.9 % gives. The corner's own supply must take the lock band's run, and drift curves cut to vdd/2 ± 0.12 V must fail the bench.
+- `main` is run whole at a slow-like corner with every simulation replaced by straight curves, once with 1.6 % steps beside the 6.4 GHz band (landing 1.19 %) and once with 0.8 % steps (0.79 %), and other steps around the 6.2 GHz band. The printed drift margin must match the case worked by hand with that landing error, which is 13 mV or more away from what 0.9 % gives. The corner's own supply and temperature must take each lock band's run, every other end a whole-window run of each band, and 1.2 V, 27 C a landing-range run of each; drift curves cut to vdd/2 ± 0.12 V must fail the bench. The drift bandwidth rows' tests are listed in `doc/notes/drift_bandwidth.md`.
 - `drift_margins` must refuse a landing error that is zero, negative or not a number, and a case that lies past either end of the lock curve or of the curve moved to. A case that reads exactly at the end of a curve passes.
 - `trap_frequency` must undo the rule at 5.9, 6.4 and 7.2 GHz to 1e-12 and refuse a step or frequency it cannot undo. `cycle_steps` is tested on cycles of mixed steps, `cycles` on a tank whose step halves partway, and `curve` on a ramp through a 500 MHz/V tank, each against the same tank read without the correction (0.119 to 0.123 % low). The bench's edge tests now run their synthetic tanks through the rule at 0.5 ps, so an edge read without the correction is 34 ppm out against a tolerance of 1 ppm.
 - The drift sweep is tested through a first-order lag of TAU: vctrl must reach 80 mV past each window edge, with vcp on the rail on the way, and run at the landing rate in the middle.
