@@ -77,7 +77,7 @@ The drawn divider passes the kit's KLayout DRC deck with no error and matches it
 
 lock_typical is a row at typical alone, where the whole transistor loop runs 40 reference cycles after a 120 ps step. At slow and fast the loop runs the specification's two-run form: ten cycles on transistors after the step, which show the count, the correction's sign, the model's agreement and the loop-gain ratio, and the settle bench as the settling run. The ten-cycle fit still tells a 30 % Ko error (the scaled-Ko prints above), and the bench exits if it ever stops doing so. The loop at 193.75 MHz with rate set is `make loop-rate`, outside CI; its run on commit a2afcd1 gave lock_typical 18.18 ps, model_agreement 7.51 %, loop_gain_ratio 0.985 and 14.72 mW (listed in `signoff/pending` as outside CI).
 
-Near lock the PFD and pump put 1.1 to 1.37 times their static current into the filter per unit of offset, so the model takes that gain, measured at each judged lock point, for the bandwidth, the phase margin and the pump's share of the jitter. The settle bench checks it on a 20 ps step (near_lock_gain_ratio). The acquisition model and the loop bench's 120 ps step keep the static current, which the transistors follow at large offsets. R1 is 4.81 kohm for the measured gain. `make bandwidth-corners` runs the model bench at every process corner, supply end, temperature end and reference (`doc/bandwidth_corners.md`, model): over the landing range of a band chosen at that point, 3.080 to 5.324 MHz and at least 52.09 deg, 2.7 % and 3.2 % inside the row. With the band held through a supply and temperature move the vco bench's drift_bandwidth row falls to DRIFT_FIGURES (open, `doc/notes/drift_bandwidth.md`). The excess itself is open in `signoff/pending` (`doc/notes/pump_gain.md`). The thinnest margin of this run is the bandwidth at slow with 193.75 MHz, 5.32 MHz against 5.5.
+Near lock the PFD and pump put 1.1 to 1.37 times their static current into the filter per unit of offset, so the model takes that gain, measured at each judged lock point, for the bandwidth, the phase margin and the pump's share of the jitter. The settle bench checks it on a 20 ps step (near_lock_gain_ratio). The acquisition model and the loop bench's 120 ps step keep the static current, which the transistors follow at large offsets. R1 is 4.81 kohm for the measured gain. `make bandwidth-corners` runs the model bench at every process corner, supply end, temperature end and reference (`doc/bandwidth_corners.md`, model): over the landing range of a band chosen at that point, 3.080 to 5.324 MHz and at least 52.09 deg, 2.7 % and 3.2 % inside the row. With the band held through a supply and temperature move the vco bench's drift_bandwidth row falls to 2.03 MHz at typical and 2.30 MHz at slow (1.26 V, 125 C, 193.75 MHz), and at fast its lock points there run past the curve read (vco bench, model, hand runs on the schematic before 7730e10) (open, `doc/notes/drift_bandwidth.md`). The excess itself is open in `signoff/pending` (`doc/notes/pump_gain.md`). The thinnest margin of this run is the bandwidth at slow with 193.75 MHz, 5.32 MHz against 5.5.
 
 The logic goes through the stock OpenROAD flow for ihp-sg13g2 (`flow/`, `doc/notes/flow.md`): no routing violation, with the slacks above, from the flow's reports in the same run.
 

@@ -144,7 +144,7 @@ Both configurations ended SIGNOFF PASS in that run, with 29 of 29 items of the s
 
 The whole transistor loop at 193.75 MHz with rate set runs outside CI (`make loop-rate`). Its run on a2afcd1 gave lock_typical 18.18 ps, model_agreement 7.51 %, loop_gain_ratio 0.985 and 14.72 mW (schematic, extracted divider).
 
-The bandwidth and phase margin use the PFD and pump's gain near lock, measured at each judged lock point, which is 1.17 / 1.17 times the static pump current at typical, 1.37 / 1.36 at slow and 1.11 / 1.11 at fast (model bench, same run). Over the landing range of a band chosen at each process corner, supply end, temperature end and reference the model gives 3.080 to 5.324 MHz and at least 52.09 deg (`make bandwidth-corners` on c1f663e, `doc/bandwidth_corners.md`, model, the same circuit as this run). With the band held through a supply and temperature move it falls to DRIFT_FIGURES (drift_bandwidth row, open, `doc/notes/drift_bandwidth.md`).
+The bandwidth and phase margin use the PFD and pump's gain near lock, measured at each judged lock point, which is 1.17 / 1.17 times the static pump current at typical, 1.37 / 1.36 at slow and 1.11 / 1.11 at fast (model bench, same run). Over the landing range of a band chosen at each process corner, supply end, temperature end and reference the model gives 3.080 to 5.324 MHz and at least 52.09 deg (`make bandwidth-corners` on 3b16648, `doc/bandwidth_corners.md`, model, the same circuit as this run). With the band held through a supply and temperature move it falls to 2.03 MHz at typical and 2.30 MHz at slow (1.26 V, 125 C, 193.75 MHz), and at fast its lock points there run past the curve read (vco bench, model, hand runs on the schematic before 7730e10) (drift_bandwidth row, open, `doc/notes/drift_bandwidth.md`).
 
 ## Jitter
 
