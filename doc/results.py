@@ -20,10 +20,6 @@ ROWS = {
     "band_overlap": ("smallest overlap of adjacent bands", "vco, schematic and extracted divider", 0),
     "drift": ("window left after the measured landing error, supply and temperature moves (project's row)",
               "vco, schematic and extracted divider", 0),
-    "drift_bandwidth": ("closed-loop -3 dB at the lock points of a band chosen at any supply and temperature end, or "
-                        "at 1.2 V and 27 C, and held through moves to each end, both references, the point nearest a "
-                        "limit (project's row)", "vco, model with the blocks run at each end", 2),
-    "drift_phase_margin": ("least over the same lock points (project's row)", "vco, model with the blocks run at each end", 1),
     "top_frequency": ("highest input divided correctly", "divider, extracted", 1),
     "bandwidth": ("closed-loop -3 dB, at the worst lock point of the landing range", "model", 2),
     "phase_margin": ("at the worst lock point of the landing range", "model", 1),

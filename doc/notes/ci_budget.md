@@ -206,3 +206,19 @@ A second clean-clone `.ci/run`, on commit b30e0e7 (the docs, plots and pending t
 The vco, pump, clock and spur benches did not change, and they took 1.4 to 1.5 times their CPU of aabb14c, as did the typical closed loop, so most of the rise is the host. Read against the vco bench, the model bench's near-lock gain decks added about 5 CPU minutes over its six runs and the settle bench's 20 ps step about 1. The narrow R1 fault reruns the model bench six times and carries the gain decks too. Each bench's limit still holds 1.5 x 24.1 / 18.16 = 2.0 times its slowest run here: loop 60 (22.98), vco 40 (12.59), settle 15 (6.94), model 15 (5.80), flow 20, spur 6 (1.78), phase_monitor 5 (0.87), pump 3 (0.53 a sample), clock 2 (0.09 a sample), logic 10 (0.29).
 
 A second clean-clone `.ci/run`, on commit 48dc415 (the docs, plots and pending text from the run above), ran alone on the machine and exited 0 in 52.7 minutes of wall time and 191.0 CPU minutes (189.5 user, 1.5 system), with every row figure equal to the run on a2afcd1. Its typical closed loop took 19.80 CPU minutes, which scales the run to 232 minutes against 200.
+
+## The drift bandwidth rows
+
+The vco bench now runs each lock band over the whole window at every supply and temperature end and over the landing range at 1.2 V, 27 C, and runs the pump, PFD and filter there for the drift bandwidth rows (`doc/notes/drift_bandwidth.md`). `.ci/run` on a clean clone of commit ca463aa (empty HOME, CI=true, 8 cores, alone on the machine) exited 0 in 45.6 minutes of wall time and 191.6 CPU minutes (189.6 user, 2.0 system). Its typical closed loop took 14.81 CPU minutes, so the scaled CPU is 191.6 x 24.1 / 14.81 = 312 minutes against 200.
+
+| part | CPU minutes, a2afcd1 | ca463aa |
+|---|---|---|
+| vco, three corners | 33.2 | 49.0 (17.95 / 15.45 / 15.58) |
+| loop, three corners | 48.1 | 39.0 (closed loop 14.81 at typical) |
+| settle, six runs | 38.4 | 31.8 |
+| model, six runs | 23.0 | 18.4 |
+| pump, thirty samples | 13.9 | 9.8 |
+| spur, clock, phase_monitor, logic | 10.2 | 7.9 |
+| flow | 7.2 | 5.7 |
+
+Every bench but the vco bench took 0.70 to 0.83 times its CPU of a2afcd1, a lighter host, while the vco bench took 1.48 times as much. Against the same lighter host its new runs cost about 22 CPU minutes over the three corners: each whole-window run of a band takes about a CPU minute and each near-lock gain deck 15 to 20 CPU seconds (hand runs of the bench). The yardstick ran faster here, so the scaled figure rose more than the work did.

@@ -11,11 +11,11 @@ The vco bench runs the lock band of each reference (6.4 and 6.2 GHz) held at eve
 - the pump's delay at the middle point,
 - Ko from the end's curve, and the varactor load read off the same ramp.
 
-The lock band of each reference stands for the band that each origin chooses, as in the drift row. The bandwidth row's figure is the point nearest a limit of 3.0 to 5.5 MHz over both references, and the phase margin row's the least. Where the lock points of an end reach past its curve, the points read are not all the loop's, and both figures are left out, so the rows fail as not measured. The new runs take the vco bench from 6.2 to 7.7 CPU minutes a corner to 14.5 to 16.4 (hand runs of `signoff sim signoff/chivel.toml vco` on the working tree of this change, schematic with the extracted divider). `tests/test_vco_bench.py` works a case with straight curves by hand, and pins the ranges, the cut at a curve's end and the rows left out.
+The lock band of each reference stands for the band that each origin chooses, as in the drift row. The bandwidth row's figure is the point nearest a limit of 3.0 to 5.5 MHz over both references, and the phase margin row's the least. Where the lock points of an end reach past its curve, the points read are not all the loop's, and both figures are left out, so the rows fail as not measured. In the clean-clone CI run on ca463aa the vco bench took 17.95 / 15.45 / 15.58 CPU minutes at typical / slow / fast, 1.48 times its 33.2 CPU minutes over the three corners on a2afcd1 (`doc/notes/ci_budget.md`). The drift row's curves at the other temperatures, now read on a rise and a fall, moved it from 72.7 / 122.0 / 85.3 mV (a2afcd1) to 71.1 / 123.1 / 80.5 mV. `tests/test_vco_bench.py` works a case with straight curves by hand, and pins the ranges, the cut at a curve's end and the rows left out.
 
 ## What fails
 
-The same hand runs, with the preset at vdd/2:
+The clean-clone CI run on ca463aa (vco bench, schematic with the extracted divider), with the preset at vdd/2; hand runs of `signoff sim` before it gave the same figures:
 
 | corner | least bandwidth | where | least phase margin |
 |---|---|---|---|
@@ -23,7 +23,7 @@ The same hand runs, with the preset at vdd/2:
 | slow | 2.301 MHz | 1.26 V, 125 C, 193.75 MHz, vctrl 0.860 V, Ko 208 MHz/V | 54.52 deg |
 | fast | not judged | the 6.2 GHz band's lock points at 1.26 V, 125 C run past its curve, read to 0.985 V | |
 
-The highest bandwidths were 5.131 (typical) and 5.426 MHz (slow), at 1.14 V, 125 C near 0.45 V. The typical and slow figures come from runs whose curves were read to the window edges, before they were read one fine step past them. At fast the points read, cut at the curve's end, reach 1.388 MHz and 35.38 deg at 200 MHz and 1.208 MHz and 32.03 deg at 193.75 MHz, all at 1.26 V, 125 C.
+The highest bandwidths were 5.131 (typical) and 5.426 MHz (slow), at 1.14 V, 125 C near 0.45 V. At fast the points read, cut at the curve's end, reach 1.388 MHz and 35.38 deg at 200 MHz and 1.208 MHz and 32.03 deg at 193.75 MHz, all at 1.26 V, 125 C.
 
 ## Cause
 
