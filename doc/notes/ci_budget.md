@@ -222,3 +222,5 @@ The vco bench now runs each lock band over the whole window at every supply and 
 | flow | 7.2 | 5.7 |
 
 Every bench but the vco bench took 0.70 to 0.83 times its CPU of a2afcd1, a lighter host, while the vco bench took 1.48 times as much. Against the same lighter host its new runs cost about 22 CPU minutes over the three corners: each whole-window run of a band takes about a CPU minute and each near-lock gain deck 15 to 20 CPU seconds (hand runs of the bench). The yardstick ran faster here, so the scaled figure rose more than the work did.
+
+A second clean-clone `.ci/run`, on commit 87834e7 (the docs, plots and pending text from the run above), ran alone on the machine and exited 0 in 44.4 minutes of wall time and 189.2 CPU minutes (187.3 user, 2.0 system), with every figure of values.csv equal to the run on ca463aa. Its typical closed loop took 14.89 CPU minutes, so it scales to 306 CPU minutes.
