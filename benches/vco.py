@@ -6,7 +6,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches.model import RATIO, filter_values, pump_current, pump_gains, pump_timing, rate_set, tuning_slope  # noqa: E402
+from benches.model import (BANDWIDTH_ROW, RATIO, filter_values, pump_current, pump_gains, pump_timing,  # noqa: E402
+                           rate_set, tuning_slope)
 from model.acquisition import TableError  # noqa: E402
 from model.band_table import TARGET_COUNT, lock_band  # noqa: E402
 from model.fit import ramp_loads, worst_points  # noqa: E402
@@ -348,7 +349,6 @@ def pushing_of(origins):
 NOMINAL = (1.2, 27.0)
 REFERENCES = dict(zip(TARGETS, (200e6, 193.75e6)))
 DRIFT_POINTS = 9  # judged lock points over each end's range
-BANDWIDTH_ROW = (3.0e6, 5.5e6)  # the specification's bandwidth limits, to pick the worst point
 
 
 def nominal_middle(session, band, own):
