@@ -11,6 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from model.acquisition import PRESET_LEVEL  # noqa: E402
 from model.band_table import TARGET_COUNT, measured_table, write as write_table  # noqa: E402
 from model.fit import (filter_values as fit_filter, landing_range, load_capacitance, pump_delay, ramp_loads,  # noqa: E402
                        reset_width, source_admittance, worst_points)
@@ -253,7 +254,7 @@ def ramp_load(session, band, r3, c3, kind="landing"):
     time, traces = read_raw(session.folder / f"band{band:02d}.raw", ["v(outp)", "v(outn)", "v(vcp)", "v(vctrl)"])
     edges = crossings(time, traces["v(outp)"] - traces["v(outn)"], 0.0, "rise")
     vcp, vctrl = (cycle_means(time, traces[name], edges) for name in ("v(vcp)", "v(vctrl)"))
-    parts = stimulus(session.vdd, kind, 0.5 * session.vdd)[1]
+    parts = stimulus(session.vdd, kind, PRESET_LEVEL * session.vdd)[1]
     return lambda volts: ramp_loads(edges, vcp, vctrl, parts, r3, c3, volts)
 
 
@@ -311,7 +312,7 @@ def landing_error(presets, band):
 def range_points(session, lock):
     """(label, band, vctrl) of the least and most Ko over the lock band's landing range, and the range."""
     curve = lock.curve
-    low, high = landing_range(*curve, 0.5 * session.vdd, landing_error(lock.presets, lock.band))
+    low, high = landing_range(*curve, PRESET_LEVEL * session.vdd, landing_error(lock.presets, lock.band))
     volts = np.linspace(max(low, curve[0][0] + KO_SPAN), min(high, curve[0][-1] - KO_SPAN), LANDING_POINTS)
     gains = [tuning_slope(*curve, level) for level in volts]
     ends = [("least Ko", lock.band, float(volts[int(np.argmin(gains))])), ("most Ko", lock.band, float(volts[int(np.argmax(gains))]))]
@@ -399,12 +400,12 @@ def start_time(time, current, enable, name="current", tail=50e-9):
 
 def corner_table(session, lock):
     """The corner's band table from its own curves and preset reads, and its copy beside the decks."""
-    table = measured_table(lock.curves, lock.presets, 0.5 * session.vdd)
+    table = measured_table(lock.curves, lock.presets, PRESET_LEVEL * session.vdd)
     curves = ", ".join(str(band) for band in sorted(lock.curves))
     reads = ", ".join(str(band) for band in sorted(set(lock.presets) - set(lock.curves))) or "none"
     path = session.folder / "band_table.csv"
     write_table(table, path, f"benches/model.py at {session.corner} and {session.fref / 1e6:g} MHz: curves of bands {curves}, "
-                             f"bands {reads} read at vdd/2, the others filled between them and never counted")
+                             f"bands {reads} read at the preset level, the others filled between them and never counted")
     return table, path
 
 

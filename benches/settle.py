@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT))
 from benches.loop import SCALES, resolves  # noqa: E402
 from benches.model import filter_values as measure_filter, pump_timing, ramp_load  # noqa: E402
 from model import pump  # noqa: E402
-from model.acquisition import BandTable, Parameters  # noqa: E402
+from model.acquisition import PRESET_LEVEL, BandTable, Parameters  # noqa: E402
 from model.band_table import lock_band, measured_table  # noqa: E402
 from model.loop import LoopParameters, scaled_fits, start_time, step_response  # noqa: E402
 from model.measure import cycle_means, phase_errors, slope, step_error  # noqa: E402
@@ -281,7 +281,7 @@ def main():
     rate = int(session.fref < RATE_BELOW)
     period = 1.0 / session.fref
     release = 1.5 * period
-    vpreset = session.vdd / 2
+    vpreset = PRESET_LEVEL * session.vdd
 
     # OSCILLATOR FIT
     # Every band that a window can count is read, so the worst landing below comes from this corner's own runs.

@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches.model import (BANDWIDTH_ROW, RATIO, filter_values, pump_current, pump_gains, pump_timing,  # noqa: E402
                            rate_set, tuning_slope)
-from model.acquisition import TableError  # noqa: E402
+from model.acquisition import PRESET_LEVEL, TableError  # noqa: E402
 from model.band_table import TARGET_COUNT, lock_band  # noqa: E402
 from model.fit import ramp_loads, worst_points  # noqa: E402
 from model.loop import LoopParameters, bandwidth, phase_margin  # noqa: E402
@@ -21,7 +21,7 @@ from model.waves import WaveformError, crossings  # noqa: E402
 BANDS = range(16)
 TARGETS = (6.4e9, 6.2e9)
 LANDING = 0.009  # landing error that the loop budget was closed with
-PRESET_SAG = 0.004  # first guess of the rise at vdd/2 over a band's edge chord
+PRESET_SAG = -0.004  # first guess of a band's frequency at the preset level over its edge chord's middle, less one
 SUPPLIES = (1.14, 1.26)
 TEMPERATURES = (-40.0, 125.0)
 PUSHING_POINT = 0.6  # vctrl at which pushing is quoted, V
@@ -29,7 +29,7 @@ FINE = 0.025  # point spacing of the lock-band curves, V
 
 
 def landing_points(vdd):
-    points = np.arange(-SPAN, SPAN + 1e-9, FINE) + 0.5 * vdd
+    points = np.arange(-SPAN, SPAN + 1e-9, FINE) + PRESET_LEVEL * vdd
     return np.round(points, 6)
 
 
@@ -139,9 +139,9 @@ def write_table(path, points, curves):
 
 
 # LOCK BAND
-# The search counts with vctrl preset to vdd/2, which the short runs never visit. A band's frequency
-# there is taken as its edge chord raised by the sag that the landing curve of the band run shows,
-# and the choice is made again until the band run is the band chosen.
+# The search counts with vctrl at the preset level, which the short runs never visit. A band's frequency
+# there is taken as its edge chord's middle scaled by the offset (sag) that the landing curve of the band run
+# shows, and the choice is made again until the band run is the band chosen.
 
 def presets(edges, sag):
     return [0.5 * (edges[band][0] + edges[band][1]) * (1 + sag) for band in BANDS]
@@ -151,13 +151,13 @@ def landing_curve(session, band, common):
     # The lock-band runs sweep the whole window at the landing rate, so that the drift row can take the
     # lock band's own run at the corner's supply.
     vdd = session.vdd
-    time, traces, parts, _ = run(session, f"landing_band{band:02d}", band, "drift", centre=0.5 * vdd, common=common)
+    time, traces, parts, _ = run(session, f"landing_band{band:02d}", band, "drift", centre=PRESET_LEVEL * vdd, common=common)
     return time, traces, curve(time, traces, vdd, parts, landing_points(vdd), trap=True)
 
 
 def sag_of(result, edges, vdd):
     points, freqs = result[:2]
-    return float(np.interp(0.5 * vdd, points, freqs)) / (0.5 * (edges[0] + edges[1])) - 1
+    return float(np.interp(PRESET_LEVEL * vdd, points, freqs)) / (0.5 * (edges[0] + edges[1])) - 1
 
 
 def choose_band(session, edges, target, sag, runs, common):
@@ -203,7 +203,7 @@ def ko_landing(error):
 
 def landing_range(points, freqs, vdd, error):
     """Control voltages at which a band locks when its preset frequency is off by the landing error."""
-    middle = float(np.interp(0.5 * vdd, points, freqs))
+    middle = float(np.interp(PRESET_LEVEL * vdd, points, freqs))
     return [inverse(points, freqs, middle * (1 + sign * error)) for sign in (-1, 1)]
 
 
@@ -261,10 +261,10 @@ def ramp_load(time, traces, parts, r3, c3, volts):
 def band_curve(session, band, supply, temp, own=None):
     """The band held at supply and temp. own holds the time and traces of that run if it has been made."""
     if own is None:
-        time, traces, parts, _ = run(session, f"band{band:02d}_{supply:g}v_{temp:g}c", band, "drift", supply, temp, 0.5 * supply)
+        time, traces, parts, _ = run(session, f"band{band:02d}_{supply:g}v_{temp:g}c", band, "drift", supply, temp, PRESET_LEVEL * supply)
     else:
         time, traces = own
-        parts = stimulus(supply, "drift", 0.5 * supply)[1]
+        parts = stimulus(supply, "drift", PRESET_LEVEL * supply)[1]
     points, freqs, *_ = curve(time, traces, supply, parts, held_points(supply), trap=True)
     return HeldCurve(points, freqs, (time, traces, parts))
 
@@ -297,7 +297,7 @@ def drift(session, landing, curves):
 def drift_margins(origins, conditions, landing):
     """Every case of the drift row and the one with the least margin. origins holds each lock supply's
     curve at the corner's temperature, conditions the curve at every supply and temperature moved to.
-    Each case locks at vdd/2 off by up to the landing error, holds that frequency and moves to a condition;
+    Each case locks at the preset level off by up to the landing error, holds that frequency and moves to a condition;
     its margin is the smaller window margin of the two control voltages. A voltage past the end of its
     curve fails the row, since it could only be read on an extended end segment."""
     missing = [supply for supply in SUPPLIES if supply not in origins]
@@ -312,7 +312,7 @@ def drift_margins(origins, conditions, landing):
 
     rows, worst = [], None
     for supply, (points, freqs) in origins.items():
-        middle = float(np.interp(0.5 * supply, points, freqs))
+        middle = float(np.interp(PRESET_LEVEL * supply, points, freqs))
         for error in np.linspace(-landing, landing, 7):
             locked = middle * (1 + error)
             start = inverse(points, freqs, locked)
@@ -339,7 +339,7 @@ def pushing_of(origins):
 # BANDWIDTH OVER THE DRIFT
 # A band chosen at any supply and temperature end, or at 1.2 V and 27 C, and then held locks wherever its curve
 # at the end it has moved to meets the frequency it was chosen for. Over the landing range of every origin that
-# frequency runs from the least origin's frequency at vdd/2 less the landing error to the most one's plus it.
+# frequency runs from the least origin's frequency at the preset level less the landing error to the most one's plus it.
 # The loop's bandwidth and phase margin are judged over that range at each end, at both references, with the
 # blocks run there: the filter at the end's temperature, the pump's static current at each point, its near-lock
 # gain at the middle point, carried to the others in proportion to their static current, its delay there, and
@@ -352,22 +352,22 @@ DRIFT_POINTS = 9  # judged lock points over each end's range
 
 
 def nominal_middle(session, band, own):
-    """The band's frequency at vdd/2 at 1.2 V and 27 C: from own, its run at the corner, where that is the
+    """The band's frequency at the preset level at 1.2 V and 27 C: from own, its run at the corner, where that is the
     corner, and else from a run up and down over the landing range there."""
     supply, temp = NOMINAL
     if np.allclose((session.vdd, session.temp), NOMINAL):
         time, traces = own
-        parts, points = stimulus(supply, "drift", 0.5 * supply)[1], drift_points(supply)
+        parts, points = stimulus(supply, "drift", PRESET_LEVEL * supply)[1], drift_points(supply)
     else:
-        time, traces, parts, _ = run(session, f"band{band:02d}_{supply:g}v_{temp:g}c", band, "landing", supply, temp, 0.5 * supply)
+        time, traces, parts, _ = run(session, f"band{band:02d}_{supply:g}v_{temp:g}c", band, "landing", supply, temp, PRESET_LEVEL * supply)
         points = landing_grid(supply)
     points, freqs, *_ = curve(time, traces, supply, parts, points, trap=True)
-    return float(np.interp(0.5 * supply, points, freqs))
+    return float(np.interp(PRESET_LEVEL * supply, points, freqs))
 
 
 def drift_ranges(middles, curves, landing):
     """vctrl from the lowest to the highest lock point at each end of curves ((points, freqs) by end) of a band
-    chosen at any origin of middles (its frequency at vdd/2 there, by origin) with up to the landing error either
+    chosen at any origin of middles (its frequency at the preset level there, by origin) with up to the landing error either
     way, each cut to its curve, and the ends whose lock points reach past their curve, where the loop would lock
     beyond what was read."""
     if not middles or not curves:
@@ -408,11 +408,11 @@ def end_parameters(session, end, fref, volts, held):
 
 def drift_bandwidth(session, chosen):
     """Bandwidth and phase margin at every judged lock point. chosen holds, by target, the lock band, its
-    landing error and its curves at every end, and the band's frequency at vdd/2 at 1.2 V and 27 C."""
+    landing error and its curves at every end, and the band's frequency at the preset level at 1.2 V and 27 C."""
     rows = []
     for target, (band, landing, curves, nominal) in chosen.items():
         fref = REFERENCES[target]
-        middles = {end: float(np.interp(0.5 * end[0], *curves[end].pair())) for end in ENDS}
+        middles = {end: float(np.interp(PRESET_LEVEL * end[0], *curves[end].pair())) for end in ENDS}
         middles[NOMINAL] = nominal
         ranges, past = drift_ranges(middles, {end: curves[end].pair() for end in ENDS}, landing)
         for end in ENDS:

@@ -7,6 +7,12 @@ from pathlib import Path
 import numpy as np
 
 
+# The loop filter's preset divider, 1.42 kohm from vdd and 0.98 kohm to vss onto the C1 top plate, holds vctrl
+# at this fraction of vdd during the band search. The band's curve holds more tuning below vdd/2 than above, and
+# the preset sits where a band chosen at any supply and temperature still locks inside the window.
+PRESET_LEVEL = 0.42
+
+
 class TableError(ValueError):
     pass
 
@@ -93,7 +99,7 @@ class Parameters:
     c3: float = 0.2e-12
     cvar: float = 0.465e-12            # varactor load on vctrl, landing ramp at typical and 200 MHz
     vdd: float = 1.2
-    preset_resistance: float = 600.0   # divider halves in parallel, onto the C1 top plate
+    preset_resistance: float = 580.0   # divider's two legs in parallel, onto the C1 top plate
     threshold: float = 100e-12         # phase_monitor
     ratio: int = 32
     start_delay: float = 50e-9         # oscillator swing after en_vco with the bias on
@@ -145,7 +151,7 @@ class Loop:
 
     def __init__(self, parameters):
         self.parameters = p = parameters
-        self.middle = 0.5 * p.vdd
+        self.preset_level = PRESET_LEVEL * p.vdd
         cload = p.c3 + p.cvar
         free = np.array([
             [-1 / (p.r1 * p.c1), 1 / (p.r1 * p.c1), 0.0],
@@ -156,7 +162,7 @@ class Loop:
         held[0, 0] -= 1 / (p.preset_resistance * p.c1)
         self.free, self.held = _Modes(free), _Modes(held)
         self.pump_input = self.free.into([0.0, 1 / p.c2, 0.0])
-        self.preset_input = self.held.into([self.middle / (p.preset_resistance * p.c1), 0.0, 0.0])
+        self.preset_input = self.held.into([self.preset_level / (p.preset_resistance * p.c1), 0.0, 0.0])
 
         self.time = 0.0
         self.nodes = [0.0, 0.0, 0.0]
@@ -254,7 +260,9 @@ class Loop:
         """Run the loop to time until (s); returns the events on the way."""
         p = self.parameters
         events = Events()
-        while self.time < until:
+        # A feedback edge found at the very end of a step leaves the time at until; a reference edge due there
+        # is still taken, or the next call would start one period late.
+        while self.time < until or self.next_reference <= until:
             candidates = [until, self.next_reference, self.time + p.step]
             if self.start_time is not None and not self.running:
                 candidates.append(self.start_time)

@@ -1,5 +1,6 @@
 import numpy as np
 
+from .acquisition import PRESET_LEVEL
 from .band_table import fill_bands, deciding_bands, lock_band
 from .measure import cycle_means, local_value, lock_point
 from .waves import WaveformError, crossings
@@ -111,7 +112,7 @@ def band_inputs(band):
 
 def bench_body(vdd, band, common=None, kind="window", temp=None, centre=None):
     """The oscillator with its divider and the divider's four buffers, vcp swept and vctrl behind R3 and C3."""
-    points, _, stop = stimulus(vdd, kind, vdd / 2 if centre is None else centre)
+    points, _, stop = stimulus(vdd, kind, PRESET_LEVEL * vdd if centre is None else centre)
     wave = " ".join(f"{time:.5e} {volts:.4f}" for time, volts in points)
     lines = [
         f"vsupply vdd 0 {vdd:g}",
@@ -283,17 +284,17 @@ def run(session, name, band, kind="window", vdd=None, temp=None, centre=None, co
     where = session.corner if temp is None else f"{session.corner}, {vdd:g} V, {temp:g} C"
     text = session.deck(f"oscillator band {band}, {kind}, at {where}", body)
     time, traces = session.simulate(name, text, ["v(outp)", "v(outn)", "v(vctrl)", "v(vcp)", "i(vsupply)"])
-    return time, traces, stimulus(vdd, kind, vdd / 2 if centre is None else centre)[1], common
+    return time, traces, stimulus(vdd, kind, PRESET_LEVEL * vdd if centre is None else centre)[1], common
 
 
 def landing_grid(vdd, step=0.025):
-    return np.round(np.arange(-SPAN, SPAN + 1e-9, step) + 0.5 * vdd, 6)
+    return np.round(np.arange(-SPAN, SPAN + 1e-9, step) + PRESET_LEVEL * vdd, 6)
 
 
 def tuning_curve(session, band, kind="window"):
     """The band's static curve from a rise and fall of vctrl, over the whole window or (landing) over
-    vdd/2 +- SPAN, with the run's traces and its common modes."""
-    time, traces, parts, common = run(session, f"band{band:02d}", band, kind, centre=0.5 * session.vdd)
+    the preset level +- SPAN, with the run's traces and its common modes."""
+    time, traces, parts, common = run(session, f"band{band:02d}", band, kind, centre=PRESET_LEVEL * session.vdd)
     points, freqs, *_ = curve(time, traces, session.vdd, parts, landing_grid(session.vdd) if kind == "landing" else None)
     return points, freqs, time, traces, common
 
@@ -312,10 +313,10 @@ def first_band(corner, target):
 
 
 def preset_reads(session, bands, common):
-    """Each band's mean frequency over a short run with vcp held at vdd/2. The bank is AC coupled, so the
+    """Each band's mean frequency over a short run with vcp held at the preset level. The bank is AC coupled, so the
     common modes of one operating point serve every band. The bands run in one session, the band inputs
     altered between runs."""
-    centre = 0.5 * session.vdd
+    centre = PRESET_LEVEL * session.vdd
     body, _ = bench_body(session.vdd, bands[0], common, "preset", centre=centre)
     parts = stimulus(session.vdd, "preset", centre)[1]
     steps = [(f"preset_band{band:02d}", [f"alter vband{bit} dc = {value * session.vdd:g}" for bit, value in band_inputs(band)])
@@ -340,7 +341,7 @@ def preset_reads(session, bands, common):
 
 class Lock:
     """Where the band search leaves the loop: the band chosen with each count rounded, its lock vctrl and
-    curve, every curve measured (band: (points, freqs)), and each band's frequency at vdd/2."""
+    curve, every curve measured (band: (points, freqs)), and each band's frequency at the preset level."""
 
     def __init__(self, band, vctrl, curves, presets):
         self.band, self.vctrl, self.curves, self.presets = band, vctrl, curves, presets
@@ -355,10 +356,10 @@ class Lock:
 
 def search_lock(session, target, first=None, phases=ROUNDED, visited=False, step=BAND_GUESS, kind="window", tries=8):
     """The band search at the corner, from measured bands only. Every band whose count can decide the
-    choice at the given sampling phases is read at vdd/2 (with visited, every band that a window counts),
+    choice at the given sampling phases is read at the preset level (with visited, every band that a window counts),
     the band chosen with rounded counts gets a curve of the given kind, and short reads are scaled to a
     curve through the read of a band that has both."""
-    centre = 0.5 * session.vdd
+    centre = PRESET_LEVEL * session.vdd
     band = first_band(session.corner, target) if first is None else first
     points, freqs, _, _, common = tuning_curve(session, band, kind)
     curves = {band: (points, freqs)}

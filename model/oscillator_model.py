@@ -3,7 +3,7 @@ from dataclasses import replace
 
 import numpy as np
 
-from .acquisition import Controls, Loop
+from .acquisition import PRESET_LEVEL, Controls, Loop
 from .waves import WaveformError
 
 
@@ -110,7 +110,7 @@ def model_errors(parameters, error, release, stop):
 
     The reference rises at reference_delay(error) and every period after, the oscillator runs from
     0 s with its first feedback edge error seconds after the first reference edge at ratio times
-    fref, every filter node starts at vdd/2, and the preset and the pump switch over at release.
+    fref, every filter node starts at the preset level, and the preset and the pump switch over at release.
     """
     delay = reference_delay(error)
     # The model's reference first rises one period after its start, so its oscillator starts late by
@@ -118,7 +118,7 @@ def model_errors(parameters, error, release, stop):
     shift = 1.0 / parameters.fref - delay
     p = replace(parameters, phase=1.0 - parameters.fref * (delay + error), start_delay=shift)
     loop = Loop(p)
-    loop.nodes = [0.5 * p.vdd] * 3
+    loop.nodes = [PRESET_LEVEL * p.vdd] * 3
     loop.apply(Controls(en_bias=True, en_vco=True))
     loop.advance(shift + release)
     loop.apply(Controls(en_bias=True, en_vco=True, en_pump=True))

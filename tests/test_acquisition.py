@@ -4,12 +4,13 @@ from pathlib import Path
 
 import pytest
 
-from model.acquisition import BandTable, Controls, Loop, Parameters, TableError, settled_time, window_count
+from model.acquisition import PRESET_LEVEL, BandTable, Controls, Loop, Parameters, TableError, settled_time, window_count
 
 ROOT = Path(__file__).resolve().parent.parent
 POINTS = [0.3, 0.45, 0.6, 0.75, 0.9]
 RUNNING = Controls(en_bias=True, en_vco=True, preset=True, en_pump=False, band=3)
 TRACKING = Controls(en_bias=True, en_vco=True, preset=False, en_pump=True, band=3)
+LEVEL = PRESET_LEVEL * 1.2  # the preset level at the default 1.2 V
 
 
 def flat(frequency):
@@ -17,7 +18,7 @@ def flat(frequency):
 
 
 def straight(centre, ko):
-    return BandTable(POINTS, [[centre + ko * (point - 0.6) for point in POINTS] for _ in range(16)])
+    return BandTable(POINTS, [[centre + ko * (point - LEVEL) for point in POINTS] for _ in range(16)])
 
 
 def edges_in_window(loop, cycles=256):
@@ -88,11 +89,11 @@ def test_pump_corrects_towards_the_reference(offset, rises):
     loop = Loop(Parameters(table=straight(6.4e9, 500e6), fref=fref))
     loop.apply(RUNNING)
     loop.advance(300e-9)
-    assert loop.vctrl == pytest.approx(0.6, abs=1e-3)
+    assert loop.vctrl == pytest.approx(LEVEL, abs=1e-3)
     loop.apply(TRACKING)
     loop.advance(loop.time + 100e-9)
-    assert (loop.vctrl > 0.605) == rises
-    assert (loop.vctrl < 0.595) == (not rises)
+    assert (loop.vctrl > LEVEL + 0.005) == rises
+    assert (loop.vctrl < LEVEL - 0.005) == (not rises)
 
 
 def test_loop_settles_at_the_control_voltage_of_the_target():
@@ -102,7 +103,7 @@ def test_loop_settles_at_the_control_voltage_of_the_target():
     loop.advance(300e-9)
     loop.apply(TRACKING)
     loop.advance(loop.time + 4e-6)
-    assert loop.vctrl == pytest.approx(0.6 + (32 * fref - 6.4e9) / 500e6, abs=1e-3)
+    assert loop.vctrl == pytest.approx(LEVEL + (32 * fref - 6.4e9) / 500e6, abs=1e-3)
     assert abs(loop.errors[-1][1]) < 1e-12
 
 
@@ -121,7 +122,7 @@ def test_leakage_is_held_off_by_the_preset():
     loop = Loop(Parameters(table=flat(6.4e9), leakage=1e-6))
     loop.apply(RUNNING)
     loop.advance(1e-6)
-    assert loop.vctrl == pytest.approx(0.6, abs=1e-3)
+    assert loop.vctrl == pytest.approx(LEVEL, abs=1e-3)
 
 
 def test_leakage_in_lock_is_a_static_phase_error():
@@ -133,12 +134,12 @@ def test_leakage_in_lock_is_a_static_phase_error():
     assert loop.errors[-1][1] == pytest.approx(-6e-6 / 200e-6 * 5e-9, rel=0.02, abs=0)
 
 
-def test_preset_charges_the_filter_to_half_the_supply():
+def test_preset_charges_the_filter_to_its_level():
     loop = Loop(Parameters(table=flat(6.4e9), vdd=1.14))
     loop.apply(RUNNING)
     loop.advance(200e-9)
-    assert loop.vctrl == pytest.approx(0.57, abs=5e-3)
-    assert loop.vcp == pytest.approx(0.57, abs=5e-3)
+    assert loop.vctrl == pytest.approx(0.42 * 1.14, abs=5e-3)
+    assert loop.vcp == pytest.approx(0.42 * 1.14, abs=5e-3)
 
 
 # BAND TABLE
@@ -203,3 +204,18 @@ def test_settled_time():
     assert settled_time(list(reversed(errors))) is None
     assert settled_time([(1.0, 10e-12), (2.0, -20e-12)]) == 1.0
     assert settled_time([]) is None
+
+
+def test_a_reference_edge_due_where_a_feedback_edge_ends_the_run_is_taken(monkeypatch):
+    # A locked loop can find its feedback edge exactly at the end of a step. The reference edge due at that
+    # same time must still be taken, or the next run starts a whole period late.
+    loop = Loop(Parameters(table=flat(6.4e9), start_delay=0.0))
+    loop.apply(RUNNING)
+    until = loop.reference_edges(3)[-1]
+    loop.advance(until - 0.5e-9)  # within one integration step of until
+    monkeypatch.setattr(loop, "_crossing", lambda needed, duration, *args: duration)
+    monkeypatch.setattr(loop, "next_edge", loop.cycles)  # the feedback edge is due in this step
+    events = loop.advance(until)
+    assert events.feedback == [pytest.approx(until, abs=1e-18)]
+    assert events.reference and events.reference[-1] == pytest.approx(until, abs=1e-18)
+    assert loop.next_reference == pytest.approx(until + loop.period, rel=1e-12, abs=0)

@@ -102,13 +102,13 @@ def test_bench_table_follows_the_measured_curves(tmp_path):
     bench = bench_module()
     session = SimpleNamespace(folder=tmp_path, corner="slow", fref=200e6, vdd=1.2)
     measured = [6.0e9 + 0.5e9 * point for point in CORNER_POINTS]
-    lock = SimpleNamespace(curves={6: (CORNER_POINTS, measured)}, presets={6: 6.3e9, 7: 6.37e9})
+    lock = SimpleNamespace(curves={6: (CORNER_POINTS, measured)}, presets={6: 6.252e9, 7: 6.37e9})
     kept, path = bench.corner_table(session, lock)
     table = BandTable.read(path)
     assert np.allclose(table.frequencies, kept.frequencies, rtol=0, atol=5e3)
-    assert "curves of bands 6, bands 7 read at vdd/2" in path.read_text().splitlines()[0]
-    assert table.frequency(6, 0.6) == pytest.approx(6.3e9, abs=5e3)
-    assert table.frequency(7, 0.6) == pytest.approx(6.37e9, abs=5e3)
+    assert "curves of bands 6, bands 7 read at the preset level" in path.read_text().splitlines()[0]
+    assert table.frequency(6, 0.504) == pytest.approx(6.252e9, abs=5e3)
+    assert table.frequency(7, 0.504) == pytest.approx(6.37e9, abs=5e3)
 
 
 # BIAS START-UP

@@ -250,7 +250,7 @@ def test_range_points_are_the_ko_ends_of_the_landing_range():
     ends, (low, high) = bench_module().range_points(SimpleNamespace(vdd=1.2), curved_lock())
     assert [label for label, _, _ in ends] == ["least Ko", "most Ko"]
     assert ends[0][2] == pytest.approx(high, rel=1e-6, abs=0) and ends[1][2] == pytest.approx(low, rel=1e-6, abs=0)
-    assert low < 0.6 < high
+    assert low < 0.504 < high
 
 
 def test_landed_points_refuse_a_band_that_was_not_read():

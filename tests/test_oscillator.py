@@ -203,6 +203,7 @@ def test_settle_stimulus_reads_early_as_a_hold_does():
 
 # LOCK BAND
 POINTS = np.round(np.arange(0.3, 0.9001, 0.05), 6)
+PRESET = 0.504  # the preset level at 1.2 V
 
 
 def fake_bank(monkeypatch, step=0.009, base=6.0e9, bias=0.997):
@@ -219,7 +220,7 @@ def fake_bank(monkeypatch, step=0.009, base=6.0e9, bias=0.997):
     def preset_reads(session, bands, common):
         assert common == "common"
         reads.extend(bands)
-        return {band: bias * float(np.interp(0.6, *curve(band))) for band in bands}
+        return {band: bias * float(np.interp(PRESET, *curve(band))) for band in bands}
 
     monkeypatch.setattr(oscillator, "tuning_curve", tuning_curve)
     monkeypatch.setattr(oscillator, "preset_reads", preset_reads)
@@ -231,7 +232,7 @@ def test_search_lock_chooses_as_the_search_does(monkeypatch, target, first):
     curve, curves, reads = fake_bank(monkeypatch)
     session = SimpleNamespace(vdd=1.2, corner="typical")
     lock = oscillator.search_lock(session, target, first)
-    truth = [float(np.interp(0.6, *curve(band))) for band in range(16)]
+    truth = [float(np.interp(PRESET, *curve(band))) for band in range(16)]
     assert lock.band == lock_band(truth, target)
     assert lock.vctrl == pytest.approx(float(np.interp(target, curve(lock.band)[1], POINTS)), abs=1e-9)
     for band, freq in lock.presets.items():
@@ -242,7 +243,7 @@ def test_search_lock_chooses_as_the_search_does(monkeypatch, target, first):
 def test_search_lock_reads_every_counted_band_and_curves_the_rounded_choice(monkeypatch):
     curve, curves, reads = fake_bank(monkeypatch)
     session = SimpleNamespace(vdd=1.2, corner="typical")
-    truth = [float(np.interp(0.6, *curve(band))) for band in range(16)]
+    truth = [float(np.interp(PRESET, *curve(band))) for band in range(16)]
     target = 0.5 * (truth[5] + truth[6]) * 1.0005
     lock = oscillator.search_lock(session, target, 5, phases=oscillator.EVERY_PHASE, visited=True)
     assert {lock_band(truth, target, phase) for phase in oscillator.EVERY_PHASE} == {5, 6}

@@ -4,7 +4,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from model.acquisition import BandTable, Parameters
+from model.acquisition import PRESET_LEVEL, BandTable, Parameters
 from model.band_table import lock_band
 from model.loop import LoopParameters, start_time
 from model.oscillator_model import (acquisition_time, charge_scatter, landing_error, model_errors,
@@ -27,8 +27,8 @@ def stepped_table(bottom=6.0e9, step=0.008, ko=KO):
 
 
 def line(landing, ko=KO, vdd=1.2, target=6.4e9):
-    """A table whose every band is the straight line through target plus landing at vdd/2."""
-    f0 = target + landing - ko * vdd / 2
+    """A table whose every band is the straight line through target plus landing at the preset level."""
+    f0 = target + landing - ko * PRESET_LEVEL * vdd
     return BandTable([0.0, vdd], [[f0, f0 + ko * vdd]] * 16)
 
 

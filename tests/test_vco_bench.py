@@ -12,22 +12,26 @@ from model.oscillator import HOLD, SETTLED, stimulus
 from model.waves import WaveformError
 
 
+PRESET = 0.42  # the preset level over vdd
+LEVEL = PRESET * 1.2  # 0.504 V, the preset level at 1.2 V
+
+
 def bent(points):
-    """6.4 GHz at 0.6 V, 600 MHz/V falling by 400 MHz/V per volt."""
-    return 6.4e9 + 6e8 * (points - 0.6) - 2e8 * (points - 0.6) ** 2
+    """6.4 GHz at the preset level at 1.2 V, 600 MHz/V falling by 400 MHz/V per volt."""
+    return 6.4e9 + 6e8 * (points - LEVEL) - 2e8 * (points - LEVEL) ** 2
 
 
 def test_landing_range_spans_the_landing_error_either_side_of_the_preset():
-    points = np.linspace(0.4, 0.8, 17)
+    points = np.linspace(0.304, 0.704, 17)
     low, high = landing_range(points, bent(points), 1.2, 0.009)
     assert bent(np.array(low)) == pytest.approx(6.4e9 * 0.991, rel=2e-5, abs=0)
     assert bent(np.array(high)) == pytest.approx(6.4e9 * 1.009, rel=2e-5, abs=0)
 
 
 def test_lock_gains_at_the_lock_point_and_over_the_landing_range():
-    points = np.linspace(0.42, 0.78, 15)
+    points = np.linspace(0.324, 0.684, 15)
     volts, gain, least, most = lock_gains(points, bent(points), 1.2, 6.4e9, 0.009)
-    assert volts == pytest.approx(0.6, abs=1e-3)
+    assert volts == pytest.approx(LEVEL, abs=1e-3)
     assert gain == pytest.approx(6e8, rel=2e-3, abs=0)
     assert least < gain < most
     assert least == pytest.approx(6e8 - 4e8 * 0.1, rel=0.02, abs=0)
@@ -35,27 +39,27 @@ def test_lock_gains_at_the_lock_point_and_over_the_landing_range():
 
 
 def test_lock_gains_refuse_a_target_off_the_curve():
-    points = np.linspace(0.42, 0.78, 15)
+    points = np.linspace(0.324, 0.684, 15)
     with pytest.raises(WaveformError):
         lock_gains(points, bent(points), 1.2, 6.6e9, 0.009)
 
 
 @pytest.mark.parametrize("bend", [-2e8, 2e8])
 def test_lock_gains_find_the_least_and_most_gain_whichever_way_the_curve_bends(bend):
-    points = np.linspace(0.42, 0.78, 15)
-    freqs = 6.2e9 + 5e8 * (points - 0.6) + bend * (points - 0.6) ** 2
+    points = np.linspace(0.324, 0.684, 15)
+    freqs = 6.2e9 + 5e8 * (points - LEVEL) + bend * (points - LEVEL) ** 2
     volts, gain, least, most = lock_gains(points, freqs, 1.2, 6.2e9, 0.009)
-    assert volts == pytest.approx(0.6, abs=1e-3)
+    assert volts == pytest.approx(LEVEL, abs=1e-3)
     ends = np.array(landing_range(points, freqs, 1.2, 0.009))
-    slopes = 5e8 + 2 * bend * (ends - 0.6)
+    slopes = 5e8 + 2 * bend * (ends - LEVEL)
     assert least == pytest.approx(slopes.min(), rel=5e-3, abs=0)
     assert most == pytest.approx(slopes.max(), rel=5e-3, abs=0)
     assert most - least == pytest.approx(4 * abs(bend) * 0.11, rel=0.05, abs=0)
 
 
 def test_lock_gains_refuse_a_landing_range_past_the_curve():
-    points = np.linspace(0.42, 0.78, 15)
-    freqs = 6.2e9 + 5e8 * (points - 0.6)
+    points = np.linspace(0.324, 0.684, 15)
+    freqs = 6.2e9 + 5e8 * (points - LEVEL)
     with pytest.raises(WaveformError):
         lock_gains(points, freqs, 1.2, 6.2e9, error=0.015)
 
@@ -104,9 +108,9 @@ def test_ko_is_read_over_at_least_the_budget_landing(error, read_over):
 
 
 def test_sag_is_read_at_the_preset():
-    points = np.linspace(0.42, 0.78, 15)
+    points = np.linspace(0.324, 0.684, 15)
     edges = np.array([6.0e9, 6.2e9])
-    sag = sag_of((points, 6.12e9 + 5e8 * (points - 0.6)), edges, 1.2)
+    sag = sag_of((points, 6.12e9 + 5e8 * (points - LEVEL)), edges, 1.2)
     assert sag == pytest.approx(0.02 / 6.1, rel=1e-9, abs=0)
 
 
@@ -234,12 +238,13 @@ def drift_curves(corner_temp=125.0, **shift):
 
 def test_drift_margin_of_a_known_case():
     # Locked at 1.14 V and 125 C with the preset 0.9 % low, moved to 1.26 V and -40 C. At 1.14 V the curve is
-    # 24 MHz high and at 125 C 9.8 MHz low, so vdd/2 gives 6.4142 GHz and the lock 6.35647 GHz.
+    # 24 MHz high and at 125 C 9.8 MHz low, so the preset level, 0.4788 V, gives 6.3536 GHz and the lock
+    # 6.29642 GHz.
     origins, conditions = drift_curves()
     rows, worst = drift_margins(origins, conditions, 0.009)
     assert len(rows) == 2 * 7 * 4
     case = next(row for row in rows if row[0] == 1.14 and row[1] == pytest.approx(-0.009, rel=1e-6, abs=0) and row[2] == 1.26 and row[3] == -40)
-    middle = CENTRE + 0.4e9 * 0.06 - 0.1e6 * 98 + GAIN * (0.57 - 0.6)
+    middle = CENTRE + 0.4e9 * 0.06 - 0.1e6 * 98 + GAIN * (0.4788 - 0.6)
     locked = middle * 0.991
     start = 0.6 + (locked - CENTRE - 0.4e9 * 0.06 + 0.1e6 * 98) / GAIN
     moved = 0.6 + (locked - CENTRE + 0.4e9 * 0.06 - 0.1e6 * 67) / GAIN
@@ -253,7 +258,7 @@ def volts_by_hand(lock_supply, error, to_supply, to_temp, pushing, drift, corner
     """Lock and moved vctrl of a case worked on the straight lines of tuning()."""
     def offset(supply, temp):
         return pushing * (supply - 1.2) + drift * (temp - 27)
-    locked = (float(line(lock_supply / 2)) + offset(lock_supply, corner_temp)) * (1 + error)
+    locked = (float(line(PRESET * lock_supply)) + offset(lock_supply, corner_temp)) * (1 + error)
     start = 0.6 + (locked - CENTRE - offset(lock_supply, corner_temp)) / GAIN
     moved = 0.6 + (locked - CENTRE - offset(to_supply, to_temp)) / GAIN
     return start, moved
@@ -267,9 +272,10 @@ def margin_by_hand(lock_supply, error, to_supply, to_temp, pushing, drift, corne
 @pytest.mark.parametrize("pushing, drift, case", [
     # A negative pushing drives vctrl down after a supply fall, and the cold curve lies higher.
     (-0.4e9, -0.1e6, (1.26, -0.009, 1.14, -40.0)),
-    # A positive pushing drives vctrl up after a supply fall, into the lower top edge at 1.14 V.
-    (+0.4e9, -0.1e6, (1.26, +0.009, 1.14, 125.0)),
-    (+0.4e9, +0.3e6, (1.26, +0.009, 1.14, -40.0)),
+    # A positive pushing drives vctrl down after a supply rise, into the bottom edge, which the preset at
+    # 0.42 vdd lies nearer than the top one; a cold curve lies higher, and with a rising drift the hot one.
+    (+0.4e9, -0.1e6, (1.14, -0.009, 1.26, -40.0)),
+    (+0.4e9, +0.3e6, (1.14, -0.009, 1.26, 125.0)),
 ])
 def test_drift_margin_worst_case_follows_the_signs(pushing, drift, case):
     rows, worst = drift_margins(*drift_curves(pushing=pushing, drift=drift), 0.009)
@@ -287,20 +293,20 @@ def test_drift_margin_is_the_same_in_either_order():
 
 
 def test_drift_margin_doubles_its_landing_term():
-    # With no pushing and no temperature drift the worst case locks at 1.26 V, 0.9 % high, and moves to
-    # the 1.14 V window, whose top edge is 0.21 V above the 1.26 V preset.
+    # With no pushing and no temperature drift the worst case locks at 1.14 V, 0.9 % low, where the preset
+    # level, 0.4788 V, lies 0.1788 V above the bottom edge.
     flat = drift_curves(pushing=0.0, drift=0.0)
     _, one = drift_margins(*flat, 0.009)
     _, two = drift_margins(*flat, 0.018)
-    preset = float(line(0.63))
-    assert one[-1] == pytest.approx(0.21 - 0.009 * preset / GAIN, abs=1e-9)
-    assert two[-1] == pytest.approx(0.21 - 0.018 * preset / GAIN, abs=1e-9)
+    preset = float(line(0.4788))
+    assert one[-1] == pytest.approx(0.1788 - 0.009 * preset / GAIN, abs=1e-9)
+    assert two[-1] == pytest.approx(0.1788 - 0.018 * preset / GAIN, abs=1e-9)
 
 
 @pytest.mark.parametrize("short_origins, short_conditions", [(True, True), (True, False), (False, True)])
 def test_drift_margin_fails_on_a_case_read_past_its_curve(short_origins, short_conditions):
-    # With no pushing and no temperature drift every curve is the same line. Locked at 1.26 V 0.9 % high,
-    # vctrl sits 0.11547 V above the 0.63 V preset, past curves that end at 0.70 V.
+    # With no pushing and no temperature drift every curve is the same line. Locked at 1.14 V 0.9 % low,
+    # vctrl sits 0.11411 V below the 0.4788 V preset level, past curves that start at 0.50 V.
     full_origins, full_conditions = drift_curves(pushing=0.0, drift=0.0)
     cut_origins, cut_conditions = drift_curves(pushing=0.0, drift=0.0, points=np.linspace(0.5, 0.7, 9))
     origins = cut_origins if short_origins else full_origins
@@ -310,18 +316,18 @@ def test_drift_margin_fails_on_a_case_read_past_its_curve(short_origins, short_c
 
 
 def test_drift_margin_takes_a_case_read_at_the_end_of_its_curve():
-    # The curves end exactly where the worst case reads, 0.63 V + 0.11547 V.
-    end = 0.63 + 0.009 * float(line(0.63)) / GAIN
-    rows, worst = drift_margins(*drift_curves(pushing=0.0, drift=0.0, points=np.linspace(0.4, end, 9)), 0.009)
+    # The curves start exactly where the worst case reads, 0.4788 V - 0.11411 V.
+    end = 0.4788 - 0.009 * float(line(0.4788)) / GAIN
+    rows, worst = drift_margins(*drift_curves(pushing=0.0, drift=0.0, points=np.linspace(end, 0.8, 9)), 0.009)
     assert worst[5] == pytest.approx(end, abs=1e-9)
-    assert worst[-1] == pytest.approx(0.21 - 0.11547, abs=1e-6)
+    assert worst[-1] == pytest.approx(0.1788 - 0.11411, abs=1e-5)
 
 
 def test_drift_margin_of_curves_that_cover_every_case():
     rows, worst = drift_margins(*drift_curves(pushing=0.0, drift=0.0), 0.009)
-    assert 0.009 * float(line(0.63)) / GAIN == pytest.approx(0.11547, abs=1e-6)
-    assert (worst[0], round(worst[1], 6)) == (1.26, 0.009)
-    assert worst[-1] == pytest.approx(0.21 - 0.11547, abs=1e-6)
+    assert 0.009 * float(line(0.4788)) / GAIN == pytest.approx(0.1141092, abs=1e-7)
+    assert (worst[0], round(worst[1], 6)) == (1.14, -0.009)
+    assert worst[-1] == pytest.approx(0.1788 - 0.1141092, abs=1e-7)
 
 
 @pytest.mark.parametrize("landing", [0.0, -0.009, np.nan])
@@ -363,6 +369,7 @@ def test_pushing_has_the_sign_of_the_curves():
 
 # DRIFT ROW FROM THE MEASURED LANDING
 
+PUSHING = -0.2e9  # the fake bench's supply pushing, Hz/V
 FILTER = {"r1": 4.81e3, "c1": 36e-12, "c2": 1.5e-12, "r3": 8e3, "c3": 0.2e-12}
 LOAD = 0.45e-12
 DELAY = 330e-12
@@ -380,7 +387,7 @@ def fake_bench(monkeypatch, tmp_path, near, elsewhere, reach=None):
     around the 6.2 GHz lock band 3, and the block runs at each end by static_current(), SHARE, FILTER, LOAD
     and DELAY; returns the session, a list of each oscillator run's (kind, supply, temperature) and a list
     of each pump gain run's (supply, temperature, reference, vcp). With reach, the curves of the band held
-    run only that far either side of vdd/2."""
+    run only that far either side of the preset level."""
     kinds, gains = [], []
 
     def at(vdd, temp, fref=None):
@@ -390,7 +397,7 @@ def fake_bench(monkeypatch, tmp_path, near, elsewhere, reach=None):
     edges = chords([elsewhere] * 5 + [near] * 2 + [elsewhere] * 8)
 
     def landing_result(supply, temp, points, shift=0.0):
-        points, freqs = tuning(supply, temp, points)
+        points, freqs = tuning(supply, temp, points, pushing=PUSHING)
         return points, freqs + shift, None, -2e-7
 
     def sweep(session, common):
@@ -411,7 +418,7 @@ def fake_bench(monkeypatch, tmp_path, near, elsewhere, reach=None):
     def curve(time, traces, vdd, parts, points, trap=False):
         assert trap and len(parts) == 2
         if reach is not None:
-            points = points[np.abs(points - 0.5 * vdd) <= reach + 1e-9]
+            points = points[np.abs(points - PRESET * vdd) <= reach + 1e-9]
         return landing_result(traces["supply"], traces["temp"], points, traces["shift"])
 
     def pump_current(moved, vlock, rate, extra=()):
@@ -445,7 +452,7 @@ def printed(text):
 def least_margin(error):
     cases = [(supply, sign * error, to_supply, to_temp) for supply in vco.SUPPLIES for sign in (-1, 1)
              for to_supply in vco.SUPPLIES for to_temp in vco.TEMPERATURES]
-    return min((margin_by_hand(*case, -0.4e9, -0.1e6), case) for case in cases)
+    return min((margin_by_hand(*case, PUSHING, -0.1e6), case) for case in cases)
 
 
 @pytest.mark.parametrize("near, elsewhere", [(0.016, 0.010), (0.008, 0.012)])
@@ -474,10 +481,10 @@ def test_drift_row_is_judged_with_the_measured_landing_error(monkeypatch, tmp_pa
 
 
 def test_drift_row_fails_when_its_curves_stop_short_of_a_case(monkeypatch, tmp_path):
-    # Curves cut to vdd/2 +- 0.12 V miss the worst case, which reads 0.16 V or more from vdd/2.
+    # Curves cut to the preset level +- 0.12 V miss the worst case, which reads 0.18 V below it.
     fake_bench(monkeypatch, tmp_path, 0.016, 0.010, reach=0.12)
-    start, moved = volts_by_hand(*least_margin(0.5 * 0.016 + 1 / 256)[1], -0.4e9, -0.1e6)
-    assert abs(moved - 0.63) > 0.16
+    start, moved = volts_by_hand(*least_margin(0.5 * 0.016 + 1 / 256)[1], PUSHING, -0.1e6)
+    assert abs(moved - 0.42 * 1.14) > 0.18
     with pytest.raises(WaveformError, match="past the"):
         vco.main()
 
@@ -554,14 +561,14 @@ def test_drift_ranges_fail_on_a_landing_error_that_is_not_one(landing):
         drift_ranges({(1.2, 27.0): 6.40e9}, {(1.14, -40.0): (points, line(points))}, landing)
 
 
-def hand_rows(near, elsewhere, pushing=-0.4e9, drift=-0.1e6):
+def hand_rows(near, elsewhere, pushing=PUSHING, drift=-0.1e6):
     """Every judged lock point of fake_bench, worked from tuning()'s straight lines."""
     rows = []
     for target, fref, shift, step in ((6.4e9, 200e6, 0.0, near), (6.2e9, 193.75e6, -0.2e9, elsewhere)):
         landing = max(0.5 * step + 1 / 256, 0.009)
         def offset(supply, temp):
             return shift + pushing * (supply - 1.2) + drift * (temp - 27)
-        middles = [line(0.5 * supply) + offset(supply, temp) for supply, temp in vco.ENDS] + [line(0.6) + shift]
+        middles = [line(PRESET * supply) + offset(supply, temp) for supply, temp in vco.ENDS] + [line(LEVEL) + shift]
         low, high = min(middles) * (1 - landing), max(middles) * (1 + landing)
         for supply, temp in vco.ENDS:
             volts = [0.6 + (frequency - CENTRE - offset(supply, temp)) / GAIN for frequency in (low, high)]
@@ -573,7 +580,7 @@ def hand_rows(near, elsewhere, pushing=-0.4e9, drift=-0.1e6):
 
 
 def test_drift_bandwidth_of_a_known_case(monkeypatch, tmp_path, capsys):
-    # Straight curves of 500 MHz/V with -0.4 GHz/V pushing, so every lock point sees the same Ko and the pump's
+    # Straight curves of 500 MHz/V with -0.2 GHz/V pushing, so every lock point sees the same Ko and the pump's
     # static current sets the bandwidth from point to point.
     _, _, gains = fake_bench(monkeypatch, tmp_path, 0.016, 0.010)
     vco.main()

@@ -8,7 +8,7 @@ import cocotb
 from cocotb.triggers import Timer
 
 from harness import COUNT, CTRL, SLIP, STATUS, ClosedLoop, Results, signed
-from model.acquisition import BandTable, Parameters, window_count
+from model.acquisition import PRESET_LEVEL, BandTable, Parameters, window_count
 from model.band_table import TARGET_COUNT, search
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -82,13 +82,13 @@ def counts_checks(bench, problems, expect_lock_counts=True):
             problems.append(f"lock-window counts off target after lock: {bad[:5]}")
     fref = bench.parameters.fref
     for _, band, count in bench.search_counts:
-        expected = window_count(TABLE.frequency(band, VDD / 2), fref)
+        expected = window_count(TABLE.frequency(band, PRESET_LEVEL * VDD), fref)
         if abs(count - expected) >= 1.0:
             problems.append(f"band {band} counted {count}, its frequency gives {expected:.2f}")
 
 
 def preset_counts(fref):
-    return [window_count(TABLE.frequency(band, VDD / 2), fref) for band in range(16)]
+    return [window_count(TABLE.frequency(band, PRESET_LEVEL * VDD), fref) for band in range(16)]
 
 
 def search_checks(bench, problems):
@@ -281,7 +281,7 @@ async def dead_pump(dut):
     as the phase has drifted out of the threshold and the busy rule has run. The band is set by
     hand to skip the search, which the other cases cover."""
     results = Results(dut._log)
-    centre = TABLE.frequency(6, VDD / 2)
+    centre = TABLE.frequency(6, PRESET_LEVEL * VDD)
     # The feedback phase at the release decides when the drifting phase error passes zero, so a
     # start is chosen that passes it inside the ten windows.
     for offset, phase in ((0.0003, 0.0), (-0.0006, 0.5), (0.001, 0.5), (-0.001, 0.5), (0.0015, 0.5),
@@ -320,7 +320,7 @@ async def lock_window_edges(dut):
     sampling edge of the logic clock inside the window that lock detect holds when the monitor
     has been quiet for 16 cycles."""
     results = Results(dut._log)
-    centre = TABLE.frequency(6, VDD / 2)
+    centre = TABLE.frequency(6, PRESET_LEVEL * VDD)
     # Fast landing: clk rises 50 ps ahead of a reference edge, and the phase error rises through
     # -50 ps in the second window, which counts 63. Slow landing: clk rises 50 ps after the edge,
     # and from this start the phase error falls from about +580 ps through +50 ps in the first
@@ -365,7 +365,7 @@ async def band_zero_search(dut):
     results = Results(dut._log)
 
     # Band 1 counts 1.5 over the middle of bands 0 and 1 as the logic estimates it, beyond the tie zone.
-    first, eighth = TABLE.frequency(1, VDD / 2), TABLE.frequency(8, VDD / 2)
+    first, eighth = TABLE.frequency(1, PRESET_LEVEL * VDD), TABLE.frequency(8, PRESET_LEVEL * VDD)
     target = (15 * first - eighth) / 14 * TARGET_COUNT / (TARGET_COUNT + 1.5)
     for index in range(6):
         placement = {"reference_state": index % 4, "fb2_level": index % 2, "delay": (100 + 400 * index) * 1e-12}
@@ -582,7 +582,7 @@ async def lock_time(dut):
     settings = json.loads(Path(os.environ["CHIVEL_LOCK_PARAMETERS"]).read_text())
     table = BandTable.read(settings["table"]) if settings.get("table") else TABLE
     if settings.get("ko"):
-        table = table.linear(settings["ko"], settings.get("vdd", VDD) / 2)
+        table = table.linear(settings["ko"], PRESET_LEVEL * settings.get("vdd", VDD))
     params = Parameters(table=table, fref=settings.get("fref", 200e6), icp=settings.get("icp", 200e-6),
                         threshold=settings.get("threshold", 100e-12), vdd=settings.get("vdd", VDD))
     tuned = ("r1", "c1", "c2", "r3", "c3", "cvar", "rate_gain", "start_delay")
