@@ -122,8 +122,7 @@ def document(found, command, commit):
         "margin over the judged lock points of the landing range of a band chosen at that point (the model with the "
         "pump's near-lock gain, fitted to block runs at that point) and the near-lock gain over the static pump current "
         "at the fit's lock point. A band held through a supply and temperature move locks outside that range; the vco "
-        "bench's drift_bandwidth and drift_phase_margin rows judge those points, and they are open "
-        "(`doc/notes/drift_bandwidth.md`).",
+        "bench's drift_bandwidth and drift_phase_margin rows judge those points (`doc/notes/drift_bandwidth.md`).",
         "",
         "| MOS | passives | vdd | temperature | reference | gain over static | bandwidth, MHz | least phase margin, deg | verdict |",
         "|---|---|---|---|---|---|---|---|---|",

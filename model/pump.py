@@ -197,14 +197,17 @@ def hold(session, name, vpoint, cycles=CYCLES):
 
 # GAIN NEAR LOCK
 SPAN = 10e-12  # hold offset either side of zero charge
-HOLD_CYCLES = 3  # per hold, the first one not read
+HOLD_CYCLES = 4  # per hold
+UNREAD = 2  # cycles after each move that are not read
 # First guess at the gain, the middle of the 220 to 270 uA found over the landing ranges. With it one
 # aligned cycle put the centre of the holds within 2 ps of the zero-charge offset.
 GUESS = 250e-6
 # Largest spread of one hold's read charges as a share of the difference between the two holds, which keeps
 # the gain within 1 %. Over twelve points of the landing ranges at slow, typical and fast the read cycles
 # spread by at most 0.015 fC against holds 4 fC or more apart, and at -40 C by up to 0.032 fC. The first
-# cycle after a move sat mostly 0.03 to 0.1 fC away from the next, so it is not read.
+# cycle after a move sat mostly 0.03 to 0.1 fC away from the next. At tt, 1.14 V, -40 C, 193.75 MHz with vcp at
+# 0.452 V the second still rang 0.05 fC from the third, against 0.01 fC between the later ones, so the first
+# two are not read.
 SPREAD = 0.01
 ALIGNED = (0.5e-9, 2e-9)  # read window around the aligned edge
 GAIN_VECTORS = ["v(ref)", "v(fb)", "v(up)", "v(dn)", "i(vprobe)"]
@@ -286,7 +289,7 @@ def near_lock(session, name, vpoint, rate, span=SPAN):
     charges = cycle_charges(time, traces["i(vprobe)"], edges, period)
     holds = []
     for first in (0, HOLD_CYCLES):
-        read = range(first + 1, first + HOLD_CYCLES)
+        read = range(first + UNREAD, first + HOLD_CYCLES)
         holds.append(([cycle_timing(time, traces, session.vdd, edges[index], period)[0] for index in read],
                       charges[list(read)]))
     return hold_gain(*holds)

@@ -150,12 +150,13 @@ def ramp(time, at, rise=10e-12):
 
 class GainSession:
     """Stands in for ngspice on the near-lock decks: fb crosses where its PWL points put it, ref where its
-    pulse does, and each cycle puts gain times (offset - zero) into vcp, plus wobble in alternate cycles."""
+    pulse does, and each cycle puts gain times (offset - zero) into vcp, plus wobble in alternate cycles and
+    ring[k] in the k-th cycle after each move."""
 
     fref, vdd, corner = 1 / PERIOD, VDD, "typical"
 
-    def __init__(self, gain, zero, wobble=0.0, short=0.0):
-        self.gain, self.zero, self.wobble, self.short = gain, zero, wobble, short
+    def __init__(self, gain, zero, wobble=0.0, short=0.0, ring=()):
+        self.gain, self.zero, self.wobble, self.short, self.ring = gain, zero, wobble, short, ring
         self.runs, self.texts = [], []
 
     def deck(self, title, body):
@@ -179,6 +180,8 @@ class GainSession:
             traces["v(up)"] += ramp(time, edge + 50e-12) - ramp(time, late)
             traces["v(dn)"] += ramp(time, rise + 50e-12) - ramp(time, late)
             charge = self.gain * (offset - self.zero) + self.wobble * (index % 2)
+            after = index % pump.HOLD_CYCLES
+            charge += self.ring[after] if after < len(self.ring) else 0.0
             traces["i(vprobe)"] += charge * np.exp(-0.5 * ((time - edge - 0.35e-9) / 20e-12) ** 2) / (20e-12 * math.sqrt(2 * math.pi))
         return time, {name: traces[name] for name in vectors}
 
@@ -238,6 +241,15 @@ def test_near_lock_refuses_a_hold_that_has_not_settled():
         pump.near_lock(GainSession(240e-6, 6e-12, wobble=2 * BOUND), "gain", 0.6, False)
     assert pump.near_lock(GainSession(240e-6, 6e-12, wobble=0.5 * BOUND), "gain", 0.6, False).spread == \
         pytest.approx(0.5 * BOUND, rel=1e-3)
+
+
+def test_near_lock_leaves_out_the_cycles_that_ring_after_each_move():
+    # The second cycle after a move still sits twice the bound off the later ones, as a hold at tt, 1.14 V,
+    # -40 C rang; reading it would refuse the hold.
+    found = pump.near_lock(GainSession(240e-6, 6e-12, ring=(20 * BOUND, 2 * BOUND)), "gain", 0.6, False)
+    assert found.gain == pytest.approx(240e-6, rel=2e-3)
+    assert found.offset == pytest.approx(6e-12, abs=0.05e-12)
+    assert found.spread == pytest.approx(0.0, abs=1e-3 * BOUND)
 
 
 def test_near_lock_cut_short_fails():

@@ -4,7 +4,7 @@ Near the zero-charge offset the PFD and pump put more charge into vcp per unit o
 
 ## Measurement
 
-`near_lock` in `model/pump.py` runs the bias cell, the PFD with the monitor's input copies on its four outputs, and the pump with vcp held by a source, with ref and fb from 200 MHz sources through two-inverter drivers. One aligned cycle finds the zero-charge offset through a first guess of 250 uA. A second run holds fb 10 ps below that offset for three cycles and then 10 ps above it for three, and the gain is the difference of the charges per cycle over the difference of the offsets, both read at the PFD inputs over the last two cycles of each hold. The first cycle after a move sits up to 0.1 fC from the next and is not read. The bench fails when a hold's two read charges differ by more than 1 % of the difference between the holds, when the zero-charge offset lies outside the holds, or when the charge falls as fb lags. The held decks run at reltol 1e-5, which keeps the gain within 0.7 % of a 1e-6 run, where 1e-4 read it 2.6 % low.
+`near_lock` in `model/pump.py` runs the bias cell, the PFD with the monitor's input copies on its four outputs, and the pump with vcp held by a source, with ref and fb from 200 MHz sources through two-inverter drivers. One aligned cycle finds the zero-charge offset through a first guess of 250 uA. A second run holds fb 10 ps below that offset for four cycles and then 10 ps above it for four, and the gain is the difference of the charges per cycle over the difference of the offsets, both read at the PFD inputs over the last two cycles of each hold. The first cycle after a move sits up to 0.1 fC from the next, and at tt, 1.14 V, -40 C, 193.75 MHz with vcp at 0.452 V the second still rang 0.05 fC from the third (hand run of that point's deck held for six cycles), so neither is read. With three cycles a hold, that point failed the spread check in `make bandwidth-corners` on caa7ff4. The bench fails when a hold's two read charges differ by more than 1 % of the difference between the holds, when the zero-charge offset lies outside the holds, or when the charge falls as fb lags. The held decks run at reltol 1e-5, which keeps the gain within 0.7 % of a 1e-6 run, where 1e-4 read it 2.6 % low.
 
 The settle bench checks the model near lock on a loop with the PFD, pump, filter and bias on transistors and the fitted oscillator and divider models. After its judged cycles the reference moves 20 ps earlier, and the loop-gain ratio of the phase-domain model, built on that bench's own fitted values and the near-lock gain at its settled vcp, is fitted to the next 16 cycles (row near_lock_gain_ratio, 0.85 to 1.15). On the same runs with the static current the fit gives 1.294 at slow and 1.178 at typical.
 
