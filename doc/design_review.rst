@@ -776,11 +776,11 @@ hand from the specification and the plan alone.
      - Model takes the measured gain; R1 4.81 kohm; excess open.
      - model and settle benches; ``make bandwidth-corners``
    * - B11
-     - A band chosen elsewhere and held locks near the window top at
-       1.26 V, 125 C: 2.0 MHz at typical.
+     - A band chosen elsewhere and held locked near the window top at
+       1.26 V, 125 C: 2.0 MHz.
      - blocks bandwidth
-     - Open: a 0.42 vdd preset meets it but adds 12 % gate-bias jitter.
-     - vco bench drift rows
+     - Preset at 0.42 vdd: 3.60 to 5.35 MHz, 52.4 deg or more.
+     - vco bench drift rows; its review in doc/notes/drift_bandwidth.md
    * - R1
      - (review) More varactor load can only cost phase, yet the model's
        margin rose from 54.2 to 56.0 degrees at fast when the ramp load

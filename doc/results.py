@@ -20,6 +20,10 @@ ROWS = {
     "band_overlap": ("smallest overlap of adjacent bands", "vco, schematic and extracted divider", 0),
     "drift": ("window left after the measured landing error, supply and temperature moves (project's row)",
               "vco, schematic and extracted divider", 0),
+    "drift_bandwidth": ("closed-loop -3 dB at the worst lock point of a band held through supply and temperature moves "
+                        "(project's row)", "vco, model", 2),
+    "drift_phase_margin": ("at the worst lock point of a band held through supply and temperature moves (project's row)",
+                           "vco, model", 1),
     "top_frequency": ("highest input divided correctly", "divider, extracted", 1),
     "bandwidth": ("closed-loop -3 dB, at the worst lock point of the landing range", "model", 2),
     "phase_margin": ("at the worst lock point of the landing range", "model", 1),

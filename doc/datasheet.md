@@ -28,7 +28,7 @@ Analog macro (`chivel`):
 | vdd, vss | supply | 1.2 V | one supply for every block |
 | ref | in | CMOS, 200 or 193.75 MHz | reference clock |
 | en_bias, en_vco, en_pump | in | logic | enable the bias, the oscillator and the pump's switches |
-| preset | in | logic | holds the filter's C1 at vdd/2 during the band search |
+| preset | in | logic | holds the filter's C1 at 0.42 vdd during the band search |
 | band3 to band0 | in | logic | oscillator band, binary |
 | rate | in | logic | raises Icp by 10 % for 6.2 GHz |
 | clk0, clk90, clk180, clk270 | out | CMOS, 3.2 GHz | quadrature clocks, 50 fF each |
@@ -90,7 +90,7 @@ After reset is released with CTRL.enable set (its reset value), the sequencer st
 | state | logic cycles | time | what happens |
 |---|---|---|---|
 | BIAS | 16 | 0.32 µs | bias on; it starts within 0.3 µs at every corner |
-| START | 4 | 0.08 µs | oscillator on in band 8, preset holds vctrl at vdd/2 |
+| START | 4 | 0.08 µs | oscillator on in band 8, preset holds vctrl at 0.42 vdd |
 | SEARCH | 4 windows of 64, plus 5 a window | 5.5 µs | binary band search, MSB first, counting fb/2 half-cycles over 256 reference cycles a band |
 | SETTLE | 5 | 0.1 µs | final band applied with the preset still on |
 | TRACK | | | preset released, pump enabled, lock detect running |

@@ -81,8 +81,8 @@ The monitor is cleared in the high half of clk, just after each sample, so it co
 
 - The tri-state PFD is event driven, with the sign convention of the loop bench (feedback edge time minus reference edge time).
 - The pump gives Icp (200 uA, 220 uA with rate) while the PFD is up or down, and stops within 0.1 V of a rail.
-- The filter (R1 5.9 kohm, C1 36 pF, C2 1.5 pF, R3 8 kohm, C3 0.2 pF, 0.3 pF of varactor on vctrl) is solved exactly between events in its modal form.
-- The preset drives the C1 top plate to vdd/2 through 600 ohm, which charges the filter in about 110 ns.
+- The filter (R1 4.81 kohm, C1 36 pF, C2 1.5 pF, R3 8 kohm, C3 0.2 pF, 0.465 pF of varactor on vctrl) is solved exactly between events in its modal form.
+- The preset drives the C1 top plate to 0.42 vdd through 580 ohm, which charges the filter in about 110 ns.
 - The oscillator frequency is interpolated from a band table and held flat beyond its end points. Its phase is integrated to find each feedback edge, and each feedback edge toggles fb2.
 - The monitor reports the spans in which up and dn stand apart by more than the threshold (100 ps nominal).
 - A steady leakage current into vcp can be given (zero by default). In lock it holds a static phase error of leakage / Icp of a reference period, which the bench uses to hold the phase off with no frequency error.
@@ -114,7 +114,7 @@ The band table is `tests/cases/band_table_typical.csv`, made by `model/band_tabl
 
 The rules are checked as follows.
 
-- Search rule. The band must be the one that `model/band_table.py` search gives on the counts that the logic measured. It must also be the nearer of the two bands that bracket the target by their counts at vdd/2, unless the middle of the two counts lies within one count of 256 (at bands 0 and 1, 16/14 counts plus half the estimate's error, using the estimated c0). The landing error must be at most half the step plus one count, plus the estimate's error at band 0, for targets inside the bank.
+- Search rule. The band must be the one that `model/band_table.py` search gives on the counts that the logic measured. It must also be the nearer of the two bands that bracket the target by their counts at the preset level, unless the middle of the two counts lies within one count of 256 (at bands 0 and 1, 16/14 counts plus half the estimate's error, using the estimated c0). The landing error must be at most half the step plus one count, plus the estimate's error at band 0, for targets inside the bank.
 - Slip rule. At lol SLIP holds the sum of the window errors since lock, at least 2 in size, and less than 2 in size before the last window. A lol from the monitor leaves SLIP under 2 in size.
 - Lock decision. The bench counts the logic cycles in which the pump runs and the synchronised flag is low. At the sixteenth in a row, the last window count that the detector has received is the count in hand, and locked must rise one or two logic cycles later (two in the RTL).
 - Dead pump. With the pump dead and a landing δ off, a lock lasts at most as long as the phase error takes to drift across the threshold, so lol must follow locked within 2 × 100 ps / (|δ| Tref) / 4 + 21 logic cycles. The start phase of these cases is chosen so that the drifting phase error passes zero inside the ten windows.
@@ -163,7 +163,7 @@ lock_time({"table": "tuning.csv", "ko": 450e6, "icp": 200e-6, "threshold": 100e-
            "fref": 193.75e6, "rate": True}, folder)
 ```
 
-Every key is optional, and an unknown key is refused. Without ko the table is used as it is. With ko every band becomes a line of that slope through its own frequency at vdd/2. The filter values r1, c1, c2, r3, c3 and cvar, vdd, rate_gain (the pump's gain with rate set), start_delay (oscillator swing after en_vco) and limit (the longest run after reset release) can be given too. phases lists feedback divider starts as fractions of a feedback period, and the run is repeated from each. It returns locked_us, settled_us, lock_time_us, phase, band, vctrl and cal_fail of the slowest start, with every start's figures under runs, and raises an error when the run fails. `python benches/logic_bench/run.py '{"fref": 193.75e6}'` prints the same as JSON.
+Every key is optional, and an unknown key is refused. Without ko the table is used as it is. With ko every band becomes a line of that slope through its own frequency at the preset level. The filter values r1, c1, c2, r3, c3 and cvar, vdd, rate_gain (the pump's gain with rate set), start_delay (oscillator swing after en_vco) and limit (the longest run after reset release) can be given too. phases lists feedback divider starts as fractions of a feedback period, and the run is repeated from each. It returns locked_us, settled_us, lock_time_us, phase, band, vctrl and cal_fail of the slowest start, with every start's figures under runs, and raises an error when the run fails. `python benches/logic_bench/run.py '{"fref": 193.75e6}'` prints the same as JSON.
 
 These figures come from `signoff sim signoff/chivel.toml logic` on the typical band table and the nominal filter (model and RTL, not a corner of the lock_time row). "Before" is the logic with the fifth window, "after" the band-0 estimate.
 
@@ -185,6 +185,8 @@ The bench cost 0.19 CPU minutes a run before and 0.21 to 0.23 after, for 47 case
 
 **Logic clock at ref/3 with no divider delay.** With a zero ref/4 delay the harness asked the model to stop exactly on a reference edge, which it found as a sum of periods. The two sums differed in the last bit, the edge slipped into the next step, and each logic cycle lasted three reference cycles (counts of 48). The model now gives the harness its own reference edge times, and the sweep keeps the zero-delay cases.
 
-**Band-0 target inside the tie zone.** The band-0 cases first kept their target at band 0's frequency at vdd/2. Band 1 then counts 257.95 and band 8 272.6, and a sample that reads c1 as 257 and c8 as 273 gives 14 < 16, so band 1 is taken with a landing error of 1.95 counts. That is within the landing bound, but the case could not assert band 0. The target now lies 1.5 counts beyond the middle of band 1 and the estimated band 0, where every sampling phase takes band 0.
+**Band-0 target inside the tie zone.** The band-0 cases first kept their target at band 0's frequency at the preset level, then vdd/2. Band 1 then counts 257.95 and band 8 272.6, and a sample that reads c1 as 257 and c8 as 273 gives 14 < 16, so band 1 is taken with a landing error of 1.95 counts. That is within the landing bound, but the case could not assert band 0. The target now lies 1.5 counts beyond the middle of band 1 and the estimated band 0, where every sampling phase takes band 0.
 
 **Quiet-cycle fault not caught by the dead pump.** The first dead-pump sweep ran through the search, and one landing (+0.25%) took band 5 at -0.52% through the tie rule. We moved the sweep to a manual band 6 to fix the landings and skip the search. With the divider started at phase 0 the fault with 4 quiet cycles then passed every landing. We saved the model's PFD errors in a second run of the bench. At +0.15% the error began at -194 ps, drifted away from zero, and came back inside ±100 ps only 3.27 us after the preset release, as cal_fail rose at 3.275 us. At -0.10% it never came inside. Started at phase 0.5 the same landings pass zero at 1.50 us (27 PFD cycles inside ±100 ps) and 2.17 us (19 cycles), well inside the ten windows. The cases now start at phase 0.5, except the +0.03% landing, which starts at phase 0 and locks. Four landings then lock under the fault.
+
+**Reference edge deferred at a feedback edge.** With the preset moved to 0.42 vdd, the divider_start_1_1 case (fb/2 edges on the logic clock's edges) locked in band 7 at 0.478 V and then flagged loss of lock on a second count of 63. The model's PFD error had settled to zero within 1e-20 s, so a feedback edge now and then fell exactly at the end of a run. `Loop.advance` then stopped with the reference edge due at that same time still pending, the harness took it as the first of the next four edges, and that logic cycle lasted three reference periods (the window sample came 5 ns early). `advance` now also takes a reference edge due at its end, and `tests/test_acquisition.py` pins it with a feedback edge forced onto the end of a run.

@@ -2,7 +2,7 @@
 
 The filter is R1 (4.81 kohm rppd, 2u wide, 36.94u long) in series with C1 (six 6 pF cap_cmim units) from vcp to vss, C2 (1.5 pF) at vcp, and R3 (8 kohm, 1u wide) to vctrl with C3 at vctrl. C3 is drawn at 0.19 pF so that the node, with its wire estimate and the R3 parasitic, holds 0.20 pF ahead of the varactor.
 
-The preset divider (two 1.2 kohm rppd halves) has its tap on the C1 top plate (node c1top). Preset closes a two-device switch stack at each rail. While preset is low, the middle node of each stack is clamped to the opposite rail, so the device next to the divider has a reverse gate bias and the divider draws only leakage.
+The preset divider (1.415 kohm from vdd and 0.985 kohm to vss, rppd 4u wide) has its tap on the C1 top plate (node c1top) and holds it at 0.42 vdd. Preset closes a two-device switch stack at each rail. While preset is low, the middle node of each stack is clamped to the opposite rail, so the device next to the divider has a reverse gate bias and the divider draws only leakage.
 
 ## R1 and the loop bandwidth
 
@@ -32,6 +32,22 @@ R1 is now 4.81 kohm. The model takes the PFD and pump's gain near lock, which is
 
 **Preset level offset.** With 16u PMOS and 8u NMOS rail switches, the preset level was 22 mV below vdd/2, which spends half of the 50 mV drift margin of the control window. Widening the PMOS devices to 24u brings it within -5 to +12 mV over the corners.
 
+## Preset level
+
+The preset sits at 0.42 vdd rather than vdd/2, because the band's curve holds more tuning below vdd/2 than above. Ko falls from about 540 MHz/V near 0.45 V to under 300 MHz/V in the window's top 0.2 V, and a band chosen at one supply and temperature end and held to another must still lock where the loop keeps its bandwidth (`doc/notes/drift_bandwidth.md`). The two legs keep the 2.4 kohm total and the 0.44 mA of the vdd/2 divider. From `benches/loop_filter_tb.sp` by hand on commit caa7ff4 (schematic, 0.47 pF on vctrl):
+
+| corner, supply, temperature | level (vdd) | preset from 0 V / from vdd (ns) | vcp step at release (mV) | divider current (uA) |
+|---|---|---|---|---|
+| tt, 1.2 V, 27 C | 0.4200 | 119 / 127 | 1.81 | 438 |
+| ss wcs, 1.14 V, -40 C | 0.4172 | 140 / 151 | 1.58 | 381 |
+| ss wcs, 1.14 V, 125 C | 0.4225 | 148 / 159 | 1.59 | 361 |
+| ss wcs, 1.26 V, 125 C | 0.4201 | 148 / 159 | 1.65 | 407 |
+| ff bcs, 1.14 V, -40 C | 0.4261 | 95 / 102 | 2.00 | 467 |
+| ff bcs, 1.26 V, -40 C | 0.4241 | 96 / 103 | 2.04 | 524 |
+| ff bcs, 1.26 V, 125 C | 0.4318 | 102 / 108 | 2.02 | 497 |
+
+The benches and the model take 0.42 vdd (`PRESET_LEVEL` in `model/acquisition.py`). The switches put the level between 3 mV below and 15 mV above it over the corners, up to 0.13 % of frequency at 540 MHz/V, which the benches do not add, as the -5 to +12 mV of the vdd/2 divider was not added before.
+
 ## Block results
 
 From `benches/loop_filter_tb.sp`, run by hand with ngspice at each corner on the schematic. R and C values are solved from the AC response of the block (1 A into vcp). The zero and poles are those of vctrl per unit of pump current with 0.47 pF on vctrl, the varactor load that the landing ramp gives at the typical lock point (see below). Leakage is measured with vcp held at 0.3 V and at vdd-0.3 V with preset low. The preset time runs from the preset edge until vcp is within 10 mV of its final value.
@@ -43,7 +59,7 @@ From `benches/loop_filter_tb.sp`, run by hand with ngspice at each corner on the
 | slow | 6.62 | 39.7 | 1.68 | 8.94 | 0.219 | 606 | 9.3, 42.1 | 163 | 1.9 |
 | fast | 5.27 | 32.5 | 1.38 | 7.13 | 0.181 | 930 | 13.3, 60.1 | 106 | 0.03 |
 
-The divider draws 0.44 mA at typical while preset is high, and vcp steps by 1.5 to 1.9 mV when preset falls.
+The preset column and the divider's current are those of the vdd/2 divider; the 0.42 vdd divider's are in the table above.
 
 The first cut (R1 of 5.5 kohm, 0.3 pF on vctrl) was also run at ss, 1.14 V, -40 C (preset 149 ns, leakage 0.002 nA) and at ff, 1.14 V, 125 C (preset 106 ns, leakage 2.4 nA). These crossings were not run again after the R1 change. R1 does not sit in the preset path or the leakage path, so only the R1·C2 tail of the preset time moves.
 

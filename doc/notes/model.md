@@ -36,8 +36,8 @@ The lock points come from the oscillator bench, which drives vcp from a source. 
 
 The bench chooses the lock band as the logic's search does (`model.band_table.search`), from the corner's own runs.
 
-- The first band is a guess per corner and reference (`LOCK_BANDS`). It gets a landing curve, a rise and a fall of vctrl from vdd/2 - 0.22 V to vdd/2 + 0.205 V read at 25 mV points, which is the curve the vco bench takes its lock Ko from.
-- Every band that a search window counts at that corner is read at the preset. Each read is a 1.6 ns run with vcp held at vdd/2, averaged over its last 0.6 ns, and is scaled to the curve through a read of the curved band. The reads that one round of the search asks for run in one ngspice session, with the band inputs altered between them. The reads still drift by about 0.1% a ns while the bias settles, but the ratio of two bands changed by at most 1.3e-4 between reads at 0.7 and 2.9 ns (3 ns reads of bands 4, 5, 6 and 8 at typical and 200 MHz by the bench on commit ad6ce8f), against 3.9e-3 for one count.
+- The first band is a guess per corner and reference (`LOCK_BANDS`). It gets a landing curve, a rise and a fall of vctrl from the preset level (0.42 vdd) less 0.22 V to the preset level plus 0.205 V read at 25 mV points, which is the curve the vco bench takes its lock Ko from.
+- Every band that a search window counts at that corner is read at the preset. Each read is a 1.6 ns run with vcp held at the preset level, averaged over its last 0.6 ns, and is scaled to the curve through a read of the curved band. The reads that one round of the search asks for run in one ngspice session, with the band inputs altered between them. The reads still drift by about 0.1% a ns while the bias settles, but the ratio of two bands changed by at most 1.3e-4 between reads at 0.7 and 2.9 ns (3 ns reads of bands 4, 5, 6 and 8 at typical and 200 MHz by the bench on commit ad6ce8f), against 3.9e-3 for one count.
 - The counts are taken at the floor, the rounding and the ceiling of each count, which covers every sampling phase. Bands that are not read yet are placed at a constant ratio between read ones, and reading continues until every band that a search counts has been read.
 - The band chosen with rounded counts gets a landing curve of its own if the guess was another band. It is the fit band, which gives Icp, Td, Cv and Ko for the lock time and the jitter.
 - A band that only some sampling phases choose, next to the fit band, takes the fit band's curve through its own preset read (see the attempts below for why it has no curve of its own).
@@ -152,7 +152,7 @@ The bench runs the logic in `rtl/` under Icarus, closed around the acquisition m
 | phase_monitor threshold | 100 ps nominal, because no measured threshold is available yet |
 | feedback divider start | 16 starts a sixteenth of a feedback period apart, the slowest printed as lock_time_us |
 
-Ko is not passed on its own. The table's slope at the lock point is the fitted Ko, because both come from the same curve points. The acquisition model has no PFD and pump delay, so Td is not carried. The corner's table is written as `band_table.csv` beside the decks by `model.band_table.measured_table`. It spans the landing curves' vdd/2 - 0.22 V to vdd/2 + 0.205 V and is held flat beyond, which no landed vctrl reaches.
+Ko is not passed on its own. The table's slope at the lock point is the fitted Ko, because both come from the same curve points. The acquisition model has no PFD and pump delay, so Td is not carried. The corner's table is written as `band_table.csv` beside the decks by `model.band_table.measured_table`. It spans the landing curves' 0.42 vdd - 0.22 V to 0.42 vdd + 0.205 V and is held flat beyond, which no landed vctrl reaches.
 
 Where every trial is fast, band 0 is read too, because a search that counts band 0 in a window of its own (the present RTL) can land there where the estimate from bands 1 and 8 predicts band 1. A start that lands in a band that was not read fails the bench.
 

@@ -22,7 +22,7 @@ Neither model uses an event function, since OpenVAF compiles cross, timer, trans
 
 The bench fits the models at its own corner and reference before the settling run:
 
-- The lock band and lock vctrl come from `search_lock` in `model/oscillator.py`, which sweeps vcp over the control window on the transistor oscillator with its divider load. The first band tried and the chosen band get a curve, and every other band that a search window can count is read at vdd/2 from a short run.
+- The lock band and lock vctrl come from `search_lock` in `model/oscillator.py`, which sweeps vcp over the control window on the transistor oscillator with its divider load. The first band tried and the chosen band get a curve, and every other band that a search window can count is read at the preset level (0.42 vdd) from a short run.
 - f0 and ko are a least-squares line through the tuning-curve points within 0.1 V of the lock vctrl, which covers the path from the preset to lock.
 - The amplitude and common mode are read from the same run where vctrl is within 25 mV of the lock point.
 - cvar is the load that `varactor_loads` in `benches/model.py` measures, in the band that the run starts in and at the vctrl where the moved line meets the target.

@@ -8,7 +8,7 @@ The settle bench (`benches/settle.py`) closes the loop on the transistor bias, P
 
 ## Start of the run
 
-The band search ends with vctrl preset to vdd/2 in whatever band it chose, so the loop starts from that band's frequency error. The bench builds this corner's band table from its own runs as the model bench does (the lock band's curve, and a read at vdd/2 of every band that a window can count) and runs the search of `model/band_table.py` over 16 sampling phases, where each window count's fraction is cut. The model bench's lock runs start the feedback divider at 16 phases instead, which moves the same cut. The landed band with the largest frequency error at vdd/2 sets the start. The oscillator model keeps its fitted Ko and is moved so that it runs at that frequency at vdd/2, because at a given frequency Ko depends on the varactor and the corner but not on the band.
+The band search ends with vctrl preset to 0.42 vdd in whatever band it chose, so the loop starts from that band's frequency error. The bench builds this corner's band table from its own runs as the model bench does (the lock band's curve, and a read at the preset level of every band that a window can count) and runs the search of `model/band_table.py` over 16 sampling phases, where each window count's fraction is cut. The model bench's lock runs start the feedback divider at 16 phases instead, which moves the same cut. The landed band with the largest frequency error at the preset level sets the start. The oscillator model keeps its fitted Ko and is moved so that it runs at that frequency at the preset level, because at a given frequency Ko depends on the varactor and the corner but not on the band.
 
 The phase at the release is the slower of a 1 ns lag and a 1 ns lead, as the acquisition model judges them, since the model bench also keeps its slowest start. For a lead the reference's first edge is delayed by 2 ns, so that the first feedback edge reaches the PFD first and is read as a lead. The preset is released and the pump enabled at 1.5 reference periods.
 
@@ -16,7 +16,7 @@ The run lasts until the model's error, from the same start, has come within 0.5 
 
 ## Varactor load
 
-The model oscillator, the offset run and the acquisition model all load vctrl with the varactor load that the bench measures at its own lock point. The run starts in the landed band and settles where the moved line meets the target, at vctrl = vdd/2 - (landing error)/Ko, so the load is read in that band at that vctrl before the run. lock_settled and settle_offset are judged there, and the offset run is held there, which is why we take this point and not the lock band's own lock vctrl. The measurement is `varactor_loads` of the model bench: the oscillator bench's operating point with vctrl held by a source and the filter removed, and the capacitance from the source's current in an AC analysis at 1 MHz. The acquisition model adds the 5 fF wire estimate that the transistor runs carry on vctrl. The bench prints the load as cvar_pf and the vctrl it was read at as cvar_vctrl_v.
+The model oscillator, the offset run and the acquisition model all load vctrl with the varactor load that the bench measures at its own lock point. The run starts in the landed band and settles where the moved line meets the target, at vctrl = 0.42 vdd - (landing error)/Ko, so the load is read in that band at that vctrl before the run. lock_settled and settle_offset are judged there, and the offset run is held there, which is why we take this point and not the lock band's own lock vctrl. The measurement is `varactor_loads` of the model bench: the oscillator bench's operating point with vctrl held by a source and the filter removed, and the capacitance from the source's current in an AC analysis at 1 MHz. The acquisition model adds the 5 fF wire estimate that the transistor runs carry on vctrl. The bench prints the load as cvar_pf and the vctrl it was read at as cvar_vctrl_v.
 
 The load falls steeply with vctrl, and the model holds it fixed through the acquisition. The bench's own varactor deck at slow, band 5, swept over vctrl by hand (the schematic deck that `signoff sim signoff/chivel.toml settle --corner slow --at fref_mhz=200` wrote on commit 660385c, with vtune altered to each level), gives:
 

@@ -30,13 +30,13 @@ A settled run costs about 30 s of CPU against 5 to 6 s for a short one. To keep 
 
 The bench models the band search of the logic (`search` in `model/band_table.py`):
 
-- Each band's count is 256 times its frequency at vctrl = vdd/2 over the target, cut at the middle of a count (`window_counts`).
+- Each band's count is 256 times its frequency at the preset level (vctrl = 0.42 vdd) over the target, cut at the middle of a count (`window_counts`).
 - Bands 8, 4 or 12, and so on are tried MSB first. A band is too slow when its count is below 256.
 - The result is the nearer of the last two neighbours, and a tie takes the lower band.
 - When band 1 still counts fast, band 0's count is taken as c1 less the mean step (c8 - c1)/7, and band 0 is chosen when c1 exceeds 256 by more than half that step. Band 0 is never read.
 - When every trial is slow, band 15 is taken.
 
-The short runs never visit vdd/2, where the search counts. A band's preset frequency is taken as the mean of its two edges raised by a sag, which is read from the landing curve of the band chosen. The choice is then made again, and a landing curve is added only when the band changes. At every corner the first guess of 0.4 % led straight to the band kept, so the bench ran two landing curves, as before. The sag came out at 0.22 to 0.41 %.
+The short runs never visit the preset level, where the search counts. A band's preset frequency is taken as the mean of its two edges scaled by a sag, which is read from the landing curve of the band chosen. The choice is then made again, and a landing curve is added only when the band changes. With the preset at vdd/2 the first guess of 0.4 % led straight to the band kept at every corner, and the sag came out at 0.22 to 0.41 %. At 0.42 vdd the preset sits below the middle of the edges' chord, and the first guess is -0.4 %.
 
 Note that a count can read one higher or lower than the rounded value, depending on the sampling phase. The landing error below includes one count for that reason.
 
@@ -44,15 +44,15 @@ Note that a count can read one higher or lower than the rounded value, depending
 
 ## Landing range and Ko
 
-The landing range of a band is the set of control voltages where it locks when its frequency at vdd/2 is off by the landing error. The landing error is half the larger step to a neighbour plus one count (0.39 %), plus at band 0 the difference between its own step and the mean step. The bench prints it as measured (`landing_6400_pct`, `landing_6200_pct`). Ko is read over at least ±0.9 % (`ko_landing_6400_pct`, `ko_landing_6200_pct`), because the loop budget was closed with that landing and the Ko window comes from it, so a band that lands closer does not narrow the check. The window for Ko over that range is 370 to 575 MHz/V at 6.4 GHz and 336 to 523 MHz/V at 6.2 GHz.
+The landing range of a band is the set of control voltages where it locks when its frequency at the preset level is off by the landing error. The landing error is half the larger step to a neighbour plus one count (0.39 %), plus at band 0 the difference between its own step and the mean step. The bench prints it as measured (`landing_6400_pct`, `landing_6200_pct`). Ko is read over at least ±0.9 % (`ko_landing_6400_pct`, `ko_landing_6200_pct`), because the loop budget was closed with that landing and the Ko window comes from it, so a band that lands closer does not narrow the check. The window for Ko over that range is 370 to 575 MHz/V at 6.4 GHz and 336 to 523 MHz/V at 6.2 GHz.
 
-The run of the chosen band sweeps the whole window (see Drift row), and its landing curve is read on the rise and the fall at points from vdd/2 - 0.22 V to vdd/2 + 0.205 V. Each point of it is already a local fit over ±50 mV of cycles, so Ko is taken as the chord over ±25 mV, at nine points across the landing range. A landing range that reaches past the curve fails the bench.
+The run of the chosen band sweeps the whole window (see Drift row), and its landing curve is read on the rise and the fall at points from 0.42 vdd - 0.22 V to 0.42 vdd + 0.205 V. Each point of it is already a local fit over ±50 mV of cycles, so Ko is taken as the chord over ±25 mV, at nine points across the landing range. A landing range that reaches past the curve fails the bench.
 
 The earlier bench read the curve over vdd/2 ± 0.18 V with ±50 mV chords, and silently cut the landing range at 0.47 and 0.73 V (typical). Ko falls with vctrl, so the cut hid the lowest Ko. On the typical run with twelve varactors, Ko at the top of the range was 376.9 MHz/V (6.4 GHz) and 342.2 MHz/V (6.2 GHz), where the cut range gave 387.8 and 360.5 MHz/V. The ramps run at 52 mV/ns, the rate that 10 ns gave over the narrower span.
 
 ## Drift row
 
-The drift row holds the 6.4 GHz lock band and locks at each supply end (1.14 and 1.26 V) at the corner's temperature, with vctrl off vdd/2 by up to the landing error in seven steps from -error to +error. From each lock it moves to the other supply and to -40 and 125 C. The margin of a case is the smaller distance of its two control voltages to the window edges (0.3 V and vdd - 0.3 V), and the row is the least margin over all cases.
+The drift row holds the 6.4 GHz lock band and locks at each supply end (1.14 and 1.26 V) at the corner's temperature, with vctrl off the preset level by up to the landing error in seven steps from -error to +error. From each lock it moves to the other supply and to -40 and 125 C. The margin of a case is the smaller distance of its two control voltages to the window edges (0.3 V and vdd - 0.3 V), and the row is the least margin over all cases.
 
 Every curve of the row covers the whole window at its supply. Its run sweeps vctrl from 0.22 V to vdd - 0.22 V and back at 52 mV/ns, and it is read on the rise and the fall at 25 to 30 points from 0.275 V to vdd - 0.275 V, about 25 mV apart, one step past each window edge, so that a case just outside the window gets a negative margin. Each supply end at the corner's temperature and each supply and temperature end has a run of its own (the lock band's run at the corner serves where the corner is an end), and each run also gives the varactor load for the drift bandwidth rows. The vcp lead of 0.34 V would take vcp past the supply near the top of a sweep and below ground near the bottom, so vcp rests on the rail there until vctrl, now settling towards the rail through R3, reaches the end of the sweep (`clipped_ramp` in `model/oscillator.py`). The rate read near the ends therefore differs from the middle, which the lag takes out point by point as elsewhere.
 
