@@ -779,7 +779,7 @@ hand from the specification and the plan alone.
      - A band chosen elsewhere and held locked near the window top at
        1.26 V, 125 C: 2.0 MHz.
      - blocks bandwidth
-     - Preset at 0.42 vdd: 3.60 to 5.35 MHz, 52.4 deg or more.
+     - Preset at 0.42 vdd: 3.60 to 5.36 MHz, 52.4 deg or more.
      - vco bench drift rows; its review in doc/notes/drift_bandwidth.md
    * - R1
      - (review) More varactor load can only cost phase, yet the model's

@@ -224,3 +224,22 @@ The vco bench now runs each lock band over the whole window at every supply and 
 Every bench but the vco bench took 0.70 to 0.83 times its CPU of a2afcd1, a lighter host, while the vco bench took 1.48 times as much. Against the same lighter host its new runs cost about 22 CPU minutes over the three corners: each whole-window run of a band takes about a CPU minute and each near-lock gain deck 15 to 20 CPU seconds (hand runs of the bench). The yardstick ran faster here, so the scaled figure rose more than the work did.
 
 A second clean-clone `.ci/run`, on commit 87834e7 (the docs, plots and pending text from the run above), ran alone on the machine and exited 0 in 44.4 minutes of wall time and 189.2 CPU minutes (187.3 user, 2.0 system), with every figure of values.csv equal to the run on ca463aa. Its typical closed loop took 14.89 CPU minutes, so it scales to 306 CPU minutes.
+
+A third clean-clone `.ci/run`, on commit 85ecfc0 (the vco bench taking the bandwidth row's limits from the model bench), exited 0 in 42.9 minutes of wall time and 178.9 CPU minutes, with every figure of values.csv equal to the run on ca463aa. Its typical closed loop took 14.21 CPU minutes, so it scales to 303 CPU minutes.
+
+## The 0.42 vdd preset
+
+The preset moved to 0.42 vdd, and the pump's gain holds run four cycles at each offset instead of three (`doc/notes/drift_bandwidth.md`, `doc/notes/pump_gain.md`). `.ci/run` on a clean clone of commit 9e0e50c (empty HOME, CI=true, 8 cores, alone on the machine) exited 0 in 59.2 minutes of wall time and 231.3 CPU minutes (229.0 user, 2.2 system). Its typical closed loop took 17.78 CPU minutes, so the scaled CPU is 231.3 x 24.1 / 17.78 = 313 minutes against 200.
+
+| part | CPU minutes, ca463aa | 9e0e50c |
+|---|---|---|
+| vco, three corners | 49.0 | 55.3 (19.96 / 17.97 / 17.38) |
+| loop, three corners | 39.0 | 47.9 (closed loop 17.78 at typical) |
+| settle, six runs | 31.8 | 39.2 |
+| model, six runs | 18.4 | 22.5 |
+| pump, thirty samples | 9.8 | 12.9 |
+| spur, clock, phase_monitor, logic | 7.9 | 8.3 |
+| flow | 5.7 | 6.7 |
+| faults' reruns | | 31.3 (narrow_r1 24.4, six model runs) |
+
+Every bench took 1.05 to 1.32 times its CPU of ca463aa, and the typical closed loop, which did not change, 1.20 times, so most of the rise is the host and the scaled figure stays where it was. The longer gain holds add two reference cycles to each of the eight gain decks of a vco bench corner and to the few of each model run. The faults took 24.9 of the run's 59.2 minutes of wall time, most of it the narrow R1 fault's six model runs, which ran one at a time (one model process on an otherwise idle machine).

@@ -41,18 +41,18 @@ With the preset at 0.49 vdd, slow at 200 MHz keeps band 4 (0.629 V) and 0.761 ps
 
 ## Repair
 
-The first attempt is the repair. The drift rows fail in ordinary use without it, and the rise of the gate-bias term is accepted because the jitter row and its stretch still hold. The divider taps 0.985 of 2.4 kohm (0.420 vdd at typical, 0.417 to 0.432 over the corners with the switches). Runs of `signoff sim signoff/chivel.toml BENCH --corner CORNER` on commit caa7ff4, one bench and corner to a copy of the tree, schematic with the extracted divider:
+The first attempt is the repair. The drift rows fail in ordinary use without it, and the rise of the gate-bias term is accepted because the jitter row and its stretch still hold. The divider taps 0.985 of 2.4 kohm (0.420 vdd at typical, 0.417 to 0.432 over the corners with the switches). The clean-clone CI run on 9e0e50c (schematic with the extracted divider) gives the figures below. Hand runs of `signoff sim` on caa7ff4, one bench and corner to a copy of the tree, gave the drift rows within 0.02 MHz and 0.02 deg of these before the pump's gain holds were lengthened (`doc/notes/pump_gain.md`), and the same settle, loop, pump and spur figures.
 
 | row, bench | typical | slow | fast |
 |---|---|---|---|
-| drift_bandwidth, MHz (vco, model) | 5.158 | 5.348 | 5.070 |
-| over the held lock points, MHz | 3.910 to 5.158 | 3.743 to 5.348 | 3.595 to 5.070 |
-| drift_phase_margin, deg | 54.09 | 55.26 | 52.35 |
+| drift_bandwidth, MHz (vco, model) | 5.155 | 5.361 | 5.071 |
+| over the held lock points, MHz | 3.930 to 5.155 | 3.765 to 5.361 | 3.596 to 5.071 |
+| drift_phase_margin, deg | 54.11 | 55.25 | 52.37 |
 | drift, mV (vco) | 39.1 | 39.4 | 33.8 |
-| bandwidth over the landing ranges, MHz (model) | 4.204 to 4.648 | 5.067 to 5.314 | 4.499 to 4.698 |
-| phase_margin, deg (model) | 55.44 | 55.54 | 53.58 |
+| bandwidth over the landing ranges, MHz (model) | 4.213 to 4.664 | 4.734 to 5.309 | 4.218 to 4.701 |
+| phase_margin, deg (model) | 55.45 | 55.55 | 53.59 |
 | lock_time, us (model) | 7.773 | 8.124 | 7.938 |
-| jitter, ps (model, slow only) | | 0.896 | |
+| jitter, ps (model, slow only) | | 0.897 | |
 | lock_settled, ps (settle) | 5.49 | 8.55 | 3.30 |
 | acquisition_agreement (settle) | 0.988 to 0.989 | 0.941 to 0.942 | 0.987 to 1.014 |
 | static_phase_error, 3 sigma, ps (pump) | 27.12 | 30.35 | 21.20 |
@@ -62,9 +62,9 @@ The first attempt is the repair. The drift rows fail in ordinary use without it,
 | loop_gain_ratio (loop) | 0.997 | 1.011 | 0.950 |
 | power, mW (loop) | 14.80 | 12.17 | 17.93 |
 
-The drift row's worst case now sits on the low side, a lock at 1.26 V with the band landed low and moved to 1.14 V, and it keeps 33.8 to 39.4 mV to the 0.3 V edge, against 228 to 248 mV to the top edge. At slow and 200 MHz the search chooses band 5, which locks at 0.518 V with a gate-bias gain of -497 MHz/V. The gate-bias term is 0.853 ps (0.830 ps at 193.75 MHz) and the jitter estimate 0.896 ps, against the row's 1.5 ps and the stretch's 1.2 ps. The logic bench passes its 49 cases once the acquisition model's deferred reference edge is mended (`doc/notes/logic.md`).
+The drift row's worst case now sits on the low side, a lock at 1.26 V with the band landed low and moved to 1.14 V, and it keeps 33.8 to 39.4 mV to the 0.3 V edge, against 228 to 248 mV to the top edge. At slow and 200 MHz the search chooses band 5, which locks at 0.518 V with a gate-bias gain of -497 MHz/V. The gate-bias term is 0.854 ps (0.830 ps at 193.75 MHz) and the jitter estimate 0.897 ps, against the row's 1.5 ps and the stretch's 1.2 ps. The logic bench passes its 49 cases once the acquisition model's deferred reference edge is mended (`doc/notes/logic.md`).
 
-The held lock points at slow reach 0.298 V at 1.14 V, 125 C, 2 mV below the window edge, for a band chosen at 1.26 V, -40 C with the landing 0.85 % low. The drift row takes its origins at the corner's own temperature only, so it does not hold that case. The loop keeps 55.3 deg there. The pump was not run below its 0.30 V point, and the case is listed in `signoff/pending` (drift-envelope).
+The held lock points at slow reach 0.298 V at 1.14 V, 125 C at both references, 2 mV below the window edge. They are the lowest lock points of a band chosen at any of the five origins with 0.9 % of landing error. The drift row takes its origins at the two supply ends at the corner's own temperature with the measured 0.85 %, and keeps 39.4 mV. The loop keeps 55.3 deg at that point, the pump was not run below its 0.30 V point, and the case is listed in `signoff/pending` (drift-envelope).
 
 ## Review of the change
 
@@ -75,8 +75,8 @@ A fresh review of the plan with the preset at 0.42 vdd, given only the specifica
 | The plan's drift budget, written at 370 MHz/V, does not close on the low side (65 MHz below a 1.14 V preset against 82 MHz of landing and temperature). | serious | None in the circuit. The drift row judges the measured curves at every corner instead of the budget's least Ko, and holds with 33.8 mV or more. | vco bench drift row |
 | The drift margin may not include the worst landing of either sign or the switches' offset. | serious | The row takes the measured landing error of both signs in seven steps. The switches' offset of up to 3 mV below 0.42 vdd is not added, as before. | vco bench drift row; `doc/notes/loop_filter.md` |
 | Positive supply pushing would drive vctrl into the low side after a supply rise. | moderate | None. Pushing is negative at every corner (-0.442 / -0.407 / -0.490 GHz/V). | vco bench pushing_ghz_v |
-| The bandwidth nears 5.5 MHz. | moderate | None. The largest is 5.348 MHz at slow, 2.8 % inside, as 5.324 MHz was before. | vco and model benches |
-| A DN pulse near the preset has less headroom than an UP pulse during acquisition. | moderate | None. Every settle run starts from the worst landing, and the transistors acquire within 0.941 to 1.014 of the model. | settle bench acquisition_agreement |
+| The bandwidth nears 5.5 MHz. | moderate | None. The largest is 5.361 MHz at slow, 2.5 % inside, against 5.324 MHz over the landing ranges with the vdd/2 preset. | vco and model benches |
+| A DN pulse near the preset has less headroom than an UP pulse during acquisition. | moderate | Not run. The settle runs' worst landings were all low (-4.8 to -37.1 MHz), so they pump up, and acquire within 0.941 to 1.014 of the model; a start landed high, which pumps down from 0.42 vdd, was not run. | settle bench acquisition_agreement, upward only |
 | The jitter estimate is taken at one lock point, not over the landing range. | moderate | Open, with the gate-bias noise itself. | model bench jitter; pending vgate-noise |
 | The pump bench's middle point stays at vdd/2, above the slow lock point of 0.518 V. | minor | None. Its three points span the window, and each lock point lies between two of them. | pump bench |
 
