@@ -28,6 +28,11 @@ PUSHING_POINT = 0.6  # vctrl at which pushing is quoted, V
 FINE = 0.025  # point spacing of the lock-band curves, V
 
 
+def preset_frequency(points, freqs, vdd):
+    """A curve's frequency at the preset level, where the search counts."""
+    return float(np.interp(PRESET_LEVEL * vdd, points, freqs))
+
+
 def landing_points(vdd):
     points = np.arange(-SPAN, SPAN + 1e-9, FINE) + PRESET_LEVEL * vdd
     return np.round(points, 6)
@@ -157,7 +162,7 @@ def landing_curve(session, band, common):
 
 def sag_of(result, edges, vdd):
     points, freqs = result[:2]
-    return float(np.interp(PRESET_LEVEL * vdd, points, freqs)) / (0.5 * (edges[0] + edges[1])) - 1
+    return preset_frequency(points, freqs, vdd) / (0.5 * (edges[0] + edges[1])) - 1
 
 
 def choose_band(session, edges, target, sag, runs, common):
@@ -203,7 +208,7 @@ def ko_landing(error):
 
 def landing_range(points, freqs, vdd, error):
     """Control voltages at which a band locks when its preset frequency is off by the landing error."""
-    middle = float(np.interp(PRESET_LEVEL * vdd, points, freqs))
+    middle = preset_frequency(points, freqs, vdd)
     return [inverse(points, freqs, middle * (1 + sign * error)) for sign in (-1, 1)]
 
 
@@ -312,7 +317,7 @@ def drift_margins(origins, conditions, landing):
 
     rows, worst = [], None
     for supply, (points, freqs) in origins.items():
-        middle = float(np.interp(PRESET_LEVEL * supply, points, freqs))
+        middle = preset_frequency(points, freqs, supply)
         for error in np.linspace(-landing, landing, 7):
             locked = middle * (1 + error)
             start = inverse(points, freqs, locked)
@@ -362,7 +367,7 @@ def nominal_middle(session, band, own):
         time, traces, parts, _ = run(session, f"band{band:02d}_{supply:g}v_{temp:g}c", band, "landing", supply, temp, PRESET_LEVEL * supply)
         points = landing_grid(supply)
     points, freqs, *_ = curve(time, traces, supply, parts, points, trap=True)
-    return float(np.interp(PRESET_LEVEL * supply, points, freqs))
+    return preset_frequency(points, freqs, supply)
 
 
 def drift_ranges(middles, curves, landing):
@@ -412,7 +417,7 @@ def drift_bandwidth(session, chosen):
     rows = []
     for target, (band, landing, curves, nominal) in chosen.items():
         fref = REFERENCES[target]
-        middles = {end: float(np.interp(PRESET_LEVEL * end[0], *curves[end].pair())) for end in ENDS}
+        middles = {end: preset_frequency(*curves[end].pair(), end[0]) for end in ENDS}
         middles[NOMINAL] = nominal
         ranges, past = drift_ranges(middles, {end: curves[end].pair() for end in ENDS}, landing)
         for end in ENDS:

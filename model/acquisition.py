@@ -7,9 +7,9 @@ from pathlib import Path
 import numpy as np
 
 
-# The loop filter's preset divider, 1.42 kohm from vdd and 0.98 kohm to vss onto the C1 top plate, holds vctrl
-# at this fraction of vdd during the band search. The band's curve holds more tuning below vdd/2 than above, and
-# the preset sits where a band chosen at any supply and temperature still locks inside the window.
+# The loop filter's preset divider (cells/loop_filter.sp) holds the C1 top plate at this fraction of vdd during
+# the band search, 0.417 to 0.432 over the corners with its rail switches. It sits below vdd/2 because the band's
+# curve holds more tuning below vdd/2 than above.
 PRESET_LEVEL = 0.42
 
 

@@ -3,7 +3,7 @@ from dataclasses import replace
 
 import numpy as np
 
-from .acquisition import PRESET_LEVEL, Controls, Loop
+from .acquisition import Controls, Loop
 from .waves import WaveformError
 
 
@@ -118,7 +118,7 @@ def model_errors(parameters, error, release, stop):
     shift = 1.0 / parameters.fref - delay
     p = replace(parameters, phase=1.0 - parameters.fref * (delay + error), start_delay=shift)
     loop = Loop(p)
-    loop.nodes = [PRESET_LEVEL * p.vdd] * 3
+    loop.nodes = [loop.preset_level] * 3
     loop.apply(Controls(en_bias=True, en_vco=True))
     loop.advance(shift + release)
     loop.apply(Controls(en_bias=True, en_vco=True, en_pump=True))
