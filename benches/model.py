@@ -21,7 +21,7 @@ from model.pump import near_lock  # noqa: E402
 from model.noise import (SpectrumError, clock_budget, edge_timing, filter_phase, gate_bias_phase,  # noqa: E402
                          kick_response, oscillator_phase, pump_phase, read_spectrum, reference_phase, settled_gain)
 from model.measure import cycle_means  # noqa: E402
-from model.oscillator import EVERY_PHASE, bench_body, search_lock, stimulus  # noqa: E402
+from model.oscillator import EVERY_PHASE, bench_body, held_slopes, search_lock, stimulus  # noqa: E402
 from model.waves import WaveformError, crossings, read_raw  # noqa: E402
 
 RATIO = 32
@@ -309,14 +309,38 @@ def landing_error(presets, band):
     return max(error, LANDING)
 
 
-def range_points(session, lock):
-    """(label, band, vctrl) of the least and most Ko over the lock band's landing range, and the range."""
+def range_span(session, lock):
+    """The lock band's landing range, and the part of it where the loop is judged: the range less KO_SPAN at a
+    curve end, widened to the lock point."""
     curve = lock.curve
     low, high = landing_range(*curve, PRESET_LEVEL * session.vdd, landing_error(lock.presets, lock.band))
-    volts = np.linspace(max(low, curve[0][0] + KO_SPAN), min(high, curve[0][-1] - KO_SPAN), LANDING_POINTS)
-    gains = [tuning_slope(*curve, level) for level in volts]
-    ends = [("least Ko", lock.band, float(volts[int(np.argmin(gains))])), ("most Ko", lock.band, float(volts[int(np.argmax(gains))]))]
-    return ends, (low, high)
+    judged = (max(low, curve[0][0] + KO_SPAN), min(high, curve[0][-1] - KO_SPAN))
+    return (low, high), (min(judged[0], lock.vctrl), max(judged[1], lock.vctrl)), judged
+
+
+def range_points(lock, judged, held):
+    """(label, band, vctrl) of the least and most held Ko over the judged part of the landing range."""
+    volts = np.linspace(*judged, LANDING_POINTS)
+    gains = [held.at(level) for level in volts]
+    return [("least Ko", lock.band, float(volts[int(np.argmin(gains))])), ("most Ko", lock.band, float(volts[int(np.argmax(gains))]))]
+
+
+def held_gain(session, held, points):
+    """Held Ko at each (label, band, vctrl) of points. held holds the staircases read so far by band, and gains
+    one for each band with a point that none of them covers."""
+    missing = {}
+    for _, band, level in points:
+        if not any(slopes.covers(level) for slopes in held.get(band, [])):
+            missing.setdefault(band, []).append(level)
+    for band, levels in missing.items():
+        held.setdefault(band, []).append(held_slopes(session, band, min(levels), max(levels)))
+    gains = []
+    for _, band, level in points:
+        covering = [slopes for slopes in held[band] if slopes.covers(level)]
+        if not covering:
+            raise WaveformError(f"band {band}: no held staircase covers {level:.4f} V")
+        gains.append(covering[0].at(level))
+    return gains
 
 
 def landed_points(lock, runs):
@@ -331,10 +355,10 @@ def landed_points(lock, runs):
     return points
 
 
-def judge(session, params, lock, table, points, known, loads):
-    """Bandwidth and phase margin at each lock point, with Ko from the band table and Cv and the pump's
-    near-lock gain of that point. known holds (static Icp, near-lock gain, Cv) by vctrl, and a point within a
-    mV of one takes it; loads gives Cv at the others."""
+def judge(session, params, points, known, loads, held):
+    """Bandwidth and phase margin at each lock point, with held Ko and Cv and the pump's near-lock gain of that
+    point. known holds (static Icp, near-lock gain, Cv) by vctrl, and a point within a mV of one takes it; loads
+    gives Cv at the others. held holds the staircases by band, as held_gain takes them."""
     def near(level):
         return min(known, key=lambda volts: abs(volts - level)) if known else None
 
@@ -345,9 +369,9 @@ def judge(session, params, lock, table, points, known, loads):
         currents = [0.5 * (up + down), *currents]
         known = {**known, **dict(zip(rest, zip(currents, pump_gains(session, rest, rate), loads(rest))))}
     rows = []
-    for label, band, level in points:
+    for (label, band, level), ko in zip(points, held_gain(session, held, points)):
         current, gain, load = known[near(level)]
-        there = dataclasses.replace(params, icp=gain, cvar=load, ko=tuning_slope(table.points, table.frequencies[band], level)).check()
+        there = dataclasses.replace(params, icp=gain, cvar=load, ko=ko).check()
         rows.append({"label": label, "band": band, "vctrl": level, "ko": there.ko, "cvar": load, "icp": current,
                      "gain": gain, "bandwidth": bandwidth(there), "phase_margin": phase_margin(there)})
     return rows
@@ -610,8 +634,12 @@ def main():
     mark("search")
     # The jitter budget is judged at slow alone and reuses the fit's pump and held oscillator runs.
     noise = session.corner == "slow"
-    ends, (low, high) = range_points(session, lock)
+    (low, high), span, judged = range_span(session, lock)
+    staircases = {lock.band: [held_slopes(session, lock.band, *span)]}
+    ends = range_points(lock, judged, staircases[lock.band][0])
+    mark("held")
     params, shared, known, static = measure_blocks(session, lock.triple(), noise, [level for _, _, level in ends])
+    ramped = params.ko
     known[lock.vctrl] = (static, params.icp, params.cvar)
 
     # The held runs read the varactor with the tank at rest and vctrl on a source, which misses up to a third
@@ -619,7 +647,7 @@ def main():
     held = params.cvar
     loads = ramp_load(session, lock.band, params.r3, params.c3)
     known = {level: (current, gain, load) for (level, (current, gain, _)), load in zip(known.items(), loads(list(known)))}
-    params = dataclasses.replace(params, cvar=known[lock.vctrl][2]).check()
+    params = dataclasses.replace(params, cvar=known[lock.vctrl][2], ko=staircases[lock.band][0].at(lock.vctrl)).check()
     mark("blocks")
 
     with open(session.folder / "loop_parameters.csv", "w", newline="") as stream:
@@ -643,6 +671,7 @@ def main():
     print(f"cvar_pf = {params.cvar * 1e12:.3f}")
     print(f"cvar_held_pf = {held * 1e12:.3f}")
     print(f"ko_mhz_v = {params.ko / 1e6:.1f}")
+    print(f"ko_ramp_mhz_v = {ramped / 1e6:.1f}")
     print(f"delay_ps = {params.delay * 1e12:.1f}")
     print(f"unity_gain_mhz = {unity_gain(params) / 1e6:.3f}")
     print(f"bandwidth_lock_mhz = {bandwidth(params) / 1e6:.3f}")
@@ -662,7 +691,7 @@ def main():
     mark("lock")
 
     # WORST LOCK POINTS
-    rows = judge(session, params, lock, table, landed_points(lock, runs) + ends, known, loads)
+    rows = judge(session, params, landed_points(lock, runs) + ends, known, loads, staircases)
     mark("points")
     with open(session.folder / "lock_points.csv", "w", newline="") as stream:
         sheet = csv.writer(stream)

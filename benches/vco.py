@@ -1,4 +1,5 @@
 import csv
+import dataclasses
 import sys
 from pathlib import Path
 
@@ -14,8 +15,8 @@ from model.fit import ramp_loads, worst_points  # noqa: E402
 from model.loop import LoopParameters, bandwidth, phase_margin  # noqa: E402
 from model.measure import band_overlaps, cycle_means, gain_at, inverse, lock_point, ripple, window_margin  # noqa: E402
 from model.ngspice import Session, SimulationError  # noqa: E402
-from model.oscillator import (SPAN, TMAX, bench_body, common_modes, curve, cycles, landing_grid, run, settled,  # noqa: E402
-                              stimulus, window)
+from model.oscillator import (SPAN, TMAX, bench_body, common_modes, curve, cycles, held_slopes, landing_grid, run,  # noqa: E402
+                              settled, stimulus, window)
 from model.waves import WaveformError, crossings  # noqa: E402
 
 BANDS = range(16)
@@ -424,19 +425,40 @@ def drift_bandwidth(session, chosen):
             volts = np.linspace(*ranges[end], DRIFT_POINTS)
             for level, (params, current) in zip(volts, end_parameters(session, end, fref, volts, curves[end])):
                 rows.append({"fref": fref, "band": band, "supply": end[0], "temp": end[1], "past": end in past, "vctrl": float(level),
-                             "ko": params.ko, "cvar": params.cvar, "icp": current, "gain": params.icp,
-                             "delay": params.delay, "bandwidth": bandwidth(params), "phase_margin": phase_margin(params)})
+                             "ko": params.ko, "ko_ramp": params.ko, "held": False, "params": params, "cvar": params.cvar,
+                             "icp": current, "gain": params.icp, "delay": params.delay, "bandwidth": bandwidth(params),
+                             "phase_margin": phase_margin(params)})
+    if not any(row["past"] for row in rows):
+        held_worst(session, rows)
     with open(session.folder / "drift_loop.csv", "w", newline="") as stream:
         sheet = csv.writer(stream)
-        sheet.writerow(["fref_mhz", "band", "supply_v", "temp_c", "past_curve", "vctrl_v", "ko_mhz_v", "cvar_pf", "icp_ua",
-                        "pump_gain_ua", "delay_ps", "bandwidth_mhz", "phase_margin_deg"])
+        sheet.writerow(["fref_mhz", "band", "supply_v", "temp_c", "past_curve", "vctrl_v", "ko_mhz_v", "ko_held", "ko_ramp_mhz_v",
+                        "cvar_pf", "icp_ua", "pump_gain_ua", "delay_ps", "bandwidth_mhz", "phase_margin_deg"])
         for row in rows:
             sheet.writerow([f"{row['fref'] / 1e6:g}", row["band"], f"{row['supply']:g}", f"{row['temp']:g}", int(row["past"]),
-                            f"{row['vctrl']:.4f}",
-                            f"{row['ko'] / 1e6:.1f}", f"{row['cvar'] * 1e12:.3f}", f"{row['icp'] * 1e6:.2f}",
+                            f"{row['vctrl']:.4f}", f"{row['ko'] / 1e6:.1f}", int(row["held"]), f"{row['ko_ramp'] / 1e6:.1f}",
+                            f"{row['cvar'] * 1e12:.3f}", f"{row['icp'] * 1e6:.2f}",
                             f"{row['gain'] * 1e6:.2f}", f"{row['delay'] * 1e12:.1f}", f"{row['bandwidth'] / 1e6:.3f}",
                             f"{row['phase_margin']:.2f}"])
     return rows
+
+
+def held_worst(session, rows):
+    """At the points of highest and lowest bandwidth and least phase margin of each reference, Ko is read again off a
+    held staircase at that point's supply and temperature, and the loop is judged there with it. The ramped
+    curves read Ko about 5 % low near the bottom of the window and high near its top, which moves the ends of
+    the range further out and leaves the points between them where they were."""
+    picked = set()
+    for fref in REFERENCES.values():
+        mine = [index for index, row in enumerate(rows) if row["fref"] == fref]
+        picked |= {max(mine, key=lambda index: rows[index]["bandwidth"]), min(mine, key=lambda index: rows[index]["bandwidth"]),
+                   min(mine, key=lambda index: rows[index]["phase_margin"])}
+    for index in sorted(picked):
+        row = rows[index]
+        held = held_slopes(session, row["band"], row["vctrl"], row["vctrl"], vdd=row["supply"], temp=row["temp"])
+        params = dataclasses.replace(row["params"], ko=held.at(row["vctrl"])).check()
+        row.update(ko=params.ko, held=True, params=params, bandwidth=bandwidth(params), phase_margin=phase_margin(params))
+    return sorted(picked)
 
 
 def print_drift_bandwidth(rows):
@@ -463,6 +485,8 @@ def print_drift_bandwidth(rows):
         print(f"drift_{name}_temp_c = {row['temp']:g}")
         print(f"drift_{name}_vctrl_v = {row['vctrl']:.4f}")
         print(f"drift_{name}_ko_mhz_v = {row['ko'] / 1e6:.1f}")
+        print(f"drift_{name}_ko_ramp_mhz_v = {row['ko_ramp'] / 1e6:.1f}")
+        print(f"drift_{name}_ko_held = {int(row['held'])}")
     print(f"drift_bandwidth_mhz = {rows[at_bandwidth]['bandwidth'] / 1e6:.3f}")
     print(f"drift_phase_margin_deg = {rows[at_margin]['phase_margin']:.2f}")
 

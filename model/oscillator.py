@@ -29,6 +29,16 @@ TOP = 0.5e-9
 STEP = 0.05  # tuning-curve point spacing, V
 TMAX = 3e-12  # transient step cap, 50 steps a cycle at 6.4 GHz
 
+# HELD READS
+# After a step of vctrl the frequency makes about 93 % of its move at once and the rest with the varactor gates'
+# tail of about 9 ns, and from the start of a run the gate bias takes about 40 ns to settle. A ramp waits for
+# neither and reads Ko about 5 % low near the bottom of the window, so the loop's Ko is read off a staircase of
+# vctrl held on a source, each level read just before the next step.
+HELD_START = 40e-9
+HELD_STEP = 15e-9  # leaves about 1 % of the gates' tail
+HELD_READ = 2e-9
+HELD_SPACING = 0.1  # widest chord, V, as the ramped curves' Ko is taken over +-0.05 V
+
 
 def window(vdd):
     return WINDOW, vdd - WINDOW
@@ -110,17 +120,24 @@ def band_inputs(band):
     return [(bit, (band >> bit) & 1) for bit in (3, 2, 1, 0)]
 
 
-def bench_body(vdd, band, common=None, kind="window", temp=None, centre=None):
-    """The oscillator with its divider and the divider's four buffers, vcp swept and vctrl behind R3 and C3."""
-    points, _, stop = stimulus(vdd, kind, PRESET_LEVEL * vdd if centre is None else centre)
+def bench_body(vdd, band, common=None, kind="window", temp=None, centre=None, levels=None):
+    """The oscillator with its divider and the divider's four buffers, vcp swept and vctrl behind R3 and C3, or
+    with levels, vctrl held on a staircase over them and no filter."""
+    if levels is None:
+        points, _, stop = stimulus(vdd, kind, PRESET_LEVEL * vdd if centre is None else centre)
+    else:
+        points, _, stop = staircase(levels)
     wave = " ".join(f"{time:.5e} {volts:.4f}" for time, volts in points)
+    drive = [f"vtune vctrl 0 pwl({wave})"] if levels is not None else [
+        f"vtune vcp 0 pwl({wave})",
+        "vpreset preset 0 0",
+        "xfilter vdd 0 vcp vctrl preset loop_filter",
+    ]
     lines = [
         f"vsupply vdd 0 {vdd:g}",
         f"ven en 0 {vdd:g}",
         *(f"vband{bit} band{bit} 0 {value * vdd:g}" for bit, value in band_inputs(band)),
-        f"vtune vcp 0 pwl({wave})",
-        "vpreset preset 0 0",
-        "xfilter vdd 0 vcp vctrl preset loop_filter",
+        *drive,
         "xbias vdd 0 en ibn_vco ibn_cml icp_ref 0 0 bias",
         "xpumpref icp_ref icp_ref 0 0 sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u",
         "xvco vdd 0 vctrl band3 band2 band1 band0 en ibn_vco outp outn vco",
@@ -285,6 +302,81 @@ def run(session, name, band, kind="window", vdd=None, temp=None, centre=None, co
     text = session.deck(f"oscillator band {band}, {kind}, at {where}", body)
     time, traces = session.simulate(name, text, ["v(outp)", "v(outn)", "v(vctrl)", "v(vcp)", "i(vsupply)"])
     return time, traces, stimulus(vdd, kind, PRESET_LEVEL * vdd if centre is None else centre)[1], common
+
+
+def staircase(levels):
+    """vctrl corner points of a held staircase over levels, the read window of each level and the stop time."""
+    points, parts, time = [(0.0, float(levels[0]))], [], HELD_START
+    for index, level in enumerate(levels):
+        if index:
+            points += [(time, float(levels[index - 1])), (time + EDGE, float(level))]
+            time += HELD_STEP
+        parts.append((time - HELD_READ, time, 0))
+    points.append((time + EDGE, float(levels[-1])))
+    return points, parts, time + EDGE
+
+
+def held_levels(low, high):
+    """Staircase levels whose chord middles run from low to high, no more than HELD_SPACING apart."""
+    if not (np.isfinite(low) and np.isfinite(high) and high >= low):
+        raise ValueError(f"no held span from {low} to {high} V")
+    if high - low < 1e-6:
+        return np.round([low - HELD_SPACING / 2, high + HELD_SPACING / 2], 6)
+    count = int(np.ceil((high - low) / HELD_SPACING - 1e-9)) + 1
+    spacing = (high - low) / (count - 1)
+    return np.round(np.linspace(low - spacing / 2, high + spacing / 2, count + 1), 6)
+
+
+def held_frequencies(time, traces, parts):
+    """Mean frequency over each read window of a staircase, each cycle taken back through the trapezoidal rule."""
+    edges, _, freqs, _ = cycles(time, traces["v(outp)"], traces["v(outn)"], traces["v(vctrl)"], trap=True)
+    found = []
+    for start, stop, _ in parts:
+        inside = (edges[:-1] >= start) & (edges[1:] <= stop)
+        if inside.sum() < 5:
+            raise WaveformError(f"only {inside.sum()} cycles in the held read from {start * 1e9:.1f} to {stop * 1e9:.1f} ns")
+        found.append(float(np.mean(freqs[inside])))
+    return np.array(found)
+
+
+def chords(levels, freqs):
+    """Middles and slopes of the chords between neighbouring levels."""
+    levels, freqs = np.asarray(levels, dtype=float), np.asarray(freqs, dtype=float)
+    if len(levels) < 2 or np.any(np.diff(levels) <= 0):
+        raise WaveformError("the held levels do not rise")
+    slopes = np.diff(freqs) / np.diff(levels)
+    if np.any(slopes <= 0):
+        raise WaveformError(f"the held frequency does not rise with vctrl ({freqs / 1e9})")
+    return 0.5 * (levels[1:] + levels[:-1]), slopes
+
+
+class HeldSlopes:
+    """Ko of one band from a held staircase: chord slopes at their middles, taken between them."""
+
+    def __init__(self, middles, slopes):
+        self.middles, self.slopes = np.asarray(middles, dtype=float), np.asarray(slopes, dtype=float)
+
+    def covers(self, level):
+        return self.middles[0] - 1e-6 <= level <= self.middles[-1] + 1e-6
+
+    def at(self, level):
+        if not self.covers(level):
+            raise WaveformError(f"{level:.4f} V lies outside the held chords, {self.middles[0]:.4f} to {self.middles[-1]:.4f} V")
+        return float(np.interp(level, self.middles, self.slopes))
+
+
+def held_slopes(session, band, low, high, vdd=None, temp=None):
+    """Ko of a band from low to high vctrl, read off one held staircase at the session's corner (at vdd and temp
+    if given)."""
+    vdd = session.vdd if vdd is None else vdd
+    levels = held_levels(low, high)
+    common = common_modes(session, bench_body(vdd, band, temp=temp, centre=float(levels[0]))[0])
+    body, _ = bench_body(vdd, band, common, temp=temp, levels=levels)
+    where = session.corner if temp is None else f"{session.corner}, {vdd:g} V, {temp:g} C"
+    name = f"held_band{band:02d}_{levels[0]:.3f}_{levels[-1]:.3f}" + ("" if temp is None else f"_{vdd:g}v_{temp:g}c")
+    text = session.deck(f"oscillator band {band}, vctrl held at {len(levels)} levels, at {where}", body)
+    time, traces = session.simulate(name, text, ["v(outp)", "v(outn)", "v(vctrl)"])
+    return HeldSlopes(*chords(levels, held_frequencies(time, traces, staircase(levels)[1])))
 
 
 def landing_grid(vdd, step=0.025):

@@ -10,7 +10,7 @@ from model.fit import (FitError, filter_values, landing_range, load_capacitance,
                        reset_width, source_admittance, worst_points)
 from model.band_table import measured_table
 from model.loop import LoopParameters
-from model.oscillator import stimulus
+from model.oscillator import HeldSlopes, chords, stimulus
 from model.waves import WaveformError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -246,11 +246,62 @@ def test_landed_points_are_distinct_to_the_mv():
     assert bench_module().landed_points(curved_lock(), runs) == [("landed", 5, 0.601), ("landed", 6, 0.52)]
 
 
-def test_range_points_are_the_ko_ends_of_the_landing_range():
-    ends, (low, high) = bench_module().range_points(SimpleNamespace(vdd=1.2), curved_lock())
+def held_of(lock, band=5, scale=1.0, span=(0.3, 0.9)):
+    """Held chords of a band of curved_lock, scaled, every 0.05 V over span."""
+    levels = np.round(np.arange(span[0], span[1] + 1e-9, 0.05), 6)
+    freqs = scale * np.interp(levels, *lock.curves[5])
+    return HeldSlopes(*chords(levels, freqs))
+
+
+def test_range_span_is_the_landing_range_widened_to_the_lock_point():
+    lock = curved_lock()
+    lock.vctrl = 0.3
+    (low, high), span, judged = bench_module().range_span(SimpleNamespace(vdd=1.2), lock)
+    assert low < 0.504 < high and judged == (low, high)
+    assert span == (0.3, high)
+
+
+def test_range_points_are_the_held_ko_ends_of_the_landing_range():
+    lock = curved_lock()
+    # Held Ko falls with vctrl here, so its least is at the top of the range and its most at the bottom.
+    ends = bench_module().range_points(lock, (0.45, 0.55), held_of(lock))
     assert [label for label, _, _ in ends] == ["least Ko", "most Ko"]
-    assert ends[0][2] == pytest.approx(high, rel=1e-6, abs=0) and ends[1][2] == pytest.approx(low, rel=1e-6, abs=0)
-    assert low < 0.504 < high
+    assert ends[0][2] == pytest.approx(0.55, rel=1e-9, abs=0) and ends[1][2] == pytest.approx(0.45, rel=1e-9, abs=0)
+
+
+def test_range_points_follow_the_held_ko_and_not_the_curve():
+    lock = curved_lock()
+    levels = np.round(np.arange(0.3, 0.9001, 0.05), 6)
+    rising = HeldSlopes(*chords(levels, 6.2e9 + 500e6 * levels + 300e6 * levels ** 2))
+    ends = bench_module().range_points(lock, (0.45, 0.55), rising)
+    assert ends[0][2] == pytest.approx(0.45, rel=1e-9, abs=0) and ends[1][2] == pytest.approx(0.55, rel=1e-9, abs=0)
+
+
+def test_held_gain_reads_a_staircase_for_each_band_with_a_point_outside_what_was_held(monkeypatch):
+    bench = bench_module()
+    lock = curved_lock()
+    calls = []
+
+    def held_slopes(session, band, low, high):
+        calls.append((band, low, high))
+        return held_of(lock, scale=1.01 if band == 6 else 1.0, span=(low - 0.1, high + 0.1))
+
+    monkeypatch.setattr(bench, "held_slopes", held_slopes)
+    held = {5: [held_of(lock, span=(0.45, 0.65))]}
+    points = [("a", 5, 0.5), ("b", 5, 0.75), ("c", 6, 0.62), ("d", 6, 0.58), ("e", 5, 0.72)]
+    gains = bench.held_gain(None, held, points)
+    assert sorted(calls) == [(5, 0.72, 0.75), (6, 0.58, 0.62)]
+    assert gains[0] == pytest.approx(held[5][0].at(0.5), rel=1e-12, abs=0)
+    assert gains[2] == pytest.approx(1.01 * held_of(lock).at(0.62), rel=1e-9, abs=0)
+    assert bench.held_gain(None, held, points) == gains and len(calls) == 2
+
+
+def test_held_gain_refuses_a_staircase_that_misses_its_points(monkeypatch):
+    bench = bench_module()
+    lock = curved_lock()
+    monkeypatch.setattr(bench, "held_slopes", lambda session, band, low, high: held_of(lock, span=(0.3, 0.5)))
+    with pytest.raises(WaveformError, match="covers"):
+        bench.held_gain(None, {}, [("a", 5, 0.7)])
 
 
 def test_landed_points_refuse_a_band_that_was_not_read():
@@ -266,10 +317,11 @@ def test_judge_takes_each_point_from_its_own_band_and_load():
     params = bench.LoopParameters(icp=200e-6, r1=5.5e3, c1=36e-12, c2=1.5e-12, r3=8e3, c3=0.2e-12, cvar=0.3e-12,
                                   ko=500e6, fref=200e6, delay=260e-12)
     known = {0.5: (200e-6, 240e-6, 0.5e-12), 0.7: (210e-6, 280e-6, 0.3e-12)}
-    rows = bench.judge(None, params, lock, table, [("a", 5, 0.5004), ("b", 6, 0.7)], known, None)
+    held = {5: [held_of(lock)], 6: [held_of(lock, scale=1.01)]}
+    rows = bench.judge(None, params, [("a", 5, 0.5004), ("b", 6, 0.7)], known, None, held)
     assert rows[0]["cvar"] == 0.5e-12 and rows[1]["icp"] == 210e-6 and rows[1]["gain"] == 280e-6
-    assert rows[0]["ko"] == pytest.approx(bench.tuning_slope(*lock.curves[5], 0.5004), rel=1e-6, abs=0)
-    assert rows[1]["ko"] == pytest.approx(1.01 * bench.tuning_slope(*lock.curves[5], 0.7), rel=1e-6, abs=0)
+    assert rows[0]["ko"] == pytest.approx(held[5][0].at(0.5004), rel=1e-9, abs=0)
+    assert rows[1]["ko"] == pytest.approx(1.01 * held[5][0].at(0.7), rel=1e-9, abs=0)
     # The loop at each point runs on the near-lock gain, not on the static current.
     lower = bench.dataclasses.replace(params, icp=280e-6, cvar=0.3e-12, ko=rows[1]["ko"])
     assert rows[1]["bandwidth"] == pytest.approx(bench.bandwidth(lower), rel=1e-6, abs=0)
@@ -307,7 +359,7 @@ def test_judge_measures_each_new_point_once_and_keeps_its_own_values(monkeypatch
         return [1e-12 - 1e-12 * level for level in volts]
 
     points = [("landed", 5, rest[0]), ("landed", 5, rest[1]), ("fit", 5, 0.6)]
-    rows = bench.judge(None, params, lock, table, points, {0.6: (200e-6, 260e-6, 0.3e-12)}, ramp)
+    rows = bench.judge(None, params, points, {0.6: (200e-6, 260e-6, 0.3e-12)}, ramp, {5: [held_of(lock)]})
     assert calls == [(min(rest), [max(rest)])]
     assert loads == [sorted(rest)] and gained == [sorted(rest)]
     for row in rows:

@@ -324,3 +324,87 @@ def test_an_ideal_lc_in_ngspice_is_taken_back_to_its_own_frequency(tmp_path, cap
     assert np.mean(freqs) == pytest.approx(freq, rel=1e-4, abs=0)
     low = {"3p": -0.001210, "1.5p": -0.000303}[cap]
     assert np.mean(shown) / freq - 1 == pytest.approx(low, abs=1e-5)
+
+
+# HELD STAIRCASE
+
+def staircase_run(levels, gain=530e6, tail=0.0, step=1e-12):
+    """Tank outputs of an oscillator that follows a held staircase at 6.0 GHz + gain x vctrl, each move made at once
+    except a part tail that settles with 9 ns, and its vctrl."""
+    points, parts, stop = oscillator.staircase(levels)
+    time = np.arange(0.0, stop, step)
+    times, volts = np.array(points).T
+    vctrl = np.interp(time, times, volts)
+    settled = np.interp(time, times, volts)
+    lagged = np.empty_like(settled)
+    lagged[0] = settled[0]
+    decay = np.exp(-step / 9e-9)
+    for index in range(1, len(time)):
+        lagged[index] = settled[index] + (lagged[index - 1] - settled[index]) * decay
+    freq = 6.0e9 + gain * ((1 - tail) * settled + tail * lagged)
+    phase = 2 * np.pi * np.concatenate([[0.0], np.cumsum(0.5 * (freq[1:] + freq[:-1]) * step)])
+    swing = 0.2 * np.sin(phase)
+    return time, {"v(outp)": 0.6 + swing, "v(outn)": 0.6 - swing, "v(vctrl)": vctrl}, parts
+
+
+def test_staircase_holds_each_level_and_reads_it_before_the_next_step():
+    points, parts, stop = oscillator.staircase([0.3, 0.4, 0.5])
+    times, volts = np.array(points).T
+    assert np.all(np.diff(times) > 0) and times[-1] == pytest.approx(stop, rel=1e-9, abs=0)
+    assert [part[1] for part in parts] == pytest.approx([40e-9, 55e-9, 70e-9], rel=1e-9, abs=0)
+    for (start, end, _), level in zip(parts, [0.3, 0.4, 0.5]):
+        assert end - start == pytest.approx(oscillator.HELD_READ, rel=1e-9, abs=0)
+        assert np.interp([start, end], times, volts) == pytest.approx([level, level], rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("low, high", [(0.35, 0.56), (0.3, 0.33), (0.5, 0.5)])
+def test_held_levels_put_chord_middles_from_low_to_high(low, high):
+    levels = oscillator.held_levels(low, high)
+    middles = 0.5 * (levels[1:] + levels[:-1])
+    assert middles[0] == pytest.approx(low, abs=1e-6) and middles[-1] == pytest.approx(high, abs=1e-6)
+    assert np.all(np.diff(levels) <= oscillator.HELD_SPACING + 1e-9) and np.all(np.diff(levels) > 0)
+
+
+def test_held_levels_refuse_a_span_that_runs_backwards():
+    with pytest.raises(ValueError):
+        oscillator.held_levels(0.5, 0.4)
+
+
+@pytest.mark.parametrize("gain", [300e6, 600e6])
+def test_held_frequencies_and_chords_give_back_the_gain(gain):
+    levels = [0.35, 0.42, 0.49]
+    time, traces, parts = staircase_run(levels, gain)
+    freqs = oscillator.held_frequencies(time, traces, parts)
+    # The run's 1 ps samples stand for a simulator's steps, so each read comes back through the rule.
+    truth = trap_frequency([6.0e9 + gain * level for level in levels], [1e-12] * 3)
+    assert freqs == pytest.approx(truth, rel=2e-6, abs=0)
+    middles, slopes = oscillator.chords(levels, freqs)
+    assert middles == pytest.approx([0.385, 0.455], rel=1e-9, abs=0)
+    assert slopes == pytest.approx([gain, gain], rel=2e-3, abs=0)
+
+
+def test_held_read_leaves_little_of_a_slow_tail():
+    levels = [0.35, 0.45]
+    time, traces, parts = staircase_run(levels, tail=0.07)
+    slope = oscillator.chords(levels, oscillator.held_frequencies(time, traces, parts))[1][0]
+    assert slope == pytest.approx(530e6, rel=0.015, abs=0)
+    assert slope < 530e6
+
+
+def test_held_frequencies_refuse_a_read_window_without_cycles():
+    time, traces, parts = staircase_run([0.35, 0.45])
+    with pytest.raises(WaveformError, match="cycles"):
+        oscillator.held_frequencies(time, traces, [(parts[0][0], parts[0][0] + 0.3e-9, 0)])
+
+
+def test_chords_refuse_a_frequency_that_falls_with_vctrl():
+    with pytest.raises(WaveformError):
+        oscillator.chords([0.3, 0.4], [6.2e9, 6.1e9])
+
+
+def test_held_slopes_interpolate_between_middles_and_refuse_beyond():
+    held = oscillator.HeldSlopes([0.4, 0.5], [500e6, 540e6])
+    assert held.at(0.45) == pytest.approx(520e6, rel=1e-12, abs=0)
+    assert held.covers(0.4) and not held.covers(0.52)
+    with pytest.raises(WaveformError):
+        held.at(0.39)

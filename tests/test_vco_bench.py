@@ -8,7 +8,7 @@ import benches.vco as vco
 from benches.vco import (drift_margins, drift_points, drift_ranges, edge_chord, edge_runs, ko_landing, landing_error,
                          landing_range, lock_gains, presets, pushing_of, sag_of, trap_correction)
 from model.loop import LoopParameters, bandwidth, phase_margin
-from model.oscillator import HOLD, SETTLED, stimulus
+from model.oscillator import HOLD, SETTLED, HeldSlopes, stimulus
 from model.waves import WaveformError
 
 
@@ -381,7 +381,7 @@ def static_current(volts, fref):
     return 200e-6 * (1.1 if fref < 199e6 else 1.0) * (1 + 0.2 * (np.asarray(volts) - 0.6))
 
 
-def fake_bench(monkeypatch, tmp_path, near, elsewhere, reach=None):
+def fake_bench(monkeypatch, tmp_path, near, elsewhere, reach=None, held_gain=GAIN, held=None):
     """Replaces every simulation of main() at a slow-like corner (1.14 V, 125 C) by the straight curves
     of tuning(), with the bands stepping by near either side of the 6.4 GHz lock band 6 and by elsewhere
     around the 6.2 GHz lock band 3, and the block runs at each end by static_current(), SHARE, FILTER, LOAD
@@ -442,6 +442,13 @@ def fake_bench(monkeypatch, tmp_path, near, elsewhere, reach=None):
     monkeypatch.setattr(vco, "pump_gains", pump_gains)
     monkeypatch.setattr(vco, "pump_timing", lambda moved, vlock, rate, width: (DELAY, None, 0.0))
     monkeypatch.setattr(vco, "filter_values", lambda moved: dict(FILTER))
+
+    def held_slopes(session, band, low, high, vdd, temp):
+        if held is not None:
+            held.append((band, low, high, vdd, temp))
+        return HeldSlopes([low - 0.01, high + 0.01], [held_gain, held_gain])
+
+    monkeypatch.setattr(vco, "held_slopes", held_slopes)
     return session, kinds, gains
 
 
@@ -608,6 +615,35 @@ def test_drift_bandwidth_of_a_known_case(monkeypatch, tmp_path, capsys):
 
 
 
+def test_drift_bandwidth_reads_ko_held_at_the_worst_points_of_each_reference(monkeypatch, tmp_path, capsys):
+    held = []
+    fake_bench(monkeypatch, tmp_path, 0.016, 0.010, held_gain=1.06 * GAIN, held=held)
+    vco.main()
+    figures = printed(capsys.readouterr().out)
+    expected = hand_rows(0.016, 0.010)
+    picked = set()
+    for fref in (200e6, 193.75e6):
+        mine = [index for index, row in enumerate(expected) if row[0] == fref]
+        picked |= {max(mine, key=lambda index: expected[index][4]), min(mine, key=lambda index: expected[index][4]),
+                   min(mine, key=lambda index: expected[index][5])}
+    with open(tmp_path / "drift_loop.csv") as stream:
+        table = list(csv.DictReader(stream))
+    assert sorted((band, round(low, 4), vdd, temp) for band, low, high, vdd, temp in held) == sorted(
+        (6 if expected[index][0] > 199e6 else 3, round(expected[index][3], 4), expected[index][1], expected[index][2])
+        for index in picked)
+    assert all(low == high for _, low, high, _, _ in held)
+    for index, (row, (fref, supply, temp, level, width, margin)) in enumerate(zip(table, expected)):
+        assert int(row["ko_held"]) == (index in picked)
+        assert float(row["ko_ramp_mhz_v"]) == pytest.approx(GAIN / 1e6, abs=0.1)
+        if index in picked:
+            assert float(row["ko_mhz_v"]) == pytest.approx(1.06 * GAIN / 1e6, abs=0.1)
+            assert float(row["bandwidth_mhz"]) > width / 1e6 + 0.05
+        else:
+            assert float(row["bandwidth_mhz"]) == pytest.approx(width / 1e6, abs=1e-3)
+    assert figures["drift_bandwidth_ko_held"] == 1
+    assert figures["drift_bandwidth_mhz"] > max(row[4] for row in expected) / 1e6
+
+
 def test_held_points_reach_one_fine_step_past_the_window_and_stay_inside_the_ramp():
     # Each point is a line fitted over STEP either side, which must end inside the ramp's lead-in.
     from model.oscillator import LEAD_IN, STEP
@@ -619,8 +655,8 @@ def test_held_points_reach_one_fine_step_past_the_window_and_stay_inside_the_ram
 
 
 def drift_row(fref, supply, temp, width, margin, past=False):
-    return {"fref": fref, "band": 6, "supply": supply, "temp": temp, "past": past, "vctrl": 0.6, "ko": 4.5e8,
-            "bandwidth": width, "phase_margin": margin}
+    return {"fref": fref, "band": 6, "supply": supply, "temp": temp, "past": past, "vctrl": 0.6, "ko": 4.5e8, "ko_ramp": 4.4e8,
+            "held": True, "bandwidth": width, "phase_margin": margin}
 
 
 def test_drift_rows_are_left_out_when_an_end_reaches_past_its_curve(capsys):
