@@ -9,11 +9,14 @@ xmnbias2 pbias icp_ref vss vss sg13_lv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=
 xmpbias2 pbias pbias vdd vdd sg13_lv_pmos w=24u l=2u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u
 
 * SOURCE AND SINK
+* The rate leg is half a unit, 5 %. With the 10 % that Ko's f^3 scaling at one vctrl asks for, the
+* 193.75 MHz loop ran 2 to 5 % wider than the 200 MHz one at every corner, because near 0.45 V the
+* held Ko of the 6.2 GHz lock band is only about 6 % below that of the 6.4 GHz one.
 xmpsrc com_up gate_up vdd vdd sg13_lv_pmos w=240u l=2u ng=20 as=49.2p ad=45.6p ps=272.2u pd=247.6u $ 10 units
-xmprate rate_up gate_up vdd vdd sg13_lv_pmos w=24u l=2u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u $ rate leg
+xmprate rate_up gate_up vdd vdd sg13_lv_pmos w=12u l=2u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ rate leg, half a unit
 xmprsw com_up rate_b rate_up vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmnsnk com_dn icp_ref vss vss sg13_lv_nmos w=80u l=2u ng=20 as=16.4p ad=15.2p ps=96.2u pd=87.6u $ 10 units
-xmnrate rate_dn icp_ref vss vss sg13_lv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ rate leg
+xmnrate rate_dn icp_ref vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ rate leg, half a unit
 xmnrsw com_dn rate rate_dn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * STEERING SWITCHES

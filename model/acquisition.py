@@ -91,7 +91,7 @@ class Parameters:
     table: BandTable
     fref: float = 200e6
     icp: float = 200e-6
-    rate_gain: float = 1.1             # pump current with CTRL.rate set
+    rate_gain: float = 1.05            # pump current with CTRL.rate set
     r1: float = 4.81e3
     c1: float = 36e-12
     c2: float = 1.5e-12
