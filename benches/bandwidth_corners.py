@@ -120,7 +120,8 @@ def document(found, command, commit):
         "The model bench runs at each process corner with its own resistors and capacitors, at each end of the "
         "supply and temperature ranges, and at both references, outside CI. Each line gives the bandwidth and phase "
         "margin over the judged lock points of the landing range of a band chosen at that point (the model with the "
-        "pump's near-lock gain, fitted to block runs at that point) and the near-lock gain over the static pump current "
+        "pump's near-lock gain and Ko read off held staircases of vctrl, fitted to block runs at that point) and the "
+        "near-lock gain over the static pump current "
         "at the fit's lock point. A band held through a supply and temperature move locks outside that range; the vco "
         "bench's drift_bandwidth and drift_phase_margin rows judge those points (`doc/notes/drift_bandwidth.md`).",
         "",

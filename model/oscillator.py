@@ -393,7 +393,7 @@ def tuning_curve(session, band, kind="window"):
 
 # Lock bands that the benches found at 6.4 and 6.2 GHz. Each tuning curve costs about a CPU minute,
 # so the search starts from these and needs a second curve only when the oscillator has moved.
-LOCK_BANDS = {"typical": (5, 1), "slow": (4, 1), "fast": (7, 2)}
+LOCK_BANDS = {"typical": (6, 2), "slow": (5, 2), "fast": (8, 4)}
 BAND_GUESS = 0.011  # band step assumed where no band has been read yet
 ROUNDED = (0.5,)
 EVERY_PHASE = (0.0, 0.5, 1 - 1e-9)  # the floor, rounding and ceiling of each window count

@@ -1,0 +1,43 @@
+# Ko read held, and the rate leg
+
+The loop's Ko is read off a staircase of vctrl held on a source, with no filter, in the oscillator bench's deck (`held_slopes` in `model/oscillator.py`). The first level is held for 40 ns and each further one for 15 ns, each level is read over the 2 ns before the next step, and Ko is the chord slope between neighbouring levels, taken between the chords' middles. The model bench reads one staircase over the judged part of the lock band's landing range, widened to the lock point, with chords at most 0.1 V wide, and one more for any landed point that it does not cover. Every judged lock point, and the least and most Ko of the landing range, take Ko from it. The vco bench reads a single 0.1 V chord at the drift rows' points of highest and lowest bandwidth and least phase margin of each reference, at that point's own supply and temperature, and judges those points again.
+
+The pump's rate leg is half a unit, so CTRL.rate raises Icp by 5 % for 6.2 GHz (`cells/charge_pump.sp`).
+
+## Why a held read
+
+After a step of vctrl the frequency makes about 93 % of its move at once. The rest follows the varactor gates' tail of about 9 ns, which is the follower at vgate recovering from the charge the step puts on the gates. From the start of a run the gate bias also takes about 40 ns to settle (vgate falls from 0.950 to 0.920 V at slow as the swing builds). The ramped curves start 6 ns into their run and cross the landing range at 52 mV/ns, so they wait for neither. Reading on a rise and a fall takes out a lag in proportion to the rate, but not a tail that has not reached its steady state, nor a settling that bends over the run.
+
+Hand runs of band 2 at slow (ss, wcs, 1.14 V, 125 C), 0.36 to 0.52 V in 40 mV steps, schematic with the extracted divider:
+
+| read | 0.38 V | 0.42 V | 0.46 V | 0.50 V | CPU |
+|---|---|---|---|---|---|
+| landing ramp, chord over ±25 mV of the fine curve | 496 | 507 to 512 | 513 | 511 to 505 | 45 s |
+| vctrl held, 60 ns then 20 ns a level | 509 | 534 | 541 | 536 | 214 s |
+| vctrl held, 40 ns then 15 ns a level | 511 | 533 | 542 | 537 | 114 s |
+| vctrl held, 40 ns then 15 ns, 6 ps step cap | 517 | 542 | 545 | 536 | 99 s |
+| vcp held through the filter, 50 ns then 30 ns | 525 | 541 | 543 | 535 | 247 s |
+
+Ko in MHz/V. The 40/15 ns staircase reads within 0.5 % of the 60/20 ns one, and its tail leaves about 1 % of each move unread. A 6 ps step cap saved only 13 % of the CPU and moved Ko by up to 1.5 %, so the 3 ps cap stays. With vcp held through the filter, vctrl itself still creeps after 30 ns and the first chord reads high.
+
+## What failed
+
+With Ko read held, the model bench at slow with 193.75 MHz (signoff sim by hand, schematic with the extracted divider, on b369f1e) gave 5.601 MHz and 55.18 deg at 0.452 V in band 2, the most Ko of the landing range, against the row's 5.5 MHz. Held Ko there is 537.3 MHz/V against 509.4 from the landing ramp, and the pump's near-lock gain 244.3 uA, 1.341 times static. The 200 MHz run at slow gave 5.337 MHz (band 5, 563.1 MHz/V at 0.453 V). The vco bench at slow gave a drift bandwidth of 5.477 MHz at 1.14 V, 125 C, 0.448 V in band 1 with 193.75 MHz (held Ko 525.4 against 514.4 MHz/V), and 5.275 MHz at 200 MHz.
+
+## Cause
+
+The rate leg added 10 % to Icp, since at one vctrl Ko scales as f³ and (6.4/6.2)³ = 1.10. Held near 0.45 V at slow, the 6.2 GHz lock band reads only about 6 % less Ko than the 6.4 GHz one (525.4 against 557.7 MHz/V on the vco bench's drift points), and with ramped reads the 193.75 MHz bandwidth already ran 2 to 5 % above the 200 MHz one at every point of `doc/bandwidth_corners.md` (af6c383). The 0.42 vdd preset puts the lock points near the peak of Ko, so the excess showed at slow with 193.75 MHz first. The same runs with 10 % gave 4.916 against 4.757 MHz at typical and 4.880 against 4.700 MHz at fast.
+
+## Repair
+
+The rate leg is one finger of the 20 uA unit (pmos 12u/2u, nmos 4u/2u), 10 uA, and the acquisition model and the behavioural pump take 1.05. Only the 193.75 MHz loop changes. Model bench by hand after the change (signoff sim, schematic with the extracted divider, 909c8e1 for 193.75 MHz and b369f1e for 200 MHz):
+
+| corner | 200 MHz | 193.75 MHz | least phase margin | jitter at slow |
+|---|---|---|---|---|
+| typical | 4.417 to 4.757 MHz | 4.333 to 4.723 MHz | 55.63 deg | |
+| slow | 4.989 to 5.337 MHz | 4.960 to 5.365 MHz | 55.48 deg | 0.875 / 0.874 ps |
+| fast | 4.419 to 4.700 MHz | 4.382 to 4.681 MHz | 54.08 deg | |
+
+At slow the gate-bias jitter term is 0.829 ps at 200 MHz and 0.826 ps at 193.75 MHz, against 0.854 and 0.830 ps with ramped Ko and 10 % (CI run on 9e0e50c), so the vgate-noise miss does not grow. The lock time at slow with 193.75 MHz stays 8.124 us.
+
+VCO_BENCH_AFTER
