@@ -36,7 +36,7 @@ Findings on the plan
      - At 6.2 GHz Ko falls to 0.91 of its 6.4 GHz value and the bandwidth
        falls to 2.86 MHz at the slow corner.
      - blocks rows
-     - The rate input raises Icp by 10 %.
+     - The rate input raises Icp by 5 % (B9).
      - bandwidth row at 193.75 MHz with rate set (model bench)
    * - 3
      - The lock-time budget left out the two lock-detect windows (10.8 us).
@@ -429,7 +429,7 @@ C34 and C36 to C38) are taken up with the benches, and each stays in
      - A rate trim taken from the Ko at the two lock points gives 6.0 MHz
        at 6.2 GHz; Ko over the landing range was 417 to 618 MHz/V.
      - blocks bandwidth at 193.75 MHz
-     - Rate fixed at 1.10. Twelve varactors a side with a 23 fF trim per
+     - Rate fixed at 1.10 (1.05 since B9). Twelve varactors a side with a 23 fF trim per
        side: Ko over the landing range is 374.8 to 534.8 MHz/V at 6.4 GHz
        and 339.6 to 511.7 MHz/V at 6.2 GHz, inside 370 to 575 and 336 to
        523 MHz/V at every corner, with 3.6 MHz/V left at the bottom.
@@ -763,12 +763,11 @@ hand from the specification and the plan alone.
        a curve fails the bench.
      - vco bench; ``tests/test_oscillator.py``, ``tests/test_vco_bench.py``
    * - B9
-     - The Ko that the vco and model benches read on ramped curves still
-       carries the oscillator's bias settling: held for 40 ns, band 5 at
-       typical reads 300.7 against 317 MHz/V near 0.78 V.
-     - bandwidth margin rests on the ramp read
-     - Open.
-     - ``vco-ko-settling`` pending
+     - Ramped reads put Ko 5 % low near 0.45 V. Read held, slow with
+       193.75 MHz reached 5.60 MHz.
+     - blocks bandwidth
+     - Ko read held; rate leg halved to 5 %: 5.37 MHz.
+     - model and vco benches; ``doc/notes/held_ko.md``
    * - B10
      - Near lock the PFD and pump give up to 1.37 times the static current
        per unit offset; the model hid slow's 6.4 MHz bandwidth.

@@ -14,6 +14,10 @@ ERRORS = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\
 # KLU in place of ngspice's default Sparse 1.3: on the typical lock-band tuning curve it gave the same
 # frequencies within 1e-5 ppm for 25% less CPU. Only transients use it, since KLU breaks .noise.
 TRANSIENT = "option klu\nset filetype=binary"
+SPARSE = "set filetype=binary"
+# KLU can find the matrix singular while it steps towards an operating point that Sparse solves (the near-lock
+# deck at ss, 1.26 V, -40 C with rate set and vcp at 0.4129 V). Such a transient runs once more on Sparse.
+OPERATING_POINT_FAILED = re.compile(r"(?i)transient op failed|operating point could not be simulated")
 
 
 class SimulationError(RuntimeError):
@@ -37,6 +41,7 @@ class Session:
         self.root = Path.cwd()
         self.behavioural = [name for name in environ.get("CHIVEL_BEHAVIOURAL", "").split(",") if name]
         self.spent = []  # (deck, CPU seconds) of each run in order
+        self.resolved = []  # transients whose operating point failed on KLU and were run on Sparse
         self.moved = []  # deck lines after the header that set another supply or temperature
 
     @property
@@ -125,7 +130,17 @@ class Session:
         replaces the plain run, for a transient that is stopped, altered and resumed."""
         raw = self.folder / f"{name}.raw"
         raw.unlink(missing_ok=True)
-        self._run(name, text, f"{TRANSIENT}\n{control}\nwrite {raw.name} {' '.join(vectors)}")
+        tail = f"{control}\nwrite {raw.name} {' '.join(vectors)}"
+        try:
+            self._run(name, text, f"{TRANSIENT}\n{tail}")
+        except SimulationError as error:
+            if not OPERATING_POINT_FAILED.search(str(error)):
+                raise
+            log = self.folder / f"{name}.log"
+            if log.is_file():
+                log.replace(self.folder / f"{name}.klu.log")
+            self.resolved.append(name)
+            self._run(name, text, f"{SPARSE}\n{tail}")
         return self._read(raw, vectors)
 
     def simulate_each(self, name, text, vectors, steps):

@@ -114,3 +114,47 @@ def test_a_moved_session_sets_its_supply_and_temperature_after_the_header(tmp_pa
     assert (moved.folder / "there.log").is_file() and not (tmp_path / "there.log").exists()
     # Both runs count in the first session's CPU.
     assert run.runs == 2 and run.cpu_seconds == moved.cpu_seconds
+
+
+def failing_on_klu(run, message):
+    """Replaces the session's ngspice call with one that fails with message whenever KLU is asked for."""
+    calls = []
+
+    def fake(name, text, control):
+        calls.append(control)
+        (run.folder / f"{name}.log").write_text(control)
+        if "option klu" in control:
+            raise SimulationError(message)
+        return ""
+
+    run._run = fake
+    run._read = lambda raw, vectors: ("time", {vector: "trace" for vector in vectors})
+    return calls
+
+
+def test_a_transient_whose_operating_point_fails_on_klu_runs_again_on_sparse(tmp_path):
+    run = session(tmp_path)
+    calls = failing_on_klu(run, "ngspice failed on a.sp (exit 1): Error: Transient op failed, timestep too small")
+    assert run.simulate("a", "deck", ["v(out)"]) == ("time", {"v(out)": "trace"})
+    assert len(calls) == 2 and "option klu" in calls[0] and "option klu" not in calls[1]
+    assert calls[1].endswith("write a.raw v(out)") and run.resolved == ["a"]
+    assert "option klu" in (tmp_path / "a.klu.log").read_text()
+
+
+def test_a_transient_that_fails_otherwise_is_not_run_again(tmp_path):
+    run = session(tmp_path)
+    calls = failing_on_klu(run, "ngspice failed on a.sp (exit 1): Error: timestep too small")
+    with pytest.raises(SimulationError, match="timestep too small"):
+        run.simulate("a", "deck", ["v(out)"])
+    assert len(calls) == 1 and run.resolved == []
+
+
+def test_a_transient_whose_operating_point_fails_on_both_solvers_fails(tmp_path):
+    run = session(tmp_path)
+
+    def fake(name, text, control):
+        raise SimulationError("Error: The operating point could not be simulated successfully.")
+
+    run._run = fake
+    with pytest.raises(SimulationError, match="operating point"):
+        run.simulate("a", "deck", ["v(out)"])

@@ -30,7 +30,7 @@ Analog macro (`chivel`):
 | en_bias, en_vco, en_pump | in | logic | enable the bias, the oscillator and the pump's switches |
 | preset | in | logic | holds the filter's C1 at 0.42 vdd during the band search |
 | band3 to band0 | in | logic | oscillator band, binary |
-| rate | in | logic | raises Icp by 10 % for 6.2 GHz |
+| rate | in | logic | raises Icp by 5 % for 6.2 GHz |
 | clk0, clk90, clk180, clk270 | out | CMOS, 3.2 GHz | quadrature clocks, 50 fF each |
 | ref4 | out | CMOS, 50 MHz | ref/4, the logic clock |
 | fb2, fb4 | out | CMOS, 100 and 50 MHz | feedback /2 for the counters, feedback /4 |

@@ -245,3 +245,5 @@ The preset moved to 0.42 vdd, and the pump's gain holds run four cycles at each 
 Every bench took 1.05 to 1.32 times its CPU of ca463aa, and the typical closed loop, which did not change, 1.20 times, so most of the rise is the host and the scaled figure stays where it was. The longer gain holds add two reference cycles to each of the eight gain decks of a vco bench corner and to the few of each model run. The faults took 24.9 of the run's 59.2 minutes of wall time, most of it the narrow R1 fault's six model runs, which ran one at a time (one model process on an otherwise idle machine).
 
 A second clean-clone `.ci/run`, on commit b4df4b4 (the docs, plots and pending text from the run above), ran alone on the machine and exited 0 in 53.9 minutes of wall time and 213.8 CPU minutes (211.6 user, 2.2 system), with every figure of values.csv equal to the run on 9e0e50c. Its typical closed loop took 15.27 CPU minutes, so it scales to 337 CPU minutes.
+
+A third clean-clone `.ci/run`, on commit a7568c6 (a refactor of the vco bench and the acquisition start with no change of figures), exited 0 in 54.4 minutes of wall time and 221.6 CPU minutes, with every figure of values.csv equal to the run on 9e0e50c. Its typical closed loop took 15.13 CPU minutes, so it scales to 353 CPU minutes.

@@ -40,4 +40,12 @@ The rate leg is one finger of the 20 uA unit (pmos 12u/2u, nmos 4u/2u), 10 uA, a
 
 At slow the gate-bias jitter term is 0.829 ps at 200 MHz and 0.826 ps at 193.75 MHz, against 0.854 and 0.830 ps with ramped Ko and 10 % (CI run on 9e0e50c), so the vgate-noise miss does not grow. The lock time at slow with 193.75 MHz stays 8.124 us.
 
-VCO_BENCH_AFTER
+The vco bench at slow after the change (signoff sim by hand on 909c8e1) gives a drift bandwidth of 5.284 MHz at 200 MHz (1.14 V, 125 C, 0.446 V in band 5, held Ko 557.7 MHz/V) and 5.239 MHz at 193.75 MHz (0.448 V in band 1), 3.650 MHz at its low end and at least 55.20 deg. The drift row keeps 39.4 mV.
+
+## Cost
+
+A staircase over a landing range has five levels, 100 ns, about 140 CPU seconds at slow, and a single chord 55 ns, about 70 to 80 s. The model bench at slow with 193.75 MHz took 8.79 CPU minutes against 5.40 with ramped Ko (one staircase and one landed point in band 1), and the vco bench at slow 23.70 against 18.16 (six chords), each beside other runs. The search now starts from the bands that the model bench chooses at 0.42 vdd (`LOCK_BANDS`: 6 and 2 at typical, 5 and 2 at slow, 8 and 4 at fast), which saves a landing curve of about 45 CPU seconds in every model run and in the narrow R1 fault's six reruns.
+
+## Operating point on KLU
+
+The first `make bandwidth-corners` after the change stopped at ss, 1.26 V, -40 C with 193.75 MHz. The near-lock gain deck's aligned run at vcp 0.4129 V (a held-Ko end of the landing range) failed its operating point: gmin and source stepping failed with KLU reporting a singular matrix at xbias.rdsw, and the transient's own operating point then failed. The same deck converges with Sparse 1.3, with vntol at 10 uV, with ngspice's default reltol, or with the rate leg a full unit, so the circuit has an operating point there and KLU's pivoting misses it. `Session.simulate` now runs a transient whose operating point fails on KLU once more on Sparse, keeps the KLU log beside it (name.klu.log) and lists it in `Session.resolved`. Any other failure, or a second failure on Sparse, still stops the bench.

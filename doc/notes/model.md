@@ -26,7 +26,7 @@ Each value comes from a short run of the block at the corner, through `$SIGNOFF_
 | Td, pump on-time | bias, PFD and pump from 200 MHz edges through two-inverter drivers, vcp held at the lock vctrl; Td from a 1 ns UP pulse in a 5 ns run with a 4 ps step cap, the on-time (slow only) from the reset pulse with aligned edges in a 2 ns run of its own with a 2 ps cap |
 | R1, C1, C2, R3, C3 | AC admittance of the loop_filter cell at 1 kHz and 1 MHz, driven at vcp with vctrl at AC ground and the reverse |
 | Cv | lag of vctrl behind vcp on the fit band's landing curve, where the tank swings and vctrl sits behind R3 and C3, read at each lock point (`doc/notes/loop_filter.md`); the AC capacitance at 1 MHz with vctrl held and the tank at rest is printed as cvar_held_pf |
-| Ko | slope of the band's landing curve over the point ±50 mV |
+| Ko | chord slope of a staircase of vctrl held on a source over the judged part of the landing range, widened to the lock point, chords at most 0.1 V wide; a landed point outside it gets a staircase of its own (`held_slopes` in `model/oscillator.py`, `doc/notes/held_ko.md`). The landing curve's slope over the point ±50 mV is printed as ko_ramp_mhz_v |
 
 The arithmetic of the filter, pump timing and varactor runs is in `model/fit.py`, and `tests/test_model_bench.py` checks it on synthetic admittances, edges and currents.
 
@@ -36,7 +36,7 @@ The lock points come from the oscillator bench, which drives vcp from a source. 
 
 The bench chooses the lock band as the logic's search does (`model.band_table.search`), from the corner's own runs.
 
-- The first band is a guess per corner and reference (`LOCK_BANDS`). It gets a landing curve, a rise and a fall of vctrl from the preset level (0.42 vdd) less 0.22 V to the preset level plus 0.205 V read at 25 mV points, which is the curve the vco bench takes its lock Ko from.
+- The first band is a guess per corner and reference (`LOCK_BANDS`). It gets a landing curve, a rise and a fall of vctrl from the preset level (0.42 vdd) less 0.22 V to the preset level plus 0.205 V read at 25 mV points, which gives the band table, the landing range and the varactor load.
 - Every band that a search window counts at that corner is read at the preset. Each read is a 1.6 ns run with vcp held at the preset level, averaged over its last 0.6 ns, and is scaled to the curve through a read of the curved band. The reads that one round of the search asks for run in one ngspice session, with the band inputs altered between them. The reads still drift by about 0.1% a ns while the bias settles, but the ratio of two bands changed by at most 1.3e-4 between reads at 0.7 and 2.9 ns (3 ns reads of bands 4, 5, 6 and 8 at typical and 200 MHz by the bench on commit ad6ce8f), against 3.9e-3 for one count.
 - The counts are taken at the floor, the rounding and the ceiling of each count, which covers every sampling phase. Bands that are not read yet are placed at a constant ratio between read ones, and reading continues until every band that a search counts has been read.
 - The band chosen with rounded counts gets a landing curve of its own if the guess was another band. It is the fit band, which gives Icp, Td, Cv and Ko for the lock time and the jitter.
@@ -46,8 +46,8 @@ The bench chooses the lock band as the logic's search does (`model.band_table.se
 
 The bandwidth and phase margin are then judged at these lock points:
 
-- every distinct band and vctrl that the 16 logic runs land on, with Ko from the corner's band table,
-- the points of least and most Ko over the fit band's landing range, from nine points across it.
+- every distinct band and vctrl that the 16 logic runs land on,
+- the points of least and most held Ko over the fit band's landing range, from nine points across it.
 
 The landing range holds the vctrl at which the band locks when the target sits off its preset frequency by the landing error, which is half the larger measured step to a neighbour plus one count (0.9% at least), as in the vco bench. Each point has its own Ko, Cv and Icp, from the same runs as the fit, and every other value is the fit's. The row figure is the point whose bandwidth sits nearest a limit of the specification's 3.0 to 5.5 MHz, and the point of least phase margin. Both points are printed (band, vctrl and Ko), and every point is written to `lock_points.csv`.
 

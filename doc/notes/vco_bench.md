@@ -76,6 +76,10 @@ The range rows, the pushing and Ko are unchanged to the last printed digit: rang
 
 The case that the review named does exist, but not in a lock band. At slow the step between bands 13 and 14 is 1.06 %, and those two bands land 0.919 % off (worked from the slow run's `tuning.csv` with `landing_error`). Over all sixteen bands the landing error spans 0.771 to 0.847 % at typical, 0.823 to 0.919 % at slow and 0.722 to 0.781 % at fast. Note that the drift row is run for the 6.4 GHz lock band only, not for the 6.2 GHz one.
 
+### Held Ko at the drift rows' ends
+
+The drift bandwidth rows judge nine points over each end's range with Ko from that end's ramped curve. The ramps read Ko a few percent low near the bottom of the window and high near its top (`doc/notes/held_ko.md`), which moves the rows' extremes further out and leaves the points between them in place. So at the points of highest and lowest bandwidth and least phase margin of each reference, Ko is read again off a 0.1 V chord of vctrl held on a source at that point's supply and temperature, and the loop is judged there with it. `drift_loop.csv` marks those points (ko_held) and keeps the ramp's Ko beside them. At slow the six held reads added about 5.5 CPU minutes (18.16 against 23.70, signoff sim by hand on a7568c6 and b369f1e, each beside other runs).
+
 ### Cases read past the curve
 
 The curves used to run from vdd/2 - 0.22 V to vdd/2 + 0.205 V, and `inverse` extended their end segments. At typical and fast the worst case moves vctrl towards the top of the 1.26 V window (0.96 V), and it lay 43.6 and 33.9 mV past the end of its curve in the CI run on d6826d1, so its margin was read on the extended segment. Ko falls steeply there. On the typical 1.26 V, 125 C curve of the whole-window run it is 298 MHz/V at 0.79 V, 173 MHz/V at 0.89 V and 95 MHz/V at 0.96 V, so the extended segment placed vctrl too low and the margin read high.
