@@ -443,22 +443,29 @@ def drift_bandwidth(session, chosen):
     return rows
 
 
-def held_worst(session, rows):
-    """At the points of highest and lowest bandwidth and least phase margin of each reference, Ko is read again off a
-    held staircase at that point's supply and temperature, and the loop is judged there with it. The ramped
-    curves read Ko about 5 % low near the bottom of the window and high near its top, which moves the ends of
-    the range further out and leaves the points between them where they were."""
+def extremes(rows):
+    """Indices of the points of highest and lowest bandwidth and least phase margin of each reference."""
     picked = set()
     for fref in REFERENCES.values():
         mine = [index for index, row in enumerate(rows) if row["fref"] == fref]
         picked |= {max(mine, key=lambda index: rows[index]["bandwidth"]), min(mine, key=lambda index: rows[index]["bandwidth"]),
                    min(mine, key=lambda index: rows[index]["phase_margin"])}
-    for index in sorted(picked):
-        row = rows[index]
-        held = held_slopes(session, row["band"], row["vctrl"], row["vctrl"], vdd=row["supply"], temp=row["temp"])
-        params = dataclasses.replace(row["params"], ko=held.at(row["vctrl"])).check()
-        row.update(ko=params.ko, held=True, params=params, bandwidth=bandwidth(params), phase_margin=phase_margin(params))
-    return sorted(picked)
+    return picked
+
+
+def held_worst(session, rows):
+    """Ko is read again off a held staircase at each extreme point (extremes), at that point's supply and
+    temperature, and the loop is judged there with it, until every extreme point has been read held. The ramped
+    curves read Ko a few percent off either way, so a held read can hand an extreme to another point."""
+    while True:
+        waiting = sorted(index for index in extremes(rows) if not rows[index]["held"])
+        if not waiting:
+            return sorted(index for index, row in enumerate(rows) if row["held"])
+        for index in waiting:
+            row = rows[index]
+            held = held_slopes(session, row["band"], row["vctrl"], row["vctrl"], vdd=row["supply"], temp=row["temp"])
+            params = dataclasses.replace(row["params"], ko=held.at(row["vctrl"])).check()
+            row.update(ko=params.ko, held=True, params=params, bandwidth=bandwidth(params), phase_margin=phase_margin(params))
 
 
 def print_drift_bandwidth(rows):

@@ -621,27 +621,55 @@ def test_drift_bandwidth_reads_ko_held_at_the_worst_points_of_each_reference(mon
     vco.main()
     figures = printed(capsys.readouterr().out)
     expected = hand_rows(0.016, 0.010)
-    picked = set()
-    for fref in (200e6, 193.75e6):
-        mine = [index for index, row in enumerate(expected) if row[0] == fref]
-        picked |= {max(mine, key=lambda index: expected[index][4]), min(mine, key=lambda index: expected[index][4]),
-                   min(mine, key=lambda index: expected[index][5])}
     with open(tmp_path / "drift_loop.csv") as stream:
         table = list(csv.DictReader(stream))
-    assert sorted((band, round(low, 4), vdd, temp) for band, low, high, vdd, temp in held) == sorted(
+    read = [index for index, row in enumerate(table) if int(row["ko_held"])]
+    assert len(held) == len(read) >= 6 and all(low == high for _, low, high, _, _ in held)
+    assert sorted((band, round(low, 4), vdd, temp) for band, low, _, vdd, temp in held) == sorted(
         (6 if expected[index][0] > 199e6 else 3, round(expected[index][3], 4), expected[index][1], expected[index][2])
-        for index in picked)
-    assert all(low == high for _, low, high, _, _ in held)
+        for index in read)
     for index, (row, (fref, supply, temp, level, width, margin)) in enumerate(zip(table, expected)):
-        assert int(row["ko_held"]) == (index in picked)
         assert float(row["ko_ramp_mhz_v"]) == pytest.approx(GAIN / 1e6, abs=0.1)
-        if index in picked:
+        if index in read:
             assert float(row["ko_mhz_v"]) == pytest.approx(1.06 * GAIN / 1e6, abs=0.1)
             assert float(row["bandwidth_mhz"]) > width / 1e6 + 0.05
         else:
             assert float(row["bandwidth_mhz"]) == pytest.approx(width / 1e6, abs=1e-3)
+    # Every extreme of each reference ends up read held.
+    for fref in ("200", "193.75"):
+        mine = [row for row in table if row["fref_mhz"] == fref]
+        for pick in (max(mine, key=lambda row: float(row["bandwidth_mhz"])), min(mine, key=lambda row: float(row["bandwidth_mhz"])),
+                     min(mine, key=lambda row: float(row["phase_margin_deg"]))):
+            assert int(pick["ko_held"]) == 1
     assert figures["drift_bandwidth_ko_held"] == 1
     assert figures["drift_bandwidth_mhz"] > max(row[4] for row in expected) / 1e6
+
+
+def test_held_worst_reads_again_until_every_extreme_point_is_held(monkeypatch):
+    # The held read lowers the first top point's Ko, so the second becomes the top and must be read too.
+    params = LoopParameters(icp=220e-6, cvar=LOAD, ko=GAIN, fref=200e6, delay=DELAY, **FILTER)
+    rows = []
+    for level, ko in ((0.40, 540e6), (0.45, 530e6), (0.50, 500e6), (0.70, 380e6)):
+        there = vco.dataclasses.replace(params, ko=ko)
+        rows.append({"fref": 200e6, "band": 6, "supply": 1.14, "temp": 125.0, "vctrl": level, "ko": ko, "ko_ramp": ko,
+                     "held": False, "params": there, "bandwidth": bandwidth(there), "phase_margin": phase_margin(there)})
+    for row in [dict(row, fref=193.75e6, params=vco.dataclasses.replace(row["params"], fref=193.75e6)) for row in rows]:
+        rows.append(row)
+    held_ko = {0.40: 510e6, 0.45: 535e6, 0.50: 500e6, 0.70: 380e6}
+    reads = []
+
+    def held_slopes(session, band, low, high, vdd, temp):
+        reads.append(low)
+        return HeldSlopes([low - 0.01, high + 0.01], [held_ko[round(low, 2)]] * 2)
+
+    monkeypatch.setattr(vco, "held_slopes", held_slopes)
+    held = vco.held_worst(None, rows)
+    assert sorted(reads) == [0.40, 0.40, 0.45, 0.45, 0.70, 0.70]
+    assert [rows[index]["vctrl"] for index in held] == [0.40, 0.45, 0.70] * 2
+    for fref in (200e6, 193.75e6):
+        mine = [row for row in rows if row["fref"] == fref]
+        top = max(mine, key=lambda row: row["bandwidth"])
+        assert top["vctrl"] == 0.45 and top["held"] and top["ko"] == 535e6
 
 
 def test_held_points_reach_one_fine_step_past_the_window_and_stay_inside_the_ramp():
