@@ -247,3 +247,22 @@ Every bench took 1.05 to 1.32 times its CPU of ca463aa, and the typical closed l
 A second clean-clone `.ci/run`, on commit b4df4b4 (the docs, plots and pending text from the run above), ran alone on the machine and exited 0 in 53.9 minutes of wall time and 213.8 CPU minutes (211.6 user, 2.2 system), with every figure of values.csv equal to the run on 9e0e50c. Its typical closed loop took 15.27 CPU minutes, so it scales to 337 CPU minutes.
 
 A third clean-clone `.ci/run`, on commit a7568c6 (a refactor of the vco bench and the acquisition start with no change of figures), exited 0 in 54.4 minutes of wall time and 221.6 CPU minutes, with every figure of values.csv equal to the run on 9e0e50c. Its typical closed loop took 15.13 CPU minutes, so it scales to 353 CPU minutes.
+
+## Held Ko
+
+The model bench reads Ko off a held staircase over the landing range, the vco bench reads it held at the drift rows' extreme points, and the search starts from the bands that the model bench chooses at 0.42 vdd (`doc/notes/held_ko.md`). `.ci/run` on a clean clone of commit 85129b9 (empty HOME, CI=true, 8 cores) exited 0 in 75.1 minutes of wall time and 265.2 CPU minutes (262.5 user, 2.7 system). It did not run alone: a `make loop-rate` run (22 CPU minutes) ran beside its first half, and a vco bench and `make bandwidth-corners` beside its last half. Its typical closed loop took 18.41 CPU minutes, so the scaled CPU is 265.2 x 24.1 / 18.41 = 347 minutes against 200.
+
+| part | CPU minutes, 9e0e50c | 85129b9 |
+|---|---|---|
+| vco, three corners | 55.3 | 75.5 (24.97 / 25.37 / 25.13) |
+| loop, three corners | 47.9 | 46.4 (closed loop 18.41 at typical) |
+| settle, six runs | 39.2 | 31.6 |
+| model, six runs | 22.5 | 35.2 (4.53 to 8.05) |
+| pump, thirty samples | 12.9 | 11.0 |
+| spur, clock, phase_monitor, logic | 8.3 | 8.6 |
+| flow | 6.7 | 6.3 |
+| faults' reruns | 31.3 (narrow_r1 24.4) | narrow_r1 36.3 |
+
+The held reads cost about 20 CPU minutes in the vco bench (six chords at each corner, about 70 to 80 CPU seconds each, where hand runs put them) and about 13 in the model bench's six runs, less the landing curve that each model run no longer reads twice (curve_bands is 1 in every run). The narrow R1 fault reruns the model bench six times and carries the same reads, 12 CPU minutes more. The faults took 36.9 of the 75.1 minutes of wall time.
+
+A second clean-clone `.ci/run`, on commit 001e638 (the vco bench re-reading Ko held until every extreme point is held), ran alone on the machine and exited 0 in 80.3 minutes of wall time and 283.1 CPU minutes (280.3 user, 2.8 system). Every figure of values.csv equals the run on 85129b9 but the drift bandwidth at fast (4.981 against 4.931 MHz). Its typical closed loop took 17.96 CPU minutes, so it scales to 380 CPU minutes. The vco bench took 82.3 CPU minutes (25.96 / 28.15 / 28.23), the model bench 38.0 over its six runs (4.81 to 8.82), and the narrow R1 fault's six model runs 41.9. The faults took 42.4 of the 80.3 minutes of wall time. On a machine with two cores the scaled figure is about 190 minutes of wall time, beyond CI's hard limit of 120, as the 353 scaled minutes of a7568c6 already were.

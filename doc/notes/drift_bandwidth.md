@@ -62,6 +62,8 @@ The first attempt is the repair. The drift rows fail in ordinary use without it,
 | loop_gain_ratio (loop) | 0.997 | 1.011 | 0.950 |
 | power, mW (loop) | 14.80 | 12.17 | 17.93 |
 
+Since then Ko at each extreme point of the rows is read held and the rate leg is half a unit (`doc/notes/held_ko.md`); the CI run on 001e638 gives 3.679 to 5.065, 3.650 to 5.284 and 3.667 to 4.981 MHz over the held lock points at typical, slow and fast, with at least 53.76, 55.20 and 51.77 deg; the least margin is at fast with 193.75 MHz, 1.14 V, -40 C and 0.309 V, where held Ko is 444.8 MHz/V against 460.5 from the ramp.
+
 The drift row's worst case now sits on the low side, a lock at 1.26 V with the band landed low and moved to 1.14 V, and it keeps 33.8 to 39.4 mV to the 0.3 V edge, against 228 to 248 mV to the top edge. At slow and 200 MHz the search chooses band 5, which locks at 0.518 V with a gate-bias gain of -497 MHz/V. The gate-bias term is 0.854 ps (0.830 ps at 193.75 MHz) and the jitter estimate 0.897 ps, against the row's 1.5 ps and the stretch's 1.2 ps. The logic bench passes its 49 cases once the acquisition model's deferred reference edge is mended (`doc/notes/logic.md`).
 
 The held lock points at slow reach 0.298 V at 1.14 V, 125 C at both references, 2 mV below the window edge. They are the lowest lock points of a band chosen at any of the five origins with 0.9 % of landing error. The drift row takes its origins at the two supply ends at the corner's own temperature with the measured 0.85 %, and keeps 39.4 mV. The loop keeps 55.3 deg at that point, the pump was not run below its 0.30 V point, and the case is listed in `signoff/pending` (drift-envelope).

@@ -42,10 +42,28 @@ At slow the gate-bias jitter term is 0.829 ps at 200 MHz and 0.826 ps at 193.75 
 
 The vco bench at slow after the change (signoff sim by hand on 909c8e1) gives a drift bandwidth of 5.284 MHz at 200 MHz (1.14 V, 125 C, 0.446 V in band 5, held Ko 557.7 MHz/V) and 5.239 MHz at 193.75 MHz (0.448 V in band 1), 3.650 MHz at its low end and at least 55.20 deg. The drift row keeps 39.4 mV.
 
+The clean-clone CI run on 85129b9 gave the same model bench figures at every corner and reference. Its vco bench at fast showed a flaw of the first held re-read: the held read lowered the 200 MHz top point's Ko (505.6 to 501.8 MHz/V at 1.26 V, 125 C, 0.454 V), so a point still on its ramp (1.14 V, 125 C, 0.434 V, 4.931 MHz) became the row's figure. The bench now reads the extremes again until every one of them has been read held (001e638, `tests/test_vco_bench.py`).
+
 ## Cost
 
 A staircase over a landing range has five levels, 100 ns, about 140 CPU seconds at slow, and a single chord 55 ns, about 70 to 80 s. The model bench at slow with 193.75 MHz took 8.79 CPU minutes against 5.40 with ramped Ko (one staircase and one landed point in band 1), and the vco bench at slow 23.70 against 18.16 (six chords), each beside other runs. The search now starts from the bands that the model bench chooses at 0.42 vdd (`LOCK_BANDS`: 6 and 2 at typical, 5 and 2 at slow, 8 and 4 at fast), which saves a landing curve of about 45 CPU seconds in every model run and in the narrow R1 fault's six reruns.
 
 ## Operating point on KLU
 
-The first `make bandwidth-corners` after the change stopped at ss, 1.26 V, -40 C with 193.75 MHz. The near-lock gain deck's aligned run at vcp 0.4129 V (a held-Ko end of the landing range) failed its operating point: gmin and source stepping failed with KLU reporting a singular matrix at xbias.rdsw, and the transient's own operating point then failed. The same deck converges with Sparse 1.3, with vntol at 10 uV, with ngspice's default reltol, or with the rate leg a full unit, so the circuit has an operating point there and KLU's pivoting misses it. `Session.simulate` now runs a transient whose operating point fails on KLU once more on Sparse, keeps the KLU log beside it (name.klu.log) and lists it in `Session.resolved`. Any other failure, or a second failure on Sparse, still stops the bench.
+The first `make bandwidth-corners` after the change stopped at ss, 1.26 V, -40 C with 193.75 MHz. The near-lock gain deck's aligned run at vcp 0.4129 V (a held-Ko end of the landing range) failed its operating point: gmin and source stepping failed with KLU reporting a singular matrix at xbias.rdsw, and the transient's own operating point then failed. The same deck converges with Sparse 1.3, with vntol at 10 uV, with ngspice's default reltol, or with the rate leg a full unit, so the circuit has an operating point there and KLU's pivoting misses it. `Session.simulate` now runs a transient whose operating point fails on KLU once more on Sparse, keeps the KLU log beside it (name.klu.log) and lists it in `Session.resolved`. Any other failure, or a second failure on Sparse, still stops the bench. In `make bandwidth-corners` on 001e638 the two near-lock gain decks at that point ran on Sparse, and no other deck of that sweep or of the clean-clone CI run on 85129b9 did.
+
+## Review of the change
+
+A fresh review of the plan with the rate leg at 5 % and Ko read held, given only the specification and the plan, raised these points.
+
+| finding | severity | fix or reason for none | covered by |
+|---|---|---|---|
+| The staircase drives vctrl from a source, which the plan forbids because vctrl carries the varactors' even-harmonic current. | moderate | None yet. In the hand runs of band 2 at slow the source moves the frequency by about 0.08 %, but with vcp held through R3 and C3 the chords read 541, 543 and 535 MHz/V at 0.42, 0.46 and 0.50 V, against 534, 541 and 537 from the source. A read through the filter needs about twice the hold. | hand runs above; `vco-ko-settling` |
+| The top of the row is 2.5 % under 5.5 MHz, less than the 3.9 to 6.2 % by which ramps misread Ko. | moderate | None. That error is the ramp's. The staircase leaves about 1 % of the gates' tail unread, which lowers Ko, and its first chord reads up to 0.5 % high. | model bench; `tests/test_oscillator.py` |
+| The 5 % leg rests on one Ko ratio at slow. | moderate | The 193.75 MHz bandwidth stays within -2.7 to +0.4 % of the 200 MHz one at both ends of the landing range, at all twelve pairs of points. | `make bandwidth-corners` on 001e638 |
+| A half-unit rate leg may not track the 20 uA units. | minor | None. It is one finger of the unit device, and it carries 5 % of Icp. The pump bench's mismatch samples run without rate. | pump bench at 200 MHz only |
+| The gate bias settles in about 40 ns against the plan's 20 ns, and each staircase pays for it. | serious | Open as before. | `vco-bias-settle` |
+| The 0.42 vdd preset leaves less room below it than the plan's drift budget asks for. | serious | Open as before. The drift row holds with 33.8 mV or more. | vco bench drift row; `drift-envelope` |
+| The vco bench's other drift points, the settle bench's fitted models and its Ko prints still read ramps. | moderate | Open. | `vco-ko-settling` |
+
+The plan's data rate select row, the pump's 220 uA with rate, and the 6.2 GHz Ko window of 336 to 523 MHz/V still describe the 10 % leg. The datasheet and these notes give the design as built.

@@ -80,7 +80,7 @@ The monitor is cleared in the high half of clk, just after each sample, so it co
 `model/acquisition.py` is the time-domain phase model that the bench closes the logic around. It has no cocotb import, so other benches can reuse it.
 
 - The tri-state PFD is event driven, with the sign convention of the loop bench (feedback edge time minus reference edge time).
-- The pump gives Icp (200 uA, 220 uA with rate) while the PFD is up or down, and stops within 0.1 V of a rail.
+- The pump gives Icp (200 uA, 210 uA with rate) while the PFD is up or down, and stops within 0.1 V of a rail.
 - The filter (R1 4.81 kohm, C1 36 pF, C2 1.5 pF, R3 8 kohm, C3 0.2 pF, 0.465 pF of varactor on vctrl) is solved exactly between events in its modal form.
 - The preset drives the C1 top plate to 0.42 vdd through 580 ohm, which charges the filter in about 110 ns.
 - The oscillator frequency is interpolated from a band table and held flat beyond its end points. Its phase is integrated to find each feedback edge, and each feedback edge toggles fb2.

@@ -51,7 +51,7 @@ The pump alone gains from faster drivers (1.02 with ideal pulses ending together
 
 The model bench with the measured gain and R1 at 5.9 kohm gave 3.56 to 6.39 MHz over the twenty points of a corner sweep that reached their lock points (on commit 5d5b333), above 5.5 MHz hot at every process corner. Scaling R1 by k in the model on those points keeps the whole span inside 3.0 to 5.5 MHz for k from 0.79 to 0.843, with a least phase margin of 51.6 to 52.9 degrees over that range. R1 is 4.81 kohm (k = 0.815).
 
-`make bandwidth-corners` runs the model bench at every process corner with its own passives, at 1.14 and 1.26 V, at -40 and 125 C and at both references, and writes `doc/bandwidth_corners.md`. Over the landing range of a band chosen at each point, its run on af6c383 (R1 at 4.81 kohm, preset at 0.42 vdd) gives 4.026 MHz at the least (ss, 1.14 V, -40 C, 200 MHz) to 5.309 MHz at the most (ss, 1.14 V, 125 C, 193.75 MHz), 34 % and 3.5 % inside the row, and a least phase margin of 53.58 degrees. With the preset at vdd/2 (3b16648) it gave 3.080 to 5.324 MHz and 52.09 degrees, both ends at 125 C. The top of the span still sits at ss and 125 C, where the gain's excess is largest, so the margin there cannot grow by R1 alone. At three slow points (1.14 V and -40 C at both references, and 1.26 V and -40 C with 200 MHz) the bench stopped after its lock points, in the jitter budget's gate-bias step, whose run had not settled before the step (the gate bias's settling is open as `vco-bias-settle`). The jitter is judged at the slow corner alone.
+`make bandwidth-corners` runs the model bench at every process corner with its own passives, at 1.14 and 1.26 V, at -40 and 125 C and at both references, and writes `doc/bandwidth_corners.md`. Over the landing range of a band chosen at each point, its run on 001e638 (R1 at 4.81 kohm, preset at 0.42 vdd, Ko read held, rate leg at half a unit) gives 4.079 MHz at the least (ss, 1.26 V, -40 C, 193.75 MHz) to 5.365 MHz at the most (ss, 1.14 V, 125 C, 193.75 MHz), 36 % and 2.5 % inside the row, and a least phase margin of 53.87 degrees (ff, 1.14 V, -40 C, 193.75 MHz). At five slow points the bench stopped after its lock points, in the jitter budget's gate-bias step, whose run had not settled before the step (the gate bias's settling is open as `vco-bias-settle`), and at ss, 1.26 V, -40 C with 193.75 MHz the two near-lock gain decks at 0.4129 V ran on Sparse after their operating point failed on KLU. On af6c383, with Ko from the ramps and the rate leg a full unit, it gave 4.026 to 5.309 MHz and 53.58 degrees. The top of the span still sits at ss and 125 C, where the gain's excess is largest, so the margin there cannot grow by R1 alone (`doc/notes/held_ko.md`). The jitter is judged at the slow corner alone.
 
 ## The loop bench's step
 

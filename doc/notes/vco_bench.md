@@ -44,7 +44,7 @@ Note that a count can read one higher or lower than the rounded value, depending
 
 ## Landing range and Ko
 
-The landing range of a band is the set of control voltages where it locks when its frequency at the preset level is off by the landing error. The landing error is half the larger step to a neighbour plus one count (0.39 %), plus at band 0 the difference between its own step and the mean step. The bench prints it as measured (`landing_6400_pct`, `landing_6200_pct`). Ko is read over at least ±0.9 % (`ko_landing_6400_pct`, `ko_landing_6200_pct`), because the loop budget was closed with that landing and the Ko window comes from it, so a band that lands closer does not narrow the check. The window for Ko over that range is 370 to 575 MHz/V at 6.4 GHz and 336 to 523 MHz/V at 6.2 GHz.
+The landing range of a band is the set of control voltages where it locks when its frequency at the preset level is off by the landing error. The landing error is half the larger step to a neighbour plus one count (0.39 %), plus at band 0 the difference between its own step and the mean step. The bench prints it as measured (`landing_6400_pct`, `landing_6200_pct`). Ko is read over at least ±0.9 % (`ko_landing_6400_pct`, `ko_landing_6200_pct`), because the loop budget was closed with that landing and the Ko window comes from it, so a band that lands closer does not narrow the check. The window for Ko over that range is 370 to 575 MHz/V at 6.4 GHz and 352 to 548 MHz/V at 6.2 GHz, the same window over the rate's 1.05. The bandwidth row, with Ko read held, is the judge.
 
 The run of the chosen band sweeps the whole window (see Drift row), and its landing curve is read on the rise and the fall at points from 0.42 vdd - 0.22 V to 0.42 vdd + 0.205 V. Each point of it is already a local fit over ±50 mV of cycles, so Ko is taken as the chord over ±25 mV, at nine points across the landing range. A landing range that reaches past the curve fails the bench.
 
