@@ -67,3 +67,11 @@ A fresh review of the plan with the rate leg at 5 % and Ko read held, given only
 | The vco bench's other drift points, the settle bench's fitted models and its Ko prints still read ramps. | moderate | Open. | `vco-ko-settling` |
 
 The plan's data rate select row, the pump's 220 uA with rate, and the 6.2 GHz Ko window of 336 to 523 MHz/V still describe the 10 % leg. The datasheet and these notes give the design as built.
+
+## Code review of the change
+
+A read of the diff since a7568c6 found three things worth mending, none of which moves a figure. They are left for the next change that touches these files, because each needs a clean-clone CI run to land.
+
+- `bench_body(levels=...)` and the model bench's `held_vctrl` both put vctrl on a source and drop the filter. The second could be built on the first.
+- `held_worst` loops until every extreme is held. It ends after at most one read a row, since each pass marks a row held, but a bound in the code would say so.
+- `Session.resolved` lists the decks that ran on Sparse after KLU failed, and no bench prints it. Only the `.klu.log` beside the deck shows it.
